@@ -1,5 +1,6 @@
-# ADPLL core clock IP: build and run. `make` runs the loop at the typical corner and draws the lock
-# transient; `make test` is what CI runs.
+# ADPLL core clock IP: build and run.
+#   make        runs the closed loop on transistors at the typical corner and draws the lock transient
+#   make test   what CI runs: builds everything from source, runs the tests, then signoff run whole
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -8,8 +9,13 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard cells/*.sym) cells/xschemrc
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all setup netlists build test signoff loop behav dualpath clean
+all: loop
+
+# Python packages the benches import (numpy, scipy, matplotlib), installed where missing.
+setup:
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy scipy matplotlib
 
 netlists: $(NETLISTS)
 
@@ -18,8 +24,34 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS)
 	@mkdir -p build/xschem build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile cells/xschemrc \
 	  --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
-	@if grep -q 'IS MISSING' $@ || ! grep -q '^\.subckt $* ' $@; then \
-	  echo "netlist of $* is broken: see $@"; rm -f $@; exit 1; fi
+	@if grep -q 'IS MISSING' $@ || ! grep -q '^\.subckt $* ' $@ || grep -q ' net[0-9]' $@; then \
+	  echo "netlist of $* is broken (a missing symbol or a floating pin): see $@"; rm -f $@; exit 1; fi
+
+include rtl/logic.mk
+
+build: setup netlists cosim
+
+# The tests: the RTL test, the co-simulation smoke run, then the sign-off run, whole.
+test: build test-rtl cosim-smoke
+	signoff run signoff/adpll.toml
+	@echo "--- signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+# The closed loop on transistors at tt, and its lock transient.
+loop: build
+	$(PYTHON) benches/loop.py --corner tt --out build/runs/loop_tt
+	$(PYTHON) benches/plot_loop.py build/runs/loop_tt docs/lock_transient_tt.png \
+	  "Lock transient at tt, 6.5 GHz, transistor loop (schematic): make loop"
+
+# The behavioural loop (never a sign-off deck): every analog block a stand-in of model/behav_blocks.sp.
+behav: build
+	$(PYTHON) benches/loop.py --corner tt --behavioural all --out build/runs/behav_tt
+
+# The dual path at work: the integral preset a few codes off, so P rides the limiter and q steps I.
+dualpath: build
+	$(PYTHON) benches/loop.py --corner tt --i-offset 4 --step 0 --out build/runs/dualpath_tt
+	$(PYTHON) benches/plot_loop.py build/runs/dualpath_tt docs/dual_path_tt.png \
+	  "Dual path at tt: I preset 4 codes off, transistor loop (schematic): make dualpath"
 
 clean:
 	rm -rf build
