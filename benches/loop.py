@@ -200,7 +200,7 @@ def logic_lines(corner, presets, t_close):
         f"a_obs [{' '.join('d_' + n for n in dout_obs)}] [{' '.join(dout_obs)}] lg_dac",
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
-        f'.model lg_cosim d_cosim(simulation="{so}")',
+        f'.model lg_cosim d_cosim(simulation="{so}" delay=1p)',
     ]
     return lines
 
@@ -312,10 +312,12 @@ def main():
         t_div = dv[-1] + (dv[-1] - dv[-2])                  # next DIVR edge
         while t_div < t_pre + 2e-9:
             t_div += dv[-1] - dv[-2]
-        t_ref = t_div - (16 + args.step) * step - ref_delay   # source mid-edge time
+        # RSTN is released through two REFB flops: the first update reads the DIVR edge two reference
+        # cycles after the first one past t_close.
+        t_div += 2 * (dv[-1] - dv[-2])
+        t_ref = t_div - (16.5 + args.step) * step - ref_delay  # mid-bin; source mid-edge time
         ref_td = (t_ref - 50e-12) % T_REF
-        k_close = math.floor((t_ref - 50e-12 - ref_td) / T_REF + 0.5)
-        t_close = ref_td + k_close * T_REF - 1e-9
+        t_close = t_ref - 2 * T_REF - 1e-9
         tstop = t_close + (args.cycles + 1.5) * T_REF
         probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)"] + [f"v({n})" for n in
                   bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7) + bits("lb", 6)])
@@ -331,8 +333,8 @@ def main():
     vdd = corner.vdd
     rb = crossings(t, w["v(refb)"], vdd / 2)
     # RSTN is released through two REFB flops, and the first update is at the edge after: cycle 0 is the
-    # third REFB rising edge after t_close.
-    rb = rb[rb > t_close][2:]
+    # fourth REFB rising edge after t_close (the first whose e_q is a live update).
+    rb = rb[rb > t_close][3:]
     after = rb + 500e-12                      # codes, and the error they were made from, after each edge
     e = decode(w, "oe", 7, after, vdd, signed=True)
     p = decode(w, "lp", 5, after, vdd)
