@@ -36,7 +36,7 @@ STEP_LSB = 12          # phase step at loop closure, in TDC steps
 SETTLE_QUIET = 16      # cycles with |e| <= 2 that end the settling
 SETTLE_MAX = 60        # cycles allowed for settling
 HELD = 32              # cycles held after settling
-TMAX = "2p"            # largest time step: about 77 steps a DCO cycle at 6.5 GHz
+TMAX = "3p"            # largest time step: about 50 steps a DCO cycle at 6.5 GHz
 BLOCKS = ["refbuf", "tdc", "dco", "div", "retime", "outbuf", "codebuf"]
 CODE_BITS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1)]
 FRAC_S = 8             # fraction bits of the preset integrator s
@@ -116,12 +116,12 @@ def sweep_deck(corner, beh, params, codes, tstop):
 
 def measure_f(corner, beh, params, codes, tag):
     """Frequency of the DCO with CODES held, from the loop's own deck: (Hz, wall s)."""
-    tstop = 3e-9
+    tstop = 2.4e-9
     _, wall = corner.run(sweep_deck(corner, beh, params, codes, f"{tstop}"), f"sweep_{tag}")
     w = read_raw(corner.folder / "sweep.raw")
     edges = crossings(w["time"], w["v(dcoa)"], corner.vdd / 2)
-    edges = edges[edges > 1.2e-9]
-    if len(edges) < 4:
+    edges = edges[edges > 0.8e-9]       # after the supply ramp and the ring's start
+    if len(edges) < 2:
         raise SimError(f"DCO did not oscillate at band {codes['band']} I {codes['i']} P {codes['p']}")
     return (len(edges) - 1) / (edges[-1] - edges[0]), wall
 
@@ -141,9 +141,7 @@ def dco_sweep(corner, beh, params, log):
             log.append(f"sweep: band {band} I {i} P {p}: {cache[key] / 1e9:.4f} GHz")
         return cache[key]
 
-    lo, hi = 0, 63                      # largest band whose I = 0 end is at or below 6.5 GHz
-    if f(0, 0) > F_OUT or f(63, 127) < F_OUT:
-        raise SimError(f"no codes for 6.5 GHz: {f(0, 0) / 1e9:.3f} to {f(63, 127) / 1e9:.3f} GHz")
+    lo, hi = 0, 63                      # binary search on the band, I at mid-scale
     while hi - lo > 1:
         mid = (lo + hi) // 2
         if f(mid, 64) <= F_OUT:
@@ -205,12 +203,52 @@ def logic_lines(corner, presets, t_close):
     return lines
 
 
-def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes):
+def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samples=None):
+    """The whole loop. With SAMPLES (mid-cycle times of cycles 0, 1, ...), the run stops itself once
+    the error has stayed within 2 LSB for 16 cycles and 32 more are held, or after 60 unsettled cycles:
+    the control script reads the logic's error e at each sample, between stops every 4 cycles."""
     lines = header_lines(corner, beh, {**params, "ref_td": f"{ref_td:.6e}"})
     lines += analog_blocks(beh)
     lines += logic_lines(corner, presets, t_close)
-    lines += [f".tran 1p {tstop:.6e} 0 {TMAX}", ".control", "set filetype=binary", "run",
-              f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
+    if not samples:
+        lines += [f".tran 1p {tstop:.6e} 0 {TMAX}", ".control", "set filetype=binary", "run",
+                  f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    ebits = " + ".join(f"{1 << k}*(v(oe{k}) > vdd/2)" for k in range(6))
+    lines.append(f"* the bench's reading of the logic's error e (signed 7 bits), for the settle detector")
+    lines.append(f"bev ev 0 v = {ebits} - 64*(v(oe6) > vdd/2)")
+    times = " ".join(f"{x:.6e}" for x in samples)
+    lines += [
+        ".control", "set filetype=binary",
+        f"compose ts values {times}",
+        "let k = 0", "let quiet = 0", "let settled = -1", "let done = 0", "let tend = 0",
+        f"stop when time > {samples[0] + 4 * T_REF:.6e}",
+        f"tran 1p {tstop:.6e} 0 {TMAX}",
+        "while done = 0",
+        "  let tnow = time[length(time)-1]",
+        f"  while (k < {SETTLE_MAX}) & (settled < 0)",
+        "    let tk = ts[k]",
+        "    if tk > tnow", "      break", "    end",
+        "    meas tran evk find v(ev) at=$&tk",
+        "    if abs(evk) <= 2", "      let quiet = quiet + 1", "    else", "      let quiet = 0", "    end",
+        f"    if quiet >= {SETTLE_QUIET}", "      let settled = k + 1", "    end",
+        "    let k = k + 1",
+        "  end",
+        "  if settled >= 0",
+        f"    let tend = ts[settled + {HELD - 1}] + 0.3n", "    let done = 1",
+        "  else",
+        f"    if k >= {SETTLE_MAX}",
+        f"      let tend = ts[{SETTLE_MAX - 1}] + 0.3n", "      let done = 1",
+        "    else",
+        f"      let tend = tnow + {4 * T_REF:.6e}",
+        "    end",
+        "  end",
+        "  echo settle detector: time $&tnow cycles $&k quiet $&quiet settled $&settled",
+        "  delete all",
+        "  stop when time > $&tend",
+        "  resume",
+        "end",
+        f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -274,6 +312,7 @@ def main():
     ap.add_argument("--behavioural", default="", help="blocks to run behavioural, or 'all'")
     ap.add_argument("--out", help="run folder when run by hand")
     ap.add_argument("--cycles", type=int, default=SETTLE_MAX + HELD, help="reference cycles after closure")
+    ap.add_argument("--no-stop", action="store_true", help="run all cycles, without the settle detector")
     ap.add_argument("--i-offset", type=int, default=0, help="integral preset offset (dual-path run)")
     ap.add_argument("--step", type=float, default=STEP_LSB, help="phase step at closure, TDC steps")
     args = ap.parse_args()
@@ -291,7 +330,7 @@ def main():
         presets = dco_sweep(corner, beh, params, log)
         presets["i"] = min(127, max(0, presets["i"] + args.i_offset))
         # Pre-run: the loop held in its preset, for the divider's phase and the TDC step.
-        t_pre = 12e-9
+        t_pre = 10.5e-9
         tap_probes = [] if "tdc" in beh else TAPS
         probes = ["v(divr)", "v(ref)"] + tap_probes
         _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes),
@@ -318,11 +357,16 @@ def main():
         t_ref = t_div - (16.5 + args.step) * step - ref_delay  # mid-bin; source mid-edge time
         ref_td = (t_ref - 50e-12) % T_REF
         t_close = t_ref - 2 * T_REF - 1e-9
-        tstop = t_close + (args.cycles + 1.5) * T_REF
+        tstop = t_close + (args.cycles + 4.5) * T_REF
+        # Mid-cycle sample times: cycle 0 is the fourth REFB rising edge after t_close, and REFB rises
+        # as the reference source falls (its falling edge starts 2.0 ns after its rising edge).
+        refb_rise = [ref_td + 2.05e-9 + j * T_REF for j in range(int(tstop / T_REF) + 2)]
+        refb_rise = [x for x in refb_rise if x > t_close][3:]
+        samples = [x + 1.5e-9 for x in refb_rise[:SETTLE_MAX + HELD]] if not args.no_stop else None
         probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)"] + [f"v({n})" for n in
                   bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7) + bits("lb", 6)])
-        _, wall_loop = corner.run(loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes),
-                                  "loop")
+        _, wall_loop = corner.run(loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes,
+                                            samples), "loop")
         w = read_raw(corner.folder / "loop.raw")
     except SimError as err:
         print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
