@@ -89,7 +89,7 @@ def header_lines(corner, beh, params):
         lines.append(f".include {ROOT / 'model/behav_blocks.sp'}")
     lines += [f".param {k}={v}" for k, v in params.items()]
     lines.append(".options method=trap")
-    lines.append("* supply, ramped so that the ring starts")
+    lines.append("* supply, ramped from zero (the run starts from uic: TSPC flops have no DC operating point)")
     lines.append("vdd vdd 0 pwl(0 0 100p {vdd})")
     return lines
 
@@ -109,7 +109,7 @@ def sweep_deck(corner, beh, params, codes, tstop):
             level = "{vdd}" if (value >> k) & 1 else "0"
             lines.append(f"vs_{bit} s_{bit} 0 pwl(0 0 100p {level})")
             lines.append(f"rs_{bit} s_{bit} l{bit} {{1k*rscale}}")
-    lines += [f".tran 1p {tstop} 0 {TMAX}", ".control", "set filetype=binary", "run",
+    lines += [f".tran 1p {tstop} 0 {TMAX} uic", ".control", "set filetype=binary", "run",
               "write sweep.raw v(dcoa)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -211,7 +211,7 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
     lines += analog_blocks(beh)
     lines += logic_lines(corner, presets, t_close)
     if not samples:
-        lines += [f".tran 1p {tstop:.6e} 0 {TMAX}", ".control", "set filetype=binary", "run",
+        lines += [f".tran 1p {tstop:.6e} 0 {TMAX} uic", ".control", "set filetype=binary", "run",
                   f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     ebits = " + ".join(f"{1 << k}*(v(oe{k}) > vdd/2)" for k in range(6))
@@ -223,7 +223,7 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
         f"compose ts values {times}",
         "let k = 0", "let quiet = 0", "let settled = -1", "let done = 0", "let tend = 0",
         f"stop when time > {samples[0] + 4 * T_REF:.6e}",
-        f"tran 1p {tstop:.6e} 0 {TMAX}",
+        f"tran 1p {tstop:.6e} 0 {TMAX} uic",
         "while done = 0",
         "  let tnow = time[length(time)-1]",
         f"  while (k < {SETTLE_MAX}) & (settled < 0)",
