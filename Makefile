@@ -9,7 +9,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard cells/*.sym) cells/xschemrc
 
-.PHONY: all setup netlists build test signoff loop behav dualpath clean
+.PHONY: all setup netlists build test signoff loop loop-full behav dualpath clean
 all: loop
 
 # Python packages the benches import (numpy, scipy, matplotlib), installed where missing.
@@ -55,3 +55,8 @@ dualpath: build
 
 clean:
 	rm -rf build
+
+# The whole transistor loop at another corner, by hand (over an hour a corner): make loop-full CORNER=ss
+CORNER ?= ss
+loop-full: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --full --out build/runs/loop_$(CORNER)

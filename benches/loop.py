@@ -99,9 +99,14 @@ def code_value(name, width, codes):
 
 
 def sweep_deck(corner, beh, params, codes, tstop):
-    """The loop's deck with the logic replaced by code sources through 1 kohm: for the DCO sweep."""
+    """The DCO of the loop's deck with its real next stages, for the sweep: the code buffers fed by code
+    sources through 1 kohm in place of the logic, the divider, the retime flop, the output buffer into
+    the spine, and on OUTB the TDC's line-input mux (cell calmux, the only gate that the TDC's DCO port
+    reaches) with REF running through it and the lead-in stage after it, as in spice/tdc.sp."""
     lines = header_lines(corner, beh, {**params, "ref_td": "0.5n"})
-    lines += analog_blocks(beh)
+    lines += [line for line in analog_blocks(beh) if not line.startswith("xtdc ")]
+    if "tdc" not in beh:
+        lines += ["xsw_mux ref dcob cal sw_l0 vdd 0 calmux", "xsw_lead sw_l0 sw_m0 sw_l1 vdd 0 tdc_stage"]
     lines.append("* code sources through 1 kohm, in place of the logic")
     for name, width in CODE_BITS:
         value = code_value(name, width, codes)
@@ -312,6 +317,7 @@ def main():
     ap.add_argument("--behavioural", default="", help="blocks to run behavioural, or 'all'")
     ap.add_argument("--out", help="run folder when run by hand")
     ap.add_argument("--cycles", type=int, default=SETTLE_MAX + HELD, help="reference cycles after closure")
+    ap.add_argument("--full", action="store_true", help="the whole transistor loop at ss or ff too")
     ap.add_argument("--no-stop", action="store_true", help="run all cycles, without the settle detector")
     ap.add_argument("--i-offset", type=int, default=0, help="integral preset offset (dual-path run)")
     ap.add_argument("--step", type=float, default=STEP_LSB, help="phase step at closure, TDC steps")
@@ -329,32 +335,64 @@ def main():
     try:
         presets = dco_sweep(corner, beh, params, log)
         presets["i"] = min(127, max(0, presets["i"] + args.i_offset))
+        if corner.name != "tt" and not args.full and not beh:
+            # The whole transistor loop takes over an hour a corner here (about 20 s a simulated ns),
+            # over the plan's 30 minutes: at ss and ff the specification's two-run form takes its
+            # place, and that is not built yet. The sweep's figures are printed; the loop's are not.
+            for line in log:
+                print(line)
+            print(f"preset_band = {presets['band']}")
+            print(f"preset_i = {presets['i']}")
+            print(f"preset_ferr_mhz = {(presets['f15'] - F_OUT) / 1e6:.3f}")
+            print(f"kp_mhz = {presets['kp'] / 1e6:.4f}")
+            print(f"ki_mhz = {presets['ki'] / 1e6:.4f}")
+            print(f"loop: no closed-loop run at {corner.name}: the transistor loop exceeds 30 minutes a "
+                  f"corner and the two-run form that serves at ss and ff is not built yet "
+                  f"(make loop-full CORNER={corner.name} runs the whole loop by hand)", file=sys.stderr)
+            sys.exit(3)
         # Pre-run: the loop held in its preset, for the divider's phase and the TDC step.
         t_pre = 10.5e-9
-        tap_probes = [] if "tdc" in beh else TAPS
-        probes = ["v(divr)", "v(ref)"] + tap_probes
+        tap_probes = [] if "tdc" in beh else TAPS + ["v(xtdc.ck)"]
+        probes = ["v(divr)", "v(ref)", "v(dcoa)"] + tap_probes
         _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes),
                                  "prerun")
         w = read_raw(corner.folder / "loop.raw")
         t = w["time"]
         dv = crossings(t, w["v(divr)"], corner.vdd / 2)
-        dv = dv[dv > 4e-9]
+        dv = dv[dv > 3e-9]
         if len(dv) < 2:
             raise SimError("pre-run: fewer than two DIVR edges")
+        # The DCO's frequency at the preset codes (P = 15) in the whole deck, from its edges: the
+        # sweep's deck loads OUTB with the TDC's input mux alone, so the integrator's preset is taken
+        # from this frequency, and the sweep's miss is printed (design review R3).
+        da = crossings(t, w["v(dcoa)"], corner.vdd / 2)
+        da = da[da > 3e-9]
+        f_loop = (len(da) - 1) / (da[-1] - da[0])
+        presets["sweep_miss"] = presets["f15"] - f_loop
+        presets["s"] = (F_OUT - f_loop) / presets["kp"]
+        if abs(presets["s"]) > 14:
+            raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
+                           f"proportional codes away")
+        presets["f_loop"] = f_loop
         if "tdc" in beh:
+            # Stand-ins: tap k crosses k steps after REF at the refbuf's output; DIVR clocks directly.
             step = params["beh_d"]
+            refx = crossings(t, w["v(ref)"], corner.vdd / 2)
+            tap0, ck_delay = refx[0] - (0.5e-9 + 50e-12), 0.0
         else:
-            step = tdc_step_from_taps(t, w, tap_probes, corner.vdd, dv[-1])
-        # REF's rising edge at the line input leads the next DIVR edge by (16 + step) TDC steps.
-        refx = crossings(t, w["v(ref)"], corner.vdd / 2)
-        ref_delay = refx[0] - (0.5e-9 + 50e-12)           # refbuf delay from the source's mid-edge
-        t_div = dv[-1] + (dv[-1] - dv[-2])                  # next DIVR edge
+            # From the source's mid-edge to the taps (tap0 + k * step), and DIVR to the flops' clock.
+            step, tap0 = tdc_line_from_taps(t, w, corner.vdd, dv[-1])
+            ck = crossings(t, w["v(xtdc.ck)"], corner.vdd / 2)
+            ck_delay = float(np.median([ck[ck > d][0] - d for d in dv[-2:] if len(ck[ck > d])]))
+        t_divp = N_DIV / f_loop                              # DIVR's period at the preset codes
+        t_div = dv[-1] + t_divp                              # next DIVR edge
         while t_div < t_pre + 2e-9:
-            t_div += dv[-1] - dv[-2]
+            t_div += t_divp
         # RSTN is released through two REFB flops: the first update reads the DIVR edge two reference
         # cycles after the first one past t_close.
-        t_div += 2 * (dv[-1] - dv[-2])
-        t_ref = t_div - (16.5 + args.step) * step - ref_delay  # mid-bin; source mid-edge time
+        t_div += 2 * t_divp
+        # The flops then read code c = 16 + step: the clock lands mid-way between taps c and c + 1.
+        t_ref = t_div + ck_delay - tap0 - (16.5 + args.step) * step   # the source's mid-edge
         ref_td = (t_ref - 50e-12) % T_REF
         t_close = t_ref - 2 * T_REF - 1e-9
         tstop = t_close + (args.cycles + 4.5) * T_REF
@@ -401,7 +439,6 @@ def main():
     spur = tie_spur(ck, F_REF) if len(ck) > 100 else 0.0
     devices = count_devices(corner, beh)
     wall = time.time() - start
-    f_preset = presets["f15"] + presets["kp"] * (round(presets["s"]))
     record = {"corner": corner.name, "behavioural": sorted(beh), "presets": presets, "e": e.tolist(),
               "p": p.tolist(), "i": icode.tolist(), "q": q.tolist(), "settle": settle,
               "t_close": t_close, "wall_loop_s": wall_loop, "wall_pre_s": wall_pre}
@@ -414,7 +451,8 @@ def main():
     print(f"phase_step_lsb = {int(e[0]) if len(e) else 0}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power:.3f}")
-    print(f"preset_ferr_mhz = {(presets['f15'] - F_OUT) / 1e6:.3f}")
+    # The sweep's preset, taken into the whole deck, misses by this; the pre-run's reading takes it out.
+    print(f"preset_ferr_mhz = {presets['sweep_miss'] / 1e6:.3f}")
     print(f"preset_band = {presets['band']}")
     print(f"preset_i = {presets['i']}")
     print(f"preset_s_codes = {presets['s']:.3f}")
@@ -429,23 +467,27 @@ def main():
               file=sys.stderr)
 
 
-TAP_INDEX = list(range(4, 29, 4))   # line taps L4 .. L28 of the TDC (one polarity)
+TAP_INDEX = list(range(4, 33, 4))   # line taps L4 .. L32 of the TDC: flop k samples tap L(k+1)
 TAPS = [f"v(xtdc.l{k})" for k in TAP_INDEX]
 
 
-def tdc_step_from_taps(t, w, probes, vdd, t_after):
-    """The TDC step of the corner: the slope of the tap crossing times of REF's last rising edge that
-    ran down the line before T_AFTER, against the tap index."""
+def tdc_line_from_taps(t, w, vdd, t_after):
+    """The TDC line at the corner, from REF's last rising edge that ran down it before T_AFTER: the step
+    (slope of the tap crossing times against the tap index) and the time from the reference source's
+    mid-edge to tap 0 of that fit."""
     refx = crossings(t, w["v(ref)"], vdd / 2, rising=True)
     t_ref = refx[refx < t_after - 0.3e-9][-1]
+    period = refx[1] - refx[0]
+    t_src = 0.5e-9 + 50e-12 + round((t_ref - 0.55e-9) / period) * period
     times = []
-    for p in probes:
+    for p in TAPS:
         x = crossings(t, w[p], vdd / 2, rising=None)
         x = x[x > t_ref]
         if not len(x):
             raise SimError(f"pre-run: no edge on {p}")
         times.append(x[0])
-    return float(np.polyfit(TAP_INDEX, times, 1)[0])
+    slope, offset = np.polyfit(TAP_INDEX, times, 1)
+    return float(slope), float(offset - t_src)
 
 
 if __name__ == "__main__":
