@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Post script of bench "dco": frequencies of every band and phase, then the DCO's figures.
+
+Reads dco_wave.txt (time, the ring nodes NA, NB, NC, i(vdco), OUTC) that benches/dco.sp writes, and the
+phase timing from the deck's `.param` lines. Each phase's frequency comes from the rising mid-swing
+crossings of the three ring nodes after a settling time (the codes pass a code buffer; a band step also
+moves the rails). The three stages are identical, so the nodes rise a third of a period apart whatever
+the rise and fall delays: merged, their crossings give three edges a period. Prints `name = number`
+lines and writes dco_bands.csv (one row per band) next to the waveform for benches/plot_dco.py.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+F_TARGET = 6.5e9
+SETTLE_A = 0.45e-9   # after a band step (codebuf edge into the largest gates, rails)
+SETTLE = 0.30e-9     # after an integral or proportional step
+SETTLE_MIN = 0.15e-9  # the least: the code buffer's delay and one stage of the ring
+T_LEAD = 1.0e-9      # f_min's window opens this long before the codes start (the ring has left its
+                     # metastable start by 3 ns at ss, and its first periods run fast)
+
+
+def spice_num(text):
+    m = re.fullmatch(r'([-+0-9.eE]+)([a-zA-Z]*)', text.strip())
+    scale = {'': 1, 'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9}
+    return float(m.group(1)) * scale[m.group(2).lower()]
+
+
+def deck_params(path):
+    """Plain numeric .param values of the deck (t0, ta, tp)."""
+    par = {}
+    for line in open(path):
+        if line.lower().startswith('.param'):
+            for name, val in re.findall(r'(\w+)=([-+0-9.eE]+[a-zA-Z]*)(?=\s|$)', line):
+                try:
+                    par[name] = spice_num(val)
+                except (KeyError, AttributeError):
+                    pass
+    return par
+
+
+def crossings(t, v, th, rising=True):
+    if rising:
+        idx = np.where((v[:-1] < th) & (v[1:] >= th))[0]
+    else:
+        idx = np.where((v[:-1] > th) & (v[1:] <= th))[0]
+    return t[idx] + (th - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+
+
+def freq(edges, t1, t2, t_min):
+    """Mean frequency between t1 and t2 from the merged rising crossings of the three ring nodes
+    (three a period). Where a slow band leaves less than a third of a period after the settling time,
+    the window opens earlier, down to t_min (the phase start plus the code buffer's delay)."""
+    for start in (t1, (t1 + t_min) / 2, t_min):
+        c = edges[(edges >= start) & (edges <= t2)]
+        if len(c) >= 4:      # whole periods where there are enough edges
+            n = 3 * ((len(c) - 1) // 3)
+            return n / 3 / (c[n] - c[0])
+        if len(c) >= 2:
+            return (len(c) - 1) / 3 / (c[-1] - c[0])
+    return float('nan')
+
+
+def main():
+    run = os.environ.get('SIGNOFF_DIR', '.')
+    wave = os.path.join(run, 'dco_wave.txt')
+    if not os.path.exists(wave):
+        wave = 'dco_wave.txt'
+    deck = os.path.join(run, 'run.sp')
+    if not os.path.exists(deck):
+        deck = 'benches/dco.sp'
+    par = deck_params(deck)
+    t0, ta, tp = par['t0'], par['ta'], par['tp']
+    tb = ta + 3 * tp
+    vdd = float(os.environ.get('SIGNOFF_VDD', '0.7'))
+    d = np.loadtxt(wave, skiprows=1)
+    t, i = d[:, 0], d[:, 4]
+    th = vdd / 2
+    edges = np.sort(np.concatenate([crossings(t, d[:, k], th) for k in (1, 2, 3)]))
+
+    rows = []  # band, fA (I=0,P=0), fB (I=127,P=0), fC (I=127,P=30), fD (I=64,P=0), p_D (W)
+    for b in range(64):
+        s = t0 + b * tb
+        starts = [s, s + ta, s + ta + tp, s + ta + 2 * tp]
+        ends = [s + ta, s + ta + tp, s + ta + 2 * tp, s + tb]
+        settles = [SETTLE_A, SETTLE, SETTLE, SETTLE]
+        if b == 0:
+            starts[0] = t0 - T_LEAD  # every bank is slowest from the start on: a longer window
+        f = [freq(edges, a + w, e, a + SETTLE_MIN) for a, e, w in zip(starts, ends, settles)]
+        m = (t >= starts[3] + SETTLE) & (t <= ends[3])
+        p = -np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]) * vdd if m.sum() > 2 else float('nan')
+        rows.append([b] + f + [p])
+    rows = np.array(rows)
+    np.savetxt(os.path.join(run, 'dco_bands.csv'), rows, delimiter=',',
+               header='band,f_i0_p0_hz,f_i127_p0_hz,f_i127_p30_hz,f_i64_p0_hz,p_i64_w', comments='')
+
+    fA, fB, fC, fD, pD = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4], rows[:, 5]
+    f_min = fA[0]
+    f_max = fC[63]
+    # overlap of adjacent bands, as a share of the narrower band's span (I = 0 to 127)
+    span = fB - fA
+    ov = [(fB[b] - fA[b + 1]) / min(span[b], span[b + 1]) * 100 for b in range(63)]
+    worst = int(np.nanargmin(ov)) if not np.all(np.isnan(ov)) else 0
+    # the band nearest 6.5 GHz: 6.5 GHz inside its span, the integral code nearest mid-scale
+    best, i65, b65 = None, float('nan'), -1
+    for b in range(64):
+        if not (fA[b] <= F_TARGET <= fB[b]):
+            continue
+        # integral code at 6.5 GHz, piecewise linear through I = 0, 64, 127
+        if F_TARGET <= fD[b]:
+            ic = 64 * (F_TARGET - fA[b]) / (fD[b] - fA[b])
+        else:
+            ic = 64 + 63 * (F_TARGET - fD[b]) / (fB[b] - fD[b])
+        if best is None or abs(ic - 63.5) < best:
+            best, i65, b65 = abs(ic - 63.5), ic, b
+    if b65 >= 0:
+        ki = (fB[b65] - fA[b65]) / 127
+        kp = (fC[b65] - fB[b65]) / 30
+        p65 = pD[b65]
+    else:
+        ki = kp = p65 = float('nan')
+    # band step and integral span as shares of frequency, worst over bands
+    step_pct = (fA[1:] / fA[:-1] - 1) * 100
+    ratio = span[:-1] / (fA[1:] - fA[:-1])
+    kp_all = (fC - fB) / 30
+
+    print(f'f_min_ghz = {f_min / 1e9:.4f}')
+    print(f'f_max_ghz = {f_max / 1e9:.4f}')
+    print(f'overlap_pct = {np.nanmin(ov):.2f}')
+    print(f'overlap_worst_band = {worst}')
+    print(f'band_65 = {b65}')
+    print(f'i_65 = {i65:.1f}')
+    print(f'kp_mhz = {kp / 1e6:.4f}')
+    print(f'ki_mhz = {ki / 1e6:.4f}')
+    print(f'p_65_mw = {p65 * 1e3:.3f}')
+    print(f'band_step_max_pct = {np.nanmax(step_pct):.3f}')
+    print(f'band_step_min_pct = {np.nanmin(step_pct):.3f}')
+    print(f'ispan_over_step_min = {np.nanmin(ratio):.3f}')
+    print(f'kp_max_mhz = {np.nanmax(kp_all[fC <= 6.7e9]) / 1e6 if np.any(fC <= 6.7e9) else float("nan"):.4f}')
+    print(f'bands_measured = {int(np.sum(np.isfinite(rows[:, 1:5]).all(axis=1)))}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
