@@ -332,85 +332,94 @@ def main():
     log = []
     params = {"beh_f0": 6.45e9, "beh_kb": 0.027, "beh_ki": 4e6, "beh_kp": 1e6, "beh_d": 8e-12,
               "beh_n": N_DIV}
-    try:
-        presets = dco_sweep(corner, beh, params, log)
-        presets["i"] = min(127, max(0, presets["i"] + args.i_offset))
-        if corner.name != "tt" and not args.full and not beh:
-            # The whole transistor loop takes over an hour a corner here (about 20 s a simulated ns),
-            # over the plan's 30 minutes: at ss and ff the specification's two-run form takes its
-            # place, and that is not built yet. The sweep's figures are printed; the loop's are not.
+    global TMAX
+    for attempt in (1, 2):
+        try:
+            presets = dco_sweep(corner, beh, params, log)
+            presets["i"] = min(127, max(0, presets["i"] + args.i_offset))
+            if corner.name != "tt" and not args.full and not beh:
+                # The whole transistor loop takes over an hour a corner here (about 20 s a simulated ns),
+                # over the plan's 30 minutes: at ss and ff the specification's two-run form takes its
+                # place, and that is not built yet. The sweep's figures are printed; the loop's are not.
+                for line in log:
+                    print(line)
+                print(f"preset_band = {presets['band']}")
+                print(f"preset_i = {presets['i']}")
+                print(f"preset_ferr_mhz = {(presets['f15'] - F_OUT) / 1e6:.3f}")
+                print(f"kp_mhz = {presets['kp'] / 1e6:.4f}")
+                print(f"ki_mhz = {presets['ki'] / 1e6:.4f}")
+                print(f"loop: no closed-loop run at {corner.name}: the transistor loop exceeds 30 minutes a "
+                      f"corner and the two-run form that serves at ss and ff is not built yet "
+                      f"(make loop-full CORNER={corner.name} runs the whole loop by hand)", file=sys.stderr)
+                sys.exit(3)
+            # Pre-run: the loop held in its preset, for the divider's phase and the TDC step.
+            t_pre = 10.5e-9
+            tap_probes = [] if "tdc" in beh else TAPS + ["v(xtdc.ck)"]
+            probes = ["v(divr)", "v(ref)", "v(dcoa)"] + tap_probes
+            _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes),
+                                     "prerun")
+            w = read_raw(corner.folder / "loop.raw")
+            t = w["time"]
+            dv = crossings(t, w["v(divr)"], corner.vdd / 2)
+            dv = dv[dv > 3e-9]
+            if len(dv) < 2:
+                raise SimError("pre-run: fewer than two DIVR edges")
+            # The DCO's frequency at the preset codes (P = 15) in the whole deck, from its edges: the
+            # sweep's deck loads OUTB with the TDC's input mux alone, so the integrator's preset is taken
+            # from this frequency, and the sweep's miss is printed (design review R3).
+            da = crossings(t, w["v(dcoa)"], corner.vdd / 2)
+            da = da[da > 3e-9]
+            f_loop = (len(da) - 1) / (da[-1] - da[0])
+            presets["sweep_miss"] = presets["f15"] - f_loop
+            presets["s"] = (F_OUT - f_loop) / presets["kp"]
+            if abs(presets["s"]) > 14:
+                raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
+                               f"proportional codes away")
+            presets["f_loop"] = f_loop
+            if "tdc" in beh:
+                # Stand-ins: tap k crosses k steps after REF at the refbuf's output; DIVR clocks directly.
+                step = params["beh_d"]
+                refx = crossings(t, w["v(ref)"], corner.vdd / 2)
+                tap0, ck_delay = refx[0] - (0.5e-9 + 50e-12), 0.0
+            else:
+                # From the source's mid-edge to the taps (tap0 + k * step), and DIVR to the flops' clock.
+                step, tap0 = tdc_line_from_taps(t, w, corner.vdd, dv[-1])
+                ck = crossings(t, w["v(xtdc.ck)"], corner.vdd / 2)
+                ck_delay = float(np.median([ck[ck > d][0] - d for d in dv[-2:] if len(ck[ck > d])]))
+            t_divp = N_DIV / f_loop                              # DIVR's period at the preset codes
+            t_div = dv[-1] + t_divp                              # next DIVR edge
+            while t_div < t_pre + 2e-9:
+                t_div += t_divp
+            # RSTN is released through two REFB flops: the first update reads the DIVR edge two reference
+            # cycles after the first one past t_close.
+            t_div += 2 * t_divp
+            # The flops then read code c = 16 + step: the clock lands mid-way between taps c and c + 1.
+            t_ref = t_div + ck_delay - tap0 - (16.5 + args.step) * step   # the source's mid-edge
+            ref_td = (t_ref - 50e-12) % T_REF
+            t_close = t_ref - 2 * T_REF - 1e-9
+            tstop = t_close + (args.cycles + 4.5) * T_REF
+            # Mid-cycle sample times: cycle 0 is the fourth REFB rising edge after t_close, and REFB rises
+            # as the reference source falls (its falling edge starts 2.0 ns after its rising edge).
+            refb_rise = [ref_td + 2.05e-9 + j * T_REF for j in range(int(tstop / T_REF) + 2)]
+            refb_rise = [x for x in refb_rise if x > t_close][3:]
+            samples = [x + 1.5e-9 for x in refb_rise[:SETTLE_MAX + HELD]] if not args.no_stop else None
+            probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)"] + [f"v({n})" for n in
+                      bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7) + bits("lb", 6)])
+            _, wall_loop = corner.run(loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes,
+                                                samples), "loop")
+            w = read_raw(corner.folder / "loop.raw")
+            break
+        except SimError as err:
+            # The kit can abort with "timestep too small" at a 3 ps maximum step: everything is run
+            # again at 2 ps, once (the sweep and the pre-run too, so that presets and loop agree).
+            if attempt == 1 and "timestep too small" in str(err).lower():
+                log.append(f"loop: {err}; all runs again at a 2 ps maximum step")
+                TMAX = "2p"
+                continue
+            print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
             for line in log:
-                print(line)
-            print(f"preset_band = {presets['band']}")
-            print(f"preset_i = {presets['i']}")
-            print(f"preset_ferr_mhz = {(presets['f15'] - F_OUT) / 1e6:.3f}")
-            print(f"kp_mhz = {presets['kp'] / 1e6:.4f}")
-            print(f"ki_mhz = {presets['ki'] / 1e6:.4f}")
-            print(f"loop: no closed-loop run at {corner.name}: the transistor loop exceeds 30 minutes a "
-                  f"corner and the two-run form that serves at ss and ff is not built yet "
-                  f"(make loop-full CORNER={corner.name} runs the whole loop by hand)", file=sys.stderr)
-            sys.exit(3)
-        # Pre-run: the loop held in its preset, for the divider's phase and the TDC step.
-        t_pre = 10.5e-9
-        tap_probes = [] if "tdc" in beh else TAPS + ["v(xtdc.ck)"]
-        probes = ["v(divr)", "v(ref)", "v(dcoa)"] + tap_probes
-        _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes),
-                                 "prerun")
-        w = read_raw(corner.folder / "loop.raw")
-        t = w["time"]
-        dv = crossings(t, w["v(divr)"], corner.vdd / 2)
-        dv = dv[dv > 3e-9]
-        if len(dv) < 2:
-            raise SimError("pre-run: fewer than two DIVR edges")
-        # The DCO's frequency at the preset codes (P = 15) in the whole deck, from its edges: the
-        # sweep's deck loads OUTB with the TDC's input mux alone, so the integrator's preset is taken
-        # from this frequency, and the sweep's miss is printed (design review R3).
-        da = crossings(t, w["v(dcoa)"], corner.vdd / 2)
-        da = da[da > 3e-9]
-        f_loop = (len(da) - 1) / (da[-1] - da[0])
-        presets["sweep_miss"] = presets["f15"] - f_loop
-        presets["s"] = (F_OUT - f_loop) / presets["kp"]
-        if abs(presets["s"]) > 14:
-            raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
-                           f"proportional codes away")
-        presets["f_loop"] = f_loop
-        if "tdc" in beh:
-            # Stand-ins: tap k crosses k steps after REF at the refbuf's output; DIVR clocks directly.
-            step = params["beh_d"]
-            refx = crossings(t, w["v(ref)"], corner.vdd / 2)
-            tap0, ck_delay = refx[0] - (0.5e-9 + 50e-12), 0.0
-        else:
-            # From the source's mid-edge to the taps (tap0 + k * step), and DIVR to the flops' clock.
-            step, tap0 = tdc_line_from_taps(t, w, corner.vdd, dv[-1])
-            ck = crossings(t, w["v(xtdc.ck)"], corner.vdd / 2)
-            ck_delay = float(np.median([ck[ck > d][0] - d for d in dv[-2:] if len(ck[ck > d])]))
-        t_divp = N_DIV / f_loop                              # DIVR's period at the preset codes
-        t_div = dv[-1] + t_divp                              # next DIVR edge
-        while t_div < t_pre + 2e-9:
-            t_div += t_divp
-        # RSTN is released through two REFB flops: the first update reads the DIVR edge two reference
-        # cycles after the first one past t_close.
-        t_div += 2 * t_divp
-        # The flops then read code c = 16 + step: the clock lands mid-way between taps c and c + 1.
-        t_ref = t_div + ck_delay - tap0 - (16.5 + args.step) * step   # the source's mid-edge
-        ref_td = (t_ref - 50e-12) % T_REF
-        t_close = t_ref - 2 * T_REF - 1e-9
-        tstop = t_close + (args.cycles + 4.5) * T_REF
-        # Mid-cycle sample times: cycle 0 is the fourth REFB rising edge after t_close, and REFB rises
-        # as the reference source falls (its falling edge starts 2.0 ns after its rising edge).
-        refb_rise = [ref_td + 2.05e-9 + j * T_REF for j in range(int(tstop / T_REF) + 2)]
-        refb_rise = [x for x in refb_rise if x > t_close][3:]
-        samples = [x + 1.5e-9 for x in refb_rise[:SETTLE_MAX + HELD]] if not args.no_stop else None
-        probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)"] + [f"v({n})" for n in
-                  bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7) + bits("lb", 6)])
-        _, wall_loop = corner.run(loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes,
-                                            samples), "loop")
-        w = read_raw(corner.folder / "loop.raw")
-    except SimError as err:
-        print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
-        for line in log:
-            print(line, file=sys.stderr)
-        sys.exit(1)
+                print(line, file=sys.stderr)
+            sys.exit(1)
     t = w["time"]
     vdd = corner.vdd
     rb = crossings(t, w["v(refb)"], vdd / 2)

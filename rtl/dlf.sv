@@ -9,9 +9,9 @@
 // integral code at an end can't wind it up; y is 24 bits, so |y| < 2048 codes never wraps.
 // While run = 0 (reset), s loads s_init each edge: the preset, or 0.
 module dlf #(
-  parameter real A     = 1.30,    // proportional gain, P codes per TDC code
-  parameter real B     = 0.0163,  // integral gain, P codes per TDC code per reference cycle
-  parameter real KI_KP = 4.0,     // one integral code in P codes
+  parameter real A     = 1.25,    // proportional gain, P codes per TDC code
+  parameter real B     = 0.0157,  // integral gain, P codes per TDC code per reference cycle
+  parameter real KI_KP = 6.6,     // one integral code in P codes
   parameter real S_LIM = 32.0     // integrator limit in P codes
 ) (
   input  logic               clk,      // REFB

@@ -7,10 +7,14 @@
 #   make cosim-smoke    tests/cases/logic_cosim_smoke.sp: P and I respond through d_cosim
 #   make logic-synth    yosys read_slang + synth of adpll_core: fails on a latch, records the cell count
 #
-# Filter gains (P codes per TDC code): override on the command line, e.g. make cosim LOGIC_A=1.12.
-LOGIC_A     ?= 1.30
-LOGIC_B     ?= 0.0163
-LOGIC_KI_KP ?= 4.0
+# Filter gains (P codes per TDC code), set for a loop gain G = 0.10 at the typical corner (design review
+# R1) from the measured TDC step D = 7.47 ps (tdc bench, tt, schematic, 20 Dec) and the proportional and
+# integral steps kp = 0.968 MHz and ki = 6.37 MHz at 6.5 GHz (dco bench, tt, schematic, 20 Dec):
+#   a = G D f^2 / (N kp) = 1.25 (f = 6.5 GHz, N = 26),  b = a G / 8 = 0.0157,  KI_KP = ki / kp = 6.6.
+# Override on the command line, e.g. make cosim LOGIC_A=1.12.
+LOGIC_A     ?= 1.25
+LOGIC_B     ?= 0.0157
+LOGIC_KI_KP ?= 6.6
 LOGIC_GAINS := -GA=$(LOGIC_A) -GB=$(LOGIC_B) -GKI_KP=$(LOGIC_KI_KP)
 
 LOGIC_CORE  := rtl/tdc_decode.sv rtl/edge_ext.sv rtl/dlf.sv rtl/dualpath.sv rtl/adpll_core.sv

@@ -255,19 +255,20 @@ module tb_logic;
     // ---------------- through both limits ----------------
     do_reset(1, 32, 64, 15, 0);
     // At saturation the integral code slews b*16/KI_KP codes a cycle (the give-back pays for each
-    // step): 63 codes in about 1000 cycles.
-    for (int n = 0; n < 1200; n++) begin
+    // step): 63 codes in about 63 * KI_KP / (16 b) cycles, 1700 with the gains of rtl/logic.mk; the
+    // bench allows twice that, and twice again for the way down through 127 codes.
+    for (int n = 0; n < 3600; n++) begin
       cycle(1, 32'hFFFF_FFFF); model_update(16);
       check_filter("saturated high", 16, 1);
       check_true("saturated high: P at its top", o_p == 30 || m_yi < 15);
     end
-    check("after 1200 cycles at +16: I at its top", o_i, 127);
-    for (int n = 0; n < 2400; n++) begin
+    check("after 3600 cycles at +16: I at its top", o_i, 127);
+    for (int n = 0; n < 7200; n++) begin
       cycle(1, 32'h0); model_update(-16);
       check_filter("saturated low", -16, 1);
       check_true("saturated low: P at its bottom", o_p == 0 || m_yi > -15);
     end
-    check("after 2400 cycles at -16: I at its bottom", o_i, 0);
+    check("after 7200 cycles at -16: I at its bottom", o_i, 0);
     // slow ramps, e = +-1: y walks through 14, 15, 16 and back with the give-back
     do_reset(1, 32, 64, 15, 0);
     for (int n = 0; n < 1500; n++) begin
