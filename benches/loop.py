@@ -208,7 +208,8 @@ def logic_lines(corner, presets, t_close):
     return lines
 
 
-def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samples=None):
+def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samples=None,
+              raw="loop.raw"):
     """The whole loop. With SAMPLES (mid-cycle times of cycles 0, 1, ...), the run stops itself once
     the error has stayed within 2 LSB for 16 cycles and 32 more are held, or after 60 unsettled cycles:
     the control script reads the logic's error e at each sample, between stops every 4 cycles."""
@@ -217,7 +218,7 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
     lines += logic_lines(corner, presets, t_close)
     if not samples:
         lines += [f".tran 1p {tstop:.6e} 0 {TMAX} uic", ".control", "set filetype=binary", "run",
-                  f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
+                  f"write {raw} {' '.join(probes)}", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     ebits = " + ".join(f"{1 << k}*(v(oe{k}) > vdd/2)" for k in range(6))
     lines.append(f"* the bench's reading of the logic's error e (signed 7 bits), for the settle detector")
@@ -252,6 +253,11 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
         "  delete all",
         "  stop when time > $&tend",
         "  resume",
+        "  let tafter = time[length(time)-1]",
+        "  if tafter <= tnow",
+        "    echo settle detector: the run did not go on past $&tnow",
+        "    let done = 1",
+        "  end",
         "end",
         f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -356,9 +362,9 @@ def main():
             t_pre = 10.5e-9
             tap_probes = [] if "tdc" in beh else TAPS + ["v(xtdc.ck)"]
             probes = ["v(divr)", "v(ref)", "v(dcoa)"] + tap_probes
-            _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes),
-                                     "prerun")
-            w = read_raw(corner.folder / "loop.raw")
+            _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes,
+                                               raw="prerun.raw"), "prerun")
+            w = read_raw(corner.folder / "prerun.raw")
             t = w["time"]
             dv = crossings(t, w["v(divr)"], corner.vdd / 2)
             dv = dv[dv > 3e-9]
