@@ -377,7 +377,9 @@ def main():
             da = da[da > 3e-9]
             f_loop = (len(da) - 1) / (da[-1] - da[0])
             presets["sweep_miss"] = presets["f15"] - f_loop
-            presets["s"] = (F_OUT - f_loop) / presets["kp"]
+            # With --i-offset the integral preset is off on purpose (the dual path at work): the
+            # integrator is preset as if it were not, so the loop has that frequency step to correct.
+            presets["s"] = (F_OUT - f_loop + args.i_offset * presets["ki"]) / presets["kp"]
             if abs(presets["s"]) > 14:
                 raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
                                f"proportional codes away")

@@ -95,21 +95,23 @@ build/signoff/tdc_C`, 20 Dec (09:16 start). Wall times with four to six other ng
 
 | figure | tt (0.7 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) |
 |---|---|---|---|
-| step_ps (mean LSB, ramp) | 7.524 | SS1 | 5.669 |
-| range_ps (sum of bins 1 to 31) | 233.26 | SS2 | 175.72 |
-| bin15 / bin16 / bin17 ps | 7.45 / 7.45 / 7.45, both ramps | SS3 | 4.91 / 6.32 / 5.61 (up 5.61 / 5.61 / 5.61, down 4.21 / 7.02 / 5.61: one fine step, 1.4 ps, apart) |
-| dnl_max_lsb | 0.010 | SS4 | 0.133 (the ramp's grid) |
-| line_dnl_max_lsb (tap crossings, 31 bins) / dnl_ramp_window_lsb (ramp, bins 14 to 17) | 0.010 / 0.010 | SS5 | 0.004 / 0.133 |
-| hysteresis_ps (mean over 32 flops, up less down) | -0.10 | SS6 | -0.19 |
-| thermometer_faults / unresolved_flops / ramp_disagree_flops | 0 / 0 / 0 | SS7 | 0 / 0 / 0 |
-| flop aperture (threshold less tap crossing), spread over fine flops | -40.5 ps, 0.08 ps | SS8 | -31.5 ps, 0.71 ps |
-| line step, phase 1 (tap crossings of VM) | 7.452 | SS9 | 5.614 |
-| power_250mhz_uw (block supply, one cycle) | 36.4 | SS10 | 47.2 |
-| ramp cycle / cycles / wall time | 745 ps / 116 / 19 min | SS11 | 616 ps / 116 / 16.5 min |
+| step_ps (mean LSB, ramp) | 7.524 | 10.513 | 5.669 |
+| range_ps (sum of bins 1 to 31) | 233.26 | 325.91 | 175.72 |
+| bin15 / bin16 / bin17 ps | 7.45 / 7.45 / 7.45, both ramps | 10.41 / 10.41 / 10.41, both ramps | 4.91 / 6.32 / 5.61 (up 5.61 / 5.61 / 5.61, down 4.21 / 7.02 / 5.61: one fine step, 1.4 ps, apart) |
+| dnl_max_lsb | 0.010 | 0.010 | 0.133 (the ramp's grid) |
+| line_dnl_max_lsb (tap crossings, 31 bins) / dnl_ramp_window_lsb (ramp, bins 14 to 17) | 0.010 / 0.010 | 0.004 / 0.010 | 0.004 / 0.133 |
+| hysteresis_ps (mean over 32 flops, up less down) | -0.10 | 0.59 | -0.19 |
+| thermometer_faults / unresolved_flops / ramp_disagree_flops | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| flop aperture (threshold less tap crossing), spread over fine flops | -40.5 ps, 0.08 ps | -51.2 ps, 0.05 ps | -31.5 ps, 0.71 ps |
+| line step, phase 1 (tap crossings of VM) | 7.452 | 10.413 | 5.614 |
+| power_250mhz_uw (block supply, one cycle) | 36.4 | 32.2 | 47.2 |
+| ramp cycle / cycles / wall time | 745 ps / 116 / 19 min | 954 ps / 116 / 24 min | 616 ps / 116 / 16.5 min |
 
-Earlier runs of the same circuit with older deck versions (fine part one LSB earlier, reltol 1e-3):
-tt step 7.501, range 232.54; ss step 10.480, range 324.89, bins 10.41 / 10.41 / 12.11 (bin 17 fell on
-the coarse part), hysteresis 0.59 ps, power 32 uW, 954 ps cycle, about 30 min.
+Earlier runs of the same circuit with an older deck (fine part one LSB earlier, reltol 1e-3): tt step
+7.501, range 232.54; ss step 10.480, range 324.89 (bin 17 fell on the coarse part there, which moved
+the fine part). The ramp's grid is 0.25 LSB, so its bins come out on that grid (10.41 ps at ss means
+10.41 +- 1.3 ps); the hysteresis per flop is only resolved to half a coarse step (0.45 LSB), its mean
+over 32 flops to about a tenth of that.
 
 The ramp resolves a threshold to an eighth of an LSB where it steps finely (bins 15 to 17 come out on
 its grid, so 7.45 ps means 7.45 +- 0.9 ps) and to about half an LSB elsewhere; the step and range
