@@ -4,7 +4,7 @@
 * threshold of the stage's first inverter (a tdc_stage with its input tied to its middle node).
 * REF's rising edge reaches every flop as a rising tap on its INP, so all 32 flops sample under the
 * same conditions, and each bin is one stage delay (one rising and one falling inverter edge, so the
-* bins do not alternate). Earlier cuts (docs/notes-tdc.md): tap k against tap k+1 gave bins in pairs
+* bins do not alternate). Earlier cuts (docs/design-notes.md, TDC): tap k against tap k+1 gave bins in pairs
 * of 10.5 and 1.5 ps (the pair's common mode at the crossing alternates); inverting stages against VM
 * gave 5 ps of hysteresis (a falling tap turns off its own input device before a close decision ends).
 * Q<k> = 1: REF's rising edge has passed stage k when DIVR rose. Q is a thermometer, lock at code 16.

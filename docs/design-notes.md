@@ -1,0 +1,493 @@
+# Design notes
+
+Each design failure with its cause and fix, and the recorded runs, block by block. Every figure names its
+run (bench, corner, date) and says where it comes from: "schematic" is the transistor netlists of the
+leaf cells (xschem, wire loads of 0.15 fF a net, ideal R and C scaled by the corner; nothing is drawn or
+extracted on this kit), "behavioural" is the stand-ins of `model/behav_blocks.sp` (design steps only,
+never a sign-off figure), "RTL" is the logic alone. No random jitter is given anywhere yet: ngspice's
+devices are silent in transient, and the jitter budget is not built.
+
+## The loop, from behavioural blocks to transistors
+
+The closed loop was first run with every analog block behavioural (`make behav`), then with one more
+block swapped for its transistors at a time. All runs: `benches/loop.py` at tt, 6.5 GHz, N = 26, phase
+step aimed at 12 TDC steps, logic in d_cosim, 20 Dec 2026.
+
+SWAP_TABLE
+
+## The loop, its benches and its runs (block loop)
+
+Every figure here names its run. "Behavioural" runs use the stand-ins of `model/behav_blocks.sp` and are
+steps of the design only; "schematic" runs use the transistor blocks (leaf cells netlisted from
+cells/*.sch, wire loads of 0.15 fF a net, nothing extracted).
+
+### The loop bench (benches/loop.py)
+
+At its corner the bench (1) sweeps the DCO in the loop's own deck with its real next stages (divider,
+retime flop, output buffer into 20 fF, and on OUTB the TDC's line-input mux with its first stage, which
+is all that the TDC's DCO port reaches), the logic replaced by code sources through 1 kohm into the code
+buffers: a binary search on the band at I = 64, then the integral code by secant steps, then P = 0 and
+30 for the proportional step; the presets are that band and I, P = 15 and the integrator s for the
+rest; (2) runs the whole deck held in its preset reset for 10.5 ns, for the divider's phase and the
+TDC step (the slope of the line's tap crossings); (3) runs the whole deck again with REF placed so that
+the first update reads a phase error of 12 TDC steps (mid-bin) and stops itself, from a control script,
+once the error has stayed within 2 LSB for 16 cycles and 32 more are held, or after 60 unsettled cycles.
+The held cycles give code_err_lsb (largest |e|), spur_dbc (the phase modulation of CLKOUT's edges at
+250 MHz, as dBc of each sideband) and power_mw (the vdd source's power: every transistor block, the
+bridges draw none).
+
+### Design failures, each with its cause and fix
+
+1. **The behavioural TDC's flops read unknown (Q at half the supply).** Cause: ngspice's names are
+   case-blind, and the stand-in's inner digital nodes q0..q31 were its analog ports Q0..Q31.
+   Fix: inner nodes dq0..dq31 (behavioural run, tt, 20 Dec).
+2. **The codes reached the DCO 1 ns after REFB.** Cause: d_cosim's default delay is 1 ns (found by the
+   logic's smoke deck), a quarter of a reference period on top of the half cycle the gain is sized for.
+   Fix: `delay=1p` on the co-simulation model in the loop deck.
+3. **The phase step at closure read 10 instead of 12 steps.** Cause: RSTN is released through two REFB
+   flops, so the first update reads the DIVR edge two cycles after the first one past t_close; REF had
+   been placed against the first. Fix: REF placed against the DIVR edge that the first update reads,
+   at the middle of the bin (behavioural run: 12).
+4. **The sweep found no frequency at band 0.** Cause: a measuring window of 1.2 to 3 ns holds too few
+   edges of the slowest band (about 1.5 GHz at tt). Fix: edges from 0.8 ns, two or more.
+5. **The transistor loop runs about 20 s a simulated nanosecond.** Cause: about 985 BSIM-CMG devices at
+   about 9 us an evaluation (OSDI), 4 Newton iterations a time point, a time point every 3 ps: a fixed
+   92-cycle run would take over 90 minutes at tt. Fix: the run stops itself once settled and held
+   (the control script reads the logic's error between stops every 4 cycles), the sweep loads OUTB
+   with the TDC's input mux and first stage only (the DCO port's real load) instead of the whole TDC
+   (12 s a sweep point instead of 60 s), a 3 ps maximum step (50 steps a DCO cycle; 2 ps and 3 ps gave
+   the same band frequency within 0.01 %).
+6. **No DC operating point.** TSPC flops and the TDC's latches have none (found by the divider's and
+   TDC's benches); every loop deck starts from `uic` with the supply ramped from zero in 100 ps.
+
+## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
+
+First cut of the loop's logic, with the sequencer, band search, calibration, lock detection and registers
+still to come. Every figure here is from the RTL (Verilator 5.046, Icarus 13.0, yosys 0.69 with
+read_slang, ngspice 45), not from a schematic; the logic has no corners.
+
+### What is built
+
+| file | module | what it does |
+|---|---|---|
+| rtl/tdc_decode.sv | tdc_decode | Q[31:0] to e = ones - 16; Q[0] = 0 gives -16 (first-tap rule); all ones gives +16; both raise sat |
+| rtl/edge_ext.sv | edge_ext | REF edges counted on REFB's falling edge, DIVR edges in Gray code; at REFB's rising edge a count difference saturates e in its direction; a difference beyond +-1 goes into an offset (slipped cycles are not paid back, as in a PFD) |
+| rtl/dlf.sv | dlf | s1 = s + b*e, y = a*e + s1, yi = floor(y + 1/2), s <= s1 - gb*KI_KP; 12 fraction bits; s held within +-32 P codes |
+| rtl/dualpath.sv | dualpath | P = clamp(yi, -15, 15) + 15; q = +1 where yi >= 15, -1 where yi <= -15; I <= clamp(I + q, 0, 127); gb = the step I took (no give-back where I is clamped) |
+| rtl/adpll_core.sv | adpll_core | two-flop release of RSTN on REFB; preset or mid-scale load while held; output register and select |
+| rtl/adpll_cosim.sv | adpll_cosim | din[73:0] / dout[32:0] in the layout the loop deck uses, gains A, B, KI_KP as parameters |
+
+Rounding: yi = floor(y + 1/2), to the nearest P code, halves upward (-14.5 reads -14, +14.5 reads 15).
+Fixed point: a = round(A * 4096), b = round(B * 4096), KI_KP the same: at the defaults a = 5325/4096,
+b = 67/4096 (+0.4 % on 0.0163), KI_KP = 4.
+Reset and preset: while RSTN is low, and for two REFB edges after it rises, the code registers load the
+preset inputs (PRESET = 1; P above 30 is taken as 30) or mid-scale (BAND 32, I 64, P 15, s 0); the
+outputs show those values directly from the start (RSTN is in the output select, so they are known
+before the first clock edge even in Icarus). The first filter update is on the third REFB rising edge
+after RSTN rises; the edge counts start equal one cycle before it.
+Sign convention: e > 0 is DIVR late; it raises P and I, so the DCO must run faster as P and I rise.
+
+### Design failures, with cause and fix
+
+1. **ngspice's d_cosim shim cannot carry the one-vector layout.** Cause: vlnggen compiles ngspice's
+   verilator_shim.cpp, which sets and reads port bits with `1 << bit` on an int: a 74-bit input (a
+   Verilator VlWide) does not compile ("macro VL_DATA passed 5 arguments"), and bits 32 and above of the
+   33-bit output would read the wrong bit. The shim also frees the Verilator context at the end of setup
+   while the model keeps using it. Fix: rtl/logic.mk writes a patched copy of the shim into
+   build/logic/shim (width-aware bit helpers, the context kept) and puts it first on vlnggen's sourcepath
+   through the build folder's .spiceinit; the patch stops the build if the installed shim changes.
+2. **vlnggen names its library after a `.v` file.** Cause: the sources are `.sv`, so it writes `.so`.
+   Fix: the recipe renames it to build/logic/adpll_cosim.so.
+3. **Outputs unknown before the first clock in Icarus.** Cause: RSTN low from time zero gives no negedge
+   event, so the release flops stay X until the first REFB edge and the output select with them. Fix: RSTN
+   itself joins the select (a reset flop is level-sensitive at power-up in silicon too).
+4. **The RTL test expected the integral code to run to its end within 200 saturated cycles.** Cause: the
+   test was wrong, the design right: with e held at +16, each integral step gives back KI_KP = 4 P codes
+   while the integrator gains b * 16 = 0.26 a cycle, so I slews 0.065 codes a cycle, about 1000 cycles for
+   63 codes. This is review finding R6 (slow acquisition through the anti-windup): the acquisition gear
+   (P at +-15, I one step a cycle, integrator frozen) comes with the sequencer. Fix of the test: 1200 and
+   2400 saturated cycles, each checked against the model. With the gains set from the measured steps
+   (KI_KP = 6.6, b = 0.0157, `rtl/logic.mk`) the slew is 63 * 6.6 / (16 * 0.0157), about 1700 cycles
+   for 63 codes, and the test failed again (I at 111 after 1200 cycles); fix: 3600 and 7200 cycles.
+5. **The test's summary was not the last line.** Cause: Verilator and Icarus print a line of their own on
+   `$finish`. Fix: the test ends by running out of events, with no `$finish`.
+
+### Recorded runs (RTL, 2026-12-20)
+
+| run | result |
+|---|---|
+| `make test-rtl` (Verilator, the earlier default gains A 1.30, B 0.0163, KI_KP 4.0) | 68060 passed, 0 failed |
+| `make test-rtl` (Verilator, gains of `rtl/logic.mk`: A 1.25, B 0.0157, KI_KP 6.6, longer saturated runs) | 125660 passed, 0 failed |
+| `make test-rtl-icarus` (Icarus) | 68060 passed, 0 failed |
+| `make test-gate` (yosys's synthesised core in Icarus) | 68048 passed, 0 failed (the filter output has no name there: 12 checks fewer) |
+| `make test-rtl LOGIC_A=1.12 LOGIC_B=0.014 LOGIC_KI_KP=3.5` | 68060 passed, 0 failed (gains overridden on the build) |
+| fault: quantizer threshold at +14 (one code inside the limiter), Verilator | 62369 passed, 5691 failed |
+| `make cosim-smoke` (ngspice 45, d_cosim, 400 ns, earlier default gains) | smoke_p_reset = 20, smoke_i_reset = 51, smoke_p_max = 30, smoke_p_end = 29, smoke_i_end = 59, smoke_band_end = 37, smoke_e_end = 16, smoke_pass = 1 |
+| d_cosim delay: REFB edge (mid-swing) to the first P bit at mid-swing, smoke deck | 7 ps with `delay=1p` (REFB mid-swing at 20.015 ns, P bit 1 at 20.022 ns); 1.006 ns with d_cosim's default delay (21.021 ns) |
+| `make logic-synth` (yosys `read_slang`, `synth -top adpll_core`) | 1000 cells, 65 flip-flops, no latch |
+
+The RTL test covers: outputs known in reset before any clock; preset load and hold (BAND, I, P, s),
+P = 31 taken as 30; y at 14, 15, 16, -14, -15, -16, 30, -30 and at the rounding halves (14.49, 14.5,
+-14.5, -14.51): P, q, I and the give-back; no give-back at I = 127 and I = 0; 3600 cycles at e = +16 and
+7200 at -16 (P never above 30, I to both ends); slow ramps at e = +-1 through both thresholds; every
+clean thermometer 0..32; every single bubble off tap 0 (within one code); the falling edge at every tap
+1..31 (-16); the count extension (a missing DIVR edge, extra edges, a difference beyond one absorbed,
+reset making the counts equal); NSEL through its register; CAL = 0. A model of the filter in integers
+follows every update and P, I, q, e, sat and s are compared each cycle.
+
+## DCO and code buffer (block dco)
+
+Every figure here comes from the transistor schematic (leaf cells netlisted from cells/*.sch, wire loads
+of 0.15 fF a net, ideal capacitors scaled by cscale); nothing is extracted, and no figure is a model's.
+
+Files: `cells/dco_stage.sch`, `cells/band_unit.sch`, `cells/int_unit.sch`, `cells/prop_unit.sch`,
+`cells/dco_tap.sch` (a new leaf cell: it must join `[library] cells` in `signoff/adpll.toml`),
+`cells/codebuf.sch`, `spice/dco.sp`, `benches/dco.sp`, `benches/dco_post.py`, `benches/plot_dco.py`,
+`docs/dco_tuning_tt.png`.
+
+### The block
+
+`.subckt dco B0 B1 B2 B3 B4 B5 I0 I1 I2 I3 I4 I5 I6 P0 P1 P2 P3 P4 OUTA OUTB OUTC VDD VSS`
+
+- A three-stage inverter ring NA -> NB -> NC -> NA (`dco_stage IN OUT VP VN VDD VSS`, 4 devices: the
+  ring inverter, 1200 + 1200 fins at l = 40 nm, and a third of the always-on header and footer, 200 fins
+  each at l = 40 nm, and a 340 fF fixed load). The inverters sit on two shared rails VP and VN, lightly
+  starved: at the 6.5 GHz band the rails are within about 60 mV of VDD and VSS.
+- Band bank (`band_unit EN NA NB NC VP VN VDD VSS`, parameter nb, 7 devices): each unit adds a header
+  and a footer leg (24 fins a unit, l = 40 nm) on the rails and takes a 30 fF capacitor off each ring
+  node (the capacitor's switch is a pmos to VDD, 32 fins a unit, on while EN = 0). Drive rises and load
+  falls together, so the band steps are nearly equal in ratio: the curve is close to a straight line on
+  a log scale (docs/dco_tuning_tt.png).
+- Integral and proportional banks (`int_unit`, `prop_unit`: `EN NA NB NC VDD VSS`, parameter nb,
+  3 devices each): a capacitor (1.2 fF and 0.237 fF a unit) from each node to a pmos switch to VDD. With
+  the switch off the capacitor stays in series with the switch's drain and the wire load, so a unit's
+  step is C^2/(C + Cx); binary weighting scales every element of the unit, so the weights stay exact.
+- Weights: the ngspice `m=` multiplier on an X line reaches the capacitors but not the OSDI (BSIM-CMG)
+  devices (checked: m = 1 and m = 10 give the same ring frequency), so it can't weight a unit. Each unit
+  cell instead takes a parameter nb (default 1 in a `.param` line that xschem writes inside the
+  subcircuit); `spice/dco.sp` sets nb = 1, 2, 4, ... on each bit's one instance. Device count stays one
+  instance a bit.
+- A higher code is a higher frequency in every bank.
+- Taps (`dco_tap IN OUT VDD VSS`, 4 devices): two inverters (4 then 12 fins) on each node, so the three
+  nodes carry the same load whatever follows: OUTA (divider and retime clock), OUTB (TDC's DCO input),
+  OUTC (output buffer).
+- Devices: ring 3 x 4 + band 6 x 7 + integral 7 x 3 + proportional 5 x 3 + taps 3 x 4 = **102**.
+- `codebuf IN OUT VDD VSS` (4 devices): 2-fin inverter, then a 12-fin inverter; one per code bit, outside
+  the dco (18 in the loop). With a 4-fin output the top band bit's gates (about 0.2 pF) took 0.8 ns to
+  switch and the band passed through band 0 at every carry (failure 4).
+
+### Bench "dco"
+
+`benches/dco.sp` (post script `benches/dco_post.py`, plot `benches/plot_dco.py`): the band counts 0..63
+in one transient, each code bit from a pulse source through 1 kohm into a codebuf; in each band four
+phases: (I, P) = (0, 0), (127, 0), (127, 30), (64, 0). Loads: OUTA into the divider's first TSPC cell
+(the only cell its port IN reaches in spice/div.sp) and the retime flop's clock (cell retime); OUTB into
+the TDC's line-input mux (cell calmux, the only gate its port DCO reaches in spice/tdc.sp, CAL = 0);
+OUTC into the output buffer (cell outbuf) into 20 fF. The post script measures each phase's frequency
+after a settling time from the rising mid-swing crossings of the three ring nodes (identical stages rise
+a third of a period apart, so the slowest bands at ss still give edges enough in a 0.6 ns window); the
+slowest frequency is read over the last nanosecond of the start-up and band 0's first phase (every bank
+is at its slowest code from the start). It writes dco_bands.csv in the run folder and prints
+f_min_ghz, f_max_ghz, overlap_pct, band_65, i_65, kp_mhz, ki_mhz, p_65_mw (DCO supply power at the
+6.5 GHz band, I = 64) and a few more.
+
+### Design failures, each with its cause and fix
+
+1. **Binary weights by `m=` did nothing.** A ring of three inverter instances with m = 10 ran at the
+   same frequency as with m = 1, while an RC with m = 10 on its capacitor's subcircuit did scale.
+   *Cause:* ngspice 45 passes an X line's m to its R, C, L and MOS elements but not to OSDI devices
+   (BSIM-CMG here). *Fix:* each unit cell has a parameter nb that multiplies its fins and capacitors,
+   with a default `.param nb=1` inside the subcircuit (an xschem code block), set on the X line.
+2. **No operating point in the bench.** gmin and source stepping failed with the divider's TSPC cell
+   on OUTA. *Cause:* the TSPC cell's dynamic nodes and the ring's metastable point leave no DC solution.
+   *Fix:* the bench's supplies ramp from 0 in 100 ps (the operating point is all zeros) and the codes
+   start counting at 5 ns.
+3. **Runs aborted with "timestep too small"** (static-code decks at band 63, tt, at 1 to 3 ns; the node
+   named changed from run to run, one was a code buffer's static node). *Cause:* the kit's devices with
+   a 3 ps maximum step (the trap in known.md); tightening reltol or itl4 alone did not always help.
+   *Fix:* a maximum step of 2 ps in the bench (1 ps and 2 ps both ran clean).
+4. **A dip to band 0 at each carry.** At band 31 -> 32 the frequency fell to 2.5 GHz for 0.8 ns
+   (tt, first full run, 20 Dec). *Cause:* the 4-fin codebuf output charged bit 5's gates (about 0.2 pF)
+   slowly while bits 0 to 4 fell at once. *Fix:* codebuf output stage 12 fins, input stage 2 fins.
+5. **The whole TDC as OUTB's load made the bench 15 s a nanosecond** (93 s for 6 ns): 584 devices,
+   static with CAL = 0. *Fix:* the bench loads OUTB with the one calmux cell that the TDC's DCO port
+   reaches, connected as in spice/tdc.sp; likewise OUTA with the divider's first cell (the others are
+   clocked by its output; the whole divider made a 12 ns run 52 s against 33 s). Wall time now about
+   20 minutes a corner with three corners at once on a shared machine.
+6. **First cut too slow at the top and with a large proportional unit** (tt, first full run with
+   stand-in loads, 20 Dec: f_max 10.95 GHz, kp 1.36 MHz at the 6.5 GHz band 49). *Fix:* fixed node load
+   390 -> 340 fF, proportional unit capacitor 0.30 -> 0.25 fF.
+7. **Slow bands at ss not measured, and f_min read during start-up.** At ss the bands under 1.3 GHz left
+   less than a period of OUTC in a phase's window (18 of 64 bands unresolved), and the first f_min read
+   (1.53 GHz at ss, 1.89 at tt) took in the ring's first periods: at ss the ring left its metastable
+   start only at 2.5 ns and ran its first period at 1.8 GHz, against 1.08 GHz settled (run of 08:19).
+   *Fix:* frequency from the merged rising crossings of the three ring nodes (three edges a period);
+   codes start at 5 ns and f_min is read from 4 ns on (a check deck at ss: 1.054 GHz).
+
+### Recorded runs
+
+All runs: schematic, bench "dco", 20 Dec 2026. Wall time is one ngspice thread, with other benches
+running on the same machine.
+
+Earlier cut (fixed load 340 fF, integral unit 1.1 fF, proportional unit 0.25 fF, codebuf 2/12 fins),
+with stand-in loads for the retime flop (two 2-fin inverters) and the output buffer (3-9-27 fins):
+
+| corner | f_min GHz | f_max GHz | overlap % | band_65 | i_65 | kp MHz | ki MHz | P at 6.5 GHz mW | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.893 | 11.85 | 40.9 | 47 | 62.7 | 1.03 | 5.89 | 8.66 | 17.9 min |
+| ss | (below 1.3: not resolved) | 7.29 | 53.7 (bands 9 to 63) | 62 | 69.4 | 1.53 | 8.21 | 5.44 | 17.1 min |
+| ff | 3.360 | 19.00 | 33.8 | 25 | 46.3 | 0.59 | 3.47 | 12.44 | 20.6 min |
+
+From it: kp at ss over 1.5 MHz (proportional unit 0.25 -> 0.237 fF); the integral span only 1.5 band
+steps at ff's slowest bands (integral unit 1.1 -> 1.2 fF).
+
+Final cut (the files as they stand): real loads (divider's first tspc23 cell and the retime flop on
+OUTA, the TDC's calmux on OUTB, outbuf into 20 fF on OUTC), run `signoff sim signoff/adpll.toml dco -j 3`
+of 08:43, three corners at once, 22.5 minutes for all three. All 64 bands resolved at every corner.
+
+| corner | f_min GHz | f_max GHz | overlap % (worst band) | band_65 | i_65 | kp MHz | ki MHz | P at 6.5 GHz mW |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.828 | 11.85 | 43.96 (0) | 47 | 67.7 | 0.968 | 6.37 | 8.66 |
+| ss | 1.054 | 7.286 | 42.22 (3) | 62 | 72.9 | 1.453 | 8.76 | 5.45 |
+| ff | 3.344 | 18.99 | 40.08 (0) | 25 | 53.5 | 0.538 | 3.79 | 12.36 |
+
+Rows: dco_low_end (at most 3.8 GHz) met, worst 3.344 at ff; dco_high_end (at least 6.7 GHz) met, worst
+7.286 at ss; band_overlap (at least 25 %) met, worst 40.08 at ff. Band steps 2.3 to 3.3 % at tt and ff;
+at ss 1.30 % then 3.86 % at the carry into band 32 (band 32's first phase not quite settled, see below).
+The integral span is 1.67 to 1.8 band steps at the slowest bands (tt, ff, and ss bands 0 to 3), two or
+more above them. P at 6.5 GHz is the DCO's own supply (ring, banks, taps), I = 64, P = 0.
+docs/dco_tuning_tt.png is drawn from this run's tt folder by `python3 benches/plot_dco.py`.
+
+### Open items
+
+- Integral span against the design rule of two band steps: 1.67 at ff's (and tt's) slowest bands; the
+  row's 25 % holds with 40 %. A larger integral unit would break the rule that it stays under a quarter
+  of the proportional span (ki/kp is 6.6 at tt, 7.0 at ff, 6.0 at ss, against 7.5).
+- At ss 6.5 GHz sits at band 62 of 63 (i_65 = 73): the range holds the row (7.29 GHz) but leaves one
+  band above the operating point at ss.
+- ff runs 12.4 mW at 6.5 GHz (tt 8.7 mW).
+- The carry into band 32 settles in about 0.5 ns at ss; the bench's 0.45 ns settling reads band 32 low
+  by about 1 % there.
+- Phase noise and the flicker corner are not simulated here (the jitter budget's part).
+
+## TDC (block tdc)
+
+Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch` (leaf cells, all three already in
+`signoff/adpll.toml`'s `[library]`; no other cell is needed), `spice/tdc.sp` (the block),
+`benches/tdc.sp` and `benches/tdc_post.py` (bench "tdc").
+
+### The block
+
+`.subckt tdc REF DIVR DCO CAL Q0 Q1 ... Q31 VDD VSS`
+
+- REF (or, with CAL = 1, the DCO) passes a 2:1 mux (calmux) to L0, then 33 non-inverting line stages
+  (tdc_stage, two inverters each); stage k drives tap L<k+1>. Stage 32 is only the load that L32
+  would see further down the line.
+- 32 sense-amplifier flops (saff): flop k compares tap L<k+1> (on INP) with VM (on INN), the switching
+  threshold of the stage's first inverter (one more tdc_stage with its input tied to its middle node,
+  20 fF decoupling against the flops' kickback). REF's rising edge reaches every flop as a rising tap,
+  so all flops sample under the same conditions and every bin is one stage delay. Q<k> = 1 means
+  REF's rising edge has passed stage k when DIVR rose; Q is a thermometer, saturating at all ones
+  (DIVR late) and all zeros (DIVR early).
+- The clock: DIVR (or, with CAL = 1, REF) through the second calmux, whose 12-fin output inverter
+  drives all 32 flops on one net (the smallest balanced tree: no skew between flops in the schematic).
+- Port loads: REF, DIVR and DCO each see one 4-fin mux branch (4 + 4 fins of gate); CAL sees two select
+  inverters and the enable gates.
+- Devices: 2 muxes x 12, 33 stages x 4, VM 4, 32 flops x 15: **640 transistors**, one capacitor.
+  That is 40 over the 600 of the plan's budget: the second inverter per stage is what makes every flop see a
+  rising tap (see failure 6).
+
+Sizes and why (each is also written beside its device in the schematics):
+
+| device | size | why |
+|---|---|---|
+| stage, first inverter | 2 + 2 fins | with the second at 3 fins: 7.5 ps at tt, 10.4 at ss, 5.6 at ff (line crossings) |
+| stage, second inverter | 3 + 3 fins | drives the next stage (4 fins) and one 4-fin flop input |
+| saff tail | 3 fins | fast start of regeneration at the clock edge |
+| saff input pair | 4 fins | gm over the latch pair's offsets (the kit's mismatch is 12 mV a device whatever its size) |
+| saff latch nmos / pmos | 2 / 1 fins | regeneration; the pmos only holds the high side while CLK is high |
+| saff precharge | 1 fin | resets ON and OP in the low clock phase |
+| saff set/reset pmos | 2 fins | overpower the 1-fin, 40 nm hold latch when ON or OP falls |
+| saff hold latch | 1 fin, l = 40 nm | weak keeper: Q static from one DIVR rising edge to the next |
+| calmux branches | 4 fins in each stack | drive the 2 x 12-fin output inverter at a fan-out of about 6 |
+| calmux output | 12 + 12 fins | the 32 flops' clock (160 fins and 32 wires) with edges of about 20 ps |
+
+### Design failures
+
+1. **Bins in pairs (tap k against tap k+1).** The first cut compared each tap of an inverting line with
+   the next tap. The line's crossings were uniform (6.1 ps), but the ramp showed bins of about 10.5
+   and 1.5 ps in turn (tt, schematic, 20 Dec): the codes went 0, 2, 4, ... *Cause:* the pair crosses
+   at a common mode of about 0.5 V when the rising tap leads and about 0.2 V when the falling tap
+   leads; at 0.2 V the nmos input pair hardly conducts and the sense amplifier resolves later, so every
+   other flop samples about 4 ps late. *Fix:* compare each tap with a fixed mid-rail VM (the line
+   inverter's own switching threshold).
+2. **Rise and fall delays apart.** With minimum inverters (1 + 1 fin, l = 20 nm) odd and even stage
+   delays differed by 10 % at tt and 20 % at ss. *Fix (then):* nmos l = 40 nm, 3 % at tt. Made moot by
+   the non-inverting stage of failure 6, where every bin holds one rising and one falling edge.
+3. **Hysteresis of 5 ps on half the flops (inverting line against VM).** The ramp's up and down
+   thresholds of the odd flops differed by about 5 ps (0.7 LSB), and the up ramp still skipped odd
+   codes (tt, schematic, 20 Dec). A one-flop bench (ramp of 0.5 ps) showed it: 2.3 ps of hysteresis
+   with a falling tap on INP, none with a rising one. *Cause:* when a falling tap drives the winning
+   side's input device, the tap drops below threshold during a close decision and turns off that
+   side's only path to the tail; the output stalls half-way and the hold latch keeps its old state.
+   *Fix:* a non-inverting stage (two inverters), so REF's rising edge reaches every flop as a rising
+   tap on INP (VM on INN): the winning side's input device stays on. Cost: 64 devices (640 in all).
+4. **The subcircuit multiplier `m=` does nothing to BSIM-CMG devices.** A tdc_stage instance with
+   `m=4` had exactly the delay of `m=1` into 10 fF (and four times the wire capacitor, so a line
+   built on it slowed to 13 to 29 ps a stage); on the device line itself, `m=4` equals `nfin=4`
+   (ngspice 45, OSDI: the instance multiplier is not passed into the OSDI devices). *Fix:* no `m=` on
+   subcircuit instances; each size is its own fins in the cell (the clock buffer became the calmux's
+   12-fin output). This concerns every block that would weight by `m=` on a subcircuit.
+5. **Step too small at first (6.1 ps at tt, 4.3 ps at ff, l = 20 nm).** The ff line spanned only
+   134 ps. *Fix:* sized with the line's crossings (phase 1 of the bench): 2 + 2 and 3 + 3 fins.
+6. **No operating point at ff.** ngspice's op fails at ff (-40 C) on the 32 bistable latches (gmin and
+   source stepping both fail). *Fix:* the bench starts with `uic` and lets the first nanosecond settle.
+7. **Too-small time step at ff.** At ff the ramp stopped on "timestep too small" (ngspice names node
+   refg, the bench's REF gate, though nothing moves there then) at 1.1, 5.4, 10.2, 30.2, 41.5 and
+   63.4 ns in different runs. Still failing: 3, 2 and 1 ps maximum step, a B source for REF in place
+   of the pulse source, 1 kohm and 2 fF in place of 100 ohm, xmu 0.4, gmin 1e-10, abstol 1e-10 with
+   vntol 1e-5, rshunt 1e10. The 63.4 ns stop came at the same time in every variant, about 40 ps
+   after DIVR with REF's edge at a flop's threshold: a near-metastable sense amplifier resolving at
+   -40 C is the likely trigger (the same cycle run alone does not stop). *Fix:* reltol 2e-3 (with
+   rshunt 1e10) ran through; the bench carries both. The closed loop at ff parks REF's edge on a
+   threshold every cycle, so the loop deck may meet the same stop.
+8. **Simulation time.** The block costs about 8 to 10 s of CPU per simulated nanosecond (640 BSIM-CMG
+   devices, about 3 iterations a time point), so a 1 ps ramp over the line (500 cycles each way) would
+   take over an hour a corner. *Fix:* the bench first measures the line from one edge (tap crossings
+   of VM, the DIVR-to-flop clock delay), then ramps in units of that step: coarse (0.9 LSB) over the
+   whole line and beyond, fine (0.25 LSB) over thresholds 13 to 18, the down ramp offset by half a
+   step; each cycle is only as long as the line's reset needs. 116 cycles.
+
+### Runs
+
+All figures from the schematic (leaf cells netlisted from cells/*.sch, wire 0.15 fF on every local
+net), bench "tdc" as committed, through `signoff sim signoff/adpll.toml tdc --corner C --out
+build/signoff/tdc_C`, 20 Dec (09:16 start). Wall times with four to six other ngspice runs sharing the
+8 cores; a run alone is faster.
+
+| figure | tt (0.7 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) |
+|---|---|---|---|
+| step_ps (mean LSB, ramp) | 7.524 | 10.513 | 5.669 |
+| range_ps (sum of bins 1 to 31) | 233.26 | 325.91 | 175.72 |
+| bin15 / bin16 / bin17 ps | 7.45 / 7.45 / 7.45, both ramps | 10.41 / 10.41 / 10.41, both ramps | 4.91 / 6.32 / 5.61 (up 5.61 / 5.61 / 5.61, down 4.21 / 7.02 / 5.61: one fine step, 1.4 ps, apart) |
+| dnl_max_lsb | 0.010 | 0.010 | 0.133 (the ramp's grid) |
+| line_dnl_max_lsb (tap crossings, 31 bins) / dnl_ramp_window_lsb (ramp, bins 14 to 17) | 0.010 / 0.010 | 0.004 / 0.010 | 0.004 / 0.133 |
+| hysteresis_ps (mean over 32 flops, up less down) | -0.10 | 0.59 | -0.19 |
+| thermometer_faults / unresolved_flops / ramp_disagree_flops | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| flop aperture (threshold less tap crossing), spread over fine flops | -40.5 ps, 0.08 ps | -51.2 ps, 0.05 ps | -31.5 ps, 0.71 ps |
+| line step, phase 1 (tap crossings of VM) | 7.452 | 10.413 | 5.614 |
+| power_250mhz_uw (block supply, one cycle) | 36.4 | 32.2 | 47.2 |
+| ramp cycle / cycles / wall time | 745 ps / 116 / 19 min | 954 ps / 116 / 24 min | 616 ps / 116 / 16.5 min |
+
+Earlier runs of the same circuit with an older deck (fine part one LSB earlier, reltol 1e-3): tt step
+7.501, range 232.54; ss step 10.480, range 324.89 (bin 17 fell on the coarse part there, which moved
+the fine part). The ramp's grid is 0.25 LSB, so its bins come out on that grid (10.41 ps at ss means
+10.41 +- 1.3 ps); the hysteresis per flop is only resolved to half a coarse step (0.45 LSB), its mean
+over 32 flops to about a tenth of that.
+
+The ramp resolves a threshold to an eighth of an LSB where it steps finely (bins 15 to 17 come out on
+its grid, so 7.45 ps means 7.45 +- 0.9 ps) and to about half an LSB elsewhere; the step and range
+(31 bins) are good to a few tenths of a ps, and the line's DNL over all bins comes from the tap
+crossings of VM, which the fine bins confirm (the flops' apertures agree within 0.08 ps).
+
+Other checks (decks outside the bench, schematic, tt, 20 Dec):
+- CAL = 1 with a 6.5 GHz clock (154 ps) on DCO and REF clocking the flops: Q holds the DCO's pattern,
+  runs of 8 and 12 to 13 codes (a period of 20.7 codes of 7.45 ps = 154 ps), stepping by one code
+  between REF edges 2 ns apart (13 DCO periods less 1 ps each). With CAL = 1 the DCO's falling edges
+  reach the flops as falling taps, which (failure 3) resolve less cleanly near a threshold; the
+  calibration sums both half periods, so a bias between them cancels.
+- One sense-amplifier flop against a 0.5 ps ramp, up and back (the bench of failure 3): 2.3 ps of
+  hysteresis with a falling tap on INP, none beyond the half step with a rising tap on INN; neither the
+  A1/A2 precharge devices nor weaker set devices helped the falling case.
+
+## Divider, retime, reference buffer, output buffer (block "div")
+
+Every figure here comes from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads
+of 0.15 fF a net), nothing is extracted. Bench "div" (benches/div.sp, post script benches/div_post.py).
+
+### What was built
+
+- `tspc23` (cells/tspc23.sch, 30 devices): a 2/3 cell of a Vaucher chain made of two TSPC flops clocked by
+  FIN. Counter flop: Q1 <- NOR(Q1, QM.P) (stage 1 is an AOI21); FOUT = not Q1, so FOUT rises on the
+  decision edge and the next cell's modulus has two to three FIN periods to settle. Modulus flop:
+  QM <- Q1.MODIN, written as NOR(FOUT, MODINB), so the modulus runs up the chain active-low (MODOUTB of a
+  cell into MODINB of the cell before it; the last cell's MODINB tied to VSS). MODOUT = QM is high for one
+  FIN period once a chain cycle. Ports: `tspc23 FIN MODINB P FOUT MODOUT MODOUTB VDD VSS`.
+- `div` (spice/div.sp): four tspc23, N = 16 + NSEL. DIV is the first cell's MODOUT: switched by the DCO's
+  rising edge through one TSPC flop, so its delay from the DCO edge is one cell delay whatever N is (the
+  case of the second review is designed out at its cause). DIV is high for one DCO period every N.
+- `retime` (cells/retime.sch, 15 devices): a negative-edge (n-type) TSPC flop with a two-inverter clock
+  delay and an output inverter. It samples DIV on the DCO's falling edge, delayed about 15 ps (tt), which
+  puts DIV's transition (7 to 21 ps after the rising edge) near the middle between two sampling edges.
+- `refbuf` (8 devices): REF_IN -> inverter -> inverter -> REF; REFB from a separate two-inverter branch off
+  the first stage, so the logic's clock does not load REF.
+- `outbuf` (8 devices): four inverters, 2 / 5 / 12 / 28 fins, equal pmos and nmos fins.
+
+### Design failures, each with its cause and fix
+
+1. **No operating point.** ngspice failed the DC operating point of every deck holding a TSPC cell
+   (gmin and source stepping both failed, NaN at every node). Cause: a TSPC flop's stage-3 output floats
+   while the clock is low and has no DC solution but leakage. Fix: the bench starts the transient with
+   `uic`; nothing depends on the initial state (the first DIV periods are dropped).
+2. **Later cells miscounted at tt (N = 22 read 22, 14, 22, 14).** Cause: in a slow cell (a clock phase of
+   up to 1 ns) the counter's stage-1 node X1, held low through a long clock-high phase, was kicked to
+   0.24 V at the clock edge (the clock pmos's gate-drain coupling and the charge of the pmos stack when Q1
+   falls), and the half-on stage-2 nmos then discharged Y1, which should have stayed high; Q1 rose a
+   second time. Fix: a 1-fin keeper pmos on Y1 and on YM, gated by the flop's output (on while the output
+   is low, which is when Y must stay high), and the stage-1 clock pmos cut from 4 to 2 fins. 2 devices a
+   cell, 30 instead of 28.
+3. **The first cell lost its swallow at ss, 4 and 6.5 GHz (N = 19 read 18, N = 31 read 30), not at 8 GHz.**
+   Cause: in stage 3 the data nmos sat next to the output and the clock nmos at VSS; when the clock fell,
+   the precharged Y turned the data nmos on and the output (MODOUT = 1, now floating) shared its charge
+   with the discharged middle node, dropping to about 0.5 V at 0.665 V: the AOI's MODOUT input then lost
+   its fight with the pull-up. Fix: the clock nmos next to the output in every stage 3, so the output is
+   cut off from the stack while it floats.
+4. **(Avoided by design) TSPC output glitch.** A TSPC stage-3 output that stays high across a clock edge
+   dips while Y discharges. The counter's Q1 and the modulus QM are never high for two edges running, so
+   the modulus is kept active-high in the register and runs active-low between cells; the retime flop is
+   the n-type TSPC, whose quiet state is a held high (QB = not DIV, mostly high).
+5. **Retime setup margin only 17 ps at ss** when sampling straight on the DCO's falling edge: the bench's
+   OUTA is 40 to 44 % duty at ss (the pmos is weaker hot and slow), which brings the falling edge closer
+   to DIV's transition. Fix: two inverters in the retime flop's clock (15 devices): the sample moves about
+   15 ps (tt) later, by a delay that tracks DIV's own delay over the corners; setup 39 ps, hold 84 ps at
+   ss.
+6. **Bench depended on a cell outside the library.** The first bench used the DCO's `dco_tap` for its OUTA
+   stand-in; signoff does not supply that cell (not in the configuration's cell list) and the run stopped
+   on an unknown subcircuit. Fix: bench inverters of the same sizes (4 then 12 fins).
+
+### Recorded runs
+
+Bench "div" run through `signoff sim signoff/adpll.toml div --corner C` on 2026-12-20 (schematic; 33 ns
+transient at 6.5 GHz; wall time 3.4 min tt, 2.9 min ss, 3.6 min ff on a shared 8-core host). The margins are
+the real DIV transitions' distances to the sampling edges (OUTA falling) less the retime flop's own setup
+and hold, taken from the two retime copies' data walk (1.5 ps steps); "shift" is the output buffer's own
+change of duty (output less input).
+
+| figure | tt 0.7 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| n16 / n22 / n26 (DIVR intervals over the OUTA period) | 16.000 / 22.000 / 26.000 | 16.000 / 22.000 / 26.000 | 16.000 / 22.000 / 26.000 |
+| DIV delay from the OUTA rising edge, min / max (ps) | 7.4 / 15.5 | 10.2 / 20.9 | 5.6 / 12.1 |
+| retime setup, rise / fall data (ps) | 0.8 / -8.7 | 1.0 / -11.6 | 0.7 / -5.8 |
+| retime hold, rise / fall data (ps) | 3.8 / 13.4 | 5.0 / 19.2 | 3.9 / 10.4 |
+| setup margin at N = 16 / 22 / 26 (ps) | 59.4 / 59.4 / 59.4 | 47.5 / 47.5 / 47.5 | 64.5 / 64.5 / 64.5 |
+| hold margin at N = 16 / 22 / 26 (ps) | 72.1 / 72.1 / 72.1 | 75.5 / 75.5 / 75.5 | 71.7 / 71.7 / 71.7 |
+| setup_ps / hold_ps (smallest over N) | 59.4 / 72.1 | 47.5 / 75.5 | 64.5 / 71.7 |
+| DIVR after the OUTA falling edge (ps) | 30.5 | 46.2 | 21.1 |
+| fmax_first_ghz (two-cell chain N = 5 on a 6 to 25 GHz chirp) | >= 24.8 (chirp end) | 21.5 | >= 24.9 (chirp end) |
+| OUTA duty of the bench's DCO stand-in (%) | 49.2 | 45.2 | 50.3 |
+| ref_duty_pct | 50.08 | 50.04 | 50.11 |
+| REFB rising against REF falling (ps) | 0.0 | -0.8 | 0.7 |
+| outbuf_duty_pct (input OUTC, shift) | 48.88 (49.07, -0.18) | 44.32 (45.10, -0.78) | 50.10 (50.10, +0.01) |
+| div_mw / retime_mw | 0.0149 / 0.0047 | 0.0134 / 0.0043 | 0.0178 / 0.0054 |
+| outbuf_mw / refbuf_mw | 0.091 / 0.0006 | 0.092 / 0.0006 | 0.090 / 0.0006 |
+
+The margins are the same at every N to 0.01 ps: DIV's timing no longer depends on N or on the later cells.
+DIVR is high for one DCO period (143 to 150 ps at 6.5 GHz), and stays within 3 mV of the rail between
+pulses (no glitch).
+
+Runs of the whole chain (a deck outside the bench, static NSEL, tt/ss/ff at 4, 6.5 and 8 GHz, N = 16, 19, 21,
+22, 26 and 31, 20 ns each; 2026-12-20): every DIV interval after the first equals N, 54 cases of 54.
+
+The output buffer changes the duty by less than 0.8 %; its absolute duty is the input's. The bench's OUTC
+stand-in (a 3-fin inverter with 4 fF, then 4- and 12-fin tap inverters) runs at 45 % at ss, so the output
+reads 44.3 %, outside 50 +- 5 %: the DCO's own OUTC duty at ss decides this figure in the loop.
