@@ -47,9 +47,10 @@ loop: build
 behav: build
 	$(PYTHON) benches/loop.py --corner tt --behavioural all --out build/runs/behav_tt
 
-# The dual path at work: the integral preset a few codes off, so P rides the limiter and q steps I.
+# The dual path at work: the integral code preset 4 codes off (26 P codes) and the integrator holding
+# the rest, beyond the limiter: P rides the limiter, q steps I back, P comes inside it with I held.
 dualpath: build
-	$(PYTHON) benches/loop.py --corner tt --i-offset 4 --step 0 --out build/runs/dualpath_tt
+	$(PYTHON) benches/loop.py --corner tt --i-offset 4 --step 0 --held 8 --out build/runs/dualpath_tt
 	$(PYTHON) benches/plot_loop.py build/runs/dualpath_tt docs/dual_path_tt.png \
 	  "Dual path at tt: I preset 4 codes off, transistor loop (schematic): make dualpath"
 

@@ -209,7 +209,7 @@ def logic_lines(corner, presets, t_close):
 
 
 def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samples=None,
-              raw="loop.raw"):
+              raw="loop.raw", held=HELD):
     """The whole loop. With SAMPLES (mid-cycle times of cycles 0, 1, ...), the run stops itself once
     the error has stayed within 2 LSB for 16 cycles and 32 more are held, or after 60 unsettled cycles:
     the control script reads the logic's error e at each sample, between stops every 4 cycles."""
@@ -241,7 +241,7 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
         "    let k = k + 1",
         "  end",
         "  if settled >= 0",
-        f"    let tend = ts[settled + {HELD - 1}] + 0.3n", "    let done = 1",
+        f"    let tend = ts[settled + {held - 1}] + 0.3n", "    let done = 1",
         "  else",
         f"    if k >= {SETTLE_MAX}",
         f"      let tend = ts[{SETTLE_MAX - 1}] + 0.3n", "      let done = 1",
@@ -325,6 +325,7 @@ def main():
     ap.add_argument("--cycles", type=int, default=SETTLE_MAX + HELD, help="reference cycles after closure")
     ap.add_argument("--full", action="store_true", help="the whole transistor loop at ss or ff too")
     ap.add_argument("--no-stop", action="store_true", help="run all cycles, without the settle detector")
+    ap.add_argument("--held", type=int, default=HELD, help="cycles held after settling (32)")
     ap.add_argument("--i-offset", type=int, default=0, help="integral preset offset (dual-path run)")
     ap.add_argument("--step", type=float, default=STEP_LSB, help="phase step at closure, TDC steps")
     args = ap.parse_args()
@@ -377,10 +378,10 @@ def main():
             da = da[da > 3e-9]
             f_loop = (len(da) - 1) / (da[-1] - da[0])
             presets["sweep_miss"] = presets["f15"] - f_loop
-            # With --i-offset the integral preset is off on purpose (the dual path at work): the
-            # integrator is preset as if it were not, so the loop has that frequency step to correct.
-            presets["s"] = (F_OUT - f_loop + args.i_offset * presets["ki"]) / presets["kp"]
-            if abs(presets["s"]) > 14:
+            # With --i-offset the integral code is off on purpose (the dual path at work): the
+            # integrator takes up the rest, beyond the limiter, and the quantizer hands it back to I.
+            presets["s"] = (F_OUT - f_loop) / presets["kp"]
+            if abs(presets["s"]) > 14 and not args.i_offset:
                 raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
                                f"proportional codes away")
             presets["f_loop"] = f_loop
@@ -414,7 +415,7 @@ def main():
             probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)"] + [f"v({n})" for n in
                       bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7) + bits("lb", 6)])
             _, wall_loop = corner.run(loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes,
-                                                samples), "loop")
+                                                samples, held=args.held), "loop")
             w = read_raw(corner.folder / "loop.raw")
             break
         except SimError as err:
@@ -446,7 +447,7 @@ def main():
         if quiet[k - SETTLE_QUIET + 1:k + 1].all():
             settle = k + 1
             break
-    held = slice(settle, settle + HELD) if settle else slice(max(0, len(e) - HELD), len(e))
+    held = slice(settle, settle + args.held) if settle else slice(max(0, len(e) - args.held), len(e))
     code_err = int(np.max(np.abs(e[held]))) if len(e[held]) else 99
     t0, t1 = (rb[held.start] if held.start < len(rb) else rb[-1]), rb[min(held.stop, len(rb)) - 1]
     sel = (t >= t0) & (t <= t1)

@@ -24,7 +24,31 @@ flow come later; every row not met or not built stands in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run of CI (`signoff run signoff/adpll.toml`, whole, on a clean clone of commit
+8875f96, 20 Dec 2026; the block benches at tt, ss and ff). "Schematic": transistor netlists of the leaf
+cells, wire loads of 0.15 fF a net, nothing extracted (no analog block is drawn on this kit). No figure
+here is the model's: the model is not built yet. No jitter figure is given: ngspice's devices are
+silent in transient, and the jitter budget (an estimate from sensitivities and device noise) is not
+built yet.
+
+| row (specification) | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench |
+| dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
+| band_overlap: least adjacent-band overlap | >= 25 % | 43.96 % | 42.22 % | 40.08 % | schematic, dco bench |
+| tdc_step: mean TDC step | <= 14 ps | 7.524 ps | 10.513 ps | 5.669 ps | schematic, tdc bench |
+| tdc_range: span before saturation | >= 150 ps | 233.3 ps | 325.9 ps | 175.7 ps | schematic, tdc bench |
+| lock_typical: largest code error over 32 held cycles | <= 2 LSB | LOOP_ERR | not run | not run | schematic, loop bench (whole transistor loop, logic in d_cosim) |
+| power: supply power in lock at 6.5 GHz | <= 32 mW | LOOP_PWR | - | - | schematic, loop bench |
+| reference_spur at 6.5 GHz in lock | <= -32 dBc | LOOP_SPUR | not run | not run | schematic, loop bench (noiseless run: a deterministic spur, not jitter) |
+| retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 |
+| retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench, N = 16, 22, 26 |
+
+The loop bench at tt (schematic, same run): LOOP_DETAIL
+
+Not built yet, each in `signoff/pending`: the TDC's mismatch bench (tdc_dnl), the model (bandwidth,
+peaking, cold start, model agreement), the jitter budget, the logic bench and reset test, the logic's
+flow (slack, routing), the closed loop at ss and ff, and the four faults.
 
 ## Commands
 

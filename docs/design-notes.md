@@ -13,7 +13,19 @@ The closed loop was first run with every analog block behavioural (`make behav`)
 block swapped for its transistors at a time. All runs: `benches/loop.py` at tt, 6.5 GHz, N = 26, phase
 step aimed at 12 TDC steps, logic in d_cosim, 20 Dec 2026.
 
-SWAP_TABLE
+| run | transistor blocks (the rest behavioural) | devices | result |
+|---|---|---|---|
+| behav_tt (`make behav`) | none | 0 | locks: phase step read 12, settled in 28 cycles, code_err_lsb 1 over 32 held cycles; 30 s |
+| s1 | refbuf | 8 | locks: step 11, settled in 29 cycles, code_err_lsb 1; 52 s |
+| s2, s3, s4 | refbuf, outbuf (+ codebuf, + retime) | 16 to 123 | failed: after the control script's first resume, "singular matrix" at the output buffer's inner node and "timestep too small" at 47.4 ns, and the script went on resuming without end (fix in the bench: the control loop now ends when a resumed run makes no progress; the swaps went on without the output buffer until the DCO's swap) |
+| t2 | refbuf, codebuf | 100 | locks: step 11, settled in 35 cycles, code_err_lsb 1; 8 min |
+| t3 | refbuf, codebuf, retime | 115 | failed: "timestep too small" at a 3 ps and at a 2 ps maximum step, with the behavioural DCO's output (an ideal source) on the TSPC retime flop's clock; cause not isolated in this session |
+| t4 | refbuf, codebuf, retime, div | 235 | failed as t3 |
+| t5 | refbuf, codebuf, retime, div, dco, outbuf | 345 | locks: step 11, error within 2 LSB from cycle 14, settled in 30 cycles (its control script's reading); the run was stopped in its held window to free the cores for CI, so it has no held-window figures |
+| CI's loop bench | every block | DEVICES | CI_RESULT |
+
+The failures of t3 and t4 come with the behavioural oscillator only: with the transistor DCO in place
+(t5 and the whole loop) the retime flop and the divider run at a 3 ps step.
 
 ## The loop, its benches and its runs (block loop)
 
