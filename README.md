@@ -41,6 +41,8 @@ built yet.
 | lock_typical: largest code error over 32 held cycles | <= 2 LSB | LOOP_ERR | not run | not run | schematic, loop bench (whole transistor loop, logic in d_cosim) |
 | power: supply power in lock at 6.5 GHz | <= 32 mW | LOOP_PWR | - | - | schematic, loop bench |
 | reference_spur at 6.5 GHz in lock | <= -32 dBc | LOOP_SPUR | not run | not run | schematic, loop bench (noiseless run: a deterministic spur, not jitter) |
+| loop deck size (design review R13) | plan: about 1100 | LOOP_DEV | - | - | transistors of the loop deck, counted from its netlists |
+| loop bench wall time (design review R13) | plan: 30 min a corner | LOOP_WALL | - | - | one ngspice thread, 8 cores shared by the CI run's benches |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench, N = 16, 22, 26 |
 
