@@ -52,7 +52,7 @@ behav: build
 dualpath: build
 	$(PYTHON) benches/loop.py --corner tt --i-offset 4 --step 0 --held 8 --out build/runs/dualpath_tt
 	$(PYTHON) benches/plot_loop.py build/runs/dualpath_tt docs/dual_path_tt.png \
-	  "Dual path at tt: I preset 4 codes off, transistor loop (schematic): make dualpath"
+	  "Dual path at tt, transistor loop (schematic): make dualpath"
 
 clean:
 	rm -rf build

@@ -48,6 +48,11 @@ built yet.
 
 The loop bench at tt (schematic, same run): LOOP_DETAIL
 
+The dual path at work (run dualpath_tt, `make dualpath`, tt, schematic, every block transistors, 20 Dec):
+with the integral code preset 4 codes high and the integrator beyond the limiter, P rode the limiter
+while the quantizer stepped I from 71 to 68, then P came inside the limiter (P = 4) with q = 0 and I held;
+the error settled in 16 cycles within 1 LSB (`docs/dual_path_tt.png`, docs/design-notes.md).
+
 Not built yet, each in `signoff/pending`: the TDC's mismatch bench (tdc_dnl), the model (bandwidth,
 peaking, cold start, model agreement), the jitter budget, the logic bench and reset test, the logic's
 flow (slack, routing), the closed loop at ss and ff, and the four faults.

@@ -27,6 +27,19 @@ step aimed at 12 TDC steps, logic in d_cosim, 20 Dec 2026.
 The failures of t3 and t4 come with the behavioural oscillator only: with the transistor DCO in place
 (t5 and the whole loop) the retime flop and the divider run at a 3 ps step.
 
+### The dual path at work (make dualpath)
+
+Run dualpath_tt (`make dualpath`: benches/loop.py at tt, schematic, every block transistors, 20 Dec, after
+the CI run's commit; the loop bench's by-hand options `--i-offset 4 --step 0 --held 8`): the integral
+code preset 71 (4 codes above the sweep's), the integrator preset at -32.2 P codes (the whole deck's
+frequency error at that code, beyond the limiter; the integrator holds at its limit of 32 codes), no
+phase step. Codes read after each update from cycle 0 (the first update the bench counts): P 0, 0, 4, 4
+..., I 69, 68, 68, 68 ..., q -1, -1, 0, 0 ..., e 1 throughout. P rode the limiter's lower end while the
+quantizer stepped I down from its preset 71 to 68, each step giving its 6.6 P codes back to the
+integrator; then P came inside the limiter (4) with q = 0 and I held at 68 to the end. The error
+settled in 16 cycles and stayed within 1 LSB over the 8 held cycles; supply power 8.78 mW; 38 minutes
+(31 of them the closed-loop run). Plot: docs/dual_path_tt.png.
+
 ## The loop, its benches and its runs (block loop)
 
 Every figure here names its run. "Behavioural" runs use the stand-ins of `model/behav_blocks.sp` and are
