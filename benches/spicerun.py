@@ -61,8 +61,10 @@ class Corner:
             f"set num_threads=1\nset ng_nomodcheck\nosdi {KIT_MODELS}/osdi/bsimcmg.osdi\n")
         self.userinit = str(init)
 
-    def run(self, deck_text, name, timeout_s=3600):
-        """Write DECK as NAME.sp in the corner's folder, run it, and return (log text, wall seconds)."""
+    def run(self, deck_text, name, timeout_s=6 * 3600):
+        """Write DECK as NAME.sp in the corner's folder, run it, and return (log text, wall seconds).
+        The time-out only stops a hung run: signoff's minutes for the bench is the bound that counts
+        (the closed-loop run at tt takes over an hour)."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(deck_text)

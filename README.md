@@ -38,15 +38,24 @@ built yet.
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.96 % | 42.22 % | 40.08 % | schematic, dco bench |
 | tdc_step: mean TDC step | <= 14 ps | 7.524 ps | 10.513 ps | 5.669 ps | schematic, tdc bench |
 | tdc_range: span before saturation | >= 150 ps | 233.3 ps | 325.9 ps | 175.7 ps | schematic, tdc bench |
-| lock_typical: largest code error over 32 held cycles | <= 2 LSB | LOOP_ERR | not run | not run | schematic, loop bench (whole transistor loop, logic in d_cosim) |
-| power: supply power in lock at 6.5 GHz | <= 32 mW | LOOP_PWR | - | - | schematic, loop bench |
-| reference_spur at 6.5 GHz in lock | <= -32 dBc | LOOP_SPUR | not run | not run | schematic, loop bench (noiseless run: a deterministic spur, not jitter) |
-| loop deck size (design review R13) | plan: about 1100 | LOOP_DEV | - | - | transistors of the loop deck, counted from its netlists |
-| loop bench wall time (design review R13) | plan: 30 min a corner | LOOP_WALL | - | - | one ngspice thread, 8 cores shared by the CI run's benches |
+| lock_typical: largest code error over 32 held cycles | <= 2 LSB | not measured in CI's run (see below); 1 LSB over 8 held cycles in run dualpath_tt | not run | not run | schematic, loop bench (whole transistor loop, logic in d_cosim) |
+| power: supply power in lock at 6.5 GHz | <= 32 mW | 8.78 mW (run dualpath_tt, in lock) | - | - | schematic, loop bench |
+| reference_spur at 6.5 GHz in lock | <= -32 dBc | -101.7 dBc over 8 held cycles (run dualpath_tt) | not run | not run | schematic, loop bench (noiseless run: a deterministic spur, not jitter) |
+| loop deck size (design review R13) | plan: about 1100 | 985 | - | - | transistors of the loop deck, counted from its netlists |
+| loop bench wall time (design review R13) | plan: 30 min a corner | over 60 min (CI run, stopped); 38 min for run dualpath_tt (24 cycles after closure) | - | - | one ngspice thread, 8 cores shared by the CI run's benches |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench, N = 16, 22, 26 |
 
-The loop bench at tt (schematic, same run): LOOP_DETAIL
+The loop bench at tt in CI's run (schematic, commit 8875f96): its own DCO sweep put 6.5 GHz at band 47,
+I = 67 (proportional step 0.904 MHz there), and the closed loop ran from the phase step; the bench's
+settle detector stopped the run every 4 cycles until about cycle 30 and then let it run to the end of the
+held window, so the error had stayed within 2 LSB for 16 cycles. But the bench's own one-hour limit on a
+single ngspice run stopped the simulation 10 minutes into the held window, so the run gave no figures
+and `signoff run` ended SIGNOFF FAIL on lock_typical and power (no value). That limit is raised (the
+bench's signoff time-out of 110 minutes is the bound now); the whole CI was not run again in this
+session (it takes about 95 minutes). The figures in the table for tt come from run dualpath_tt (every
+block transistors, tt, the same loop started with the integral code 4 codes off and no phase step, 8
+held cycles; not the row's stimulus).
 
 The dual path at work (run dualpath_tt, `make dualpath`, tt, schematic, every block transistors, 20 Dec):
 with the integral code preset 4 codes high and the integrator beyond the limiter, P rode the limiter

@@ -22,7 +22,7 @@ step aimed at 12 TDC steps, logic in d_cosim, 20 Dec 2026.
 | t3 | refbuf, codebuf, retime | 115 | failed: "timestep too small" at a 3 ps and at a 2 ps maximum step, with the behavioural DCO's output (an ideal source) on the TSPC retime flop's clock; cause not isolated in this session |
 | t4 | refbuf, codebuf, retime, div | 235 | failed as t3 |
 | t5 | refbuf, codebuf, retime, div, dco, outbuf | 345 | locks: step 11, error within 2 LSB from cycle 14, settled in 30 cycles (its control script's reading); the run was stopped in its held window to free the cores for CI, so it has no held-window figures |
-| CI's loop bench | every block | DEVICES | CI_RESULT |
+| CI's loop bench (commit 8875f96) | every block | 985 | settled (the control script's detector stopped stopping at about cycle 30, 10 minutes before the end), then stopped by the bench's own one-hour limit on one ngspice run inside the held window: no figures; the limit is raised (benches/spicerun.py) |
 
 The failures of t3 and t4 come with the behavioural oscillator only: with the transistor DCO in place
 (t5 and the whole loop) the retime flop and the divider run at a 3 ps step.
@@ -84,6 +84,14 @@ bridges draw none).
    the same band frequency within 0.01 %).
 6. **No DC operating point.** TSPC flops and the TDC's latches have none (found by the divider's and
    TDC's benches); every loop deck starts from `uic` with the supply ramped from zero in 100 ps.
+7. **CI's closed-loop run was stopped inside its held window.** Cause: the bench's runner gave one
+   ngspice run at most an hour (benches/spicerun.py), and the whole loop at tt took longer under CI's
+   load (about 19 s a simulated ns with the block benches of all corners beside it; it reached cycle 32,
+   settled, by 50 minutes and needed about 35 more). Fix: that limit only guards against a hung run now
+   (6 hours); signoff's 110 minutes for the bench is the bound.
+8. **A kit abort inside the control script's loop would resume without end** (seen in swap runs s2 to
+   s4). Fix: the loop ends when a resumed run makes no progress, and the bench runs everything again
+   at a 2 ps maximum step after a "timestep too small".
 
 ## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
 
