@@ -9,7 +9,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard cells/*.sym) cells/xschemrc
 
-.PHONY: all setup netlists build test signoff loop loop-full behav dualpath clean
+.PHONY: all setup netlists build test loop loop-full behav dualpath clean
 all: loop
 
 # Python packages the benches import (numpy, scipy, matplotlib), installed where missing.

@@ -94,7 +94,7 @@ def header_lines(corner, beh, params):
     return lines
 
 
-def code_value(name, width, codes):
+def code_value(name, codes):
     return {"b": codes["band"], "i": codes["i"], "p": codes["p"], "ns": N_DIV - 16, "cal": 0}[name]
 
 
@@ -109,7 +109,7 @@ def sweep_deck(corner, beh, params, codes, tstop):
         lines += ["xsw_mux ref dcob cal sw_l0 vdd 0 calmux", "xsw_lead sw_l0 sw_m0 sw_l1 vdd 0 tdc_stage"]
     lines.append("* code sources through 1 kohm, in place of the logic")
     for name, width in CODE_BITS:
-        value = code_value(name, width, codes)
+        value = code_value(name, codes)
         for k, bit in enumerate(bits(name, width)):
             level = "{vdd}" if (value >> k) & 1 else "0"
             lines.append(f"vs_{bit} s_{bit} 0 pwl(0 0 100p {level})")
@@ -311,8 +311,7 @@ def tie_spur(edges, f_ref):
     tie = edges - np.polyval(fit, n)
     period = fit[0]
     phase = 2 * math.pi * tie / period
-    tk = edges
-    c = np.exp(-2j * math.pi * f_ref * tk)
+    c = np.exp(-2j * math.pi * f_ref * edges)
     amp = 2 * abs(np.sum(phase * c)) / len(phase)
     return 20 * math.log10(max(amp / 2, 1e-12))
 
