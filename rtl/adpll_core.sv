@@ -12,9 +12,9 @@
 // The sequencer, band search, calibration, lock detection and registers come later: BAND stays as
 // loaded and CAL is 0.
 module adpll_core #(
-  parameter real A     = 1.25,    // proportional gain, P codes per TDC code
-  parameter real B     = 0.0157,  // integral gain, P codes per TDC code per cycle
-  parameter real KI_KP = 6.6,     // one integral code in P codes (give-back)
+  parameter real A     = 1.35,    // proportional gain, P codes per TDC code
+  parameter real B     = 0.0169,  // integral gain, P codes per TDC code per cycle
+  parameter real KI_KP = 7.04,     // one integral code in P codes (give-back)
   parameter real S_LIM = 32.0     // integrator limit, P codes
 ) (
   input  logic               refb,       // logic clock (REF inverted)

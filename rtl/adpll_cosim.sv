@@ -2,9 +2,9 @@
 // output vector, since vlnggen orders ports its own way. d_cosim numbers a vector's bits from its
 // most significant end: the first input node is din[73], the first output node dout[32].
 module adpll_cosim #(
-  parameter real A     = 1.25,
-  parameter real B     = 0.0157,
-  parameter real KI_KP = 6.6
+  parameter real A     = 1.35,
+  parameter real B     = 0.0169,
+  parameter real KI_KP = 7.04
 ) (
   input  logic [73:0] din,
   output logic [32:0] dout

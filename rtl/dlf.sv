@@ -3,15 +3,16 @@
 //   y  = a*e + s1         (the proportional path sees the error of this cycle)
 //   yi = floor(y + 1/2)   (rounded to the nearest P code, halves up; the only rounding)
 //   s <= s1 - gb*KI_KP    (anti-windup give-back of the integral step taken this cycle, gb = -1, 0, +1)
-// Fixed point: s, a, b and KI_KP carry FRAC = 12 fraction bits (b = 0.0163 is 67/4096, within 0.4 %;
-// a = 1.30 is 5325/4096). e is an integer, so b*e and a*e are exact in that format.
+// Fixed point: s, a, b and KI_KP carry FRAC = 12 fraction bits (at the defaults of rtl/logic.mk, a = 1.35
+// is 5530/4096, b = 0.0169 is 69/4096, within 0.3 %, KI_KP = 7.04 is 28836/4096). e is an integer, so b*e
+// and a*e are exact in that format.
 // s is 20 bits (8 integer bits with the sign), held within +-S_LIM so that a long saturation with the
 // integral code at an end can't wind it up; y is 24 bits, so |y| < 2048 codes never wraps.
 // While run = 0 (reset), s loads s_init each edge: the preset, or 0.
 module dlf #(
-  parameter real A     = 1.25,    // proportional gain, P codes per TDC code
-  parameter real B     = 0.0157,  // integral gain, P codes per TDC code per reference cycle
-  parameter real KI_KP = 6.6,     // one integral code in P codes
+  parameter real A     = 1.35,    // proportional gain, P codes per TDC code
+  parameter real B     = 0.0169,  // integral gain, P codes per TDC code per reference cycle
+  parameter real KI_KP = 7.04,     // one integral code in P codes
   parameter real S_LIM = 32.0     // integrator limit in P codes
 ) (
   input  logic               clk,      // REFB

@@ -8,13 +8,17 @@
 #   make logic-synth    yosys read_slang + synth of adpll_core: fails on a latch, records the cell count
 #
 # Filter gains (P codes per TDC code), set for a loop gain G = 0.10 at the typical corner (design review
-# R1) from the measured TDC step D = 7.47 ps (tdc bench, tt, schematic, 20 Dec) and the proportional and
-# integral steps kp = 0.968 MHz and ki = 6.37 MHz at 6.5 GHz (dco bench, tt, schematic, 20 Dec):
-#   a = G D f^2 / (N kp) = 1.25 (f = 6.5 GHz, N = 26),  b = a G / 8 = 0.0157,  KI_KP = ki / kp = 6.6.
+# R1) from the steps at the loop's operating codes (design review R16): the proportional and integral
+# steps kp = 0.904 MHz and ki = 6.37 MHz at band 47, I = 67 (the loop bench's own DCO sweep at tt,
+# schematic, run sweep_tt of 20 Dec: `benches/loop.py --corner tt --sweep-only`) and the TDC step
+# D = 7.52 ps (tdc bench, tt, schematic):
+#   a = G D f^2 / (N kp) = 1.35 (f = 6.5 GHz, N = 26),  b = a G / 8 = 0.0169,  KI_KP = ki / kp = 7.04.
+# The first cut took kp and ki at the bank's end (0.968 and 6.37 MHz: a = 1.25, KI_KP = 6.6), which left
+# the tt loop at G = 0.093 and its give-back 6 % short (design review R16, R23).
 # Override on the command line, e.g. make cosim LOGIC_A=1.12.
-LOGIC_A     ?= 1.25
-LOGIC_B     ?= 0.0157
-LOGIC_KI_KP ?= 6.6
+LOGIC_A     ?= 1.35
+LOGIC_B     ?= 0.0169
+LOGIC_KI_KP ?= 7.04
 LOGIC_GAINS := -GA=$(LOGIC_A) -GB=$(LOGIC_B) -GKI_KP=$(LOGIC_KI_KP)
 
 LOGIC_CORE  := rtl/tdc_decode.sv rtl/edge_ext.sv rtl/dlf.sv rtl/dualpath.sv rtl/adpll_core.sv
