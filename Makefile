@@ -9,7 +9,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard cells/*.sym) cells/xschemrc
 
-.PHONY: all setup netlists build test loop loop-full behav dualpath clean
+.PHONY: all setup netlists build test test-evt loop loop-full behav dualpath clean
 all: loop
 
 # Python packages the benches import (numpy, scipy, matplotlib), installed where missing.
@@ -31,26 +31,31 @@ include rtl/logic.mk
 
 build: setup netlists cosim
 
-# The tests: the RTL test, the co-simulation smoke run, then the sign-off run, whole.
-test: build test-rtl cosim-smoke
+# The event-driven oscillator, divider and retime of the settling run against the model's equation.
+test-evt:
+	$(PYTHON) tests/check_evt.py
+
+# The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, then the sign-off
+# run, whole.
+test: build test-rtl cosim-smoke test-evt
 	signoff run signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
 # The closed loop on transistors at tt, and its lock transient.
 loop: build
-	$(PYTHON) benches/loop.py --corner tt --out build/runs/loop_tt
+	$(PYTHON) benches/loop.py --corner tt --full --out build/runs/loop_tt
 	$(PYTHON) benches/plot_loop.py build/runs/loop_tt docs/lock_transient_tt.png \
 	  "Lock transient at tt, 6.5 GHz, transistor loop (schematic): make loop"
 
 # The behavioural loop (never a sign-off deck): every analog block a stand-in of model/behav_blocks.sp.
 behav: build
-	$(PYTHON) benches/loop.py --corner tt --behavioural all --out build/runs/behav_tt
+	$(PYTHON) benches/loop.py --corner tt --full --behavioural all --out build/runs/behav_tt
 
 # The dual path at work: the integral code preset 4 codes off (26 P codes) and the integrator holding
 # the rest, beyond the limiter: P rides the limiter, q steps I back, P comes inside it with I held.
 dualpath: build
-	$(PYTHON) benches/loop.py --corner tt --i-offset 4 --step 0 --held 8 --out build/runs/dualpath_tt
+	$(PYTHON) benches/loop.py --corner tt --full --i-offset 4 --step 0 --held 8 --out build/runs/dualpath_tt
 	$(PYTHON) benches/plot_loop.py build/runs/dualpath_tt docs/dual_path_tt.png \
 	  "Dual path at tt, transistor loop (schematic): make dualpath"
 

@@ -16,9 +16,12 @@ blocks are the stand-ins of model/behav_blocks.sp: the behavioural loop and its 
 never runs under signoff.
 """
 import argparse
+import concurrent.futures
 import json
 import math
 import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -37,6 +40,8 @@ SETTLE_QUIET = 16      # cycles with |e| <= 2 that end the settling
 SETTLE_MAX = 60        # cycles allowed for settling
 HELD = 32              # cycles held after settling
 TMAX = "3p"            # largest time step: about 50 steps a DCO cycle at 6.5 GHz
+SETTLE_TMAX = "3p"     # the same in the settling deck: the kit's cells abort on "timestep too small" at 5 ps
+                       # and above with REF's edges (design notes)
 BLOCKS = ["refbuf", "tdc", "dco", "div", "retime", "outbuf", "codebuf"]
 CODE_BITS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1)]
 FRAC_S = 8             # fraction bits of the preset integrator s
@@ -47,7 +52,7 @@ def bits(name, width):
 
 
 def levels_above(beh):
-    """The hand-written levels above the cells that this variant uses."""
+    """The hand-written levels below the top that this variant uses."""
     files = []
     if "tdc" not in beh:
         files.append(ROOT / "spice/tdc.sp")
@@ -58,23 +63,60 @@ def levels_above(beh):
     return files
 
 
-def analog_blocks(beh):
-    """The IP's analog blocks and their loads: identical in the sweep and the loop decks."""
+def top_file(corner, beh):
+    """spice/adpll.sp, the IP's top level; for a behavioural variant (make behav, never under signoff) a
+    copy in the run folder with those blocks' instances pointed at their stand-ins."""
+    top = ROOT / "spice/adpll.sp"
+    if not beh:
+        return top
+    out = []
+    for line in top.read_text().split("\n"):
+        word = line.split()
+        # an instance's subcircuit is the last word of its last line (continuations start with +)
+        if word and word[0][0] in "xX+" and word[-1] in beh:
+            line = " ".join(word[:-1] + [f"{word[-1]}_beh"])
+        out.append(line)
+    variant = corner.folder / "adpll_variant.sp"
+    variant.write_text("\n".join(out))
+    return variant
+
+
+def ref_source(ref_td=None, edges=None):
+    """The reference: 250 MHz, rail to rail, 100 ps edges, through 200 ohm. With EDGES (start times of its
+    rising edges) a PWL source of the same shape, for a reference phase step."""
+    if edges is None:
+        src = "vref refsrc 0 pulse(0 {vdd} %.6e 100p 100p 1.9n 4n)" % ref_td
+    else:
+        pts = ["0 0"]
+        for t in edges:
+            pts += [f"{t:.6e} 0", f"{t + 100e-12:.6e} {{vdd}}", f"{t + 2.0e-9:.6e} {{vdd}}",
+                    f"{t + 2.1e-9:.6e} 0"]
+        src = "vref refsrc 0 pwl(" + " ".join(pts) + ")"
+    return ["* reference: 250 MHz, rail to rail, 100 ps edges, through 200 ohm", src,
+            "rref refsrc ref_in {200*rscale}"]
+
+
+def top_lines():
+    """The whole transistor deck: the top level spice/adpll.sp, its ports on the logic's bridges, CLKOUT
+    into the clock spine's input."""
+    ports = (["ref_in", "clkout", "refb", "divr"] + bits("q", 32) + bits("lb", 6) + bits("li", 7)
+             + bits("lp", 5) + bits("lns", 4) + ["lcal", "vdd", "0"])
+    return [f"xadpll {' '.join(ports)} adpll", "cspine clkout 0 {20f*cscale}"]
+
+
+def sweep_blocks(beh):
+    """The DCO with its real next stages for the sweep (the TDC's DCO port reaches only its line-input
+    mux, added by sweep_deck): the top level's blocks but the TDC, with the same code buffers."""
     s = lambda block: f"{block}_beh" if block in beh else block  # noqa: E731
-    q = " ".join(bits("q", 32))
     lines = [
-        "* reference: 250 MHz, rail to rail, 100 ps edges, through 200 ohm",
-        "vref refsrc 0 pulse(0 {vdd} {ref_td} 100p 100p 1.9n 4n)",
-        "rref refsrc ref_in {200*rscale}",
-        f"xrefbuf ref_in ref refb vdd 0 {s('refbuf')}",
-        f"xtdc ref divr dcob cal {q} vdd 0 {s('tdc')}",
+        "xrefbuf ref_in ref refb vdd 0 " + s("refbuf"),
         f"xdco {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} dcoa dcob dcoc vdd 0 "
         f"{s('dco')}",
         f"xdiv dcoa {' '.join(bits('ns', 4))} div vdd 0 {s('div')}",
         f"xretime div dcoa divr vdd 0 {s('retime')}",
         f"xoutbuf dcoc clkout vdd 0 {s('outbuf')}",
         "cspine clkout 0 {20f*cscale}",
-        "* code buffers between the logic and the analog blocks, one for each bit",
+        "* code buffers between the code sources and the analog blocks, one for each bit",
     ]
     for name, width in CODE_BITS:
         for bit in bits(name, width):
@@ -82,13 +124,45 @@ def analog_blocks(beh):
     return lines
 
 
-def header_lines(corner, beh, params):
-    lines = [f"* ADPLL at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {path}" for path in levels_above(beh)]
-    if beh:
-        lines.append(f".include {ROOT / 'model/behav_blocks.sp'}")
+def settle_lines(evt):
+    """The settling run's analog part (the specification's first run): the reference buffer, the TDC and
+    the code buffers as transistors; the oscillator, divider and retime flop as the event-driven model of
+    model/evt_blocks.sp, fitted at the corner (EVT). The TDC's DCO (calibration) input is tied low: CAL is
+    0 throughout, and the model has no analog DCO edge to give it."""
+    q = " ".join(bits("q", 32))
+    lines = ["xrefbuf ref_in ref refb vdd 0 refbuf",
+             f"xtdc ref divr 0 cal {q} vdd 0 tdc",
+             "* code buffers for the bits that reach a block here (BAND, I and P into the model, CAL into "
+             "the TDC)"]
+    for name, width in CODE_BITS:
+        if name == "ns":
+            continue
+        for bit in bits(name, width):
+            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 codebuf")
+    params = " ".join(f"{k}={v:.9g}" for k, v in evt.items())
+    lines.append(f"xosc {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} divr vdd 0 "
+                 f"osc_div_evt {params}")
+    return lines
+
+
+def header_lines(corner, beh, params, kind="full"):
+    """Models, cells, the levels above the cells, parameters, options and the supply. KIND is "full" (the
+    whole transistor deck through spice/adpll.sp), "sweep" or "settle"."""
+    lines = [f"* ADPLL at {corner.name} ({kind})", f".include {corner.header}", f".include {corner.netlist}"]
+    if kind == "settle":
+        lines += [f".include {ROOT / 'spice/tdc.sp'}", f".include {ROOT / 'model/evt_blocks.sp'}"]
+    else:
+        lines += [f".include {path}" for path in levels_above(beh)]
+        if kind == "full":
+            lines.append(f".include {top_file(corner, beh)}")
+        if beh:
+            lines.append(f".include {ROOT / 'model/behav_blocks.sp'}")
     lines += [f".param {k}={v}" for k, v in params.items()]
     lines.append(".options method=trap")
+    if kind != "sweep":
+        # The TDC bench's options (design review R18): at ff its ramp stopped on "timestep too small" with
+        # REF's edge at a flop's threshold, which the closed loop does every cycle.
+        lines.append(".options reltol=2e-3 rshunt=1e10")
     lines.append("* supply, ramped from zero (the run starts from uic: TSPC flops have no DC operating point)")
     lines.append("vdd vdd 0 pwl(0 0 100p {vdd})")
     return lines
@@ -103,8 +177,9 @@ def sweep_deck(corner, beh, params, codes, tstop):
     sources through 1 kohm in place of the logic, the divider, the retime flop, the output buffer into
     the spine, and on OUTB the TDC's line-input mux (cell calmux, the only gate that the TDC's DCO port
     reaches) with REF running through it and the lead-in stage after it, as in spice/tdc.sp."""
-    lines = header_lines(corner, beh, {**params, "ref_td": "0.5n"})
-    lines += [line for line in analog_blocks(beh) if not line.startswith("xtdc ")]
+    lines = header_lines(corner, beh, params, kind="sweep")
+    lines += ref_source(0.5e-9)
+    lines += sweep_blocks(beh)
     if "tdc" not in beh:
         lines += ["xsw_mux ref dcob cal sw_l0 vdd 0 calmux", "xsw_lead sw_l0 sw_m0 sw_l1 vdd 0 tdc_stage"]
     lines.append("* code sources through 1 kohm, in place of the logic")
@@ -171,8 +246,13 @@ def dco_sweep(corner, beh, params, log):
     s = (F_OUT - f15) / kp              # integrator preset, in P codes
     if abs(s) > 12:
         raise SimError(f"no codes for 6.5 GHz: the proportional bank is {s:.1f} codes from it")
-    return {"band": band, "i": i, "p": 15, "s": s, "kp": kp, "ki": (f127 - f0) / 127, "f15": f15,
-            "wall": wall}
+    # The integral step at the operating code (design review R16), and the band step there.
+    lo_i, hi_i = max(0, i - 8), min(127, i + 8)
+    ki_op = (f(band, hi_i) - f(band, lo_i)) / (hi_i - lo_i)
+    nb = band + 1 if band < 63 else band - 1
+    kb = (f(max(band, nb), 64) / f(min(band, nb), 64)) - 1
+    return {"band": band, "i": i, "p": 15, "s": s, "kp": kp, "ki": (f127 - f0) / 127, "ki_op": ki_op,
+            "kb": kb, "f15": f15, "wall": wall}
 
 
 def logic_lines(corner, presets, t_close):
@@ -208,20 +288,27 @@ def logic_lines(corner, presets, t_close):
     return lines
 
 
-def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samples=None,
-              raw="loop.raw", held=HELD):
-    """The whole loop. With SAMPLES (mid-cycle times of cycles 0, 1, ...), the run stops itself once
-    the error has stayed within 2 LSB for 16 cycles and 32 more are held, or after 60 unsettled cycles:
-    the control script reads the logic's error e at each sample, between stops every 4 cycles."""
-    lines = header_lines(corner, beh, {**params, "ref_td": f"{ref_td:.6e}"})
-    lines += analog_blocks(beh)
+def loop_deck(corner, beh, params, presets, ref_lines, t_close, tstop, probes, samples=None,
+              raw="loop.raw", held=HELD, kind="full", evt=None, tmax=TMAX):
+    """A loop deck: KIND "full" is the whole transistor deck (spice/adpll.sp), "settle" the settling run's
+    deck (settle_lines). The logic is held in its preset until T_CLOSE. With SAMPLES (mid-cycle times of
+    cycles 0, 1, ...), the run stops itself once the error has stayed within 2 LSB for 16 cycles and
+    HELD more are held, or after 60 unsettled cycles: the control script reads the logic's error e at
+    each sample, between stops every 4 cycles."""
+    lines = header_lines(corner, beh, params, kind)
+    lines += ref_lines
+    lines += top_lines() if kind == "full" else settle_lines(evt)
     lines += logic_lines(corner, presets, t_close)
+    # The whole deck starts from uic (TSPC flops have no DC operating point); the settling deck from its
+    # operating point with the supply at zero, every node at zero as uic gives, because d_osc does not
+    # start under uic.
+    uic = " uic" if kind == "full" else ""
     if not samples:
-        lines += [f".tran 1p {tstop:.6e} 0 {TMAX} uic", ".control", "set filetype=binary", "run",
+        lines += [f".tran 1p {tstop:.6e} 0 {tmax}{uic}", ".control", "set filetype=binary", "run",
                   f"write {raw} {' '.join(probes)}", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     ebits = " + ".join(f"{1 << k}*(v(oe{k}) > vdd/2)" for k in range(6))
-    lines.append(f"* the bench's reading of the logic's error e (signed 7 bits), for the settle detector")
+    lines.append("* the bench's reading of the logic's error e (signed 7 bits), for the settle detector")
     lines.append(f"bev ev 0 v = {ebits} - 64*(v(oe6) > vdd/2)")
     times = " ".join(f"{x:.6e}" for x in samples)
     lines += [
@@ -229,7 +316,7 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
         f"compose ts values {times}",
         "let k = 0", "let quiet = 0", "let settled = -1", "let done = 0", "let tend = 0",
         f"stop when time > {samples[0] + 4 * T_REF:.6e}",
-        f"tran 1p {tstop:.6e} 0 {TMAX} uic",
+        f"tran 1p {tstop:.6e} 0 {tmax}{uic}",
         "while done = 0",
         "  let tnow = time[length(time)-1]",
         f"  while (k < {SETTLE_MAX}) & (settled < 0)",
@@ -259,7 +346,7 @@ def loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes, samp
         "    let done = 1",
         "  end",
         "end",
-        f"write loop.raw {' '.join(probes)}", ".endc", ".end"]
+        f"write {raw} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -272,9 +359,12 @@ def decode(w, prefix, width, at, vdd, signed=False):
     return value
 
 
-def count_devices(corner, beh):
-    """Transistors of the loop deck: N instances in the cells, times their uses in the levels above."""
-    text = corner.netlist.read_text() + "".join(p.read_text() for p in levels_above(beh))
+def count_devices(corner, tops):
+    """Transistors of a deck: N instances in the cells, times their uses in the levels above, for the top
+    instances TOPS ({subcircuit: uses})."""
+    files = [ROOT / "spice/tdc.sp", ROOT / "spice/dco.sp", ROOT / "spice/div.sp", ROOT / "spice/adpll.sp"]
+    text = corner.netlist.read_text() + "".join(p.read_text() for p in files)
+    text = re.sub(r"\n\+", " ", text)               # continuation lines joined to their line
     subckts, current = {}, None
     for line in text.split("\n"):
         word = line.split()
@@ -299,9 +389,7 @@ def count_devices(corner, beh):
                     total += count(target)
         return total
 
-    top = {"refbuf": 1, "tdc": 1, "dco": 1, "div": 1, "retime": 1, "outbuf": 1,
-           "codebuf": sum(w for _, w in CODE_BITS)}
-    return sum(n * count(b) for b, n in top.items() if b not in beh)
+    return sum(n * count(b) for b, n in tops.items())
 
 
 def tie_spur(edges, f_ref):
@@ -316,195 +404,384 @@ def tie_spur(edges, f_ref):
     return 20 * math.log10(max(amp / 2, 1e-12))
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", help="corner when run by hand (default tt; signoff sets its own)")
-    ap.add_argument("--behavioural", default="", help="blocks to run behavioural, or 'all'")
-    ap.add_argument("--out", help="run folder when run by hand")
-    ap.add_argument("--cycles", type=int, default=SETTLE_MAX + HELD, help="reference cycles after closure")
-    ap.add_argument("--full", action="store_true", help="the whole transistor loop at ss or ff too")
-    ap.add_argument("--no-stop", action="store_true", help="run all cycles, without the settle detector")
-    ap.add_argument("--held", type=int, default=HELD, help="cycles held after settling (32)")
-    ap.add_argument("--i-offset", type=int, default=0, help="integral preset offset (dual-path run)")
-    ap.add_argument("--step", type=float, default=STEP_LSB, help="phase step at closure, TDC steps")
-    args = ap.parse_args()
-    beh = set(BLOCKS if args.behavioural == "all" else filter(None, args.behavioural.split(",")))
-    if beh and os.environ.get("SIGNOFF_HEADER"):
-        sys.exit("loop: behavioural blocks never run under signoff")
-    if beh - set(BLOCKS):
-        sys.exit(f"loop: unknown blocks {sorted(beh - set(BLOCKS))}")
-    corner = Corner(args.corner if not os.environ.get("SIGNOFF_HEADER") else None, args.out)
-    start = time.time()
-    log = []
-    params = {"beh_f0": 6.45e9, "beh_kb": 0.027, "beh_ki": 4e6, "beh_kp": 1e6, "beh_d": 8e-12,
-              "beh_n": N_DIV}
-    global TMAX
-    for attempt in (1, 2):
-        try:
-            presets = dco_sweep(corner, beh, params, log)
-            presets["i"] = min(127, max(0, presets["i"] + args.i_offset))
-            if corner.name != "tt" and not args.full and not beh:
-                # The whole transistor loop takes over an hour a corner here (about 20 s a simulated ns),
-                # over the plan's 30 minutes: at ss and ff the specification's two-run form takes its
-                # place, and that is not built yet. The sweep's figures are printed; the loop's are not.
-                for line in log:
-                    print(line)
-                print(f"preset_band = {presets['band']}")
-                print(f"preset_i = {presets['i']}")
-                print(f"preset_ferr_mhz = {(presets['f15'] - F_OUT) / 1e6:.3f}")
-                print(f"kp_mhz = {presets['kp'] / 1e6:.4f}")
-                print(f"ki_mhz = {presets['ki'] / 1e6:.4f}")
-                print(f"loop: no closed-loop run at {corner.name}: the transistor loop exceeds 30 minutes a "
-                      f"corner and the two-run form that serves at ss and ff is not built yet "
-                      f"(make loop-full CORNER={corner.name} runs the whole loop by hand)", file=sys.stderr)
-                sys.exit(3)
-            # Pre-run: the loop held in its preset, for the divider's phase and the TDC step.
-            t_pre = 10.5e-9
-            tap_probes = [] if "tdc" in beh else TAPS + ["v(xtdc.ck)"]
-            probes = ["v(divr)", "v(ref)", "v(dcoa)"] + tap_probes
-            _, wall_pre = corner.run(loop_deck(corner, beh, params, presets, 0.5e-9, 1.0, t_pre, probes,
-                                               raw="prerun.raw"), "prerun")
-            w = read_raw(corner.folder / "prerun.raw")
-            t = w["time"]
-            dv = crossings(t, w["v(divr)"], corner.vdd / 2)
-            dv = dv[dv > 3e-9]
-            if len(dv) < 2:
-                raise SimError("pre-run: fewer than two DIVR edges")
-            # The DCO's frequency at the preset codes (P = 15) in the whole deck, from its edges: the
-            # sweep's deck loads OUTB with the TDC's input mux alone, so the integrator's preset is taken
-            # from this frequency, and the sweep's miss is printed (design review R3).
-            da = crossings(t, w["v(dcoa)"], corner.vdd / 2)
-            da = da[da > 3e-9]
-            f_loop = (len(da) - 1) / (da[-1] - da[0])
-            presets["sweep_miss"] = presets["f15"] - f_loop
-            # With --i-offset the integral code is off on purpose (the dual path at work): the
-            # integrator takes up the rest, beyond the limiter, and the quantizer hands it back to I.
-            presets["s"] = (F_OUT - f_loop) / presets["kp"]
-            if abs(presets["s"]) > 14 and not args.i_offset:
-                raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
-                               f"proportional codes away")
-            presets["f_loop"] = f_loop
-            if "tdc" in beh:
-                # Stand-ins: tap k crosses k steps after REF at the refbuf's output; DIVR clocks directly.
-                step = params["beh_d"]
-                refx = crossings(t, w["v(ref)"], corner.vdd / 2)
-                tap0, ck_delay = refx[0] - (0.5e-9 + 50e-12), 0.0
-            else:
-                # From the source's mid-edge to the taps (tap0 + k * step), and DIVR to the flops' clock.
-                step, tap0 = tdc_line_from_taps(t, w, corner.vdd, dv[-1])
-                ck = crossings(t, w["v(xtdc.ck)"], corner.vdd / 2)
-                ck_delay = float(np.median([ck[ck > d][0] - d for d in dv[-2:] if len(ck[ck > d])]))
-            t_divp = N_DIV / f_loop                              # DIVR's period at the preset codes
-            t_div = dv[-1] + t_divp                              # next DIVR edge
-            while t_div < t_pre + 2e-9:
-                t_div += t_divp
-            # RSTN is released through two REFB flops: the first update reads the DIVR edge two reference
-            # cycles after the first one past t_close.
-            t_div += 2 * t_divp
-            # The flops then read code c = 16 + step: the clock lands mid-way between taps c and c + 1.
-            t_ref = t_div + ck_delay - tap0 - (16.5 + args.step) * step   # the source's mid-edge
-            ref_td = (t_ref - 50e-12) % T_REF
-            t_close = t_ref - 2 * T_REF - 1e-9
-            tstop = t_close + (args.cycles + 4.5) * T_REF
-            # Mid-cycle sample times: cycle 0 is the fourth REFB rising edge after t_close, and REFB rises
-            # as the reference source falls (its falling edge starts 2.0 ns after its rising edge).
-            refb_rise = [ref_td + 2.05e-9 + j * T_REF for j in range(int(tstop / T_REF) + 2)]
-            refb_rise = [x for x in refb_rise if x > t_close][3:]
-            samples = [x + 1.5e-9 for x in refb_rise[:SETTLE_MAX + HELD]] if not args.no_stop else None
-            probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)"] + [f"v({n})" for n in
-                      bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7) + bits("lb", 6)])
-            _, wall_loop = corner.run(loop_deck(corner, beh, params, presets, ref_td, t_close, tstop, probes,
-                                                samples, held=args.held), "loop")
-            w = read_raw(corner.folder / "loop.raw")
-            break
-        except SimError as err:
-            # The kit can abort with "timestep too small" at a 3 ps maximum step: everything is run
-            # again at 2 ps, once (the sweep and the pre-run too, so that presets and loop agree).
-            if attempt == 1 and "timestep too small" in str(err).lower():
-                log.append(f"loop: {err}; all runs again at a 2 ps maximum step")
-                TMAX = "2p"
-                continue
-            print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
-            for line in log:
-                print(line, file=sys.stderr)
-            sys.exit(1)
-    t = w["time"]
-    vdd = corner.vdd
-    rb = crossings(t, w["v(refb)"], vdd / 2)
-    # RSTN is released through two REFB flops, and the first update is at the edge after: cycle 0 is the
-    # fourth REFB rising edge after t_close (the first whose e_q is a live update).
-    rb = rb[rb > t_close][3:]
+TAP_INDEX = list(range(4, 33, 4))   # line taps L4 .. L32 of the TDC: flop k samples tap L(k+1)
+T_FIRST = 11e-9                     # earliest DIVR edge for the first update (t_close = it - 9.1 ns)
+
+
+def tdc_line_from_taps(t, w, vdd, t_after, pre):
+    """The TDC line at the corner, from REF's last rising edge that ran down it before T_AFTER: the step
+    (slope of the tap crossing times against the tap index) and the time from the reference source's
+    mid-edge to tap 0 of that fit (PRE: the TDC's instance path, "xadpll." in the whole deck)."""
+    refx = crossings(t, w[f"v({pre}ref)"], vdd / 2, rising=True)
+    t_ref = refx[refx < t_after - 0.3e-9][-1]
+    period = refx[1] - refx[0]
+    t_src = 0.5e-9 + 50e-12 + round((t_ref - 0.55e-9) / period) * period
+    times = []
+    for k in TAP_INDEX:
+        x = crossings(t, w[f"v({pre}xtdc.l{k})"], vdd / 2, rising=None)
+        x = x[x > t_ref]
+        if not len(x):
+            raise SimError(f"pre-run: no edge on tap {k}")
+        times.append(x[0])
+    slope, offset = np.polyfit(TAP_INDEX, times, 1)
+    return float(slope), float(offset - t_src)
+
+
+def prerun(corner, beh, params, presets, kind, evt, tmax, tag, t_pre=10.5e-9):
+    """The loop deck held in its preset (RSTN low): the DIVR edges, the DCO's frequency at the preset codes
+    (whole deck), the retime flop's delay and edge (whole deck, for the event-driven model's fit), and
+    the TDC line: step, the source-to-tap-0 time and the DIVR-to-flop-clock delay."""
+    pre = "xadpll." if kind == "full" else ""
+    tdc_probes = [] if "tdc" in beh else [f"v({pre}xtdc.l{k})" for k in TAP_INDEX] + [f"v({pre}xtdc.ck)"]
+    probes = ["v(divr)", f"v({pre}ref)"] + (["v(xadpll.dcoa)"] if kind == "full" else []) + tdc_probes
+    _, wall = corner.run(loop_deck(corner, beh, params, presets, ref_source(0.5e-9), 1.0, t_pre, probes,
+                                   raw=f"{tag}.raw", kind=kind, evt=evt, tmax=tmax), tag)
+    w = read_raw(corner.folder / f"{tag}.raw")
+    t, vdd = w["time"], corner.vdd
+    dv = crossings(t, w["v(divr)"], vdd / 2)
+    dv = dv[dv > 3e-9]
+    if len(dv) < 2:
+        raise SimError(f"{tag}: fewer than two DIVR edges")
+    out = {"dv": dv, "wall": wall}
+    if kind == "full":
+        da = crossings(t, w["v(xadpll.dcoa)"], vdd / 2)
+        da = da[da > 3e-9]
+        out["f"] = (len(da) - 1) / (da[-1] - da[0])
+        fall = crossings(t, w["v(xadpll.dcoa)"], vdd / 2, rising=False)
+        out["tq"] = float(np.median([d - fall[fall < d][-1] for d in dv]))
+        lo = crossings(t, w["v(divr)"], 0.1 * vdd)
+        hi = crossings(t, w["v(divr)"], 0.9 * vdd)
+        out["tr"] = float(np.median([hi[hi > x][0] - x for x in lo[lo > 3e-9] if len(hi[hi > x])]))
+    else:
+        out["f"] = N_DIV / float(np.median(np.diff(dv)))
+    if "tdc" in beh:
+        # Stand-ins: tap k crosses k steps after REF at the refbuf's output; DIVR clocks directly.
+        refx = crossings(t, w["v(xadpll.ref)"], vdd / 2)
+        out.update(step=params["beh_d"], tap0=refx[0] - (0.5e-9 + 50e-12), ck_delay=0.0)
+    else:
+        out["step"], out["tap0"] = tdc_line_from_taps(t, w, vdd, dv[-1], pre)
+        ck = crossings(t, w[f"v({pre}xtdc.ck)"], vdd / 2)
+        out["ck_delay"] = float(np.median([ck[ck > d][0] - d for d in dv[-2:] if len(ck[ck > d])]))
+    return out
+
+
+def ref_time(pre, t_div, x):
+    """The source's mid-edge time of the REF edge that puts the flops' clock at position X (taps passed)
+    when DIVR rises at T_DIV."""
+    return t_div + pre["ck_delay"] - pre["tap0"] - x * pre["step"]
+
+
+def aperture(corner, params, presets, evt, pre, tmax):
+    """Where the sense-amp flops really sample, against the crossing of their clock (the placement's
+    reference): the settling deck held in its preset, one REF edge a DIVR edge, placed at positions that
+    step by 0.37 LSB through the middle of the line; the code read from Q minus the position, averaged
+    (quantization averages out over the steps). Returns the offset in LSB and the run's wall time."""
+    t_divp = N_DIV / pre["f"]
+    t_div = [pre["dv"][-1] + k * t_divp for k in range(-1, 5)]
+    t_div = [x for x in t_div if x > 4.5e-9]
+    xs = [14.0 + 0.37 * k for k in range(len(t_div))]
+    edges = [ref_time(pre, td, x) - 50e-12 for td, x in zip(t_div, xs)]
+    probes = ["v(divr)"] + [f"v(q{k})" for k in range(32)]
+    deck = loop_deck(corner, set(), params, presets, ref_source(edges=edges), 1.0, t_div[-1] + 0.6e-9, probes,
+                     raw="aperture.raw", kind="settle", evt=evt, tmax=tmax)
+    _, wall = corner.run(deck, "aperture")
+    w = read_raw(corner.folder / "aperture.raw")
+    at = np.array(t_div) + 0.5e-9
+    ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
+    offsets = ones + 0.5 - np.array(xs)
+    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist()))
+
+
+def placement(pre, x):
+    """REF placed so that the first update reads position X: the source's delay, the release of the
+    logic (t_close) and the DIVR edge that the first update reads."""
+    t_divp = N_DIV / pre["f"]
+    t_div = pre["dv"][-1]
+    while t_div < T_FIRST:
+        t_div += t_divp
+    t_ref = ref_time(pre, t_div, x)
+    return {"t_ref": t_ref, "ref_td": (t_ref - 50e-12) % T_REF, "t_close": t_ref - 2 * T_REF - 1e-9,
+            "t_div": t_div}
+
+
+def refb_edges(ref_td, t_close, count):
+    """Mid-swing times of REFB's rising edges from cycle 0: REFB rises as the source falls (2.0 ns after
+    its rising edge starts); RSTN is released through two REFB flops, so the first update, cycle 0, is
+    the third REFB rising edge after t_close (design review R15)."""
+    rise = [ref_td + 2.05e-9 + j * T_REF for j in range(int((t_close + (count + 4) * T_REF) / T_REF) + 2)]
+    return [x for x in rise if x > t_close][2:2 + count]
+
+
+def read_cycles(w, t_close, vdd):
+    """The logic's error and codes after each update from cycle 0 (the first update)."""
+    rb = crossings(w["time"], w["v(refb)"], vdd / 2)
+    rb = rb[rb > t_close][2:]
     after = rb + 500e-12                      # codes, and the error they were made from, after each edge
     e = decode(w, "oe", 7, after, vdd, signed=True)
     p = decode(w, "lp", 5, after, vdd)
     icode = decode(w, "li", 7, after, vdd)
     qv = decode(w, "oq", 2, after, vdd)
     q = np.where(qv == 1, 1, np.where(qv == 3, -1, 0))
+    return rb, e, p, icode, q
+
+
+CODE_PROBES = [f"v({n})" for n in bits("oe", 7) + bits("oq", 2) + ["osat"] + bits("lp", 5) + bits("li", 7)
+                                    + bits("lb", 6)]
+
+
+def settle_run(corner, beh, params, presets, place, kind, evt, tmax, held, tag):
+    """From the phase step to the held window: the settle detector stops the run (the whole transistor
+    loop, KIND "full", or the settling run, "settle")."""
+    samples = [x + 1.5e-9 for x in refb_edges(place["ref_td"], place["t_close"], SETTLE_MAX + held)]
+    tstop = place["t_close"] + (SETTLE_MAX + held + 4.5) * T_REF
+    probes = ["v(refb)", "v(divr)"] + (["v(clkout)", "i(vdd)"] if kind == "full" else []) + CODE_PROBES
+    _, wall = corner.run(loop_deck(corner, beh, params, presets, ref_source(place["ref_td"]), place["t_close"],
+                                   tstop, probes, samples, raw=f"{tag}.raw", held=held, kind=kind, evt=evt,
+                                   tmax=tmax), tag)
+    w = read_raw(corner.folder / f"{tag}.raw")
+    rb, e, p, icode, q = read_cycles(w, place["t_close"], corner.vdd)
     quiet = np.abs(e) <= 2
     settle = None
     for k in range(SETTLE_QUIET - 1, min(len(e), SETTLE_MAX)):
         if quiet[k - SETTLE_QUIET + 1:k + 1].all():
             settle = k + 1
             break
-    held = slice(settle, settle + args.held) if settle else slice(max(0, len(e) - args.held), len(e))
-    code_err = int(np.max(np.abs(e[held]))) if len(e[held]) else 99
-    t0, t1 = (rb[held.start] if held.start < len(rb) else rb[-1]), rb[min(held.stop, len(rb)) - 1]
+    win = slice(settle, settle + held) if settle else slice(max(0, len(e) - held), len(e))
+    code_err = int(np.max(np.abs(e[win]))) if len(e[win]) == held else 99
+    return {"w": w, "rb": rb, "e": e, "p": p, "i": icode, "q": q, "settle": settle, "win": win,
+            "code_err": code_err, "wall": wall}
+
+
+def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
+    """The specification's second run: the whole transistor deck started in lock (e = 0 aimed at the
+    first update), HELD_CYCLES held, then REF's edges later by STEP_LSB TDC steps for STEP_CYCLES more."""
+    place = placement(pre, 16.5 - a)
+    j0 = round((place["t_ref"] - 50e-12 - place["ref_td"]) / T_REF)
+    n = int((place["t_close"] + (HELD_CYCLES + STEP_CYCLES + 4) * T_REF) / T_REF) + 2
+    delta = step_lsb * pre["step"]
+    edges = [place["ref_td"] + j * T_REF + (delta if j >= j0 + HELD_CYCLES else 0.0) for j in range(n)]
+    rb_plan = refb_edges(place["ref_td"], place["t_close"], HELD_CYCLES + STEP_CYCLES)
+    tstop = rb_plan[-1] + delta + 1.0e-9
+    probes = ["v(refb)", "v(divr)", "v(clkout)", "i(vdd)", "v(xadpll.dcoa)"] + CODE_PROBES
+    _, wall = corner.run(loop_deck(corner, set(), params, presets, ref_source(edges=edges), place["t_close"],
+                                   tstop, probes, raw=f"{tag}.raw", kind="full", tmax=tmax), tag)
+    w = read_raw(corner.folder / f"{tag}.raw")
+    rb, e, p, icode, q = read_cycles(w, place["t_close"], corner.vdd)
+    if len(e) < HELD_CYCLES + STEP_CYCLES:
+        raise SimError(f"{tag}: {len(e)} updates read, {HELD_CYCLES + STEP_CYCLES} expected")
+    t, vdd = w["time"], corner.vdd
+    held = slice(0, HELD_CYCLES)
+    t0, t1 = rb[0], rb[HELD_CYCLES - 1]
     sel = (t >= t0) & (t <= t1)
     power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * 1e3
     ck = crossings(t, w["v(clkout)"], vdd / 2)
     ck = ck[(ck >= t0) & (ck <= t1)]
     spur = tie_spur(ck, F_REF) if len(ck) > 100 else 0.0
-    devices = count_devices(corner, beh)
-    wall = time.time() - start
-    record = {"corner": corner.name, "behavioural": sorted(beh), "presets": presets, "e": e.tolist(),
-              "p": p.tolist(), "i": icode.tolist(), "q": q.tolist(), "settle": settle,
-              "t_close": t_close, "wall_loop_s": wall_loop, "wall_pre_s": wall_pre}
-    (corner.folder / "loop.json").write_text(json.dumps(record, indent=1))
+    f_out = (len(ck) - 1) / (ck[-1] - ck[0]) if len(ck) > 1 else 0.0
+    # The count: N DCO periods between the DIVR edges that the held updates read.
+    dv = crossings(t, w["v(divr)"], vdd / 2)
+    da = crossings(t, w["v(xadpll.dcoa)"], vdd / 2)
+    reads = [dv[dv < x][-1] for x in rb[:HELD_CYCLES + 1]]
+    counts = [int(np.sum((da > u) & (da <= v))) for u, v in zip(reads[:-1], reads[1:])]
+    k = HELD_CYCLES
+    resp = e[k:k + STEP_CYCLES]
+    p_held = float(np.mean(p[held]))
+    # A right correction: REF later reads DIVR early (e < 0), P falls below its held mean (DCO slower),
+    # and the error shrinks over the ten cycles.
+    sign_ok = int(resp[0] < 0 and float(np.mean(p[k:k + 3])) < p_held and abs(resp[-1]) < abs(resp[0]))
+    return {"w": w, "rb": rb, "e": e, "p": p, "i": icode, "q": q, "code_err": int(np.max(np.abs(e[held]))),
+            "power": power, "spur": spur, "f_out": f_out, "counts": counts, "step_read": int(resp[0]),
+            "sign_ok": sign_ok, "wall": wall, "place": place, "j0": j0}
+
+
+HELD_CYCLES = 10        # transistor cycles held in lock (the specification's second run)
+STEP_CYCLES = 10        # transistor cycles after the reference phase step
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", help="corner when run by hand (default tt; signoff sets its own)")
+    ap.add_argument("--behavioural", default="", help="blocks to run behavioural, or 'all' (with --full)")
+    ap.add_argument("--out", help="run folder when run by hand")
+    ap.add_argument("--full", action="store_true", help="the whole transistor loop from the phase step")
+    ap.add_argument("--held", type=int, default=HELD, help="cycles held after settling (32)")
+    ap.add_argument("--i-offset", type=int, default=0, help="integral preset offset (dual-path run)")
+    ap.add_argument("--step", type=float, default=STEP_LSB, help="phase step at closure, TDC steps")
+    ap.add_argument("--sweep-only", action="store_true", help="the DCO sweep alone: operating codes and steps")
+    args = ap.parse_args()
+    beh = set(BLOCKS if args.behavioural == "all" else filter(None, args.behavioural.split(",")))
+    if beh and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("loop: behavioural blocks never run under signoff")
+    if beh - set(BLOCKS):
+        sys.exit(f"loop: unknown blocks {sorted(beh - set(BLOCKS))}")
+    if beh and not args.full:
+        sys.exit("loop: behavioural blocks go with --full (the behavioural loop)")
+    corner = Corner(args.corner if not os.environ.get("SIGNOFF_HEADER") else None, args.out)
+    start = time.time()
+    log = []
+    params = {"beh_f0": 6.45e9, "beh_kb": 0.027, "beh_ki": 4e6, "beh_kp": 1e6, "beh_d": 8e-12,
+              "beh_n": N_DIV}
+    global TMAX
+    try:
+        for attempt in (1, 2):
+            try:
+                presets = dco_sweep(corner, beh, params, log)
+                presets["i"] = min(127, max(0, presets["i"] + args.i_offset))
+                if args.sweep_only:
+                    print("\n".join(log))
+                    print(json.dumps({k: v for k, v in presets.items()}, indent=1))
+                    return
+                # The whole deck held in its preset: the divider's phase, the frequency at the preset codes
+                # (the sweep's deck loads OUTB with the TDC's input mux alone, so the integrator's preset
+                # comes from this frequency, and the sweep's miss is printed: design review R3), the TDC.
+                pre = prerun(corner, beh, params, presets, "full", None, TMAX, "prerun")
+                presets["sweep_miss"] = presets["f15"] - pre["f"]
+                # With --i-offset the integral code is off on purpose (the dual path at work): the
+                # integrator takes up the rest, beyond the limiter, and the quantizer hands it back to I.
+                presets["s"] = (F_OUT - pre["f"]) / presets["kp"]
+                if abs(presets["s"]) > 14 and not args.i_offset:
+                    raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
+                                   f"proportional codes away")
+                presets["f_loop"] = pre["f"]
+                break
+            except SimError as err:
+                # The kit can abort with "timestep too small" at a 3 ps maximum step: the sweep and the
+                # pre-run run again at 2 ps, once, so that presets and loop agree.
+                if attempt == 1 and "timestep too small" in str(err).lower():
+                    log.append(f"loop: {err}; the sweep and pre-run again at a 2 ps maximum step")
+                    TMAX = "2p"
+                    continue
+                raise
+        evt = None
+        a, ap_wall, ap_points = 0.0, 0.0, []
+        if "tdc" not in beh and "dco" not in beh:
+            # The event-driven oscillator, divider and retime, fitted at this corner: the DCO's frequency
+            # at the preset codes in the whole deck, its integral and proportional steps at the operating
+            # codes and its band step (the sweep), the retime flop's delay and edge (the pre-run).
+            evt = {"evt_f0": pre["f"], "evt_b0": presets["band"], "evt_i0": presets["i"],
+                   "evt_kb": presets["kb"], "evt_ki": presets["ki_op"], "evt_kp": presets["kp"],
+                   "evt_n": N_DIV, "evt_tq": pre["tq"], "evt_tr": pre["tr"]}
+            pre_s = prerun(corner, beh, params, presets, "settle", evt, SETTLE_TMAX, "prerun_settle")
+            try:
+                a, ap_wall, ap_points = aperture(corner, params, presets, evt, pre_s, SETTLE_TMAX)
+            except SimError as err:
+                # At ff a sense-amp flop's close decision can stop the run on "timestep too small"
+                # (design notes): this short run is repeated once at a 1 ps maximum step.
+                if "timestep too small" not in str(err).lower():
+                    raise
+                log.append(f"loop: {err}; the aperture run again at a 1 ps maximum step")
+                a, ap_wall, ap_points = aperture(corner, params, presets, evt, pre_s, "1p")
+            log.append(f"aperture: the flops read {a:+.2f} LSB from their clock's crossing "
+                       f"(position, ones: {ap_points})")
+        runs = {}
+        if args.full:
+            runs["full"] = settle_run(corner, beh, params, presets, placement(pre, 16.5 + args.step - a),
+                                      "full", None, TMAX, args.held, "loop")
+        else:
+            # The specification's two runs, side by side (one ngspice thread each).
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = {"settle": pool.submit(settle_run, corner, set(), params, presets,
+                                              placement(pre_s, 16.5 + args.step - a), "settle", evt,
+                                              SETTLE_TMAX, args.held, "settle"),
+                        "cycles": pool.submit(cycles_run, corner, params, presets, pre, a, TMAX, STEP_LSB)}
+                runs = {name: job.result() for name, job in jobs.items()}
+    except SimError as err:
+        print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
+        for line in log:
+            print(line, file=sys.stderr)
+        sys.exit(1)
+    report(corner, args, beh, presets, pre, a, runs, log, start)
+
+
+def report(corner, args, beh, presets, pre, a, runs, log, start):
+    """The figures, each naming its run, and the record of the run in loop.json."""
     for line in log:
         print(line)
-    print(f"variant = {'behavioural: ' + ','.join(sorted(beh)) if beh else 'transistors'}")
-    print(f"code_err_lsb = {code_err}")
-    print(f"settle_cycles = {settle if settle else -1}")
-    print(f"phase_step_lsb = {int(e[0]) if len(e) else 0}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
-    # The sweep's preset, taken into the whole deck, misses by this; the pre-run's reading takes it out.
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.time() - start
+    main_run = runs.get("full") or runs["settle"]
+    record = {"corner": corner.name, "behavioural": sorted(beh), "aperture_lsb": a,
+              "presets": {k: v for k, v in presets.items()}}
+    for name, run in runs.items():
+        record[name] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in run.items()
+                        if k in ("e", "p", "i", "q", "settle", "code_err", "wall", "counts", "step_read",
+                                 "sign_ok", "power", "spur", "f_out")}
+    record.update({"e": main_run["e"].tolist(), "p": main_run["p"].tolist(), "i": main_run["i"].tolist(),
+                   "q": main_run["q"].tolist(), "settle": main_run["settle"]})
+    (corner.folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
+    if "full" in runs:
+        print(f"variant = {'behavioural: ' + ','.join(sorted(beh)) if beh else 'whole transistor loop'}")
+    else:
+        print("variant = two runs: settle (refbuf, TDC, code buffers transistors; oscillator, divider and "
+              "retime event-driven, fitted at the corner) and cycles (whole transistor deck from lock)")
+    m = main_run
+    aimed = args.step if "full" in runs else STEP_LSB
+    print(f"phase_step_lsb = {int(m['e'][0])}")
+    print(f"phase_step_aimed_lsb = {aimed:g}")
+    print(f"aperture_lsb = {a:.3f}")
+    print(f"settle_cycles = {m['settle'] if m['settle'] else -1}")
+    if "full" in runs:
+        f = runs["full"]
+        w, t, vdd = f["w"], f["w"]["time"], corner.vdd
+        rb, win = f["rb"], f["win"]
+        t0 = rb[win.start] if win.start < len(rb) else rb[-1]
+        t1 = rb[min(win.stop, len(rb)) - 1]
+        sel = (t >= t0) & (t <= t1)
+        power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * 1e3
+        ck = crossings(t, w["v(clkout)"], vdd / 2)
+        ck = ck[(ck >= t0) & (ck <= t1)]
+        print(f"code_err_lsb = {f['code_err']}")
+        print(f"spur_dbc = {tie_spur(ck, F_REF) if len(ck) > 100 else 0.0:.2f}")
+        print(f"power_mw = {power:.3f}")
+        print(f"f_out_ghz = {(len(ck) - 1) / (ck[-1] - ck[0]) / 1e9 if len(ck) > 1 else 0:.5f}")
+        devices = count_devices(corner, {"adpll": 1}) if not beh else -1
+    else:
+        s, c = runs["settle"], runs["cycles"]
+        print(f"code_err_lsb = {max(s['code_err'], c['code_err'])}")
+        print(f"code_err_settle_lsb = {s['code_err']}")
+        print(f"code_err_cycles_lsb = {c['code_err']}")
+        print(f"cycles_count_min = {min(c['counts'])}")
+        print(f"cycles_count_max = {max(c['counts'])}")
+        print(f"cycles_step_read_lsb = {c['step_read']}")
+        print(f"cycles_correction_ok = {c['sign_ok']}")
+        print(f"spur_dbc = {c['spur']:.2f}")
+        print(f"power_mw = {c['power']:.3f}")
+        print(f"f_out_ghz = {c['f_out'] / 1e9:.5f}")
+        print(f"wall_settle_s = {s['wall']:.1f}")
+        print(f"wall_cycles_s = {c['wall']:.1f}")
+        devices = count_devices(corner, {"adpll": 1})
+        print(f"devices_settle = {count_devices(corner, {'refbuf': 1, 'tdc': 1, 'codebuf': 19})}")
     print(f"preset_ferr_mhz = {presets['sweep_miss'] / 1e6:.3f}")
     print(f"preset_band = {presets['band']}")
     print(f"preset_i = {presets['i']}")
     print(f"preset_s_codes = {presets['s']:.3f}")
     print(f"kp_mhz = {presets['kp'] / 1e6:.4f}")
-    print(f"ki_mhz = {presets['ki'] / 1e6:.4f}")
-    print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"ki_mhz = {presets['ki_op'] / 1e6:.4f}")
+    print(f"ki_kp = {presets['ki_op'] / presets['kp']:.3f}")
+    print(f"tdc_step_ps = {pre['step'] * 1e12:.3f}")
     print(f"devices = {devices}")
-    print(f"loop_wall_s = {wall_loop:.1f}")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     print(f"wall_s = {wall:.1f}")
-    if not settle:
+    # The checks of design review R15: the first update reads the aimed error within 1 LSB, and every
+    # held transistor cycle holds N DCO periods. A miss voids the run's figures (exit non-zero).
+    problems = []
+    if abs(int(m["e"][0]) - aimed) > 1:
+        problems.append(f"the first update read {int(m['e'][0])}, not the aimed {aimed:g} within 1 LSB")
+    if "cycles" in runs:
+        c = runs["cycles"]
+        if abs(int(c["e"][0])) > 1:
+            problems.append(f"the transistor cycles' first update read {int(c['e'][0])}, not 0 within 1 LSB")
+        if abs(c["step_read"] + STEP_LSB) > 1:
+            problems.append(f"the transistor cycles read {c['step_read']} at the reference step, not "
+                            f"{-STEP_LSB} within 1 LSB")
+        if set(c["counts"]) != {N_DIV}:
+            problems.append(f"held transistor cycles of {sorted(set(c['counts']))} DCO periods, not {N_DIV}")
+    if not m["settle"]:
         print(f"loop: the error did not stay within 2 LSB for {SETTLE_QUIET} cycles within {SETTLE_MAX}",
               file=sys.stderr)
-
-
-TAP_INDEX = list(range(4, 33, 4))   # line taps L4 .. L32 of the TDC: flop k samples tap L(k+1)
-TAPS = [f"v(xtdc.l{k})" for k in TAP_INDEX]
-
-
-def tdc_line_from_taps(t, w, vdd, t_after):
-    """The TDC line at the corner, from REF's last rising edge that ran down it before T_AFTER: the step
-    (slope of the tap crossing times against the tap index) and the time from the reference source's
-    mid-edge to tap 0 of that fit."""
-    refx = crossings(t, w["v(ref)"], vdd / 2, rising=True)
-    t_ref = refx[refx < t_after - 0.3e-9][-1]
-    period = refx[1] - refx[0]
-    t_src = 0.5e-9 + 50e-12 + round((t_ref - 0.55e-9) / period) * period
-    times = []
-    for p in TAPS:
-        x = crossings(t, w[p], vdd / 2, rising=None)
-        x = x[x > t_ref]
-        if not len(x):
-            raise SimError(f"pre-run: no edge on {p}")
-        times.append(x[0])
-    slope, offset = np.polyfit(TAP_INDEX, times, 1)
-    return float(slope), float(offset - t_src)
+    if problems:
+        print(f"loop: FAILED at {corner.name}: " + "; ".join(problems), file=sys.stderr)
+        sys.exit(2)
 
 
 if __name__ == "__main__":
