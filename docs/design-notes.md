@@ -52,14 +52,35 @@ At its corner the bench (1) sweeps the DCO in the loop's own deck with its real 
 retime flop, output buffer into 20 fF, and on OUTB the TDC's line-input mux with its first stage, which
 is all that the TDC's DCO port reaches), the logic replaced by code sources through 1 kohm into the code
 buffers: a binary search on the band at I = 64, then the integral code by secant steps, then P = 0 and
-30 for the proportional step; the presets are that band and I, P = 15 and the integrator s for the
-rest; (2) runs the whole deck held in its preset reset for 10.5 ns, for the divider's phase and the
-TDC step (the slope of the line's tap crossings); (3) runs the whole deck again with REF placed so that
-the first update reads a phase error of 12 TDC steps (mid-bin) and stops itself, from a control script,
-once the error has stayed within 2 LSB for 16 cycles and 32 more are held, or after 60 unsettled cycles.
-The held cycles give code_err_lsb (largest |e|), spur_dbc (the phase modulation of CLKOUT's edges at
-250 MHz, as dBc of each sideband) and power_mw (the vdd source's power: every transistor block, the
-bridges draw none).
+30 for the proportional step, I +- 8 for the integral step at the operating code and the next band for
+the band step; the presets are that band and I, P = 15 and the integrator s for the rest; (2) runs the
+whole deck (`spice/adpll.sp`, the IP's top level) held in its preset for 10.5 ns: the divider's phase,
+the DCO's frequency at the preset codes, the retime flop's delay and DIVR's edge, the TDC step (the
+slope of the line's tap crossings); (3) fits the event-driven oscillator, divider and retime of
+`model/evt_blocks.sp` to (1) and (2), runs the settling deck (below) held in its preset for the same
+figures there, and measures where the sense-amp flops really sample (the aperture run: one REF edge a
+DIVR edge at positions stepping by 0.37 LSB through the middle of the line, the code read from Q against
+the position); (4) places REF so that the first filter update reads the aimed error, and runs:
+
+- by default, and under signoff, the specification's two runs side by side, one ngspice thread each:
+  - **settle**: the settling deck (reference buffer, TDC and code buffers as transistors; the
+    oscillator, divider and retime flop event-driven and fitted at the corner), from a phase step of
+    12 TDC steps at the first update until the error has stayed within 2 LSB for 16 cycles (at most 60),
+    then 32 held cycles; a control script reads the logic's error between stops every 4 cycles;
+  - **cycles**: the whole transistor deck started in lock (error 0 aimed at the first update), ten
+    held cycles, then REF's edges 12 TDC steps later for ten more: the count (DCO periods between the
+    DIVR edges the held updates read), the held error, the step read and the correction's sign
+    (P below its held mean and the error shrinking), CLKOUT's reference spur and the supply power over
+    the held cycles;
+- with `--full` (`make`, `make loop-full`), the whole transistor loop from the 12-step phase step to 32
+  held cycles.
+
+Cycle 0 is the first filter update, the third REFB rising edge after RSTN rises (design review R15).
+code_err_lsb is the larger of the two runs' held errors; spur_dbc (the phase modulation of CLKOUT's
+edges at 250 MHz, as dBc of each sideband), power_mw (the vdd source's power: every transistor block,
+the bridges draw none) and f_out_ghz come from the transistor cycles. The bench prints each run's
+figures under its own name, the gains' inputs (kp, ki at the operating codes, K_I/K_P, the TDC step),
+the aperture, the device counts of both decks, its CPU minutes and wall time.
 
 ### Design failures, each with its cause and fix
 
@@ -91,7 +112,46 @@ bridges draw none).
    (6 hours); signoff's 110 minutes for the bench is the bound.
 8. **A kit abort inside the control script's loop would resume without end** (seen in swap runs s2 to
    s4). Fix: the loop ends when a resumed run makes no progress, and the bench runs everything again
-   at a 2 ps maximum step after a "timestep too small".
+   at a 2 ps maximum step after a "timestep too small" (now: the sweep and the pre-run; see 15).
+9. **The bench read the loop from its second update** (design review R15). Cause: cycle 0 was taken at
+   the fourth REFB rising edge after t_close, while the first filter update is the third (RSTN is
+   released through two REFB flops). Fix: cycle 0 is the third edge; the behavioural loop now reads the
+   aimed 12 at cycle 0 (run behav_tt, tt, 20 Dec: phase_step_lsb = 12, settled in 31 cycles,
+   code_err_lsb 1), and so do the settling runs at tt and ss (runs tworun_tt2, tworun_ss).
+10. **The transistor TDC read about 3 LSB more than REF's placement aimed** (the first landing's "14,
+    not 12"). Cause: REF was placed from the crossing of the flops' clock at mid-swing, but the sense
+    amplifiers resolve on the tap's level a little later. Fix: the aperture run measures the offset at
+    the corner and the placement takes it in: +2.76 LSB at tt, +1.96 LSB at ss (runs tworun_tt2,
+    tworun_ss); with it the settling run's first update read 12 at both corners and the transistor
+    cycles' step read -12 at tt (-13 at ss).
+11. **The loop's gains were set from steps at the bank's end** (design review R16, R23). Cause: kp and ki
+    came from the dco bench's I = 127 phases. Fix: the loop bench measures both at its operating codes
+    (band 47, I = 67 at tt: kp 0.904 MHz, ki 6.37 MHz, K_I/K_P 7.04; run sweep_tt, schematic, 20 Dec) and
+    the logic's defaults follow them (a = 1.35, b = 0.0169, KI_KP = 7.04, `rtl/logic.mk`). At ss the same
+    gains meet kp 1.42 MHz and K_I/K_P 6.25 (run tworun_ss), a loop gain of about 0.11 and a give-back
+    about 0.8 P codes long: per-corner gains come with the calibration of the shipped logic.
+12. **The settling deck stopped on "timestep too small" at any maximum step above 3 ps.** At 5, 10, 20 and
+    50 ps (tt) it stopped during the supply's ramp, at 30 to 65 ps, or at REF's first edge; tried and
+    still stopping: a 1 ns supply ramp, a DC start, no ramp at all, method gear, hysteresis on the
+    bridges, no bridges at all, a 50 fF pad capacitance on REF_IN, breakpoints every 2 ps through the
+    first nanosecond (then stopped at REF's falling edge at 2.5 ns). The event-driven model is not the
+    cause: the deck with DIVR from a pulse source stops the same way; in a scratch copy of the model
+    card with the gate-tunnelling current off (igcmod = 0) the reference buffer alone ran at 50 ps, the
+    TDC still did not. Fix: the settling deck keeps the 3 ps maximum step: about 5.3 s a simulated
+    nanosecond alone (724 devices), against about 20 for the whole deck.
+13. **d_osc does not start under uic.** DIVR stayed low and the TDC read all ones. Fix: the settling
+    deck starts from its operating point with the supply at zero (every node at zero, as uic gives).
+14. **The event-driven model's DIVR came 0.9 ps late, and a 100 ps step took it from 0 to the rail.**
+    Causes: d_dff raises rise and fall delays under 1 ps to 1 ps; dac_bridge posts a time point at its
+    ramp's start only. Fixes: both delays at 1 ps, taken out of the clock delay; a second bridge channel,
+    a copy delayed by one ramp, marks the ramp's end (model/evt_blocks.sp's header).
+15. **At ff the aperture run stopped on "timestep too small"** about 2 ps after the flops' clock, with
+    REF's edge near a flop's threshold (run tworun_ff_try1, ff, 20 Dec), the case design review R18
+    foresaw. Still stopping at the same time point: reltol 5e-3, itl4 = 100, XSPICE's trtol kept at 7
+    (`set xtrtol=7`); at other edges: method gear, a 2 ps maximum step, rshunt 1e8 and 1e7; running
+    through: a 1 ps maximum step (three times the cost). Fix so far: the aperture run (short) is
+    repeated at 1 ps after such a stop; the two long runs are not (at 1 ps the transistor cycles alone
+    would take over an hour and a half).
 
 ## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
 
