@@ -679,11 +679,16 @@ def main():
                                       "full", None, TMAX, args.held, "loop")
         else:
             # The specification's two runs, side by side (one ngspice thread each).
+            # The first to fail stops the other.
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 jobs = {"settle": pool.submit(settle_run, corner, set(), params, presets,
                                               placement(pre_s, 16.5 + args.step - a), "settle", evt,
                                               SETTLE_TMAX, args.held, "settle"),
                         "cycles": pool.submit(cycles_run, corner, params, presets, pre, a, TMAX, STEP_LSB)}
+                for job in concurrent.futures.as_completed(jobs.values()):
+                    if job.exception():
+                        corner.stop_all()
+                        raise job.exception()
                 runs = {name: job.result() for name, job in jobs.items()}
     except SimError as err:
         print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)

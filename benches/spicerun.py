@@ -61,6 +61,13 @@ class Corner:
             f"set num_threads=1\nset ng_nomodcheck\nosdi {KIT_MODELS}/osdi/bsimcmg.osdi\n")
         self.userinit = str(init)
 
+    running = set()     # ngspice processes under way (runs side by side), for stop_all
+
+    def stop_all(self):
+        """Stop every ngspice run still under way: one of the runs side by side has failed."""
+        for proc in list(self.running):
+            proc.kill()
+
     def run(self, deck_text, name, timeout_s=6 * 3600):
         """Write DECK as NAME.sp in the corner's folder, run it, and return (log text, wall seconds).
         The time-out only stops a hung run: signoff's minutes for the bench is the bound that counts
@@ -73,8 +80,17 @@ class Corner:
             env["SPICE_USERINIT_DIR"] = self.userinit
         start = time.time()
         with open(log, "w") as out:
-            proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out,
-                                  stderr=subprocess.STDOUT, env=env, timeout=timeout_s)
+            proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out,
+                                    stderr=subprocess.STDOUT, env=env)
+            self.running.add(proc)
+            try:
+                proc.wait(timeout=timeout_s)
+            except subprocess.TimeoutExpired:
+                proc.kill()
+                proc.wait()
+                raise SimError(f"ngspice run {name} at {self.name} hung for {timeout_s} s: stopped")
+            finally:
+                self.running.discard(proc)
         wall = time.time() - start
         text = log.read_text(errors="replace")
         bad = [m.group(0) for m in _ABORT.finditer(text)]

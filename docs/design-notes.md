@@ -153,6 +153,41 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     repeated at 1 ps after such a stop; the two long runs are not (at 1 ps the transistor cycles alone
     would take over an hour and a half).
 
+### Recorded runs of the loop bench (20 Dec)
+
+All schematic; `benches/loop.py` by hand, the run folder build/runs/NAME; up to four loop runs and the
+helpers' runs shared the 8 cores, so wall times are long against a quiet machine.
+
+| run | what | result |
+|---|---|---|
+| sweep_tt | `--sweep-only`, tt | band 47, I = 67; kp 0.904 MHz, ki 6.37 MHz at I 59..75, band step 3.06 %; 2.1 min |
+| behav_tt | `make behav` (every block behavioural, never a sign-off figure) | step read 12 at cycle 0, settled in 35 cycles, code_err 1 (gains of `rtl/logic.mk`); 12 s |
+| tworun_tt2 | the two runs, tt | aperture +2.76 LSB; settle: step read 12, settled in 29, held error 1 over 32; cycles: count 26 in every held cycle, held error 0, step read -12, correction right; spur -94.9 dBc, 8.78 mW, 6.50029 GHz; settle 28.5 min, cycles 24.5 min side by side, bench 37 min, 61 CPU min |
+| tworun_ss | the two runs, ss | aperture +1.96 LSB; band 62, I = 72, kp 1.42 MHz, K_I/K_P 6.25; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -13, correction right; spur -69.9 dBc, 5.57 mW; bench 37 min, 60 CPU min |
+| tworun_ff_try1 | the two runs, ff | the sweep stopped at 3 ps and ran at 2 ps (band 25, I = 52, kp 0.52 MHz); the aperture run stopped on "timestep too small" at 12.27 ns (loop failure 15) |
+| tworun_ff | the two runs, ff, aperture run repeated at 1 ps | aperture run through at 1 ps; the settling run stopped on "timestep too small" at 4.27 ns, before its first update |
+| loop_tt | `make`: the whole transistor loop, tt | step read 12 at cycle 0, settled in 29 cycles, held error 1 over 32 cycles, spur -70.2 dBc, 8.78 mW, 6.50005 GHz; P from 28 to 11, I held at 67; 73 min, 73 CPU min; docs/lock_transient_tt.png |
+
+### The loop at ff: attempts (lock_every_corner and reference_spur stay pending there)
+
+1. Simulator settings on the aperture deck at ff (run tworun_ff_try1's deck, by hand): reltol 5e-3,
+   itl4 = 100, `set xtrtol=7`, trtol 7 all stopped at the same time point (12.27 ns); method gear, a
+   2 ps maximum step, rshunt 1e8 or 1e7 stopped at other edges; a 1 ps maximum step ran through. The
+   bench now repeats the short aperture run at 1 ps; the settling run then stopped at 4.27 ns (run
+   tworun_ff).
+2. Diagnosis on a one-flop deck (ff, 3 ps; build/ffabort, by a helper): the stop comes 1 to 2 ps after a
+   tap crosses VM while it slews fast, in 10 of 24 REF positions near the flop's decision, with no clock
+   edge needed (it also stops in precharge); Newton fails even at the smallest step (a step 8 times under
+   1e-11 of the maximum), and the run once accepted points with the tap at 1.5 to 1.9 V on a 0.735 V
+   supply before stopping. Neither the gate-current nor the GIDL terms (off in scratch copies of the
+   model card, diagnosis only), nor the body ties, nor the solver (KLU, pivrel, vntol 1e-5) remove it;
+   the model's charges are smooth across Vds = 0. Suspect: the input device's source (the tail node X)
+   and drain float in precharge while its gate slews. A cell variant with 1-fin precharge devices on the
+   input pair's drains still stopped at 4 of 14 positions. At tt and ss, and at ff with a 1 or 2 ps step,
+   every position ran through. Side finding: at ff a 3 ps step moves a tap's crossing by up to 0.8 ps
+   against 1 ps (about 14 % of the 5.6 ps step).
+3. @@ATTEMPT3@@
+
 ## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
 
 First cut of the loop's logic, with the sequencer, band search, calibration, lock detection and registers
