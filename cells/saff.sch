@@ -101,18 +101,6 @@ C {lab_pin.sym} 380 200 0 0 {name=l58 lab=Q}
 C {lab_pin.sym} 420 230 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l60 lab=VSS}
 T {hold latch nmos: matches N13} 380 245 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 600 200 0 0 {name=N16 l=20n nfin=8}
-C {lab_pin.sym} 620 170 0 0 {name=l90 lab=A2}
-C {lab_pin.sym} 580 200 0 0 {name=l91 lab=A1}
-C {lab_pin.sym} 620 230 0 0 {name=l92 lab=A2}
-C {lab_pin.sym} 620 200 0 0 {name=l93 lab=VSS}
-T {A1-A2 coupling capacitor: 8 fins, gate on A1, source and drain on A2; gives A1 and A2 a capacitance of their own against the tap and latch nodes they couple to (without it the ff corner stops on timestep too small near a decision), with no path for current and no load on their common-mode discharge} 580 245 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 800 200 0 0 {name=N17 l=20n nfin=8}
-C {lab_pin.sym} 820 170 0 0 {name=l94 lab=A1}
-C {lab_pin.sym} 780 200 0 0 {name=l95 lab=A2}
-C {lab_pin.sym} 820 230 0 0 {name=l96 lab=A1}
-C {lab_pin.sym} 820 200 0 0 {name=l97 lab=VSS}
-T {A2-A1 coupling capacitor: mirror of N16, keeps the cell symmetric} 780 245 0 0 0.15 0.15 {}
 C {cap.sym} 0 1200 0 0 {name=C1 value=\{wire*cscale\}}
 C {lab_pin.sym} 0 1170 0 0 {name=l61 lab=X}
 C {lab_pin.sym} 0 1230 0 0 {name=l62 lab=VSS}

@@ -18,7 +18,7 @@
 * the TDC's calibration input, the output buffer), DIV (divider to retime), and the buffered code bits.
 * The cells' netlists come from build/xschem (signoff supplies them); the levels above from spice/tdc.sp,
 * spice/dco.sp and spice/div.sp, which the deck includes before this file.
-* Devices: refbuf 8, tdc 704, dco 102, div 120, retime 15, outbuf 8, code buffers 23 x 4: 1049.
+* Devices: refbuf 8, tdc 640, dco 102, div 120, retime 15, outbuf 8, code buffers 23 x 4: 985.
 .subckt adpll REF_IN CLKOUT REFB DIVR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27
 + Q28 Q29 Q30 Q31

@@ -12,7 +12,7 @@
 * The clock: DIVR (or REF) through calmux, whose 12-fin output drives all 32 flops on one net: the
 * smallest balanced tree, no skew between flops in the schematic; the ports REF, DIVR and DCO each
 * see one 4-fin mux branch.
-* Devices: 2 muxes x 12 + 33 stages x 4 (32 sampled, one end load) + VM 4 + 32 flops x 17 = 704.
+* Devices: 2 muxes x 12 + 33 stages x 4 (32 sampled, one end load) + VM 4 + 32 flops x 15 = 640.
 .subckt tdc REF DIVR DCO CAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS
 * ---- line input: L0 = REF (CAL = 0) or DCO (CAL = 1)
