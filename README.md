@@ -49,6 +49,7 @@ run when the other fails).
 | reference_spur at 6.5 GHz in lock | <= -32 dBc | -94.9 dBc | -69.9 dBc | not measured | schematic, transistor cycles, 9 held cycles of CLKOUT, ideal supply (runs tworun_tt2, tworun_ss) |
 | power: supply power in lock at 6.5 GHz | <= 32 mW | 8.78 mW | - | - | schematic, transistor cycles' held window (run tworun_tt2) |
 | model_agreement | <= 20 % | not built (the model comes next) | - | - | - |
+| loop deck size (design review R13) | plan: about 1100 | 985 transistors in the whole deck, 724 in the settling deck | - | - | counted by the loop bench from the netlists |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 (CI, 8875f96) |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench, N = 16, 22, 26 (CI, 8875f96) |
 

@@ -186,7 +186,10 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    input pair's drains still stopped at 4 of 14 positions. At tt and ss, and at ff with a 1 or 2 ps step,
    every position ran through. Side finding: at ff a 3 ps step moves a tap's crossing by up to 0.8 ps
    against 1 ps (about 14 % of the 5.6 ps step).
-3. @@ATTEMPT3@@
+3. The cell (TDC failure 9): two 8-fin coupling capacitors between the sense-amp flop's input-pair
+   drains stopped every abort on the one-flop deck, and the loop's two runs at ff with them @@FF3@@; but
+   they gave the flops a hysteresis of 4.75 ps at tt (the tdc bench), so the cell was put back. Next:
+   the capacitors with the drains equalised in precharge.
 
 ## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
 
@@ -485,6 +488,25 @@ Sizes and why (each is also written beside its device in the schematics):
    of VM, the DIVR-to-flop clock delay), then ramps in units of that step: coarse (0.9 LSB) over the
    whole line and beyond, fine (0.25 LSB) over thresholds 13 to 18, the down ramp offset by half a
    step; each cycle is only as long as the line's reset needs. 116 cycles.
+9. **At ff a close decision stops the simulator** (the closed loop's aperture and settling runs,
+   runs tworun_ff_try1 and tworun_ff, and a one-flop deck: 8 of 24 REF positions near the decision, 49
+   of 168 on finer grids, at a 3 ps maximum step; none at tt or ss). Newton fails even at the smallest
+   step, 1 to 2 ps after the tap crosses VM while it slews fast; no clock edge is needed. *Cause (found
+   on the one-flop deck, build/saffcell, 20 Dec):* the input pair's drains A1 and A2 have almost no
+   capacitance of their own (0.12 fF of wire) and couple strongly to moving nodes (the tap through N2,
+   ON and OP through N4 and N5): a grounded 0.5 fF probe on A1 and A2 cleared every position, one on the
+   tail X, on ON/OP or on the tap did not, and neither did precharging X, A1 and A2 (7 of 24 still
+   stopping) or other sizes of the latch and tail. *Tried:* two 8-fin nmos capacitors between A1 and A2
+   (gate on one node, source and drain on the other): 0 of 168 positions stopped at ff, 0 of 12 at tt
+   and ss, the flop sampled 2.0 to 2.6 ps earlier with the same regeneration rate. But the tdc bench
+   with it (20 Dec, schematic) read a mean hysteresis of -4.75 ps at tt (up to 10.1 ps on one flop,
+   12 flops whose up and down ramps disagree; the cell without it: -0.10 ps, none) and 50 thermometer
+   faults at ff: the capacitor keeps the last decision's differential charge, since A1 and A2 are not
+   reset in precharge. The step and range moved little (tt 7.438 ps and 230.6 ps, ss 10.537 and 326.6,
+   ff 5.524 and 171.2). *Rejected*: a flop with memory is a weaker TDC. Capacitors from A1 and A2 to
+   ground also cleared every position but sampled 6.8 to 8.5 ps later and slowed clock to Q by up to
+   15 ps: rejected. *Open:* the same capacitors with A1 and A2 equalised in precharge (no memory), to be
+   tried on the one-flop deck and the tdc bench. The cell stays as it was (15 devices).
 
 ### Runs
 

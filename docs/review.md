@@ -24,7 +24,7 @@ second review's four cases are in `doc/design_review.rst`.
 | R15 the loop bench read the loop from its second update | cycle 0 is the first filter update (the third REFB edge after RSTN); the bench prints the step read at it beside the aimed one, and checks the count (N DCO periods between the DIVR edges each held update reads) | built: the settling run reads 12 at cycle 0 at tt and ss, the count is 26 in every held transistor cycle at tt and ss, f_out_ghz printed (runs tworun_tt2, tworun_ss); the bench prints the step and does not yet fail on a miss of more than 1 LSB |
 | R16 gains set from steps at a bank's end | the loop bench measures kp and ki at its operating codes (I +- 8 about the operating I) and prints them with K_I/K_P; the logic's defaults follow tt's | built in the loop bench (tt: 0.904 and 6.37 MHz, K_I/K_P 7.04; ss: 1.42 and 8.91 MHz, 6.25); the dco bench's own kp and ki at the 6.5 and 4.0 GHz codes and the calibration that sets gains per corner are not built yet (pending, next issue) |
 | R17 the reference spur on an ideal shared supply | the supply network of architecture section 2 in spice/adpll.sp; the dco bench's supply pushing | not built yet: every loop deck still hangs on one ideal source (pending, margins issue) |
-| R18 the loop deck lacks the TDC's numerical fix at ff | reltol 2e-3 and rshunt 1e10 in every closed-loop deck (not in the sweep) | built; at ff the aperture run still stopped on "timestep too small" with those options (run tworun_ff_try1, design notes, loop failure 15): the loop at ff is open (pending) |
+| R18 the loop deck lacks the TDC's numerical fix at ff | reltol 2e-3 and rshunt 1e10 in every closed-loop deck (not in the sweep) | built; at ff the closed loop's runs still stop on "timestep too small" with those options when REF's edge meets a sense-amp flop's threshold (runs tworun_ff_try1, tworun_ff; cause found in the flop, three attempts in docs/design-notes.md): the loop at ff is open (pending) |
 | R19 CI time | the specification's two runs at every corner in CI; the whole transistor loop as `make` and `make loop-full` | built; each bench's wall time and CPU minutes in the README |
 | R20 band bits switching at different times | each code buffer sized to its bit's load; a transistor run stepping the band across its carries | not built yet (pending, next issue) |
 | R21 the two-run form's settling run saving little | oscillator, divider and retime as one event-driven model (XSPICE d_osc, d_fdiv, d_dff) fitted at the corner; tests/cases/evt_blocks_check.sp against the model's equation (`make test-evt`) | built: 724 devices left (refbuf, TDC, code buffers) at a 3 ps maximum step (larger steps stop on "timestep too small", design notes), about 5.3 s a simulated ns against 20 for the whole deck |
