@@ -80,13 +80,27 @@ The operating point (loop bench's sweep, schematic): 6.5 GHz at band 47, I = 67 
 6.37 MHz, K_I/K_P 7.04), band 62, I = 72 at ss (1.42 and 8.91 MHz, 6.25); the logic's gains follow tt's
 steps at those codes (`rtl/logic.mk`: a = 1.35, b = 0.0169, KI_KP = 7.04; design review R16).
 
-### Bench wall times
+### CI and bench wall times
 
-| bench | wall time a corner | CPU minutes a corner | run |
+CI's run of commit 77b6032 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 20 Dec, 8 cores): green, 52.5 minutes in all; the RTL test 125660 passed, 0
+failed; the event model's check 10 passed, 0 failed; `signoff run` SIGNOFF OPEN, every row not met in
+`signoff/pending` (spec: 9 of 24 items passed, 43.2 minutes). Its loop figures at tt and ss are those of
+runs tworun_tt2 and tworun_ss above, to the last digit (lock_typical 1 LSB, lock_every_corner 1 LSB at tt
+and ss, reference spur -94.9 and -69.9 dBc, 8.78 mW); at ff the loop bench stopped as in run tworun_ff
+(the settling run at 4.27 ns on "timestep too small"). Its block rows are those of the table (the cells
+are unchanged).
+
+| bench | wall time a corner (CI's run) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (two runs) | 37 min at tt and at ss | 61 at tt, 60 at ss | runs tworun_tt2 and tworun_ss, side by side with two other loop runs (7 ngspice threads on 8 cores) |
-| whole transistor loop (`make`) | 73 min at tt | 73 | run loop_tt, beside three two-run benches and two helpers' runs |
-| dco, tdc, div | about 20, 20 and 5 min | about the same (one thread each) | CI's run of commit 8875f96 |
+| loop (two runs) | 43 min at tt and at ss; 20 min at ff (stops) | 61 at tt, 59 at ss (the bench's own count) | two ngspice threads side by side (settle 30.5 min, cycles 26 min at tt) |
+| dco | 21 to 25 min | about the same (one thread) | |
+| tdc | 22 to 28 min | about the same | |
+| div | about 5 min | about the same | |
+| whole transistor loop (`make`) | 73 min at tt (run loop_tt, by hand, on a shared machine) | 73 | not in CI |
+
+Signoff ran eight benches at once on the 8 cores, the loop's first (two threads each), so the loop at tt
+and ss set CI's length; on a machine of two cores CI would need about 310 CPU minutes.
 
 The dual path at work (run dualpath_tt, `make dualpath`, tt, schematic, every block transistors, 20 Dec,
 the first landing's gains and cycle count): with the integral code preset 4 codes high and the

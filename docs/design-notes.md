@@ -187,9 +187,12 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    every position ran through. Side finding: at ff a 3 ps step moves a tap's crossing by up to 0.8 ps
    against 1 ps (about 14 % of the 5.6 ps step).
 3. The cell (TDC failure 9): two 8-fin coupling capacitors between the sense-amp flop's input-pair
-   drains stopped every abort on the one-flop deck, and the loop's two runs at ff with them @@FF3@@; but
-   they gave the flops a hysteresis of 4.75 ps at tt (the tdc bench), so the cell was put back. Next:
-   the capacitors with the drains equalised in precharge.
+   drains stopped every abort on the one-flop deck, but the loop's settling run at ff with them (run
+   tworun3_ff, 20 Dec) still stopped on "timestep too small" at 200 ns, in its held window after
+   settling in 33 cycles (its aperture run read codes out of order: 15, 18, 17, 18, 19); and they gave
+   the flops a hysteresis of 4.75 ps at tt (the tdc bench), so the cell was put back. Next: the
+   capacitors with the drains equalised in precharge, checked in the closed loop at ff, not only on
+   the one-flop deck.
 
 ## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
 
