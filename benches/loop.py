@@ -552,6 +552,18 @@ def settle_run(corner, beh, params, presets, place, kind, evt, tmax, held, tag):
             "code_err": code_err, "wall": wall}
 
 
+def held_figures(w, t0, t1, vdd):
+    """Supply power (mW), CLKOUT's reference spur (dBc) and output frequency (Hz) from T0 to T1."""
+    t = w["time"]
+    sel = (t >= t0) & (t <= t1)
+    power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * 1e3
+    ck = crossings(t, w["v(clkout)"], vdd / 2)
+    ck = ck[(ck >= t0) & (ck <= t1)]
+    spur = tie_spur(ck, F_REF) if len(ck) > 100 else 0.0
+    f_out = (len(ck) - 1) / (ck[-1] - ck[0]) if len(ck) > 1 else 0.0
+    return power, spur, f_out
+
+
 def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
     """The specification's second run: the whole transistor deck started in lock (e = 0 aimed at the
     first update), HELD_CYCLES held, then REF's edges later by STEP_LSB TDC steps for STEP_CYCLES more."""
@@ -571,13 +583,7 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
         raise SimError(f"{tag}: {len(e)} updates read, {HELD_CYCLES + STEP_CYCLES} expected")
     t, vdd = w["time"], corner.vdd
     held = slice(0, HELD_CYCLES)
-    t0, t1 = rb[0], rb[HELD_CYCLES - 1]
-    sel = (t >= t0) & (t <= t1)
-    power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * 1e3
-    ck = crossings(t, w["v(clkout)"], vdd / 2)
-    ck = ck[(ck >= t0) & (ck <= t1)]
-    spur = tie_spur(ck, F_REF) if len(ck) > 100 else 0.0
-    f_out = (len(ck) - 1) / (ck[-1] - ck[0]) if len(ck) > 1 else 0.0
+    power, spur, f_out = held_figures(w, rb[0], rb[HELD_CYCLES - 1], vdd)
     # The count: N DCO periods between the DIVR edges that the held updates read.
     dv = crossings(t, w["v(divr)"], vdd / 2)
     da = crossings(t, w["v(xadpll.dcoa)"], vdd / 2)
@@ -691,9 +697,9 @@ def main():
                         raise job.exception()
                 runs = {name: job.result() for name, job in jobs.items()}
     except SimError as err:
-        print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
         for line in log:
             print(line, file=sys.stderr)
+        print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
         sys.exit(1)
     report(corner, args, beh, presets, pre, a, runs, log, start)
 
@@ -727,18 +733,14 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
     print(f"settle_cycles = {m['settle'] if m['settle'] else -1}")
     if "full" in runs:
         f = runs["full"]
-        w, t, vdd = f["w"], f["w"]["time"], corner.vdd
         rb, win = f["rb"], f["win"]
         t0 = rb[win.start] if win.start < len(rb) else rb[-1]
         t1 = rb[min(win.stop, len(rb)) - 1]
-        sel = (t >= t0) & (t <= t1)
-        power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * 1e3
-        ck = crossings(t, w["v(clkout)"], vdd / 2)
-        ck = ck[(ck >= t0) & (ck <= t1)]
+        power, spur, f_out = held_figures(f["w"], t0, t1, corner.vdd)
         print(f"code_err_lsb = {f['code_err']}")
-        print(f"spur_dbc = {tie_spur(ck, F_REF) if len(ck) > 100 else 0.0:.2f}")
+        print(f"spur_dbc = {spur:.2f}")
         print(f"power_mw = {power:.3f}")
-        print(f"f_out_ghz = {(len(ck) - 1) / (ck[-1] - ck[0]) / 1e9 if len(ck) > 1 else 0:.5f}")
+        print(f"f_out_ghz = {f_out / 1e9:.5f}")
         devices = count_devices(corner, {"adpll": 1}) if not beh else -1
     else:
         s, c = runs["settle"], runs["cycles"]

@@ -30,6 +30,7 @@ class Corner:
     """The corner a script bench runs at: from signoff's environment, or from the locked limits."""
 
     def __init__(self, name=None, folder=None):
+        self.running = set()     # ngspice processes under way (runs side by side), for stop_all
         env = os.environ
         if name is None and env.get("SIGNOFF_HEADER"):
             self.name = env["SIGNOFF_CORNER"]
@@ -60,8 +61,6 @@ class Corner:
         (init / ".spiceinit").write_text(
             f"set num_threads=1\nset ng_nomodcheck\nosdi {KIT_MODELS}/osdi/bsimcmg.osdi\n")
         self.userinit = str(init)
-
-    running = set()     # ngspice processes under way (runs side by side), for stop_all
 
     def stop_all(self):
         """Stop every ngspice run still under way: one of the runs side by side has failed."""
