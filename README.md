@@ -110,8 +110,9 @@ came inside the limiter (P = 4) with q = 0 and I held; the error settled in 16 c
 
 Not built yet, each in `signoff/pending`: the TDC's mismatch bench (tdc_dnl), the model (bandwidth,
 peaking, cold start, model agreement), the jitter budget, the logic bench and reset test, the logic's
-flow (slack, routing), the supply network, the closed loop at ff (the transistor runs stop there), and
-the four faults.
+flow (slack, routing), the supply network (R17), the code buffers sized per bit (R20), the duty row
+(R22), the spur at any offset (R23), the closed loop at ff (the transistor runs stop there), and the
+four faults.
 
 ## Commands
 

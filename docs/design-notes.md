@@ -131,7 +131,8 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     gains meet kp 1.42 MHz and K_I/K_P 6.25 (run tworun_ss), a loop gain of about 0.11 and a give-back
     about 0.8 P codes long: per-corner gains come with the calibration of the shipped logic.
 12. **The settling deck stopped on "timestep too small" at any maximum step above 3 ps.** At 5, 10, 20 and
-    50 ps (tt) it stopped during the supply's ramp, at 30 to 65 ps, or at REF's first edge; tried and
+    50 ps (tt; variants of run tworun_tt's settling pre-run deck by hand, and a helper's TDC deck in
+    build/evt, 20 Dec) it stopped during the supply's ramp, at 30 to 65 ps, or at REF's first edge; tried and
     still stopping: a 1 ns supply ramp, a DC start, no ramp at all, method gear, hysteresis on the
     bridges, no bridges at all, a 50 fF pad capacitance on REF_IN, breakpoints every 2 ps through the
     first nanosecond (then stopped at REF's falling edge at 2.5 ns). The event-driven model is not the
@@ -139,6 +140,10 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     card with the gate-tunnelling current off (igcmod = 0) the reference buffer alone ran at 50 ps, the
     TDC still did not. Fix: the settling deck keeps the 3 ps maximum step: about 5.3 s a simulated
     nanosecond alone (724 devices), against about 20 for the whole deck.
+16. **The loop bench counted 345 devices in the whole deck, not 985** (runs tworun_tt2, tworun_ss,
+    loop_tt). Cause: its counter read an instance's subcircuit from the instance's first line, and the
+    TDC's instance in spice/adpll.sp runs over two lines. Fix: continuation lines joined before counting
+    (985 whole deck, 724 settling deck; CI's run prints both).
 13. **d_osc does not start under uic.** DIVR stayed low and the TDC read all ones. Fix: the settling
     deck starts from its operating point with the supply at zero (every node at zero, as uic gives).
 14. **The event-driven model's DIVR came 0.9 ps late, and a 100 ps step took it from 0 to the rail.**
@@ -502,7 +507,8 @@ Sizes and why (each is also written beside its device in the schematics):
    stopping) or other sizes of the latch and tail. *Tried:* two 8-fin nmos capacitors between A1 and A2
    (gate on one node, source and drain on the other): 0 of 168 positions stopped at ff, 0 of 12 at tt
    and ss, the flop sampled 2.0 to 2.6 ps earlier with the same regeneration rate. But the tdc bench
-   with it (20 Dec, schematic) read a mean hysteresis of -4.75 ps at tt (up to 10.1 ps on one flop,
+   with it (`signoff sim signoff/adpll.toml tdc --corner C --out build/signoff/tdc_C`, runs tdc_tt,
+   tdc_ss and tdc_ff of 20 Dec, schematic) read a mean hysteresis of -4.75 ps at tt (up to 10.1 ps on one flop,
    12 flops whose up and down ramps disagree; the cell without it: -0.10 ps, none) and 50 thermometer
    faults at ff: the capacitor keeps the last decision's differential charge, since A1 and A2 are not
    reset in precharge. The step and range moved little (tt 7.438 ps and 230.6 ps, ss 10.537 and 326.6,
