@@ -140,10 +140,6 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     card with the gate-tunnelling current off (igcmod = 0) the reference buffer alone ran at 50 ps, the
     TDC still did not. Fix: the settling deck keeps the 3 ps maximum step: about 5.3 s a simulated
     nanosecond alone (724 devices), against about 20 for the whole deck.
-16. **The loop bench counted 345 devices in the whole deck, not 985** (runs tworun_tt2, tworun_ss,
-    loop_tt). Cause: its counter read an instance's subcircuit from the instance's first line, and the
-    TDC's instance in spice/adpll.sp runs over two lines. Fix: continuation lines joined before counting
-    (985 whole deck, 724 settling deck; CI's run prints both).
 13. **d_osc does not start under uic.** DIVR stayed low and the TDC read all ones. Fix: the settling
     deck starts from its operating point with the supply at zero (every node at zero, as uic gives).
 14. **The event-driven model's DIVR came 0.9 ps late, and a 100 ps step took it from 0 to the rail.**
@@ -157,6 +153,10 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     through: a 1 ps maximum step (three times the cost). Fix so far: the aperture run (short) is
     repeated at 1 ps after such a stop; the two long runs are not (at 1 ps the transistor cycles alone
     would take over an hour and a half).
+16. **The loop bench counted 345 devices in the whole deck, not 985** (runs tworun_tt2, tworun_ss,
+    loop_tt). Cause: its counter read an instance's subcircuit from the instance's first line, and the
+    TDC's instance in spice/adpll.sp runs over two lines. Fix: continuation lines joined before counting
+    (985 whole deck, 724 settling deck; CI's run prints both).
 
 ### Recorded runs of the loop bench (20 Dec)
 
