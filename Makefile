@@ -28,8 +28,9 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS)
 	  echo "netlist of $* is broken (a missing symbol or a floating pin): see $@"; rm -f $@; exit 1; fi
 
 include rtl/logic.mk
+include model/model.mk
 
-build: setup netlists cosim
+build: setup netlists cosim model
 
 # The event-driven oscillator, divider and retime of the settling run against the model's equation.
 test-evt:
@@ -66,3 +67,18 @@ clean:
 CORNER ?= ss
 loop-full: build
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --out build/runs/loop_$(CORNER)
+
+# The code buffers across a carry (design review R20): each BAND, I and P bit's crossing and the skew at
+# tt, ss and ff, and the whole transistor deck at tt stepped across BAND 31 -> 32 and 47 -> 48 and back,
+# its phase hit in TDC steps; each with every buffer at one size and with the sizes of spice/adpll.sp.
+.PHONY: carry
+carry: setup netlists
+	$(PYTHON) benches/carry.py --out build/carry
+
+# The logic bench (signoff's bench logic, benches/logic.py): the shipped logic closed around the real-number
+# model in Verilator with the stated block parameters of the ss and ff extremes (tests/cases/model_params_ss.txt,
+# _ff.txt), every case of benches/logic_bench.sv at both, then the reset test; prints a line per case,
+# failures, reset_unknowns and its wall time. Runs in build/logicbench/.
+.PHONY: logic-bench
+logic-bench:
+	$(PYTHON) benches/logic.py

@@ -9,12 +9,35 @@
 * measures each phase's frequency after a settling time from the nodes' rising crossings (identical
 * stages: the three nodes rise a third of a period apart, so even the slowest bands at ss give several
 * edges in a phase) and prints the figures.
+* A second run (design review R16) then takes the operating codes: from the sweep's phases the control
+* section finds, for 6.5 and 4.0 GHz, the band where the loop sits (the target inside the band's span at
+* P = 15, I nearest mid-scale) and its integral code, and runs the same deck again with the code sources
+* switched to those codes (opm = 1): for each target, five phases at that band of
+*   op (I, P = 15), P = 0, P = 30 (kp at the I where the loop sits), I + 8, I - 8 (ki, P = 15);
+* the P steps come first: they settle within a period, while a step that connects many integral units
+* leaves the ring drifting for a few periods (schematic, runs build/fit/dev/run1_tt and settle_tt of
+* benches/model_fit.py, 20 Dec 2026). The second run writes dco_op.txt, and benches/dco_post.py prints kp_op65_mhz, ki_op65_mhz, op65_band, op65_i and the
+* same for 4.0 GHz (op40_*).
 * Loads: OUTA -> divider's first cell (spice/div.sp) and the retime flop's clock; OUTB -> TDC (spice/tdc.sp)
 * DCO input with CAL = 0; OUTC -> output buffer (cell outbuf) into 20 fF.
 .include spice/dco.sp
 
 .param t0=5n ta=1.2n tp=0.9n tr=20p rsrc=1k
 .param tb={ta+3*tp}
+.csparam t0c={t0}
+.csparam tac={ta}
+.csparam tpc={tp}
+* the second run (R16): opm = 1 silences the sweep's sources and plays the operating codes; its phases
+* start at q1 .. q9 (ost: the ring's start at the 6.5 GHz codes; osw, obw: settling after an I or P step
+* and after the band step; ow65, ow40: windows, three periods); dco_post.py reads these five values
+.param opm=0 ob65=47 oi65=64 ob40=20 oi40=64
+.param ost=1.6n osw=0.3n obw=0.45n ow65=0.5n ow40=0.75n
+.param q1={ost} q2={q1+osw+ow65} q3={q2+osw+ow65} q4={q3+osw+ow65} q5={q4+osw+ow65}
+.param q6={q5+obw+ow40} q7={q6+osw+ow40} q8={q7+osw+ow40} q9={q8+osw+ow40} qend={q9+osw+ow40}
+.csparam qendc={qend}
+* bit D (1, 2, 4 ..) of code C, and its source level in the second run
+.func bt(c, d) {floor(c/d) - 2*floor(c/(2*d))}
+.func vb(c, d) {vdd*opm*bt(c, d)}
 
 * the supplies ramp up in 100 ps from zero (the divider's dynamic flops have no DC operating point
 * with the ring at its metastable point); the codes start counting at t0, and until then every bank
@@ -26,26 +49,63 @@ Vss vss 0 0
 
 * ---- code sources -> 1 kohm -> codebuf (the bench's copy of the logic-to-analog interface)
 * band bits: a binary counter, one count each tb
-VB0 b0s 0 pulse(0 {vdd} {t0+1*tb} {tr} {tr} {1*tb-tr} {2*tb})
-VB1 b1s 0 pulse(0 {vdd} {t0+2*tb} {tr} {tr} {2*tb-tr} {4*tb})
-VB2 b2s 0 pulse(0 {vdd} {t0+4*tb} {tr} {tr} {4*tb-tr} {8*tb})
-VB3 b3s 0 pulse(0 {vdd} {t0+8*tb} {tr} {tr} {8*tb-tr} {16*tb})
-VB4 b4s 0 pulse(0 {vdd} {t0+16*tb} {tr} {tr} {16*tb-tr} {32*tb})
-VB5 b5s 0 pulse(0 {vdd} {t0+32*tb} {tr} {tr} {32*tb-tr} {64*tb})
+VB0 b0w 0 pulse(0 {vdd*(1-opm)} {t0+1*tb} {tr} {tr} {1*tb-tr} {2*tb})
+VB1 b1w 0 pulse(0 {vdd*(1-opm)} {t0+2*tb} {tr} {tr} {2*tb-tr} {4*tb})
+VB2 b2w 0 pulse(0 {vdd*(1-opm)} {t0+4*tb} {tr} {tr} {4*tb-tr} {8*tb})
+VB3 b3w 0 pulse(0 {vdd*(1-opm)} {t0+8*tb} {tr} {tr} {8*tb-tr} {16*tb})
+VB4 b4w 0 pulse(0 {vdd*(1-opm)} {t0+16*tb} {tr} {tr} {16*tb-tr} {32*tb})
+VB5 b5w 0 pulse(0 {vdd*(1-opm)} {t0+32*tb} {tr} {tr} {32*tb-tr} {64*tb})
 * integral bits 0..5: high in phases B and C; bit 6: high in B, C and D
-VI0 i0s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
-VI1 i1s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
-VI2 i2s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
-VI3 i3s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
-VI4 i4s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
-VI5 i5s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
-VI6 i6s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {3*tp-tr} {tb})
+VI0 i0w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
+VI1 i1w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
+VI2 i2w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
+VI3 i3w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
+VI4 i4w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
+VI5 i5w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {2*tp-tr} {tb})
+VI6 i6w 0 pulse(0 {vdd*(1-opm)} {t0+ta} {tr} {tr} {3*tp-tr} {tb})
 * proportional bits: P = 30 (11110) in phase C, else 0
-VP0 p0s 0 0
-VP1 p1s 0 pulse(0 {vdd} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
-VP2 p2s 0 pulse(0 {vdd} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
-VP3 p3s 0 pulse(0 {vdd} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
-VP4 p4s 0 pulse(0 {vdd} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
+VP0 p0w 0 0
+VP1 p1w 0 pulse(0 {vdd*(1-opm)} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
+VP2 p2w 0 pulse(0 {vdd*(1-opm)} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
+VP3 p3w 0 pulse(0 {vdd*(1-opm)} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
+VP4 p4w 0 pulse(0 {vdd*(1-opm)} {t0+ta+tp} {tr} {tr} {tp-tr} {tb})
+* the second run's sources, in series with the sweep's (0 V throughout the sweep)
+VOB0 b0s b0w pwl(0 {vb(ob65,1)} {q1} {vb(ob65,1)} {q1+tr} {vb(ob65,1)} {q2} {vb(ob65,1)} {q2+tr} {vb(ob65,1)} {q3} {vb(ob65,1)} {q3+tr} {vb(ob65,1)} {q4} {vb(ob65,1)} {q4+tr} {vb(ob65,1)}
++ {q5} {vb(ob65,1)} {q5+tr} {vb(ob40,1)} {q6} {vb(ob40,1)} {q6+tr} {vb(ob40,1)} {q7} {vb(ob40,1)} {q7+tr} {vb(ob40,1)} {q8} {vb(ob40,1)} {q8+tr} {vb(ob40,1)} {q9} {vb(ob40,1)} {q9+tr} {vb(ob40,1)})
+VOB1 b1s b1w pwl(0 {vb(ob65,2)} {q1} {vb(ob65,2)} {q1+tr} {vb(ob65,2)} {q2} {vb(ob65,2)} {q2+tr} {vb(ob65,2)} {q3} {vb(ob65,2)} {q3+tr} {vb(ob65,2)} {q4} {vb(ob65,2)} {q4+tr} {vb(ob65,2)}
++ {q5} {vb(ob65,2)} {q5+tr} {vb(ob40,2)} {q6} {vb(ob40,2)} {q6+tr} {vb(ob40,2)} {q7} {vb(ob40,2)} {q7+tr} {vb(ob40,2)} {q8} {vb(ob40,2)} {q8+tr} {vb(ob40,2)} {q9} {vb(ob40,2)} {q9+tr} {vb(ob40,2)})
+VOB2 b2s b2w pwl(0 {vb(ob65,4)} {q1} {vb(ob65,4)} {q1+tr} {vb(ob65,4)} {q2} {vb(ob65,4)} {q2+tr} {vb(ob65,4)} {q3} {vb(ob65,4)} {q3+tr} {vb(ob65,4)} {q4} {vb(ob65,4)} {q4+tr} {vb(ob65,4)}
++ {q5} {vb(ob65,4)} {q5+tr} {vb(ob40,4)} {q6} {vb(ob40,4)} {q6+tr} {vb(ob40,4)} {q7} {vb(ob40,4)} {q7+tr} {vb(ob40,4)} {q8} {vb(ob40,4)} {q8+tr} {vb(ob40,4)} {q9} {vb(ob40,4)} {q9+tr} {vb(ob40,4)})
+VOB3 b3s b3w pwl(0 {vb(ob65,8)} {q1} {vb(ob65,8)} {q1+tr} {vb(ob65,8)} {q2} {vb(ob65,8)} {q2+tr} {vb(ob65,8)} {q3} {vb(ob65,8)} {q3+tr} {vb(ob65,8)} {q4} {vb(ob65,8)} {q4+tr} {vb(ob65,8)}
++ {q5} {vb(ob65,8)} {q5+tr} {vb(ob40,8)} {q6} {vb(ob40,8)} {q6+tr} {vb(ob40,8)} {q7} {vb(ob40,8)} {q7+tr} {vb(ob40,8)} {q8} {vb(ob40,8)} {q8+tr} {vb(ob40,8)} {q9} {vb(ob40,8)} {q9+tr} {vb(ob40,8)})
+VOB4 b4s b4w pwl(0 {vb(ob65,16)} {q1} {vb(ob65,16)} {q1+tr} {vb(ob65,16)} {q2} {vb(ob65,16)} {q2+tr} {vb(ob65,16)} {q3} {vb(ob65,16)} {q3+tr} {vb(ob65,16)} {q4} {vb(ob65,16)} {q4+tr} {vb(ob65,16)}
++ {q5} {vb(ob65,16)} {q5+tr} {vb(ob40,16)} {q6} {vb(ob40,16)} {q6+tr} {vb(ob40,16)} {q7} {vb(ob40,16)} {q7+tr} {vb(ob40,16)} {q8} {vb(ob40,16)} {q8+tr} {vb(ob40,16)} {q9} {vb(ob40,16)} {q9+tr} {vb(ob40,16)})
+VOB5 b5s b5w pwl(0 {vb(ob65,32)} {q1} {vb(ob65,32)} {q1+tr} {vb(ob65,32)} {q2} {vb(ob65,32)} {q2+tr} {vb(ob65,32)} {q3} {vb(ob65,32)} {q3+tr} {vb(ob65,32)} {q4} {vb(ob65,32)} {q4+tr} {vb(ob65,32)}
++ {q5} {vb(ob65,32)} {q5+tr} {vb(ob40,32)} {q6} {vb(ob40,32)} {q6+tr} {vb(ob40,32)} {q7} {vb(ob40,32)} {q7+tr} {vb(ob40,32)} {q8} {vb(ob40,32)} {q8+tr} {vb(ob40,32)} {q9} {vb(ob40,32)} {q9+tr} {vb(ob40,32)})
+VOI0 i0s i0w pwl(0 {vb(oi65,1)} {q1} {vb(oi65,1)} {q1+tr} {vb(oi65,1)} {q2} {vb(oi65,1)} {q2+tr} {vb(oi65,1)} {q3} {vb(oi65,1)} {q3+tr} {vb(oi65+8,1)} {q4} {vb(oi65+8,1)} {q4+tr} {vb(oi65-8,1)}
++ {q5} {vb(oi65-8,1)} {q5+tr} {vb(oi40,1)} {q6} {vb(oi40,1)} {q6+tr} {vb(oi40,1)} {q7} {vb(oi40,1)} {q7+tr} {vb(oi40,1)} {q8} {vb(oi40,1)} {q8+tr} {vb(oi40+8,1)} {q9} {vb(oi40+8,1)} {q9+tr} {vb(oi40-8,1)})
+VOI1 i1s i1w pwl(0 {vb(oi65,2)} {q1} {vb(oi65,2)} {q1+tr} {vb(oi65,2)} {q2} {vb(oi65,2)} {q2+tr} {vb(oi65,2)} {q3} {vb(oi65,2)} {q3+tr} {vb(oi65+8,2)} {q4} {vb(oi65+8,2)} {q4+tr} {vb(oi65-8,2)}
++ {q5} {vb(oi65-8,2)} {q5+tr} {vb(oi40,2)} {q6} {vb(oi40,2)} {q6+tr} {vb(oi40,2)} {q7} {vb(oi40,2)} {q7+tr} {vb(oi40,2)} {q8} {vb(oi40,2)} {q8+tr} {vb(oi40+8,2)} {q9} {vb(oi40+8,2)} {q9+tr} {vb(oi40-8,2)})
+VOI2 i2s i2w pwl(0 {vb(oi65,4)} {q1} {vb(oi65,4)} {q1+tr} {vb(oi65,4)} {q2} {vb(oi65,4)} {q2+tr} {vb(oi65,4)} {q3} {vb(oi65,4)} {q3+tr} {vb(oi65+8,4)} {q4} {vb(oi65+8,4)} {q4+tr} {vb(oi65-8,4)}
++ {q5} {vb(oi65-8,4)} {q5+tr} {vb(oi40,4)} {q6} {vb(oi40,4)} {q6+tr} {vb(oi40,4)} {q7} {vb(oi40,4)} {q7+tr} {vb(oi40,4)} {q8} {vb(oi40,4)} {q8+tr} {vb(oi40+8,4)} {q9} {vb(oi40+8,4)} {q9+tr} {vb(oi40-8,4)})
+VOI3 i3s i3w pwl(0 {vb(oi65,8)} {q1} {vb(oi65,8)} {q1+tr} {vb(oi65,8)} {q2} {vb(oi65,8)} {q2+tr} {vb(oi65,8)} {q3} {vb(oi65,8)} {q3+tr} {vb(oi65+8,8)} {q4} {vb(oi65+8,8)} {q4+tr} {vb(oi65-8,8)}
++ {q5} {vb(oi65-8,8)} {q5+tr} {vb(oi40,8)} {q6} {vb(oi40,8)} {q6+tr} {vb(oi40,8)} {q7} {vb(oi40,8)} {q7+tr} {vb(oi40,8)} {q8} {vb(oi40,8)} {q8+tr} {vb(oi40+8,8)} {q9} {vb(oi40+8,8)} {q9+tr} {vb(oi40-8,8)})
+VOI4 i4s i4w pwl(0 {vb(oi65,16)} {q1} {vb(oi65,16)} {q1+tr} {vb(oi65,16)} {q2} {vb(oi65,16)} {q2+tr} {vb(oi65,16)} {q3} {vb(oi65,16)} {q3+tr} {vb(oi65+8,16)} {q4} {vb(oi65+8,16)} {q4+tr} {vb(oi65-8,16)}
++ {q5} {vb(oi65-8,16)} {q5+tr} {vb(oi40,16)} {q6} {vb(oi40,16)} {q6+tr} {vb(oi40,16)} {q7} {vb(oi40,16)} {q7+tr} {vb(oi40,16)} {q8} {vb(oi40,16)} {q8+tr} {vb(oi40+8,16)} {q9} {vb(oi40+8,16)} {q9+tr} {vb(oi40-8,16)})
+VOI5 i5s i5w pwl(0 {vb(oi65,32)} {q1} {vb(oi65,32)} {q1+tr} {vb(oi65,32)} {q2} {vb(oi65,32)} {q2+tr} {vb(oi65,32)} {q3} {vb(oi65,32)} {q3+tr} {vb(oi65+8,32)} {q4} {vb(oi65+8,32)} {q4+tr} {vb(oi65-8,32)}
++ {q5} {vb(oi65-8,32)} {q5+tr} {vb(oi40,32)} {q6} {vb(oi40,32)} {q6+tr} {vb(oi40,32)} {q7} {vb(oi40,32)} {q7+tr} {vb(oi40,32)} {q8} {vb(oi40,32)} {q8+tr} {vb(oi40+8,32)} {q9} {vb(oi40+8,32)} {q9+tr} {vb(oi40-8,32)})
+VOI6 i6s i6w pwl(0 {vb(oi65,64)} {q1} {vb(oi65,64)} {q1+tr} {vb(oi65,64)} {q2} {vb(oi65,64)} {q2+tr} {vb(oi65,64)} {q3} {vb(oi65,64)} {q3+tr} {vb(oi65+8,64)} {q4} {vb(oi65+8,64)} {q4+tr} {vb(oi65-8,64)}
++ {q5} {vb(oi65-8,64)} {q5+tr} {vb(oi40,64)} {q6} {vb(oi40,64)} {q6+tr} {vb(oi40,64)} {q7} {vb(oi40,64)} {q7+tr} {vb(oi40,64)} {q8} {vb(oi40,64)} {q8+tr} {vb(oi40+8,64)} {q9} {vb(oi40+8,64)} {q9+tr} {vb(oi40-8,64)})
+VOP0 p0s p0w pwl(0 {vb(15,1)} {q1} {vb(15,1)} {q1+tr} {vb(0,1)} {q2} {vb(0,1)} {q2+tr} {vb(30,1)} {q3} {vb(30,1)} {q3+tr} {vb(15,1)} {q4} {vb(15,1)} {q4+tr} {vb(15,1)}
++ {q5} {vb(15,1)} {q5+tr} {vb(15,1)} {q6} {vb(15,1)} {q6+tr} {vb(0,1)} {q7} {vb(0,1)} {q7+tr} {vb(30,1)} {q8} {vb(30,1)} {q8+tr} {vb(15,1)} {q9} {vb(15,1)} {q9+tr} {vb(15,1)})
+VOP1 p1s p1w pwl(0 {vb(15,2)} {q1} {vb(15,2)} {q1+tr} {vb(0,2)} {q2} {vb(0,2)} {q2+tr} {vb(30,2)} {q3} {vb(30,2)} {q3+tr} {vb(15,2)} {q4} {vb(15,2)} {q4+tr} {vb(15,2)}
++ {q5} {vb(15,2)} {q5+tr} {vb(15,2)} {q6} {vb(15,2)} {q6+tr} {vb(0,2)} {q7} {vb(0,2)} {q7+tr} {vb(30,2)} {q8} {vb(30,2)} {q8+tr} {vb(15,2)} {q9} {vb(15,2)} {q9+tr} {vb(15,2)})
+VOP2 p2s p2w pwl(0 {vb(15,4)} {q1} {vb(15,4)} {q1+tr} {vb(0,4)} {q2} {vb(0,4)} {q2+tr} {vb(30,4)} {q3} {vb(30,4)} {q3+tr} {vb(15,4)} {q4} {vb(15,4)} {q4+tr} {vb(15,4)}
++ {q5} {vb(15,4)} {q5+tr} {vb(15,4)} {q6} {vb(15,4)} {q6+tr} {vb(0,4)} {q7} {vb(0,4)} {q7+tr} {vb(30,4)} {q8} {vb(30,4)} {q8+tr} {vb(15,4)} {q9} {vb(15,4)} {q9+tr} {vb(15,4)})
+VOP3 p3s p3w pwl(0 {vb(15,8)} {q1} {vb(15,8)} {q1+tr} {vb(0,8)} {q2} {vb(0,8)} {q2+tr} {vb(30,8)} {q3} {vb(30,8)} {q3+tr} {vb(15,8)} {q4} {vb(15,8)} {q4+tr} {vb(15,8)}
++ {q5} {vb(15,8)} {q5+tr} {vb(15,8)} {q6} {vb(15,8)} {q6+tr} {vb(0,8)} {q7} {vb(0,8)} {q7+tr} {vb(30,8)} {q8} {vb(30,8)} {q8+tr} {vb(15,8)} {q9} {vb(15,8)} {q9+tr} {vb(15,8)})
+VOP4 p4s p4w pwl(0 {vb(15,16)} {q1} {vb(15,16)} {q1+tr} {vb(0,16)} {q2} {vb(0,16)} {q2+tr} {vb(30,16)} {q3} {vb(30,16)} {q3+tr} {vb(15,16)} {q4} {vb(15,16)} {q4+tr} {vb(15,16)}
++ {q5} {vb(15,16)} {q5+tr} {vb(15,16)} {q6} {vb(15,16)} {q6+tr} {vb(0,16)} {q7} {vb(0,16)} {q7+tr} {vb(30,16)} {q8} {vb(30,16)} {q8+tr} {vb(15,16)} {q9} {vb(15,16)} {q9+tr} {vb(15,16)})
 RB0 b0s b0r {rsrc*rscale}
 RB1 b1s b1r {rsrc*rscale}
 RB2 b2s b2r {rsrc*rscale}
@@ -108,14 +168,142 @@ XOB outc clkout vdd vss outbuf
 Cspine clkout 0 {20f*cscale}
 
 * 2 ps at most a step: at 3 ps the kit's devices abort the run now and then (timestep too small).
-* About 15 to 20 minutes a corner.
+* About 15 to 20 minutes a corner (the second run, about 10 ns, a minute or two more).
 .tran 1p {t0+64*tb} 0 2p
-.save v(xd.na) v(xd.nb) v(xd.nc) v(outc) i(vdco)
+.save v(xd.na) v(xd.nb) v(xd.nc) v(outc) i(vdco) v(vdd)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata dco_wave.txt v(xd.na) v(xd.nb) v(xd.nc) i(vdco) v(outc)
+* ---- design review R16: the codes where the loop sits for 6.5 and 4.0 GHz, from this sweep. Each phase's
+* frequency from one period of NA inside its window (the post script measures the second run finely).
+* The target at P = 15 is the target less 15 proportional steps at P = 0 (the step from phases B and C,
+* scaled to the band's middle curve as f squared); the band is the one whose span holds it with the
+* integral code nearest 64, the code piecewise linear through I = 0, 64 and 127 (phases A, D, B).
+let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
+let tbc = tac + 3 * tpc
+let b65 = -1
+let i65 = 64
+let d65 = 1000
+let b40 = -1
+let i40 = 64
+let d40 = 1000
+let b = 0
+while b < 64
+  let s = t0c + b * tbc
+  let w1 = s + 0.45n
+  let w2 = s + tac
+  let x1 = 0
+  let x2 = 0
+  meas tran x1 when v(xd.na)=$&vh rise=1 td=$&w1
+  meas tran x2 when v(xd.na)=$&vh rise=2 td=$&w1
+  let fa = 0
+  if (x1 > 0) & (x2 > x1) & (x2 <= w2)
+    let fa = 1 / (x2 - x1)
+  end
+  let w1 = s + tac + 0.3n
+  let w2 = s + tac + tpc
+  let x1 = 0
+  let x2 = 0
+  meas tran x1 when v(xd.na)=$&vh rise=1 td=$&w1
+  meas tran x2 when v(xd.na)=$&vh rise=2 td=$&w1
+  let fb = 0
+  if (x1 > 0) & (x2 > x1) & (x2 <= w2)
+    let fb = 1 / (x2 - x1)
+  end
+  let w1 = s + tac + tpc + 0.3n
+  let w2 = s + tac + 2 * tpc
+  let x1 = 0
+  let x2 = 0
+  meas tran x1 when v(xd.na)=$&vh rise=1 td=$&w1
+  meas tran x2 when v(xd.na)=$&vh rise=2 td=$&w1
+  let fc = 0
+  if (x1 > 0) & (x2 > x1) & (x2 <= w2)
+    let fc = 1 / (x2 - x1)
+  end
+  let w1 = s + tac + 2 * tpc + 0.3n
+  let w2 = s + tbc
+  let x1 = 0
+  let x2 = 0
+  meas tran x1 when v(xd.na)=$&vh rise=1 td=$&w1
+  meas tran x2 when v(xd.na)=$&vh rise=2 td=$&w1
+  let fd = 0
+  if (x1 > 0) & (x2 > x1) & (x2 <= w2)
+    let fd = 1 / (x2 - x1)
+  end
+  if (fa > 0) & (fb > fa) & (fc > 0) & (fd > fa) & (fb > fd)
+    let kpb = (fc - fb) / 30 * (fd / fb) * (fd / fb)
+    let ft = 6.5e9 - 15 * kpb
+    if (fa <= ft) & (ft <= fb)
+      let ic = 64 + 63 * (ft - fd) / (fb - fd)
+      if ft <= fd
+        let ic = 64 * (ft - fa) / (fd - fa)
+      end
+      if abs(ic - 64) < d65
+        let d65 = abs(ic - 64)
+        let b65 = b
+        let i65 = ic
+      end
+    end
+    let ft = 4.0e9 - 15 * kpb
+    if (fa <= ft) & (ft <= fb)
+      let ic = 64 + 63 * (ft - fd) / (fb - fd)
+      if ft <= fd
+        let ic = 64 * (ft - fa) / (fd - fa)
+      end
+      if abs(ic - 64) < d40
+        let d40 = abs(ic - 64)
+        let b40 = b
+        let i40 = ic
+      end
+    end
+  end
+  let b = b + 1
+end
+* the codes (integral code rounded, kept 8 codes inside the bank); without a band for a target, its
+* phases run at band 63 or 0 and the post script prints no step for it
+let ob65 = b65
+if b65 < 0
+  let ob65 = 63
+end
+let ob40 = b40
+if b40 < 0
+  let ob40 = 0
+end
+let oi65 = floor(i65 + 0.5)
+let oi40 = floor(i40 + 0.5)
+if oi65 < 8
+  let oi65 = 8
+end
+if oi65 > 119
+  let oi65 = 119
+end
+if oi40 < 8
+  let oi40 = 8
+end
+if oi40 > 119
+  let oi40 = 119
+end
+echo "op65_found = $&b65"
+echo "op65_band_run = $&ob65"
+echo "op65_i_run = $&oi65"
+echo "op65_i_sweep = $&i65"
+echo "op40_found = $&b40"
+echo "op40_band_run = $&ob40"
+echo "op40_i_run = $&oi40"
+echo "op40_i_sweep = $&i40"
+let tstop2 = qendc
+alterparam opm=1
+alterparam ob65=$&ob65
+alterparam oi65=$&oi65
+alterparam ob40=$&ob40
+alterparam oi40=$&oi40
+set tstop2s = "$&tstop2"
+reset
+save v(xd.na) v(xd.nb) v(xd.nc)
+tran 1p $tstop2s 0 2p
+wrdata dco_op.txt v(xd.na) v(xd.nb) v(xd.nc)
 .endc
 .end

@@ -2,7 +2,9 @@
 """Post script of bench "dco": frequencies of every band and phase, then the DCO's figures.
 
 Reads dco_wave.txt (time, the ring nodes NA, NB, NC, i(vdco), OUTC) that benches/dco.sp writes, and the
-phase timing from the deck's `.param` lines. Each phase's frequency comes from the rising mid-swing
+phase timing from the deck's `.param` lines. Then the second run (design review R16): dco_op.txt (time and
+the ring nodes) at the codes where the loop sits for 6.5 and 4.0 GHz, which the deck's control section
+found in the sweep and printed in the run's log (op65_band_run, op65_i_run, ...): kp and ki there. Each phase's frequency comes from the rising mid-swing
 crossings of the three ring nodes after a settling time (the codes pass a code buffer; a band step also
 moves the rails). The three stages are identical, so the nodes rise a third of a period apart whatever
 the rise and fall delays: merged, their crossings give three edges a period. Prints `name = number`
@@ -140,7 +142,53 @@ def main():
     print(f'ispan_over_step_min = {np.nanmin(ratio):.3f}')
     print(f'kp_max_mhz = {np.nanmax(kp_all[fC <= 6.7e9]) / 1e6 if np.any(fC <= 6.7e9) else float("nan"):.4f}')
     print(f'bands_measured = {int(np.sum(np.isfinite(rows[:, 1:5]).all(axis=1)))}')
+    op_steps(run, par, th)
     return 0
+
+
+def op_steps(run, par, th):
+    """Design review R16: kp and ki at the codes where the loop sits for 6.5 and 4.0 GHz (the deck's second
+    run). Phases of each target (dco.sp): op (I, P = 15), P = 0, P = 30, I + 8, I - 8, at its band; the
+    6.5 GHz set first, from the ring's start, then the 4.0 GHz set after the band step."""
+    log = os.path.join(run, 'run.log')
+    if not os.path.exists(log):
+        log = 'run.log'
+    codes = {k: float(v) for k, v in re.findall(r'^(op\d\d_\w+) = ([-+0-9.eE]+)', open(log).read(), re.M)}
+    need = [f'op{t}_{k}' for t in (65, 40) for k in ('found', 'band_run', 'i_run', 'i_sweep')]
+    missing = [k for k in need if k not in codes]
+    if missing:
+        raise SystemExit(f'dco_post: the run log gives no {", ".join(missing)}')
+    d = np.loadtxt(os.path.join(run, 'dco_op.txt') if os.path.exists(os.path.join(run, 'dco_op.txt'))
+                   else 'dco_op.txt', skiprows=1)
+    t = d[:, 0]
+    edges = np.sort(np.concatenate([crossings(t, d[:, k], th) for k in (1, 2, 3)]))
+    ost, osw, obw, ow65, ow40 = (par[k] for k in ('ost', 'osw', 'obw', 'ow65', 'ow40'))
+    q = [0.0, ost]
+    for j in range(2, 10):
+        q.append(q[-1] + (obw + ow40 if j == 6 else osw + (ow65 if j <= 5 else ow40)))
+    wins = [(ost - ow65, ost)]
+    for j in range(1, 10):
+        settle, win = (obw if j == 5 else osw), (ow65 if j <= 4 else ow40)
+        wins.append((q[j] + settle, q[j] + settle + win))
+    f = [freq(edges, a, b, a) for a, b in wins]
+    rows = []
+    for tag, f_t, base in (('65', 6.5e9, 0), ('40', 4.0e9, 5)):
+        found = codes[f'op{tag}_found'] >= 0
+        band, icode = int(codes[f'op{tag}_band_run']), int(codes[f'op{tag}_i_run'])
+        fo, fp0, fp30, fi_up, fi_dn = f[base:base + 5]
+        kp = (fp30 - fp0) / 30 if found else float('nan')
+        ki = (fi_up - fi_dn) / 16 if found else float('nan')
+        print(f'op{tag}_band = {band if found else -1}')
+        print(f'op{tag}_i = {icode if found else -1}')
+        print(f'op{tag}_f_ghz = {fo / 1e9 if found else float("nan"):.5f}')
+        print(f'kp_op{tag}_mhz = {kp / 1e6:.4f}')
+        print(f'ki_op{tag}_mhz = {ki / 1e6:.4f}')
+        print(f'ki_kp_op{tag} = {ki / kp:.3f}')
+        # the integrator's share at the loop's P = 15: P codes from the target (the loop adds them)
+        print(f'op{tag}_s_codes = {(f_t - fo) / kp:.2f}')
+        rows.append([f_t, band if found else -1, icode if found else -1, fo if found else float('nan'), kp, ki])
+    np.savetxt(os.path.join(run, 'dco_op.csv'), np.array(rows), delimiter=',',
+               header='target_hz,band,i,f_p15_hz,kp_hz,ki_hz', comments='')
 
 
 if __name__ == '__main__':

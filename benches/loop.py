@@ -22,6 +22,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -72,9 +73,11 @@ def top_file(corner, beh):
     out = []
     for line in top.read_text().split("\n"):
         word = line.split()
-        # an instance's subcircuit is the last word of its last line (continuations start with +)
-        if word and word[0][0] in "xX+" and word[-1] in beh:
-            line = " ".join(word[:-1] + [f"{word[-1]}_beh"])
+        # an instance's subcircuit is the last word of its last line (continuations start with +) that is
+        # not a parameter; a stand-in takes no parameters (the code buffers' sizes)
+        names = [w for w in word if "=" not in w]
+        if word and word[0][0] in "xX+" and len(names) > 1 and names[-1] in beh:
+            line = " ".join(names[:-1] + [f"{names[-1]}_beh"])
         out.append(line)
     variant = corner.folder / "adpll_variant.sp"
     variant.write_text("\n".join(out))
@@ -120,8 +123,20 @@ def sweep_blocks(beh):
     ]
     for name, width in CODE_BITS:
         for bit in bits(name, width):
-            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 {s('codebuf')}")
+            size = "" if "codebuf" in beh else codebuf_size(bit)
+            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 {s('codebuf')}{size}")
     return lines
+
+
+def codebuf_size(bit):
+    """The size parameters of BIT's code buffer in the top level (spice/adpll.sp, each buffer sized to its
+    bit's load: design review R20), so that the sweep and settling decks drive the blocks as it does."""
+    for line in (ROOT / "spice/adpll.sp").read_text().split("\n"):
+        word = line.split()
+        if word and word[0].lower() == f"xcb_{bit}":
+            sizes = [w for w in word[1:] if "=" in w]
+            return (" " + " ".join(sizes)) if sizes else ""
+    raise SimError(f"spice/adpll.sp has no code buffer for bit {bit}")
 
 
 def settle_lines(evt):
@@ -138,7 +153,7 @@ def settle_lines(evt):
         if name == "ns":
             continue
         for bit in bits(name, width):
-            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 codebuf")
+            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 codebuf{codebuf_size(bit)}")
     params = " ".join(f"{k}={v:.9g}" for k, v in evt.items())
     lines.append(f"xosc {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} divr vdd 0 "
                  f"osc_div_evt {params}")
@@ -252,31 +267,68 @@ def dco_sweep(corner, beh, params, log):
     nb = band + 1 if band < 63 else band - 1
     kb = (f(max(band, nb), 64) / f(min(band, nb), 64)) - 1
     return {"band": band, "i": i, "p": 15, "s": s, "kp": kp, "ki": (f127 - f0) / 127, "ki_op": ki_op,
-            "kb": kb, "f15": f15, "wall": wall}
+            "kb": kb, "f15": f15, "wall": wall, "gains": dict(DEFAULT_GAINS)}
+
+
+LOOP_G = 0.10          # the loop gain per reference cycle that the calibration sets (architecture section 3)
+# The register defaults of the logic (rtl/regs.sv): the gains of the tt operating codes. The preset decks
+# held before the loop closes carry them; the closed-loop runs carry the calibrated gains.
+DEFAULT_GAINS = {"a": 1.35, "b": 0.0169, "kikp": 7.04, "kbi": 27}
+
+
+def calibrated_gains(presets, pre):
+    """The gains that the logic's calibration sets (architecture section 3), from this bench's own
+    measurements at the corner: P_T = 1 / (f D), the DCO period in TDC steps (f from the pre-run, D the
+    TDC step there), and k_P = kp / f_ref, the proportional step as a share of the reference frequency
+    (kp from the sweep at the operating codes); a = G / (k_P P_T), b = a G / 8; K_I/K_P and the band step
+    in I codes from the sweep's integral and band steps at the operating codes."""
+    p_t = 1.0 / (pre["f"] * pre["step"])
+    k_p = presets["kp"] / F_REF
+    a = LOOP_G / (k_p * p_t)
+    return {"a": a, "b": a * LOOP_G / 8, "kikp": presets["ki_op"] / presets["kp"],
+            "kbi": int(round(presets["kb"] * pre["f"] / presets["ki_op"])), "p_t": p_t, "k_p": k_p}
 
 
 def logic_lines(corner, presets, t_close):
-    """The logic in d_cosim, with XSPICE bridges (delays set) to and from the analog blocks."""
+    """The shipped logic (rtl/adpll_logic.sv) in d_cosim through its wrapper (rtl/adpll_cosim.sv), with
+    XSPICE bridges (delays set) to and from the analog blocks. Before REF's first edge the wrapper writes
+    the registers through the logic's port on a digital boot clock (NSEL, the preset codes and integrator,
+    the gains of presets["gains"], then CTRL = PRESET), so the codes show the presets from the start; at
+    the first REFB edge after GO rises (T_CLOSE) it writes CTRL = EN | PRESET | GAIN_OVR: the logic loads
+    the presets at the next edge and the edge after is its first update, cycle 0 (the third REFB rising
+    edge after T_CLOSE, as the loop bench counts: design review R15)."""
     so = ROOT / "build/logic/adpll_cosim.so"
     if not so.exists():
         raise SimError(f"{so} is missing: run make cosim")
-    s_code = int(round(presets["s"] * (1 << FRAC_S))) & 0xFFFF
-    din = ["refb", "divr", "rstn", "hi"] + bits("q", 32)
-    for value, width in ((presets["band"], 6), (presets["i"], 7), (presets["p"], 5), (s_code, 16),
-                         (N_DIV - 16, 4)):
+    g = presets["gains"]
+    fields = [(presets["band"], 6), (presets["i"], 7), (presets["p"], 5),
+              (int(round(presets["s"] * (1 << FRAC_S))) & 0xFFFF, 16), (N_DIV - 16, 4),
+              (int(round(g["a"] * 4096)), 16), (int(round(g["b"] * 65536)), 16),
+              (int(round(g["kikp"] * 4096)), 16), (g["kbi"], 7)]
+    din = ["refb", "divr", "rstn", "go", "bootclk", "boot"] + bits("q", 32)
+    for value, width in fields:
+        if not 0 <= value < 1 << width:
+            raise SimError(f"a register field of {value} does not fit {width} bits")
         din += ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
     dout_codes = bits("lb", 6) + bits("li", 7) + bits("lp", 5) + bits("lns", 4) + ["lcal"]
-    dout_obs = bits("oe", 7) + bits("oq", 2) + ["osat"]
+    dout_obs = ["olock", "ocalfail"] + bits("oe", 7) + bits("oq", 2) + ["osat"]
     # Constant inputs share one digital node each.
     dnames = ["d_hi" if n == "hi" else "d_lo" if n == "lo" else f"d_{n}" for n in din]
-    adc_in = ["refb", "divr", "rstn", "hi", "lo"] + bits("q", 32)
+    adc_in = ["refb", "divr", "rstn", "go", "bootclk", "boot", "hi", "lo"] + bits("q", 32)
+    boot_edges = " ".join(f"{0.1e-9 + k * 50e-12:.4e} 0 {0.1e-9 + k * 50e-12 + 5e-12:.4e} {{vdd}} "
+                          f"{0.125e-9 + k * 50e-12:.4e} {{vdd}} {0.125e-9 + k * 50e-12 + 5e-12:.4e} 0"
+                          for k in range(12))
     lines = [
-        "* the logic: RSTN releases the loop from its preset at t_close",
-        f"vrstn rstn 0 pwl(0 0 {t_close} 0 {t_close + 20e-12} {{vdd}})",
+        "* the logic: reset released at 50 ps; registers written on the boot clock (12 edges, 0.1 to 0.7 ns);",
+        "* GO closes the loop from its preset at t_close",
+        "vrstn rstn 0 pwl(0 0 50p 0 70p {vdd})",
+        f"vbootclk bootclk 0 pwl(0 0 {boot_edges})",
+        "vboot boot 0 pwl(0 {vdd} 0.9n {vdd} 0.92n 0)",
+        f"vgo go 0 pwl(0 0 {t_close} 0 {t_close + 20e-12} {{vdd}})",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
         f"a_in [{' '.join(adc_in)}] [{' '.join('d_' + n for n in adc_in)}] lg_adc",
-        # d_cosim takes a vector's bits from its most significant end: din[73] first, dout[32] first.
+        # d_cosim takes a vector's bits from its most significant end: din[130] first, dout[34] first.
         f"a_logic [{' '.join(reversed(dnames))}] "
         f"[{' '.join('d_' + n for n in reversed(dout_codes + dout_obs))}] lg_cosim",
         f"a_out [{' '.join('d_' + n for n in dout_codes)}] [{' '.join(dout_codes)}] lg_dac",
@@ -500,8 +552,10 @@ def placement(pre, x):
     while t_div < T_FIRST:
         t_div += t_divp
     t_ref = ref_time(pre, t_div, x)
-    return {"t_ref": t_ref, "ref_td": (t_ref - 50e-12) % T_REF, "t_close": t_ref - 2 * T_REF - 1e-9,
-            "t_div": t_div}
+    t_close = t_ref - 2 * T_REF - 1e-9
+    if t_close < 1.0e-9:
+        raise SimError(f"the loop would close at {t_close * 1e9:.2f} ns, before the logic's boot writes end")
+    return {"t_ref": t_ref, "ref_td": (t_ref - 50e-12) % T_REF, "t_close": t_close, "t_div": t_div}
 
 
 def refb_edges(ref_td, t_close, count):
@@ -574,7 +628,7 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
     edges = [place["ref_td"] + j * T_REF + (delta if j >= j0 + HELD_CYCLES else 0.0) for j in range(n)]
     rb_plan = refb_edges(place["ref_td"], place["t_close"], HELD_CYCLES + STEP_CYCLES)
     tstop = rb_plan[-1] + delta + 1.0e-9
-    probes = ["v(refb)", "v(divr)", "v(clkout)", "i(vdd)", "v(xadpll.dcoa)"] + CODE_PROBES
+    probes = ["v(refb)", "v(divr)", "v(clkout)", "i(vdd)", "v(xadpll.dcoa)", "v(xadpll.ref)"] + CODE_PROBES
     _, wall = corner.run(loop_deck(corner, set(), params, presets, ref_source(edges=edges), place["t_close"],
                                    tstop, probes, raw=f"{tag}.raw", kind="full", tmax=tmax), tag)
     w = read_raw(corner.folder / f"{tag}.raw")
@@ -595,9 +649,79 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
     # A right correction: REF later reads DIVR early (e < 0), P falls below its held mean (DCO slower),
     # and the error shrinks over the ten cycles.
     sign_ok = int(resp[0] < 0 and float(np.mean(p[k:k + 3])) < p_held and abs(resp[-1]) < abs(resp[0]))
-    return {"w": w, "rb": rb, "e": e, "p": p, "i": icode, "q": q, "code_err": int(np.max(np.abs(e[held]))),
+    # The DIVR-to-REF edge-time error that each update reads, at the TDC's inputs (REF after the refbuf):
+    # the DIVR edge before the update's REFB edge, less REF's rising edge nearest it.
+    refx = crossings(t, w["v(xadpll.ref)"], vdd / 2)
+    err_ps = []
+    for x in rb[:HELD_CYCLES + STEP_CYCLES]:
+        d = dv[dv < x][-1]
+        err_ps.append(float((d - refx[np.argmin(np.abs(refx - d))]) * 1e12))
+    return {"err_ps": err_ps, "w": w, "rb": rb, "e": e, "p": p, "i": icode, "q": q, "code_err": int(np.max(np.abs(e[held]))),
             "power": power, "spur": spur, "f_out": f_out, "counts": counts, "step_read": int(resp[0]),
             "sign_ok": sign_ok, "wall": wall, "place": place, "j0": j0}
+
+
+def model_params(corner, presets, pre, lock_ps):
+    """The real-number model's parameter file (interface of model/model_pkg.sv) from this bench's own
+    measurements at the corner: the DCO at the preset codes in the whole deck (pre-run) and its steps at
+    the operating codes (sweep), the TDC step (pre-run). Bands other than the operating one follow the
+    measured band step geometrically, and the N = 16 keys repeat the N = 26 ones: the step case runs at
+    N = 26 at the operating band alone, with CAL never raised (duty and temperature coefficient unused).
+    LOCK_PS is the lock point, t(REF) - t(DIVR) at the TDC's ports: the transistor cycles' held mean, where
+    the transistor TDC reads code 16."""
+    f, band, i = pre["f"], presets["band"], presets["i"]
+    f64 = f / (1 + presets["ki_op"] / f * (i - 64))
+    d = {"corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd}
+    for b in range(64):
+        d[f"f_band_ghz_{b}"] = f64 * (1 + presets["kb"]) ** (b - band) / 1e9
+    for n in (16, 26):
+        d.update({f"kp_mhz_n{n}": presets["kp"] / 1e6, f"ki_mhz_n{n}": presets["ki_op"] / 1e6,
+                  f"band_n{n}": band, f"i_n{n}": i, f"kb_pct_n{n}": presets["kb"] * 100})
+    d.update({"duty_pct": 50.0, "tdc_step_ps": pre["step"] * 1e12, "tdc_range_ps": 32 * pre["step"] * 1e12,
+              "tdc_lock_offset_ps": lock_ps, "t_refbuf_ps": 50.0,
+              "t_divr_ps": pre.get("tq", 30e-12) * 1e12, "tempco_ppm_c": 0.0})
+    path = corner.folder / "model_params.txt"
+    path.write_text(f"# the loop bench's fit at {corner.name} (schematic sweep and pre-run), for the model's "
+                    f"step case\n" + "".join(f"{k} = {v}\n" for k, v in d.items()))
+    return path
+
+
+def model_agreement(corner, presets, pre, cycles):
+    """The model's response to the same reference step from lock (preset mode, the same codes and gains),
+    against the transistor cycles': the DIVR-to-REF edge-time error of each update, each taken from its own
+    held mean, compared over the step's cycles while the model's error exceeds 2 LSB. Returns the largest
+    gap as a share of the step (%), and the model's errors (ps)."""
+    exe = ROOT / "build/model/Vadpll_model"
+    if not exe.exists():
+        raise SimError(f"{exe} is missing: run make model")
+    g = presets["gains"]
+    tran = np.array(cycles["err_ps"])
+    lock_ps = -float(np.mean(tran[:HELD_CYCLES]))
+    args = [str(exe), f"+params={model_params(corner, presets, pre, lock_ps)}", "+case=step", f"+n={N_DIV}",
+            f"+band={presets['band']}", f"+i={presets['i']}", f"+p={presets['p']}", f"+s={presets['s']:.4f}",
+            f"+a={g['a']:.5f}", f"+b={g['b']:.6f}", f"+kikp={g['kikp']:.4f}", f"+kbi={g['kbi']}",
+            f"+held={HELD_CYCLES}", f"+step_lsb={STEP_LSB}", f"+cycles={STEP_CYCLES}"]
+    res = subprocess.run(args, cwd=corner.folder, capture_output=True, text=True, timeout=600)
+    (corner.folder / "model_step.log").write_text(res.stdout + res.stderr)
+    err_m = {}
+    for line in res.stdout.split("\n"):
+        word = line.split()
+        if word[:1] == ["cycle"]:
+            kv = dict(zip(word[0::2], word[1::2]))
+            err_m[int(kv["cycle"])] = float(kv["err_ps"])
+    if res.returncode != 0 or len(err_m) < HELD_CYCLES + STEP_CYCLES:
+        raise SimError(f"the model's step case failed (exit {res.returncode}, {len(err_m)} cycles): see "
+                       f"{corner.folder / 'model_step.log'}")
+    model = np.array([err_m[k] for k in range(HELD_CYCLES + STEP_CYCLES)])
+    model_d = model - np.mean(model[:HELD_CYCLES])
+    tran_d = tran - np.mean(tran[:HELD_CYCLES])
+    step_ps = STEP_LSB * pre["step"] * 1e12
+    sel = [k for k in range(HELD_CYCLES, HELD_CYCLES + STEP_CYCLES)
+           if abs(model_d[k]) > 2 * pre["step"] * 1e12]
+    if not sel:
+        raise SimError("the model's error never exceeded 2 LSB after the step: nothing to compare")
+    gap = max(abs(tran_d[k] - model_d[k]) for k in sel)
+    return 100 * gap / step_ps, model_d.tolist(), tran_d.tolist(), len(sel)
 
 
 HELD_CYCLES = 10        # transistor cycles held in lock (the specification's second run)
@@ -649,6 +773,9 @@ def main():
                     raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
                                    f"proportional codes away")
                 presets["f_loop"] = pre["f"]
+                # The shipped logic in its preset mode, with the gains that its calibration would set
+                # from this bench's own measurements (issue 6, part 5).
+                presets["gains"] = calibrated_gains(presets, pre)
                 break
             except SimError as err:
                 # The kit can abort with "timestep too small" at a 3 ps maximum step: the sweep and the
@@ -696,6 +823,9 @@ def main():
                         corner.stop_all()
                         raise job.exception()
                 runs = {name: job.result() for name, job in jobs.items()}
+            agree = model_agreement(corner, presets, pre, runs["cycles"])
+            runs["cycles"].update(step_err_pct=agree[0], model_err_ps=agree[1], tran_err_ps=agree[2],
+                                  agree_cycles=agree[3])
     except SimError as err:
         for line in log:
             print(line, file=sys.stderr)
@@ -716,7 +846,8 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
     for name, run in runs.items():
         record[name] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in run.items()
                         if k in ("e", "p", "i", "q", "settle", "code_err", "wall", "counts", "step_read",
-                                 "sign_ok", "power", "spur", "f_out")}
+                                 "sign_ok", "power", "spur", "f_out", "err_ps", "step_err_pct",
+                                 "model_err_ps", "tran_err_ps", "agree_cycles")}
     record.update({"e": main_run["e"].tolist(), "p": main_run["p"].tolist(), "i": main_run["i"].tolist(),
                    "q": main_run["q"].tolist(), "settle": main_run["settle"]})
     (corner.folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
@@ -751,6 +882,11 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
         print(f"cycles_count_max = {max(c['counts'])}")
         print(f"cycles_step_read_lsb = {c['step_read']}")
         print(f"cycles_correction_ok = {c['sign_ok']}")
+        print(f"step_err_pct = {c['step_err_pct']:.2f}")
+        print(f"step_err_cycles = {c['agree_cycles']}")
+        print("step response (DIVR minus REF from the held mean, ps; cycles after the step): transistors "
+              + " ".join(f"{x:.1f}" for x in c["tran_err_ps"][HELD_CYCLES:]) + "; model "
+              + " ".join(f"{x:.1f}" for x in c["model_err_ps"][HELD_CYCLES:]))
         print(f"spur_dbc = {c['spur']:.2f}")
         print(f"power_mw = {c['power']:.3f}")
         print(f"f_out_ghz = {c['f_out'] / 1e9:.5f}")
@@ -766,6 +902,13 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
     print(f"ki_mhz = {presets['ki_op'] / 1e6:.4f}")
     print(f"ki_kp = {presets['ki_op'] / presets['kp']:.3f}")
     print(f"tdc_step_ps = {pre['step'] * 1e12:.3f}")
+    g = presets["gains"]
+    print(f"cal_p_t_steps = {g['p_t']:.3f}")
+    print(f"cal_k_p = {g['k_p']:.6f}")
+    print(f"gain_a = {g['a']:.4f}")
+    print(f"gain_b = {g['b']:.5f}")
+    print(f"gain_ki_kp = {g['kikp']:.3f}")
+    print(f"gain_kb_i = {g['kbi']}")
     print(f"devices = {devices}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     print(f"wall_s = {wall:.1f}")

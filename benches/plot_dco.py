@@ -4,7 +4,8 @@
     python3 benches/plot_dco.py [RUN_DIR] [OUT.png] [TITLE]
 
 RUN_DIR holds dco_bands.csv, which benches/dco_post.py writes (default: the tt run of
-`signoff sim signoff/adpll.toml dco --corner tt`).
+`signoff sim signoff/adpll.toml dco --corner tt`), and dco_op.csv, the codes where the loop sits for 6.5
+and 4.0 GHz with kp and ki there (design review R16), marked on the curves when present.
 """
 import os
 import sys
@@ -28,6 +29,14 @@ def main():
                        (6.7, '6.7 GHz (row: f_max at least)', 1.01)):
         ax.axhline(f, color='0.6', lw=0.6, ls='--')
         ax.text(1, f * dy, txt, fontsize=7, color="0.4")
+    op = os.path.join(run, 'dco_op.csv')
+    if os.path.exists(op):
+        for f_t, b, i, f15, kp, ki in np.atleast_2d(np.loadtxt(op, delimiter=',', skiprows=1)):
+            if b < 0:
+                continue
+            ax.plot([b], [f15 / 1e9], 'k*', ms=7)
+            ax.annotate(f'{f_t / 1e9:.1f} GHz: band {b:.0f}, I {i:.0f}, P 15\nkp {kp / 1e6:.2f}, ki {ki / 1e6:.2f} MHz',
+                        (b, f15 / 1e9), textcoords='offset points', xytext=(-110, 8), fontsize=6.5)
     ax.set_xlabel('band code B')
     ax.set_ylabel('frequency (GHz)')
     ax.set_xlim(0, 63)

@@ -1,41 +1,82 @@
-// Co-simulation top for ngspice's d_cosim (Verilator, built by vlnggen): one input vector and one
-// output vector, since vlnggen orders ports its own way. d_cosim numbers a vector's bits from its
-// most significant end: the first input node is din[73], the first output node dout[32].
-module adpll_cosim #(
-  parameter real A     = 1.35,
-  parameter real B     = 0.0169,
-  parameter real KI_KP = 7.04
-) (
-  input  logic [73:0] din,
-  output logic [32:0] dout
+// Co-simulation wrapper of the shipped logic for ngspice's d_cosim (Verilator, built by vlnggen): one
+// input vector and one output vector, since vlnggen orders ports its own way (interface between the parts,
+// section 2). A bench fixture, not shipped. d_cosim numbers a vector's bits from its most significant
+// end: the first input node is din[130], the first output node dout[34].
+//
+//   din[0] refb, din[1] divr, din[2] rstn, din[3] go, din[4] bootclk, din[5] boot, din[37:6] q_tdc,
+//   din[43:38] preset BAND, din[50:44] preset I, din[55:51] preset P, din[71:56] preset s (8 fraction
+//   bits, signed), din[75:72] NSEL (N - 16), din[91:76] a, din[107:92] b, din[123:108] K_I/K_P,
+//   din[130:124] KB_I
+//   dout = {sat_q, q_q, e_q, cal_fail, lock, cal, nsel, pcode, icode, band}   (35 bits)
+//
+// While boot = 1 the logic's clock is bootclk, and the wrapper writes one register a clock edge after
+// RSTN rises: NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K, then CTRL = PRESET (EN = 0), so that the codes
+// show the presets before the loop closes. With boot = 0 the clock is refb. go: the wrapper writes CTRL =
+// EN|PRESET|GAIN_OVR at the first clock edge after go rises (edge k of the warm start: the presets load at
+// k + 1, the first filter update is at k + 2), once.
+module adpll_cosim (
+  input  logic [130:0] din,
+  output logic [34:0]  dout
 );
+  logic        clk, rstn, go, boot;
+  logic [2:0]  step;           // boot writes done
+  logic        go_done;
+  logic        we;
+  logic [2:0]  addr;
+  logic [31:0] wdata;
+
+  assign clk  = din[5] ? din[4] : din[0];
+  assign rstn = din[2];
+  assign go   = din[3];
+  assign boot = din[5];
+
+  always_comb begin
+    we    = 1'b0;
+    addr  = 3'd0;
+    wdata = '0;
+    if (boot && step != 3'd6) begin
+      we = 1'b1;
+      case (step)
+        3'd0: begin addr = 3'd1; wdata = {27'd0, 5'(din[75:72]) + 5'd16}; end
+        3'd1: begin addr = 3'd2; wdata = {14'd0, din[55:51], din[50:44], din[43:38]}; end
+        3'd2: begin addr = 3'd3; wdata = {16'd0, din[71:56]}; end
+        3'd3: begin addr = 3'd4; wdata = {din[107:92], din[91:76]}; end
+        3'd4: begin addr = 3'd5; wdata = {9'd0, din[130:124], din[123:108]}; end
+        default: begin addr = 3'd0; wdata = 32'd2; end             // CTRL = PRESET
+      endcase
+    end else if (go && !go_done) begin
+      we    = 1'b1;
+      addr  = 3'd0;
+      wdata = 32'd7;                                               // CTRL = EN|PRESET|GAIN_OVR
+    end
+  end
+
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn) begin
+      step    <= '0;
+      go_done <= 1'b0;
+    end else begin
+      if (boot && step != 3'd6) step <= step + 3'd1;
+      else if (go)              go_done <= 1'b1;
+    end
+
   logic [5:0]        band;
   logic [6:0]        icode;
   logic [4:0]        pcode;
-  logic [3:0]        nsel_q;
-  logic              cal, sat;
+  logic [3:0]        nsel;
+  logic              cal, lock, cal_fail, sat;
   logic signed [6:0] e;
   logic signed [1:0] q;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0]       rdata;
+  logic [2:0]        state;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  adpll_core #(.A(A), .B(B), .KI_KP(KI_KP)) u_core (
-    .refb     (din[0]),
-    .divr     (din[1]),
-    .rstn     (din[2]),
-    .preset   (din[3]),
-    .q_tdc    (din[35:4]),
-    .band_pre (din[41:36]),
-    .i_pre    (din[48:42]),
-    .p_pre    (din[53:49]),
-    .s_pre    (din[69:54]),
-    .nsel     (din[73:70]),
-    .band     (band),
-    .icode    (icode),
-    .pcode    (pcode),
-    .nsel_q   (nsel_q),
-    .cal      (cal),
-    .e_q      (e),
-    .q_q      (q),
-    .sat_q    (sat));
+  adpll_logic u_logic (
+    .refb(clk), .divr(din[1]), .rstn(rstn), .q_tdc(din[37:6]),
+    .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
+    .band(band), .icode(icode), .pcode(pcode), .nsel(nsel), .cal(cal), .lock(lock), .cal_fail(cal_fail),
+    .e_q(e), .q_q(q), .sat_q(sat), .state(state));
 
-  assign dout = {sat, q, e, cal, nsel_q, pcode, icode, band};
+  assign dout = {sat, q, e, cal_fail, lock, cal, nsel, pcode, icode, band};
 endmodule

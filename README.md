@@ -139,4 +139,4 @@ the top level (adpll), `rtl/` the logic, `benches/` the decks and the loop bench
 behavioural stand-ins of the behavioural loop and the event-driven oscillator, divider and retime of the
 settling run, `signoff/` the configuration, the copied limits and `pending`, `tests/` the RTL test, the
 smoke deck and the event model's check, `docs/` the design notes, the review table and the plots,
-`doc/` the second review's cases.
+`docs/design_review.rst` the second review's cases.

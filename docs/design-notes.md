@@ -199,80 +199,85 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    capacitors with the drains equalised in precharge, checked in the closed loop at ff, not only on
    the one-flop deck.
 
-## Logic (rtl/): decoder, count extension, filter, dual path, preset, co-simulation
+## Logic (rtl/): the shipped logic
 
-First cut of the loop's logic, with the sequencer, band search, calibration, lock detection and registers
-still to come. Every figure here is from the RTL (Verilator 5.046, Icarus 13.0, yosys 0.69 with
-read_slang, ngspice 45), not from a schematic; the logic has no corners.
+The logic that ships (issue 6): it starts, searches the band, acquires, calibrates its gains, locks,
+tracks through band hand-overs and recovers by itself. Every figure here is from the RTL or from the
+real-number model around it (Verilator 5.046, Icarus 13.0, yosys 0.69 with read_slang), not from a
+schematic; the logic has no corners.
 
 ### What is built
 
 | file | module | what it does |
 |---|---|---|
-| rtl/tdc_decode.sv | tdc_decode | Q[31:0] to e = ones - 16; Q[0] = 0 gives -16 (first-tap rule); all ones gives +16; both raise sat |
-| rtl/edge_ext.sv | edge_ext | REF edges counted on REFB's falling edge, DIVR edges in Gray code; at REFB's rising edge a count difference saturates e in its direction; a difference beyond +-1 goes into an offset (slipped cycles are not paid back, as in a PFD) |
-| rtl/dlf.sv | dlf | s1 = s + b*e, y = a*e + s1, yi = floor(y + 1/2), s <= s1 - gb*KI_KP; 12 fraction bits; s held within +-32 P codes |
-| rtl/dualpath.sv | dualpath | P = clamp(yi, -15, 15) + 15; q = +1 where yi >= 15, -1 where yi <= -15; I <= clamp(I + q, 0, 127); gb = the step I took (no give-back where I is clamped) |
-| rtl/adpll_core.sv | adpll_core | two-flop release of RSTN on REFB; preset or mid-scale load while held; output register and select |
-| rtl/adpll_cosim.sv | adpll_cosim | din[73:0] / dout[32:0] in the layout the loop deck uses, gains A, B, KI_KP as parameters |
+| rtl/adpll_logic.sv | adpll_logic | the shipped top: ports of architecture section 2, register port on REFB, codes, LOCK, CAL_FAIL, observation |
+| rtl/regs.sv | regs | the register map (CTRL, NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K, STATUS, CALRES); NSEL outside 16..26 refused and flagged (NSEL_ERR); gain defaults from the tt operating codes |
+| rtl/seq.sv | seq | sequencer IDLE, SEARCH, ACQ, CAL, TRACK; warm start (PRESET) straight to TRACK; the acquisition gear; lock (32 cycles with \|e\| <= 2 and q = 0) and loss of lock (8 saturated cycles, back to SEARCH); band hand-over at I = 112 and 16 with hysteresis, LOCK held |
+| rtl/band_search.sv | band_search | binary search on BAND with I = 64, P = 15, DIVR counted over 32, 64 and 128 reference cycles (the last step's resolution 0.78 %, under half a band step): 332 cycles, 1.33 us |
+| rtl/div_count.sv | div_count | the DIVR edge count, Gray-coded, through two REFB flops |
+| rtl/acq_sync.sv | acq_sync | Q's saturation flags through two REFB flops before the gear uses them (second review, case 4) |
+| rtl/cal.sv, rtl/cal_word.sv, rtl/divu.sv | cal, cal_word, divu | gain calibration: P_T from complete high and low runs of the DCO's waveform on the line (until known to 2 %), then a factorial of four 16-cycle blocks (P at +-15 crossed with I0 +- 2) gives k_P and K_I/K_P from one set of drifts, a fifth block the band step in I codes differentially (second review, case 2); a = 96 / C_P (P_T drops out), b = a G / 8, serial divisions; CAL_FAIL keeps the register gains |
+| rtl/dlf.sv | dlf | s1 = s + b e, y = a e + s1, yi = floor(y + 1/2), s <= s1 - gb K_I/K_P; the gains are inputs (registers or calibration), not Verilog parameters |
+| rtl/dualpath.sv | dualpath | limiter +-15 and three-level quantizer at the same boundary; hold, load and filter modes; the hand-over's I step |
+| rtl/tdc_decode.sv, rtl/edge_ext.sv | tdc_decode, edge_ext | unchanged from the first cut: thermometer to e (first-tap rule), count extension past the line |
+| rtl/adpll_cosim.sv | adpll_cosim | the co-simulation wrapper (a bench fixture, not shipped): one 131-bit input and one 35-bit output vector; writes the registers through the port on a boot clock before REF's first edge, then CTRL = EN, PRESET, GAIN_OVR at the first edge after GO |
 
-Rounding: yi = floor(y + 1/2), to the nearest P code, halves upward (-14.5 reads -14, +14.5 reads 15).
-Fixed point: a = round(A * 4096), b = round(B * 4096), KI_KP the same: at the defaults a = 5325/4096,
-b = 67/4096 (+0.4 % on 0.0163), KI_KP = 4.
-Reset and preset: while RSTN is low, and for two REFB edges after it rises, the code registers load the
-preset inputs (PRESET = 1; P above 30 is taken as 30) or mid-scale (BAND 32, I 64, P 15, s 0); the
-outputs show those values directly from the start (RSTN is in the output select, so they are known
-before the first clock edge even in Icarus). The first filter update is on the third REFB rising edge
-after RSTN rises; the edge counts start equal one cycle before it.
-Sign convention: e > 0 is DIVR late; it raises P and I, so the DCO must run faster as P and I rise.
+Warm start (the closed-loop benches): CTRL written with EN and PRESET at REFB edge k, the presets (codes,
+integrator, gains, counts made equal) load at k + 1, and k + 2 is the first filter update, cycle 0: the
+third REFB edge after the deck's GO, as the loop bench counts (design review R15). The loop bench writes
+the gains that calibration would set from its own measurements (a = G / (k_P P_T) with k_P = kp / f_ref
+and P_T = 1 / (f D), b = a G / 8, K_I/K_P and KB_I from its steps at the operating codes).
 
 ### Design failures, with cause and fix
 
 1. **ngspice's d_cosim shim cannot carry the one-vector layout.** Cause: vlnggen compiles ngspice's
-   verilator_shim.cpp, which sets and reads port bits with `1 << bit` on an int: a 74-bit input (a
-   Verilator VlWide) does not compile ("macro VL_DATA passed 5 arguments"), and bits 32 and above of the
-   33-bit output would read the wrong bit. The shim also frees the Verilator context at the end of setup
-   while the model keeps using it. Fix: rtl/logic.mk writes a patched copy of the shim into
-   build/logic/shim (width-aware bit helpers, the context kept) and puts it first on vlnggen's sourcepath
-   through the build folder's .spiceinit; the patch stops the build if the installed shim changes.
-2. **vlnggen names its library after a `.v` file.** Cause: the sources are `.sv`, so it writes `.so`.
-   Fix: the recipe renames it to build/logic/adpll_cosim.so.
-3. **Outputs unknown before the first clock in Icarus.** Cause: RSTN low from time zero gives no negedge
-   event, so the release flops stay X until the first REFB edge and the output select with them. Fix: RSTN
-   itself joins the select (a reset flop is level-sensitive at power-up in silicon too).
-4. **The RTL test expected the integral code to run to its end within 200 saturated cycles.** Cause: the
-   test was wrong, the design right: with e held at +16, each integral step gives back KI_KP = 4 P codes
-   while the integrator gains b * 16 = 0.26 a cycle, so I slews 0.065 codes a cycle, about 1000 cycles for
-   63 codes. This is review finding R6 (slow acquisition through the anti-windup): the acquisition gear
-   (P at +-15, I one step a cycle, integrator frozen) comes with the sequencer. Fix of the test: 1200 and
-   2400 saturated cycles, each checked against the model. With the gains set from the measured steps
-   (KI_KP = 6.6, b = 0.0157, `rtl/logic.mk`) the slew is 63 * 6.6 / (16 * 0.0157), about 1700 cycles
-   for 63 codes, and the test failed again (I at 111 after 1200 cycles); fix: 3600 and 7200 cycles.
-5. **The test's summary was not the last line.** Cause: Verilator and Icarus print a line of their own on
-   `$finish`. Fix: the test ends by running out of events, with no `$finish`.
+   verilator_shim.cpp, which sets and reads port bits with `1 << bit` on an int: a wide input (a
+   Verilator VlWide) does not compile, and bits 32 and above of a wider output read the wrong bit; the
+   shim also frees the Verilator context while the model keeps using it. Fix: rtl/logic.mk writes a
+   patched copy of the shim (width-aware bit helpers, the context kept) into build/logic/shim.
+2. **vlnggen names its library after a `.v` file.** Fix: the recipe renames it to build/logic/adpll_cosim.so.
+3. **Outputs unknown before the first clock in Icarus** (first cut). Cause: RSTN low from time zero gives no
+   negedge event. Fix then: RSTN in the output select; now every register resets asynchronously and the
+   reset test (`make reset-test`) checks every output bit.
+4. **The RTL test expected the integral code to run to its end within 200 saturated cycles** (first cut).
+   Cause: with e held at +16, each integral step gives back K_I/K_P P codes while the integrator gains
+   b * 16 a cycle: about 1700 cycles for 63 codes (design review R6). Fix of the test then: longer runs;
+   of the design now: the acquisition gear.
+5. **The test's summary was not the last line.** Cause: Verilator and Icarus print a line on `$finish`.
+   Fix: the test ends by running out of events.
+6. **Verilator skipped a reset held low from time zero.** Cause: an asynchronous reset needs its falling
+   edge, and RSTN low from time zero has none, so the first run of the new RTL test read the registers as
+   0. Fix: the test drops RSTN at 1 ps; in the loop decks the boot writes set every register anyway.
+7. **Icarus misreported unknowns.** Cause: `$isunknown` on a concatenation read unknown with every bit
+   known. Fix: the reset test checks each bit by an XOR reduction.
+8. **The first acquisition gear rang.** At tt, N = 26, start phase 0.25 (model, the hand-written tt
+   parameters), the two acquisitions took 300 and 421 cycles and the cold start 5.13 us. Cause: a
+   bang-bang loop whose two-flop delay outweighs P's damping. Fix: at the first reversal I goes back to its
+   entry code, at later ones to the midpoint; a two-cycle brake and a two-cycle hold; six cycles with only
+   P moving; the rate halved at each reversal (a step every 2, 4, then 8 cycles); the linear loop of
+   acquisition with eight times b. Worst cold start at tt then 2.74 us (model). The gear so departs from
+   the plan's "I one step a cycle" after a reversal.
+9. **Acquisition without the give-back was worse.** No case settled within 12 us runs (model); reverted.
+10. **Calibration's start stalled at N = 16.** Cause: P toggled every 8 cycles cancelled the drift, so the
+    first complete runs took 112 cycles. Fix: P toggles every 16 cycles, and the period estimate starts at
+    the first complete run of either kind.
+11. **The brake trapped the short-line CAL_FAIL case.** Cause: braking at a reversal with no speed to take
+    back kept a 102 ps line in a limit cycle until the 1024-cycle time-out. Fix: brake only where the code
+    is more than one step from its target.
+12. **Icarus refused a signal used before its declaration** (`kb_use` in rtl/adpll_logic.sv). Fix: the
+    declaration moved up.
 
 ### Recorded runs (RTL, 2026-12-20)
 
 | run | result |
 |---|---|
-| `make test-rtl` (Verilator, the earlier default gains A 1.30, B 0.0163, KI_KP 4.0) | 68060 passed, 0 failed |
-| `make test-rtl` (Verilator, gains of `rtl/logic.mk`: A 1.25, B 0.0157, KI_KP 6.6, longer saturated runs) | 125660 passed, 0 failed |
-| `make test-rtl-icarus` (Icarus) | 68060 passed, 0 failed |
-| `make test-gate` (yosys's synthesised core in Icarus) | 68048 passed, 0 failed (the filter output has no name there: 12 checks fewer) |
-| `make test-rtl LOGIC_A=1.12 LOGIC_B=0.014 LOGIC_KI_KP=3.5` | 68060 passed, 0 failed (gains overridden on the build) |
-| fault: quantizer threshold at +14 (one code inside the limiter), Verilator | 62369 passed, 5691 failed |
-| `make cosim-smoke` (ngspice 45, d_cosim, 400 ns, earlier default gains) | smoke_p_reset = 20, smoke_i_reset = 51, smoke_p_max = 30, smoke_p_end = 29, smoke_i_end = 59, smoke_band_end = 37, smoke_e_end = 16, smoke_pass = 1 |
-| d_cosim delay: REFB edge (mid-swing) to the first P bit at mid-swing, smoke deck | 7 ps with `delay=1p` (REFB mid-swing at 20.015 ns, P bit 1 at 20.022 ns); 1.006 ns with d_cosim's default delay (21.021 ns) |
-| `make logic-synth` (yosys `read_slang`, `synth -top adpll_core`) | 1000 cells, 65 flip-flops, no latch |
-
-The RTL test covers: outputs known in reset before any clock; preset load and hold (BAND, I, P, s),
-P = 31 taken as 30; y at 14, 15, 16, -14, -15, -16, 30, -30 and at the rounding halves (14.49, 14.5,
--14.5, -14.51): P, q, I and the give-back; no give-back at I = 127 and I = 0; 3600 cycles at e = +16 and
-7200 at -16 (P never above 30, I to both ends); slow ramps at e = +-1 through both thresholds; every
-clean thermometer 0..32; every single bubble off tap 0 (within one code); the falling edge at every tap
-1..31 (-16); the count extension (a missing DIVR edge, extra edges, a difference beyond one absorbed,
-reset making the counts equal); NSEL through its register; CAL = 0. A model of the filter in integers
-follows every update and P, I, q, e, sat and s are compared each cycle.
+| `make test-rtl` (Verilator; the linear loop in the warm start through the register port, the registers, NSEL refused and flagged, gains written while locked) | 125837 passed, 0 failed |
+| `make test-rtl-icarus` | 125837 passed, 0 failed |
+| `make test-gate` (yosys's synthesised logic in Icarus) | 125818 passed, 0 failed |
+| `make cosim-smoke` (ngspice 45, d_cosim) | smoke_pass = 1 |
+| `make reset-test` (Icarus, every input unknown or random, EN = 0 and EN = 1) | reset_unknowns = 0 over 84 samples; with one reset removed on a copy, 126 unknowns and a non-zero exit |
+| `make logic-synth` (yosys read_slang, synth) | no latch, 19,684 generic cells (3,483 before the sequencer and calibration): most of it the calibration's datapath |
+| cold start in the model, hand-written tt parameters, N = 16 and 26, eight start phases | worst 2.74 us; band search 332 cycles, first acquisition 74 to 141, calibration 134 to 137; at N = 26 P_T 20.08 read against 20.08, k_P 0.00357 against 0.00362, K_I/K_P 7.28 against 7.05, KB_I 30 against 31.3 |
 
 ## DCO and code buffer (block dco)
 
@@ -408,6 +413,53 @@ docs/dco_tuning_tt.png is drawn from this run's tt folder by `python3 benches/pl
 - The carry into band 32 settles in about 0.5 ns at ss; the bench's 0.45 ns settling reads band 32 low
   by about 1 % there.
 - Phase noise and the flicker corner are not simulated here (the jitter budget's part).
+
+### Code buffers sized to their bits (design review R20)
+
+`cells/codebuf.sch` takes three size parameters: fi (input inverter fins), fo (output pull-down fins) and
+pu (pull-up as a multiple of fo); the default fi = 2, fo = 12, pu = 1 is the first landing's one size. In
+`spice/adpll.sp` band bit k is bit 0's buffer times 2^k (its load is bit 0's times 2^k: 122 gate fins a
+band unit), the I and P bits are sized to the band bits' delay (6 and 3 fins a unit), NSEL and CAL keep
+the default. The loop bench's sweep and settling decks take each buffer's size from `spice/adpll.sp`.
+The band's top buffer takes 128 input fins: the logic's output cell must be sized for it (the benches
+drive it through 100 ohm or the bridges' 10 ps edges).
+
+Runs (schematic, `make carry`, benches/carry.py, folders build/carry/<corner>/): skew of the band bits'
+50 % crossings across a carry (31 to 32 and back, DCO running at band 31 with its real taps):
+
+| corner | BAND skew up / down, one size | BAND skew up / down, sized | I skew, sized | P skew, sized |
+|---|---|---|---|---|
+| tt | 182.3 / 124.6 ps | 0.96 / 0.33 ps | 1.29 / 1.61 ps | 0.74 / 1.80 ps |
+| ss | 233.4 / 161.4 ps | 0.37 / 1.57 ps | 2.62 / 4.20 ps | 3.19 / 4.40 ps |
+| ff | 151.9 / 104.1 ps | 1.26 / 0.53 ps | 1.55 / 0.86 ps | 1.06 / 1.20 ps |
+
+Phase hit across a carry (whole `spice/adpll.sp` deck at tt, REF through 200 ohm with 100 ps edges, the
+codes from real-edged sources, BAND stepped up with I lowered by the band step in I codes in the same
+edge, then back; straight lines fitted to the DIVR edges before and after, their gap at the step, in TDC
+steps of 7.666 ps; runs carry_31to32_* and carry_47to48_*; band step in I codes measured there: 38 at
+31/32, 31 at 47/48, I at 112):
+
+| carry | one size: up / down | sized: up / down |
+|---|---|---|
+| 31 to 32 | +12.8 / -23.8 LSB | -4.62 / -3.34 LSB |
+| 47 to 48 | +2.14 / -7.45 LSB | -2.76 / -2.13 LSB |
+
+Design failures:
+1. **One buffer size for every bit** (R20, confirmed): a 12-fin output drives 122 to 3904 gate fins, the
+   band bits cross 100 to 233 ps apart and the DCO passes through band 0 or 63 (hit up to 23.8 LSB). Fix:
+   the per-bit sizes.
+2. **Sized buffers still leave a 2 to 4.6 LSB hit, always a phase gain** (open). Across 31 to 32 the DCO
+   makes one short period (181.6 against 230 ps). Diagnostic runs on the DCO deck alone (build/carry/diag):
+   a band-only step 31 to 32 gives -33.1 ps, an I-only step 112 to 74 gives -2.2 ps: the kick is the band
+   bank's own switching of 31 and 32 units of switched capacitors, not the skew. The off units' floating
+   bottom plates are part of it (started near VDD they still leave -26.3 ps), switch charge and the
+   capacitor step the rest. Fixes not yet made (they change the DCO's tuning and every corner's figures):
+   hold the off bottom plates at a set level, cut the switch charge, or retime the band bits on a DCO
+   edge (the W-band reference's other remedy, Section IV-B). The hit stays inside the TDC's line.
+3. **carry.py stopped on its first run**: a 300 ps window around the step held fewer than two DCO edges.
+   Fix: window -0.3 to +0.7 ns, and queued runs cancelled when one fails.
+4. **The skew run read "DCO not running" at ss**: the ring settles only after about 1.9 ns there. Fix:
+   steps at 3 and 4 ns, frequency over the 1.5 ns before the first.
 
 ## TDC (block tdc)
 

@@ -3,7 +3,7 @@
 One row for each finding of the design reviews (the plan's review document: findings R1 to R14 from the
 plan's review, R15 to R23 from the review of the first landing), with the test or run that covers it in
 this project and its status. A status says what was run; a part that is not built yet says so. The
-second review's four cases are in `doc/design_review.rst`.
+second review's four cases are in `docs/design_review.rst`.
 
 | finding | what covers it here | status |
 |---|---|---|
