@@ -36,9 +36,9 @@ build: setup netlists cosim model
 test-evt:
 	$(PYTHON) tests/check_evt.py
 
-# The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, then the sign-off
-# run, whole.
-test: build test-rtl cosim-smoke test-evt
+# The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, the real-number
+# block models against their equations, then the sign-off run, whole.
+test: build test-rtl cosim-smoke test-evt test-model
 	signoff run signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending

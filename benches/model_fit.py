@@ -31,7 +31,6 @@ tempco_t0; and tdc_edge, tdc_lock, then (once the table is read) op1_n16, op2_n1
 """
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import sys

@@ -40,11 +40,14 @@ MODEL_RTL ?= rtl
 model: $(MODEL_DIR)/Vadpll_model
 
 # No -march=native (gcc 12.2 miscompiles under it on some hosts): the build log is checked.
+# -fno-life: Verilator 5.046's life-variable pass folds a counter that an `initial` block zeroes and
+# another process increments into a constant (the TDC's saturated reads and the blocks' assertion
+# reports read 0 in the driver's output without it).
 $(MODEL_DIR)/Vadpll_model: $(MODEL_SRC) $(wildcard $(MODEL_RTL)/*.sv) model/model.mk
 	@mkdir -p $(MODEL_DIR)
 	rm -rf $(MODEL_DIR)/obj
 	verilator --binary --timing --assert -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD -Wno-ZERODLY \
-	  --top-module model_drv -y $(MODEL_RTL) +libext+.sv -Mdir $(MODEL_DIR)/obj -o Vadpll_model \
+	  -fno-life --top-module model_drv -y $(MODEL_RTL) +libext+.sv -Mdir $(MODEL_DIR)/obj -o Vadpll_model \
 	  $(MODEL_SRC) > $(MODEL_DIR)/build.log 2>&1 || { tail -30 $(MODEL_DIR)/build.log; exit 1; }
 	@if grep -q 'march=native' $(MODEL_DIR)/build.log; then echo "-march=native in the model's build"; exit 1; fi
 	cp $(MODEL_DIR)/obj/Vadpll_model $@
@@ -55,7 +58,7 @@ $(MODEL_DIR)/Vadpll_model: $(MODEL_SRC) $(wildcard $(MODEL_RTL)/*.sv) model/mode
 $(MODEL_DIR)/blocks/Vmodel_blocks_tb: $(MODEL_BLOCKS) tests/cases/model_blocks_tb.sv model/model.mk
 	@mkdir -p $(MODEL_DIR)/blocks
 	verilator --binary --timing --assert -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD -Wno-ZERODLY \
-	  --top-module model_blocks_tb -Mdir $(MODEL_DIR)/blocks -o Vmodel_blocks_tb \
+	  -fno-life --top-module model_blocks_tb -Mdir $(MODEL_DIR)/blocks -o Vmodel_blocks_tb \
 	  $(MODEL_BLOCKS) tests/cases/model_blocks_tb.sv \
 	  > $(MODEL_DIR)/blocks/build.log 2>&1 || { tail -30 $(MODEL_DIR)/blocks/build.log; exit 1; }
 	@if grep -q 'march=native' $(MODEL_DIR)/blocks/build.log; then echo "-march=native in the build"; exit 1; fi

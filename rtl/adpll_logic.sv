@@ -52,6 +52,7 @@ module adpll_logic (
   logic [15:0]        reg_a, reg_b, reg_kikp;
   logic [6:0]         reg_kb;
   logic [15:0]        p_t, k_p;
+  logic               kb_kept;     // the last calibration kept KB_I (band step outside 8..88): STATUS bit 24
 
   regs u_regs (
     .clk(refb), .rstn(rstn), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
@@ -59,6 +60,7 @@ module adpll_logic (
     .pre_band(pre_band), .pre_i(pre_i), .pre_p(pre_p), .pre_s(pre_s),
     .reg_a(reg_a), .reg_b(reg_b), .reg_kikp(reg_kikp), .reg_kb(reg_kb),
     .st_lock(lock), .st_cal_fail(cal_fail), .st_state(state), .st_band(band), .st_i(icode), .st_p(pcode),
+    .st_kb_kept(kb_kept),
     .st_pt(p_t), .st_kp(k_p));
 
   // ---- initial codes: preset or mid-scale ----
@@ -86,18 +88,28 @@ module adpll_logic (
   logic [1:0]        dir;
   logic              ext_run;
 
-  tdc_decode u_dec (.q(q_tdc), .e(e_line), .sat_line(sat_line));
-  edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir));
+  logic f_valid, f_sat, f_late;
+  // REF's falling edge in the line takes the direction of the last saturated readings (rtl/tdc_decode.sv)
+  tdc_decode u_dec (.q(q_tdc), .amb_late(f_late), .e(e_line), .sat_line(sat_line));
+  logic              fresh;
+  edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir), .fresh(fresh));
 
+  // The counts' difference first; with equal counts the word, unless no DIVR edge came in this cycle
+  // (DIVR has just moved later across REFB's edge: the word is the last cycle's, from the other side of
+  // that edge, rtl/edge_ext.sv), when the reading keeps the direction of the last saturated readings, as
+  // REF's falling edge in the line does (rtl/tdc_decode.sv). With this and the decoder's rule the
+  // saturated detector turns at one point only, REFB's edge, the same for the counts and the word; a
+  // single wrong flag there made the gear turn and hold DIVR at that edge (second review, case 3).
   always_comb begin
     case (dir)
       2'b01:   begin e = 7'sd16;  sat = 1'b1;     end   // REF's count leads: DIVR late
       2'b11:   begin e = -7'sd16; sat = 1'b1;     end   // DIVR's count leads: DIVR early
-      default: begin e = e_line;  sat = sat_line; end
+      default:
+        if (!fresh) begin e = f_late ? 7'sd16 : -7'sd16; sat = 1'b1; end
+        else        begin e = e_line;                    sat = sat_line; end
     endcase
   end
 
-  logic f_valid, f_sat, f_late;
   acq_sync u_sync (.clk(refb), .rstn(rstn), .run(ext_run), .sat(sat), .late(!e[6]),
                    .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late));
 
@@ -112,7 +124,7 @@ module adpll_logic (
   // ---- calibration ----
   logic        cal_use;
   logic [15:0] a_use, b_use, kikp_use, b_acq, b_dlf;
-  logic [6:0]  kb_use;
+  logic [6:0]  kb_use, kb_base;
   logic [5:0]  cal_band;
   logic [6:0]  cal_i, kb_cal;
   logic [4:0]  cal_p;
@@ -122,9 +134,10 @@ module adpll_logic (
   logic [6:0]  i_q;
   logic [4:0]  p_q;
   cal u_cal (.clk(refb), .rstn(rstn), .start(cal_start), .active(state == 3'd3),
-             .band0(band_q), .i0(i_q), .p0(p_q), .kb0(kb_use), .q_tdc(q_tdc),
+             .band0(band_q), .i0(i_q), .p0(p_q), .kb0(kb_base), .q_tdc(q_tdc),
              .band_ld(cal_band), .i_ld(cal_i), .p_ld(cal_p), .cal_o(cal), .done(cal_done), .ok(cal_ok),
-             .a_cal(a_cal), .b_cal(b_cal), .kikp_cal(kikp_cal), .kb_cal(kb_cal), .p_t(p_t), .k_p(k_p));
+             .a_cal(a_cal), .b_cal(b_cal), .kikp_cal(kikp_cal), .kb_cal(kb_cal), .p_t(p_t), .k_p(k_p),
+             .kb_kept(kb_kept));
 
   // ---- gains in use ----
   always_comb begin
@@ -135,7 +148,7 @@ module adpll_logic (
     b_acq    = (b_use[15:13] != 3'd0) ? 16'hFFFF : {b_use[12:0], 3'd0};
     b_dlf    = (state == 3'd2) ? b_acq : b_use;
     kikp_use = cal_use ? kikp_cal : reg_kikp;
-    kb_use   = cal_use ? kb_cal   : reg_kb;
+    kb_base  = cal_use ? kb_cal   : reg_kb;   // kb_use: rtl/seq.sv (each direction's, after a hand-over's correction)
   end
 
   // ---- filter and dual path ----
@@ -158,9 +171,10 @@ module adpll_logic (
   // ---- sequencer ----
   seq u_seq (
     .clk(refb), .rstn(rstn), .en(en), .preset(preset), .gain_ovr(gain_ovr),
-    .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_use(kb_use),
+    .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_base(kb_base), .a_g(a_use), .kikp_g(kikp_use),
+    .kb_use(kb_use),
     .e(e), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
-    .i_q(i_q), .q(q), .i_nxt(i_nxt),
+    .i_q(i_q), .p_q(p_q), .q(q), .i_nxt(i_nxt),
     .srch_band(srch_band), .srch_done(srch_done), .srch_start(srch_start),
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
     .cal_start(cal_start),
@@ -180,6 +194,6 @@ module adpll_logic (
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused_ok;
-  assign unused_ok = nsel_err ^ (^s_q);    // s_q: the integrator, read by the benches
+  assign unused_ok = nsel_err ^ (^s_q) ^ (^kb_use);   // s_q, kb_use (the hand-over step in use): read by the benches
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

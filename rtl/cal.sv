@@ -43,9 +43,18 @@
 // 6.5 GHz, to 53 at ff, 4.0 GHz; below 8 a half period is 4 taps and the runs' quantization exceeds the
 // budget, above 64 a half period no longer fits the line); k_P outside 0.0004..0.012 (0.1 to 3 MHz a P
 // code at 250 MHz: the bank's unit is at most 1.5 MHz at every corner, about 0.34 MHz at 4 GHz at tt;
-// beyond these a factor of two the bank or the measurement is broken); a, K_I/K_P or KB_I outside their
-// registers' ranges (a < 16, 1 <= K_I/K_P < 16, 8 <= KB_I <= 64: the integral span is at least twice the
-// band step, and a band step under 8 integral codes means a broken bank).
+// beyond these a factor of two the bank or the measurement is broken); a or K_I/K_P outside their
+// registers' ranges (a < 16, 1 <= K_I/K_P < 16).
+// The band step is not a reason to fail. Its window follows what the hand-over needs: it lands I at
+// 112 - KB_I (or 16 + KB_I), which must stay inside the other threshold with room to wander, so
+// 8 <= KB_I <= 88 (at least 8 codes inside 16 and 112; under 8 integral codes a band step means a broken
+// bank). A band step measured outside it (or overflowing) keeps KB_I at the value in use (the register's,
+// or the last calibration's) and raises kb_kept, while a, b and K_I/K_P, measured from other blocks, apply:
+// a wrong band step costs a phase hit at a hand-over, which LOCK rides or the loss-of-lock path repairs,
+// while throwing away good gains costs the bandwidth row everywhere (the first landing failed every
+// calibration at ff, N = 16, where the band step is 65.8 I codes, against a window of 8 to 64, and ran
+// the loop on the register's gains 43 % low: model, build/logicfix). The register map has no bit for
+// kb_kept; STATUS bit 24 shows it (KB_KEPT).
 // Time: 2 words skipped as the line switches, the forced drift (P +-15, 16 cycles each way) until the
 // first complete run, 4 or 5 blocks of 17 cycles, the divisions (about 40 cycles): 134 to 160 cycles (0.54
 // to 0.64 us) in the model at tt, N = 16 and 26 (build/logic-model, cold starts at eight phases); where
@@ -71,7 +80,9 @@ module cal (
   output logic [15:0] kikp_cal,   // 12 fraction bits
   output logic [6:0]  kb_cal,
   output logic [15:0] p_t,        // 8 fraction bits
-  output logic [15:0] k_p         // 20 fraction bits
+  output logic [15:0] k_p,        // 20 fraction bits
+  output logic        kb_kept     // the last calibration measured a band step outside 8..88 I codes and kept
+                                  // KB_I in use (its gains applied unless CAL_FAIL)
 );
   localparam logic [2:0] PH_OFF = 3'd0, PH_PRE = 3'd1, PH_BLK = 3'd2, PH_MORE = 3'd3, PH_CALC = 3'd4;
   localparam logic [1:0] R_NONE = 2'd0, R_START = 2'd1, R_MID = 2'd2, R_END = 2'd3;
@@ -171,6 +182,8 @@ module cal (
   logic [15:0]        a_q, k_q, kp_q;
   logic [6:0]         kb_q;
   logic               kb_neg;    // sign of (8 D5 - 2 S)
+  logic               kb_bad;    // the band step measured lies outside 8..88 I codes (or overflowed)
+  logic signed [16:0] kb_new;    // KB_I + dir (8 D5 - 2 S) / C_I, before its window
   logic               enough;    // P_T known to 2 %
   logic [13:0]        c_min;
   logic [6:0]         pt_int;
@@ -197,6 +210,10 @@ module cal (
     kb_num = 30'(c_x[3]) * 30'sd8 - 30'(c_x[2]) * 30'sd2;
     kb_mag = kb_num[29] ? 30'(-kb_num) : 30'(kb_num);
   end
+
+  always_comb
+    kb_new = (kb_neg ^ !bdir) ? $signed({10'd0, kbq}) - $signed({1'b0, d_quo})
+                              : $signed({10'd0, kbq}) + $signed({1'b0, d_quo});
 
   // ---- codes of this edge ----
   logic [5:0] band_n;
@@ -288,7 +305,7 @@ module cal (
       cstep <= '0; d_start <= 1'b0; d_num <= '0; d_den <= '0;
       h_fx <= '0; pt_fx <= '0; a_q <= '0; k_q <= '0; kp_q <= '0; kb_q <= '0; kb_neg <= 1'b0;
       a_cal <= 16'd5530; b_cal <= 16'd1108; kikp_cal <= 16'd28836; kb_cal <= 7'd27;
-      p_t <= '0; k_p <= '0;
+      p_t <= '0; k_p <= '0; kb_bad <= 1'b0; kb_kept <= 1'b0;
     end else begin
       band_c  <= band_n;
       i_c     <= i_n;
@@ -308,6 +325,7 @@ module cal (
         bdir  <= (band0 != 6'd63) && (i0 >= kb0);
         bblk  <= ((band0 != 6'd63) && (i0 >= kb0)) || ((band0 != 6'd0) && ({1'b0, i0} + {1'b0, kb0} <= 8'd127));
         fail  <= 1'b0;
+        kb_kept <= 1'b0;
         cal_o <= 1'b1;
         s_h <= '0; s_l <= '0; c_h <= '0; c_l <= '0; h0_ok <= 1'b0; l0_ok <= 1'b0;
         for (int x = 0; x < 4; x++) begin cw[x] <= '0; cr[x] <= '0; cp[x] <= '0; end
@@ -463,16 +481,16 @@ module cal (
                 cstep   <= 4'd10;
               end
               4'd10: if (d_done) begin
-                // KB_true = KB_I + dir (8 D5 - 2 S) / C_I
+                // KB_true = KB_I + dir (8 D5 - 2 S) / C_I; outside its window KB_I keeps the value in use
+                // (flagged: kb_kept), and the gains still apply
+                kb_bad <= 1'b0;
                 if (!bblk)
                   kb_q <= kbq;
-                else if (d_ovf || d_quo > 16'd64)
-                  fail <= 1'b1;
-                else if (kb_neg ^ !bdir)
-                  kb_q <= kbq - 7'(d_quo);
-                else
-                  kb_q <= kbq + 7'(d_quo);
-                if (bblk && !d_ovf && d_quo <= 16'd64 && (kb_neg ^ !bdir) && 16'(kbq) < d_quo) fail <= 1'b1;
+                else if (d_ovf || kb_new < 17'sd8 || kb_new > 17'sd88) begin
+                  kb_q   <= kbq;
+                  kb_bad <= 1'b1;
+                end else
+                  kb_q <= 7'(kb_new);
                 cstep <= 4'd11;
               end
               4'd11: begin                        // windows
@@ -481,11 +499,11 @@ module cal (
                 if (kp_q < 16'd419 || kp_q > 16'd12583) fail <= 1'b1;
                 if (a_q == 16'd0) fail <= 1'b1;
                 if (k_q < 16'd4096) fail <= 1'b1;
-                if (kb_q < 7'd8 || kb_q > 7'd64) fail <= 1'b1;
                 cstep <= 4'd12;
               end
               4'd12: cstep <= 4'd15;
               4'd15: begin
+                kb_kept <= kb_bad && !fail;
                 if (!fail) begin
                   a_cal    <= a_q;
                   b_cal    <= 16'((32'(a_q) * 32'd13107 + 32'd32768) >> 16);   // a / 5: b = a G / 8

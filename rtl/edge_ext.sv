@@ -10,11 +10,17 @@
 // before REFB's rising edge in lock (architecture, clocking and data flow).
 // Four-bit counts carry up to six DIVR edges a reference cycle (d stays within -8..7 before clamping).
 // Reset (run = 0) clears both counts and the offset: reset and preset make the counts equal.
+// fresh: a DIVR edge came since the last REFB rising edge, so the TDC word belongs to this cycle. It does
+// not where DIVR has just moved later across REFB's edge: the counts then read equal (the difference
+// rose from -1 to 0) while the word is the one DIVR took before that edge, a full ones word that reads
+// "late" where DIVR is in fact nearly half a period early (the gear turned on it and held DIVR at REFB's
+// edge: the logic's design failure, ff, N = 26, start phase 0.583, model).
 module edge_ext (
   input  logic       refb,   // logic clock; its falling edge is REF's rising edge
   input  logic       divr,   // retimed divider output
   input  logic       run,    // 0 holds the counts equal (reset, preset)
-  output logic [1:0] dir     // 2'b01: DIVR late (+16), 2'b11: DIVR early (-16), 2'b00: counts equal
+  output logic [1:0] dir,    // 2'b01: DIVR late (+16), 2'b11: DIVR early (-16), 2'b00: counts equal
+  output logic       fresh   // a DIVR edge came since the last REFB rising edge: the TDC word is this cycle's
 );
   logic [3:0] cnt_ref;       // binary: REFB's own domain
   logic [3:0] cnt_div;       // Gray: read across to REFB
@@ -54,5 +60,14 @@ module edge_ext (
   always_ff @(posedge refb or negedge run)
     if (!run) offset <= '0;
     else      offset <= offset + (d - d_clamped);
+
+  // The count as of the last REFB rising edge (the Gray count read across, as above): where it has not
+  // moved, no DIVR edge came in this cycle and the sense-amp word is the last cycle's, taken by a DIVR
+  // edge on the other side of REFB's edge (rtl/adpll_logic.sv does not read it then).
+  logic [3:0] div_seen;
+  always_ff @(posedge refb or negedge run)
+    if (!run) div_seen <= '0;
+    else      div_seen <= cnt_div;
+  assign fresh = (cnt_div != div_seen);
   /* verilator lint_on SYNCASYNCNET */
 endmodule

@@ -9,7 +9,8 @@
 //   4 GAIN_AB  (rw) [5530, 1108]   bits 15:0 a (12 fraction bits), 31:16 b (16 fraction bits)
 //   5 GAIN_K   (rw) [28836, 27]    bits 15:0 K_I/K_P (12 fraction bits), 22:16 KB_I (I codes)
 //   6 STATUS   (ro)                bit0 LOCK, bit1 CAL_FAIL, bit2 NSEL_ERR, 5:3 state, 11:6 BAND,
-//                                  18:12 I, 23:19 P
+//                                  18:12 I, 23:19 P, 24 KB_KEPT (the last calibration's band step lay
+//                                  outside its window: KB_I kept, the register's or the last value)
 //   7 CALRES   (ro)                bits 15:0 P_T (TDC steps, 8 fraction bits), 31:16 k_P (20 fraction bits)
 // The gain defaults come from the tt operating codes (kp 0.904 MHz, ki 6.37 MHz, D 7.52 ps): a = 1.35,
 // b = 0.0169, K_I/K_P = 7.04 (rtl/dlf.sv gives the arithmetic); KB_I = 27 is the band step of 2.7 % at
@@ -42,6 +43,7 @@ module regs (
   input  logic [5:0]         st_band,
   input  logic [6:0]         st_i,
   input  logic [4:0]         st_p,
+  input  logic               st_kb_kept,
   input  logic [15:0]        st_pt,
   input  logic [15:0]        st_kp
 );
@@ -89,7 +91,7 @@ module regs (
       3'd3:    rdata = {16'd0, pre_s};
       3'd4:    rdata = {reg_b, reg_a};
       3'd5:    rdata = {9'd0, reg_kb, reg_kikp};
-      3'd6:    rdata = {8'd0, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
+      3'd6:    rdata = {7'd0, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
       default: rdata = {st_kp, st_pt};
     endcase
 endmodule

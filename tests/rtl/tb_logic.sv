@@ -88,11 +88,14 @@ module tb_logic;
     return v;
   endfunction
 
-  // The decoder's rules: Q[0] = 0 reads -16; all ones reads +16; else ones - 16.
-  function automatic int ref_decode(input logic [31:0] w);
+  // The decoder's rules: Q[0] = 0 with two ones or more (REF's falling edge in the line) reads the
+  // direction of the late flag two updates back (amb: 1 late, +16; 0 early, -16); Q[0] = 0 otherwise
+  // reads -16; all ones reads +16; else ones - 16.
+  function automatic int ref_decode(input logic [31:0] w, input bit amb = 1'b0);
     int n;
     n = 0;
     for (int k = 0; k < 32; k++) n += w[k];
+    if (!w[0] && n >= 2) return amb ? 16 : -16;
     if (!w[0]) return -16;
     return n - 16;
   endfunction
@@ -262,6 +265,7 @@ module tb_logic;
     check_rd("GAIN_AB reset value (a = 1.35, b = 0.0169)", 4, {16'd1108, 16'd5530});
     check_rd("GAIN_K reset value (K_I/K_P = 7.04, KB_I = 27)", 5, {9'd0, 7'd27, 16'd28836});
     check_rd("STATUS at reset", 6, {8'd0, 5'd15, 7'd64, 6'd32, 3'd0, 3'd0});
+    check_rd("STATUS bit 24 KB_KEPT low at reset", 6, 0, 32'h0100_0000);
     check_rd("CALRES at reset", 7, 0);
     #50 refb = 1'b1;
     #1000 rstn = 1'b1;
@@ -470,18 +474,42 @@ module tb_logic;
         check_true({nm, ": within one code"}, (o_e - (k - 16)) <= 1 && (o_e - (k - 16)) >= -1);
         check_filter(nm, ref_decode(w), ref_decode(w) == 16);
       end
-    // first-tap rule: REF's falling edge in the line (zeros first, then ones). A fresh warm start: the
-    // bubbles above may have raised LOCK, and 8 saturated cycles with LOCK high leave TRACK.
+    // first-tap rule: REF's falling edge in the line (zeros first, then ones) reads the direction of the
+    // late flag two updates back: after the early end (all zeros) early, after the late end (all ones)
+    // late, and a run of such words keeps its direction (the false equilibrium at REFB's edge: the
+    // logic's design failure, ff, N = 26, start phase 0.5). A falling edge at tap 31 (one one) is the
+    // early end. A fresh warm start: the bubbles above may have raised LOCK, and 8 saturated cycles with
+    // LOCK high leave TRACK.
     do_reset(32, 64, 15, 0);
     for (int m = 1; m <= 31; m++) begin
       string nm;
-      $sformat(nm, "decoder, falling edge at tap %0d", m);
-      cycle(1, ~thermo(m));
-      model_update(-16);
-      check_filter(nm, -16, 1);
+      int want;
+      want = (m == 31) ? -16 : 16;
+      for (int k = 0; k < 2; k++) begin
+        cycle(1, thermo(32)); model_update(16);
+        check_filter("decoder, late end before a falling edge", 16, 1);
+      end
+      for (int k = 0; k < 3; k++) begin
+        $sformat(nm, "decoder, falling edge at tap %0d after the late end, word %0d", m, k);
+        cycle(1, ~thermo(m));
+        model_update(want);
+        check_filter(nm, want, 1);
+      end
+      for (int k = 0; k < 2; k++) begin
+        cycle(1, thermo(0)); model_update(-16);
+        check_filter("decoder, early end before a falling edge", -16, 1);
+      end
+      for (int k = 0; k < 3; k++) begin
+        $sformat(nm, "decoder, falling edge at tap %0d after the early end, word %0d", m, k);
+        cycle(1, ~thermo(m));
+        model_update(-16);
+        check_filter(nm, -16, 1);
+      end
     end
     cycle(1, 32'hAAAA_AAAA); model_update(-16);
-    check_filter("decoder, Q[0] = 0 with noise above", -16, 1);
+    check_filter("decoder, Q[0] = 0 with noise above, after early words", -16, 1);
+    cycle(1, 32'h0000_0002); model_update(-16);
+    check_filter("decoder, Q[0] = 0 with one one (a bubble at the early end)", -16, 1);
 
     // ---------------- edge-count extension ----------------
     do_reset(32, 64, 15, 0);
@@ -497,10 +525,27 @@ module tb_logic;
         $sformat(nm, "count extension, step %0d (%0d DIVR edges)", n, nd[n]);
         cycle(nd[n], thermo(20));
         ee = (dirv[n] == 1) ? 16 : (dirv[n] == -1) ? -16 : 4;
+        // step 7: equal counts but no DIVR edge in the cycle (the difference rose from -1): the word is
+        // the last cycle's, and the reading keeps the direction of the last readings (early)
+        if (n == 7) ee = -16;
         model_update(ee);
-        check_filter(nm, ee, dirv[n] != 0);
+        check_filter(nm, ee, dirv[n] != 0 || n == 7);
       end
     end
+    // DIVR moving later across REFB's edge while nearly half a period early (the false equilibrium of
+    // the logic's design failure, ff, N = 26): the counts turn from DIVR's lead to equal in a cycle
+    // without a DIVR edge, and the full ones word, taken before REFB's edge, must not read late.
+    do_reset(32, 64, 15, 0);
+    cycle(2, 32'hFFFF_FFFF); model_update(-16);
+    check_filter("stale word: DIVR's count leads", -16, 1);
+    cycle(1, 32'hFFFF_FFFF); model_update(-16);
+    check_filter("stale word: DIVR's count still leads", -16, 1);
+    cycle(0, 32'hFFFF_FFFF); model_update(-16);
+    check_filter("stale word: counts equal, no DIVR edge, full ones word: early", -16, 1);
+    cycle(1, ~thermo(4)); model_update(-16);
+    check_filter("stale word: then REF's falling edge in the line: early", -16, 1);
+    cycle(1, 32'h0); model_update(-16);
+    check_filter("stale word: then the early end", -16, 1);
     // the warm start makes the counts equal
     do_reset(32, 64, 15, 0);
     cycle(1, thermo(14)); model_update(-2);

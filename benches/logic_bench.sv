@@ -1,0 +1,758 @@
+// The logic bench's top: the shipped logic closed around the real-number block models (model/adpll_model.sv)
+// in Verilator, one case a run, self-checking. benches/logic.py builds it, runs every case with the stated
+// block parameters of the ss and ff extremes and counts the failed checks.
+//
+//   build/logicbench/Vlogic_bench +params=FILE +case=CASE [+n=N] [+phase=X] [+seed=S] [+ramp_us=R]
+//
+// Cases (each a run; every block parameter from the parameter file, interface section 3):
+//   cold     cold start (RSTN, NSEL = N, CTRL = EN) at a start phase of REF (+phase, a fraction of its
+//            period): LOCK within 5 us of the EN write, then |e| <= 2 with LOCK high for 1 us; the gain
+//            calibration succeeds (CAL_FAIL low) with the corner's own blocks.
+//   calfail  the same at N = 16 with a TDC line shorter than the DCO's shorter half period (the parameter
+//            file of tests/cases/logic_calfail.txt): the calibration runs (CAL high), sees no complete half
+//            period and fails: CAL_FAIL rises, the register default gains stay in use, and the loop locks.
+//   gains    cold start with CTRL = EN | GAIN_OVR (the GAIN registers in use, so a write reaches the
+//            filter), locked; then GAIN_AB and GAIN_K written: the filter, followed update by update by
+//            an integer model of architecture section 1 in the registers' formats, shows no jump of P, I or
+//            the integrator at the writes (the new gains act from the update after the write, on later
+//            increments only), the written gains are in use, and the loop stays locked (|e| <= 2).
+//   nsel     locked at N = 26: NSEL written 15, 26, 27, 26, 31, 26: each out-of-range write refused (the
+//            register and the NSEL output unchanged) and flagged (STATUS.NSEL_ERR), each valid write
+//            clears the flag, and the loop is undisturbed (TRACK, LOCK high, |e| <= 2).
+//   refstop  locked at N = 26, the reference stops for +stop_us (2 us: 500 reference periods, after which
+//            DIVR's edge count leads REF's by 4 modulo 16) and comes back on its own grid: LOCK falls only
+//            after 8 consecutive saturated updates, the sequencer returns to band search (state 1), LOCK
+//            rises again within 5 us of the return and |e| <= 2 holds for 1 us.
+//   temp     N = 26, the DCO's die temperature -40 C from the start (the model's temp_ovr, temp_c; the
+//            DCO's temperature coefficient from the parameter file), cold start and lock at -40 C, then
+//            1 us held, -40 -> 125 C over +ramp_us (100 us: 1.65 C/us, a step each reference cycle), 1 us
+//            held, back to -40 C over +ramp_us, 1 us held (design review R7, R8; second review, case 2).
+//            The rate: at 500 to 1500 ppm/C the DCO moves 5 to 16 MHz/us, 0.02 to 0.06 MHz a reference
+//            cycle, a few hundredths of a proportional step, so the loop follows a ramp (its steady error
+//            a few LSB) through every hand-over, and the 205 us run takes about 20 s. Checks: LOCK high
+//            and |e| inside the line (|e| <= 15, not saturated) on every update from LOCK's rise to the
+//            end, BAND never stepping by more than one, at least one hand-over up and one down where a
+//            leg of the ramp moves I by more than the codes between a landing and the other threshold
+//            (112 - 16 - KB_I), else at least one either way (both are then out of reach in -40..125 C).
+//   qedge    cold start at N with DIVR's edge brought to REFB's rising edge in acquisition: while the
+//            sequencer is in ACQ (for the first STEER_CYCLES of it), REF's phase is moved, at most 200 ps
+//            a cycle (REF's duty stays inside the refbuf model's 47 to 53 %), so that DIVR's edge comes
+//            0 to 40 ps before REFB's; whenever DIVR's edge comes within 60 ps before REFB's in ACQ, the
+//            TDC word is forced to random words (fixed seed) from DIVR's edge until 20 ps after REFB's,
+//            one of them at REFB's edge itself: the sense-amp flops still resolving as the code registers
+//            sample (second review, case 4). In ACQ the codes never step wrongly: P within 0..30, I at
+//            most one step a cycle (a hand-over's step with BAND +-1 excepted), BAND at most one step;
+//            the loop locks once the steering ends.
+// Every case, every update from reset's release (architecture section 1, the dual path): q = +1 only with
+// P = 30, q = -1 only with P = 0, P never above 30, read on the logic's ports q_q and P (check
+// dualpath_invariant); every TRACK update follows the integer model of the filter named in the gains case
+// (check filter_equations; the gains case's no_jump); no block model's assertion reported (model_asserts).
+// The quantizer's threshold moved one code inside the limiter (part 6's second fault) shows in both: q = +1
+// with P = 29, and updates off the equations.
+//
+// Output: "check NAME PASS|FAIL detail" a check, "info ..." lines, "case_done" at the end. Every limit
+// is a count of reference cycles or a simulated time, never wall time.
+`timescale 1ps / 1fs
+module logic_bench;
+  import model_pkg::T_REF_PS;
+
+  localparam logic [2:0] S_IDLE = 3'd0, S_SEARCH = 3'd1, S_ACQ = 3'd2, S_CAL = 3'd3, S_TRACK = 3'd4;
+  // the GAIN registers' reset values (interface, section 1)
+  localparam int A_DEF = 5530, B_DEF = 1108, KIKP_DEF = 28836, KB_DEF = 27;
+  localparam int CYC_US = 250;                   // reference cycles a microsecond
+  localparam int STEER_CYCLES = 400;             // qedge: cycles of ACQ with DIVR steered to REFB's edge
+  localparam real QWIN_PS = 60.0;                // qedge: DIVR this close before REFB's edge: Q changing
+
+  // ---- the model
+  logic        rstn, reg_we, ref_en, temp_ovr;
+  logic [2:0]  reg_addr;
+  logic [31:0] reg_wdata, reg_rdata;
+  real         ref_phase_ps, ref_mod_amp_ps, ref_mod_f_mhz, ref_mod_t0_ps, ref_jit_rms_ps, temp_c;
+  logic        ok, ref_in, ref_o, refb, dco, divr, cal, lock, cal_fail, sat_q;
+  logic [31:0] q_tdc;
+  logic [5:0]  band;
+  logic [6:0]  icode;
+  logic [4:0]  pcode;
+  logic [3:0]  nsel;
+  logic signed [6:0] e_q;
+  logic signed [1:0] q_q;
+  logic [2:0]  state;
+  real         f_dco_ghz, kp_now_mhz;
+  int          n_assert, n_tdc_sat;
+
+  adpll_model u_model (.*);
+
+  // the gains in use and the integrator, inside the logic (the names of rtl/adpll_logic.sv)
+  wire [15:0]        g_a    = u_model.u_logic.a_use;
+  wire [15:0]        g_b    = u_model.u_logic.b_use;
+  wire [15:0]        g_kikp = u_model.u_logic.kikp_use;
+  wire [6:0]         g_kb   = u_model.u_logic.kb_use;
+  wire signed [23:0] s_int  = u_model.u_logic.s_q;
+
+  initial begin
+    rstn = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = '0;
+    reg_wdata = '0;
+    ref_en = 1'b0;
+    ref_phase_ps = 0.0;
+    ref_mod_amp_ps = 0.0;
+    ref_mod_f_mhz = 0.0;
+    ref_mod_t0_ps = 0.0;
+    ref_jit_rms_ps = 0.0;
+    temp_ovr = 1'b0;
+    temp_c = 25.0;
+  end
+
+  // ---- checks
+  int n_fail;
+  function automatic void chk(string name, bit pass, string detail);
+    if (!pass) n_fail++;
+    $display("check %s %s %s", name, pass ? "PASS" : "FAIL", detail);
+  endfunction
+
+  function automatic int iabs(int x);
+    return (x < 0) ? -x : x;
+  endfunction
+
+  function automatic real us(real t_ps);
+    return t_ps / 1.0e6;
+  endfunction
+
+  // ---- plusargs
+  function automatic int arg_int(string name, int dflt);
+    int v;
+    if ($value$plusargs({name, "=%d"}, v)) return v;
+    return dflt;
+  endfunction
+
+  function automatic real arg_real(string name, real dflt);
+    string s;
+    if ($value$plusargs({name, "=%s"}, s)) return s.atoreal();
+    return dflt;
+  endfunction
+
+  // ---- a fixed-seed generator (xorshift64*)
+  longint unsigned rs = 64'h2545F4914F6CDD1D;
+  function automatic logic [31:0] rand32();
+    rs ^= rs >> 12;
+    rs ^= rs << 25;
+    rs ^= rs >> 27;
+    return 32'((rs * 64'd2685821657736338717) >> 32);
+  endfunction
+
+  // ---- edge times
+  real t_refb, t_divr;                           // last REFB and DIVR rising edges
+  initial begin t_refb = 0.0; t_divr = 0.0; end
+  always @(posedge refb) t_refb = $realtime;
+  always @(posedge divr) t_divr = $realtime;
+
+  // ---- +trace=1: a line for every update
+  int trace;
+  initial trace = 0;
+  always @(posedge refb) begin
+    #1;
+    if (trace != 0 && rstn)
+      $display("trace t_us %.4f state %0d band %0d i %0d p %0d e %0d q %0d sat %0d cal %0d lock %0d cal_fail %0d f_ghz %.5f s %.3f",
+               us($realtime), state, band, icode, pcode, e_q, q_q, sat_q, cal, lock, cal_fail, f_dco_ghz,
+               real'(s_int) / 65536.0);
+  end
+
+  // ---- case 8: the dual-path invariant, on every update from reset's release
+  int    inv_cycles, inv_bad;
+  string inv_first;
+  initial begin inv_cycles = 0; inv_bad = 0; inv_first = ""; end
+  always @(posedge refb) begin
+    #1;
+    if (rstn) begin
+      inv_cycles++;
+      if (pcode > 5'd30 || q_q == -2'sd2 || (q_q == 2'sd1 && pcode != 5'd30) || (q_q == -2'sd1 && pcode != 5'd0)) begin
+        inv_bad++;
+        if (inv_bad == 1)
+          inv_first = $sformatf("first at %.4f us: q %0d with P %0d (state %0d, e %0d, I %0d)",
+                                us($realtime), q_q, pcode, state, e_q, icode);
+      end
+    end
+  end
+
+  // ---- the filter, update by update in TRACK, from the equations of architecture section 1 in the
+  // registers' formats (interface, section 1): with the gains in use before the edge (a 12 fraction bits,
+  // b 16, K_I/K_P 12) and the error of the update e,
+  //   s1 = sat(s + b e),  y = a e + s1,  yi = floor(y + 1/2),  P = clamp(yi, -15, 15) + 15,
+  //   q = sign(yi) where |yi| >= 15,  I' = clamp(I + q) (a hand-over adds -+KB_I with BAND +-1),
+  //   s' = sat(s1 - gb K_I/K_P), gb the step I took;  s held within +-32 P codes, 16 fraction bits.
+  // After a hand-over the logic corrects I once at the 3rd and once at the 11th update after it (the
+  // frequency residual read from the error's slope: rtl/seq.sv), by at most 15 codes, with BAND held
+  // and no give-back: at those two updates I may differ from the equations by such a correction,
+  // counted and printed (corrections); at every other update, and in P, q and s always, it may not.
+  int    fr_n, fr_bad, fr_ho, fr_corr;
+  string fr_first;
+  logic  fr_have;
+  logic [2:0] fr_st;
+  logic [5:0] fr_band;
+  logic [6:0] fr_i;
+  longint fr_a, fr_b, fr_k, fr_kb, fr_s;
+  initial begin fr_n = 0; fr_bad = 0; fr_first = ""; fr_have = 1'b0; fr_ho = 1000; fr_corr = 0; end
+
+  function automatic longint sat32(longint v);
+    if (v > 64'sd2097152) return 64'sd2097152;
+    if (v < -64'sd2097152) return -64'sd2097152;
+    return v;
+  endfunction
+
+  always @(posedge refb) begin
+    #1;
+    if (!rstn) fr_have = 1'b0;
+    else begin
+      if (fr_have && fr_st == S_TRACK && state == S_TRACK) begin
+        longint e, s1, y, yi, yl, s2, i_exp;
+        int q_exp, gb;
+        string why;
+        e = longint'(e_q);
+        s1 = sat32(fr_s + fr_b * e);
+        y = fr_a * 16 * e + s1;
+        yi = (y + 32768) >>> 16;
+        q_exp = (yi >= 15) ? 1 : ((yi <= -15) ? -1 : 0);
+        yl = (yi > 15) ? 15 : ((yi < -15) ? -15 : yi);
+        gb = (int'(fr_i) + q_exp < 0 || int'(fr_i) + q_exp > 127) ? 0 : q_exp;
+        s2 = sat32(s1 - fr_k * 16 * gb);
+        i_exp = longint'(fr_i) + gb;
+        if (band == fr_band + 6'd1 && fr_band != 6'd63) i_exp = i_exp - fr_kb;
+        else if (band == fr_band - 6'd1 && fr_band != 6'd0) i_exp = i_exp + fr_kb;
+        if (i_exp < 0) i_exp = 0;
+        if (i_exp > 127) i_exp = 127;
+        why = "";
+        if (longint'(pcode) != yl + 15) why = {why, $sformatf(" P %0d (model %0d)", pcode, yl + 15)};
+        if (int'(q_q) != q_exp) why = {why, $sformatf(" q %0d (model %0d)", q_q, q_exp)};
+        if (longint'(s_int) != s2) why = {why, $sformatf(" s %.4f (model %.4f)", real'(s_int) / 65536.0, real'(s2) / 65536.0)};
+        if (longint'(icode) != i_exp && band == fr_band && (fr_ho + 1 == 3 || fr_ho + 1 == 11)
+            && longint'(icode) - i_exp <= 15 && i_exp - longint'(icode) <= 15)
+          fr_corr++;                               // the hand-over's correction at its update
+        else if (longint'(icode) != i_exp) why = {why, $sformatf(" I %0d (model %0d)", icode, i_exp)};
+        if (band != fr_band && band != fr_band + 6'd1 && band != fr_band - 6'd1)
+          why = {why, $sformatf(" BAND %0d after %0d", band, fr_band)};
+        fr_n++;
+        if (why != "") begin
+          fr_bad++;
+          if (fr_bad <= 3)
+            $display("info filter_mismatch at %.4f us, e %0d:%s", us($realtime), e_q, why);
+          if (fr_bad == 1) fr_first = $sformatf("first at %.4f us, e %0d:%s", us($realtime), e_q, why);
+        end
+      end
+      // what the next update starts from; updates since the last band step (0: this one)
+      if (fr_have && band != fr_band) fr_ho = 0;
+      else if (fr_ho < 1000) fr_ho++;
+      fr_have = 1'b1;
+      fr_st = state;
+      fr_band = band;
+      fr_i = icode;
+      fr_a = longint'(g_a);
+      fr_b = longint'(g_b);
+      fr_k = longint'(g_kikp);
+      fr_kb = longint'(g_kb);
+      fr_s = longint'(s_int);
+    end
+  end
+
+  // ---- register port, synchronous on REFB
+  real t_write;                                  // REFB edge that took the last write
+  task automatic wr(input logic [2:0] addr, input logic [31:0] data);
+    @(negedge refb);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(posedge refb);
+    t_write = $realtime;
+    #1;
+    reg_we = 1'b0;
+  endtask
+
+  task automatic rd(input logic [2:0] addr, output logic [31:0] data);
+    reg_addr = addr;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // one reference cycle: the next REFB rising edge, read after the logic and the monitors.
+  // ref_src_m waits for its next edge in a fork (a delay, or a change of its inputs) that it ends with
+  // disable fork; in Verilator 5.046 the branch left waiting on the inputs stays in the process's child
+  // list until an input changes, so over a long run with a steady reference every edge adds one and each
+  // disable walks them all (wall time quadratic in the run's length: the 205 us temperature ramp took
+  // 209 s). The sine's zero time (ref_mod_t0_ps) is touched each cycle: with no modulation
+  // (ref_mod_f_mhz = 0) it moves no edge, and the waiting branch ends.
+  int ticks;
+  initial ticks = 0;
+  task automatic tick();
+    @(posedge refb);
+    #2;
+    ticks++;
+    if (ref_mod_f_mhz == 0.0) ref_mod_t0_ps = real'(ticks % 2);
+  endtask
+
+  // ---- start: the reference running at its start phase, the logic in reset for three REFB edges
+  task automatic start(real phase_frac);
+    rstn = 1'b0;
+    ref_phase_ps = phase_frac * T_REF_PS;
+    ref_en = 1'b0;
+    wait (ok);
+    ref_en = 1'b1;
+    repeat (3) @(posedge refb);
+    @(negedge refb);
+    rstn = 1'b1;
+  endtask
+
+  // cold start at N with the control word ctrl; t_en: the REFB edge that took CTRL
+  real t_en;
+  task automatic cold(int n, real phase_frac, logic [31:0] ctrl);
+    start(phase_frac);
+    wr(3'd1, 32'(n));
+    wr(3'd0, ctrl);
+    t_en = t_write;
+  endtask
+
+  // waits for LOCK to rise, at most until t_en + limit_us; t_lock = -1 when it does not
+  task automatic wait_lock(real limit_us, output real t_lock);
+    t_lock = -1.0;
+    while ($realtime < t_en + limit_us * 1.0e6) begin
+      tick();
+      if (lock) begin
+        t_lock = t_refb;
+        break;
+      end
+    end
+  endtask
+
+  // holds for n cycles: LOCK high, TRACK, |e| <= 2 on every update; returns the worst |e| and the count
+  // of updates that broke any of these
+  task automatic hold(int n, output int max_e, output int bad);
+    max_e = 0;
+    bad = 0;
+    repeat (n) begin
+      tick();
+      if (iabs(int'(e_q)) > max_e) max_e = iabs(int'(e_q));
+      if (!lock || state != S_TRACK || iabs(int'(e_q)) > 2) bad++;
+    end
+  endtask
+
+  // ---- case 1: cold start
+  task automatic case_cold(int n, real phase_frac);
+    real t_lock;
+    int  max_e, bad;
+    cold(n, phase_frac, 32'd1);
+    wait_lock(5.0, t_lock);
+    chk("lock_5us", t_lock >= 0.0,
+        (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN (limit 5)", us(t_lock - t_en))
+                        : $sformatf("LOCK not risen 5 us after EN (state %0d, BAND %0d, I %0d, P %0d, e %0d)",
+                                    state, band, icode, pcode, e_q));
+    if (t_lock >= 0.0) begin
+      hold(CYC_US, max_e, bad);
+      chk("held_2lsb", bad == 0, $sformatf("1 us after LOCK: max |e| %0d LSB, %0d updates with LOCK low, not TRACK or |e| > 2",
+                                           max_e, bad));
+    end else
+      chk("held_2lsb", 1'b0, "not locked");
+    chk("cal_succeeded", !cal_fail, $sformatf("CAL_FAIL %0d with the corner's blocks", cal_fail));
+    $display("info codes BAND %0d I %0d P %0d f %.5f GHz", band, icode, pcode, f_dco_ghz);
+  endtask
+
+  // ---- case 2: a calibration that can't succeed
+  task automatic case_calfail(int n, real phase_frac);
+    real t_lock, t_cf, hp_ps, span_ps;
+    int  cal_cycles, max_e, bad;
+    logic [31:0] gab, gk;
+    cold(n, phase_frac, 32'd1);
+    // the premise: the line is shorter than the DCO's shorter half period at N = 16 (4.0 GHz), so no
+    // snapshot can hold a complete half period
+    hp_ps = 1000.0 / (real'(n) * 0.25) * ((u_model.prm.duty_pct < 50.0) ? u_model.prm.duty_pct : 100.0 - u_model.prm.duty_pct) / 100.0;
+    span_ps = 32.0 * u_model.prm.tdc_step_ps;
+    chk("premise", span_ps < hp_ps, $sformatf("TDC line %.1f ps against the DCO's shorter half period %.1f ps at N = %0d (duty %.1f %%)",
+                                              span_ps, hp_ps, n, u_model.prm.duty_pct));
+    cal_cycles = 0;
+    t_cf = -1.0;
+    t_lock = -1.0;
+    while ($realtime < t_en + 12.0e6) begin
+      tick();
+      if (cal) cal_cycles++;
+      if (cal_fail && t_cf < 0.0) t_cf = t_refb;
+      if (lock) begin
+        t_lock = t_refb;
+        break;
+      end
+    end
+    chk("cal_ran", cal_cycles > 0, $sformatf("CAL (the TDC in calibration mode) high for %0d cycles", cal_cycles));
+    chk("cal_fail_rises", t_cf >= 0.0 && cal_fail,
+        (t_cf >= 0.0) ? $sformatf("CAL_FAIL rose %.3f us after EN, now %0d", us(t_cf - t_en), cal_fail)
+                      : "CAL_FAIL never rose");
+    rd(3'd4, gab);
+    rd(3'd5, gk);
+    chk("default_gains", g_a == 16'(A_DEF) && g_b == 16'(B_DEF) && g_kikp == 16'(KIKP_DEF) && g_kb == 7'(KB_DEF)
+                         && gab == {16'(B_DEF), 16'(A_DEF)} && gk == {9'd0, 7'(KB_DEF), 16'(KIKP_DEF)},
+        $sformatf("in use a %0d b %0d K_I/K_P %0d KB_I %0d; registers GAIN_AB %08h GAIN_K %08h (defaults 5530 1108 28836 27)",
+                  g_a, g_b, g_kikp, g_kb, gab, gk));
+    chk("still_locks", t_lock >= 0.0,
+        (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN (limit 12)", us(t_lock - t_en))
+                        : $sformatf("LOCK not risen 12 us after EN (state %0d)", state));
+    if (t_lock >= 0.0) begin
+      hold(CYC_US, max_e, bad);
+      chk("held_2lsb", bad == 0, $sformatf("1 us after LOCK: max |e| %0d LSB, %0d bad updates", max_e, bad));
+    end else
+      chk("held_2lsb", 1'b0, "not locked");
+  endtask
+
+  // ---- case 3: gains written while locked
+  task automatic case_gains(int n);
+    real t_lock, t_w1, t_w2;
+    int  max_e, bad, max_e2, bad2, fr_bad0, p0, p1, i0, i1;
+    logic [15:0] a_new, b_new, k_new;
+    logic [6:0]  kb_new;
+    logic        taken;
+    cold(n, 0.0, 32'd5);                         // EN | GAIN_OVR: the GAIN registers in use
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN");
+    if (t_lock < 0.0) return;
+    hold(100, max_e, bad);
+    a_new = 16'($rtoi(real'(A_DEF) * 1.25 + 0.5));
+    b_new = 16'($rtoi(real'(B_DEF) * 0.75 + 0.5));
+    k_new = 16'($rtoi(real'(KIKP_DEF) * 1.10 + 0.5));
+    kb_new = 7'(KB_DEF + 3);
+    fr_bad0 = fr_bad;
+    p0 = pcode; i0 = icode;
+    wr(3'd4, {b_new, a_new});
+    t_w1 = t_write;
+    #1;
+    p1 = pcode; i1 = icode;
+    $display("info GAIN_AB written at %.4f us: a %0d -> %0d, b %0d -> %0d; P %0d -> %0d, I %0d -> %0d at that edge",
+             us(t_w1), A_DEF, a_new, B_DEF, b_new, p0, p1, i0, i1);
+    hold(64, max_e2, bad2);
+    max_e = (max_e2 > max_e) ? max_e2 : max_e;
+    bad += bad2;
+    wr(3'd5, {9'd0, kb_new, k_new});
+    t_w2 = t_write;
+    $display("info GAIN_K written at %.4f us: K_I/K_P %0d -> %0d, KB_I %0d -> %0d", us(t_w2), KIKP_DEF, k_new, KB_DEF, kb_new);
+    #1;
+    taken = (g_a == a_new && g_b == b_new && g_kikp == k_new && g_kb == kb_new);
+    hold(CYC_US, max_e2, bad2);
+    max_e = (max_e2 > max_e) ? max_e2 : max_e;
+    bad += bad2;
+    chk("gains_taken", taken, $sformatf("in use after the writes: a %0d b %0d K_I/K_P %0d KB_I %0d (written %0d %0d %0d %0d)",
+                                        g_a, g_b, g_kikp, g_kb, a_new, b_new, k_new, kb_new));
+    chk("no_jump", fr_bad == 0 && fr_n > 0,
+        (fr_bad == 0) ? $sformatf("P, q, I and the integrator follow the equations on all %0d TRACK updates, both writes included", fr_n)
+                      : $sformatf("%0d of %0d TRACK updates off the equations (%0d from the first write on); %s",
+                                  fr_bad, fr_n, fr_bad - fr_bad0, fr_first));
+    chk("held_2lsb", bad == 0, $sformatf("from 100 cycles before the first write to 1 us after the second: max |e| %0d, %0d bad updates",
+                                         max_e, bad));
+  endtask
+
+  // ---- case 4: NSEL out of range
+  task automatic case_nsel(int n);
+    real t_lock;
+    int  vals[6] = '{15, 26, 27, 26, 31, 26};
+    int  max_e, bad, max_e2, bad2;
+    logic [31:0] st, nr;
+    bit ok_all;
+    string detail;
+    cold(n, 0.0, 32'd1);
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN");
+    if (t_lock < 0.0) return;
+    hold(50, max_e, bad);
+    ok_all = 1'b1;
+    detail = "";
+    foreach (vals[k]) begin
+      bit refused;
+      wr(3'd1, 32'(vals[k]));
+      refused = (vals[k] < 16 || vals[k] > 26);
+      #1;
+      rd(3'd6, st);
+      rd(3'd1, nr);
+      detail = {detail, $sformatf(" N=%0d: NSEL_ERR %0d, NSEL %0d, port %0d;", vals[k], st[2], nr[4:0], nsel)};
+      if (refused && !(st[2] && nr[4:0] == 5'(n) && nsel == 4'(n - 16))) ok_all = 1'b0;
+      if (!refused && !(!st[2] && nr[4:0] == 5'(vals[k]) && nsel == 4'(vals[k] - 16))) ok_all = 1'b0;
+      hold(40, max_e2, bad2);
+      max_e = (max_e2 > max_e) ? max_e2 : max_e;
+      bad += bad2;
+    end
+    chk("refused_flagged", ok_all, detail);
+    hold(CYC_US / 2, max_e2, bad2);
+    max_e = (max_e2 > max_e) ? max_e2 : max_e;
+    bad += bad2;
+    chk("undisturbed", bad == 0, $sformatf("from 50 cycles before the first write to 0.5 us after the last: max |e| %0d, %0d updates with LOCK low, not TRACK or |e| > 2",
+                                           max_e, bad));
+  endtask
+
+  // ---- case 5: the reference stopping and coming back
+  task automatic case_refstop(int n, real stop_us);
+    real t_lock, t_back, t_fall, t_relock;
+    int  max_e, bad, run, run_at_fall, st_after, lock_low_early;
+    cold(n, 0.0, 32'd1);
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN");
+    if (t_lock < 0.0) return;
+    hold(CYC_US / 2, max_e, bad);
+    // stop REF_IN after a REFB edge (the pulse under way ends, then REF_IN stays low)
+    @(posedge refb);
+    #10;
+    ref_en = 1'b0;
+    #(stop_us * 1.0e6);
+    ref_en = 1'b1;
+    t_back = $realtime;
+    $display("info reference stopped %.3f us, back at %.4f us", stop_us, us(t_back));
+    // after the return: consecutive saturated updates up to LOCK's fall
+    run = 0;
+    run_at_fall = -1;
+    t_fall = -1.0;
+    st_after = -1;
+    while ($realtime < t_back + 2.0e6) begin
+      tick();
+      run = sat_q ? run + 1 : 0;
+      if (!lock) begin
+        t_fall = t_refb;
+        run_at_fall = run;
+        st_after = state;
+        break;
+      end
+    end
+    chk("lock_falls", t_fall >= 0.0,
+        (t_fall >= 0.0) ? $sformatf("LOCK fell %0d cycles after the return", int'((t_fall - t_back) / T_REF_PS + 0.5))
+                        : "LOCK still high 2 us after the return");
+    chk("after_8_saturated", t_fall >= 0.0 && run_at_fall >= 8,
+        $sformatf("%0d consecutive saturated updates up to LOCK's fall (8 needed)", run_at_fall));
+    chk("band_search", st_after == int'(S_SEARCH), $sformatf("state %0d at LOCK's fall (1: band search)", st_after));
+    if (t_fall < 0.0) return;
+    t_relock = -1.0;
+    while ($realtime < t_fall + 5.0e6) begin
+      tick();
+      if (lock) begin
+        t_relock = t_refb;
+        break;
+      end
+    end
+    chk("relock_5us", t_relock >= 0.0,
+        (t_relock >= 0.0) ? $sformatf("LOCK rose again %.3f us after its fall", us(t_relock - t_fall))
+                          : $sformatf("LOCK not risen 5 us after its fall (state %0d)", state));
+    if (t_relock >= 0.0) begin
+      hold(CYC_US, max_e, bad);
+      chk("held_2lsb", bad == 0, $sformatf("1 us after relock: max |e| %0d, %0d bad updates", max_e, bad));
+    end else
+      chk("held_2lsb", 1'b0, "not relocked");
+  endtask
+
+  // ---- case 6: a temperature ramp through band hand-overs in both directions
+  task automatic case_temp(int n, real ramp_us);
+    real t_lock, t0, t_c, swing;
+    int  n_ramp, lock_low, outside, far, up, dn, max_e, i_min, i_max;
+    bit  both;
+    logic [5:0] b_prev;
+    string seq_s;
+    temp_ovr = 1'b1;
+    temp_c = -40.0;
+    cold(n, 0.0, 32'd1);
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN at -40 C", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN at -40 C");
+    if (t_lock < 0.0) return;
+    $display("info ramp -40 -> 125 -> -40 C, %.1f us each way: %.3f C/us (tempco %.1f ppm/C: %.2f MHz/us at %.3f GHz)",
+             ramp_us, 165.0 / ramp_us, u_model.prm.tempco_ppm_c, 165.0 / ramp_us * u_model.prm.tempco_ppm_c * 1e-6 * f_dco_ghz * 1000.0,
+             f_dco_ghz);
+    n_ramp = int'(ramp_us * real'(CYC_US));
+    lock_low = 0; outside = 0; far = 0; up = 0; dn = 0; max_e = 0;
+    i_min = 127; i_max = 0;
+    b_prev = band;
+    seq_s = $sformatf("%0d", band);
+    // 1 us at -40 C, the ramp up, 1 us at 125 C, the ramp down, 1 us at -40 C: a temperature step each cycle
+    for (int k = 0; k < 3 * CYC_US + 2 * n_ramp; k++) begin
+      if (k < CYC_US) t_c = -40.0;
+      else if (k < CYC_US + n_ramp) t_c = -40.0 + 165.0 * real'(k - CYC_US) / real'(n_ramp);
+      else if (k < 2 * CYC_US + n_ramp) t_c = 125.0;
+      else if (k < 2 * CYC_US + 2 * n_ramp) t_c = 125.0 - 165.0 * real'(k - 2 * CYC_US - n_ramp) / real'(n_ramp);
+      else t_c = -40.0;
+      temp_c = t_c;
+      tick();
+      if (!lock) begin
+        lock_low++;
+        if (lock_low == 1) $display("info LOCK low at %.4f us, %.2f C", us($realtime), t_c);
+      end
+      if (iabs(int'(e_q)) > 15 || sat_q) begin
+        outside++;
+        if (outside == 1) $display("info error at the line's end at %.4f us, %.2f C: e %0d", us($realtime), t_c, e_q);
+      end
+      if (iabs(int'(e_q)) > max_e) max_e = iabs(int'(e_q));
+      if (icode < i_min) i_min = icode;
+      if (icode > i_max) i_max = icode;
+      if (band != b_prev) begin
+        if (band == b_prev + 6'd1) up++;
+        else if (band == b_prev - 6'd1) dn++;
+        else far++;
+        seq_s = {seq_s, $sformatf(" %0d(%.1fC)", band, t_c)};
+        b_prev = band;
+      end
+    end
+    $display("info bands %s; I %0d..%0d; max |e| %0d", seq_s, i_min, i_max, max_e);
+    chk("lock_held", lock_low == 0, $sformatf("LOCK low on %0d of %0d updates", lock_low, 3 * CYC_US + 2 * n_ramp));
+    chk("inside_line", outside == 0, $sformatf("max |e| %0d LSB, %0d updates at the line's ends", max_e, outside));
+    chk("no_far_band", far == 0, $sformatf("%0d band steps of more than one", far));
+    // the integral codes a leg of the ramp moves the DCO by, at the fitted 6.5 GHz integral step, against
+    // the codes between a hand-over's landing and the opposite threshold (112 - 16 - KB_I)
+    swing = 165.0 * ((u_model.prm.tempco_ppm_c < 0.0) ? -u_model.prm.tempco_ppm_c : u_model.prm.tempco_ppm_c) * 1e-6
+            * 6500.0 / u_model.prm.ki_mhz_n26;
+    // Hand-overs in both directions are required where a leg of the ramp moves I by more than the codes
+    // between a landing and the opposite threshold; where it moves I by less (the ss set: the DCO's
+    // temperature coefficient there is about a third of ff's), a band that handed over one way can't
+    // hand back within the temperature range, so one direction is required (either), and the miss of
+    // the other is printed as unreachable, with the figures that show it.
+    both = swing > real'(96 - int'(g_kb));
+    chk("handover_up", up > 0 || (!both && dn > 0),
+        $sformatf("%0d hand-overs up (I %0d..%0d; a leg moves I by about %.0f codes, %0d lie between a landing and the other threshold%s)",
+                  up, i_min, i_max, swing, 96 - int'(g_kb), both ? "" : ": both directions unreachable in this range"));
+    chk("handover_down", dn > 0 || (!both && up > 0),
+        $sformatf("%0d hand-overs down (I %0d..%0d; a leg moves I by about %.0f codes, %0d lie between a landing and the other threshold%s)",
+                  dn, i_min, i_max, swing, 96 - int'(g_kb), both ? "" : ": both directions unreachable in this range"));
+  endtask
+
+  // ---- case 7: Q changing at REFB's edge in acquisition
+  int   qe_events, qe_steer_left;
+  logic qe_on;
+  real  t_refb_next;                             // the next REFB rising edge, as steered
+  real  qe_t_forced;                             // the last REFB edge with Q forced random
+  initial begin qe_events = 0; qe_on = 1'b0; qe_steer_left = STEER_CYCLES; t_refb_next = 0.0; qe_t_forced = -1.0e30; end
+
+  always @(posedge divr) if (qe_on && rstn && state == S_ACQ) begin
+    real t_d, t_r;
+    t_d = $realtime;
+    t_r = t_refb_next;
+    if (t_r - t_d >= 0.0 && t_r - t_d <= QWIN_PS) begin
+      qe_events++;
+      qe_t_forced = t_r;
+      fork
+        begin
+          real t_stop;
+          t_stop = t_r + 20.0;
+          force u_model.u_logic.q_tdc = rand32();
+          while ($realtime + 10.0 < t_r) begin
+            #10.0;
+            force u_model.u_logic.q_tdc = rand32();
+          end
+          #(t_r - $realtime);
+          force u_model.u_logic.q_tdc = rand32();   // at REFB's edge itself
+          #(t_stop - $realtime);
+          release u_model.u_logic.q_tdc;
+        end
+      join_none
+    end
+  end
+
+  task automatic case_qedge(int n, real phase_frac);
+    real t_lock, t_steer_end;
+    int  acq_upd, bad_i, bad_b, bad_p, d_i, d_b, steer, bad_i_forced;
+    logic [2:0] st_p;
+    logic [6:0] i_p;
+    logic [5:0] b_p;
+    string first;
+    qe_on = 1'b1;
+    rs = rs ^ longint'(arg_int("seed", 1));
+    cold(n, phase_frac, 32'd1);
+    acq_upd = 0; bad_i = 0; bad_b = 0; bad_p = 0; steer = 0; bad_i_forced = 0;
+    first = "";
+    t_lock = -1.0;
+    t_steer_end = -1.0;
+    st_p = state; i_p = icode; b_p = band;
+    t_refb_next = t_refb + T_REF_PS;
+    while ($realtime < t_en + 20.0e6) begin
+      tick();
+      t_refb_next = t_refb + T_REF_PS;
+      if (st_p == S_ACQ && state == S_ACQ) begin
+        acq_upd++;
+        d_i = int'(icode) - int'(i_p);
+        d_b = int'(band) - int'(b_p);
+        if (pcode > 5'd30) bad_p++;
+        if (iabs(d_b) > 1) bad_b++;
+        if (!((d_b == 0 && iabs(d_i) <= 1) || (d_b == 1 && iabs(d_i + int'(g_kb)) <= 1) || (d_b == -1 && iabs(d_i - int'(g_kb)) <= 1))) begin
+          bad_i++;
+          if ($realtime - qe_t_forced < 3.5 * T_REF_PS) bad_i_forced++;
+        end
+        if ((iabs(d_b) > 1 || pcode > 5'd30 || (d_b == 0 && iabs(d_i) > 1)) && first == "")
+          first = $sformatf("at %.4f us: BAND %0d -> %0d, I %0d -> %0d, P %0d", us($realtime), b_p, band, i_p, icode, pcode);
+      end
+      // steering: REF's phase moved so that DIVR's next edge comes 0 to 40 ps before REFB's next edge
+      if (state == S_ACQ && qe_steer_left > 0) begin
+        real t_dn, want, x;
+        qe_steer_left--;
+        steer++;
+        t_dn = t_divr + real'(n) * 1000.0 / f_dco_ghz;
+        while (t_dn < $realtime) t_dn += real'(n) * 1000.0 / f_dco_ghz;
+        want = t_dn + 40.0 * real'(rand32() % 1001) / 1000.0;
+        x = want - t_refb_next;
+        x = x - T_REF_PS * $floor((x + T_REF_PS / 2.0) / T_REF_PS);
+        if (x > 200.0) x = 200.0;
+        if (x < -200.0) x = -200.0;
+        ref_phase_ps = ref_phase_ps + x;
+        t_refb_next = t_refb_next + x;
+        if (qe_steer_left == 0) t_steer_end = $realtime;
+      end
+      if (lock && t_steer_end >= 0.0) begin
+        t_lock = t_refb;
+        break;
+      end
+      st_p = state; i_p = icode; b_p = band;
+    end
+    qe_on = 1'b0;
+    $display("info %0d ACQ updates, %0d steered, %0d with Q forced random at REFB's edge", acq_upd, steer, qe_events);
+    chk("q_at_edge", qe_events >= 20, $sformatf("%0d REFB edges in ACQ with DIVR's edge within %.0f ps before them and Q random (at least 20)",
+                                                qe_events, QWIN_PS));
+    chk("codes_acq", bad_i == 0 && bad_b == 0 && bad_p == 0,
+        (bad_i + bad_b + bad_p == 0) ? $sformatf("%0d ACQ updates: P within 0..30, I one step at most, BAND one step at most", acq_upd)
+                                     : $sformatf("%0d ACQ updates: %0d with I stepping wrongly (%0d within three cycles of a forced word), %0d with a far band, %0d with P > 30; first %s",
+                                                 acq_upd, bad_i, bad_i_forced, bad_b, bad_p, first));
+    chk("locks_after", t_lock >= 0.0,
+        (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after the steering ended", us(t_lock - t_steer_end))
+                        : (t_steer_end >= 0.0) ? $sformatf("LOCK not risen 20 us after EN, steering ended at %.3f us (state %0d)",
+                                                           us(t_steer_end - t_en), state)
+                                               : $sformatf("LOCK not risen 20 us after EN, steering never ended (state %0d)", state));
+  endtask
+
+  // ---- the run
+  initial begin
+    string which;
+    int    n;
+    real   phase_frac;
+    n_fail = 0;
+    if (!$value$plusargs("case=%s", which)) $fatal(1, "logic_bench: no +case");
+    n = arg_int("n", 26);
+    trace = arg_int("trace", 0);
+    phase_frac = arg_real("phase", 0.0);
+    $display("info case %s n %0d phase %.3f", which, n, phase_frac);
+    case (which)
+      "cold":    case_cold(n, phase_frac);
+      "calfail": case_calfail(n, phase_frac);
+      "gains":   case_gains(n);
+      "nsel":    case_nsel(n);
+      "refstop": case_refstop(n, arg_real("stop_us", 2.0));
+      "temp":    case_temp(n, arg_real("ramp_us", 100.0));
+      "qedge":   case_qedge(n, phase_frac);
+      default:   $fatal(1, "logic_bench: unknown case %s", which);
+    endcase
+    chk("dualpath_invariant", inv_bad == 0 && inv_cycles > 0,
+        (inv_bad == 0) ? $sformatf("q = +1 only with P = 30, q = -1 only with P = 0, P <= 30 on all %0d updates", inv_cycles)
+                       : $sformatf("%0d of %0d updates break it; %s", inv_bad, inv_cycles, inv_first));
+    chk("model_asserts", n_assert == 0, $sformatf("%0d block-model assertion reports", n_assert));
+    if (which != "gains")                        // (the gains case judges the same as no_jump)
+      chk("filter_equations", fr_bad == 0,
+          (fr_bad == 0) ? $sformatf("P, q, I and the integrator follow the equations on all %0d TRACK updates (%0d hand-over corrections of I)", fr_n, fr_corr)
+                        : $sformatf("%0d of %0d TRACK updates off the equations; %s", fr_bad, fr_n, fr_first));
+    begin
+      logic [31:0] cr;
+      rd(3'd7, cr);
+      $display("info gains in use at the end: a %.4f b %.5f K_I/K_P %.3f KB_I %0d (CAL_FAIL %0d; CALRES P_T %.3f k_P %.6f)",
+               real'(g_a) / 4096.0, real'(g_b) / 65536.0, real'(g_kikp) / 4096.0, g_kb, cal_fail,
+               real'(cr[15:0]) / 256.0, real'(cr[31:16]) / 1048576.0);
+    end
+    $display("info tdc_sat_reads %0d", n_tdc_sat);
+    $display("info sim_us %.4f", us($realtime));
+    $display("failed_checks %0d", n_fail);
+    $display("case_done");
+    $finish;
+  end
+endmodule

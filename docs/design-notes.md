@@ -198,6 +198,24 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    the flops a hysteresis of 4.75 ps at tt (the tdc bench), so the cell was put back. Next: the
    capacitors with the drains equalised in precharge, checked in the closed loop at ff, not only on
    the one-flop deck.
+4. The cell with an equaliser (20 Dec, in a separate clone at commit 1fb4c6b; the cell is not in this
+   landing): a 0.5 fF capacitor across A1-A2 and a 1-fin pmos across them clocked by CLK, so each decision
+   starts with no charge of the last one. One-flop deck (ff, 3 ps): 0 stops in 44 positions and in 80 on a
+   0.05 ps grid at the threshold (the first cut: 30 of 44), 0 of 44 at tt and ss, memory +0.06 ps at tt
+   (the attempt-3 cell +3.31 ps). tdc bench (schematic): step 7.444 / 5.612 / 10.546 ps and range
+   230.78 / 173.98 / 326.92 ps at tt / ff / ss (within 0.08 ps of the first cut), hysteresis 0.63 ps at tt,
+   no fault or disagreeing flop. Loop bench at ff (run ff4, 47.9 min, 66.9 CPU min): the sweep again at
+   2 ps, the aperture run again at 1 ps (+3.96 LSB, codes in order); the settling run read 11 at the first
+   update (aimed 12), settled in 33 cycles and held |e| <= 1 for 22 of its 32 held cycles, then stopped at
+   232.18 ns at DIVR's mid-swing with REF's edge on the 15/16 threshold. Its cycles run, repeated by hand
+   with the same deck (run ff4_cycles, 27 min): 26 DCO periods in each of 10 held cycles, held error 1,
+   step read -13, correction of the right sign, spur -78.7 dBc, 12.54 mW. A second kind of stop remains on
+   the one-flop deck (1 of 120 positions; 14 of 60 in a 3 ps pocket with the clock through two inverters)
+   when the tap crosses VM 4 to 5 ps before the clock's mid-swing; 1 fF across A1-A2 or 0.5 fF on the
+   tail node does not remove it, 0.3 fF to ground on A1 and A2 reduces it to 1 of 60. Cause not found.
+   The cell stays out of this landing: the loop at ff still stops (the bench's own criterion), and in CI
+   the ff loop bench would run its whole 48 minutes before failing, past CI's time. lock_every_corner,
+   reference_spur and model_agreement stay pending at ff with the best figures of runs ff4 and ff4_cycles.
 
 ## Logic (rtl/): the shipped logic
 
@@ -267,17 +285,126 @@ and P_T = 1 / (f D), b = a G / 8, K_I/K_P and KB_I from its steps at the operati
 12. **Icarus refused a signal used before its declaration** (`kb_use` in rtl/adpll_logic.sv). Fix: the
     declaration moved up.
 
+13. **ff, N = 16: calibration failed at every start phase** (model, the fitted ff parameters). Cause: the
+    band step measured there, KB_I = 66 to 68 I codes, lay outside the window 8..64, and a band step out of
+    its window failed the whole calibration: the register gains stayed and the loop gain was 43 % low
+    (bw_n16 2.92 MHz). Fix (rtl/cal.sv): the window is 8..88 (a hand-over then lands I at least 8 codes
+    inside the other threshold), and a band step outside it keeps the KB_I in use and raises KB_KEPT while
+    a, b and K_I/K_P still apply if they pass their own checks (a wrong band step costs a phase hit at a
+    hand-over, discarded gains cost bandwidth everywhere). Result at ff, N = 16: no CAL_FAIL, KB_I 66 to 68,
+    gain error -4.4 to +3.2 %, 5.25 MHz.
+14. **ff, N = 26, start phase 0.5: a false equilibrium half a period from lock** (cold start 8.16 us,
+    model). The saturated phase detector turned at two nearby points instead of one, and the gear held
+    DIVR at REFB's rising edge for 2.2 us until the acquisition limit sent it back to band search. Three
+    causes: (a) a word with REF's falling edge in the line is ambiguous (DIVR nearly half a period late or
+    early), and the first-tap rule read it always as early, while just before REFB's edge the counts say
+    late; fix (rtl/tdc_decode.sv): such a word (Q[0] = 0 with two or more ones) takes the direction of the
+    last saturated readings (the late flag through two REFB flops); (b) when DIVR crosses REFB's edge
+    moving later, the counts go from -1 to 0 in a cycle with no DIVR edge, and last cycle's all-ones word
+    read late; fix (rtl/edge_ext.sv, rtl/adpll_logic.sv): with equal counts and no DIVR edge since the last
+    REFB edge the reading keeps the last saturated direction; (c) a band hand-over during acquisition ran
+    with the uncalibrated band step (27 against 66 at ff, N = 16) and moved the band under the gear; fix
+    (rtl/seq.sv): hand-overs only in TRACK with LOCK high (band search leaves the frequency within half a
+    band step of I = 64). With all three, the worst of 384 cold starts (3 corners, 2 N, 64 phases) is
+    3.14 us, no CAL_FAIL; with (a) and (b) undone, ff N = 26 still reaches 3.56 us.
+
+15. **q = +-1 on the port with P = 15 in acquisition** (logic bench, every case, the dual-path invariant).
+    Cause: the gear's brake loaded P = 15 but reported the I step as q. Fix (rtl/seq.sv): in the gear q is
+    the step I took, and P sits at the limiter's end in that direction (30 up, 0 down).
+16. **I jumped many codes in one cycle in acquisition** (logic bench, case qedge: 1 to 127 at ss, 11 to
+    117 at ff, with Q's word forced random at REFB's edge). Cause: failure 8's jumps back to the entry code
+    or midpoint, triggered by fake turns. A plain gear with rate halving was tried and took up to 12 us at
+    ff, N = 16 (model). Fix: I moves at most one code a cycle; at a turn (seen through the two flops) the
+    gear plans a path at one code a cycle past the target R (the entry code, then the midpoint of the
+    last two turns) by 0.70 (R - T) and back, then resumes at half rate.
+17. **ff, N = 20: no LOCK within 5 us at two phases.** Cause: band search leaves the code about 32 from
+    64, the gear reaches I = 127, and the "8 cycles at an end: back to band search" rule fired before the
+    phase came back. Fix: 64 cycles at an end; a first leg that hit an end takes the midpoint of the entry
+    code and the turn as its target. LOCK then at 3.1 to 3.8 us.
+18. **A band hand-over lost LOCK** (logic bench, temperature ramp: at tt LOCK fell at 47/48 and far band
+    steps followed; at ff LOCK low on 13696 updates). Cause: one KB_I does not fit every band pair (27.6
+    to 35 I codes at tt near 6.5 GHz, 37.9 to 43.9 at ff), a hand-over left 16 to 28 MHz, more than the
+    proportional span, and the anti-windup makes an I step frequency-neutral, so only the integrator's
+    b e a cycle took the residual. Fix: each direction keeps its own step; after a hand-over the residual
+    is read in P codes a cycle from the error's slope and the codes, r = (a / G) de / M + mean(P - P0) +
+    K_I/K_P mean(I - I0), and I is corrected once by round(r / (K_I/K_P)) (at most 15 codes, no give-back),
+    over M = 2 cycles (update 3) and again over M = 8 (update 11); the direction's step keeps both
+    corrections. A single 4-cycle window left 4 updates at the line's end at tt, a single 2-cycle window 2
+    at ff. With both: LOCK never low, max |e| 11 (tt), 5 (ss), 12 (ff) LSB over the ramp.
+19. **A KB_I written through the port was not in use at once.** Cause: the per-direction steps took it one
+    edge late. Fix: the step in use shows the new KB_I from its own edge.
+20. **Open: K_I/K_P reads in steps of about 0.19 at ff, N = 16** (exactly 7.500 in some runs against about
+    7.3). Cause: each block's drift is an end-minus-start position to one tap, and at ff, N = 16 C_P and C_I
+    are about 40 taps. The loop-gain error stays within +-6 % (budget +-8 %). Fix not made: a
+    least-squares slope over each block's 17 positions.
+
+The logic bench (benches/logic.py, benches/logic_bench.sv): its filter check follows the equations of
+architecture section 1 update by update; with failure 18's fix it allows, at the 3rd and 11th update after
+a band step only, an I-only correction of at most 15 codes (counted and printed). Two of its own failures:
+an invariant count read 0 after 50000 updates (Verilator's life-variable pass folded the counter; fix
+`-fno-life`, also in model/model.mk), and the 205 us ramp took 209 s of wall time (abandoned fork branches
+in the DCO and reference models; the bench touches the reference's modulation origin each cycle, which
+moves no edge, and the ramp takes about 10 s).
+
 ### Recorded runs (RTL, 2026-12-20)
 
 | run | result |
 |---|---|
-| `make test-rtl` (Verilator; the linear loop in the warm start through the register port, the registers, NSEL refused and flagged, gains written while locked) | 125837 passed, 0 failed |
-| `make test-rtl-icarus` | 125837 passed, 0 failed |
-| `make test-gate` (yosys's synthesised logic in Icarus) | 125818 passed, 0 failed |
+| `make test-rtl` (Verilator; the linear loop in the warm start through the register port, the registers, NSEL refused and flagged, gains written while locked, the decoder's falling-edge and stale-word rules) | 127833 passed, 0 failed |
+| `make test-rtl-icarus` | 127833 passed, 0 failed |
+| `make test-gate` (yosys's synthesised logic in Icarus) | 127814 passed, 0 failed |
 | `make cosim-smoke` (ngspice 45, d_cosim) | smoke_pass = 1 |
 | `make reset-test` (Icarus, every input unknown or random, EN = 0 and EN = 1) | reset_unknowns = 0 over 84 samples; with one reset removed on a copy, 126 unknowns and a non-zero exit |
-| `make logic-synth` (yosys read_slang, synth) | no latch, 19,684 generic cells (3,483 before the sequencer and calibration): most of it the calibration's datapath |
+| `make logic-synth` (yosys read_slang, synth) | no latch, 25,924 generic cells (3,483 before the sequencer and calibration): most of it the calibration's datapath and the hand-over's correction |
+| logic bench, `python3 benches/logic.py --sets tt,ss,ff` (model around the RTL, fitted tt, ss, ff parameters; folder build/lead/logicbench_all) | 48 cases, failures = 0, reset_unknowns = 0; slowest cold-start LOCK 4.21 us; 75.6 s wall, 148 s CPU |
+| the same with the quantizer fault's patch on a copy of rtl/ (`--rtl`) | every case at ss and ff misses (the dual-path invariant; the ramp also the filter equations) |
+| cold starts in the model, eight phases, final RTL (build/logic3/cold) | worst 3.56 / 3.11 us at tt (N = 16 / 26), 3.14 / 3.13 at ss, 4.12 / 3.67 at ff: within the row's 5 us, over the plan's 3 us at ff |
 | cold start in the model, hand-written tt parameters, N = 16 and 26, eight start phases | worst 2.74 us; band search 332 cycles, first acquisition 74 to 141, calibration 134 to 137; at N = 26 P_T 20.08 read against 20.08, k_P 0.00357 against 0.00362, K_I/K_P 7.28 against 7.05, KB_I 30 against 31.3 |
+
+## The real-number model (model/) and its bench (benches/model.py)
+
+Block models, one a file, each with its equation in its header and assertions on its ranges:
+`model/ref_src_m.sv` (the reference: phase steps, sine modulation, stop and restart, start phase),
+`model/refbuf_m.sv`, `model/tdc_m.sv` (a line of 32 equal taps carrying REF, read on DIVR; in CAL the DCO's
+waveform read on REF), `model/dco_m.sv` (an exact phase integrator: f = f_band[BAND] (1 + ki_rel (I - 64)
++ kp_rel (P - 15)) (1 + tempco (T - T0)), the relative steps interpolated between the N = 16 and N = 26
+operating points), `model/div_m.sv`, `model/retime_m.sv`; `model/adpll_model.sv` joins them around the
+shipped logic (rtl/adpll_logic.sv) as architecture section 1 draws the loop; `model/model_drv.sv` runs the
+cases (cold start, response, step), `model/model_pkg.sv` reads the parameter file that
+benches/model_fit.py writes from short transistor block decks at the corner. `tests/cases/model_blocks_tb.sv`
+checks the blocks against their equations without the logic (`make test-model`: 24 passed, 0 failed).
+
+The bench `model` (one script, every leaf cell in `cell`) fits, builds and runs the cases two at a time,
+and prints bw_n16_mhz, bw_n26_mhz, peak_n16_db, peak_n26_db (REF phase modulated by sines of 4 TDC steps,
+0.5 to 15 MHz, least-squares fits of REF's and DIVR's phases, after the model's own calibration),
+coldstart_us (the worst of N = 16 and 26 and eight start phases across the reference period: from the
+REFB edge that writes CTRL = EN to the first of 16 consecutive updates with |e| <= 2 in TRACK; a start that
+never gets there prints the run's simulated length, 12 us), gain_err_n16_pct and gain_err_n26_pct (the
+calibrated G = a N dT_P / D against 0.10, design review R12), and a check of the model against the sampled
+loop's equation (design review R1: a warm start at G = 0.10; bandwidth within 2.6 % and peaking within
+0.07 dB of the equation at every corner). During the response runs the reference carries 1 TDC step rms
+of white jitter from a fixed seed, as a dither: the noiseless quantized loop reads about 0.2 dB of
+peaking where the equation gives 0.75 (failure 3). The step case serves the loop bench's model_agreement.
+
+### Design failures, with cause and fix
+
+1. **Band table read as zeros.** The DCO saw 0 GHz in every band: the table, passed from a struct member
+   straight to an array port, never reached it in Verilator. Fix: copied to a plain array in adpll_model.sv.
+2. **Step case one edge early.** Cycle 0 was printed from the edge where the presets load, not the first
+   filter update (the slip of design review R15). Fix: that edge skipped; the first update reads e = 0.
+3. **Peaking too low without dither.** The quantized noiseless loop measured about 0.2 dB against the
+   equation's 0.75. Fix: 1 TDC step rms of REF jitter during the response runs; the equation check then
+   agrees within 0.07 dB.
+4. **A REF edge lost.** A large backward phase step during REF's pulse made a zero-width low time. Fix:
+   edges that the source's grid has already passed are skipped.
+5. **Verilator did not start.** A literal on a real input port failed to converge at time 0. Fix: every
+   real port is fed from a variable.
+6. **False duty reports.** Moving REF to its start position in the step case tripped REF's duty check.
+   Fix: the check covers only cycles within 5 % of the reference period.
+7. **The loop bench's first comparison read 134 %.** Cause: the loop bench's parameter file gave the lock
+   point with the wrong sign (REF after DIVR), which the causal TDC model can't read: every update read
+   -16. Fix: the lock point is the transistor cycles' own held DIVR-to-REF time (run loop tt of 20 Dec,
+   signoff sim; step_err_pct 4.7 % recomputed from its waveforms).
 
 ## DCO and code buffer (block dco)
 
