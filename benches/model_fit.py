@@ -469,6 +469,11 @@ def phase_freq(edges, start, win_start, end, what):
 
 
 def band_table(corner, dco, ports):
+    """The 64 bands at I = 64, P = 15 in one transient, each read over a window sized for the band's
+    expected frequency. A band whose phase holds fewer than two ring edges (a table far from the expected
+    curve: a band that runs much slower than its place, as a broken band bank makes it) is read again in a
+    second transient, where each such band is held for a window of two periods of the slowest band
+    expected at the corner; a band that still shows no two edges stops the fit."""
     rows, tstop = table_schedule(corner)
     sched = [(s, codes(b, I_MID)) for s, b, _, _ in rows]
     _, wall = corner.run(dco_deck(corner, "fit_dco_table", ports, sched, tstop, ring_probes(dco), "table.raw"),
@@ -476,8 +481,24 @@ def band_table(corner, dco, ports):
     w = read_raw(corner.folder / "table.raw")
     e = ring_edges(w, dco, corner.vdd)
     f = np.zeros(64)
+    again = []
     for s, b, ws, we in rows:
-        f[b] = phase_freq(e, s, ws, we, f"band table, band {b}")
+        try:
+            f[b] = phase_freq(e, s, ws, we, f"band table, band {b}")
+        except SimError:
+            again.append(b)
+    if again:
+        win = 2.0 / (0.5 * F_LO_GUESS.get(_process(corner), F_LO_GUESS["ss"]))
+        phases = [(b, codes(b, I_MID), 2 * SETTLE_OP_BAND, win) for b in again]
+        sched2, windows, t2 = plan_phases(phases)
+        _, wall2 = corner.run(dco_deck(corner, "fit_dco_table", ports, sched2, t2, ring_probes(dco),
+                                       "table_again.raw"), "dco_table_again")
+        wall += wall2
+        e2 = ring_edges(read_raw(corner.folder / "table_again.raw"), dco, corner.vdd)
+        for b in again:
+            f[b] = phase_freq(e2, *windows[b], f"band table (read again), band {b}")
+        print(f"model_fit: band table: {len(again)} bands read again on their own (slower than their place "
+              f"in the table): {again}")
     return f, wall
 
 
