@@ -18,115 +18,144 @@ REF_IN -> refbuf --REF--> tdc (32-stage line, 32 sense-amp flops on DIVR) --Q[31
 
 The specification is the product's (its rows are locked in `signoff/adpll.limits.toml`); the plan of
 blocks, ports and budgets and its reviews are the project's design documents. This landing closes the
-first issue: the whole loop on transistors (the top level `spice/adpll.sp`), locking at 6.5 GHz at the
-typical corner, with the specification's two runs standing in for the whole transistor loop in CI at
-every corner. The sequencer, band search, calibration, lock detection, registers, the real-number model,
-the jitter budget and the logic's flow come later; every row not met or not built stands in
-`signoff/pending`.
+second issue: the logic that ships (`rtl/`: it starts, searches the band, acquires, calibrates its
+gains, locks, tracks through band hand-overs and recovers by itself), the real-number model around it
+fitted at each corner (`model/`, `benches/model.py`), the self-checking logic bench (`benches/logic.py`),
+the code buffers sized to their bits (design review R20), and the loop in CI at every corner by the
+specification's two runs with the model's agreement. The jitter budget, the TDC under mismatch, the
+supply network and margins (issue 7), the logic's flow and the datasheet (issue 8) come later; every row
+not met or not built stands in `signoff/pending`.
 
 ## Results
 
 "Schematic": transistor netlists of the leaf cells, wire loads of 0.15 fF a net, nothing extracted (no
-analog block is drawn on this kit). No figure here is the model's: the model is not built yet. No
-jitter figure is given: ngspice's devices are silent in transient, and the jitter budget (an estimate
-from sensitivities and device noise) is not built yet; the spur below is a deterministic figure of a
-noiseless run. Runs of 20 Dec 2026 named in each row: the block benches from CI's sign-off run of
-commit 8875f96 (their cells are unchanged since), the loop from the loop bench's runs by hand
-(`benches/loop.py --corner C --out build/runs/tworun_C`, three or four runs sharing the 8 cores), with
-the loop bench of this landing before four later changes that touch none of its simulations at tt and
-ss (the R15 checks that fail a run, the aperture run's repeat at 1 ps, the device count, and stopping one
-run when the other fails).
+analog block is drawn on this kit). "Model": the real-number SystemVerilog block models around the
+shipped RTL, with block parameters fitted at the corner to short schematic block decks. No jitter figure
+is given: ngspice's devices are silent in transient, and the jitter budget (an estimate from
+sensitivities and device noise) is not built yet; the spurs below are deterministic figures of noiseless
+runs. Every figure in the table is from CI's sign-off run of commit 0f58695 (20 Dec, a clean clone with an
+empty HOME, 8 cores; below) unless the row says otherwise.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench (CI, 8875f96) |
-| dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench (CI, 8875f96) |
-| band_overlap: least adjacent-band overlap | >= 25 % | 43.96 % | 42.22 % | 40.08 % | schematic, dco bench (CI, 8875f96) |
-| tdc_step: mean TDC step | <= 14 ps | 7.524 ps | 10.513 ps | 5.669 ps | schematic, tdc bench (CI, 8875f96) |
-| tdc_range: span before saturation | >= 150 ps | 233.3 ps | 325.9 ps | 175.7 ps | schematic, tdc bench (CI, 8875f96) |
-| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10) | - | - | schematic, loop bench, run tworun_tt2 (the two runs) |
-| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB (tworun_tt2) | 1 LSB (settle: 1, settled in 29; cycles: 1; run tworun_ss) | not measured: the transistor runs stop on "timestep too small" (run tworun_ff; pending) | schematic, loop bench (the two runs) |
-| reference_spur at 6.5 GHz in lock | <= -32 dBc | -94.9 dBc | -69.9 dBc | not measured | schematic, transistor cycles, 9 held cycles of CLKOUT, ideal supply (runs tworun_tt2, tworun_ss) |
-| power: supply power in lock at 6.5 GHz | <= 32 mW | 8.78 mW | - | - | schematic, transistor cycles' held window (run tworun_tt2) |
-| model_agreement | <= 20 % | not built (the model comes next) | - | - | - |
-| loop deck size (design review R13) | plan: about 1100 | 985 transistors in the whole deck, 724 in the settling deck | - | - | counted by the loop bench from the netlists |
-| retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 (CI, 8875f96) |
-| retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench, N = 16, 22, 26 (CI, 8875f96) |
+| dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench |
+| dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
+| band_overlap: least adjacent-band overlap | >= 25 % | 43.97 % | 42.22 % | 40.08 % | schematic, dco bench |
+| tdc_step: mean TDC step | <= 14 ps | 7.524 ps | 10.513 ps | 5.669 ps | schematic, tdc bench |
+| tdc_range: span before saturation | >= 150 ps | 233.3 ps | 325.9 ps | 175.7 ps | schematic, tdc bench |
+| tdc_dnl: DNL under mismatch, ten seeds | <= 0.5 LSB | not built (issue 7) | - | - | pending |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.283 MHz | 5.090 MHz | 5.028 MHz | model (fitted at the corner), model bench |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.127 MHz | 4.730 MHz | 5.110 MHz | model, model bench |
+| peaking_n16 | <= 2 dB | 0.705 dB | 0.726 dB | 0.755 dB | model, model bench |
+| peaking_n26 | <= 2 dB | 0.721 dB | 0.776 dB | 0.704 dB | model, model bench |
+| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met | met | model, model bench |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.556 us | 3.144 us | 4.116 us | model, model bench |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +3.4 / +2.2 % | +2.8 / -2.0 % | +5.9 / +2.1 % | model, model bench |
+| random_jitter (estimate) | <= 5 ps | not built (issue 7) | - | - | pending |
+| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 1 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | not measured: the transistor runs stop on "timestep too small" (pending; four attempts recorded, best figure of attempt 4 in `signoff/pending`) | schematic, loop bench (the two runs) |
+| reference_spur at 6.5 GHz in lock | <= -32 dBc | -64.54 dBc | -64.07 dBc | not measured (pending) | schematic, transistor cycles, ideal supply |
+| power: supply power in lock at 6.5 GHz | <= 32 mW | 8.781 mW | (5.565 mW) | - | schematic, transistor cycles' held window |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.70 % | 3.44 % | not measured (pending) | model against schematic, loop bench |
+| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (32 cases) | - | - | RTL around the model, logic bench |
+| reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
+| setup_slack, hold_slack, route_violations | see limits | not built (issue 8) | - | - | pending |
+| retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 |
+| retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
+| loop deck size (design review R13) | plan: about 1100 | 985 transistors in the whole deck, 724 in the settling deck | - | - | counted by the loop bench |
+
+The operating codes (dco bench, R16): 6.5 GHz at band 47, I 65 at tt (kp 0.906, ki 6.315 MHz), band 62,
+I 71 at ss (1.402, 8.790), band 25, I 51 at ff (0.511, 3.734); 4.0 GHz at band 29, I 67 at tt (0.366,
+2.641), 48, 71 at ss (0.637, 4.310), 5, 69 at ff (0.234, 1.738). The loop bench's own sweep at its codes
+and the gains it writes: tt band 47, I 67, kp 0.887, ki 6.386 MHz, a 1.405, K_I/K_P 7.203, KB_I 31; ss band
+62, I 72, kp 1.387, ki 8.890 MHz, a 1.239, K_I/K_P 6.412, KB_I 25. The transistor cycles at tt and ss read
+26 DCO periods between the DIVR edges in every held cycle, -11 at the reference step (aimed -12, within
+1 LSB) and a correction of the right sign; f_out 6.49898 and 6.49828 GHz over the held window.
 
 The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 80 to 100
 CPU minutes a corner, over the specification's 30: design review R19). Both start from the bench's own
-DCO sweep in the loop's deck and a pre-run of the whole deck held in its preset, and REF is placed with
-the sense-amp flops' aperture measured at the corner (+2.76 LSB at tt, +1.96 at ss):
+DCO sweep in the loop's deck and a pre-run of the whole deck held in its preset; REF is placed with the
+sense-amp flops' aperture measured at the corner. The logic is the shipped one in its warm start (the
+registers written through its port, CTRL = EN, PRESET, GAIN_OVR), with the gains that its calibration
+would set from the bench's own measurements (a = G / (k_P P_T), b = a G / 8, K_I/K_P and the band step in
+I codes from the steps at the operating codes):
 
 - **settle** (the settling run): the reference buffer, the TDC and the code buffers as transistors (724
-  devices); the oscillator, divider and retime flop as one event-driven model (`model/evt_blocks.sp`,
-  XSPICE d_osc, d_fdiv and d_dff) fitted at the corner to the whole deck's frequency at the preset codes,
-  the proportional, integral and band steps at the operating codes and the retime flop's delay and edge;
-  from a phase step of 12 TDC steps at the first update (read: 12 at tt and ss) until the error has
-  stayed within 2 LSB for 16 cycles, then 32 held cycles;
+  devices); the oscillator, divider and retime flop as one event-driven model (`model/evt_blocks.sp`)
+  fitted at the corner; from a phase step of 12 TDC steps at the first update until the error has stayed
+  within 2 LSB for 16 cycles, then 32 held cycles;
 - **cycles**: the whole transistor deck (985 devices) started in lock, ten held cycles (26 DCO periods
-  between the DIVR edges in every one at tt and ss; error 0 at tt, within 1 at ss), then REF's edges
-  12 TDC steps later for ten more (read -12 at tt, -13 at ss; P falls below its held mean and the
-  error shrinks: the correction's sign is right at both).
+  between the DIVR edges in each), then REF's edges 12 TDC steps later for ten more; the DIVR-to-REF
+  edge-time error of each update against the model's step case from the same codes and gains
+  (model_agreement, step_err_pct: the largest gap while the model's error exceeds 2 LSB, as a share of
+  the step).
 
-The whole transistor loop (`make`, run loop_tt, tt, schematic, every block transistors, the same code, 20 Dec): REF placed for 12 TDC steps at the first update
-read 12 there, the error fell to 0 by cycle 21 and settled (16 quiet cycles) in 29 cycles, then held
-within 1 LSB over 32 held cycles: code_err_lsb 1, spur -70.2 dBc, 8.78 mW, 6.50005 GHz at CLKOUT over the
-held window; P came down from 28 to 11 with I held at 67 (no quantizer step). Plot:
-`docs/lock_transient_tt.png`. The settling run of the two-run form settled in the same 29 cycles with
-the same held error (run tworun_tt2).
+The whole transistor loop (`make`, run loop_tt, tt, schematic, every block transistors, the shipped logic
+of commit 0a46565 in a clone, 20 Dec; the logic's later changes act only in acquisition, calibration and
+hand-overs, none of which this warm-start run reaches): REF placed for 12 TDC steps at the first update
+read 12 there, the error settled (16 quiet cycles) in 31 cycles and held within 1 LSB over 32 held cycles
+(margin 1 LSB to the row's 2): code_err_lsb 1, spur -83.93 dBc, 8.782 mW, 6.50025 GHz at CLKOUT over the
+held window; P came down from 27 to 12 with I held at 67; 63.9 minutes, 63.2 CPU minutes. Plot:
+`docs/lock_transient_tt.png`.
 
-The operating point (loop bench's sweep, schematic): 6.5 GHz at band 47, I = 67 at tt (kp 0.904 MHz, ki
-6.37 MHz, K_I/K_P 7.04), band 62, I = 72 at ss (1.42 and 8.91 MHz, 6.25); the logic's gains follow tt's
-steps at those codes (`rtl/logic.mk`: a = 1.35, b = 0.0169, KI_KP = 7.04; design review R16).
+The model (`benches/model.py`): bandwidth and peaking after the model's own calibration, from REF phase
+modulated by sines (0.5 to 15 MHz, 4 TDC steps, with 1 TDC step rms of reference jitter as a dither);
+cold start as the worst of N = 16 and 26 and eight start phases across the reference period, from the
+CTRL = EN write to the first of 16 updates within 2 LSB. The logic bench (`benches/logic.py`): 16 cases at
+the fitted ss and ff block parameters (`tests/cases/model_params_ss.txt`, `_ff.txt`, each naming its run):
+cold start at N = 16, 20, 26, a calibration that can't succeed, gains written while locked, NSEL out of
+range, the reference stopping and coming back, a temperature ramp of -40 to 125 C and back through band
+hand-overs, Q changing at REFB's edge in acquisition, and on every update the dual path's invariant and
+the filter's equations; the reset test in Icarus. By hand at tt, ss and ff together (run
+build/lead/logicbench_all, 20 Dec): 48 cases, failures 0, reset_unknowns 0.
+
+Design review R20, the code buffers (`make carry`, schematic, runs carry_* of 20 Dec): the band bits now
+switch within 1.6 ps of each other at every corner (100 to 233 ps with one size); a band step across a
+carry still moves the phase by 2.1 to 4.6 TDC steps at tt (one size: up to 23.8), from the band bank's own
+switched capacitors (pending band_switch_kick).
 
 ### CI and bench wall times
 
-CI's run of commit 77b6032 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
-shared folder beside it, 20 Dec, 8 cores): green, 52.5 minutes in all; the RTL test 125660 passed, 0
-failed; the event model's check 10 passed, 0 failed; `signoff run` SIGNOFF OPEN, every row not met in
-`signoff/pending` (spec: 9 of 24 items passed, 43.2 minutes). Its loop figures at tt and ss are those of
-runs tworun_tt2 and tworun_ss above, to the last digit (lock_typical 1 LSB, lock_every_corner 1 LSB at tt
-and ss, reference spur -94.9 and -69.9 dBc, 8.78 mW); at ff the loop bench stopped as in run tworun_ff
-(the settling run at 4.27 ns on "timestep too small"). Its block rows are those of the table (the cells
-are unchanged).
+CI's run of commit 0f58695 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 20 Dec, 8 cores, no other work on the machine): green, 39.7 minutes in all; the
+RTL test 127833 passed, 0 failed; the co-simulation smoke run passed; the event model's check 10 passed,
+0 failed; the model blocks' check 24 passed, 0 failed; `signoff run` SIGNOFF OPEN, every item not met in
+`signoff/pending` (spec: 16 of 24 items passed, 34.3 minutes; faults: 2 of 2 caught, 3.8 minutes; lock:
+passed).
 
 | bench | wall time a corner (CI's run) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (two runs) | 43 min at tt and at ss; 20 min at ff (stops) | 61 at tt, 59 at ss (the bench's own count) | two ngspice threads side by side (settle 30.5 min, cycles 26 min at tt) |
-| dco | 21 to 25 min | about the same (one thread) | |
-| tdc | 22 to 28 min | about the same | |
-| div | about 5 min | about the same | |
-| whole transistor loop (`make`) | 73 min at tt (run loop_tt, by hand, on a shared machine) | 73 | not in CI |
+| loop (the two runs and the model's step case) | 27.4 min at tt, 27.0 at ss; about 15 at ff (stops) | 43.1 at tt, 41.8 at ss (the bench's own count) | two ngspice threads side by side (settle 19.8 min, cycles 17.5 min at tt) |
+| model (block decks, fit, model runs) | 3.9 min at tt, 4.4 at ss, 3.4 at ff | about 4 (block decks, two threads) plus 0.5 to 0.7 (model runs) | the fit's decks take 3.1 to 4.2 min |
+| dco | 13 to 15 min | about the same (one thread) | with R16's second run |
+| tdc | 13 to 18 min | about the same | |
+| div | about 2 min | about the same | |
+| logic (no corners) | 1.0 min | 1.6 | the Verilator build about 26 s of it |
+| faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 3.8 min | about 13 | run after the rows |
+| whole transistor loop (`make`) | 63.9 min at tt (run loop_tt, by hand, shared machine) | 63.2 | not in CI |
 
-Signoff ran eight benches at once on the 8 cores, the loop's first (two threads each), so the loop at tt
-and ss set CI's length; on a machine of two cores CI would need about 310 CPU minutes.
+Signoff ran eight benches at once on the 8 cores (the loop's two threads each), so the loop at tt and ss
+set CI's length; CI needs about 230 CPU minutes in all (about two hours on a machine of two cores).
 
-The dual path at work (run dualpath_tt, `make dualpath`, tt, schematic, every block transistors, 20 Dec,
-the first landing's gains and cycle count): with the integral code preset 4 codes high and the
-integrator beyond the limiter, P rode the limiter while the quantizer stepped I from 71 to 68, then P
-came inside the limiter (P = 4) with q = 0 and I held; the error settled in 16 cycles within 1 LSB
-(`docs/dual_path_tt.png`, docs/design-notes.md).
-
-Not built yet, each in `signoff/pending`: the TDC's mismatch bench (tdc_dnl), the model (bandwidth,
-peaking, cold start, model agreement), the jitter budget, the logic bench and reset test, the logic's
-flow (slack, routing), the supply network (R17), the code buffers sized per bit (R20), the duty row
-(R22), the spur at any offset (R23), the closed loop at ff (the transistor runs stop there), and the
-four faults.
+Not rerun in this issue: the dual-path run (`make dualpath`, `docs/dual_path_tt.png`: the first landing's
+logic and gains) and the behavioural loop (`make behav`).
 
 ## Commands
 
     make          # the whole closed loop on transistors at tt (6.5 GHz) from the 12-step phase error to
                   # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (about 75 minutes, one ngspice thread)
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
-                  # run, the event-driven model's check, then `signoff run signoff/adpll.toml`, whole,
-                  # and prints signoff/pending
+                  # run, the event-driven model's check, the real-number block models' check, then
+                  # `signoff run signoff/adpll.toml`, whole (with its two faults), and prints signoff/pending
 
 Both install what they need on a fresh machine (`make setup`: the Python packages numpy, scipy and
 matplotlib; `.ci/run` adds the Debian packages make, g++ and patch). Other targets: `make behav` (the
 behavioural loop, a design step that never stands in sign-off), `make dualpath` (the dual path at work),
 `make loop-full CORNER=ss` (the whole transistor loop at another corner, over an hour), `make test-evt`
-(the event-driven oscillator, divider and retime against their equation).
+(the event-driven oscillator, divider and retime against their equation), `make model` and `make
+test-model` (the real-number model and its blocks' check), `make logic-bench` (the logic bench by hand),
+`make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make carry` (the code buffers'
+skew and the band carries on transistors, about 40 minutes).
 
 The project needs the tested sign-off command `signoff` (on this kind of machine at /opt/signoff):
 `make test` ends with `signoff run signoff/adpll.toml`, and only a run whose last line is
@@ -135,8 +164,10 @@ The project needs the tested sign-off command `signoff` (on this kind of machine
 ## Files
 
 `cells/` leaf schematics and the project's device symbols, `spice/` the levels above (tdc, dco, div) and
-the top level (adpll), `rtl/` the logic, `benches/` the decks and the loop bench, `model/` the
-behavioural stand-ins of the behavioural loop and the event-driven oscillator, divider and retime of the
-settling run, `signoff/` the configuration, the copied limits and `pending`, `tests/` the RTL test, the
-smoke deck and the event model's check, `docs/` the design notes, the review table and the plots,
-`docs/design_review.rst` the second review's cases.
+the top level (adpll), `rtl/` the shipped logic (one module a file) and its co-simulation wrapper,
+`benches/` the decks and the script benches (loop, model and its fit, logic, carry), `model/` the
+real-number block models and the model's driver, the behavioural stand-ins of the behavioural loop and
+the event-driven oscillator, divider and retime of the settling run, `signoff/` the configuration, the
+copied limits and `pending`, `tests/` the RTL tests, the cases (fitted block parameters, smoke and check
+decks) and the fault patches (`tests/faults/`), `docs/` the design notes, the review table with the second
+review's cases (`docs/review.md`, `docs/design_review.rst`) and the plots.

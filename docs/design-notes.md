@@ -157,6 +157,19 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     loop_tt). Cause: its counter read an instance's subcircuit from the instance's first line, and the
     TDC's instance in spice/adpll.sp runs over two lines. Fix: continuation lines joined before counting
     (985 whole deck, 724 settling deck; CI's run prints both).
+17. **The first comparison with the model read 133.6 %** (run loop tt of 20 Dec 20:42, signoff sim). Cause:
+    the bench's parameter file for the model's step case gave the lock point as REF 126 ps after DIVR,
+    which the causal TDC model can't read (every update read -16). Fix: the lock point is the transistor
+    cycles' own held DIVR-to-REF time; the same run's waveforms then give 4.7 % (model failure 7).
+18. **Code buffers in the sweep and settling decks at one size** after design review R20's sizing (found
+    by the code buffers' designer). Cause: those decks wrote their own code-buffer lines. Fix: each takes
+    its bit's sizes from spice/adpll.sp; the behavioural variants (never sign-off) drop them.
+
+The logic in the loop decks (issue 6): the shipped logic through its co-simulation wrapper
+(rtl/adpll_cosim.sv). The registers are written through the logic's port on a digital boot clock before
+REF's first edge (0.1 to 0.7 ns: no analog cost), so the warm start keeps the first landing's timing:
+GO at t_close, CTRL = EN, PRESET, GAIN_OVR at the next REFB edge, the presets load at the one after and the
+third is the first update (cycle 0). The bench aborts when the loop would close before the boot writes end.
 
 ### Recorded runs of the loop bench (20 Dec)
 
@@ -171,7 +184,10 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
 | tworun_ss | the two runs, ss | aperture +1.96 LSB; band 62, I = 72, kp 1.42 MHz, K_I/K_P 6.25; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -13, correction right; spur -69.9 dBc, 5.57 mW; bench 37 min, 60 CPU min |
 | tworun_ff_try1 | the two runs, ff | the sweep stopped at 3 ps and ran at 2 ps (band 25, I = 52, kp 0.52 MHz); the aperture run stopped on "timestep too small" at 12.27 ns (loop failure 15) |
 | tworun_ff | the two runs, ff, aperture run repeated at 1 ps | aperture run through at 1 ps; the settling run stopped on "timestep too small" at 4.27 ns, before its first update |
-| loop_tt | `make`: the whole transistor loop, tt | step read 12 at cycle 0, settled in 29 cycles, held error 1 over 32 cycles, spur -70.2 dBc, 8.78 mW, 6.50005 GHz; P from 28 to 11, I held at 67; 73 min, 73 CPU min; docs/lock_transient_tt.png |
+| loop_tt (first landing's logic) | `make`: the whole transistor loop, tt | step read 12 at cycle 0, settled in 29 cycles, held error 1 over 32 cycles, spur -70.2 dBc, 8.78 mW, 6.50005 GHz; P from 28 to 11, I held at 67; 73 min, 73 CPU min |
+| loop tt, 20 Dec 20:42 (signoff sim, build/signoff/adpll.sim.loop) | the two runs, tt, the shipped logic in its warm start with the gains calibration would set (a 1.405, b 0.01756, K_I/K_P 7.203, KB_I 31; P_T 20.07, k_P 0.003546), per-bit code buffers | aperture +2.76 LSB; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -11, correction right; spur -64.54 dBc, 8.781 mW, 6.499 GHz; step_err_pct printed 133.6 (the lock point's sign, model failure 7), 4.7 % recomputed from the run's waveforms with the fix; settle 29.0 min and cycles 24.9 min side by side, bench 39.2 min, 57.4 CPU min |
+| sim_loop_ss (signoff sim, build/lead/sim_loop_ss) | the two runs, ss, as above | aperture +2.56 LSB; band 62, I 72, kp 1.387 MHz, K_I/K_P 6.41; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -11, correction right; step_err_pct 3.44 %; spur -64.07 dBc, 5.565 mW, 6.498 GHz; settle 24.4 min, cycles 18.5 min |
+| loop_tt (`make`, the shipped logic, a clone at commit 0a46565) | the whole transistor loop, tt, 985 devices | step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles (0 for the first 17, then -1 and 0 in a period-2 pattern), spur -83.93 dBc, 8.782 mW, 6.50025 GHz; P from 27 to 12, I held at 67 (no quantizer step); 63.9 min, 63.2 CPU min; docs/lock_transient_tt.png. The logic's later changes (acquisition gear, hand-over, decoder's falling-edge rule) do not act in this run: the warm start, no saturation, no hand-over |
 
 ### The loop at ff: attempts (lock_every_corner and reference_spur stay pending there)
 
