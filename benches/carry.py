@@ -28,7 +28,6 @@ its run folder. Prints the figures as NAME = VALUE and writes carry.json in the 
 import argparse
 import concurrent.futures
 import json
-import re
 import resource
 import sys
 import time
@@ -37,7 +36,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import _ABORT, ROOT, Corner, SimError, crossings, read_raw  # noqa: E402
+from spicerun import _ABORT, ROOT, Corner, SimError, count_transistors, crossings, read_raw  # noqa: E402
 
 F_REF = 250e6
 R_LOGIC = 100          # ohm: the logic's output driving a code buffer's input, as its bridge's 10 ps edge
@@ -349,31 +348,7 @@ def count_devices(variant_top):
     """Transistors of the top level: N instances in the cells times their uses in the levels above."""
     cells = sorted((ROOT / "build/xschem").glob("*.spice"))
     files = cells + [ROOT / "spice/tdc.sp", ROOT / "spice/dco.sp", ROOT / "spice/div.sp", variant_top]
-    text = re.sub(r"\n\+", " ", "".join(p.read_text() + "\n" for p in files))
-    subckts, current = {}, None
-    for line in text.split("\n"):
-        word = line.split()
-        if not word:
-            continue
-        if word[0].lower() == ".subckt":
-            current = word[1].lower()
-            subckts[current] = []
-        elif word[0].lower().startswith(".ends"):
-            current = None
-        elif current and word[0][0] in "nNxX":
-            subckts[current].append(word)
-
-    def count(name):
-        total = 0
-        for word in subckts[name]:
-            if word[0][0] in "nN":
-                total += 1
-            else:
-                target = [x.lower() for x in word[1:] if "=" not in x][-1]
-                total += count(target)
-        return total
-
-    return count("adpll")
+    return count_transistors(files, {"adpll": 1})
 
 
 def main():

@@ -20,7 +20,6 @@ import concurrent.futures
 import json
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -30,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import ROOT, Corner, SimError, crossings, read_raw, sample  # noqa: E402
+from spicerun import ROOT, Corner, SimError, count_transistors, crossings, read_raw, sample  # noqa: E402
 
 F_OUT = 6.5e9          # output frequency of the run (Hz)
 F_REF = 250e6          # reference frequency (Hz)
@@ -412,36 +411,11 @@ def decode(w, prefix, width, at, vdd, signed=False):
 
 
 def count_devices(corner, tops):
-    """Transistors of a deck: N instances in the cells, times their uses in the levels above, for the top
-    instances TOPS ({subcircuit: uses})."""
-    files = [ROOT / "spice/tdc.sp", ROOT / "spice/dco.sp", ROOT / "spice/div.sp", ROOT / "spice/adpll.sp"]
-    text = corner.netlist.read_text() + "".join(p.read_text() for p in files)
-    text = re.sub(r"\n\+", " ", text)               # continuation lines joined to their line
-    subckts, current = {}, None
-    for line in text.split("\n"):
-        word = line.split()
-        if not word:
-            continue
-        if word[0].lower() == ".subckt":
-            current = word[1].lower()
-            subckts[current] = []
-        elif word[0].lower().startswith(".ends"):
-            current = None
-        elif current and word[0][0] in "nNxX":
-            subckts[current].append(word)
-
-    def count(name):
-        total = 0
-        for word in subckts.get(name, []):
-            if word[0][0] in "nN":
-                total += 1
-            else:
-                target = next((w.lower() for w in reversed(word[1:]) if "=" not in w), None)
-                if target in subckts:
-                    total += count(target)
-        return total
-
-    return sum(n * count(b) for b, n in tops.items())
+    """Transistors of a deck: the corner's cell netlists and the levels above, for the top instances TOPS
+    ({subcircuit: uses})."""
+    files = [corner.netlist, ROOT / "spice/tdc.sp", ROOT / "spice/dco.sp", ROOT / "spice/div.sp",
+             ROOT / "spice/adpll.sp"]
+    return count_transistors(files, tops)
 
 
 def tie_spur(edges, f_ref):

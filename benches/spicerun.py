@@ -136,3 +136,37 @@ def crossings(t, v, level, rising=True):
 def sample(t, v, at):
     """V at the times AT (linear interpolation)."""
     return np.interp(at, t, v)
+
+
+def count_transistors(files, tops):
+    """Transistors of a deck: the N instances of each subcircuit in FILES (cell netlists and the levels
+    above), counted through every level, times the uses of the top instances TOPS ({subcircuit: uses}).
+    Continuation lines are joined to their line first; an instance's subcircuit is its last word that is
+    not a parameter."""
+    text = re.sub(r"\n\+", " ", "".join(Path(f).read_text() + "\n" for f in files))
+    subckts, current = {}, None
+    for line in text.split("\n"):
+        word = line.split()
+        if not word:
+            continue
+        if word[0].lower() == ".subckt":
+            current = word[1].lower()
+            subckts[current] = []
+        elif word[0].lower().startswith(".ends"):
+            current = None
+        elif current and word[0][0] in "nNxX":
+            subckts[current].append(word)
+
+    def count(name):
+        total = 0
+        for word in subckts.get(name, []):
+            if word[0][0] in "nN":
+                total += 1
+            else:
+                target = next((w.lower() for w in reversed(word[1:]) if "=" not in w), None)
+                if target in subckts:
+                    total += count(target)
+        return total
+
+    return sum(n * count(b) for b, n in tops.items())
+
