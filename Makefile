@@ -29,6 +29,8 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS)
 
 include rtl/logic.mk
 include model/model.mk
+include budget/budget.mk
+include benches/benches.mk
 
 build: setup netlists cosim model
 
@@ -37,8 +39,8 @@ test-evt:
 	$(PYTHON) tests/check_evt.py
 
 # The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, the real-number
-# block models against their equations, then the sign-off run, whole.
-test: build test-rtl cosim-smoke test-evt test-model
+# block models against their equations, the jitter budget on known spectra, then the sign-off run, whole.
+test: build test-rtl cosim-smoke test-evt test-model test-budget
 	signoff run signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending

@@ -255,7 +255,7 @@ def carry_run(corner, variant, carry, kbi, reuse=False):
     tag = f"carry_{carry}_{variant}"
     q = bits("q", 32)
     ports = (["ref_in", "clkout", "refb", "divr"] + q + bits("lb", 6) + bits("li", 7) + bits("lp", 5)
-             + bits("lns", 4) + ["lcal", "vdd", "0"])
+             + bits("lns", 4) + ["lcal", "vdd", "vdd", "0"])   # both supply pads (DCO, digital) on the deck's supply
     lines = header(corner, f"band carry {carry} ({variant})")
     lines.append(f".include {top_file(corner, variant)}")
     lines += ["* reference: 250 MHz, rail to rail, 100 ps edges, through 200 ohm",

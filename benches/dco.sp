@@ -18,6 +18,11 @@
 * leaves the ring drifting for a few periods (schematic, runs build/fit/dev/run1_tt and settle_tt of
 * benches/model_fit.py, 20 Dec 2026). The second run writes dco_op.txt, and benches/dco_post.py prints kp_op65_mhz, ki_op65_mhz, op65_band, op65_i and the
 * same for 4.0 GHz (op40_*).
+* Supply pushing (design review R17): in the second run, at each target's operating codes (I, P = 15)
+* and before its P = 0 phase, the DCO's own supply (source Vpush in series with Vdco) steps by +dvp and
+* then by -dvp for a window each, and back at the P step; dco_post.py prints push_mhz_per_mv_op65 and
+* _op40, (f(+dvp) - f(-dvp)) / (2 dvp). Only the DCO's supply moves: the code buffers, the divider, the
+* retime flop and the output buffer stay on vdd, so the figure is the ring's own pushing.
 * Loads: OUTA -> divider's first cell (spice/div.sp) and the retime flop's clock; OUTB -> TDC (spice/tdc.sp)
 * DCO input with CAL = 0; OUTC -> output buffer (cell outbuf) into 20 fF.
 .include spice/dco.sp
@@ -32,8 +37,15 @@
 * and after the band step; ow65, ow40: windows, three periods); dco_post.py reads these five values
 .param opm=0 ob65=47 oi65=64 ob40=20 oi40=64
 .param ost=1.6n osw=0.3n obw=0.45n ow65=0.5n ow40=0.75n
-.param q1={ost} q2={q1+osw+ow65} q3={q2+osw+ow65} q4={q3+osw+ow65} q5={q4+osw+ow65}
-.param q6={q5+obw+ow40} q7={q6+osw+ow40} q8={q7+osw+ow40} q9={q8+osw+ow40} qend={q9+osw+ow40}
+* supply pushing: dvp, the DCO supply's step each way (5 mV: a few mV of ripple is what R17 weighs, and
+* 10 mV apart moves the ring by tens of MHz, far above the windows' resolution of about 1 MHz); osv,
+* settling after a supply step (the ring's rails VP and VN follow within a period; 0.3 ns as for a P
+* step). qv1, qv2: the 6.5 GHz steps (+dvp, -dvp) after its op window; qv3, qv4 the 4.0 GHz ones.
+.param dvp=5m osv=0.3n
+.param qv1={ost} qv2={qv1+osv+ow65}
+.param q1={qv2+osv+ow65} q2={q1+osw+ow65} q3={q2+osw+ow65} q4={q3+osw+ow65} q5={q4+osw+ow65}
+.param qv3={q5+obw+ow40} qv4={qv3+osv+ow40}
+.param q6={qv4+osv+ow40} q7={q6+osw+ow40} q8={q7+osw+ow40} q9={q8+osw+ow40} qend={q9+osw+ow40}
 .csparam qendc={qend}
 * bit D (1, 2, 4 ..) of code C, and its source level in the second run
 .func bt(c, d) {floor(c/d) - 2*floor(c/(2*d))}
@@ -43,7 +55,10 @@
 * with the ring at its metastable point); the codes start counting at t0, and until then every bank
 * sits at its slowest code (the ring leaves its metastable start by 3 ns at ss), so the slowest
 * frequency is read over the last nanosecond before t0 and band 0's first phase
-Vdco vddd 0 pwl(0 0 100p {vdd})
+Vdco vddd0 0 pwl(0 0 100p {vdd})
+* the DCO supply's steps for the pushing figure, second run only (opm = 1), 20 ps edges
+Vpush vddd vddd0 pwl(0 0 {qv1} 0 {qv1+tr} {dvp*opm} {qv2} {dvp*opm} {qv2+tr} {-dvp*opm} {q1} {-dvp*opm}
++ {q1+tr} 0 {qv3} 0 {qv3+tr} {dvp*opm} {qv4} {dvp*opm} {qv4+tr} {-dvp*opm} {q6} {-dvp*opm} {q6+tr} 0)
 Vdd vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 

@@ -4,7 +4,9 @@
 Reads dco_wave.txt (time, the ring nodes NA, NB, NC, i(vdco), OUTC) that benches/dco.sp writes, and the
 phase timing from the deck's `.param` lines. Then the second run (design review R16): dco_op.txt (time and
 the ring nodes) at the codes where the loop sits for 6.5 and 4.0 GHz, which the deck's control section
-found in the sweep and printed in the run's log (op65_band_run, op65_i_run, ...): kp and ki there. Each phase's frequency comes from the rising mid-swing
+found in the sweep and printed in the run's log (op65_band_run, op65_i_run, ...): kp and ki there, and the
+supply pushing there (design review R17: the DCO's supply stepped by +-dvp at the same codes, MHz per mV).
+Each phase's frequency comes from the rising mid-swing
 crossings of the three ring nodes after a settling time (the codes pass a code buffer; a band step also
 moves the rails). The three stages are identical, so the nodes rise a third of a period apart whatever
 the rise and fall delays: merged, their crossings give three edges a period. Prints `name = number`
@@ -163,14 +165,27 @@ def op_steps(run, par, th):
     t = d[:, 0]
     edges = np.sort(np.concatenate([crossings(t, d[:, k], th) for k in (1, 2, 3)]))
     ost, osw, obw, ow65, ow40 = (par[k] for k in ('ost', 'osw', 'obw', 'ow65', 'ow40'))
-    q = [0.0, ost]
-    for j in range(2, 10):
-        q.append(q[-1] + (obw + ow40 if j == 6 else osw + (ow65 if j <= 5 else ow40)))
+    dvp, osv = par['dvp'], par['osv']
+    # the second run's phases (dco.sp): 6.5 GHz op from the start, +dvp at qv1, -dvp at qv2, then P = 0 at
+    # q1, P = 30, I + 8, I - 8; 4.0 GHz op at q5 (the band step), +dvp at qv3, -dvp at qv4, then P = 0 at
+    # q6, P = 30, I + 8, I - 8
+    qv1 = ost
+    qv2 = qv1 + osv + ow65
+    q = {1: qv2 + osv + ow65}
+    for j in (2, 3, 4, 5):
+        q[j] = q[j - 1] + osw + ow65
+    qv3 = q[5] + obw + ow40
+    qv4 = qv3 + osv + ow40
+    q[6] = qv4 + osv + ow40
+    for j in (7, 8, 9):
+        q[j] = q[j - 1] + osw + ow40
     wins = [(ost - ow65, ost)]
     for j in range(1, 10):
         settle, win = (obw if j == 5 else osw), (ow65 if j <= 4 else ow40)
         wins.append((q[j] + settle, q[j] + settle + win))
     f = [freq(edges, a, b, a) for a, b in wins]
+    f_push = {'65': [freq(edges, x + osv, x + osv + ow65, x + osv) for x in (qv1, qv2)],
+              '40': [freq(edges, x + osv, x + osv + ow40, x + osv) for x in (qv3, qv4)]}
     rows = []
     for tag, f_t, base in (('65', 6.5e9, 0), ('40', 4.0e9, 5)):
         found = codes[f'op{tag}_found'] >= 0
@@ -186,6 +201,13 @@ def op_steps(run, par, th):
         print(f'ki_kp_op{tag} = {ki / kp:.3f}')
         # the integrator's share at the loop's P = 15: P codes from the target (the loop adds them)
         print(f'op{tag}_s_codes = {(f_t - fo) / kp:.2f}')
+        # supply pushing at the operating codes (design review R17): the DCO supply +dvp and -dvp
+        fup, fdn = f_push[tag]
+        push = (fup - fdn) / (2 * dvp * 1e3) if found else float('nan')
+        print(f'op{tag}_f_up_ghz = {fup / 1e9 if found else float("nan"):.5f}')
+        print(f'op{tag}_f_dn_ghz = {fdn / 1e9 if found else float("nan"):.5f}')
+        print(f'push_mhz_per_mv_op{tag} = {push / 1e6:.3f}')
+        print(f'push_pct_per_v_op{tag} = {push * 1e3 / fo * 100 if found else float("nan"):.2f}')
         rows.append([f_t, band if found else -1, icode if found else -1, fo if found else float('nan'), kp, ki])
     np.savetxt(os.path.join(run, 'dco_op.csv'), np.array(rows), delimiter=',',
                header='target_hz,band,i,f_p15_hz,kp_hz,ki_hz', comments='')

@@ -7,6 +7,14 @@ and hold time (earliest data after the edge that leaves the sampled value and Q 
 data polarity; the margins are the real DIV transitions' distances to the sampling (falling) OUTA edges
 less those times, the smallest over N = 16, 22 and 26. Duties at 50 % of the supply; powers from each
 block's own supply over whole periods.
+
+Output buffer on the transistor DCO (design review R22), from the second run (div_duty.txt): the DCO at
+its 6.5 GHz operating codes until TQ, then at its 4.0 GHz codes (found by the deck's control section from
+the first run's band sweep). In each, over the whole CLKOUT periods of its window (the last nanosecond
+before TQ; from 0.8 ns after TQ to the end): the frequency reached, CLKOUT's duty (clkout_duty_pct,
+printed once for each frequency: the project's row output_duty judges both), the tap OUTC's own duty and
+the output buffer's power. Codes that miss their target by more than 2 % are not operating codes: the
+script then says so and exits non-zero, so that the run fails.
 """
 import os
 import sys
@@ -14,16 +22,20 @@ from pathlib import Path
 
 import numpy as np
 
-COLS = ["outa", "div", "divr", "dxa", "qxa", "dxb", "qxb", "ref", "refb", "outc", "clkout", "fin", "fq0",
-        "iddd", "iddr", "iddb", "iddo", "ns1"]
+COLS = ["outa", "div", "divr", "dxa", "qxa", "dxb", "qxb", "ref", "refb", "fin", "fq0",
+        "iddd", "iddr", "iddb", "ns1"]
+DUTY_COLS = ["na", "dcoc", "clkout", "iddo"]
+TQ, TQ2 = 2.2e-9, 4.4e-9                       # the deck's tq and tq2: the code change and the run's end
+DUTY_WINDOWS = {65: (6.5e9, TQ - 1.0e-9, TQ), 40: (4.0e9, TQ + 0.8e-9, TQ2)}
+F_TOL = 0.02
 WINDOWS = {16: (2.0e-9, 9.0e-9), 22: (9.0e-9, 20.0e-9), 26: (20.0e-9, 33.0e-9)}
 T0, OMIN, OSTEP, NTEST = 6 / 6.5e9, -10e-12, 1.5e-12, 100
 
 
-def load(folder):
-    raw = np.loadtxt(folder / "div_waves.txt")
+def load(folder, name="div_waves.txt", cols=COLS):
+    raw = np.loadtxt(folder / name)
     t = raw[:, 0]
-    return t, {name: raw[:, 2 * k + 1] for k, name in enumerate(COLS)}
+    return t, {c: raw[:, 2 * k + 1] for k, c in enumerate(cols)}
 
 
 def crossings(t, v, level, edge):
@@ -155,26 +167,12 @@ def main():
     br = crossings(t, w["refb"], half, +1)
     print(f"refb_skew_ps = {1e12 * np.median([b - rf[np.argmin(np.abs(rf - b))] for b in br[br > 2e-9]]):.2f}")
 
-    # output buffer: duty at its output, and of its input for reference
-    orr = crossings(t, w["clkout"], half, +1)
-    orf = crossings(t, w["clkout"], half, -1)
-    orr = orr[orr > 2e-9]
-    highs = [orf[orf > r][0] - r for r in orr if np.any(orf > r)]
-    print(f"outbuf_duty_pct = {100 * np.mean(highs) / tper:.2f}")
-    ir = crossings(t, w["outc"], half, +1)
-    irf = crossings(t, w["outc"], half, -1)
-    ir = ir[ir > 2e-9]
-    din = 100 * np.mean([irf[irf > r][0] - r for r in ir if np.any(irf > r)]) / tper
-    print(f"outc_duty_pct = {din:.2f}")
-    print(f"outbuf_duty_shift_pct = {100 * np.mean(highs) / tper - din:.2f}")
-
-    # powers: divider and output buffer over whole DIVR periods of the N = 26 window, retime too;
+    # powers: divider over whole DIVR periods of the N = 26 window, retime too;
     # the reference buffer over whole reference periods
     e26 = divr_r[(divr_r > WINDOWS[26][0] + 4e-9)]
     ta, tb = e26[0], e26[-1]
     print(f"div_mw = {1e3 * mean_power(t, w['iddd'], vdd, ta, tb):.4f}")
     print(f"retime_mw = {1e3 * mean_power(t, w['iddr'], vdd, ta, tb):.4f}")
-    print(f"outbuf_mw = {1e3 * mean_power(t, w['iddo'], vdd, ta, tb):.4f}")
     print(f"refbuf_mw = {1e3 * mean_power(t, w['iddb'], vdd, rr[0], rr[-1]):.4f}")
 
     # first cell's highest working frequency: FIN rising edges between rising edges of its MODOUT must
@@ -196,6 +194,53 @@ def main():
     # the bench's chirp chain must still swing the rails where the cell fails, or the figure is the bench's
     sel = (t > tfail - 3e-10) & (t < tfail)
     print(f"fmax_fin_swing_pct = {100 * (w['fin'][sel].max() - w['fin'][sel].min()) / vdd:.1f}")
+
+    # the output buffer on the DCO: the second run
+    ok = output_duty(folder, vdd)
+    # the deck's wall time: from its netlist (written as the run starts) to the second run's waveforms
+    if (folder / "run.sp").exists():
+        print(f"div_wall_s = {(folder / 'div_duty.txt').stat().st_mtime - (folder / 'run.sp').stat().st_mtime:.0f}")
+    if not ok:
+        sys.exit(1)
+
+
+def duty_of(t, v, level, ta, tb):
+    """Mean period and high-time share of v over its whole periods (rising edge to rising edge) in
+    [ta, tb], and the first and last period."""
+    r = crossings(t, v, level, +1)
+    f = crossings(t, v, level, -1)
+    r = r[(r >= ta) & (r <= tb)]
+    per = np.diff(r)
+    highs = np.array([f[(f > a) & (f < b)][0] - a for a, b in zip(r[:-1], r[1:])])
+    return np.mean(per), np.mean(highs / per), per[0], per[-1], r[0], r[-1]
+
+
+def output_duty(folder, vdd):
+    """CLKOUT's duty at the DCO's 6.5 and 4.0 GHz operating codes; False when the codes missed."""
+    t, w = load(folder, "div_duty.txt", DUTY_COLS)
+    half = vdd / 2
+    ok = True
+    for tag, (ftarget, ta, tb) in DUTY_WINDOWS.items():
+        tper, duty, p0, p1, r0, r1 = duty_of(t, w["clkout"], half, ta, tb)
+        _, duty_in, _, _, _, _ = duty_of(t, w["dcoc"], half, ta, tb)
+        f = 1 / tper
+        err = 100 * (f / ftarget - 1)
+        print(f"op{tag}_f_ghz = {1e-9 * f:.4f}")
+        print(f"op{tag}_f_err_pct = {err:.2f}")
+        print(f"op{tag}_periods = {len(np.arange(r0, r1 - 0.5 * tper, tper))}")
+        print(f"op{tag}_period_drift_pct = {100 * (p1 / p0 - 1):.3f}")
+        print(f"outc_duty_op{tag}_pct = {100 * duty_in:.2f}")
+        print(f"clkout_duty_op{tag}_pct = {100 * duty:.2f}")
+        print(f"outbuf_duty_shift_op{tag}_pct = {100 * (duty - duty_in):.2f}")
+        print(f"outbuf_mw_op{tag} = {1e3 * mean_power(t, w['iddo'], vdd, r0, r1):.4f}")
+        if abs(err) > 100 * F_TOL:
+            print(f"the {ftarget * 1e-9:.1f} GHz codes ran at {1e-9 * f:.4f} GHz, {err:+.2f} % off (more than "
+                  f"{100 * F_TOL:.0f} %): not an operating point, so no duty is printed for it", file=sys.stderr)
+            ok = False
+        else:
+            # the project's row output_duty judges every value printed under this name
+            print(f"clkout_duty_pct = {100 * duty:.2f}")
+    return ok
 
 
 if __name__ == "__main__":

@@ -8,7 +8,11 @@ At the corner it is run at, it
  2. runs the whole deck with the logic in d_cosim, held in its preset reset, to find the divider's phase;
  3. runs the whole deck again with REF placed so that the loop closes on a phase error of 12 TDC steps,
     until the error stays within 2 LSB for 16 cycles (at most 60 cycles), then 32 held cycles;
-and prints code_err_lsb, spur_dbc, power_mw, preset_ferr_mhz, settle_cycles, devices and wall_s.
+and prints code_err_lsb, spur_dbc, spur_any_dbc (the largest spur at any offset up to f_ref/2, with its
+offset and the run it comes from), power_mw (the board's supply at both pads: the whole IP, the logic's
+stated REFB-edge load included), preset_ferr_mhz, settle_cycles, devices and wall_s. Every deck carries
+the top level's supply network (spice/adpll.sp: the DCO's domain and the digital one, each with its
+package, grid and decoupling).
 It exits non-zero when the sweep finds no codes for 6.5 GHz or a simulation aborts.
 
 With --behavioural BLOCKS (a comma list of refbuf, tdc, dco, div, retime, outbuf, codebuf, or 'all'), those
@@ -100,30 +104,42 @@ def ref_source(ref_td=None, edges=None):
 
 def top_lines():
     """The whole transistor deck: the top level spice/adpll.sp, its ports on the logic's bridges, CLKOUT
-    into the clock spine's input."""
+    into the clock spine's input, both supply pads (VDDA_PAD, VDDD_PAD) on the board's supply vdd: the
+    supply network of architecture section 2 is inside the top level."""
     ports = (["ref_in", "clkout", "refb", "divr"] + bits("q", 32) + bits("lb", 6) + bits("li", 7)
-             + bits("lp", 5) + bits("lns", 4) + ["lcal", "vdd", "0"])
+             + bits("lp", 5) + bits("lns", 4) + ["lcal", "vdd", "vdd", "0"])
     return [f"xadpll {' '.join(ports)} adpll", "cspine clkout 0 {20f*cscale}"]
+
+
+def supply_lines(dco=True):
+    """The top level's supply network (spice/adpll.sp: pdn_dco, pdn_dig, logic_load) for the decks that
+    build the blocks themselves (sweep, settling): the pads on the board's supply vdd, the DCO domain
+    vdda (with DCO=True) and the digital domain vddd with the logic's REFB-edge load."""
+    lines = ["* supply network of the top level (spice/adpll.sp): pads on the board's supply vdd"]
+    if dco:
+        lines.append("xpdn_a vdd vdda 0 pdn_dco")
+    return lines + ["xpdn_d vdd vddd 0 pdn_dig", "xlogic refb vddd 0 logic_load"]
 
 
 def sweep_blocks(beh):
     """The DCO with its real next stages for the sweep (the TDC's DCO port reaches only its line-input
-    mux, added by sweep_deck): the top level's blocks but the TDC, with the same code buffers."""
+    mux, added by sweep_deck): the top level's blocks but the TDC, with the same code buffers, each on its
+    domain of the top level's supply network (DCO and output buffer on vdda, the rest on vddd)."""
     s = lambda block: f"{block}_beh" if block in beh else block  # noqa: E731
-    lines = [
-        "xrefbuf ref_in ref refb vdd 0 " + s("refbuf"),
-        f"xdco {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} dcoa dcob dcoc vdd 0 "
+    lines = supply_lines() + [
+        "xrefbuf ref_in ref refb vddd 0 " + s("refbuf"),
+        f"xdco {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} dcoa dcob dcoc vdda 0 "
         f"{s('dco')}",
-        f"xdiv dcoa {' '.join(bits('ns', 4))} div vdd 0 {s('div')}",
-        f"xretime div dcoa divr vdd 0 {s('retime')}",
-        f"xoutbuf dcoc clkout vdd 0 {s('outbuf')}",
+        f"xdiv dcoa {' '.join(bits('ns', 4))} div vddd 0 {s('div')}",
+        f"xretime div dcoa divr vddd 0 {s('retime')}",
+        f"xoutbuf dcoc clkout vdda 0 {s('outbuf')}",
         "cspine clkout 0 {20f*cscale}",
         "* code buffers between the code sources and the analog blocks, one for each bit",
     ]
     for name, width in CODE_BITS:
         for bit in bits(name, width):
             size = "" if "codebuf" in beh else codebuf_size(bit)
-            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 {s('codebuf')}{size}")
+            lines.append(f"xcb_{bit} l{bit} {bit} vddd 0 {s('codebuf')}{size}")
     return lines
 
 
@@ -142,19 +158,23 @@ def settle_lines(evt):
     """The settling run's analog part (the specification's first run): the reference buffer, the TDC and
     the code buffers as transistors; the oscillator, divider and retime flop as the event-driven model of
     model/evt_blocks.sp, fitted at the corner (EVT). The TDC's DCO (calibration) input is tied low: CAL is
-    0 throughout, and the model has no analog DCO edge to give it."""
+    0 throughout, and the model has no analog DCO edge to give it. The transistor blocks sit on the top
+    level's digital domain (vddd, with the logic's REFB-edge load); the event-driven oscillator has no
+    supply pin that draws current (its VDD port only reads vddd for its codes' threshold and DIVR's swing,
+    as the retime flop's output would have), so the DCO domain is not in this deck."""
     q = " ".join(bits("q", 32))
-    lines = ["xrefbuf ref_in ref refb vdd 0 refbuf",
-             f"xtdc ref divr 0 cal {q} vdd 0 tdc",
+    lines = supply_lines(dco=False) + [
+             "xrefbuf ref_in ref refb vddd 0 refbuf",
+             f"xtdc ref divr 0 cal {q} vddd 0 tdc",
              "* code buffers for the bits that reach a block here (BAND, I and P into the model, CAL into "
              "the TDC)"]
     for name, width in CODE_BITS:
         if name == "ns":
             continue
         for bit in bits(name, width):
-            lines.append(f"xcb_{bit} l{bit} {bit} vdd 0 codebuf{codebuf_size(bit)}")
+            lines.append(f"xcb_{bit} l{bit} {bit} vddd 0 codebuf{codebuf_size(bit)}")
     params = " ".join(f"{k}={v:.9g}" for k, v in evt.items())
-    lines.append(f"xosc {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} divr vdd 0 "
+    lines.append(f"xosc {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} divr vddd 0 "
                  f"osc_div_evt {params}")
     return lines
 
@@ -164,11 +184,12 @@ def header_lines(corner, beh, params, kind="full"):
     whole transistor deck through spice/adpll.sp), "sweep" or "settle"."""
     lines = [f"* ADPLL at {corner.name} ({kind})", f".include {corner.header}", f".include {corner.netlist}"]
     if kind == "settle":
-        lines += [f".include {ROOT / 'spice/tdc.sp'}", f".include {ROOT / 'model/evt_blocks.sp'}"]
+        lines += [f".include {ROOT / 'spice/tdc.sp'}", f".include {ROOT / 'model/evt_blocks.sp'}",
+                  f".include {ROOT / 'spice/adpll.sp'}"]
     else:
         lines += [f".include {path}" for path in levels_above(beh)]
-        if kind == "full":
-            lines.append(f".include {top_file(corner, beh)}")
+        # the top level: the IP's deck, and the supply network's parts for the sweep
+        lines.append(f".include {top_file(corner, beh) if kind == 'full' else ROOT / 'spice/adpll.sp'}")
         if beh:
             lines.append(f".include {ROOT / 'model/behav_blocks.sp'}")
     lines += [f".param {k}={v}" for k, v in params.items()]
@@ -177,7 +198,9 @@ def header_lines(corner, beh, params, kind="full"):
         # The TDC bench's options (design review R18): at ff its ramp stopped on "timestep too small" with
         # REF's edge at a flop's threshold, which the closed loop does every cycle.
         lines.append(".options reltol=2e-3 rshunt=1e10")
-    lines.append("* supply, ramped from zero (the run starts from uic: TSPC flops have no DC operating point)")
+    lines.append("* the board's supply at the pads, one DC source ramped from zero in 100 ps (the run starts from "
+                 "uic: TSPC flops have no DC operating point); the package, grid and decoupling of each domain "
+                 "are the top level's (spice/adpll.sp)")
     lines.append("vdd vdd 0 pwl(0 0 100p {vdd})")
     return lines
 
@@ -195,7 +218,7 @@ def sweep_deck(corner, beh, params, codes, tstop):
     lines += ref_source(0.5e-9)
     lines += sweep_blocks(beh)
     if "tdc" not in beh:
-        lines += ["xsw_mux ref dcob cal sw_l0 vdd 0 calmux", "xsw_lead sw_l0 sw_m0 sw_l1 vdd 0 tdc_stage"]
+        lines += ["xsw_mux ref dcob cal sw_l0 vddd 0 calmux", "xsw_lead sw_l0 sw_m0 sw_l1 vddd 0 tdc_stage"]
     lines.append("* code sources through 1 kohm, in place of the logic")
     for name, width in CODE_BITS:
         value = code_value(name, codes)
@@ -210,11 +233,13 @@ def sweep_deck(corner, beh, params, codes, tstop):
 
 def measure_f(corner, beh, params, codes, tag):
     """Frequency of the DCO with CODES held, from the loop's own deck: (Hz, wall s)."""
-    tstop = 2.4e-9
+    tstop = 2.8e-9
     _, wall = corner.run(sweep_deck(corner, beh, params, codes, f"{tstop}"), f"sweep_{tag}")
     w = read_raw(corner.folder / "sweep.raw")
     edges = crossings(w["time"], w["v(dcoa)"], corner.vdd / 2)
-    edges = edges[edges > 0.8e-9]       # after the supply ramp and the ring's start
+    # after the supply ramp, the ring's start and the supply network's settling (the DCO's rail within
+    # 1 mV by 1.3 ns: spice/adpll.sp)
+    edges = edges[edges > 1.4e-9]
     if len(edges) < 2:
         raise SimError(f"DCO did not oscillate at band {codes['band']} I {codes['i']} P {codes['p']}")
     return (len(edges) - 1) / (edges[-1] - edges[0]), wall
@@ -430,6 +455,46 @@ def tie_spur(edges, f_ref):
     return 20 * math.log10(max(amp / 2, 1e-12))
 
 
+def spur_any_edges(edges, t0, t1):
+    """The largest spur (dBc) at any offset up to f_ref/2 of a clock from its rising edges between T0 and
+    T1, and its offset (Hz): the phase modulation (tie_spur) at every multiple of 1/(T1 - T0), the grid the
+    window resolves (10 cycles: 25 MHz; 32 cycles: 7.8 MHz, f_ref/4 on it)."""
+    ck = edges[(edges >= t0) & (edges <= t1)]
+    grid = 1.0 / (t1 - t0)
+    offsets = [m * grid for m in range(1, int(F_REF / 2 / grid + 1e-6) + 1)]
+    if len(ck) < 100 or not offsets:
+        return float("nan"), float("nan")
+    spurs = [tie_spur(ck, f) for f in offsets]
+    k = int(np.argmax(spurs))
+    return spurs[k], offsets[k]
+
+
+def spur_any_codes(p, icode, kp, ki):
+    """The largest spur (dBc) at any offset up to f_ref/2 of the DCO driven by the codes P and I held over
+    successive reference cycles (the settling run: its oscillator is the event-driven model, whose
+    frequency moves by KP a P code and KI an I code, the fitted steps), and its offset (Hz). The frequency
+    deviation df is held over each cycle (the codes change at REFB's edge), its mean removed; the phase
+    phi' = 2 pi df, so phi's Fourier coefficient at f_m = m / T_w is DF(f_m) / (j f_m), with DF the
+    coefficient of the held steps: exact for the held sequence, no sampling of the phase."""
+    df = kp * np.asarray(p, float) + ki * np.asarray(icode, float)
+    df = df - np.mean(df)
+    n = len(df)
+    if n < 4:
+        return float("nan"), float("nan")
+    t_w = n * T_REF
+    edges = np.arange(n + 1) * T_REF
+    best = (-np.inf, float("nan"))
+    for m in range(1, n // 2 + 1):
+        f_m = m / t_w
+        w = 2 * math.pi * f_m
+        seg = (np.exp(-1j * w * edges[:-1]) - np.exp(-1j * w * edges[1:])) / (1j * w)
+        c = np.sum(df * seg) / t_w / (1j * f_m)
+        dbc = 20 * math.log10(max(abs(c), 1e-12))
+        if dbc > best[0]:
+            best = (dbc, f_m)
+    return best
+
+
 TAP_INDEX = list(range(4, 33, 4))   # line taps L4 .. L32 of the TDC: flop k samples tap L(k+1)
 T_FIRST = 11e-9                     # earliest DIVR edge for the first update (t_close = it - 9.1 ns)
 
@@ -580,6 +645,17 @@ def settle_run(corner, beh, params, presets, place, kind, evt, tmax, held, tag):
             "code_err": code_err, "wall": wall}
 
 
+def rail_ripple(w, node, t0, t1):
+    """The rail NODE's ripple from T0 to T1 (whole reference cycles): the amplitude of its component at
+    f_ref (mV) and its peak to peak (mV)."""
+    t = w["time"]
+    sel = (t >= t0) & (t <= t1)
+    v = w[f"v({node})"][sel]
+    v = v - np.trapezoid(v, t[sel]) / (t1 - t0)          # the rail's mean: DC leaks into a short window
+    c = np.trapezoid(v * np.exp(-2j * math.pi * F_REF * t[sel]), t[sel]) / (t1 - t0)
+    return 2 * abs(c) * 1e3, float(np.ptp(v)) * 1e3
+
+
 def held_figures(w, t0, t1, vdd):
     """Supply power (mW), CLKOUT's reference spur (dBc) and output frequency (Hz) from T0 to T1."""
     t = w["time"]
@@ -587,7 +663,7 @@ def held_figures(w, t0, t1, vdd):
     power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * 1e3
     ck = crossings(t, w["v(clkout)"], vdd / 2)
     ck = ck[(ck >= t0) & (ck <= t1)]
-    spur = tie_spur(ck, F_REF) if len(ck) > 100 else 0.0
+    spur = tie_spur(ck, F_REF) if len(ck) > 100 else float("nan")   # too few edges: no figure
     f_out = (len(ck) - 1) / (ck[-1] - ck[0]) if len(ck) > 1 else 0.0
     return power, spur, f_out
 
@@ -602,7 +678,8 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
     edges = [place["ref_td"] + j * T_REF + (delta if j >= j0 + HELD_CYCLES else 0.0) for j in range(n)]
     rb_plan = refb_edges(place["ref_td"], place["t_close"], HELD_CYCLES + STEP_CYCLES)
     tstop = rb_plan[-1] + delta + 1.0e-9
-    probes = ["v(refb)", "v(divr)", "v(clkout)", "i(vdd)", "v(xadpll.dcoa)", "v(xadpll.ref)"] + CODE_PROBES
+    probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)", "v(xadpll.dcoa)", "v(xadpll.ref)", "v(xadpll.vdda)",
+               "v(xadpll.vddd)"] + CODE_PROBES)
     _, wall = corner.run(loop_deck(corner, set(), params, presets, ref_source(edges=edges), place["t_close"],
                                    tstop, probes, raw=f"{tag}.raw", kind="full", tmax=tmax), tag)
     w = read_raw(corner.folder / f"{tag}.raw")
@@ -612,6 +689,12 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
     t, vdd = w["time"], corner.vdd
     held = slice(0, HELD_CYCLES)
     power, spur, f_out = held_figures(w, rb[0], rb[HELD_CYCLES - 1], vdd)
+    # the largest spur at any offset (design review R23): CLKOUT over the ten held cycles, from the first
+    # update to the eleventh (the codes made from the stepped REF edge move the DCO only from there): a
+    # 25 MHz grid
+    spur_any = spur_any_edges(crossings(t, w["v(clkout)"], vdd / 2), rb[0], rb[HELD_CYCLES])
+    # the two rails over the held cycles: their ripple at f_ref, and peak to peak
+    ripple = {dom: rail_ripple(w, f"xadpll.vdd{dom}", rb[0], rb[HELD_CYCLES]) for dom in ("a", "d")}
     # The count: N DCO periods between the DIVR edges that the held updates read.
     dv = crossings(t, w["v(divr)"], vdd / 2)
     da = crossings(t, w["v(xadpll.dcoa)"], vdd / 2)
@@ -631,7 +714,8 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
         d = dv[dv < x][-1]
         err_ps.append(float((d - refx[np.argmin(np.abs(refx - d))]) * 1e12))
     return {"err_ps": err_ps, "w": w, "rb": rb, "e": e, "p": p, "i": icode, "q": q, "code_err": int(np.max(np.abs(e[held]))),
-            "power": power, "spur": spur, "f_out": f_out, "counts": counts, "step_read": int(resp[0]),
+            "power": power, "spur": spur, "spur_any": spur_any, "ripple": ripple, "f_out": f_out, "counts": counts,
+            "step_read": int(resp[0]),
             "sign_ok": sign_ok, "wall": wall, "place": place, "j0": j0}
 
 
@@ -744,6 +828,18 @@ def main():
                 # integrator takes up the rest, beyond the limiter, and the quantizer hands it back to I.
                 presets["s"] = (F_OUT - pre["f"]) / presets["kp"]
                 if abs(presets["s"]) > 14 and not args.i_offset:
+                    # The whole deck runs slower or faster than the sweep's deck by more than the
+                    # proportional span (at ss with doubled wire loads the DCO's rail carries the whole
+                    # IP's ring current through its network): the integral code moves by the miss over the
+                    # integral step at the operating code, and the whole deck is held there once more.
+                    di = int(round((F_OUT - pre["f"]) / presets["ki_op"]))
+                    log.append(f"prerun: the whole deck {presets['s']:+.1f} proportional codes from 6.5 GHz "
+                               f"at I = {presets['i']}: I moves by {di:+d} and the pre-run runs again")
+                    presets["i"] = min(127, max(0, presets["i"] + di))
+                    pre = prerun(corner, beh, params, presets, "full", None, TMAX, "prerun_i")
+                    presets["sweep_miss"] = presets["f15"] + di * presets["ki_op"] - pre["f"]
+                    presets["s"] = (F_OUT - pre["f"]) / presets["kp"]
+                if abs(presets["s"]) > 14 and not args.i_offset:
                     raise SimError(f"no codes for 6.5 GHz: in the whole deck the preset is {presets['s']:.1f} "
                                    f"proportional codes away")
                 presets["f_loop"] = pre["f"]
@@ -820,7 +916,7 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
     for name, run in runs.items():
         record[name] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in run.items()
                         if k in ("e", "p", "i", "q", "settle", "code_err", "wall", "counts", "step_read",
-                                 "sign_ok", "power", "spur", "f_out", "err_ps", "step_err_pct",
+                                 "sign_ok", "power", "spur", "spur_any", "ripple", "f_out", "err_ps", "step_err_pct",
                                  "model_err_ps", "tran_err_ps", "agree_cycles")}
     record.update({"e": main_run["e"].tolist(), "p": main_run["p"].tolist(), "i": main_run["i"].tolist(),
                    "q": main_run["q"].tolist(), "settle": main_run["settle"]})
@@ -842,8 +938,16 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
         t0 = rb[win.start] if win.start < len(rb) else rb[-1]
         t1 = rb[min(win.stop, len(rb)) - 1]
         power, spur, f_out = held_figures(f["w"], t0, t1, corner.vdd)
+        # the largest spur at any offset (design review R23), CLKOUT over the held window: 7.8 MHz grid
+        # with 32 held cycles
+        t_end = rb[win.stop] if win.stop < len(rb) else t1
+        sa, sa_f = spur_any_edges(crossings(f["w"]["time"], f["w"]["v(clkout)"], corner.vdd / 2), t0, t_end)
         print(f"code_err_lsb = {f['code_err']}")
         print(f"spur_dbc = {spur:.2f}")
+        print(f"spur_any_dbc = {sa:.2f}")
+        print(f"spur_any_offset_mhz = {sa_f / 1e6:.3f}")
+        print(f"spur_any_run = whole transistor loop, CLKOUT over the {len(f['e'][win])} held cycles "
+              f"(grid {1e-6 / (t_end - t0):.2f} MHz)")
         print(f"power_mw = {power:.3f}")
         print(f"f_out_ghz = {f_out / 1e9:.5f}")
         devices = count_devices(corner, {"adpll": 1}) if not beh else -1
@@ -862,12 +966,43 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
               + " ".join(f"{x:.1f}" for x in c["tran_err_ps"][HELD_CYCLES:]) + "; model "
               + " ".join(f"{x:.1f}" for x in c["model_err_ps"][HELD_CYCLES:]))
         print(f"spur_dbc = {c['spur']:.2f}")
+        # the largest spur at any offset up to f_ref/2 (design review R23), from each run: the settling
+        # run's held cycles through its oscillator's fitted steps (32 cycles: a 7.8 MHz grid with f_ref/4
+        # on it), the transistor cycles' CLKOUT over their ten held cycles (a 25 MHz grid)
+        held_s = s["win"]
+        ss_dbc, ss_f = spur_any_codes(s["p"][held_s], s["i"][held_s], presets["kp"], presets["ki_op"])
+        still = len(set(s["p"][held_s].tolist())) == 1 and len(set(s["i"][held_s].tolist())) == 1
+        if still:
+            # no code moved in the held cycles: no spur from the codes at all; the figure printed is the
+            # bound of the least movement the run could show, one P step for one cycle of the window
+            one = np.zeros(len(s["p"][held_s]), dtype=int)
+            one[0] = 1
+            ss_dbc, ss_f = spur_any_codes(one, np.zeros_like(one), presets["kp"], presets["ki_op"])
+            print("spur_any_settle_note = the held codes did not move: the settle figure is the bound of one "
+                  "P step held for one cycle of the window")
+        sc_dbc, sc_f = c["spur_any"]
+        print(f"spur_any_settle_dbc = {ss_dbc:.2f}")
+        print(f"spur_any_settle_offset_mhz = {ss_f / 1e6:.3f}")
+        print(f"spur_any_cycles_dbc = {sc_dbc:.2f}")
+        print(f"spur_any_cycles_offset_mhz = {sc_f / 1e6:.3f}")
+        # the worse of the two (a missing figure is not a small one: nan stays nan); a settling run whose
+        # codes never moved has no spur of its own (its printed figure is a bound), so the cycles' stands
+        runs_any = [("cycles", sc_dbc, sc_f)] + ([] if still else [("settle", ss_dbc, ss_f)])
+        pick = max(runs_any, key=lambda x: math.inf if math.isnan(x[1]) else x[1])
+        print(f"spur_any_dbc = {pick[1]:.2f}")
+        print(f"spur_any_offset_mhz = {pick[2] / 1e6:.3f}")
+        print(f"spur_any_run = {pick[0]} ("
+              + ("settling run, its 32 held cycles' codes through the fitted oscillator's steps, 7.8 MHz grid)"
+                 if pick[0] == "settle" else "whole transistor deck, CLKOUT over its 10 held cycles, 25 MHz grid)"))
+        for dom, name in (("a", "dco"), ("d", "dig")):
+            print(f"ripple_{name}_fref_mv = {c['ripple'][dom][0]:.4f}")
+            print(f"ripple_{name}_pp_mv = {c['ripple'][dom][1]:.3f}")
         print(f"power_mw = {c['power']:.3f}")
         print(f"f_out_ghz = {c['f_out'] / 1e9:.5f}")
         print(f"wall_settle_s = {s['wall']:.1f}")
         print(f"wall_cycles_s = {c['wall']:.1f}")
         devices = count_devices(corner, {"adpll": 1})
-        print(f"devices_settle = {count_devices(corner, {'refbuf': 1, 'tdc': 1, 'codebuf': 19})}")
+        print(f"devices_settle = {count_devices(corner, {'refbuf': 1, 'tdc': 1, 'codebuf': 19, 'logic_load': 1})}")
     print(f"preset_ferr_mhz = {presets['sweep_miss'] / 1e6:.3f}")
     print(f"preset_band = {presets['band']}")
     print(f"preset_i = {presets['i']}")

@@ -12,6 +12,10 @@ At the corner it is run at, it
     - at N = 16 and 26, the cold start and then the closed loop's response to REF phase modulation by sines
       of 4 TDC steps (0.5 to 15 MHz), with a white REF jitter of 1 TDC step rms as dither; the DIVR and REF
       phases are fitted by least squares at each frequency;
+ 4. runs the jitter budget (budget/jitter.py) beside the model runs: the DCO's impulse sensitivity from charge
+    kicks in one transient of the transistor DCO at the fitted 6.5 GHz codes, the ring's device noise from
+    .noise at its cycle's bias points, the reference and feedback paths' edges from .noise in their
+    transitions; shaped by the closed loop at the gain the model's calibration set at N = 26 (run resp_n26);
 and prints, each as "name = number":
   bw_n16_mhz, bw_n26_mhz      -3 dB bandwidth of DIVR's phase against REF's, after the model's calibration
   peak_n16_db, peak_n26_db    its peaking
@@ -22,6 +26,12 @@ and prints, each as "name = number":
   gain_err_n16_pct, gain_err_n26_pct   the calibrated loop gain G = a N dT_P / D (a the gain in use, dT_P
                               and D the model's own) against G = 0.10, the worst over the runs at that N
                               that settled (design review R12); -100 when none did
+  rj_ps                       random jitter at 6.5 GHz, 10 kHz to 100 MHz: an estimate (model, from schematic
+                              sensitivities and device noise), the root sum of squares of rj_dco_ps,
+                              rj_tdc_ps, rj_pbank_ps and rj_refdiv_ps (each term after the loop), with
+                              dco_l_1mhz_dbc_hz and dco_flicker_corner_mhz (the free-running DCO), the ISF's
+                              isf_gamma_rms, isf_gamma_dc, isf_q_max_fc, refdiv_sigma_fs (one comparison's
+                              edge noise), jitter_loop_bw_mhz and jitter_decks_cpu_s
   model_wall_s                this bench's wall time, the block decks included
 and, besides: coldstart_n16_us and coldstart_n26_us (the worst at each N); eq_bw_err_pct and eq_peak_err_db,
 the loop equation's check (design review R1): a warm start at N = 26 with the gains for G = 0.10 from the
@@ -47,7 +57,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
 from spicerun import ROOT, Corner, SimError  # noqa: E402
+import jitter  # noqa: E402
+import spectra  # noqa: E402
 
 MODEL = ROOT / "build/model/Vadpll_model"
 PHASES = [k / 8 for k in range(8)]      # REF's start phase, a fraction of its period
@@ -135,8 +148,7 @@ def equation_response(g, alpha, ratio=1 / 8):
     H = L / (1 + L), L = G (1 + (b/a) z / (z - 1)) (ALPHA z^-1 + 1 - ALPHA) / (z - 1).
     Returns (-3 dB bandwidth in MHz, peaking in dB)."""
     f = np.logspace(np.log10(0.05), np.log10(60), 4000) * 1e6
-    z = np.exp(2j * np.pi * f / (F_REF_MHZ * 1e6))
-    loop = g * (1 + g * ratio * z / (z - 1)) * (alpha / z + 1 - alpha) / (z - 1)
+    loop = spectra.loop_gain(f, g, alpha, g * ratio, F_REF_MHZ * 1e6)     # the jitter budget's loop too
     mag = 20 * np.log10(np.abs(loop / (1 + loop)))
     below = np.nonzero(mag < -3.0103)[0]
     return float(f[below[0]] / 1e6), float(max(0.0, mag.max()))
@@ -173,6 +185,11 @@ def main():
         runs_dir = folder / "model_runs"
         runs_dir.mkdir(exist_ok=True)
         jobs = {}
+        # the jitter budget's decks (at most two ngspice runs at once) beside the model runs
+        p_all = jitter.read_all_params(params)
+        budget_log = []
+        budget_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        budget_job = budget_pool.submit(jitter.simulate, corner, p_all, budget_log.append)
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             # the three response runs first, so that the cold starts fill in beside them: the two after
             # the cold start, and the loop equation's check (a warm start at the gains for G = 0.10)
@@ -188,7 +205,10 @@ def main():
                                                           ["+case=cold", f"+n={n}", f"+phase={ph}",
                                                            f"+tlimit_us={TLIMIT_US}"])
             res = {tag: job.result() for tag, job in jobs.items()}
+        sims = budget_job.result()
+        budget_pool.shutdown()
     except (SimError, RunError, subprocess.TimeoutExpired) as err:
+        corner.stop_all()                  # the jitter budget's decks, if still under way
         print(f"model: FAILED at {corner.name}: {err}", file=sys.stderr)
         sys.exit(1)
 
@@ -241,6 +261,25 @@ def main():
         if not tags:
             print(f"model: n{n}: no run settled: no calibrated loop gain (gain_err_n{n}_pct printed as -100)")
         print(f"gain_err_n{n}_pct = {err:.3f}")
+    # the jitter budget: the loop gain the model's calibration set at N = 26 (its response run)
+    r26 = figs["resp_n26"]
+    if r26.get("settled") and "g_true" in r26:
+        g_cal, g_how = r26["g_true"], "the model's calibration at N = 26 (run resp_n26)"
+    else:
+        g_cal, g_how = LOOP_G, "the design's 0.10: run resp_n26 did not settle, so no calibrated gain"
+    try:
+        jfigs = jitter.assemble(corner, p_all, g_cal, sims, budget_log.append)
+    except (SimError, ValueError, KeyError) as err:
+        print(f"model: FAILED at {corner.name}: the jitter budget: {err}", file=sys.stderr)
+        sys.exit(1)
+    print(f"model: jitter budget at {corner.name} (budget/jitter.py), loop gain G = {g_cal:.4f} from {g_how}; "
+          f"its decks in {folder}")
+    for line in budget_log:
+        print(f"model: jitter: {line}")
+    print(f"model: jitter budget: each figure from rj_dco_ps to jitter_decks_cpu_s is an {jitter.LABEL}, "
+          "never the jitter of a noiseless run")
+    for name, v in jfigs.items():
+        print(f"{name} = {v:.4f}")
     print(f"model_cal_fail_runs = {sum(int(f['cal_fail']) for f in figs.values())}")
     print(f"model_assert_reports = {sum(int(f['assert_reports']) for f in figs.values())}")
     print(f"model_fit_wall_s = {fit_wall:.1f}")

@@ -187,8 +187,10 @@ def ref_pulse(td, period=4e-9, high=1.9e-9):
 
 
 def top_ports(ports):
-    """Nets of the bench for fit_dco_top's ports (lower case: ref_in, lb0 ..)."""
-    return " ".join("0" if p.lower() == "vss" else p.lower() for p in ports)
+    """Nets of the bench for fit_dco_top's ports (lower case: ref_in, lb0 ..); both supply pads (the DCO's
+    and the digital domain's, spice/adpll.sp) on the deck's supply, each through its own network."""
+    return " ".join("0" if p.lower() == "vss" else "vdd" if p.lower().endswith("_pad") else p.lower()
+                    for p in ports)
 
 
 # ---------------------------------------------------------------- the DCO decks
@@ -571,6 +573,14 @@ def op_second(corner, dco, ports, nets, band, i, n, tag):
            "ki": (f["i_up"] - f["i_dn"]) / (ip - im), "kp": (f["p30"] - f["p0"]) / 30}
     out["kb_up"] = f["b_up"] / f["op"] - 1 if "b_up" in f else float("nan")
     out["kb_dn"] = 1 - f["b_dn"] / f["op"] if "b_dn" in f else float("nan")
+    # at the top band (bottom band) there is no band above (below): the step the other way stands in, as
+    # the logic's own calibration measures it (the band step differentially, one way), and the log says so
+    if "b_up" not in f and "b_dn" in f:
+        out["kb_up"] = out["kb_dn"]
+        print(f"fit: band {band} is the top band: its band step is read one band down", flush=True)
+    if "b_dn" not in f and "b_up" in f:
+        out["kb_dn"] = out["kb_up"]
+        print(f"fit: band {band} is the bottom band: its band step is read one band up", flush=True)
     # duty in CAL mode: at the line's first taps against VM (what the flops compare), and at the DCO's tap
     t = w["time"]
     s, ws, we = windows["cal"]

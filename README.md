@@ -17,14 +17,17 @@ REF_IN -> refbuf --REF--> tdc (32-stage line, 32 sense-amp flops on DIVR) --Q[31
 ```
 
 The specification is the product's (its rows are locked in `signoff/adpll.limits.toml`); the plan of
-blocks, ports and budgets and its reviews are the project's design documents. This landing closes the
-second issue: the logic that ships (`rtl/`: it starts, searches the band, acquires, calibrates its
-gains, locks, tracks through band hand-overs and recovers by itself), the real-number model around it
-fitted at each corner (`model/`, `benches/model.py`), the self-checking logic bench (`benches/logic.py`),
-the code buffers sized to their bits (design review R20), and the loop in CI at every corner by the
-specification's two runs with the model's agreement. The jitter budget, the TDC under mismatch, the
-supply network and margins (issue 7), the logic's flow and the datasheet (issue 8) come later; every row
-not met or not built stands in `signoff/pending`.
+blocks, ports and budgets and its reviews are the project's design documents. The logic that ships
+(`rtl/`), the real-number model fitted at each corner (`model/`, `benches/model.py`), the logic bench and
+the loop in CI at every corner came with the earlier issues. This landing (issue 7, margins) adds the
+supply network of design review R17 (`spice/adpll.sp`: the DCO and output buffer on a domain of their
+own, the rest and the logic's REFB-edge load on a second, each with package, grid and decoupling) in
+every loop deck, the DCO's supply pushing, the largest spur at any offset, the TDC under mismatch
+(`benches/tdc_mismatch.py`, `make tdc-ramp-seed`), the jitter budget (`budget/`, an estimate, in the
+model bench at every corner, with its tests on known spectra), the output duty row (R22) with the output
+buffer's fix, and the margins target (`make margins`, every wire load doubled, `docs/margins.md`). The
+logic's flow and the datasheet (issue 8) come later; every row not met or not built stands in
+`signoff/pending`.
 
 ## Results
 
@@ -145,8 +148,9 @@ logic and gains) and the behavioural loop (`make behav`).
     make          # the whole closed loop on transistors at tt (6.5 GHz) from the 12-step phase error to
                   # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (about 75 minutes, one ngspice thread)
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
-                  # run, the event-driven model's check, the real-number block models' check, then
-                  # `signoff run signoff/adpll.toml`, whole (with its two faults), and prints signoff/pending
+                  # run, the event-driven model's check, the real-number block models' check, the jitter
+                  # budget's tests on known spectra, then `signoff run signoff/adpll.toml`, whole (with
+                  # its two faults), and prints signoff/pending
 
 Both install what they need on a fresh machine (`make setup`: the Python packages numpy, scipy and
 matplotlib; `.ci/run` adds the Debian packages make, g++ and patch). Other targets: `make behav` (the
@@ -155,7 +159,12 @@ behavioural loop, a design step that never stands in sign-off), `make dualpath` 
 (the event-driven oscillator, divider and retime against their equation), `make model` and `make
 test-model` (the real-number model and its blocks' check), `make logic-bench` (the logic bench by hand),
 `make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make carry` (the code buffers'
-skew and the band carries on transistors, about 40 minutes).
+skew and the band carries on transistors, about 40 minutes), `make margins` (dco, tdc, div, model and loop
+at every corner with every wire load doubled, beside the nominal figures of the last `signoff run`;
+writes `docs/margins.md`; about 330 CPU minutes), `make tdc-ramp-seed` (the TDC's full ramp on one
+mismatch draw at tt against the mismatch bench's sum, about 15 minutes on two cores), `make test-budget`
+(the jitter budget's tests) and `make jitter-plot RUN=<model bench run folder>` (the generator of
+`docs/phase_noise_by_source.png`).
 
 The project needs the tested sign-off command `signoff` (on this kind of machine at /opt/signoff):
 `make test` ends with `signoff run signoff/adpll.toml`, and only a run whose last line is
@@ -165,7 +174,8 @@ The project needs the tested sign-off command `signoff` (on this kind of machine
 
 `cells/` leaf schematics and the project's device symbols, `spice/` the levels above (tdc, dco, div) and
 the top level (adpll), `rtl/` the shipped logic (one module a file) and its co-simulation wrapper,
-`benches/` the decks and the script benches (loop, model and its fit, logic, carry), `model/` the
+`benches/` the decks and the script benches (loop, model and its fit, logic, carry, tdc_mismatch, margins),
+`budget/` the jitter budget and its tests, `model/` the
 real-number block models and the model's driver, the behavioural stand-ins of the behavioural loop and
 the event-driven oscillator, divider and retime of the settling run, `signoff/` the configuration, the
 copied limits and `pending`, `tests/` the RTL tests, the cases (fitted block parameters, smoke and check

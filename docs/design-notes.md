@@ -232,6 +232,28 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    The cell stays out of this landing: the loop at ff still stops (the bench's own criterion), and in CI
    the ff loop bench would run its whole 48 minutes before failing, past CI's time. lock_every_corner,
    reference_spur and model_agreement stay pending at ff with the best figures of runs ff4 and ff4_cycles.
+5. The simulator's charge tolerance (21 Dec, in a separate clone at commit 6c3f250; not in this landing).
+   Cause of both kinds of stop, found on the one-flop deck (build/ff5/one in that clone): ngspice's
+   truncation-error control never limits the step in these decks. Its floor, chgtol, is 1e-14 C by
+   default, while this kit's nodes hold 1e-17 to 1e-16 C (0.1 to 1 fF at 0.7 V): after the clock's
+   breakpoint the steps grow 0.3, 0.6, 1.2, 2.4 ps straight into a sense amplifier's regeneration, and
+   Newton fails at 2.4 ps; after a failed Newton the transient loop retries from the failed solution with
+   the step cut by 8, down to 4e-24 s ("trouble with node" names the deck's first free node: the whole
+   solution vector gone bad, an inference). reltol 1e-4, trtol 1 and newtrunc leave the time points before
+   the stop unchanged; trtol 0.1 or chgtol at most 1e-16 change them and the run goes through. The second
+   kind of stop is the same mechanism at the next tap (the neighbour flop's input crossing VM 2 to 3 ps
+   after the clock's mid-swing), not a close decision. One-flop deck at ff, 3 ps: the first cut stopped in
+   102 of 124 REF positions by default and in 0 with chgtol 1e-17 (0 of 44 at tt and ss too); 15 of 44 with
+   1e-16; attempt 4's cell 0 of 124 and, with the clock through two inverters, 16 of 108 by default, 0 with
+   chgtol 1e-16 or a 2 ps step. Costs: chgtol 1e-17 makes the whole deck 4.3 times and the settling deck
+   3.5 times slower (rejected); 1e-16, 2.5 and 1.25 times. Loop bench at ff with attempt 4's cell and
+   chgtol 1e-16 in the settling decks only (run loop_ff_a4c16, 61 minutes before it was stopped): the
+   aperture run ran through at 3 ps for the first time, the whole deck's cycles ran through (91.97 ns,
+   45.2 minutes wall at a 2 ps step; by a hand decode of its error word, 0 in the held cycles, -12 at the
+   step, then -11 to -4), but the settling run reported no progress after 127.5 ns for 25 minutes (cause
+   unknown), far over the 30-minute goal. At tt chgtol 1e-16 moved the settling deck's TDC step from 7.65
+   to 7.39 ps (the tdc bench: 7.45) and its CPU from 81 to 116 s: the tt loop was not rerun with it. Not
+   adopted: the loop at ff does not run through, and the cell adds 32 devices to every loop deck.
 
 ## Logic (rtl/): the shipped logic
 
@@ -754,6 +776,68 @@ Other checks (decks outside the bench, schematic, tt, 20 Dec):
   hysteresis with a falling tap on INP, none beyond the half step with a rising tap on INN; neither the
   A1/A2 precharge devices nor weaker set devices helped the falling case.
 
+### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
+
+The bench (benches/tdc_mismatch.py): ten fixed draws (SIGNOFF_SEED and the draw number; numpy's PCG64
+seeded per device path, so a device keeps its value whatever else the netlist holds) of delvtrand, sigma
+12 mV, on every device of the TDC, per instance (the cells copied as *_mm with a parameter a device, and
+spice/tdc.sp's copy passing each instance its own values). Per draw: an edge run (refbuf and TDC with
+their real neighbours; DIVR clocks the flops once before REF's edge and once after it has left the line:
+tap crossings of VM, slews, clock arrivals) and flop scans (each flop's decision instant); threshold =
+crossing + decision - arrival; DNL on the count of ones, as the logic decodes it, so a flop that decides
+the wrong way shows as a bubble of about 2 LSB. `make tdc-ramp-seed` runs the full ramp on one draw and
+checks the bench's sum against it within a derived tolerance.
+
+Figures (schematic, runs build/h2/C, `signoff sim ... tdc_mismatch --corner C`, 21 Dec, machine at a load
+of 7 to 9): dnl_lsb 0.989 / 0.901 / 1.072 at tt / ss / ff (worst draw 6, code 27 at every corner), DNL
+sigma 0.32 / 0.25 / 0.38 LSB, step 7.456 / 10.422 / 5.604 ps; the line and clock alone (ideal flops) 0.074 /
+0.082 / 0.070 LSB; the flops' decision instants spread 1.62 / 1.69 / 1.75 ps rms; wall 538 / 867 / 529 s
+(ss over the 10-minute plan). The fault (tests/faults/saff_swapped_inputs.patch on a copy, run
+build/h2/fault_tt): 2.35 LSB, flop 20 found deciding the wrong way in every draw. The row is missed without
+the fault, so the fault has no [[fault]] entry yet (a fault must fail a row that passes without it).
+
+Failures, each with its cause and fix:
+1. **Scans placed 46 to 53 ps off** (build/h2/dev1, dev2): no scan straddled a decision and the bench took
+   the scan's middle as the threshold (it read 0.07 LSB). Cause: the driver-to-clock latency a guessed
+   constant of the wrong sign. Fix: a wide first scan (+-20 ps), later draws placed by the measured
+   latency; a flop never seen to change is scanned further out, and one never placed fails the bench.
+2. **Fine scans crawl near metastability** (build/h2/dev4: two draws in 13 minutes): steps of about 0.37
+   ps. Fix: three positions a quarter of the bracket apart, a 1.1 ps goal, 220 ps cycles.
+3. **The TDC misses tdc_dnl by about 2x at every corner: the sense-amp flops.** The line and clock alone
+   stay under 0.08 LSB. The flop's threshold is a race: the VM-side input device, its gate at VM (about
+   0.35 V, the line stage's own threshold), works at low overdrive and discharges slowly from the clock
+   edge, the tap's side catching up after the tap rises; 12 mV on it moves the decision by about 1.7 ps
+   (input offsets over the tap's slew, 131 V/ns, would give 0.2 ps). Flop scans of variants (draw 0, tt,
+   build/h2/an/var_*): input pair at 8 fins 1.25 ps rms; a VM reference of its own with pull-up/pull-down
+   of 4/1 fins (0.395 V) 0.80 ps, 6/1 (0.411 V) 0.56 ps, 10/1 (0.431 V) 0.61 ps; 4/1 with the pair at 8 fins
+   0.69 ps (the first cut 1.75).
+4. **The bench's sum under-states the DNL** (`make tdc-ramp-seed`, draw 0, tt, run build/h2/ramp_tt: the
+   check FAILED, largest edge difference 4.9 ps against a tolerance of 1.5 ps; the ramp's DNL 1.25 LSB, the
+   bench's 0.84; the ramp's per-flop term 1.77 times the bench's, correlation 0.956, plus a common 7.5 ps).
+   Cause (runs build/h7/*): in the scans VM had not recovered from the last precharge before the clock
+   (0.361 V against the TDC's 0.342 V, run vmramp), and all 32 taps crossing VM together lift it about
+   10 mV during the decision, where two or three do in the TDC. A second cut of the scans (450 ps cycles,
+   the ramp's clock high time, taps through copies of the draw's own line stages, VM's generator and the
+   clock mux copied from spice/tdc.sp; every cell of spice/tdc.sp copied generically) took the ramp's
+   slope from 1.77 to 1.24 and its worst edge miss to 1.91 ps (still over 1.52; run build/h7/tt_hand:
+   dnl_lsb 1.487 at tt), but took 20.5 minutes at tt (ngspice on a loaded machine), over the plan's 10 and
+   past the CI budget; scanning a few flops at a time (implemented, not validated) would remove the rest.
+   That cut is not in this landing (kept as build/h7/tdc_mismatch_h7.py, not a project file): the bench
+   here is the first cut, its docstring saying that its figure is a lower bound.
+5. **Attempt 1 at the circuit (21 Dec, in a separate copy, not in this landing): a VM reference cell of
+   its own** (tdc_vm: one inverter, input tied to output, pmos 6 fins, nmos 1 fin, VM about 0.41 V at tt;
+   CVM 20 fF kept; the line untouched; every device with mismatch). The flops' decision spread fell from
+   1.7 to 0.65 ps rms and the bench read 0.30 LSB on draw 6 at tt, but the full ramp on draw 6 at tt read
+   0.50 LSB (bin 27: flop 26 about 1.9 ps early, flop 27 about 1.8 ps late; run ramp_tt_d6, and 0.504 with
+   three finer points inside each bracket, run fine_tt_d6). With the VM-side input device at 2 fins the
+   spread was 0.98 ps, at 8 fins 0.73 ps (the pair's current ratio is not the lever); the tail at 6 fins
+   gave 0.45 ps in the bench but 0.51 LSB on the ramp (run ramp_tt_d6_tail6), what is left being what the
+   bench does not model: VM dips 50 to 70 mV within 20 ps of the clock edge, by 15 mV more or less between
+   all-0 and all-1 codes. Not adopted: not yet under 0.5 LSB, and the tdc bench and the loop were not
+   rerun with it. Next: a larger CVM or a lower-impedance VM on the ramp, then the tdc bench at three
+   corners and the loop at tt. The ramp's quarter-LSB grid reads bins in steps of 0.25 LSB (it cannot tell
+   0.3 from 0.5): a finer ramp is needed to judge.
+
 ## Divider, retime, reference buffer, output buffer (block "div")
 
 Every figure here comes from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads
@@ -845,3 +929,197 @@ Runs of the whole chain (a deck outside the bench, static NSEL, tt/ss/ff at 4, 6
 The output buffer changes the duty by less than 0.8 %; its absolute duty is the input's. The bench's OUTC
 stand-in (a 3-fin inverter with 4 fF, then 4- and 12-fin tap inverters) runs at 45 % at ss, so the output
 reads 44.3 %, outside 50 +- 5 %: the DCO's own OUTC duty at ss decides this figure in the loop.
+
+### Output duty at CLKOUT (design review R22; issue 7)
+
+The project's row output_duty (figure div.clkout_duty_pct, 45 to 55 %) is judged at the DCO's 6.5 and
+4.0 GHz operating codes at every corner. The div bench now runs the real DCO (spice/dco.sp) into the
+output buffer and the spine's input (20 fF * cscale): a band sweep in its 33 ns run (odd bands, I = 64,
+P = 15, one period read 0.42 ns after each step) finds each target's band and the remainder in I at
+KB_I = 27 codes a band step; a second 4.4 ns run plays the 6.5 GHz codes, then the 4.0 GHz codes, and
+the post script reads frequency and duty there (no duty printed, and a non-zero exit, when the frequency
+reached misses its target by more than 2 %).
+
+Failures, each with its cause and fix:
+1. **CLKOUT at 46.7 to 48.4 % on the real DCO** (runs build/h4/try/run_base_*, schematic: tt 47.5 / 47.7,
+   ss 47.0 / 46.7, ff 48.4 / 48.3 % at 6.5 / 4.0 GHz). The old figure at ss (44.3 %) was the bench's
+   stand-in's, not the DCO's: the ring's tap OUTC runs at 47.1 to 48.3 % at every corner and band, its
+   nodes swinging about a level 20 to 25 mV under VDD/2 (the starved rails sit further from VDD than from
+   VSS: at tt VP is 68 mV under VDD and VN 50 mV over VSS). Fix: the output buffer's last two stages
+   skewed (stage 3: 10 pmos / 14 nmos fins, was 12 / 12; stage 4: 32 / 24, was 28 / 28): CLKOUT rises
+   about 4 ps earlier and falls later at tt. The total stays 94 fins (taper and power unchanged) and the
+   first stage 2 + 2 fins (the DCO tap's load unchanged). The skew is a time, so it corrects less at
+   4.0 GHz; a lower threshold in dco_tap or more even starving of VP and VN would correct the duty as a
+   share of the period (not done).
+2. **Swept bands read 0 Hz** (at ss bands 37 to 45, run build/h4/a1_ss; at tt some under 3.6 GHz): a
+   0.48 ns window held fewer than two periods below about 4.2 GHz. Fix: settle 0.42 ns, window 0.58 ns.
+3. **"Timestep too small" at the stand-in loads** (tt second run at OUTC, build/h4/a1_tt; ff at OUTC and
+   kb0, build/h4/a2_ff): load gates whose outputs carried only the wire load (0.12 fF at ff) made
+   sub-picosecond nodes; reltol, rshunt, itl4, gear, code drives and a supply ramp did not help, a 1 ps
+   step did. Fix: the divider's OUTC keeps an outbuf as its load, and the DCO-tap load gates carry 1 fF.
+4. **ngspice reads `>` and `<` inside a control-section `let` as redirection** (a syntax error, short test
+   deck build/h4/q1). Fix: `gt`, `ge`, `le`.
+5. **The first cut was too slow** (18 code buffers and the real tap cells: 14 s of CPU a simulated ns
+   against 7.4). Fix: code bits through 100 ohm and gate loads for OUTA and OUTB.
+
+Runs (schematic, `signoff sim signoff/adpll.toml div --corner C`, 21 Dec, before the supply network was
+in the div bench's DCO; the div bench feeds its blocks from one supply):
+
+| corner | codes 6.5 GHz (band / I, f error) | codes 4.0 GHz | CLKOUT duty 6.5 / 4.0 GHz | OUTC duty | outbuf at 6.5 GHz | setup / hold | run |
+|---|---|---|---|---|---|---|---|
+| tt | 47 / 65, -0.09 % | 29 / 66, 0.00 % | 50.27 / 49.26 % | 47.8 / 47.7 % | 0.089 mW | 59.40 / 72.05 ps | build/h4/mt/nominal/div_tt |
+| ss | 62 / 71, -0.09 % | 48 / 69, -0.37 % | 51.07 / 49.16 % | 47.6 / 47.1 % | 0.091 mW | 47.49 / 75.47 ps | build/h4/final_ss |
+| ff | 25 / 56, +0.23 % | 5 / 66, -0.14 % | 50.09 / 49.43 % | 48.3 / 48.3 % | 0.088 mW | 64.38 / 71.67 ps | build/h4/final_ff |
+
+The retime margins moved by at most 0.1 ps. The div bench's wall time grew from about 4.3 minutes to 7.5
+to 8.7 minutes a corner (about 120 more devices through the 33 ns run; it prints div_wall_s). The table
+above ("Recorded runs") keeps the first cut's stand-in figures, which these replace.
+
+## Jitter budget (budget/; issue 7)
+
+Random jitter is an estimate from simulated sensitivities and device noise (ngspice has no periodic
+noise analysis and its devices are silent in transient); it is never the jitter of a noiseless run. The
+budget (budget/spectra.py holds the equations, each with its source by title and section) runs inside
+the model bench at every corner, after the fit, on the fit's decks:
+- the DCO's impulse sensitivity (budget/isf.py): one transient of the fit's DCO-side deck (real taps and
+  loads, the fitted 6.5 GHz codes) with 30 kicks of 8 fC (about 2 % of q_max; 1 ps edges) rotating over
+  the three ring nodes, 1.206 periods apart (each node's kicks step through its cycle by the golden
+  section), a T/200 maximum step, against an unkicked run of the same deck with the same breakpoints;
+  q_max is the node capacitance (from the kicks' own voltage steps) times its swing;
+- the device noise (budget/devnoise.py): `.noise` at 24 bias points of the cycle on the default sparse
+  solver (no KLU), the ring's nodes held at the unkicked run's voltages, each node's current read through
+  a noiseless 0 V source; white part at 1 GHz, flicker K at 1 MHz; the rail devices summed coherently
+  over the three nodes; with the ISF, the free-running L(f) by the impulse-sensitivity theory;
+- the edge paths (budget/edges.py): REF (refbuf, line mux, 16 line stages) and DIVR (DCO tap, retime flop,
+  clock mux), each stage held in its transition: sigma_t^2 = S_i tau / (2 I^2), flicker as
+  (tau / I)^2 K / f; the divider's own noise does not reach DIVR (DIV is resampled by the retime flop);
+- TDC quantization D^2/12 at f_ref, the proportional bank's kp^2/12 held a reference period (sinc^2);
+- each shaped by the sampled closed loop at N = 26 with the calibrated G of the model's run resp_n26
+  (0.10 where that run did not settle, with a note), the DCO's by 1 - H; integrated from 10 kHz to
+  100 MHz at 6.5 GHz.
+Its tests (budget/tests/test_budget.py, `make test-budget`, in `make test`): 19 cases on known spectra
+(closed forms for white, 1/f^2 and 1/f^3 spectra and the single-sideband L, a first-order loop's
+bandwidth, the architecture's design point, white noise through the loop G / (2 - G), the bank's
+kp^2/12, the impulse-sensitivity white and flicker forms, a synthetic three-node ring); tolerances 0.1 to
+3 %. A factor of 2 planted in the TDC, bank and edge densities, the single/double-sided conversion, G and
+the ISF phase each failed them (by hand, not kept).
+
+Left out, and said so in the bench's notes: the sense-amp flops' own decision noise, the thermal noise of
+the supply network's resistors, the ring devices' noise reaching other nodes through the rails (taken as
+independent, the conservative side). The DCO's estimate sits near a ring's theoretical limit (a figure of
+merit about 165 dB at tt): optimistic by a few dB rather than a margin.
+
+Failures, each with its cause and fix:
+1. **The ring never started** (build/h3/dev_tt): the fit's decks left spice/adpll.sp's new pads
+   undriven. Fix: both pads on the deck's supply (benches/model_fit.py's top_ports; budget/isf.py).
+2. **Kick phases bunched**: a spacing of (2 + 1/36) periods planned at 6.5 GHz met a ring at 6.43 GHz,
+   so each node stepped 0.12 rad, not 0.52. Fix: 1.206 periods (golden section), planned on the fit's
+   f_op; the run shortened from 14.3 to 9.7 ns.
+3. **.noise gave no per-device vectors inside subcircuits.** Fix: the summary argument of `noise`; the
+   per-device values are densities in A/sqrt(Hz) (checked against a 1 kohm resistor: 4.06e-12), squared
+   when read.
+4. **The held operating points took 60 s at tt** (gmin stepping failed at every point). Fix:
+   `gminsteps=0`: 12 s, the same results to 1e-8.
+5. **A spurious ISF dc at ss** (build/h3/model_ss_try1: Gamma_dc 0.50): the ring's period was still
+   settling on the supply network (158.4 to 155.0 ps) and a least-squares extrapolation of the kicked
+   run's own edges read the drift as kick shifts. Fix: the unkicked reference run (Gamma_dc 0.139).
+6. **Rail devices counted as independent per node.** Fix: a coherent sum over the three nodes (the
+   1/f^3 corner at tt moved from 0.25 to 0.32 MHz).
+7. **The model bench over 10 minutes under load** (661 s at tt at a load of 11 to 13). Fix: 30 kicks and
+   a 1.2 ns run-in (393 s at tt, 473 s at ff).
+
+Runs before the fit's pad fix (by hand, `benches/model.py --params tests/cases/model_params_C.txt`, runs
+build/h3/final_C; model, from schematic sensitivities and device noise, an estimate):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| rj_dco_ps / rj_tdc_ps / rj_pbank_ps / rj_refdiv_ps | 0.248 / 0.531 / 0.371 / 0.070 | 0.330 / 0.728 / 0.581 / 0.113 | 0.178 / 0.400 / 0.209 / 0.043 |
+| rj_ps | 0.697 | 0.995 | 0.488 |
+| free-running L(1 MHz), 1/f^3 corner | -98.41 dBc/Hz, 0.322 MHz | -96.33, 0.199 | -100.97, 0.514 |
+| Gamma_rms / Gamma_dc, q_max | 0.738 / 0.097, 414 fC | 0.880 / 0.139, 348 fC | 0.664 / 0.074, 567 fC |
+| calibrated G (run resp_n26), loop -3 dB | 0.1022, 5.11 MHz | 0.0980, 4.89 MHz | 0.1021, 5.11 MHz |
+
+The TDC's quantization term at ss (0.728 ps) is just over its plan share (0.7 ps); the sum is within the
+plan's 2.2 ps. CI's figures at every corner are in the README.
+
+## Supply network (design review R17; issue 7)
+
+spice/adpll.sp feeds the blocks through two domains, each pad -> package (R, L) -> bump -> on-die grid (R)
+-> rail, with on-die decoupling (C and its ESR) at the rail; every value with its reason in the file:
+- VDDA (pdn_dco): the DCO and the output buffer, whose currents come at the DCO's own frequency only.
+  Package 0.1 nH and 50 mohm, grid 0.3 ohm, 300 pF of decap with 0.8 ohm ESR.
+- VDDD (pdn_dig): refbuf, TDC, divider, retime, the 23 code buffers and the logic's REFB-edge load, every
+  current at the reference rate. Package and grid as VDDA's, 500 pF with 0.55 ohm ESR.
+- Each domain's series R L C is critically damped (no resonance for a harmonic of f_ref to find).
+- The logic's load (logic_load, until the flow gives its power): a 2-fin clock-root inverter driving a
+  64-fin inverter that switches 4 pF at each rising REFB edge, 2.8 pC an edge, about 0.49 mW (estimate
+  from `make logic-synth`: 25,924 generic cells, 1,122 flops).
+- Ground: VSS is the reference; each domain's package R and L are loop values (its supply bumps and its
+  own ground bumps), so the model holds no ground impedance shared by the domains. That is a floorplan
+  requirement of the IP (the DCO's own ground bumps), written in the file: a shared ground path was
+  shown to bring the reference spur to the limit (below).
+Every loop deck carries it (sweep, pre-run, aperture, settling, cycles, `--full`); the settling run's
+event-driven oscillator has no supply pin. Power is read at the pads (the whole IP). The dco bench steps
+the DCO's own supply by +-5 mV at each operating code (push_mhz_per_mv_op65 and _op40). The loop bench
+prints spur_any_dbc with its offset (the settling run's 32 held cycles' codes through the fitted steps on
+a 7.8 MHz grid, and CLKOUT over the transistor cycles' 10 held cycles on a 25 MHz grid; when the settling
+run's codes never move it prints a bound, one P step held for one cycle, and leaves it out), and the
+rails' ripple at f_ref and peak to peak.
+
+Why the DCO has its own domain: open-loop runs of the whole deck held at its preset at tt (build/h1/ab,
+schematic): as designed, the digital rail's ripple at f_ref 0.37 mV and the DCO's about 2 uV, reference
+spur -64.7 to -68.2 dBc; the DCO on the digital rail, -38.4 dBc; one shared ground path (0.1 nH, 50 mohm),
+a ground bounce of about 40 mV peak to peak, the DCO seeing 0.8 to 1.0 mV, -30.5 to -34.9 dBc against the
+-32 dBc row. The shared ground and the substrate between the grounds are not in the network itself; a
+later step would model the DCO's ground (VSSA) and the substrate resistance between the grounds.
+
+Failures, each with its cause and fix:
+1. **The sweep read the DCO while its rail still rang** (build/h1/smoke, sweep5.sp): with the first
+   decaps (ESR 0.25 ohm, Q about 1) the rail was 65 mV off at 0.8 ns and the 0.8 to 2.4 ns window read
+   12 MHz high. Fix: ESRs for critical damping and the window moved to 1.4 to 2.8 ns (1.5 MHz high).
+2. **The first ripple figure read 2.1 mV** on a one-cycle window: the DC level leaked into the f_ref bin.
+   Fix: the mean subtracted first.
+3. **The settling run printed -240 dBc** when its codes held still. Fix: the bound, with a note.
+4. **The fit's decks and the carry run left the new pads floating** (the ring never started; found by
+   the jitter budget's first run, build/h3/dev_tt). Fix: both pads on the deck's supply
+   (benches/model_fit.py's top_ports, benches/carry.py).
+5. **At ss, 6.5 GHz now falls in the top band** (the fit at ss with the network: band 63 reads 6.524 GHz
+   at I = 64, 6.655 before; band 58 5.551 against 5.594): the DCO rail's drop (grid and package, about
+   3.4 mV DC at ss) and its 6.5 GHz current through the decap's ESR slow the fastest bands by up to 2 %.
+   The fit found no band above to measure the band step (kb_pct_n26 nan, the model refused its file).
+   Fix in the fit: at the top band the band step is read one band down, as the logic's calibration reads
+   it. Not fixed in the circuit: at ss (125 C, the hot end) the ring can only speed up as it cools, so
+   I moves down and a hand-over goes down; the logic never steps past band 63. The margin to the top band
+   at ss is thin and stands in the margins table.
+
+Runs (schematic; the machine at a load of 8 to 12 on 8 cores, so every wall time runs long):
+
+| run | figures | wall / CPU |
+|---|---|---|
+| loop tt (build/h1/loop_tt) | code error 1 LSB (settling 1, cycles 0), settled in 30 cycles, reference spur -67.91 dBc, spur at any offset -57.65 dBc at 24.94 MHz (the cycles run's first bin), power 9.117 mW (8.78 before, without the logic's load), step error 5.53 %, f_out 6.4994 GHz, 989 devices (settling deck 728) | 50.5 / 71.3 min (settling 38.1, cycles 31.2) |
+| dco tt (build/h1/dco_tt) | pushing 16.32 MHz/mV at 6.5 GHz (251 %/V), 10.26 at 4.0 GHz | 23.3 / 22.5 min |
+| dco ss (build/h1/dco_ss) | 15.03 / 10.16 MHz/mV | 21.3 / 19.2 min |
+| dco ff (build/h1/dco_ff) | 15.23 / 9.71 MHz/mV | 21.9 / 21.7 min |
+
+The network costs about 3 % of the settling deck's CPU (87.7 s against 85.0 s on a side-by-side test);
+the long walls are the machine's load. The loop at ss with the network was not run by this part (CI
+runs it).
+
+6. **At ss the loop bench found the whole deck more than the proportional span from 6.5 GHz at its
+   preset** (margins run loop_ss with doubled wires: 33.3 P codes; the sweep's deck and the whole deck
+   differ at ss by more than at tt, where the sweep missed by -0.58 MHz). Fix in the bench: when the
+   pre-run misses by more than 14 P codes, I moves by the miss over the integral step at the operating
+   code and the whole deck is held there once more (prerun_i). At ss with nominal wires the bench took
+   that path (run build/lead/loop_ss). Cause of the gap not isolated (candidates: the code buffers' high
+   level on VDDD against the DCO's pmos switches on VDDA at 125 C, the loads that differ between the two
+   decks).
+
+Runs after the parts were joined (schematic; `signoff sim`, 21 Dec, machine at a load of 9 to 13):
+- loop ss (build/lead/loop_ss): code error 1 LSB (settling 1, cycles 1), settled in 29 cycles, reference
+  spur -64.28 dBc, spur at any offset -31.91 dBc at 24.92 MHz (the cycles run's first bin: the held
+  window's wander, see pending spur_any_window), settling run -44.28 dBc at 7.81 MHz, rails' ripple at
+  f_ref 0.0002 mV (VDDA) and 0.304 mV (VDDD), 2.94 and 1.17 mV peak to peak, power 5.894 mW, step error
+  5.31 %, f_out 6.4984 GHz; 61.8 minutes wall, 71.1 CPU minutes.
+- model ss and ff (build/lead/model_ss, model_ff; the fit with the network): bw 5.04 / 5.11 MHz at ss,
+  cold start 3.82 us at ss and 4.29 us at ff, rj_ps 1.040 at ss and 0.487 at ff (estimate); the loop
+  equation's check at ss reads -7.29 % in bandwidth (2.6 % before the network); 7.5 and 7.9 minutes.

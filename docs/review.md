@@ -17,19 +17,19 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R8 band hand-over not hitless | hand-over at I = 112 and 16 with hysteresis, LOCK held, the residual corrected from the error's slope, a step per direction (rtl/seq.sv); the logic bench's temperature ramp; the carry run on transistors (R20) | built in the logic: 11 hand-overs each way at ff, 4 up and 3 down at tt, 1 at ss, LOCK never low, max error 12 LSB (logic bench); on transistors a band step still kicks the ring by 2.1 to 4.6 LSB (R20, pending band_switch_kick) |
 | R9 circuit fault that must move a model row | fault band_top_bit_complement (tests/faults/): the band bank's top bit through an inverter in spice/dco.sp, failing cold_start | built: with the patch the model bench's cold start reads 12 us (its run's length) at tt and ss (by hand, a patched copy); caught at every corner by CI's faults check (commit 0f58695: 2 of 2 faults) |
 | R10 lesser findings (forced drift, gain writes while locked, Gray count) | the integrator holds s; the DIVR count crosses to REFB in Gray code; the logic bench's gains case (no jump) and the calibration's forced drift | built; gains case passes at ss and ff (logic bench) |
-| R11 CI time of the mismatch bench | tdc_mismatch bench by tap crossings of one edge | not built yet (pending) |
+| R11 CI time of the mismatch bench | bench tdc_mismatch (benches/tdc_mismatch.py): ten fixed draws of 12 mV delvtrand on every TDC device, per instance; per draw the tap crossings of one REF edge with the flops attached and clocked, each flop's decision from short scans, and the clock arrivals, summed; `make tdc-ramp-seed` checks the sum against the full ramp on one draw; fault saff_swapped_inputs | built; tdc_dnl missed at every corner: 0.99 / 0.90 / 1.07 LSB at tt / ss / ff (runs build/h2/C, schematic), the flops' decision spread; the bench's sum is a lower bound (its ramp check fails at tt, draw 0); wall 9 to 14.5 minutes a corner; attempt 1 at the circuit (a VM reference of its own) in the design notes (pending tdc_dnl, tdc_mismatch_ramp_agreement) |
 | R12 calibration accuracy | the model prints the calibrated loop gain's error at N = 16 and 26 | built; -2.0 to +5.9 % (model bench, CI's run of commit 0f58695), budget +-8 %; K_I/K_P quantized in steps of 0.19 at ff, N = 16 (design notes, logic failure 20) |
 | R13 the transistor loop over its time | no flops between the sense-amp flops and the logic; the loop bench prints devices, cpu_min and wall_s | built: 985 transistors in the whole deck, 724 in the settling deck; the whole loop at tt takes over an hour, so the specification's two runs serve in CI at every corner (R19); wall times in the README |
-| R14 jitter budget | the jitter budget by source | not built yet (pending) |
+| R14 jitter budget | budget/ (ISF from 30 charge kicks against an unkicked run, .noise at 24 bias points of the cycle, TDC and proportional-bank quantization, refbuf/divider/retime edges, shaped by the sampled closed loop at the calibrated G) in the model bench at every corner; its tests on known spectra (`make test-budget`, in CI) | built; rj_ps 0.70 / 1.04 / 0.49 ps at tt / ss / ff (estimate: model from schematic sensitivities and device noise; runs build/h3/final_tt, build/lead/model_ss, build/lead/model_ff), against 5 and the 3.5 stretch; `make test-budget` 19 tests pass; docs/phase_noise_by_source.png at ss |
 | R15 the loop bench read the loop from its second update | cycle 0 is the first filter update (the third REFB edge after GO, the logic's warm start); the bench fails unless the first update reads the aimed step within 1 LSB, checks the count (N DCO periods each held cycle) and prints the output frequency | built: first update read 12 at tt and ss, count 26 in every held cycle, f_out 6.49898 / 6.49828 GHz (CI's run of commit 0f58695); the model's step case counts the same way (design notes, model failure 2) |
 | R16 gains set from steps at a bank's end | the dco bench prints kp and ki at the 6.5 and 4.0 GHz operating codes; the loop bench measures them at its own codes and writes the gains calibration would set; the logic's defaults follow tt's | built: dco bench at tt 0.906 / 6.315 MHz (6.5 GHz, band 47, I 65) and 0.366 / 2.641 MHz (4.0 GHz), at ss 1.402 / 8.790, at ff 0.511 / 3.734 (runs signoff sim dco, 20 Dec); calibration sets the gains per corner |
-| R17 the reference spur on an ideal shared supply | the supply network of architecture section 2 in spice/adpll.sp; the dco bench's supply pushing | not built yet: every loop deck still hangs on one ideal source (pending, margins issue) |
+| R17 the reference spur on an ideal shared supply | the supply network of architecture section 2 in spice/adpll.sp (the DCO and outbuf on VDDA, the rest and the logic's REFB-edge load on VDDD, each with package, grid and damped decoupling), in every loop deck; the dco bench's supply pushing at the 6.5 and 4.0 GHz codes; the margins table | built; reference spur with the network -67.91 dBc at tt (run build/h1/loop_tt) and -64.28 dBc at ss (run build/lead/loop_ss), schematic; pushing 16.3 / 15.0 / 15.2 MHz/mV at the 6.5 GHz code at tt / ss / ff (runs build/h1/dco_C); at ff the loop bench stops (pending); the shared ground is not modelled (pending supply_ground_network); margins table docs/margins.md |
 | R18 the loop deck lacks the TDC's numerical fix at ff | reltol 2e-3 and rshunt 1e10 in every closed-loop deck (not in the sweep) | built; at ff the closed loop's runs still stop on "timestep too small" (four attempts in docs/design-notes.md; pending) |
 | R19 CI time | the specification's two runs at every corner in CI; the whole transistor loop as `make` and `make loop-full` | built; CI's run of commit 0f58695 took 39.7 minutes on 8 cores with the model, logic bench and both faults; each bench's wall time and CPU minutes in the README; the whole loop at tt 63.9 min (run loop_tt) |
 | R20 band bits switching at different times | each code buffer sized to its bit's load (spice/adpll.sp, cells/codebuf.sch); the carry run `make carry` stepping the band across 31/32 and 47/48 in the running whole deck (codes from real-edged sources) | built: band bits within 1.6 ps of each other at every corner (100 to 233 ps before); the hit across a carry 2.1 to 4.6 LSB sized, 2.1 to 23.8 one size (runs carry_*, tt); the residual is the band bank's own switching (pending band_switch_kick) |
 | R21 the two-run form's settling run saving little | oscillator, divider and retime as one event-driven model (XSPICE d_osc, d_fdiv, d_dff) fitted at the corner; tests/cases/evt_blocks_check.sp against the model's equation (`make test-evt`) | built: 724 devices left (refbuf, TDC, code buffers) at a 3 ps maximum step (larger steps stop on "timestep too small", design notes), about 5.3 s a simulated ns against 20 for the whole deck |
-| R22 output duty at ss | a duty row of the project's own at every corner | not built yet (pending, margins issue) |
-| R23 lock at tt with no margin | gains from calibration at the operating code (R16); the held window's error and margin in the README | built: held error 1 LSB against 2 at tt and ss in both runs (CI's run of commit 0f58695) and in the whole transistor loop at tt (run loop_tt); the largest spur at any offset is not printed yet (pending spur_any_offset, issue 7) |
+| R22 output duty at ss | the project's row output_duty (div.clkout_duty_pct, 45 to 55 %) at the 6.5 and 4.0 GHz operating codes of the real DCO into the spine's input; the output buffer's last two stages skewed | built; CLKOUT 50.27 / 49.26 % at tt, 51.07 / 49.16 % at ss, 50.09 / 49.43 % at ff at 6.5 / 4.0 GHz (runs build/h4/*, schematic); with doubled wires 50.32 / 49.32, 51.35 / 49.37, 50.21 / 49.48 % (docs/margins.md) |
+| R23 lock at tt with no margin | gains from calibration at the operating code (R16); the held window's error and margin in the README | built: held error 1 LSB against 2 at tt and ss in both runs (CI's run of commit 0f58695) and in the whole transistor loop at tt (run loop_tt); the loop bench prints the largest spur at any offset up to f_ref/2 with its offset: -57.65 dBc at 24.9 MHz at tt (run build/h1/loop_tt) and -31.91 dBc at 24.9 MHz at ss (run build/lead/loop_ss), both the first bin of the transistor cycles' ten held cycles, which holds the held window's slow phase wander (a 10-cycle window can't tell a tone there from the wander); the settling run's codes at ss -44.28 dBc at 7.8 MHz; with doubled wires at tt -35.28 dBc at 7.8 MHz (docs/margins.md) |
 | case 1 DIV sampled on its edge at an untested N | DIV is the first cell's modulus output; the div bench's setup and hold margins at N = 16, 22, 26 (rows retime_setup_margin, retime_hold_margin) | built; met at every corner in CI |
 | case 2 the band step aliases when measured by CAL drift | the calibration measures the band step differentially (BAND + 1 with I lowered by the step in use); the hand-over tested both ways at N = 26 by the logic bench's temperature ramp | built: KB_I 24 to 68 read at every corner without aliasing (model); ramp passes at tt, ss, ff (at ss one direction is reachable: a leg moves I by 61 codes, 71 lie between a landing and the other threshold) |
 | case 3 REF's falling edge in the line reads as late | the decoder's rule (the last saturated direction for a falling-edge word), the stale-word rule, no hand-over in acquisition; cold start over eight start phases at both N in the model bench, 64 phases by hand | built: worst of 384 cold starts 3.14 us before round 3 of the logic, 4.12 us after it (eight phases, ff, N = 16); design notes, logic failure 14 |
