@@ -70,15 +70,19 @@ def _codebuf_lines():
     return out
 
 
-def deck(corner, band, i, points, raw_prefix):
-    """The .noise deck: the DCO held at each bias point in turn (alter), one .noise analysis each."""
+def deck(corner, band, i, points, raw_prefix, gmin_stepping=False):
+    """The .noise deck: the DCO held at each bias point in turn (alter), one .noise analysis each.
+    GMIN_STEPPING: leave ngspice's gmin stepping on (the slower path, taken when a held point's operating
+    point fails without it)."""
     codes = model_fit.codes(band, i, n=26)
     lines = [f"* jitter budget at {corner.name}: the DCO ring's noise current into node NA at {len(points)} "
              f"bias points of its cycle (budget/devnoise.py)",
              f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT / 'spice/dco.sp'}",
              "vdd vdd 0 {vdd}",
-             "* straight to source stepping: gmin stepping fails at every held point and costs 2 s each",
-             ".options gminsteps=0",
+             *(["* gmin stepping left on: a held point's operating point failed without it (run again)"]
+               if gmin_stepping else
+               ["* straight to source stepping: gmin stepping fails at every held point and costs 2 s each",
+                ".options gminsteps=0"]),
              "* the codes' levels through 1 kohm (a logic output's source impedance) into the code buffers"]
     for name, width in (("b", 6), ("i", 7), ("p", 5)):
         for k in range(width):
@@ -129,7 +133,18 @@ def read_point(path):
 def run(corner, band, i, points, tag="ring_noise"):
     """Run the deck; return {x: [...], s_white: [...] (A^2/Hz), k_flicker: {device: [...]} (A^2),
     s_1mhz: [...] (A^2/Hz, the total at 1 MHz), devices: n, wall_s}."""
-    text, wall = corner.run(deck(corner, band, i, points, tag), tag)
+    try:
+        text, wall = corner.run(deck(corner, band, i, points, tag), tag)
+    except SimError as err:
+        # A held point whose operating point fails without gmin stepping (seen at ff with the band bank's
+        # top bit complemented: one point of 24 lost, "timestep too small" in the transient op) gets the
+        # whole deck again with gmin stepping on: slower (about 90 s against 12 at ff), every point solved.
+        if not re.search(r"timestep too small|operating point", str(err), re.I):
+            raise
+        print(f"jitter budget: {tag} at {corner.name}: a held point's operating point failed ({err}); "
+              "the deck again with gmin stepping", flush=True)
+        text, wall2 = corner.run(deck(corner, band, i, points, tag, gmin_stepping=True), tag)
+        wall = wall2
     if "SPARSE" not in text:
         raise SimError(f"{tag}: the .noise deck is not on the sparse solver (the known traps of the tools "
                        "and the kit, ngspice: KLU breaks .noise)")

@@ -33,115 +33,98 @@ logic's flow and the datasheet (issue 8) come later; every row not met or not bu
 
 "Schematic": transistor netlists of the leaf cells, wire loads of 0.15 fF a net, nothing extracted (no
 analog block is drawn on this kit). "Model": the real-number SystemVerilog block models around the
-shipped RTL, with block parameters fitted at the corner to short schematic block decks. No jitter figure
-is given: ngspice's devices are silent in transient, and the jitter budget (an estimate from
-sensitivities and device noise) is not built yet; the spurs below are deterministic figures of noiseless
-runs. Every figure in the table is from CI's sign-off run of commit 0f58695 (20 Dec, a clean clone with an
-empty HOME, 8 cores; below) unless the row says otherwise.
+shipped RTL, with block parameters fitted at the corner to short schematic block decks. Random jitter is
+an estimate from simulated sensitivities and device noise (the jitter budget, `budget/`): ngspice's
+devices are silent in transient, and no noiseless run's jitter is given as random jitter; the spurs below
+are deterministic figures of noiseless runs. Every figure in the table is from CI's sign-off run of
+commit 9383f37 (21 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
+Every loop deck carries the supply network of design review R17.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench |
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.97 % | 42.22 % | 40.08 % | schematic, dco bench |
+| DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.25 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
 | tdc_step: mean TDC step | <= 14 ps | 7.524 ps | 10.513 ps | 5.669 ps | schematic, tdc bench |
 | tdc_range: span before saturation | >= 150 ps | 233.3 ps | 325.9 ps | 175.7 ps | schematic, tdc bench |
-| tdc_dnl: DNL under mismatch, ten seeds | <= 0.5 LSB | not built (issue 7) | - | - | pending |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.283 MHz | 5.090 MHz | 5.028 MHz | model (fitted at the corner), model bench |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.127 MHz | 4.730 MHz | 5.110 MHz | model, model bench |
-| peaking_n16 | <= 2 dB | 0.705 dB | 0.726 dB | 0.755 dB | model, model bench |
-| peaking_n26 | <= 2 dB | 0.721 dB | 0.776 dB | 0.704 dB | model, model bench |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.989 LSB (missed) | 0.901 LSB (missed) | 1.072 LSB (missed) | schematic, tdc_mismatch bench; a lower bound (its ramp check fails, pending) |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.942 MHz | 5.041 MHz | 5.121 MHz | model (fitted at the corner), model bench |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.154 MHz | 5.114 MHz | 4.960 MHz | model, model bench |
+| peaking_n16 | <= 2 dB | 0.630 dB | 0.719 dB | 0.747 dB | model, model bench |
+| peaking_n26 | <= 2 dB | 0.736 dB | 0.576 dB | 0.727 dB | model, model bench |
 | bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met | met | model, model bench |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.556 us | 3.144 us | 4.116 us | model, model bench |
-| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +3.4 / +2.2 % | +2.8 / -2.0 % | +5.9 / +2.1 % | model, model bench |
-| random_jitter (estimate) | <= 5 ps | not built (issue 7) | - | - | pending |
-| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 1 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
-| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | not measured: the transistor runs stop on "timestep too small" (pending; four attempts recorded, best figure of attempt 4 in `signoff/pending`) | schematic, loop bench (the two runs) |
-| reference_spur at 6.5 GHz in lock | <= -32 dBc | -64.54 dBc | -64.07 dBc | not measured (pending) | schematic, transistor cycles, ideal supply |
-| power: supply power in lock at 6.5 GHz | <= 32 mW | 8.781 mW | (5.565 mW) | - | schematic, transistor cycles' held window |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.70 % | 3.44 % | not measured (pending) | model against schematic, loop bench |
-| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (32 cases) | - | - | RTL around the model, logic bench |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.699 ps | 1.040 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise) |
+| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.530 / 0.374 / 0.069 ps | 0.323 / 0.737 / 0.649 / 0.115 ps | 0.183 / 0.396 / 0.212 / 0.043 ps | the same |
+| free-running DCO L(1 MHz), 1/f^3 corner (estimate) | plan <= -84 dBc/Hz, <= 1 MHz | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | the same |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.664 us | 3.816 us | 4.288 us | model, model bench |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | -3.6 / +3.4 % | +2.3 / +1.6 % | +3.7 / +2.7 % | model, model bench |
+| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 30; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | not measured: the settling run stops on "timestep too small" (pending; five attempts recorded) | schematic, loop bench (the two runs) |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -67.91 dBc | -64.28 dBc | not measured (pending) | schematic, transistor cycles |
+| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -57.65 dBc at 24.9 MHz | -31.91 dBc at 24.9 MHz | - | schematic, transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window); settling run's codes -48.7 (a bound: no code moved) and -44.28 dBc at 7.8 MHz |
+| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0003 / 0.367 mV (3.83 / 1.43 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.17) | - | schematic, transistor cycles |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.117 mW (the logic's stated load 0.49 mW of it) | (5.894 mW) | - | schematic, transistor cycles' held window |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.53 % | 5.31 % | not measured (pending) | model against schematic, loop bench |
+| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
 | setup_slack, hold_slack, route_violations | see limits | not built (issue 8) | - | - | pending |
-| retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.5 ps | schematic, div bench, N = 16, 22, 26 |
+| retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
-| loop deck size (design review R13) | plan: about 1100 | 985 transistors in the whole deck, 724 in the settling deck | - | - | counted by the loop bench |
+| output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
+| loop deck size (design review R13) | plan: about 1100 | 989 transistors in the whole deck (the logic's load 4), 728 in the settling deck | - | - | counted by the loop bench |
 
-The operating codes (dco bench, R16): 6.5 GHz at band 47, I 65 at tt (kp 0.906, ki 6.315 MHz), band 62,
-I 71 at ss (1.402, 8.790), band 25, I 51 at ff (0.511, 3.734); 4.0 GHz at band 29, I 67 at tt (0.366,
-2.641), 48, 71 at ss (0.637, 4.310), 5, 69 at ff (0.234, 1.738). The loop bench's own sweep at its codes
-and the gains it writes: tt band 47, I 67, kp 0.887, ki 6.386 MHz, a 1.405, K_I/K_P 7.203, KB_I 31; ss band
-62, I 72, kp 1.387, ki 8.890 MHz, a 1.239, K_I/K_P 6.412, KB_I 25. The transistor cycles at tt and ss read
+The operating codes (dco bench, R16): 6.5 GHz at band 47, I 65 at tt (kp 0.904 MHz), band 62, I 71 at ss
+(1.394), band 25, I 51 at ff (0.512). With the supply network the loop bench's own sweep at ss put 6.5 GHz
+in band 63, the top band, and the whole deck read 29.5 MHz off its preset there, so the pre-run moved I by
+-3 and ran again (design notes, supply network failures 5 and 6). The transistor cycles at tt and ss read
 26 DCO periods between the DIVR edges in every held cycle, -11 at the reference step (aimed -12, within
-1 LSB) and a correction of the right sign; f_out 6.49898 and 6.49828 GHz over the held window.
+1 LSB) and a correction of the right sign; f_out 6.49940 and 6.49836 GHz over the held window.
+
+Margins (`make margins`, `docs/margins.md`, every wire load doubled, schematic and model): at tt the DCO's
+top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the
+bandwidth moves under 4 %, the spur and code error hold and the power rises 4 %; at ss the tdc bench reads
+thermometer faults and the loop stopped at its preset; at ff the model bench's noise deck and the loop
+stopped (pending margins_doubled_wire). Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner,
+run build/lead/model_ss; `make jitter-plot`).
 
 The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 80 to 100
-CPU minutes a corner, over the specification's 30: design review R19). Both start from the bench's own
-DCO sweep in the loop's deck and a pre-run of the whole deck held in its preset; REF is placed with the
-sense-amp flops' aperture measured at the corner. The logic is the shipped one in its warm start (the
-registers written through its port, CTRL = EN, PRESET, GAIN_OVR), with the gains that its calibration
-would set from the bench's own measurements (a = G / (k_P P_T), b = a G / 8, K_I/K_P and the band step in
-I codes from the steps at the operating codes):
-
-- **settle** (the settling run): the reference buffer, the TDC and the code buffers as transistors (724
-  devices); the oscillator, divider and retime flop as one event-driven model (`model/evt_blocks.sp`)
-  fitted at the corner; from a phase step of 12 TDC steps at the first update until the error has stayed
-  within 2 LSB for 16 cycles, then 32 held cycles;
-- **cycles**: the whole transistor deck (985 devices) started in lock, ten held cycles (26 DCO periods
-  between the DIVR edges in each), then REF's edges 12 TDC steps later for ten more; the DIVR-to-REF
-  edge-time error of each update against the model's step case from the same codes and gains
-  (model_agreement, step_err_pct: the largest gap while the model's error exceeds 2 LSB, as a share of
-  the step).
-
-The whole transistor loop (`make`, run loop_tt, tt, schematic, every block transistors, the shipped logic
-of commit 0a46565 in a clone, 20 Dec; the logic's later changes act only in acquisition, calibration and
-hand-overs, none of which this warm-start run reaches): REF placed for 12 TDC steps at the first update
-read 12 there, the error settled (16 quiet cycles) in 31 cycles and held within 1 LSB over 32 held cycles
-(margin 1 LSB to the row's 2): code_err_lsb 1, spur -83.93 dBc, 8.782 mW, 6.50025 GHz at CLKOUT over the
-held window; P came down from 27 to 12 with I held at 67; 63.9 minutes, 63.2 CPU minutes. Plot:
+CPU minutes a corner, over the specification's 30: design review R19): the settling run (refbuf, TDC and
+code buffers as transistors, 728 devices; the oscillator, divider and retime flop event-driven, fitted at
+the corner; from a phase step of 12 TDC steps to 32 held cycles) and the whole transistor deck (989
+devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps, compared with
+the model's step case (model_agreement). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
+the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
 `docs/lock_transient_tt.png`.
-
-The model (`benches/model.py`): bandwidth and peaking after the model's own calibration, from REF phase
-modulated by sines (0.5 to 15 MHz, 4 TDC steps, with 1 TDC step rms of reference jitter as a dither);
-cold start as the worst of N = 16 and 26 and eight start phases across the reference period, from the
-CTRL = EN write to the first of 16 updates within 2 LSB. The logic bench (`benches/logic.py`): 16 cases at
-the fitted ss and ff block parameters (`tests/cases/model_params_ss.txt`, `_ff.txt`, each naming its run):
-cold start at N = 16, 20, 26, a calibration that can't succeed, gains written while locked, NSEL out of
-range, the reference stopping and coming back, a temperature ramp of -40 to 125 C and back through band
-hand-overs, Q changing at REFB's edge in acquisition, and on every update the dual path's invariant and
-the filter's equations; the reset test in Icarus. By hand at tt, ss and ff together (run
-build/lead/logicbench_all, 20 Dec): 48 cases, failures 0, reset_unknowns 0.
-
-Design review R20, the code buffers (`make carry`, schematic, runs carry_* of 20 Dec): the band bits now
-switch within 1.6 ps of each other at every corner (100 to 233 ps with one size); a band step across a
-carry still moves the phase by 2.1 to 4.6 TDC steps at tt (one size: up to 23.8), from the band bank's own
-switched capacitors (pending band_switch_kick).
 
 ### CI and bench wall times
 
-CI's run of commit 0f58695 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
-shared folder beside it, 20 Dec, 8 cores, no other work on the machine): green, 39.7 minutes in all; the
-RTL test 127833 passed, 0 failed; the co-simulation smoke run passed; the event model's check 10 passed,
-0 failed; the model blocks' check 24 passed, 0 failed; `signoff run` SIGNOFF OPEN, every item not met in
-`signoff/pending` (spec: 16 of 24 items passed, 34.3 minutes; faults: 2 of 2 caught, 3.8 minutes; lock:
-passed).
+CI's run of commit 9383f37 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 21 Dec, 8 cores, no other work on the machine) was NOT green: it ended SIGNOFF FAIL
+(exit 2) after 70.0 minutes, over the 60-minute budget. The RTL test 127833 passed, 0 failed; the
+co-simulation smoke run passed; the event model's check 10 passed; the model blocks' check 24 passed; the
+jitter budget's tests 19 passed; `signoff run`: lock passed; spec OPEN, 18 of 25 items passed, every
+failing item in `signoff/pending` (59.7 minutes); faults FAIL, 1 of 2 (8.1 minutes): the band fault's
+model bench at ff stopped in the jitter budget's noise deck (one of 24 held bias points lost its operating
+point with the faulty band codes), so cold_start gave no value there instead of failing; at tt and ss the
+fault read 12 us, caught. The commit after it retries that deck with gmin stepping (the failing deck of
+that run solved all 24 points that way by hand, 91 s); not run through CI.
 
 | bench | wall time a corner (CI's run) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (the two runs and the model's step case) | 27.4 min at tt, 27.0 at ss; about 15 at ff (stops) | 43.1 at tt, 41.8 at ss (the bench's own count) | two ngspice threads side by side (settle 19.8 min, cycles 17.5 min at tt) |
-| model (block decks, fit, model runs) | 3.9 min at tt, 4.4 at ss, 3.4 at ff | about 4 (block decks, two threads) plus 0.5 to 0.7 (model runs) | the fit's decks take 3.1 to 4.2 min |
-| dco | 13 to 15 min | about the same (one thread) | with R16's second run |
-| tdc | 13 to 18 min | about the same | |
-| div | about 2 min | about the same | |
-| logic (no corners) | 1.0 min | 1.6 | the Verilator build about 26 s of it |
-| faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 3.8 min | about 13 | run after the rows |
-| whole transistor loop (`make`) | 63.9 min at tt (run loop_tt, by hand, shared machine) | 63.2 | not in CI |
+| loop (the two runs and the model's step case) | 39.3 min at tt, 41.0 at ss; 18.2 at ff (stops) | 61.5 at tt, 61.9 at ss (the bench's own count) | settle 29.5 / 29.3 min, cycles 23.3 / 22.0 min at tt / ss, side by side |
+| model (fit, jitter budget, model runs) | 5.7 min at tt, 6.3 at ss, 7.0 at ff | about 11 to 14 | the jitter budget's decks 3 to 5 CPU minutes |
+| dco | 19.9 / 17.7 / 22.0 min | about the same | with the supply pushing runs |
+| tdc | 20.6 / 24.4 / 18.7 min | about the same | |
+| tdc_mismatch | 9.2 / 10.9 / 7.3 min | about 15 to 20 (two ngspice runs at once) | first in the queue after tdc: the loops started 18 minutes in |
+| div | 4.8 / 4.7 / 5.2 min | about the same | the real DCO into the output buffer |
+| logic (no corners) | 1.7 min | 2.1 | |
+| faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 8.1 min | about 35 | run after the rows |
 
-Signoff ran eight benches at once on the 8 cores (the loop's two threads each), so the loop at tt and ss
-set CI's length; CI needs about 230 CPU minutes in all (about two hours on a machine of two cores).
-
-Not rerun in this issue: the dual-path run (`make dualpath`, `docs/dual_path_tt.png`: the first landing's
-logic and gains) and the behavioural loop (`make behav`).
+Signoff runs eight benches at once in the rows' order (dco, tdc, tdc_mismatch, model, loop, ...), so the
+loops, which set CI's length, started only when the dco and tdc benches ended (about 18 minutes in): CI
+needs about 420 CPU minutes. Bringing it under 60 minutes needs shorter dco and tdc benches or a faster
+settling run (pending ci_time).
 
 ## Commands
 

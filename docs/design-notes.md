@@ -1123,3 +1123,23 @@ Runs after the parts were joined (schematic; `signoff sim`, 21 Dec, machine at a
 - model ss and ff (build/lead/model_ss, model_ff; the fit with the network): bw 5.04 / 5.11 MHz at ss,
   cold start 3.82 us at ss and 4.29 us at ff, rj_ps 1.040 at ss and 0.487 at ff (estimate); the loop
   equation's check at ss reads -7.29 % in bandwidth (2.6 % before the network); 7.5 and 7.9 minutes.
+
+## CI's run of issue 7 (commit 9383f37, 21 Dec)
+
+`bash .ci/run` on a clean clone with an empty HOME, CI=true, the shared folder beside it, 8 cores: NOT
+green, SIGNOFF FAIL (exit 2) after 70.0 minutes (over the 60-minute budget). Lock passed; spec OPEN, 18 of
+25 items (every failing item in signoff/pending: tdc_dnl at every corner, the loop's rows at ff, the flow's
+rows); faults FAIL, 1 of 2.
+
+Failures, each with its cause and fix:
+1. **The band fault was not shown at ff.** With the band bank's top bit complemented the model bench at ff
+   stopped in the jitter budget's noise deck: at one of its 24 held bias points the operating point failed
+   without gmin stepping (source stepping failed, the transient op stopped on "timestep too small"), the
+   .noise of that point aborted, and the bench exited 1, so cold_start gave no value there instead of its
+   12 us (tt and ss read 12 us, caught). Fix (budget/devnoise.py, the commit after 9383f37): a deck whose
+   held point fails runs again with gmin stepping on; that run's failing deck, run by hand so, solved all
+   24 points in 91 s (12 s without). Not run through CI.
+2. **CI over 60 minutes.** The rows' order puts dco, tdc and tdc_mismatch first; the loops start when the
+   dco and tdc benches end (about 18 minutes in) and take 39 to 41 minutes at tt and ss (with the supply
+   network: 29 minutes of settling run), then the faults 8 minutes. Not fixed (pending ci_time): shorter
+   dco and tdc benches or a faster settling run would bring it under.
