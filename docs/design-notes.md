@@ -1138,7 +1138,12 @@ Failures, each with its cause and fix:
    .noise of that point aborted, and the bench exited 1, so cold_start gave no value there instead of its
    12 us (tt and ss read 12 us, caught). Fix (budget/devnoise.py, the commit after 9383f37): a deck whose
    held point fails runs again with gmin stepping on; that run's failing deck, run by hand so, solved all
-   24 points in 91 s (12 s without). Not run through CI.
+   24 points in 91 s (12 s without). The retry's line first echoed the simulator's message, whose error
+   word signoff reads as a failed run; it now names the deck's log instead. With both, the patched model
+   bench at ff ran through (by hand on a patched copy of 9383f37, 7.4 minutes) and read cold_start 4.12 us,
+   met: at ff the band fault no longer moves the row (it did in CI's run of commit 0f58695, 12 us), so
+   the faults check stays failed there (pending adpll:faults:band_top_bit_complement); cause not yet found
+   (at ff 6.5 GHz sits at band 25, below the complemented bit's half). Not run through CI.
 2. **CI over 60 minutes.** The rows' order puts dco, tdc and tdc_mismatch first; the loops start when the
    dco and tdc benches end (about 18 minutes in) and take 39 to 41 minutes at tt and ss (with the supply
    network: 29 minutes of settling run), then the faults 8 minutes. Not fixed (pending ci_time): shorter

@@ -25,7 +25,7 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R16 gains set from steps at a bank's end | the dco bench prints kp and ki at the 6.5 and 4.0 GHz operating codes; the loop bench measures them at its own codes and writes the gains calibration would set; the logic's defaults follow tt's | built: dco bench at tt 0.906 / 6.315 MHz (6.5 GHz, band 47, I 65) and 0.366 / 2.641 MHz (4.0 GHz), at ss 1.402 / 8.790, at ff 0.511 / 3.734 (runs signoff sim dco, 20 Dec); calibration sets the gains per corner |
 | R17 the reference spur on an ideal shared supply | the supply network of architecture section 2 in spice/adpll.sp (the DCO and outbuf on VDDA, the rest and the logic's REFB-edge load on VDDD, each with package, grid and damped decoupling), in every loop deck; the dco bench's supply pushing at the 6.5 and 4.0 GHz codes; the margins table | built; reference spur with the network -67.91 dBc at tt (run build/h1/loop_tt) and -64.28 dBc at ss (run build/lead/loop_ss), schematic; pushing 16.3 / 15.0 / 15.2 MHz/mV at the 6.5 GHz code at tt / ss / ff (runs build/h1/dco_C); at ff the loop bench stops (pending); the shared ground is not modelled (pending supply_ground_network); margins table docs/margins.md |
 | R18 the loop deck lacks the TDC's numerical fix at ff | reltol 2e-3 and rshunt 1e10 in every closed-loop deck (not in the sweep) | built; at ff the closed loop's runs still stop on "timestep too small" (four attempts in docs/design-notes.md; pending) |
-| R19 CI time | the specification's two runs at every corner in CI; the whole transistor loop as `make` and `make loop-full` | built; CI's run of commit 0f58695 took 39.7 minutes on 8 cores with the model, logic bench and both faults; each bench's wall time and CPU minutes in the README; the whole loop at tt 63.9 min (run loop_tt) |
+| R19 CI time | the specification's two runs at every corner in CI; the whole transistor loop as `make` and `make loop-full` | built; CI's run of commit 0f58695 took 39.7 minutes on 8 cores with the model, logic bench and both faults; each bench's wall time and CPU minutes in the README; the whole loop at tt 63.9 min (run loop_tt); CI's run of commit 9383f37 (issue 7, with the supply network, tdc_mismatch and the jitter budget) took 70.0 minutes, over 60 (pending ci_time) |
 | R20 band bits switching at different times | each code buffer sized to its bit's load (spice/adpll.sp, cells/codebuf.sch); the carry run `make carry` stepping the band across 31/32 and 47/48 in the running whole deck (codes from real-edged sources) | built: band bits within 1.6 ps of each other at every corner (100 to 233 ps before); the hit across a carry 2.1 to 4.6 LSB sized, 2.1 to 23.8 one size (runs carry_*, tt); the residual is the band bank's own switching (pending band_switch_kick) |
 | R21 the two-run form's settling run saving little | oscillator, divider and retime as one event-driven model (XSPICE d_osc, d_fdiv, d_dff) fitted at the corner; tests/cases/evt_blocks_check.sp against the model's equation (`make test-evt`) | built: 724 devices left (refbuf, TDC, code buffers) at a 3 ps maximum step (larger steps stop on "timestep too small", design notes), about 5.3 s a simulated ns against 20 for the whole deck |
 | R22 output duty at ss | the project's row output_duty (div.clkout_duty_pct, 45 to 55 %) at the 6.5 and 4.0 GHz operating codes of the real DCO into the spine's input; the output buffer's last two stages skewed | built; CLKOUT 50.27 / 49.26 % at tt, 51.07 / 49.16 % at ss, 50.09 / 49.43 % at ff at 6.5 / 4.0 GHz (runs build/h4/*, schematic); with doubled wires 50.32 / 49.32, 51.35 / 49.37, 50.21 / 49.48 % (docs/margins.md) |
