@@ -1141,9 +1141,16 @@ Failures, each with its cause and fix:
    24 points in 91 s (12 s without). The retry's line first echoed the simulator's message, whose error
    word signoff reads as a failed run; it now names the deck's log instead. With both, the patched model
    bench at ff ran through (by hand on a patched copy of 9383f37, 7.4 minutes) and read cold_start 4.12 us,
-   met: at ff the band fault no longer moves the row (it did in CI's run of commit 0f58695, 12 us), so
-   the faults check stays failed there (pending adpll:faults:band_top_bit_complement); cause not yet found
-   (at ff 6.5 GHz sits at band 25, below the complemented bit's half). Not run through CI.
+   met: at ff the band fault does not move the row. Cause (found next day, from rtl/band_search.sv and the
+   dco bench's operating bands of CI's run): the search's first trial, code 32, drives band 0 through the
+   complement, reads slow and keeps the top bit, so every later trial lands in bands 0 to 31 with the
+   code's top bit set and the search ends on the right band plus 32, which the complement maps back onto
+   the right band. At ff both targets lie below band 32 (4.0 GHz in band 5, 6.5 GHz in band 25), so the
+   loop locks as without the fault; at tt 6.5 GHz lies in band 47 and at ss both targets lie above 31, so
+   there the search stays below the target and the cold start runs out (12 us). The faults check judges
+   the row's item over its corners, so with the noise deck's retry the fault is caught (tt and ss), but
+   the architecture's "fails its row at every corner" is not met at ff: an own row in signoff/pending
+   (fault_band_top_bit_ff). The per-corner figures of the faults run of commit 0f58695 were not kept.
 2. **CI over 60 minutes.** The rows' order puts dco, tdc and tdc_mismatch first; the loops start when the
    dco and tdc benches end (about 18 minutes in) and take 39 to 41 minutes at tt and ss (with the supply
    network: 29 minutes of settling run), then the faults 8 minutes. Not fixed (pending ci_time): shorter
