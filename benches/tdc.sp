@@ -1,13 +1,19 @@
 * Bench "tdc": REF-to-DIVR time ramped through the whole line, up and back, one REF/DIVR edge pair a
-* cycle of 0.6 to 0.95 ns (1 to 1.6 GHz: each cycle is as short as the line's reset allows).
-* A transistor run costs about 8 s a nanosecond here, so the ramp is placed from a first short run:
+* cycle. A transistor run costs about 10 s (tt, ss) to 13 s (ff) a nanosecond here, so the ramp is placed
+* from a first short run:
 *  phase 1: one REF edge, DIVR after the line's end; the taps' crossings of VM give the line's first
 *           threshold (base, less the DIVR-to-flop clock delay) and its mean step (lsb); the block's
 *           supply charge over that cycle gives its power at 250 MHz;
-*  phase 2: the ramp, in units of that step: coarse (0.9 LSB) from 3 LSB before the line to past its
-*           end, fine (0.25 LSB) over thresholds 13 to 18, which hold bins 14 to 18 around lock (code
-*           16); the down ramp retraces the same points offset by half a step, so both ramps together
-*           place each threshold within half a step and their difference is the hysteresis.
+*  phase 2: the ramp, in units of that step: coarse (0.9 LSB) from 3.0 LSB before the line's base to
+*           past its end, fine (0.25 LSB) over thresholds 13 to 18, which hold bins 14 to 18 around lock
+*           (code 16); the down ramp retraces the same points offset by half a step, so both ramps
+*           together place each threshold within half a step and their difference is the hysteresis.
+* Phase 2's cycle is built around DIVR, which rises at the same time in every cycle: REF rises the
+* point's delay before it and falls tdec after it, and the next DIVR comes after REF's falling edge has
+* left the line (33 stages) and REF has been low for 60 ps or more. A cycle is 0.55 ns at tt, 0.70 at
+* ss, 0.46 at ff, whatever the point's delay, and the whole run 64, 80 and 54 ns; the first cut's REF
+* pulse ran to a fixed fall 120 ps after the longest delay and made every cycle 0.75, 0.95 and 0.62 ns
+* (runs 90, 115 and 75 ns).
 * Q is sampled at the end of each cycle (linearize), with the cycle's REF-to-DIVR time (probe dl, in
 * ps); benches/tdc_post.py turns them into thresholds, bins, step, range, DNL and hysteresis.
 * Sources: REF and DIVR each from a 20 ps edge through 1 kohm and 2 fF (a source's output) into a
@@ -22,13 +28,19 @@
 .options reltol=2e-3 rshunt=1e10
 .include spice/tdc.sp
 
-* phase-1 values (rewritten by alterparam for phase 2)
-.param t0=1n tc=1.4n toff=200p thigh=900p base=700p lsb=0
+* phase-1 values (rewritten by alterparam for phase 2): cycle tc from t0; DIVR at tdv into the cycle,
+* REF from tdv - (the point's delay) to tdv + tdec (phase 1: REF from 200 ps to 1.1 ns, DIVR at 0.9 ns)
+.param t0=1n tc=1.4n tdv=900p tdec=200p base=700p lsb=0
 * the ramp in LSB units: coarse from ua0 by cst for na points, fine from uf0 by fst for nf points,
 * coarse from uc0 by cst for nc points; then back
-* (the flops decide about 40 ps after the clock's edge crosses mid-rail, with the tap still rising:
-* threshold k sits near u = k - 2.6 at tt, k - 2.2 at ss; the fine part covers thresholds 13 to 18)
-.param ua0=-6 cst=0.9 na=19 uf0=10.6 fst=0.25 nf=21 uc0=15.85 nc=18
+* (the flops decide about 30 ps after the clock's edge crosses mid-rail, with the tap still rising:
+* with VM from tdc_vm and its 100 fF CVM (spice/tdc.sp) threshold k sits near u = k - 1.2 at tt, k - 1.1
+* at ss and ff, 1.1 to 1.5 LSB later than with the first cut's VM (k - 2.6, k - 2.2 at ss; tdc bench runs
+* /work/tdc6/build/s2/tdc_C, 21 Dec, whose fine window missed thresholds 14 to 17); the fine part covers
+* thresholds 13 to 18; the coarse ends, -3.0 and 31.45 (31.9 down), leave at least one point, 0.9 LSB,
+* beyond thresholds 0 and 31 at every corner in each ramp; the points are those of the first cut's ramp
+* (-6 to 31.15 less its two lowest and its highest), moved 1.2 LSB later with the thresholds)
+.param ua0=-3.0 cst=0.9 na=17 uf0=11.8 fst=0.25 nf=21 uc0=17.05 nc=17
 .param nup={na + nf + nc}
 .param tr=20p tdiv=150p
 
@@ -37,19 +49,21 @@ Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vss vss 0 0
 
-* ---- REF: cycle k rises at t0 + k*tc + toff, high for thigh
+* ---- REF: cycle k rises at t0 + k*tc + tdv - ddl(k) (ddl below), falls at t0 + k*tc + tdv + tdec
 .func kc(t) {floor((t - t0) / tc)}
 * (a B source like DIVR's: with a pulse source the ff run stopped at REF edges, time step too small,
 * at 3 ps and at 2 ps maximum step, with 100 ohm and with 1 kohm and 2 fF alike)
-.func xr(t) {(t - t0) - tc * kc(t) - toff}
-Brefs refs 0 v = {vdd} * (1 - u(kc(time) + 1.5) * (min(max(xr(time) / tr, 0), 1) - min(max((xr(time) - thigh) / tr, 0), 1)))
+.func xr(t) {(t - t0) - tc * kc(t) - tdv + ddl(kc(t))}
+.func xf(t) {(t - t0) - tc * kc(t) - tdv - tdec}
+Brefs refs 0 v = {vdd} * (1 - u(kc(time) + 1.5) * (min(max(xr(time) / tr, 0), 1) - min(max(xf(time) / tr, 0), 1)))
 Rref refs refg {1k*rscale}
 Nrp ref refg vdd vdd pmos_lvt l=20n nfin=4
 Nrn ref refg vss vss nmos_lvt l=20n nfin=4
 Cref ref 0 {wire*cscale}
 Crefg refg 0 {2f*cscale}
 
-* ---- DIVR: rises delta(k) after REF, high for tdiv; a 2-fin inverter (a small flop's output stage)
+* ---- DIVR: rises at t0 + k*tc + tdv, delta(k) after REF, high for tdiv; a 2-fin inverter (a small
+* flop's output stage)
 * u(x) is the unit step; segment flags of the up ramp's point j (a, f, c) and of the down ramp
 .func sf(j) {u(j - na + 0.5) - u(j - na - nf + 0.5)}
 .func sc(j) {u(j - na - nf + 0.5)}
@@ -58,7 +72,7 @@ Crefg refg 0 {2f*cscale}
 .func md(k) {u(k - nup + 0.5)}
 .func uk(k) {uu(k) * (1 - md(k)) + (uu(2 * nup - 1 - k) + hh(2 * nup - 1 - k)) * md(k)}
 .func ddl(k) {base + lsb * uk(k)}
-.func xd(t) {(t - t0) - tc * kc(t) - toff - ddl(kc(t))}
+.func xd(t) {(t - t0) - tc * kc(t) - tdv}
 Bdivs divs 0 v = {vdd} * (1 - u(kc(time) + 0.5) * (min(max(xd(time) / tr, 0), 1) - min(max((xd(time) - tdiv) / tr, 0), 1)))
 Rdiv divs divg {1k*rscale}
 Ndp divr divg vdd vdd pmos_lvt l=20n nfin=2
@@ -164,17 +178,26 @@ meas tran tx30 when v(xt.l31)=v(xt.vm) cross=1 td=$&tw
 meas tran tx31 when v(xt.l32)=v(xt.vm) cross=1 td=$&tw
 let lsbm = (tx31 - tx0) / 31
 let basem = (tx0 - txref) - (txck - txdivr)
-* ---- phase 2: the ramp around the measured line; cycle: DIVR's latest edge, 120 ps to decide,
-* then the line's reset (33 stages and 60 ps) before the next REF edge
-let dlo = basem + lsbm * (-6)
-let dhi = basem + lsbm * 31.5
-let toffv = 40p - dlo
-if toffv lt 40p
-  let toffv = 40p
+* ---- phase 2: the ramp around the measured line. DIVR at tdv into each cycle: REF's earliest rise
+* (the longest delay, dhi) 40 ps into the cycle. REF falls tdec after DIVR's rise, well after DIVR's
+* fall (tdiv): a REF edge while the flops evaluate, or just after, moves their thresholds (at tt REF
+* falling 100 ps after DIVR moved the fine thresholds by +1.9 ps, 200 ps by +0.9 ps, 250 ps by none:
+* runs hB/tdc_tt and hB/tdiag, 21 Dec 2026); tdec = 120 ps + 18 steps is what the first cut's ramp
+* gave its fine part (REF high to 120 ps after the longest delay): 254 ps at tt, 307 at ss, 221 at ff.
+* The next DIVR comes tmar = 20 ps or more after REF's falling edge has crossed the last tap (33 steps
+* after REF): the flops then read every tap low (the first cut left 100 ps there; no thermometer fault
+* at any corner with 20 ps, runs hB/tdc3_tt, _ss, _ff). REF's low time between cycles is kept at 60 ps
+* or more (40 ps before the longest delay's rise, 20 ps after the fall), which sets the cycle at every
+* corner here. Cycles: 2 x (na + nf + nc).
+let dhi = basem + lsbm * 32.0
+let tdvv = dhi + 40p
+let tdecv = 120p + 18 * lsbm
+let tmarv = 20p
+let tcv = tdecv + 33 * lsbm + tmarv
+if tcv lt tdvv + tdecv + 20p
+  let tcv = tdvv + tdecv + 20p
 end
-let thighv = dhi + 120p
-let tcv = toffv + thighv + 33 * lsbm + 60p
-let ncyc = 2 * (19 + 21 + 18)
+let ncyc = 2 * (17 + 21 + 17)
 let tstopv = 1n + ncyc * tcv
 let tstartv = 1n + tcv - 10p
 let lsbps = lsbm * 1e12
@@ -185,8 +208,8 @@ echo "ramp_base_guess_ps = $&baseps"
 echo "ramp_cycle_ps = $&tcps"
 alterparam base=$&basem
 alterparam lsb=$&lsbm
-alterparam toff=$&toffv
-alterparam thigh=$&thighv
+alterparam tdv=$&tdvv
+alterparam tdec=$&tdecv
 alterparam tc=$&tcv
 reset
 save v(dl) v(kk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)

@@ -2,12 +2,13 @@
 """Bench `tdc_mismatch`: the TDC's DNL under device mismatch, ten fixed seeds (architecture sections 3 and 6).
 
 ASAP7 ships no mismatch models, so the bench draws its own: every BSIM-CMG device of the TDC (the 33 line
-stages, the VM stage, the 32 sense-amplifier flops and both clock muxes: 640 devices) gets the instance
+stages, the VM reference, the 32 sense-amplifier flops and both clock muxes: 638 devices) gets the instance
 parameter delvtrand, drawn from a normal distribution of sigma 12 mV (the house's figure for one device,
 whatever its size). Each device has its own value, per instance and not per subcircuit definition: the
-cells saff, tdc_stage and calmux are copied from the corner's netlist as saff_mm, tdc_stage_mm and
-calmux_mm, whose every device reads `delvtrand={dv_<device>}`, and the copy of spice/tdc.sp (made from the
-file itself, so a change there is what gets measured) passes each instance its own dv_<device> values.
+cells saff, tdc_stage, tdc_vm and calmux are copied from the corner's netlist as saff_mm, tdc_stage_mm,
+tdc_vm_mm and calmux_mm, whose every device reads `delvtrand={dv_<device>}`, and the copy of spice/tdc.sp
+(made from the file itself, so a change there is what gets measured) passes each instance its own
+dv_<device> values.
 The draws: SIGNOFF_SEED (1 when unset) and the draw number i = 0..9 name ten fixed seeds; device P (its
 path in the TDC, e.g. xf9.n2) in draw i gets numpy's PCG64 seeded with (SIGNOFF_SEED, i, crc32(P)), so a
 device keeps its value whatever else the netlist holds. The reference buffer and the bench's own drivers
@@ -22,7 +23,7 @@ their wire loads), an edge run and two or three flop scans, one ngspice thread e
          line (every flop must read 1). From the edge: each tap's crossing of VM, c_k (from REF's
          crossing of mid-rail), the tap's slew there, s_k, and each flop's clock arrival, a_k (its clock
          pin's mid-rail crossing after DIVR's).
-  flops1, flops2 (, ...): each flop's own offset. The draw's VM stage with its 20 fF, its clock mux and
+  flops1, flops2 (, ...): each flop's own offset. The draw's VM reference with its CVM, its clock mux and
          its 32 flops, connected as in spice/tdc.sp (a flop whose instance line swaps tap and VM is run
          swapped); each flop's tap input is driven by a nominal 3 + 3-fin inverter (a line stage's second
          inverter) from an 8 ps source edge through 1 kohm and loaded by a nominal line stage (the next
@@ -60,14 +61,17 @@ runs the draw's three runs and then the full ramp of the tdc bench's kind on the
 times stepped by a quarter of the step through the whole line (two interleaved runs side by side), each
 flop's threshold bracketed between two of them, and checks the sum above against those edges.
 
-Known miss of this bench (written down, not hidden): its sum does not yet agree with the full ramp.
-`make tdc-ramp-seed` on draw 0 at tt (run build/h2/ramp_tt, 21 Dec) FAILED its check: the largest edge
-difference 4.9 ps against a tolerance of 1.5 ps; the ramp's DNL 1.25 LSB against the bench's 0.84, the
-ramp's per-flop term 1.77 times the bench's (correlation 0.956). Cause, found since (design notes, TDC
-under mismatch): in the flop scans VM has not recovered from the last precharge before the clock (0.361 V
-against the TDC's 0.342 V), and all 32 taps cross VM at once, lifting it about 10 mV during the decision,
-while in the TDC two or three do. So dnl_lsb here reads LOW: it is a lower bound of the TDC's DNL, and the
-row it feeds (tdc_dnl) is missed by it already (pending).
+Known misses of this bench (written down, not hidden): its sum does not yet agree with the full ramp.
+With the first cut's VM (a copy of the line's stage, 20 fF) `make tdc-ramp-seed` on draw 0 at tt (run
+build/h2/ramp_tt, 21 Dec) FAILED its check: the largest edge difference 4.9 ps against a tolerance of
+1.5 ps, the ramp's DNL 1.25 LSB against the bench's 0.84 (in the scans VM had not recovered from the last
+precharge, and all 32 taps crossing VM at once lift it during the decision, where two or three do in the
+TDC). With VM from tdc_vm and its CVM (spice/tdc.sp) the bench reads draw 6 at tt as 0.414 LSB when its
+own wide scan places it and 0.149 when draw 0's scan does, against the full ramp's 0.319 (runs
+/work/tdc6/build/s2/ramp_tt_d6_c100, fine_tt_d6_c100): the figure is neither a lower nor an upper bound.
+At ss the scans do not place every flop (a flop read 0 at a decision offset of 8.80 ps and 1 at 8.82 and
+10.37 ps: its decision depends on the cycles before by 2 to 3 ps in the scans' 220 ps cycles, where VM,
+now a slower node, may carry the other flops' kicks; not confirmed), so the bench exits non-zero there.
 """
 import argparse
 import os
@@ -88,7 +92,7 @@ from spicerun import ROOT, Corner, SimError, crossings, read_raw, sample  # noqa
 SIGMA_V = 0.012          # delvtrand sigma, every device (known.md: the house's 12 mV)
 NDRAWS = 10
 WORKERS = 2              # ngspice runs at once inside the bench (CI runs other benches beside it)
-CELLS = ("saff", "tdc_stage", "calmux")
+CELLS = ("saff", "tdc_stage", "tdc_vm", "calmux")
 TDC_SP = ROOT / "spice/tdc.sp"
 OPTIONS = [".options method=trap",
            "* the tdc bench's options (at ff its ramp stopped on 'timestep too small' without them)",
@@ -130,8 +134,8 @@ def subckts(text):
 
 
 def mm_cells(netlist_text):
-    """saff_mm, tdc_stage_mm, calmux_mm: the corner's cells with a delvtrand parameter on every device;
-    returns (text, {cell: [device names]})."""
+    """saff_mm, tdc_stage_mm, tdc_vm_mm, calmux_mm: the corner's cells with a delvtrand parameter on every
+    device; returns (text, {cell: [device names]})."""
     cells = subckts(netlist_text)
     text, devs = ["* cells with per-instance delvtrand (generated by benches/tdc_mismatch.py)"], {}
     for c in CELLS:
@@ -170,12 +174,12 @@ class Tdc:
                     self.inst.append((w[0].lower(), cell, dict(zip(cellports[cell], nets[:-1])), i))
         flops = [x for x in self.inst if x[1] == "saff"]
         stages = [x for x in self.inst if x[1] == "tdc_stage"]
-        vm = [x for x in stages if x[2]["IN"].upper() == x[2]["MID"].upper()]
+        vm = [x for x in self.inst if x[1] == "tdc_vm"]
         if len(vm) != 1 or len(flops) != 32:
-            raise SimError("spice/tdc.sp: expected one VM stage (input tied to its middle node) and 32 flops")
+            raise SimError("spice/tdc.sp: expected one VM reference (tdc_vm) and 32 flops")
         self.vm_inst = vm[0]
-        self.vm = vm[0][2]["IN"]
-        line_out = {x[2]["OUT"].upper() for x in stages if x is not vm[0]}
+        self.vm = vm[0][2]["VM"]
+        line_out = {x[2]["OUT"].upper() for x in stages}
         qports = [p for p in self.ports if re.fullmatch(r"Q\d+", p, re.I)]
         order = {p.upper(): int(p[1:]) for p in qports}
         self.flops = [None] * 32
@@ -292,14 +296,14 @@ def edge_deck(corner, tdc, cells_mm, tdc_text, raw):
 
 
 def flops_deck(corner, tdc, cells_mm, dv, sched, tag):
-    """The draw's VM stage, clock mux and 32 flops; flop k's tap input driven by a nominal stage whose
+    """The draw's VM reference, clock mux and 32 flops; flop k's tap input driven by a nominal stage whose
     source edge starts at the times SCHED[k] (one per cycle)."""
     ncyc = len(sched[0])
     ck_edges = [T1 + j * CYC for j in range(ncyc)]
     vi = tdc.vm_inst
     lines = head(corner, f"tdc_mismatch flop offsets ({tag}) at {corner.name}", cells_mm)
-    lines += ["* the VM stage and its decoupling, as in spice/tdc.sp",
-              f"xvm vm vm vmx vdd 0 tdc_stage_mm {params(dv[vi[0]])}"]
+    lines += ["* the VM reference and its decoupling, as in spice/tdc.sp",
+              f"xvm vm vdd 0 tdc_vm_mm {params(dv[vi[0]])}"]
     for ln in tdc.caps_vm:
         w = ln.split()
         nodes = ["vm" if x.upper() == tdc.vm.upper() else ("0" if x.upper() == "VSS" else x) for x in w[1:3]]

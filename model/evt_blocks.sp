@@ -19,6 +19,7 @@
 *   evt_ki  Hz per integral code                       evt_kp  Hz per proportional code
 *   evt_n   divide ratio                                evt_tq  s, DCO falling edge to DIVR mid-swing
 *   evt_tr  s, DIVR 10-90 % edge time                   evt_ph  DCO phase at t = 0, fraction of a period
+*   evt_ton s, the time from which f follows the codes; before it f = evt_f0 (default 0)
 * Defaults (tt): the DCO bench's final cut (6.5 GHz at band 47, I = 67.7, taken here as I = 67; kp 0.968
 * and ki 6.37 MHz) and the div bench (DIVR 30.5 ps after the DCO's falling edge); the 10 ps edge is a
 * placeholder until the retime flop's output edge into the TDC is fitted. Fit all at the run's corner.
@@ -49,6 +50,13 @@
 * at 13 GHz, 4.3 ps before the integral's, and the oscillator ran on at 13 GHz. Band steps (2.7 %) and
 * the settling run's P and I steps are far below it.
 *
+* evt_ton: the loop decks write the logic's registers on a boot clock before the loop closes (to 0.92 ns:
+* benches/loop.py) and the codes pass through their preset values and others on the way; the settling
+* decks set evt_ton = 1 ns, so that the oscillator runs at evt_f0, the frequency at the preset codes, until
+* the codes are the presets. Before it, d_osc's reading of codes that change within a half period at
+* whatever analog time point came first put a phase on DIVR that depended on the deck's time points
+* (design failure 4).
+*
 * Use: start the transient without uic, with the supply at 0 at t = 0 (a PWL from 0): d_osc never starts
 * under uic in ngspice 45, and with no supply the operating point is every node at 0, the start uic would
 * give. XSPICE's presence lowers trtol to 1 for the whole deck (ngspice says so in the log).
@@ -60,11 +68,17 @@
 *    point at the ramp's start only. Fix: the second bridge channel above marks the ramp's end.
 * 3. The oscillator stood still in a deck run with uic (DIVR stayed at 0, the TDC read nothing): d_osc
 *    does not start under uic. Fix: no uic, the supply ramped from 0 (above).
+* 4. DIVR's phase at the loop's closure moved with the deck's time points: 0.30 ps between a 3 ps and a
+*    2 ps maximum step, 0.59 ps with the settling run's pacer (tt, the settling deck's first 40 ns), so
+*    the pre-run's DIVR edges, from which REF is placed, were not the settling run's. Cause: f followed
+*    the codes from t = 0, through the boot writes. Fix: evt_ton (above); with it the two DIVRs agree
+*    within 0.001 ps. With it the loop bench's aperture run at tt reads +2.56 LSB (+2.36 before), at
+*    a flat 3 ps step as with the pacer (21 Dec).
 *
 * ngspice's names are case-blind: no inner node shares a port's name.
 .subckt osc_div_evt B0 B1 B2 B3 B4 B5 I0 I1 I2 I3 I4 I5 I6 P0 P1 P2 P3 P4 DIVR VDD VSS
 + params: evt_f0=6.5e9 evt_b0=47 evt_i0=67 evt_kb=0.027 evt_ki=6.37e6 evt_kp=0.968e6 evt_n=26
-+ evt_tq=30.5e-12 evt_tr=10e-12 evt_ph=0
++ evt_tq=30.5e-12 evt_tr=10e-12 evt_ph=0 evt_ton=0
 
 * ---- 1. codes from the bits (1 above half the supply read at the VDD port)
 Bband band_code VSS V = (v(B0,VSS) > v(VDD,VSS)/2) + 2*(v(B1,VSS) > v(VDD,VSS)/2)
@@ -76,11 +90,11 @@ Bint int_code VSS V = (v(I0,VSS) > v(VDD,VSS)/2) + 2*(v(I1,VSS) > v(VDD,VSS)/2)
 Bprop prop_code VSS V = (v(P0,VSS) > v(VDD,VSS)/2) + 2*(v(P1,VSS) > v(VDD,VSS)/2)
 + + 4*(v(P2,VSS) > v(VDD,VSS)/2) + 8*(v(P3,VSS) > v(VDD,VSS)/2) + 16*(v(P4,VSS) > v(VDD,VSS)/2)
 
-* ---- the equation, f in GHz. At t = 0 (the operating point, the supply still at 0, no code read) f is
-* evt_f0, so that d_osc places its start phase evt_ph at the operating frequency; afterwards f follows
-* the codes.
+* ---- the equation, f in GHz. Up to evt_ton (at t = 0 at least: the operating point, the supply still at
+* 0, no code read) f is evt_f0, so that d_osc places its start phase evt_ph at the operating frequency;
+* afterwards f follows the codes.
 * Floor 0.1 GHz: d_osc needs a positive frequency.
-Bf f_ghz VSS V = max(0.1, 1e-9 * (time > 0 ?
+Bf f_ghz VSS V = max(0.1, 1e-9 * (time > evt_ton ?
 + evt_f0 * pwr(1 + evt_kb, v(band_code,VSS) - evt_b0) + evt_ki * (v(int_code,VSS) - evt_i0)
 + + evt_kp * (v(prop_code,VSS) - 15) : evt_f0))
 

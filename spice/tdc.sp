@@ -12,7 +12,7 @@
 * The clock: DIVR (or REF) through calmux, whose 12-fin output drives all 32 flops on one net: the
 * smallest balanced tree, no skew between flops in the schematic; the ports REF, DIVR and DCO each
 * see one 4-fin mux branch.
-* Devices: 2 muxes x 12 + 33 stages x 4 (32 sampled, one end load) + VM 4 + 32 flops x 15 = 640.
+* Devices: 2 muxes x 12 + 33 stages x 4 (32 sampled, one end load) + VM 2 + 32 flops x 15 = 638.
 .subckt tdc REF DIVR DCO CAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS
 * ---- line input: L0 = REF (CAL = 0) or DCO (CAL = 1)
@@ -52,10 +52,19 @@ XS29 L29 M29 L30 VDD VSS tdc_stage
 XS30 L30 M30 L31 VDD VSS tdc_stage
 XS31 L31 M31 L32 VDD VSS tdc_stage
 XS32 L32 M32 L33 VDD VSS tdc_stage
-* ---- VM: the first inverter's switching threshold (input tied to output), decoupled against the
-* flops' kickback; the stage's second inverter idles at mid-rail (VMX)
-XVM VM VM VMX VDD VSS tdc_stage
-CVM VM VSS {20f*cscale}
+* ---- VM: the flops' threshold reference (tdc_vm: a 6/1-fin inverter, input tied to output, at 0.41 V
+* at tt), decoupled against the flops' kickback. An earlier cut took VM from a copy of the line's stage
+* (0.35 V): the flops' VM-side input device then decided at low overdrive, and 12 mV of delvtrand on it
+* moved the decision by 1.7 ps rms (DNL about 1 LSB under mismatch, docs/design-notes.md, TDC)
+XVM VM VDD VSS tdc_vm
+* CVM: 100 fF, five times the first cut's 20 fF. At the clock edge the 32 flops' VM-side input devices
+* pull charge out of VM (their sources fall): with 20 fF VM dipped 55 to 70 mV within 30 ps of the edge
+* (15 mV more at code 32 than at code 0), taking the VM-side device back to low overdrive; with 100 fF
+* the dip is 18 to 21 mV at tt, 23 to 27 mV at ff (3 mV from code to code), and draw 6's full ramp reads
+* 0.32 / 0.26 / 0.39 LSB at tt / ss / ff (0.50 at tt with 20 fF). 300 fF (dip 7 to 10 mV) read no better
+* at ff (0.40 LSB): what is left is the flops' own mismatch. VM before each clock edge repeats within
+* 0.3 mV from cycle to cycle in the ramp's 0.9 ns cycles (with 300 fF it still drifted 3 mV): no memory
+CVM VM VSS {100f*cscale}
 * ---- clock: CK = DIVR (CAL = 0) or REF (CAL = 1), one net to all 32 flops
 XMC DIVR REF CAL CK VDD VSS calmux
 * ---- flops: Q<k> = 1 when tap L<k+1> has risen past VM

@@ -132,7 +132,7 @@ settling run (pending ci_time).
                   # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (about 75 minutes, one ngspice thread)
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
-                  # budget's tests on known spectra, then `signoff run signoff/adpll.toml`, whole (with
+                  # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
                   # its two faults), and prints signoff/pending
 
 Both install what they need on a fresh machine (`make setup`: the Python packages numpy, scipy and

@@ -165,6 +165,53 @@ the aperture, the device counts of both decks, its CPU minutes and wall time.
     by the code buffers' designer). Cause: those decks wrote their own code-buffer lines. Fix: each takes
     its bit's sizes from spice/adpll.sp; the behavioural variants (never sign-off) drop them.
 
+#### The settling run's step control (issue 7, CI time, 21 Dec)
+
+The settling deck's transistors (refbuf, TDC, code buffers, the logic's REFB-edge load, the supply
+network) are quiet for about three of every four nanoseconds, yet the deck stepped at 3 ps throughout: in
+the kit's decks ngspice's truncation-error control never limits the step (its charge floor chgtol,
+1e-14 C, lies above the kit's node charges of 1e-17 to 1e-16 C: the loop at ff, attempt 5), so the
+maximum step was the only control, and 5 ps and above stopped on "timestep too small" at REF's edges.
+Fix (benches/loop.py, pacer_lines): the pacer, four 5 fF capacitors on nodes of their own, each on a
+source of time only (37 GHz sinusoids in four phases, 1 V), connected to nothing of the IP: their charge
+stays under chgtol, so the trapezoidal rule's error estimate on them holds the step at 2.91 ps (95 %
+under 2.98 ps) with no breakpoint and no cut of the integration order. They run in windows around REF's
+rising edge (-30 to 620 ps: the line, DIVR's edge, the flops and their precharge) and falling edge (1970
+to 2450 ps: the line's fall, REFB, the codes and the logic's load) and over the first 1.5 ns; between the
+windows the step grows to SETTLE_TMAX = 40 ps. Runs (schematic, build/hA, machine at a load of 4 to 5):
+CI's tt settling deck at a flat 3 ps 1541 s (88,524 time points); the paced deck 675 s (35,426 points),
+and its own deck at a flat 3 ps 1396 s; settle_cycles 29 and code_err_settle 1 in both, e, P and I equal
+in 60 of 61 cycles (cycle 29: 0 against -1, DIVR drifting 0.71 ps a cycle across the threshold; a flat
+3 ps against a flat 2 ps run of CI's deck differ by 3.0 ps at tap 16, the pacer against 3 ps by 0.3 to
+0.4 ps). At ss (run ss_v1) 726 s, settle_cycles 29, code_err 1, as CI's run; at ff the settling run
+still stops at REF's first edge, as in CI's run. The whole loop bench at tt (run build/hA/loop_tt,
+signoff sim): every row met, settling run 888 s, transistor cycles 1569 s, bench 2303 s, 52.2 CPU
+minutes: the cycles run is now the bench's critical path.
+
+19. **chgtol 1e-16 with a 20 ps maximum step** stopped on "timestep too small" at 4.19 ns, 61 ps into REF's
+    first edge (40 ns pieces of CI's tt deck, build/hA/x/tt). Cause: the error control still missed the
+    refbuf's switching and Newton did not recover. Not adopted.
+20. **Breakpoints every 7.5 ps in the windows, 20 ps maximum step** stopped at 4.44 ns, where tap 31 starts
+    while the flops regenerate (itl4 = 100 the same). Cause: ngspice cuts the step to a tenth after each
+    breakpoint and then doubles it, reaching 3.66 ps in first order; a gap short enough to stay under 3 ps
+    costs more steps than a flat 3 ps. Fix: the pacer.
+21. **A first pacer (10 pF, 2 V offset)** gave steps of 2.2 to 3.3 ps with 17 % of points rejected. Cause:
+    its charge lay above chgtol, so the tolerance followed it. Fix: 5 fF, no offset, four phases (steps
+    within 2 %, about 3 % rejected).
+22. **The pacer at half rate around REF's falling edge** ran the falling edge 0.83 ps a stage slower
+    (26.6 ps at tap 32) and REFB 0.47 ps late. Rejected: full rate in both windows.
+23. **DIVR's phase at closure depended on the deck's time points** (0.30 ps between a 3 ps and a 2 ps
+    step, 0.59 ps with the pacer). Cause: during the boot writes the codes pass through other values, and
+    d_osc read them at whatever analog time point came first. Fix: model/evt_blocks.sp's evt_ton (the
+    oscillator runs at evt_f0, the preset codes' frequency, until 1 ns, when the boot writes have ended);
+    the DIVR edges then agree within 0.001 ps. The aperture reads +2.56 LSB at tt with it (+2.36 before),
+    at a flat 3 ps too, so the cycles run is placed 0.2 LSB differently (step read -12, CI -11).
+
+The loop's sweep (21 Dec): decks that do not wait on each other run two at a time (the band search splits
+its span in three with two trial bands a round; I at 0 and 127; P at 0 and 30; I +-8 with the next band):
+run build/lead/sweep_tt (`--sweep-only`, tt) found band 47, I = 78, kp 0.9206 MHz, ki 6.467 MHz at the
+operating code, as CI's run of commit 9383f37, in 2.1 minutes against 4.4 (build/hA/loop_tt).
+
 The logic in the loop decks (issue 6): the shipped logic through its co-simulation wrapper
 (rtl/adpll_cosim.sv). The registers are written through the logic's port on a digital boot clock before
 REF's first edge (0.1 to 0.7 ns: no analog cost), so the warm start keeps the first landing's timing:
@@ -628,8 +675,8 @@ Design failures:
 
 ## TDC (block tdc)
 
-Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch` (leaf cells, all three already in
-`signoff/adpll.toml`'s `[library]`; no other cell is needed), `spice/tdc.sp` (the block),
+Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch`, `cells/tdc_vm.sch` (issue 7: the VM
+reference; leaf cells in `signoff/adpll.toml`'s `[library]`), `spice/tdc.sp` (the block),
 `benches/tdc.sp` and `benches/tdc_post.py` (bench "tdc").
 
 ### The block
@@ -640,8 +687,10 @@ Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch` (leaf cells, 
   (tdc_stage, two inverters each); stage k drives tap L<k+1>. Stage 32 is only the load that L32
   would see further down the line.
 - 32 sense-amplifier flops (saff): flop k compares tap L<k+1> (on INP) with VM (on INN), the switching
-  threshold of the stage's first inverter (one more tdc_stage with its input tied to its middle node,
-  20 fF decoupling against the flops' kickback). REF's rising edge reaches every flop as a rising tap,
+  reference (issue 7, the TDC under mismatch, attempts 1 and 2: tdc_vm, an inverter of 6 / 1 fins with
+  its input tied to its output, about 0.41 V at tt, above the line stage's own threshold so that the
+  flops' VM-side input decides at more overdrive, with 100 fF of decoupling against the flops' kickback;
+  the first cut took the stage's own threshold, 0.35 V, from one more tdc_stage, with 20 fF). REF's rising edge reaches every flop as a rising tap,
   so all flops sample under the same conditions and every bin is one stage delay. Q<k> = 1 means
   REF's rising edge has passed stage k when DIVR rose; Q is a thermometer, saturating at all ones
   (DIVR late) and all zeros (DIVR early).
@@ -649,7 +698,8 @@ Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch` (leaf cells, 
   drives all 32 flops on one net (the smallest balanced tree: no skew between flops in the schematic).
 - Port loads: REF, DIVR and DCO each see one 4-fin mux branch (4 + 4 fins of gate); CAL sees two select
   inverters and the enable gates.
-- Devices: 2 muxes x 12, 33 stages x 4, VM 4, 32 flops x 15: **640 transistors**, one capacitor.
+- Devices: 2 muxes x 12, 33 stages x 4, VM 2, 32 flops x 15: **638 transistors** (640 with the first
+  cut's VM), one capacitor.
   That is 40 over the 600 of the plan's budget: the second inverter per stage is what makes every flop see a
   rising tap (see failure 6).
 
@@ -776,6 +826,38 @@ Other checks (decks outside the bench, schematic, tt, 20 Dec):
   hysteresis with a falling tap on INP, none beyond the half step with a rising tap on INN; neither the
   A1/A2 precharge devices nor weaker set devices helped the falling case.
 
+#### The ramp, shorter (issue 7, CI time, 21 Dec)
+
+benches/tdc.sp's ramp cycle is now built around DIVR: DIVR rises at the same moment in every cycle, REF
+rises the point's delay before it and falls tdec = 120 ps + 18 steps after it (the timing the old ramp gave
+its fine part), the next DIVR comes at least 20 ps after REF's fall has passed the last tap, and REF stays
+low at least 60 ps; the ramp runs from -4.2 to 30.25 LSB (110 cycles, 116 before) on the same grid.
+Cycle 0.55 / 0.70 / 0.46 ns at tt / ss / ff (0.75 / 0.95 / 0.62 before); simulated time 64.3 / 80.4 /
+54.2 ns, 29 % less. Runs (schematic, build/hB/tdc3_C, against CI's run of commit 9383f37): tt every figure
+equal but inl_max_lsb 0.240 -> 0.348; ss every figure equal; ff one threshold in the neighbouring bracket
+of the ramp (step 5.669 -> 5.587 ps, range 175.72 -> 173.20 ps, bins 15 / 16 4.91 / 6.32 -> 5.61 / 5.61 ps,
+as the line's own tap crossings give them, dnl_max 0.133 -> 0.005, hysteresis -0.19 -> -0.39 ps), within
+the ramp's resolution (0.45 LSB coarse, 0.125 LSB fine). CPU 641 s against 1109 s for CI's deck at tt run
+beside it (base_tdc_tt, its codes identical to CI's).
+
+Failure: **the first shorter cycle moved every threshold about +1.9 ps** (REF falling 100 ps after DIVR;
+build/hB/tdc_tt: code16_center 96.12 -> 97.98 ps, range 233.26 -> 229.90 ps). Cause (fine-only runs,
+build/hB/tdiag): REF's fall 200 ps after DIVR still moved them 0.9 ps, 250 ps not at all; a longer cycle
+with the early fall moved them too, so the fall, not the cycle, is the cause. Fix: tdec as above.
+Found, not changed: phase 1's power window (1.15 to 3 ns) takes in REF's second rising edge at 2.6 ns, so
+power_250mhz_uw counts two line rises and one fall; kept as it was so that the figure stays comparable.
+
+The dco bench was not shortened (measured, build/hB, 21 Dec): tiered shorter windows (run dco_ss, ss, 34 %
+less simulated time) moved kp_mhz 1.453 -> 1.611, kp_max 1.248 -> 1.627, ispan_over_step_min 1.731 ->
+-3.47 (reverted): after a band step the ring nodes are unequally spaced for about 1 ns, and the ring drifts
+for long after the integral switches open (exp_ss, ss, 2.5 ns phases: +1.1 per mille at 0.3 ns, +0.4 at
+0.9 ns, +0.15 at 1.6 ns at band 62). Against those long-settled values the sweep's phases read A up to +10
+per mille (band 32, the carry), B -8 to +2.7, C within 0.7, D within 0.4: its kp, kp_max, overlap and span
+figures are good to several per cent, coarser than printed. Windows of 1.4 periods on CI's own waveforms
+moved kp_mhz 2 % and kp_max 7.4 % at ss; dropping phase D moved the operating integral codes by 2.5 to 10.5.
+Found, not changed: the dco bench's 18 code buffers are all one size (2 / 12 fins), where spice/adpll.sp
+sizes each bit (bit 5's 32 times larger): changing it would move the rows' figures.
+
 ### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
 
 The bench (benches/tdc_mismatch.py): ten fixed draws (SIGNOFF_SEED and the draw number; numpy's PCG64
@@ -837,6 +919,34 @@ Failures, each with its cause and fix:
    rerun with it. Next: a larger CVM or a lower-impedance VM on the ramp, then the tdc bench at three
    corners and the loop at tt. The ramp's quarter-LSB grid reads bins in steps of 0.25 LSB (it cannot tell
    0.3 from 0.5): a finer ramp is needed to judge.
+6. **Attempt 2 at the circuit (21 Dec, adopted): the VM reference of attempt 1 with CVM 100 fF** (20 fF
+   before). Cause aimed at: VM's dip at the decision: the 32 flops' VM-side input devices pull charge out
+   of VM as their sources fall, which takes that device back to low overdrive; with 20 fF VM dipped 55 to
+   70 mV within 30 ps of the clock edge (15 mV more at code 32 than at code 0), with 100 fF 18 to 21 mV at
+   tt, 14 to 16 at ss, 23 to 27 at ff (3 mV from code to code; runs dip_C_c*, /work/tdc6/build/s2). Draw
+   6's full ramp with three finer points inside each bracket of the bins that read 0.2 LSB or more (a
+   bin's error about 0.06 LSB): **0.319 / 0.260 / 0.386 LSB at tt / ss / ff** (runs fine_C_d6_c100; 0.50
+   at tt with 20 fF); per-flop residuals of draw 6 0.80 ps rms at tt (0.89 before). No static power (the
+   TDC's power at 250 MHz falls with attempt 1's VM generator: 27.3 / 27.1 / 32.3 uW against 36.4 / 32.2 /
+   47.2, tdc bench runs tdc_C there), the flops' aperture about 10 ps later (a fixed phase offset: the
+   tdc bench's fine window moved 1.2 LSB with it, and the loop's aperture run measures it), no memory (VM
+   before each clock edge repeats within 0.3 mV in the ramp's 0.9 ns cycles). The bench tdc_mismatch
+   (schematic, signoff sim, runs mm_C there): **dnl_lsb 0.457 at tt (draw 8, code 29) and 0.413 at ff
+   (draw 0, code 6), met; at ss the bench fails** (failure 7). tdc bench with it (runs tdc_C there): step
+   7.528 / 10.366 / 5.587 ps, range 233.35 / 321.34 / 173.19 ps, line step unchanged (7.455 / 10.416 / 5.614).
+7. **The bench's flop scans are not monotonic at ss with CVM 100 fF** (runs mm_ss, ramp_ss_d6_c100): a flop
+   read 0 at a decision offset of 8.80 ps and 1 at 8.82 and 10.37 ps, so its bracket never shrank to 1.1 ps
+   and the bench stopped (draw 0, flop 0). Likely cause (not confirmed): in the scans' 220 ps cycles VM, now
+   a slower node, carries the other flops' kicks from cycle to cycle; the TDC at 250 MHz and the ramp's
+   0.9 ns cycles do not show it. Not fixed: the scans need longer cycles or fewer flops a run (the second
+   cut's way, failure 4). tdc_dnl stays pending at ss.
+8. **Attempt 3 at the circuit: CVM 300 fF** (runs ramp_ff_d6_c300, fine_ff_d6_c300): the dip fell to 9 to 10 mV
+   at ff but draw 6 read 0.395 LSB against 0.386, flops 26 and 27 keeping their -1.1 / +1.0 ps residuals:
+   what is left is the flops' own mismatch, not VM. With 300 fF VM before the edge drifted 3 mV from cycle
+   to cycle (slow settling), at three times the capacitance. Not adopted.
+   Not tried: a lower-impedance VM generator at the same VM, VM distributed per group of flops, less
+   kickback inside the flop, a neutralising capacitor from CK to VM, a higher VM (10/1 fins) with 100 fF,
+   the ramp on draws 8 and 0 (the bench's worst at tt and ff).
 
 ## Divider, retime, reference buffer, output buffer (block "div")
 
@@ -1153,5 +1263,14 @@ Failures, each with its cause and fix:
    (fault_band_top_bit_ff). The per-corner figures of the faults run of commit 0f58695 were not kept.
 2. **CI over 60 minutes.** The rows' order puts dco, tdc and tdc_mismatch first; the loops start when the
    dco and tdc benches end (about 18 minutes in) and take 39 to 41 minutes at tt and ss (with the supply
-   network: 29 minutes of settling run), then the faults 8 minutes. Not fixed (pending ci_time): shorter
-   dco and tdc benches or a faster settling run would bring it under.
+   network: 29 minutes of settling run), then the faults 8 minutes. The whole run was CPU- and
+   order-bound: about 380 CPU minutes of bench runs on 8 cores (47 minutes at best), the loops' chain of
+   runs about 38 minutes on its own, started 18 minutes in. Fix (next day): the settling run paced (loop,
+   the settling run's step control: 675 s against 1541 s at tt), the loop's sweep two decks at a time
+   (2.1 minutes against 4.4), the tdc ramp 29 % shorter (TDC, the ramp, shorter); and the order: `make
+   test` runs `signoff run -j 15`, which starts the first fifteen runs of the rows' order at once (the
+   loops are runs 13 to 15), and the loop bench's ngspice runs take nice -10, so that the loops run at
+   nearly full speed from the start while the shorter benches share the rest (a processor-sharing
+   estimate of the schedule, from this run's CPU minutes: the rows' part 42 to 48 minutes against 60);
+   the benches' time-outs rose to 1.5 times the walls that schedule gives them (signoff/adpll.toml). The
+   dco bench was not shortened (TDC, the ramp, shorter: measured). Result: CI's run of the next landing.
