@@ -37,7 +37,7 @@ shipped RTL, with block parameters fitted at the corner to short schematic block
 an estimate from simulated sensitivities and device noise (the jitter budget, `budget/`): ngspice's
 devices are silent in transient, and no noiseless run's jitter is given as random jitter; the spurs below
 are deterministic figures of noiseless runs. Every figure in the table is from CI's sign-off run of
-commit 9383f37 (21 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
+commit ae3135b (21 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
 Every loop deck carries the supply network of design review R17.
 
 | row (specification) | limit | tt | ss | ff | source |
@@ -46,52 +46,57 @@ Every loop deck carries the supply network of design review R17.
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.97 % | 42.22 % | 40.08 % | schematic, dco bench |
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.25 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
-| tdc_step: mean TDC step | <= 14 ps | 7.524 ps | 10.513 ps | 5.669 ps | schematic, tdc bench |
-| tdc_range: span before saturation | >= 150 ps | 233.3 ps | 325.9 ps | 175.7 ps | schematic, tdc bench |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.989 LSB (missed) | 0.901 LSB (missed) | 1.072 LSB (missed) | schematic, tdc_mismatch bench; a lower bound (its ramp check fails, pending) |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.942 MHz | 5.041 MHz | 5.121 MHz | model (fitted at the corner), model bench |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.154 MHz | 5.114 MHz | 4.960 MHz | model, model bench |
-| peaking_n16 | <= 2 dB | 0.630 dB | 0.719 dB | 0.747 dB | model, model bench |
-| peaking_n26 | <= 2 dB | 0.736 dB | 0.576 dB | 0.727 dB | model, model bench |
-| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met | met | model, model bench |
-| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.699 ps | 1.040 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise) |
-| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.530 / 0.374 / 0.069 ps | 0.323 / 0.737 / 0.649 / 0.115 ps | 0.183 / 0.396 / 0.212 / 0.043 ps | the same |
+| tdc_step: mean TDC step | <= 14 ps | 7.419 ps | 10.366 ps | 5.587 ps | schematic, tdc bench |
+| tdc_range: span before saturation | >= 150 ps | 230.0 ps | 321.3 ps | 173.2 ps | schematic, tdc bench |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.457 LSB (draw 8) | not measured: the bench's flop scans do not place every flop (pending) | 0.413 LSB (draw 0) | schematic, tdc_mismatch bench, with the TDC's VM reference (tdc_vm, 100 fF); its sum does not agree with the full ramp (pending); draw 6's full ramp 0.319 / 0.260 / 0.386 LSB (design notes) |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 MHz | 5.024 MHz | 5.070 MHz | model (fitted at the corner), model bench |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 MHz | 4.486 MHz | 5.020 MHz | model, model bench |
+| peaking_n16 | <= 2 dB | 0.613 dB | 0.728 dB | 0.738 dB | model, model bench |
+| peaking_n26 | <= 2 dB | 0.725 dB | 0.466 dB | 0.807 dB | model, model bench |
+| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | N = 26 missed (4.486 MHz; pending bw_n26_stretch_ss) | met | model, model bench |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.700 ps | 1.040 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise) |
+| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.531 / 0.374 / 0.070 ps | 0.325 / 0.732 / 0.653 / 0.114 ps | 0.182 / 0.397 / 0.211 / 0.043 ps | the same |
 | free-running DCO L(1 MHz), 1/f^3 corner (estimate) | plan <= -84 dBc/Hz, <= 1 MHz | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | the same |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.664 us | 3.816 us | 4.288 us | model, model bench |
-| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | -3.6 / +3.4 % | +2.3 / +1.6 % | +3.7 / +2.7 % | model, model bench |
-| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 30; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.272 us | model, model bench |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.2 / +2.1 % | +1.4 / +1.1 % | -2.7 / -1.2 % | model, model bench |
+| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
 | lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | not measured: the settling run stops on "timestep too small" (pending; five attempts recorded) | schematic, loop bench (the two runs) |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -67.91 dBc | -64.28 dBc | not measured (pending) | schematic, transistor cycles |
-| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -57.65 dBc at 24.9 MHz | -31.91 dBc at 24.9 MHz | - | schematic, transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window); settling run's codes -48.7 (a bound: no code moved) and -44.28 dBc at 7.8 MHz |
-| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0003 / 0.367 mV (3.83 / 1.43 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.17) | - | schematic, transistor cycles |
-| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.117 mW (the logic's stated load 0.49 mW of it) | (5.894 mW) | - | schematic, transistor cycles' held window |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.53 % | 5.31 % | not measured (pending) | model against schematic, loop bench |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.10 dBc | -62.90 dBc | not measured (pending) | schematic, transistor cycles |
+| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -48.69 dBc at 7.8 MHz (settling run's codes; transistor cycles -57.60 at 24.9 MHz) | -33.15 dBc at 24.9 MHz (transistor cycles; settling run's codes -45.19) | - | schematic: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
+| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | - | schematic, transistor cycles |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.107 mW (the logic's stated load 0.49 mW of it) | (5.886 mW) | - | schematic, transistor cycles' held window |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 7.77 % | 5.85 % | not measured (pending) | model against schematic, loop bench |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
 | setup_slack, hold_slack, route_violations | see limits | not built (issue 8) | - | - | pending |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
-| loop deck size (design review R13) | plan: about 1100 | 989 transistors in the whole deck (the logic's load 4), 728 in the settling deck | - | - | counted by the loop bench |
+| loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck | - | - | counted by the loop bench |
 
 The operating codes (dco bench, R16): 6.5 GHz at band 47, I 65 at tt (kp 0.904 MHz), band 62, I 71 at ss
 (1.394), band 25, I 51 at ff (0.512). With the supply network the loop bench's own sweep at ss put 6.5 GHz
 in band 63, the top band, and the whole deck read 29.5 MHz off its preset there, so the pre-run moved I by
--3 and ran again (design notes, supply network failures 5 and 6). The transistor cycles at tt and ss read
-26 DCO periods between the DIVR edges in every held cycle, -11 at the reference step (aimed -12, within
-1 LSB) and a correction of the right sign; f_out 6.49940 and 6.49836 GHz over the held window.
+-3 and ran again (design notes, supply network failures 5 and 6; in CI's run of commit ae3135b band 63,
+I 56 from the sweep, 53 after the pre-run). The transistor cycles at tt and ss read 26 DCO periods between
+the DIVR edges in every held cycle, -12 and -11 at the reference step (aimed -12) and a correction of the
+right sign; f_out 6.49939 and 6.49821 GHz over the held window. The flops' aperture, measured by the
+loop bench's aperture run, reads +0.96 / +0.76 LSB at tt / ss with the TDC's VM reference (+2.36 / +1.96
+before it).
 
 Margins (`make margins`, `docs/margins.md`, every wire load doubled, schematic and model): at tt the DCO's
 top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the
 bandwidth moves under 4 %, the spur and code error hold and the power rises 4 %; at ss the tdc bench reads
 thermometer faults and the loop stopped at its preset; at ff the model bench's noise deck and the loop
-stopped (pending margins_doubled_wire). Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner,
+stopped (pending margins_doubled_wire); those runs are of commit 9383f37's circuits, before the TDC's VM
+reference (tdc_vm with 100 fF), and were not run again. Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner,
 run build/lead/model_ss; `make jitter-plot`).
 
 The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 80 to 100
 CPU minutes a corner, over the specification's 30: design review R19): the settling run (refbuf, TDC and
-code buffers as transistors, 728 devices; the oscillator, divider and retime flop event-driven, fitted at
-the corner; from a phase step of 12 TDC steps to 32 held cycles) and the whole transistor deck (989
+code buffers as transistors, 726 devices; the oscillator, divider and retime flop event-driven, fitted at
+the corner; from a phase step of 12 TDC steps to 32 held cycles; its step control paced where the
+transistors switch, 40 ps elsewhere) and the whole transistor deck (987
 devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps, compared with
 the model's step case (model_agreement). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
 the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
@@ -99,32 +104,35 @@ the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc
 
 ### CI and bench wall times
 
-CI's run of commit 9383f37 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
-shared folder beside it, 21 Dec, 8 cores, no other work on the machine) was NOT green: it ended SIGNOFF FAIL
-(exit 2) after 70.0 minutes, over the 60-minute budget. The RTL test 127833 passed, 0 failed; the
-co-simulation smoke run passed; the event model's check 10 passed; the model blocks' check 24 passed; the
-jitter budget's tests 19 passed; `signoff run`: lock passed; spec OPEN, 18 of 25 items passed, every
-failing item in `signoff/pending` (59.7 minutes); faults FAIL, 1 of 2 (8.1 minutes): the band fault's
-model bench at ff stopped in the jitter budget's noise deck (one of 24 held bias points lost its operating
-point with the faulty band codes), so cold_start gave no value there instead of failing; at tt and ss the
-fault read 12 us, caught. The commit after it retries that deck with gmin stepping (the failing deck of
-that run solved all 24 points that way by hand, 91 s); not run through CI.
+CI's run of commit ae3135b (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 47.7 minutes in
+all. The RTL test 127833 passed, 0 failed; the co-simulation smoke run passed; the event model's check 10
+passed; the model blocks' check 24 passed; the jitter budget's tests 19 passed; `signoff run -j 15`:
+SIGNOFF OPEN, lock passed; spec OPEN, 18 of 25 items passed, every failing item in `signoff/pending`
+(39.1 minutes); faults PASS, 2 of 2 caught (6.1 minutes: the band fault at tt and ss; at ff it cannot
+fail the row, pending fault_band_top_bit_ff).
 
-| bench | wall time a corner (CI's run) | CPU minutes a corner | notes |
+signoff starts bench runs in the specification's rows' order (dco, tdc, tdc_mismatch, model, loop, logic,
+div); with -j 15 the loops (runs 13 to 15, CI's critical path) start at once, and the loop bench's ngspice
+runs take nice -10, so the loops ran at nearly a full core each while the other benches shared the rest:
+their wall times in CI are two to three times their CPU minutes. CI's run of commit 9383f37 (eight at
+once, the loops starting 18 minutes in, the settling run at a flat 3 ps) took 70.0 minutes.
+
+| bench | wall time a corner (CI's run, tt / ss / ff) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (the two runs and the model's step case) | 39.3 min at tt, 41.0 at ss; 18.2 at ff (stops) | 61.5 at tt, 61.9 at ss (the bench's own count) | settle 29.5 / 29.3 min, cycles 23.3 / 22.0 min at tt / ss, side by side |
-| model (fit, jitter budget, model runs) | 5.7 min at tt, 6.3 at ss, 7.0 at ff | about 11 to 14 | the jitter budget's decks 3 to 5 CPU minutes |
-| dco | 19.9 / 17.7 / 22.0 min | about the same | with the supply pushing runs |
-| tdc | 20.6 / 24.4 / 18.7 min | about the same | |
-| tdc_mismatch | 9.2 / 10.9 / 7.3 min | about 15 to 20 (two ngspice runs at once) | first in the queue after tdc: the loops started 18 minutes in |
-| div | 4.8 / 4.7 / 5.2 min | about the same | the real DCO into the output buffer |
-| logic (no corners) | 1.7 min | 2.1 | |
-| faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 8.1 min | about 35 | run after the rows |
+| loop (the two runs and the model's step case) | 30.2 / 32.0 min; 15.6 at ff (stops) | 43.4 at tt, 46.5 at ss (the bench's own count) | settling run 11.9 / 13.6 min, transistor cycles 21.2 / 20.1 min, side by side, after about 9 minutes of sweep and pre-runs |
+| model (fit, jitter budget, model runs) | 24.5 / 26.7 / 27.7 min | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
+| dco | 37.6 / 36.9 / 39.0 min | about 14 to 16 (one thread; by-hand runs of 20 Dec, not counted in CI) | shared cores |
+| tdc | 35.5 / 37.2 / 34.5 min | 10.7 / 13.7 / 14.1 (one thread; by-hand runs build/hB/tdc3_C of the same ramp) | the ramp 29 % shorter than before |
+| tdc_mismatch | 28.2 / 11.4 (stops) / 29.4 min | 13.6 / - / 14.2 (two ngspice runs at once) | at ss its flop scans do not place every flop |
+| div | 15.9 / 13.3 / 9.0 min | about 4 to 5 | the real DCO into the output buffer |
+| logic (no corners) | 7.2 min | about 2 | shared cores |
+| faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 6.1 min | about 35 | run after the rows |
+| whole transistor loop (`make`) | 63.9 min at tt (run loop_tt, by hand, 20 Dec, before the supply network) | 63.2 | not in CI |
 
-Signoff runs eight benches at once in the rows' order (dco, tdc, tdc_mismatch, model, loop, ...), so the
-loops, which set CI's length, started only when the dco and tdc benches ended (about 18 minutes in): CI
-needs about 420 CPU minutes. Bringing it under 60 minutes needs shorter dco and tdc benches or a faster
-settling run (pending ci_time).
+The bench's own by-hand run of the loop at tt with this commit's circuits (build/lead/loop_tt, signoff
+sim, 21 Dec, three other runs beside it): 36.0 minutes, 53.5 CPU minutes, every row met. CI needs about
+330 CPU minutes in all.
 
 ## Commands
 

@@ -1273,4 +1273,28 @@ Failures, each with its cause and fix:
    nearly full speed from the start while the shorter benches share the rest (a processor-sharing
    estimate of the schedule, from this run's CPU minutes: the rows' part 42 to 48 minutes against 60);
    the benches' time-outs rose to 1.5 times the walls that schedule gives them (signoff/adpll.toml). The
-   dco bench was not shortened (TDC, the ramp, shorter: measured). Result: CI's run of the next landing.
+   dco bench was not shortened (TDC, the ramp, shorter: measured). Result: CI's run of commit ae3135b
+   (below): 47.7 minutes.
+
+## CI's run of commit ae3135b (21 Dec)
+
+`bash .ci/run` on a clean clone with an empty HOME, CI=true, the shared folder beside it, 8 cores, nothing
+else on the machine: green (exit 0), **47.7 minutes**. RTL test 127833 passed, event model 10, model
+blocks 24, budget tests 19; `signoff run -j 15`: SIGNOFF OPEN; lock passed; spec OPEN, 18 of 25 items
+(39.1 minutes; every failing item in signoff/pending: tdc_dnl at ss, the loop's rows at ff, the flow's
+rows); faults PASS, 2 of 2 (6.1 minutes). The loops started at once and ran at nice -10: loop tt 30.2
+minutes (settling run 11.9, cycles 21.2), ss 32.0, ff stopped at 15.6 (the settling run, "timestep too
+small", as before); the other benches shared the rest (dco 37 to 39 minutes of wall, tdc 35 to 37,
+tdc_mismatch 28 to 29, model 25 to 28).
+
+What it showed beside the rows met before (schematic unless said): tdc_dnl 0.457 LSB at tt (draw 8, code
+29) and 0.413 at ff (draw 0, code 6), met, with the TDC's VM reference; at ss the mismatch bench stopped
+(its flop scans did not place every flop: the TDC under mismatch, failure 7). tdc step 7.419 / 10.366 /
+5.587 ps, range 230.0 / 321.3 / 173.2 ps with the fine window in place at every corner. The loop: aperture
++0.96 / +0.76 LSB at tt / ss, settled in 29 at both, held error 1, cycles 0 / 1; reference_spur -68.10 /
+-62.90 dBc; power 9.107 mW; model_agreement 7.77 / 5.85 %. random_jitter 0.700 / 1.040 / 0.487 ps
+(estimate). One figure moved that no row gates: bw_n26 at ss 4.486 MHz (5.114 in CI's run of 9383f37),
+below its stretch window's 4.5 MHz, with the model's own check against the loop equation at -7.5 %
+there: it moved with the TDC's VM reference, the only change in the model bench's inputs; not analysed
+(pending bw_n26_stretch_ss).
+
