@@ -1295,6 +1295,10 @@ What it showed beside the rows met before (schematic unless said): tdc_dnl 0.457
 -62.90 dBc; power 9.107 mW; model_agreement 7.77 / 5.85 %. random_jitter 0.700 / 1.040 / 0.487 ps
 (estimate). One figure moved that no row gates: bw_n26 at ss 4.486 MHz (5.114 in CI's run of 9383f37),
 below its stretch window's 4.5 MHz, with the model's own check against the loop equation at -7.5 %
-there: it moved with the TDC's VM reference, the only change in the model bench's inputs; not analysed
-(pending bw_n26_stretch_ss).
+there. Read from the two runs' logs (model bench at ss, build/lead/model_ss of commit 9383f37's circuits
+and CI's): the fit's parameters moved by under 0.1 % but for the TDC's lock offset (-150.9 against
+-139.1 ps, the VM reference); the calibration's loop gain is the same (G 0.0992 against 0.1006) and the
+warm-start check reads -7.5 % as before (-7.3 %); the response run's cold start ended at band 63, I 62,
+P 11 against I 60, P 23: the bandwidth read follows the operating point the cold start ends on, near the
+proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss).
 
