@@ -936,10 +936,25 @@ Failures, each with its cause and fix:
    7.528 / 10.366 / 5.587 ps, range 233.35 / 321.34 / 173.19 ps, line step unchanged (7.455 / 10.416 / 5.614).
 7. **The bench's flop scans are not monotonic at ss with CVM 100 fF** (runs mm_ss, ramp_ss_d6_c100): a flop
    read 0 at a decision offset of 8.80 ps and 1 at 8.82 and 10.37 ps, so its bracket never shrank to 1.1 ps
-   and the bench stopped (draw 0, flop 0). Likely cause (not confirmed): in the scans' 220 ps cycles VM, now
-   a slower node, carries the other flops' kicks from cycle to cycle; the TDC at 250 MHz and the ramp's
-   0.9 ns cycles do not show it. Not fixed: the scans need longer cycles or fewer flops a run (the second
-   cut's way, failure 4). tdc_dnl stays pending at ss.
+   and the bench stopped (draw 0, flop 0). The first guess, VM carrying the other flops' kicks from cycle
+   to cycle, was wrong. Cause (found after CI's run of commit ae3135b, from its raw files at ss, draw 0): every
+   deck of the bench starts from uic, so VM starts at 0 V, and with 100 fF on the diode-connected tdc_vm it
+   settles with a time constant of about 0.54 ns at ss (about 0.3 ns at tt). The scans' first clock edge
+   comes at 300 ps: VM 2 ps before the edges read 221, 300, 344, ... 417 mV in the wide scan and 219, 297,
+   342 mV in every fine scan, against about 0.42 V settled, and the edge run saw VM at 315 mV at REF's
+   edge at ss (377 mV at tt). A lower VM makes a flop read 1 at a later tap, hence the non-monotonic
+   readings. So CI's figures at tt and ff (0.457 and 0.413 LSB) were also taken against an unsettled VM.
+   Fix (in a separate clone, /work/tdc7, commits b470c85, dae2888, 92a4d28, benches/tdc_mismatch.py only;
+   NOT in this landing and not run through CI): one operating-point run a draw gives VM's DC value, which
+   is VM's initial condition in every deck, and the bench prints VM before each clock edge. Runs
+   (schematic, /work/tdc7/build/hD, by hand): ss, all ten draws, dnl_lsb 0.330 (draw 8, code 29), every
+   flop placed, 383 s (run ss_ic10); tt, draws 0 to 2, 0.328 (run tt_ic; CI read 0.223 / 0.151 / 0.278 on
+   them). Left: in the scans' 220 ps cycles the flops' kicks still lift VM 3 to 6 mV above DC (8 to 10 once
+   steady), where the TDC at 250 MHz sees VM back at DC; 450 ps cycles (tt, draws 0 to 2, run
+   tt_ic_cyc450) brought that to 1 to 2.4 mV and moved the draws by about 0.1 LSB either way, near the
+   scans' own resolution (a 1.1 ps bracket is 0.15 LSB at tt). Not run: the ramp check, ff, the bench under
+   signoff. The tdc bench also starts from uic with its phase-1 REF edge at 1.2 ns: whether its VM has
+   settled there at ss (about two time constants) is not checked.
 8. **Attempt 3 at the circuit: CVM 300 fF** (runs ramp_ff_d6_c300, fine_ff_d6_c300): the dip fell to 9 to 10 mV
    at ff but draw 6 read 0.395 LSB against 0.386, flops 26 and 27 keeping their -1.1 / +1.0 ps residuals:
    what is left is the flops' own mismatch, not VM. With 300 fF VM before the edge drifted 3 mV from cycle
