@@ -48,7 +48,7 @@ Every loop deck carries the supply network of design review R17.
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.25 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
 | tdc_step: mean TDC step | <= 14 ps | 7.419 ps | 10.366 ps | 5.587 ps | schematic, tdc bench |
 | tdc_range: span before saturation | >= 150 ps | 230.0 ps | 321.3 ps | 173.2 ps | schematic, tdc bench |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.457 LSB (draw 8) | not measured: the bench's flop scans do not place every flop (pending) | 0.413 LSB (draw 0) | schematic, tdc_mismatch bench, with the TDC's VM reference (tdc_vm, 100 fF); its sum does not agree with the full ramp (pending); draw 6's full ramp 0.319 / 0.260 / 0.386 LSB (design notes) |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.457 LSB (draw 8) | not measured: the bench's flop scans do not place every flop (pending) | 0.413 LSB (draw 0) | schematic, tdc_mismatch bench, with the TDC's VM reference (tdc_vm, 100 fF); its decks start VM from 0 V and it settles in about 0.5 ns, so all three were taken against an unsettled VM (a fix not yet landed read 0.330 LSB at ss by hand: design notes, the TDC under mismatch, failure 7); its sum does not agree with the full ramp (pending); draw 6's full ramp 0.319 / 0.260 / 0.386 LSB |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 MHz | 5.024 MHz | 5.070 MHz | model (fitted at the corner), model bench |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 MHz | 4.486 MHz | 5.020 MHz | model, model bench |
 | peaking_n16 | <= 2 dB | 0.613 dB | 0.728 dB | 0.738 dB | model, model bench |
