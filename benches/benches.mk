@@ -13,15 +13,14 @@ margins: build
 	$(PYTHON) benches/margins.py --jobs $(MARGINS_JOBS) --nominal $(MARGINS_NOMINAL)
 
 # ---- tdc-ramp-seed: the mismatch bench's sum against the full ramp, one draw at tt ----
-# Draw RAMP_DRAW (of SIGNOFF_SEED, 1 when unset) of bench tdc_mismatch: the bench's own runs (edge and
-# flop scans, the scans in the TDC's own conditions: taps through the line's own stages, VM's generator
-# and the clock mux of the draw) give each flop's threshold as crossing + offset/slew - clock arrival; then
-# the full ramp of the tdc bench's kind on the same delvtrand draw (REF-to-DIVR time stepped by a quarter
-# of the step through the whole line, two interleaved runs side by side) brackets each flop's threshold.
-# Prints both per flop and per bin, and fails when an edge of the bench's sum lies further from the
-# ramp's than half the ramp's widest gap plus half the bench's own bracket (after the shift common to all
-# flops, which no DNL sees). Schematic, leaf cells netlisted from cells/; two ngspice runs at once; about
-# 20 minutes on a quiet machine (the ramp 15 of them).
+# Draw RAMP_DRAW (of SIGNOFF_SEED, 1 when unset) of bench tdc_mismatch: the bench's own runs (the edge run
+# and the flop scans) give each flop's threshold as crossing + offset/slew - clock arrival; then the full
+# ramp of the tdc bench's kind on the same delvtrand draw (REF-to-DIVR time stepped by a quarter of the step
+# through the whole line, then three more times inside each flop's bracket; two interleaved runs side by
+# side each time) brackets each flop's threshold. Prints both per flop and per bin, and fails when an edge of
+# the bench's sum lies further from the ramp's than half the ramp's widest bracket plus half the bench's
+# own bracket (after the shift common to all flops, which no DNL sees). Schematic, leaf cells netlisted from
+# cells/; two ngspice runs at once.
 RAMP_DRAW ?= 0
 RAMP_OUT ?= build/runs/tdc_ramp_seed_tt
 tdc-ramp-seed: setup netlists

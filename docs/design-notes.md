@@ -923,7 +923,7 @@ Failures, each with its cause and fix:
    before). Cause aimed at: VM's dip at the decision: the 32 flops' VM-side input devices pull charge out
    of VM as their sources fall, which takes that device back to low overdrive; with 20 fF VM dipped 55 to
    70 mV within 30 ps of the clock edge (15 mV more at code 32 than at code 0), with 100 fF 18 to 21 mV at
-   tt, 14 to 16 at ss, 23 to 27 at ff (3 mV from code to code; runs dip_C_c*, /work/tdc6/build/s2). Draw
+   tt, 14 to 16 at ss, 23 to 27 at ff (3 mV from code to code; runs dip_C_c*, in a separate clone's build/s2). Draw
    6's full ramp with three finer points inside each bracket of the bins that read 0.2 LSB or more (a
    bin's error about 0.06 LSB): **0.319 / 0.260 / 0.386 LSB at tt / ss / ff** (runs fine_C_d6_c100; 0.50
    at tt with 20 fF); per-flop residuals of draw 6 0.80 ps rms at tt (0.89 before). No static power (the
@@ -944,17 +944,9 @@ Failures, each with its cause and fix:
    342 mV in every fine scan, against about 0.42 V settled, and the edge run saw VM at 315 mV at REF's
    edge at ss (377 mV at tt). A lower VM makes a flop read 1 at a later tap, hence the non-monotonic
    readings. So CI's figures at tt and ff (0.457 and 0.413 LSB) were also taken against an unsettled VM.
-   Fix (in a separate clone, /work/tdc7, commits b470c85, dae2888, 92a4d28, benches/tdc_mismatch.py only;
-   NOT in this landing and not run through CI): one operating-point run a draw gives VM's DC value, which
-   is VM's initial condition in every deck, and the bench prints VM before each clock edge. Runs
-   (schematic, /work/tdc7/build/hD, by hand): ss, all ten draws, dnl_lsb 0.330 (draw 8, code 29), every
-   flop placed, 383 s (run ss_ic10); tt, draws 0 to 2, 0.328 (run tt_ic; CI read 0.223 / 0.151 / 0.278 on
-   them). Left: in the scans' 220 ps cycles the flops' kicks still lift VM 3 to 6 mV above DC (8 to 10 once
-   steady), where the TDC at 250 MHz sees VM back at DC; 450 ps cycles (tt, draws 0 to 2, run
-   tt_ic_cyc450) brought that to 1 to 2.4 mV and moved the draws by about 0.1 LSB either way, near the
-   scans' own resolution (a 1.1 ps bracket is 0.15 LSB at tt). Not run: the ramp check, ff, the bench under
-   signoff. The tdc bench also starts from uic with its phase-1 REF edge at 1.2 ns: whether its VM has
-   settled there at ss (about two time constants) is not checked.
+   A first fix, in a separate clone and never landed (VM's DC value as its initial condition, the rest from
+   uic), read 0.330 LSB at ss over ten draws and 0.328 at tt over draws 0 to 2 (by hand); it left VM 6 to
+   10 mV off at the first clock edges (failure 9). The fix that landed is failure 9's.
 8. **Attempt 3 at the circuit: CVM 300 fF** (runs ramp_ff_d6_c300, fine_ff_d6_c300): the dip fell to 9 to 10 mV
    at ff but draw 6 read 0.395 LSB against 0.386, flops 26 and 27 keeping their -1.1 / +1.0 ps residuals:
    what is left is the flops' own mismatch, not VM. With 300 fF VM before the edge drifted 3 mV from cycle
@@ -962,6 +954,38 @@ Failures, each with its cause and fix:
    Not tried: a lower-impedance VM generator at the same VM, VM distributed per group of flops, less
    kickback inside the flop, a neutralising capacitor from CK to VM, a higher VM (10/1 fins) with 100 fF,
    the ramp on draws 8 and 0 (the bench's worst at tt and ff).
+
+9. **VM's start in the bench's decks** (21 Dec, the fix of failure 7, landed). With VM's DC value as its
+   initial condition and the rest from uic, the flops' nodes charging from 0 V lifted VM by about 13 mV
+   within 100 ps (their input devices' drains coupling into it), 8 to 10 mV still at the scans' first
+   clock edge at ss (run build/mm/ss_d0, by hand). Fix: the flop scans start from their operating point
+   (no uic): VM there is within 0.3 mV of the reference cell's own DC value at the first clock edge at tt and ss, 0.6 mV at ff. The decks
+   with the line (the edge run and the ramp) can't: their operating point is not found at ff (-40 C) by
+   gmin stepping, source stepping, ngspice's transient op (optran, with or without a supply ramp, or
+   chgtol 1e-16), nor with nodesets on the line or the flops' latches (runs build/mm/ff_all/op_*); they
+   keep uic with VM at its DC value (one operating point of the reference cell alone a draw) and the supply
+   at its value from t = 0. VM is then 3 to 9 mV above DC at REF's edge and moves about 1 mV while the edge
+   runs down the line (0.01 ps). The bench prints VM against its DC value before every clock edge. In the
+   scans' 220 ps cycles the kicks of the 32 flops still lift VM 6 to 12 mV above DC by the last cycle (the
+   TDC at 250 MHz sees VM back at DC): a shift common to all flops; 450 ps cycles (draw 0, ss, run
+   build/mm/ss_d0_c450) left 4 mV and moved the draw's worst DNL from 0.264 to 0.289 LSB, inside the scans'
+   resolution, at 1.3 times the wall time: not adopted. Figures (schematic, `python3
+   benches/tdc_mismatch.py --corner C`, runs build/mm/C_all, by hand, the machine shared with two other
+   workers): dnl_lsb **0.418 / 0.274 / 0.396 LSB at tt / ss / ff** (worst draws 3 / 4 / 2), DNL
+   sigma 0.141 / 0.114 / 0.152 LSB, step 7.454 / 10.410 / 5.604 ps, every flop placed at every corner,
+   wall 372 / 500 / 385 s (CPU 11.7 / 15.2 / 12.3 minutes). The fault (the swapped flop XF20, patched copy, ss, draws 0 and 1, run
+   build/f_ss of that copy): 2.17 LSB, flop 20 the wrong way in both draws; it now has its [[fault]] entry.
+   The ramp check (`make tdc-ramp-seed`, draw 0 at tt, run build/mm/ramp_tt_d0, 14.5 minutes): the coarse
+   ramp's quarter-step grid (1.86 ps) read bins only in quarter steps (its DNL 0.513 LSB, resolution
+   0.25 LSB), so the check now adds a fine pass, three more times inside each flop's bracket (96 cycles;
+   widest bracket 0.51 ps). The ramp then reads 0.356 LSB against the bench's 0.247 on the same draw; the
+   bench's thresholds sit 1.72 ps from the ramp's in common, and per flop within 0.45 ps rms, 1.13 ps at
+   worst (flop 2; the four largest misses, flops 0, 1, 2 and 5, all on one side) against a tolerance of
+   0.81 ps: FAILED. The bench reads this draw 0.11 LSB low; an under-reading of that size on tt's worst
+   draw (0.418) would put it at about 0.53 LSB, over the row, so tt's margin is not shown by the ramp
+   (only draw 0 was ramped). Not examined: why the lowest flops sit on one side (the ramp's first cycles,
+   near flop 0, start from uic as the edge run does). Open in signoff/pending
+   (tdc_mismatch_ramp_agreement).
 
 ## Divider, retime, reference buffer, output buffer (block "div")
 
