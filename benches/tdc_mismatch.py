@@ -90,7 +90,7 @@ from spicerun import ROOT, Corner, SimError, crossings, read_raw, sample  # noqa
 
 SIGMA_V = 0.012          # delvtrand sigma, every device (known.md: the house's 12 mV)
 NDRAWS = 10
-WORKERS = 2              # ngspice runs at once inside the bench (CI runs other benches beside it)
+WORKERS = 3              # ngspice runs at once inside the bench: its fault reruns it at three corners at once after the rows
 CELLS = ("saff", "tdc_stage", "tdc_vm", "calmux")
 TDC_SP = ROOT / "spice/tdc.sp"
 OPTIONS = [".options method=trap",
