@@ -19,18 +19,27 @@
 * Sources: REF and DIVR each from a 20 ps edge through 1 kohm and 2 fF (a source's output) into a
 * transistor inverter of the bench (REF: 4 fins, a reference buffer; DIVR: 2 fins, a small flop's
 * output); DCO and CAL held low through 1-fin inverters; each Q carries a wire load.
-* Starts with uic: the sense-amp latches have no unique operating point (ff fails its op); the first
-* nanosecond settles them.
+* Each run starts from the block's operating point, every Q held at 0 there (.ic: the flops' hold latches
+* have no unique operating point, and without it the op leaves them half-way, Q at 0.33 V at tt). The
+* first cut started from uic, every node at 0 V: VM (tdc_vm with 100 fF, time constant about 0.3 ns at tt,
+* 0.5 ns at ss) was still 5.4 / 29.6 / 0.4 mV below its DC value at phase 1's REF edge at tt / ss / ff,
+* and 3.7 / 20.7 / 0.5 mV at the ramp's first clock edge.
 * Maximum time step 2 ps, the house's. At ff the ramp stopped on a too-small time step ("trouble with
 * node refg") at 1.1 to 63.4 ns in different runs, whatever the REF source (pulse or B source, 100 ohm
 * or 1 kohm), the step (3, 2, 1 ps), xmu 0.4, gmin 1e-10, abstol 1e-10 or a 10 Gohm shunt on every node;
 * with reltol 2e-3 (and the shunt: 70 pA at 0.7 V, below the devices' leakage) it ran through.
 .options reltol=2e-3 rshunt=1e10
+* the operating point by source stepping at once: gmin stepping fails here (a singular matrix at the hold
+* latches) after about 2000 iterations, 20 s at tt; source stepping alone converges in 2 to 3 s at every corner
+.options gminsteps=0
 .include spice/tdc.sp
 
 * phase-1 values (rewritten by alterparam for phase 2): cycle tc from t0; DIVR at tdv into the cycle,
 * REF from tdv - (the point's delay) to tdv + tdec (phase 1: REF from 200 ps to 1.1 ns, DIVR at 0.9 ns)
 .param t0=1n tc=1.4n tdv=900p tdec=200p base=700p lsb=0
+* k0: REF's first pulsed cycle; phase 1 has no pulse before its edge (VM at DC there), phase 2 has cycle -1
+* (the ramp's first point sees a previous cycle like every other point)
+.param k0=0
 * the ramp in LSB units: coarse from ua0 by cst for na points, fine from uf0 by fst for nf points,
 * coarse from uc0 by cst for nc points; then back
 * (the flops decide about 30 ps after the clock's edge crosses mid-rail, with the tap still rising:
@@ -49,13 +58,13 @@ Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vss vss 0 0
 
-* ---- REF: cycle k rises at t0 + k*tc + tdv - ddl(k) (ddl below), falls at t0 + k*tc + tdv + tdec
+* ---- REF: cycle k >= k0 rises at t0 + k*tc + tdv - ddl(k) (ddl below), falls at t0 + k*tc + tdv + tdec
 .func kc(t) {floor((t - t0) / tc)}
 * (a B source like DIVR's: with a pulse source the ff run stopped at REF edges, time step too small,
 * at 3 ps and at 2 ps maximum step, with 100 ohm and with 1 kohm and 2 fF alike)
 .func xr(t) {(t - t0) - tc * kc(t) - tdv + ddl(kc(t))}
 .func xf(t) {(t - t0) - tc * kc(t) - tdv - tdec}
-Brefs refs 0 v = {vdd} * (1 - u(kc(time) + 1.5) * (min(max(xr(time) / tr, 0), 1) - min(max(xf(time) / tr, 0), 1)))
+Brefs refs 0 v = {vdd} * (1 - u(kc(time) - k0 + 0.5) * (min(max(xr(time) / tr, 0), 1) - min(max(xf(time) / tr, 0), 1)))
 Rref refs refg {1k*rscale}
 Nrp ref refg vdd vdd pmos_lvt l=20n nfin=4
 Nrn ref refg vss vss nmos_lvt l=20n nfin=4
@@ -128,7 +137,11 @@ Cq29 q29 0 {wire*cscale}
 Cq30 q30 0 {wire*cscale}
 Cq31 q31 0 {wire*cscale}
 
-.tran 1p 3n 0 2p uic
+* the flops' outputs in the operating point (their hold latches are bistable)
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0
+.ic v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0 v(q17)=0 v(q18)=0 v(q19)=0 v(q20)=0 v(q21)=0 v(q22)=0
+.ic v(q23)=0 v(q24)=0 v(q25)=0 v(q26)=0 v(q27)=0 v(q28)=0 v(q29)=0 v(q30)=0 v(q31)=0
+.tran 1p 3n 0 2p
 
 .control
 * ---- phase 1: one REF edge at t0 + toff = 1.2 ns, DIVR 700 ps later
@@ -138,6 +151,16 @@ let vh = 0.5 * v(vdd)[0]
 meas tran txref when v(ref)=$&vh rise=1 td=$&tw
 meas tran txdivr when v(divr)=$&vh rise=1 td=$&tw
 meas tran txck when v(xt.ck)=$&vh rise=1 td=$&tw
+* VM's DC value (the operating point at t = 0) and its distance from it at the REF edge
+let vmdc = v(xt.vm)[0]
+meas tran vmedge find v(xt.vm) at=$&txref
+let vmdcmv = vmdc * 1e3
+let vmoffmv = (vmedge - vmdc) * 1e3
+echo "vm_dc_mv = $&vmdcmv"
+echo "vm_edge_off_mv = $&vmoffmv"
+* (phase 2 reads these as variables: vectors stay with phase 1's plot)
+set vhs = $&vh
+set vmdcs = $&vmdc
 * power at 250 MHz: the still current just before the edge (VM's inverter, leakage), and the charge of
 * one whole cycle (REF's rise and fall through the line, DIVR's pulse at the flops) from 1.15 to 3 ns
 meas tran iq avg i(vddt) from=1.13n to=1.19n
@@ -198,6 +221,8 @@ if tcv lt tdvv + tdecv + 20p
   let tcv = tdvv + tdecv + 20p
 end
 let ncyc = 2 * (17 + 21 + 17)
+let nck = ncyc - 1
+set nckv = $&nck
 let tstopv = 1n + ncyc * tcv
 let tstartv = 1n + tcv - 10p
 let lsbps = lsbm * 1e12
@@ -211,9 +236,21 @@ alterparam lsb=$&lsbm
 alterparam tdv=$&tdvv
 alterparam tdec=$&tdecv
 alterparam tc=$&tcv
+alterparam k0=-1
 reset
-save v(dl) v(kk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-tran $&tcv $&tstopv $&tstartv 2p uic
+save v(xt.vm) v(xt.ck) v(dl) v(kk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+tran $&tcv $&tstopv $&tstartv 2p
+* VM 5 ps before the first saved clock edge (cycle 1's) and the last (cycle ncyc - 1's), less its DC value
+meas tran tck1 when v(xt.ck)=$vhs rise=1
+meas tran tckl when v(xt.ck)=$vhs rise=$nckv
+let tck1b = tck1 - 5p
+let tcklb = tckl - 5p
+meas tran vmck1 find v(xt.vm) at=$&tck1b
+meas tran vmckl find v(xt.vm) at=$&tcklb
+let vmck1mv = (vmck1 - $vmdcs) * 1e3
+let vmcklmv = (vmckl - $vmdcs) * 1e3
+echo "vm_ramp_cycle1_off_mv = $&vmck1mv"
+echo "vm_ramp_last_off_mv = $&vmcklmv"
 linearize
 wrdata codes.txt v(dl) v(kk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 .endc
