@@ -3,7 +3,7 @@
 * from a first short run:
 *  phase 1: one REF edge, DIVR after the line's end; the taps' crossings of VM give the line's first
 *           threshold (base, less the DIVR-to-flop clock delay) and its mean step (lsb); the block's
-*           supply charge over that cycle gives its power at 250 MHz;
+*           supply charge over that cycle (one REF rise and fall, one DIVR pulse) gives its power at 250 MHz;
 *  phase 2: the ramp, in units of that step: coarse (0.9 LSB) from 3.0 LSB before the line's base to
 *           past its end, fine (0.25 LSB) over thresholds 13 to 18, which hold bins 14 to 18 around lock
 *           (code 16); the down ramp retraces the same points offset by half a step, so both ramps
@@ -141,7 +141,8 @@ Cq31 q31 0 {wire*cscale}
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0
 .ic v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0 v(q17)=0 v(q18)=0 v(q19)=0 v(q20)=0 v(q21)=0 v(q22)=0
 .ic v(q23)=0 v(q24)=0 v(q25)=0 v(q26)=0 v(q27)=0 v(q28)=0 v(q29)=0 v(q30)=0 v(q31)=0
-.tran 1p 3n 0 2p
+* (phase 1 ends at REF's next rise, 2.6 ns: nothing after its power window is read)
+.tran 1p 2.6n 0 2p
 
 .control
 * ---- phase 1: one REF edge at t0 + toff = 1.2 ns, DIVR 700 ps later
@@ -161,11 +162,14 @@ echo "vm_edge_off_mv = $&vmoffmv"
 * (phase 2 reads these as variables: vectors stay with phase 1's plot)
 set vhs = $&vh
 set vmdcs = $&vmdc
-* power at 250 MHz: the still current just before the edge (VM's inverter, leakage), and the charge of
-* one whole cycle (REF's rise and fall through the line, DIVR's pulse at the flops) from 1.15 to 3 ns
+* power at 250 MHz: the still current just before the edge (VM's inverter, leakage), and the charge over
+* exactly one of phase 1's cycles (tc = 1.4 ns: 1.15 to 2.55 ns, from 50 ps before REF's rise at 1.2 ns to
+* 50 ps before the next at 2.6 ns), which holds one line rise, one DIVR pulse at the flops and one line
+* fall (2.1 ns); that charge above the still current, once a 4 ns reference cycle, plus the still current.
+* The first cut's window (1.15 to 3 ns) also held the next cycle's REF rise: two rises and one fall.
 meas tran iq avg i(vddt) from=1.13n to=1.19n
-meas tran qcyc integ i(vddt) from=1.15n to=3n
-let pw = -v(vdd)[0] * ((qcyc - iq * 1.85n) * 250e6 + iq) * 1e6
+meas tran qcyc integ i(vddt) from=1.15n to=2.55n
+let pw = -v(vdd)[0] * ((qcyc - iq * 1.4n) * 250e6 + iq) * 1e6
 echo "power_250mhz_uw = $&pw"
 meas tran tx0 when v(xt.l1)=v(xt.vm) cross=1 td=$&tw
 meas tran tx1 when v(xt.l2)=v(xt.vm) cross=1 td=$&tw
