@@ -63,7 +63,8 @@ XVM VM VDD VSS tdc_vm
 * the dip is 18 to 21 mV at tt, 23 to 27 mV at ff (3 mV from code to code), and draw 6's full ramp reads
 * 0.32 / 0.26 / 0.39 LSB at tt / ss / ff (0.50 at tt with 20 fF). 300 fF (dip 7 to 10 mV) read no better
 * at ff (0.40 LSB): what is left is the flops' own mismatch. VM before each clock edge repeats within
-* 0.3 mV from cycle to cycle in the ramp's 0.9 ns cycles (with 300 fF it still drifted 3 mV): no memory
+* 0.3 mV from cycle to cycle in that ramp's 0.9 ns cycles (with 300 fF it still drifted 3 mV): no memory;
+* the tdc bench's shorter cycles (0.46 to 0.70 ns) leave it 1.5 to 3.4 mV high (design notes, TDC)
 CVM VM VSS {100f*cscale}
 * ---- clock: CK = DIVR (CAL = 0) or REF (CAL = 1), one net to all 32 flops
 XMC DIVR REF CAL CK VDD VSS calmux

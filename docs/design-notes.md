@@ -844,8 +844,8 @@ Failure: **the first shorter cycle moved every threshold about +1.9 ps** (REF fa
 build/hB/tdc_tt: code16_center 96.12 -> 97.98 ps, range 233.26 -> 229.90 ps). Cause (fine-only runs,
 build/hB/tdiag): REF's fall 200 ps after DIVR still moved them 0.9 ps, 250 ps not at all; a longer cycle
 with the early fall moved them too, so the fall, not the cycle, is the cause. Fix: tdec as above.
-Found, not changed: phase 1's power window (1.15 to 3 ns) takes in REF's second rising edge at 2.6 ns, so
-power_250mhz_uw counts two line rises and one fall; kept as it was so that the figure stays comparable.
+Phase 1's power window (1.15 to 3 ns) took in REF's second rising edge at 2.6 ns: fixed later (VM's start-up
+and the power window, 2).
 
 The dco bench was not shortened (measured, build/hB, 21 Dec): tiered shorter windows (run dco_ss, ss, 34 %
 less simulated time) moved kp_mhz 1.453 -> 1.611, kp_max 1.248 -> 1.627, ispan_over_step_min 1.731 ->
@@ -857,6 +857,35 @@ figures are good to several per cent, coarser than printed. Windows of 1.4 perio
 moved kp_mhz 2 % and kp_max 7.4 % at ss; dropping phase D moved the operating integral codes by 2.5 to 10.5.
 Found, not changed: the dco bench's 18 code buffers are all one size (2 / 12 fins), where spice/adpll.sp
 sizes each bit (bit 5's 32 times larger): changing it would move the rows' figures.
+
+#### VM's start-up and the power window (bench tdc, 21 Dec)
+1. **The bench started VM from 0 V.** benches/tdc.sp ran both phases from uic. VM (tdc_vm with 100 fF, time
+   constant about 0.3 ns at tt, 0.5 ns at ss) was still 5.4 / 29.6 / 0.4 mV below its DC value at phase 1's
+   REF edge (1.2 ns) at tt / ss / ff, and 3.7 / 20.7 / 0.5 mV below at the ramp's first clock edge. Setting
+   only VM's initial condition from the operating point was not enough: the other nodes' start-up kicked VM
+   up 13 to 15 mV (still +0.4 / +2.4 mV at the edge). *Fix:* both phases start from the operating point,
+   every Q held at 0 by .ic (the hold latches are bistable; without it the operating point leaves Q at
+   0.33 V). Phase 1 has no REF pulse before its edge: its fall 0.5 ns earlier left VM 0.6 mV low. Gmin
+   stepping is off: it fails on the hold latches after about 2000 iterations (20 s at tt), where source
+   stepping takes 2 to 3 s. VM at phase 1's edge is now within 0.1 mV of its DC value (vm_edge_off_mv).
+   Runs build/before_C and build/final_C of the bench's clone (schematic, signoff sim, by hand): step
+   7.419 / 10.366 / 5.587 to 7.418 / 10.366 / 5.587 ps, range 230.00 / 321.34 / 173.19 to 229.95 / 321.33 /
+   173.20 ps, hysteresis 0.416 / 0.590 / 0.445 to 0.207 / 0.582 / 0.156 ps, the fine window in place at
+   every corner; at ff three up-ramp thresholds of the fine window (13, 16, 17) came one fine step (1.4 ps)
+   earlier (bin 16 6.32 to 5.61 ps, dnl_max 0.130 to 0.013 LSB), all within the ramp's resolution. CPU
+   unchanged (7.9 against 8.3 minutes side by side at tt).
+2. **The power window held two line rises.** Phase 1's 1.15 to 3 ns also took in REF's second rise at
+   2.6 ns. *Fix:* the window is one of phase 1's cycles (1.15 to 2.55 ns: one rise, one DIVR pulse, one
+   fall), scaled to 250 MHz; phase 1 stops at 2.6 ns. power_250mhz_uw 27.26 / 27.14 / 32.32 to 23.67 /
+   21.98 / 29.04 uW (the start from the operating point alone: 26.39 / 24.46 / 32.17: at ss VM's charging
+   current had been counted as still current). The whole 4 ns cycle (by hand) reads 0.2 to 0.5 % higher,
+   from the flops' kick still decaying after 2.55 ns.
+3. **Found, not changed: in the ramp's short cycles VM sits 1.5 to 3.4 mV above DC before the clock**
+   (cycle 1 / last: 2.17 / 3.14, 1.64 / 2.64, 2.88 / 3.37 mV at tt / ss / ff): each clock edge leaves VM
+   1.1 to 1.5 mV high 0.5 ns later, and the ramp's 0.46 to 0.70 ns cycles do not let it decay; at 250 MHz
+   VM is back within 0.15 mV of DC 3 ns after the clock (ss, by hand). It moves all thresholds nearly
+   alike, but the absolute ones (first_threshold, code16_center, flop_aperture) are read with VM about
+   3 mV high; by how much is not measured (signoff/pending, tdc_ramp_vm_offset).
 
 ### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
 
@@ -962,8 +991,9 @@ Failures, each with its cause and fix:
    (no uic): VM there is within 0.3 mV of the reference cell's own DC value at the first clock edge at tt and ss, 0.6 mV at ff. The decks
    with the line (the edge run and the ramp) can't: their operating point is not found at ff (-40 C) by
    gmin stepping, source stepping, ngspice's transient op (optran, with or without a supply ramp, or
-   chgtol 1e-16), nor with nodesets on the line or the flops' latches (runs build/mm/ff_all/op_*); they
-   keep uic with VM at its DC value (one operating point of the reference cell alone a draw) and the supply
+   chgtol 1e-16), nor with nodesets on the line or the flops' latches; the tdc bench's recipe (each Q held
+   at 0 by .ic, gmin stepping off, source stepping alone) found draw 0's at ff but not draw 1's, also with
+   100 source steps or itl1 500 (by hand, 21 Dec); they keep uic with VM at its DC value (one operating point of the reference cell alone a draw) and the supply
    at its value from t = 0. VM is then 3 to 9 mV above DC at REF's edge and moves about 1 mV while the edge
    runs down the line (0.01 ps). The bench prints VM against its DC value before every clock edge. In the
    scans' 220 ps cycles the kicks of the 32 flops still lift VM 6 to 12 mV above DC by the last cycle (the
