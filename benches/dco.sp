@@ -1,5 +1,5 @@
 * Bench "dco": the transistor DCO with its real next stages, every band and the bank ends in one transient.
-* Every code bit comes from a source through 1 kohm into a code buffer (codebuf), as in the loop.
+* Every code bit comes from a source through 1 kohm into a code buffer (codebuf) sized as in spice/adpll.sp.
 * The band code counts 0..63, one band each tb; inside a band four phases:
 *   A (ta after the band step): I = 0,   P = 0    (the band's low end; band 0 gives f_min)
 *   B (tp):                     I = 127, P = 0    (the band's high end at P = 0: the integral span)
@@ -62,7 +62,9 @@ Vpush vddd vddd0 pwl(0 0 {qv1} 0 {qv1+tr} {dvp*opm} {qv2} {dvp*opm} {qv2+tr} {-d
 Vdd vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
-* ---- code sources -> 1 kohm -> codebuf (the bench's copy of the logic-to-analog interface)
+* ---- code sources -> 1 kohm -> codebuf (the bench's copy of the logic-to-analog interface); the largest
+* input of each bank (b5r: 64 + 64 input fins; i6r, p4r) is written too, and dco_post.py prints how long
+* it takes to settle after its source's edge (codein_settle_ps), against the phases' settling times
 * band bits: a binary counter, one count each tb
 VB0 b0w 0 pulse(0 {vdd*(1-opm)} {t0+1*tb} {tr} {tr} {1*tb-tr} {2*tb})
 VB1 b1w 0 pulse(0 {vdd*(1-opm)} {t0+2*tb} {tr} {tr} {2*tb-tr} {4*tb})
@@ -139,24 +141,27 @@ RP1 p1s p1r {rsrc*rscale}
 RP2 p2s p2r {rsrc*rscale}
 RP3 p3s p3r {rsrc*rscale}
 RP4 p4s p4r {rsrc*rscale}
-XCB0 b0r b0 vdd vss codebuf
-XCB1 b1r b1 vdd vss codebuf
-XCB2 b2r b2 vdd vss codebuf
-XCB3 b3r b3 vdd vss codebuf
-XCB4 b4r b4 vdd vss codebuf
-XCB5 b5r b5 vdd vss codebuf
-XCI0 i0r i0 vdd vss codebuf
-XCI1 i1r i1 vdd vss codebuf
-XCI2 i2r i2 vdd vss codebuf
-XCI3 i3r i3 vdd vss codebuf
-XCI4 i4r i4 vdd vss codebuf
-XCI5 i5r i5 vdd vss codebuf
-XCI6 i6r i6 vdd vss codebuf
-XCP0 p0r p0 vdd vss codebuf
-XCP1 p1r p1 vdd vss codebuf
-XCP2 p2r p2 vdd vss codebuf
-XCP3 p3r p3 vdd vss codebuf
-XCP4 p4r p4 vdd vss codebuf
+* each bit's buffer at the size spice/adpll.sp gives it (its xcb_* lines; design review R20: each sized
+* to its bit's load), so the banks switch as in the IP; benches/dco_post.py compares these sizes with
+* spice/adpll.sp's and stops on a difference: a change there is made here too, and then measured
+XCB0 b0r b0 vdd vss codebuf fi=2 fo=12
+XCB1 b1r b1 vdd vss codebuf fi=4 fo=24
+XCB2 b2r b2 vdd vss codebuf fi=8 fo=48
+XCB3 b3r b3 vdd vss codebuf fi=16 fo=96
+XCB4 b4r b4 vdd vss codebuf fi=32 fo=192
+XCB5 b5r b5 vdd vss codebuf fi=64 fo=384
+XCI0 i0r i0 vdd vss codebuf fi=1 fo=11 pu=1
+XCI1 i1r i1 vdd vss codebuf fi=1 fo=11 pu=1
+XCI2 i2r i2 vdd vss codebuf fi=1 fo=10 pu=1
+XCI3 i3r i3 vdd vss codebuf fi=2 fo=20 pu=1
+XCI4 i4r i4 vdd vss codebuf fi=2 fo=15 pu=1.2
+XCI5 i5r i5 vdd vss codebuf fi=3 fo=14 pu=1.5
+XCI6 i6r i6 vdd vss codebuf fi=5 fo=24 pu=1.5
+XCP0 p0r p0 vdd vss codebuf fi=1 fo=11 pu=1
+XCP1 p1r p1 vdd vss codebuf fi=1 fo=11 pu=1
+XCP2 p2r p2 vdd vss codebuf fi=1 fo=11 pu=1
+XCP3 p3r p3 vdd vss codebuf fi=1 fo=10 pu=1
+XCP4 p4r p4 vdd vss codebuf fi=2 fo=20 pu=1
 
 * ---- the DCO, on its own supply source so that its power can be read
 XD b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 i4 i5 i6 p0 p1 p2 p3 p4 outa outb outc vddd vss dco
@@ -185,13 +190,14 @@ Cspine clkout 0 {20f*cscale}
 * 2 ps at most a step: at 3 ps the kit's devices abort the run now and then (timestep too small).
 * About 15 to 20 minutes a corner (the second run, about 10 ns, a minute or two more).
 .tran 1p {t0+64*tb} 0 2p
-.save v(xd.na) v(xd.nb) v(xd.nc) v(outc) i(vdco) v(vdd)
+.save v(xd.na) v(xd.nb) v(xd.nc) v(outc) i(vdco) v(vdd) v(b5r) v(i6r) v(p4r)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata dco_wave.txt v(xd.na) v(xd.nb) v(xd.nc) i(vdco) v(outc)
+wrdata dco_codein.txt v(b5r) v(i6r) v(p4r)
 * ---- design review R16: the codes where the loop sits for 6.5 and 4.0 GHz, from this sweep. Each phase's
 * frequency from one period of NA inside its window (the post script measures the second run finely).
 * The target at P = 15 is the target less 15 proportional steps at P = 0 (the step from phases B and C,

@@ -11,6 +11,9 @@ crossings of the three ring nodes after a settling time (the codes pass a code b
 moves the rails). The three stages are identical, so the nodes rise a third of a period apart whatever
 the rise and fall delays: merged, their crossings give three edges a period. Prints `name = number`
 lines and writes dco_bands.csv (one row per band) next to the waveform for benches/plot_dco.py.
+First it checks that the deck's code buffers have the sizes spice/adpll.sp gives each bit (design review
+R20) and stops where one differs; last it prints how long the largest buffer input of each bank takes to
+settle after its source's edge (dco_codein.txt: 1 kohm into the buffer's input fins).
 """
 import os
 import re
@@ -45,6 +48,78 @@ def deck_params(path):
     return par
 
 
+CODEBUF_DEFAULT = {'fi': 2.0, 'fo': 12.0, 'pu': 1.0}   # cell codebuf's own .param line
+CODEIN_TOL = 0.01    # an input has settled within 1 % of the supply of its final level
+
+
+def codebuf_sizes(path, prefix):
+    """{bit: {fi, fo, pu}} of the code buffers (bits b0..b5, i0..i6, p0..p4) of a netlist whose buffer
+    instances are named PREFIX + bit (xcb_b0 in spice/adpll.sp, XCB0 .. XCI0 .. XCP0 in the bench)."""
+    out = {}
+    for line in open(path):
+        word = line.split()
+        if not word or 'codebuf' not in word:
+            continue
+        m = re.fullmatch(prefix, word[0], re.I)
+        if not m:
+            continue
+        size = dict(CODEBUF_DEFAULT)
+        for w in word[word.index('codebuf') + 1:]:
+            k, _, v = w.partition('=')
+            size[k.lower()] = float(v)
+        out[(m.group(1) + m.group(2)).lower()] = size
+    return out
+
+
+def check_codebufs(deck):
+    """Stop unless every code buffer of the deck has the size spice/adpll.sp gives its bit."""
+    top = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'spice', 'adpll.sp')
+    if not os.path.exists(top):
+        top = os.path.join('spice', 'adpll.sp')
+    want = codebuf_sizes(top, r'xcb_([bip])(\d)')
+    have = codebuf_sizes(deck, r'xc([bip])(\d)')
+    bits = [f'b{k}' for k in range(6)] + [f'i{k}' for k in range(7)] + [f'p{k}' for k in range(5)]
+    bad = [f'{b}: bench {have.get(b)}, spice/adpll.sp {want.get(b)}' for b in bits
+           if b not in have or b not in want or have[b] != want[b]]
+    if bad:
+        raise SystemExit('dco_post: code buffer sizes differ from spice/adpll.sp (design review R20): '
+                         + '; '.join(bad))
+
+
+def codein_settle(run, par, vdd):
+    """Worst time from a code source's edge until the buffer input it drives stays within CODEIN_TOL of
+    its final level, for the largest input of each bank (B5, I6, P4), over the sweep's edges (dco.sp:
+    B5 rises at band 32; I6 rises at phase B and falls at the next band step; P4 rises at phase C and
+    falls at phase D)."""
+    path = os.path.join(run, 'dco_codein.txt')
+    if not os.path.exists(path):
+        path = 'dco_codein.txt'
+    d = np.loadtxt(path, skiprows=1)
+    t = d[:, 0]
+    t0, ta, tp = par['t0'], par['ta'], par['tp']
+    tb = ta + 3 * tp
+    ks = range(64)
+    edges = {'b5': [(t0 + 32 * tb, 1)],
+             'i6': sorted([(t0 + ta + k * tb, 1) for k in ks] + [(t0 + (k + 1) * tb, 0) for k in ks[:-1]]),
+             'p4': sorted([(t0 + ta + tp + k * tb, 1) for k in ks] + [(t0 + ta + 2 * tp + k * tb, 0)
+                                                                       for k in ks])}
+    worst = {}
+    for col, bit in enumerate(('b5', 'i6', 'p4'), start=1):
+        v = d[:, col]
+        w = 0.0
+        for (te, hi), nxt in zip(edges[bit], [e[0] for e in edges[bit][1:]] + [t[-1]]):
+            m = (t >= te) & (t <= min(nxt, te + tp))
+            off = np.abs(v[m] - hi * vdd) >= CODEIN_TOL * vdd
+            tm = t[m]
+            if off[-1]:
+                w = float('inf')
+                break
+            last = np.nonzero(off)[0]
+            w = max(w, (tm[last[-1] + 1] - te) if len(last) else 0.0)
+        worst[bit] = w
+    return worst
+
+
 def crossings(t, v, th, rising=True):
     if rising:
         idx = np.where((v[:-1] < th) & (v[1:] >= th))[0]
@@ -75,6 +150,7 @@ def main():
     deck = os.path.join(run, 'run.sp')
     if not os.path.exists(deck):
         deck = 'benches/dco.sp'
+    check_codebufs(deck)
     par = deck_params(deck)
     t0, ta, tp = par['t0'], par['ta'], par['tp']
     tb = ta + 3 * tp
@@ -145,6 +221,10 @@ def main():
     print(f'kp_max_mhz = {np.nanmax(kp_all[fC <= 6.7e9]) / 1e6 if np.any(fC <= 6.7e9) else float("nan"):.4f}')
     print(f'bands_measured = {int(np.sum(np.isfinite(rows[:, 1:5]).all(axis=1)))}')
     op_steps(run, par, th)
+    settle = codein_settle(run, par, vdd)
+    for bit, w in settle.items():
+        print(f'codein_settle_{bit}_ps = {w * 1e12:.1f}')
+    print(f'codein_settle_ps = {max(settle.values()) * 1e12:.1f}')
     return 0
 
 
