@@ -44,8 +44,8 @@ Every loop deck carries the supply network of design review R17.
 |---|---|---|---|---|---|
 | dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench |
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
-| band_overlap: least adjacent-band overlap | >= 25 % | 43.97 % | 42.22 % | 40.08 % | schematic, dco bench |
-| DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.25 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
+| band_overlap: least adjacent-band overlap | >= 25 % | 43.98 % | 36.69 % | 40.00 % | schematic, dco bench, code buffers sized as in spice/adpll.sp (by hand, runs build/dcob/C of the bench's clone, 21 Dec; at ss its phase B reads about 1 % off under the ring's drift: design notes, DCO, failure 8) |
+| DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench (the same runs) |
 | tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled; by hand, runs build/final_C of the bench's clone, 21 Dec) |
 | tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench (the same runs) |
 | tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 3) | 0.274 LSB (draw 4) | 0.396 LSB (draw 2) | schematic, tdc_mismatch bench, by hand (runs build/mm/C_all, 21 Dec): the flop scans from their operating point, VM settled (design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads 0.356 LSB against the bench's 0.247 (pending tdc_mismatch_ramp_agreement) |

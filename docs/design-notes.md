@@ -528,8 +528,9 @@ Files: `cells/dco_stage.sch`, `cells/band_unit.sch`, `cells/int_unit.sch`, `cell
   nodes carry the same load whatever follows: OUTA (divider and retime clock), OUTB (TDC's DCO input),
   OUTC (output buffer).
 - Devices: ring 3 x 4 + band 6 x 7 + integral 7 x 3 + proportional 5 x 3 + taps 3 x 4 = **102**.
-- `codebuf IN OUT VDD VSS` (4 devices): 2-fin inverter, then a 12-fin inverter; one per code bit, outside
-  the dco (18 in the loop). With a 4-fin output the top band bit's gates (about 0.2 pF) took 0.8 ns to
+- `codebuf IN OUT VDD VSS` (4 devices): an inverter of fi fins, then one of fo fins (2 and 12 by default,
+  the first landing's one size; each bit's own sizes in spice/adpll.sp, design review R20); one per code
+  bit, outside the dco (18 in the loop). With a 4-fin output the top band bit's gates (about 0.2 pF) took 0.8 ns to
   switch and the band passed through band 0 at every carry (failure 4).
 
 ### Bench "dco"
@@ -579,6 +580,21 @@ f_min_ghz, f_max_ghz, overlap_pct, band_65, i_65, kp_mhz, ki_mhz, p_65_mw (DCO s
    start only at 2.5 ns and ran its first period at 1.8 GHz, against 1.08 GHz settled (run of 08:19).
    *Fix:* frequency from the merged rising crossings of the three ring nodes (three edges a period);
    codes start at 5 ns and f_min is read from 4 ns on (a check deck at ss: 1.054 GHz).
+8. **Code buffers in the dco bench at one size** (loop failure 18 in the other decks). *Cause:*
+   benches/dco.sp wrote its own 18 buffer lines at the cell's default size (2 / 12 fins), while
+   spice/adpll.sp sizes each bit to its load (R20). *Fix:* each buffer line carries adpll.sp's fi, fo and
+   pu for its bit, and dco_post.py compares the two and stops on a difference. The bench also prints
+   codein_settle_ps: the largest input (band 5, 64 + 64 fins, through 1 kohm) settles within 1 % of VDD in
+   55 / 59 / 67 ps at ff / tt / ss. What moved (schematic, signoff sim, runs build/dcob/{base_,}C of the
+   bench's clone, 21 Dec): f_min, f_max and pushing by under 0.3 per mille; every phase at tt and ff by
+   under 1.3 per mille. At ss the carry into band 32 now settles inside phase A's 0.45 ns (the step reads
+   3.02 %, against 1.30 % + 3.86 % before; band_step_min 1.30 to 1.94 %). Phase B (I = 127) at ss's slow
+   bands reads about 1 % from its settled value with either size (the ring drifts after the 127-unit
+   integral step); with the buffers' new timing that reading moved band_overlap at ss from 42.22 % (band 3)
+   to 36.69 % (band 0), ispan_over_step_min from 1.731 to 1.579 and kp_max from 1.248 to 1.349 MHz. With
+   phase B held 3 ns (run check_ss there) the two sizes settle within 0.3 per mille of each other: overlap
+   at band 0 about 45 to 47 %, integral span 1.88 band steps. The bench's timing is kept: its ss phase-B
+   figures are good to about 1 % in frequency (about 8 % in kp_max).
 
 ### Recorded runs
 
@@ -622,8 +638,8 @@ docs/dco_tuning_tt.png is drawn from this run's tt folder by `python3 benches/pl
 - At ss 6.5 GHz sits at band 62 of 63 (i_65 = 73): the range holds the row (7.29 GHz) but leaves one
   band above the operating point at ss.
 - ff runs 12.4 mW at 6.5 GHz (tt 8.7 mW).
-- The carry into band 32 settles in about 0.5 ns at ss; the bench's 0.45 ns settling reads band 32 low
-  by about 1 % there.
+- With the code buffers sized as in spice/adpll.sp the carry into band 32 reads about 0.3 % high at ss
+  (phase A, 0.45 ns); with the one size it read about 1.4 % low (failure 8).
 - Phase noise and the flicker corner are not simulated here (the jitter budget's part).
 
 ### Code buffers sized to their bits (design review R20)
@@ -855,8 +871,8 @@ for long after the integral switches open (exp_ss, ss, 2.5 ns phases: +1.1 per m
 per mille (band 32, the carry), B -8 to +2.7, C within 0.7, D within 0.4: its kp, kp_max, overlap and span
 figures are good to several per cent, coarser than printed. Windows of 1.4 periods on CI's own waveforms
 moved kp_mhz 2 % and kp_max 7.4 % at ss; dropping phase D moved the operating integral codes by 2.5 to 10.5.
-Found, not changed: the dco bench's 18 code buffers are all one size (2 / 12 fins), where spice/adpll.sp
-sizes each bit (bit 5's 32 times larger): changing it would move the rows' figures.
+The dco bench's 18 code buffers were all one size (2 / 12 fins), where spice/adpll.sp sizes each bit (bit
+5's 32 times larger): fixed later (DCO, failure 8).
 
 #### VM's start-up and the power window (bench tdc, 21 Dec)
 1. **The bench started VM from 0 V.** benches/tdc.sp ran both phases from uic. VM (tdc_vm with 100 fF, time
