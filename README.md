@@ -48,7 +48,7 @@ Every loop deck carries the supply network of design review R17.
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench (the same runs) |
 | tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled; by hand, runs build/final_C of the bench's clone, 21 Dec) |
 | tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench (the same runs) |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 3) | 0.274 LSB (draw 4) | 0.396 LSB (draw 2) | schematic, tdc_mismatch bench, by hand (runs build/mm/C_all, 21 Dec): the flop scans from their operating point, VM settled (design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads 0.356 LSB against the bench's 0.247 (pending tdc_mismatch_ramp_agreement) |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench, by hand (runs build/mm/CA, 21 Dec): the flop scans from their operating point, VM settled (design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads more than the bench (pending tdc_mismatch_ramp_agreement) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 MHz | 5.024 MHz | 5.070 MHz | model (fitted at the corner), model bench |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 MHz | 4.486 MHz | 5.020 MHz | model, model bench |
 | peaking_n16 | <= 2 dB | 0.613 dB | 0.728 dB | 0.738 dB | model, model bench |
@@ -124,7 +124,7 @@ once, the loops starting 18 minutes in, the settling run at a flat 3 ps) took 70
 | model (fit, jitter budget, model runs) | 24.5 / 26.7 / 27.7 min | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
 | dco | 37.6 / 36.9 / 39.0 min | about 14 to 16 (one thread; by-hand runs of 20 Dec, not counted in CI) | shared cores |
 | tdc | 35.5 / 37.2 / 34.5 min | 10.7 / 13.7 / 14.1 (one thread; by-hand runs build/hB/tdc3_C of the same ramp) | the ramp 29 % shorter than before |
-| tdc_mismatch | by hand 6.2 / 8.3 / 6.4 min (runs build/mm/C_all, the machine shared) | 11.7 / 15.2 / 12.3 (two ngspice runs at once) | every flop placed at every corner |
+| tdc_mismatch | by hand 3.7 / 4.6 / 2.5 min (runs build/mm/CA, three ngspice runs at once, the machine shared) | 7.7 / 10.2 / 7.4 | every flop placed at every corner |
 | div | 15.9 / 13.3 / 9.0 min | about 4 to 5 | the real DCO into the output buffer |
 | logic (no corners) | 7.2 min | about 2 | shared cores |
 | faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 6.1 min | about 35 | run after the rows |

@@ -1004,23 +1004,29 @@ Failures, each with its cause and fix:
    initial condition and the rest from uic, the flops' nodes charging from 0 V lifted VM by about 13 mV
    within 100 ps (their input devices' drains coupling into it), 8 to 10 mV still at the scans' first
    clock edge at ss (run build/mm/ss_d0, by hand). Fix: the flop scans start from their operating point
-   (no uic): VM there is within 0.3 mV of the reference cell's own DC value at the first clock edge at tt and ss, 0.6 mV at ff. The decks
-   with the line (the edge run and the ramp) can't: their operating point is not found at ff (-40 C) by
-   gmin stepping, source stepping, ngspice's transient op (optran, with or without a supply ramp, or
-   chgtol 1e-16), nor with nodesets on the line or the flops' latches; the tdc bench's recipe (each Q held
-   at 0 by .ic, gmin stepping off, source stepping alone) found draw 0's at ff but not draw 1's, also with
-   100 source steps or itl1 500 (by hand, 21 Dec); they keep uic with VM at its DC value (one operating point of the reference cell alone a draw) and the supply
-   at its value from t = 0. VM is then 3 to 9 mV above DC at REF's edge and moves about 1 mV while the edge
-   runs down the line (0.01 ps). The bench prints VM against its DC value before every clock edge. In the
-   scans' 220 ps cycles the kicks of the 32 flops still lift VM 6 to 12 mV above DC by the last cycle (the
-   TDC at 250 MHz sees VM back at DC): a shift common to all flops; 450 ps cycles (draw 0, ss, run
-   build/mm/ss_d0_c450) left 4 mV and moved the draw's worst DNL from 0.264 to 0.289 LSB, inside the scans'
-   resolution, at 1.3 times the wall time: not adopted. Figures (schematic, `python3
-   benches/tdc_mismatch.py --corner C`, runs build/mm/C_all, by hand, the machine shared with two other
-   workers): dnl_lsb **0.418 / 0.274 / 0.396 LSB at tt / ss / ff** (worst draws 3 / 4 / 2), DNL
-   sigma 0.141 / 0.114 / 0.152 LSB, step 7.454 / 10.410 / 5.604 ps, every flop placed at every corner,
-   wall 372 / 500 / 385 s (CPU 11.7 / 15.2 / 12.3 minutes). The fault (the swapped flop XF20, patched copy, ss, draws 0 and 1, run
-   build/f_ss of that copy): 2.17 LSB, flop 20 the wrong way in both draws; it now has its [[fault]] entry.
+   (no uic), each Q held at 0 for it (.ic: the hold latches are bistable) and gmin stepping off: VM is then
+   within 0.3 mV of the reference cell's own DC value at the first clock edge at tt and ss, 0.6 mV at ff.
+   With ngspice's defaults (gmin stepping, then source stepping) that operating point was found for every
+   nominal draw but not for draw 3's first scan at ff with the fault's swapped flop; with Q held and gmin
+   stepping off it took about a second there. The decks with the line (the edge run and the ramp) can't:
+   their operating point at ff (-40 C) was not found on every draw by gmin stepping, source stepping,
+   ngspice's transient op (optran, with or without a supply ramp, or chgtol 1e-16), nodesets on the line,
+   on the latches or on VM, Q held with gmin stepping off, 100 source steps or itl1 500 (draws 0 to 3 by
+   hand, 21 Dec: each recipe failed on some draw). They keep uic with VM at its DC value (one operating
+   point of the reference cell alone a draw) and the supply at its value from t = 0: VM is then 7 / 7 / 9 mV
+   above DC at REF's edge at tt / ss / ff and moves about 1 mV while the edge runs down the line (0.01 ps).
+   The bench prints VM against its DC value before every clock edge. In the scans' 220 ps cycles the kicks
+   of the 32 flops still lift VM 7 / 8 / 12 mV above DC by the last cycle (the TDC at 250 MHz sees VM back
+   at DC): a shift common to all flops; 450 ps cycles (draw 0, ss, run build/mm/ss_d0_c450) left 4 mV and
+   moved the draw's worst DNL from 0.264 to 0.289 LSB, inside the scans' resolution, at 1.3 times the wall
+   time: not adopted. Figures (schematic, `python3 benches/tdc_mismatch.py --corner C`, three ngspice runs
+   at once, runs build/mm/CA, by hand, the machine shared with another worker): dnl_lsb **0.418 / 0.296 /
+   0.393 LSB at tt / ss / ff** (worst draws 4 / 8 / 8), DNL sigma 0.141 / 0.115 / 0.152 LSB, step 7.454 /
+   10.409 / 5.604 ps, every flop placed at every corner, wall 224 / 276 / 152 s (CPU 7.7 / 10.2 / 7.4
+   minutes). The scans from the default operating point (runs build/mm/C_all) read 0.418 / 0.274 / 0.396.
+   The fault (the swapped flop XF20, tests/faults/saff_swapped_inputs.patch on a copy, all ten draws, runs
+   f_C of that copy): 2.20 LSB at ss and 2.25 at ff, flop 20 the wrong way in every draw; it now has its
+   [[fault]] entry.
    The ramp check (`make tdc-ramp-seed`, draw 0 at tt, run build/mm/ramp_tt_d0, 14.5 minutes): the coarse
    ramp's quarter-step grid (1.86 ps) read bins only in quarter steps (its DNL 0.513 LSB, resolution
    0.25 LSB), so the check now adds a fine pass, three more times inside each flop's bracket (96 cycles;
