@@ -1025,12 +1025,13 @@ Failures, each with its cause and fix:
    10.409 / 5.604 ps, every flop placed at every corner, wall 224 / 276 / 152 s (CPU 7.7 / 10.2 / 7.4
    minutes). The scans from the default operating point (runs build/mm/C_all) read 0.418 / 0.274 / 0.396.
    The fault (the swapped flop XF20, tests/faults/saff_swapped_inputs.patch on a copy, all ten draws, runs
-   f_C of that copy): 2.20 LSB at ss and 2.25 at ff, flop 20 the wrong way in every draw; it now has its
+   f_C of that copy): 2.23 / 2.20 / 2.25 LSB at tt / ss / ff, flop 20 the wrong way in every draw; it now has its
    [[fault]] entry.
-   The ramp check (`make tdc-ramp-seed`, draw 0 at tt, run build/mm/ramp_tt_d0, 14.5 minutes): the coarse
+   The ramp check (`make tdc-ramp-seed`, draw 0 at tt, run build/mm/ramp_tt_d0, 9.6 minutes): the coarse
    ramp's quarter-step grid (1.86 ps) read bins only in quarter steps (its DNL 0.513 LSB, resolution
    0.25 LSB), so the check now adds a fine pass, three more times inside each flop's bracket (96 cycles;
-   widest bracket 0.51 ps). The ramp then reads 0.356 LSB against the bench's 0.247 on the same draw; the
+   widest bracket 0.51 ps). The ramp then reads 0.356 LSB against the bench's 0.247 on the same draw (the same
+   with the scans from the default operating point); the
    bench's thresholds sit 1.72 ps from the ramp's in common, and per flop within 0.45 ps rms, 1.13 ps at
    worst (flop 2; the four largest misses, flops 0, 1, 2 and 5, all on one side) against a tolerance of
    0.81 ps: FAILED. The bench reads this draw 0.11 LSB low; an under-reading of that size on tt's worst

@@ -17,7 +17,7 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R8 band hand-over not hitless | hand-over at I = 112 and 16 with hysteresis, LOCK held, the residual corrected from the error's slope, a step per direction (rtl/seq.sv); the logic bench's temperature ramp; the carry run on transistors (R20) | built in the logic: 11 hand-overs each way at ff, 4 up and 3 down at tt, 1 at ss, LOCK never low, max error 12 LSB (logic bench); on transistors a band step still kicks the ring by 2.1 to 4.6 LSB (R20, pending band_switch_kick) |
 | R9 circuit fault that must move a model row | fault band_top_bit_complement (tests/faults/): the band bank's top bit through an inverter in spice/dco.sp, failing cold_start | built: with the patch the model bench's cold start reads 12 us (its run's length) at tt and ss (by hand, a patched copy); caught by CI's faults check of commit 0f58695 (2 of 2 faults; that check judges the row's item over its corners); at ff the fault cannot fail the row (both targets lie in bands 0 to 31, where the complemented top bit is undone by the search: design notes, CI's run of issue 7, failure 1; pending fault_band_top_bit_ff) |
 | R10 lesser findings (forced drift, gain writes while locked, Gray count) | the integrator holds s; the DIVR count crosses to REFB in Gray code; the logic bench's gains case (no jump) and the calibration's forced drift | built; gains case passes at ss and ff (logic bench) |
-| R11 CI time of the mismatch bench | bench tdc_mismatch (benches/tdc_mismatch.py): ten fixed draws of 12 mV delvtrand on every TDC device, per instance; per draw the tap crossings of one REF edge with the flops attached and clocked, each flop's decision from short scans, and the clock arrivals, summed; `make tdc-ramp-seed` checks the sum against the full ramp on one draw; fault saff_swapped_inputs | built; the flop scans from their operating point (VM settled; design notes, the TDC under mismatch, failure 9): tdc_dnl 0.418 / 0.296 / 0.393 LSB at tt / ss / ff (schematic, by hand, runs build/mm/CA, 21 Dec), every flop placed at every corner; fault saff_swapped_inputs has its [[fault]] entry (2.20 / 2.25 LSB at ss / ff, by hand); the ramp check on draw 0 at tt, with a fine pass, fails (0.356 LSB on the ramp against the bench's 0.247; pending tdc_mismatch_ramp_agreement); wall 2.5 to 4.6 minutes a corner by hand, 7.4 to 10.2 CPU minutes |
+| R11 CI time of the mismatch bench | bench tdc_mismatch (benches/tdc_mismatch.py): ten fixed draws of 12 mV delvtrand on every TDC device, per instance; per draw the tap crossings of one REF edge with the flops attached and clocked, each flop's decision from short scans, and the clock arrivals, summed; `make tdc-ramp-seed` checks the sum against the full ramp on one draw; fault saff_swapped_inputs | built; the flop scans from their operating point (VM settled; design notes, the TDC under mismatch, failure 9): tdc_dnl 0.418 / 0.296 / 0.393 LSB at tt / ss / ff (schematic, by hand, runs build/mm/CA, 21 Dec), every flop placed at every corner; fault saff_swapped_inputs has its [[fault]] entry (2.23 / 2.20 / 2.25 LSB at tt / ss / ff, by hand); the ramp check on draw 0 at tt, with a fine pass, fails (0.356 LSB on the ramp against the bench's 0.247; pending tdc_mismatch_ramp_agreement); wall 2.5 to 4.6 minutes a corner by hand, 7.4 to 10.2 CPU minutes |
 | R12 calibration accuracy | the model prints the calibrated loop gain's error at N = 16 and 26 | built; -2.0 to +5.9 % (model bench, CI's run of commit 0f58695), budget +-8 %; K_I/K_P quantized in steps of 0.19 at ff, N = 16 (design notes, logic failure 20) |
 | R13 the transistor loop over its time | no flops between the sense-amp flops and the logic; the loop bench prints devices, cpu_min and wall_s | built: 985 transistors in the whole deck, 724 in the settling deck; the whole loop at tt takes over an hour, so the specification's two runs serve in CI at every corner (R19); wall times in the README |
 | R14 jitter budget | budget/ (ISF from 30 charge kicks against an unkicked run, .noise at 24 bias points of the cycle, TDC and proportional-bank quantization, refbuf/divider/retime edges, shaped by the sampled closed loop at the calibrated G) in the model bench at every corner; its tests on known spectra (`make test-budget`, in CI) | built; rj_ps 0.70 / 1.04 / 0.49 ps at tt / ss / ff (estimate: model from schematic sensitivities and device noise; runs build/h3/final_tt, build/lead/model_ss, build/lead/model_ff), against 5 and the 3.5 stretch; `make test-budget` 19 tests pass; docs/phase_noise_by_source.png at ss |
