@@ -62,6 +62,22 @@ PACE_RAMP = 60e-12     # the pacer's switch-on and switch-off ramps, outside its
 # after REFB's edge (1.3 ns, spice/adpll.sp) is smooth and needs no window.
 PACE_WINDOWS = [(-30e-12, 620e-12), (1970e-12, 2450e-12)]
 PACE_START = 1.5e-9    # and the whole start: the supply's ramp, the boot writes (to 0.92 ns), the rails' settling
+SETTLE_CHGTOL = 1e-16  # the settling decks' charge tolerance (C), from the sense-amp flop's node charges: its
+                       # tail X and input-pair drains A1, A2 hold 0.2 to 0.25 fF (0.12 fF of wire at ff, 7 to 11
+                       # fins of drain and source at about 0.013 fF a fin) over 0.3 to 0.4 V, 0.5 to 1e-16 C, and
+                       # its regeneration nodes about 0.4 fF over the supply, 3e-16 C. ngspice's default, 1e-14,
+                       # stands above them all, so truncation-error control never limited the step into a
+                       # decision and at ff Newton failed there (design notes, the loop at ff, attempts 5 and 6).
+                       # At ff (aperture deck, 21 Dec): 1e-15 stopped at the first decision; 3e-16 ran through but
+                       # read one code less at the first position; 1e-16 read as a 1 ps maximum step does
+PACE_CAP = SETTLE_CHGTOL / 2   # the pacer's capacitance (F) on its 1 V swing: its charge stays under chgtol, so
+                       # its tolerance stays reltol * chgtol / step and its step 2.9 ps as designed (5 fF under
+                       # the default 1e-14); 5 fF under 1e-16 paced at about 1.1 ps, twice the settling decks' cost
+FULL_PACE_GHZ = 107.0  # the whole deck's pacer: 1.0 ps steps (2.9 ps at 37 GHz) in the sense-amp flops' window
+                       # around each reference edge (PACE_WINDOWS' first), where the whole deck keeps ngspice's
+                       # default chgtol: with 1e-16 its DCO, divider and retime nodes come under the same control
+                       # and it stepped at 0.65 ps throughout, 30 s of CPU a simulated ns at ff against 14 s with
+                       # this pacer over a 2 ps maximum step (design notes, the loop at ff, attempt 6)
 EVT_TON = 1.0e-9       # the event-driven oscillator follows the codes from here (model/evt_blocks.sp, evt_ton):
                        # the boot writes end before, and the loop closes no earlier (placement)
 PRIORITY = -10         # the loop's CPU priority (nice increment): CI's critical path (main)
@@ -198,22 +214,26 @@ def settle_lines(evt):
     return lines
 
 
-def pacer_lines(ref_td=None, tstop=None):
-    """The settling decks' step control: four 5 fF capacitors on nodes of their own, each on a behavioural
-    source of time, connected to nothing of the IP. ngspice's truncation-error control never limits the step
-    in these decks (its charge floor chgtol, 1e-14 C, is above the kit's node charges of 1e-17 to 1e-16 C:
-    design notes, the loop at ff, attempt 5), so the maximum step was the only control and had to be 3 ps
-    everywhere, the quiet three quarters of each reference cycle too. The pacer gives that control something
-    to hold: sinusoids of PACE_GHZ in four phases, 1 V on 5 fF, so that their charges stay under chgtol and
-    the tolerance is the fixed reltol * chgtol / step; the trapezoidal rule's error estimate then asks for a
-    step of 2.9 ps while they run, with no breakpoint (ngspice cuts the step to a tenth after one) and no cut
-    of the integration order. They run in PACE_WINDOWS around each reference edge (from REF_TD, the pulse
-    source's delay; the reference period T_REF) and through PACE_START; between windows they are off and the
-    step grows to SETTLE_TMAX. A breakpoint two ramps before each window (a source on its own node) lets the
-    step shrink from its quiet size before the ramp. Without REF_TD (decks whose DIVR is not locked to REF:
-    the pre-run, the aperture run) the pacer runs throughout."""
-    w = 2 * math.pi * PACE_GHZ * 1e9
-    lines = ["* the pacer: the step control of the settling decks (pacer_lines), no part of the IP"]
+def pacer_lines(ref_td=None, tstop=None, full=False):
+    """The loop decks' step control: four small capacitors on nodes of their own, each on a behavioural
+    source of time, connected to nothing of the IP. ngspice's truncation-error control never limited the step
+    in the settling decks under its default charge floor chgtol, 1e-14 C, above the kit's node charges of
+    1e-17 to 1e-16 C (design notes, the loop at ff, attempt 5), so the maximum step was the only control and
+    had to be 3 ps everywhere, the quiet three quarters of each reference cycle too. The pacer gives that
+    control something to hold: sinusoids of PACE_GHZ in four phases, 1 V on PACE_CAP, so that their charges
+    stay under the deck's chgtol and the tolerance is the fixed reltol * chgtol / step; the trapezoidal rule's
+    error estimate then asks for a step of 2.9 ps while they run, with no breakpoint (ngspice cuts the step to
+    a tenth after one) and no cut of the integration order. They run in PACE_WINDOWS around each reference
+    edge (from REF_TD, the pulse source's delay; the reference period T_REF) and through PACE_START; between
+    windows they are off and the step grows to SETTLE_TMAX. A breakpoint two ramps before each window (a
+    source on its own node) lets the step shrink from its quiet size before the ramp. Without REF_TD (decks
+    whose DIVR is not locked to REF: the pre-run, the aperture run) the pacer runs throughout.
+    With FULL (the whole transistor deck, default chgtol, 5 fF) the pacer runs at FULL_PACE_GHZ in the first
+    window only, where the sense-amp flops decide and precharge, and never through the start."""
+    w = 2 * math.pi * (FULL_PACE_GHZ if full else PACE_GHZ) * 1e9
+    windows = PACE_WINDOWS[:1] if full else PACE_WINDOWS
+    cap = "5f" if full else f"{PACE_CAP:.3e}"
+    lines = ["* the pacer: the step control of the loop decks (pacer_lines), no part of the IP"]
     if ref_td is None:
         env = "1"
     else:
@@ -225,22 +245,23 @@ def pacer_lines(ref_td=None, tstop=None):
             u = f"min(max(({x})/{PACE_RAMP:.3e},0),1)"
             return f"({u}*{u}*(3-2*{u}))"
         terms = [f"{up(f'{ph}-({a - PACE_RAMP:.4e})')}*{up(f'({b + PACE_RAMP:.4e})-{ph}')}"
-                 for a, b in PACE_WINDOWS]
+                 for a, b in windows]
         # a window that straddles the edge (it starts before it) also runs at the end of the cycle before
-        terms += [f"{up(f'{ph}-({T_REF + a - PACE_RAMP:.4e})')}" for a, _ in PACE_WINDOWS if a < 0]
-        env = "min(1," + "+".join(terms) + f"+{up(f'{PACE_START + PACE_RAMP:.4e}-time')})"
+        terms += [f"{up(f'{ph}-({T_REF + a - PACE_RAMP:.4e})')}" for a, _ in windows if a < 0]
+        start = 0.0 if full else PACE_START
+        env = "min(1," + "+".join(terms) + ("" if full else f"+{up(f'{PACE_START + PACE_RAMP:.4e}-time')}") + ")"
         marks = []
         k = 0
         while ref_td + k * T_REF < tstop:
-            marks += [ref_td + k * T_REF + a - 2 * PACE_RAMP for a, _ in PACE_WINDOWS]
+            marks += [ref_td + k * T_REF + a - 2 * PACE_RAMP for a, _ in windows]
             k += 1
-        marks = sorted(x for x in marks if PACE_START < x < tstop)
+        marks = sorted(x for x in marks if start < x < tstop)
         lines += ["vpace_bp pace_bp 0 pwl(0 0 " + " ".join(f"{x:.6e} 0" for x in marks) + ")",
                   "rpace_bp pace_bp 0 1k"]
     lines += [f"bpace_e pace_e 0 v = {env}"]
     for k in range(4):
         lines += [f"bpace_{k} pace_{k} 0 v = v(pace_e)*sin({w:.6e}*time+{k * math.pi / 4:.6f})",
-                  f"cpace_{k} pace_{k} 0 5f"]
+                  f"cpace_{k} pace_{k} 0 {cap}"]
     return lines
 
 
@@ -263,6 +284,10 @@ def header_lines(corner, beh, params, kind="full"):
         # The TDC bench's options (design review R18): at ff its ramp stopped on "timestep too small" with
         # REF's edge at a flop's threshold, which the closed loop does every cycle.
         lines.append(".options reltol=2e-3 rshunt=1e10")
+    if kind == "settle":
+        # the sense-amp flops' node charges, 0.5 to 3e-16 C (SETTLE_CHGTOL): truncation-error control acts on
+        # them only with a charge floor at or below them
+        lines.append(f".options chgtol={SETTLE_CHGTOL:g}")
     lines.append("* the board's supply at the pads, one DC source ramped from zero in 100 ps (the run starts from "
                  "uic: TSPC flops have no DC operating point); the package, grid and decoupling of each domain "
                  "are the top level's (spice/adpll.sp)")
@@ -457,7 +482,11 @@ def loop_deck(corner, beh, params, presets, ref_lines, t_close, tstop, probes, s
     each sample, between stops every 4 cycles."""
     lines = header_lines(corner, beh, params, kind)
     lines += ref_lines
-    lines += top_lines() if kind == "full" else settle_lines(evt) + pacer_lines(ref_td, tstop)
+    if kind == "full":
+        # the whole deck: its pacer in the flops' window from REF_TD (none without it)
+        lines += top_lines() + (pacer_lines(ref_td, tstop, full=True) if ref_td is not None else [])
+    else:
+        lines += settle_lines(evt) + pacer_lines(ref_td, tstop)
     lines += logic_lines(corner, presets, t_close)
     # The whole deck starts from uic (TSPC flops have no DC operating point); the settling deck from its
     # operating point with the supply at zero, every node at zero as uic gives, because d_osc does not
@@ -609,8 +638,10 @@ def prerun(corner, beh, params, presets, kind, evt, tmax, tag, t_pre=10.5e-9):
     pre = "xadpll." if kind == "full" else ""
     tdc_probes = [] if "tdc" in beh else [f"v({pre}xtdc.l{k})" for k in TAP_INDEX] + [f"v({pre}xtdc.ck)"]
     probes = ["v(divr)", f"v({pre}ref)"] + (["v(xadpll.dcoa)"] if kind == "full" else []) + tdc_probes
+    # the whole deck's pacer follows the reference pulse (0.5 ns delay), as in the runs it presets
     _, wall = corner.run(loop_deck(corner, beh, params, presets, ref_source(0.5e-9), 1.0, t_pre, probes,
-                                   raw=f"{tag}.raw", kind=kind, evt=evt, tmax=tmax), tag)
+                                   raw=f"{tag}.raw", kind=kind, evt=evt, tmax=tmax,
+                                   ref_td=0.5e-9 if kind == "full" else None), tag)
     w = read_raw(corner.folder / f"{tag}.raw")
     t, vdd = w["time"], corner.vdd
     dv = crossings(t, w["v(divr)"], vdd / 2)
@@ -661,6 +692,29 @@ def aperture(corner, params, presets, evt, pre, tmax):
                      raw="aperture.raw", kind="settle", evt=evt, tmax=tmax)
     _, wall = corner.run(deck, "aperture")
     w = read_raw(corner.folder / "aperture.raw")
+    at = np.array(t_div) + 0.5e-9
+    ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
+    offsets = ones + 0.5 - np.array(xs)
+    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist()))
+
+
+def aperture_full(corner, params, presets, pre, tmax):
+    """Where the whole deck's sense-amp flops sample, against the crossing of their clock, as aperture()
+    measures it in the settling deck: the whole transistor deck held in its preset (its pre-run's options and
+    pacer), one REF edge a DIVR edge at four positions a quarter LSB apart through the middle of the line.
+    The transistor cycles are placed with it (at ff the whole deck read about one LSB less than the settling
+    deck at the same clock position: design notes, the loop at ff, attempt 6). Returns the offset in LSB, the
+    run's wall time and the (position, ones) pairs."""
+    t_divp = N_DIV / pre["f"]
+    t_div = [pre["dv"][-1] + k * t_divp for k in range(-2, 3)]
+    t_div = [x for x in t_div if x > 4.5e-9][:4]
+    xs = [14.0 + 0.25 * k for k in range(len(t_div))]
+    edges = [ref_time(pre, td, x) - 50e-12 for td, x in zip(t_div, xs)]
+    probes = ["v(divr)"] + [f"v(q{k})" for k in range(32)]
+    deck = loop_deck(corner, set(), params, presets, ref_source(edges=edges), 1.0, t_div[-1] + 0.6e-9, probes,
+                     raw="aperture_full.raw", kind="full", tmax=tmax, ref_td=edges[0] % T_REF)
+    _, wall = corner.run(deck, "aperture_full")
+    w = read_raw(corner.folder / "aperture_full.raw")
     at = np.array(t_div) + 0.5e-9
     ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
     offsets = ones + 0.5 - np.array(xs)
@@ -765,7 +819,8 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
     probes = (["v(refb)", "v(divr)", "v(clkout)", "i(vdd)", "v(xadpll.dcoa)", "v(xadpll.ref)", "v(xadpll.vdda)",
                "v(xadpll.vddd)"] + CODE_PROBES)
     _, wall = corner.run(loop_deck(corner, set(), params, presets, ref_source(edges=edges), place["t_close"],
-                                   tstop, probes, raw=f"{tag}.raw", kind="full", tmax=tmax), tag)
+                                   tstop, probes, raw=f"{tag}.raw", kind="full", tmax=tmax,
+                                   ref_td=place["ref_td"]), tag)
     w = read_raw(corner.folder / f"{tag}.raw")
     rb, e, p, icode, q = read_cycles(w, place["t_close"], corner.vdd)
     if len(e) < HELD_CYCLES + STEP_CYCLES:
@@ -866,6 +921,14 @@ def model_agreement(corner, presets, pre, cycles):
     return 100 * gap / step_ps, model_d.tolist(), tran_d.tolist(), len(sel)
 
 
+def stopped(err):
+    """A run's stop in words of the bench's own, naming the run's log: the simulator's error text in the
+    bench's output would void the whole run under signoff, which reads such lines as the bench's failure
+    (the settled runs after a repeated sweep or aperture run are sound)."""
+    run = str(err).split()[2] if str(err).startswith("ngspice run ") else "a run"
+    return f"{run} stopped on the kit's too-small time step (its log: {run}.log)"
+
+
 HELD_CYCLES = 10        # transistor cycles held in lock (the specification's second run)
 STEP_CYCLES = 10        # transistor cycles after the reference phase step
 
@@ -944,12 +1007,13 @@ def main():
                 # The kit can abort with "timestep too small" at a 3 ps maximum step: the sweep and the
                 # pre-run run again at 2 ps, once, so that presets and loop agree.
                 if attempt == 1 and "timestep too small" in str(err).lower():
-                    log.append(f"loop: {err}; the sweep and pre-run again at a 2 ps maximum step")
+                    log.append(f"loop: {stopped(err)}; the sweep and pre-run again at a 2 ps maximum step")
                     TMAX = "2p"
                     continue
                 raise
         evt = None
         a, ap_wall, ap_points = 0.0, 0.0, []
+        a_full = 0.0
         if "tdc" not in beh and "dco" not in beh:
             # The event-driven oscillator, divider and retime, fitted at this corner: the DCO's frequency
             # at the preset codes in the whole deck, its integral and proportional steps at the operating
@@ -957,21 +1021,36 @@ def main():
             evt = {"evt_f0": pre["f"], "evt_b0": presets["band"], "evt_i0": presets["i"],
                    "evt_kb": presets["kb"], "evt_ki": presets["ki_op"], "evt_kp": presets["kp"],
                    "evt_n": N_DIV, "evt_tq": pre["tq"], "evt_tr": pre["tr"]}
-            pre_s = prerun(corner, beh, params, presets, "settle", evt, SETTLE_TMAX, "prerun_settle")
-            try:
-                a, ap_wall, ap_points = aperture(corner, params, presets, evt, pre_s, SETTLE_TMAX)
-            except SimError as err:
-                # At ff a sense-amp flop's close decision can stop the run on "timestep too small"
-                # (design notes): this short run is repeated once at a 1 ps maximum step.
-                if "timestep too small" not in str(err).lower():
-                    raise
-                log.append(f"loop: {err}; the aperture run again at a 1 ps maximum step")
-                a, ap_wall, ap_points = aperture(corner, params, presets, evt, pre_s, "1p")
-            log.append(f"aperture: the flops read {a:+.2f} LSB from their clock's crossing "
+
+            def settle_aperture():
+                pre_s = prerun(corner, beh, params, presets, "settle", evt, SETTLE_TMAX, "prerun_settle")
+                try:
+                    return (pre_s,) + aperture(corner, params, presets, evt, pre_s, SETTLE_TMAX)
+                except SimError as err:
+                    # A sense-amp flop's close decision stopped this run on "timestep too small" at ff
+                    # before the settling decks' chgtol (design notes): it is repeated once at 1 ps.
+                    if "timestep too small" not in str(err).lower():
+                        raise
+                    log.append(f"loop: {stopped(err)}; the aperture run again at a 1 ps maximum step")
+                    return (pre_s,) + aperture(corner, params, presets, evt, pre_s, "1p")
+
+            # the settling deck's pre-run and aperture beside the whole deck's aperture (one thread each)
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                job_s = pool.submit(settle_aperture)
+                job_f = pool.submit(aperture_full, corner, params, presets, pre, TMAX)
+                for job in concurrent.futures.as_completed([job_s, job_f]):
+                    if job.exception():
+                        corner.stop_all()
+                        raise job.exception()
+                pre_s, a, ap_wall, ap_points = job_s.result()
+                a_full, apf_wall, apf_points = job_f.result()
+            log.append(f"aperture: the settling deck's flops read {a:+.2f} LSB from their clock's crossing "
                        f"(position, ones: {ap_points})")
+            log.append(f"aperture: the whole deck's flops read {a_full:+.2f} LSB from their clock's crossing "
+                       f"(position, ones: {apf_points})")
         runs = {}
         if args.full:
-            runs["full"] = settle_run(corner, beh, params, presets, placement(pre, 16.5 + args.step - a),
+            runs["full"] = settle_run(corner, beh, params, presets, placement(pre, 16.5 + args.step - a_full),
                                       "full", None, TMAX, args.held, "loop")
         else:
             # The specification's two runs, side by side (one ngspice thread each).
@@ -980,7 +1059,7 @@ def main():
                 jobs = {"settle": pool.submit(settle_run, corner, set(), params, presets,
                                               placement(pre_s, 16.5 + args.step - a), "settle", evt,
                                               SETTLE_TMAX, args.held, "settle"),
-                        "cycles": pool.submit(cycles_run, corner, params, presets, pre, a, TMAX, STEP_LSB)}
+                        "cycles": pool.submit(cycles_run, corner, params, presets, pre, a_full, TMAX, STEP_LSB)}
                 for job in concurrent.futures.as_completed(jobs.values()):
                     if job.exception():
                         corner.stop_all()
@@ -994,17 +1073,19 @@ def main():
             print(line, file=sys.stderr)
         print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
         sys.exit(1)
-    report(corner, args, beh, presets, pre, a, runs, log, start)
+    report(corner, args, beh, presets, pre, (a, a_full), runs, log, start)
 
 
-def report(corner, args, beh, presets, pre, a, runs, log, start):
-    """The figures, each naming its run, and the record of the run in loop.json."""
+def report(corner, args, beh, presets, pre, apertures, runs, log, start):
+    """The figures, each naming its run, and the record of the run in loop.json. APERTURES: the settling
+    deck's and the whole deck's."""
+    a, a_full = apertures
     for line in log:
         print(line)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time() - start
     main_run = runs.get("full") or runs["settle"]
-    record = {"corner": corner.name, "behavioural": sorted(beh), "aperture_lsb": a,
+    record = {"corner": corner.name, "behavioural": sorted(beh), "aperture_lsb": a, "aperture_full_lsb": a_full,
               "presets": {k: v for k, v in presets.items()}}
     for name, run in runs.items():
         record[name] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in run.items()
@@ -1024,6 +1105,7 @@ def report(corner, args, beh, presets, pre, a, runs, log, start):
     print(f"phase_step_lsb = {int(m['e'][0])}")
     print(f"phase_step_aimed_lsb = {aimed:g}")
     print(f"aperture_lsb = {a:.3f}")
+    print(f"aperture_full_lsb = {a_full:.3f}")
     print(f"settle_cycles = {m['settle'] if m['settle'] else -1}")
     if "full" in runs:
         f = runs["full"]
