@@ -5,7 +5,8 @@ At the corner it is run at, it
  1. sweeps the DCO in the loop's own deck, with the logic replaced by code sources through resistors and
     every block loaded by its real next stage, for the band and integral codes nearest 6.5 GHz and the
     proportional step there: the presets (band, I, P = 15 and the filter's integrator s for the rest);
- 2. runs the whole deck with the logic in d_cosim, held in its preset reset, to find the divider's phase;
+ 2. runs the whole deck with the logic in d_cosim, held in its preset reset, to find the divider's phase,
+    and once more with REF at four positions through the middle of the line, for where its flops sample;
  3. runs the whole deck again with REF placed so that the loop closes on a phase error of 12 TDC steps,
     until the error stays within 2 LSB for 16 cycles (at most 60 cycles), then 32 held cycles;
 and prints code_err_lsb, spur_dbc, spur_any_dbc (the largest spur at any offset up to f_ref/2, with its
@@ -921,12 +922,18 @@ def model_agreement(corner, presets, pre, cycles):
     return 100 * gap / step_ps, model_d.tolist(), tran_d.tolist(), len(sel)
 
 
-def stopped(err):
-    """A run's stop in words of the bench's own, naming the run's log: the simulator's error text in the
-    bench's output would void the whole run under signoff, which reads such lines as the bench's failure
-    (the settled runs after a repeated sweep or aperture run are sound)."""
-    run = str(err).split()[2] if str(err).startswith("ngspice run ") else "a run"
-    return f"{run} stopped on the kit's too-small time step (its log: {run}.log)"
+def stopped(corner, err):
+    """A run's stop in words of the bench's own, naming the run's log, kept as NAME.stopped.log (the repeat
+    writes NAME.log again): the simulator's error text in the bench's output would void the whole run under
+    signoff, which reads such lines as the bench's failure (the runs after a repeated sweep or aperture run
+    are sound)."""
+    if not str(err).startswith("ngspice run "):
+        return "a run stopped on the kit's too-small time step"
+    run = str(err).split()[2]
+    log = corner.folder / f"{run}.log"
+    if log.exists():
+        log.rename(corner.folder / f"{run}.stopped.log")
+    return f"{run} stopped on the kit's too-small time step (its log: {run}.stopped.log)"
 
 
 HELD_CYCLES = 10        # transistor cycles held in lock (the specification's second run)
@@ -1007,7 +1014,7 @@ def main():
                 # The kit can abort with "timestep too small" at a 3 ps maximum step: the sweep and the
                 # pre-run run again at 2 ps, once, so that presets and loop agree.
                 if attempt == 1 and "timestep too small" in str(err).lower():
-                    log.append(f"loop: {stopped(err)}; the sweep and pre-run again at a 2 ps maximum step")
+                    log.append(f"loop: {stopped(corner, err)}; the sweep and pre-run again at a 2 ps maximum step")
                     TMAX = "2p"
                     continue
                 raise
@@ -1031,7 +1038,7 @@ def main():
                     # before the settling decks' chgtol (design notes): it is repeated once at 1 ps.
                     if "timestep too small" not in str(err).lower():
                         raise
-                    log.append(f"loop: {stopped(err)}; the aperture run again at a 1 ps maximum step")
+                    log.append(f"loop: {stopped(corner, err)}; the aperture run again at a 1 ps maximum step")
                     return (pre_s,) + aperture(corner, params, presets, evt, pre_s, "1p")
 
             # the settling deck's pre-run and aperture beside the whole deck's aperture (one thread each)
