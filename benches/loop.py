@@ -78,7 +78,12 @@ FULL_PACE_GHZ = 107.0  # the whole deck's pacer: 1.0 ps steps (2.9 ps at 37 GHz)
                        # around each reference edge (PACE_WINDOWS' first), where the whole deck keeps ngspice's
                        # default chgtol: with 1e-16 its DCO, divider and retime nodes come under the same control
                        # and it stepped at 0.65 ps throughout, 30 s of CPU a simulated ns at ff against 14 s with
-                       # this pacer over a 2 ps maximum step (design notes, the loop at ff, attempt 6)
+                       # this pacer over a 2 ps maximum step (design notes, the loop at ff, attempt 6). It runs
+                       # only where the whole deck's family has stopped at 3 ps (FULL_PACED): a step that changes
+                       # over the reference cycle moves the DCO's integrated phase at f_ref, a spur of the
+                       # simulator's (1 ps in the window against 3 ps outside read -43.6 dBc at tt, where CI's
+                       # unpaced run read -68.1; 1 against 2 ps, -50.3 dBc at ff: a bound there, not the spur)
+FULL_PACED = False     # set with the 2 ps fallback (main), where the kit's small node charges stop the 3 ps step
 EVT_TON = 1.0e-9       # the event-driven oscillator follows the codes from here (model/evt_blocks.sp, evt_ton):
                        # the boot writes end before, and the loop closes no earlier (placement)
 PRIORITY = -10         # the loop's CPU priority (nice increment): CI's critical path (main)
@@ -484,8 +489,8 @@ def loop_deck(corner, beh, params, presets, ref_lines, t_close, tstop, probes, s
     lines = header_lines(corner, beh, params, kind)
     lines += ref_lines
     if kind == "full":
-        # the whole deck: its pacer in the flops' window from REF_TD (none without it)
-        lines += top_lines() + (pacer_lines(ref_td, tstop, full=True) if ref_td is not None else [])
+        # the whole deck: its pacer in the flops' window from REF_TD (none without it), after the 2 ps fallback
+        lines += top_lines() + (pacer_lines(ref_td, tstop, full=True) if ref_td is not None and FULL_PACED else [])
     else:
         lines += settle_lines(evt) + pacer_lines(ref_td, tstop)
     lines += logic_lines(corner, presets, t_close)
@@ -972,7 +977,7 @@ def main():
     log = []
     params = {"beh_f0": 6.45e9, "beh_kb": 0.027, "beh_ki": 4e6, "beh_kp": 1e6, "beh_d": 8e-12,
               "beh_n": N_DIV}
-    global TMAX
+    global TMAX, FULL_PACED
     try:
         for attempt in (1, 2):
             try:
@@ -1011,11 +1016,14 @@ def main():
                 presets["gains"] = calibrated_gains(presets, pre)
                 break
             except SimError as err:
-                # The kit can abort with "timestep too small" at a 3 ps maximum step: the sweep and the
-                # pre-run run again at 2 ps, once, so that presets and loop agree.
+                # The kit can abort with "timestep too small" at a 3 ps maximum step (at ff the divider's
+                # nodes): the sweep and the pre-run run again at 2 ps, once, so that presets and loop agree,
+                # and from there every whole deck carries its pacer in the flops' window (FULL_PACED).
                 if attempt == 1 and "timestep too small" in str(err).lower():
-                    log.append(f"loop: {stopped(corner, err)}; the sweep and pre-run again at a 2 ps maximum step")
+                    log.append(f"loop: {stopped(corner, err)}; the sweep and pre-run again at a 2 ps maximum step, "
+                               f"the whole deck paced in the flops' window")
                     TMAX = "2p"
+                    FULL_PACED = True
                     continue
                 raise
         evt = None
