@@ -1107,8 +1107,10 @@ def report(corner, args, beh, presets, pre, apertures, runs, log, start):
                         if k in ("e", "p", "i", "q", "settle", "code_err", "wall", "counts", "step_read",
                                  "sign_ok", "power", "spur", "spur_any", "ripple", "f_out", "err_ps", "step_err_pct",
                                  "model_err_ps", "tran_err_ps", "agree_cycles")}
+    # the main run's codes and settling cycle at the top level, under names no run takes, so that each
+    # run's own record (the settling run's is "settle") is kept whole
     record.update({"e": main_run["e"].tolist(), "p": main_run["p"].tolist(), "i": main_run["i"].tolist(),
-                   "q": main_run["q"].tolist(), "settle": main_run["settle"]})
+                   "q": main_run["q"].tolist(), "settle_cycle": main_run["settle"]})
     (corner.folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
     if "full" in runs:
         print(f"variant = {'behavioural: ' + ','.join(sorted(beh)) if beh else 'whole transistor loop'}")

@@ -26,9 +26,9 @@ def main():
     axes[2].step(n, run["i"], where="post", color="C3")
     axes[2].set_ylabel("I code")
     axes[2].set_xlabel("reference cycles after loop closure")
-    if run.get("settle"):
+    if run.get("settle_cycle"):
         for ax in axes:
-            ax.axvline(run["settle"], color="k", ls=":", lw=0.8)
+            ax.axvline(run["settle_cycle"], color="k", ls=":", lw=0.8)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -302,6 +302,40 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    to 7.39 ps (the tdc bench: 7.45) and its CPU from 81 to 116 s: the tt loop was not rerun with it. Not
    adopted: the loop at ff does not run through, and the cell adds 32 devices to every loop deck.
 
+6. **The charge tolerance per deck** (21 Dec, in the loop's clone, adopted). Short pieces of CI's ff decks
+   first (runs build/base_ff/pieces there). The aperture deck stopped at its first decision with chgtol
+   1e-15; with 3e-16 it ran through but read one code less at the first position; with 1e-16 it read every
+   position as the 1 ps repeat does, also with the pacer at 4 and 5 ps. The pacer must sit under the new
+   floor: at 5 fF it paced at 1.1 ps and doubled the cost; at chgtol/2 per volt it paces at 2.9 ps again.
+   In the whole deck 1e-16 puts the DCO, divider and retime under the same control: 0.65 ps steps, 31 s
+   of CPU a simulated ns at 3 or 5 ps alike (3e-16: 26 s), against 12.5 s at a flat 2 ps. At the default
+   and 3 ps the whole deck stops at 2.3 to 2.6 ns in the divider, and the sweep stops so at band 42.
+   Cause of the hand run's held error of 2 LSB: 1e-16 ran the DCO 2.3 MHz (4.4 P codes) off the pre-run
+   that set its integrator, and the settling pre-run without it placed REF a code off. *Fix:* chgtol 1e-16
+   in the settling decks only (the sense-amp flop's nodes hold 0.5 to 3e-16 C), the pacer at chgtol/2 per
+   volt. The whole deck keeps the default; after the 2 ps fallback (at ff the sweep's 3 ps round always
+   stops) it carries a 1 ps pacer from -30 to 620 ps around each reference edge, in its pre-run too
+   (14.7 s a ns; TDC step 5.674 ps against 5.667 to 5.684 with 1e-16). The cycles are placed by the whole
+   deck's own aperture run (four REF positions a quarter LSB apart, beside the settling pre-run). Loop
+   bench at ff (schematic, signoff sim, run build/sim_ff of the loop's clone, its first commit): first
+   update 12 (aimed 12), settled in 29, |e| <= 1 over 32 held cycles; cycles 26 DCO periods each, held
+   error 1, step read -11, correction of the right sign; reference spur -50.33 dBc, 12.77 mW,
+   model_agreement 4.29 %; 29.4 minutes wall, 48.5 CPU minutes beside two other workers (sweep 2.0,
+   pre-run 2.6, settling pre-run 1.0, aperture 2.25, whole-deck aperture 4.4, settling run 14.6, cycles
+   20.4 minutes). At tt (run build/sim_tt there, the last commit; no fallback, so no pacer in the whole
+   deck): the same figures as CI's run of commit ae3135b but model_agreement 5.21 % (7.77) and the settling
+   run's spur at any offset -39.26 dBc at 7.8 MHz (-48.69); 16.6 minutes wall, 30.7 CPU minutes. The ff
+   spur is a bound, not the circuit's: the window's 1 ps against 2 ps outside moves the DCO's integrated
+   phase at f_ref (at tt the same pacer read -43.6 dBc against -68.1 unpaced, run build/sim_tt_a there),
+   so the pacer stays off where 3 ps runs through (signoff/pending, spur_ff_pacer_bound). Left: the aimed
+   step reads about 4 % small at ff (-11): the pre-run's TDC step (5.43 ps, paced) is taken with no flop
+   clock edge while REF runs down the line, where the locked cycles see 5.67 ps. The TDC bench with chgtol
+   1e-16 (a copy, by hand): step and range unchanged within 0.07 ps, ff's hysteresis 0.445 to 0.590 ps; it
+   runs through without the option, so the bench is unchanged.
+7. **signoff voided the first ff bench** (run build/sim_ff_a there): the bench printed the simulator's
+   "Timestep too small" when the sweep repeated itself at 2 ps, and a figure's log with that text is void.
+   *Fix:* the message names the stopped run's log, kept as NAME.stopped.log.
+
 ## Logic (rtl/): the shipped logic
 
 The logic that ships (issue 6): it starts, searches the band, acquires, calibrates its gains, locks,
