@@ -683,25 +683,32 @@ def ref_time(pre, t_div, x):
     return t_div + pre["ck_delay"] - pre["tap0"] - x * pre["step"]
 
 
+def _aperture_scan(corner, params, presets, pre, tag, kind, ks, dx, tmax, evt=None, paced=False, most=None):
+    """One REF edge a DIVR edge, at DIVR edges KS (counted from the pre-run's last) after 4.5 ns (the first
+    MOST of them), placed at positions from 14 LSB in steps of DX; the code read from Q minus the position,
+    averaged. Returns the offset in LSB, the run's wall time and the (position, ones) pairs."""
+    t_divp = N_DIV / pre["f"]
+    t_div = [x for x in (pre["dv"][-1] + k * t_divp for k in ks) if x > 4.5e-9][:most]
+    xs = [14.0 + dx * k for k in range(len(t_div))]
+    edges = [ref_time(pre, td, x) - 50e-12 for td, x in zip(t_div, xs)]
+    probes = ["v(divr)"] + [f"v(q{k})" for k in range(32)]
+    deck = loop_deck(corner, set(), params, presets, ref_source(edges=edges), 1.0, t_div[-1] + 0.6e-9, probes,
+                     raw=f"{tag}.raw", kind=kind, evt=evt, tmax=tmax,
+                     ref_td=edges[0] % T_REF if paced else None)
+    _, wall = corner.run(deck, tag)
+    w = read_raw(corner.folder / f"{tag}.raw")
+    at = np.array(t_div) + 0.5e-9
+    ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
+    offsets = ones + 0.5 - np.array(xs)
+    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist()))
+
+
 def aperture(corner, params, presets, evt, pre, tmax):
     """Where the sense-amp flops really sample, against the crossing of their clock (the placement's
     reference): the settling deck held in its preset, one REF edge a DIVR edge, placed at positions that
     step by 0.37 LSB through the middle of the line; the code read from Q minus the position, averaged
     (quantization averages out over the steps). Returns the offset in LSB and the run's wall time."""
-    t_divp = N_DIV / pre["f"]
-    t_div = [pre["dv"][-1] + k * t_divp for k in range(-1, 5)]
-    t_div = [x for x in t_div if x > 4.5e-9]
-    xs = [14.0 + 0.37 * k for k in range(len(t_div))]
-    edges = [ref_time(pre, td, x) - 50e-12 for td, x in zip(t_div, xs)]
-    probes = ["v(divr)"] + [f"v(q{k})" for k in range(32)]
-    deck = loop_deck(corner, set(), params, presets, ref_source(edges=edges), 1.0, t_div[-1] + 0.6e-9, probes,
-                     raw="aperture.raw", kind="settle", evt=evt, tmax=tmax)
-    _, wall = corner.run(deck, "aperture")
-    w = read_raw(corner.folder / "aperture.raw")
-    at = np.array(t_div) + 0.5e-9
-    ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
-    offsets = ones + 0.5 - np.array(xs)
-    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist()))
+    return _aperture_scan(corner, params, presets, pre, "aperture", "settle", range(-1, 5), 0.37, tmax, evt=evt)
 
 
 def aperture_full(corner, params, presets, pre, tmax):
@@ -711,20 +718,8 @@ def aperture_full(corner, params, presets, pre, tmax):
     The transistor cycles are placed with it (at ff the whole deck read about one LSB less than the settling
     deck at the same clock position: design notes, the loop at ff, attempt 6). Returns the offset in LSB, the
     run's wall time and the (position, ones) pairs."""
-    t_divp = N_DIV / pre["f"]
-    t_div = [pre["dv"][-1] + k * t_divp for k in range(-2, 3)]
-    t_div = [x for x in t_div if x > 4.5e-9][:4]
-    xs = [14.0 + 0.25 * k for k in range(len(t_div))]
-    edges = [ref_time(pre, td, x) - 50e-12 for td, x in zip(t_div, xs)]
-    probes = ["v(divr)"] + [f"v(q{k})" for k in range(32)]
-    deck = loop_deck(corner, set(), params, presets, ref_source(edges=edges), 1.0, t_div[-1] + 0.6e-9, probes,
-                     raw="aperture_full.raw", kind="full", tmax=tmax, ref_td=edges[0] % T_REF)
-    _, wall = corner.run(deck, "aperture_full")
-    w = read_raw(corner.folder / "aperture_full.raw")
-    at = np.array(t_div) + 0.5e-9
-    ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
-    offsets = ones + 0.5 - np.array(xs)
-    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist()))
+    return _aperture_scan(corner, params, presets, pre, "aperture_full", "full", range(-2, 3), 0.25, tmax,
+                          paced=True, most=4)
 
 
 def placement(pre, x):
