@@ -19,15 +19,20 @@ REF_IN -> refbuf --REF--> tdc (32-stage line, 32 sense-amp flops on DIVR) --Q[31
 The specification is the product's (its rows are locked in `signoff/adpll.limits.toml`); the plan of
 blocks, ports and budgets and its reviews are the project's design documents. The logic that ships
 (`rtl/`), the real-number model fitted at each corner (`model/`, `benches/model.py`), the logic bench and
-the loop in CI at every corner came with the earlier issues. This landing (issue 7, margins) adds the
-supply network of design review R17 (`spice/adpll.sp`: the DCO and output buffer on a domain of their
-own, the rest and the logic's REFB-edge load on a second, each with package, grid and decoupling) in
-every loop deck, the DCO's supply pushing, the largest spur at any offset, the TDC under mismatch
-(`benches/tdc_mismatch.py`, `make tdc-ramp-seed`), the jitter budget (`budget/`, an estimate, in the
-model bench at every corner, with its tests on known spectra), the output duty row (R22) with the output
-buffer's fix, and the margins target (`make margins`, every wire load doubled, `docs/margins.md`). The
-logic's flow and the datasheet (issue 8) come later; every row not met or not built stands in
-`signoff/pending`.
+the loop in CI at every corner came with the earlier issues. Issue 7 (margins) added the supply network
+of design review R17 (`spice/adpll.sp`: the DCO and output buffer on a domain of their own, the rest and
+the logic's REFB-edge load on a second, each with package, grid and decoupling) in every loop deck, the
+DCO's supply pushing, the largest spur at any offset, the TDC under mismatch (`benches/tdc_mismatch.py`,
+`make tdc-ramp-seed`), the jitter budget (`budget/`, an estimate, in the model bench at every corner, with
+its tests on known spectra), the output duty row (R22) with the output buffer's fix, and the margins target
+(`make margins`, every wire load doubled, `docs/margins.md`). This landing closes issue 7's open parts and
+the first of issue 13's: the mismatch bench's flop scans start from their operating point with VM settled
+(tdc_dnl met at every corner) and the fault of a sense-amplifier flop with its inputs swapped is caught;
+the loop runs through at ff (the settling decks' charge tolerance set from the kit's node charges, the
+whole deck paced in the flops' window), so every loop row is met at every corner; and the benches' repairs:
+the tdc bench from its operating point with a one-cycle power window, the dco bench's code buffers sized
+per bit, the loop's record of each run kept whole. The logic's flow and the datasheet (issue 14) come later;
+every row not met or not built stands in `signoff/pending`.
 
 ## Results
 
@@ -37,18 +42,18 @@ shipped RTL, with block parameters fitted at the corner to short schematic block
 an estimate from simulated sensitivities and device noise (the jitter budget, `budget/`): ngspice's
 devices are silent in transient, and no noiseless run's jitter is given as random jitter; the spurs below
 are deterministic figures of noiseless runs. Every figure in the table is from CI's sign-off run of
-commit ae3135b (21 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
+commit d778211 (21 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
 Every loop deck carries the supply network of design review R17.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench |
+| dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 GHz | 1.054 GHz | 3.344 GHz | schematic, dco bench (code buffers sized as in spice/adpll.sp) |
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
-| band_overlap: least adjacent-band overlap | >= 25 % | 43.98 % | 36.69 % | 40.00 % | schematic, dco bench, code buffers sized as in spice/adpll.sp (by hand, runs build/dcob/C of the bench's clone, 21 Dec; at ss its phase B reads about 1 % off under the ring's drift: design notes, DCO, failure 8) |
-| DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench (the same runs) |
-| tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled; by hand, runs build/final_C of the bench's clone, 21 Dec) |
-| tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench (the same runs) |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench, by hand (runs build/mm/CA, 21 Dec): the flop scans from their operating point, VM settled (design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads more than the bench (pending tdc_mismatch_ramp_agreement) |
+| band_overlap: least adjacent-band overlap | >= 25 % | 43.98 % | 36.69 % | 40.00 % | schematic, dco bench (at ss its phase B reads about 1 % off under the ring's drift: design notes, DCO, failure 8) |
+| DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
+| tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled) |
+| tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads 0.356 LSB against the bench's 0.247 (pending tdc_mismatch_ramp_agreement) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 MHz | 5.024 MHz | 5.070 MHz | model (fitted at the corner), model bench |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 MHz | 4.486 MHz | 5.020 MHz | model, model bench |
 | peaking_n16 | <= 2 dB | 0.613 dB | 0.728 dB | 0.738 dB | model, model bench |
@@ -60,29 +65,29 @@ Every loop deck carries the supply network of design review R17.
 | cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.272 us | model, model bench |
 | calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.2 / +2.1 % | +1.4 / +1.1 % | -2.7 / -1.2 % | model, model bench |
 | lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
-| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | not measured: the settling run stops on "timestep too small" (pending; five attempts recorded) | schematic, loop bench (the two runs) |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.10 dBc | -62.90 dBc | not measured (pending) | schematic, transistor cycles |
-| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -48.69 dBc at 7.8 MHz (settling run's codes; transistor cycles -57.60 at 24.9 MHz) | -33.15 dBc at 24.9 MHz (transistor cycles; settling run's codes -45.19) | - | schematic: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
-| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | - | schematic, transistor cycles |
-| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.107 mW (the logic's stated load 0.49 mW of it) | (5.886 mW) | - | schematic, transistor cycles' held window |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 7.77 % | 5.85 % | not measured (pending) | model against schematic, loop bench |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.47 dBc | -50.33 dBc (a bound: the whole deck's pacer puts a spur of the simulator's there; pending spur_ff_pacer_bound) | schematic, transistor cycles |
+| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -39.26 dBc at 7.8 MHz (settling run's codes; transistor cycles -58.16 at 24.9 MHz) | -31.70 dBc at 24.9 MHz (transistor cycles; settling run's codes -45.19) | -36.58 dBc at 7.8 MHz (settling run's codes; transistor cycles -43.33 at 25.0 MHz) | schematic: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
+| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | 0.0001 / 0.338 mV (6.08 / 2.05) | schematic, transistor cycles |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.107 mW (the logic's stated load 0.49 mW of it) | (5.886 mW) | (12.772 mW) | schematic, transistor cycles' held window |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 % | 5.34 % | 4.29 % | model against schematic, loop bench |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
-| setup_slack, hold_slack, route_violations | see limits | not built (issue 8) | - | - | pending |
+| setup_slack, hold_slack, route_violations | see limits | not built (issue 14) | - | - | pending |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
 | loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck | - | - | counted by the loop bench |
 
-The operating codes (dco bench, R16): 6.5 GHz at band 47, I 65 at tt (kp 0.904 MHz), band 62, I 71 at ss
-(1.394), band 25, I 51 at ff (0.512). With the supply network the loop bench's own sweep at ss put 6.5 GHz
-in band 63, the top band, and the whole deck read 29.5 MHz off its preset there, so the pre-run moved I by
--3 and ran again (design notes, supply network failures 5 and 6; in CI's run of commit ae3135b band 63,
-I 56 from the sweep, 53 after the pre-run). The transistor cycles at tt and ss read 26 DCO periods between
-the DIVR edges in every held cycle, -12 and -11 at the reference step (aimed -12) and a correction of the
-right sign; f_out 6.49939 and 6.49821 GHz over the held window. The flops' aperture, measured by the
-loop bench's aperture run, reads +0.96 / +0.76 LSB at tt / ss with the TDC's VM reference (+2.36 / +1.96
-before it).
+The operating codes (dco bench, R16): 6.5 GHz at band 47, I 66 at tt (kp 0.912 MHz), band 62, I 71 at ss
+(1.393), band 25, I 52 at ff (0.514). With the supply network the loop bench's own sweep at ss put 6.5 GHz
+in band 63, the top band, and the whole deck read about 30 MHz off its preset there, so the pre-run moved I
+and ran again (design notes, supply network failures 5 and 6; in CI's run of commit d778211 band 63, I 53
+after the pre-run). The transistor cycles read 26 DCO periods between the DIVR edges in every held cycle at
+every corner, -12 / -11 / -11 at the reference step (aimed -12) at tt / ss / ff and a correction of the
+right sign; f_out 6.49943 / 6.49835 / 6.49954 GHz over the held window. The flops' aperture reads +0.76 /
++0.76 / +1.36 LSB in the settling deck and +0.63 / +0.63 / +1.63 LSB in the whole deck (its own aperture
+run, which now places the transistor cycles).
 
 Margins (`make margins`, `docs/margins.md`, every wire load doubled, schematic and model): at tt the DCO's
 top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the
@@ -96,43 +101,42 @@ The loop in CI: the specification's two runs at every corner (the whole transist
 CPU minutes a corner, over the specification's 30: design review R19): the settling run (refbuf, TDC and
 code buffers as transistors, 726 devices; the oscillator, divider and retime flop event-driven, fitted at
 the corner; from a phase step of 12 TDC steps to 32 held cycles; its step control paced where the
-transistors switch, 40 ps elsewhere) and the whole transistor deck (987
-devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps, compared with
-the model's step case (model_agreement). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
+transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of 1e-16 C, from the
+sense-amp flop's node charges) and the whole transistor deck (987
+devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps (at ff, where
+its 3 ps step stops in the divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the
+model's step case (model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) was not
+run. The whole transistor loop (`make`, run loop_tt, 20 Dec, before
 the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
 `docs/lock_transient_tt.png`.
 
 ### CI and bench wall times
 
-CI's run of commit ae3135b (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
-shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 47.7 minutes in
-all. The RTL test 127833 passed, 0 failed; the co-simulation smoke run passed; the event model's check 10
-passed; the model blocks' check 24 passed; the jitter budget's tests 19 passed; `signoff run -j 15`:
-SIGNOFF OPEN, lock passed; spec OPEN, 18 of 25 items passed, every failing item in `signoff/pending`
-(39.1 minutes); faults PASS, 2 of 2 caught (6.1 minutes: the band fault at tt and ss; at ff it cannot
-fail the row, pending fault_band_top_bit_ff).
+CI's run of commit d778211 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 33.1 minutes in
+all (234 CPU minutes). The RTL test 127833 passed, 0 failed; the co-simulation smoke run passed; the event
+model's check 10 passed; the model blocks' check 24 passed; the jitter budget's tests 19 passed; `signoff
+run -j 15`: SIGNOFF OPEN, lock passed; spec OPEN, 22 of 25 items passed, the three failing (setup_slack,
+hold_slack, route_violations: the flow, not built) in `signoff/pending` (26.3 minutes); faults PASS, 3 of
+3 caught (5.5 minutes: the saff fault at every corner, the band fault at tt and ss, pending
+fault_band_top_bit_ff, and the quantizer fault). The commits after it change docs only (README.md,
+docs/review.md).
 
 signoff starts bench runs in the specification's rows' order (dco, tdc, tdc_mismatch, model, loop, logic,
-div); with -j 15 the loops (runs 13 to 15, CI's critical path) start at once, and the loop bench's ngspice
-runs take nice -10, so the loops ran at nearly a full core each while the other benches shared the rest:
-their wall times in CI are two to three times their CPU minutes. CI's run of commit 9383f37 (eight at
-once, the loops starting 18 minutes in, the settling run at a flat 3 ps) took 70.0 minutes.
+div); with -j 15 the loops start at once, and the loop bench's ngspice runs take nice -10. The loop is no
+longer CI's critical path: the dco and tdc benches are (about 25 minutes a corner beside the rest).
 
 | bench | wall time a corner (CI's run, tt / ss / ff) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (the two runs and the model's step case) | 30.2 / 32.0 min; 15.6 at ff (stops) | 43.4 at tt, 46.5 at ss (the bench's own count) | settling run 11.9 / 13.6 min, transistor cycles 21.2 / 20.1 min, side by side, after about 9 minutes of sweep and pre-runs |
-| model (fit, jitter budget, model runs) | 24.5 / 26.7 / 27.7 min | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
-| dco | 37.6 / 36.9 / 39.0 min | about 14 to 16 (one thread; by-hand runs of 20 Dec, not counted in CI) | shared cores |
-| tdc | 35.5 / 37.2 / 34.5 min | 10.7 / 13.7 / 14.1 (one thread; by-hand runs build/hB/tdc3_C of the same ramp) | the ramp 29 % shorter than before |
-| tdc_mismatch | by hand 3.7 / 4.6 / 2.5 min (runs build/mm/CA, three ngspice runs at once, the machine shared) | 7.7 / 10.2 / 7.4 | every flop placed at every corner |
-| div | 15.9 / 13.3 / 9.0 min | about 4 to 5 | the real DCO into the output buffer |
-| logic (no corners) | 7.2 min | about 2 | shared cores |
-| faults (the model bench at three corners with the band fault, the logic bench with the quantizer fault) | 6.1 min | about 35 | run after the rows |
+| loop (the two runs and the model's step case) | 16.4 / 16.8 / 23.9 min | 29.3 / 28.8 / 38.2 (the bench's own count) | settling run 11.5 / 11.0 / 12.1 min, transistor cycles 11.1 / 10.3 / 17.0 min, side by side, after the sweep and pre-runs |
+| model (fit, jitter budget, model runs) | 18.6 / 19.2 / 19.5 min | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
+| dco | 25.3 / 24.8 / 26.3 min | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
+| tdc | 23.8 / 25.1 / 23.1 min | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
+| tdc_mismatch | 19.3 / 20.7 / 17.2 min | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
+| div | 5.2 / 4.7 / 4.1 min | about 4 to 5 | the real DCO into the output buffer |
+| logic (no corners) | 2.1 min | about 2 | shared cores |
+| faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 5.5 min | not counted | run after the rows |
 | whole transistor loop (`make`) | 63.9 min at tt (run loop_tt, by hand, 20 Dec, before the supply network) | 63.2 | not in CI |
-
-The bench's own by-hand run of the loop at tt with this commit's circuits (build/lead/loop_tt, signoff
-sim, 21 Dec, three other runs beside it): 36.0 minutes, 53.5 CPU minutes, every row met. CI needs about
-330 CPU minutes in all.
 
 ## Commands
 
