@@ -66,7 +66,7 @@ Every loop deck carries the supply network of design review R17.
 | calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.2 / +2.1 % | +1.4 / +1.1 % | -2.7 / -1.2 % | model, model bench |
 | lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
 | lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.47 dBc | -50.33 dBc (a bound: the whole deck's pacer puts a spur of the simulator's there; pending spur_ff_pacer_bound) | schematic, transistor cycles |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.47 dBc | -50.33 dBc (not the circuit's alone: the whole deck's pacer adds a tone of the simulator's, -43.6 dBc at tt by hand; pending spur_ff_pacer_bound) | schematic, transistor cycles |
 | largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -39.26 dBc at 7.8 MHz (settling run's codes; transistor cycles -58.16 at 24.9 MHz) | -31.70 dBc at 24.9 MHz (transistor cycles; settling run's codes -45.19) | -36.58 dBc at 7.8 MHz (settling run's codes; transistor cycles -43.33 at 25.0 MHz) | schematic: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
 | supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | 0.0001 / 0.338 mV (6.08 / 2.05) | schematic, transistor cycles |
 | power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.107 mW (the logic's stated load 0.49 mW of it) | (5.886 mW) | (12.772 mW) | schematic, transistor cycles' held window |

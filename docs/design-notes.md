@@ -327,7 +327,7 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    run's spur at any offset -39.26 dBc at 7.8 MHz (-48.69); 16.6 minutes wall, 30.7 CPU minutes. At ss (run
    build/signoff/adpll.sim.loop of a second clone at the last commit): first update 12, settled in 29, held
    error 1 in both runs, step read -11, spur -64.47 dBc, 5.886 mW, model_agreement 5.34 %. The ff
-   spur is a bound, not the circuit's: the window's 1 ps against 2 ps outside moves the DCO's integrated
+   spur is not the circuit's alone: the window's 1 ps against 2 ps outside moves the DCO's integrated
    phase at f_ref (at tt the same pacer read -43.6 dBc against -68.1 unpaced, run build/sim_tt_a there),
    so the pacer stays off where 3 ps runs through (signoff/pending, spur_ff_pacer_bound). Left: the aimed
    step reads about 4 % small at ff (-11): the pre-run's TDC step (5.43 ps, paced) is taken with no flop
