@@ -105,8 +105,8 @@ transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of
 sense-amp flop's node charges) and the whole transistor deck (987
 devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps (at ff, where
 its 3 ps step stops in the divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the
-model's step case (model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) was not
-run. The whole transistor loop (`make`, run loop_tt, 20 Dec, before
+model's step case (model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) has not
+run to its end (started by hand on 21 Dec and stopped unfinished for lack of time). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
 the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
 `docs/lock_transient_tt.png`.
 

@@ -337,6 +337,10 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
 7. **signoff voided the first ff bench** (run build/sim_ff_a there): the bench printed the simulator's
    "Timestep too small" when the sweep repeated itself at 2 ps, and a figure's log with that text is void.
    *Fix:* the message names the stopped run's log, kept as NAME.stopped.log.
+   Not run to its end: the whole transistor loop at ff (`make loop-full CORNER=ff`, run build/runs/loop_ff):
+   started by hand on 21 Dec after CI's run, its whole deck paced (the sweep fell back to 2 ps), and
+   stopped unfinished after 36 minutes for the session's time (about 390 ns to simulate at about 15 s of
+   CPU a ns).
 
 ## Logic (rtl/): the shipped logic
 
