@@ -82,7 +82,7 @@ FULL_PACE_GHZ = 107.0  # the whole deck's pacer: 1.0 ps steps (2.9 ps at 37 GHz)
                        # only where the whole deck's family has stopped at 3 ps (FULL_PACED): a step that changes
                        # over the reference cycle moves the DCO's integrated phase at f_ref, a spur of the
                        # simulator's (1 ps in the window against 3 ps outside read -43.6 dBc at tt, where CI's
-                       # unpaced run read -68.1; 1 against 2 ps, -50.3 dBc at ff: a bound there, not the spur)
+                       # unpaced run read -68.1; 1 against 2 ps at ff, -50.3 dBc there: not the circuit's spur alone)
 FULL_PACED = False     # set with the 2 ps fallback (main), where the kit's small node charges stop the 3 ps step
 EVT_TON = 1.0e-9       # the event-driven oscillator follows the codes from here (model/evt_blocks.sp, evt_ton):
                        # the boot writes end before, and the loop closes no earlier (placement)
@@ -707,7 +707,8 @@ def aperture(corner, params, presets, evt, pre, tmax):
     """Where the sense-amp flops really sample, against the crossing of their clock (the placement's
     reference): the settling deck held in its preset, one REF edge a DIVR edge, placed at positions that
     step by 0.37 LSB through the middle of the line; the code read from Q minus the position, averaged
-    (quantization averages out over the steps). Returns the offset in LSB and the run's wall time."""
+    (quantization averages out over the steps). Returns the offset in LSB, the run's wall time and the
+    (position, ones) pairs."""
     return _aperture_scan(corner, params, presets, pre, "aperture", "settle", range(-1, 5), 0.37, tmax, evt=evt)
 
 

@@ -45,7 +45,7 @@
 * (the flops decide about 30 ps after the clock's edge crosses mid-rail, with the tap still rising:
 * with VM from tdc_vm and its 100 fF CVM (spice/tdc.sp) threshold k sits near u = k - 1.2 at tt, k - 1.1
 * at ss and ff, 1.1 to 1.5 LSB later than with the first cut's VM (k - 2.6, k - 2.2 at ss; tdc bench runs
-* /work/tdc6/build/s2/tdc_C, 21 Dec, whose fine window missed thresholds 14 to 17); the fine part covers
+* tdc_C in a separate clone's build/s2, 21 Dec, whose fine window missed thresholds 14 to 17); the fine part covers
 * thresholds 13 to 18; the coarse ends, -3.0 and 31.45 (31.9 down), leave at least one point, 0.9 LSB,
 * beyond thresholds 0 and 31 at every corner in each ramp; the points are those of the first cut's ramp
 * (-6 to 31.15 less its two lowest and its highest), moved 1.2 LSB later with the thresholds)

@@ -30,6 +30,15 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R21 the two-run form's settling run saving little | oscillator, divider and retime as one event-driven model (XSPICE d_osc, d_fdiv, d_dff) fitted at the corner; tests/cases/evt_blocks_check.sp against the model's equation (`make test-evt`) | built: 724 devices left (refbuf, TDC, code buffers) at a 3 ps maximum step (larger steps stop on "timestep too small", design notes), about 5.3 s a simulated ns against 20 for the whole deck |
 | R22 output duty at ss | the project's row output_duty (div.clkout_duty_pct, 45 to 55 %) at the 6.5 and 4.0 GHz operating codes of the real DCO into the spine's input; the output buffer's last two stages skewed | built; CLKOUT 50.27 / 49.26 % at tt, 51.07 / 49.16 % at ss, 50.09 / 49.43 % at ff at 6.5 / 4.0 GHz (runs build/h4/*, schematic); with doubled wires 50.32 / 49.32, 51.35 / 49.37, 50.21 / 49.48 % (docs/margins.md) |
 | R23 lock at tt with no margin | gains from calibration at the operating code (R16); the held window's error and margin in the README | built: held error 1 LSB against 2 at tt and ss in both runs (CI's run of commit 0f58695) and in the whole transistor loop at tt (run loop_tt); the loop bench prints the largest spur at any offset up to f_ref/2 with its offset: -57.65 dBc at 24.9 MHz at tt (run build/h1/loop_tt) and -31.91 dBc at 24.9 MHz at ss (run build/lead/loop_ss), both the first bin of the transistor cycles' ten held cycles, which holds the held window's slow phase wander (a 10-cycle window can't tell a tone there from the wander); the settling run's codes at ss -44.28 dBc at 7.8 MHz; with doubled wires at tt -35.28 dBc at 7.8 MHz (docs/margins.md) |
+| R24 the hand-over's residual reads a reference phase step as frequency | logic-bench cases with +-12 LSB reference phase steps 2, 5 and 11 updates after a hand-over each way, and the correction on the model's exact band step | not built (issue 15); signoff/pending review_R24 |
+| R25 one missing or extra reference edge forces a full relock | logic-bench cases with one missing REF pulse and one 100 ps runt at N = 16 and 26 on both corners' parameters | not built (issue 15); signoff/pending review_R25 |
+| R26 loss of the reference is never detected | a DIVR-clocked watchdog, REF_LOST; the logic bench's reference stop in lock | not built (issue 15); signoff/pending review_R26 |
+| R27 CLKOUT runs above 6.5 GHz before lock | the clock gate clkgate (a transistor cell with its bench at every corner) and the model case from reset at ff, a row of the project's own | not built (issue 15); signoff/pending review_R27 |
+| R28 the model can't show the loop gain moving with temperature | the model fitted at both ends of the temperature range; calibrate at one end, ramp to the other, bandwidth and peaking as rows of the project's own | not built (issue 17); signoff/pending review_R28 |
+| R29 the jitter budget has no second method, and the loop's idle tones are not measured | a seeded-noise transient of the free-running ring against the ISF estimate; a long model run in lock for the largest spur at any offset, a row of the project's own at -32 dBc | not built (issue 17); the transistor cycles' and settling run's spur at any offset are printed (R23), not the model's; signoff/pending review_R29, spur_any_window |
+| R30 the layout's stand-in leaves the TDC and the DCO on thin margin at ss | `make margins` on the current circuits, every block row met with doubled wires at every corner | not built (issue 16); the margins table's runs are of commit 9383f37's circuits (signoff/pending margins_doubled_wire, review_R30) |
+| R31 the jitter budget's noise deck fails at a cold slow corner | the model bench at ss / -40 C and ff / 125 C by hand, and at every corner in CI | not built (issue 17); signoff/pending review_R31 |
+| R32 no deck loads the sense-amp flops' outputs as the logic does | a stated Q load in the tdc, tdc_mismatch and loop decks; the tdc bench at every corner with it and once with DIVR high for one period at 7.3 GHz | not built (issue 16): every deck still loads Q with the wire load alone; signoff/pending review_R32 |
 | case 1 DIV sampled on its edge at an untested N | DIV is the first cell's modulus output; the div bench's setup and hold margins at N = 16, 22, 26 (rows retime_setup_margin, retime_hold_margin) | built; met at every corner in CI |
 | case 2 the band step aliases when measured by CAL drift | the calibration measures the band step differentially (BAND + 1 with I lowered by the step in use); the hand-over tested both ways at N = 26 by the logic bench's temperature ramp | built: KB_I 24 to 68 read at every corner without aliasing (model); ramp passes at tt, ss, ff (at ss one direction is reachable: a leg moves I by 61 codes, 71 lie between a landing and the other threshold) |
 | case 3 REF's falling edge in the line reads as late | the decoder's rule (the last saturated direction for a falling-edge word), the stale-word rule, no hand-over in acquisition; cold start over eight start phases at both N in the model bench, 64 phases by hand | built: worst of 384 cold starts 3.14 us before round 3 of the logic, 4.12 us after it (eight phases, ff, N = 16); design notes, logic failure 14 |
