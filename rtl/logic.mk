@@ -15,9 +15,7 @@
 # The filter's gains are registers (rtl/regs.sv, reset values from the tt operating codes; rtl/dlf.sv
 # gives the arithmetic) set at run time by the register port or the calibration: no build parameter.
 
-LOGIC_CORE  := rtl/tdc_decode.sv rtl/edge_ext.sv rtl/dlf.sv rtl/dualpath.sv rtl/regs.sv rtl/acq_sync.sv \
-               rtl/div_count.sv rtl/band_search.sv rtl/divu.sv rtl/cal_word.sv rtl/cal.sv rtl/seq.sv \
-               rtl/adpll_logic.sv
+include rtl/files.mk
 LOGIC_COSIM := $(LOGIC_CORE) rtl/adpll_cosim.sv
 LOGIC_TB    := tests/rtl/tb_logic.sv
 LOGIC_DIR   := build/logic

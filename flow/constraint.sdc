@@ -1,0 +1,81 @@
+# Timing constraints of the shipped logic (ASAP7: times in ps, loads in fF); read by the flow and by
+# flow/flow.py's sign-off timing. Phases are taken in lock (architecture, clocking and data flow).
+
+# ---- clocks ----
+# REFB: REF inverted by refbuf, 250 MHz; everything in the logic registers on its rising edge, which
+# comes at REF's falling edge.
+create_clock -name refb -period 4000 -waveform {0 2000} [get_ports refb]
+
+# DIVR (retime's output) in lock: it rises just after REF's rising edge, half a period before REFB's
+# rising edge; while the TDC word lies in the line, DIVR lies within the line's span of REF's edge
+# (tdc_range at ss 321 ps, the widest: CI's run of commit d778211), so up to 330 ps later.
+create_clock -name divr -period 4000 -waveform {2000 4000} [get_ports divr]
+set_clock_latency -source -early 0 [get_clocks divr]
+set_clock_latency -source -late 330 [get_clocks divr]
+
+# DIVR at its fastest, for the DIVR-clocked counters' own paths: during band search the DCO may run at its
+# top (dco_high_end at ff, 18.99 GHz, CI's run of commit d778211) over N = 16, 1.19 GHz (842 ps).
+create_clock -name divr_fast -period 800 -add [get_ports divr]
+set_clock_groups -logically_exclusive -group divr -group divr_fast
+set_false_path -from [get_clocks divr_fast] -to [get_clocks refb]
+set_false_path -from [get_clocks refb] -to [get_clocks divr_fast]
+
+# The DIVR count's Gray crossing into REFB (design review R10): the band-search counter's bits may change
+# at any phase of REFB during search, so their paths into the first REFB flops must differ by less than
+# one of DIVR's fastest periods for a sample to read the old or the new count, never a mix; each is held
+# under 800 ps from DIVR's edge. The edge counter's Gray count (edge_ext) is read in lock as above.
+set_max_delay 800 -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}]
+
+# Reset leaves the DIVR-clocked counts at any phase of DIVR: each count starts from zero, where only its
+# bit 0 moves at the first edge, so a release near a DIVR edge costs one count, which the counts'
+# differences take up (edge_ext's counts leave reset on run, from a REFB flop, timed above in lock).
+set_false_path -from [get_ports rstn] -to [get_clocks {divr divr_fast}]
+
+# Timing is judged with a 5 % derate (architecture, how each row is measured): the flow repairs with it.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ---- inputs ----
+# The TDC word: each bit from a sense-amplifier flop clocked by DIVR (by REF in calibration, the same
+# phase): its clock-to-Q and the route into the logic, 150 ps at most (the flop resolves within the DIVR
+# pulse; the set/reset latch drives 1- and 2-fin devices, so a 2-fin inverter drives the port), 20 ps
+# at least.
+set q_in [get_ports {q_tdc[*]}]
+set_input_delay -max 150 -clock divr $q_in
+set_input_delay -min 20 -clock divr $q_in
+set_driving_cell -lib_cell INVxp67_ASAP7_75t_L -pin Y $q_in
+
+# The register port and reset, synchronous to REFB from the SoC: half a period for the SoC's launching
+# flop and its route, half for the logic.
+set soc_in [get_ports {reg_we reg_addr[*] reg_wdata[*] rstn}]
+set_input_delay -max 2000 -clock refb $soc_in
+set_input_delay -min 50 -clock refb $soc_in
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $soc_in
+
+# REFB from refbuf's output stage, DIVR from retime's (4- and 3-fin devices): an INVx1-sized driver.
+set_driving_cell -lib_cell INVx1_ASAP7_75t_L -pin Y [get_ports {refb divr}]
+
+# ---- outputs ----
+# Codes to the transistor code buffers (spice/adpll.sp): each must settle within 400 ps of REFB's edge,
+# a tenth of a period, which adds 0.7 degrees of phase lag at the loop's 5 MHz bandwidth. Each load is the
+# buffer's input gate, fi fins of each type (spice/adpll.sp; nsel and cal at the default 2) at 0.107 fF a fin (the kit's INVx1 Liberty input, 0.643 fF
+# over 6 fins), plus 2 fF of route from the logic's edge to the buffer row.
+set codes [get_ports {band[*] icode[*] pcode[*] nsel[*] cal}]
+set_output_delay -max [expr {4000 - 400}] -clock refb $codes
+set_output_delay -min 0 -clock refb $codes
+set_load 2.4  [get_ports {band[0]}]
+set_load 2.9  [get_ports {band[1]}]
+set_load 3.7  [get_ports {band[2]}]
+set_load 5.4  [get_ports {band[3]}]
+set_load 8.8  [get_ports {band[4]}]
+set_load 15.7 [get_ports {band[5]}]
+set_load 2.2  [get_ports {icode[0] icode[1] icode[2] pcode[0] pcode[1] pcode[2] pcode[3]}]
+set_load 2.4  [get_ports {icode[3] icode[4] pcode[4] nsel[*] cal}]
+set_load 2.6  [get_ports {icode[5]}]
+set_load 3.1  [get_ports {icode[6]}]
+
+# Status and observation to the SoC, sampled on REFB: half a period for the logic, half for the SoC.
+set soc_out [get_ports {reg_rdata[*] lock cal_fail e_q[*] q_q[*] sat_q state[*]}]
+set_output_delay -max 2000 -clock refb $soc_out
+set_output_delay -min 0 -clock refb $soc_out
+set_load 4 $soc_out
