@@ -67,6 +67,13 @@ dualpath: build
 clean:
 	rm -rf build
 
+# The logic through the stock ORFS flow (flow/config.mk, flow/constraint.sdc): setup and hold slack at the
+# slow and fast Liberty corners, route violations, cells, area and power; the routed netlist, LEF abstract
+# and Liberty timing models in build/flow; docs/logic_layout.png (the flow's own picture, scaled).
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py --png docs/logic_layout.png
+
 # The whole transistor loop at another corner, by hand (over an hour a corner): make loop-full CORNER=ss
 CORNER ?= ss
 loop-full: build

@@ -13,12 +13,9 @@ create_clock -name divr -period 4000 -waveform {2000 4000} [get_ports divr]
 set_clock_latency -source -early 0 [get_clocks divr]
 set_clock_latency -source -late 330 [get_clocks divr]
 
-# DIVR at its fastest, for the DIVR-clocked counters' own paths: during band search the DCO may run at its
-# top (dco_high_end at ff, 18.99 GHz, CI's run of commit d778211) over N = 16, 1.19 GHz (842 ps).
-create_clock -name divr_fast -period 800 -add [get_ports divr]
-set_clock_groups -logically_exclusive -group divr -group divr_fast
-set_false_path -from [get_clocks divr_fast] -to [get_clocks refb]
-set_false_path -from [get_clocks refb] -to [get_clocks divr_fast]
+# DIVR at its fastest (during band search) is a second clock on the same port: the clock tree builder
+# takes one clock a pin (CTS-0114), so it stands in flow/fastest_divr.sdc, which the sign-off timing
+# reads after this file (flow/flow.py).
 
 # The DIVR count's Gray crossing into REFB (design review R10): the band-search counter's bits may change
 # at any phase of REFB during search, so their paths into the first REFB flops must differ by less than
@@ -29,7 +26,7 @@ set_max_delay 800 -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}]
 # Reset leaves the DIVR-clocked counts at any phase of DIVR: each count starts from zero, where only its
 # bit 0 moves at the first edge, so a release near a DIVR edge costs one count, which the counts'
 # differences take up (edge_ext's counts leave reset on run, from a REFB flop, timed above in lock).
-set_false_path -from [get_ports rstn] -to [get_clocks {divr divr_fast}]
+set_false_path -from [get_ports rstn] -to [get_clocks divr]
 
 # Timing is judged with a 5 % derate (architecture, how each row is measured): the flow repairs with it.
 set_timing_derate -early 0.95
