@@ -105,10 +105,17 @@ transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of
 sense-amp flop's node charges) and the whole transistor deck (987
 devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps (at ff, where
 its 3 ps step stops in the divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the
-model's step case (model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) has not
-run to its end (started by hand on 21 Dec and stopped unfinished for lack of time). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
-the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
-`docs/lock_transient_tt.png`.
+model's step case (model_agreement). The whole transistor loop (schematic, from the 12-step phase error, settled
+when |e| <= 2 for 16 cycles, then 32 held cycles):
+
+| run | corner | settled in | held error | spur | power | wall / CPU minutes |
+|---|---|---|---|---|---|---|
+| loop_tt (`make`, 20 Dec, a clone at commit 0a46565, before the supply network) | tt | 31 cycles | 1 LSB | -83.93 dBc | 8.782 mW | 63.9 / 63.2 |
+| loop_ss (`make loop-full CORNER=ss`, 21 Dec, a clone at commit df8bbaf) | ss | 31 cycles | 1 LSB | -67.46 dBc | 5.885 mW | 29.7 / 31.9 |
+| loop_ff (`make loop-full CORNER=ff`, 21 Dec, a clone at commit df8bbaf; the whole deck paced) | ff | 31 cycles | 1 LSB | -51.50 dBc (the pacer's tone in it: pending spur_ff_pacer_bound) | 12.773 mW | 48.5 / 51.4 |
+
+`docs/lock_transient_tt.png` is loop_tt's. The two later runs shared the machine with each other and with
+the flow's runs; the whole loop at tt was not rerun with the supply network.
 
 ### CI and bench wall times
 
@@ -136,7 +143,7 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
 | div | 5.2 / 4.7 / 4.1 min | about 4 to 5 | the real DCO into the output buffer |
 | logic (no corners) | 2.1 min | about 2 | shared cores |
 | faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 5.5 min | not counted | run after the rows |
-| whole transistor loop (`make`) | 63.9 min at tt (run loop_tt, by hand, 20 Dec, before the supply network) | 63.2 | not in CI |
+| whole transistor loop (`make`, `make loop-full`) | 63.9 min at tt (run loop_tt, 20 Dec, before the supply network), 29.7 at ss and 48.5 at ff (runs loop_ss and loop_ff, 21 Dec) | 63.2 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
 ## Commands
 

@@ -24,7 +24,7 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R15 the loop bench read the loop from its second update | cycle 0 is the first filter update (the third REFB edge after GO, the logic's warm start); the bench fails unless the first update reads the aimed step within 1 LSB, checks the count (N DCO periods each held cycle) and prints the output frequency | built: first update read 12 at tt and ss, count 26 in every held cycle, f_out 6.49898 / 6.49828 GHz (CI's run of commit 0f58695); the model's step case counts the same way (design notes, model failure 2) |
 | R16 gains set from steps at a bank's end | the dco bench prints kp and ki at the 6.5 and 4.0 GHz operating codes; the loop bench measures them at its own codes and writes the gains calibration would set; the logic's defaults follow tt's | built: dco bench at tt 0.906 / 6.315 MHz (6.5 GHz, band 47, I 65) and 0.366 / 2.641 MHz (4.0 GHz), at ss 1.402 / 8.790, at ff 0.511 / 3.734 (runs signoff sim dco, 20 Dec); calibration sets the gains per corner |
 | R17 the reference spur on an ideal shared supply | the supply network of architecture section 2 in spice/adpll.sp (the DCO and outbuf on VDDA, the rest and the logic's REFB-edge load on VDDD, each with package, grid and damped decoupling), in every loop deck; the dco bench's supply pushing at the 6.5 and 4.0 GHz codes; the margins table | built; reference spur with the network -68.11 / -64.47 / -50.33 dBc at tt / ss / ff (CI's run of commit d778211, schematic, transistor cycles; the ff figure not the circuit's alone, the whole deck's pacer adding a tone of the simulator's: pending spur_ff_pacer_bound); pushing 16.3 / 15.0 / 15.2 MHz/mV at the 6.5 GHz code at tt / ss / ff (the same run); the shared ground is not modelled (pending supply_ground_network); margins table docs/margins.md |
-| R18 the loop deck lacks the TDC's numerical fix at ff | reltol 2e-3 and rshunt 1e10 in every closed-loop deck (not in the sweep); the charge tolerance per deck from the kit's node charges: chgtol 1e-16 in the settling decks (the sense-amp flop's nodes hold 0.5 to 3e-16 C), the pacer under it; the whole deck at the default, with a 1 ps pacer in the flops' window after the 2 ps fallback; the cycles placed by the whole deck's own aperture run | built at the schematic by hand: the loop bench at ff (signoff sim, run build/sim_ff of the loop's clone) met every loop row: settled in 29, held error 1 in both runs, spur -50.33 dBc (with the pacer's own tone in it, pending spur_ff_pacer_bound), 12.77 mW, model_agreement 4.29 %, 29.4 minutes; tt (run build/sim_tt there) and ss (a second clone) met every row with the same settings; design notes, the loop at ff, attempts 6 and 7; not run to its end: the whole transistor loop at ff (make loop-full CORNER=ff, started by hand and stopped unfinished) |
+| R18 the loop deck lacks the TDC's numerical fix at ff | reltol 2e-3 and rshunt 1e10 in every closed-loop deck (not in the sweep); the charge tolerance per deck from the kit's node charges: chgtol 1e-16 in the settling decks (the sense-amp flop's nodes hold 0.5 to 3e-16 C), the pacer under it; the whole deck at the default, with a 1 ps pacer in the flops' window after the 2 ps fallback; the cycles placed by the whole deck's own aperture run | built at the schematic by hand: the loop bench at ff (signoff sim, run build/sim_ff of the loop's clone) met every loop row: settled in 29, held error 1 in both runs, spur -50.33 dBc (with the pacer's own tone in it, pending spur_ff_pacer_bound), 12.77 mW, model_agreement 4.29 %, 29.4 minutes; tt (run build/sim_tt there) and ss (a second clone) met every row with the same settings; design notes, the loop at ff, attempts 6 and 7; the whole transistor loop at ff (make loop-full CORNER=ff, run loop_ff of a clone at commit df8bbaf, 21 Dec): settled in 31 cycles, held error 1 over 32, spur -51.50 dBc, 12.773 mW, 48.5 minutes; at ss (run loop_ss): settled in 31, held error 1, -67.46 dBc, 5.885 mW, 29.7 minutes |
 | R19 CI time | the specification's two runs at every corner in CI; the whole transistor loop as `make` and `make loop-full` | built; CI's run of commit 0f58695 took 39.7 minutes on 8 cores with the model, logic bench and both faults; each bench's wall time and CPU minutes in the README; the whole loop at tt 63.9 min (run loop_tt); CI's run of commit 9383f37 (issue 7, with the supply network, tdc_mismatch and the jitter budget) took 70.0 minutes, over 60; with the settling run paced, the loop's sweep two decks at a time, the tdc ramp shorter and the loops started first (`signoff run -j 15`, the loop at nice -10), CI's run of commit ae3135b took 47.7 minutes (design notes, CI's run of commit ae3135b); CI's run of commit d778211 (the loop at ff running through) took 33.1 minutes on 8 cores, spec 26.3 and faults 5.5 minutes, the loop 16.4 / 16.8 / 23.9 minutes at tt / ss / ff |
 | R20 band bits switching at different times | each code buffer sized to its bit's load (spice/adpll.sp, cells/codebuf.sch); the carry run `make carry` stepping the band across 31/32 and 47/48 in the running whole deck (codes from real-edged sources) | built: band bits within 1.6 ps of each other at every corner (100 to 233 ps before); the hit across a carry 2.1 to 4.6 LSB sized, 2.1 to 23.8 one size (runs carry_*, tt); the residual is the band bank's own switching (pending band_switch_kick) |
 | R21 the two-run form's settling run saving little | oscillator, divider and retime as one event-driven model (XSPICE d_osc, d_fdiv, d_dff) fitted at the corner; tests/cases/evt_blocks_check.sp against the model's equation (`make test-evt`) | built: 724 devices left (refbuf, TDC, code buffers) at a 3 ps maximum step (larger steps stop on "timestep too small", design notes), about 5.3 s a simulated ns against 20 for the whole deck |
