@@ -291,6 +291,22 @@ def git(*args):
         return "unknown"
 
 
+def shown(path, note=True):
+    """PATH as the committed table shows it: relative to the project's root, or, outside it (another clone's
+    run), from its last build folder on (NOTE: saying so), and never as a machine path."""
+    p = Path(path)
+    if not p.is_absolute():
+        return str(path)
+    try:
+        return str(p.resolve().relative_to(ROOT))
+    except ValueError:
+        parts = p.parts
+        if "build" in parts:
+            tail = str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]))
+            return tail + (" (another clone's)" if note else "")
+        return p.name
+
+
 def head_label():
     dirty = git("status", "--porcelain", "--untracked-files=no")
     return git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if dirty and dirty != "unknown" else "")
@@ -338,7 +354,7 @@ def side_of_run(r):
 
 def side_of_report(report_dir, bench, corner):
     folder = report_dir / "spec" / bench / corner
-    rel = os.path.relpath(folder, ROOT)
+    rel = shown(folder)
     if not folder.exists():
         return Side(None, f"no run of {bench} at {corner} beside the report", rel, "failed")
     figs = read_figures(folder)
@@ -362,7 +378,8 @@ def entry(side, name, required):
 
 def write_doc(path, args, rows, runs, nominal_text, missing):
     now = dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    cmdline = "python3 benches/margins.py " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    cmdline = "python3 benches/margins.py " + " ".join(
+        shlex.quote(shown(a, note=False) if os.path.isabs(a) else a) for a in sys.argv[1:])
     L = []
     L.append("# Margins: every wire load doubled")
     L.append("")
@@ -457,18 +474,18 @@ def main():
                     folder = run_out / "spec" / b / c
                     figs = read_figures(folder)
                     ok, wt = wire_check(folder, NOMINAL_WIRE)
-                    rel = os.path.relpath(run_out, ROOT)
+                    rel = shown(run_out)
                     if figs is None:
                         nominal_sides[(b, c)] = Side(None, "no post.log or command.log", rel, "failed")
                     elif not ok:
                         nominal_sides[(b, c)] = Side(None, wt, rel, "failed")
                     else:
                         nominal_sides[(b, c)] = Side(figs, "", rel)
-            nominal_text = f"earlier nominal runs in {os.path.relpath(p, ROOT)}"
+            nominal_text = f"earlier nominal runs in {shown(p)}"
         elif p.is_file():
             stamp = dt.datetime.fromtimestamp(p.stat().st_mtime, dt.timezone.utc)
             commit = git("log", "-1", f"--before={stamp.isoformat()}", "--format=%h")
-            nominal_text = (f"the signoff report {os.path.relpath(p, ROOT)} of {stamp:%Y-%m-%d %H:%M UTC} (the "
+            nominal_text = (f"the signoff report {shown(p)} of {stamp:%Y-%m-%d %H:%M UTC} (the "
                             f"last commit before it: {commit}; signoff does not store the commit), figures from "
                             "the run logs beside it")
             for b in benches:
