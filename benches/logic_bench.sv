@@ -4,7 +4,7 @@
 //
 //   build/logicbench/Vlogic_bench +params=FILE +case=CASE [+n=N] [+phase=X] [+seed=S] [+ramp_us=R]
 //
-// Cases (each a run; every block parameter from the parameter file, interface section 3):
+// Cases (each a run; every block parameter from the parameter file, format: model/model_pkg.sv):
 //   cold     cold start (RSTN, NSEL = N, CTRL = EN) at a start phase of REF (+phase, a fraction of its
 //            period): LOCK within 5 us of the EN write, then |e| <= 2 with LOCK high for 1 us; the gain
 //            calibration succeeds (CAL_FAIL low) with the corner's own blocks.
@@ -57,7 +57,7 @@ module logic_bench;
   import model_pkg::T_REF_PS;
 
   localparam logic [2:0] S_IDLE = 3'd0, S_SEARCH = 3'd1, S_ACQ = 3'd2, S_CAL = 3'd3, S_TRACK = 3'd4;
-  // the GAIN registers' reset values (interface, section 1)
+  // the GAIN registers' reset values (rtl/regs.sv's map)
   localparam int A_DEF = 5530, B_DEF = 1108, KIKP_DEF = 28836, KB_DEF = 27;
   localparam int CYC_US = 250;                   // reference cycles a microsecond
   localparam int STEER_CYCLES = 400;             // qedge: cycles of ACQ with DIVR steered to REFB's edge
@@ -176,7 +176,7 @@ module logic_bench;
   end
 
   // ---- the filter, update by update in TRACK, from the equations of architecture section 1 in the
-  // registers' formats (interface, section 1): with the gains in use before the edge (a 12 fraction bits,
+  // registers' formats (rtl/regs.sv's map): with the gains in use before the edge (a 12 fraction bits,
   // b 16, K_I/K_P 12) and the error of the update e,
   //   s1 = sat(s + b e),  y = a e + s1,  yi = floor(y + 1/2),  P = clamp(yi, -15, 15) + 15,
   //   q = sign(yi) where |yi| >= 15,  I' = clamp(I + q) (a hand-over adds -+KB_I with BAND +-1),

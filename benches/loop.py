@@ -861,7 +861,7 @@ def cycles_run(corner, params, presets, pre, a, tmax, step_lsb, tag="cycles"):
 
 
 def model_params(corner, presets, pre, lock_ps):
-    """The real-number model's parameter file (interface of model/model_pkg.sv) from this bench's own
+    """The real-number model's parameter file (format: model/model_pkg.sv) from this bench's own
     measurements at the corner: the DCO at the preset codes in the whole deck (pre-run) and its steps at
     the operating codes (sweep), the TDC step (pre-run). Bands other than the operating one follow the
     measured band step geometrically, and the N = 16 keys repeat the N = 26 ones: the step case runs at

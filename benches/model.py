@@ -4,7 +4,7 @@
 At the corner it is run at, it
  1. fits the block models to short transistor block decks (benches/model_fit.py: the DCO's 64 bands and its
     steps at the codes for N = 16 and 26, the TDC's step, range and lock point, the refbuf and divider
-    delays, the DCO's duty and tempco) and writes the parameter file (interface section 3) in its folder;
+    delays, the DCO's duty and tempco) and writes the parameter file (model/model_pkg.sv) in its folder;
  2. builds the model (`make model`: model/*.sv around rtl/adpll_logic.sv in Verilator) or finds it built;
  3. runs the model's cases (build/model/Vadpll_model, model/model_drv.sv), two at a time:
     - cold starts from reset with EN = 1 at N = 16 and 26, each from eight start phases of REF across its

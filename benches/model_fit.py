@@ -4,8 +4,8 @@
     python3 benches/model_fit.py --corner tt --out build/fit/tt/params.txt
 
 `fit(corner)` runs the decks at the corner (a spicerun.Corner: signoff's corner under a command bench, or
-one named by hand) and returns the parameters of the model's parameter file (interface section 3) with
-each deck's wall time; `write_params(path, d)` writes that file. Every figure is a schematic figure: the
+one named by hand) and returns the parameters of the model's parameter file (model/model_pkg.sv) with each
+deck's wall time; `write_params(path, d)` writes that file. Every figure is a schematic figure: the
 leaf cells' transistor netlists with their wire loads, run in ngspice at the corner.
 
 The decks, each block loaded by its real next stages and fed by real sources (codes from sources through
@@ -645,9 +645,10 @@ def top_nets():
 
 def fit(corner, jobs=2):
     """Run the block decks at CORNER (a spicerun.Corner, or a corner's name: its folder is then
-    build/fit/<name>) and return the parameters: the interface's keys (section 3), the further figures
-    the decks give, 'log' (lines saying what each deck read) and 'fit_wall_s' ({deck: wall seconds},
-    with 'total'). JOBS: ngspice runs at once (2, the bench's; 1 runs the two lanes one after the other)."""
+    build/fit/<name>) and return the parameters: the parameter file's keys (model/model_pkg.sv), the
+    further figures the decks give, 'log' (lines saying what each deck read) and 'fit_wall_s' ({deck: wall
+    seconds}, with 'total'). JOBS: ngspice runs at once (2, the bench's; 1 runs the two lanes one after the
+    other)."""
     if isinstance(corner, str):
         corner = Corner(corner, ROOT / "build/fit" / corner)
     start = time.time()
@@ -739,8 +740,8 @@ def fit(corner, jobs=2):
     return d
 
 
-# the keys of the interface (section 3), in the file's order; the rest of the dict goes below them as
-# comments ("further figures"), so that the model reads only what it knows
+# the parameter file's keys (model/model_pkg.sv), in the file's order; the rest of the dict goes below them
+# as comments ("further figures"), so that the model reads only what it knows
 KEYS = (["corner", "temp_c", "vdd_v"] + [f"f_band_ghz_{b}" for b in range(64)]
         + ["kp_mhz_n16", "ki_mhz_n16", "kp_mhz_n26", "ki_mhz_n26", "band_n16", "i_n16", "band_n26", "i_n26",
            "kb_pct_n16", "kb_pct_n26", "duty_pct", "tdc_step_ps", "tdc_range_ps", "tdc_lock_offset_ps",
@@ -774,7 +775,7 @@ def _fmt(v):
 
 
 def write_params(path, d, made_by=None):
-    """Write the parameter file (interface section 3): the keys first, then the further figures and each
+    """Write the parameter file (model/model_pkg.sv): the keys first, then the further figures and each
     deck's wall time as comments."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -6,10 +6,10 @@
 //   DIVR <-- retime_m <-- div_m (N = 16 + NSEL) <------------------------------------ DCO (also down the
 //                                                                                     TDC's line in CAL)
 //
-// Every block parameter comes from the parameter file named by the plusarg +params=FILE (interface,
-// section 3; benches/model_fit.py writes it at a corner); a file that can't be read, or lacks a key, stops
-// the run with an error. The TDC's line offset places the lock point from the file's tdc_lock_offset_ps
-// (REF minus DIVR at the middle of code 16):
+// Every block parameter comes from the parameter file named by the plusarg +params=FILE (its keys and
+// format: model/model_pkg.sv; benches/model_fit.py writes it at a corner); a file that can't be read, or
+// lacks a key, stops the run with an error. The TDC's line offset places the lock point from the file's
+// tdc_lock_offset_ps (REF minus DIVR at the middle of code 16):
 //   offset = tdc_lock_offset_ps + 15.5 * tdc_step_ps
 // so that t_DIVR - t_REF = -tdc_lock_offset_ps puts the line's position at 15.5 taps: code 16.
 // The die temperature is the file's temp_c unless temp_ovr = 1, when the DCO sees temp_c.

@@ -5,7 +5,7 @@
 #   make test-model  the block models against their equations, without the logic
 #
 # Each run is one case of the driver (model/model_drv.sv), every block parameter from a parameter file
-# (interface section 3; benches/model_fit.py writes it at a corner, benches/model.py runs the cases):
+# (format: model/model_pkg.sv; benches/model_fit.py writes it at a corner, benches/model.py runs the cases):
 #
 #   cold start from reset, EN = 1 (band search, acquisition, calibration, lock), at N and a start phase of
 #   REF (a fraction of its period); prints coldstart_us (first of 16 updates with |e| <= 2 in TRACK, from

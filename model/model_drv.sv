@@ -1,7 +1,7 @@
 // The model's driver: one case a run, chosen by plusargs, every block parameter from the parameter file.
 // Built as build/model/Vadpll_model by model/model.mk (its comment gives each case's command line).
 //
-//   +params=FILE    the parameter file (interface, section 3)           (every case)
+//   +params=FILE    the parameter file (format: model/model_pkg.sv)     (every case)
 //   +case=cold      cold start: reset, NSEL = N, CTRL = EN; band search, acquisition, calibration, lock.
 //                   +n=N (26) +phase=X (REF's start phase, a fraction of its period against the DCO's start,
 //                   0) +tlimit_us=T (simulated length after EN, 12) +hold_us=H (kept after settling, 1)

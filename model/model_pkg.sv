@@ -1,8 +1,8 @@
-// The model's block parameters at one corner: the parameter file of the interface between the model's
-// fit (benches/model_fit.py writes it) and the model (this package reads it).
+// The model's block parameters at one corner: the parameter file between the model's fit
+// (benches/model_fit.py writes it) and the model (this package reads it); this header gives its format.
 //
 // The file is plain text, one "key = value" a line, "#" comments; each figure in the unit its name gives.
-// Every key of the interface must be present (REQUIRED); t_refb_ps is optional (REFB's own delay, taken
+// Every key marked REQUIRED below must be present; t_refb_ps is optional (REFB's own delay, taken
 // as t_refbuf_ps without it); a key the model does not know is reported and left aside.
 `timescale 1ps / 1fs
 package model_pkg;

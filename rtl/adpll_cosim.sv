@@ -1,7 +1,7 @@
 // Co-simulation wrapper of the shipped logic for ngspice's d_cosim (Verilator, built by vlnggen): one
-// input vector and one output vector, since vlnggen orders ports its own way (interface between the parts,
-// section 2). A bench fixture, not shipped. d_cosim numbers a vector's bits from its most significant
-// end: the first input node is din[130], the first output node dout[34].
+// input vector and one output vector, since vlnggen orders ports its own way (known traps of the tools and
+// the kit, ngspice 45). A bench fixture, not shipped. d_cosim numbers a vector's bits from its most
+// significant end: the first input node is din[130], the first output node dout[34].
 //
 //   din[0] refb, din[1] divr, din[2] rstn, din[3] go, din[4] bootclk, din[5] boot, din[37:6] q_tdc,
 //   din[43:38] preset BAND, din[50:44] preset I, din[55:51] preset P, din[71:56] preset s (8 fraction

@@ -1,8 +1,8 @@
-// The ADPLL's logic, the shipped top (architecture sections 4 and 5; ports of the interface between the
-// parts, section 1). Everything runs on REFB's rising edge. The TDC word and the DIVR count are stable
-// from DIVR's edge, half a reference period before REFB's rising edge in lock, and feed the filter
-// combinationally, so the new codes register on REFB: half a cycle of latency, the one the loop gain is
-// sized for.
+// The ADPLL's logic, the shipped top (architecture sections 4 and 5; its ports: architecture section 2,
+// the logic's row, without REF_LOST and OUT_EN, not built yet: design review R26, R27). Everything runs on
+// REFB's rising edge. The TDC word and the DIVR count are stable from DIVR's edge, half a reference period
+// before REFB's rising edge in lock, and feed the filter combinationally, so the new codes register on
+// REFB: half a cycle of latency, the one the loop gain is sized for.
 //
 //   q_tdc -> tdc_decode --e_line--+--> e (saturated to +-16 by the edge counts) --> dlf --> dualpath --> P, I
 //   divr  -> edge_ext  ---dir-----+         \--> acq_sync (two REFB flops) --> seq (gear)     band <-- seq
@@ -12,9 +12,9 @@
 // Reset (RSTN low) is asynchronous: every register to its default, the sequencer IDLE, the edge counts
 // equal; the outputs are known from the first instant. While IDLE the codes show, combinationally from
 // the registers, the PRESET register's codes when CTRL.PRESET = 1, else mid-scale (BAND 32, I 64, P 15);
-// NSEL shows N - 16 always. Warm start (interface, section 1): CTRL written with EN|PRESET at edge k, the
-// presets (codes, integrator, gains, counts made equal) load at edge k + 1, and edge k + 2 is the first
-// filter update (cycle 0).
+// NSEL shows N - 16 always. Warm start (architecture section 5, the sequencer's preset mode; its timing is
+// this module's): CTRL written with EN|PRESET at edge k, the presets (codes, integrator, gains, counts made
+// equal) load at edge k + 1, and edge k + 2 is the first filter update (cycle 0).
 // Gains in use: the calibrated ones once a calibration has succeeded, unless GAIN_OVR; else the GAIN
 // registers (also after CAL_FAIL, and always in the warm start). The integrator holds s (not a raw sum of
 // errors), so a gain written while locked changes only later increments.

@@ -1,6 +1,6 @@
 // Register port of the logic: 32-bit words, written synchronously on REFB's rising edge (reg_we), read
-// combinationally (reg_rdata shows the word at reg_addr). Map and reset values (the interface between
-// the parts, section 1):
+// combinationally (reg_rdata shows the word at reg_addr). The port's contents: architecture section 5,
+// Registers; this map and its reset values are this file's:
 //   0 CTRL     (rw) [0]            bit0 EN, bit1 PRESET, bit2 GAIN_OVR
 //   1 NSEL     (rw) [26]           bits 4:0 N; a write of N outside 16..26 is refused (the register keeps
 //                                  its value) and raises NSEL_ERR; a valid write clears NSEL_ERR
@@ -12,9 +12,12 @@
 //                                  18:12 I, 23:19 P, 24 KB_KEPT (the last calibration's band step lay
 //                                  outside its window: KB_I kept, the register's or the last value)
 //   7 CALRES   (ro)                bits 15:0 P_T (TDC steps, 8 fraction bits), 31:16 k_P (20 fraction bits)
-// The gain defaults come from the tt operating codes (kp 0.904 MHz, ki 6.37 MHz, D 7.52 ps): a = 1.35,
-// b = 0.0169, K_I/K_P = 7.04 (rtl/dlf.sv gives the arithmetic); KB_I = 27 is the band step of 2.7 % at
-// 6.5 GHz (175 MHz) in integral steps of 6.37 MHz. Bits not in the map read 0 and are not stored.
+// The gain defaults (set in commit 2cc5475) come from the tt operating codes of the loop bench's own DCO
+// sweep, run sweep_tt of 20 Dec (kp 0.904 MHz, ki 6.37 MHz at band 47, I 67; schematic, before the supply
+// network), and the tdc bench's D 7.52 ps at tt: a = 1.35, b = 0.0169, K_I/K_P = 7.04 (rtl/dlf.sv gives
+// the arithmetic); KB_I = 27 is the band step of 2.7 % at 6.5 GHz (175 MHz) in integral steps of 6.37 MHz.
+// The current circuits read otherwise (CI's run of commit d778211: README, operating codes); calibration
+// sets the gains in use. Bits not in the map read 0 and are not stored.
 module regs (
   input  logic               clk,        // REFB
   input  logic               rstn,       // asynchronous reset: every register to its default

@@ -5,7 +5,7 @@
 //              mid-scale (BAND 32, I 64, P 15), the integrator its preset or 0; the edge counts are held
 //              equal. EN = 1 leaves IDLE at the next edge: to TRACK with PRESET (the warm start: codes,
 //              integrator and gains loaded at that edge, the first filter update at the edge after, the
-//              timing of the interface), else to SEARCH.
+//              warm start's timing of rtl/adpll_logic.sv), else to SEARCH.
 //   SEARCH (1) band search (rtl/band_search.sv) with I = 64, P = 15; then ACQ on the band found.
 //   ACQ    (2) acquisition with the gains in use (the registers' before calibration): while Q's
 //              synchronised flags (rtl/acq_sync.sv) show the error saturated, the gear: P at +-15, I one

@@ -45,9 +45,11 @@
 * the TDC's calibration input, the output buffer), DIV (divider to retime), and the buffered code bits.
 * The cells' netlists come from build/xschem (signoff supplies them); the levels above from spice/tdc.sp,
 * spice/dco.sp and spice/div.sp, which the deck includes before this file.
-* Devices: refbuf 8, tdc 640, dco 102, div 120, retime 15, outbuf 8, code buffers 23 x 4, the logic's
-* REFB-edge load 4: 989 (the code buffers' sizes are fins, not devices; benches/loop.py counts them from
-* the netlists).
+* Devices (the whole deck): refbuf 8, tdc 638, dco 102, div 120, retime 15, outbuf 8, code buffers 23 x 4,
+* the logic's REFB-edge load 4: 987. The loop's settling deck keeps refbuf, tdc, the 19 code buffers of
+* BAND, I, P and CAL and the logic's load: 726. The code buffers' sizes are fins, not devices;
+* benches/loop.py counts both from the netlists (devices, devices_settle: 987 and 726 in CI's run of
+* commit d778211).
 .subckt adpll REF_IN CLKOUT REFB DIVR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27
 + Q28 Q29 Q30 Q31
@@ -139,12 +141,17 @@ resr VDD dc {0.8*rscale}
 cdec dc VSS {300p*cscale}
 .ends pdn_dco
 
-* The digital domain (refbuf, TDC, divider, retime, code buffers and the logic: about 5 mA, tt).
+* The digital domain (refbuf, TDC, divider, retime, code buffers and the logic): under 1 mA at tt, most of
+* it the logic's stated 0.7 mA. CI's run of commit d778211 at tt: the blocks' bench powers (tdc 24 uW at
+* 250 MHz, div 15, retime 5, refbuf 0.6 uW) and the logic's 0.49 mW make 0.76 mA; in the whole deck's held
+* window the two rails' mean drops over package and grid (read from the run's waveform, not printed by the
+* bench) give 0.8 to 1.0 mA here and 12.4 to 12.5 mA on VDDA, against 13.0 mA from both pads: good to
+* about 0.3 mA.
 .subckt pdn_dig PAD VDD VSS
 * package: as the DCO's, its own bumps: 0.1 nH, 50 mohm
 rpkg PAD pk {0.05*rscale}
 lpkg pk bump 0.1n
-* on-die grid from the bumps to the blocks: 0.3 ohm (1.5 mV of IR drop at 5 mA)
+* on-die grid from the bumps to the blocks: 0.3 ohm (0.3 mV of IR drop at 1 mA)
 rgrid bump VDD {0.3*rscale}
 * decoupling: 500 pF of MOS decap cells in the logic's fill (about 0.035 mm2 at 15 fF/um2): the logic's
 * 2.8 pC a REFB edge (logic_load) dips it by about 6 mV, the TDC's and divider's edges by less.

@@ -309,7 +309,7 @@ module tb_logic;
     wr(1, 32'h0000_0034);                   // N = 20 in bits 4:0 with a stray bit 5: bits 4:0 count
     check_rd("NSEL reads bits 4:0 only", 1, 20);
 
-    // ---------------- warm start: timing of the interface ----------------
+    // ---------------- warm start: its timing (rtl/adpll_logic.sv) ----------------
     rstn = 1'b0;
     #10 rstn = 1'b1;
     wr(2, preset_word(37, 50, 20));

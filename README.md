@@ -77,38 +77,44 @@ Every loop deck carries the supply network of design review R17.
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
-| loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck | - | - | counted by the loop bench |
+| loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck (refbuf, TDC, 19 code buffers, the logic's load) | - | - | counted by the loop bench from the netlists (devices, devices_settle) |
 
-The operating codes (dco bench, R16): 6.5 GHz at band 47, I 66 at tt (kp 0.912 MHz), band 62, I 71 at ss
-(1.393), band 25, I 52 at ff (0.514). With the supply network the loop bench's own sweep at ss put 6.5 GHz
-in band 63, the top band, and the whole deck read about 30 MHz off its preset there, so the pre-run moved I
-and ran again (design notes, supply network failures 5 and 6; in CI's run of commit d778211 band 63, I 53
-after the pre-run). The transistor cycles read 26 DCO periods between the DIVR edges in every held cycle at
-every corner, -12 / -11 / -11 at the reference step (aimed -12) at tt / ss / ff and a correction of the
-right sign; f_out 6.49943 / 6.49835 / 6.49954 GHz over the held window. The flops' aperture reads +0.76 /
-+0.76 / +1.36 LSB in the settling deck and +0.63 / +0.63 / +1.63 LSB in the whole deck (its own aperture
-run, which now places the transistor cycles).
+The operating codes for 6.5 GHz, each from CI's run of commit d778211 (schematic). The dco bench (R16, its
+operating-code phase on an ideal supply: op65_band, op65_i, kp_op65_mhz): band 47, I 66 at tt (kp 0.912
+MHz), band 62, I 71 at ss (1.393), band 25, I 52 at ff (0.514); the same bench's band sweep, interpolated
+(i_65, and kp_mhz over the proportional bank's whole span), reads I 67.7 / 72.9 / 53.8 and kp
+0.956 / 1.464 / 0.547 MHz. The loop bench's own sweep in the loop's deck (the supply network, every block
+loaded: preset_band, preset_i, kp_mhz) presets band 47, I 78 at tt (kp 0.921 MHz), band 63, I 53 at ss
+(1.378) and band 25, I 72 at ff (0.515). At ss 6.5 GHz falls there in band 63, the top band, and the whole
+deck read about 30 MHz off its preset, so the pre-run moved I and ran again (design notes, supply network
+failures 5 and 6; I 53 is after the pre-run). The transistor cycles read 26 DCO periods between the DIVR
+edges in every held cycle at every corner, -12 / -11 / -11 at the reference step (aimed -12) at tt / ss /
+ff and a correction of the right sign; f_out 6.49943 / 6.49835 / 6.49954 GHz over the held window. The
+flops' aperture reads +0.76 / +0.76 / +1.36 LSB in the settling deck and +0.63 / +0.63 / +1.63 LSB in the
+whole deck (its own aperture run, which now places the transistor cycles).
 
 Margins (`make margins`, `docs/margins.md`, every wire load doubled, schematic and model): at tt the DCO's
-top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the
-bandwidth moves under 4 %, the spur and code error hold and the power rises 4 %; at ss the tdc bench reads
-thermometer faults and the loop stopped at its preset; at ff the model bench's noise deck and the loop
-stopped (pending margins_doubled_wire); those runs are of commit 9383f37's circuits, before the TDC's VM
-reference (tdc_vm with 100 fF), and were not run again. Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner,
-run build/lead/model_ss; `make jitter-plot`).
+top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the bandwidth
+moves +2.7 % at N = 16 and -4.1 % at N = 26 (5.154 to 4.945 MHz), the reference spur and code error hold,
+the largest spur at any offset rises from -57.65 dBc at 24.9 MHz to -35.28 dBc at 7.8 MHz, and the power
+rises 0.6 % (9.117 to 9.171 mW); at ss the tdc bench reads thermometer faults and the loop stopped at its
+preset; at ff the model bench's noise deck and the loop stopped (pending margins_doubled_wire); those runs
+are of commit 9383f37's circuits, before the TDC's VM reference (tdc_vm with 100 fF), and were not run
+again. Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner, run build/lead/model_ss;
+`make jitter-plot`).
 
-The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 80 to 100
-CPU minutes a corner, over the specification's 30: design review R19): the settling run (refbuf, TDC and
-code buffers as transistors, 726 devices; the oscillator, divider and retime flop event-driven, fitted at
-the corner; from a phase step of 12 TDC steps to 32 held cycles; its step control paced where the
-transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of 1e-16 C, from the
-sense-amp flop's node charges) and the whole transistor deck (987
-devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps (at ff, where
-its 3 ps step stops in the divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the
-model's step case (model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) has not
-run to its end (started by hand on 21 Dec and stopped unfinished for lack of time). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
-the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
-`docs/lock_transient_tt.png`.
+The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 80 to 100 CPU
+minutes a corner, over the specification's 30: design review R19): the settling run (refbuf, TDC and code
+buffers as transistors, with the logic's load 726 devices; the oscillator, divider and retime flop
+event-driven, fitted at the corner; from a phase step of 12 TDC steps to 32 held cycles; its step control
+paced where the transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of 1e-16 C,
+from the sense-amp flop's node charges) and the whole transistor deck (987 devices) started in lock for ten
+held cycles and ten after a reference step of 12 TDC steps (at ff, where its 3 ps step stops in the
+divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the model's step case
+(model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) has not run to its end
+(started by hand on 21 Dec and stopped unfinished for lack of time). The whole transistor loop (`make`, run
+loop_tt, 20 Dec, before the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc,
+8.782 mW, 63.9 minutes; `docs/lock_transient_tt.png`.
 
 ### CI and bench wall times
 

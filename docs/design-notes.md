@@ -4,8 +4,10 @@ Each design failure with its cause and fix, and the recorded runs, block by bloc
 run (bench, corner, date) and says where it comes from: "schematic" is the transistor netlists of the
 leaf cells (xschem, wire loads of 0.15 fF a net, ideal R and C scaled by the corner; nothing is drawn or
 extracted on this kit), "behavioural" is the stand-ins of `model/behav_blocks.sp` (design steps only,
-never a sign-off figure), "RTL" is the logic alone. No random jitter is given anywhere yet: ngspice's
-devices are silent in transient, and the jitter budget is not built.
+never a sign-off figure), "RTL" is the logic alone. Random jitter is given only as the jitter budget's
+estimate (`budget/`, in the model bench at every corner, with its tests on known spectra; section "Jitter
+budget" below): ngspice's devices are silent in transient, and no noiseless run's jitter is given as
+random jitter.
 
 ## The loop, from behavioural blocks to transistors
 
