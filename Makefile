@@ -47,7 +47,8 @@ test: build test-rtl cosim-smoke test-evt test-model test-budget
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# The closed loop on transistors at tt, and its lock transient.
+# The closed loop on transistors at tt, and its lock transient; while the whole deck runs, a progress line
+# every 4 reference cycles (benches/loop.py --help).
 loop: build
 	$(PYTHON) benches/loop.py --corner tt --full --out build/runs/loop_tt
 	$(PYTHON) benches/plot_loop.py build/runs/loop_tt docs/lock_transient_tt.png \

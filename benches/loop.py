@@ -14,7 +14,8 @@ offset and the run it comes from), power_mw (the board's supply at both pads: th
 stated REFB-edge load included), preset_ferr_mhz, settle_cycles, devices and wall_s. Every deck carries
 the top level's supply network (spice/adpll.sp: the DCO's domain and the digital one, each with its
 package, grid and decoupling).
-It exits non-zero when the sweep finds no codes for 6.5 GHz or a simulation aborts.
+It exits non-zero when the sweep finds no codes for 6.5 GHz or a simulation aborts. With --full it prints
+the whole deck's progress while it runs, a line every 4 reference cycles (Progress).
 
 With --behavioural BLOCKS (a comma list of refbuf, tdc, dco, div, retime, outbuf, codebuf, or 'all'), those
 blocks are the stand-ins of model/behav_blocks.sp: the behavioural loop and its block-by-block swaps. That
@@ -25,9 +26,11 @@ import concurrent.futures
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -87,6 +90,7 @@ FULL_PACED = False     # set with the 2 ps fallback (main), where the kit's smal
 EVT_TON = 1.0e-9       # the event-driven oscillator follows the codes from here (model/evt_blocks.sp, evt_ton):
                        # the boot writes end before, and the loop closes no earlier (placement)
 PRIORITY = -10         # the loop's CPU priority (nice increment): CI's critical path (main)
+PROGRESS_CYCLES = 4    # the whole loop's (--full) progress line every 4 reference cycles, 16 ns (Progress)
 BLOCKS = ["refbuf", "tdc", "dco", "div", "retime", "outbuf", "codebuf"]
 CODE_BITS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1)]
 FRAC_S = 8             # fraction bits of the preset integrator s
@@ -427,14 +431,16 @@ def calibrated_gains(presets, pre):
             "kbi": int(round(presets["kb"] * pre["f"] / presets["ki_op"])), "p_t": p_t, "k_p": k_p}
 
 
-def logic_lines(corner, presets, t_close):
+def logic_lines(corner, presets, t_close, progress=0):
     """The shipped logic (rtl/adpll_logic.sv) in d_cosim through its wrapper (rtl/adpll_cosim.sv), with
     XSPICE bridges (delays set) to and from the analog blocks. Before REF's first edge the wrapper writes
     the registers through the logic's port on a digital boot clock (NSEL, the preset codes and integrator,
     the gains of presets["gains"], then CTRL = PRESET), so the codes show the presets from the start; at
     the first REFB edge after GO rises (T_CLOSE) it writes CTRL = EN | PRESET | GAIN_OVR: the logic loads
     the presets at the next edge and the edge after is its first update, cycle 0 (the third REFB rising
-    edge after T_CLOSE, as the loop bench counts: design review R15)."""
+    edge after T_CLOSE, as the loop bench counts: design review R15). With PROGRESS (cycles) the wrapper
+    prints its progress line every PROGRESS cycles from cycle 0 (the plusarg +progress, through d_cosim's
+    sim_args)."""
     so = ROOT / "build/logic/adpll_cosim.so"
     if not so.exists():
         raise SimError(f"{so} is missing: run make cosim")
@@ -473,19 +479,20 @@ def logic_lines(corner, presets, t_close):
         f"a_obs [{' '.join('d_' + n for n in dout_obs)}] [{' '.join(dout_obs)}] lg_dac",
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
-        f'.model lg_cosim d_cosim(simulation="{so}" delay=1p)',
+        f'.model lg_cosim d_cosim(simulation="{so}" delay=1p'
+        + (f' sim_args=["+progress={progress}"])' if progress else ")"),
     ]
     return lines
 
 
 def loop_deck(corner, beh, params, presets, ref_lines, t_close, tstop, probes, samples=None,
-              raw="loop.raw", held=HELD, kind="full", evt=None, tmax=TMAX, ref_td=None):
+              raw="loop.raw", held=HELD, kind="full", evt=None, tmax=TMAX, ref_td=None, progress=0):
     """A loop deck: KIND "full" is the whole transistor deck (spice/adpll.sp), "settle" the settling run's
     deck (settle_lines, with the pacer: windowed from REF_TD, the reference pulse's delay, or throughout).
     The logic is held in its preset until T_CLOSE. With SAMPLES (mid-cycle times of
     cycles 0, 1, ...), the run stops itself once the error has stayed within 2 LSB for 16 cycles and
     HELD more are held, or after 60 unsettled cycles: the control script reads the logic's error e at
-    each sample, between stops every 4 cycles."""
+    each sample, between stops every 4 cycles. PROGRESS: the wrapper's progress line (logic_lines)."""
     lines = header_lines(corner, beh, params, kind)
     lines += ref_lines
     if kind == "full":
@@ -493,7 +500,7 @@ def loop_deck(corner, beh, params, presets, ref_lines, t_close, tstop, probes, s
         lines += top_lines() + (pacer_lines(ref_td, tstop, full=True) if ref_td is not None and FULL_PACED else [])
     else:
         lines += settle_lines(evt) + pacer_lines(ref_td, tstop)
-    lines += logic_lines(corner, presets, t_close)
+    lines += logic_lines(corner, presets, t_close, progress)
     # The whole deck starts from uic (TSPC flops have no DC operating point); the settling deck from its
     # operating point with the supply at zero, every node at zero as uic gives, because d_osc does not
     # start under uic.
@@ -762,15 +769,24 @@ CODE_PROBES = [f"v({n})" for n in bits("oe", 7) + bits("oq", 2) + ["osat"] + bit
                                     + bits("lb", 6)]
 
 
-def settle_run(corner, beh, params, presets, place, kind, evt, tmax, held, tag):
+def settle_run(corner, beh, params, presets, place, kind, evt, tmax, held, tag, progress=None, cut=None):
     """From the phase step to the held window: the settle detector stops the run (the whole transistor
-    loop, KIND "full", or the settling run, "settle")."""
+    loop, KIND "full", or the settling run, "settle"). PROGRESS (the bench's start time): the wrapper's
+    progress lines on the terminal while the run goes. CUT (cycles): the run ends after that cycle's update,
+    its settling and held window unfinished (a test of the progress display: LOOP_CUT_CYCLES)."""
     samples = [x + 1.5e-9 for x in refb_edges(place["ref_td"], place["t_close"], SETTLE_MAX + held)]
     tstop = place["t_close"] + (SETTLE_MAX + held + 4.5) * T_REF
+    if cut is not None:
+        tstop = min(tstop, samples[cut] + 1.0e-9)      # past the update's REFB falling edge (2 ns on)
     probes = ["v(refb)", "v(divr)"] + (["v(clkout)", "i(vdd)"] if kind == "full" else []) + CODE_PROBES
-    _, wall = corner.run(loop_deck(corner, beh, params, presets, ref_source(place["ref_td"]), place["t_close"],
-                                   tstop, probes, samples, raw=f"{tag}.raw", held=held, kind=kind, evt=evt,
-                                   tmax=tmax, ref_td=place["ref_td"]), tag)
+    deck = loop_deck(corner, beh, params, presets, ref_source(place["ref_td"]), place["t_close"], tstop, probes,
+                     samples, raw=f"{tag}.raw", held=held, kind=kind, evt=evt, tmax=tmax, ref_td=place["ref_td"],
+                     progress=PROGRESS_CYCLES if progress is not None else 0)
+    if progress is None:
+        _, wall = corner.run(deck, tag)
+    else:
+        with Progress(corner.folder / f"{tag}.log", progress):
+            _, wall = corner.run(deck, tag)
     w = read_raw(corner.folder / f"{tag}.raw")
     rb, e, p, icode, q = read_cycles(w, place["t_close"], corner.vdd)
     quiet = np.abs(e) <= 2
@@ -783,6 +799,61 @@ def settle_run(corner, beh, params, presets, place, kind, evt, tmax, held, tag):
     code_err = int(np.max(np.abs(e[win]))) if len(e[win]) == held else 99
     return {"w": w, "rb": rb, "e": e, "p": p, "i": icode, "q": q, "settle": settle, "win": win,
             "code_err": code_err, "wall": wall}
+
+
+class Progress:
+    """The whole loop's progress on the terminal while ngspice runs: the wrapper's lines (rtl/adpll_cosim.sv,
+    every PROGRESS_CYCLES reference cycles) read from the run's log as it grows, each printed with the wall
+    time since the bench started (START) and since the run started. Nothing is asked of ngspice: the lines
+    are the logic's own, at REFB's falling edge after each update."""
+    LINE = re.compile(r"cosim progress: +([-0-9.]+) ns cycle (\d+) e (-?\d+) band (\d+) i (\d+) p (\d+)")
+
+    def __init__(self, log, start, poll_s=2.0):
+        self.log, self.start, self.poll_s = Path(log), start, poll_s
+        self.pos, self.rest = 0, ""
+        self.done = threading.Event()
+        self.thread = threading.Thread(target=self.follow, daemon=True)
+
+    def __enter__(self):
+        self.log.unlink(missing_ok=True)      # a log of an earlier run in the folder is not this run's
+        self.run_start = time.time()
+        print(f"progress: the whole deck runs (one ngspice thread); every {PROGRESS_CYCLES} reference cycles "
+              "from the first update: simulated time, cycle, the error e the logic used (TDC steps), the codes "
+              "BAND I P it set, the wall time since the bench started and since this run started", flush=True)
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.done.set()
+        self.thread.join()
+        return False
+
+    def follow(self):
+        while not self.done.wait(self.poll_s):
+            self.read()
+        self.read()
+
+    def read(self):
+        try:
+            with open(self.log, "rb") as f:
+                if f.seek(0, 2) < self.pos:           # written anew
+                    self.pos, self.rest = 0, ""
+                f.seek(self.pos)
+                data = f.read()
+        except FileNotFoundError:
+            return
+        self.pos += len(data)
+        # ngspice's own progress output ends in carriage returns: a wrapper line can follow one
+        lines = re.split(r"[\r\n]", self.rest + data.decode(errors="replace"))
+        self.rest = lines.pop()
+        now = time.time()
+        for line in lines:
+            m = self.LINE.search(line)
+            if m:
+                t, k, e, b, i, p = m.groups()
+                print(f"progress: {float(t):9.3f} ns  cycle {int(k):3d}  e {int(e):+3d}  BAND {int(b):2d}  "
+                      f"I {int(i):3d}  P {int(p):2d}  wall {(now - self.start) / 60:5.1f} min "
+                      f"(this run {(now - self.run_start) / 60:5.1f})", flush=True)
 
 
 def rail_ripple(w, node, t0, t1):
@@ -942,7 +1013,13 @@ STEP_CYCLES = 10        # transistor cycles after the reference phase step
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(
+        description=__doc__.split("\n")[0],
+        epilog="With --full the whole deck prints a progress line every 4 reference cycles (16 ns) while it runs: "
+               "simulated time, cycle, the error e the logic used, the codes BAND I P and the wall time. "
+               "Environment: LOOP_CUT_CYCLES=N ends the whole deck (--full) after the update of cycle N, a short "
+               "test of that display (the sweep and pre-runs still run whole): the bench then prints the run's "
+               "own decoded cycles instead of figures and exits 3; never under signoff.")
     ap.add_argument("--corner", help="corner when run by hand (default tt; signoff sets its own)")
     ap.add_argument("--behavioural", default="", help="blocks to run behavioural, or 'all' (with --full)")
     ap.add_argument("--out", help="run folder when run by hand")
@@ -952,6 +1029,13 @@ def main():
     ap.add_argument("--step", type=float, default=STEP_LSB, help="phase step at closure, TDC steps")
     ap.add_argument("--sweep-only", action="store_true", help="the DCO sweep alone: operating codes and steps")
     args = ap.parse_args()
+    cut = os.environ.get("LOOP_CUT_CYCLES")
+    if cut is not None:
+        if os.environ.get("SIGNOFF_HEADER") or not args.full:
+            sys.exit("loop: LOOP_CUT_CYCLES is a test of the whole loop's display, with --full and never under signoff")
+        if not cut.isdigit() or not int(cut) < SETTLE_MAX + args.held:
+            sys.exit(f"loop: LOOP_CUT_CYCLES {cut} is not a cycle from 0 to {SETTLE_MAX + args.held - 1}")
+        cut = int(cut)
     beh = set(BLOCKS if args.behavioural == "all" else filter(None, args.behavioural.split(",")))
     if beh and os.environ.get("SIGNOFF_HEADER"):
         sys.exit("loop: behavioural blocks never run under signoff")
@@ -1062,7 +1146,7 @@ def main():
         runs = {}
         if args.full:
             runs["full"] = settle_run(corner, beh, params, presets, placement(pre, 16.5 + args.step - a_full),
-                                      "full", None, TMAX, args.held, "loop")
+                                      "full", None, TMAX, args.held, "loop", progress=start, cut=cut)
         else:
             # The specification's two runs, side by side (one ngspice thread each).
             # The first to fail stops the other.
@@ -1084,7 +1168,23 @@ def main():
             print(line, file=sys.stderr)
         print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
         sys.exit(1)
+    if cut is not None:
+        cut_report(corner, runs["full"], cut)
     report(corner, args, beh, presets, pre, (a, a_full), runs, log, start)
+
+
+def cut_report(corner, run, cut):
+    """A whole deck ended by LOOP_CUT_CYCLES: the codes decoded from its raw file after each update (as
+    read_cycles reads them, BAND too), to compare with its progress lines; no figures. Exits 3."""
+    rb = run["rb"]
+    band = decode(run["w"], "lb", 6, rb + 500e-12, corner.vdd)
+    print("decoded from the run's raw file after each update (REFB's crossing, then 500 ps on):")
+    for k in range(len(rb)):
+        print(f"decoded: {rb[k] * 1e9:9.3f} ns  cycle {k:3d}  e {int(run['e'][k]):+3d}  BAND {int(band[k]):2d}  "
+              f"I {int(run['i'][k]):3d}  P {int(run['p'][k]):2d}")
+    print(f"loop: the whole deck ended after cycle {cut} (LOOP_CUT_CYCLES): a test of its display, no figures",
+          file=sys.stderr)
+    sys.exit(3)
 
 
 def report(corner, args, beh, presets, pre, apertures, runs, log, start):

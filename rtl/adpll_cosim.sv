@@ -14,6 +14,10 @@
 // show the presets before the loop closes. With boot = 0 the clock is refb. go: the wrapper writes CTRL =
 // EN|PRESET|GAIN_OVR at the first clock edge after go rises (edge k of the warm start: the presets load at
 // k + 1, the first filter update is at k + 2), once.
+//
+// With the plusarg +progress=N (d_cosim's sim_args: the whole loop of benches/loop.py --full) the wrapper
+// prints a line every N reference cycles from the first update, cycle 0, at REFB's falling edge after the
+// update: the simulator's time, the cycle, the error e the update used and the codes it set. Off otherwise.
 module adpll_cosim (
   input  logic [130:0] din,
   output logic [34:0]  dout
@@ -79,4 +83,24 @@ module adpll_cosim (
     .e_q(e), .q_q(q), .sat_q(sat), .state(state));
 
   assign dout = {sat, q, e, cal_fail, lock, cal, nsel, pcode, icode, band};
+
+  // The closed loop's progress (a bench display, no part of the logic): clk's rising edges after the go
+  // write's are counted, so the second is the first update (cycle 0); flushed at once, since the
+  // simulator's output goes to a file that benches/loop.py reads while the run goes.
+  int unsigned prog_n;         // cycles between lines; 0: no display
+  int unsigned prog_edges;
+  initial
+    if ($value$plusargs("progress=%d", prog_n)) $timeformat(-9, 3, " ns", 0);
+    else                                         prog_n = 0;
+
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn)                             prog_edges <= 0;
+    else if (go_done && prog_edges != '1)  prog_edges <= prog_edges + 1;
+
+  always @(negedge clk)
+    if (prog_n != 0 && !boot && prog_edges >= 2 && (prog_edges - 2) % prog_n == 0) begin
+      $display("cosim progress: %t cycle %0d e %0d band %0d i %0d p %0d", $realtime, prog_edges - 2, e,
+               band, icode, pcode);
+      $fflush;
+    end
 endmodule

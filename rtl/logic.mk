@@ -31,8 +31,11 @@ NGSPICE_SCRIPTS ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts /usr/
 # ngspice 45's verilator_shim.cpp sets and reads port bits by shifting an int: a port wider than 64 bits
 # (din, 131 bits: Verilator's VlWide) does not compile, and bits 32 and above of a 33..64-bit port
 # (dout, 35 bits) read the wrong bit. It also frees the Verilator context at the end of setup while the
-# model still uses it. The copy here takes bit access through width-aware helpers and keeps the
-# context; vlnggen finds it first on the sourcepath set in the build folder's .spiceinit.
+# model still uses it, and it gives the model neither the simulator's time (without --timing) nor the
+# .model card's sim_args. The copy here takes bit access through width-aware helpers, keeps the context,
+# sets the context's time from d_cosim's before each evaluation and hands sim_args to the context as its
+# command line (plusargs: the wrapper's progress display); vlnggen finds it first on the sourcepath set
+# in the build folder's .spiceinit.
 define LOGIC_VL_BITS
 /* Bit access for Verilator ports of any width (written by rtl/logic.mk). */
 #include <cstddef>
@@ -70,11 +73,13 @@ $(LOGIC_DIR)/shim/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp 
 	    -e 's/topp->name | (1 << (msb - index));/vl_put_bit(topp->name, msb - index, 1);/' \
 	    -e 's/topp->name &= ~(1 << (msb - index));/vl_put_bit(topp->name, msb - index, 0);/' \
 	    -e 's/if (topp->name & (1 << i))/if (vl_get_bit(topp->name, i))/' \
-	    -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;\n    contextp->commandArgs((int)pinfo->sim_argc, const_cast<const char **>(pinfo->sim_argv));/' \
+	    -e 's/^    topp->eval();$$/    topp->contextp()->time((uint64_t)(pinfo->vtime \/ pow(10, topp->contextp()->timeprecision()) + 0.5));\n    topp->eval();/' \
 	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
 	    -e 's/#include "Vlng.h"/#include "Vlng.h"\n#include "vl_bits.h"/' \
 	    $< > $@.tmp
-	@if grep -q '1 << (msb - index)\|1 << i)\|unique_ptr<VerilatedContext>' $@.tmp; then \
+	@if grep -q '1 << (msb - index)\|1 << i)\|unique_ptr<VerilatedContext>' $@.tmp || \
+	  [ $$(grep -c 'commandArgs\|time((uint64_t)(pinfo->vtime' $@.tmp) -ne 2 ]; then \
 	  echo "the d_cosim shim changed: rtl/logic.mk's patch no longer applies"; rm -f $@.tmp; exit 1; fi
 	mv $@.tmp $@
 

@@ -141,11 +141,21 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
 ## Commands
 
     make          # the whole closed loop on transistors at tt (6.5 GHz) from the 12-step phase error to
-                  # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (about 75 minutes, one ngspice thread)
+                  # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (one ngspice thread)
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
                   # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
                   # its two faults), and prints signoff/pending
+
+While its whole deck runs, `make` prints a line every 4 reference cycles (16 ns) from the first update: the
+simulated time, the cycle, the error e the logic used, the codes BAND, I and P it set (the co-simulation
+wrapper's own line, at REFB's falling edge after the update) and the wall time so far. The loop is one
+ngspice thread, so it takes the same wall time on 8 cores as on one: 63.9 minutes, 63.2 CPU minutes, in
+run loop_tt (20 Dec, before the supply network); no whole run at tt is recorded since, and the short test
+of 21 Dec (`LOOP_CUT_CYCLES=12`: the whole deck ended after cycle 12; runs loop_cut and loop_cut2) ran the
+whole deck at 6.0 to 6.4 s a simulated ns on one core (1.6 to 1.7 minutes a progress line), after 4.1
+minutes of sweep and pre-runs on two, which would put loop_tt's 265 simulated ns at about 27 to 28 minutes
+(an extrapolation, not a run).
 
 Both install what they need on a fresh machine (`make setup`: the Python packages numpy, scipy and
 matplotlib; `.ci/run` adds the Debian packages make, g++ and patch). Other targets: `make behav` (the

@@ -218,6 +218,29 @@ REF's first edge (0.1 to 0.7 ns: no analog cost), so the warm start keeps the fi
 GO at t_close, CTRL = EN, PRESET, GAIN_OVR at the next REFB edge, the presets load at the one after and the
 third is the first update (cycle 0). The bench aborts when the loop would close before the boot writes end.
 
+#### The whole loop's progress display (issue 14, 21 Dec)
+
+With `--full` (`make`) the wrapper prints a line every 4 reference cycles from cycle 0, at REFB's falling
+edge after the update (the plusarg +progress=4 through d_cosim's sim_args; off in every other deck): the
+simulator's time, the cycle, the error e the update used and the codes it set; the bench reads the run's
+log as it grows and prints each line with the wall time: no extra measurement in ngspice.
+
+24. **The co-simulation library aborted at its first evaluation** once the wrapper asked for its plusarg
+    ("$value$plusargs without testbench C first calling Verilated::commandArgs", `make cosim-smoke`).
+    Cause: ngspice 45's Verilator shim never gives the context a command line. Fix: rtl/logic.mk's patch
+    of the shim hands d_cosim's sim_args (none in most decks) to the context, and sets the context's time
+    from d_cosim's before each evaluation (without --timing the shim never sets it).
+25. **A wrapper line can share a log line with ngspice's own progress output**, whose "Reference value"
+    lines end in carriage returns. Fix: the bench's reader splits the log on both line ends.
+
+Runs (tt, 21 Dec, on two cores beside two other whole loops on the machine): the behavioural loop (`make
+behav`'s command) against the same bench at commit df8bbaf printed every figure equal (wall and CPU times
+aside), and its 16 progress lines equal loop.json's e, I and P at cycles 0, 4, ... 60; runs
+build/runs/loop_cut and loop_cut2 (schematic, `LOOP_CUT_CYCLES=12 benches/loop.py --corner tt --full`, the
+second with the commit's wrapper): progress at cycles 0, 4, 8, 12 read e +12, +8, +5, +3, BAND 47, I 78,
+P 28, 23, 20, 17, as each run's raw file decodes them; the whole deck ran 65 simulated ns in 6.6 and 6.9
+minutes (6.0 and 6.4 s a ns after the first 17 ns), after 4.1 minutes of sweep, pre-run and aperture runs.
+
 ### Recorded runs of the loop bench (20 Dec)
 
 All schematic; `benches/loop.py` by hand, the run folder build/runs/NAME; up to four loop runs and the
