@@ -176,3 +176,5 @@ the event-driven oscillator, divider and retime of the settling run, `signoff/` 
 copied limits and `pending`, `tests/` the RTL tests, the cases (fitted block parameters, smoke and check
 decks) and the fault patches (`tests/faults/`), `docs/` the design notes, the review table with the second
 review's cases (`docs/review.md`, `docs/design_review.rst`) and the plots.
+
+The IP's datasheet (pins, registers, start-up, every row by corner, known limits) is `docs/datasheet.md`.

@@ -1,0 +1,495 @@
+# ADPLL core clock IP: datasheet
+
+Integer-N all-digital PLL, 4.0 to 6.5 GHz from a 250 MHz reference, ASAP7 LVT at 0.7 V, pre-layout.
+
+## 1. Status and sources
+
+| item | state |
+|---|---|
+| sign-off | **SIGNOFF OPEN**: CI's sign-off run of commit d778211 (21 Dec 2026, `bash .ci/run` on a clean clone, 8 cores, green, 33.1 minutes): specification 22 of 25 items met, the three others (setup_slack, hold_slack, route_violations) not measured because the logic's flow is not built; faults 3 of 3 caught. No release is cut while a row stands in `signoff/pending` (section 12). |
+| analog blocks | transistor schematics (xschem leaf cells, hand-written SPICE above them, ngspice 45). Nothing analog is drawn on this kit: no layout, no extraction. |
+| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty model come from the stock OpenROAD flow: FLOW-TBD. |
+
+Every figure below is from CI's sign-off run of commit d778211 unless it names another run. Each says
+where it comes from:
+
+- **schematic**: transistor netlists of the leaf cells, 0.15 fF of wire load on every local net (times the
+  corner's capacitor scale), ideal R and C spread +-20 %, nothing extracted;
+- **model**: the real-number SystemVerilog block models around the shipped RTL, every block parameter
+  fitted at the corner to short schematic block decks in the same run;
+- **RTL**: the logic alone (Verilator, Icarus);
+- **routed netlist / routed layout**: the logic after the stock OpenROAD flow (FLOW-TBD).
+
+Random jitter and phase noise are **estimates** from simulated sensitivities (ISF and .noise of the
+schematic) and device noise: ngspice's devices are silent in transient, and no noiseless run's jitter is
+given as random jitter. Spurs are deterministic figures of noiseless runs.
+
+## 2. Description
+
+The IP multiplies a 250 MHz reference by N = 16 to 26 (4.0 to 6.5 GHz in 250 MHz steps) for the core
+clock spine of a many-core accelerator. A 32-stage flash TDC compares the reference with the retimed
+divider output; the logic (on REFB, 250 MHz) decodes the error, filters it and drives a three-stage ring
+DCO through three banks: a 6-bit coarse band bank, a 7-bit integral bank and a 31-level proportional bank.
+
+Control is dual-path: the filter's output drives the proportional bank directly through a limiter of +-15
+codes, and a three-level quantizer at that limiter's boundary steps the integral bank, with the filter
+giving the step back (anti-windup). In lock the quantizer rests, the proportional bank alone sets the loop
+gain, and the bandwidth stays put as the integral code wanders. A band search, a gain calibration from the
+DCO's measured period and proportional step, lock detection and a band hand-over complete the logic.
+
+## 3. Block diagram
+
+```
+REF_IN -> refbuf --REF--> tdc (32-stage line, 32 sense-amp flops on DIVR) --Q[31:0]--> logic (REFB)
+                  \-REFB------------------------------------------------------------->  decode, filter,
+                                                                                         limiter -> P
+  DIVR <- retime <- div (4 x TSPC 2/3, N = 16 + NSEL) <- dco (3-stage ring,  <-- BAND, I, P (code buffers)
+                                                          band/I/P banks) --> outbuf --> CLKOUT (20 fF)
+```
+
+Domains: the DCO and the output buffer on VDDA; the reference buffer, TDC, divider, retime flop, the 23
+code buffers and the logic on VDDD (section 4.3).
+
+## 4. Pins and supplies
+
+### 4.1 Analog top level (`spice/adpll.sp`, subcircuit `adpll`)
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| REF_IN | in | VDDD | 250 MHz reference, rail to rail; characterised fed through 200 ohm with 100 ps edges. REF's duty after the buffer 50.08 / 50.04 / 50.11 % at tt / ss / ff (schematic, div bench). |
+| CLKOUT | out | VDDA | output clock, N x f_ref, into the clock spine's input; characterised into 20 fF (times the corner's capacitor scale). Not gated (section 12, review_R27). |
+| REFB | out | VDDD | the logic's clock: REF inverted, from the reference buffer. To `adpll_logic.refb`. |
+| DIVR | out | VDDD | retimed divider output: the sense-amp flops' clock and the logic's edge count. To `adpll_logic.divr`. |
+| Q0..Q31 | out | VDDD | TDC thermometer word from the sense-amp flops, stable from DIVR's edge. To `adpll_logic.q_tdc[31:0]`. Each Q has a weak hold latch: see review_R32. |
+| LB0..LB5 | in | VDDD | BAND code, one code buffer a bit; input load 4, 8, 16, 32, 64, 128 gate fins (the logic's BAND[5] output cell must drive 128 fins). |
+| LI0..LI6 | in | VDDD | integral code I; input load 2, 2, 2, 4, 4, 6, 10 gate fins. |
+| LP0..LP4 | in | VDDD | proportional code P (0 to 30, 15 the centre); input load 2, 2, 2, 2, 4 gate fins. |
+| LNS0..LNS3 | in | VDDD | NSEL = N - 16; 4 gate fins each. |
+| LCAL | in | VDDD | CAL: 1 sends the DCO down the TDC line and clocks the flops with REF (calibration); 4 gate fins. |
+| VDDA_PAD | supply | VDDA | the DCO domain's supply bumps. |
+| VDDD_PAD | supply | VDDD | the digital domain's supply bumps. |
+| VSS | ground | both | ground; each domain returns its current through its own ground bumps (section 4.3). |
+
+Every code bit passes a code buffer sized to its bit's load (design review R20): the band bits switch
+within 1.6 ps of each other at every corner (schematic, `make carry`, runs in build/carry/<corner>/).
+
+### 4.2 Logic (`rtl/adpll_logic.sv`, module `adpll_logic`)
+
+Everything runs on REFB's rising edge; the DIVR edge count crosses to REFB in Gray code.
+
+| port | dir | width | function |
+|---|---|---|---|
+| refb | in | 1 | logic clock, 250 MHz, from the analog REFB |
+| divr | in | 1 | retimed divider output, from the analog DIVR (clocks the Gray edge counters) |
+| rstn | in | 1 | asynchronous reset, active low: every register to its default, sequencer IDLE. No reset synchroniser inside: release it synchronously to REFB (recovery and removal: FLOW-TBD in the Liberty model) |
+| q_tdc | in | 32 | TDC word, from Q0..Q31 |
+| reg_we | in | 1 | register write enable, sampled on REFB's rising edge |
+| reg_addr | in | 3 | register address (section 5) |
+| reg_wdata | in | 32 | write data |
+| reg_rdata | out | 32 | read data, combinational from reg_addr |
+| band | out | 6 | BAND, to LB0..LB5 |
+| icode | out | 7 | I, to LI0..LI6 |
+| pcode | out | 5 | P (0 to 30, 15 the centre), to LP0..LP4 |
+| nsel | out | 4 | N - 16, to LNS0..LNS3 |
+| cal | out | 1 | TDC calibration mode, to LCAL |
+| lock | out | 1 | LOCK (also STATUS bit 0) |
+| cal_fail | out | 1 | CAL_FAIL (also STATUS bit 1) |
+| e_q, q_q, sat_q, state | out | 7, 2, 1, 3 | observation for benches: the error, quantizer output and saturation of the last update, the sequencer state |
+
+The register port is synchronous to REFB, so the reference must run for any register access, and the
+integration brings its register bus into the REFB domain. The logic sits on VDDD; its cell supply pins, pin
+placement and output drive come with the LEF and Liberty views (FLOW-TBD).
+
+Logic implementation (stock OpenROAD flow on ASAP7, LVT cells; routed netlist):
+
+| figure | value | source |
+|---|---|---|
+| standard cells | FLOW-TBD | routed netlist, `make flow`, run FLOW-TBD |
+| area | FLOW-TBD um^2 | routed layout, run FLOW-TBD |
+| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | FLOW-TBD ps | routed netlist, run FLOW-TBD |
+| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | FLOW-TBD ps | routed netlist, run FLOW-TBD |
+| violations after detailed routing (row route_violations, 0) | FLOW-TBD | routed layout, run FLOW-TBD |
+| power at 250 MHz | FLOW-TBD mW | routed netlist, run FLOW-TBD |
+
+Integration views, written by `make flow` into `build/flow/` (not committed): routed netlist
+FLOW-TBD, LEF abstract FLOW-TBD, Liberty timing model FLOW-TBD.
+
+### 4.3 Supplies (design review R17)
+
+Both domains at 0.7 V +-5 %. Each is pad -> package (R, L) -> bump -> on-die grid -> rail, with on-die
+decoupling; every loop deck carries this network. Values and their reasons stand in `spice/adpll.sp`.
+
+| domain | blocks | package (loop) | grid | decoupling | ripple at f_ref in lock, tt / ss / ff (schematic) |
+|---|---|---|---|---|---|
+| VDDA | DCO, output buffer (currents at f_DCO only) | 0.1 nH, 50 mohm | 0.3 ohm | 300 pF MOS decap (about 0.02 mm^2), ESR 0.8 ohm | 0.0008 / 0.0002 / 0.0001 mV (3.83 / 2.94 / 6.08 mV peak to peak) |
+| VDDD | refbuf, TDC, divider, retime, 23 code buffers, logic | 0.1 nH, 50 mohm | 0.3 ohm | 500 pF MOS decap (about 0.035 mm^2), ESR 0.55 ohm | 0.367 / 0.304 / 0.338 mV (1.46 / 1.16 / 2.05 mV peak to peak) |
+
+Each domain's series R L C is critically damped at the nominal R and C. Requirements on the integration:
+
+- **Separate grounds.** Each domain's package R and L are loop values: the DCO domain needs its own
+  ground bumps beside its supply bumps. With one shared ground path (0.1 nH, 50 mohm) the DCO saw 0.8 to
+  1.0 mV at f_ref and the reference spur read -30.5 to -34.9 dBc against the -32 dBc row (open loop at tt,
+  schematic, run build/h1/ab). The substrate between the grounds is not modelled (supply_ground_network).
+- **Nothing at f_ref on VDDA.** DCO supply pushing at the 6.5 / 4.0 GHz codes: 16.32 / 10.32 MHz/mV at tt,
+  15.03 / 10.16 at ss, 15.23 / 9.71 at ff (schematic, dco bench). 1 mV of 250 MHz ripple on VDDA gives a
+  reference spur of about -30 dBc. With the DCO on VDDD instead, the spur read -38.4 dBc (open loop, tt).
+- **Decap area** as in the table, beside the ring (VDDA) and in the logic's fill (VDDD).
+
+### 4.4 Operating conditions
+
+| corner | process | supply | temperature | R, C scale | wire load a net |
+|---|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 C | 1.0, 1.0 | 0.15 fF |
+| ss | ss | 0.665 V | 125 C | 1.2, 1.2 | 0.15 fF (x 1.2) |
+| ff | ff | 0.735 V | -40 C | 0.8, 0.8 | 0.15 fF (x 0.8) |
+
+On this kit the slow corner is hot and the fast one cold. Mismatch: 12 mV sigma threshold offset on every
+device (tdc_dnl).
+
+## 5. Register map (`rtl/regs.sv`)
+
+32-bit words, eight addresses. Writes on REFB's rising edge with reg_we; reads combinational. Bits not in
+the map read 0 and are not stored. RSTN sets every register to its reset value.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0 | [0] EN, [1] PRESET, [2] GAIN_OVR |
+| 1 | NSEL | rw | 26 | [4:0] N. A write outside 16..26 is refused (the register keeps its value) and sets NSEL_ERR; a valid write clears it |
+| 2 | PRESET | rw | BAND 32, I 64, P 15 | [5:0] BAND, [12:6] I, [17:13] P (a P above 30 loads as 30) |
+| 3 | PRESET_S | rw | 0 | [15:0] integrator preset, signed, P codes with 8 fraction bits |
+| 4 | GAIN_AB | rw | a 5530, b 1108 | [15:0] a, P codes per TDC code, 12 fraction bits (1.350); [31:16] b, 16 fraction bits (0.01691) |
+| 5 | GAIN_K | rw | K_I/K_P 28836, KB_I 27 | [15:0] K_I/K_P, 12 fraction bits (7.040); [22:16] KB_I, the band step in I codes |
+| 6 | STATUS | ro | - | [0] LOCK, [1] CAL_FAIL, [2] NSEL_ERR, [5:3] state (0 IDLE, 1 SEARCH, 2 ACQ, 3 CAL, 4 TRACK), [11:6] BAND, [18:12] I, [23:19] P, [24] KB_KEPT |
+| 7 | CALRES | ro | - | [15:0] P_T, the DCO period in TDC steps, 8 fraction bits; [31:16] k_P = df_P / f_ref, 20 fraction bits |
+
+Notes:
+
+- The gain reset values are set for a loop gain G = 0.10 at the tt operating codes (kp 0.904 MHz,
+  ki 6.37 MHz, TDC step 7.52 ps, N = 26; `rtl/dlf.sv`). The calibration replaces them unless GAIN_OVR
+  = 1; they stay in use after CAL_FAIL and in the warm start.
+- Gains written while the loop runs act on later increments only (the integrator holds s, not a raw sum):
+  no jump of P, I or the integrator (RTL around the model, logic bench case gains).
+- KB_KEPT: the last calibration's band step fell outside 8..88 I codes and KB_I was kept (the register's or
+  the last calibration's); a, b and K_I/K_P still apply.
+- N is read by the divider as NSEL = N - 16. No bench changes N while the loop runs: change N with EN = 0
+  and start again.
+
+## 6. Start-up sequence and modes
+
+Sources: `rtl/seq.sv`, the header of `rtl/adpll_logic.sv`, and *ADPLL core clock IP: architecture and
+budgets*, section 5.
+
+### 6.1 Cold start (CTRL = EN)
+
+| step | state | what happens | time (reference cycles at 250 MHz) |
+|---|---|---|---|
+| 1. supplies and reference | - | VDDA, VDDD up; REF_IN running (REFB clocks the logic). The ring oscillates from power-up and CLKOUT toggles (review_R27). | - |
+| 2. reset | IDLE | RSTN low: registers to reset, sequencer IDLE, edge counts equal. No unknown output bit after reset (RTL, reset test in Icarus). Codes show mid-scale (BAND 32, I 64, P 15), or PRESET's codes once CTRL.PRESET = 1. | - |
+| 3. configure | IDLE | write NSEL (N), and optionally GAIN_AB, GAIN_K, CTRL.GAIN_OVR | one edge a write |
+| 4. enable | IDLE -> SEARCH | write CTRL = EN (PRESET = 0): band search starts at the next edge | 1 |
+| 5. band search | SEARCH | binary search on BAND, I = 64, P = 15, counting DIVR edges over windows of 32 (bits 5 to 2), 64 (bit 1) and 128 (bit 0) reference cycles; ends on the band nearest the target | 332 (1.33 us) |
+| 6. acquisition | ACQ | while the error is saturated the gear moves I one code a cycle at most with P at a limiter end, the integrator frozen; inside the TDC line the linear loop with 8 times the integral gain. Leaves after 16 quiet cycles (\|e\| <= 4, q = 0). Back to SEARCH when I sits at an end for 64 cycles or after 1024 cycles | plan 150 (0.6 us); up to 0.87 us in the model (coldstart_budget) |
+| 7. calibration | CAL | the first time only, unless GAIN_OVR: loop open, CAL = 1; P_T from both DCO half periods, k_P, K_I/K_P and the band step from forced drifts of P and I (rtl/cal.sv); results in CALRES. Fails (CAL_FAIL, register gains kept) with no complete half period in 512 cycles, P_T outside 8..64 steps, k_P outside 0.0004..0.012, a >= 16, K_I/K_P outside 1..16, or a word without a transition | 134 to 160 at tt (0.54 to 0.64 us, model, run build/logic-model), up to 285 where the DCO's period is long against the line |
+| 8. relock | ACQ -> TRACK | acquisition from the codes calibration started on, then the linear loop | up to 0.41 us in the model (plan 0.3 us) |
+| 9. lock | TRACK | LOCK after 32 consecutive cycles with \|e\| <= 2 and q = 0 | 32 |
+
+The specification's cold_start row (to within +-2 TDC LSB, the worst of N = 16 and 26 and eight start
+phases) reads 3.660 / 3.612 / 4.272 us at tt / ss / ff (model), against 5 us; LOCK rises at the earliest
+31 cycles (124 ns) after the first of the quiet updates that figure counts.
+
+### 6.2 Modes
+
+| mode | CTRL | behaviour | gains in use |
+|---|---|---|---|
+| disabled | EN = 0 | IDLE: the codes show PRESET's codes (PRESET = 1) or mid-scale, every edge; the DCO runs at those codes. EN = 0 returns to IDLE from any state | - |
+| cold start, calibrated | EN | 6.1, all steps | calibrated; the registers' after CAL_FAIL |
+| cold start, register gains | EN, GAIN_OVR | 6.1 without step 7 | GAIN_AB, GAIN_K |
+| warm start (preset) | EN, PRESET | CTRL written at REFB edge k: the PRESET codes, PRESET_S integrator and register gains load at k + 1, edge counts made equal; k + 2 is the first filter update. No band search, no calibration. Until LOCK first rises, saturation does not send it back to acquisition. The closed-loop benches start this way | GAIN_AB, GAIN_K |
+| tracking | (TRACK) | the linear loop; band hand-over with LOCK high: when an update takes I to 112 or above (16 or below), BAND steps by one and I moves by the band step in the same edge, LOCK held, two corrections of I follow from the error's slope; 16 cycles between hand-overs | as above |
+| loss of lock | (TRACK) | after 8 consecutive saturated updates with LOCK high: LOCK falls and the sequencer returns to band search, then acquisition and TRACK; calibration is not repeated (a new cold start, EN 0 then 1, repeats it) | unchanged |
+
+Gain calibration runs once per enable, at start-up: a later temperature change is tracked by the
+integral bank and the hand-over, not by the gains (review_R28).
+
+## 7. Specification by corner
+
+Run: CI's sign-off run of commit d778211 for every figure. Each cell gives the figure and, in brackets,
+its margin to the limit (positive: inside; for a window, to its nearer end). A limit marked tt is judged
+at tt alone, as the specification states.
+
+### 7.1 Rows of the specification (`signoff/adpll.limits.toml`)
+
+| row | limit | tt (margin) | ss (margin) | ff (margin) | source, bench |
+|---|---|---|---|---|---|
+| dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 (1.972) | 1.054 (2.746) | 3.344 (0.456) | schematic, dco |
+| dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 (5.14) | 7.286 (0.586) | 18.99 (12.29) | schematic, dco |
+| band_overlap: least adjacent-band overlap | >= 25 % | 43.98 (18.98) | 36.69 (11.69) | 40.00 (15.00) | schematic, dco |
+| tdc_step: mean TDC step | <= 14 ps | 7.418 (6.582) | 10.366 (3.634) | 5.587 (8.413) | schematic, tdc |
+| tdc_range: span before saturation | >= 150 ps | 229.95 (79.95) | 321.33 (171.33) | 173.20 (23.20) | schematic, tdc |
+| tdc_dnl: worst DNL, ten draws of 12 mV on every TDC device, before trim | <= 0.5 LSB | 0.418 (0.082) | 0.296 (0.204) | 0.393 (0.107) | schematic, tdc_mismatch (tt's margin not confirmed by the full ramp: tdc_mismatch_ramp_agreement) |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 (0.944) | 5.024 (0.976) | 5.070 (0.930) | model, model |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 (0.863) | 4.486 (0.486) | 5.020 (0.980) | model, model |
+| peaking_n16 | <= 2 dB | 0.613 (1.387) | 0.728 (1.272) | 0.738 (1.262) | model, model |
+| peaking_n26 | <= 2 dB | 0.725 (1.275) | 0.466 (1.534) | 0.807 (1.193) | model, model |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps | 0.700 (4.300) | 1.040 (3.960) | 0.487 (4.513) | model: jitter budget from schematic ISF, .noise and device noise |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 (1.340) | 3.612 (1.388) | 4.272 (0.728) | model, model |
+| lock_typical: largest code error in the held windows | <= 2 LSB, tt | 1 (1) | - | - | schematic, loop: settling run 1 over 32 held cycles (settled in 29), transistor cycles 0 over 10 |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 (1) | 1 (1) | 1 (1) | schematic, loop: settling run 1 / 1 / 1, transistor cycles 0 / 1 / 1 |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 (36.11 dB) | -64.47 (32.47 dB) | -50.33 (18.33 dB) | schematic, loop: transistor cycles; ff holds a tone of the simulator's (spur_ff_pacer_bound) |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW, tt | 9.107 (22.893) | (5.886, not judged) | (12.772, not judged) | schematic, loop: transistor cycles' held window; includes the logic's stated load, 0.49 mW at tt |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 (14.79) | 5.34 (14.66) | 4.29 (15.71) | model against schematic, loop |
+| logic_bench: failed checks around the model, with the case where calibration can't succeed | 0, tt | 0 (met) | - | - | RTL around the model with the ss and ff block parameters, logic |
+| reset_test: unknown output bits after reset | 0, tt | 0 (met) | - | - | RTL in Icarus, logic |
+| setup_slack, slow Liberty corner, 5 % derate | >= 0 ps, tt | FLOW-TBD (FLOW-TBD) | - | - | routed netlist, flow: not built (section 12) |
+| hold_slack, fast Liberty corner, 5 % derate | >= 0 ps, tt | FLOW-TBD (FLOW-TBD) | - | - | routed netlist, flow: not built |
+| route_violations after detailed routing | 0, tt | FLOW-TBD (FLOW-TBD) | - | - | routed layout, flow: not built |
+
+Stretch rows (printed, gating nothing):
+
+| row | window | tt (margin) | ss (margin) | ff (margin) | source |
+|---|---|---|---|---|---|
+| random_jitter_stretch (estimate) | <= 3.5 ps | 0.700 (2.800) | 1.040 (2.460) | 0.487 (3.013) | model |
+| bw_n16_stretch | 4.5 to 5.5 MHz | 4.944 (0.444) | 5.024 (0.476) | 5.070 (0.430) | model |
+| bw_n26_stretch | 4.5 to 5.5 MHz | 5.137 (0.363) | **4.486 (-0.014): missed** | 5.020 (0.480) | model (bw_n26_stretch_ss) |
+
+### 7.2 Rows of the project's own (`signoff/adpll.toml`)
+
+| row | limit | tt (margin) | ss (margin) | ff (margin) | source, bench |
+|---|---|---|---|---|---|
+| output_duty at CLKOUT, 6.5 / 4.0 GHz codes (design review R22) | 45 to 55 % | 50.27 / 49.26 (4.26) | 51.07 / 49.16 (3.93) | 50.09 / 49.43 (4.43) | schematic, div: the real DCO into the output buffer and 20 fF |
+| retime_setup_margin, N = 16, 22, 26 | >= 10 ps | 59.4 (49.4) | 47.5 (37.5) | 64.4 (54.4) | schematic, div |
+| retime_hold_margin, N = 16, 22, 26 | >= 10 ps | 72.1 (62.1) | 75.5 (65.5) | 71.7 (61.7) | schematic, div |
+
+### 7.3 Further figures (no limit)
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| 6.5 GHz operating codes: band, I (dco bench) | 47, 67.7 | 62, 72.9 | 25, 53.8 | schematic, dco (ideal supply) |
+| kp / ki at the 6.5 GHz codes | 0.956 / 6.372 MHz | 1.464 / 8.752 MHz | 0.547 / 3.788 MHz | schematic, dco |
+| 6.5 GHz band in the loop deck (with the supply network) | 47 | 63, the top band (I 53) | 25 | schematic, loop's own sweep |
+| output frequency over the held window (target 6.5 GHz) | 6.49943 GHz | 6.49835 GHz | 6.49954 GHz | schematic, transistor cycles (26 DCO periods in every held cycle) |
+| calibrated loop gain's error, N = 16 / 26 (plan +-8 %) | +4.2 / +2.1 % | +1.4 / +1.1 % | -2.7 / -1.2 % | model |
+| largest spur at any offset up to f_ref/2 (design review R23) | -39.26 dBc at 7.8 MHz | -31.70 dBc at 24.9 MHz | -36.58 dBc at 7.8 MHz | schematic: settling run's codes (7.8 MHz grid) or the transistor cycles' ten held cycles (25 MHz grid), the larger (spur_any_window) |
+| free-running DCO L(1 MHz), 1/f^3 corner (estimate; plan <= -84 dBc/Hz, <= 1 MHz) | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | model: jitter budget |
+| TDC flops' aperture, settling / whole deck | +0.76 / +0.63 LSB | +0.76 / +0.63 LSB | +1.36 / +1.63 LSB | schematic, loop's aperture runs |
+
+## 8. Jitter and phase noise (estimate)
+
+Random jitter, 10 kHz to 100 MHz at 6.5 GHz, from the IP's own sources with an ideal reference: ISF from
+charge kicks of the schematic ring, .noise at bias points through the cycle, TDC and proportional-bank
+quantization, and the refbuf, line and retime edges, each shaped by the fitted model's closed loop at the
+calibrated gain (jitter budget, `budget/`; its tests on known spectra pass, 19 of 19).
+
+| term (plan share) | tt | ss | ff |
+|---|---|---|---|
+| DCO (1.9 ps) | 0.251 ps | 0.325 ps | 0.182 ps |
+| TDC quantization (0.7 ps) | 0.531 ps | 0.732 ps | 0.397 ps |
+| proportional-bank quantization (0.6 ps) | 0.374 ps | 0.653 ps | 0.211 ps |
+| refbuf, TDC line and retime edges (0.5 ps) | 0.070 ps | 0.114 ps | 0.043 ps |
+| sum (row random_jitter, <= 5 ps; stretch 3.5 ps) | 0.700 ps | 1.040 ps | 0.487 ps |
+
+Not in these figures: the reference's own phase noise (no reference profile has been run through the
+budget; in band it reaches the output raised by 20 log10 N, 28.3 dB at N = 26); the loop's deterministic
+idle wander and tones in lock (review_R29); the supply's ripple, which is deterministic and shows in the
+reference spur.
+
+![Phase noise by source at ss](phase_noise_by_source.png)
+
+*Figure 1. Phase noise by source at ss, 6.5 GHz: model estimate from schematic ISF and device noise,
+run build/lead/model_ss (21 Dec 2026, outside CI; `make jitter-plot`). Its terms (0.322 / 0.737 / 0.649 /
+0.115 ps, sum 1.040 ps) lie within 0.005 ps of CI's run of commit d778211 at ss.*
+
+## 9. Power by block
+
+At 6.5 GHz in lock unless stated. The block figures come from the block benches on an ideal supply at the
+bench's codes, so they do not add up to the pad figure; the loop bench reads both pads together and does
+not split them by domain.
+
+| block | domain | tt | ss | ff | source (CI's run of commit d778211) |
+|---|---|---|---|---|---|
+| DCO: ring, banks, taps (6.5 GHz band, I = 64, P = 0) | VDDA | 8.673 mW | 5.437 mW | 12.379 mW | schematic, dco |
+| output buffer into 20 fF, 6.5 / 4.0 GHz codes | VDDA | 88.7 / 55.2 uW | 90.8 / 55.9 uW | 87.6 / 51.7 uW | schematic, div |
+| TDC: line, VM reference, 32 sense-amp flops, at 250 MHz | VDDD | 23.7 uW | 22.0 uW | 29.0 uW | schematic, tdc (one reference cycle) |
+| divider, N = 26 | VDDD | 14.9 uW | 13.4 uW | 17.8 uW | schematic, div |
+| retime flop | VDDD | 4.7 uW | 4.3 uW | 5.4 uW | schematic, div |
+| reference buffer (with the div bench's load) | VDDD | 0.6 uW | 0.6 uW | 0.6 uW | schematic, div |
+| 23 code buffers | VDDD | not measured alone | | | in the pad figure |
+| logic, stated load in the loop decks (4 pF a REFB edge, from generic synthesis) | VDDD | 0.49 mW (estimate) | | | `spice/adpll.sp`, logic_load |
+| logic, from the flow at 250 MHz | VDDD | FLOW-TBD mW | FLOW-TBD | FLOW-TBD | routed netlist, run FLOW-TBD |
+| **whole IP at the pads** (row power, <= 32 mW at tt) | both | **9.107 mW** | 5.886 mW | 12.772 mW | schematic, loop: transistor cycles' held window, logic's stated load included |
+| whole IP with the flow's logic power in place of the stated load | both | FLOW-TBD mW | FLOW-TBD | FLOW-TBD | pad figure less 0.49 mW plus the flow's figure |
+
+Plan (*architecture and budgets*, section 3, tt): DCO 8 mW, TDC 1, divider 1, retime 0.3, refbuf 0.1,
+outbuf 1: at most 11.4 mW for the transistor blocks.
+
+## 10. Margins: every wire load doubled
+
+No analog block is drawn on this kit, so `make margins` stands in for layout by doubling every local net's
+wire load (0.15 to 0.30 fF, times the corner's capacitor scale) and rerunning the dco, tdc, div, model and
+loop benches (table: *Margins: every wire load doubled*, `docs/margins.md`).
+
+**These figures are of older circuits.** Every doubled-wire run is of commit 9383f37's circuits and
+benches, and its nominal column is CI's run of commit 9383f37, not d778211: they predate the TDC's VM
+reference (tdc_vm with 100 fF), the dco bench's per-bit code buffers and the loop bench's later settings.
+The margins target has not run on the current circuits (margins_doubled_wire, review_R30).
+
+| figure (source) | tt: nominal -> doubled | ss: nominal -> doubled | ff: nominal -> doubled |
+|---|---|---|---|
+| DCO highest frequency (schematic) | 11.84 -> 11.41 GHz (-3.6 %) | 7.286 -> 6.988 GHz (-4.1 %) | 18.99 -> 18.42 GHz (-3.0 %) |
+| DCO lowest frequency (schematic) | 1.828 -> 1.828 GHz | 1.054 -> 1.054 GHz | 3.344 -> 3.344 GHz |
+| band overlap (schematic) | 43.97 -> 37.39 % | 42.22 -> 36.99 % | 40.08 -> 33.21 % |
+| supply pushing, 6.5 GHz code (schematic) | 16.32 -> 16.25 MHz/mV | 15.03 -> 14.88 | 15.23 -> 15.23 |
+| TDC step (schematic) | 7.524 -> 9.467 ps (+25.8 %) | 10.51 -> not shown | 5.669 -> 6.728 ps (+18.7 %) |
+| TDC range (schematic) | 233.3 -> 293.5 ps | 325.9 -> not shown | 175.7 -> 208.6 ps |
+| bandwidth N = 16 / 26 (model) | 4.942 / 5.154 -> 5.075 / 4.945 MHz | 5.041 / 5.114 -> 5.114 / 5.058 MHz | 5.121 / 4.96 -> not shown |
+| peaking N = 16 / 26 (model) | 0.630 / 0.736 -> 0.672 / 0.781 dB | 0.719 / 0.576 -> 0.765 / 0.813 dB | 0.747 / 0.727 -> not shown |
+| random jitter (model, estimate) | 0.699 -> 0.757 ps | 1.040 -> 1.119 ps | 0.487 -> not shown |
+| reference spur (schematic) | -67.91 -> -68.50 dBc | -64.28 -> not shown | not shown (nominal and doubled) |
+| largest spur at any offset (schematic) | -57.65 -> -35.28 dBc (at 7.8 MHz) | -31.91 -> not shown | not shown |
+| code error, held window (schematic) | 1 -> 1 LSB | 1 -> not shown | not shown |
+| power in lock (schematic) | 9.117 -> 9.171 mW (+0.6 %) | 5.894 -> not shown | not shown |
+| CLKOUT duty, 6.5 / 4.0 GHz (schematic) | 50.27 / 49.26 -> 50.32 / 49.32 % | 51.07 / 49.16 -> 51.35 / 49.37 % | 50.09 / 49.43 -> 50.21 / 49.48 % |
+
+Not shown, with the reason (as `signoff/pending` states it): at ss the tdc bench read thermometer faults
+and unresolved flops and printed no step or range; the loop at ss found the whole deck 33 proportional
+codes from 6.5 GHz at its preset and stopped (the bench's retuning of I came after that run); at ff the
+model bench's jitter deck stopped on "timestep too small" (no bandwidth, peaking or jitter) and the loop
+stopped in its pre-run. Design review R30's targets, a TDC step of at most 12 ps and a DCO top of at
+least 7.4 GHz at ss with doubled wires, are not shown; the last figure at ss, 6.988 GHz, is under the
+second target though above the 6.7 GHz row.
+
+## 11. Plots
+
+![DCO tuning at tt](dco_tuning_tt.png)
+
+*Figure 2. DCO tuning at tt: frequency against band code at I = 0, 64, 127 (P = 0). Schematic, dco bench
+(`signoff sim`, 20 Dec 2026), drawn by `benches/plot_dco.py`; a run before the code buffers were sized per
+bit. CI's run of commit d778211 reads the same ends: 1.828 and 11.84 GHz.*
+
+![Lock transient at tt](lock_transient_tt.png)
+
+*Figure 3. Lock transient at tt, 6.5 GHz, N = 26: error, P and I after loop closure on a 12-step phase
+error. Schematic, the whole transistor loop (`make`, run loop_tt, 20 Dec 2026, the shipped logic at
+commit 0a46565), before the supply network of design review R17: settled in 31 cycles, within 1 LSB over
+32 held cycles, reference spur -83.93 dBc, 8.782 mW.*
+
+![Dual path at tt](dual_path_tt.png)
+
+*Figure 4. The dual path at tt: the integral code preset 4 codes above the sweep's and the integrator at
+its limit, no phase step. P rides the limiter's lower end while the quantizer steps I down, then P comes
+inside the limiter and I holds. Schematic, the whole transistor loop (`make dualpath`, run dualpath_tt,
+20 Dec 2026), before the supply network.*
+
+![Routed layout of the logic](logic_layout.png)
+
+*Figure 5. The logic's routed layout, stock OpenROAD flow on ASAP7: routed layout, `make flow`, run
+FLOW-TBD.*
+
+## 12. Known limits
+
+Every row of `signoff/pending`, grouped by what it means for integration, each with its key.
+
+**Logic implementation not signed off**
+
+- `adpll:spec:setup_slack`, `adpll:spec:hold_slack`, `adpll:spec:route_violations`, `flow`: the logic's
+  stock OpenROAD flow and its timing bench are not built, so its timing at the slow and fast Liberty
+  corners and its routing are not shown, and no routed netlist, LEF or Liberty view exists yet.
+- `fault_flow_script_slip`: the fault that must show the flow's check failing comes with the flow.
+- `datasheet`: this document's flow figures stand as FLOW-TBD until the flow's run fills them.
+
+**Integration: floorplan, loads and output clock**
+
+- `supply_ground_network`: the network holds no ground impedance shared by the two domains. The DCO
+  domain needs its own ground bumps: with a shared ground path the spur read -30.5 to -34.9 dBc against
+  -32 dBc (open loop, tt). The substrate between the grounds is not modelled.
+- `review_R32`: each Q output has only a weak hold latch, and no deck loads Q with the logic's input and
+  route (every deck uses the 0.15 fF wire load; the logic's stated input is about 1 fF a net before its
+  route). The design review's tdc runs with Q loaded at 2 and 5 fF (ss, ff) moved no figure; larger
+  loads, and DIVR high for one period at 7.3 GHz, were not run. Keep each Q net within 5 fF.
+- `review_R27`: CLKOUT is not gated. It toggles from power-up, in IDLE, through band search and at every
+  relock, at the DCO's frequency for the codes applied: band 32 at mid codes runs at 7.6 to 7.7 GHz at ff
+  (the design review's figure), and the DCO's top is 18.99 GHz at ff. The integration must gate the clock
+  spine until LOCK; no clock gate cell, output enable or row on CLKOUT's highest frequency is built.
+
+**Lock under reference events and band hand-over**
+
+- `review_R26`: loss of the reference is not detected. With REF_IN stopped, REFB stops, so the logic
+  freezes: LOCK stays high, STATUS reads TRACK, the codes hold while the DCO free-runs (about -930 ppm/C
+  at tt, 16 MHz/mV), and register writes are lost, so EN = 0 cannot stop the IP. Watch the reference
+  outside the IP. (When it returns, the logic bench's case refstop relocks within 5 us: RTL around the model.)
+- `review_R25`: one missing or extra reference edge reads as a saturated error: LOCK falls after 8
+  updates and band search reruns, about 2 us without lock (design review's estimate).
+- `review_R24`: a reference phase step within a few updates after a band hand-over is read as frequency:
+  I is corrected by up to 15 codes (tens of MHz), and LOCK may fall and band search run.
+- `band_switch_kick`: a band hand-over is not hitless: a band step kicks the ring by 2.1 to 4.6 TDC steps
+  (about 16 to 34 ps at tt; schematic, runs carry_*_sized at tt) from the band bank's own
+  switched capacitors. In lock this happens at each hand-over under temperature drift.
+
+**Frequency range and tuning**
+
+- `dco_top_band_ss`: at ss with the supply network 6.5 GHz falls in band 63, the top band: no hand-over
+  upward there, and the margin to the range's top is thin (the row dco_high_end is met on an ideal supply).
+- `integral_span_rule`: the integral bank spans 1.58 to 1.79 band steps at the slowest bands (dco bench)
+  and 1.93 at ff's 4.0 GHz band (fit), against the plan's two: less room between a hand-over's landing
+  and the opposite threshold than planned; band_overlap is met (36.69 % at worst).
+- `review_R30`, `margins_doubled_wire`: with layout-like wire loads the DCO's top at ss and the TDC's step
+  at ss are not shown on the current circuits (section 10).
+
+**Loop dynamics and start-up**
+
+- `coldstart_budget`: the cold start meets 5 us but not the plan's 3 us design target (3.82 us at ss,
+  4.29 us at ff, model runs build/lead/model_C with the supply network); first acquisition takes up to
+  0.87 us (plan 0.6) and relock up to 0.41 us (plan 0.3). Allow 5 us from EN to lock.
+- `bw_n26_stretch_ss`: at ss, N = 26, the bandwidth reads 4.486 MHz, under the stretch window's 4.5 MHz
+  (the row's 4 to 6 MHz met); it follows the operating point the cold start ends on. Not analysed further.
+- `review_R28`: the bandwidth after a temperature change in lock is not shown: calibration runs once, and
+  the model is fitted at one temperature a corner. The design review estimates that heating from -40 to
+  125 C at ff lowers the loop gain 8 to 11 % and the bandwidth from about 5.0 to 4.5 MHz. A new cold
+  start (EN 0, then 1) recalibrates. With CAL_FAIL the register gains (set at tt) apply at every corner;
+  the design review estimates the bandwidth at ff then at about 2.9 to 3.8 MHz, under the row.
+
+**Spurs and noise**
+
+- `spur_any_window`: the largest spur at any offset reads -31.70 dBc at 24.9 MHz at ss in the transistor
+  cycles' ten held cycles, the window's first bin, where its slow phase wander lands; no window long
+  enough to tell a tone from that wander has run. It has no limit in the specification.
+- `spur_ff_pacer_bound`: the ff reference spur (-50.33 dBc) includes a tone of the simulator's own step
+  control (at tt the same pacer read -43.6 dBc against -68.1 unpaced); the circuit's own spur lies under
+  the -32 dBc row whenever the pacer's tone at ff is under about -33 dBc, which is not measured.
+- `review_R29`: the DCO's noise has no second method (its figure of merit, 165 to 166 dB, sits at the
+  bound commonly given for CMOS rings), and the loop's idle tones are not measured by the project: the
+  design review's noiseless model run in lock read DIVR's edge wandering 2.2 / 3.1 / 1.7 ps rms at tt /
+  ss / ff with its largest tone at 1.8 to 2.7 MHz, -23.3 to -27.6 dBc at 6.5 GHz, inside the jitter band
+  and outside the random-jitter estimate.
+- `review_R31`: the jitter budget's noise deck stops at ss / -40 C (design review); ss / -40 C and
+  ff / 125 C have no jitter estimate.
+
+**Evidence behind the TDC and loop figures**
+
+- `tdc_mismatch_ramp_agreement`: the full ramp of one draw (draw 0, tt) reads 0.356 LSB against the
+  mismatch bench's 0.247; a like under-reading on tt's worst draw (0.418) would put tdc_dnl near 0.53 LSB,
+  over the row: tt's margin is not confirmed.
+- `tdc_ramp_vm_offset`: the tdc bench's absolute thresholds are read in short ramp cycles with VM 1.5 to
+  3.4 mV above its DC value (at 250 MHz it settles back); the effect is not measured.
+- `model_fit_vm_startup`, `loop_vm_startup`: the model fit's TDC decks and the loop's decks start VM from
+  0 V; whether VM had settled where the TDC step, lock offset and aperture are read is not checked.
+- `loop_aimed_step_ff`: at ff the transistor cycles' reference step reads -11 against the aimed -12
+  (correction of the right sign).
+- `known_trtol_xspice`: ngspice cuts its truncation-error tolerance from 7 to 1 in every deck with XSPICE
+  devices (all loop decks); the settling decks' step control depends on it. No effect on the circuit.
+- `fault_band_top_bit_ff`: the band fault (top band bit complemented) fails cold_start at tt and ss but
+  cannot at ff, where both targets lie in bands 0 to 31; no second fault that fails at ff is built.
+
+## 13. What was run
+
+| check | state |
+|---|---|
+| CI's run of commit d778211 | RTL test 127833 passed, 0 failed; co-simulation smoke run passed; event-driven model check 10 passed; model blocks' check 24 passed; jitter budget tests 19 passed; specification 22 of 25 items met; faults 3 of 3 caught (the saff fault at every corner, the band fault at tt and ss, the quantizer fault) |
+| closed loop on transistors | in CI, the specification's two runs at every corner (a settling run with the oscillator, divider and retime event-driven and fitted at the corner, 726 transistors; twenty cycles of the whole 987-transistor deck started in lock). The whole transistor loop from the phase step ran at tt only, before the supply network (figure 3); at ff it was started and stopped unfinished; at ss it has not run |
+| layout | none for the analog blocks on this kit (margins target as stand-in, section 10); the logic's flow not built (FLOW-TBD) |
+| jitter | estimate only (section 8); no reference profile, no second method, no long run in lock |
+| temperature in lock | not shown (review_R28) |
+
+Further reading: the design notes (`docs/design-notes.md`, each block's failures and recorded runs), the
+review table (`docs/review.md`), and the project's design documents *ADPLL core clock IP: architecture and
+budgets* and the design review (findings R1 to R32).
