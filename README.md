@@ -176,13 +176,27 @@ behavioural loop, a design step that never stands in sign-off), `make dualpath` 
 `make loop-full CORNER=ss` (the whole transistor loop at another corner, over an hour), `make test-evt`
 (the event-driven oscillator, divider and retime against their equation), `make model` and `make
 test-model` (the real-number model and its blocks' check), `make logic-bench` (the logic bench by hand),
-`make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make carry` (the code buffers'
+`make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make flow` (the logic through the stock
+OpenROAD flow, below), `make carry` (the code buffers'
 skew and the band carries on transistors, about 40 minutes), `make margins` (dco, tdc, div, model and loop
 at every corner with every wire load doubled, beside the nominal figures of the last `signoff run`;
 writes `docs/margins.md`; about 330 CPU minutes), `make tdc-ramp-seed` (the TDC's full ramp on one
 mismatch draw at tt against the mismatch bench's sum, about 15 minutes on two cores), `make test-budget`
 (the jitter budget's tests) and `make jitter-plot RUN=<model bench run folder>` (the generator of
 `docs/phase_noise_by_source.png`).
+
+The logic's flow (`make flow`, the flow bench in CI): `flow/flow.py` runs the stock ORFS flow for ASAP7
+(`flow/config.mk`: LVT cells, synthesis at the slow corner, the flow's repairs at the slow and fast
+corners; `flow/constraint.sdc`, in ps and fF: REFB, DIVR in lock half a period after REFB with the TDC
+word's budget, the band-search count's Gray crossing, the budgets toward the code buffers and the SoC)
+from an empty build/flow, then times the routed logic with its extracted wires: setup at the slow
+Liberty corner, hold at the fast one, each alone and with a 5 % derate (`flow/fastest_divr.sdc` adds DIVR
+at its fastest there), and prints the router's violations, the cells, their area and the logic's power at
+250 MHz (typical Liberty, stated switching activity). The views an SoC team integrates stay in
+build/flow/results/asap7/adpll_logic/base: the routed netlist 6_final.v, the LEF abstract adpll_logic.lef
+and the Liberty timing models adpll_logic_slow.lib and adpll_logic_fast.lib; `make flow` also writes
+`docs/logic_layout.png` (the flow's own picture of the routed layout, scaled). It needs OpenROAD and ORFS
+(FLOW_HOME) as this kind of machine has them.
 
 The project needs the tested sign-off command `signoff` (on this kind of machine at /opt/signoff):
 `make test` ends with `signoff run signoff/adpll.toml`, and only a run whose last line is
