@@ -116,12 +116,13 @@ when |e| <= 2 for 16 cycles, then 32 held cycles):
 
 | run | corner | settled in | held error | spur | power | wall / CPU minutes |
 |---|---|---|---|---|---|---|
+| loop_tt (`make`, 21 Dec, a clone at commit 371084a: the circuits of df8bbaf, with the progress display) | tt | 31 cycles | 1 LSB | -64.40 dBc | 9.108 mW | 33.7 / 36.3 |
 | loop_tt (`make`, 20 Dec, a clone at commit 0a46565, before the supply network) | tt | 31 cycles | 1 LSB | -83.93 dBc | 8.782 mW | 63.9 / 63.2 |
 | loop_ss (`make loop-full CORNER=ss`, 21 Dec, a clone at commit df8bbaf) | ss | 31 cycles | 1 LSB | -67.46 dBc | 5.885 mW | 29.7 / 31.9 |
 | loop_ff (`make loop-full CORNER=ff`, 21 Dec, a clone at commit df8bbaf; the whole deck paced) | ff | 31 cycles | 1 LSB | -51.50 dBc (the pacer's tone in it: pending spur_ff_pacer_bound) | 12.773 mW | 48.5 / 51.4 |
 
-`docs/lock_transient_tt.png` is loop_tt's. The two later runs shared the machine with each other and with
-the flow's runs; the whole loop at tt was not rerun with the supply network.
+`docs/lock_transient_tt.png` is the run of 21 Dec's (the supply network in the deck). The three runs of 21
+Dec shared the machine with each other, with the flow's runs and with helpers' benches.
 
 ### CI and bench wall times
 
@@ -149,7 +150,7 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
 | div | 5.2 / 4.7 / 4.1 min | about 4 to 5 | the real DCO into the output buffer |
 | logic (no corners) | 2.1 min | about 2 | shared cores |
 | faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 5.5 min | not counted | run after the rows |
-| whole transistor loop (`make`, `make loop-full`) | 63.9 min at tt (run loop_tt, 20 Dec, before the supply network), 29.7 at ss and 48.5 at ff (runs loop_ss and loop_ff, 21 Dec) | 63.2 / 31.9 / 51.4 | not in CI; one ngspice thread |
+| whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
 ## Commands
 
@@ -158,17 +159,14 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
                   # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
-                  # its two faults), and prints signoff/pending
+                  # its four faults), and prints signoff/pending
 
 While its whole deck runs, `make` prints a line every 4 reference cycles (16 ns) from the first update: the
 simulated time, the cycle, the error e the logic used, the codes BAND, I and P it set (the co-simulation
 wrapper's own line, at REFB's falling edge after the update) and the wall time so far. The loop is one
-ngspice thread, so it takes the same wall time on 8 cores as on one: 63.9 minutes, 63.2 CPU minutes, in
-run loop_tt (20 Dec, before the supply network); no whole run at tt is recorded since, and the short test
-of 21 Dec (`LOOP_CUT_CYCLES=12`: the whole deck ended after cycle 12; runs loop_cut and loop_cut2) ran the
-whole deck at 6.0 to 6.4 s a simulated ns on one core (1.6 to 1.7 minutes a progress line), after 4.1
-minutes of sweep and pre-runs on two, which would put loop_tt's 265 simulated ns at about 27 to 28 minutes
-(an extrapolation, not a run).
+ngspice thread, so it takes the same wall time on 8 cores as on one: 33.7 minutes, 36.3 CPU minutes, in
+run loop_tt (21 Dec, beside other runs on the machine; progress lines every 1.6 to 1.9 minutes of wall time
+once the sweep and pre-runs, about 4.5 minutes, are done).
 
 Both install what they need on a fresh machine (`make setup`: the Python packages numpy, scipy and
 matplotlib; `.ci/run` adds the Debian packages make, g++ and patch). Other targets: `make behav` (the

@@ -260,6 +260,7 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
 | loop tt, 20 Dec 20:42 (signoff sim, build/signoff/adpll.sim.loop) | the two runs, tt, the shipped logic in its warm start with the gains calibration would set (a 1.405, b 0.01756, K_I/K_P 7.203, KB_I 31; P_T 20.07, k_P 0.003546), per-bit code buffers | aperture +2.76 LSB; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -11, correction right; spur -64.54 dBc, 8.781 mW, 6.499 GHz; step_err_pct printed 133.6 (the lock point's sign, model failure 7), 4.7 % recomputed from the run's waveforms with the fix; settle 29.0 min and cycles 24.9 min side by side, bench 39.2 min, 57.4 CPU min |
 | sim_loop_ss (signoff sim, build/lead/sim_loop_ss) | the two runs, ss, as above | aperture +2.56 LSB; band 62, I 72, kp 1.387 MHz, K_I/K_P 6.41; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -11, correction right; step_err_pct 3.44 %; spur -64.07 dBc, 5.565 mW, 6.498 GHz; settle 24.4 min, cycles 18.5 min |
 | loop_tt (`make`, the shipped logic, a clone at commit 0a46565) | the whole transistor loop, tt, 985 devices | step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles (0 for the first 17, then -1 and 0 in a period-2 pattern), spur -83.93 dBc, 8.782 mW, 6.50025 GHz; P from 27 to 12, I held at 67 (no quantizer step); 63.9 min, 63.2 CPU min; docs/lock_transient_tt.png. The logic's later changes (acquisition gear, hand-over, decoder's falling-edge rule) do not act in this run: the warm start, no saturation, no hand-over |
+| loop_tt (`make`, a clone at commit 371084a, 21 Dec: the circuits of df8bbaf with the progress display) | the whole transistor loop, tt, 987 devices, the supply network in the deck | band 47, I 78; step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles; spur -64.40 dBc, largest spur at any offset -43.55 dBc at 48.4 MHz, 9.108 mW, 6.50009 GHz; 33.7 min wall, 36.3 CPU min beside other runs; docs/lock_transient_tt.png |
 | loop_ss (`make loop-full CORNER=ss`, a clone at commit df8bbaf, 21 Dec) | the whole transistor loop, ss, 987 devices, the supply network in the deck | the pre-run found the whole deck 23.2 proportional codes from 6.5 GHz at I = 56 and ran again at I = 53 (band 63); step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles; spur -67.46 dBc, largest spur at any offset -38.61 dBc at 16.1 MHz (the 32 held cycles, grid 8.06 MHz), 5.885 mW, 6.50011 GHz; 29.7 min wall, 31.9 CPU min beside one other loop run and the flow's runs |
 | loop_ff (`make loop-full CORNER=ff`, a clone at commit df8bbaf, 21 Dec) | the whole transistor loop, ff, 987 devices, the whole deck paced (the sweep fell back to 2 ps: the 1 ps pacer in the flops' window) | band 25, I 72; step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles; spur -51.50 dBc (with the pacer's own tone in it: pending spur_ff_pacer_bound), largest spur at any offset -36.91 dBc at 8.1 MHz, 12.773 mW, 6.50019 GHz; 48.5 min wall, 51.4 CPU min beside one other loop run and the flow's runs |
 
