@@ -42,6 +42,9 @@ SETUP = """
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 1
 report_worst_slack -max -digits 3
 report_tns -digits 3
+# the band-search count's Gray crossing into REFB (design review R10): its own worst path
+puts "gray crossing:"
+report_checks -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}] -path_delay max -digits 1
 """
 HOLD = """
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 1
@@ -84,9 +87,10 @@ def openroad(work, name, script):
         sys.exit(f"flow: OpenROAD's {name} session failed (rc {rc}): see {log}")
     fig = dict(re.findall(r"^(\w+) (-?[\d.]+)$", text, re.M))
     for key, pat in (("setup_slack_ps", r"^worst slack max (\S+)$"), ("setup_tns_ps", r"^tns max (\S+)$"),
+                     ("gray_slack_ps", r"^gray crossing:$(?:(?!^worst).)*?^\s*(-?[\d.]+)\s+slack \("),
                      ("hold_slack_ps", r"^worst slack min (\S+)$"),
                      ("power_uw", r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100")):
-        m = re.search(pat, text, re.M)
+        m = re.search(pat, text, re.M | re.S)
         if m:
             fig[key] = float(m.group(1)) * (1e6 if key == "power_uw" else 1)
     return fig
@@ -115,7 +119,7 @@ def figures(flow_home, work, res, rep):
     if not counts or int(counts[-1]) != violations:
         sys.exit(f"flow: the router's last count ({counts[-1] if counts else 'none'} in {route_log}) and "
                  f"its report ({violations}) differ")
-    keys = ("setup_slack_ps", "setup_tns_ps", "hold_slack_ps", "cells", "area_um2", "power_uw")
+    keys = ("setup_slack_ps", "setup_tns_ps", "gray_slack_ps", "hold_slack_ps", "cells", "area_um2", "power_uw")
     lost = [k for k in keys if k not in fig]
     if lost:
         sys.exit(f"flow: OpenROAD printed no {', '.join(lost)}: see {work}/signoff_*.log")
@@ -159,6 +163,7 @@ def main():
     print(f"setup_slack_ps = {float(fig['setup_slack_ps']):.1f}")
     print(f"setup_tns_ps = {float(fig['setup_tns_ps']):.1f}")
     print(f"hold_slack_ps = {float(fig['hold_slack_ps']):.1f}")
+    print(f"gray_crossing_slack_ps = {float(fig['gray_slack_ps']):.1f}")
     print(f"route_violations = {fig['route_violations']}")
     print(f"cells = {int(float(fig['cells']))}")
     print(f"area_um2 = {float(fig['area_um2']):.1f}")
