@@ -36,8 +36,10 @@ and prints, each as "name = number":
 and, besides: coldstart_n16_us and coldstart_n26_us (the worst at each N); eq_bw_err_pct and eq_peak_err_db,
 the loop equation's check (design review R1): a warm start at N = 26 with the gains for G = 0.10 from the
 model's own parameters, its measured response against the sampled loop's equation; model_cal_fail_runs,
-model_assert_reports (block assertions over every run), model_fit_wall_s, model_runs_cpu_s.
-Every figure is the model's (real-number SystemVerilog around the RTL) with block parameters fitted to
+model_assert_reports (block assertions over every run), model_fit_wall_s, model_runs_cpu_s; and the fit's
+fit_vm_edge_ref_off_mv, fit_vm_edge_ck_off_mv, fit_vm_lock_ck1_off_mv (schematic: its TDC decks' VM against its
+DC value at the edge deck's REF edge and clock edge and at the lock deck's first clock edge; not with --params).
+Every other figure is the model's (real-number SystemVerilog around the RTL) with block parameters fitted to
 schematic block decks at the corner; the run folder is printed. It exits non-zero when a block deck or a
 model run fails (a crash, an exit code, a missing figure); block assertions are counted and reported, and
 never stop a run.
@@ -169,6 +171,7 @@ def main():
     folder = corner.folder
     params = folder / "model_params.txt"
     fit_wall = 0.0
+    fit_vm = {}
     try:
         if args.params:
             params.write_text(Path(args.params).read_text())
@@ -178,6 +181,9 @@ def main():
             fit = model_fit.fit(corner)
             model_fit.write_params(params, fit)
             fit_wall = time.time() - start
+            fit_vm = {"fit_vm_edge_ref_off_mv": fit["tdc_vm_edge_ref_off_mv"],
+                      "fit_vm_edge_ck_off_mv": fit["tdc_vm_edge_ck_off_mv"],
+                      "fit_vm_lock_ck1_off_mv": fit["tdc_vm_lock_ck_off_mv"][0]}
             for line in fit.get("log", []):
                 print(f"model_fit: {line}")
             source = f"fitted at {corner.name} to the schematic block decks of benches/model_fit.py"
@@ -282,6 +288,8 @@ def main():
         print(f"{name} = {v:.4f}")
     print(f"model_cal_fail_runs = {sum(int(f['cal_fail']) for f in figs.values())}")
     print(f"model_assert_reports = {sum(int(f['assert_reports']) for f in figs.values())}")
+    for name, v in fit_vm.items():
+        print(f"{name} = {v:.3f}")
     print(f"model_fit_wall_s = {fit_wall:.1f}")
     print(f"model_runs_cpu_s = {cpu_runs:.1f}")
     print(f"model_wall_s = {time.time() - start:.1f}")

@@ -25,7 +25,8 @@ The decks, each block loaded by its real next stages and fed by real sources (co
   tdc_edge, tdc_lock  the reference buffer and the whole TDC (spice/tdc.sp): one REF edge down the line
              with DIVR after its end (the tap crossings: step, range; every flop reads 1), then that edge
              again and six more, DIVR placed 0.4 of a step further at each (the flops' codes: where they
-             sample, hence the lock point); the refbuf's delays.
+             sample, hence the lock point); the refbuf's delays. Both start from their operating point,
+             VM settled (tdc_deck), and log VM against its DC value at their first edges.
 Two lanes of ngspice runs side by side (at most two at once): dco_table, op1_n26, op2_n26, tempco_dt,
 tempco_t0; and tdc_edge, tdc_lock, then (once the table is read) op1_n16, op2_n16.
 """
@@ -270,7 +271,12 @@ def tdc_deck(corner, ref_edges, divr_edges, tstop, raw, highs):
     its time in HIGHS); DIVR from a source through 1 kohm into a 4-fin inverter, the retime flop's output stage
     (DIVR_EDGES: start times of its 20 ps rising edges, high 150 ps); the DCO port from the DCO's tap
     buffer (cell dco_tap) held low; CAL = 0 through its code buffer (sized as in spice/adpll.sp); REFB
-    into the logic's clock root (a 2-fin inverter); each Q into a wire (the logic's input behind it)."""
+    into the logic's clock root (a 2-fin inverter); each Q into a wire (the logic's input behind it).
+    The deck starts from its operating point, the supply at its value from t = 0 and every Q held at 0
+    (.ic: the flops' hold latches are bistable), by source stepping (gmin stepping off: it fails on the
+    latches), so that VM (tdc_vm on its 100 fF, about 0.5 ns at ss) is at its DC value at the first edges,
+    as in the tdc bench. The first cut ramped the supply from 0 under uic: VM was 9.7 / 43.6 mV below DC
+    at the first REF edge at tt / ss, and the lock deck's first clock edge 1.5 / 17.9 mV below."""
     cb = _adpll_instance("codebuf", "CAL")
     pts = ["0 0"]
     for t, high in zip(ref_edges, highs):
@@ -284,7 +290,9 @@ def tdc_deck(corner, ref_edges, divr_edges, tstop, raw, highs):
              f".include {corner.netlist}", f".include {ROOT / 'spice/tdc.sp'}", ".options method=trap",
              "* the TDC bench's options (at ff its ramp stopped on 'timestep too small' without them)",
              ".options reltol=2e-3 rshunt=1e10",
-             "vdd vdd 0 pwl(0 0 100p {vdd})",
+             "* the operating point by source stepping (the TDC bench's: gmin stepping fails on the hold latches)",
+             ".options gminsteps=0",
+             "vdd vdd 0 {vdd}",
              f"vref refsrc 0 pwl({' '.join(pts)})", "rref refsrc ref_in {200*rscale}",
              "xrefbuf ref_in ref refb vdd 0 refbuf",
              "nlk_p refb_root refb vdd vdd pmos_lvt l=20n nfin=2",
@@ -300,9 +308,11 @@ def tdc_deck(corner, ref_edges, divr_edges, tstop, raw, highs):
              f"xcbcal lcal cal vdd 0 {' '.join(cb[5:])}",
              f"xtdc ref divr dcob cal {q} vdd 0 tdc"]
     lines += [f"cq{k} q{k} 0 {{wire*cscale}}" for k in range(32)]
+    lines.append("* the flops' outputs in the operating point")
+    lines.append(".ic " + " ".join(f"v(q{k})=0" for k in range(32)))
     probes = (["v(ref_in)", "v(ref)", "v(refb)", "v(divr)", "v(xtdc.ck)", "v(xtdc.vm)"]
               + [f"v(xtdc.l{k})" for k in TAPS] + [f"v(q{k})" for k in range(32)])
-    lines += [f".tran 1p {tstop:.6e} 0 2p uic", ".control", "set filetype=binary", "run",
+    lines += [f".tran 1p {tstop:.6e} 0 2p", ".control", "set filetype=binary", "run",
               f"write {raw} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -320,6 +330,16 @@ def _edge_taps(w, vdd, t_ref):
     return np.array(out)
 
 
+def _vm_offsets(w, vdd, t_ref):
+    """VM against its DC value (the operating point at t = 0), in mV: at REF's crossing T_REF and 5 ps
+    before each rising crossing of the flops' clock."""
+    t, vm = w["time"], w["v(xtdc.vm)"]
+    ck = crossings(t, w["v(xtdc.ck)"], vdd / 2)
+    ck = ck[ck > 10e-12]
+    return (float(np.interp(t_ref, t, vm) - vm[0]) * 1e3,
+            (np.interp(ck - 5e-12, t, vm) - vm[0]) * 1e3, float(vm[0]) * 1e3)
+
+
 def _code(w, vdd, at):
     bits = [int(sample(w["time"], w[f"v(q{k})"], at) > vdd / 2) for k in range(32)]
     c = sum(bits)
@@ -331,7 +351,7 @@ def tdc_fit(corner, log):
     DIVR after the line's end (the tap crossings: step, range, where the line sits), then that edge again
     and LOCK_EDGES more, DIVR placed a third of a step further at each (the codes: where the flops sample)."""
     vdd = corner.vdd
-    t0 = 1.0e-9                                  # the latches settle over the first nanosecond
+    t0 = 1.0e-9                                  # REF's first edge (the source's start)
     walls = {}
     # one edge, DIVR after the line's end: every flop reads 1
     _, walls["tdc_edge"] = corner.run(tdc_deck(corner, [t0], [t0 + 0.75e-9], t0 + 1.2e-9, "tdc_edge.raw", [0.9e-9]),
@@ -347,6 +367,9 @@ def tdc_fit(corner, log):
     ck = crossings(w["time"], w["v(xtdc.ck)"], vdd / 2)
     dv = crossings(w["time"], w["v(divr)"], vdd / 2)
     ck_delay = ck[ck > dv[0]][0] - dv[0]
+    vm_ref, vm_ck, vm_dc = _vm_offsets(w, vdd, tref)
+    log.append(f"tdc: VM's DC value {vm_dc:.2f} mV; the edge deck's VM {vm_ref:+.2f} mV from it at REF's edge, "
+               f"{vm_ck[0]:+.2f} mV 5 ps before its clock edge")
     # the lock edges: REF high while its edge runs down the line and the flops decide, then low while
     # its falling edge runs down it (the TDC bench's rule: the cycle as short as the line's reset allows)
     src_to_ref = tref - t0                      # the source's start to REF's crossing, every edge alike
@@ -367,6 +390,9 @@ def tdc_fit(corner, log):
     w = read_raw(corner.folder / "tdc_lock.raw")
     t = w["time"]
     rx = crossings(t, w["v(ref)"], vdd / 2)
+    _, vm_lock, _ = _vm_offsets(w, vdd, rx[rx > t0][0])
+    log.append("tdc: the lock deck's VM 5 ps before its clock edges (edge 0, then the lock edges) "
+               + ", ".join(f"{x:+.2f}" for x in vm_lock) + " mV from its DC value")
     rin = crossings(t, w["v(ref_in)"], vdd / 2)
     rin_f = crossings(t, w["v(ref_in)"], vdd / 2, rising=False)
     rbx = crossings(t, w["v(refb)"], vdd / 2)
@@ -412,7 +438,9 @@ def tdc_fit(corner, log):
            "tdc_aperture_width_ps": (a_hi - a_lo) * 1e12, "tdc_ck_delay_ps": ck_delay * 1e12,
            "tdc_step_spread_ps": (max(steps) - min(steps)) * 1e12,
            "tdc_tap0_ps": float(tp0[0]) * 1e12,
-           "t_refbuf_ps": float(np.median(ref_r)) * 1e12, "t_refb_ps": float(np.median(refb_r)) * 1e12}
+           "t_refbuf_ps": float(np.median(ref_r)) * 1e12, "t_refb_ps": float(np.median(refb_r)) * 1e12,
+           "tdc_vm_dc_mv": vm_dc, "tdc_vm_edge_ref_off_mv": vm_ref, "tdc_vm_edge_ck_off_mv": float(vm_ck[0]),
+           "tdc_vm_lock_ck_off_mv": [float(x) for x in vm_lock]}
     return out, walls
 
 

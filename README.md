@@ -54,16 +54,16 @@ Every loop deck carries the supply network of design review R17.
 | tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled) |
 | tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench |
 | tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads 0.356 LSB against the bench's 0.247 (pending tdc_mismatch_ramp_agreement) |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 MHz | 5.024 MHz | 5.070 MHz | model (fitted at the corner), model bench |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 MHz | 4.486 MHz | 5.020 MHz | model, model bench |
-| peaking_n16 | <= 2 dB | 0.613 dB | 0.728 dB | 0.738 dB | model, model bench |
-| peaking_n26 | <= 2 dB | 0.725 dB | 0.466 dB | 0.807 dB | model, model bench |
-| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | N = 26 missed (4.486 MHz; pending bw_n26_stretch_ss) | met | model, model bench |
-| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.700 ps | 1.040 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise) |
-| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.531 / 0.374 / 0.070 ps | 0.325 / 0.732 / 0.653 / 0.114 ps | 0.182 / 0.397 / 0.211 / 0.043 ps | the same |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 MHz | 4.987 MHz | 5.065 MHz | model (fitted at the corner, its TDC decks from their operating point: model bench runs build/vm/model_tt, _ss, _ff, by hand, 21 Dec; design notes, the model, failure 8) |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.147 MHz | 4.528 MHz | 5.025 MHz | model, model bench (the same runs) |
+| peaking_n16 | <= 2 dB | 0.666 dB | 0.717 dB | 0.742 dB | model, model bench (the same runs) |
+| peaking_n26 | <= 2 dB | 0.717 dB | 0.463 dB | 0.787 dB | model, model bench (the same runs) |
+| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met (N = 26 4.528 MHz, 0.6 % inside; 4.486 in CI's run of commit d778211, before the fit's fix) | met | model, model bench (the same runs) |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.700 ps | 1.039 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise; the same runs) |
+| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.531 / 0.374 / 0.070 ps | 0.325 / 0.732 / 0.653 / 0.114 ps | 0.182 / 0.397 / 0.210 / 0.043 ps | the same |
 | free-running DCO L(1 MHz), 1/f^3 corner (estimate) | plan <= -84 dBc/Hz, <= 1 MHz | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | the same |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.272 us | model, model bench |
-| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.2 / +2.1 % | +1.4 / +1.1 % | -2.7 / -1.2 % | model, model bench |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.284 us | model, model bench (the same runs) |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.0 / +2.0 % | +3.8 / +3.3 % | -2.6 / -1.2 % | model, model bench (the same runs) |
 | lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
 | lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
 | reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.47 dBc | -50.33 dBc (not the circuit's alone: the whole deck's pacer adds a tone of the simulator's, -43.6 dBc at tt by hand; pending spur_ff_pacer_bound) | schematic, transistor cycles |

@@ -530,6 +530,41 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    point with the wrong sign (REF after DIVR), which the causal TDC model can't read: every update read
    -16. Fix: the lock point is the transistor cycles' own held DIVR-to-REF time (run loop tt of 20 Dec,
    signoff sim; step_err_pct 4.7 % recomputed from its waveforms).
+8. **The fit's TDC decks read the TDC before VM had settled** (signoff/pending, model_fit_vm_startup;
+   fixed 21 Dec). *Cause:* benches/model_fit.py's tdc_edge and tdc_lock ramped the supply from 0 under
+   uic with REF's first edge at 1 ns, and VM (tdc_vm on 100 fF, about 0.3 ns at tt, 0.5 ns at ss) was still 9.7 / 43.6 /
+   0.4 mV below its DC value at that edge at tt / ss / ff, 1.5 / 17.9 mV below at the lock deck's first
+   clock edge at tt / ss. The step and the line's taps come from that edge, the lock point and the
+   sampling point from the edges after it. *Fix:* as the tdc bench's (TDC, VM's start-up and the power
+   window, 1): both decks start from their operating point, the supply at its value from t = 0, each Q held
+   at 0 by .ic, gmin stepping off (source stepping converges at every corner). VM is now within 0.1 mV of
+   its DC value at REF's first edge (fit_vm_edge_ref_off_mv 0.001 / 0.091 / 0.079 mV); 5 ps before the
+   first clock edge it reads +1.0 / +1.4 / +0.7 mV in the edge deck and +1.8 / +1.7 / +2.1 mV in the lock
+   deck, REF's own kick as its edge runs down the line (fit_vm_edge_ck_off_mv, fit_vm_lock_ck1_off_mv; both
+   printed). Runs (schematic, `signoff sim signoff/adpll.toml model --corner C`, 21 Dec, by hand): runs
+   build/vm/base_model_C of a checkout of the base commit df8bbaf (every figure as in CI's run of commit
+   d778211) against the fix, runs build/vm/model_C:
+
+   | figure | tt | ss | ff |
+   |---|---|---|---|
+   | tdc_step_ps (fit) | 7.4533 -> 7.4525 | 10.4240 -> 10.4160 | 5.6136 -> 5.6111 |
+   | tdc_lock_offset_ps (fit) | -107.58 -> -107.82 | -150.88 -> -151.77 | -81.16 -> -81.17 |
+   | tdc_aperture_ps, the sampling point (fit) | +8.13 -> +8.06 | +11.05 -> +10.61 | +5.35 -> +5.39 |
+   | bw_n16_mhz / bw_n26_mhz | 4.944 / 5.137 -> 4.853 / 5.147 | 5.024 / 4.486 -> 4.987 / 4.528 | 5.070 / 5.020 -> 5.065 / 5.025 |
+   | peak_n16_db / peak_n26_db | 0.613 / 0.725 -> 0.666 / 0.717 | 0.728 / 0.466 -> 0.717 / 0.463 | 0.738 / 0.807 -> 0.742 / 0.787 |
+   | coldstart_us | 3.660 -> 3.660 | 3.612 -> 3.612 | 4.272 -> 4.284 |
+   | rj_ps (estimate) | 0.6995 -> 0.6995 | 1.0398 -> 1.0394 | 0.4871 -> 0.4870 |
+   | gain_err_n16_pct / n26 | +4.16 / +2.06 -> +4.04 / +2.02 | +1.39 / +1.13 -> +3.75 / +3.33 | -2.66 / -1.19 -> -2.61 / -1.20 |
+   | eq_bw_err_pct (the loop equation's check) | +1.23 -> +1.16 | -7.47 -> -8.89 | -0.49 -> +0.04 |
+
+   Every model row stays met. The fitted figures move by 0.9 ps at most (the lock offset at ss, 0.09 LSB);
+   the bandwidth moves more, up to 1.8 % (bw_n16 at tt): it follows the codes the response run's cold
+   start ends on (at ss, N = 26: band 63, I 62, P 12 against P 11 before), as in CI's run of commit ae3135b.
+   bw_n26 at ss reads 4.528 MHz, inside its stretch window (4.5 to 5.5 MHz, gates nothing) by 0.6 %, a
+   margin within that scatter. Each model bench 2.4 to 2.8 minutes wall, 4.7 to 5.2 CPU minutes (the
+   base's the same), on a machine shared with other work. Found, not changed: the lock deck's cycles (0.8
+   to 1.2 ns) leave VM 1.5 to 1.8 mV above DC before its lock edges' clocks, the flops' kicks not decaying
+   between them, as in the tdc bench's ramp (signoff/pending, tdc_ramp_vm_offset).
 
 ## DCO and code buffer (block dco)
 
@@ -942,6 +977,8 @@ The dco bench's 18 code buffers were all one size (2 / 12 fins), where spice/adp
    VM is back within 0.15 mV of DC 3 ns after the clock (ss, by hand). It moves all thresholds nearly
    alike, but the absolute ones (first_threshold, code16_center, flop_aperture) are read with VM about
    3 mV high; by how much is not measured (signoff/pending, tdc_ramp_vm_offset).
+4. **The same start elsewhere**: the model fit's TDC decks ramped the
+   supply from 0 under uic (fixed: the model, failure 8).
 
 ### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
 
@@ -1432,5 +1469,6 @@ and CI's): the fit's parameters moved by under 0.1 % but for the TDC's lock offs
 -139.1 ps, the VM reference); the calibration's loop gain is the same (G 0.0992 against 0.1006) and the
 warm-start check reads -7.5 % as before (-7.3 %); the response run's cold start ended at band 63, I 62,
 P 11 against I 60, P 23: the bandwidth read follows the operating point the cold start ends on, near the
-proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss).
+proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss, until the fit's TDC decks
+started from their operating point: 4.528 MHz, the model, failure 8).
 
