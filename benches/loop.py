@@ -11,8 +11,10 @@ At the corner it is run at, it
     until the error stays within 2 LSB for 16 cycles (at most 60 cycles), then 32 held cycles;
 and prints code_err_lsb, spur_dbc, spur_any_dbc (the largest spur at any offset up to f_ref/2, with its
 offset and the run it comes from), power_mw (the board's supply at both pads: the whole IP, the logic's
-stated REFB-edge load included), preset_ferr_mhz, settle_cycles, devices and wall_s. Every deck carries
-the top level's supply network (spice/adpll.sp: the DCO's domain and the digital one, each with its
+stated REFB-edge load included), preset_ferr_mhz, settle_cycles, devices and wall_s, and VM (the TDC's
+flops' reference) before the aperture runs' clock edges against its DC value at the rail's voltage there,
+the largest of each run (vm_aperture_off_mv, vm_aperture_full_off_mv: both decks start with VM at 0 V).
+Every deck carries the top level's supply network (spice/adpll.sp: the DCO's domain and the digital one, each with its
 package, grid and decoupling).
 It exits non-zero when the sweep finds no codes for 6.5 GHz or a simulation aborts.
 
@@ -683,43 +685,66 @@ def ref_time(pre, t_div, x):
     return t_div + pre["ck_delay"] - pre["tap0"] - x * pre["step"]
 
 
-def _aperture_scan(corner, params, presets, pre, tag, kind, ks, dx, tmax, evt=None, paced=False, most=None):
+def vm_dc_curve(corner):
+    """VM's DC value against its rail: the TDC's VM reference (tdc_vm) alone, its supply swept from 40 mV
+    below the corner's supply to 10 mV above in 1 mV steps (the digital rail sits below the pads by its
+    grid's IR drop and dips after REFB's edges). Returns (rail, VM) in volts."""
+    lo, hi = corner.vdd - 0.04, corner.vdd + 0.01
+    deck = "\n".join([f"* VM's DC value against its rail at {corner.name}", f".include {corner.header}",
+                      f".include {corner.netlist}", "vr vr 0 {vdd}", "xvm vm vr 0 tdc_vm", ".control",
+                      f"dc vr {lo:.4f} {hi:.4f} 0.001", "wrdata vm_dc.txt v(vm)", ".endc", ".end"]) + "\n"
+    corner.run(deck, "vm_dc")
+    d = np.loadtxt(corner.folder / "vm_dc.txt")
+    return d[:, 0], d[:, 1]
+
+
+def _aperture_scan(corner, params, presets, pre, tag, kind, ks, dx, tmax, vm_dc, evt=None, paced=False, most=None):
     """One REF edge a DIVR edge, at DIVR edges KS (counted from the pre-run's last) after 4.5 ns (the first
     MOST of them), placed at positions from 14 LSB in steps of DX; the code read from Q minus the position,
-    averaged. Returns the offset in LSB, the run's wall time and the (position, ones) pairs."""
+    averaged. Returns the offset in LSB, the run's wall time, the (position, ones) pairs and VM 5 ps before
+    each of those edges' flop clock, less its DC value at the rail's voltage there (VM_DC, vm_dc_curve), mV:
+    the decks start with VM at 0 V (the whole deck from uic, the settling deck with the supply at zero)."""
+    pfx = "xadpll." if kind == "full" else ""
     t_divp = N_DIV / pre["f"]
     t_div = [x for x in (pre["dv"][-1] + k * t_divp for k in ks) if x > 4.5e-9][:most]
     xs = [14.0 + dx * k for k in range(len(t_div))]
     edges = [ref_time(pre, td, x) - 50e-12 for td, x in zip(t_div, xs)]
-    probes = ["v(divr)"] + [f"v(q{k})" for k in range(32)]
+    probes = (["v(divr)", f"v({pfx}xtdc.ck)", f"v({pfx}xtdc.vm)", f"v({pfx}vddd)"]
+              + [f"v(q{k})" for k in range(32)])
     deck = loop_deck(corner, set(), params, presets, ref_source(edges=edges), 1.0, t_div[-1] + 0.6e-9, probes,
                      raw=f"{tag}.raw", kind=kind, evt=evt, tmax=tmax,
                      ref_td=edges[0] % T_REF if paced else None)
     _, wall = corner.run(deck, tag)
     w = read_raw(corner.folder / f"{tag}.raw")
+    t = w["time"]
     at = np.array(t_div) + 0.5e-9
-    ones = sum((sample(w["time"], w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
+    ones = sum((sample(t, w[f"v(q{k})"], at) > corner.vdd / 2).astype(int) for k in range(32))
     offsets = ones + 0.5 - np.array(xs)
-    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist()))
+    ck = crossings(t, w[f"v({pfx}xtdc.ck)"], corner.vdd / 2)
+    tck = np.array([ck[ck > x - 50e-12][0] for x in t_div]) - 5e-12
+    rail = sample(t, w[f"v({pfx}vddd)"], tck)
+    vm_off = (sample(t, w[f"v({pfx}xtdc.vm)"], tck) - np.interp(rail, *vm_dc)) * 1e3
+    return float(np.mean(offsets)), wall, list(zip(xs, ones.tolist())), vm_off.tolist()
 
 
-def aperture(corner, params, presets, evt, pre, tmax):
+def aperture(corner, params, presets, evt, pre, tmax, vm_dc):
     """Where the sense-amp flops really sample, against the crossing of their clock (the placement's
     reference): the settling deck held in its preset, one REF edge a DIVR edge, placed at positions that
     step by 0.37 LSB through the middle of the line; the code read from Q minus the position, averaged
-    (quantization averages out over the steps). Returns the offset in LSB, the run's wall time and the
-    (position, ones) pairs."""
-    return _aperture_scan(corner, params, presets, pre, "aperture", "settle", range(-1, 5), 0.37, tmax, evt=evt)
+    (quantization averages out over the steps). Returns the offset in LSB, the run's wall time, the
+    (position, ones) pairs and VM's offsets from its DC value before those edges (mV)."""
+    return _aperture_scan(corner, params, presets, pre, "aperture", "settle", range(-1, 5), 0.37, tmax, vm_dc,
+                          evt=evt)
 
 
-def aperture_full(corner, params, presets, pre, tmax):
+def aperture_full(corner, params, presets, pre, tmax, vm_dc):
     """Where the whole deck's sense-amp flops sample, against the crossing of their clock, as aperture()
     measures it in the settling deck: the whole transistor deck held in its preset (its pre-run's options and
     pacer), one REF edge a DIVR edge at four positions a quarter LSB apart through the middle of the line.
     The transistor cycles are placed with it (at ff the whole deck read about one LSB less than the settling
     deck at the same clock position: design notes, the loop at ff, attempt 6). Returns the offset in LSB, the
-    run's wall time and the (position, ones) pairs."""
-    return _aperture_scan(corner, params, presets, pre, "aperture_full", "full", range(-2, 3), 0.25, tmax,
+    run's wall time, the (position, ones) pairs and VM's offsets from its DC value before those edges (mV)."""
+    return _aperture_scan(corner, params, presets, pre, "aperture_full", "full", range(-2, 3), 0.25, tmax, vm_dc,
                           paced=True, most=4)
 
 
@@ -1025,6 +1050,7 @@ def main():
         evt = None
         a, ap_wall, ap_points = 0.0, 0.0, []
         a_full = 0.0
+        vm_ap, vm_apf = [], []
         if "tdc" not in beh and "dco" not in beh:
             # The event-driven oscillator, divider and retime, fitted at this corner: the DCO's frequency
             # at the preset codes in the whole deck, its integral and proportional steps at the operating
@@ -1033,32 +1059,37 @@ def main():
                    "evt_kb": presets["kb"], "evt_ki": presets["ki_op"], "evt_kp": presets["kp"],
                    "evt_n": N_DIV, "evt_tq": pre["tq"], "evt_tr": pre["tr"]}
 
+            vm_dc = vm_dc_curve(corner)
+
             def settle_aperture():
                 pre_s = prerun(corner, beh, params, presets, "settle", evt, SETTLE_TMAX, "prerun_settle")
                 try:
-                    return (pre_s,) + aperture(corner, params, presets, evt, pre_s, SETTLE_TMAX)
+                    return (pre_s,) + aperture(corner, params, presets, evt, pre_s, SETTLE_TMAX, vm_dc)
                 except SimError as err:
                     # A sense-amp flop's close decision stopped this run on "timestep too small" at ff
                     # before the settling decks' chgtol (design notes): it is repeated once at 1 ps.
                     if "timestep too small" not in str(err).lower():
                         raise
                     log.append(f"loop: {stopped(corner, err)}; the aperture run again at a 1 ps maximum step")
-                    return (pre_s,) + aperture(corner, params, presets, evt, pre_s, "1p")
+                    return (pre_s,) + aperture(corner, params, presets, evt, pre_s, "1p", vm_dc)
 
             # the settling deck's pre-run and aperture beside the whole deck's aperture (one thread each)
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 job_s = pool.submit(settle_aperture)
-                job_f = pool.submit(aperture_full, corner, params, presets, pre, TMAX)
+                job_f = pool.submit(aperture_full, corner, params, presets, pre, TMAX, vm_dc)
                 for job in concurrent.futures.as_completed([job_s, job_f]):
                     if job.exception():
                         corner.stop_all()
                         raise job.exception()
-                pre_s, a, ap_wall, ap_points = job_s.result()
-                a_full, apf_wall, apf_points = job_f.result()
+                pre_s, a, ap_wall, ap_points, vm_ap = job_s.result()
+                a_full, apf_wall, apf_points, vm_apf = job_f.result()
             log.append(f"aperture: the settling deck's flops read {a:+.2f} LSB from their clock's crossing "
                        f"(position, ones: {ap_points})")
             log.append(f"aperture: the whole deck's flops read {a_full:+.2f} LSB from their clock's crossing "
                        f"(position, ones: {apf_points})")
+            for deck, vm in (("settling deck", vm_ap), ("whole deck", vm_apf)):
+                log.append(f"aperture: the {deck}'s VM 5 ps before the flops' clock at its edges "
+                           + ", ".join(f"{x:+.2f}" for x in vm) + " mV from its DC value at the rail's voltage there")
         runs = {}
         if args.full:
             runs["full"] = settle_run(corner, beh, params, presets, placement(pre, 16.5 + args.step - a_full),
@@ -1084,19 +1115,20 @@ def main():
             print(line, file=sys.stderr)
         print(f"loop: FAILED at {corner.name}: {err}", file=sys.stderr)
         sys.exit(1)
-    report(corner, args, beh, presets, pre, (a, a_full), runs, log, start)
+    report(corner, args, beh, presets, pre, (a, a_full, vm_ap, vm_apf), runs, log, start)
 
 
 def report(corner, args, beh, presets, pre, apertures, runs, log, start):
     """The figures, each naming its run, and the record of the run in loop.json. APERTURES: the settling
-    deck's and the whole deck's."""
-    a, a_full = apertures
+    deck's and the whole deck's, and VM's offsets before their edges."""
+    a, a_full, vm_ap, vm_apf = apertures
     for line in log:
         print(line)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time() - start
     main_run = runs.get("full") or runs["settle"]
     record = {"corner": corner.name, "behavioural": sorted(beh), "aperture_lsb": a, "aperture_full_lsb": a_full,
+              "vm_aperture_off_mv": vm_ap, "vm_aperture_full_off_mv": vm_apf,
               "presets": {k: v for k, v in presets.items()}}
     for name, run in runs.items():
         record[name] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in run.items()
@@ -1119,6 +1151,10 @@ def report(corner, args, beh, presets, pre, apertures, runs, log, start):
     print(f"phase_step_aimed_lsb = {aimed:g}")
     print(f"aperture_lsb = {a:.3f}")
     print(f"aperture_full_lsb = {a_full:.3f}")
+    # VM against its DC value before the aperture runs' edges, the largest of each run (none without them)
+    for name, vm in (("vm_aperture_off_mv", vm_ap), ("vm_aperture_full_off_mv", vm_apf)):
+        if vm:
+            print(f"{name} = {max(vm, key=abs):.3f}")
     print(f"settle_cycles = {m['settle'] if m['settle'] else -1}")
     if "full" in runs:
         f = runs["full"]

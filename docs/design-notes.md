@@ -218,6 +218,32 @@ REF's first edge (0.1 to 0.7 ns: no analog cost), so the warm start keeps the fi
 GO at t_close, CTRL = EN, PRESET, GAIN_OVR at the next REFB edge, the presets load at the one after and the
 third is the first update (cycle 0). The bench aborts when the loop would close before the boot writes end.
 
+#### VM's start in the loop decks (checked, 21 Dec)
+
+Both loop decks start with VM at 0 V: the whole deck from uic with the supply ramped from zero, the
+settling deck from its operating point with the supply at zero (failures 6 and 13). The held cycles come
+long after, but the aperture runs, which place REF for both of the specification's runs, read the flops
+from 5.1 to 5.4 ns on (the whole deck) and 8.2 ns on (the settling deck); whether VM had settled there was
+not checked (signoff/pending, loop_vm_startup). *Check:* the bench prints VM 5 ps before the flops' clock
+at every aperture edge, less its DC value at the digital rail's voltage at that moment (the reference cell
+alone, its supply swept: vm_dc_curve), and the largest of each run (vm_aperture_off_mv,
+vm_aperture_full_off_mv). VM is within 0.15 mV of DC 3 ns after the start at tt and 2 ns at ff; at ss it
+reads -5.5 mV at 3 ns, -0.6 mV 1 ns before the whole deck's first aperture edge. Before the aperture edges
+it reads +0.83 to +1.26 mV at tt, +0.25 to +0.84 mV at ss and +1.25 to +1.71 mV at ff, above DC, not below:
+REF's own kick as its edge runs down the line, as in locked cycles (the fit's edge deck reads +0.7 to +1.4
+mV so: the model, failure 8). Each run's first edge sits 0.3 to 0.5 mV above its later ones, where the
+cycle before had no REF edge. At the flops' race (12 mV on the VM-side input device moves a decision about
+1.7 ps: the TDC under mismatch, failure 3) 0.5 mV is about 0.07 ps, about 0.01 LSB, against the scans'
+steps of 0.37 and 0.25 LSB. VM had settled: the decks are unchanged. Runs (schematic, 21 Dec): the loop
+bench at tt (`signoff sim signoff/adpll.toml loop --corner tt`, run build/vm/loop_tt): every figure as in
+CI's run of commit d778211 (aperture_lsb 0.760, aperture_full_lsb 0.625, settled in 29, held error 1 and 0,
+step read -12, spur -68.11 dBc, 9.107 mW, model_agreement 5.21 %), 17.1 minutes wall and 31.4 CPU minutes
+(settling run 12.5, cycles 11.5 minutes side by side) beside other work; at ss and ff the bench's first
+part by hand (sweep, pre-runs and both aperture runs, runs build/vm/loopfront_ss and _ff; at ff at 2 ps
+with the whole deck paced, as the bench's fallback gives): apertures 0.76 / 0.625 LSB at ss and 1.36 /
+1.625 LSB at ff, as in CI's run; 4.3 and 8.0 minutes wall. Neither the ss nor the ff loop bench was run: no
+deck changed (the new print's deck and probes ran at both in those runs).
+
 ### Recorded runs of the loop bench (20 Dec)
 
 All schematic; `benches/loop.py` by hand, the run folder build/runs/NAME; up to four loop runs and the
@@ -978,7 +1004,8 @@ The dco bench's 18 code buffers were all one size (2 / 12 fins), where spice/adp
    alike, but the absolute ones (first_threshold, code16_center, flop_aperture) are read with VM about
    3 mV high; by how much is not measured (signoff/pending, tdc_ramp_vm_offset).
 4. **The same start elsewhere**: the model fit's TDC decks ramped the
-   supply from 0 under uic (fixed: the model, failure 8).
+   supply from 0 under uic (fixed: the model, failure 8); the loop's decks start with VM at 0 V, but VM
+   had settled at their aperture runs' edges (checked: the loop, VM's start in the loop decks).
 
 ### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
 
