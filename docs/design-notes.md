@@ -243,6 +243,32 @@ second with the commit's wrapper): progress at cycles 0, 4, 8, 12 read e +12, +8
 P 28, 23, 20, 17, as each run's raw file decodes them; the whole deck ran 65 simulated ns in 6.6 and 6.9
 minutes (6.0 and 6.4 s a ns after the first 17 ns), after 4.1 minutes of sweep, pre-run and aperture runs.
 
+#### VM's start in the loop decks (checked, 21 Dec)
+
+Both loop decks start with VM at 0 V: the whole deck from uic with the supply ramped from zero, the
+settling deck from its operating point with the supply at zero (failures 6 and 13). The held cycles come
+long after, but the aperture runs, which place REF for both of the specification's runs, read the flops
+from 5.1 to 5.4 ns on (the whole deck) and 8.2 ns on (the settling deck); whether VM had settled there was
+not checked (signoff/pending, loop_vm_startup). *Check:* the bench prints VM 5 ps before the flops' clock
+at every aperture edge, less its DC value at the digital rail's voltage at that moment (the reference cell
+alone, its supply swept: vm_dc_curve), and the largest of each run (vm_aperture_off_mv,
+vm_aperture_full_off_mv). VM is within 0.15 mV of DC 3 ns after the start at tt and 2 ns at ff; at ss it
+reads -5.5 mV at 3 ns, -0.6 mV 1 ns before the whole deck's first aperture edge. Before the aperture edges
+it reads +0.83 to +1.26 mV at tt, +0.25 to +0.84 mV at ss and +1.25 to +1.71 mV at ff, above DC, not below:
+REF's own kick as its edge runs down the line, as in locked cycles (the fit's edge deck reads +0.7 to +1.4
+mV so: the model, failure 8). Each run's first edge sits 0.3 to 0.5 mV above its later ones, where the
+cycle before had no REF edge. At the flops' race (12 mV on the VM-side input device moves a decision about
+1.7 ps: the TDC under mismatch, failure 3) 0.5 mV is about 0.07 ps, about 0.01 LSB, against the scans'
+steps of 0.37 and 0.25 LSB. VM had settled: the decks are unchanged. Runs (schematic, 21 Dec): the loop
+bench at tt (`signoff sim signoff/adpll.toml loop --corner tt`, run build/vm/loop_tt): every figure as in
+CI's run of commit d778211 (aperture_lsb 0.760, aperture_full_lsb 0.625, settled in 29, held error 1 and 0,
+step read -12, spur -68.11 dBc, 9.107 mW, model_agreement 5.21 %), 17.1 minutes wall and 31.4 CPU minutes
+(settling run 12.5, cycles 11.5 minutes side by side) beside other work; at ss and ff the bench's first
+part by hand (sweep, pre-runs and both aperture runs, runs build/vm/loopfront_ss and _ff; at ff at 2 ps
+with the whole deck paced, as the bench's fallback gives): apertures 0.76 / 0.625 LSB at ss and 1.36 /
+1.625 LSB at ff, as in CI's run; 4.3 and 8.0 minutes wall. Neither the ss nor the ff loop bench was run: no
+deck changed (the new print's deck and probes ran at both in those runs).
+
 ### Recorded runs of the loop bench (20 Dec)
 
 All schematic; `benches/loop.py` by hand, the run folder build/runs/NAME; up to four loop runs and the
@@ -558,6 +584,41 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    point with the wrong sign (REF after DIVR), which the causal TDC model can't read: every update read
    -16. Fix: the lock point is the transistor cycles' own held DIVR-to-REF time (run loop tt of 20 Dec,
    signoff sim; step_err_pct 4.7 % recomputed from its waveforms).
+8. **The fit's TDC decks read the TDC before VM had settled** (signoff/pending, model_fit_vm_startup;
+   fixed 21 Dec). *Cause:* benches/model_fit.py's tdc_edge and tdc_lock ramped the supply from 0 under
+   uic with REF's first edge at 1 ns, and VM (tdc_vm on 100 fF, about 0.3 ns at tt, 0.5 ns at ss) was still 9.7 / 43.6 /
+   0.4 mV below its DC value at that edge at tt / ss / ff, 1.5 / 17.9 mV below at the lock deck's first
+   clock edge at tt / ss. The step and the line's taps come from that edge, the lock point and the
+   sampling point from the edges after it. *Fix:* as the tdc bench's (TDC, VM's start-up and the power
+   window, 1): both decks start from their operating point, the supply at its value from t = 0, each Q held
+   at 0 by .ic, gmin stepping off (source stepping converges at every corner). VM is now within 0.1 mV of
+   its DC value at REF's first edge (fit_vm_edge_ref_off_mv 0.001 / 0.091 / 0.079 mV); 5 ps before the
+   first clock edge it reads +1.0 / +1.4 / +0.7 mV in the edge deck and +1.8 / +1.7 / +2.1 mV in the lock
+   deck, REF's own kick as its edge runs down the line (fit_vm_edge_ck_off_mv, fit_vm_lock_ck1_off_mv; both
+   printed). Runs (schematic, `signoff sim signoff/adpll.toml model --corner C`, 21 Dec, by hand): runs
+   build/vm/base_model_C of a checkout of the base commit df8bbaf (every figure as in CI's run of commit
+   d778211) against the fix, runs build/vm/model_C:
+
+   | figure | tt | ss | ff |
+   |---|---|---|---|
+   | tdc_step_ps (fit) | 7.4533 -> 7.4525 | 10.4240 -> 10.4160 | 5.6136 -> 5.6111 |
+   | tdc_lock_offset_ps (fit) | -107.58 -> -107.82 | -150.88 -> -151.77 | -81.16 -> -81.17 |
+   | tdc_aperture_ps, the sampling point (fit) | +8.13 -> +8.06 | +11.05 -> +10.61 | +5.35 -> +5.39 |
+   | bw_n16_mhz / bw_n26_mhz | 4.944 / 5.137 -> 4.853 / 5.147 | 5.024 / 4.486 -> 4.987 / 4.528 | 5.070 / 5.020 -> 5.065 / 5.025 |
+   | peak_n16_db / peak_n26_db | 0.613 / 0.725 -> 0.666 / 0.717 | 0.728 / 0.466 -> 0.717 / 0.463 | 0.738 / 0.807 -> 0.742 / 0.787 |
+   | coldstart_us | 3.660 -> 3.660 | 3.612 -> 3.612 | 4.272 -> 4.284 |
+   | rj_ps (estimate) | 0.6995 -> 0.6995 | 1.0398 -> 1.0394 | 0.4871 -> 0.4870 |
+   | gain_err_n16_pct / n26 | +4.16 / +2.06 -> +4.04 / +2.02 | +1.39 / +1.13 -> +3.75 / +3.33 | -2.66 / -1.19 -> -2.61 / -1.20 |
+   | eq_bw_err_pct (the loop equation's check) | +1.23 -> +1.16 | -7.47 -> -8.89 | -0.49 -> +0.04 |
+
+   Every model row stays met. The fitted figures move by 0.9 ps at most (the lock offset at ss, 0.09 LSB);
+   the bandwidth moves more, up to 1.8 % (bw_n16 at tt): it follows the codes the response run's cold
+   start ends on (at ss, N = 26: band 63, I 62, P 12 against P 11 before), as in CI's run of commit ae3135b.
+   bw_n26 at ss reads 4.528 MHz, inside its stretch window (4.5 to 5.5 MHz, gates nothing) by 0.6 %, a
+   margin within that scatter. Each model bench 2.4 to 2.8 minutes wall, 4.7 to 5.2 CPU minutes (the
+   base's the same), on a machine shared with other work. Found, not changed: the lock deck's cycles (0.8
+   to 1.2 ns) leave VM 1.5 to 1.8 mV above DC before its lock edges' clocks, the flops' kicks not decaying
+   between them, as in the tdc bench's ramp (signoff/pending, tdc_ramp_vm_offset).
 
 ## DCO and code buffer (block dco)
 
@@ -970,6 +1031,9 @@ The dco bench's 18 code buffers were all one size (2 / 12 fins), where spice/adp
    VM is back within 0.15 mV of DC 3 ns after the clock (ss, by hand). It moves all thresholds nearly
    alike, but the absolute ones (first_threshold, code16_center, flop_aperture) are read with VM about
    3 mV high; by how much is not measured (signoff/pending, tdc_ramp_vm_offset).
+4. **The same start elsewhere**: the model fit's TDC decks ramped the
+   supply from 0 under uic (fixed: the model, failure 8); the loop's decks start with VM at 0 V, but VM
+   had settled at their aperture runs' edges (checked: the loop, VM's start in the loop decks).
 
 ### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
 
@@ -1460,5 +1524,6 @@ and CI's): the fit's parameters moved by under 0.1 % but for the TDC's lock offs
 -139.1 ps, the VM reference); the calibration's loop gain is the same (G 0.0992 against 0.1006) and the
 warm-start check reads -7.5 % as before (-7.3 %); the response run's cold start ended at band 63, I 62,
 P 11 against I 60, P 23: the bandwidth read follows the operating point the cold start ends on, near the
-proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss).
+proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss, until the fit's TDC decks
+started from their operating point: 4.528 MHz, the model, failure 8).
 
