@@ -40,10 +40,11 @@ test-evt:
 
 # The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, the real-number
 # block models against their equations, the jitter budget on known spectra, then the sign-off run, whole.
-# signoff starts bench runs in the specification's rows' order; the loops (CI's critical path, about 40
-# minutes) are runs 13 to 15, so -j 15 starts them at once, beside the shorter benches, on the 8 cores.
+# signoff starts bench runs in the specification's rows' order; the loops are runs 13 to 15 and the flow
+# (its rows come last) run 20, so -j 20 starts every run at once on the 8 cores: the loops and the flow
+# are the longest.
 test: build test-rtl cosim-smoke test-evt test-model test-budget
-	signoff run -j 15 signoff/adpll.toml
+	signoff run -j 20 signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
