@@ -42,10 +42,11 @@ set_input_delay -max 150 -clock divr $q_in
 set_input_delay -min 20 -clock divr $q_in
 set_driving_cell -lib_cell INVxp67_ASAP7_75t_L -pin Y $q_in
 
-# The register port and reset, synchronous to REFB from the SoC: half a period for the SoC's launching
-# flop and its route, half for the logic.
+# The register port and reset, synchronous to REFB from the SoC: a quarter period for the SoC's launching
+# flop and its route (the read data is combinational from the address, so an address-to-data path holds
+# half the period between the SoC's two quarters).
 set soc_in [get_ports {reg_we reg_addr[*] reg_wdata[*] rstn}]
-set_input_delay -max 2000 -clock refb $soc_in
+set_input_delay -max 1000 -clock refb $soc_in
 set_input_delay -min 50 -clock refb $soc_in
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $soc_in
 
@@ -71,8 +72,9 @@ set_load 2.4  [get_ports {icode[3] icode[4] pcode[4] nsel[*] cal}]
 set_load 2.6  [get_ports {icode[5]}]
 set_load 3.1  [get_ports {icode[6]}]
 
-# Status and observation to the SoC, sampled on REFB: half a period for the logic, half for the SoC.
+# Status and observation to the SoC, sampled on REFB: a quarter period for the SoC's route and its
+# capturing flop's setup.
 set soc_out [get_ports {reg_rdata[*] lock cal_fail e_q[*] q_q[*] sat_q state[*]}]
-set_output_delay -max 2000 -clock refb $soc_out
+set_output_delay -max 1000 -clock refb $soc_out
 set_output_delay -min 0 -clock refb $soc_out
 set_load 4 $soc_out

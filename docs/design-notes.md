@@ -540,6 +540,46 @@ moves no edge, and the ramp takes about 10 s).
 | cold starts in the model, eight phases, final RTL (build/logic3/cold) | worst 3.56 / 3.11 us at tt (N = 16 / 26), 3.14 / 3.13 at ss, 4.12 / 3.67 at ff: within the row's 5 us, over the plan's 3 us at ff |
 | cold start in the model, hand-written tt parameters, N = 16 and 26, eight start phases | worst 2.74 us; band search 332 cycles, first acquisition 74 to 141, calibration 134 to 137; at N = 26 P_T 20.08 read against 20.08, k_P 0.00357 against 0.00362, K_I/K_P 7.28 against 7.05, KB_I 30 against 31.3 |
 
+## The logic's flow (flow/; issue 14)
+
+The shipped logic through the stock ORFS flow for ASAP7 by one script (`flow/flow.py`) and one
+configuration (`flow/config.mk`): LVT cells, synthesis at the slow corner (CORNER = WC), the flow's
+repairs at the slow and fast corners (CORNERS, with the kit's slow and fast NLDM lists), ABC's area
+mapping, 40 % utilisation. The SDC (`flow/constraint.sdc`, ps and fF) times the logic as it runs in lock:
+REFB at 250 MHz; DIVR half a period after REFB's rising edge and up to 330 ps later (the line's span at
+ss), the TDC word 150 ps after DIVR (the sense-amp flop's clock-to-Q and route), so the word's paths into
+the code registers hold the architecture's half cycle (about 1.5 ns at the slow corner); the band-search
+count's Gray crossing under 800 ps (DIVR's fastest period over N = 16, design review R10); the codes due
+at the code buffers 400 ps after REFB's edge, each loaded with its buffer's input (the kit's 0.107 fF a
+fin) and 2 fF of route; the register port and status half a period each way. The sign-off timing reads
+the routed database with its extracted wires, each Liberty corner alone, with a 5 % derate; DIVR at its
+fastest joins there (`flow/fastest_divr.sdc`).
+
+### Design failures, each with its cause and fix
+
+1. **The clock tree builder stopped on the second DIVR clock** (CTS-0114, "clock divr_fast overlaps a
+   previous clock"): the SDC put DIVR in lock and DIVR at its fastest on one port. *Fix:* the fastest
+   DIVR clock stands in its own file, read by the sign-off timing after the tree is built; the flow
+   repairs the lock-time clock's paths (the fastest clock's own paths, the DIVR counters' increments,
+   hold about 180 ps of slack at the slow corner before any repair: a scratch synthesis, unplaced).
+2. **The half-cycle paths were 2.7 ns too long at the slow corner.** The first run with the real budgets
+   (the landed logic, synthesis and floorplan with its repair, a scratch run): worst slack -2.79 ns at the
+   slow corner after 650 repair passes, 1538 endpoints failing: TDC word -> decoder's count of ones -> e
+   -> the filter's b e + s, its saturation, a e + s1, the rounding -> the quantizer -> the give-back
+   kikp gb -> the integrator's saturation -> s_q, and e -> the hand-over residual's products and fifteen
+   threshold compares -> I; ABC's speed mapping read worse (-2.84 ns) and an area mapping with Booth
+   multipliers no better. Even with the whole 4 ns period for the word (a scratch SDC) the path stood
+   -1.51 ns after the clock tree's repair. *Fix:* the RTL's restructure for timing (below).
+3. **The flow's cost.** A whole run with a relaxed clock (40 ns, a scratch SDC, to time the flow alone)
+   took 29.5 minutes on 3 threads, 70 CPU minutes: detailed routing 51 of them (iteration 0 leaves about
+   4,700 violations, mostly end-of-line keep-outs and spacing on M1 and M2, cleaned in four more),
+   global routing 8. 30 % utilisation and a placement density of 0.5 read no faster (iteration 0 as
+   long, 4,250 violations; stopped).
+4. **The register port's read path had no budget**: the SDC gave the SoC half the period before the
+   inputs and half after the outputs, and the read data is combinational from the address, so the address
+   to read-data path had none (-303 ps placed, ideal clocks, a scratch run of the restructured logic).
+   *Fix:* a quarter period for the SoC on each side: half the period for the address-to-data path.
+
 ## The real-number model (model/) and its bench (benches/model.py)
 
 Block models, one a file, each with its equation in its header and assertions on its ranges:
