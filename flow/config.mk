@@ -18,6 +18,9 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 # slack so that the routed wires' extra delay spread does not leave a hold miss at the fast corner.
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
+# Each repair after the clock tree works on the worst 5 % of the violating endpoints (ORFS's own runtime
+# setting): the flow's time stays bounded where the slack is far from met; the sign-off timing judges all.
+export TNS_END_PERCENT    = 5
 
 # 250 MHz logic: area-led mapping (every path holds nanoseconds of slack at the slow corner).
 export ABC_AREA           = 1
