@@ -25,14 +25,12 @@ the logic's REFB-edge load on a second, each with package, grid and decoupling) 
 DCO's supply pushing, the largest spur at any offset, the TDC under mismatch (`benches/tdc_mismatch.py`,
 `make tdc-ramp-seed`), the jitter budget (`budget/`, an estimate, in the model bench at every corner, with
 its tests on known spectra), the output duty row (R22) with the output buffer's fix, and the margins target
-(`make margins`, every wire load doubled, `docs/margins.md`). This landing closes issue 7's open parts and
-the first of issue 13's: the mismatch bench's flop scans start from their operating point with VM settled
-(tdc_dnl met at every corner) and the fault of a sense-amplifier flop with its inputs swapped is caught;
-the loop runs through at ff (the settling decks' charge tolerance set from the kit's node charges, the
-whole deck paced in the flops' window), so every loop row is met at every corner; and the benches' repairs:
-the tdc bench from its operating point with a one-cycle power window, the dco bench's code buffers sized
-per bit, the loop's record of each run kept whole. The logic's flow and the datasheet (issue 14) come later;
-every row not met or not built stands in `signoff/pending`.
+(`make margins`, every wire load doubled, `docs/margins.md`). The landing before closed issue 7's open
+parts and the first of issue 13's (the TDC under mismatch at every corner, the loop at ff, the benches'
+repairs). This landing adds the whole transistor loop run to its end at every corner (`make`, `make
+loop-full`), `make`'s progress display, the logic through the stock OpenROAD flow (`flow/`, the flow bench
+and its fault, the views an SoC team integrates), the datasheet (`docs/datasheet.md`), and VM's start in the
+model fit's TDC decks; every row not met or not built stands in `signoff/pending`.
 
 ## Results
 

@@ -369,9 +369,9 @@ bit. CI's run of commit d778211 reads the same ends: 1.828 and 11.84 GHz.*
 ![Lock transient at tt](lock_transient_tt.png)
 
 *Figure 3. Lock transient at tt, 6.5 GHz, N = 26: error, P and I after loop closure on a 12-step phase
-error. Schematic, the whole transistor loop (`make`, run loop_tt, 20 Dec 2026, the shipped logic at
-commit 0a46565), before the supply network of design review R17: settled in 31 cycles, within 1 LSB over
-32 held cycles, reference spur -83.93 dBc, 8.782 mW.*
+error. Schematic, the whole transistor loop with the supply network of design review R17 (`make`, run
+loop_tt, 21 Dec 2026, a clone at commit 371084a): settled in 31 cycles, within 1 LSB over 32 held cycles,
+reference spur -64.40 dBc, 9.108 mW, 33.7 minutes.*
 
 ![Dual path at tt](dual_path_tt.png)
 
@@ -485,7 +485,7 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 | check | state |
 |---|---|
 | CI's run of commit d778211 | RTL test 127833 passed, 0 failed; co-simulation smoke run passed; event-driven model check 10 passed; model blocks' check 24 passed; jitter budget tests 19 passed; specification 22 of 25 items met; faults 3 of 3 caught (the saff fault at every corner, the band fault at tt and ss, the quantizer fault) |
-| closed loop on transistors | in CI, the specification's two runs at every corner (a settling run with the oscillator, divider and retime event-driven and fitted at the corner, 726 transistors; twenty cycles of the whole 987-transistor deck started in lock). The whole transistor loop from the phase step ran at tt only, before the supply network (figure 3); at ff it was started and stopped unfinished; at ss it has not run |
+| closed loop on transistors | in CI, the specification's two runs at every corner (a settling run with the oscillator, divider and retime event-driven and fitted at the corner, 726 transistors; twenty cycles of the whole 987-transistor deck started in lock). The whole transistor loop from the phase step ran to its end at every corner with the supply network (runs loop_tt, loop_ss, loop_ff, 21 Dec): settled in 31 cycles and held within 1 LSB at each; spur -64.40 / -67.46 / -51.50 dBc (ff's with the pacer's tone in it); 9.108 / 5.885 / 12.773 mW; 33.7 / 29.7 / 48.5 minutes |
 | layout | none for the analog blocks on this kit (margins target as stand-in, section 10); the logic's flow not built (FLOW-TBD) |
 | jitter | estimate only (section 8); no reference profile, no second method, no long run in lock |
 | temperature in lock | not shown (review_R28) |

@@ -579,6 +579,20 @@ fastest joins there (`flow/fastest_divr.sdc`).
    inputs and half after the outputs, and the read data is combinational from the address, so the address
    to read-data path had none (-303 ps placed, ideal clocks, a scratch run of the restructured logic).
    *Fix:* a quarter period for the SoC on each side: half the period for the address-to-data path.
+5. **setup_slack stays unmet: three attempts.** (a) The stock flow's own repairs on the landed logic:
+   -2.79 ns after the floorplan's (above), -2.30 ns after the clock tree's, 422 endpoints failing (a
+   scratch run of the whole flow with `flow/config.mk` as committed, 21 Dec: the clock tree's repair took
+   10.6 minutes and 36 CPU minutes for nothing on these paths, so each repair after the tree works on the
+   worst 5 % of the violating endpoints, TNS_END_PERCENT = 5). (b) ABC's speed mapping in place of the
+   area mapping: -2.84 ns after the floorplan's repair. (c) The logic restructured for timing with its
+   behaviour kept cycle for cycle (on a branch, checked by a lock-step equivalence bench against the
+   landed logic): the phase error's code as a one-hot with its linear forms taken from registered
+   tables, the quantizer's and the hand-over's tests as the signs of sums with their constants folded in,
+   candidates per quantizer step chosen last, the integrator's operands registered; the unplaced worst
+   slack came from -2.79 to -0.23 ns, at 33,400 cells against 24,700, and the flow's clock-tree repair on
+   its netlist stopped on OpenROAD's ODB-1200 ("InsertBufferBeforeLoads: load pin not connected to net").
+   It is not landed: not through the flow, and its quantizer no longer matches the quantizer fault's
+   patch. The row stays pending with the flow bench's routed figure (CI).
 
 ## The real-number model (model/) and its bench (benches/model.py)
 
