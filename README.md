@@ -157,7 +157,7 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
                   # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
-                  # its four faults), and prints signoff/pending
+                  # its three faults), and prints signoff/pending
 
 While its whole deck runs, `make` prints a line every 4 reference cycles (16 ns) from the first update: the
 simulated time, the cycle, the error e the logic used, the codes BAND, I and P it set (the co-simulation
