@@ -588,11 +588,18 @@ fastest joins there (`flow/fastest_divr.sdc`).
    behaviour kept cycle for cycle (on a branch, checked by a lock-step equivalence bench against the
    landed logic): the phase error's code as a one-hot with its linear forms taken from registered
    tables, the quantizer's and the hand-over's tests as the signs of sums with their constants folded in,
-   candidates per quantizer step chosen last, the integrator's operands registered; the unplaced worst
-   slack came from -2.79 to -0.23 ns, at 33,400 cells against 24,700, and the flow's clock-tree repair on
-   its netlist stopped on OpenROAD's ODB-1200 ("InsertBufferBeforeLoads: load pin not connected to net").
-   It is not landed: not through the flow, and its quantizer no longer matches the quantizer fault's
-   patch. The row stays pending with the flow bench's routed figure (CI).
+   candidates per quantizer step chosen last, the integrator's operands registered, carry-out trees
+   without exclusive-or for every late test. On the branch's last commit (d3581d8): "2000000 compared, 0
+   mismatches" (`make test-equiv`, a fixed seed: 1.23 M cycles tracking, 49 hand-overs, 17
+   calibrations, 377 resets), the RTL test 127833 passed in Verilator and Icarus, the gate test 127814,
+   the reset test, lint, the smoke run and the logic bench (failures 0) as before; worst slack after the
+   floorplan's repair +98.1 ps at the slow corner with rstn's paths (not yet buffered there) and the
+   register read (the SDC's budget before failure 4's fix) left out, at 33,000 cells against 24,700 (67 %
+   more core area). A work-in-progress commit of it (4ddeb8a) stopped the flow's clock-tree repair on
+   OpenROAD's ODB-1200 ("InsertBufferBeforeLoads: load pin not connected to net"); the last commit has
+   not run through the whole flow. It is not landed: not through the flow, and its quantizer no longer
+   matches the quantizer fault's patch (the fault would need its slip rewritten for it). The branch is
+   kept as `timing`. The row stays pending with the flow bench's routed figure (CI).
 
 ## The real-number model (model/) and its bench (benches/model.py)
 
