@@ -71,7 +71,10 @@ Every loop deck carries the supply network of design review R17.
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 % | 5.34 % | 4.29 % | model against schematic, loop bench |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
-| setup_slack, hold_slack, route_violations | see limits | not built (issue 14) | - | - | pending |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | **-2290.9 ps: missed** (pending) | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
+| hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.3 ps | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
+| route_violations after detailed routing | 0 | 0 | - | - | routed layout, flow bench, CI's run of commit 6495df3 |
+| the logic routed (no limit) | - | 25,796 cells, 2753.1 um^2; 3.81 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +440.8 ps under its 800 ps bound | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
@@ -123,6 +126,15 @@ when |e| <= 2 for 16 cycles, then 32 held cycles):
 Dec shared the machine with each other, with the flow's runs and with helpers' benches.
 
 ### CI and bench wall times
+
+CI's run of commit 6495df3 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 21 Dec, 8 cores): green (exit 0) in 79.8 minutes, over CI's 60 (pending ci_time).
+The RTL test 127833 passed, 0 failed; the smoke run passed; the event model's check 10 and the model
+blocks' check 24 passed; `signoff run -j 20`: SIGNOFF OPEN; spec OPEN, 24 of 25 items passed (setup_slack,
+-2290.9 ps, pending), 71.3 minutes, the flow bench the last to end (70.7 minutes of wall time beside the
+rest, the analog benches at a higher priority); faults PASS, 3 of 3 (7.4 minutes). The loop, tdc,
+tdc_mismatch and logic figures read as in the run below; the model rows as in README's table (VM's start
+in the fit). The commits after it change docs and signoff/pending's wording only.
 
 CI's run of commit d778211 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 33.1 minutes in

@@ -6,9 +6,9 @@ Integer-N all-digital PLL, 4.0 to 6.5 GHz from a 250 MHz reference, ASAP7 LVT at
 
 | item | state |
 |---|---|
-| sign-off | **SIGNOFF OPEN**: CI's sign-off run of commit d778211 (21 Dec 2026, `bash .ci/run` on a clean clone, 8 cores, green, 33.1 minutes): specification 22 of 25 items met, the three others (setup_slack, hold_slack, route_violations) not measured because the logic's flow is not built; faults 3 of 3 caught. No release is cut while a row stands in `signoff/pending` (section 12). |
+| sign-off | **SIGNOFF OPEN**: CI's sign-off run of commit 6495df3 (21 Dec 2026, `bash .ci/run` on a clean clone, 8 cores): specification 24 of 25 items met, setup_slack missed (the logic's half-cycle paths, section 12); faults 3 of 3 caught; green, 79.8 minutes. The figures below are those of CI's run of commit d778211 where they name it: the analog circuits are the same, and the loop, tdc and tdc_mismatch figures read the same in both runs; the model rows moved by VM's start in the fit (README). No release is cut while a row stands in `signoff/pending` (section 12). |
 | analog blocks | transistor schematics (xschem leaf cells, hand-written SPICE above them, ngspice 45). Nothing analog is drawn on this kit: no layout, no extraction. |
-| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty model come from the stock OpenROAD flow: FLOW-TBD. |
+| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty timing models come from the stock OpenROAD flow (`make flow`; in CI the flow bench), CI's run of commit 6495df3. |
 
 Every figure below is from CI's sign-off run of commit d778211 unless it names another run. Each says
 where it comes from:
@@ -18,7 +18,7 @@ where it comes from:
 - **model**: the real-number SystemVerilog block models around the shipped RTL, every block parameter
   fitted at the corner to short schematic block decks in the same run;
 - **RTL**: the logic alone (Verilator, Icarus);
-- **routed netlist / routed layout**: the logic after the stock OpenROAD flow (FLOW-TBD).
+- **routed netlist / routed layout**: the logic after the stock OpenROAD flow, timed with its extracted wires (CI's run of commit 6495df3).
 
 Random jitter and phase noise are **estimates** from simulated sensitivities (ISF and .noise of the
 schematic) and device noise: ngspice's devices are silent in transient, and no noiseless run's jitter is
@@ -81,7 +81,7 @@ Everything runs on REFB's rising edge; the DIVR edge count crosses to REFB in Gr
 |---|---|---|---|
 | refb | in | 1 | logic clock, 250 MHz, from the analog REFB |
 | divr | in | 1 | retimed divider output, from the analog DIVR (clocks the Gray edge counters) |
-| rstn | in | 1 | asynchronous reset, active low: every register to its default, sequencer IDLE. No reset synchroniser inside: release it synchronously to REFB (recovery and removal: FLOW-TBD in the Liberty model) |
+| rstn | in | 1 | asynchronous reset, active low: every register to its default, sequencer IDLE. No reset synchroniser inside: release it synchronously to REFB (recovery and removal in the Liberty timing models) |
 | q_tdc | in | 32 | TDC word, from Q0..Q31 |
 | reg_we | in | 1 | register write enable, sampled on REFB's rising edge |
 | reg_addr | in | 3 | register address (section 5) |
@@ -98,21 +98,23 @@ Everything runs on REFB's rising edge; the DIVR edge count crosses to REFB in Gr
 
 The register port is synchronous to REFB, so the reference must run for any register access, and the
 integration brings its register bus into the REFB domain. The logic sits on VDDD; its cell supply pins, pin
-placement and output drive come with the LEF and Liberty views (FLOW-TBD).
+placement and output drive come with the LEF abstract and the Liberty timing models.
 
 Logic implementation (stock OpenROAD flow on ASAP7, LVT cells; routed netlist):
 
 | figure | value | source |
 |---|---|---|
-| standard cells | FLOW-TBD | routed netlist, `make flow`, run FLOW-TBD |
-| area | FLOW-TBD um^2 | routed layout, run FLOW-TBD |
-| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | FLOW-TBD ps | routed netlist, run FLOW-TBD |
-| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | FLOW-TBD ps | routed netlist, run FLOW-TBD |
-| violations after detailed routing (row route_violations, 0) | FLOW-TBD | routed layout, run FLOW-TBD |
-| power at 250 MHz | FLOW-TBD mW | routed netlist, run FLOW-TBD |
+| standard cells (fill, tap and decap left out) | 25796 | routed netlist, CI's run of commit 6495df3 |
+| cell area | 2753.1 um^2 | routed layout, CI's run of commit 6495df3 |
+| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | **-2290.9 ps: missed** (the half-cycle paths, section 12) | routed netlist, CI's run of commit 6495df3 |
+| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | 22.3 ps | routed netlist, CI's run of commit 6495df3 |
+| violations after detailed routing (row route_violations, 0) | 0 | routed layout, CI's run of commit 6495df3 |
+| power at 250 MHz, typical Liberty, stated activity (the TDC word 0.05 a bit a cycle, register port idle, 0.1 elsewhere): an estimate | 3.81 mW | routed netlist, CI's run of commit 6495df3 |
+| the band-search count's Gray crossing, worst slack under its 800 ps bound (design review R10) | 440.8 ps | routed netlist, CI's run of commit 6495df3 |
 
-Integration views, written by `make flow` into `build/flow/` (not committed): routed netlist
-FLOW-TBD, LEF abstract FLOW-TBD, Liberty timing model FLOW-TBD.
+Integration views, written by `make flow` into `build/flow/results/asap7/adpll_logic/base/` (not committed):
+the routed netlist `6_final.v`, the LEF abstract `adpll_logic.lef` and the Liberty timing models
+`adpll_logic_slow.lib` and `adpll_logic_fast.lib`; they stand for the logic as routed, setup miss included.
 
 ### 4.3 Supplies (design review R17)
 
@@ -240,9 +242,9 @@ at tt alone, as the specification states.
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 (14.79) | 5.34 (14.66) | 4.29 (15.71) | model against schematic, loop |
 | logic_bench: failed checks around the model, with the case where calibration can't succeed | 0, tt | 0 (met) | - | - | RTL around the model with the ss and ff block parameters, logic |
 | reset_test: unknown output bits after reset | 0, tt | 0 (met) | - | - | RTL in Icarus, logic |
-| setup_slack, slow Liberty corner, 5 % derate | >= 0 ps, tt | FLOW-TBD (FLOW-TBD) | - | - | routed netlist, flow: not built (section 12) |
-| hold_slack, fast Liberty corner, 5 % derate | >= 0 ps, tt | FLOW-TBD (FLOW-TBD) | - | - | routed netlist, flow: not built |
-| route_violations after detailed routing | 0, tt | FLOW-TBD (FLOW-TBD) | - | - | routed layout, flow: not built |
+| setup_slack, slow Liberty corner, 5 % derate | >= 0 ps, tt | **-2290.9 (-2290.9): missed** | - | - | routed netlist, flow (section 12) |
+| hold_slack, fast Liberty corner, 5 % derate | >= 0 ps, tt | 22.3 (22.3) | - | - | routed netlist, flow |
+| route_violations after detailed routing | 0, tt | 0 (met) | - | - | routed layout, flow |
 
 Stretch rows (printed, gating nothing):
 
@@ -315,9 +317,9 @@ not split them by domain.
 | reference buffer (with the div bench's load) | VDDD | 0.6 uW | 0.6 uW | 0.6 uW | schematic, div |
 | 23 code buffers | VDDD | not measured alone | | | in the pad figure |
 | logic, stated load in the loop decks (4 pF a REFB edge, from generic synthesis) | VDDD | 0.49 mW (estimate) | | | `spice/adpll.sp`, logic_load |
-| logic, from the flow at 250 MHz | VDDD | FLOW-TBD mW | FLOW-TBD | FLOW-TBD | routed netlist, run FLOW-TBD |
+| logic, from the flow at 250 MHz (typical Liberty, stated activity: an estimate) | VDDD | 3.81 mW | - | - | routed netlist, CI's run of commit 6495df3 |
 | **whole IP at the pads** (row power, <= 32 mW at tt) | both | **9.107 mW** | 5.886 mW | 12.772 mW | schematic, loop: transistor cycles' held window, logic's stated load included |
-| whole IP with the flow's logic power in place of the stated load | both | FLOW-TBD mW | FLOW-TBD | FLOW-TBD | pad figure less 0.49 mW plus the flow's figure |
+| whole IP with the flow's logic power in place of the stated load | both | 12.43 mW | - | - | the pad figure less 0.49 mW plus the flow's estimate (tt) |
 
 Plan (*architecture and budgets*, section 3, tt): DCO 8 mW, TDC 1, divider 1, retime 0.3, refbuf 0.1,
 outbuf 1: at most 11.4 mW for the transistor blocks.
@@ -383,7 +385,7 @@ inside the limiter and I holds. Schematic, the whole transistor loop (`make dual
 ![Routed layout of the logic](logic_layout.png)
 
 *Figure 5. The logic's routed layout, stock OpenROAD flow on ASAP7: routed layout, `make flow`, run
-FLOW-TBD.*
+CI's run of commit 6495df3; the flow's own picture, scaled.*
 
 ## 12. Known limits
 
@@ -391,11 +393,11 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 
 **Logic implementation not signed off**
 
-- `adpll:spec:setup_slack`, `adpll:spec:hold_slack`, `adpll:spec:route_violations`, `flow`: the logic's
-  stock OpenROAD flow and its timing bench are not built, so its timing at the slow and fast Liberty
-  corners and its routing are not shown, and no routed netlist, LEF or Liberty view exists yet.
-- `fault_flow_script_slip`: the fault that must show the flow's check failing comes with the flow.
-- `datasheet`: this document's flow figures stand as FLOW-TBD until the flow's run fills them.
+- `adpll:spec:setup_slack`: the logic's half-cycle paths (the TDC word into the code registers, about
+  1.5 ns at the slow Liberty corner) are too long: -2290.9 ps routed (CI's run of commit 6495df3). The logic is
+  not signed off at the slow corner; a restructure with the behaviour kept cycle for cycle is on a
+  branch, not landed (design notes, the logic's flow, failure 5).
+- `fault_flow_script_slip`: the flow's fault is built (a patch in tests/faults/) but not run in CI.
 
 **Integration: floorplan, loads and output clock**
 
@@ -486,7 +488,7 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 |---|---|
 | CI's run of commit d778211 | RTL test 127833 passed, 0 failed; co-simulation smoke run passed; event-driven model check 10 passed; model blocks' check 24 passed; jitter budget tests 19 passed; specification 22 of 25 items met; faults 3 of 3 caught (the saff fault at every corner, the band fault at tt and ss, the quantizer fault) |
 | closed loop on transistors | in CI, the specification's two runs at every corner (a settling run with the oscillator, divider and retime event-driven and fitted at the corner, 726 transistors; twenty cycles of the whole 987-transistor deck started in lock). The whole transistor loop from the phase step ran to its end at every corner with the supply network (runs loop_tt, loop_ss, loop_ff, 21 Dec): settled in 31 cycles and held within 1 LSB at each; spur -64.40 / -67.46 / -51.50 dBc (ff's with the pacer's tone in it); 9.108 / 5.885 / 12.773 mW; 33.7 / 29.7 / 48.5 minutes |
-| layout | none for the analog blocks on this kit (margins target as stand-in, section 10); the logic's flow not built (FLOW-TBD) |
+| layout | none for the analog blocks on this kit (margins target as stand-in, section 10); the logic routed by the stock OpenROAD flow (CI's run of commit 6495df3): setup missed at the slow corner, hold and routing met |
 | jitter | estimate only (section 8); no reference profile, no second method, no long run in lock |
 | temperature in lock | not shown (review_R28) |
 

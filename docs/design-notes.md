@@ -601,6 +601,12 @@ fastest joins there (`flow/fastest_divr.sdc`).
    matches the quantizer fault's patch (the fault would need its slip rewritten for it). The branch is
    kept as `timing`. The row stays pending with the flow bench's routed figure (CI).
 
+Runs: the flow bench in CI's run of commit 6495df3 (the landed logic, routed netlist, 21 Dec): setup slack
+-2290.9 ps at the slow Liberty corner (TNS -601,983 ps), hold slack +22.3 ps at the fast one, 0 violations
+after detailed routing, the Gray crossing +440.8 ps under its 800 ps bound, 25,796 cells, 2753.1 um^2,
+3.81 mW at 250 MHz (typical Liberty, stated activity: an estimate); 70.7 minutes of wall time beside the
+other benches (at 8 threads, the analog benches at a higher priority).
+
 ## The real-number model (model/) and its bench (benches/model.py)
 
 Block models, one a file, each with its equation in its header and assertions on its ranges:
