@@ -134,7 +134,8 @@ blocks' check 24 passed; `signoff run -j 20`: SIGNOFF OPEN; spec OPEN, 24 of 25 
 -2290.9 ps, pending), 71.3 minutes, the flow bench the last to end (70.7 minutes of wall time beside the
 rest, the analog benches at a higher priority); faults PASS, 3 of 3 (7.4 minutes). The loop, tdc,
 tdc_mismatch and logic figures read as in the run below; the model rows as in README's table (VM's start
-in the fit). The commits after it change docs and signoff/pending's wording only.
+in the fit). The commits after it change docs, the layout's picture and signoff/pending (wording, and the
+project's own row ci_time) only.
 
 CI's run of commit d778211 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 33.1 minutes in
