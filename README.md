@@ -151,16 +151,17 @@ signoff starts bench runs in the specification's rows' order (dco, tdc, tdc_mism
 div); with -j 15 the loops start at once, and the loop bench's ngspice runs take nice -10. The loop is no
 longer CI's critical path: the dco and tdc benches are (about 25 minutes a corner beside the rest).
 
-| bench | wall time a corner (CI's run, tt / ss / ff) | CPU minutes a corner | notes |
+| bench | wall time a corner (CI's run of commit 6495df3, tt / ss / ff: from each run folder's start to its log's end, all twenty runs started at once; in brackets CI's run of commit d778211) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (the two runs and the model's step case) | 16.4 / 16.8 / 23.9 min | 29.3 / 28.8 / 38.2 (the bench's own count) | settling run 11.5 / 11.0 / 12.1 min, transistor cycles 11.1 / 10.3 / 17.0 min, side by side, after the sweep and pre-runs |
-| model (fit, jitter budget, model runs) | 18.6 / 19.2 / 19.5 min | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
-| dco | 25.3 / 24.8 / 26.3 min | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
-| tdc | 23.8 / 25.1 / 23.1 min | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
-| tdc_mismatch | 19.3 / 20.7 / 17.2 min | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
-| div | 5.2 / 4.7 / 4.1 min | about 4 to 5 | the real DCO into the output buffer |
-| logic (no corners) | 2.1 min | about 2 | shared cores |
-| faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 5.5 min | not counted | run after the rows |
+| loop (the two runs and the model's step case) | 26.3 / 26.2 / 35.5 min (16.4 / 16.8 / 23.9 in d778211's) | 40.8 / 40.5 / 53.5 (the bench's own count; 29.3 / 28.8 / 38.2 in d778211's) | settling run 11.5 / 11.0 / 12.1 min, transistor cycles 11.1 / 10.3 / 17.0 min, side by side, after the sweep and pre-runs |
+| model (fit, jitter budget, model runs) | 30.2 / 31.0 / 31.6 min (18.6 / 19.2 / 19.5) | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
+| dco | 39.9 / 39.1 / 41.6 min (25.3 / 24.8 / 26.3) | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
+| tdc | 38.0 / 40.0 / 36.6 min (23.8 / 25.1 / 23.1) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
+| tdc_mismatch | 31.0 / 33.6 / 28.0 min (19.3 / 20.7 / 17.2) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
+| div | 30.1 / 29.8 / 31.1 min (5.2 / 4.7 / 4.1: it then started after the first runs ended) | about 4 to 5 | the real DCO into the output buffer |
+| logic (no corners) | 8.4 min (2.1) | about 2 | shared cores |
+| flow (no corners: the stock ORFS flow and the sign-off timing) | 71.2 min | not counted (70 CPU minutes on 3 threads in a scratch run with a relaxed clock) | started with the rest, at a lower priority than the loops |
+| faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 7.4 min (5.5) | not counted | run after the rows |
 | whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
 ## Commands
