@@ -114,7 +114,7 @@ def figures(flow_home, work, res, rep):
     if not os.path.isfile(drc):
         sys.exit(f"flow: the detailed router's report {drc} is missing")
     violations = len(re.findall(r"^\s*violation type", open(drc).read(), re.M | re.I))
-    route_log = os.path.join(os.path.dirname(rep.replace("/reports/", "/logs/")), "base", "5_2_route.log")
+    route_log = os.path.join(rep.replace("/reports/", "/logs/"), "5_2_route.log")
     counts = re.findall(r"Number of violations = (\d+)", open(route_log).read()) if os.path.isfile(route_log) else []
     if not counts or int(counts[-1]) != violations:
         sys.exit(f"flow: the router's last count ({counts[-1] if counts else 'none'} in {route_log}) and "
