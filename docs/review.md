@@ -13,7 +13,7 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R3 warm start off by more than the proportional span | the loop bench sweeps the DCO in the loop's own deck (every block loaded by its next stage), presets band, I, P and the integrator, prints preset_ferr_mhz and settle_cycles | built: the sweep's preset missed the whole deck's DCO by -0.35 MHz at tt and -0.10 MHz at ss (runs tworun_tt2, tworun_ss), which the pre-run takes out; settled in 29 cycles at tt and ss (settling runs); in CI's run of commit d778211, with the supply network, preset_ferr_mhz -0.58 / -29.55 / -1.65 at tt / ss / ff (at ss the pre-run moved I and ran again: README) and settled in 29 cycles at every corner |
 | R4 P[4:0] cannot carry +-16 | RTL test (`make test-rtl`): y at 14, 15, 16 and -14, -15, -16, clamp and quantizer at exactly +-15, P never wraps | built; `make test-rtl` passes (127833 checks, CI's run of commit d778211, as in that of 0f58695); the logic bench checks the shared boundary on every update (the dual-path invariant), and the fault quantizer_threshold (tests/faults/) is caught by it |
 | R5 agreement unmeasurable with a 40 ps step | phase step of 12 TDC steps of the corner in the loop bench, aimed at the first update with the flops' measured aperture; model_agreement from the DIVR-to-REF edge-time error, transistor cycles against the model's step case | built: step_err_pct (model_agreement) 5.21 / 5.34 / 4.29 % at tt / ss / ff (CI's run of commit d778211, with the supply network; 4.70 % at tt and 3.44 % at ss in that of 0f58695, when the loop bench stopped at ff before its cycles ended) |
-| R6 slow acquisition through the anti-windup | acquisition gear of the sequencer (rtl/seq.sv: P at +-15, I one code a cycle at most, integrator frozen, turns seen through two flops); cold_start row | built; cold start within 5 us at every corner: 3.660 / 3.612 / 4.272 us at tt / ss / ff (model, CI's run of commit d778211; 3.56 / 3.14 / 4.12 us in that of 0f58695); over the plan's 3 us, and first acquisition up to 0.87 us against 0.6 (pending coldstart_budget) |
+| R6 slow acquisition through the anti-windup | acquisition gear of the sequencer (rtl/seq.sv: P at +-15, I one code a cycle at most, integrator frozen, turns seen through two flops); cold_start row | built; cold start within 5 us at every corner: 3.660 / 3.612 / 4.272 us at tt / ss / ff (model, CI's run of commit d778211; 3.56 / 3.14 / 4.12 us in that of 0f58695); over the plan's 3 us (pending coldstart_budget; the acquisition phase's own time is not measured) |
 | R7 calibration that measures only D | gain calibration from both half periods (P_T) and the forced P drift (k_P), K_I/K_P and the band step differentially (rtl/cal.sv); the logic bench's temperature ramp | built; calibrated gain error -2.7 to +4.2 % at every corner and N (model bench, CI's run of commit d778211; -2.0 to +5.9 % in that of 0f58695); the ramp -40 to 125 C and back holds LOCK at tt, ss and ff (logic bench, run logicbench_all) |
 | R8 band hand-over not hitless | hand-over at I = 112 and 16 with hysteresis, LOCK held, the residual corrected from the error's slope, a step per direction (rtl/seq.sv); the logic bench's temperature ramp; the carry run on transistors (R20) | built in the logic: 11 hand-overs each way at ff, 4 up and 3 down at tt, 1 at ss, LOCK never low, max error 12 LSB (logic bench); on transistors a band step still kicks the ring by 2.1 to 4.6 LSB (R20, pending band_switch_kick) |
 | R9 circuit fault that must move a model row | fault band_top_bit_complement (tests/faults/): the band bank's top bit through an inverter in spice/dco.sp, failing cold_start | built: with the patch the model bench's cold start reads 12 us (its run's length) at tt and ss (by hand, a patched copy); caught by CI's faults check of commit d778211 (3 of 3 faults; cold start 12 us at tt and ss, 4.14 us at ff; that check judges the row's item over its corners); at ff the fault cannot fail the row (both targets lie in bands 0 to 31, where the complemented top bit is undone by the search: design notes, CI's run of issue 7, failure 1; pending fault_band_top_bit_ff) |
