@@ -135,7 +135,10 @@ blocks' check 24 passed; `signoff run -j 20`: SIGNOFF OPEN; spec OPEN, 24 of 25 
 rest, the analog benches at a higher priority); faults PASS, 3 of 3 (7.4 minutes). The loop, tdc,
 tdc_mismatch and logic figures read as in the run below; the model rows as in README's table (VM's start
 in the fit). The commits after it change docs, the layout's picture and signoff/pending (wording, and the
-project's own row ci_time) only.
+project's own row ci_time), and add a fourth fault, band_bit4_complement (the band bank's BAND[4]
+complemented), which fails cold_start at tt, ss and ff where the band fault fails it at tt and ss only
+(model bench on a patched copy, 12 us at each corner, 4.0 to 4.9 minutes of wall a corner, 22 Dec: design
+notes, CI's run of issue 7, failure 1); no CI run has included it yet.
 
 CI's run of commit d778211 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 33.1 minutes in
@@ -171,7 +174,7 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
                   # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
-                  # its three faults), and prints signoff/pending
+                  # its four faults), and prints signoff/pending
 
 While its whole deck runs, `make` prints a line every 4 reference cycles (16 ns) from the first update: the
 simulated time, the cycle, the error e the logic used, the codes BAND, I and P it set (the co-simulation

@@ -479,8 +479,6 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   (correction of the right sign).
 - `known_trtol_xspice`: ngspice cuts its truncation-error tolerance from 7 to 1 in every deck with XSPICE
   devices (all loop decks); the settling decks' step control depends on it. No effect on the circuit.
-- `fault_band_top_bit_ff`: the band fault (top band bit complemented) fails cold_start at tt and ss but
-  cannot at ff, where both targets lie in bands 0 to 31; no second fault that fails at ff is built.
 
 ## 13. What was run
 

@@ -1552,6 +1552,39 @@ Failures, each with its cause and fix:
    the row's item over its corners, so with the noise deck's retry the fault is caught (tt and ss), but
    the architecture's "fails its row at every corner" is not met at ff: an own row in signoff/pending
    (fault_band_top_bit_ff). The per-corner figures of the faults run of commit 0f58695 were not kept.
+   Fix (22 Dec): the band fault stays as it is, and a second fault of the same kind fails at ff too
+   (tests/faults/band_bit4_complement.patch: BAND[4] through an inverter, so codes c drive bands c XOR 16).
+   Chosen from band search's steps, traced for each single band bit complemented and each pair of
+   band bits swapped, every band 0 to 63 as the target, with the band just above the target either kept
+   or dropped at each step (a miss: 4 or more bands, about 11 % or more, off whatever the undecided steps
+   do), against the targets' bands in the patched fits below (ff 5 and 25, tt 29 and 47, ss 48 and 62).
+   Two slips miss a target at every corner: bit 4's complement (misses bands 19 to 46 and 51 to 63: ff's
+   25, tt's 29 and ss's 62, each 6 or more bands inside) and bit 2's (misses 7 to 10, 15 to 18 ... 47 to
+   50: ff's 25, tt's 47 and ss's 48, each 0 or 1 band inside); no swap of two bits does, and the top
+   bit's complement misses nothing at ff. Bit 4's was taken for its margin. Runs (model, block parameters
+   fitted to the schematic block decks; `signoff sim signoff/adpll.toml model` on a worktree of commit
+   304d7d3 with the patch applied; runs build/runs/fc4_ff, fc4_ss, fc4_tt, 22 Dec; the machine at a load
+   of 7 to 12 on 8 cores):
+   - ff: cold_start 12 us, missed (limit 5). N = 26 never locks in its eight phases: 6.5 GHz lies in band
+     25 (6.471 GHz at I = 64 in the patched fit's table), the first trial (code 32) drives band 48 (11.42
+     GHz) and drops, and by the table the search closes on code 31 (band 15, 5.11 GHz), from which
+     acquisition returns it to search. N = 16 locks in 3.87 to 4.23 us on code 21 (band 5). Wall 4.2
+     minutes, 8.0 CPU minutes.
+   - ss: cold_start 12 us, missed; both N in all sixteen runs. 6.5 GHz lies in band 62 (6.416 GHz); the
+     first trial drives band 48 (3.93 GHz) and keeps, and the search closes on codes 62 and 63 (bands 46
+     and 47). The patched table reads codes 31 and 63 off its curve (1.89 and 4.52 GHz, where their
+     neighbours read 1.58 and 1.66, and 3.68 and 3.93 GHz; the tt and ff tables read smooth there): not
+     examined; the N = 16 miss (4.0 GHz lies in band 48, outside the set above; by the table the search
+     ends on band 46, 3.68 GHz, because code 63 reads high) is not counted on. Wall 4.9 minutes, 8.6 CPU
+     minutes.
+   - tt: cold_start 12 us, missed. N = 16 never locks: 4.0 GHz lies in band 29 (3.958 GHz), the first
+     trial drives band 48 (6.61 GHz) and drops, and by the table the search closes on code 31 (band 15,
+     2.82 GHz). N = 26 locks on code 63 (band 47) in 2.82 to 8.57 us: band 48 reads 1.7 % above 6.5 GHz,
+     inside the first step's undecided span (0 to 3.1 %), and was kept. Wall 4.0 minutes, 7.8 CPU
+     minutes.
+   Without the patch the row reads 3.660 / 3.612 / 4.284 us at tt / ss / ff (model, README's table); the
+   clean model bench was not rerun for this. In CI the fault adds three model-bench runs (about 24
+   CPU minutes) to the faults phase, which runs faults side by side; CI's faults phase with it has not run.
 2. **CI over 60 minutes.** The rows' order puts dco, tdc and tdc_mismatch first; the loops start when the
    dco and tdc benches end (about 18 minutes in) and take 39 to 41 minutes at tt and ss (with the supply
    network: 29 minutes of settling run), then the faults 8 minutes. The whole run was CPU- and
