@@ -838,6 +838,37 @@ docs/dco_tuning_tt.png is drawn from this run's tt folder by `python3 benches/pl
   (phase A, 0.45 ns); with the one size it read about 1.4 % low (failure 8).
 - Phase noise and the flicker corner are not simulated here (the jitter budget's part).
 
+### Integral span against two band steps: attempts (signoff/pending integral_span_rule)
+
+The rule (architecture section 3) binds at the slowest bands, where 63 band capacitors load each node and
+the integral bank's share of the load is least; the bank rules bound the cure: ki at most a quarter of
+the proportional span (ki/kp <= 7.5; the bench's final cut reads 6.58 / 6.03 / 7.04 at tt / ss / ff)
+and kp at most 1.5 MHz at every corner (1.45 at ss). Attempts 2 and 3 ran on a deck of the DCO alone
+(schematic, 22 Dec, run folders build/hdco/span_<variant>_<corner>/; the loads and code buffers of the
+kick runs above): static codes (A, B) = (I 0, I 127) at bands 0 to 4 for the span over the step, the
+6.5 GHz codes of the dco bench for ki; about 1.6 to 1.9 CPU minutes a run. As landed it reads 1.753 /
+1.921 (band 1) / 1.665 at tt / ss / ff against the bench's 1.785 / 1.579 / 1.667 (f_min 1.828 and
+3.344 GHz at tt and ff, as the bench), ki at 6.5 GHz 6.45 and 3.76 MHz against 6.37 and 3.79. Its kp is not usable (the P
+windows after the deck's large band step read 0.33 to 0.47 MHz against the bench's 0.97: the ring still
+drifts), so kp below is scaled from the proportional unit, not measured; at ss band 0 is not read (its
+4 ns start segment ends before the ring settles: 1.356 GHz against 1.054), so ss is read at band 1.
+Nothing here is landed.
+
+1. Integral unit 1.1 -> 1.2 fF (first cut, above): 1.5 -> 1.67 at ff's slowest bands.
+2. **Integral unit 1.2 -> 1.45 fF, proportional unit 0.237 -> 0.26 fF** (to hold ki/kp): at tt the span
+   over the step at band 0 reads 2.169 (from 1.753), ki at 6.5 GHz 7.58 MHz (+17.5 %). Scaled to the
+   bench's figures (ki +17.5 %, kp +9.7 % with the unit) the span would read about 2.06 at ff and 1.95
+   at ss (2.3 with ss's phase B held), but ki/kp about 7.54 at ff, over 7.5, and kp about 1.59 MHz at
+   ss, over 1.5: the bank rules fail before the span rule is met. Dropped.
+3. **A smaller band step at the slow bands: the ring's always-on header and footer (cell dco_stage)
+   200 -> 280 fins.** At band 0 the added leg of a band step is a smaller share of the drive, while the
+   top bands (every leg on) barely move. At tt the span over the step at band 0 reads 2.32 (band step
+   3.17 -> 2.41 %), f_min 1.83 -> 2.14 GHz; at ff 2.22, but f_min 3.935 GHz, over the row's 3.8
+   (dco_low_end fails). At 240 fins: ff 1.957 with f_min 3.663 GHz; ss 2.25 at band 1 (1.92 as
+   landed). Not landed: no size meets both at ff. Next: 240 to 250 fins with an integral unit of about 1.25 fF (ki/kp about 7.3 at ff), then
+   the dco bench at all three corners; this moves f_min, the band table and the band step in I codes,
+   so the model's fit and the loop decks follow.
+
 ### Code buffers sized to their bits (design review R20)
 
 `cells/codebuf.sch` takes three size parameters: fi (input inverter fins), fo (output pull-down fins) and
@@ -884,6 +915,47 @@ Design failures:
    Fix: window -0.3 to +0.7 ns, and queued runs cancelled when one fails.
 4. **The skew run read "DCO not running" at ss**: the ring settles only after about 1.9 ns there. Fix:
    steps at 3 and 4 ns, frequency over the 1.5 ns before the first.
+
+Attempts on the band step's kick (failure 2; signoff/pending band_switch_kick). All on a deck of the DCO
+alone at tt (schematic, 22 Dec, run folders build/hdco/<variant>_tt/): the DCO with the skew deck's loads
+of benches/carry.py (divider's first cell, retime flop, output buffer, the TDC's input mux), the code
+buffers of spice/adpll.sp, BAND and I stepped in one 10 ps edge as in the carry run (31 -> 32 with I
+112 -> 74, 47 -> 48 with I 112 -> 81) and back 2 ns later; the kick is the gap at the step between
+straight lines fitted to DCO edges before it and from 0.6 ns after it (negative: phase gained), in TDC
+steps of 7.666 ps. About 0.8 CPU minutes a variant. Nothing here is landed: the variants stay in build/.
+
+| variant (run) | 31 -> 32 up / down | 47 -> 48 up / down |
+|---|---|---|
+| as landed (base, base_47) | -26.9 / -40.2 ps (-3.5 / -5.2 LSB) | -16.4 / -18.2 ps (-2.1 / -2.4 LSB) |
+| band only, I held (bandonly) | -24.5 / -18.5 ps | not run |
+| band only, capacitor switches held off (legsonly) | +0.6 / +0.1 ps | not run |
+| band only, drive legs held off (capsonly) | -31.0 / -40.4 ps | not run |
+| 2. switches to a mid-rail level (tg) | -49.7 / -11.0 ps | not run |
+| 2. the same with a bleeder to that level (tgbl) | -46.9 / -38.8 ps | not run |
+| 3. band buffers' output stage at 1/12 (slow12, slow12_47) | -0.65 / -6.0 ps (-0.08 / -0.78 LSB) | -13.4 / -13.1 ps (-1.7 LSB) |
+| 3. the same at 1/24 (slow24_47) | not run | -15.5 / -12.8 ps |
+
+1. Per-bit buffer sizing (above): 23.8 -> 4.6 LSB in the whole deck. The runs legsonly and capsonly
+   confirm the cause on the DCO alone: the switched capacitors give the whole kick, the drive legs none.
+2. **Hold the off units' bottom plates at a fixed level.** With the pmos switch to VDD an off plate
+   floats with its node, its top held near VDD by the switch's reverse conduction, so its mean sits
+   0.3 V or more under the level it is switched to. Tried: each plate switched to an ideal VDD/2 level by
+   a transmission gate (32 + 32 fins a unit, the unit's inverter at 6 fins to drive the nmos gates),
+   where a plate's swing of about 0.54 V stays inside the rails; then a bleeder (33 kohm / nb, about
+   1 ns) from each plate to that level, so that the off plates' mean sits at it (0.35 V read before the
+   step). Result: no better (-46.9 / -38.8 ps). Cause: closing a plate that followed its node onto any
+   fixed level takes C (V_level - V_plate(t)) onto each node; the node being switched mid-swing gets
+   little, but the two nodes at their rails are pulled toward mid-swing, and the one about to fall
+   falls early. The kick belongs to an abrupt switch, not to the plates' level. Dropped.
+3. **A slow band edge (the switch's charge moved over a period or more).** The band bits' code buffer
+   output stages at 1/12 of their size (fo = 1 to 32 fins; 10 to 90 % edges about 130 ps against 14 ps;
+   the rising bit crosses 50 % about 20 ps after the falling ones): across 31 -> 32 the kick falls to
+   -0.65 / -6.0 ps, under one TDC step; across 47 -> 48 (6.8 GHz, period 147 ps) it stays at -13 ps, and
+   edges twice as slow again (1/24) do not move it (-15.5 / -12.8 ps): what is left there is not the
+   edge's speed. Not landed: slower band edges bring back the skew of failure 1 in another form (the
+   bits' crossings 20 ps apart), and the carry bench, the skew runs at ss and ff and the loop decks
+   were not run with them. Next: the slow edge at ss and ff, and the 47 -> 48 remainder (the I step's
+   own share, about 2 ps at 31 -> 32, and the retimed band bits on a DCO edge, still untried).
 
 ## TDC (block tdc)
 
