@@ -49,48 +49,53 @@ module adpll_logic (
   logic [6:0]         pre_i;
   logic [4:0]         pre_p;
   logic signed [15:0] pre_s;
-  logic [15:0]        reg_a, reg_b, reg_kikp;
-  logic [6:0]         reg_kb;
   logic [15:0]        p_t, k_p;
   logic               kb_kept;     // the last calibration kept KB_I (band step outside 8..88): STATUS bit 24
+  logic               preset_n, gain_ovr_n;          // the registers after this edge
+  logic [5:0]         pre_band_n;
+  logic [6:0]         pre_i_n;
+  logic [4:0]         pre_p_n;
+  logic [15:0]        reg_a_n, reg_b_n, reg_kikp_n;
+  logic [6:0]         reg_kb_n;
 
   regs u_regs (
     .clk(refb), .rstn(rstn), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .en(en), .preset(preset), .gain_ovr(gain_ovr), .nsel_n(nsel_n), .nsel_err(nsel_err),
     .pre_band(pre_band), .pre_i(pre_i), .pre_p(pre_p), .pre_s(pre_s),
-    .reg_a(reg_a), .reg_b(reg_b), .reg_kikp(reg_kikp), .reg_kb(reg_kb),
+    .preset_n(preset_n), .gain_ovr_n(gain_ovr_n), .pre_band_n(pre_band_n), .pre_i_n(pre_i_n),
+    .pre_p_n(pre_p_n), .reg_a_n(reg_a_n), .reg_b_n(reg_b_n), .reg_kikp_n(reg_kikp_n), .reg_kb_n(reg_kb_n),
     .st_lock(lock), .st_cal_fail(cal_fail), .st_state(state), .st_band(band), .st_i(icode), .st_p(pcode),
     .st_kb_kept(kb_kept),
     .st_pt(p_t), .st_kp(k_p));
 
   // ---- initial codes: preset or mid-scale ----
+  function automatic logic [17:0] init_codes(input logic pr, input logic [5:0] b, input logic [6:0] i,
+                                             input logic [4:0] p);
+    return pr ? {b, i, (p > 5'd30) ? 5'd30 : p} : {6'd32, 7'd64, 5'd15};
+  endfunction
   logic [5:0]         init_band;
   logic [6:0]         init_i;
   logic [4:0]         init_p;
   logic signed [23:0] init_s;
   always_comb begin
-    if (preset) begin
-      init_band = pre_band;
-      init_i    = pre_i;
-      init_p    = (pre_p > 5'd30) ? 5'd30 : pre_p;
-      init_s    = {pre_s, 8'd0};             // 8 to 16 fraction bits
-    end else begin
-      init_band = 6'd32;
-      init_i    = 7'd64;
-      init_p    = 5'd15;
-      init_s    = '0;
-    end
+    {init_band, init_i, init_p} = init_codes(preset, pre_band, pre_i, pre_p);
+    init_s = preset ? {pre_s, 8'd0} : '0;   // 8 to 16 fraction bits
   end
 
   // ---- phase error ----
-  logic signed [6:0] e_line, e;
-  logic              sat_line, sat;
+  logic signed [6:0] e;
+  logic [4:0]        ch;           // the word's count c (0..32) one-hot in two parts, c div 8 ...
+  logic [7:0]        cl;           // ... and c mod 8
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [4:0]        chf;          // the reading's code, the same way (bits 0: no binary digit of e)
+  logic [7:0]        clf;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic              sat, q0, all1, ge2;
   logic [1:0]        dir;
   logic              ext_run;
 
   logic f_valid, f_sat, f_late;
-  // REF's falling edge in the line takes the direction of the last saturated readings (rtl/tdc_decode.sv)
-  tdc_decode u_dec (.q(q_tdc), .amb_late(f_late), .e(e_line), .sat_line(sat_line));
+  tdc_decode u_dec (.q(q_tdc), .ch(ch), .cl(cl), .q0(q0), .all1(all1), .ge2(ge2));
   logic              fresh;
   edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir), .fresh(fresh));
 
@@ -100,14 +105,24 @@ module adpll_logic (
   // REF's falling edge in the line does (rtl/tdc_decode.sv). With this and the decoder's rule the
   // saturated detector turns at one point only, REFB's edge, the same for the counts and the word; a
   // single wrong flag there made the gear turn and hold DIVR at that edge (second review, case 3).
+  // In terms of the code: dir = 01 (REF's count leads: DIVR late) 32, dir = 11 (DIVR's count leads: DIVR
+  // early) 0; else, with no fresh word, 32 or 0 by f_late; else the word by the decoder's rules
+  // (rtl/tdc_decode.sv), REF's falling edge taking f_late's direction, the amb_late of those rules. Every
+  // forced reading is an end, 0 or 32 (e = -16 or +16), and forced or all ones is saturated. Timing: the
+  // flags that force come from shallow logic, so the count, the last to settle, passes one gate.
+  logic frc, frc_hi;
   always_comb begin
-    case (dir)
-      2'b01:   begin e = 7'sd16;  sat = 1'b1;     end   // REF's count leads: DIVR late
-      2'b11:   begin e = -7'sd16; sat = 1'b1;     end   // DIVR's count leads: DIVR early
-      default:
-        if (!fresh) begin e = f_late ? 7'sd16 : -7'sd16; sat = 1'b1; end
-        else        begin e = e_line;                    sat = sat_line; end
-    endcase
+    logic cnt_eq;
+    cnt_eq = (dir != 2'b01) && (dir != 2'b11);
+    frc    = !cnt_eq || !fresh || !q0;
+    frc_hi = (dir == 2'b01) || (cnt_eq && f_late && (!fresh || (!q0 && ge2)));
+    chf    = frc ? {frc_hi, 3'd0, !frc_hi} : ch;
+    clf    = frc ? 8'd1 : cl;
+    // e = 8 (c div 8) + (c mod 8) - 16
+    e      = $signed({1'b0, chf[4], chf[3] | chf[2], chf[3] | chf[1],
+                      clf[7] | clf[6] | clf[5] | clf[4], clf[7] | clf[6] | clf[3] | clf[2],
+                      clf[7] | clf[5] | clf[3] | clf[1]}) - 7'sd16;
+    sat    = frc || all1;
   end
 
   acq_sync u_sync (.clk(refb), .rstn(rstn), .run(ext_run), .sat(sat), .late(!e[6]),
@@ -122,78 +137,104 @@ module adpll_logic (
                       .cnt(div_cnt), .band_ld(srch_band), .done(srch_done));
 
   // ---- calibration ----
-  logic        cal_use;
   logic [15:0] a_use, b_use, kikp_use, b_acq, b_dlf;
   logic [6:0]  kb_use, kb_base;
   logic [5:0]  cal_band;
-  logic [6:0]  cal_i, kb_cal;
+  logic [6:0]  cal_i;
   logic [4:0]  cal_p;
-  logic        cal_start, cal_done, cal_ok, use_cal;
-  logic [15:0] a_cal, b_cal, kikp_cal;
+  logic        cal_start, cal_done, cal_ok;
   logic [5:0]  band_q;
   logic [6:0]  i_q;
   logic [4:0]  p_q;
   cal u_cal (.clk(refb), .rstn(rstn), .start(cal_start), .active(state == 3'd3),
              .band0(band_q), .i0(i_q), .p0(p_q), .kb0(kb_base), .q_tdc(q_tdc),
              .band_ld(cal_band), .i_ld(cal_i), .p_ld(cal_p), .cal_o(cal), .done(cal_done), .ok(cal_ok),
-             .a_cal(a_cal), .b_cal(b_cal), .kikp_cal(kikp_cal), .kb_cal(kb_cal), .p_t(p_t), .k_p(k_p),
+             .a_cal_n(a_cal_n), .b_cal_n(b_cal_n), .kikp_cal_n(kikp_cal_n), .kb_cal_n(kb_cal_n), .p_t(p_t), .k_p(k_p),
              .kb_kept(kb_kept));
 
   // ---- gains in use ----
+  // The calibrated gains where use_cal and not GAIN_OVR, else the GAIN registers. Timing: they head the
+  // filter's and the hand-over's register-only chains, so they are registers themselves, loaded with the
+  // same choice made of the sources' values after this edge (an exact copy of the choice: every source
+  // is a register, and the reset values agree). kb_use: rtl/seq.sv (each direction's step).
+  logic use_cal_n;
+  logic [15:0] a_cal_n, b_cal_n, kikp_cal_n;
+  logic [6:0]  kb_cal_n;
+  always_ff @(posedge refb or negedge rstn)
+    if (!rstn) begin
+      a_use    <= 16'd5530;
+      b_use    <= 16'd1108;
+      kikp_use <= 16'd28836;
+      kb_base  <= 7'd27;
+    end else begin
+      a_use    <= (use_cal_n && !gain_ovr_n) ? a_cal_n    : reg_a_n;
+      b_use    <= (use_cal_n && !gain_ovr_n) ? b_cal_n    : reg_b_n;
+      kikp_use <= (use_cal_n && !gain_ovr_n) ? kikp_cal_n : reg_kikp_n;
+      kb_base  <= (use_cal_n && !gain_ovr_n) ? kb_cal_n   : reg_kb_n;
+    end
   always_comb begin
-    cal_use  = use_cal && !gain_ovr;
-    a_use    = cal_use ? a_cal    : reg_a;
-    b_use    = cal_use ? b_cal    : reg_b;
     // acquisition's linear loop: the integral gain eight times (rtl/seq.sv, ACQ)
     b_acq    = (b_use[15:13] != 3'd0) ? 16'hFFFF : {b_use[12:0], 3'd0};
     b_dlf    = (state == 3'd2) ? b_acq : b_use;
-    kikp_use = cal_use ? kikp_cal : reg_kikp;
-    kb_base  = cal_use ? kb_cal   : reg_kb;   // kb_use: rtl/seq.sv (each direction's, after a hand-over's correction)
   end
 
   // ---- filter and dual path ----
   logic signed [11:0] yi;
   logic signed [23:0] s_q, s_ld;
   logic signed [1:0]  q, gb;
-  logic [4:0]         p_ld;
+  logic [4:0]         p_ld, p_f;
   logic [6:0]         i_ld, i_nxt;
-  logic signed [7:0]  i_adj;
+  logic [2:0]         hup, hdn;
+  logic               hoa;
+  logic signed [7:0]  ho_adj;
   logic [1:0]         dp_mode;
   logic               s_load, s_hold;
 
   dlf u_dlf (
-    .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .e(e), .gb(gb),
-    .a(a_use), .b(b_dlf), .kikp(kikp_use), .yi(yi), .s_q(s_q));
+    .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .gb(gb),
+    .a(a_use), .b(b_dlf), .kikp(kikp_use), .q(q), .p_f(p_f), .yi(yi), .s_q(s_q));
   dualpath u_dp (
-    .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .i_adj(i_adj), .yi(yi),
-    .p_q(p_q), .i_q(i_q), .q(q), .gb(gb), .i_nxt(i_nxt));
+    .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .q(q), .p_f(p_f),
+    .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_adj(ho_adj),
+    .p_q(p_q), .i_q(i_q), .gb(gb), .i_nxt(i_nxt), .p_d(p_d), .i_d(i_d));
 
   // ---- sequencer ----
   seq u_seq (
     .clk(refb), .rstn(rstn), .en(en), .preset(preset), .gain_ovr(gain_ovr),
     .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_base(kb_base), .a_g(a_use), .kikp_g(kikp_use),
     .kb_use(kb_use),
-    .e(e), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
-    .i_q(i_q), .p_q(p_q), .q(q), .i_nxt(i_nxt),
+    .e(e), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
+    .i_q(i_q), .p_q(p_q), .q(q), .i_nxt(i_nxt), .gb(gb),
     .srch_band(srch_band), .srch_done(srch_done), .srch_start(srch_start),
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
     .cal_start(cal_start),
-    .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .i_adj(i_adj),
+    .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld),
+    .hup(hup), .hdn(hdn), .hoa(hoa), .ho_adj(ho_adj),
     .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock), .cal_fail(cal_fail),
-    .use_cal(use_cal), .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
+    .use_cal_n(use_cal_n), .state_n(state_n), .band_n(band_n),
+    .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
 
-  // ---- outputs: while IDLE the codes show the initial codes, combinationally from the registers ----
-  logic idle;
-  assign idle = (state == 3'd0);
-  always_comb begin
-    band  = idle ? init_band : band_q;
-    icode = idle ? init_i    : i_q;
-    pcode = idle ? init_p    : p_q;
-    nsel  = 4'(nsel_n - 5'd16);
-  end
+  // ---- outputs: while IDLE the codes show the initial codes, else the code registers ----
+  // Timing: each code has 400 ps from REFB's edge to the code buffers, so the codes come from registers
+  // of their own, loaded with the same choice made of the values after this edge (state, the code
+  // registers, PRESET and its codes): a copy of the choice, exact at every edge and in reset.
+  logic [2:0] state_n;
+  logic [5:0] band_n;
+  logic [4:0] p_d;
+  logic [6:0] i_d;
+  always_ff @(posedge refb or negedge rstn)
+    if (!rstn) begin
+      band  <= 6'd32;
+      icode <= 7'd64;
+      pcode <= 5'd15;
+    end else if (state_n == 3'd0)
+      {band, icode, pcode} <= init_codes(preset_n, pre_band_n, pre_i_n, pre_p_n);
+    else
+      {band, icode, pcode} <= {band_n, i_d, p_d};
+  assign nsel = 4'(nsel_n - 5'd16);
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused_ok;
-  assign unused_ok = nsel_err ^ (^s_q) ^ (^kb_use);   // s_q, kb_use (the hand-over step in use): read by the benches
+  assign unused_ok = nsel_err ^ (^s_q) ^ (^yi);   // s_q, yi (the filter's rounded output): read by the benches
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

@@ -75,10 +75,10 @@ module cal (
   output logic        cal_o,      // CAL to the TDC
   output logic        done,       // this edge ends calibration: the codes above are band0, i0, p0
   output logic        ok,         // with done: the results below are good (taken at that edge)
-  output logic [15:0] a_cal,      // 12 fraction bits
-  output logic [15:0] b_cal,      // 16 fraction bits
-  output logic [15:0] kikp_cal,   // 12 fraction bits
-  output logic [6:0]  kb_cal,
+  output logic [15:0] a_cal_n,    // the calibrated gains after this edge (rtl/adpll_logic.sv registers
+  output logic [15:0] b_cal_n,    // the gains in use from them): a with 12 fraction bits, b with 16,
+  output logic [15:0] kikp_cal_n, // K_I/K_P with 12, KB_I in I codes
+  output logic [6:0]  kb_cal_n,
   output logic [15:0] p_t,        // 8 fraction bits
   output logic [15:0] k_p,        // 20 fraction bits
   output logic        kb_kept     // the last calibration measured a band step outside 8..88 I codes and kept
@@ -288,6 +288,25 @@ module cal (
     end
   end
   assign ok      = !fail;
+
+  // ---- the calibrated gains: loaded at the calculation's last step unless it failed ----
+  logic [15:0] a_cal, b_cal, kikp_cal;
+  logic [6:0]  kb_cal;
+  // (start comes in acquisition only, never while active: rtl/seq.sv)
+  logic gains_ld;
+  always_comb begin
+    gains_ld   = active && ph == PH_CALC && cstep == 4'd15 && !fail;
+    a_cal_n    = gains_ld ? a_q : a_cal;
+    b_cal_n    = gains_ld ? 16'((32'(a_q) * 32'd13107 + 32'd32768) >> 16) : b_cal;   // a / 5: b = a G / 8
+    kikp_cal_n = gains_ld ? k_q : kikp_cal;
+    kb_cal_n   = gains_ld ? kb_q : kb_cal;
+  end
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn) begin
+      a_cal <= 16'd5530; b_cal <= 16'd1108; kikp_cal <= 16'd28836; kb_cal <= 7'd27;
+    end else begin
+      a_cal <= a_cal_n; b_cal <= b_cal_n; kikp_cal <= kikp_cal_n; kb_cal <= kb_cal_n;
+    end
   assign band_ld = band_n;
   assign i_ld    = i_n;
   assign p_ld    = p_n;
@@ -304,7 +323,6 @@ module cal (
       for (int x = 0; x < 4; x++) begin cw[x] <= '0; cr[x] <= '0; cp[x] <= '0; c_x[x] <= '0; end
       cstep <= '0; d_start <= 1'b0; d_num <= '0; d_den <= '0;
       h_fx <= '0; pt_fx <= '0; a_q <= '0; k_q <= '0; kp_q <= '0; kb_q <= '0; kb_neg <= 1'b0;
-      a_cal <= 16'd5530; b_cal <= 16'd1108; kikp_cal <= 16'd28836; kb_cal <= 7'd27;
       p_t <= '0; k_p <= '0; kb_bad <= 1'b0; kb_kept <= 1'b0;
     end else begin
       band_c  <= band_n;
@@ -503,13 +521,7 @@ module cal (
               end
               4'd12: cstep <= 4'd15;
               4'd15: begin
-                kb_kept <= kb_bad && !fail;
-                if (!fail) begin
-                  a_cal    <= a_q;
-                  b_cal    <= 16'((32'(a_q) * 32'd13107 + 32'd32768) >> 16);   // a / 5: b = a G / 8
-                  kikp_cal <= k_q;
-                  kb_cal   <= kb_q;
-                end
+                kb_kept <= kb_bad && !fail;         // the gains load below (gains_ld)
                 ph    <= PH_OFF;
                 cal_o <= 1'b0;
               end

@@ -12,55 +12,200 @@
 // that is a = 5530/4096, b = 1108/65536 and KI_KP = 28836/4096. Calibration replaces them at run time.
 // Fixed point: s and y carry 16 fraction bits (b's format); a and KI_KP are shifted up by 4 bits. e is an
 // integer, so b*e and a*e are exact. s is 24 bits, held within +-32 P codes so that a long saturation with
-// the integral code at an end can't wind it up; y is 28 bits, so |y| < 2048 codes never wraps.
+// the integral code at an end can't wind it up; y stays below 2^26 in magnitude, so nothing here wraps.
 // Control: load = 1 loads s_init (preset, reset of the loop); else hold = 1 keeps s (acquisition gear,
 // calibration, band search); else s takes the update above.
+//
+// Timing (the logic's timing, docs/design-notes.md): the error arrives as its code c = e + 16 (0..32, one-hot
+// in two parts: rtl/lin_sel.sv) half a period before the edge, so the filter is written for that half
+// period, with the same results:
+//  - What only feeds the next cycle is taken off the path: the registers hold s1 and the give-back term
+//    kgb = gb*KI_KP (gb's select of +-KI_KP or 0), and s = sat(s1 - kgb) is formed after the edge, where
+//    it has until the next word arrives. A load keeps s_init itself (raw = 1: s_init may lie beyond
+//    +-32 codes and is not saturated, as before); hold keeps all three, so s keeps its value.
+//  - y = a*e + sat(s + b*e) is taken in its three cases side by side and chosen late: unsaturated
+//    y = s + (a+b)*e, saturated y = a*e +- 32 codes. Each is a linear form of c whose constant (16 times
+//    the gain moved in from e = c - 16, and the rounding's 1/2 and the limiter's 15 codes) comes from
+//    the registers (rtl/lin_tab.sv), and c selects a pair whose sum it is (rtl/lin_sel.sv).
+//  - yi + 15 = floor(y + 1/2 + 15) is the sum's bits 27:16, so the quantizer's tests are yi + 15 >= 30
+//    and <= 0, and the limited code yi + 15 is its bits 4:0 where neither holds. The two saturated cases
+//    differ by 2^22 in y (64 codes): one sum serves both.
 module dlf (
   input  logic               clk,      // REFB
   input  logic               rstn,     // asynchronous reset: s = 0
   input  logic               load,     // 1: s <= s_init
   input  logic               hold,     // 1: s keeps its value
   input  logic signed [23:0] s_init,   // preset integrator, 16 fraction bits
-  input  logic signed [6:0]  e,        // phase error, TDC codes
+  input  logic [4:0]         ch,       // phase error as the code c = e + 16: the word's, one-hot c div 8
+  input  logic [7:0]         cl,       // one-hot c mod 8
+  input  logic               frc,      // the reading is forced to an end, c = 32 (frc_hi) or 0
+  input  logic               frc_hi,
   input  logic signed [1:0]  gb,       // give-back: the integral code's step this cycle
   input  logic [15:0]        a,        // P codes per TDC code, 12 fraction bits
   input  logic [15:0]        b,        // P codes per TDC code a cycle, 16 fraction bits
   input  logic [15:0]        kikp,     // one integral code in P codes, 12 fraction bits
-  output logic signed [11:0] yi,       // rounded filter output, P codes
-  output logic signed [23:0] s_q       // integrator state (for observation)
+  output logic signed [1:0]  q,        // quantizer: +1 where yi >= 15, -1 where yi <= -15, else 0
+  output logic [4:0]         p_f,      // limited code clamp(yi, -15, 15) + 15
+  output logic signed [11:0] yi,       // rounded filter output, P codes (observation)
+  output logic signed [23:0] s_q       // integrator state
 );
-  localparam int FRAC = 16;
   localparam logic signed [27:0] SMAX_C = 28'sd2097152;    // +32 P codes
   localparam logic signed [27:0] SMIN_C = -28'sd2097152;   // -32 P codes
+  localparam logic signed [27:0] HALF15 = 28'sd1015808;    // 1/2 + 15 codes
 
-  logic signed [27:0] e_w, a_w, b_w, k_w, s_w, s1_raw, s1, y, s2_raw, y_half;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [27:0] s2;                 // within +-32 codes: the top bits are sign copies
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  function automatic logic signed [27:0] sat_s(input logic signed [27:0] v);
-    if (v > SMAX_C)      return SMAX_C;
-    else if (v < SMIN_C) return SMIN_C;
-    else                 return v;
-  endfunction
-
+  // ---- the integrator: s = sat(s1 - kgb), from last edge's registers ----
+  // The registers hold the pair whose sum was s + b e (gr, gm), its saturation flags, and kgb; s1 is
+  // the saturated sum. A load puts s_init in gr with the rest 0 and raw = 1: s = s_init, unsaturated.
+  // s is kept as operands (sa + sb - sk), saturated by choosing them: the forms' tables take it as a
+  // carry-save pair, so that each table value is one adder after the registers, not three.
+  logic signed [27:0] gr;
+  logic [18:0]        gm;          // b (c mod 8) < 2^19
+  logic               ghr, glr;    // s + b e was above +32, below -32 codes
+  logic signed [20:0] kgbr;
+  logic               rawr;
+  logic [27:0]        sa, sb, sk;  // s = sa + sb - sk
   always_comb begin
-    e_w    = 28'(e);                       // sign-extended
-    a_w    = $signed({8'd0, a, 4'd0});     // 12 to 16 fraction bits
-    b_w    = $signed({12'd0, b});
-    k_w    = $signed({8'd0, kikp, 4'd0});
-    s_w    = 28'(s_q);
-    s1_raw = s_w + b_w * e_w;
-    s1     = sat_s(s1_raw);
-    y      = a_w * e_w + s1;
-    y_half = y + 28'sd32768;               // + 1/2 code
-    yi     = 12'(y_half >>> FRAC);         // floor: |y| < 2048 codes fits 12 bits
-    s2_raw = s1 - k_w * 28'(gb);
-    s2     = sat_s(s2_raw);
+    logic [27:0] a0, b0, k0;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [27:0] t_hi, t_lo;                               // signs read
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        c_hi, c_lo;
+    a0   = ghr ? SMAX_C : glr ? SMIN_C : gr;               // s1 - kgb = a0 + b0 - k0
+    b0   = (ghr || glr) ? 28'd0 : {9'd0, gm};
+    k0   = 28'(kgbr);
+    t_hi = SMAX_C - a0 - b0 + k0;                          // < 0: above +32 codes
+    t_lo = a0 + b0 - k0 - SMIN_C;                          // < 0: below -32 codes
+    c_hi = !rawr && t_hi[27];
+    c_lo = !rawr && t_lo[27];
+    sa   = c_hi ? SMAX_C : c_lo ? SMIN_C : a0;
+    sb   = (c_hi || c_lo) ? 28'd0 : b0;
+    sk   = (c_hi || c_lo) ? 28'd0 : k0;
+    s_q  = 24'(sa + sb - sk);
   end
 
+  // ---- the three forms of c: s + b e, and y + 1/2 + 15 codes unsaturated and at +32 codes ----
+  logic [19:0]        aw;          // a, 16 fraction bits
+  logic [20:0]        abw;         // a + b
+  logic [27:0]        c_g, c_u, c_a, gk0, gk1, uk0, uk1;
+  function automatic logic [55:0] csa(input logic [27:0] x, input logic [27:0] y, input logic [27:0] z);
+    return {((x & y) | (x & z) | (y & z)) << 1, x ^ y ^ z};   // {carry, sum}: carry + sum = x + y + z
+  endfunction
+  always_comb begin
+    logic [55:0] t;
+    aw  = {a, 4'd0};
+    abw = {1'b0, aw} + {5'd0, b};
+    c_g = 28'd1 - {8'd0, b, 4'd0};                           // - 16 b (+1: sk's complement)
+    c_u = HALF15 + 28'd1 - {3'd0, abw, 4'd0};                // - 16 (a + b) + 1/2 + 15
+    c_a = SMAX_C + HALF15 - {4'd0, aw, 4'd0};                // 32 - 16 a + 1/2 + 15
+    // s + c_x = sa + sb + ~sk + (c_x + 1), as a carry-save pair
+    t   = csa(sa, sb, ~sk);
+    {gk1, gk0} = csa(t[27:0], t[55:28], c_g);
+    {uk1, uk0} = csa(t[27:0], t[55:28], c_u);
+  end
+  logic [4:0][27:0] gr_t, ur_t, ar_t;
+  logic [7:0][27:0] gm_t, um_t, am_t;
+  lin_tab #(.KW(28), .XW(21)) u_gt (.k0(gk0), .k1(gk1), .x({5'd0, b}),  .r(gr_t), .m(gm_t));
+  lin_tab #(.KW(28), .XW(21)) u_ut (.k0(uk0), .k1(uk1), .x(abw),        .r(ur_t), .m(um_t));
+  lin_tab #(.KW(28), .XW(21)) u_at (.k0('0),  .k1(c_a), .x({1'b0, aw}), .r(ar_t), .m(am_t));
+  logic [27:0] gs, gl, us, ul, as_, al;
+  lin_sel #(.KW(28)) u_gs (.r(gr_t), .m(gm_t), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(gs), .ms(gl));
+  lin_sel #(.KW(28)) u_us (.r(ur_t), .m(um_t), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(us), .ms(ul));
+  lin_sel #(.KW(28)) u_as (.r(ar_t), .m(am_t), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(as_), .ms(al));
+
+  // sign of x + y + z + 1 (z = ~K gives x + y - K): one carry-save row and a carry-out
+  /* verilator lint_off UNUSEDSIGNAL */   // each test reads its slice of the pair and its sum's top bit
+  function automatic logic sgn3(input logic [27:0] x, input logic [27:0] y, input logic [27:0] z);
+    logic [27:0] s, c, u;
+    s = x ^ y ^ z;
+    c = ((x & y) | (x & z) | (y & z)) << 1;
+    u = s + c + 28'd1;
+    return u[27];
+  endfunction
+  // yp = floor(f / 2^16) (yi + 15), f = rs + ms: the low half's carry chooses between the high halves'
+  // tests yp >= K with and without it (|yp| < 1100: twelve bits hold yp - K)
+  function automatic logic ge_hi(input logic [27:0] r, input logic [27:0] m, input logic c16,
+                                 input logic signed [11:0] kk);
+    logic [11:0] s, c, z, u0, u1;
+    z  = ~12'(kk);
+    s  = r[27:16] ^ m[27:16] ^ z;
+    c  = ((r[27:16] & m[27:16]) | (r[27:16] & z) | (m[27:16] & z)) << 1;
+    u0 = s + c + 12'd1;                     // high halves - K
+    u1 = s + c + 12'd2;                     // with the low half's carry
+    return c16 ? !u1[11] : !u0[11];
+  endfunction
+  function automatic logic cy16(input logic [27:0] r, input logic [27:0] m);
+    logic [16:0] t;
+    t = {1'b0, r[15:0]} + {1'b0, m[15:0]};
+    return t[16];
+  endfunction
+  function automatic logic [4:0] p5(input logic [27:0] r, input logic [27:0] m, input logic c16);
+    return c16 ? r[20:16] + m[20:16] + 5'd1 : r[20:16] + m[20:16];
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // ---- the quantizer, the limiter, the saturation ----
+  // y = a e + sat(s + b e) = clamp(yu, yl, yh) (yu = s + (a + b) e, yh, yl = a e +- 32 codes, yl < yh), and
+  // for a test that holds from some y upward, clamp(x, lo, hi) passes it iff (x and hi pass) or lo does.
+  // q = +1: yi >= 15, yp >= 30; q = -1: yi <= -15, fails yp >= 1. yp of yl is yp of yh - 64.
+  logic               cu, ca, sat_hi, sat_lo;
+  logic               u30, u1, h30, h1, l30, l1;
+  logic [4:0]         pu, ph;
+  always_comb begin
+    cu  = cy16(us, ul);
+    ca  = cy16(as_, al);
+    u30 = ge_hi(us, ul, cu, 12'sd30);
+    u1  = ge_hi(us, ul, cu, 12'sd1);
+    h30 = ge_hi(as_, al, ca, 12'sd30);
+    h1  = ge_hi(as_, al, ca, 12'sd1);
+    l30 = ge_hi(as_, al, ca, 12'sd94);
+    l1  = ge_hi(as_, al, ca, 12'sd65);
+    if ((u30 && h30) || l30)      q = 2'sd1;
+    else if (!((u1 && h1) || l1)) q = -2'sd1;
+    else                          q = 2'sd0;
+    // s + b e above +32 codes (>= 32 codes + 2^-16), below -32 codes
+    sat_hi = !sgn3(gs, gl, ~(SMAX_C + 28'sd1));
+    sat_lo = sgn3(gs, gl, ~SMIN_C);
+    pu     = p5(us, ul, cu);
+    ph     = p5(as_, al, ca);
+    if (q == 2'sd1)                p_f = 5'd30;
+    else if (q == -2'sd1)          p_f = 5'd0;
+    else if (sat_hi || sat_lo)     p_f = ph;                  // yl's low bits are yh's
+    else                           p_f = pu;
+  end
+
+  // ---- observation: the rounded output (read by the benches, not by the logic) ----
+  always_comb begin
+    logic signed [27:0] fu, fa;
+    fu = $signed(us + ul);
+    fa = $signed(as_ + al);
+    yi = (sat_hi ? 12'(fa >>> 16) : sat_lo ? 12'(fa >>> 16) - 12'sd64 : 12'(fu >>> 16)) - 12'sd15;
+  end
+
+  logic signed [20:0] kgb;
+  always_comb
+    kgb = (gb == 2'sd1) ? $signed({1'b0, kikp, 4'd0}) : (gb == -2'sd1) ? -$signed({1'b0, kikp, 4'd0}) : 21'sd0;
+
   always_ff @(posedge clk or negedge rstn)
-    if (!rstn)     s_q <= '0;
-    else if (load) s_q <= s_init;
-    else if (!hold) s_q <= 24'(s2);
+    if (!rstn) begin
+      gr   <= '0;
+      gm   <= '0;
+      ghr  <= 1'b0;
+      glr  <= 1'b0;
+      kgbr <= '0;
+      rawr <= 1'b1;
+    end else if (load) begin
+      gr   <= 28'(s_init);
+      gm   <= '0;
+      ghr  <= 1'b0;
+      glr  <= 1'b0;
+      kgbr <= '0;
+      rawr <= 1'b1;
+    end else if (!hold) begin
+      gr   <= gs;
+      gm   <= gl[18:0];
+      ghr  <= sat_hi;
+      glr  <= sat_lo;
+      kgbr <= kgb;
+      rawr <= 1'b0;
+    end
 endmodule

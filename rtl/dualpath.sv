@@ -7,65 +7,92 @@
 // Registered on REFB's rising edge. The sequencer chooses what the codes do (mode):
 //   HOLD    both codes keep their values
 //   LOAD    P <= p_ld, I <= i_ld (preset, band search, acquisition gear, calibration)
-//   FILTER  the update above; I also moves by i_adj (the band hand-over's step, 0 otherwise), in the
-//           same edge and without give-back: the integrator keeps the frequency.
+//   FILTER  the update above; I also moves by the band hand-over's step (rtl/seq.sv), in the same edge and
+//           without give-back: the integrator keeps the frequency.
 // i_nxt is I + gb, the integral code this update leaves before any hand-over, for the sequencer's
 // hand-over test.
+//
+// Timing (the logic's timing, docs/design-notes.md): q and the limited code p_f come from the filter
+// (rtl/dlf.sv), late in the cycle. Everything that depends on I alone is formed for each of the three
+// steps gb may take (I - 1, I, I + 1, and for each the hand-over's landing code, whose test the sequencer
+// makes for each step: hup, hdn) and gb chooses among them at the end. The hand-over's corrections
+// (hoa: their cycles, known from registers) add ho_adj, the sequencer's late result, to I + gb. Each
+// candidate is the value the single expression clamp(I + gb + step, 0, 127) takes in its case.
 module dualpath (
   input  logic               clk,      // REFB
   input  logic               rstn,     // asynchronous reset: mid-scale
   input  logic [1:0]         mode,     // 0 HOLD, 1 LOAD, 2 FILTER
   input  logic [4:0]         p_ld,     // P to load (0..30)
   input  logic [6:0]         i_ld,     // I to load
-  input  logic signed [7:0]  i_adj,    // hand-over step of I in FILTER mode
-  input  logic signed [11:0] yi,       // rounded filter output, P codes
+  input  logic signed [1:0]  q,        // quantizer output this cycle (rtl/dlf.sv)
+  input  logic [4:0]         p_f,      // limited code clamp(yi, -15, 15) + 15 (rtl/dlf.sv)
+  input  logic [2:0]         hup,      // a hand-over up at gb = -1, 0, +1 (bit gb + 1): I - kb
+  input  logic [2:0]         hdn,      // a hand-over down at gb = -1, 0, +1 (where no hand-over up): I + kb
+  input  logic [6:0]         kb,       // the hand-over's step, I codes
+  input  logic               hoa,      // this update takes the hand-over's correction: I + gb + ho_adj
+  input  logic signed [7:0]  ho_adj,   // the correction (-15..15)
   output logic [4:0]         p_q,      // proportional code
   output logic [6:0]         i_q,      // integral code
-  output logic signed [1:0]  q,        // quantizer output this cycle
   output logic signed [1:0]  gb,       // integral step taken this cycle
-  output logic [6:0]         i_nxt     // I + gb
+  output logic [6:0]         i_nxt,    // I + gb
+  output logic [4:0]         p_d,      // the codes after this edge
+  output logic [6:0]         i_d
 );
   localparam logic [1:0] M_LOAD = 2'd1, M_FILTER = 2'd2;   // 0 (and 3): HOLD
 
-  logic signed [11:0] y_lim;
-  logic [7:0]         i_sum;           // I + q with room for -1 and 128
-  logic signed [8:0]  i_ho;            // I + gb + i_adj
+  function automatic logic [6:0] clamp_i(input logic signed [8:0] v);
+    if (v < 9'sd0)        return 7'd0;
+    else if (v > 9'sd127) return 7'd127;
+    else                  return 7'(v);
+  endfunction
 
+  // the three steps' codes and their hand-over landings, from the registers
+  logic [6:0] i_g [3];       // I + g, g = -1, 0, +1
+  logic [6:0] i_h [3];       // after the hand-over's step, where one comes
+  always_comb
+    for (int g = 0; g < 3; g++) begin
+      logic signed [8:0] base;
+      base   = $signed({2'b00, i_q}) + 9'(g - 1);
+      i_g[g] = 7'(base);
+      if (hup[g])      i_h[g] = clamp_i(base - $signed({2'b00, kb}));
+      else if (hdn[g]) i_h[g] = clamp_i(base + $signed({2'b00, kb}));
+      else             i_h[g] = 7'(base);
+    end
+
+  logic [6:0] i_f;           // I after a FILTER update
   always_comb begin
-    if (yi >= 12'sd15)       q = 2'sd1;
-    else if (yi <= -12'sd15) q = -2'sd1;
-    else                     q = 2'sd0;
-
-    if (yi > 12'sd15)        y_lim = 12'sd15;
-    else if (yi < -12'sd15)  y_lim = -12'sd15;
-    else                     y_lim = yi;
-
-    i_sum = {1'b0, i_q} + {{6{q[1]}}, q};
-    if (i_sum[7])             gb = 2'sd0;           // I = 0 and q = -1: clamped
-    else if (i_sum == 8'd128) gb = 2'sd0;           // I = 127 and q = +1: clamped
-    else                      gb = q;
-    i_nxt = i_q + 7'({{5{gb[1]}}, gb});
-
-    i_ho = $signed({2'b00, i_nxt}) + 9'(i_adj);
-    if (i_ho < 9'sd0)        i_ho = 9'sd0;
-    else if (i_ho > 9'sd127) i_ho = 9'sd127;
+    // the step taken: q, or 0 where I is at the end q points to
+    if (q == 2'sd1 && i_q != 7'd127)      gb = 2'sd1;
+    else if (q == -2'sd1 && i_q != 7'd0)  gb = -2'sd1;
+    else                                  gb = 2'sd0;
+    case (gb)
+      2'sd1:   i_nxt = i_g[2];
+      -2'sd1:  i_nxt = i_g[0];
+      default: i_nxt = i_g[1];
+    endcase
+    if (hoa)
+      i_f = clamp_i($signed({2'b00, i_nxt}) + 9'(ho_adj));
+    else
+      case (gb)
+        2'sd1:   i_f = i_h[2];
+        -2'sd1:  i_f = i_h[0];
+        default: i_f = i_h[1];
+      endcase
   end
+
+  always_comb
+    case (mode)
+      M_LOAD:   begin p_d = p_ld; i_d = i_ld; end
+      M_FILTER: begin p_d = p_f;  i_d = i_f;  end
+      default:  begin p_d = p_q;  i_d = i_q;  end
+    endcase
 
   always_ff @(posedge clk or negedge rstn)
     if (!rstn) begin
       p_q <= 5'd15;
       i_q <= 7'd64;
     end else begin
-      case (mode)
-        M_LOAD: begin
-          p_q <= p_ld;
-          i_q <= i_ld;
-        end
-        M_FILTER: begin
-          p_q <= 5'(y_lim + 12'sd15);
-          i_q <= 7'(i_ho);
-        end
-        default: ;
-      endcase
+      p_q <= p_d;
+      i_q <= i_d;
     end
 endmodule

@@ -54,7 +54,25 @@ module edge_ext (
     if ($signed(d) > 4'sd1)       d_clamped = 4'd1;
     else if ($signed(d) < -4'sd1) d_clamped = 4'hF;
     else                          d_clamped = d;
-    dir = d_clamped[1:0];         // 0001 -> 01, 1111 -> 11, 0000 -> 00
+  end
+
+  // dir = d_clamped[1:0] (0001 -> 01, 1111 -> 11, 0000 -> 00) is {d < 0, d != 0}. Timing: the Gray count
+  // arrives with the word, late; cnt_ref (REFB's falling edge) and offset are known before it, so both
+  // tests are taken for each of the 16 Gray values from them, and the count only picks one (a 16:1 select
+  // instead of a decode, a subtraction and a compare after it).
+  logic [15:0] dnz, dng;      // d != 0, d < 0, for the Gray count g
+  always_comb begin
+    logic [3:0] m;
+    m = cnt_ref - offset;
+    for (int g = 0; g < 16; g++) begin
+      logic [3:0] gb, dg;
+      gb     = 4'(g);
+      gb     = gb ^ (gb >> 1) ^ (gb >> 2) ^ (gb >> 3);    // the binary count of Gray code g
+      dg     = m - gb;
+      dnz[g] = (dg != 4'd0);
+      dng[g] = dg[3];
+    end
+    dir = {dng[cnt_div], dnz[cnt_div]};
   end
 
   always_ff @(posedge refb or negedge run)

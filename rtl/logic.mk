@@ -11,6 +11,9 @@
 #   make logic-synth     yosys read_slang + synth of adpll_logic: fails on a latch, records the cell count
 #   make test-gate       the RTL test on yosys's synthesised netlist
 #   make logic-lint      Verilator's lint, every warning on
+#   make test-equiv      tests/rtl/tb_equiv.sv in Verilator: the logic in lock-step with the logic as it
+#                        landed before the timing restructure (tests/cases/ref_rtl/); last line
+#                        "N compared, M mismatches", non-zero when M > 0
 #
 # The filter's gains are registers (rtl/regs.sv, reset values from the tt operating codes; rtl/dlf.sv
 # gives the arithmetic) set at run time by the register port or the calibration: no build parameter.
@@ -23,7 +26,7 @@ LOGIC_DIR   := build/logic
 # ngspice's scripts (vlnggen and the d_cosim shim sources it compiles in).
 NGSPICE_SCRIPTS ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts /usr/share/ngspice/scripts))
 
-.PHONY: cosim test-rtl test-rtl-icarus cosim-smoke logic-synth logic-lint test-gate reset-test
+.PHONY: cosim test-rtl test-rtl-icarus cosim-smoke logic-synth logic-lint test-gate reset-test test-equiv
 
 # ---- the d_cosim shim, patched ----
 # ngspice 45's verilator_shim.cpp sets and reads port bits by shifting an int: a port wider than 64 bits
@@ -158,3 +161,18 @@ test-gate: $(LOGIC_DIR)/gate/adpll_logic_gl.v $(LOGIC_TB) rtl/adpll_cosim.sv
 	@vvp -n $(LOGIC_DIR)/gate/tb_gl.vvp > $(LOGIC_DIR)/test-gate.log 2>&1; \
 	  rc=$$?; cat $(LOGIC_DIR)/test-gate.log; \
 	  tail -n 1 $(LOGIC_DIR)/test-gate.log | grep -qx '[0-9]* passed, 0 failed' && [ $$rc -eq 0 ]
+
+# ---- lock-step equivalence with the reference logic (the sources before the timing restructure) ----
+REF_RTL := $(wildcard tests/cases/ref_rtl/*.sv)
+$(LOGIC_DIR)/equiv/Vtb_equiv: $(LOGIC_CORE) $(REF_RTL) tests/rtl/tb_equiv.sv tests/rtl/ref_prefix.py rtl/logic.mk
+	@rm -rf $(LOGIC_DIR)/equiv && mkdir -p $(LOGIC_DIR)/equiv
+	$(PYTHON) tests/rtl/ref_prefix.py tests/cases/ref_rtl $(LOGIC_DIR)/equiv/ref > $(LOGIC_DIR)/equiv/ref_files
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD -Wno-MULTITOP \
+	  --top-module tb_equiv -Mdir $(LOGIC_DIR)/equiv -o Vtb_equiv \
+	  $(LOGIC_CORE) $$(cat $(LOGIC_DIR)/equiv/ref_files) tests/rtl/tb_equiv.sv > $(LOGIC_DIR)/equiv/build.log 2>&1 \
+	  || { tail -20 $(LOGIC_DIR)/equiv/build.log; exit 1; }
+
+test-equiv: $(LOGIC_DIR)/equiv/Vtb_equiv
+	@$< +verilator+quiet > $(LOGIC_DIR)/test-equiv.log 2>&1; \
+	  rc=$$?; cat $(LOGIC_DIR)/test-equiv.log; \
+	  tail -n 1 $(LOGIC_DIR)/test-equiv.log | grep -qx '[0-9]* compared, 0 mismatches' && [ $$rc -eq 0 ]

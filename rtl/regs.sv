@@ -32,10 +32,17 @@ module regs (
   output logic [6:0]         pre_i,
   output logic [4:0]         pre_p,
   output logic signed [15:0] pre_s,
-  output logic [15:0]        reg_a,
-  output logic [15:0]        reg_b,
-  output logic [15:0]        reg_kikp,
-  output logic [6:0]         reg_kb,
+  // the registers above as they will be after this edge (rtl/adpll_logic.sv registers values formed
+  // from them: the gains in use, the codes shown)
+  output logic               preset_n,
+  output logic               gain_ovr_n,
+  output logic [5:0]         pre_band_n,
+  output logic [6:0]         pre_i_n,
+  output logic [4:0]         pre_p_n,
+  output logic [15:0]        reg_a_n,
+  output logic [15:0]        reg_b_n,
+  output logic [15:0]        reg_kikp_n,
+  output logic [6:0]         reg_kb_n,
   // status
   input  logic               st_lock,
   input  logic               st_cal_fail,
@@ -47,8 +54,39 @@ module regs (
   input  logic [15:0]        st_pt,
   input  logic [15:0]        st_kp
 );
-  logic [4:0] n_w;
+  logic [15:0] reg_a, reg_b, reg_kikp;   // GAIN_AB, GAIN_K (read through the next values below)
+  logic [6:0]  reg_kb;
+  logic [4:0]  n_w;
   assign n_w = wdata[4:0];
+
+  logic en_n, nsel_err_n;
+  logic [4:0] nsel_n_n;
+  logic signed [15:0] pre_s_n;
+  always_comb begin
+    {gain_ovr_n, preset_n, en_n} = {gain_ovr, preset, en};
+    nsel_n_n   = nsel_n;
+    nsel_err_n = nsel_err;
+    {pre_p_n, pre_i_n, pre_band_n} = {pre_p, pre_i, pre_band};
+    pre_s_n    = pre_s;
+    {reg_b_n, reg_a_n} = {reg_b, reg_a};
+    {reg_kb_n, reg_kikp_n} = {reg_kb, reg_kikp};
+    if (we)
+      case (addr)
+        3'd0: {gain_ovr_n, preset_n, en_n} = wdata[2:0];
+        3'd1: begin
+          if (n_w >= 5'd16 && n_w <= 5'd26) begin
+            nsel_n_n   = n_w;
+            nsel_err_n = 1'b0;
+          end else
+            nsel_err_n = 1'b1;
+        end
+        3'd2: {pre_p_n, pre_i_n, pre_band_n} = wdata[17:0];
+        3'd3: pre_s_n = wdata[15:0];
+        3'd4: {reg_b_n, reg_a_n} = wdata;
+        3'd5: {reg_kb_n, reg_kikp_n} = wdata[22:0];
+        default: ;                        // STATUS and CALRES are read-only
+      endcase
+  end
 
   always_ff @(posedge clk or negedge rstn)
     if (!rstn) begin
@@ -65,22 +103,14 @@ module regs (
       reg_b    <= 16'd1108;
       reg_kikp <= 16'd28836;
       reg_kb   <= 7'd27;
-    end else if (we) begin
-      case (addr)
-        3'd0: {gain_ovr, preset, en} <= wdata[2:0];
-        3'd1: begin
-          if (n_w >= 5'd16 && n_w <= 5'd26) begin
-            nsel_n   <= n_w;
-            nsel_err <= 1'b0;
-          end else
-            nsel_err <= 1'b1;
-        end
-        3'd2: {pre_p, pre_i, pre_band} <= wdata[17:0];
-        3'd3: pre_s <= wdata[15:0];
-        3'd4: {reg_b, reg_a} <= wdata;
-        3'd5: {reg_kb, reg_kikp} <= wdata[22:0];
-        default: ;                        // STATUS and CALRES are read-only
-      endcase
+    end else begin
+      {gain_ovr, preset, en} <= {gain_ovr_n, preset_n, en_n};
+      nsel_n   <= nsel_n_n;
+      nsel_err <= nsel_err_n;
+      {pre_p, pre_i, pre_band} <= {pre_p_n, pre_i_n, pre_band_n};
+      pre_s    <= pre_s_n;
+      {reg_b, reg_a} <= {reg_b_n, reg_a_n};
+      {reg_kb, reg_kikp} <= {reg_kb_n, reg_kikp_n};
     end
 
   always_comb

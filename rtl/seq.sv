@@ -62,6 +62,10 @@ module seq (
   output logic [6:0]         kb_use,     // band step in I codes for the next hand-over (its direction's)
   // error
   input  logic signed [6:0]  e,          // combinational error (decoder and count extension)
+  input  logic [4:0]         ch,         // the same error as the code c = e + 16: the word's, one-hot c div 8
+  input  logic [7:0]         cl,         // one-hot c mod 8 (rtl/lin_sel.sv)
+  input  logic               frc,        // the reading is forced to an end, c = 32 (frc_hi) or 0
+  input  logic               frc_hi,
   input  logic               sat,        // e saturated
   input  logic               f_valid,    // synchronised flags (rtl/acq_sync.sv)
   input  logic               f_sat,
@@ -71,6 +75,7 @@ module seq (
   input  logic [4:0]         p_q,
   input  logic signed [1:0]  q,
   input  logic [6:0]         i_nxt,
+  input  logic signed [1:0]  gb,         // the integral code's step this update (rtl/dualpath.sv)
   // band search
   input  logic [5:0]         srch_band,
   input  logic               srch_done,
@@ -84,18 +89,23 @@ module seq (
   output logic               cal_start,
   // controls
   output logic [2:0]         state,
+  output logic [2:0]         state_n,    // state and band_q after this edge
+  output logic [5:0]         band_n,
   output logic [5:0]         band_q,
   output logic [1:0]         dp_mode,    // rtl/dualpath.sv: 0 HOLD, 1 LOAD, 2 FILTER
   output logic [4:0]         p_ld,
   output logic [6:0]         i_ld,
-  output logic signed [7:0]  i_adj,
+  output logic [2:0]         hup,        // rtl/dualpath.sv: a hand-over up, down at gb = -1, 0, +1 (bit gb + 1)
+  output logic [2:0]         hdn,
+  output logic               hoa,        // this update takes the hand-over's correction ho_adj
+  output logic signed [7:0]  ho_adj,     // the correction C
   output logic               s_load,
   output logic               s_hold,
   output logic signed [23:0] s_ld,
   output logic               ext_run,    // edge counts running (ACQ, TRACK)
   output logic               lock,
   output logic               cal_fail,
-  output logic               use_cal,    // the calibrated gains are in use (unless GAIN_OVR)
+  output logic               use_cal_n,  // the calibrated gains are in use after this edge (unless GAIN_OVR)
   output logic signed [6:0]  e_q,
   output logic signed [1:0]  q_q,
   output logic               sat_q
@@ -103,8 +113,6 @@ module seq (
   localparam logic [2:0] S_IDLE = 3'd0, S_SEARCH = 3'd1, S_ACQ = 3'd2, S_CAL = 3'd3, S_TRACK = 3'd4;
   localparam logic [1:0] M_HOLD = 2'd0, M_LOAD = 2'd1, M_FILTER = 2'd2;
 
-  logic [2:0]  state_n;
-  logic [5:0]  band_n;
   logic        warm;          // entered TRACK by PRESET and LOCK has not risen since
   logic        cal_tried;     // calibration has run since the last IDLE
   logic [5:0]  quiet_cnt;     // lock detector: consecutive quiet cycles (TRACK), settled cycles (ACQ)
@@ -122,12 +130,24 @@ module seq (
   logic        first_turn;    // no turn yet since the entry to acquisition
   logic        leg_end;       // the first leg ran I to an end
   logic [5:0]  end_cnt;       // cycles of the gear pushing I at an end (ACQ): 64 make the band wrong
+  logic        use_cal;       // the calibrated gains are in use (unless GAIN_OVR)
 
   // ---- hand-over test on this edge's filter update ----
+  // Timing: I + gb is late (gb follows the quantizer), so the test is made for each step gb may take,
+  // from the registers, and gb chooses (rtl/dualpath.sv takes the same tests for I's update). The test
+  // of the step gb takes is the test of i_nxt = I + gb.
   logic ho_up, ho_dn, ho_en;
+  logic [2:0] up_g, dn_g;
+  always_comb
+    for (int g = 0; g < 3; g++) begin
+      logic [7:0] ig;
+      ig      = {1'b0, i_q} + 8'(g) - 8'd1;
+      up_g[g] = (ig >= 8'd112) && (band_q != 6'd63) && (ho_hold == 4'd0);
+      dn_g[g] = (ig <= 8'd16) && (band_q != 6'd0) && (ho_hold == 4'd0);
+    end
   always_comb begin
-    ho_up = (i_nxt >= 7'd112) && (band_q != 6'd63) && (ho_hold == 4'd0);
-    ho_dn = (i_nxt <= 7'd16) && (band_q != 6'd0) && (ho_hold == 4'd0);
+    ho_up = (gb == 2'sd1) ? up_g[2] : (gb == -2'sd1) ? up_g[0] : up_g[1];
+    ho_dn = (gb == 2'sd1) ? dn_g[2] : (gb == -2'sd1) ? dn_g[0] : dn_g[1];
   end
 
   // ---- gear ----
@@ -206,25 +226,106 @@ module seq (
   logic signed [9:0]  ho_ps;      // sum of P - P0 over the window
   logic signed [9:0]  ho_is;      // sum of I - I0 over the window
   logic [6:0]         kb_up, kb_dn, kb_seen;
-  logic signed [31:0] ho_r;       // r M, 12 fraction bits
-  logic [31:0]        ho_mag;
   logic [4:0]         ho_c;       // |C|
-  logic signed [7:0]  ho_adj;     // C
+  // r M (12 fraction bits) is linear in the error: r M = 10 a c + K, c = e + 16, with K from the registers,
+  //   K = 4096 (S_P + P - P0) + (K_I/K_P) (S_I + I - I0) - 10 a (16 + E0).
+  // |C| is the last j (1..15) with |r M| >= T_j = (2j - 1) M K_I/K_P / 2 ((j - 1/2) M K_I/K_P, M = 2 or 8),
+  // 0 where none. Timing: c arrives late, so r M is a pair selected by c from tables of the registers
+  // (rtl/lin_tab.sv, rtl/lin_sel.sv), and the 30 tests r M >= T_j and r M <= -T_j, side by side, are each the sign of
+  // the pair and a threshold from the registers (one carry-save row and a carry-out). |r M| < 2^27 and
+  // T_j < 2^23: 30 bits hold every sum and its sign. T_j grows with j, so the tests that hold are
+  // j = 1..|C| (a thermometer): |C| is their count.
+  localparam int HW = 30;
+  logic [HW-1:0]      ho_k0, ho_k1;   // K: the window's sums, and the error's start
+  logic [HW-1:0]      ho_rs, ho_ms;   // r M = ho_rs + ho_ms (two copies: the tests' fan-out split)
+  logic [HW-1:0]      ho_rs2, ho_ms2;
+  logic [19:0]        ho_x;           // 10 a
+  logic [15:1]        ho_pos, ho_neg, ho_th;
+  logic               ho_rneg;        // r < 0
+  /* verilator lint_off UNUSEDSIGNAL */   // the sum's top bit is read
+  function automatic logic sgn30(input logic [HW-1:0] x, input logic [HW-1:0] y, input logic [HW-1:0] z);
+    logic [HW-1:0] s, c, u;           // sign of x + y + z + 1
+    s = x ^ y ^ z;
+    c = ((x & y) | (x & z) | (y & z)) << 1;
+    u = s + c + HW'(1);
+    return u[HW-1];
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+  // K as a carry-save pair (ho_k0 + ho_k1): its products' partial products reduced by 3:2 compressors, so
+  // that the tables are one adder after the registers. A1 = S_P + P - P0 and A2 = S_I + I - I0 are the
+  // first landing's expressions; |A2| < 1024, so its eleven low bits carry it in two's complement.
+  function automatic logic [2*HW-1:0] csa(input logic [HW-1:0] x, input logic [HW-1:0] y, input logic [HW-1:0] z);
+    return {((x & y) | (x & z) | (y & z)) << 1, x ^ y ^ z};   // {carry, sum}: carry + sum = x + y + z
+  endfunction
   always_comb begin
-    ho_r   = 32'sd10 * $signed({16'd0, a_g}) * 32'($signed(e - ho_e0))
-           + 32'sd4096 * 32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0})))
-           + $signed({16'd0, kikp_g}) * 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
-    ho_mag = ho_r[31] ? 32'(-ho_r) : 32'(ho_r);
-    ho_c   = '0;
-    for (int c = 1; c <= 15; c++)            // round(r M / (M K_I/K_P)), M = 2 or 8
-      if (ho_mag >= ((32'(2 * c - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0))) ho_c = 5'(c);   // (c - 1/2) M K_I/K_P
-    ho_adj = ho_r[31] ? -8'(ho_c) : 8'(ho_c);
+    logic [HW-1:0] a1;
+    logic [31:0]   a2;
+    logic [5:0]    c0;           // 16 + E0, 0..32
+    logic [HW-1:0] v0 [19], v1 [13], v2 [9], v3 [6], v4 [4], v5 [3];
+    ho_x = {1'b0, a_g, 3'd0} + {3'd0, a_g, 1'd0};
+    a1   = HW'(32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0}))));
+    a2   = 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
+    c0   = 6'(7'sd16 + ho_e0);
+    // 4096 A1 + K_I/K_P A2 - 10 a c0: -p = ~p + 1, so the six products' and the sign's ones add 7
+    v0[0] = a1 << 12;
+    for (int k = 0; k < 10; k++) v0[1 + k] = a2[k] ? HW'(kikp_g) << k : '0;
+    v0[11] = a2[10] ? ~(HW'(kikp_g) << 10) : '1;          // - 2^10 K_I/K_P a2[10] (+1 below)
+    for (int k = 0; k < 6; k++) v0[12 + k] = c0[k] ? ~(HW'(ho_x) << k) : '1;   // - 10 a 2^k c0[k] (+1)
+    v0[18] = HW'(7);
+    for (int g = 0; g < 6; g++) {v1[2*g+1], v1[2*g]} = csa(v0[3*g], v0[3*g+1], v0[3*g+2]);
+    v1[12] = v0[18];
+    for (int g = 0; g < 4; g++) {v2[2*g+1], v2[2*g]} = csa(v1[3*g], v1[3*g+1], v1[3*g+2]);
+    v2[8] = v1[12];
+    for (int g = 0; g < 3; g++) {v3[2*g+1], v3[2*g]} = csa(v2[3*g], v2[3*g+1], v2[3*g+2]);
+    for (int g = 0; g < 2; g++) {v4[2*g+1], v4[2*g]} = csa(v3[3*g], v3[3*g+1], v3[3*g+2]);
+    {v5[1], v5[0]} = csa(v4[0], v4[1], v4[2]);
+    v5[2] = v4[3];
+    {ho_k1, ho_k0} = csa(v5[0], v5[1], v5[2]);
+  end
+  logic [4:0][HW-1:0] ho_rt;
+  logic [7:0][HW-1:0] ho_mt;
+  lin_tab #(.KW(HW), .XW(20)) u_hot (.k0(ho_k0), .k1(ho_k1), .x(ho_x), .r(ho_rt), .m(ho_mt));
+  lin_sel #(.KW(HW)) u_hos1 (.r(ho_rt), .m(ho_mt), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(ho_rs), .ms(ho_ms));
+  lin_sel #(.KW(HW)) u_hos2 (.r(ho_rt), .m(ho_mt), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(ho_rs2), .ms(ho_ms2));
+  always_comb begin
+    ho_rneg = sgn30(ho_rs, ho_ms, '1);                        // r M < 0
+    for (int j = 1; j < 16; j++) begin
+      logic [HW-1:0] t;
+      t         = HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0));
+      ho_pos[j] = !sgn30(ho_rs, ho_ms, ~t);                   // r M - T_j >= 0
+      ho_neg[j] = sgn30(ho_rs2, ho_ms2, t - HW'(2));          // r M + T_j - 1 < 0
+    end
+    ho_th = ho_rneg ? ho_neg : ho_pos;
+    // count of a thermometer j = 1..15: bit k is the parity of the tests at multiples of 2^k
+    ho_c[0] = ^{ho_th[1], ho_th[2], ho_th[3], ho_th[4], ho_th[5], ho_th[6], ho_th[7], ho_th[8],
+                ho_th[9], ho_th[10], ho_th[11], ho_th[12], ho_th[13], ho_th[14], ho_th[15]};
+    ho_c[1] = ^{ho_th[2], ho_th[4], ho_th[6], ho_th[8], ho_th[10], ho_th[12], ho_th[14]};
+    ho_c[2] = ^{ho_th[4], ho_th[8], ho_th[12]};
+    ho_c[3] = ho_th[8];
+    ho_c[4] = 1'b0;
+    ho_adj = ho_rneg ? -8'(ho_c) : 8'(ho_c);
     // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
   end
 
+  // ---- the hand-over's step and corrections for rtl/dualpath.sv ----
+  // I's update uses them in FILTER mode only, where ho_en below is TRACK with LOCK (ACQ's linear loop
+  // has none; TRACK's loss of lock loads the codes): so they are formed from the registers, for each
+  // step gb may take, and the dual path chooses with gb, as the expression clamp(I + gb + i_adj) would.
+  logic trk_lock, ho_cor;
+  always_comb begin
+    trk_lock = (state == S_TRACK) && lock;
+    ho_cor   = (ho_ph == HO_A) || (ho_ph == HO_B);
+    hoa      = trk_lock && ho_cor;
+    hup      = (trk_lock && !ho_cor) ? up_g : 3'd0;
+    hdn      = (trk_lock && !ho_cor) ? (dn_g & ~up_g) : 3'd0;
+  end
+
   // ---- next state and the controls of this edge ----
   logic quiet_lock, quiet_acq, gear_on, lin_acq;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [7:0] i_adj;      // I's step in FILTER mode besides gb (the sequencer's own bookkeeping)
+  /* verilator lint_on UNUSEDSIGNAL */
   always_comb begin
     state_n    = state;
     band_n     = band_q;
@@ -357,6 +458,13 @@ module seq (
       srch_start = 1'b0;
       cal_start  = 1'b0;
     end
+  end
+
+  always_comb begin
+    use_cal_n = use_cal;
+    if (state == S_IDLE)                 use_cal_n = 1'b0;
+    else if (cal_start)                  use_cal_n = 1'b0;
+    else if (state == S_CAL && cal_done) use_cal_n = cal_ok;
   end
 
   // ---- registers ----
@@ -496,15 +604,13 @@ module seq (
       else if (lock)                             warm <= 1'b0;
 
       // calibration bookkeeping
+      use_cal <= use_cal_n;
       if (state == S_IDLE) begin
         cal_tried <= 1'b0;
-        use_cal   <= 1'b0;
       end else if (cal_start) begin
         cal_tried <= 1'b1;
-        use_cal   <= 1'b0;
         cal_fail  <= 1'b0;
       end else if (state == S_CAL && cal_done) begin
-        use_cal  <= cal_ok;
         cal_fail <= !cal_ok;
       end
 

@@ -24,32 +24,98 @@
 // so no combinational loop and no new sampling of the word). The saturated detector then has its one
 // turn at REFB's edge, where the edge counts turn too, whatever the line's offset and REFB's delay at a
 // corner (the tap where REFB's edge falls moves with both).
+//
+// The rules, as rtl/adpll_logic.sv applies them to the code with the edge counts' (e = c - 16):
+//   Q[0] = 0, two ones or more beyond it   REF's falling edge: e = +16 if amb_late, else -16, saturated
+//   Q[0] = 0 otherwise                     the early end: e = -16, saturated
+//   all ones                               the late end: code 32, e = +16, saturated
+//   else                                   e = code - 16
+// Timing (the logic's timing, docs/design-notes.md): the word arrives half a period before the filter's
+// registers sample, so the count is given as the filter uses it, one-hot in two parts (c div 8 and
+// c mod 8, rtl/lin_code.sv), from two 16-tap counts in thermometer form (merged from 4-tap groups):
+// c = a + b, c mod 8 = (a mod 8 + b mod 8) mod 8, and c div 8 = a div 8 + b div 8 + the carry of the
+// low parts. The rules' flags (tap 0, all ones, two ones or more beyond tap 0) come from their own
+// shallow trees, not from the count, so the rules force the code while the count is still settling.
 module tdc_decode (
   input  logic [31:0]       q,         // thermometer from the sense-amp flops (stable after DIVR)
-  input  logic              amb_late,  // the direction for REF's falling edge in the line: 1 late, 0 early
-  output logic signed [6:0] e,         // code - 16, -16..+16
-  output logic              sat_line   // e at an end of the line
+  output logic [4:0]        ch,        // the ones count c (0..32): one-hot c div 8
+  output logic [7:0]        cl,        // one-hot c mod 8
+  output logic              q0,        // tap 0 (0: the early end or REF's falling edge in the line)
+  output logic              all1,      // every tap one: code 32, the late end
+  output logic              ge2        // two ones or more beyond tap 0 (with q0 = 0: REF's falling edge)
 );
-  logic [5:0] code;
+  // ---- ones count ----
+  // th16: t[k] = (ones among 16 taps) >= k, t[0] = 1; 4-tap groups merged as t[k] = OR_i a[i] & b[k - i]
+  function automatic logic [16:0] th16(input logic [15:0] w);
+    logic [4:0]  t4 [4];
+    logic [8:0]  t8 [2];
+    logic [16:0] t;
+    for (int g = 0; g < 4; g++) begin
+      logic a, b, c, d;
+      {d, c, b, a} = w[4*g +: 4];
+      t4[g][0] = 1'b1;
+      t4[g][1] = a | b | c | d;
+      t4[g][2] = (a & b) | (a & c) | (a & d) | (b & c) | (b & d) | (c & d);
+      t4[g][3] = (a & b & c) | (a & b & d) | (a & c & d) | (b & c & d);
+      t4[g][4] = a & b & c & d;
+    end
+    for (int g = 0; g < 2; g++) begin
+      t8[g] = '0;
+      for (int k = 0; k <= 8; k++)
+        for (int i = 0; i <= 4; i++)
+          if (k - i >= 0 && k - i <= 4) t8[g][k] = t8[g][k] | (t4[2*g][i] & t4[2*g+1][k-i]);
+    end
+    t = '0;
+    for (int k = 0; k <= 16; k++)
+      for (int i = 0; i <= 8; i++)
+        if (k - i >= 0 && k - i <= 8) t[k] = t[k] | (t8[0][i] & t8[1][k-i]);
+    return t;
+  endfunction
 
   always_comb begin
-    code = '0;
-    for (int k = 0; k < 32; k++) code = code + {5'd0, q[k]};
+    logic [16:0] ta, tb;
+    logic [7:0]  la, lb;
+    logic [2:0]  ha, hb;
+    logic [4:0]  hs;
+    logic        cy;
+    ta = th16(q[15:0]);
+    tb = th16(q[31:16]);
+    // each half's count one-hot: mod 8 and div 8 (0..2)
+    for (int m = 0; m < 8; m++) begin
+      la[m] = (ta[m] & !ta[m+1]) | (ta[m+8] & !ta[m+9]);
+      lb[m] = (tb[m] & !tb[m+1]) | (tb[m+8] & !tb[m+9]);
+    end
+    la[0] = la[0] | ta[16];
+    lb[0] = lb[0] | tb[16];
+    ha = {ta[16], ta[8] & !ta[16], !ta[8]};
+    hb = {tb[16], tb[8] & !tb[16], !tb[8]};
+    // the sum's low part and its carry into the high part
+    cl = '0;
+    cy = 1'b0;
+    for (int i = 0; i < 8; i++)
+      for (int j = 0; j < 8; j++) begin
+        cl[(i + j) % 8] = cl[(i + j) % 8] | (la[i] & lb[j]);
+        if (i + j >= 8) cy = cy | (la[i] & lb[j]);
+      end
+    hs = '0;
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 3; j++) hs[i + j] = hs[i + j] | (ha[i] & hb[j]);
+    ch = cy ? {hs[3:0], 1'b0} : hs;
   end
 
+  // ---- the rules' flags, each its own shallow tree ----
   always_comb begin
-    if (!q[0] && code >= 6'd2) begin         // REF's falling edge in the line
-      e        = amb_late ? 7'sd16 : -7'sd16;
-      sat_line = 1'b1;
-    end else if (!q[0]) begin                // the early end, a bubble at most
-      e        = -7'sd16;
-      sat_line = 1'b1;
-    end else if (code == 6'd32) begin
-      e        = 7'sd16;
-      sat_line = 1'b1;
-    end else begin
-      e        = $signed({1'b0, code}) - 7'sd16;
-      sat_line = 1'b0;
-    end
+    logic [31:0] any_v, two_v;
+    q0   = q[0];
+    all1 = &q;
+    // two ones or more among taps 1..31: (any, two) of pairs merged down a balanced tree, five levels
+    any_v = {q[31:1], 1'b0};
+    two_v = '0;
+    for (int w = 1; w < 32; w = 2 * w)
+      for (int k = 0; k < 32; k += 2 * w) begin
+        two_v[k] = two_v[k] | two_v[k + w] | (any_v[k] & any_v[k + w]);
+        any_v[k] = any_v[k] | any_v[k + w];
+      end
+    ge2 = two_v[0];
   end
 endmodule

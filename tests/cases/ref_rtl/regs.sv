@@ -1,0 +1,97 @@
+// Register port of the logic: 32-bit words, written synchronously on REFB's rising edge (reg_we), read
+// combinationally (reg_rdata shows the word at reg_addr). Map and reset values (the interface between
+// the parts, section 1):
+//   0 CTRL     (rw) [0]            bit0 EN, bit1 PRESET, bit2 GAIN_OVR
+//   1 NSEL     (rw) [26]           bits 4:0 N; a write of N outside 16..26 is refused (the register keeps
+//                                  its value) and raises NSEL_ERR; a valid write clears NSEL_ERR
+//   2 PRESET   (rw) [32, 64, 15]   bits 5:0 BAND, 12:6 I, 17:13 P
+//   3 PRESET_S (rw) [0]            bits 15:0 signed integrator preset, P codes, 8 fraction bits
+//   4 GAIN_AB  (rw) [5530, 1108]   bits 15:0 a (12 fraction bits), 31:16 b (16 fraction bits)
+//   5 GAIN_K   (rw) [28836, 27]    bits 15:0 K_I/K_P (12 fraction bits), 22:16 KB_I (I codes)
+//   6 STATUS   (ro)                bit0 LOCK, bit1 CAL_FAIL, bit2 NSEL_ERR, 5:3 state, 11:6 BAND,
+//                                  18:12 I, 23:19 P, 24 KB_KEPT (the last calibration's band step lay
+//                                  outside its window: KB_I kept, the register's or the last value)
+//   7 CALRES   (ro)                bits 15:0 P_T (TDC steps, 8 fraction bits), 31:16 k_P (20 fraction bits)
+// The gain defaults come from the tt operating codes (kp 0.904 MHz, ki 6.37 MHz, D 7.52 ps): a = 1.35,
+// b = 0.0169, K_I/K_P = 7.04 (rtl/dlf.sv gives the arithmetic); KB_I = 27 is the band step of 2.7 % at
+// 6.5 GHz (175 MHz) in integral steps of 6.37 MHz. Bits not in the map read 0 and are not stored.
+module regs (
+  input  logic               clk,        // REFB
+  input  logic               rstn,       // asynchronous reset: every register to its default
+  input  logic               we,
+  input  logic [2:0]         addr,
+  input  logic [31:0]        wdata,
+  output logic [31:0]        rdata,
+  // control
+  output logic               en,
+  output logic               preset,
+  output logic               gain_ovr,
+  output logic [4:0]         nsel_n,     // N, 16..26
+  output logic               nsel_err,
+  output logic [5:0]         pre_band,
+  output logic [6:0]         pre_i,
+  output logic [4:0]         pre_p,
+  output logic signed [15:0] pre_s,
+  output logic [15:0]        reg_a,
+  output logic [15:0]        reg_b,
+  output logic [15:0]        reg_kikp,
+  output logic [6:0]         reg_kb,
+  // status
+  input  logic               st_lock,
+  input  logic               st_cal_fail,
+  input  logic [2:0]         st_state,
+  input  logic [5:0]         st_band,
+  input  logic [6:0]         st_i,
+  input  logic [4:0]         st_p,
+  input  logic               st_kb_kept,
+  input  logic [15:0]        st_pt,
+  input  logic [15:0]        st_kp
+);
+  logic [4:0] n_w;
+  assign n_w = wdata[4:0];
+
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn) begin
+      en       <= 1'b0;
+      preset   <= 1'b0;
+      gain_ovr <= 1'b0;
+      nsel_n   <= 5'd26;
+      nsel_err <= 1'b0;
+      pre_band <= 6'd32;
+      pre_i    <= 7'd64;
+      pre_p    <= 5'd15;
+      pre_s    <= '0;
+      reg_a    <= 16'd5530;
+      reg_b    <= 16'd1108;
+      reg_kikp <= 16'd28836;
+      reg_kb   <= 7'd27;
+    end else if (we) begin
+      case (addr)
+        3'd0: {gain_ovr, preset, en} <= wdata[2:0];
+        3'd1: begin
+          if (n_w >= 5'd16 && n_w <= 5'd26) begin
+            nsel_n   <= n_w;
+            nsel_err <= 1'b0;
+          end else
+            nsel_err <= 1'b1;
+        end
+        3'd2: {pre_p, pre_i, pre_band} <= wdata[17:0];
+        3'd3: pre_s <= wdata[15:0];
+        3'd4: {reg_b, reg_a} <= wdata;
+        3'd5: {reg_kb, reg_kikp} <= wdata[22:0];
+        default: ;                        // STATUS and CALRES are read-only
+      endcase
+    end
+
+  always_comb
+    case (addr)
+      3'd0:    rdata = {29'd0, gain_ovr, preset, en};
+      3'd1:    rdata = {27'd0, nsel_n};
+      3'd2:    rdata = {14'd0, pre_p, pre_i, pre_band};
+      3'd3:    rdata = {16'd0, pre_s};
+      3'd4:    rdata = {reg_b, reg_a};
+      3'd5:    rdata = {9'd0, reg_kb, reg_kikp};
+      3'd6:    rdata = {7'd0, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
+      default: rdata = {st_kp, st_pt};
+    endcase
+endmodule

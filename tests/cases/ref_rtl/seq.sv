@@ -1,0 +1,527 @@
+// Sequencer: the loop's states, the band register, what the code registers do each edge, the acquisition
+// gear, lock detection, loss of lock and the band hand-over (architecture section 5).
+//
+//   IDLE   (0) EN = 0: the codes load, every edge, the PRESET register's codes (CTRL.PRESET = 1) or
+//              mid-scale (BAND 32, I 64, P 15), the integrator its preset or 0; the edge counts are held
+//              equal. EN = 1 leaves IDLE at the next edge: to TRACK with PRESET (the warm start: codes,
+//              integrator and gains loaded at that edge, the first filter update at the edge after, the
+//              timing of the interface), else to SEARCH.
+//   SEARCH (1) band search (rtl/band_search.sv) with I = 64, P = 15; then ACQ on the band found.
+//   ACQ    (2) acquisition with the gains in use (the registers' before calibration): while Q's
+//              synchronised flags (rtl/acq_sync.sv) show the error saturated, the gear: P at +-15, I one
+//              step a cycle toward the error, the integrator frozen, with the turns below; once they show
+//              REF's edge inside the line, the linear loop on the combinational word, its integral gain b
+//              eight times (rtl/adpll_logic.sv: the frequency the gear leaves a code or two off is taken
+//              into s in tens of cycles, not the hundred of the tracking loop's zero at a tenth of its
+//              bandwidth). After 16 quiet cycles (flags and word inside the line, |e| <= 4, q = 0) the DCO
+//              is within the proportional span: to CAL the first time (unless GAIN_OVR), else to TRACK.
+//              Back to SEARCH when the gear pushes I against an end for 64 cycles (the phase a PFD-like
+//              detector holds, up to a reference period, takes that long to come back at the end's
+//              frequency where band search left the right code 32 I codes from 64: ff, N = 20) or acquisition takes
+//              over 1024 cycles (4 us): the band is wrong.
+//   CAL    (3) gain calibration (rtl/cal.sv), the loop open; then ACQ from the codes it started on (the
+//              phase is lost while the DCO runs on its own, the frequency is not).
+//   TRACK  (4) the linear loop. LOCK after 32 consecutive cycles with |e| <= 2 and q = 0. Loss of lock only
+//              after 8 consecutive saturated cycles: with LOCK high, LOCK falls and the sequencer returns to
+//              SEARCH; before LOCK first rises, a cold start returns to ACQ, while a warm start (PRESET)
+//              keeps the linear loop, which is how the benches drive it through saturation.
+// EN = 0 returns to IDLE from any state.
+//
+// Band hand-over (design review R8), in TRACK with LOCK high only: when an update takes I to 112 or
+// above (below band 63), BAND steps up by one and I down by the up step kb_up in the same edge; at 16 or
+// below (above band 0), BAND down and I up by the down step kb_dn (kb_use shows the step of the
+// direction I is nearer: kb_up where I >= 64). The integrator is untouched and gives nothing back, so
+// the frequency is kept to the step's error in I codes; two corrections of I follow, 3 and 11 updates
+// later, from the error's slope (below, "hand-over's residual"), and each direction's step keeps them
+// for the next crossing. LOCK stays. Both steps restart from KB_I (the register's or the calibration's)
+// whenever it changes. Hysteresis: I lands the step inside the threshold it passed (85 or 43 with 27),
+// and a hand-over is followed by 16 cycles without another.
+// None in acquisition: band search leaves the right frequency within half a band step of I = 64 (14 to
+// 33 I codes at the corners' ends), well inside 16..112, so acquisition never needs one; but the gear
+// slews I far (up to about 50 codes at ff, N = 16, to pull in 1.6 ns of phase) and the linear loop that
+// takes over where the phase crosses the line could push I past a threshold, where a hand-over with the
+// band step in use before calibration (the register's 27 against 66 measured at ff, N = 16) jumps the
+// frequency by some 70 MHz and sets the gear's codes, kept in the old band's terms, wrong (the logic's
+// design failures, model: ff, N = 26, start phase 0.5 ran the gear to band search again and a false
+// equilibrium; ff, N = 16, start phases 0.29, 0.33, 0.83 ran I to 0 in the next band up and back to band
+// search, 4.6 us).
+module seq (
+  input  logic               clk,        // REFB
+  input  logic               rstn,       // asynchronous reset: IDLE
+  // registers
+  input  logic               en,
+  input  logic               preset,
+  input  logic               gain_ovr,
+  input  logic [5:0]         init_band,  // codes shown and loaded in IDLE
+  input  logic [6:0]         init_i,
+  input  logic [4:0]         init_p,
+  input  logic signed [23:0] init_s,     // integrator preset, 16 fraction bits
+  input  logic [6:0]         kb_base,    // band step in I codes, from the register or the calibration
+  input  logic [15:0]        a_g,        // gains in use: a (12 fraction bits), K_I/K_P (12 fraction bits)
+  input  logic [15:0]        kikp_g,
+  output logic [6:0]         kb_use,     // band step in I codes for the next hand-over (its direction's)
+  // error
+  input  logic signed [6:0]  e,          // combinational error (decoder and count extension)
+  input  logic               sat,        // e saturated
+  input  logic               f_valid,    // synchronised flags (rtl/acq_sync.sv)
+  input  logic               f_sat,
+  input  logic               f_late,
+  // the codes' state
+  input  logic [6:0]         i_q,
+  input  logic [4:0]         p_q,
+  input  logic signed [1:0]  q,
+  input  logic [6:0]         i_nxt,
+  // band search
+  input  logic [5:0]         srch_band,
+  input  logic               srch_done,
+  output logic               srch_start,
+  // calibration
+  input  logic [5:0]         cal_band,
+  input  logic [6:0]         cal_i,
+  input  logic [4:0]         cal_p,
+  input  logic               cal_done,
+  input  logic               cal_ok,
+  output logic               cal_start,
+  // controls
+  output logic [2:0]         state,
+  output logic [5:0]         band_q,
+  output logic [1:0]         dp_mode,    // rtl/dualpath.sv: 0 HOLD, 1 LOAD, 2 FILTER
+  output logic [4:0]         p_ld,
+  output logic [6:0]         i_ld,
+  output logic signed [7:0]  i_adj,
+  output logic               s_load,
+  output logic               s_hold,
+  output logic signed [23:0] s_ld,
+  output logic               ext_run,    // edge counts running (ACQ, TRACK)
+  output logic               lock,
+  output logic               cal_fail,
+  output logic               use_cal,    // the calibrated gains are in use (unless GAIN_OVR)
+  output logic signed [6:0]  e_q,
+  output logic signed [1:0]  q_q,
+  output logic               sat_q
+);
+  localparam logic [2:0] S_IDLE = 3'd0, S_SEARCH = 3'd1, S_ACQ = 3'd2, S_CAL = 3'd3, S_TRACK = 3'd4;
+  localparam logic [1:0] M_HOLD = 2'd0, M_LOAD = 2'd1, M_FILTER = 2'd2;
+
+  logic [2:0]  state_n;
+  logic [5:0]  band_n;
+  logic        warm;          // entered TRACK by PRESET and LOCK has not risen since
+  logic        cal_tried;     // calibration has run since the last IDLE
+  logic [5:0]  quiet_cnt;     // lock detector: consecutive quiet cycles (TRACK), settled cycles (ACQ)
+  logic [3:0]  sat_cnt;       // consecutive saturated cycles (TRACK)
+  logic [9:0]  acq_cnt;       // cycles in ACQ
+  logic [3:0]  ho_hold;       // cycles before another hand-over may come
+  logic        acq_dir;       // direction of the last saturated error in ACQ (1: late)
+  logic        acq_dir_v;     // a saturated error seen since entering ACQ
+  logic [1:0]  gshift;        // the gear's rate: an I step every 1, 2, 4 cycles (gshift 0, 1, 2)
+  logic [2:0]  gph;           // cycles since the gear's last I step
+  logic [1:0]  plan;          // the gear's path after a turn: 0 none, 1 out to i_far, 2 back to i_tgt
+  logic [6:0]  i_far, i_tgt;  // the path's far code and its end (R)
+  logic [6:0]  i_rev;         // I at the last turn
+  logic [6:0]  i_ent;         // I at the entry to acquisition
+  logic        first_turn;    // no turn yet since the entry to acquisition
+  logic        leg_end;       // the first leg ran I to an end
+  logic [5:0]  end_cnt;       // cycles of the gear pushing I at an end (ACQ): 64 make the band wrong
+
+  // ---- hand-over test on this edge's filter update ----
+  logic ho_up, ho_dn, ho_en;
+  always_comb begin
+    ho_up = (i_nxt >= 7'd112) && (band_q != 6'd63) && (ho_hold == 4'd0);
+    ho_dn = (i_nxt <= 7'd16) && (band_q != 6'd0) && (ho_hold == 4'd0);
+  end
+
+  // ---- gear ----
+  // I steps at most one code a cycle (architecture section 5; second review, case 4), P at the limiter's
+  // end on the side I steps to. While the saturated error keeps its sign, I steps toward it. Where the
+  // sign turns (the phase has crossed the line with the frequency overshot by as much as the gear slewed
+  // it), the gear plans its way back at one code a cycle: R is the code of the right frequency, at the
+  // first turn the code it entered acquisition with (the frequency band search or calibration left: the
+  // gear only slewed it to move the phase), at later turns halfway between the codes of this turn and
+  // the last (the phase's path between two turns is symmetric about the point where its velocity is
+  // zero). From the turn's code T, D = R - T away, the time-optimal path for a double integrator at one
+  // code a cycle goes on past R by D / sqrt(2) (about 0.70 D), then back to R: the phase, at the line at
+  // the turn, runs out D^2 / 2 code-cycles and back, and ends at the line with the frequency right, in
+  // 2.4 D cycles. P follows I's direction along the path. The flags' turns are not read on the path; the
+  // linear loop takes over whenever they show REF's edge inside the line. After a path the gear resumes
+  // at half its rate (an I step every 2, then 4 cycles), so that the legs left by the plan's errors (R
+  // off by the band search's resolution, the flags' two cycles) shrink instead of ringing: a plain
+  // one-step gear is a bang-bang loop whose flops' delay outweighs P's damping (the tt model's
+  // acquisitions rang for 300 and 420 cycles: the logic's design failure, model run of the cold start at
+  // N = 26). The first landing jumped I back to R (and to a mirror code 2 T - I as a brake) in one edge:
+  // with a wrong flag (Q caught changing at REFB's edge) that moved I by up to 126 codes (logic bench,
+  // case qedge, ss and ff); here a wrong flag costs a detour at one code a cycle.
+  logic [6:0] i_gear, i_r, i_far_n, i_aim;
+  logic       gear_end;       // the gear would push I past an end
+  logic       gear_turn;      // the saturated error's sign turned
+  logic       gear_slow;      // no I step this cycle: the gear's rate halves after each path
+  logic       g_up;           // the gear's direction this cycle (P at 30 when up, 0 when down)
+  logic signed [8:0] g_d, g_f, g_far;
+  always_comb begin
+    gear_end  = f_late ? (i_q == 7'd127) : (i_q == 7'd0);
+    gear_turn = acq_dir_v && (f_late != acq_dir) && (plan == 2'd0);
+    gear_slow = (gshift == 2'd1 && gph < 3'd1) || (gshift >= 2'd2 && gph < 3'd3);
+    i_r       = (first_turn && !leg_end) ? i_ent
+              : 7'(({1'b0, i_q} + {1'b0, first_turn ? i_ent : i_rev} + 8'd1) >> 1);
+    g_d       = $signed({2'b00, i_r}) - $signed({2'b00, i_q});
+    g_f       = (g_d * 9'sd45) >>> 6;                                  // 0.70 D
+    g_far     = $signed({2'b00, i_r}) + g_f;
+    if (g_far < 9'sd0)        i_far_n = 7'd0;
+    else if (g_far > 9'sd127) i_far_n = 7'd127;
+    else                      i_far_n = 7'(g_far);
+    // where I is going this cycle
+    if (plan == 2'd1)      i_aim = i_far;
+    else if (plan == 2'd2) i_aim = i_tgt;
+    else if (gear_turn)    i_aim = i_far_n;
+    else                   i_aim = f_late ? 7'd127 : 7'd0;
+    if (plan != 2'd0 || gear_turn) g_up = (i_aim > i_q) || (i_aim == i_q && f_late);
+    else                           g_up = f_late;
+    if (i_aim == i_q || (plan == 2'd0 && !gear_turn && gear_slow)) i_gear = i_q;
+    else if (i_aim > i_q)                                        i_gear = i_q + 7'd1;
+    else                                                         i_gear = i_q - 7'd1;
+  end
+
+  // ---- hand-over's residual ----
+  // One band step in I codes does not fit every band pair (27.6 to 35 codes at tt around 6.5 GHz, 37.9 to
+  // 43.9 at ff): a hand-over with one KB_I left 16 to 28 MHz, more than the proportional span, the error
+  // saturated and LOCK fell (logic bench, temperature ramp; design review R8, second review case 2). So
+  // each direction keeps its own step (kb_up, kb_dn, both KB_I in use until a hand-over corrects them),
+  // and after each hand-over the residual is read from the error's slope over a window of M cycles: in
+  // P codes a cycle, r = (a / G) de / M + mean(P - P0) + (K_I/K_P) mean(I - I0) (k_P' = G / a taps a
+  // cycle a P code with the calibrated a, G = 0.10; P0 the code before the hand-over, I0 the code I
+  // landed on), and I is corrected by C = round(r / (K_I/K_P)) I codes (at most +-15) in the filter's
+  // update of that cycle, without give-back (the integrator keeps the frequency, as at the hand-over
+  // itself). Two windows: M = 2 right after the hand-over, so that a residual of several I codes is taken
+  // out before the error reaches the line's end (16 to 28 MHz leave about 2 TDC codes a cycle), then
+  // M = 8 for the code or two the short window can't resolve (at ff, where the ramp's own tracking error
+  // is -6 codes, one code more of residual took the error to the line's end: logic bench, ff, temp_ramp).
+  // The direction's step takes both corrections in (kb_up - C or kb_dn + C) for the next crossing. LOCK
+  // stays high throughout (it falls only on 8 saturated updates).
+  localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the two corrections' updates after the hand-over
+  logic [3:0]         ho_ph;      // updates since the hand-over (0: none under way)
+  logic signed [7:0]  ho_ca;      // the first correction
+  logic               ho_wup;     // the hand-over under way went up
+  logic signed [6:0]  ho_e0;      // error at the window's start
+  logic [4:0]         ho_p0;      // P before the hand-over
+  logic [6:0]         ho_i0;      // I it landed on
+  logic signed [9:0]  ho_ps;      // sum of P - P0 over the window
+  logic signed [9:0]  ho_is;      // sum of I - I0 over the window
+  logic [6:0]         kb_up, kb_dn, kb_seen;
+  logic signed [31:0] ho_r;       // r M, 12 fraction bits
+  logic [31:0]        ho_mag;
+  logic [4:0]         ho_c;       // |C|
+  logic signed [7:0]  ho_adj;     // C
+  always_comb begin
+    ho_r   = 32'sd10 * $signed({16'd0, a_g}) * 32'($signed(e - ho_e0))
+           + 32'sd4096 * 32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0})))
+           + $signed({16'd0, kikp_g}) * 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
+    ho_mag = ho_r[31] ? 32'(-ho_r) : 32'(ho_r);
+    ho_c   = '0;
+    for (int c = 1; c <= 15; c++)            // round(r M / (M K_I/K_P)), M = 2 or 8
+      if (ho_mag >= ((32'(2 * c - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0))) ho_c = 5'(c);   // (c - 1/2) M K_I/K_P
+    ho_adj = ho_r[31] ? -8'(ho_c) : 8'(ho_c);
+    // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
+    kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
+  end
+
+  // ---- next state and the controls of this edge ----
+  logic quiet_lock, quiet_acq, gear_on, lin_acq;
+  always_comb begin
+    state_n    = state;
+    band_n     = band_q;
+    dp_mode    = M_HOLD;
+    p_ld       = 5'd15;
+    i_ld       = 7'd64;
+    i_adj      = 8'sd0;
+    s_load     = 1'b0;
+    s_hold     = 1'b1;
+    s_ld       = '0;
+    srch_start = 1'b0;
+    cal_start  = 1'b0;
+    ho_en      = 1'b0;
+    gear_on    = 1'b0;
+    lin_acq    = 1'b0;
+    quiet_lock = (e <= 7'sd2) && (e >= -7'sd2) && (q == 2'sd0);
+    quiet_acq  = f_valid && !f_sat && !sat && (q == 2'sd0) && (e <= 7'sd4) && (e >= -7'sd4);
+
+    case (state)
+      S_IDLE: begin
+        dp_mode = M_LOAD;
+        p_ld    = init_p;
+        i_ld    = init_i;
+        s_load  = 1'b1;
+        s_ld    = init_s;
+        band_n  = init_band;
+        if (en) begin
+          if (preset) state_n = S_TRACK;
+          else begin
+            state_n    = S_SEARCH;
+            srch_start = 1'b1;
+            band_n     = srch_band;
+            i_ld       = 7'd64;
+            p_ld       = 5'd15;
+            s_ld       = '0;
+          end
+        end
+      end
+
+      S_SEARCH: begin
+        dp_mode = M_LOAD;              // I 64, P 15
+        s_load  = 1'b1;                // integrator 0
+        band_n  = srch_band;
+        if (srch_done) state_n = S_ACQ;
+      end
+
+      S_ACQ: begin
+        if (!f_valid) begin
+          dp_mode = M_HOLD;            // flags not yet through their flops
+        end else if (f_sat) begin
+          gear_on = 1'b1;
+          dp_mode = M_LOAD;
+          p_ld    = g_up ? 5'd30 : 5'd0;
+          i_ld    = i_gear;
+        end else begin
+          lin_acq = 1'b1;
+          dp_mode = M_FILTER;
+          s_hold  = 1'b0;                // no hand-over here: see the header
+        end
+        if (quiet_acq && quiet_cnt == 6'd15) begin
+          if (!gain_ovr && !cal_tried) begin
+            state_n   = S_CAL;
+            cal_start = 1'b1;
+            band_n    = cal_band;      // first calibration codes
+            dp_mode   = M_LOAD;
+            p_ld      = cal_p;
+            i_ld      = cal_i;
+            s_hold    = 1'b1;
+            ho_en     = 1'b0;
+          end else
+            state_n = S_TRACK;
+        end
+        if ((gear_on && gear_end && !gear_turn && end_cnt == 6'd63) || acq_cnt == 10'd1023) begin
+          state_n    = S_SEARCH;
+          srch_start = 1'b1;
+          band_n     = srch_band;
+          dp_mode    = M_LOAD;
+          p_ld       = 5'd15;
+          i_ld       = 7'd64;
+          s_load     = 1'b1;
+          ho_en      = 1'b0;
+        end
+      end
+
+      S_CAL: begin
+        dp_mode = M_LOAD;
+        p_ld    = cal_p;
+        i_ld    = cal_i;
+        band_n  = cal_band;
+        if (cal_done) state_n = S_ACQ;   // cal_band, cal_i, cal_p are then the codes it started on
+      end
+
+      S_TRACK: begin
+        dp_mode = M_FILTER;
+        s_hold  = 1'b0;
+        ho_en   = lock;
+        if (sat && sat_cnt == 4'd7) begin
+          if (lock) begin
+            state_n    = S_SEARCH;
+            srch_start = 1'b1;
+            band_n     = srch_band;
+            dp_mode    = M_LOAD;
+            p_ld       = 5'd15;
+            i_ld       = 7'd64;
+            s_load     = 1'b1;
+            s_ld       = '0;
+            ho_en      = 1'b0;
+          end else if (!warm)
+            state_n = S_ACQ;
+        end
+      end
+
+      default: state_n = S_IDLE;
+    endcase
+
+    if (ho_en && dp_mode == M_FILTER && (ho_ph == HO_A || ho_ph == HO_B)) begin
+      i_adj = ho_adj;                  // the hand-over's corrections (no other hand-over under way)
+    end else if (ho_en && dp_mode == M_FILTER) begin
+      if (ho_up) begin
+        band_n = band_q + 6'd1;
+        i_adj  = -8'(kb_use);
+      end else if (ho_dn) begin
+        band_n = band_q - 6'd1;
+        i_adj  = 8'(kb_use);
+      end
+    end
+
+    if (!en && state != S_IDLE) begin
+      state_n    = S_IDLE;
+      srch_start = 1'b0;
+      cal_start  = 1'b0;
+    end
+  end
+
+  // ---- registers ----
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn) begin
+      state     <= S_IDLE;
+      band_q    <= 6'd32;
+      ext_run   <= 1'b0;
+      warm      <= 1'b0;
+      cal_tried <= 1'b0;
+      quiet_cnt <= '0;
+      sat_cnt   <= '0;
+      acq_cnt   <= '0;
+      ho_hold   <= '0;
+      acq_dir   <= 1'b0;
+      acq_dir_v <= 1'b0;
+      gph       <= '0;
+      ho_ph     <= '0;
+      ho_ca     <= '0;
+      ho_wup    <= 1'b0;
+      ho_e0     <= '0;
+      ho_p0     <= 5'd15;
+      ho_i0     <= 7'd64;
+      ho_ps     <= '0;
+      ho_is     <= '0;
+      kb_up     <= 7'd27;
+      kb_dn     <= 7'd27;
+      kb_seen   <= 7'd27;
+      plan      <= '0;
+      i_far     <= 7'd64;
+      i_tgt     <= 7'd64;
+      i_rev     <= 7'd64;
+      i_ent     <= 7'd64;
+      first_turn <= 1'b1;
+      leg_end   <= 1'b0;
+      end_cnt   <= '0;
+      gshift    <= '0;
+      lock      <= 1'b0;
+      cal_fail  <= 1'b0;
+      use_cal   <= 1'b0;
+      e_q       <= '0;
+      q_q       <= '0;
+      sat_q     <= 1'b0;
+    end else begin
+      state   <= state_n;
+      band_q  <= band_n;
+      ext_run <= (state_n == S_ACQ) || (state_n == S_TRACK);
+
+      // counters, cleared on every change of state
+      if (state_n != state) begin
+        quiet_cnt <= '0;
+        sat_cnt   <= '0;
+        end_cnt   <= '0;
+        acq_cnt   <= '0;
+      end else if (state == S_TRACK) begin
+        quiet_cnt <= quiet_lock ? ((quiet_cnt == 6'd32) ? quiet_cnt : quiet_cnt + 6'd1) : 6'd0;
+        sat_cnt   <= sat ? ((sat_cnt == 4'd8) ? sat_cnt : sat_cnt + 4'd1) : 4'd0;
+      end else if (state == S_ACQ) begin
+        quiet_cnt <= quiet_acq ? quiet_cnt + 6'd1 : 6'd0;
+        end_cnt   <= (gear_on && gear_end && !gear_turn) ? ((end_cnt == 6'd63) ? end_cnt : end_cnt + 6'd1) : 6'd0;
+        acq_cnt   <= acq_cnt + 10'd1;
+      end
+
+      // gear bookkeeping
+      if (state_n == S_ACQ && state != S_ACQ) begin
+        acq_dir_v  <= 1'b0;
+        gshift     <= '0;
+        gph        <= '0;
+        plan       <= '0;
+        first_turn <= 1'b1;
+        leg_end    <= 1'b0;
+        i_ent      <= (state == S_CAL) ? cal_i : (state == S_SEARCH) ? 7'd64 : i_q;
+      end else if (gear_on) begin
+        acq_dir   <= f_late;
+        acq_dir_v <= 1'b1;
+        if (gear_end) leg_end <= 1'b1;
+        gph       <= (i_gear != i_q) ? 3'd0 : (gph == 3'd7) ? gph : gph + 3'd1;
+        if (gear_turn) begin
+          plan       <= (i_far_n == i_q) ? 2'd2 : 2'd1;
+          i_far      <= i_far_n;
+          i_tgt      <= i_r;
+          i_rev      <= i_q;
+          first_turn <= 1'b0;
+        end else if (plan == 2'd1 && i_gear == i_far) begin
+          plan <= 2'd2;
+        end else if (plan == 2'd2 && i_gear == i_tgt) begin
+          plan      <= 2'd0;
+          acq_dir_v <= 1'b0;           // the next turn is a crossing after the path
+          if (gshift != 2'd2) gshift <= gshift + 2'd1;
+        end
+      end else if (state == S_ACQ && f_valid)
+        plan <= 2'd0;                  // the linear loop took over: a later turn plans afresh
+
+      // hand-over's residual: the window, then the correction and the direction's step
+      if (kb_seen != kb_base) begin
+        kb_seen <= kb_base;
+        kb_up   <= kb_base;
+        kb_dn   <= kb_base;
+        ho_ph   <= '0;
+      end else if (state != S_TRACK || state_n != S_TRACK || !lock) begin
+        ho_ph <= '0;
+      end else if (ho_ph == 4'd0) begin
+        if (ho_en && dp_mode == M_FILTER && (ho_up || ho_dn)) begin
+          ho_ph  <= 4'd1;
+          ho_wup <= ho_up;
+          ho_p0  <= p_q;
+          ho_i0  <= 7'(i_nxt + 7'(i_adj));
+        end
+      end else if (ho_ph == 4'd1 || ho_ph == HO_A) begin
+        // a window's start: the first after the hand-over, the second after the first correction
+        ho_ph <= ho_ph + 4'd1;
+        ho_e0 <= e;
+        ho_ps <= '0;
+        ho_is <= '0;
+        if (ho_ph == HO_A) begin
+          ho_ca <= ho_adj;
+          ho_i0 <= 7'(i_nxt + 7'(ho_adj));
+        end
+      end else if (ho_ph != HO_B) begin
+        ho_ph <= ho_ph + 4'd1;
+        ho_ps <= ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0}));
+        ho_is <= ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0}));
+      end else begin
+        ho_ph <= '0;
+        if (ho_wup) kb_up <= 7'($signed({1'b0, kb_up}) - ho_ca - ho_adj);
+        else        kb_dn <= 7'($signed({1'b0, kb_dn}) + ho_ca + ho_adj);
+      end
+
+      if (ho_en && dp_mode == M_FILTER && (ho_up || ho_dn)) ho_hold <= 4'd15;
+      else if (ho_hold != 4'd0)                             ho_hold <= ho_hold - 4'd1;
+
+      // LOCK
+      if (state_n != S_TRACK)                                  lock <= 1'b0;
+      else if (state == S_TRACK && quiet_lock && quiet_cnt == 6'd31) lock <= 1'b1;
+
+      if (state == S_IDLE)                       warm <= en && preset;
+      else if (lock)                             warm <= 1'b0;
+
+      // calibration bookkeeping
+      if (state == S_IDLE) begin
+        cal_tried <= 1'b0;
+        use_cal   <= 1'b0;
+      end else if (cal_start) begin
+        cal_tried <= 1'b1;
+        use_cal   <= 1'b0;
+        cal_fail  <= 1'b0;
+      end else if (state == S_CAL && cal_done) begin
+        use_cal  <= cal_ok;
+        cal_fail <= !cal_ok;
+      end
+
+      // observation: what the last update used
+      if (state == S_TRACK || lin_acq) begin
+        e_q   <= e;
+        q_q   <= q;
+        sat_q <= sat;
+      end else if (gear_on) begin
+        // the step the gear gave I (P is then at the limiter's end on that side: the dual path's rule)
+        e_q   <= f_late ? 7'sd16 : -7'sd16;
+        q_q   <= (i_gear == i_q) ? 2'sd0 : (g_up ? 2'sd1 : -2'sd1);
+        sat_q <= 1'b1;
+      end else begin
+        e_q   <= '0;
+        q_q   <= '0;
+        sat_q <= 1'b0;
+      end
+    end
+endmodule
