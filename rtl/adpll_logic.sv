@@ -84,18 +84,14 @@ module adpll_logic (
 
   // ---- phase error ----
   logic signed [6:0] e;
-  logic [4:0]        ch;           // the word's count c (0..32) one-hot in two parts, c div 8 ...
-  logic [7:0]        cl;           // ... and c mod 8
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [4:0]        chf;          // the reading's code, the same way (bits 0: no binary digit of e)
-  logic [7:0]        clf;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [2:0]        ha, hb;       // the word's count c = a + b (0..32), the 16-tap halves' counts one-hot
+  logic [7:0]        la, lb;       // in parts: a div 8, a mod 8, b div 8, b mod 8 (rtl/tdc_decode.sv)
   logic              sat, q0, all1, ge2;
   logic [1:0]        dir;
   logic              ext_run;
 
   logic f_valid, f_sat, f_late;
-  tdc_decode u_dec (.q(q_tdc), .ch(ch), .cl(cl), .q0(q0), .all1(all1), .ge2(ge2));
+  tdc_decode u_dec (.q(q_tdc), .ha(ha), .la(la), .hb(hb), .lb(lb), .q0(q0), .all1(all1), .ge2(ge2));
   logic              fresh;
   edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir), .fresh(fresh));
 
@@ -111,17 +107,17 @@ module adpll_logic (
   // forced reading is an end, 0 or 32 (e = -16 or +16), and forced or all ones is saturated. Timing: the
   // flags that force come from shallow logic, so the count, the last to settle, passes one gate.
   logic frc, frc_hi;
+  /* verilator lint_off UNUSEDSIGNAL */   // the parts' zero digits carry no binary bit
+  function automatic logic [6:0] cnt_bin(input logic [2:0] h, input logic [7:0] l);   // 8 h + l, binary
+    return {2'b00, h[2], h[1], l[7] | l[6] | l[5] | l[4], l[7] | l[6] | l[3] | l[2], l[7] | l[5] | l[3] | l[1]};
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
   always_comb begin
     logic cnt_eq;
     cnt_eq = (dir != 2'b01) && (dir != 2'b11);
     frc    = !cnt_eq || !fresh || !q0;
     frc_hi = (dir == 2'b01) || (cnt_eq && f_late && (!fresh || (!q0 && ge2)));
-    chf    = frc ? {frc_hi, 3'd0, !frc_hi} : ch;
-    clf    = frc ? 8'd1 : cl;
-    // e = 8 (c div 8) + (c mod 8) - 16
-    e      = $signed({1'b0, chf[4], chf[3] | chf[2], chf[3] | chf[1],
-                      clf[7] | clf[6] | clf[5] | clf[4], clf[7] | clf[6] | clf[3] | clf[2],
-                      clf[7] | clf[5] | clf[3] | clf[1]}) - 7'sd16;
+    e      = frc ? (frc_hi ? 7'sd16 : -7'sd16) : 7'(cnt_bin(ha, la) + cnt_bin(hb, lb)) - 7'sd16;
     sat    = frc || all1;
   end
 
@@ -160,56 +156,82 @@ module adpll_logic (
   logic use_cal_n;
   logic [15:0] a_cal_n, b_cal_n, kikp_cal_n;
   logic [6:0]  kb_cal_n;
+  // and the products of the gains that head those chains: 10 a (the hand-over's residual), a + b (16
+  // fraction bits; acquisition's b eight times as below), registered the same way; each is formed for
+  // both sources and the choice (late: calibration's start follows the quantizer) comes last
+  logic [19:0] a10_use;
+  logic [20:0] ab_use, ab_acq, ab_dlf;
+  function automatic logic [15:0] b_times8(input logic [15:0] bb);
+    return (bb[15:13] != 3'd0) ? 16'hFFFF : {bb[12:0], 3'd0};
+  endfunction
+  function automatic logic [61:0] gain_prods(input logic [15:0] a, input logic [15:0] b);
+    return {{1'b0, a, 3'd0} + {3'd0, a, 1'd0},           // 10 a
+            {1'b0, a, 4'd0} + {5'd0, b},                 // a + b
+            {1'b0, a, 4'd0} + {5'd0, b_times8(b)}};      // a + 8 b
+  endfunction
+  logic [61:0] prods_cal, prods_reg;
+  logic        cal_use_n;
+  always_comb begin
+    prods_cal = gain_prods(a_cal_n, b_cal_n);
+    prods_reg = gain_prods(reg_a_n, reg_b_n);
+    cal_use_n = use_cal_n && !gain_ovr_n;
+  end
   always_ff @(posedge refb or negedge rstn)
     if (!rstn) begin
       a_use    <= 16'd5530;
       b_use    <= 16'd1108;
       kikp_use <= 16'd28836;
       kb_base  <= 7'd27;
+      a10_use  <= 20'd55300;
+      ab_use   <= 21'd89588;            // 5530 * 16 + 1108
+      ab_acq   <= 21'd97344;            // 5530 * 16 + 8 * 1108
     end else begin
-      a_use    <= (use_cal_n && !gain_ovr_n) ? a_cal_n    : reg_a_n;
-      b_use    <= (use_cal_n && !gain_ovr_n) ? b_cal_n    : reg_b_n;
-      kikp_use <= (use_cal_n && !gain_ovr_n) ? kikp_cal_n : reg_kikp_n;
-      kb_base  <= (use_cal_n && !gain_ovr_n) ? kb_cal_n   : reg_kb_n;
+      {a10_use, ab_use, ab_acq} <= cal_use_n ? prods_cal : prods_reg;
+      a_use    <= cal_use_n ? a_cal_n : reg_a_n;
+      b_use    <= cal_use_n ? b_cal_n : reg_b_n;
+      kikp_use <= cal_use_n ? kikp_cal_n : reg_kikp_n;
+      kb_base  <= cal_use_n ? kb_cal_n   : reg_kb_n;
     end
   always_comb begin
     // acquisition's linear loop: the integral gain eight times (rtl/seq.sv, ACQ)
-    b_acq    = (b_use[15:13] != 3'd0) ? 16'hFFFF : {b_use[12:0], 3'd0};
+    b_acq    = b_times8(b_use);
     b_dlf    = (state == 3'd2) ? b_acq : b_use;
+    ab_dlf   = (state == 3'd2) ? ab_acq : ab_use;
   end
 
   // ---- filter and dual path ----
   logic signed [11:0] yi;
   logic signed [23:0] s_q, s_ld;
-  logic signed [1:0]  q, gb;
+  logic signed [1:0]  q;
+  logic               qp, qm;
   logic [4:0]         p_ld, p_f;
-  logic [6:0]         i_ld, i_nxt;
+  logic [6:0]         i_ld;
   logic [2:0]         hup, hdn;
-  logic               hoa;
-  logic signed [7:0]  ho_adj;
+  logic               hoa, ho_neg;
+  logic [15:1]        ho_th;
   logic [1:0]         dp_mode;
   logic               s_load, s_hold;
 
   dlf u_dlf (
-    .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .gb(gb),
-    .a(a_use), .b(b_dlf), .kikp(kikp_use), .q(q), .p_f(p_f), .yi(yi), .s_q(s_q));
+    .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .i_q(i_q),
+    .a(a_use), .b(b_dlf), .ab(ab_dlf), .kikp(kikp_use), .q(q), .qp(qp), .qm(qm), .p_f(p_f), .yi(yi), .s_q(s_q));
   dualpath u_dp (
     .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .q(q), .p_f(p_f),
-    .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_adj(ho_adj),
-    .p_q(p_q), .i_q(i_q), .gb(gb), .i_nxt(i_nxt), .p_d(p_d), .i_d(i_d));
+    .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_neg(ho_neg), .ho_th(ho_th),
+    .p_q(p_q), .i_q(i_q), .p_d(p_d), .i_d(i_d));
 
   // ---- sequencer ----
   seq u_seq (
     .clk(refb), .rstn(rstn), .en(en), .preset(preset), .gain_ovr(gain_ovr),
-    .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_base(kb_base), .a_g(a_use), .kikp_g(kikp_use),
+    .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_base(kb_base), .a10_g(a10_use), .kikp_g(kikp_use),
     .kb_use(kb_use),
-    .e(e), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
-    .i_q(i_q), .p_q(p_q), .q(q), .i_nxt(i_nxt), .gb(gb),
+    .e(e), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
+    .i_q(i_q), .p_q(p_q), .q(q), .qp(qp), .qm(qm),
     .srch_band(srch_band), .srch_done(srch_done), .srch_start(srch_start),
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
     .cal_start(cal_start),
     .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld),
-    .hup(hup), .hdn(hdn), .hoa(hoa), .ho_adj(ho_adj),
+    .hup(hup), .hdn(hdn), .hoa(hoa), .ho_neg(ho_neg), .ho_th(ho_th),
     .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock), .cal_fail(cal_fail),
     .use_cal_n(use_cal_n), .state_n(state_n), .band_n(band_n),
     .e_q(e_q), .q_q(q_q), .sat_q(sat_q));

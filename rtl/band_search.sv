@@ -27,7 +27,8 @@ module band_search (
   input  logic       start,    // this edge enters band search (first trial: band 32)
   input  logic       active,   // the sequencer is in band search
   input  logic [7:0] cnt,      // DIVR count (rtl/div_count.sv)
-  output logic [5:0] band_ld,  // band to load at this edge
+  output logic [5:0] band_ld,  // band to load at this edge, where start is 0 (where it is 1: 32, taken
+                               // by the sequencer itself, since start comes late in the cycle)
   output logic       done      // this edge ends the search: band_ld is the result
 );
   logic [5:0] trial, result;
@@ -52,8 +53,7 @@ module band_search (
     trial_n = res_n | (6'd1 << (k - 3'd1));
     decide  = active && (timer == w_len + 8'd2);
     done    = decide && (k == 3'd0);
-    if (start)       band_ld = 6'd32;
-    else if (done)   band_ld = res_n;
+    if (done)        band_ld = res_n;
     else if (decide) band_ld = trial_n;
     else             band_ld = trial;
   end

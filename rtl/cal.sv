@@ -69,8 +69,8 @@ module cal (
   input  logic [4:0]  p0,         // P when calibration started, restored at the end
   input  logic [6:0]  kb0,        // band step in I codes, in use
   input  logic [31:0] q_tdc,
-  output logic [5:0]  band_ld,    // codes to load at this edge
-  output logic [6:0]  i_ld,
+  output logic [5:0]  band_ld,    // codes to load at this edge, where start is 0 (where it is 1, the
+  output logic [6:0]  i_ld,       // codes are band0, i0 and P 30: the sequencer takes those itself)
   output logic [4:0]  p_ld,
   output logic        cal_o,      // CAL to the TDC
   output logic        done,       // this edge ends calibration: the codes above are band0, i0, p0
@@ -235,11 +235,8 @@ module cal (
     pre_exit = 1'b0;
     more_exit = 1'b0;
     done     = 1'b0;
-    if (start) begin
-      band_n = band0;
-      i_n    = i0;
-      p_n    = 5'd30;
-    end else if (active) begin
+    // (start comes in acquisition, never while active: where it is 1 the codes are band0, i0, 30, below)
+    if (active) begin
       case (ph)
         PH_PRE: begin                              // the forced drift, both ways, 16 cycles each
           if (tcnt == 5'd15) p_n = (p_c == 5'd30) ? 5'd0 : 5'd30;
@@ -311,6 +308,11 @@ module cal (
   assign i_ld    = i_n;
   assign p_ld    = p_n;
 
+  // Timing: start is late (the sequencer's quiet test follows the quantizer), so it reaches only the
+  // registers whose value at the start edge differs from what an edge outside calibration gives them
+  // (ph, cal_o, kb_kept) and the held codes; every other register the start edge loads is loaded at each
+  // edge outside calibration instead, where none of them is read (calibration always begins with start).
+
   // ---- registers ----
   always_ff @(posedge clk or negedge rstn)
     if (!rstn) begin
@@ -325,13 +327,13 @@ module cal (
       h_fx <= '0; pt_fx <= '0; a_q <= '0; k_q <= '0; kp_q <= '0; kb_q <= '0; kb_neg <= 1'b0;
       p_t <= '0; k_p <= '0; kb_bad <= 1'b0; kb_kept <= 1'b0;
     end else begin
-      band_c  <= band_n;
-      i_c     <= i_n;
-      p_c     <= p_n;
+      band_c  <= start ? band0 : band_n;
+      i_c     <= start ? i0 : i_n;
+      p_c     <= start ? 5'd30 : p_n;
       d_start <= 1'b0;
 
-      if (start) begin
-        ph    <= PH_PRE;
+      if (!active) begin
+        ph    <= start ? PH_PRE : PH_OFF;
         cyc   <= '0;
         tcnt  <= '0;
         blk   <= '0;
@@ -343,15 +345,10 @@ module cal (
         bdir  <= (band0 != 6'd63) && (i0 >= kb0);
         bblk  <= ((band0 != 6'd63) && (i0 >= kb0)) || ((band0 != 6'd0) && ({1'b0, i0} + {1'b0, kb0} <= 8'd127));
         fail  <= 1'b0;
-        kb_kept <= 1'b0;
-        cal_o <= 1'b1;
+        if (start) kb_kept <= 1'b0;
+        cal_o <= start;
         s_h <= '0; s_l <= '0; c_h <= '0; c_l <= '0; h0_ok <= 1'b0; l0_ok <= 1'b0;
         for (int x = 0; x < 4; x++) begin cw[x] <= '0; cr[x] <= '0; cp[x] <= '0; end
-        tag_col  <= 1'b0;
-        tag_role <= R_NONE;
-      end else if (!active) begin
-        ph       <= PH_OFF;
-        cal_o    <= 1'b0;
         tag_col  <= 1'b0;
         tag_role <= R_NONE;
       end else begin

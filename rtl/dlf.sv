@@ -17,7 +17,7 @@
 // calibration, band search); else s takes the update above.
 //
 // Timing (the logic's timing, docs/design-notes.md): the error arrives as its code c = e + 16 (0..32, one-hot
-// in two parts: rtl/lin_sel.sv) half a period before the edge, so the filter is written for that half
+// in parts: rtl/lin_sel.sv) half a period before the edge, so the filter is written for that half
 // period, with the same results:
 //  - What only feeds the next cycle is taken off the path: the registers hold s1 and the give-back term
 //    kgb = gb*KI_KP (gb's select of +-KI_KP or 0), and s = sat(s1 - kgb) is formed after the edge, where
@@ -36,15 +36,20 @@ module dlf (
   input  logic               load,     // 1: s <= s_init
   input  logic               hold,     // 1: s keeps its value
   input  logic signed [23:0] s_init,   // preset integrator, 16 fraction bits
-  input  logic [4:0]         ch,       // phase error as the code c = e + 16: the word's, one-hot c div 8
-  input  logic [7:0]         cl,       // one-hot c mod 8
+  input  logic [2:0]         ha,       // phase error as the code c = e + 16, the word's (rtl/tdc_decode.sv)
+  input  logic [7:0]         la,
+  input  logic [2:0]         hb,
+  input  logic [7:0]         lb,
   input  logic               frc,      // the reading is forced to an end, c = 32 (frc_hi) or 0
   input  logic               frc_hi,
-  input  logic signed [1:0]  gb,       // give-back: the integral code's step this cycle
+  input  logic [6:0]         i_q,      // the integral code: gb = q except at the end q points to
   input  logic [15:0]        a,        // P codes per TDC code, 12 fraction bits
   input  logic [15:0]        b,        // P codes per TDC code a cycle, 16 fraction bits
+  input  logic [20:0]        ab,       // a + b, 16 fraction bits (rtl/adpll_logic.sv registers it)
   input  logic [15:0]        kikp,     // one integral code in P codes, 12 fraction bits
   output logic signed [1:0]  q,        // quantizer: +1 where yi >= 15, -1 where yi <= -15, else 0
+  output logic               qp,       // q = +1, q = -1: a copy of the tests for the sequencer (fan-out)
+  output logic               qm,
   output logic [4:0]         p_f,      // limited code clamp(yi, -15, 15) + 15
   output logic signed [11:0] yi,       // rounded filter output, P codes (observation)
   output logic signed [23:0] s_q       // integrator state
@@ -59,7 +64,7 @@ module dlf (
   // s is kept as operands (sa + sb - sk), saturated by choosing them: the forms' tables take it as a
   // carry-save pair, so that each table value is one adder after the registers, not three.
   logic signed [27:0] gr;
-  logic [18:0]        gm;          // b (c mod 8) < 2^19
+  logic [19:0]        gm;          // b l < 2^20 (l = 0..14: rtl/lin_sel.sv)
   logic               ghr, glr;    // s + b e was above +32, below -32 codes
   logic signed [20:0] kgbr;
   logic               rawr;
@@ -71,7 +76,7 @@ module dlf (
     /* verilator lint_on UNUSEDSIGNAL */
     logic        c_hi, c_lo;
     a0   = ghr ? SMAX_C : glr ? SMIN_C : gr;               // s1 - kgb = a0 + b0 - k0
-    b0   = (ghr || glr) ? 28'd0 : {9'd0, gm};
+    b0   = (ghr || glr) ? 28'd0 : {8'd0, gm};
     k0   = 28'(kgbr);
     t_hi = SMAX_C - a0 - b0 + k0;                          // < 0: above +32 codes
     t_lo = a0 + b0 - k0 - SMIN_C;                          // < 0: below -32 codes
@@ -93,7 +98,7 @@ module dlf (
   always_comb begin
     logic [55:0] t;
     aw  = {a, 4'd0};
-    abw = {1'b0, aw} + {5'd0, b};
+    abw = ab;
     c_g = 28'd1 - {8'd0, b, 4'd0};                           // - 16 b (+1: sk's complement)
     c_u = HALF15 + 28'd1 - {3'd0, abw, 4'd0};                // - 16 (a + b) + 1/2 + 15
     c_a = SMAX_C + HALF15 - {4'd0, aw, 4'd0};                // 32 - 16 a + 1/2 + 15
@@ -103,14 +108,14 @@ module dlf (
     {uk1, uk0} = csa(t[27:0], t[55:28], c_u);
   end
   logic [4:0][27:0] gr_t, ur_t, ar_t;
-  logic [7:0][27:0] gm_t, um_t, am_t;
+  logic [14:0][27:0] gm_t, um_t, am_t;
   lin_tab #(.KW(28), .XW(21)) u_gt (.k0(gk0), .k1(gk1), .x({5'd0, b}),  .r(gr_t), .m(gm_t));
   lin_tab #(.KW(28), .XW(21)) u_ut (.k0(uk0), .k1(uk1), .x(abw),        .r(ur_t), .m(um_t));
   lin_tab #(.KW(28), .XW(21)) u_at (.k0('0),  .k1(c_a), .x({1'b0, aw}), .r(ar_t), .m(am_t));
   logic [27:0] gs, gl, us, ul, as_, al;
-  lin_sel #(.KW(28)) u_gs (.r(gr_t), .m(gm_t), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(gs), .ms(gl));
-  lin_sel #(.KW(28)) u_us (.r(ur_t), .m(um_t), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(us), .ms(ul));
-  lin_sel #(.KW(28)) u_as (.r(ar_t), .m(am_t), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(as_), .ms(al));
+  lin_sel #(.KW(28)) u_gs (.r(gr_t), .m(gm_t), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .rs(gs), .ms(gl));
+  lin_sel #(.KW(28)) u_us (.r(ur_t), .m(um_t), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .rs(us), .ms(ul));
+  lin_sel #(.KW(28)) u_as (.r(ar_t), .m(am_t), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .rs(as_), .ms(al));
 
   // sign of x + y + z + 1 (z = ~K gives x + y - K): one carry-save row and a carry-out
   /* verilator lint_off UNUSEDSIGNAL */   // each test reads its slice of the pair and its sum's top bit
@@ -121,47 +126,22 @@ module dlf (
     u = s + c + 28'd1;
     return u[27];
   endfunction
-  // yp = floor(f / 2^16) (yi + 15), f = rs + ms: the low half's carry chooses between the high halves'
-  // tests yp >= K with and without it (|yp| < 1100: twelve bits hold yp - K)
-  function automatic logic ge_hi(input logic [27:0] r, input logic [27:0] m, input logic c16,
-                                 input logic signed [11:0] kk);
-    logic [11:0] s, c, z, u0, u1;
-    z  = ~12'(kk);
-    s  = r[27:16] ^ m[27:16] ^ z;
-    c  = ((r[27:16] & m[27:16]) | (r[27:16] & z) | (m[27:16] & z)) << 1;
-    u0 = s + c + 12'd1;                     // high halves - K
-    u1 = s + c + 12'd2;                     // with the low half's carry
-    return c16 ? !u1[11] : !u0[11];
-  endfunction
-  function automatic logic cy16(input logic [27:0] r, input logic [27:0] m);
-    logic [16:0] t;
-    t = {1'b0, r[15:0]} + {1'b0, m[15:0]};
-    return t[16];
-  endfunction
   function automatic logic [4:0] p5(input logic [27:0] r, input logic [27:0] m, input logic c16);
     return c16 ? r[20:16] + m[20:16] + 5'd1 : r[20:16] + m[20:16];
   endfunction
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // ---- the quantizer, the limiter, the saturation ----
-  // y = a e + sat(s + b e) = clamp(yu, yl, yh) (yu = s + (a + b) e, yh, yl = a e +- 32 codes, yl < yh), and
-  // for a test that holds from some y upward, clamp(x, lo, hi) passes it iff (x and hi pass) or lo does.
-  // q = +1: yi >= 15, yp >= 30; q = -1: yi <= -15, fails yp >= 1. yp of yl is yp of yh - 64.
-  logic               cu, ca, sat_hi, sat_lo;
-  logic               u30, u1, h30, h1, l30, l1;
+  // ---- the quantizer (rtl/dlf_quant.sv; a second copy for the sequencer), the limiter, the saturation ----
+  logic qp0, qm0, cu, ca;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic cu2, ca2;                         // the copy's carries: the limited code reads the first's
+  /* verilator lint_on UNUSEDSIGNAL */
+  dlf_quant u_q  (.us(us), .ul(ul), .as_(as_), .al(al), .qp(qp0), .qm(qm0), .cu(cu), .ca(ca));
+  dlf_quant u_q2 (.us(us), .ul(ul), .as_(as_), .al(al), .qp(qp), .qm(qm), .cu(cu2), .ca(ca2));
+  logic               sat_hi, sat_lo;
   logic [4:0]         pu, ph;
   always_comb begin
-    cu  = cy16(us, ul);
-    ca  = cy16(as_, al);
-    u30 = ge_hi(us, ul, cu, 12'sd30);
-    u1  = ge_hi(us, ul, cu, 12'sd1);
-    h30 = ge_hi(as_, al, ca, 12'sd30);
-    h1  = ge_hi(as_, al, ca, 12'sd1);
-    l30 = ge_hi(as_, al, ca, 12'sd94);
-    l1  = ge_hi(as_, al, ca, 12'sd65);
-    if ((u30 && h30) || l30)      q = 2'sd1;
-    else if (!((u1 && h1) || l1)) q = -2'sd1;
-    else                          q = 2'sd0;
+    q      = qp0 ? 2'sd1 : qm0 ? -2'sd1 : 2'sd0;
     // s + b e above +32 codes (>= 32 codes + 2^-16), below -32 codes
     sat_hi = !sgn3(gs, gl, ~(SMAX_C + 28'sd1));
     sat_lo = sgn3(gs, gl, ~SMIN_C);
@@ -183,7 +163,8 @@ module dlf (
 
   logic signed [20:0] kgb;
   always_comb
-    kgb = (gb == 2'sd1) ? $signed({1'b0, kikp, 4'd0}) : (gb == -2'sd1) ? -$signed({1'b0, kikp, 4'd0}) : 21'sd0;
+    kgb = (q == 2'sd1 && i_q != 7'd127) ? $signed({1'b0, kikp, 4'd0})
+        : (q == -2'sd1 && i_q != 7'd0)  ? -$signed({1'b0, kikp, 4'd0}) : 21'sd0;   // gb KI_KP
 
   always_ff @(posedge clk or negedge rstn)
     if (!rstn) begin
@@ -202,7 +183,7 @@ module dlf (
       rawr <= 1'b1;
     end else if (!hold) begin
       gr   <= gs;
-      gm   <= gl[18:0];
+      gm   <= gl[19:0];
       ghr  <= sat_hi;
       glr  <= sat_lo;
       kgbr <= kgb;

@@ -29,12 +29,11 @@ module dualpath (
   input  logic [2:0]         hup,      // a hand-over up at gb = -1, 0, +1 (bit gb + 1): I - kb
   input  logic [2:0]         hdn,      // a hand-over down at gb = -1, 0, +1 (where no hand-over up): I + kb
   input  logic [6:0]         kb,       // the hand-over's step, I codes
-  input  logic               hoa,      // this update takes the hand-over's correction: I + gb + ho_adj
-  input  logic signed [7:0]  ho_adj,   // the correction (-15..15)
+  input  logic               hoa,      // this update takes the hand-over's correction C: I + gb + C
+  input  logic               ho_neg,   // C < 0
+  input  logic [15:1]        ho_th,    // |C| (0..15) as a thermometer
   output logic [4:0]         p_q,      // proportional code
   output logic [6:0]         i_q,      // integral code
-  output logic signed [1:0]  gb,       // integral step taken this cycle
-  output logic [6:0]         i_nxt,    // I + gb
   output logic [4:0]         p_d,      // the codes after this edge
   output logic [6:0]         i_d
 );
@@ -47,37 +46,53 @@ module dualpath (
   endfunction
 
   // the three steps' codes and their hand-over landings, from the registers
-  logic [6:0] i_g [3];       // I + g, g = -1, 0, +1
   logic [6:0] i_h [3];       // after the hand-over's step, where one comes
   always_comb
     for (int g = 0; g < 3; g++) begin
       logic signed [8:0] base;
       base   = $signed({2'b00, i_q}) + 9'(g - 1);
-      i_g[g] = 7'(base);
       if (hup[g])      i_h[g] = clamp_i(base - $signed({2'b00, kb}));
       else if (hdn[g]) i_h[g] = clamp_i(base + $signed({2'b00, kb}));
       else             i_h[g] = 7'(base);
     end
 
-  logic [6:0] i_f;           // I after a FILTER update
+  // the correction's update clamp(I + t), t = gb + C (-16..16), chosen one-hot among the 33 values formed
+  // from I: C one-hot from its thermometer and sign, then shifted by gb
+  logic [6:0]  i_cor;
   always_comb begin
-    // the step taken: q, or 0 where I is at the end q points to
-    if (q == 2'sd1 && i_q != 7'd127)      gb = 2'sd1;
-    else if (q == -2'sd1 && i_q != 7'd0)  gb = -2'sd1;
-    else                                  gb = 2'sd0;
-    case (gb)
-      2'sd1:   i_nxt = i_g[2];
-      -2'sd1:  i_nxt = i_g[0];
-      default: i_nxt = i_g[1];
-    endcase
+    logic [16:0] th;
+    logic [15:0] m1;          // |C| = m
+    logic [30:0] d1;          // C = d, index d + 15
+    logic [32:0] t1;          // t, index t + 16
+    th = {1'b0, ho_th, 1'b1};
+    for (int m = 0; m < 16; m++) m1[m] = th[m] & !th[m + 1];
+    d1 = '0;
+    for (int m = 0; m < 16; m++) begin
+      d1[15 + m] = d1[15 + m] | (m1[m] & !ho_neg);
+      d1[15 - m] = d1[15 - m] | (m1[m] & ho_neg);
+    end
+    t1 = '0;
+    for (int d = 0; d < 31; d++) begin
+      t1[d]     = t1[d]     | (d1[d] & (q == -2'sd1) & (i_q != 7'd0));     // gb = -1
+      t1[d + 1] = t1[d + 1] | (d1[d] & !((q == -2'sd1) && (i_q != 7'd0)) && !((q == 2'sd1) && (i_q != 7'd127)));
+      t1[d + 2] = t1[d + 2] | (d1[d] & (q == 2'sd1) & (i_q != 7'd127));     // gb = +1
+    end
+    i_cor = '0;
+    for (int t = 0; t < 33; t++)
+      i_cor = i_cor | ({7{t1[t]}} & clamp_i($signed({2'b00, i_q}) + 9'(t - 16)));
+  end
+
+  logic [6:0]        i_f;    // I after a FILTER update
+  always_comb begin
+    // (the same choice, made with q: gb = q except at the end q points to)
     if (hoa)
-      i_f = clamp_i($signed({2'b00, i_nxt}) + 9'(ho_adj));
+      i_f = i_cor;
+    else if (q == 2'sd1)
+      i_f = (i_q != 7'd127) ? i_h[2] : i_h[1];
+    else if (q == -2'sd1)
+      i_f = (i_q != 7'd0) ? i_h[0] : i_h[1];
     else
-      case (gb)
-        2'sd1:   i_f = i_h[2];
-        -2'sd1:  i_f = i_h[0];
-        default: i_f = i_h[1];
-      endcase
+      i_f = i_h[1];
   end
 
   always_comb

@@ -57,13 +57,15 @@ module seq (
   input  logic [4:0]         init_p,
   input  logic signed [23:0] init_s,     // integrator preset, 16 fraction bits
   input  logic [6:0]         kb_base,    // band step in I codes, from the register or the calibration
-  input  logic [15:0]        a_g,        // gains in use: a (12 fraction bits), K_I/K_P (12 fraction bits)
+  input  logic [19:0]        a10_g,      // gains in use: 10 a (a with 12 fraction bits), K_I/K_P (12)
   input  logic [15:0]        kikp_g,
   output logic [6:0]         kb_use,     // band step in I codes for the next hand-over (its direction's)
   // error
   input  logic signed [6:0]  e,          // combinational error (decoder and count extension)
-  input  logic [4:0]         ch,         // the same error as the code c = e + 16: the word's, one-hot c div 8
-  input  logic [7:0]         cl,         // one-hot c mod 8 (rtl/lin_sel.sv)
+  input  logic [2:0]         ha,         // the same error as the code c = e + 16, the word's, in parts
+  input  logic [7:0]         la,         // (rtl/tdc_decode.sv, rtl/lin_sel.sv)
+  input  logic [2:0]         hb,
+  input  logic [7:0]         lb,
   input  logic               frc,        // the reading is forced to an end, c = 32 (frc_hi) or 0
   input  logic               frc_hi,
   input  logic               sat,        // e saturated
@@ -74,8 +76,8 @@ module seq (
   input  logic [6:0]         i_q,
   input  logic [4:0]         p_q,
   input  logic signed [1:0]  q,
-  input  logic [6:0]         i_nxt,
-  input  logic signed [1:0]  gb,         // the integral code's step this update (rtl/dualpath.sv)
+  input  logic               qp,         // q = +1, q = -1 (rtl/dlf.sv; one copy of the quantizer's tests)
+  input  logic               qm,
   // band search
   input  logic [5:0]         srch_band,
   input  logic               srch_done,
@@ -97,8 +99,9 @@ module seq (
   output logic [6:0]         i_ld,
   output logic [2:0]         hup,        // rtl/dualpath.sv: a hand-over up, down at gb = -1, 0, +1 (bit gb + 1)
   output logic [2:0]         hdn,
-  output logic               hoa,        // this update takes the hand-over's correction ho_adj
-  output logic signed [7:0]  ho_adj,     // the correction C
+  output logic               hoa,        // this update takes the hand-over's correction C
+  output logic               ho_neg,     // C < 0
+  output logic [15:1]        ho_th,      // |C| as a thermometer: ho_th[j] = |C| >= j
   output logic               s_load,
   output logic               s_hold,
   output logic signed [23:0] s_ld,
@@ -134,9 +137,16 @@ module seq (
 
   // ---- hand-over test on this edge's filter update ----
   // Timing: I + gb is late (gb follows the quantizer), so the test is made for each step gb may take,
-  // from the registers, and gb chooses (rtl/dualpath.sv takes the same tests for I's update). The test
-  // of the step gb takes is the test of i_nxt = I + gb.
+  // from the registers (rtl/dualpath.sv takes the same tests for I's update), and the quantizer's
+  // value chooses, with the step it gives: gb = q except at the end q points to. The test of the step
+  // gb takes is the test of i_nxt = I + gb.
   logic ho_up, ho_dn, ho_en;
+  logic [6:0] i_nxt;          // I + gb
+  logic [1:0] g_p, g_m;       // the step index (gb + 1) for q = +1, -1: 1 (no step) at the end
+  always_comb begin
+    g_p = (i_q != 7'd127) ? 2'd2 : 2'd1;
+    g_m = (i_q != 7'd0) ? 2'd0 : 2'd1;
+  end
   logic [2:0] up_g, dn_g;
   always_comb
     for (int g = 0; g < 3; g++) begin
@@ -146,8 +156,9 @@ module seq (
       dn_g[g] = (ig <= 8'd16) && (band_q != 6'd0) && (ho_hold == 4'd0);
     end
   always_comb begin
-    ho_up = (gb == 2'sd1) ? up_g[2] : (gb == -2'sd1) ? up_g[0] : up_g[1];
-    ho_dn = (gb == 2'sd1) ? dn_g[2] : (gb == -2'sd1) ? dn_g[0] : dn_g[1];
+    ho_up = qp ? up_g[g_p] : qm ? up_g[g_m] : up_g[1];
+    ho_dn = qp ? dn_g[g_p] : qm ? dn_g[g_m] : dn_g[1];
+    i_nxt = qp ? 7'(i_q + {6'd0, g_p == 2'd2}) : qm ? 7'(i_q - {6'd0, g_m == 2'd0}) : i_q;
   end
 
   // ---- gear ----
@@ -218,14 +229,36 @@ module seq (
   // stays high throughout (it falls only on 8 saturated updates).
   localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the two corrections' updates after the hand-over
   logic [3:0]         ho_ph;      // updates since the hand-over (0: none under way)
-  logic signed [7:0]  ho_ca;      // the first correction
+  logic signed [7:0]  ho_ca;      // the first correction (formed from the registers below)
   logic               ho_wup;     // the hand-over under way went up
   logic signed [6:0]  ho_e0;      // error at the window's start
   logic [4:0]         ho_p0;      // P before the hand-over
-  logic [6:0]         ho_i0;      // I it landed on
+  logic [6:0]         ho_i0;      // I it landed on (formed from the registers below)
   logic signed [9:0]  ho_ps;      // sum of P - P0 over the window
   logic signed [9:0]  ho_is;      // sum of I - I0 over the window
-  logic [6:0]         kb_up, kb_dn, kb_seen;
+  logic [6:0]         kb_up, kb_dn, kb_seen;   // kb_up, kb_dn formed from the registers below
+  // Timing: the corrections C (late: they follow the error of their cycle) only feed registers that the
+  // next cycles read, so the registers keep C itself, as |C| and its sign, with what it is to be added
+  // to, and the values the first landing registered (ho_ca = C, ho_i0 = I + gb + C, kb_up - ho_ca - C,
+  // kb_dn + ho_ca + C) are formed after the edge from them: the same value in every cycle.
+  logic [4:0]         ca_m;       // ho_ca = +-ca_m
+  logic               ca_n;
+  logic [6:0]         i0_r;       // ho_i0 = i0_r, or i0_r + C where i0_p
+  logic               i0_p;
+  logic [6:0]         kbu_r, kbd_r;   // kb_up = kbu_r, or kbu_r - C where kb_pu; kb_dn = kbd_r (+ C, kb_pd)
+  logic               kb_pu, kb_pd;
+  logic [4:0]         pc_m;       // that C: |C| and its sign (i0 and kb pending)
+  logic               pc_n;
+  logic [4:0]         kc_m;
+  logic               kc_n;
+  always_comb begin
+    logic signed [7:0] kc;
+    kc    = kc_n ? -8'(kc_m) : 8'(kc_m);
+    ho_ca = ca_n ? -8'(ca_m) : 8'(ca_m);
+    ho_i0 = !i0_p ? i0_r : pc_n ? i0_r - 7'(pc_m) : i0_r + 7'(pc_m);
+    kb_up = kb_pu ? 7'($signed({1'b0, kbu_r}) - kc) : kbu_r;
+    kb_dn = kb_pd ? 7'($signed({1'b0, kbd_r}) + kc) : kbd_r;
+  end
   logic [4:0]         ho_c;       // |C|
   // r M (12 fraction bits) is linear in the error: r M = 10 a c + K, c = e + 16, with K from the registers,
   //   K = 4096 (S_P + P - P0) + (K_I/K_P) (S_I + I - I0) - 10 a (16 + E0).
@@ -237,11 +270,11 @@ module seq (
   // j = 1..|C| (a thermometer): |C| is their count.
   localparam int HW = 30;
   logic [HW-1:0]      ho_k0, ho_k1;   // K: the window's sums, and the error's start
-  logic [HW-1:0]      ho_rs, ho_ms;   // r M = ho_rs + ho_ms (two copies: the tests' fan-out split)
-  logic [HW-1:0]      ho_rs2, ho_ms2;
+  logic [3:0][HW-1:0] ho_rs, ho_ms;   // r M = ho_rs + ho_ms, four copies: the tests' fan-out split
   logic [19:0]        ho_x;           // 10 a
-  logic [15:1]        ho_pos, ho_neg, ho_th;
+  logic [15:1]        ho_pos, ho_ngt;
   logic               ho_rneg;        // r < 0
+  logic signed [7:0]  ho_adj;         // C
   /* verilator lint_off UNUSEDSIGNAL */   // the sum's top bit is read
   function automatic logic sgn30(input logic [HW-1:0] x, input logic [HW-1:0] y, input logic [HW-1:0] z);
     logic [HW-1:0] s, c, u;           // sign of x + y + z + 1
@@ -262,7 +295,7 @@ module seq (
     logic [31:0]   a2;
     logic [5:0]    c0;           // 16 + E0, 0..32
     logic [HW-1:0] v0 [19], v1 [13], v2 [9], v3 [6], v4 [4], v5 [3];
-    ho_x = {1'b0, a_g, 3'd0} + {3'd0, a_g, 1'd0};
+    ho_x = a10_g;
     a1   = HW'(32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0}))));
     a2   = 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
     c0   = 6'(7'sd16 + ho_e0);
@@ -283,19 +316,22 @@ module seq (
     {ho_k1, ho_k0} = csa(v5[0], v5[1], v5[2]);
   end
   logic [4:0][HW-1:0] ho_rt;
-  logic [7:0][HW-1:0] ho_mt;
+  logic [14:0][HW-1:0] ho_mt;
   lin_tab #(.KW(HW), .XW(20)) u_hot (.k0(ho_k0), .k1(ho_k1), .x(ho_x), .r(ho_rt), .m(ho_mt));
-  lin_sel #(.KW(HW)) u_hos1 (.r(ho_rt), .m(ho_mt), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(ho_rs), .ms(ho_ms));
-  lin_sel #(.KW(HW)) u_hos2 (.r(ho_rt), .m(ho_mt), .ch(ch), .cl(cl), .frc(frc), .frc_hi(frc_hi), .rs(ho_rs2), .ms(ho_ms2));
+  for (genvar g = 0; g < 4; g++) begin : g_hos
+    lin_sel #(.KW(HW)) u_hos (.r(ho_rt), .m(ho_mt), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi),
+                              .rs(ho_rs[g]), .ms(ho_ms[g]));
+  end
   always_comb begin
-    ho_rneg = sgn30(ho_rs, ho_ms, '1);                        // r M < 0
+    ho_rneg = sgn30(ho_rs[1], ho_ms[1], '1);                  // r M < 0
     for (int j = 1; j < 16; j++) begin
       logic [HW-1:0] t;
       t         = HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0));
-      ho_pos[j] = !sgn30(ho_rs, ho_ms, ~t);                   // r M - T_j >= 0
-      ho_neg[j] = sgn30(ho_rs2, ho_ms2, t - HW'(2));          // r M + T_j - 1 < 0
+      ho_pos[j] = !sgn30(ho_rs[j / 8], ho_ms[j / 8], ~t);               // r M - T_j >= 0
+      ho_ngt[j] = sgn30(ho_rs[2 + j / 8], ho_ms[2 + j / 8], t - HW'(2));  // r M + T_j - 1 < 0
     end
-    ho_th = ho_rneg ? ho_neg : ho_pos;
+    ho_th  = ho_rneg ? ho_ngt : ho_pos;
+    ho_neg = ho_rneg;
     // count of a thermometer j = 1..15: bit k is the parity of the tests at multiples of 2^k
     ho_c[0] = ^{ho_th[1], ho_th[2], ho_th[3], ho_th[4], ho_th[5], ho_th[6], ho_th[7], ho_th[8],
                 ho_th[9], ho_th[10], ho_th[11], ho_th[12], ho_th[13], ho_th[14], ho_th[15]};
@@ -306,6 +342,15 @@ module seq (
     ho_adj = ho_rneg ? -8'(ho_c) : 8'(ho_c);
     // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
+  end
+
+  // the hand-over's landing I + gb -+ kb_use, for each step and chosen by q as above
+  logic [6:0] i0_ho;
+  always_comb begin
+    logic [6:0] v [3];
+    for (int g = 0; g < 3; g++)
+      v[g] = 7'(7'({1'b0, i_q} + 8'(g) - 8'd1) + 7'(up_g[g] ? -8'(kb_use) : 8'(kb_use)));
+    i0_ho = qp ? v[g_p] : qm ? v[g_m] : v[1];
   end
 
   // ---- the hand-over's step and corrections for rtl/dualpath.sv ----
@@ -357,7 +402,7 @@ module seq (
           else begin
             state_n    = S_SEARCH;
             srch_start = 1'b1;
-            band_n     = srch_band;
+            band_n     = 6'd32;         // the first trial (rtl/band_search.sv, start)
             i_ld       = 7'd64;
             p_ld       = 5'd15;
             s_ld       = '0;
@@ -389,10 +434,12 @@ module seq (
           if (!gain_ovr && !cal_tried) begin
             state_n   = S_CAL;
             cal_start = 1'b1;
-            band_n    = cal_band;      // first calibration codes
+            // first calibration codes: the band and I it starts from, P 30 (rtl/cal.sv, where start is
+            // 1; where EN = 0 cancels start below, the codes calibration gives without it)
+            band_n    = en ? band_q : cal_band;
             dp_mode   = M_LOAD;
-            p_ld      = cal_p;
-            i_ld      = cal_i;
+            p_ld      = en ? 5'd30 : cal_p;
+            i_ld      = en ? i_q : cal_i;
             s_hold    = 1'b1;
             ho_en     = 1'b0;
           end else
@@ -401,7 +448,7 @@ module seq (
         if ((gear_on && gear_end && !gear_turn && end_cnt == 6'd63) || acq_cnt == 10'd1023) begin
           state_n    = S_SEARCH;
           srch_start = 1'b1;
-          band_n     = srch_band;
+          band_n     = en ? 6'd32 : srch_band;   // the first trial, unless EN = 0 cancels start
           dp_mode    = M_LOAD;
           p_ld       = 5'd15;
           i_ld       = 7'd64;
@@ -426,7 +473,7 @@ module seq (
           if (lock) begin
             state_n    = S_SEARCH;
             srch_start = 1'b1;
-            band_n     = srch_band;
+            band_n     = en ? 6'd32 : srch_band;   // the first trial, unless EN = 0 cancels start
             dp_mode    = M_LOAD;
             p_ld       = 5'd15;
             i_ld       = 7'd64;
@@ -483,15 +530,23 @@ module seq (
       acq_dir_v <= 1'b0;
       gph       <= '0;
       ho_ph     <= '0;
-      ho_ca     <= '0;
+      ca_m      <= '0;
+      ca_n      <= 1'b0;
       ho_wup    <= 1'b0;
       ho_e0     <= '0;
       ho_p0     <= 5'd15;
-      ho_i0     <= 7'd64;
+      i0_r      <= 7'd64;
+      i0_p      <= 1'b0;
+      pc_m      <= '0;
+      pc_n      <= 1'b0;
+      kc_m      <= '0;
+      kc_n      <= 1'b0;
       ho_ps     <= '0;
       ho_is     <= '0;
-      kb_up     <= 7'd27;
-      kb_dn     <= 7'd27;
+      kbu_r     <= 7'd27;
+      kbd_r     <= 7'd27;
+      kb_pu     <= 1'b0;
+      kb_pd     <= 1'b0;
       kb_seen   <= 7'd27;
       plan      <= '0;
       i_far     <= 7'd64;
@@ -561,8 +616,10 @@ module seq (
       // hand-over's residual: the window, then the correction and the direction's step
       if (kb_seen != kb_base) begin
         kb_seen <= kb_base;
-        kb_up   <= kb_base;
-        kb_dn   <= kb_base;
+        kbu_r   <= kb_base;
+        kbd_r   <= kb_base;
+        kb_pu   <= 1'b0;
+        kb_pd   <= 1'b0;
         ho_ph   <= '0;
       end else if (state != S_TRACK || state_n != S_TRACK || !lock) begin
         ho_ph <= '0;
@@ -571,7 +628,8 @@ module seq (
           ho_ph  <= 4'd1;
           ho_wup <= ho_up;
           ho_p0  <= p_q;
-          ho_i0  <= 7'(i_nxt + 7'(i_adj));
+          i0_r   <= i0_ho;                    // I + gb + i_adj of this branch
+          i0_p   <= 1'b0;
         end
       end else if (ho_ph == 4'd1 || ho_ph == HO_A) begin
         // a window's start: the first after the hand-over, the second after the first correction
@@ -580,8 +638,12 @@ module seq (
         ho_ps <= '0;
         ho_is <= '0;
         if (ho_ph == HO_A) begin
-          ho_ca <= ho_adj;
-          ho_i0 <= 7'(i_nxt + 7'(ho_adj));
+          ca_m <= ho_c;                       // ho_ca <= C
+          ca_n <= ho_rneg;
+          i0_r <= i_nxt;                      // ho_i0 <= I + gb + C
+          i0_p <= 1'b1;
+          pc_m <= ho_c;
+          pc_n <= ho_rneg;
         end
       end else if (ho_ph != HO_B) begin
         ho_ph <= ho_ph + 4'd1;
@@ -589,8 +651,13 @@ module seq (
         ho_is <= ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0}));
       end else begin
         ho_ph <= '0;
-        if (ho_wup) kb_up <= 7'($signed({1'b0, kb_up}) - ho_ca - ho_adj);
-        else        kb_dn <= 7'($signed({1'b0, kb_dn}) + ho_ca + ho_adj);
+        // kb_up <= kb_up - ho_ca - C, or kb_dn <= kb_dn + ho_ca + C (modulo 128, as 7 bits)
+        kbu_r <= ho_wup ? 7'($signed({1'b0, kb_up}) - ho_ca) : kb_up;
+        kbd_r <= ho_wup ? kb_dn : 7'($signed({1'b0, kb_dn}) + ho_ca);
+        kb_pu <= ho_wup;
+        kb_pd <= !ho_wup;
+        kc_m  <= ho_c;
+        kc_n  <= ho_rneg;
       end
 
       if (ho_en && dp_mode == M_FILTER && (ho_up || ho_dn)) ho_hold <= 4'd15;

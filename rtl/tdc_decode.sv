@@ -31,15 +31,17 @@
 //   all ones                               the late end: code 32, e = +16, saturated
 //   else                                   e = code - 16
 // Timing (the logic's timing, docs/design-notes.md): the word arrives half a period before the filter's
-// registers sample, so the count is given as the filter uses it, one-hot in two parts (c div 8 and
-// c mod 8, rtl/lin_code.sv), from two 16-tap counts in thermometer form (merged from 4-tap groups):
-// c = a + b, c mod 8 = (a mod 8 + b mod 8) mod 8, and c div 8 = a div 8 + b div 8 + the carry of the
-// low parts. The rules' flags (tap 0, all ones, two ones or more beyond tap 0) come from their own
-// shallow trees, not from the count, so the rules force the code while the count is still settling.
+// registers sample, so the count is given as the filter uses it: the two 16-tap halves' counts a and b
+// (c = a + b), each one-hot in two parts, a div 8 (0..2) and a mod 8, from thermometer counts merged from
+// 4-tap groups. The forms' select blocks add the parts themselves (rtl/lin_sel.sv): c = 8 (a div 8 +
+// b div 8) + (a mod 8 + b mod 8). The rules' flags (tap 0, all ones, two ones or more beyond tap 0) come
+// from their own shallow trees, not from the count, so the rules force the code while it settles.
 module tdc_decode (
   input  logic [31:0]       q,         // thermometer from the sense-amp flops (stable after DIVR)
-  output logic [4:0]        ch,        // the ones count c (0..32): one-hot c div 8
-  output logic [7:0]        cl,        // one-hot c mod 8
+  output logic [2:0]        ha,        // the ones count of taps 0..15, a: one-hot a div 8
+  output logic [7:0]        la,        // one-hot a mod 8
+  output logic [2:0]        hb,        // the same for taps 16..31, b
+  output logic [7:0]        lb,
   output logic              q0,        // tap 0 (0: the early end or REF's falling edge in the line)
   output logic              all1,      // every tap one: code 32, the late end
   output logic              ge2        // two ones or more beyond tap 0 (with q0 = 0: REF's falling edge)
@@ -74,13 +76,9 @@ module tdc_decode (
 
   always_comb begin
     logic [16:0] ta, tb;
-    logic [7:0]  la, lb;
-    logic [2:0]  ha, hb;
-    logic [4:0]  hs;
-    logic        cy;
     ta = th16(q[15:0]);
     tb = th16(q[31:16]);
-    // each half's count one-hot: mod 8 and div 8 (0..2)
+    // each half's count one-hot: mod 8 and div 8 (0..2; 16 is 2 and 0)
     for (int m = 0; m < 8; m++) begin
       la[m] = (ta[m] & !ta[m+1]) | (ta[m+8] & !ta[m+9]);
       lb[m] = (tb[m] & !tb[m+1]) | (tb[m+8] & !tb[m+9]);
@@ -89,18 +87,6 @@ module tdc_decode (
     lb[0] = lb[0] | tb[16];
     ha = {ta[16], ta[8] & !ta[16], !ta[8]};
     hb = {tb[16], tb[8] & !tb[16], !tb[8]};
-    // the sum's low part and its carry into the high part
-    cl = '0;
-    cy = 1'b0;
-    for (int i = 0; i < 8; i++)
-      for (int j = 0; j < 8; j++) begin
-        cl[(i + j) % 8] = cl[(i + j) % 8] | (la[i] & lb[j]);
-        if (i + j >= 8) cy = cy | (la[i] & lb[j]);
-      end
-    hs = '0;
-    for (int i = 0; i < 3; i++)
-      for (int j = 0; j < 3; j++) hs[i + j] = hs[i + j] | (ha[i] & hb[j]);
-    ch = cy ? {hs[3:0], 1'b0} : hs;
   end
 
   // ---- the rules' flags, each its own shallow tree ----

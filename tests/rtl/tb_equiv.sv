@@ -256,7 +256,7 @@ module tb_equiv;
   endtask
 
   initial begin
-    int  ep_left;
+    int  ep_left, ncyc;
     real tdiv;                // the plant's next DIVR edge, ps from this cycle's REFB edge
     for (int k = 0; k < 8; k++) cov_state[k] = 0;
     mode = 0;
@@ -266,7 +266,9 @@ module tb_equiv;
     #100 rstn = 1'b0;         // reset, released mid-cycle
     #900 rstn = 1'b1;
     #2999;                    // t = 3999: just before the first edge
-    for (int cyc = 0; cyc < CYCLES; cyc++) begin
+    ncyc = CYCLES;
+    void'($value$plusargs("cycles=%d", ncyc));
+    for (int cyc = 0; cyc < ncyc; cyc++) begin
       compare();
       coverage();
       if ($test$plusargs("trace") && cyc % 50 == 0)
