@@ -203,7 +203,7 @@ module adpll_logic (
   logic signed [11:0] yi;
   logic signed [23:0] s_q, s_ld;
   logic signed [1:0]  q;
-  logic               qp, qm;
+  logic               qp, qm, qp_dp, qm_dp;
   logic [4:0]         p_ld, p_f;
   logic [6:0]         i_ld;
   logic [2:0]         hup, hdn;
@@ -214,9 +214,9 @@ module adpll_logic (
 
   dlf u_dlf (
     .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .i_q(i_q),
-    .a(a_use), .b(b_dlf), .ab(ab_dlf), .kikp(kikp_use), .q(q), .qp(qp), .qm(qm), .p_f(p_f), .yi(yi), .s_q(s_q));
+    .a(a_use), .b(b_dlf), .ab(ab_dlf), .kikp(kikp_use), .q(q), .qp(qp), .qm(qm), .qp_dp(qp_dp), .qm_dp(qm_dp), .p_f(p_f), .yi(yi), .s_q(s_q));
   dualpath u_dp (
-    .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .q(q), .p_f(p_f),
+    .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .qp(qp_dp), .qm(qm_dp), .p_f(p_f),
     .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_neg(ho_neg), .ho_th(ho_th),
     .p_q(p_q), .i_q(i_q), .p_d(p_d), .i_d(i_d));
 

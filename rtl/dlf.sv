@@ -50,6 +50,8 @@ module dlf (
   output logic signed [1:0]  q,        // quantizer: +1 where yi >= 15, -1 where yi <= -15, else 0
   output logic               qp,       // q = +1, q = -1: a copy of the tests for the sequencer (fan-out)
   output logic               qm,
+  output logic               qp_dp,    // and one for the dual path
+  output logic               qm_dp,
   output logic [4:0]         p_f,      // limited code clamp(yi, -15, 15) + 15
   output logic signed [11:0] yi,       // rounded filter output, P codes (observation)
   output logic signed [23:0] s_q       // integrator state
@@ -117,15 +119,21 @@ module dlf (
   lin_sel #(.KW(28)) u_us (.r(ur_t), .m(um_t), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .rs(us), .ms(ul));
   lin_sel #(.KW(28)) u_as (.r(ar_t), .m(am_t), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .rs(as_), .ms(al));
 
-  // sign of x + y + z + 1 (z = ~K gives x + y - K): one carry-save row and a carry-out
-  /* verilator lint_off UNUSEDSIGNAL */   // each test reads its slice of the pair and its sum's top bit
-  function automatic logic sgn3(input logic [27:0] x, input logic [27:0] y, input logic [27:0] z);
-    logic [27:0] s, c, u;
-    s = x ^ y ^ z;
-    c = ((x & y) | (x & z) | (y & z)) << 1;
-    u = s + c + 28'd1;
-    return u[27];
-  endfunction
+  // the saturation tests: signs of s + b e - (32 codes + 2^-16) and of s + b e + 32 codes, each one
+  // carry-save row with the constant and the carry out of the rest (rtl/carry_out.sv)
+  logic [1:0] sgn;
+  for (genvar t = 0; t < 2; t++) begin : g_sat
+    logic [27:0] z, sv, cv;
+    logic        cy;
+    always_comb begin
+      z  = (t == 0) ? 28'(-(SMAX_C + 28'sd1)) : 28'(-SMIN_C);
+      sv = gs ^ gl ^ z;
+      cv = ((gs & gl) | (gs & z) | (gl & z)) << 1;
+    end
+    carry_out #(.W(27)) u_c (.a(sv[26:0]), .b(cv[26:0]), .cin(1'b0), .co(cy));
+    assign sgn[t] = sv[27] ^ cv[27] ^ cy;
+  end
+  /* verilator lint_off UNUSEDSIGNAL */   // the limited code reads bits 20:16 of the pair
   function automatic logic [4:0] p5(input logic [27:0] r, input logic [27:0] m, input logic c16);
     return c16 ? r[20:16] + m[20:16] + 5'd1 : r[20:16] + m[20:16];
   endfunction
@@ -134,17 +142,18 @@ module dlf (
   // ---- the quantizer (rtl/dlf_quant.sv; a second copy for the sequencer), the limiter, the saturation ----
   logic qp0, qm0, cu, ca;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic cu2, ca2;                         // the copy's carries: the limited code reads the first's
+  logic cu2, ca2, cu3, ca3;               // the copies' carries: the limited code reads the first's
   /* verilator lint_on UNUSEDSIGNAL */
   dlf_quant u_q  (.us(us), .ul(ul), .as_(as_), .al(al), .qp(qp0), .qm(qm0), .cu(cu), .ca(ca));
   dlf_quant u_q2 (.us(us), .ul(ul), .as_(as_), .al(al), .qp(qp), .qm(qm), .cu(cu2), .ca(ca2));
+  dlf_quant u_q3 (.us(us), .ul(ul), .as_(as_), .al(al), .qp(qp_dp), .qm(qm_dp), .cu(cu3), .ca(ca3));
   logic               sat_hi, sat_lo;
   logic [4:0]         pu, ph;
   always_comb begin
     q      = qp0 ? 2'sd1 : qm0 ? -2'sd1 : 2'sd0;
     // s + b e above +32 codes (>= 32 codes + 2^-16), below -32 codes
-    sat_hi = !sgn3(gs, gl, ~(SMAX_C + 28'sd1));
-    sat_lo = sgn3(gs, gl, ~SMIN_C);
+    sat_hi = !sgn[0];
+    sat_lo = sgn[1];
     pu     = p5(us, ul, cu);
     ph     = p5(as_, al, ca);
     if (q == 2'sd1)                p_f = 5'd30;

@@ -17,34 +17,30 @@ module dlf_quant (
   output logic        cu,            // the low halves' carries (the limited code's bits use them)
   output logic        ca
 );
-  /* verilator lint_off UNUSEDSIGNAL */   // each test reads its slice of the pair and its sum's top bit
-  function automatic logic ge_hi(input logic [27:0] r, input logic [27:0] m, input logic c16,
-                                 input logic signed [11:0] kk);
-    logic [11:0] s, c, z, u0, u1;
-    z  = ~12'(kk);
-    s  = r[27:16] ^ m[27:16] ^ z;
-    c  = ((r[27:16] & m[27:16]) | (r[27:16] & z) | (m[27:16] & z)) << 1;
-    u0 = s + c + 12'd1;                     // high halves - K
-    u1 = s + c + 12'd2;                     // with the low half's carry
-    return c16 ? !u1[11] : !u0[11];
-  endfunction
-  function automatic logic cy16(input logic [27:0] r, input logic [27:0] m);
-    logic [16:0] t;
-    t = {1'b0, r[15:0]} + {1'b0, m[15:0]};
-    return t[16];
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
+  // yp >= K for the pair (r, m): yp - K = r_H + m_H + c16 - K (high halves, twelve bits); one carry-save row
+  // with -K and the carry out of the rest (rtl/carry_out.sv), the low half's carry c16 as its carry in
+  localparam int NT = 6;
+  localparam logic signed [11:0] KS [NT] = '{12'sd30, 12'sd1, 12'sd30, 12'sd1, 12'sd94, 12'sd65};
+  logic [NT-1:0] ge;
+  carry_out #(.W(16)) u_cu (.a(us[15:0]), .b(ul[15:0]), .cin(1'b0), .co(cu));
+  carry_out #(.W(16)) u_ca (.a(as_[15:0]), .b(al[15:0]), .cin(1'b0), .co(ca));
+  for (genvar t = 0; t < NT; t++) begin : g_t
+    logic [11:0] r, m, z, s, c;
+    logic        cy, c16;
+    always_comb begin
+      r   = (t < 2) ? us[27:16] : as_[27:16];
+      m   = (t < 2) ? ul[27:16] : al[27:16];
+      c16 = (t < 2) ? cu : ca;
+      z   = 12'(-KS[t]);
+      s   = r ^ m ^ z;
+      c   = ((r & m) | (r & z) | (m & z)) << 1;
+    end
+    carry_out #(.W(11)) u_c (.a(s[10:0]), .b(c[10:0]), .cin(c16), .co(cy));
+    assign ge[t] = !(s[11] ^ c[11] ^ cy);
+  end
+  // u30, u1, h30, h1, l30, l1
   always_comb begin
-    logic u30, u1, h30, h1, l30, l1;
-    cu  = cy16(us, ul);
-    ca  = cy16(as_, al);
-    u30 = ge_hi(us, ul, cu, 12'sd30);
-    u1  = ge_hi(us, ul, cu, 12'sd1);
-    h30 = ge_hi(as_, al, ca, 12'sd30);
-    h1  = ge_hi(as_, al, ca, 12'sd1);
-    l30 = ge_hi(as_, al, ca, 12'sd94);
-    l1  = ge_hi(as_, al, ca, 12'sd65);
-    qp  = (u30 && h30) || l30;
-    qm  = !((u1 && h1) || l1);
+    qp = (ge[0] && ge[2]) || ge[4];
+    qm = !((ge[1] && ge[3]) || ge[5]);
   end
 endmodule

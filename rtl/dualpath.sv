@@ -24,7 +24,8 @@ module dualpath (
   input  logic [1:0]         mode,     // 0 HOLD, 1 LOAD, 2 FILTER
   input  logic [4:0]         p_ld,     // P to load (0..30)
   input  logic [6:0]         i_ld,     // I to load
-  input  logic signed [1:0]  q,        // quantizer output this cycle (rtl/dlf.sv)
+  input  logic               qp,       // quantizer output this cycle (rtl/dlf.sv, this block's copy):
+  input  logic               qm,       // q = +1, q = -1
   input  logic [4:0]         p_f,      // limited code clamp(yi, -15, 15) + 15 (rtl/dlf.sv)
   input  logic [2:0]         hup,      // a hand-over up at gb = -1, 0, +1 (bit gb + 1): I - kb
   input  logic [2:0]         hdn,      // a hand-over down at gb = -1, 0, +1 (where no hand-over up): I + kb
@@ -63,7 +64,7 @@ module dualpath (
     logic [16:0] th;
     logic [15:0] m1;          // |C| = m
     logic [30:0] d1;          // C = d, index d + 15
-    logic [32:0] t1;          // t, index t + 16
+    logic [6:0]  cor_g [3];
     th = {1'b0, ho_th, 1'b1};
     for (int m = 0; m < 16; m++) m1[m] = th[m] & !th[m + 1];
     d1 = '0;
@@ -71,15 +72,15 @@ module dualpath (
       d1[15 + m] = d1[15 + m] | (m1[m] & !ho_neg);
       d1[15 - m] = d1[15 - m] | (m1[m] & ho_neg);
     end
-    t1 = '0;
-    for (int d = 0; d < 31; d++) begin
-      t1[d]     = t1[d]     | (d1[d] & (q == -2'sd1) & (i_q != 7'd0));     // gb = -1
-      t1[d + 1] = t1[d + 1] | (d1[d] & !((q == -2'sd1) && (i_q != 7'd0)) && !((q == 2'sd1) && (i_q != 7'd127)));
-      t1[d + 2] = t1[d + 2] | (d1[d] & (q == 2'sd1) & (i_q != 7'd127));     // gb = +1
+    // for each step gb = g - 1: clamp(I + gb + C), C's one-hot choosing; then q (with the ends) chooses
+    for (int g = 0; g < 3; g++) begin
+      cor_g[g] = '0;
+      for (int d = 0; d < 31; d++)
+        cor_g[g] = cor_g[g] | ({7{d1[d]}} & clamp_i($signed({2'b00, i_q}) + 9'(g - 1) + 9'(d - 15)));
     end
-    i_cor = '0;
-    for (int t = 0; t < 33; t++)
-      i_cor = i_cor | ({7{t1[t]}} & clamp_i($signed({2'b00, i_q}) + 9'(t - 16)));
+    if (qp)      i_cor = (i_q != 7'd127) ? cor_g[2] : cor_g[1];
+    else if (qm) i_cor = (i_q != 7'd0) ? cor_g[0] : cor_g[1];
+    else         i_cor = cor_g[1];
   end
 
   logic [6:0]        i_f;    // I after a FILTER update
@@ -87,9 +88,9 @@ module dualpath (
     // (the same choice, made with q: gb = q except at the end q points to)
     if (hoa)
       i_f = i_cor;
-    else if (q == 2'sd1)
+    else if (qp)
       i_f = (i_q != 7'd127) ? i_h[2] : i_h[1];
-    else if (q == -2'sd1)
+    else if (qm)
       i_f = (i_q != 7'd0) ? i_h[0] : i_h[1];
     else
       i_f = i_h[1];

@@ -72,8 +72,8 @@ module edge_ext (
       dnz[g] = (dg != 4'd0);
       dng[g] = dg[3];
     end
-    dir = {dng[cnt_div], dnz[cnt_div]};
   end
+  edge_dir u_dir (.dnz(dnz), .dng(dng), .g(cnt_div), .dir(dir));
 
   always_ff @(posedge refb or negedge run)
     if (!run) offset <= '0;

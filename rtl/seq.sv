@@ -275,15 +275,6 @@ module seq (
   logic [15:1]        ho_pos, ho_ngt;
   logic               ho_rneg;        // r < 0
   logic signed [7:0]  ho_adj;         // C
-  /* verilator lint_off UNUSEDSIGNAL */   // the sum's top bit is read
-  function automatic logic sgn30(input logic [HW-1:0] x, input logic [HW-1:0] y, input logic [HW-1:0] z);
-    logic [HW-1:0] s, c, u;           // sign of x + y + z + 1
-    s = x ^ y ^ z;
-    c = ((x & y) | (x & z) | (y & z)) << 1;
-    u = s + c + HW'(1);
-    return u[HW-1];
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
   // K as a carry-save pair (ho_k0 + ho_k1): its products' partial products reduced by 3:2 compressors, so
   // that the tables are one adder after the registers. A1 = S_P + P - P0 and A2 = S_I + I - I0 are the
   // first landing's expressions; |A2| < 1024, so its eleven low bits carry it in two's complement.
@@ -322,23 +313,46 @@ module seq (
     lin_sel #(.KW(HW)) u_hos (.r(ho_rt), .m(ho_mt), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi),
                               .rs(ho_rs[g]), .ms(ho_ms[g]));
   end
+  // the signs: r M itself, r M - T_j, r M + T_j - 1, each one carry-save row with the threshold and the
+  // carry out of the rest (rtl/carry_out.sv)
+  logic [HW-1:0] ho_t [16];
   always_comb begin
-    ho_rneg = sgn30(ho_rs[1], ho_ms[1], '1);                  // r M < 0
-    for (int j = 1; j < 16; j++) begin
-      logic [HW-1:0] t;
-      t         = HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0));
-      ho_pos[j] = !sgn30(ho_rs[j / 8], ho_ms[j / 8], ~t);               // r M - T_j >= 0
-      ho_ngt[j] = sgn30(ho_rs[2 + j / 8], ho_ms[2 + j / 8], t - HW'(2));  // r M + T_j - 1 < 0
+    ho_t[0] = '0;
+    for (int j = 1; j < 16; j++) ho_t[j] = HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0));
+  end
+  logic ho_cy0;
+  carry_out #(.W(HW - 1)) u_hs (.a(ho_rs[1][HW-2:0]), .b(ho_ms[1][HW-2:0]), .cin(1'b0), .co(ho_cy0));
+  assign ho_rneg = ho_rs[1][HW-1] ^ ho_ms[1][HW-1] ^ ho_cy0;                // r M < 0
+  for (genvar t = 0; t < 30; t++) begin : g_ho
+    localparam int J = 1 + t % 15;
+    localparam int P = (t < 15) ? J / 8 : 2 + J / 8;                     // which copy of the pair
+    logic [HW-1:0] z, sv, cv;
+    logic          cy, sg;
+    always_comb begin
+      z  = (t < 15) ? -ho_t[J] : ho_t[J] - HW'(1);                         // r M - T_j; r M + T_j - 1
+      sv = ho_rs[P] ^ ho_ms[P] ^ z;
+      cv = ((ho_rs[P] & ho_ms[P]) | (ho_rs[P] & z) | (ho_ms[P] & z)) << 1;
     end
+    carry_out #(.W(HW - 1)) u_c (.a(sv[HW-2:0]), .b(cv[HW-2:0]), .cin(1'b0), .co(cy));
+    assign sg = sv[HW-1] ^ cv[HW-1] ^ cy;
+    if (t < 15) begin : g_p
+      assign ho_pos[J] = !sg;                                               // r M >= T_j
+    end else begin : g_n
+      assign ho_ngt[J] = sg;                                                // r M <= -T_j
+    end
+  end
+  always_comb begin
     ho_th  = ho_rneg ? ho_ngt : ho_pos;
     ho_neg = ho_rneg;
-    // count of a thermometer j = 1..15: bit k is the parity of the tests at multiples of 2^k
-    ho_c[0] = ^{ho_th[1], ho_th[2], ho_th[3], ho_th[4], ho_th[5], ho_th[6], ho_th[7], ho_th[8],
-                ho_th[9], ho_th[10], ho_th[11], ho_th[12], ho_th[13], ho_th[14], ho_th[15]};
-    ho_c[1] = ^{ho_th[2], ho_th[4], ho_th[6], ho_th[8], ho_th[10], ho_th[12], ho_th[14]};
-    ho_c[2] = ^{ho_th[4], ho_th[8], ho_th[12]};
-    ho_c[3] = ho_th[8];
-    ho_c[4] = 1'b0;
+    // count of a thermometer j = 1..15: its one-hot form (the last test that holds), then the count's bits
+    begin
+      logic [16:0] th;
+      logic [15:0] m1;
+      th = {1'b0, ho_th, 1'b1};
+      for (int m = 0; m < 16; m++) m1[m] = th[m] & !th[m + 1];
+      ho_c = '0;
+      for (int m = 1; m < 16; m++) ho_c = ho_c | ({5{m1[m]}} & 5'(m));
+    end
     ho_adj = ho_rneg ? -8'(ho_c) : 8'(ho_c);
     // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
