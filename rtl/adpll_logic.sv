@@ -208,7 +208,7 @@ module adpll_logic (
   logic [6:0]         i_ld;
   logic [2:0]         hup, hdn;
   logic               hoa, ho_neg;
-  logic [15:1]        ho_th;
+  logic [15:1]        ho_pos, ho_ngt;
   logic [1:0]         dp_mode;
   logic               s_load, s_hold;
 
@@ -217,8 +217,8 @@ module adpll_logic (
     .a(a_use), .b(b_dlf), .ab(ab_dlf), .kikp(kikp_use), .q(q), .qp(qp), .qm(qm), .qp_dp(qp_dp), .qm_dp(qm_dp), .p_f(p_f), .yi(yi), .s_q(s_q));
   dualpath u_dp (
     .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .qp(qp_dp), .qm(qm_dp), .p_f(p_f),
-    .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_neg(ho_neg), .ho_th(ho_th),
-    .p_q(p_q), .i_q(i_q), .p_d(p_d), .i_d(i_d));
+    .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_neg(ho_neg), .ho_pos(ho_pos), .ho_ngt(ho_ngt),
+    .p_q(p_q), .i_q(i_q), .p_d(p_d), .i_d(i_d), .cor(i_cor_sel), .i_cor(i_cor), .i_dx(i_dx));
 
   // ---- sequencer ----
   seq u_seq (
@@ -231,7 +231,7 @@ module adpll_logic (
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
     .cal_start(cal_start),
     .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld),
-    .hup(hup), .hdn(hdn), .hoa(hoa), .ho_neg(ho_neg), .ho_th(ho_th),
+    .hup(hup), .hdn(hdn), .hoa(hoa), .ho_neg(ho_neg), .ho_pos(ho_pos), .ho_ngt(ho_ngt),
     .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock), .cal_fail(cal_fail),
     .use_cal_n(use_cal_n), .state_n(state_n), .band_n(band_n),
     .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
@@ -243,16 +243,22 @@ module adpll_logic (
   logic [2:0] state_n;
   logic [5:0] band_n;
   logic [4:0] p_d;
-  logic [6:0] i_d;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0] i_d;            // (the code register takes its two parts, the correction last)
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [6:0] i_cor, i_dx;
+  logic       i_cor_sel;
+  logic [17:0] codes_n;
   always_ff @(posedge refb or negedge rstn)
     if (!rstn) begin
       band  <= 6'd32;
       icode <= 7'd64;
       pcode <= 5'd15;
-    end else if (state_n == 3'd0)
-      {band, icode, pcode} <= init_codes(preset_n, pre_band_n, pre_i_n, pre_p_n);
-    else
-      {band, icode, pcode} <= {band_n, i_d, p_d};
+    end else begin
+      {band, pcode} <= {codes_n[17:12], codes_n[4:0]};
+      icode <= (i_cor_sel && state_n != 3'd0) ? i_cor : codes_n[11:5];   // the correction, last
+    end
+  assign codes_n = (state_n == 3'd0) ? init_codes(preset_n, pre_band_n, pre_i_n, pre_p_n) : {band_n, i_dx, p_d};
   assign nsel = 4'(nsel_n - 5'd16);
 
   /* verilator lint_off UNUSEDSIGNAL */

@@ -32,11 +32,15 @@ module dualpath (
   input  logic [6:0]         kb,       // the hand-over's step, I codes
   input  logic               hoa,      // this update takes the hand-over's correction C: I + gb + C
   input  logic               ho_neg,   // C < 0
-  input  logic [15:1]        ho_th,    // |C| (0..15) as a thermometer
+  input  logic [15:1]        ho_pos,   // |C| (0..15) as a thermometer where C >= 0 ...
+  input  logic [15:1]        ho_ngt,   // ... and where C < 0 (rtl/seq.sv: the tests of each sign)
   output logic [4:0]         p_q,      // proportional code
   output logic [6:0]         i_q,      // integral code
   output logic [4:0]         p_d,      // the codes after this edge
-  output logic [6:0]         i_d
+  output logic [6:0]         i_d,
+  output logic               cor,      // i_d is the correction's update i_cor (else i_dx): the correction
+  output logic [6:0]         i_cor,    // arrives last, so it is chosen last (here and for the code
+  output logic [6:0]         i_dx      // register of rtl/adpll_logic.sv)
 );
   localparam logic [1:0] M_LOAD = 2'd1, M_FILTER = 2'd2;   // 0 (and 3): HOLD
 
@@ -59,24 +63,27 @@ module dualpath (
 
   // the correction's update clamp(I + t), t = gb + C (-16..16), chosen one-hot among the 33 values formed
   // from I: C one-hot from its thermometer and sign, then shifted by gb
-  logic [6:0]  i_cor;
   always_comb begin
-    logic [16:0] th;
-    logic [15:0] m1;          // |C| = m
-    logic [30:0] d1;          // C = d, index d + 15
+    logic [16:0] tp, tn;
+    logic [15:0] mp, mn;      // |C| = m one-hot, from each sign's thermometer
+    logic [6:0]  cp, cn;
     logic [6:0]  cor_g [3];
-    th = {1'b0, ho_th, 1'b1};
-    for (int m = 0; m < 16; m++) m1[m] = th[m] & !th[m + 1];
-    d1 = '0;
+    tp = {1'b0, ho_pos, 1'b1};
+    tn = {1'b0, ho_ngt, 1'b1};
     for (int m = 0; m < 16; m++) begin
-      d1[15 + m] = d1[15 + m] | (m1[m] & !ho_neg);
-      d1[15 - m] = d1[15 - m] | (m1[m] & ho_neg);
+      mp[m] = tp[m] & !tp[m + 1];
+      mn[m] = tn[m] & !tn[m + 1];
     end
-    // for each step gb = g - 1: clamp(I + gb + C), C's one-hot choosing; then q (with the ends) chooses
+    // for each step gb = g - 1: clamp(I + gb + C) for each sign, |C|'s one-hot choosing; then the sign,
+    // then q (with the ends) chooses
     for (int g = 0; g < 3; g++) begin
-      cor_g[g] = '0;
-      for (int d = 0; d < 31; d++)
-        cor_g[g] = cor_g[g] | ({7{d1[d]}} & clamp_i($signed({2'b00, i_q}) + 9'(g - 1) + 9'(d - 15)));
+      cp = '0;
+      cn = '0;
+      for (int m = 0; m < 16; m++) begin
+        cp = cp | ({7{mp[m]}} & clamp_i($signed({2'b00, i_q}) + 9'(g - 1) + 9'(m)));
+        cn = cn | ({7{mn[m]}} & clamp_i($signed({2'b00, i_q}) + 9'(g - 1) - 9'(m)));
+      end
+      cor_g[g] = ho_neg ? cn : cp;
     end
     if (qp)      i_cor = (i_q != 7'd127) ? cor_g[2] : cor_g[1];
     else if (qm) i_cor = (i_q != 7'd0) ? cor_g[0] : cor_g[1];
@@ -86,9 +93,7 @@ module dualpath (
   logic [6:0]        i_f;    // I after a FILTER update
   always_comb begin
     // (the same choice, made with q: gb = q except at the end q points to)
-    if (hoa)
-      i_f = i_cor;
-    else if (qp)
+    if (qp)
       i_f = (i_q != 7'd127) ? i_h[2] : i_h[1];
     else if (qm)
       i_f = (i_q != 7'd0) ? i_h[0] : i_h[1];
@@ -96,12 +101,15 @@ module dualpath (
       i_f = i_h[1];
   end
 
-  always_comb
+  always_comb begin
     case (mode)
-      M_LOAD:   begin p_d = p_ld; i_d = i_ld; end
-      M_FILTER: begin p_d = p_f;  i_d = i_f;  end
-      default:  begin p_d = p_q;  i_d = i_q;  end
+      M_LOAD:   begin p_d = p_ld; i_dx = i_ld; end
+      M_FILTER: begin p_d = p_f;  i_dx = i_f;  end
+      default:  begin p_d = p_q;  i_dx = i_q;  end
     endcase
+    cor = hoa && (mode == M_FILTER);
+    i_d = cor ? i_cor : i_dx;
+  end
 
   always_ff @(posedge clk or negedge rstn)
     if (!rstn) begin

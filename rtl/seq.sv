@@ -101,7 +101,8 @@ module seq (
   output logic [2:0]         hdn,
   output logic               hoa,        // this update takes the hand-over's correction C
   output logic               ho_neg,     // C < 0
-  output logic [15:1]        ho_th,      // |C| as a thermometer: ho_th[j] = |C| >= j
+  output logic [15:1]        ho_pos,     // the tests r M >= T_j, r M <= -T_j: |C| as a thermometer where
+  output logic [15:1]        ho_ngt,     // C >= 0 and where C < 0
   output logic               s_load,
   output logic               s_hold,
   output logic signed [23:0] s_ld,
@@ -272,7 +273,7 @@ module seq (
   logic [HW-1:0]      ho_k0, ho_k1;   // K: the window's sums, and the error's start
   logic [3:0][HW-1:0] ho_rs, ho_ms;   // r M = ho_rs + ho_ms, four copies: the tests' fan-out split
   logic [19:0]        ho_x;           // 10 a
-  logic [15:1]        ho_pos, ho_ngt;
+  logic [15:1]        ho_th;          // |C| as a thermometer: ho_th[j] = |C| >= j
   logic               ho_rneg;        // r < 0
   logic signed [7:0]  ho_adj;         // C
   // K as a carry-save pair (ho_k0 + ho_k1): its products' partial products reduced by 3:2 compressors, so
