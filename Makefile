@@ -38,11 +38,12 @@ build: setup netlists cosim model
 test-evt:
 	$(PYTHON) tests/check_evt.py
 
-# The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, the real-number
-# block models against their equations, the jitter budget on known spectra, then the sign-off run, whole.
+# The tests: the RTL test, the logic's lock-step equivalence with the logic as landed before its timing
+# restructure, the co-simulation smoke run, the event-driven model's check, the real-number block models
+# against their equations, the jitter budget on known spectra, then the sign-off run, whole.
 # signoff starts bench runs in the specification's rows' order; the loops (CI's critical path, about 40
 # minutes) are runs 13 to 15, so -j 15 starts them at once, beside the shorter benches, on the 8 cores.
-test: build test-rtl cosim-smoke test-evt test-model test-budget
+test: build test-rtl test-equiv cosim-smoke test-evt test-model test-budget
 	signoff run -j 15 signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending

@@ -57,6 +57,19 @@ module adpll_logic (
   logic [4:0]         pre_p_n;
   logic [15:0]        reg_a_n, reg_b_n, reg_kikp_n;
   logic [6:0]         reg_kb_n;
+  // the sequencer's and the calibration's values after this edge, and the code registers' parts
+  logic               use_cal_n;
+  logic [15:0]        a_cal_n, b_cal_n, kikp_cal_n;
+  logic [6:0]         kb_cal_n;
+  logic [2:0]         state_n;
+  logic [5:0]         band_n;
+  logic [4:0]         p_d;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0]         i_d;        // (the code register takes its two parts, the correction last)
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [6:0]         i_cor, i_dx;
+  logic               i_cor_sel;
+  logic [17:0]        codes_n;
 
   regs u_regs (
     .clk(refb), .rstn(rstn), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
@@ -153,9 +166,6 @@ module adpll_logic (
   // filter's and the hand-over's register-only chains, so they are registers themselves, loaded with the
   // same choice made of the sources' values after this edge (an exact copy of the choice: every source
   // is a register, and the reset values agree). kb_use: rtl/seq.sv (each direction's step).
-  logic use_cal_n;
-  logic [15:0] a_cal_n, b_cal_n, kikp_cal_n;
-  logic [6:0]  kb_cal_n;
   // and the products of the gains that head those chains: 10 a (the hand-over's residual), a + b (16
   // fraction bits; acquisition's b eight times as below), registered the same way; each is formed for
   // both sources and the choice (late: calibration's start follows the quantizer) comes last
@@ -240,15 +250,6 @@ module adpll_logic (
   // Timing: each code has 400 ps from REFB's edge to the code buffers, so the codes come from registers
   // of their own, loaded with the same choice made of the values after this edge (state, the code
   // registers, PRESET and its codes): a copy of the choice, exact at every edge and in reset.
-  logic [2:0] state_n;
-  logic [5:0] band_n;
-  logic [4:0] p_d;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [6:0] i_d;            // (the code register takes its two parts, the correction last)
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [6:0] i_cor, i_dx;
-  logic       i_cor_sel;
-  logic [17:0] codes_n;
   always_ff @(posedge refb or negedge rstn)
     if (!rstn) begin
       band  <= 6'd32;

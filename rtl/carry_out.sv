@@ -21,11 +21,12 @@ module carry_out #(
       g[k + 1] = a[k] & b[k];
       t[k + 1] = a[k] | b[k];
     end
-    for (int w = 1; w < N; w = 2 * w)
-      for (int k = 0; k + w < N; k += 2 * w) begin
-        g[k] = g[k + w] | (t[k + w] & g[k]);
-        t[k] = t[k + w] & t[k];
-      end
+    for (int l = 0; l < $clog2(N); l++)
+      for (int k = 0; k < N; k++)
+        if (k % (2 << l) == 0 && k + (1 << l) < N) begin
+          g[k] = g[k + (1 << l)] | (t[k + (1 << l)] & g[k]);
+          t[k] = t[k + (1 << l)] & t[k];
+        end
     co = g[0];
   end
 endmodule

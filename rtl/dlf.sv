@@ -54,7 +54,8 @@ module dlf (
   output logic               qm_dp,
   output logic [4:0]         p_f,      // limited code clamp(yi, -15, 15) + 15
   output logic signed [11:0] yi,       // rounded filter output, P codes (observation)
-  output logic signed [23:0] s_q       // integrator state
+  (* keep *)                           // kept by synthesis: the benches read it in gate-level runs
+  output logic signed [23:0] s_q       // integrator state (formed from the registers below)
 );
   localparam logic signed [27:0] SMAX_C = 28'sd2097152;    // +32 P codes
   localparam logic signed [27:0] SMIN_C = -28'sd2097152;   // -32 P codes

@@ -20,7 +20,14 @@ module dlf_quant (
   // yp >= K for the pair (r, m): yp - K = r_H + m_H + c16 - K (high halves, twelve bits); one carry-save row
   // with -K and the carry out of the rest (rtl/carry_out.sv), the low half's carry c16 as its carry in
   localparam int NT = 6;
-  localparam logic signed [11:0] KS [NT] = '{12'sd30, 12'sd1, 12'sd30, 12'sd1, 12'sd94, 12'sd65};
+  function automatic logic signed [11:0] ks(input int t);   // u30, u1 (yu); h30, h1, l30, l1 (yh; yl = yh - 64)
+    case (t)
+      0, 2:    return 12'sd30;
+      1, 3:    return 12'sd1;
+      4:       return 12'sd94;
+      default: return 12'sd65;
+    endcase
+  endfunction
   logic [NT-1:0] ge;
   carry_out #(.W(16)) u_cu (.a(us[15:0]), .b(ul[15:0]), .cin(1'b0), .co(cu));
   carry_out #(.W(16)) u_ca (.a(as_[15:0]), .b(al[15:0]), .cin(1'b0), .co(ca));
@@ -31,14 +38,13 @@ module dlf_quant (
       r   = (t < 2) ? us[27:16] : as_[27:16];
       m   = (t < 2) ? ul[27:16] : al[27:16];
       c16 = (t < 2) ? cu : ca;
-      z   = 12'(-KS[t]);
+      z   = 12'(-ks(t));
       s   = r ^ m ^ z;
       c   = ((r & m) | (r & z) | (m & z)) << 1;
     end
     carry_out #(.W(11)) u_c (.a(s[10:0]), .b(c[10:0]), .cin(c16), .co(cy));
     assign ge[t] = !(s[11] ^ c[11] ^ cy);
   end
-  // u30, u1, h30, h1, l30, l1
   always_comb begin
     qp = (ge[0] && ge[2]) || ge[4];
     qm = !((ge[1] && ge[3]) || ge[5]);

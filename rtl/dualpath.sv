@@ -9,15 +9,17 @@
 //   LOAD    P <= p_ld, I <= i_ld (preset, band search, acquisition gear, calibration)
 //   FILTER  the update above; I also moves by the band hand-over's step (rtl/seq.sv), in the same edge and
 //           without give-back: the integrator keeps the frequency.
-// i_nxt is I + gb, the integral code this update leaves before any hand-over, for the sequencer's
-// hand-over test.
+// The sequencer makes the hand-over's test on I + gb (rtl/seq.sv).
 //
-// Timing (the logic's timing, docs/design-notes.md): q and the limited code p_f come from the filter
-// (rtl/dlf.sv), late in the cycle. Everything that depends on I alone is formed for each of the three
-// steps gb may take (I - 1, I, I + 1, and for each the hand-over's landing code, whose test the sequencer
-// makes for each step: hup, hdn) and gb chooses among them at the end. The hand-over's corrections
-// (hoa: their cycles, known from registers) add ho_adj, the sequencer's late result, to I + gb. Each
-// candidate is the value the single expression clamp(I + gb + step, 0, 127) takes in its case.
+// Timing (the logic's timing, docs/design-notes.md): q (this block's copy of the quantizer's tests) and
+// the limited code p_f come from the filter (rtl/dlf.sv), late in the cycle. Everything that depends on
+// I alone is formed for each of the three steps gb may take (I - 1, I, I + 1, and for each the hand-over's
+// landing code, whose test the sequencer makes for each step: hup, hdn), and q chooses among them at the
+// end with the step it gives (gb = q except at the end q points to). The hand-over's corrections (hoa:
+// their cycles, known from registers) take C, the sequencer's last result, as the one-hot of its
+// magnitude from each sign's thermometer of tests: clamp(I + gb + C) is chosen among the values formed
+// from I, by |C|, then the sign, then q, and the code registers take it last of all. Each candidate is
+// the value the single expression clamp(I + gb + step, 0, 127) takes in its case.
 module dualpath (
   input  logic               clk,      // REFB
   input  logic               rstn,     // asynchronous reset: mid-scale

@@ -97,11 +97,12 @@ module tdc_decode (
     // two ones or more among taps 1..31: (any, two) of pairs merged down a balanced tree, five levels
     any_v = {q[31:1], 1'b0};
     two_v = '0;
-    for (int w = 1; w < 32; w = 2 * w)
-      for (int k = 0; k < 32; k += 2 * w) begin
-        two_v[k] = two_v[k] | two_v[k + w] | (any_v[k] & any_v[k + w]);
-        any_v[k] = any_v[k] | any_v[k + w];
-      end
+    for (int l = 0; l < 5; l++)
+      for (int k = 0; k < 32; k++)
+        if (k % (2 << l) == 0) begin
+          two_v[k] = two_v[k] | two_v[k + (1 << l)] | (any_v[k] & any_v[k + (1 << l)]);
+          any_v[k] = any_v[k] | any_v[k + (1 << l)];
+        end
     ge2 = two_v[0];
   end
 endmodule

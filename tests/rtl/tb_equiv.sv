@@ -3,19 +3,28 @@
 //
 // Both take the same inputs, from a fixed seed, and every output is compared just before every REFB rising
 // edge (reg_rdata at a reg_addr drawn afresh each cycle), with the integrator s and the rounded filter
-// output yi besides. The inputs come in episodes of a few hundred to a few thousand cycles, each one of:
+// output yi besides. The inputs come in episodes of a few hundred to some twenty thousand cycles, each
+// from a reset at a random instant, each one of:
 //   loop    the logic closed around a plant of a few lines (DCO frequency from BAND, I and P, a divider
 //           of N = 16 + NSEL, the TDC word as REF's level down a 32-tap line at each DIVR edge, the DCO's
-//           waveform down the line at REF's edge while CAL = 1), started cold (EN) or warm (EN|PRESET),
-//           with a temperature-like drift that carries I across the hand-over thresholds, and a little
-//           of everything below mixed in
-//   gains   the same with random gains, presets and KB_I (warm starts into TRACK at random codes and
-//           integrator presets, saturating the integrator and the filter output)
+//           waveform down the line at REF's edge while CAL = 1), cold (EN) or warm (EN|PRESET), with a
+//           temperature-like drift and a little of the disturbances below mixed in
+//   track   warm starts around a phase plant (one DIVR edge a cycle, REF's edge at the phase down the
+//           line), I preset near the hand-over thresholds and a drift toward them: lock, hand-overs and
+//           their corrections; now and then tiny gains, whose small integers meet the hand-over's
+//           thresholds exactly
+//   gains   the track plant with random gains, KB_I, presets and integrator presets (saturating the
+//           integrator and the filter output)
+//   filter  warm starts at random codes and integrator presets, the gains rewritten at random every few
+//           dozen cycles (any 16-bit a, b, K_I/K_P), one DIVR edge a cycle and random words of every code,
+//           in the line and at its ends: the filter's, the quantizer's and the hand-over's arithmetic
+//           across their ranges, the integrator at and beyond its limits
 //   words   random register writes (EN, PRESET, GAIN_OVR, NSEL, presets, gains), thermometer words
 //           with bubbles, words with REF's falling edge in the line, all ones, all zeros, random words,
-//           DIVR at random phases and rates (none to five edges a cycle), resets at random instants
+//           DIVR at random phases and rates (none to five edges a cycle), reset pulses
 // Prints coverage counts and the first mismatches; the last line is "N compared, M mismatches" (N REFB
-// edges, M of them with any difference). Verilator (--binary --timing).
+// edges, M of them with any difference in an output). Verilator (--binary --timing). Plusargs, by hand:
+// +cycles=N, +loop or +track (one kind of episode only), +trace (a line every 50 cycles).
 `timescale 1ps/1ps
 module tb_equiv;
   parameter int CYCLES = 2000000;
@@ -78,7 +87,7 @@ module tb_equiv;
   real f_ghz, drift, drate, kp_mhz, ki_mhz, kb_mhz, f0_ghz;
   real t_now, dco_ph;
   int  n_div;
-  int  mode;               // 0 loop, 1 gains, 2 words, 3 track
+  int  mode;               // 0 loop, 1 gains, 2 words, 3 track, 4 filter
   real phi;                // mode 3: the phase, TDC steps from code 16
   int  noise;              // per mille of cycles with a word or DIVR disturbance
   bit  plant_ok;
@@ -149,7 +158,7 @@ module tb_equiv;
     if (mode == 3) mode = 3;
     n_div = nn;
     boot_a[boot_n] = 3'd1; boot_w[boot_n] = 32'(nn); boot_n++;
-    if (mode == 1) begin
+    if (mode == 1 || mode == 4) begin
       boot_a[boot_n] = 3'd4; boot_w[boot_n] = rnd(); boot_n++;
       boot_a[boot_n] = 3'd5; boot_w[boot_n] = {9'd0, 7'(rn(128)), 16'(rnd())}; boot_n++;
       boot_a[boot_n] = 3'd3; boot_w[boot_n] = {16'd0, 16'(rnd())}; boot_n++;
@@ -171,7 +180,7 @@ module tb_equiv;
     end
     // CTRL last: cold (EN), warm (EN|PRESET), with GAIN_OVR at times
     boot_a[boot_n] = 3'd0;
-    boot_w[boot_n] = {29'd0, chance(250), (mode == 1 || mode == 3) ? 1'b1 : chance(700), 1'b1};
+    boot_w[boot_n] = {29'd0, chance(250), (mode == 1 || mode == 3 || mode == 4) ? 1'b1 : chance(700), 1'b1};
     boot_n++;
     boot_k = 0;
     // the plant: the DCO's band table near 6.5 GHz / N = 26 scaled to N, so that some band locks
@@ -280,7 +289,7 @@ module tb_equiv;
       ev(2000.0, E_REFB0);
       // ---- episodes: each starts from a reset at a random instant of its first cycle ----
       if (ep_left == 0) begin
-        mode = (rn(10) < 4) ? 3 : rn(3);
+        mode = (rn(10) < 3) ? 3 : (rn(10) < 3) ? 4 : rn(3);
         if ($test$plusargs("loop")) mode = 0;
         if ($test$plusargs("track")) mode = 3;
         plan_episode();
@@ -302,6 +311,17 @@ module tb_equiv;
       if (boot_k < boot_n && rstn) begin
         addr = boot_a[boot_k]; wdata = boot_w[boot_k]; we = 1'b1; boot_k++;
         if ($test$plusargs("trace")) $display("cyc %0d boot write %0d = %h", cyc, addr, wdata);
+      end else if (mode == 3 && chance(3)) begin
+        // tiny gains for a while (small integers: the hand-over's tests meet their thresholds exactly)
+        addr = 3'(4 + rn(2));
+        wdata = (addr == 3'd4) ? {16'(rn(4)), 16'(rn(8))} : {9'd0, 7'(20 + rn(10)), 16'(rn(4))};
+        we = 1'b1;
+      end else if (mode == 4 && chance(30)) begin
+        // a new gain: a, b or K_I/K_P over their whole range, or a small a
+        addr = 3'(4 + rn(2));
+        wdata = rnd();
+        if (addr == 3'd4 && chance(300)) wdata[15:0] = 16'(rn(16384));
+        we = 1'b1;
       end else if (chance(mode == 2 ? 150 : (mode == 1 ? 3 : 1)))
         reg_rand();
       else
@@ -309,7 +329,18 @@ module tb_equiv;
       if (we) cov_we++;
       // ---- the plant: DIVR at the DCO's divided period, each edge's word 150 ps later; in CAL the
       // DCO's waveform at REF's edge ----
-      if (mode == 3 || mode == 1) begin
+      if (mode == 4) begin
+        // one DIVR edge a cycle, a random word: any code, with bubbles, ends and odd words at times
+        int c;
+        logic [31:0] w;
+        c = rn(33);
+        w = (c == 32) ? '1 : ((32'd1 << c) - 32'd1);
+        if (chance(100)) w[rn(32)] ^= 1'b1;
+        if (chance(50)) w = odd_word();
+        ev(2100.0 + real'(rn(40)), E_DIVR1);
+        ev(2160.0, E_DIVR0);
+        ev(2260.0, E_WORD, w);
+      end else if (mode == 3 || mode == 1) begin
         // one DIVR edge a cycle, REF's edge at the phase phi down the line: the loop without its
         // frequency detector, always in the line's reach (lock, hand-overs, their corrections)
         real td;
@@ -352,9 +383,9 @@ module tb_equiv;
         if (tdiv < -8000.0 || tdiv > 8000.0) tdiv = 1000.0 + real'(rn(2000));
       end
       // ---- disturbances: DIVR edges at random phases (none to five), odd words ----
-      if (mode == 2 || chance(noise)) begin
+      if (mode == 2 || (mode != 4 && chance(noise))) begin
         int nd;
-        nd = (mode == 3 || mode == 1) ? 0 : rn(6);          // (modes 1, 3 keep one DIVR edge a cycle)
+        nd = (mode == 3 || mode == 1 || mode == 4) ? 0 : rn(6);   // (modes 1, 3, 4 keep one DIVR edge a cycle)
         for (int k = 0; k < nd; k++) begin
           real td;
           td = real'(20 + rn(3940));

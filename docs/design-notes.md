@@ -360,9 +360,10 @@ schematic; the logic has no corners.
 | rtl/div_count.sv | div_count | the DIVR edge count, Gray-coded, through two REFB flops |
 | rtl/acq_sync.sv | acq_sync | Q's saturation flags through two REFB flops before the gear uses them (second review, case 4) |
 | rtl/cal.sv, rtl/cal_word.sv, rtl/divu.sv | cal, cal_word, divu | gain calibration: P_T from complete high and low runs of the DCO's waveform on the line (until known to 2 %), then a factorial of four 16-cycle blocks (P at +-15 crossed with I0 +- 2) gives k_P and K_I/K_P from one set of drifts, a fifth block the band step in I codes differentially (second review, case 2); a = 96 / C_P (P_T drops out), b = a G / 8, serial divisions; CAL_FAIL keeps the register gains |
-| rtl/dlf.sv | dlf | s1 = s + b e, y = a e + s1, yi = floor(y + 1/2), s <= s1 - gb K_I/K_P; the gains are inputs (registers or calibration), not Verilog parameters |
-| rtl/dualpath.sv | dualpath | limiter +-15 and three-level quantizer at the same boundary; hold, load and filter modes; the hand-over's I step |
-| rtl/tdc_decode.sv, rtl/edge_ext.sv | tdc_decode, edge_ext | unchanged from the first cut: thermometer to e (first-tap rule), count extension past the line |
+| rtl/dlf.sv, rtl/dlf_quant.sv | dlf, dlf_quant | s1 = s + b e, y = a e + s1, yi = floor(y + 1/2), s <= s1 - gb K_I/K_P; the gains are inputs (registers or calibration), not Verilog parameters; written for the half period the word leaves (the logic's timing, below) |
+| rtl/dualpath.sv | dualpath | limiter +-15 and three-level quantizer at the same boundary; hold, load and filter modes; the hand-over's I step and corrections |
+| rtl/tdc_decode.sv, rtl/edge_ext.sv, rtl/edge_dir.sv | tdc_decode, edge_ext, edge_dir | thermometer to the error's code (first-tap rule), count extension past the line; the count as the halves' one-hot parts |
+| rtl/lin_tab.sv, rtl/lin_sel.sv, rtl/carry_out.sv | lin_tab, lin_sel, carry_out | a linear form of the error's code from register tables, selected by the code; the carry out of a sum as a tree (the logic's timing, below) |
 | rtl/adpll_cosim.sv | adpll_cosim | the co-simulation wrapper (a bench fixture, not shipped): one 131-bit input and one 35-bit output vector; writes the registers through the port on a boot clock before REF's first edge, then CTRL = EN, PRESET, GAIN_OVR at the first edge after GO |
 
 Warm start (the closed-loop benches): CTRL written with EN and PRESET at REFB edge k, the presets (codes,
@@ -485,6 +486,82 @@ moves no edge, and the ramp takes about 10 s).
 | the same with the quantizer fault's patch on a copy of rtl/ (`--rtl`) | every case at ss and ff misses (the dual-path invariant; the ramp also the filter equations) |
 | cold starts in the model, eight phases, final RTL (build/logic3/cold) | worst 3.56 / 3.11 us at tt (N = 16 / 26), 3.14 / 3.13 at ss, 4.12 / 3.67 at ff: within the row's 5 us, over the plan's 3 us at ff |
 | cold start in the model, hand-written tt parameters, N = 16 and 26, eight start phases | worst 2.74 us; band search 332 cycles, first acquisition 74 to 141, calibration 134 to 137; at N = 26 P_T 20.08 read against 20.08, k_P 0.00357 against 0.00362, K_I/K_P 7.28 against 7.05, KB_I 30 against 31.3 |
+
+### The logic's timing (slow corner, the stock flow)
+
+The word q_tdc and the DIVR-clocked edge counts arrive half a period before the REFB registers sample
+(flow/constraint.sdc: DIVR 2000 ps after REFB, up to 330 ps later, the word 150 ps after it): about 1.5 ns
+at the slow Liberty corner with the 5 % derate, for the decoder, the filter's update, the quantizer, the
+dual path, the hand-over's corrections and the sequencer's decisions. The half cycle of latency stays
+(the loop gain is sized for it). The restructure keeps every port's value at every REFB edge; each
+module's comments say why each change is exact. Checked by a lock-step bench against the logic as it
+landed (`make test-equiv`: tests/rtl/tb_equiv.sv, the landed sources in tests/cases/ref_rtl/ under a
+prefix).
+
+What carries the timing: the code as the two 16-tap halves' counts, one-hot in parts (no adder after the
+word); every linear form of the code (s + b e, y in its unsaturated and saturated cases, the hand-over's
+r M) as a pair chosen from tables of the registers; each test a sign or carry out of a pair, never a
+wide sum; the quantizer from the identity y = clamp(yu, yl, yh), so without the saturation test; what
+feeds only the next cycle (the integrator's s1 and give-back, the hand-over's C) registered as its
+inputs and formed after the edge; the gains in use and their products (10 a, a + b) registered from
+the values their sources take at the edge; the codes registered; choices by the quantizer made last,
+among values formed for each of its three outcomes.
+
+Design failures, each with its cause and fix:
+
+1. **Every wide sum on the word's path became a ripple chain.** Cause: the flow maps for area (ABC's area
+   script, its required time the whole design's depth) and extracts full adders; a sum whose every bit
+   is used costs least as a ripple (a 30-bit sum 530 ps against 190 ps for its carry out alone, in a
+   small design through the same flow). Fix: late tests are carries or signs of pairs; a value the next
+   cycle needs is registered as its pair (rtl/dlf.sv: gr, gm).
+2. **Several tests of one pair shared one sum.** Cause: the same area recovery merged the tests of
+   rs + ms against different constants into one ripple sum and compares after it (1022 ps against 460 ps
+   with each test its own carry-save row). Fix: each test its own row and carry.
+3. **Carry chains on the adder cells.** Cause: an exclusive-or and an and of the same inputs are taken
+   for a half adder, three-input ones for a full adder (HAxp5, FAx1: weak cells, one size, in series);
+   the quantizer's twelve-bit tests took 640 ps. Fix: rtl/carry_out.sv, generate and transmit (a | b)
+   pairs in a tree, no exclusive-or; the synthesis-level slack went from -294 to -29 ps with it.
+4. **The late code's selects drove some 200 gates each** through chains of BUFx2 (about 200 ps). Fix:
+   one select block per form, kept as a block of its own (keep_hierarchy), adding the halves' parts
+   locally; four copies for the hand-over's 30 tests; a copy of the quantizer's tests for each of the
+   filter, the dual path and the sequencer.
+5. **The register-only chain became the critical one** (the gains' select through eight buffers, 10 a,
+   K's products, the tables' adders reached the selects after the word). Fix: the gains in use and
+   their products registered from their sources' next values, each product formed for both sources and
+   the choice last (it follows calibration's start, late); K as a carry-save pair.
+6. **A false path from the hand-over's tests into I0**: one mux carried both the hand-over's step and
+   the correction. Fix: the hand-over branch takes its own expression.
+7. **The edge counts' direction merged back into the offset's subtraction** (a ripple after the Gray
+   count). Fix: the tests for each of the 16 Gray values from REFB-domain registers and a 16:1 select in
+   its own block (rtl/edge_dir.sv).
+8. **The integrator's registered multiple was one bit short** (gm 19 bits; b l needs 20 with l up to 14):
+   the equivalence bench read s and yi apart from edge 30408 on, and 148672 output mismatches. Fix: 20
+   bits.
+9. **The quantizer's step gb fanned out to every candidate** (about 280 ps of buffers). Fix: the
+   candidates are chosen by q itself with the end test folded in.
+10. **Icarus refused an unpacked array parameter and names used before their declaration**; the gate
+   test lost s_q (no longer a flop). Fix: a function for the constants, declarations first, s_q kept.
+
+Runs (slow corner, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth` then `floorplan`, build
+folders under build/; the floorplan's repair log prints the worst slack of every path, and OpenROAD on
+its database the same with rstn's paths left out, the flow buffering rstn later, and with the
+register read left out):
+
+| run | cells (synth) | floorplan worst slack: all / without rstn / without rstn and the register read |
+|---|---|---|
+| before (build/orfs_base, the landed RTL) | 24,690 | -2660.6 / -2660.6 / -2660.6 ps (q_tdc to the integrator) |
+| after (build/orfs_t16) | 33,387 | -1439.7 / -228.6 / +72.9 ps |
+
+The floorplan's repair made no move after (its worst endpoint, rstn's recovery at a set pin, is not
+one it can size away), so its slack is the synthesis netlist's. Not met: the 300 ps margin (+72.9 ps;
+the hand-over's correction into I and the code register, the quantizer into the hand-over's
+bookkeeping and the sequencer, the gains' registers, the divider's steps at +195 ps). Budgets in
+flow/constraint.sdc to raise with the flow's owner: reg_addr to reg_rdata is combinational (the read
+of regs.sv) with 2000 ps of input and 2000 ps of output delay in a 4000 ps period, no time at all
+(-228.6 ps at the floorplan, and a registered read would change reg_rdata); the codes' 400 ps after
+REFB leave at most about 300 ps beside a flop driving BAND[5]'s 15.7 fF (+245 ps here).
+
+`make logic-synth` (yosys's generic cells) counts 39,844 cells against 25,924.
 
 ## The real-number model (model/) and its bench (benches/model.py)
 
