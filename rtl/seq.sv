@@ -275,7 +275,6 @@ module seq (
   logic [19:0]        ho_x;           // 10 a
   logic [15:1]        ho_th;          // |C| as a thermometer: ho_th[j] = |C| >= j
   logic               ho_rneg;        // r < 0
-  logic signed [7:0]  ho_adj;         // C
   // K as a carry-save pair (ho_k0 + ho_k1): its products' partial products reduced by 3:2 compressors, so
   // that the tables are one adder after the registers. A1 = S_P + P - P0 and A2 = S_I + I - I0 are the
   // first landing's expressions; |A2| < 1024, so its eleven low bits carry it in two's complement.
@@ -354,7 +353,6 @@ module seq (
       ho_c = '0;
       for (int m = 1; m < 16; m++) ho_c = ho_c | ({5{m1[m]}} & 5'(m));
     end
-    ho_adj = ho_rneg ? -8'(ho_c) : 8'(ho_c);
     // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
   end
@@ -383,16 +381,12 @@ module seq (
 
   // ---- next state and the controls of this edge ----
   logic quiet_lock, quiet_acq, gear_on, lin_acq;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [7:0] i_adj;      // I's step in FILTER mode besides gb (the sequencer's own bookkeeping)
-  /* verilator lint_on UNUSEDSIGNAL */
   always_comb begin
     state_n    = state;
     band_n     = band_q;
     dp_mode    = M_HOLD;
     p_ld       = 5'd15;
     i_ld       = 7'd64;
-    i_adj      = 8'sd0;
     s_load     = 1'b0;
     s_hold     = 1'b1;
     s_ld       = '0;
@@ -503,16 +497,10 @@ module seq (
       default: state_n = S_IDLE;
     endcase
 
-    if (ho_en && dp_mode == M_FILTER && (ho_ph == HO_A || ho_ph == HO_B)) begin
-      i_adj = ho_adj;                  // the hand-over's corrections (no other hand-over under way)
-    end else if (ho_en && dp_mode == M_FILTER) begin
-      if (ho_up) begin
-        band_n = band_q + 6'd1;
-        i_adj  = -8'(kb_use);
-      end else if (ho_dn) begin
-        band_n = band_q - 6'd1;
-        i_adj  = 8'(kb_use);
-      end
+    // the hand-over's band step (its I step and corrections: rtl/dualpath.sv, hup, hdn, hoa)
+    if (ho_en && dp_mode == M_FILTER && !(ho_ph == HO_A || ho_ph == HO_B)) begin
+      if (ho_up)      band_n = band_q + 6'd1;
+      else if (ho_dn) band_n = band_q - 6'd1;
     end
 
     if (!en && state != S_IDLE) begin
@@ -643,7 +631,7 @@ module seq (
           ho_ph  <= 4'd1;
           ho_wup <= ho_up;
           ho_p0  <= p_q;
-          i0_r   <= i0_ho;                    // I + gb + i_adj of this branch
+          i0_r   <= i0_ho;                    // I + gb -+ kb_use, the hand-over's landing
           i0_p   <= 1'b0;
         end
       end else if (ho_ph == 4'd1 || ho_ph == HO_A) begin
