@@ -550,18 +550,34 @@ register read left out):
 | run | cells (synth) | floorplan worst slack: all / without rstn / without rstn and the register read |
 |---|---|---|
 | before (build/orfs_base, the landed RTL) | 24,690 | -2660.6 / -2660.6 / -2660.6 ps (q_tdc to the integrator) |
-| after (build/orfs_t16) | 33,387 | -1439.7 / -228.6 / +72.9 ps |
+| after (build/orfs_final2, commit d3581d8) | 33,034 | -1439.7 / -272.9 / +98.1 ps (the hand-over's correction into the code register and I) |
 
 The floorplan's repair made no move after (its worst endpoint, rstn's recovery at a set pin, is not
-one it can size away), so its slack is the synthesis netlist's. Not met: the 300 ps margin (+72.9 ps;
-the hand-over's correction into I and the code register, the quantizer into the hand-over's
-bookkeeping and the sequencer, the gains' registers, the divider's steps at +195 ps). Budgets in
+one it can size away), so its slack is the synthesis netlist's. The core grew with the cells: 4469
+against 2674 um^2 at the same 40 % utilization. Not met: the 300 ps margin (+98.1 ps: the hand-over's
+correction into I and the code register, then the hand-over's bookkeeping and band, the gains'
+registers from the quantizer through calibration's start, from +99 to +130 ps; the divider's steps,
+REFB to REFB, at +264 ps in synthesis). The same RTL synthesized twice with a line of dead code removed
+gave 33,493 and 33,034 cells and +74.4 and +98.1 ps: the area-led mapping moves by some 25 ps. Budgets in
 flow/constraint.sdc to raise with the flow's owner: reg_addr to reg_rdata is combinational (the read
 of regs.sv) with 2000 ps of input and 2000 ps of output delay in a 4000 ps period, no time at all
 (-228.6 ps at the floorplan, and a registered read would change reg_rdata); the codes' 400 ps after
 REFB leave at most about 300 ps beside a flop driving BAND[5]'s 15.7 fF (+245 ps here).
 
-`make logic-synth` (yosys's generic cells) counts 39,844 cells against 25,924.
+Recorded runs of the restructured logic (RTL, 2026-12-21, commit d3581d8 unless said):
+
+| run | result |
+|---|---|
+| `make test-equiv` (Verilator; 2,000,000 REFB edges, fixed seed) | 2000000 compared, 0 mismatches; internal (s, yi) differences 0; coverage: TRACK 1.23 M cycles, LOCK 0.32 M, 49 hand-overs and 76 corrections, 14 calibrations good and 3 failed, 377 resets, 34576 register writes |
+| the same with a fault on a copy each (yl's quantizer threshold 94 to 93; the hand-over's r M <= -T_j as < ; the integrator's raw load saturated) | 11992, 2 and 38074 mismatching edges: the second, a tie of r M with a threshold, only with the tiny-gain writes of the track episodes |
+| `make test-rtl`, `make test-rtl-icarus` | 127833 passed, 0 failed (each) |
+| `make test-gate` | 127814 passed, 0 failed |
+| `make reset-test` | reset_unknowns = 0 |
+| `make logic-lint` | clean |
+| `make logic-synth` | no latch; 39,970 generic cells (25,924 before) |
+| `make cosim cosim-smoke` | smoke_pass = 1 |
+| `signoff sim signoff/adpll.toml logic --corner tt` (benches/logic.py) | failures = 0, reset_unknowns = 0; 66.7 s wall |
+
 
 ## The real-number model (model/) and its bench (benches/model.py)
 
