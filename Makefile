@@ -41,14 +41,16 @@ test-evt:
 # The tests: the RTL test, the logic's lock-step equivalence with the logic as landed before its timing
 # restructure, the co-simulation smoke run, the event-driven model's check, the real-number block models
 # against their equations, the jitter budget on known spectra, then the sign-off run, whole.
-# signoff starts bench runs in the specification's rows' order; the loops (CI's critical path, about 40
-# minutes) are runs 13 to 15, so -j 15 starts them at once, beside the shorter benches, on the 8 cores.
+# signoff starts bench runs in the specification's rows' order; the loops are runs 13 to 15 and the flow
+# (its rows come last) run 20, so -j 20 starts every run at once on the 8 cores: the loops and the flow
+# are the longest.
 test: build test-rtl test-equiv cosim-smoke test-evt test-model test-budget
-	signoff run -j 15 signoff/adpll.toml
+	signoff run -j 20 signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# The closed loop on transistors at tt, and its lock transient.
+# The closed loop on transistors at tt, and its lock transient; while the whole deck runs, a progress line
+# every 4 reference cycles (benches/loop.py --help).
 loop: build
 	$(PYTHON) benches/loop.py --corner tt --full --out build/runs/loop_tt
 	$(PYTHON) benches/plot_loop.py build/runs/loop_tt docs/lock_transient_tt.png \
@@ -67,6 +69,13 @@ dualpath: build
 
 clean:
 	rm -rf build
+
+# The logic through the stock ORFS flow (flow/config.mk, flow/constraint.sdc): setup and hold slack at the
+# slow and fast Liberty corners, route violations, cells, area and power; the routed netlist, LEF abstract
+# and Liberty timing models in build/flow; docs/logic_layout.png (the flow's own picture, scaled).
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py --png docs/logic_layout.png
 
 # The whole transistor loop at another corner, by hand (over an hour a corner): make loop-full CORNER=ss
 CORNER ?= ss

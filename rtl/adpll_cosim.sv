@@ -1,7 +1,7 @@
 // Co-simulation wrapper of the shipped logic for ngspice's d_cosim (Verilator, built by vlnggen): one
-// input vector and one output vector, since vlnggen orders ports its own way (interface between the parts,
-// section 2). A bench fixture, not shipped. d_cosim numbers a vector's bits from its most significant
-// end: the first input node is din[130], the first output node dout[34].
+// input vector and one output vector, since vlnggen orders ports its own way (known traps of the tools and
+// the kit, ngspice 45). A bench fixture, not shipped. d_cosim numbers a vector's bits from its most
+// significant end: the first input node is din[130], the first output node dout[34].
 //
 //   din[0] refb, din[1] divr, din[2] rstn, din[3] go, din[4] bootclk, din[5] boot, din[37:6] q_tdc,
 //   din[43:38] preset BAND, din[50:44] preset I, din[55:51] preset P, din[71:56] preset s (8 fraction
@@ -14,6 +14,10 @@
 // show the presets before the loop closes. With boot = 0 the clock is refb. go: the wrapper writes CTRL =
 // EN|PRESET|GAIN_OVR at the first clock edge after go rises (edge k of the warm start: the presets load at
 // k + 1, the first filter update is at k + 2), once.
+//
+// With the plusarg +progress=N (d_cosim's sim_args: the whole loop of benches/loop.py --full) the wrapper
+// prints a line every N reference cycles from the first update, cycle 0, at REFB's falling edge after the
+// update: the simulator's time, the cycle, the error e the update used and the codes it set. Off otherwise.
 module adpll_cosim (
   input  logic [130:0] din,
   output logic [34:0]  dout
@@ -79,4 +83,24 @@ module adpll_cosim (
     .e_q(e), .q_q(q), .sat_q(sat), .state(state));
 
   assign dout = {sat, q, e, cal_fail, lock, cal, nsel, pcode, icode, band};
+
+  // The closed loop's progress (a bench display, no part of the logic): clk's rising edges after the go
+  // write's are counted, so the second is the first update (cycle 0); flushed at once, since the
+  // simulator's output goes to a file that benches/loop.py reads while the run goes.
+  int unsigned prog_n;         // cycles between lines; 0: no display
+  int unsigned prog_edges;
+  initial
+    if ($value$plusargs("progress=%d", prog_n)) $timeformat(-9, 3, " ns", 0);
+    else                                         prog_n = 0;
+
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn)                             prog_edges <= 0;
+    else if (go_done && prog_edges != '1)  prog_edges <= prog_edges + 1;
+
+  always @(negedge clk)
+    if (prog_n != 0 && !boot && prog_edges >= 2 && (prog_edges - 2) % prog_n == 0) begin
+      $display("cosim progress: %t cycle %0d e %0d band %0d i %0d p %0d", $realtime, prog_edges - 2, e,
+               band, icode, pcode);
+      $fflush;
+    end
 endmodule

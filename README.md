@@ -25,14 +25,12 @@ the logic's REFB-edge load on a second, each with package, grid and decoupling) 
 DCO's supply pushing, the largest spur at any offset, the TDC under mismatch (`benches/tdc_mismatch.py`,
 `make tdc-ramp-seed`), the jitter budget (`budget/`, an estimate, in the model bench at every corner, with
 its tests on known spectra), the output duty row (R22) with the output buffer's fix, and the margins target
-(`make margins`, every wire load doubled, `docs/margins.md`). This landing closes issue 7's open parts and
-the first of issue 13's: the mismatch bench's flop scans start from their operating point with VM settled
-(tdc_dnl met at every corner) and the fault of a sense-amplifier flop with its inputs swapped is caught;
-the loop runs through at ff (the settling decks' charge tolerance set from the kit's node charges, the
-whole deck paced in the flops' window), so every loop row is met at every corner; and the benches' repairs:
-the tdc bench from its operating point with a one-cycle power window, the dco bench's code buffers sized
-per bit, the loop's record of each run kept whole. The logic's flow and the datasheet (issue 14) come later;
-every row not met or not built stands in `signoff/pending`.
+(`make margins`, every wire load doubled, `docs/margins.md`). The landing before closed issue 7's open
+parts and the first of issue 13's (the TDC under mismatch at every corner, the loop at ff, the benches'
+repairs). This landing adds the whole transistor loop run to its end at every corner (`make`, `make
+loop-full`), `make`'s progress display, the logic through the stock OpenROAD flow (`flow/`, the flow bench
+and its fault, the views an SoC team integrates), the datasheet (`docs/datasheet.md`), and VM's start in the
+model fit's TDC decks; every row not met or not built stands in `signoff/pending`.
 
 ## Results
 
@@ -54,16 +52,16 @@ Every loop deck carries the supply network of design review R17.
 | tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled) |
 | tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench |
 | tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads 0.356 LSB against the bench's 0.247 (pending tdc_mismatch_ramp_agreement) |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.944 MHz | 5.024 MHz | 5.070 MHz | model (fitted at the corner), model bench |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.137 MHz | 4.486 MHz | 5.020 MHz | model, model bench |
-| peaking_n16 | <= 2 dB | 0.613 dB | 0.728 dB | 0.738 dB | model, model bench |
-| peaking_n26 | <= 2 dB | 0.725 dB | 0.466 dB | 0.807 dB | model, model bench |
-| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | N = 26 missed (4.486 MHz; pending bw_n26_stretch_ss) | met | model, model bench |
-| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.700 ps | 1.040 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise) |
-| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.531 / 0.374 / 0.070 ps | 0.325 / 0.732 / 0.653 / 0.114 ps | 0.182 / 0.397 / 0.211 / 0.043 ps | the same |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 MHz | 4.987 MHz | 5.065 MHz | model (fitted at the corner, its TDC decks from their operating point: model bench runs build/vm/model_tt, _ss, _ff, by hand, 21 Dec; design notes, the model, failure 8) |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.147 MHz | 4.528 MHz | 5.025 MHz | model, model bench (the same runs) |
+| peaking_n16 | <= 2 dB | 0.666 dB | 0.717 dB | 0.742 dB | model, model bench (the same runs) |
+| peaking_n26 | <= 2 dB | 0.717 dB | 0.463 dB | 0.787 dB | model, model bench (the same runs) |
+| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met (N = 26 4.528 MHz, 0.6 % inside; 4.486 in CI's run of commit d778211, before the fit's fix) | met | model, model bench (the same runs) |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.700 ps | 1.039 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise; the same runs) |
+| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.531 / 0.374 / 0.070 ps | 0.325 / 0.732 / 0.653 / 0.114 ps | 0.182 / 0.397 / 0.210 / 0.043 ps | the same |
 | free-running DCO L(1 MHz), 1/f^3 corner (estimate) | plan <= -84 dBc/Hz, <= 1 MHz | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | the same |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.272 us | model, model bench |
-| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.2 / +2.1 % | +1.4 / +1.1 % | -2.7 / -1.2 % | model, model bench |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.284 us | model, model bench (the same runs) |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.0 / +2.0 % | +3.8 / +3.3 % | -2.6 / -1.2 % | model, model bench (the same runs) |
 | lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
 | lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
 | reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.47 dBc | -50.33 dBc (not the circuit's alone: the whole deck's pacer adds a tone of the simulator's, -43.6 dBc at tt by hand; pending spur_ff_pacer_bound) | schematic, transistor cycles |
@@ -73,44 +71,71 @@ Every loop deck carries the supply network of design review R17.
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 % | 5.34 % | 4.29 % | model against schematic, loop bench |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
-| setup_slack, hold_slack, route_violations | see limits | not built (issue 14) | - | - | pending |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | **-2290.9 ps: missed** (pending) | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
+| hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.3 ps | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
+| route_violations after detailed routing | 0 | 0 | - | - | routed layout, flow bench, CI's run of commit 6495df3 |
+| the logic routed (no limit) | - | 25,796 cells, 2753.1 um^2; 3.81 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +440.8 ps under its 800 ps bound | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
-| loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck | - | - | counted by the loop bench |
+| loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck (refbuf, TDC, 19 code buffers, the logic's load) | - | - | counted by the loop bench from the netlists (devices, devices_settle) |
 
-The operating codes (dco bench, R16): 6.5 GHz at band 47, I 66 at tt (kp 0.912 MHz), band 62, I 71 at ss
-(1.393), band 25, I 52 at ff (0.514). With the supply network the loop bench's own sweep at ss put 6.5 GHz
-in band 63, the top band, and the whole deck read about 30 MHz off its preset there, so the pre-run moved I
-and ran again (design notes, supply network failures 5 and 6; in CI's run of commit d778211 band 63, I 53
-after the pre-run). The transistor cycles read 26 DCO periods between the DIVR edges in every held cycle at
-every corner, -12 / -11 / -11 at the reference step (aimed -12) at tt / ss / ff and a correction of the
-right sign; f_out 6.49943 / 6.49835 / 6.49954 GHz over the held window. The flops' aperture reads +0.76 /
-+0.76 / +1.36 LSB in the settling deck and +0.63 / +0.63 / +1.63 LSB in the whole deck (its own aperture
-run, which now places the transistor cycles).
+The operating codes for 6.5 GHz, each from CI's run of commit d778211 (schematic). The dco bench (R16, its
+operating-code phase on an ideal supply: op65_band, op65_i, kp_op65_mhz): band 47, I 66 at tt (kp 0.912
+MHz), band 62, I 71 at ss (1.393), band 25, I 52 at ff (0.514); the same bench's band sweep, interpolated
+(i_65, and kp_mhz over the proportional bank's whole span), reads I 67.7 / 72.9 / 53.8 and kp
+0.956 / 1.464 / 0.547 MHz. The loop bench's own sweep in the loop's deck (the supply network, every block
+loaded: preset_band, preset_i, kp_mhz) presets band 47, I 78 at tt (kp 0.921 MHz), band 63, I 53 at ss
+(1.378) and band 25, I 72 at ff (0.515). At ss 6.5 GHz falls there in band 63, the top band, and the whole
+deck read about 30 MHz off its preset, so the pre-run moved I and ran again (design notes, supply network
+failures 5 and 6; I 53 is after the pre-run). The transistor cycles read 26 DCO periods between the DIVR
+edges in every held cycle at every corner, -12 / -11 / -11 at the reference step (aimed -12) at tt / ss /
+ff and a correction of the right sign; f_out 6.49943 / 6.49835 / 6.49954 GHz over the held window. The
+flops' aperture reads +0.76 / +0.76 / +1.36 LSB in the settling deck and +0.63 / +0.63 / +1.63 LSB in the
+whole deck (its own aperture run, which now places the transistor cycles).
 
 Margins (`make margins`, `docs/margins.md`, every wire load doubled, schematic and model): at tt the DCO's
-top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the
-bandwidth moves under 4 %, the spur and code error hold and the power rises 4 %; at ss the tdc bench reads
-thermometer faults and the loop stopped at its preset; at ff the model bench's noise deck and the loop
-stopped (pending margins_doubled_wire); those runs are of commit 9383f37's circuits, before the TDC's VM
-reference (tdc_vm with 100 fF), and were not run again. Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner,
-run build/lead/model_ss; `make jitter-plot`).
+top falls 3.6 %, the band overlap from 44 to 37 %, the TDC step rises 26 % (7.52 to 9.47 ps), the bandwidth
+moves +2.7 % at N = 16 and -4.1 % at N = 26 (5.154 to 4.945 MHz), the reference spur and code error hold,
+the largest spur at any offset rises from -57.65 dBc at 24.9 MHz to -35.28 dBc at 7.8 MHz, and the power
+rises 0.6 % (9.117 to 9.171 mW); at ss the tdc bench reads thermometer faults and the loop stopped at its
+preset; at ff the model bench's noise deck and the loop stopped (pending margins_doubled_wire); those runs
+are of commit 9383f37's circuits, before the TDC's VM reference (tdc_vm with 100 fF), and were not run
+again. Jitter: `docs/phase_noise_by_source.png` (ss, the worst corner, run build/lead/model_ss;
+`make jitter-plot`).
 
-The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 80 to 100
-CPU minutes a corner, over the specification's 30: design review R19): the settling run (refbuf, TDC and
-code buffers as transistors, 726 devices; the oscillator, divider and retime flop event-driven, fitted at
-the corner; from a phase step of 12 TDC steps to 32 held cycles; its step control paced where the
-transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of 1e-16 C, from the
-sense-amp flop's node charges) and the whole transistor deck (987
-devices) started in lock for ten held cycles and ten after a reference step of 12 TDC steps (at ff, where
-its 3 ps step stops in the divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the
-model's step case (model_agreement). The whole transistor loop at ff (`make loop-full CORNER=ff`) has not
-run to its end (started by hand on 21 Dec and stopped unfinished for lack of time). The whole transistor loop (`make`, run loop_tt, 20 Dec, before
-the supply network): settled in 31 cycles, held within 1 LSB over 32, -83.93 dBc, 8.782 mW, 63.9 minutes;
-`docs/lock_transient_tt.png`.
+The loop in CI: the specification's two runs at every corner (the whole transistor loop takes 32 to 64 CPU
+minutes a corner in the runs below, over the specification's 30: design review R19): the settling run (refbuf, TDC and code
+buffers as transistors, with the logic's load 726 devices; the oscillator, divider and retime flop
+event-driven, fitted at the corner; from a phase step of 12 TDC steps to 32 held cycles; its step control
+paced where the transistors switch, 40 ps elsewhere; the settling decks at a charge tolerance of 1e-16 C,
+from the sense-amp flop's node charges) and the whole transistor deck (987 devices) started in lock for ten
+held cycles and ten after a reference step of 12 TDC steps (at ff, where its 3 ps step stops in the
+divider, at 2 ps with a 1 ps pacer in the flops' window), compared with the model's step case
+(model_agreement). The whole transistor loop (schematic, from the 12-step phase error, settled
+when |e| <= 2 for 16 cycles, then 32 held cycles):
+
+| run | corner | settled in | held error | spur | power | wall / CPU minutes |
+|---|---|---|---|---|---|---|
+| loop_tt (`make`, 21 Dec, a clone at commit 371084a: the circuits of df8bbaf, with the progress display) | tt | 31 cycles | 1 LSB | -64.40 dBc | 9.108 mW | 33.7 / 36.3 |
+| loop_tt (`make`, 20 Dec, a clone at commit 0a46565, before the supply network) | tt | 31 cycles | 1 LSB | -83.93 dBc | 8.782 mW | 63.9 / 63.2 |
+| loop_ss (`make loop-full CORNER=ss`, 21 Dec, a clone at commit df8bbaf) | ss | 31 cycles | 1 LSB | -67.46 dBc | 5.885 mW | 29.7 / 31.9 |
+| loop_ff (`make loop-full CORNER=ff`, 21 Dec, a clone at commit df8bbaf; the whole deck paced) | ff | 31 cycles | 1 LSB | -51.50 dBc (the pacer's tone in it: pending spur_ff_pacer_bound) | 12.773 mW | 48.5 / 51.4 |
+
+`docs/lock_transient_tt.png` is the run of 21 Dec's (the supply network in the deck). The three runs of 21
+Dec shared the machine with each other, with the flow's runs and with helpers' benches.
 
 ### CI and bench wall times
+
+CI's run of commit 6495df3 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 21 Dec, 8 cores): green (exit 0) in 79.8 minutes, over CI's 60 (pending ci_time).
+The RTL test 127833 passed, 0 failed; the smoke run passed; the event model's check 10 and the model
+blocks' check 24 passed; `signoff run -j 20`: SIGNOFF OPEN; spec OPEN, 24 of 25 items passed (setup_slack,
+-2290.9 ps, pending), 71.3 minutes, the flow bench the last to end (70.7 minutes of wall time beside the
+rest, the analog benches at a higher priority); faults PASS, 3 of 3 (7.4 minutes). The loop, tdc,
+tdc_mismatch and logic figures read as in the run below; the model rows as in README's table (VM's start
+in the fit). The commits after it change docs, the layout's picture and signoff/pending (wording, and the
+project's own row ci_time) only.
 
 CI's run of commit d778211 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 21 Dec, 8 cores, no other work on the machine): green (exit 0), 33.1 minutes in
@@ -126,26 +151,34 @@ signoff starts bench runs in the specification's rows' order (dco, tdc, tdc_mism
 div); with -j 15 the loops start at once, and the loop bench's ngspice runs take nice -10. The loop is no
 longer CI's critical path: the dco and tdc benches are (about 25 minutes a corner beside the rest).
 
-| bench | wall time a corner (CI's run, tt / ss / ff) | CPU minutes a corner | notes |
+| bench | wall time a corner (CI's run of commit 6495df3, tt / ss / ff: from each run folder's start to its log's end, all twenty runs started at once; in brackets CI's run of commit d778211) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (the two runs and the model's step case) | 16.4 / 16.8 / 23.9 min | 29.3 / 28.8 / 38.2 (the bench's own count) | settling run 11.5 / 11.0 / 12.1 min, transistor cycles 11.1 / 10.3 / 17.0 min, side by side, after the sweep and pre-runs |
-| model (fit, jitter budget, model runs) | 18.6 / 19.2 / 19.5 min | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
-| dco | 25.3 / 24.8 / 26.3 min | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
-| tdc | 23.8 / 25.1 / 23.1 min | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
-| tdc_mismatch | 19.3 / 20.7 / 17.2 min | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
-| div | 5.2 / 4.7 / 4.1 min | about 4 to 5 | the real DCO into the output buffer |
-| logic (no corners) | 2.1 min | about 2 | shared cores |
-| faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 5.5 min | not counted | run after the rows |
-| whole transistor loop (`make`) | 63.9 min at tt (run loop_tt, by hand, 20 Dec, before the supply network) | 63.2 | not in CI |
+| loop (the two runs and the model's step case) | 26.3 / 26.2 / 35.5 min (16.4 / 16.8 / 23.9 in d778211's) | 40.8 / 40.5 / 53.5 (the bench's own count; 29.3 / 28.8 / 38.2 in d778211's) | settling run 11.5 / 11.0 / 12.1 min, transistor cycles 11.1 / 10.3 / 17.0 min, side by side, after the sweep and pre-runs |
+| model (fit, jitter budget, model runs) | 30.2 / 31.0 / 31.6 min (18.6 / 19.2 / 19.5) | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
+| dco | 39.9 / 39.1 / 41.6 min (25.3 / 24.8 / 26.3) | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
+| tdc | 38.0 / 40.0 / 36.6 min (23.8 / 25.1 / 23.1) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
+| tdc_mismatch | 31.0 / 33.6 / 28.0 min (19.3 / 20.7 / 17.2) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
+| div | 30.1 / 29.8 / 31.1 min (5.2 / 4.7 / 4.1: it then started after the first runs ended) | about 4 to 5 | the real DCO into the output buffer |
+| logic (no corners) | 8.4 min (2.1) | about 2 | shared cores |
+| flow (no corners: the stock ORFS flow and the sign-off timing) | 71.2 min | not counted (70 CPU minutes on 3 threads in a scratch run with a relaxed clock) | started with the rest, at a lower priority than the loops |
+| faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 7.4 min (5.5) | not counted | run after the rows |
+| whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
 ## Commands
 
     make          # the whole closed loop on transistors at tt (6.5 GHz) from the 12-step phase error to
-                  # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (about 75 minutes, one ngspice thread)
+                  # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (one ngspice thread)
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
                   # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
-                  # its two faults), and prints signoff/pending
+                  # its three faults), and prints signoff/pending
+
+While its whole deck runs, `make` prints a line every 4 reference cycles (16 ns) from the first update: the
+simulated time, the cycle, the error e the logic used, the codes BAND, I and P it set (the co-simulation
+wrapper's own line, at REFB's falling edge after the update) and the wall time so far. The loop is one
+ngspice thread, so it takes the same wall time on 8 cores as on one: 33.7 minutes, 36.3 CPU minutes, in
+run loop_tt (21 Dec, beside other runs on the machine; progress lines every 1.6 to 1.9 minutes of wall time
+once the sweep and pre-runs, about 4.5 minutes, are done).
 
 Both install what they need on a fresh machine (`make setup`: the Python packages numpy, scipy and
 matplotlib; `.ci/run` adds the Debian packages make, g++ and patch). Other targets: `make behav` (the
@@ -153,13 +186,27 @@ behavioural loop, a design step that never stands in sign-off), `make dualpath` 
 `make loop-full CORNER=ss` (the whole transistor loop at another corner, over an hour), `make test-evt`
 (the event-driven oscillator, divider and retime against their equation), `make model` and `make
 test-model` (the real-number model and its blocks' check), `make logic-bench` (the logic bench by hand),
-`make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make carry` (the code buffers'
+`make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make flow` (the logic through the stock
+OpenROAD flow, below), `make carry` (the code buffers'
 skew and the band carries on transistors, about 40 minutes), `make margins` (dco, tdc, div, model and loop
 at every corner with every wire load doubled, beside the nominal figures of the last `signoff run`;
 writes `docs/margins.md`; about 330 CPU minutes), `make tdc-ramp-seed` (the TDC's full ramp on one
 mismatch draw at tt against the mismatch bench's sum, about 15 minutes on two cores), `make test-budget`
 (the jitter budget's tests) and `make jitter-plot RUN=<model bench run folder>` (the generator of
 `docs/phase_noise_by_source.png`).
+
+The logic's flow (`make flow`, the flow bench in CI): `flow/flow.py` runs the stock ORFS flow for ASAP7
+(`flow/config.mk`: LVT cells, synthesis at the slow corner, the flow's repairs at the slow and fast
+corners; `flow/constraint.sdc`, in ps and fF: REFB, DIVR in lock half a period after REFB with the TDC
+word's budget, the band-search count's Gray crossing, the budgets toward the code buffers and the SoC)
+from an empty build/flow, then times the routed logic with its extracted wires: setup at the slow
+Liberty corner, hold at the fast one, each alone and with a 5 % derate (`flow/fastest_divr.sdc` adds DIVR
+at its fastest there), and prints the router's violations, the cells, their area and the logic's power at
+250 MHz (typical Liberty, stated switching activity). The views an SoC team integrates stay in
+build/flow/results/asap7/adpll_logic/base: the routed netlist 6_final.v, the LEF abstract adpll_logic.lef
+and the Liberty timing models adpll_logic_slow.lib and adpll_logic_fast.lib; `make flow` also writes
+`docs/logic_layout.png` (the flow's own picture of the routed layout, scaled). It needs OpenROAD and ORFS
+(FLOW_HOME) as this kind of machine has them.
 
 The project needs the tested sign-off command `signoff` (on this kind of machine at /opt/signoff):
 `make test` ends with `signoff run signoff/adpll.toml`, and only a run whose last line is
@@ -176,3 +223,5 @@ the event-driven oscillator, divider and retime of the settling run, `signoff/` 
 copied limits and `pending`, `tests/` the RTL tests, the cases (fitted block parameters, smoke and check
 decks) and the fault patches (`tests/faults/`), `docs/` the design notes, the review table with the second
 review's cases (`docs/review.md`, `docs/design_review.rst`) and the plots.
+
+The IP's datasheet (pins, registers, start-up, every row by corner, known limits) is `docs/datasheet.md`.

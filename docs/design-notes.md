@@ -4,8 +4,10 @@ Each design failure with its cause and fix, and the recorded runs, block by bloc
 run (bench, corner, date) and says where it comes from: "schematic" is the transistor netlists of the
 leaf cells (xschem, wire loads of 0.15 fF a net, ideal R and C scaled by the corner; nothing is drawn or
 extracted on this kit), "behavioural" is the stand-ins of `model/behav_blocks.sp` (design steps only,
-never a sign-off figure), "RTL" is the logic alone. No random jitter is given anywhere yet: ngspice's
-devices are silent in transient, and the jitter budget is not built.
+never a sign-off figure), "RTL" is the logic alone. Random jitter is given only as the jitter budget's
+estimate (`budget/`, in the model bench at every corner, with its tests on known spectra; section "Jitter
+budget" below): ngspice's devices are silent in transient, and no noiseless run's jitter is given as
+random jitter.
 
 ## The loop, from behavioural blocks to transistors
 
@@ -218,6 +220,55 @@ REF's first edge (0.1 to 0.7 ns: no analog cost), so the warm start keeps the fi
 GO at t_close, CTRL = EN, PRESET, GAIN_OVR at the next REFB edge, the presets load at the one after and the
 third is the first update (cycle 0). The bench aborts when the loop would close before the boot writes end.
 
+#### The whole loop's progress display (issue 14, 21 Dec)
+
+With `--full` (`make`) the wrapper prints a line every 4 reference cycles from cycle 0, at REFB's falling
+edge after the update (the plusarg +progress=4 through d_cosim's sim_args; off in every other deck): the
+simulator's time, the cycle, the error e the update used and the codes it set; the bench reads the run's
+log as it grows and prints each line with the wall time: no extra measurement in ngspice.
+
+24. **The co-simulation library aborted at its first evaluation** once the wrapper asked for its plusarg
+    ("$value$plusargs without testbench C first calling Verilated::commandArgs", `make cosim-smoke`).
+    Cause: ngspice 45's Verilator shim never gives the context a command line. Fix: rtl/logic.mk's patch
+    of the shim hands d_cosim's sim_args (none in most decks) to the context, and sets the context's time
+    from d_cosim's before each evaluation (without --timing the shim never sets it).
+25. **A wrapper line can share a log line with ngspice's own progress output**, whose "Reference value"
+    lines end in carriage returns. Fix: the bench's reader splits the log on both line ends.
+
+Runs (tt, 21 Dec, on two cores beside two other whole loops on the machine): the behavioural loop (`make
+behav`'s command) against the same bench at commit df8bbaf printed every figure equal (wall and CPU times
+aside), and its 16 progress lines equal loop.json's e, I and P at cycles 0, 4, ... 60; runs
+build/runs/loop_cut and loop_cut2 (schematic, `LOOP_CUT_CYCLES=12 benches/loop.py --corner tt --full`, the
+second with the commit's wrapper): progress at cycles 0, 4, 8, 12 read e +12, +8, +5, +3, BAND 47, I 78,
+P 28, 23, 20, 17, as each run's raw file decodes them; the whole deck ran 65 simulated ns in 6.6 and 6.9
+minutes (6.0 and 6.4 s a ns after the first 17 ns), after 4.1 minutes of sweep, pre-run and aperture runs.
+
+#### VM's start in the loop decks (checked, 21 Dec)
+
+Both loop decks start with VM at 0 V: the whole deck from uic with the supply ramped from zero, the
+settling deck from its operating point with the supply at zero (failures 6 and 13). The held cycles come
+long after, but the aperture runs, which place REF for both of the specification's runs, read the flops
+from 5.1 to 5.4 ns on (the whole deck) and 8.2 ns on (the settling deck); whether VM had settled there was
+not checked (signoff/pending, loop_vm_startup). *Check:* the bench prints VM 5 ps before the flops' clock
+at every aperture edge, less its DC value at the digital rail's voltage at that moment (the reference cell
+alone, its supply swept: vm_dc_curve), and the largest of each run (vm_aperture_off_mv,
+vm_aperture_full_off_mv). VM is within 0.15 mV of DC 3 ns after the start at tt and 2 ns at ff; at ss it
+reads -5.5 mV at 3 ns, -0.6 mV 1 ns before the whole deck's first aperture edge. Before the aperture edges
+it reads +0.83 to +1.26 mV at tt, +0.25 to +0.84 mV at ss and +1.25 to +1.71 mV at ff, above DC, not below:
+REF's own kick as its edge runs down the line, as in locked cycles (the fit's edge deck reads +0.7 to +1.4
+mV so: the model, failure 8). Each run's first edge sits 0.3 to 0.5 mV above its later ones, where the
+cycle before had no REF edge. At the flops' race (12 mV on the VM-side input device moves a decision about
+1.7 ps: the TDC under mismatch, failure 3) 0.5 mV is about 0.07 ps, about 0.01 LSB, against the scans'
+steps of 0.37 and 0.25 LSB. VM had settled: the decks are unchanged. Runs (schematic, 21 Dec): the loop
+bench at tt (`signoff sim signoff/adpll.toml loop --corner tt`, run build/vm/loop_tt): every figure as in
+CI's run of commit d778211 (aperture_lsb 0.760, aperture_full_lsb 0.625, settled in 29, held error 1 and 0,
+step read -12, spur -68.11 dBc, 9.107 mW, model_agreement 5.21 %), 17.1 minutes wall and 31.4 CPU minutes
+(settling run 12.5, cycles 11.5 minutes side by side) beside other work; at ss and ff the bench's first
+part by hand (sweep, pre-runs and both aperture runs, runs build/vm/loopfront_ss and _ff; at ff at 2 ps
+with the whole deck paced, as the bench's fallback gives): apertures 0.76 / 0.625 LSB at ss and 1.36 /
+1.625 LSB at ff, as in CI's run; 4.3 and 8.0 minutes wall. Neither the ss nor the ff loop bench was run: no
+deck changed (the new print's deck and probes ran at both in those runs).
+
 ### Recorded runs of the loop bench (20 Dec)
 
 All schematic; `benches/loop.py` by hand, the run folder build/runs/NAME; up to four loop runs and the
@@ -235,6 +286,9 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
 | loop tt, 20 Dec 20:42 (signoff sim, build/signoff/adpll.sim.loop) | the two runs, tt, the shipped logic in its warm start with the gains calibration would set (a 1.405, b 0.01756, K_I/K_P 7.203, KB_I 31; P_T 20.07, k_P 0.003546), per-bit code buffers | aperture +2.76 LSB; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -11, correction right; spur -64.54 dBc, 8.781 mW, 6.499 GHz; step_err_pct printed 133.6 (the lock point's sign, model failure 7), 4.7 % recomputed from the run's waveforms with the fix; settle 29.0 min and cycles 24.9 min side by side, bench 39.2 min, 57.4 CPU min |
 | sim_loop_ss (signoff sim, build/lead/sim_loop_ss) | the two runs, ss, as above | aperture +2.56 LSB; band 62, I 72, kp 1.387 MHz, K_I/K_P 6.41; settle: step read 12, settled in 29, held error 1; cycles: count 26, held error 1, step read -11, correction right; step_err_pct 3.44 %; spur -64.07 dBc, 5.565 mW, 6.498 GHz; settle 24.4 min, cycles 18.5 min |
 | loop_tt (`make`, the shipped logic, a clone at commit 0a46565) | the whole transistor loop, tt, 985 devices | step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles (0 for the first 17, then -1 and 0 in a period-2 pattern), spur -83.93 dBc, 8.782 mW, 6.50025 GHz; P from 27 to 12, I held at 67 (no quantizer step); 63.9 min, 63.2 CPU min; docs/lock_transient_tt.png. The logic's later changes (acquisition gear, hand-over, decoder's falling-edge rule) do not act in this run: the warm start, no saturation, no hand-over |
+| loop_tt (`make`, a clone at commit 371084a, 21 Dec: the circuits of df8bbaf with the progress display) | the whole transistor loop, tt, 987 devices, the supply network in the deck | band 47, I 78; step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles; spur -64.40 dBc, largest spur at any offset -43.55 dBc at 48.4 MHz, 9.108 mW, 6.50009 GHz; 33.7 min wall, 36.3 CPU min beside other runs; docs/lock_transient_tt.png |
+| loop_ss (`make loop-full CORNER=ss`, a clone at commit df8bbaf, 21 Dec) | the whole transistor loop, ss, 987 devices, the supply network in the deck | the pre-run found the whole deck 23.2 proportional codes from 6.5 GHz at I = 56 and ran again at I = 53 (band 63); step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles; spur -67.46 dBc, largest spur at any offset -38.61 dBc at 16.1 MHz (the 32 held cycles, grid 8.06 MHz), 5.885 mW, 6.50011 GHz; 29.7 min wall, 31.9 CPU min beside one other loop run and the flow's runs |
+| loop_ff (`make loop-full CORNER=ff`, a clone at commit df8bbaf, 21 Dec) | the whole transistor loop, ff, 987 devices, the whole deck paced (the sweep fell back to 2 ps: the 1 ps pacer in the flops' window) | band 25, I 72; step read 12 at cycle 0, settled in 31 cycles, held error 1 over 32 cycles; spur -51.50 dBc (with the pacer's own tone in it: pending spur_ff_pacer_bound), largest spur at any offset -36.91 dBc at 8.1 MHz, 12.773 mW, 6.50019 GHz; 48.5 min wall, 51.4 CPU min beside one other loop run and the flow's runs |
 
 ### The loop at ff: attempts (lock_every_corner and reference_spur stay pending there)
 
@@ -337,10 +391,10 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
 7. **signoff voided the first ff bench** (run build/sim_ff_a there): the bench printed the simulator's
    "Timestep too small" when the sweep repeated itself at 2 ps, and a figure's log with that text is void.
    *Fix:* the message names the stopped run's log, kept as NAME.stopped.log.
-   Not run to its end: the whole transistor loop at ff (`make loop-full CORNER=ff`, run build/runs/loop_ff):
-   started by hand on 21 Dec after CI's run, its whole deck paced (the sweep fell back to 2 ps), and
-   stopped unfinished after 36 minutes for the session's time (about 390 ns to simulate at about 15 s of
-   CPU a ns).
+   The whole transistor loop at ff (`make loop-full CORNER=ff`, run build/runs/loop_ff): the first start,
+   on 21 Dec after CI's run, was stopped unfinished after 36 minutes for the session's time; the second
+   (a clone at commit df8bbaf, 21 Dec) ran to its end: settled in 31 cycles, held error 1 over 32 cycles,
+   spur -51.50 dBc, 12.773 mW, 48.5 minutes, 51.4 CPU minutes (the table of recorded runs above, loop_ff).
 
 ## Logic (rtl/): the shipped logic
 
@@ -578,6 +632,72 @@ Recorded runs of the restructured logic (RTL, 2026-12-21, commit d3581d8 unless 
 | `make cosim cosim-smoke` | smoke_pass = 1 |
 | `signoff sim signoff/adpll.toml logic --corner tt` (benches/logic.py) | failures = 0, reset_unknowns = 0; 66.7 s wall |
 
+## The logic's flow (flow/; issue 14)
+
+The shipped logic through the stock ORFS flow for ASAP7 by one script (`flow/flow.py`) and one
+configuration (`flow/config.mk`): LVT cells, synthesis at the slow corner (CORNER = WC), the flow's
+repairs at the slow and fast corners (CORNERS, with the kit's slow and fast NLDM lists), ABC's area
+mapping, 40 % utilisation. The SDC (`flow/constraint.sdc`, ps and fF) times the logic as it runs in lock:
+REFB at 250 MHz; DIVR half a period after REFB's rising edge and up to 330 ps later (the line's span at
+ss), the TDC word 150 ps after DIVR (the sense-amp flop's clock-to-Q and route), so the word's paths into
+the code registers hold the architecture's half cycle (about 1.5 ns at the slow corner); the band-search
+count's Gray crossing under 800 ps (DIVR's fastest period over N = 16, design review R10); the codes due
+at the code buffers 400 ps after REFB's edge, each loaded with its buffer's input (the kit's 0.107 fF a
+fin) and 2 fF of route; the register port and status half a period each way. The sign-off timing reads
+the routed database with its extracted wires, each Liberty corner alone, with a 5 % derate; DIVR at its
+fastest joins there (`flow/fastest_divr.sdc`).
+
+### Design failures, each with its cause and fix
+
+1. **The clock tree builder stopped on the second DIVR clock** (CTS-0114, "clock divr_fast overlaps a
+   previous clock"): the SDC put DIVR in lock and DIVR at its fastest on one port. *Fix:* the fastest
+   DIVR clock stands in its own file, read by the sign-off timing after the tree is built; the flow
+   repairs the lock-time clock's paths (the fastest clock's own paths, the DIVR counters' increments,
+   hold about 180 ps of slack at the slow corner before any repair: a scratch synthesis, unplaced).
+2. **The half-cycle paths were 2.7 ns too long at the slow corner.** The first run with the real budgets
+   (the landed logic, synthesis and floorplan with its repair, a scratch run): worst slack -2.79 ns at the
+   slow corner after 650 repair passes, 1538 endpoints failing: TDC word -> decoder's count of ones -> e
+   -> the filter's b e + s, its saturation, a e + s1, the rounding -> the quantizer -> the give-back
+   kikp gb -> the integrator's saturation -> s_q, and e -> the hand-over residual's products and fifteen
+   threshold compares -> I; ABC's speed mapping read worse (-2.84 ns) and an area mapping with Booth
+   multipliers no better. Even with the whole 4 ns period for the word (a scratch SDC) the path stood
+   -1.51 ns after the clock tree's repair. *Fix:* the RTL's restructure for timing (below).
+3. **The flow's cost.** A whole run with a relaxed clock (40 ns, a scratch SDC, to time the flow alone)
+   took 29.5 minutes on 3 threads, 70 CPU minutes: detailed routing 51 of them (iteration 0 leaves about
+   4,700 violations, mostly end-of-line keep-outs and spacing on M1 and M2, cleaned in four more),
+   global routing 8. 30 % utilisation and a placement density of 0.5 read no faster (iteration 0 as
+   long, 4,250 violations; stopped).
+4. **The register port's read path had no budget**: the SDC gave the SoC half the period before the
+   inputs and half after the outputs, and the read data is combinational from the address, so the address
+   to read-data path had none (-303 ps placed, ideal clocks, a scratch run of the restructured logic).
+   *Fix:* a quarter period for the SoC on each side: half the period for the address-to-data path.
+5. **setup_slack stays unmet: three attempts.** (a) The stock flow's own repairs on the landed logic:
+   -2.79 ns after the floorplan's (above), -2.30 ns after the clock tree's, 422 endpoints failing (a
+   scratch run of the whole flow with `flow/config.mk` as committed, 21 Dec: the clock tree's repair took
+   10.6 minutes and 36 CPU minutes for nothing on these paths, so each repair after the tree works on the
+   worst 5 % of the violating endpoints, TNS_END_PERCENT = 5). (b) ABC's speed mapping in place of the
+   area mapping: -2.84 ns after the floorplan's repair. (c) The logic restructured for timing with its
+   behaviour kept cycle for cycle (on a branch, checked by a lock-step equivalence bench against the
+   landed logic): the phase error's code as a one-hot with its linear forms taken from registered
+   tables, the quantizer's and the hand-over's tests as the signs of sums with their constants folded in,
+   candidates per quantizer step chosen last, the integrator's operands registered, carry-out trees
+   without exclusive-or for every late test. On the branch's last commit (d3581d8): "2000000 compared, 0
+   mismatches" (`make test-equiv`, a fixed seed: 1.23 M cycles tracking, 49 hand-overs, 17
+   calibrations, 377 resets), the RTL test 127833 passed in Verilator and Icarus, the gate test 127814,
+   the reset test, lint, the smoke run and the logic bench (failures 0) as before; worst slack after the
+   floorplan's repair +98.1 ps at the slow corner with rstn's paths (not yet buffered there) and the
+   register read (the SDC's budget before failure 4's fix) left out, at 33,000 cells against 24,700 (67 %
+   more core area). A work-in-progress commit of it (4ddeb8a) stopped the flow's clock-tree repair on
+   OpenROAD's ODB-1200 ("InsertBufferBeforeLoads: load pin not connected to net"); the last commit has
+   not run through the whole flow. It is not landed: not through the flow, and its quantizer no longer
+   matches the quantizer fault's patch (the fault would need its slip rewritten for it). The branch is
+   kept as `timing`. The row stays pending with the flow bench's routed figure (CI).
+
+Runs: the flow bench in CI's run of commit 6495df3 (the landed logic, routed netlist, 21 Dec): setup slack
+-2290.9 ps at the slow Liberty corner (TNS -601,983 ps), hold slack +22.3 ps at the fast one, 0 violations
+after detailed routing, the Gray crossing +440.8 ps under its 800 ps bound, 25,796 cells, 2753.1 um^2,
+3.81 mW at 250 MHz (typical Liberty, stated activity: an estimate); 70.7 minutes of wall time beside the
+other benches (at 8 threads, the analog benches at a higher priority).
 
 ## The real-number model (model/) and its bench (benches/model.py)
 
@@ -623,6 +743,41 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    point with the wrong sign (REF after DIVR), which the causal TDC model can't read: every update read
    -16. Fix: the lock point is the transistor cycles' own held DIVR-to-REF time (run loop tt of 20 Dec,
    signoff sim; step_err_pct 4.7 % recomputed from its waveforms).
+8. **The fit's TDC decks read the TDC before VM had settled** (signoff/pending, model_fit_vm_startup;
+   fixed 21 Dec). *Cause:* benches/model_fit.py's tdc_edge and tdc_lock ramped the supply from 0 under
+   uic with REF's first edge at 1 ns, and VM (tdc_vm on 100 fF, about 0.3 ns at tt, 0.5 ns at ss) was still 9.7 / 43.6 /
+   0.4 mV below its DC value at that edge at tt / ss / ff, 1.5 / 17.9 mV below at the lock deck's first
+   clock edge at tt / ss. The step and the line's taps come from that edge, the lock point and the
+   sampling point from the edges after it. *Fix:* as the tdc bench's (TDC, VM's start-up and the power
+   window, 1): both decks start from their operating point, the supply at its value from t = 0, each Q held
+   at 0 by .ic, gmin stepping off (source stepping converges at every corner). VM is now within 0.1 mV of
+   its DC value at REF's first edge (fit_vm_edge_ref_off_mv 0.001 / 0.091 / 0.079 mV); 5 ps before the
+   first clock edge it reads +1.0 / +1.4 / +0.7 mV in the edge deck and +1.8 / +1.7 / +2.1 mV in the lock
+   deck, REF's own kick as its edge runs down the line (fit_vm_edge_ck_off_mv, fit_vm_lock_ck1_off_mv; both
+   printed). Runs (schematic, `signoff sim signoff/adpll.toml model --corner C`, 21 Dec, by hand): runs
+   build/vm/base_model_C of a checkout of the base commit df8bbaf (every figure as in CI's run of commit
+   d778211) against the fix, runs build/vm/model_C:
+
+   | figure | tt | ss | ff |
+   |---|---|---|---|
+   | tdc_step_ps (fit) | 7.4533 -> 7.4525 | 10.4240 -> 10.4160 | 5.6136 -> 5.6111 |
+   | tdc_lock_offset_ps (fit) | -107.58 -> -107.82 | -150.88 -> -151.77 | -81.16 -> -81.17 |
+   | tdc_aperture_ps, the sampling point (fit) | +8.13 -> +8.06 | +11.05 -> +10.61 | +5.35 -> +5.39 |
+   | bw_n16_mhz / bw_n26_mhz | 4.944 / 5.137 -> 4.853 / 5.147 | 5.024 / 4.486 -> 4.987 / 4.528 | 5.070 / 5.020 -> 5.065 / 5.025 |
+   | peak_n16_db / peak_n26_db | 0.613 / 0.725 -> 0.666 / 0.717 | 0.728 / 0.466 -> 0.717 / 0.463 | 0.738 / 0.807 -> 0.742 / 0.787 |
+   | coldstart_us | 3.660 -> 3.660 | 3.612 -> 3.612 | 4.272 -> 4.284 |
+   | rj_ps (estimate) | 0.6995 -> 0.6995 | 1.0398 -> 1.0394 | 0.4871 -> 0.4870 |
+   | gain_err_n16_pct / n26 | +4.16 / +2.06 -> +4.04 / +2.02 | +1.39 / +1.13 -> +3.75 / +3.33 | -2.66 / -1.19 -> -2.61 / -1.20 |
+   | eq_bw_err_pct (the loop equation's check) | +1.23 -> +1.16 | -7.47 -> -8.89 | -0.49 -> +0.04 |
+
+   Every model row stays met. The fitted figures move by 0.9 ps at most (the lock offset at ss, 0.09 LSB);
+   the bandwidth moves more, up to 1.8 % (bw_n16 at tt): it follows the codes the response run's cold
+   start ends on (at ss, N = 26: band 63, I 62, P 12 against P 11 before), as in CI's run of commit ae3135b.
+   bw_n26 at ss reads 4.528 MHz, inside its stretch window (4.5 to 5.5 MHz, gates nothing) by 0.6 %, a
+   margin within that scatter. Each model bench 2.4 to 2.8 minutes wall, 4.7 to 5.2 CPU minutes (the
+   base's the same), on a machine shared with other work. Found, not changed: the lock deck's cycles (0.8
+   to 1.2 ns) leave VM 1.5 to 1.8 mV above DC before its lock edges' clocks, the flops' kicks not decaying
+   between them, as in the tdc bench's ramp (signoff/pending, tdc_ramp_vm_offset).
 
 ## DCO and code buffer (block dco)
 
@@ -1035,6 +1190,9 @@ The dco bench's 18 code buffers were all one size (2 / 12 fins), where spice/adp
    VM is back within 0.15 mV of DC 3 ns after the clock (ss, by hand). It moves all thresholds nearly
    alike, but the absolute ones (first_threshold, code16_center, flop_aperture) are read with VM about
    3 mV high; by how much is not measured (signoff/pending, tdc_ramp_vm_offset).
+4. **The same start elsewhere**: the model fit's TDC decks ramped the
+   supply from 0 under uic (fixed: the model, failure 8); the loop's decks start with VM at 0 V, but VM
+   had settled at their aperture runs' edges (checked: the loop, VM's start in the loop decks).
 
 ### The TDC under mismatch (bench tdc_mismatch, row tdc_dnl; issue 7)
 
@@ -1525,5 +1683,6 @@ and CI's): the fit's parameters moved by under 0.1 % but for the TDC's lock offs
 -139.1 ps, the VM reference); the calibration's loop gain is the same (G 0.0992 against 0.1006) and the
 warm-start check reads -7.5 % as before (-7.3 %); the response run's cold start ended at band 63, I 62,
 P 11 against I 60, P 23: the bandwidth read follows the operating point the cold start ends on, near the
-proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss).
+proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss, until the fit's TDC decks
+started from their operating point: 4.528 MHz, the model, failure 8).
 
