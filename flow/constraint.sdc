@@ -54,12 +54,16 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $soc_in
 set_driving_cell -lib_cell INVx1_ASAP7_75t_L -pin Y [get_ports {refb divr}]
 
 # ---- outputs ----
-# Codes to the transistor code buffers (spice/adpll.sp): each must settle within 400 ps of REFB's edge,
-# a tenth of a period, which adds 0.7 degrees of phase lag at the loop's 5 MHz bandwidth. Each load is the
+# Codes to the transistor code buffers (spice/adpll.sp): each must settle within 700 ps of REFB's edge at
+# the logic's port: the clock tree's insertion (about 330 ps at the slow corner), the code register's
+# clock-to-output into its route, and the output buffer. The loop is sized at half a period of latency
+# (architecture section 3); 700 ps more moves the sampled loop's bandwidth from 5.01 to 5.12 MHz and its
+# peaking from 0.751 to 0.759 dB (G = 0.10, b = a G / 8: the loop equation with the added delay), 400 ps
+# moves them to 5.07 MHz and 0.756 dB. Each load is the
 # buffer's input gate, fi fins of each type (spice/adpll.sp; nsel and cal at the default 2) at 0.107 fF a fin (the kit's INVx1 Liberty input, 0.643 fF
 # over 6 fins), plus 2 fF of route from the logic's edge to the buffer row.
 set codes [get_ports {band[*] icode[*] pcode[*] nsel[*] cal}]
-set_output_delay -max [expr {4000 - 400}] -clock refb $codes
+set_output_delay -max [expr {4000 - 700}] -clock refb $codes
 set_output_delay -min 0 -clock refb $codes
 set_load 2.4  [get_ports {band[0]}]
 set_load 2.9  [get_ports {band[1]}]

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The shipped logic through the stock ORFS flow for ASAP7, then its sign-off timing, routing and power.
 
-Runs ORFS (flow/config.mk, flow/constraint.sdc; flow/fastest_divr.sdc joins at sign-off) from a clean work folder to the routed design and its
-abstract views, then OpenROAD on the routed database with the extracted parasitics: setup at the slow
+Runs ORFS (flow/config.mk, flow/constraint.sdc; flow/fastest_divr.sdc joins at sign-off) from a clean work
+folder to the routed design and its abstract views (stopping after synthesis where the synthesized netlist
+misses setup by more than the flow's repairs recover, FAIL_FAST_PS), then OpenROAD on the routed database with the extracted parasitics: setup at the slow
 Liberty corner and hold at the fast one, each alone in its session, with the SDC's 5 % derate; the
 detailed router's violations; the standard cells (fill, tap and decap left out) and their area; the
 logic's power at 250 MHz at the typical Liberty corner. Prints `name = value` lines.
@@ -22,6 +23,11 @@ LIBS = {"slow": "SS", "fast": "FF", "typ": "TT"}
 # Sign-off timing's derate (architecture, how each row is measured), in per cent of every delay; the SDC
 # gives the flow's repairs the same.
 DERATE_PCT = 5
+# The flow stops after synthesis where the synthesized netlist (ideal clocks, no wires) misses setup at the
+# slow corner by more than this: the flow's repairs recovered 0.46 ns on this logic at most (floorplan to
+# detailed placement, flow bench runs of 22 Dec), so such a netlist can't close, and its figure is the
+# bench's setup_slack_ps.
+FAIL_FAST_PS = -1000
 # Switching activity for the power figure, in lock: the TDC word moves a code or two a cycle around
 # code 16 (one or two of its 32 bits toggle a REFB cycle, 0.05 a bit), the register port and reset are
 # idle; everything inside follows from these and the registers by OpenSTA's propagation.
@@ -96,6 +102,20 @@ def openroad(work, name, script):
     return fig
 
 
+def synth_slack(flow_home, work, res):
+    """Worst setup slack of the synthesized netlist at the slow corner, ideal clocks and no wires."""
+    script = STA.format(libs=" ".join(libs(flow_home, "slow")), odb=os.path.join(res, "1_synth.odb"),
+                        sdc=os.path.join(ROOT, "flow", "constraint.sdc"),
+                        sdc_fast=os.path.join(ROOT, "flow", "fastest_divr.sdc"), spef="",
+                        early=1 - DERATE_PCT / 100, late=1 + DERATE_PCT / 100,
+                        body="report_worst_slack -max -digits 3\n")
+    script = script.replace("read_spef \n", "").replace("set_propagated_clock [all_clocks]\n", "")
+    fig = openroad(work, "synth_setup", script)
+    if "setup_slack_ps" not in fig:
+        sys.exit(f"flow: OpenROAD printed no worst slack for the synthesized netlist: see {work}/signoff_synth_setup.log")
+    return fig["setup_slack_ps"]
+
+
 def figures(flow_home, work, res, rep):
     """The routed design's timing, violations, cells, area and power, from OpenROAD."""
     odb, spef = os.path.join(res, "6_final.odb"), os.path.join(res, "6_final.spef")
@@ -146,11 +166,24 @@ def main():
     start = time.time()
     env = dict(os.environ, TMPDIR="/tmp", TERM="dumb")
     cmd = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
-           f"NUM_CORES={args.cores}", "generate_abstract"]
-    with open(os.path.join(work, "flow.log"), "w") as out:
-        rc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=env).returncode
+           f"NUM_CORES={args.cores}"]
     res = os.path.join(work, "results", "asap7", DESIGN, "base")
     rep = os.path.join(work, "reports", "asap7", DESIGN, "base")
+    with open(os.path.join(work, "flow.log"), "w") as out:
+        rc = subprocess.run(cmd + ["synth"], stdout=out, stderr=subprocess.STDOUT, env=env).returncode
+    if rc != 0 or not os.path.isfile(os.path.join(res, "1_synth.odb")):
+        sys.exit(f"flow: ORFS's synthesis failed (rc {rc}): see {os.path.join(work, 'flow.log')}")
+    early = synth_slack(flow_home, work, res)
+    print(f"synth_setup_slack_ps = {early:.1f}")
+    if early < FAIL_FAST_PS:
+        print(f"setup_slack_ps = {early:.1f}")
+        print(f"flow: stopped after synthesis: the synthesized netlist misses setup at the slow corner by "
+              f"{-early:.0f} ps (ideal clocks, no wires), beyond what the repairs recover "
+              f"({-FAIL_FAST_PS} ps); setup_slack_ps is that netlist's, and nothing else is measured")
+        print(f"wall_min = {(time.time() - start) / 60:.1f}")
+        return
+    with open(os.path.join(work, "flow.log"), "a") as out:
+        rc = subprocess.run(cmd + ["generate_abstract"], stdout=out, stderr=subprocess.STDOUT, env=env).returncode
     views = [f"{DESIGN}.lef", f"{DESIGN}_slow.lib", f"{DESIGN}_fast.lib", "6_final.v", "6_final.odb",
              "6_final.spef"]
     missing = [v for v in views if not os.path.isfile(os.path.join(res, v))]
