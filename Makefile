@@ -38,12 +38,13 @@ build: setup netlists cosim model
 test-evt:
 	$(PYTHON) tests/check_evt.py
 
-# The tests: the RTL test, the co-simulation smoke run, the event-driven model's check, the real-number
-# block models against their equations, the jitter budget on known spectra, then the sign-off run, whole.
+# The tests: the RTL test, the logic's lock-step equivalence with the logic as landed before its timing
+# restructure, the co-simulation smoke run, the event-driven model's check, the real-number block models
+# against their equations, the jitter budget on known spectra, then the sign-off run, whole.
 # signoff starts bench runs in the specification's rows' order; the loops are runs 13 to 15 and the flow
 # (its rows come last) run 20, so -j 20 starts every run at once on the 8 cores: the loops and the flow
 # are the longest.
-test: build test-rtl cosim-smoke test-evt test-model test-budget
+test: build test-rtl test-equiv cosim-smoke test-evt test-model test-budget
 	signoff run -j 20 signoff/adpll.toml
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending

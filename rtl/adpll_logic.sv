@@ -49,48 +49,62 @@ module adpll_logic (
   logic [6:0]         pre_i;
   logic [4:0]         pre_p;
   logic signed [15:0] pre_s;
-  logic [15:0]        reg_a, reg_b, reg_kikp;
-  logic [6:0]         reg_kb;
   logic [15:0]        p_t, k_p;
   logic               kb_kept;     // the last calibration kept KB_I (band step outside 8..88): STATUS bit 24
+  logic               preset_n, gain_ovr_n;          // the registers after this edge
+  logic [5:0]         pre_band_n;
+  logic [6:0]         pre_i_n;
+  logic [4:0]         pre_p_n;
+  logic [15:0]        reg_a_n, reg_b_n, reg_kikp_n;
+  logic [6:0]         reg_kb_n;
+  // the sequencer's and the calibration's values after this edge, and the code registers' parts
+  logic               use_cal_n;
+  logic [15:0]        a_cal_n, b_cal_n, kikp_cal_n;
+  logic [6:0]         kb_cal_n;
+  logic [2:0]         state_n;
+  logic [5:0]         band_n;
+  logic [4:0]         p_d;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0]         i_d;        // (the code register takes its two parts, the correction last)
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [6:0]         i_cor, i_dx;
+  logic               i_cor_sel;
+  logic [17:0]        codes_n;
 
   regs u_regs (
     .clk(refb), .rstn(rstn), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .en(en), .preset(preset), .gain_ovr(gain_ovr), .nsel_n(nsel_n), .nsel_err(nsel_err),
     .pre_band(pre_band), .pre_i(pre_i), .pre_p(pre_p), .pre_s(pre_s),
-    .reg_a(reg_a), .reg_b(reg_b), .reg_kikp(reg_kikp), .reg_kb(reg_kb),
+    .preset_n(preset_n), .gain_ovr_n(gain_ovr_n), .pre_band_n(pre_band_n), .pre_i_n(pre_i_n),
+    .pre_p_n(pre_p_n), .reg_a_n(reg_a_n), .reg_b_n(reg_b_n), .reg_kikp_n(reg_kikp_n), .reg_kb_n(reg_kb_n),
     .st_lock(lock), .st_cal_fail(cal_fail), .st_state(state), .st_band(band), .st_i(icode), .st_p(pcode),
     .st_kb_kept(kb_kept),
     .st_pt(p_t), .st_kp(k_p));
 
   // ---- initial codes: preset or mid-scale ----
+  function automatic logic [17:0] init_codes(input logic pr, input logic [5:0] b, input logic [6:0] i,
+                                             input logic [4:0] p);
+    return pr ? {b, i, (p > 5'd30) ? 5'd30 : p} : {6'd32, 7'd64, 5'd15};
+  endfunction
   logic [5:0]         init_band;
   logic [6:0]         init_i;
   logic [4:0]         init_p;
   logic signed [23:0] init_s;
   always_comb begin
-    if (preset) begin
-      init_band = pre_band;
-      init_i    = pre_i;
-      init_p    = (pre_p > 5'd30) ? 5'd30 : pre_p;
-      init_s    = {pre_s, 8'd0};             // 8 to 16 fraction bits
-    end else begin
-      init_band = 6'd32;
-      init_i    = 7'd64;
-      init_p    = 5'd15;
-      init_s    = '0;
-    end
+    {init_band, init_i, init_p} = init_codes(preset, pre_band, pre_i, pre_p);
+    init_s = preset ? {pre_s, 8'd0} : '0;   // 8 to 16 fraction bits
   end
 
   // ---- phase error ----
-  logic signed [6:0] e_line, e;
-  logic              sat_line, sat;
+  logic signed [6:0] e;
+  logic [2:0]        ha, hb;       // the word's count c = a + b (0..32), the 16-tap halves' counts one-hot
+  logic [7:0]        la, lb;       // in parts: a div 8, a mod 8, b div 8, b mod 8 (rtl/tdc_decode.sv)
+  logic              sat, q0, all1, ge2;
   logic [1:0]        dir;
   logic              ext_run;
 
   logic f_valid, f_sat, f_late;
-  // REF's falling edge in the line takes the direction of the last saturated readings (rtl/tdc_decode.sv)
-  tdc_decode u_dec (.q(q_tdc), .amb_late(f_late), .e(e_line), .sat_line(sat_line));
+  tdc_decode u_dec (.q(q_tdc), .ha(ha), .la(la), .hb(hb), .lb(lb), .q0(q0), .all1(all1), .ge2(ge2));
   logic              fresh;
   edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir), .fresh(fresh));
 
@@ -100,14 +114,24 @@ module adpll_logic (
   // REF's falling edge in the line does (rtl/tdc_decode.sv). With this and the decoder's rule the
   // saturated detector turns at one point only, REFB's edge, the same for the counts and the word; a
   // single wrong flag there made the gear turn and hold DIVR at that edge (second review, case 3).
+  // In terms of the code: dir = 01 (REF's count leads: DIVR late) 32, dir = 11 (DIVR's count leads: DIVR
+  // early) 0; else, with no fresh word, 32 or 0 by f_late; else the word by the decoder's rules
+  // (rtl/tdc_decode.sv), REF's falling edge taking f_late's direction, the amb_late of those rules. Every
+  // forced reading is an end, 0 or 32 (e = -16 or +16), and forced or all ones is saturated. Timing: the
+  // flags that force come from shallow logic, so the count, the last to settle, passes one gate.
+  logic frc, frc_hi;
+  /* verilator lint_off UNUSEDSIGNAL */   // the parts' zero digits carry no binary bit
+  function automatic logic [6:0] cnt_bin(input logic [2:0] h, input logic [7:0] l);   // 8 h + l, binary
+    return {2'b00, h[2], h[1], l[7] | l[6] | l[5] | l[4], l[7] | l[6] | l[3] | l[2], l[7] | l[5] | l[3] | l[1]};
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
   always_comb begin
-    case (dir)
-      2'b01:   begin e = 7'sd16;  sat = 1'b1;     end   // REF's count leads: DIVR late
-      2'b11:   begin e = -7'sd16; sat = 1'b1;     end   // DIVR's count leads: DIVR early
-      default:
-        if (!fresh) begin e = f_late ? 7'sd16 : -7'sd16; sat = 1'b1; end
-        else        begin e = e_line;                    sat = sat_line; end
-    endcase
+    logic cnt_eq;
+    cnt_eq = (dir != 2'b01) && (dir != 2'b11);
+    frc    = !cnt_eq || !fresh || !q0;
+    frc_hi = (dir == 2'b01) || (cnt_eq && f_late && (!fresh || (!q0 && ge2)));
+    e      = frc ? (frc_hi ? 7'sd16 : -7'sd16) : 7'(cnt_bin(ha, la) + cnt_bin(hb, lb)) - 7'sd16;
+    sat    = frc || all1;
   end
 
   acq_sync u_sync (.clk(refb), .rstn(rstn), .run(ext_run), .sat(sat), .late(!e[6]),
@@ -122,78 +146,124 @@ module adpll_logic (
                       .cnt(div_cnt), .band_ld(srch_band), .done(srch_done));
 
   // ---- calibration ----
-  logic        cal_use;
   logic [15:0] a_use, b_use, kikp_use, b_acq, b_dlf;
   logic [6:0]  kb_use, kb_base;
   logic [5:0]  cal_band;
-  logic [6:0]  cal_i, kb_cal;
+  logic [6:0]  cal_i;
   logic [4:0]  cal_p;
-  logic        cal_start, cal_done, cal_ok, use_cal;
-  logic [15:0] a_cal, b_cal, kikp_cal;
+  logic        cal_start, cal_done, cal_ok;
   logic [5:0]  band_q;
   logic [6:0]  i_q;
   logic [4:0]  p_q;
   cal u_cal (.clk(refb), .rstn(rstn), .start(cal_start), .active(state == 3'd3),
              .band0(band_q), .i0(i_q), .p0(p_q), .kb0(kb_base), .q_tdc(q_tdc),
              .band_ld(cal_band), .i_ld(cal_i), .p_ld(cal_p), .cal_o(cal), .done(cal_done), .ok(cal_ok),
-             .a_cal(a_cal), .b_cal(b_cal), .kikp_cal(kikp_cal), .kb_cal(kb_cal), .p_t(p_t), .k_p(k_p),
+             .a_cal_n(a_cal_n), .b_cal_n(b_cal_n), .kikp_cal_n(kikp_cal_n), .kb_cal_n(kb_cal_n), .p_t(p_t), .k_p(k_p),
              .kb_kept(kb_kept));
 
   // ---- gains in use ----
+  // The calibrated gains where use_cal and not GAIN_OVR, else the GAIN registers. Timing: they head the
+  // filter's and the hand-over's register-only chains, so they are registers themselves, loaded with the
+  // same choice made of the sources' values after this edge (an exact copy of the choice: every source
+  // is a register, and the reset values agree). kb_use: rtl/seq.sv (each direction's step).
+  // and the products of the gains that head those chains: 10 a (the hand-over's residual), a + b (16
+  // fraction bits; acquisition's b eight times as below), registered the same way; each is formed for
+  // both sources and the choice (late: calibration's start follows the quantizer) comes last
+  logic [19:0] a10_use;
+  logic [20:0] ab_use, ab_acq, ab_dlf;
+  function automatic logic [15:0] b_times8(input logic [15:0] bb);
+    return (bb[15:13] != 3'd0) ? 16'hFFFF : {bb[12:0], 3'd0};
+  endfunction
+  function automatic logic [61:0] gain_prods(input logic [15:0] a, input logic [15:0] b);
+    return {{1'b0, a, 3'd0} + {3'd0, a, 1'd0},           // 10 a
+            {1'b0, a, 4'd0} + {5'd0, b},                 // a + b
+            {1'b0, a, 4'd0} + {5'd0, b_times8(b)}};      // a + 8 b
+  endfunction
+  logic [61:0] prods_cal, prods_reg;
+  logic        cal_use_n;
   always_comb begin
-    cal_use  = use_cal && !gain_ovr;
-    a_use    = cal_use ? a_cal    : reg_a;
-    b_use    = cal_use ? b_cal    : reg_b;
+    prods_cal = gain_prods(a_cal_n, b_cal_n);
+    prods_reg = gain_prods(reg_a_n, reg_b_n);
+    cal_use_n = use_cal_n && !gain_ovr_n;
+  end
+  always_ff @(posedge refb or negedge rstn)
+    if (!rstn) begin
+      a_use    <= 16'd5530;
+      b_use    <= 16'd1108;
+      kikp_use <= 16'd28836;
+      kb_base  <= 7'd27;
+      a10_use  <= 20'd55300;
+      ab_use   <= 21'd89588;            // 5530 * 16 + 1108
+      ab_acq   <= 21'd97344;            // 5530 * 16 + 8 * 1108
+    end else begin
+      {a10_use, ab_use, ab_acq} <= cal_use_n ? prods_cal : prods_reg;
+      a_use    <= cal_use_n ? a_cal_n : reg_a_n;
+      b_use    <= cal_use_n ? b_cal_n : reg_b_n;
+      kikp_use <= cal_use_n ? kikp_cal_n : reg_kikp_n;
+      kb_base  <= cal_use_n ? kb_cal_n   : reg_kb_n;
+    end
+  always_comb begin
     // acquisition's linear loop: the integral gain eight times (rtl/seq.sv, ACQ)
-    b_acq    = (b_use[15:13] != 3'd0) ? 16'hFFFF : {b_use[12:0], 3'd0};
+    b_acq    = b_times8(b_use);
     b_dlf    = (state == 3'd2) ? b_acq : b_use;
-    kikp_use = cal_use ? kikp_cal : reg_kikp;
-    kb_base  = cal_use ? kb_cal   : reg_kb;   // kb_use: rtl/seq.sv (each direction's, after a hand-over's correction)
+    ab_dlf   = (state == 3'd2) ? ab_acq : ab_use;
   end
 
   // ---- filter and dual path ----
   logic signed [11:0] yi;
   logic signed [23:0] s_q, s_ld;
-  logic signed [1:0]  q, gb;
-  logic [4:0]         p_ld;
-  logic [6:0]         i_ld, i_nxt;
-  logic signed [7:0]  i_adj;
+  logic signed [1:0]  q;
+  logic               qp, qm, qp_dp, qm_dp;
+  logic [4:0]         p_ld, p_f;
+  logic [6:0]         i_ld;
+  logic [2:0]         hup, hdn;
+  logic               hoa, ho_neg;
+  logic [15:1]        ho_pos, ho_ngt;
   logic [1:0]         dp_mode;
   logic               s_load, s_hold;
 
   dlf u_dlf (
-    .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .e(e), .gb(gb),
-    .a(a_use), .b(b_dlf), .kikp(kikp_use), .yi(yi), .s_q(s_q));
+    .clk(refb), .rstn(rstn), .load(s_load), .hold(s_hold), .s_init(s_ld), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .i_q(i_q),
+    .a(a_use), .b(b_dlf), .ab(ab_dlf), .kikp(kikp_use), .q(q), .qp(qp), .qm(qm), .qp_dp(qp_dp), .qm_dp(qm_dp), .p_f(p_f), .yi(yi), .s_q(s_q));
   dualpath u_dp (
-    .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .i_adj(i_adj), .yi(yi),
-    .p_q(p_q), .i_q(i_q), .q(q), .gb(gb), .i_nxt(i_nxt));
+    .clk(refb), .rstn(rstn), .mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .qp(qp_dp), .qm(qm_dp), .p_f(p_f),
+    .hup(hup), .hdn(hdn), .kb(kb_use), .hoa(hoa), .ho_neg(ho_neg), .ho_pos(ho_pos), .ho_ngt(ho_ngt),
+    .p_q(p_q), .i_q(i_q), .p_d(p_d), .i_d(i_d), .cor(i_cor_sel), .i_cor(i_cor), .i_dx(i_dx));
 
   // ---- sequencer ----
   seq u_seq (
     .clk(refb), .rstn(rstn), .en(en), .preset(preset), .gain_ovr(gain_ovr),
-    .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_base(kb_base), .a_g(a_use), .kikp_g(kikp_use),
+    .init_band(init_band), .init_i(init_i), .init_p(init_p), .init_s(init_s), .kb_base(kb_base), .a10_g(a10_use), .kikp_g(kikp_use),
     .kb_use(kb_use),
-    .e(e), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
-    .i_q(i_q), .p_q(p_q), .q(q), .i_nxt(i_nxt),
+    .e(e), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi), .sat(sat), .f_valid(f_valid), .f_sat(f_sat), .f_late(f_late),
+    .i_q(i_q), .p_q(p_q), .q(q), .qp(qp), .qm(qm),
     .srch_band(srch_band), .srch_done(srch_done), .srch_start(srch_start),
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
     .cal_start(cal_start),
-    .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .i_adj(i_adj),
+    .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld),
+    .hup(hup), .hdn(hdn), .hoa(hoa), .ho_neg(ho_neg), .ho_pos(ho_pos), .ho_ngt(ho_ngt),
     .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock), .cal_fail(cal_fail),
-    .use_cal(use_cal), .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
+    .use_cal_n(use_cal_n), .state_n(state_n), .band_n(band_n),
+    .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
 
-  // ---- outputs: while IDLE the codes show the initial codes, combinationally from the registers ----
-  logic idle;
-  assign idle = (state == 3'd0);
-  always_comb begin
-    band  = idle ? init_band : band_q;
-    icode = idle ? init_i    : i_q;
-    pcode = idle ? init_p    : p_q;
-    nsel  = 4'(nsel_n - 5'd16);
-  end
+  // ---- outputs: while IDLE the codes show the initial codes, else the code registers ----
+  // Timing: each code has 400 ps from REFB's edge to the code buffers, so the codes come from registers
+  // of their own, loaded with the same choice made of the values after this edge (state, the code
+  // registers, PRESET and its codes): a copy of the choice, exact at every edge and in reset.
+  always_ff @(posedge refb or negedge rstn)
+    if (!rstn) begin
+      band  <= 6'd32;
+      icode <= 7'd64;
+      pcode <= 5'd15;
+    end else begin
+      {band, pcode} <= {codes_n[17:12], codes_n[4:0]};
+      icode <= (i_cor_sel && state_n != 3'd0) ? i_cor : codes_n[11:5];   // the correction, last
+    end
+  assign codes_n = (state_n == 3'd0) ? init_codes(preset_n, pre_band_n, pre_i_n, pre_p_n) : {band_n, i_dx, p_d};
+  assign nsel = 4'(nsel_n - 5'd16);
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused_ok;
-  assign unused_ok = nsel_err ^ (^s_q) ^ (^kb_use);   // s_q, kb_use (the hand-over step in use): read by the benches
+  assign unused_ok = nsel_err ^ (^s_q) ^ (^yi);   // s_q, yi (the filter's rounded output): read by the benches
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

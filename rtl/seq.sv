@@ -57,11 +57,17 @@ module seq (
   input  logic [4:0]         init_p,
   input  logic signed [23:0] init_s,     // integrator preset, 16 fraction bits
   input  logic [6:0]         kb_base,    // band step in I codes, from the register or the calibration
-  input  logic [15:0]        a_g,        // gains in use: a (12 fraction bits), K_I/K_P (12 fraction bits)
+  input  logic [19:0]        a10_g,      // gains in use: 10 a (a with 12 fraction bits), K_I/K_P (12)
   input  logic [15:0]        kikp_g,
   output logic [6:0]         kb_use,     // band step in I codes for the next hand-over (its direction's)
   // error
   input  logic signed [6:0]  e,          // combinational error (decoder and count extension)
+  input  logic [2:0]         ha,         // the same error as the code c = e + 16, the word's, in parts
+  input  logic [7:0]         la,         // (rtl/tdc_decode.sv, rtl/lin_sel.sv)
+  input  logic [2:0]         hb,
+  input  logic [7:0]         lb,
+  input  logic               frc,        // the reading is forced to an end, c = 32 (frc_hi) or 0
+  input  logic               frc_hi,
   input  logic               sat,        // e saturated
   input  logic               f_valid,    // synchronised flags (rtl/acq_sync.sv)
   input  logic               f_sat,
@@ -70,7 +76,8 @@ module seq (
   input  logic [6:0]         i_q,
   input  logic [4:0]         p_q,
   input  logic signed [1:0]  q,
-  input  logic [6:0]         i_nxt,
+  input  logic               qp,         // q = +1, q = -1 (rtl/dlf.sv; one copy of the quantizer's tests)
+  input  logic               qm,
   // band search
   input  logic [5:0]         srch_band,
   input  logic               srch_done,
@@ -84,18 +91,25 @@ module seq (
   output logic               cal_start,
   // controls
   output logic [2:0]         state,
+  output logic [2:0]         state_n,    // state and band_q after this edge
+  output logic [5:0]         band_n,
   output logic [5:0]         band_q,
   output logic [1:0]         dp_mode,    // rtl/dualpath.sv: 0 HOLD, 1 LOAD, 2 FILTER
   output logic [4:0]         p_ld,
   output logic [6:0]         i_ld,
-  output logic signed [7:0]  i_adj,
+  output logic [2:0]         hup,        // rtl/dualpath.sv: a hand-over up, down at gb = -1, 0, +1 (bit gb + 1)
+  output logic [2:0]         hdn,
+  output logic               hoa,        // this update takes the hand-over's correction C
+  output logic               ho_neg,     // C < 0
+  output logic [15:1]        ho_pos,     // the tests r M >= T_j, r M <= -T_j: |C| as a thermometer where
+  output logic [15:1]        ho_ngt,     // C >= 0 and where C < 0
   output logic               s_load,
   output logic               s_hold,
   output logic signed [23:0] s_ld,
   output logic               ext_run,    // edge counts running (ACQ, TRACK)
   output logic               lock,
   output logic               cal_fail,
-  output logic               use_cal,    // the calibrated gains are in use (unless GAIN_OVR)
+  output logic               use_cal_n,  // the calibrated gains are in use after this edge (unless GAIN_OVR)
   output logic signed [6:0]  e_q,
   output logic signed [1:0]  q_q,
   output logic               sat_q
@@ -103,8 +117,6 @@ module seq (
   localparam logic [2:0] S_IDLE = 3'd0, S_SEARCH = 3'd1, S_ACQ = 3'd2, S_CAL = 3'd3, S_TRACK = 3'd4;
   localparam logic [1:0] M_HOLD = 2'd0, M_LOAD = 2'd1, M_FILTER = 2'd2;
 
-  logic [2:0]  state_n;
-  logic [5:0]  band_n;
   logic        warm;          // entered TRACK by PRESET and LOCK has not risen since
   logic        cal_tried;     // calibration has run since the last IDLE
   logic [5:0]  quiet_cnt;     // lock detector: consecutive quiet cycles (TRACK), settled cycles (ACQ)
@@ -122,12 +134,32 @@ module seq (
   logic        first_turn;    // no turn yet since the entry to acquisition
   logic        leg_end;       // the first leg ran I to an end
   logic [5:0]  end_cnt;       // cycles of the gear pushing I at an end (ACQ): 64 make the band wrong
+  logic        use_cal;       // the calibrated gains are in use (unless GAIN_OVR)
 
   // ---- hand-over test on this edge's filter update ----
+  // Timing: I + gb is late (gb follows the quantizer), so the test is made for each step gb may take,
+  // from the registers (rtl/dualpath.sv takes the same tests for I's update), and the quantizer's
+  // value chooses, with the step it gives: gb = q except at the end q points to. The test of the step
+  // gb takes is the test of i_nxt = I + gb.
   logic ho_up, ho_dn, ho_en;
+  logic [6:0] i_nxt;          // I + gb
+  logic [1:0] g_p, g_m;       // the step index (gb + 1) for q = +1, -1: 1 (no step) at the end
   always_comb begin
-    ho_up = (i_nxt >= 7'd112) && (band_q != 6'd63) && (ho_hold == 4'd0);
-    ho_dn = (i_nxt <= 7'd16) && (band_q != 6'd0) && (ho_hold == 4'd0);
+    g_p = (i_q != 7'd127) ? 2'd2 : 2'd1;
+    g_m = (i_q != 7'd0) ? 2'd0 : 2'd1;
+  end
+  logic [2:0] up_g, dn_g;
+  always_comb
+    for (int g = 0; g < 3; g++) begin
+      logic [7:0] ig;
+      ig      = {1'b0, i_q} + 8'(g) - 8'd1;
+      up_g[g] = (ig >= 8'd112) && (band_q != 6'd63) && (ho_hold == 4'd0);
+      dn_g[g] = (ig <= 8'd16) && (band_q != 6'd0) && (ho_hold == 4'd0);
+    end
+  always_comb begin
+    ho_up = qp ? up_g[g_p] : qm ? up_g[g_m] : up_g[1];
+    ho_dn = qp ? dn_g[g_p] : qm ? dn_g[g_m] : dn_g[1];
+    i_nxt = qp ? 7'(i_q + {6'd0, g_p == 2'd2}) : qm ? 7'(i_q - {6'd0, g_m == 2'd0}) : i_q;
   end
 
   // ---- gear ----
@@ -198,29 +230,153 @@ module seq (
   // stays high throughout (it falls only on 8 saturated updates).
   localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the two corrections' updates after the hand-over
   logic [3:0]         ho_ph;      // updates since the hand-over (0: none under way)
-  logic signed [7:0]  ho_ca;      // the first correction
+  logic signed [7:0]  ho_ca;      // the first correction (formed from the registers below)
   logic               ho_wup;     // the hand-over under way went up
   logic signed [6:0]  ho_e0;      // error at the window's start
   logic [4:0]         ho_p0;      // P before the hand-over
-  logic [6:0]         ho_i0;      // I it landed on
+  logic [6:0]         ho_i0;      // I it landed on (formed from the registers below)
   logic signed [9:0]  ho_ps;      // sum of P - P0 over the window
   logic signed [9:0]  ho_is;      // sum of I - I0 over the window
-  logic [6:0]         kb_up, kb_dn, kb_seen;
-  logic signed [31:0] ho_r;       // r M, 12 fraction bits
-  logic [31:0]        ho_mag;
-  logic [4:0]         ho_c;       // |C|
-  logic signed [7:0]  ho_adj;     // C
+  logic [6:0]         kb_up, kb_dn, kb_seen;   // kb_up, kb_dn formed from the registers below
+  // Timing: the corrections C (late: they follow the error of their cycle) only feed registers that the
+  // next cycles read, so the registers keep C itself, as |C| and its sign, with what it is to be added
+  // to, and the values the first landing registered (ho_ca = C, ho_i0 = I + gb + C, kb_up - ho_ca - C,
+  // kb_dn + ho_ca + C) are formed after the edge from them: the same value in every cycle.
+  logic [4:0]         ca_m;       // ho_ca = +-ca_m
+  logic               ca_n;
+  logic [6:0]         i0_r;       // ho_i0 = i0_r, or i0_r + C where i0_p
+  logic               i0_p;
+  logic [6:0]         kbu_r, kbd_r;   // kb_up = kbu_r, or kbu_r - C where kb_pu; kb_dn = kbd_r (+ C, kb_pd)
+  logic               kb_pu, kb_pd;
+  logic [4:0]         pc_m;       // that C: |C| and its sign (i0 and kb pending)
+  logic               pc_n;
+  logic [4:0]         kc_m;
+  logic               kc_n;
   always_comb begin
-    ho_r   = 32'sd10 * $signed({16'd0, a_g}) * 32'($signed(e - ho_e0))
-           + 32'sd4096 * 32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0})))
-           + $signed({16'd0, kikp_g}) * 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
-    ho_mag = ho_r[31] ? 32'(-ho_r) : 32'(ho_r);
-    ho_c   = '0;
-    for (int c = 1; c <= 15; c++)            // round(r M / (M K_I/K_P)), M = 2 or 8
-      if (ho_mag >= ((32'(2 * c - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0))) ho_c = 5'(c);   // (c - 1/2) M K_I/K_P
-    ho_adj = ho_r[31] ? -8'(ho_c) : 8'(ho_c);
+    logic signed [7:0] kc;
+    kc    = kc_n ? -8'(kc_m) : 8'(kc_m);
+    ho_ca = ca_n ? -8'(ca_m) : 8'(ca_m);
+    ho_i0 = !i0_p ? i0_r : pc_n ? i0_r - 7'(pc_m) : i0_r + 7'(pc_m);
+    kb_up = kb_pu ? 7'($signed({1'b0, kbu_r}) - kc) : kbu_r;
+    kb_dn = kb_pd ? 7'($signed({1'b0, kbd_r}) + kc) : kbd_r;
+  end
+  logic [4:0]         ho_c;       // |C|
+  // r M (12 fraction bits) is linear in the error: r M = 10 a c + K, c = e + 16, with K from the registers,
+  //   K = 4096 (S_P + P - P0) + (K_I/K_P) (S_I + I - I0) - 10 a (16 + E0).
+  // |C| is the last j (1..15) with |r M| >= T_j = (2j - 1) M K_I/K_P / 2 ((j - 1/2) M K_I/K_P, M = 2 or 8),
+  // 0 where none. Timing: c arrives late, so r M is a pair selected by c from tables of the registers
+  // (rtl/lin_tab.sv, rtl/lin_sel.sv), and the 30 tests r M >= T_j and r M <= -T_j, side by side, are each the sign of
+  // the pair and a threshold from the registers (one carry-save row and a carry-out). |r M| < 2^27 and
+  // T_j < 2^23: 30 bits hold every sum and its sign. T_j grows with j, so the tests that hold are
+  // j = 1..|C| (a thermometer): |C| is their count.
+  localparam int HW = 30;
+  logic [HW-1:0]      ho_k0, ho_k1;   // K: the window's sums, and the error's start
+  logic [3:0][HW-1:0] ho_rs, ho_ms;   // r M = ho_rs + ho_ms, four copies: the tests' fan-out split
+  logic [19:0]        ho_x;           // 10 a
+  logic [15:1]        ho_th;          // |C| as a thermometer: ho_th[j] = |C| >= j
+  logic               ho_rneg;        // r < 0
+  // K as a carry-save pair (ho_k0 + ho_k1): its products' partial products reduced by 3:2 compressors, so
+  // that the tables are one adder after the registers. A1 = S_P + P - P0 and A2 = S_I + I - I0 are the
+  // first landing's expressions; |A2| < 1024, so its eleven low bits carry it in two's complement.
+  function automatic logic [2*HW-1:0] csa(input logic [HW-1:0] x, input logic [HW-1:0] y, input logic [HW-1:0] z);
+    return {((x & y) | (x & z) | (y & z)) << 1, x ^ y ^ z};   // {carry, sum}: carry + sum = x + y + z
+  endfunction
+  always_comb begin
+    logic [HW-1:0] a1;
+    logic [31:0]   a2;
+    logic [5:0]    c0;           // 16 + E0, 0..32
+    logic [HW-1:0] v0 [19], v1 [13], v2 [9], v3 [6], v4 [4], v5 [3];
+    ho_x = a10_g;
+    a1   = HW'(32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0}))));
+    a2   = 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
+    c0   = 6'(7'sd16 + ho_e0);
+    // 4096 A1 + K_I/K_P A2 - 10 a c0: -p = ~p + 1, so the six products' and the sign's ones add 7
+    v0[0] = a1 << 12;
+    for (int k = 0; k < 10; k++) v0[1 + k] = a2[k] ? HW'(kikp_g) << k : '0;
+    v0[11] = a2[10] ? ~(HW'(kikp_g) << 10) : '1;          // - 2^10 K_I/K_P a2[10] (+1 below)
+    for (int k = 0; k < 6; k++) v0[12 + k] = c0[k] ? ~(HW'(ho_x) << k) : '1;   // - 10 a 2^k c0[k] (+1)
+    v0[18] = HW'(7);
+    for (int g = 0; g < 6; g++) {v1[2*g+1], v1[2*g]} = csa(v0[3*g], v0[3*g+1], v0[3*g+2]);
+    v1[12] = v0[18];
+    for (int g = 0; g < 4; g++) {v2[2*g+1], v2[2*g]} = csa(v1[3*g], v1[3*g+1], v1[3*g+2]);
+    v2[8] = v1[12];
+    for (int g = 0; g < 3; g++) {v3[2*g+1], v3[2*g]} = csa(v2[3*g], v2[3*g+1], v2[3*g+2]);
+    for (int g = 0; g < 2; g++) {v4[2*g+1], v4[2*g]} = csa(v3[3*g], v3[3*g+1], v3[3*g+2]);
+    {v5[1], v5[0]} = csa(v4[0], v4[1], v4[2]);
+    v5[2] = v4[3];
+    {ho_k1, ho_k0} = csa(v5[0], v5[1], v5[2]);
+  end
+  logic [4:0][HW-1:0] ho_rt;
+  logic [14:0][HW-1:0] ho_mt;
+  lin_tab #(.KW(HW), .XW(20)) u_hot (.k0(ho_k0), .k1(ho_k1), .x(ho_x), .r(ho_rt), .m(ho_mt));
+  for (genvar g = 0; g < 4; g++) begin : g_hos
+    lin_sel #(.KW(HW)) u_hos (.r(ho_rt), .m(ho_mt), .ha(ha), .la(la), .hb(hb), .lb(lb), .frc(frc), .frc_hi(frc_hi),
+                              .rs(ho_rs[g]), .ms(ho_ms[g]));
+  end
+  // the signs: r M itself, r M - T_j, r M + T_j - 1, each one carry-save row with the threshold and the
+  // carry out of the rest (rtl/carry_out.sv)
+  logic [HW-1:0] ho_t [16];
+  always_comb begin
+    ho_t[0] = '0;
+    for (int j = 1; j < 16; j++) ho_t[j] = HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0));
+  end
+  logic ho_cy0;
+  carry_out #(.W(HW - 1)) u_hs (.a(ho_rs[1][HW-2:0]), .b(ho_ms[1][HW-2:0]), .cin(1'b0), .co(ho_cy0));
+  assign ho_rneg = ho_rs[1][HW-1] ^ ho_ms[1][HW-1] ^ ho_cy0;                // r M < 0
+  for (genvar t = 0; t < 30; t++) begin : g_ho
+    localparam int J = 1 + t % 15;
+    localparam int P = (t < 15) ? J / 8 : 2 + J / 8;                     // which copy of the pair
+    logic [HW-1:0] z, sv, cv;
+    logic          cy, sg;
+    always_comb begin
+      z  = (t < 15) ? -ho_t[J] : ho_t[J] - HW'(1);                         // r M - T_j; r M + T_j - 1
+      sv = ho_rs[P] ^ ho_ms[P] ^ z;
+      cv = ((ho_rs[P] & ho_ms[P]) | (ho_rs[P] & z) | (ho_ms[P] & z)) << 1;
+    end
+    carry_out #(.W(HW - 1)) u_c (.a(sv[HW-2:0]), .b(cv[HW-2:0]), .cin(1'b0), .co(cy));
+    assign sg = sv[HW-1] ^ cv[HW-1] ^ cy;
+    if (t < 15) begin : g_p
+      assign ho_pos[J] = !sg;                                               // r M >= T_j
+    end else begin : g_n
+      assign ho_ngt[J] = sg;                                                // r M <= -T_j
+    end
+  end
+  always_comb begin
+    ho_th  = ho_rneg ? ho_ngt : ho_pos;
+    ho_neg = ho_rneg;
+    // count of a thermometer j = 1..15: its one-hot form (the last test that holds), then the count's bits
+    begin
+      logic [16:0] th;
+      logic [15:0] m1;
+      th = {1'b0, ho_th, 1'b1};
+      for (int m = 0; m < 16; m++) m1[m] = th[m] & !th[m + 1];
+      ho_c = '0;
+      for (int m = 1; m < 16; m++) ho_c = ho_c | ({5{m1[m]}} & 5'(m));
+    end
     // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
+  end
+
+  // the hand-over's landing I + gb -+ kb_use, for each step and chosen by q as above
+  logic [6:0] i0_ho;
+  always_comb begin
+    logic [6:0] v [3];
+    for (int g = 0; g < 3; g++)
+      v[g] = 7'(7'({1'b0, i_q} + 8'(g) - 8'd1) + 7'(up_g[g] ? -8'(kb_use) : 8'(kb_use)));
+    i0_ho = qp ? v[g_p] : qm ? v[g_m] : v[1];
+  end
+
+  // ---- the hand-over's step and corrections for rtl/dualpath.sv ----
+  // I's update uses them in FILTER mode only, where ho_en below is TRACK with LOCK (ACQ's linear loop
+  // has none; TRACK's loss of lock loads the codes): so they are formed from the registers, for each
+  // step gb may take, and the dual path chooses with gb, as the expression clamp(I + gb + i_adj) would.
+  logic trk_lock, ho_cor;
+  always_comb begin
+    trk_lock = (state == S_TRACK) && lock;
+    ho_cor   = (ho_ph == HO_A) || (ho_ph == HO_B);
+    hoa      = trk_lock && ho_cor;
+    hup      = (trk_lock && !ho_cor) ? up_g : 3'd0;
+    hdn      = (trk_lock && !ho_cor) ? (dn_g & ~up_g) : 3'd0;
   end
 
   // ---- next state and the controls of this edge ----
@@ -231,7 +387,6 @@ module seq (
     dp_mode    = M_HOLD;
     p_ld       = 5'd15;
     i_ld       = 7'd64;
-    i_adj      = 8'sd0;
     s_load     = 1'b0;
     s_hold     = 1'b1;
     s_ld       = '0;
@@ -256,7 +411,7 @@ module seq (
           else begin
             state_n    = S_SEARCH;
             srch_start = 1'b1;
-            band_n     = srch_band;
+            band_n     = 6'd32;         // the first trial (rtl/band_search.sv, start)
             i_ld       = 7'd64;
             p_ld       = 5'd15;
             s_ld       = '0;
@@ -288,10 +443,12 @@ module seq (
           if (!gain_ovr && !cal_tried) begin
             state_n   = S_CAL;
             cal_start = 1'b1;
-            band_n    = cal_band;      // first calibration codes
+            // first calibration codes: the band and I it starts from, P 30 (rtl/cal.sv, where start is
+            // 1; where EN = 0 cancels start below, the codes calibration gives without it)
+            band_n    = en ? band_q : cal_band;
             dp_mode   = M_LOAD;
-            p_ld      = cal_p;
-            i_ld      = cal_i;
+            p_ld      = en ? 5'd30 : cal_p;
+            i_ld      = en ? i_q : cal_i;
             s_hold    = 1'b1;
             ho_en     = 1'b0;
           end else
@@ -300,7 +457,7 @@ module seq (
         if ((gear_on && gear_end && !gear_turn && end_cnt == 6'd63) || acq_cnt == 10'd1023) begin
           state_n    = S_SEARCH;
           srch_start = 1'b1;
-          band_n     = srch_band;
+          band_n     = en ? 6'd32 : srch_band;   // the first trial, unless EN = 0 cancels start
           dp_mode    = M_LOAD;
           p_ld       = 5'd15;
           i_ld       = 7'd64;
@@ -325,7 +482,7 @@ module seq (
           if (lock) begin
             state_n    = S_SEARCH;
             srch_start = 1'b1;
-            band_n     = srch_band;
+            band_n     = en ? 6'd32 : srch_band;   // the first trial, unless EN = 0 cancels start
             dp_mode    = M_LOAD;
             p_ld       = 5'd15;
             i_ld       = 7'd64;
@@ -340,16 +497,10 @@ module seq (
       default: state_n = S_IDLE;
     endcase
 
-    if (ho_en && dp_mode == M_FILTER && (ho_ph == HO_A || ho_ph == HO_B)) begin
-      i_adj = ho_adj;                  // the hand-over's corrections (no other hand-over under way)
-    end else if (ho_en && dp_mode == M_FILTER) begin
-      if (ho_up) begin
-        band_n = band_q + 6'd1;
-        i_adj  = -8'(kb_use);
-      end else if (ho_dn) begin
-        band_n = band_q - 6'd1;
-        i_adj  = 8'(kb_use);
-      end
+    // the hand-over's band step (its I step and corrections: rtl/dualpath.sv, hup, hdn, hoa)
+    if (ho_en && dp_mode == M_FILTER && !(ho_ph == HO_A || ho_ph == HO_B)) begin
+      if (ho_up)      band_n = band_q + 6'd1;
+      else if (ho_dn) band_n = band_q - 6'd1;
     end
 
     if (!en && state != S_IDLE) begin
@@ -357,6 +508,13 @@ module seq (
       srch_start = 1'b0;
       cal_start  = 1'b0;
     end
+  end
+
+  always_comb begin
+    use_cal_n = use_cal;
+    if (state == S_IDLE)                 use_cal_n = 1'b0;
+    else if (cal_start)                  use_cal_n = 1'b0;
+    else if (state == S_CAL && cal_done) use_cal_n = cal_ok;
   end
 
   // ---- registers ----
@@ -375,15 +533,23 @@ module seq (
       acq_dir_v <= 1'b0;
       gph       <= '0;
       ho_ph     <= '0;
-      ho_ca     <= '0;
+      ca_m      <= '0;
+      ca_n      <= 1'b0;
       ho_wup    <= 1'b0;
       ho_e0     <= '0;
       ho_p0     <= 5'd15;
-      ho_i0     <= 7'd64;
+      i0_r      <= 7'd64;
+      i0_p      <= 1'b0;
+      pc_m      <= '0;
+      pc_n      <= 1'b0;
+      kc_m      <= '0;
+      kc_n      <= 1'b0;
       ho_ps     <= '0;
       ho_is     <= '0;
-      kb_up     <= 7'd27;
-      kb_dn     <= 7'd27;
+      kbu_r     <= 7'd27;
+      kbd_r     <= 7'd27;
+      kb_pu     <= 1'b0;
+      kb_pd     <= 1'b0;
       kb_seen   <= 7'd27;
       plan      <= '0;
       i_far     <= 7'd64;
@@ -453,8 +619,10 @@ module seq (
       // hand-over's residual: the window, then the correction and the direction's step
       if (kb_seen != kb_base) begin
         kb_seen <= kb_base;
-        kb_up   <= kb_base;
-        kb_dn   <= kb_base;
+        kbu_r   <= kb_base;
+        kbd_r   <= kb_base;
+        kb_pu   <= 1'b0;
+        kb_pd   <= 1'b0;
         ho_ph   <= '0;
       end else if (state != S_TRACK || state_n != S_TRACK || !lock) begin
         ho_ph <= '0;
@@ -463,7 +631,8 @@ module seq (
           ho_ph  <= 4'd1;
           ho_wup <= ho_up;
           ho_p0  <= p_q;
-          ho_i0  <= 7'(i_nxt + 7'(i_adj));
+          i0_r   <= i0_ho;                    // I + gb -+ kb_use, the hand-over's landing
+          i0_p   <= 1'b0;
         end
       end else if (ho_ph == 4'd1 || ho_ph == HO_A) begin
         // a window's start: the first after the hand-over, the second after the first correction
@@ -472,8 +641,12 @@ module seq (
         ho_ps <= '0;
         ho_is <= '0;
         if (ho_ph == HO_A) begin
-          ho_ca <= ho_adj;
-          ho_i0 <= 7'(i_nxt + 7'(ho_adj));
+          ca_m <= ho_c;                       // ho_ca <= C
+          ca_n <= ho_rneg;
+          i0_r <= i_nxt;                      // ho_i0 <= I + gb + C
+          i0_p <= 1'b1;
+          pc_m <= ho_c;
+          pc_n <= ho_rneg;
         end
       end else if (ho_ph != HO_B) begin
         ho_ph <= ho_ph + 4'd1;
@@ -481,8 +654,13 @@ module seq (
         ho_is <= ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0}));
       end else begin
         ho_ph <= '0;
-        if (ho_wup) kb_up <= 7'($signed({1'b0, kb_up}) - ho_ca - ho_adj);
-        else        kb_dn <= 7'($signed({1'b0, kb_dn}) + ho_ca + ho_adj);
+        // kb_up <= kb_up - ho_ca - C, or kb_dn <= kb_dn + ho_ca + C (modulo 128, as 7 bits)
+        kbu_r <= ho_wup ? 7'($signed({1'b0, kb_up}) - ho_ca) : kb_up;
+        kbd_r <= ho_wup ? kb_dn : 7'($signed({1'b0, kb_dn}) + ho_ca);
+        kb_pu <= ho_wup;
+        kb_pd <= !ho_wup;
+        kc_m  <= ho_c;
+        kc_n  <= ho_rneg;
       end
 
       if (ho_en && dp_mode == M_FILTER && (ho_up || ho_dn)) ho_hold <= 4'd15;
@@ -496,15 +674,13 @@ module seq (
       else if (lock)                             warm <= 1'b0;
 
       // calibration bookkeeping
+      use_cal <= use_cal_n;
       if (state == S_IDLE) begin
         cal_tried <= 1'b0;
-        use_cal   <= 1'b0;
       end else if (cal_start) begin
         cal_tried <= 1'b1;
-        use_cal   <= 1'b0;
         cal_fail  <= 1'b0;
       end else if (state == S_CAL && cal_done) begin
-        use_cal  <= cal_ok;
         cal_fail <= !cal_ok;
       end
 

@@ -24,32 +24,85 @@
 // so no combinational loop and no new sampling of the word). The saturated detector then has its one
 // turn at REFB's edge, where the edge counts turn too, whatever the line's offset and REFB's delay at a
 // corner (the tap where REFB's edge falls moves with both).
+//
+// The rules, as rtl/adpll_logic.sv applies them to the code with the edge counts' (e = c - 16):
+//   Q[0] = 0, two ones or more beyond it   REF's falling edge: e = +16 if amb_late, else -16, saturated
+//   Q[0] = 0 otherwise                     the early end: e = -16, saturated
+//   all ones                               the late end: code 32, e = +16, saturated
+//   else                                   e = code - 16
+// Timing (the logic's timing, docs/design-notes.md): the word arrives half a period before the filter's
+// registers sample, so the count is given as the filter uses it: the two 16-tap halves' counts a and b
+// (c = a + b), each one-hot in two parts, a div 8 (0..2) and a mod 8, from thermometer counts merged from
+// 4-tap groups. The forms' select blocks add the parts themselves (rtl/lin_sel.sv): c = 8 (a div 8 +
+// b div 8) + (a mod 8 + b mod 8). The rules' flags (tap 0, all ones, two ones or more beyond tap 0) come
+// from their own shallow trees, not from the count, so the rules force the code while it settles.
 module tdc_decode (
   input  logic [31:0]       q,         // thermometer from the sense-amp flops (stable after DIVR)
-  input  logic              amb_late,  // the direction for REF's falling edge in the line: 1 late, 0 early
-  output logic signed [6:0] e,         // code - 16, -16..+16
-  output logic              sat_line   // e at an end of the line
+  output logic [2:0]        ha,        // the ones count of taps 0..15, a: one-hot a div 8
+  output logic [7:0]        la,        // one-hot a mod 8
+  output logic [2:0]        hb,        // the same for taps 16..31, b
+  output logic [7:0]        lb,
+  output logic              q0,        // tap 0 (0: the early end or REF's falling edge in the line)
+  output logic              all1,      // every tap one: code 32, the late end
+  output logic              ge2        // two ones or more beyond tap 0 (with q0 = 0: REF's falling edge)
 );
-  logic [5:0] code;
+  // ---- ones count ----
+  // th16: t[k] = (ones among 16 taps) >= k, t[0] = 1; 4-tap groups merged as t[k] = OR_i a[i] & b[k - i]
+  function automatic logic [16:0] th16(input logic [15:0] w);
+    logic [4:0]  t4 [4];
+    logic [8:0]  t8 [2];
+    logic [16:0] t;
+    for (int g = 0; g < 4; g++) begin
+      logic a, b, c, d;
+      {d, c, b, a} = w[4*g +: 4];
+      t4[g][0] = 1'b1;
+      t4[g][1] = a | b | c | d;
+      t4[g][2] = (a & b) | (a & c) | (a & d) | (b & c) | (b & d) | (c & d);
+      t4[g][3] = (a & b & c) | (a & b & d) | (a & c & d) | (b & c & d);
+      t4[g][4] = a & b & c & d;
+    end
+    for (int g = 0; g < 2; g++) begin
+      t8[g] = '0;
+      for (int k = 0; k <= 8; k++)
+        for (int i = 0; i <= 4; i++)
+          if (k - i >= 0 && k - i <= 4) t8[g][k] = t8[g][k] | (t4[2*g][i] & t4[2*g+1][k-i]);
+    end
+    t = '0;
+    for (int k = 0; k <= 16; k++)
+      for (int i = 0; i <= 8; i++)
+        if (k - i >= 0 && k - i <= 8) t[k] = t[k] | (t8[0][i] & t8[1][k-i]);
+    return t;
+  endfunction
 
   always_comb begin
-    code = '0;
-    for (int k = 0; k < 32; k++) code = code + {5'd0, q[k]};
+    logic [16:0] ta, tb;
+    ta = th16(q[15:0]);
+    tb = th16(q[31:16]);
+    // each half's count one-hot: mod 8 and div 8 (0..2; 16 is 2 and 0)
+    for (int m = 0; m < 8; m++) begin
+      la[m] = (ta[m] & !ta[m+1]) | (ta[m+8] & !ta[m+9]);
+      lb[m] = (tb[m] & !tb[m+1]) | (tb[m+8] & !tb[m+9]);
+    end
+    la[0] = la[0] | ta[16];
+    lb[0] = lb[0] | tb[16];
+    ha = {ta[16], ta[8] & !ta[16], !ta[8]};
+    hb = {tb[16], tb[8] & !tb[16], !tb[8]};
   end
 
+  // ---- the rules' flags, each its own shallow tree ----
   always_comb begin
-    if (!q[0] && code >= 6'd2) begin         // REF's falling edge in the line
-      e        = amb_late ? 7'sd16 : -7'sd16;
-      sat_line = 1'b1;
-    end else if (!q[0]) begin                // the early end, a bubble at most
-      e        = -7'sd16;
-      sat_line = 1'b1;
-    end else if (code == 6'd32) begin
-      e        = 7'sd16;
-      sat_line = 1'b1;
-    end else begin
-      e        = $signed({1'b0, code}) - 7'sd16;
-      sat_line = 1'b0;
-    end
+    logic [31:0] any_v, two_v;
+    q0   = q[0];
+    all1 = &q;
+    // two ones or more among taps 1..31: (any, two) of pairs merged down a balanced tree, five levels
+    any_v = {q[31:1], 1'b0};
+    two_v = '0;
+    for (int l = 0; l < 5; l++)
+      for (int k = 0; k < 32; k++)
+        if (k % (2 << l) == 0) begin
+          two_v[k] = two_v[k] | two_v[k + (1 << l)] | (any_v[k] & any_v[k + (1 << l)]);
+          any_v[k] = any_v[k] | any_v[k + (1 << l)];
+        end
+    ge2 = two_v[0];
   end
 endmodule
