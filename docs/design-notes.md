@@ -642,8 +642,11 @@ REFB at 250 MHz; DIVR half a period after REFB's rising edge and up to 330 ps la
 ss), the TDC word 150 ps after DIVR (the sense-amp flop's clock-to-Q and route), so the word's paths into
 the code registers hold the architecture's half cycle (about 1.5 ns at the slow corner); the band-search
 count's Gray crossing under 800 ps (DIVR's fastest period over N = 16, design review R10); the codes due
-at the code buffers 400 ps after REFB's edge, each loaded with its buffer's input (the kit's 0.107 fF a
-fin) and 2 fF of route; the register port and status half a period each way. The sign-off timing reads
+at the code buffers 700 ps after REFB's edge at the logic's port (failure 6), each loaded with its buffer's
+input (the kit's 0.107 fF a fin) and 2 fF of route; the register port and status a quarter period each
+way (failure 4). The script stops after synthesis where the synthesized netlist (ideal clocks, no wires)
+misses setup at the slow corner by more than 1000 ps, more than twice what the flow's repairs recovered
+on this logic (failure 7), and prints that netlist's slack as setup_slack_ps. The sign-off timing reads
 the routed database with its extracted wires, each Liberty corner alone, with a 5 % derate; DIVR at its
 fastest joins there (`flow/fastest_divr.sdc`).
 
@@ -671,7 +674,7 @@ fastest joins there (`flow/fastest_divr.sdc`).
    inputs and half after the outputs, and the read data is combinational from the address, so the address
    to read-data path had none (-303 ps placed, ideal clocks, a scratch run of the restructured logic).
    *Fix:* a quarter period for the SoC on each side: half the period for the address-to-data path.
-5. **setup_slack stays unmet: three attempts.** (a) The stock flow's own repairs on the landed logic:
+5. **setup_slack: three attempts, the third landed.** (a) The stock flow's own repairs on the landed logic:
    -2.79 ns after the floorplan's (above), -2.30 ns after the clock tree's, 422 endpoints failing (a
    scratch run of the whole flow with `flow/config.mk` as committed, 21 Dec: the clock tree's repair took
    10.6 minutes and 36 CPU minutes for nothing on these paths, so each repair after the tree works on the
@@ -689,9 +692,43 @@ fastest joins there (`flow/fastest_divr.sdc`).
    register read (the SDC's budget before failure 4's fix) left out, at 33,000 cells against 24,700 (67 %
    more core area). A work-in-progress commit of it (4ddeb8a) stopped the flow's clock-tree repair on
    OpenROAD's ODB-1200 ("InsertBufferBeforeLoads: load pin not connected to net"); the last commit has
-   not run through the whole flow. It is not landed: not through the flow, and its quantizer no longer
-   matches the quantizer fault's patch (the fault would need its slip rewritten for it). The branch is
-   kept as `timing`. The row stays pending with the flow bench's routed figure (CI).
+   not run through the whole flow. It landed on 22 Dec (merged with the branch's RTL
+   unchanged), after its first whole flow (failure 6) and with the quantizer fault's slip rewritten for
+   its quantizer (each test's constant one code toward zero in every copy of rtl/dlf_quant.sv; the logic
+   bench reads 3 failures with it, by hand on a patched copy, 22 Dec). On the merged tree (22 Dec, by
+   hand): the RTL test 127833 passed, `make test-equiv` "2000000 compared, 0 mismatches", the smoke run
+   passed, the logic bench 0 failures.
+
+6. **The codes' 400 ps budget could not be met with a clock tree.** The restructured logic's first whole
+   flow (build/flowA, 22 Dec, flow.py as committed then; stopped in detailed routing): worst slack -141.6
+   ps after the clock tree's repair and -151.0 ps after global routing's, 49 endpoints failing, every
+   one a code output (icode[6] the worst): REFB reaches the code registers 325 ps after its port (the
+   port's own 131 ps into the tree's root, then four buffer levels), the register's clock-to-output into
+   its route 126 ps, the output buffers 90 ps, against 400 ps after REFB's edge at the port. Cause: the
+   budget counted from the port left 75 ps for what a clock tree alone takes. *Fix:* 700 ps, with its
+   reason in the SDC: the loop is sized at half a period of latency, and the sampled loop's equation
+   (G = 0.10, b = a G / 8) with 700 ps more reads 5.12 MHz and 0.759 dB against 5.01 MHz and 0.751 dB
+   (400 ps: 5.07 MHz, 0.756 dB). The loop decks and the model take the codes at REFB's edge; the
+   difference is within the bandwidth rows' margins (section on the model).
+7. **The flow's fault cost a whole flow.** The first planted slip (the sign-off derate's per-cent used as
+   a fraction in flow/flow.py) is read only by the sign-off timing after routing, so its rerun in CI's
+   fault phase is a whole flow (about 45 minutes on this logic), after the rows' phase; it never had a
+   `[[fault]]` entry and was not run. *Fix:* the script stops after synthesis where the synthesized
+   netlist (ideal clocks, no wires, the SDC and the 5 % derate) misses setup at the slow corner by more
+   than 1000 ps (FAIL_FAST_PS): the flow's repairs recovered 0.46 ns on this logic at most (-439.7 ps
+   in the synthesized netlist, rstn's fan-out not yet buffered, to +16.8 ps after detailed placement,
+   build/flowA); setup_slack_ps is then that netlist's and nothing else is printed, so every other row
+   of the bench fails as not measured. The planted case is a slip in the SDC, REFB's period and
+   waveform written in nanoseconds (tests/faults/flow_refb_period_ns.patch): the synthesized netlist
+   reads -4435.7 ps, and the flow bench on a patched copy (`signoff sim signoff/adpll.toml flow`, 22 Dec)
+   printed setup_slack -4435.7 ps (missed) in 5.2 minutes of wall time. The derate slip's patch is
+   removed (it was never a CI case).
+8. **Detailed routing dominates the flow, and CI's hour.** On the restructured logic (about 33,000 cells,
+   49,700 nets, 139,000 pins) the detailed router's first iteration leaves 7,636 violations at a
+   placement density of 0.60 and 6,576 at 0.45 (M1 spacing and M2 end-of-line keep-outs, as in failure
+   3), each of its first three iterations 30 to 50 CPU minutes, pin access 13 to 15 CPU minutes twice
+   (global and detailed routing): build/flowA, build/flowB and build/flowC, 22 Dec, three flows at once
+   beside other runs on 8 cores.
 
 Runs: the flow bench in CI's run of commit 6495df3 (the landed logic, routed netlist, 21 Dec): setup slack
 -2290.9 ps at the slow Liberty corner (TNS -601,983 ps), hold slack +22.3 ps at the fast one, 0 violations
