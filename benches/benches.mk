@@ -17,7 +17,7 @@ margins: build
 # and the flop scans) give each flop's threshold as crossing + offset/slew - clock arrival; then the full
 # ramp of the tdc bench's kind on the same delvtrand draw (REF-to-DIVR time stepped by a quarter of the step
 # through the whole line, then three more times inside each flop's bracket; two interleaved runs side by
-# side each time) brackets each flop's threshold. Prints both per flop and per bin, and fails when an edge of
+# side each time, each opening with four lead-in cycles it does not read) brackets each flop's threshold. Prints both per flop and per bin, and fails when an edge of
 # the bench's sum lies further from the ramp's than half the ramp's widest bracket plus half the bench's
 # own bracket (after the shift common to all flops, which no DNL sees). Schematic, leaf cells netlisted from
 # cells/; two ngspice runs at once.

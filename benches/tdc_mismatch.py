@@ -59,18 +59,21 @@ By hand: python3 benches/tdc_mismatch.py --corner tt [--out DIR] [--seeds 0,3]
 The ramp check (make tdc-ramp-seed): python3 benches/tdc_mismatch.py --corner tt --ramp-seed 0 --out DIR
 runs the draw's three runs and then the full ramp of the tdc bench's kind on the same draw: REF-to-DIVR
 times stepped by a quarter of the step through the whole line, then three more times inside each flop's
-bracket (two interleaved runs side by side each time), and checks the sum above against those edges.
+bracket (two interleaved runs side by side each time, each opening with RAMP_LEAD cycles it does not
+read), and checks the sum above against those edges; it prints VM before the read cycles' clock edges.
 
 The decks' start: the flop scans from their operating point, VM settled; the edge run and the ramp, whose
 operating point is not found at ff (-40 C), from uic with VM at the draw's DC value (head(); design
 notes, the TDC under mismatch, failure 9). The bench prints VM against its DC value before every clock edge.
 
-Known misses of this bench (written down, not hidden): its sum does not yet agree with the full ramp.
-`make tdc-ramp-seed` on draw 0 at tt (run build/mm/ramp_tt_d0, 21 Dec, with the fine pass) FAILED its
-check: the ramp reads 0.356 LSB against the bench's 0.247, its per-flop edges within 0.45 ps rms of the
-bench's sum and 1.13 ps at worst against a tolerance of 0.81 ps. Earlier cuts (the first cut's VM; VM from
-tdc_vm started from 0 V) missed by more (design notes, the TDC under mismatch, failures 4, 6 and 7). The
-figure is therefore not a bound: on draw 0 it reads 0.11 LSB under the ramp.
+Known misses of this bench (written down, not hidden): its sum does not agree with the full ramp, and it
+reads under it. `make tdc-ramp-seed` (tt, with the fine pass) FAILED its check on draw 0 (run build/mm/ramp_tt_d0,
+21 Dec: the ramp 0.356 LSB against the bench's 0.247, edges 1.13 ps apart at worst against 0.81 ps) and on
+draw 4 (run build/hmm/ramp_tt_d4, 22 Dec: 0.373 against 0.294, 1.14 ps against 0.79 ps); lead-in cycles on
+the ramp changed no edge by more than 0.02 ps. The scans' VM sits 9 to 11 mV above its DC value before their
+clock edges (the ramp's 3 mV), and scans fine enough to tell the flops apart read their spread a third
+under the ramp's (design notes, the TDC under mismatch, attempts at the ramp's agreement). The figure is
+therefore not a bound.
 """
 import argparse
 import os
@@ -108,6 +111,7 @@ MAXPASS = 4
 # the edge run: DIVR before REF's edge (every flop reads 0), REF's edge, DIVR after the line's end
 TE_DIV1, TE_REF, TE_DIV2, TE_STOP = 0.40e-9, 0.65e-9, 1.15e-9, 1.34e-9
 RAMP_GRID_LSB = 0.25     # the ramp check's REF-to-DIVR grid, in steps
+RAMP_LEAD = 4            # the ramp's lead-in cycles before its first read one (VM's start from uic settles)
 
 
 # ------------------------------------------------------------------ netlists
@@ -714,11 +718,13 @@ def main():
 
 def ramp_deck(corner, tdc, cells_mm, tdc_text, e, delays, tag, vm0):
     """The full ramp's cycles at the REF-to-DIVR times DELAYS: REF_IN's edge, DIVR's after it, REF held
-    until the flops have decided, then the falling edge's run through the whole line before the next."""
+    until the flops have decided, then the falling edge's run through the whole line before the next.
+    RAMP_LEAD cycles at the first time come first and are not read: the deck starts from uic, and the flops'
+    nodes charging from 0 V lift VM about 7 mV at the start (head())."""
     line = e["c"][-1] + 3 * (e["c"][-1] - e["c"][0]) / 31
     refs, highs, divs, samples = [], [], [], []
     t = 0.4e-9
-    for d in delays:
+    for d in [delays[0]] * RAMP_LEAD + list(delays):
         refs.append(t)
         divs.append(t + e["r0"] + d - e["dv0"])
         h = e["r0"] + d + 120e-12 - 100e-12          # REF_IN falls 120 ps after DIVR's crossing
@@ -727,13 +733,14 @@ def ramp_deck(corner, tdc, cells_mm, tdc_text, e, delays, tag, vm0):
         samples.append(t - 5e-12)
     lines = head(corner, f"tdc_mismatch ramp ({tag}) at {corner.name}", cells_mm, (f"xt.{tdc.vm.lower()}", vm0))
     lines += tdc_bench_lines(tdc_text, refs, highs, divs)
-    probes = ["v(ref)", "v(divr)"] + [f"v(q{k})" for k in range(32)]
+    probes = ["v(ref)", "v(divr)", f"v(xt.{tdc.vm.lower()})"] + [f"v(q{k})" for k in range(32)]
     lines += [f".tran 1p {t:.6e} 0 {TMAX} uic", ".control", "set filetype=binary", "run",
               f"write {tag}.raw {' '.join(probes)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", refs, samples
+    return "\n".join(lines) + "\n", refs[RAMP_LEAD:], samples[RAMP_LEAD:]
 
 
-def ramp_read(corner, raw, refs, samples):
+def ramp_read(corner, raw, refs, samples, vm_node):
+    """(REF-to-DIVR time, VM 2 ps before DIVR's edge, the 32 bits) of each read cycle."""
     w = read_raw(raw)
     t, vdd = w["time"], corner.vdd
     rx, dx = crossings(t, w["v(ref)"], vdd / 2), crossings(t, w["v(divr)"], vdd / 2)
@@ -744,7 +751,8 @@ def ramp_read(corner, raw, refs, samples):
             d = _first_after(dx, r - 100e-12)
         if r is None or d is None or d > ts:
             raise SimError(f"{raw.name}: REF or DIVR edge missing in the cycle at {tr0 * 1e9:.3f} ns")
-        rows.append((d - r, [int(sample(t, w[f"v(q{k})"], ts) > vdd / 2) for k in range(32)]))
+        rows.append((d - r, float(sample(t, w[vm_node], d - 2e-12)),
+                     [int(sample(t, w[f"v(q{k})"], ts) > vdd / 2) for k in range(32)]))
     return rows
 
 
@@ -760,6 +768,8 @@ def ramp_check(runner, i, start):
     g = RAMP_GRID_LSB * step
     grid = np.arange(min(placed) - 1.5 * step, max(placed) + 1.5 * step + g / 2, g)
 
+    vms = []    # VM 2 ps before each read cycle's DIVR edge, less its DC value, per run
+
     def ramp(delays, tag):
         """REF-to-DIVR times DELAYS in two interleaved runs side by side: (requested, measured, bits) rows."""
         futs = []
@@ -770,8 +780,10 @@ def ramp_check(runner, i, start):
         out = []
         for f, refs, samples, part in futs:
             f.result()
-            got = ramp_read(corner, corner.folder / f"{tag}{part}.raw", refs, samples)
-            out += [(q, dm, bits) for q, (dm, bits) in zip(delays[part::2], got)]
+            got = ramp_read(corner, corner.folder / f"{tag}{part}.raw", refs, samples,
+                            f"v(xt.{runner.tdc.vm.lower()})")
+            vms.append(np.array([v for _, v, _ in got]) - r["vm0"])
+            out += [(q, dm, bits) for q, (dm, _, bits) in zip(delays[part::2], got)]
         return out
 
     def brackets(rows):
@@ -807,7 +819,11 @@ def ramp_check(runner, i, start):
     tol = 0.5 * widest + 0.5 * FINE_S
     print(f"tdc-ramp-seed: ramp of {ncoarse} cycles in two runs, REF-to-DIVR grid {np.mean(gaps) * ps:.3f} ps "
           f"({RAMP_GRID_LSB} of the bench's step), then {len(rows) - ncoarse} cycles in two runs inside the flops' "
-          f"brackets: the widest bracket {widest * ps:.3f} ps")
+          f"brackets: the widest bracket {widest * ps:.3f} ps; {RAMP_LEAD} lead-in cycles a run, not read")
+    for v, name in zip(vms, ("coarse run 0", "coarse run 1", "fine run 0", "fine run 1")):
+        print(f"tdc-ramp-seed: VM 2 ps before DIVR's edge, {name}: first three read cycles "
+              f"{', '.join(f'{x * 1e3:+.2f}' for x in v[:3])} mV from its DC value, then {v[3:].min() * 1e3:+.2f} "
+              f"to {v[3:].max() * 1e3:+.2f} mV")
     print(f"tdc-ramp-seed: the bench's thresholds sit {common * ps:+.3f} ps from the ramp's on average (a shift "
           f"common to all flops: the bench's flop runs against the TDC's own clocking; no bearing on the DNL)")
     print("tdc-ramp-seed: flop | ramp edge ps (bracket, changes) | bench sum ps = crossing + offset/slew - "

@@ -51,7 +51,7 @@ Every loop deck carries the supply network of design review R17.
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
 | tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled) |
 | tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp of draw 0 at tt reads 0.356 LSB against the bench's 0.247 (pending tdc_mismatch_ramp_agreement) |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp at tt reads draw 0 0.356 LSB against the bench's 0.247 and draw 4 0.373 against 0.294 (the draw run alone; run build/hmm/ramp_tt_d4, 22 Dec): the bench reads under the ramp (pending tdc_mismatch_ramp_agreement) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 MHz | 4.987 MHz | 5.065 MHz | model (fitted at the corner, its TDC decks from their operating point: model bench runs build/vm/model_tt, _ss, _ff, by hand, 21 Dec; design notes, the model, failure 8) |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.147 MHz | 4.528 MHz | 5.025 MHz | model, model bench (the same runs) |
 | peaking_n16 | <= 2 dB | 0.666 dB | 0.717 dB | 0.742 dB | model, model bench (the same runs) |

@@ -468,9 +468,11 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 
 **Evidence behind the TDC and loop figures**
 
-- `tdc_mismatch_ramp_agreement`: the full ramp of one draw (draw 0, tt) reads 0.356 LSB against the
-  mismatch bench's 0.247; a like under-reading on tt's worst draw (0.418) would put tdc_dnl near 0.53 LSB,
-  over the row: tt's margin is not confirmed.
+- `tdc_mismatch_ramp_agreement`: the full ramp (schematic, tt) reads draw 0 0.356 LSB against the
+  mismatch bench's 0.247 (run build/mm/ramp_tt_d0, 21 Dec) and draw 4, tt's worst in CI, 0.373 LSB against
+  the bench's 0.294 for that draw run alone (run build/hmm/ramp_tt_d4, 22 Dec). Draw 4's ramp is under the
+  row, but the bench reads both ramped draws 0.08 to 0.11 LSB low (one cause found: its scans' VM sits 9 to 11 mV
+  above its DC value), so another draw may be worse on the ramp: tt's margin is not confirmed.
 - `tdc_ramp_vm_offset`: the tdc bench's absolute thresholds are read in short ramp cycles with VM 1.5 to
   3.4 mV above its DC value (at 250 MHz it settles back); the effect is not measured.
 - `model_fit_vm_startup`, `loop_vm_startup`: the model fit's TDC decks and the loop's decks start VM from

@@ -1239,6 +1239,50 @@ Failures, each with its cause and fix:
    near flop 0, start from uic as the edge run does). Open in signoff/pending
    (tdc_mismatch_ramp_agreement).
 
+#### Attempts at the ramp's agreement (pending tdc_mismatch_ramp_agreement, 22 Dec)
+
+All schematic, tt, draw 4 of SIGNOFF_SEED 1 (tt's worst draw in CI), one ngspice run at a time (the bench by
+hand with WORKERS = 1) on a machine at a load of 8 to 13; CPU minutes are ngspice's. Draw 4 run alone gets
+the first draw's wide scan, so the bench reads it 0.294 LSB, not CI's 0.418 (draw 4 placed by draw 0's
+median): where its scans fall (1.1 ps brackets) moves a draw's figure by about 0.12 LSB.
+1. **The ramp on draw 4 with the fine pass** (the check `make tdc-ramp-seed RAMP_DRAW=4` runs, one ngspice
+   run at a time; run build/hmm/ramp_tt_d4; 26.4 CPU minutes): FAILED as on draw 0. The ramp reads 0.373
+   LSB, the bench 0.294; common shift +1.54 ps; per flop 0.46 ps rms, 1.14 ps at worst (flop 1) against 0.79
+   ps; bins up to 1.28 ps apart; the ramp's widest bracket 0.48 ps. No trend along the line (0.008 ps a
+   flop); flops 0 to 2 low (-0.38, -1.14, -0.29 ps), 3 to 5 not. The ramp's flop term (edge less crossing
+   plus arrival) against the bench's: slope 0.96, correlation 0.76, spread 0.71 against 0.56 ps rms. The
+   bench's taus take only four values (21 flops on one 0.6 ps bracket): every flop is scanned at the same
+   positions, so the bench resolves its flops no better than its bracket.
+2. **Lead-in cycles on the ramp** (four cycles a run, not read, before the first read one; VM printed 2 ps
+   before each DIVR edge; run build/hmm/ramp_tt_d4_lead; 31.5 CPU minutes): every ramp edge within 0.02 ps
+   of attempt 1's, every figure the same (0.373 / 0.294 LSB, 1.15 ps at flop 1). VM before the clock reads
+   +2.7 to +3.1 mV from its DC value from the first read cycle on. The ramp's start is not the cause; the
+   lead-in and VM's print stay in the ramp check (7 % more cycles).
+3. **Scans as the TDC decides: one group of flops at a time** (a copy of the bench, not in this landing):
+   every fourth flop near its decision in a cycle, the others' taps 25 ps before (flops 0 to 15) or after
+   (16 to 31) theirs, three lead-in cycles a scan; checked against attempt 1's ramp edges (the ramp does not
+   depend on the scans). With the 1.1 ps goal (run build/hmm/scan_g4_d4, 4.9 CPU minutes): 0.38 ps rms, 0.92
+   ps at worst (flop 25), correlation 0.84, bench 0.287 LSB; the taus again on a 1 ps grid. With a 0.3 ps
+   goal (run build/hmm/scan_g4f_d4, 9.1 CPU minutes, about 2.2 minutes a scan of 15 to 47 cycles): after
+   three scans (brackets at most 0.35 ps) 0.33 ps rms, 0.76 ps at worst (flop 15), correlation 0.91, but
+   **slope 1.34 +- 0.11**: the ramp's flop term is a third larger than the bench's (0.71 against 0.48 ps
+   rms), and the bench reads 0.223 LSB against the ramp's 0.373. A fourth scan stopped the bench: flop 24
+   changed its reading once more about 4 ps from its decision (outer bracket 3.96 ps; not examined). Cause
+   found in the scans' VM: 2 ps before the clock it sits +9 to +11 mV from its DC value in the scanned
+   cycles (three lead-in cycles take it only to +7.5 mV), where the ramp's sits at +3 mV and the TDC's at
+   250 MHz within 0.15 mV of it (TDC, VM's start-up and the power window, 3): the 32 flops' kicks in 220 ps
+   cycles. A higher VM gives the VM-side input device more overdrive and so a smaller decision spread (the
+   VM reference's sizing, failure 3: 0.395 to 0.411 V took it from 0.80 to 0.56 ps). Scaling the bench's
+   flop term by 1.34 by hand (not a method) gives 0.290 LSB: VM's level is not the whole miss. Not adopted:
+   slower (four times the scans) and further from the ramp on the figure; the bench stays as in CI's run. So
+   the ramp is taken as right (it is the TDC's own operation, at a VM 3 mV off where the bench's scans are 9
+   to 11 mV off), the bench's figure is not a bound, and the miss is systematic: on draws 0 and 4 the bench
+   reads 0.11 and 0.08 LSB under the ramp. By the same mechanism the ramp's own +3 mV may read the TDC at
+   250 MHz (VM at DC) a little low too (not measured; pending tdc_ramp_vm_offset). Next: the scans' VM at
+   the ramp's (cycles long enough for VM to recover, or lead-in cycles until it settles), with the groups
+   and the 0.3 ps goal, checked on draw 4 against these ramp edges before a full run; the ramp on draw 8
+   (the bench's worst at ss and ff).
+
 ## Divider, retime, reference buffer, output buffer (block "div")
 
 Every figure here comes from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads
