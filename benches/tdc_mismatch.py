@@ -67,8 +67,8 @@ operating point is not found at ff (-40 C), from uic with VM at the draw's DC va
 notes, the TDC under mismatch, failure 9). The bench prints VM against its DC value before every clock edge.
 
 Known misses of this bench (written down, not hidden): its sum does not agree with the full ramp, and it
-reads under it. `make tdc-ramp-seed` (tt, with the fine pass) FAILED its check on draw 0 (run build/mm/ramp_tt_d0,
-21 Dec: the ramp 0.356 LSB against the bench's 0.247, edges 1.13 ps apart at worst against 0.81 ps) and on
+reads under it. `make tdc-ramp-seed` (tt, with the fine pass) FAILED its check on draw 0 (run
+build/mm/ramp_tt_d0, 21 Dec: the ramp 0.356 LSB against the bench's 0.247, edges 1.13 ps apart at worst against 0.81 ps) and on
 draw 4 (run build/hmm/ramp_tt_d4, 22 Dec: 0.373 against 0.294, 1.14 ps against 0.79 ps); lead-in cycles on
 the ramp changed no edge by more than 0.02 ps. The scans' VM sits 9 to 11 mV above its DC value before their
 clock edges (the ramp's 3 mV), and scans fine enough to tell the flops apart read their spread a third
@@ -111,7 +111,7 @@ MAXPASS = 4
 # the edge run: DIVR before REF's edge (every flop reads 0), REF's edge, DIVR after the line's end
 TE_DIV1, TE_REF, TE_DIV2, TE_STOP = 0.40e-9, 0.65e-9, 1.15e-9, 1.34e-9
 RAMP_GRID_LSB = 0.25     # the ramp check's REF-to-DIVR grid, in steps
-RAMP_LEAD = 4            # the ramp's lead-in cycles before its first read one (VM's start from uic settles)
+RAMP_LEAD = 4            # lead-in cycles before the ramp's first read one (they moved no edge over 0.02 ps)
 
 
 # ------------------------------------------------------------------ netlists
