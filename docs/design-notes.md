@@ -1525,6 +1525,92 @@ Runs after the parts were joined (schematic; `signoff sim`, 21 Dec, machine at a
   cold start 3.82 us at ss and 4.29 us at ff, rj_ps 1.040 at ss and 0.487 at ff (estimate); the loop
   equation's check at ss reads -7.29 % in bandwidth (2.6 % before the network); 7.5 and 7.9 minutes.
 
+### Ground side (pending supply_ground_network; 22 Dec; branch ground, not landed)
+
+Built on branch ground (spice/adpll.sp, benches/loop.py, benches/held_spur.py): each domain's own die
+ground, VSSA under the DCO and output buffer and VSSD under the rest. Each domain is now a loop from its
+supply pad to the board's ground (the top level's VSS port): the loop's totals stay as landed (0.1 nH,
+50 mohm, grid 0.3 ohm: each domain's supply and ground bumps sit in pairs and its straps alternate, so
+each side takes half), the decap sits between the domain's own VDD and VSS rails, and every block, code
+buffer and the logic's load sits on its domain's ground. The substrate between VSSA and VSSD is 30 ohm,
+an assumption with its reason in the file: the kit's layer map has an n-well layer and no deep n-well,
+so the DCO's p-well is not junction-isolated; the two tap rings face each other across 20 um along about
+500 um, with the p-well's sheet (about 40 ohm) and a 10 ohm-cm substrate (about 100 ohm) in parallel.
+Nothing is extracted. The loop bench's sweep and settling decks sit on the same grounds, and its VM and
+rail readings are taken from the TDC's own ground.
+
+The open-loop held deck: no deck that made build/h1/ab's figures is in the repository (no script, make
+target or commit names it). benches/held_spur.py (branch ground) rebuilds it: the whole transistor deck
+of the loop bench, with the logic in d_cosim held in its preset (band 47, I 78, P 15, the codes of run
+loop_tt of 21 Dec), from uic to 38.6 ns, and CLKOUT's reference spur (the loop bench's own tie_spur)
+over the 8 held cycles from 6.58 ns, and over every 4-cycle window in them.
+
+Runs (tt, schematic, 22 Dec, run folders build/gnd/held_*; two at a time, one thread each, wall times
+on a machine at a load of 7 to 10):
+
+| run | network | spur (4-cycle windows) | die grounds: at f_ref / peak to peak | wall |
+|---|---|---|---|---|
+| held_landed | as landed (ideal ground) | -67.66 dBc (-69.4 to -68.8) | - | 482 s |
+| held_landed_shared | as landed, one lossless 0.1 nH, 50 mohm ground path | -39.58 (-39.9 to -39.4) | 0.174 / 37.3 mV | 808 s |
+| held_landed_shared_loss | the same with 2 ohm across the 0.1 nH | -42.88 (-43.2 to -43.0) | 0.174 / 3.69 mV | 453 s |
+| held_new | ground side, lossless 50 pH ground paths | -48.67 (-49.1 to -48.5) | VSSA 0.0011 / 13.6, VSSD 0.182 / 12.8 mV | 671 s |
+| held_lossg | ground side, 2 ohm across each ground path's 50 pH | -74.63 (-79.7 to -72.8) | VSSA 0.0012 / 2.18, VSSD 0.184 / 1.49 mV | 493 s |
+| held_lossboth | held_lossg with the same loss across the supply paths' 50 pH | -74.69 (-77.0 to -73.9) | VSSA 0.0010 / 1.78, VSSD 0.184 / 0.97 mV | 436 s |
+| held_rsub3 | held_lossg with the substrate at 3 ohm | -69.76 (-74.0 to -71.4) | VSSA 0.0105 / 1.89, VSSD 0.175 / 1.58 mV | 453 s |
+| held_sharedbump2 | held_lossg with one ground package path (25 mohm, 50 pH with its 2 ohm) for both domains | -47.35 (-47.8 to -47.6) | VSSA 0.078 / 2.89, VSSD 0.187 / 2.86 mV | 398 s |
+
+With the ground side and each domain's own ground bumps the DCO's rail from its own ground carries 0.7 to
+1.2 uV at f_ref (10.6 uV with the 3 ohm substrate) and the digital rail 0.36 to 0.37 mV; with a shared
+ground path the DCO's rail carries 0.078 mV (held_sharedbump2) and 0.17 mV (the 0.1 nH path). Power 9.09
+to 9.11 mW, f_out 6.491 to 6.505 GHz, in every run.
+
+The rebuilt deck does not reproduce h1/ab's shared-ground figure: -39.58 dBc and 0.17 mV at the DCO
+against -30.5 to -34.9 dBc and 0.8 to 1.0 mV (the ground bounce, 37 mV against about 40 mV peak to
+peak, agrees). h1/ab ran on the circuits of issue 7, before the TDC's VM reference (tdc_vm) and the
+later changes, and its deck is not recorded, so the gap is not isolated.
+
+Failures, each with its cause and fix:
+7. **The ground's lossless package inductance rang** (held_new): with only a lossless 50 pH from each die
+   ground to the board, the die's common mode against the board has a few fF to the board's ground and no
+   damping, and the ring's current keeps it ringing: 13 mV peak to peak on both grounds, spur -48.67 dBc
+   open loop (met, 16.7 dB under the row, but 19 dB worse than the landed network). The f_ref component
+   of VSSD is the same 0.18 mV with and without the ringing, so this spur comes from the ring, not from
+   the ground's f_ref ripple (inference). The shared ground path rings too (37 mV peak to peak), but
+   damped by 2 ohm it still reads -42.88 dBc: there the digital domain's current at f_ref (about 1 mA at
+   the pads) crosses the shared 0.17 ohm at 250 MHz and puts 0.17 mV on the DCO's rail, the ring adding
+   3.3 dB. Fix (branch ground, an assumption): the ground paths' loss above a few GHz, 2 ohm across
+   each 50 pH (its corner 6.4 GHz; the path's 0.08 ohm at 250 MHz unchanged): -74.63 dBc. The spur rests
+   on this loss, which nothing extracts; -48.67 dBc is the figure without it.
+8. **The loop bench at tt stopped** (attempt 1 of the row, `signoff sim signoff/adpll.toml loop --corner
+   tt`, run build/signoff/adpll.sim.loop, copied to build/gnd/loop_tt; the lossless variant of failure 7):
+   the sweep found run loop_tt's codes (band 47, I 78: 6.5006 GHz at P 15, kp 0.893 MHz), then the
+   whole deck's aperture run stopped on "timestep too small" at 9.268 ns (step 3.8e-24 s), in the flops'
+   decision on the second REF edge. No row was measured; 8.1 minutes of wall, the bench's CPU count not
+   printed (it prints with its figures). Cause: the same undamped common mode. That run's aperture deck
+   by hand (build/gnd/ap_*, ngspice, 17.9 ns each, about 3.5 minutes of wall) runs through with the
+   landed network, with the ground side and VSSD's path made ideal (so the stop comes from the digital
+   ground's inductance, under the TDC's flops), and with the 2 ohm loss on the two ground paths or on all
+   four paths. Fix: failure 7's loss; the loop bench has not run with it, so the network is not landed.
+9. **The first shared-bump variant read -72.85 dBc** (held_sharedbump, 470 s): the network cells' board
+   ground port was named GND, which ngspice reads as its node 0, so the variant's shared path was
+   bypassed (its node read exactly 0 V in a probed rerun, build/gnd/sb_probe). Fix: the port is BGND
+   (branch ground). In every other run (the held decks, the loop bench's decks, the aperture decks) the
+   port sat on node 0 anyway, so their figures stand.
+
+Cost: the ground side adds no device (four resistors and two inductors, the substrate's resistor and the
+two loss resistors); side by side under the same load, held_lossg took 493 s against held_landed's 482 s
+of wall (+2.3 %). The loop bench's CPU with the network is not measured: CI's 40.8 CPU minutes at tt
+(commit 6495df3) stand unchecked.
+
+The DCO's own ground bumps: the network relies on them. One ground package path for both domains puts
+the digital domain's current at f_ref (about 1 mA at the pads) across its 0.08 ohm at 250 MHz onto VSSA,
+0.078 mV, and the spur reads -47.35 dBc against -74.63 with each domain's own (held_sharedbump2): they
+stay a floorplan requirement, written in spice/adpll.sp on branch ground.
+
+Left: the loop bench at tt with branch ground's network (its CPU against 40.8 minutes), then ss and ff
+(ff's whole deck is paced and more fragile), the model bench and the carry bench with the new grounds,
+and an extracted or vendor figure for the package's loss and the substrate in place of the assumptions.
+
 ## CI's run of issue 7 (commit 9383f37, 21 Dec)
 
 `bash .ci/run` on a clean clone with an empty HOME, CI=true, the shared folder beside it, 8 cores: NOT
