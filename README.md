@@ -71,10 +71,10 @@ Every loop deck carries the supply network of design review R17.
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 % | 5.34 % | 4.29 % | model against schematic, loop bench |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
-| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | **-2290.9 ps: missed** (pending) | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
-| hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.3 ps | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
-| route_violations after detailed routing | 0 | 0 | - | - | routed layout, flow bench, CI's run of commit 6495df3 |
-| the logic routed (no limit) | - | 25,796 cells, 2753.1 um^2; 3.81 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +440.8 ps under its 800 ps bound | - | - | routed netlist, flow bench, CI's run of commit 6495df3 |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 93.5 ps | - | - | routed netlist, flow bench's run build/flowB (22 Dec, by hand; the logic after its timing restructure) |
+| hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.3 ps | - | - | routed netlist, the same run |
+| route_violations after detailed routing | 0 | 0 | - | - | routed layout, the same run |
+| the logic routed (no limit) | - | 42,211 cells, 4431.1 um^2; 6.09 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +458.7 ps under its 800 ps bound (design review R10) | - | - | routed netlist, the same run |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
@@ -173,8 +173,9 @@ longer CI's critical path: the dco and tdc benches are (about 25 minutes a corne
                   # 32 held cycles, and its lock transient, docs/lock_transient_tt.png (one ngspice thread)
     make test     # what CI runs: builds everything from source, the RTL test, the co-simulation smoke
                   # run, the event-driven model's check, the real-number block models' check, the jitter
-                  # budget's tests on known spectra, then `signoff run -j 15 signoff/adpll.toml`, whole (with
-                  # its four faults), and prints signoff/pending
+                  # budget's tests on known spectra, the logic's lock-step equivalence with the logic as it
+                  # landed before its timing restructure, then `signoff run -j 20 signoff/adpll.toml`, whole
+                  # (with its five faults), and prints signoff/pending
 
 While its whole deck runs, `make` prints a line every 4 reference cycles (16 ns) from the first update: the
 simulated time, the cycle, the error e the logic used, the codes BAND, I and P it set (the co-simulation
@@ -189,7 +190,8 @@ behavioural loop, a design step that never stands in sign-off), `make dualpath` 
 `make loop-full CORNER=ss` (the whole transistor loop at another corner, over an hour), `make test-evt`
 (the event-driven oscillator, divider and retime against their equation), `make model` and `make
 test-model` (the real-number model and its blocks' check), `make logic-bench` (the logic bench by hand),
-`make reset-test`, `make test-rtl`, `make test-gate`, `make logic-synth`, `make flow` (the logic through the stock
+`make reset-test`, `make test-rtl`, `make test-equiv` (the restructured logic in lock step with the logic as it
+landed before, tests/cases/ref_rtl/, 2,000,000 REFB cycles), `make test-gate`, `make logic-synth`, `make flow` (the logic through the stock
 OpenROAD flow, below), `make carry` (the code buffers'
 skew and the band carries on transistors, about 40 minutes), `make margins` (dco, tdc, div, model and loop
 at every corner with every wire load doubled, beside the nominal figures of the last `signoff run`;
@@ -202,7 +204,8 @@ The logic's flow (`make flow`, the flow bench in CI): `flow/flow.py` runs the st
 (`flow/config.mk`: LVT cells, synthesis at the slow corner, the flow's repairs at the slow and fast
 corners; `flow/constraint.sdc`, in ps and fF: REFB, DIVR in lock half a period after REFB with the TDC
 word's budget, the band-search count's Gray crossing, the budgets toward the code buffers and the SoC)
-from an empty build/flow, then times the routed logic with its extracted wires: setup at the slow
+from an empty build/flow (it stops after synthesis, printing that netlist's setup slack, where the
+synthesized netlist misses setup by more than 1000 ps: more than the repairs recover), then times the routed logic with its extracted wires: setup at the slow
 Liberty corner, hold at the fast one, each alone and with a 5 % derate (`flow/fastest_divr.sdc` adds DIVR
 at its fastest there), and prints the router's violations, the cells, their area and the logic's power at
 250 MHz (typical Liberty, stated switching activity). The views an SoC team integrates stay in

@@ -730,7 +730,19 @@ fastest joins there (`flow/fastest_divr.sdc`).
    (global and detailed routing): build/flowA, build/flowB and build/flowC, 22 Dec, three flows at once
    beside other runs on 8 cores.
 
-Runs: the flow bench in CI's run of commit 6495df3 (the landed logic, routed netlist, 21 Dec): setup slack
+Runs: the flow on the logic after its timing restructure (`python3 flow/flow.py --work build/flowB --cores
+4` on the merged sources, 22 Dec, by hand, beside two other flows and helpers' benches on 8 cores; its
+driver stopped during detailed routing, and ORFS's make and the script's sign-off timing were run again on
+the same work folder from the routed database): the synthesized netlist -439.7 ps (rstn's fan-out
+unbuffered), +50.9 ps after the clock tree's repair, +0.9 ps after global routing's; detailed routing
+7,785 violations after its first iteration, 0 after its sixth; sign-off: setup slack +93.5 ps at the slow
+Liberty corner (TNS 0), hold slack +22.3 ps at the fast one, 0 route violations, the Gray crossing
++458.7 ps under its 800 ps bound, 42,211 cells, 4431.1 um^2, 6.09 mW at 250 MHz (typical Liberty, stated
+activity: an estimate); 72 minutes of wall time in all. The same flow at a placement density of 0.45
+(build/flowC) read +6.1 ps after global routing and 6,576 violations after the first iteration; it was
+stopped there.
+
+The flow bench in CI's run of commit 6495df3 (the landed logic, routed netlist, 21 Dec): setup slack
 -2290.9 ps at the slow Liberty corner (TNS -601,983 ps), hold slack +22.3 ps at the fast one, 0 violations
 after detailed routing, the Gray crossing +440.8 ps under its 800 ps bound, 25,796 cells, 2753.1 um^2,
 3.81 mW at 250 MHz (typical Liberty, stated activity: an estimate); 70.7 minutes of wall time beside the
