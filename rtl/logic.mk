@@ -87,16 +87,21 @@ $(LOGIC_DIR)/shim/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp 
 # ---- the co-simulation library ----
 # vlnggen names its output after a .v file; the sources are .sv, so it writes ".so", renamed here.
 # No -march=native anywhere (gcc 12.2 miscompiles under it on some hosts): the build log is checked.
+# ngspice's control language lowercases every word, quoted or not, so vlnggen's sourcepath names the
+# patched shim relative to its folder (an absolute path with a capital letter missed it, and the stock
+# shim was compiled); the build log is checked for the patched one.
 cosim: $(LOGIC_DIR)/adpll_cosim.so
 
 $(LOGIC_DIR)/adpll_cosim.so: $(LOGIC_COSIM) $(LOGIC_DIR)/shim/verilator_shim.cpp rtl/logic.mk
 	rm -rf $(LOGIC_DIR)/vlnggen && mkdir -p $(LOGIC_DIR)/vlnggen
-	printf 'set sourcepath = ( %s %s )\n' $(CURDIR)/$(LOGIC_DIR)/shim $(NGSPICE_SCRIPTS) \
+	printf 'set sourcepath = ( %s %s )\n' ../shim $(NGSPICE_SCRIPTS) \
 	  > $(LOGIC_DIR)/vlnggen/.spiceinit
 	cd $(LOGIC_DIR)/vlnggen && ngspice vlnggen -- --top-module adpll_cosim \
 	  -Wno-fatal $(abspath $(LOGIC_COSIM)) > vlnggen.log 2>&1
 	@if grep -q 'march=native' $(LOGIC_DIR)/vlnggen/vlnggen.log; then \
 	  echo "-march=native in the cosim build"; exit 1; fi
+	@if ! grep -q '\.\./shim/verilator_shim\.cpp' $(LOGIC_DIR)/vlnggen/vlnggen.log; then \
+	  echo "the cosim build did not compile the patched shim ($(LOGIC_DIR)/shim)"; exit 1; fi
 	@if [ ! -f $(LOGIC_DIR)/vlnggen/.so ]; then \
 	  echo "vlnggen failed: see $(LOGIC_DIR)/vlnggen/vlnggen.log"; tail -20 $(LOGIC_DIR)/vlnggen/vlnggen.log; exit 1; fi
 	mv $(LOGIC_DIR)/vlnggen/.so $@

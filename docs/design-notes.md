@@ -517,6 +517,17 @@ and P_T = 1 / (f D), b = a G / 8, K_I/K_P and KB_I from its steps at the operati
     7.3). Cause: each block's drift is an end-minus-start position to one tap, and at ff, N = 16 C_P and C_I
     are about 40 taps. The loop-gain error stays within +-6 % (budget +-8 %). Fix not made: a
     least-squares slope over each block's 17 positions.
+21. **The co-simulation library compiled ngspice's stock shim in a checkout path with a capital letter.**
+    CI's first run of commit b221f44 (a clean clone under a folder named with a capital, 22 Dec) stopped
+    after 8 s: `build/logic/adpll_cosim.so` failed on "VL_DATA was not declared" in the stock
+    verilator_shim.cpp. Cause: ngspice's control language lowercases every word, quoted strings too
+    (checked: `set a = ( "/x/Up" )` echoes /x/up, and fopen misses the file), so vlnggen's sourcepath
+    lost the patched shim's absolute path and fell back to the stock one, which can't take the 131-bit
+    port. Fix (rtl/logic.mk): the sourcepath names the shim relative to vlnggen's folder, and the build
+    fails unless its log names the patched shim. Built and checked in a clone under a capitalised path
+    (22 Dec). The benches' own decks name files relative to their run folders or in netlist lines, whose
+    quoted strings keep their case (an .include under a capitalised folder read, 22 Dec); a whole run
+    under such a path has not been made.
 
 The logic bench (benches/logic.py, benches/logic_bench.sv): its filter check follows the equations of
 architecture section 1 update by update; with failure 18's fix it allows, at the 3rd and 11th update after
