@@ -455,8 +455,10 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   cycles' ten held cycles, the window's first bin, where its slow phase wander lands; no window long
   enough to tell a tone from that wander has run. It has no limit in the specification.
 - `spur_ff_pacer_bound`: the ff reference spur (-50.33 dBc) includes a tone of the simulator's own step
-  control (at tt the same pacer read -43.6 dBc against -68.1 unpaced); the circuit's own spur lies under
-  the -32 dBc row whenever the pacer's tone at ff is under about -33 dBc, which is not measured.
+  control: in the held whole deck at ff (schematic, run build/hff/ff, 22 Dec) the pacer's own tone reads
+  -52.24 dBc (paced -52.24, flat 2 ps -77.89), so the circuit's own spur in lock lies between -64.4 and
+  -45.2 dBc, under the -32 dBc row, if the pacer's tone in lock equals the held deck's; the sign-off figure
+  is still the sum.
 - `review_R29`: the DCO's noise has no second method (its figure of merit, 165 to 166 dB, sits at the
   bound commonly given for CMOS rings), and the loop's idle tones are not measured by the project: the
   design review's noiseless model run in lock read DIVR's edge wandering 2.2 / 3.1 / 1.7 ps rms at tt /
@@ -475,7 +477,8 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 - `tdc_ramp_vm_offset`: the tdc bench's absolute thresholds are read in short ramp cycles with VM 1.5 to
   3.4 mV above its DC value (at 250 MHz it settles back); the effect is not measured.
 - `loop_aimed_step_ff`: at ff the transistor cycles' reference step reads -11 against the aimed -12
-  (correction of the right sign).
+  (correction of the right sign); a clocked aperture deck at ff reads the aimed step as 11.97 codes, so
+  the aim is not the cause (design notes, the loop at ff, attempt 8).
 - `known_trtol_xspice`: ngspice cuts its truncation-error tolerance from 7 to 1 in every deck with XSPICE
   devices (all loop decks); the settling decks' step control depends on it. No effect on the circuit.
 
