@@ -398,19 +398,19 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
 8. **The aimed step against a clocked line** (22 Dec, by hand, schematic; run build/hff/ff: the loop
    bench's own functions from a scratch driver, one ngspice run at a time; no bench change). The sweep and
    the whole deck's pre-run at ff as the bench runs them after its 2 ps fallback: band 25, I 72, pre-run
-   step 5.4325 ps (CI's 5.43). Then the whole deck's aperture deck with eight REF edges, four at CI's
-   positions 14 to 14.75 and four 12 pre-run steps later (2 to 2.75), every tap probed (run ap2, 8.5
-   minutes): codes 15 15 16 16 and 3 4 4 4. The line runs 5.43 ps a stage up to the clock edge in every
-   edge and 5.84 ps while the flops evaluate (back to 5.44 after DIVR's fall), but the deciding taps sit
-   ahead of the slowing: the flops sample 4.93 to 6.68 ps after the clock's crossing in the lock group and
-   5.13 to 7.01 in the stepped group (taps read at mid-rail; one instant for both), and REF's time from tap 4 (stepped edges) to
-   tap 16 (lock edges) is 12 x 5.446 ps. So a step of 12 pre-run steps reads as 11.97 codes: the pre-run's
-   step is the one the locked cycles see, within 0.3 %. Attempt 6's 5.67 ps was the line under chgtol
-   1e-16 (finer steps), not under the whole deck's 1 ps pacer. Not adopted: a step taken from a clocked
-   run would move the aim by 0.25 % and leave the read where it is. What remains is the held code at the
-   step's cycle: with held error 1, a held code of 17 reads the step as -11; the recorded runs read -11,
-   -12 and -13 at tt and ss with the same aim (the table above). That is an inference, not checked by a
-   run.
+   step 5.4325 ps (attempt 6's 5.43). Then the whole deck's aperture deck with eight REF edges, four at the
+   bench's positions 14 to 14.75 and four 12 pre-run steps later (2 to 2.75), every tap probed (run ap2,
+   8.5 minutes): codes 15 15 16 16 and 3 4 4 4. The line runs 5.43 ps a stage up to the clock edge in
+   every edge and 5.84 ps while the flops evaluate (back to 5.44 after DIVR's fall), but the deciding taps
+   sit ahead of the slowing: the flops sample 4.93 to 6.68 ps after the clock's crossing in the lock group
+   and 5.13 to 7.01 in the stepped group (taps read at mid-rail; one instant for both), and REF's time from
+   tap 4 (stepped edges) to tap 16 (lock edges) is 12 x 5.446 ps. So a step of 12 pre-run steps reads as
+   11.97 codes: the pre-run's step is the one the locked cycles see, within 0.3 %. Attempt 6's 5.67 ps was
+   the line under chgtol 1e-16 (finer steps), not under the whole deck's 1 ps pacer. Not adopted: a step
+   taken from a clocked run would move the aim by 0.25 % and leave the read where it is. What remains is
+   the held code at the step's cycle: with held error 1, a held code of 17 reads the step as -11; the
+   recorded runs read -11, -12 and -13 at tt and ss with the same aim (the table above). That is an
+   inference, not checked by a run.
 9. **The pacer's own tone at ff** (22 Dec, by hand, schematic; run build/hff/ff). CLKOUT's phase
    modulation at f_ref (tie_spur's coefficient, kept complex so that two runs subtract as vectors), with
    the pre-run's codes held. The loop's DCO deck (the sweep's deck at band 25, I 72, P 15, with the whole
