@@ -478,7 +478,8 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   3.4 mV above its DC value (at 250 MHz it settles back); the effect is not measured.
 - `loop_aimed_step_ff`: at ff the transistor cycles' reference step reads -11 against the aimed -12
   (correction of the right sign); a clocked aperture deck at ff reads the aimed step as 11.97 codes, so
-  the aim is not the cause (design notes, the loop at ff, attempt 8).
+  the aim is not the cause: the held loop sits on the 16/17 code boundary, and a 12-step from there lands
+  on the 4/5 boundary (design notes, the loop at ff, attempt 8).
 - `known_trtol_xspice`: ngspice cuts its truncation-error tolerance from 7 to 1 in every deck with XSPICE
   devices (all loop decks); the settling decks' step control depends on it. No effect on the circuit.
 

@@ -407,10 +407,16 @@ helpers' runs shared the 8 cores, so wall times are long against a quiet machine
    tap 4 (stepped edges) to tap 16 (lock edges) is 12 x 5.446 ps. So a step of 12 pre-run steps reads as
    11.97 codes: the pre-run's step is the one the locked cycles see, within 0.3 %. Attempt 6's 5.67 ps was
    the line under chgtol 1e-16 (finer steps), not under the whole deck's 1 ps pacer. Not adopted: a step
-   taken from a clocked run would move the aim by 0.25 % and leave the read where it is. What remains is
-   the held code at the step's cycle: with held error 1, a held code of 17 reads the step as -11; the
-   recorded runs read -11, -12 and -13 at tt and ss with the same aim (the table above). That is an
-   inference, not checked by a run.
+   taken from a clocked run would move the aim by 0.25 % and leave the read where it is. The bench's
+   transistor cycles at ff alone, placed by run ap2's first four edges (a_full 1.625; run cycles, 25.5
+   minutes) reproduce CI's figures (step read -11, spur -50.33 dBc, 12.772 mW, held error 1) and show
+   the cause: the held DIVR-to-REF error drifts from 78.0 to 80.8 ps over the ten held cycles, e 0 at
+   80.58 and 80.13 ps, 1 at 80.63 and 80.76: the loop holds REF on the 16/17 code boundary, not at code
+   16's centre where the placement aims it. The step moved that error by 65.07 ps (11.98 pre-run steps),
+   from 80.58 to 15.51 ps, onto the 4/5 boundary within 0.05 LSB, read as 5 (-11). The aim is right; the
+   read of a 12-step from a lock on a code boundary is -11 or -12 by a hair (the recorded runs read -11,
+   -12 and -13 at tt and ss). Next, not built: aim from the held error's boundary (12.5 steps, so the read
+   lands mid-code), or read the step as the change from the last held update.
 9. **The pacer's own tone at ff** (22 Dec, by hand, schematic; run build/hff/ff). CLKOUT's phase
    modulation at f_ref (tie_spur's coefficient, kept complex so that two runs subtract as vectors), with
    the pre-run's codes held. The loop's DCO deck (the sweep's deck at band 25, I 72, P 15, with the whole
