@@ -27,10 +27,13 @@ DCO's supply pushing, the largest spur at any offset, the TDC under mismatch (`b
 its tests on known spectra), the output duty row (R22) with the output buffer's fix, and the margins target
 (`make margins`, every wire load doubled, `docs/margins.md`). The landing before closed issue 7's open
 parts and the first of issue 13's (the TDC under mismatch at every corner, the loop at ff, the benches'
-repairs). This landing adds the whole transistor loop run to its end at every corner (`make`, `make
-loop-full`), `make`'s progress display, the logic through the stock OpenROAD flow (`flow/`, the flow bench
-and its fault, the views an SoC team integrates), the datasheet (`docs/datasheet.md`), and VM's start in the
-model fit's TDC decks; every row not met or not built stands in `signoff/pending`.
+repairs). The landing before added the whole transistor loop run to its end at every corner (`make`,
+`make loop-full`), `make`'s progress display, the logic through the stock OpenROAD flow (`flow/`, the
+views an SoC team integrates) and the datasheet (`docs/datasheet.md`). This landing adds the logic's
+timing restructure (behaviour kept cycle for cycle, `make test-equiv`), which meets setup at the slow
+Liberty corner after routing, the flow's fault in CI (caught after synthesis), a second band fault that
+fails cold_start at every corner, and recorded attempts on the project's own open rows; CI's sign-off run
+ends SIGNOFF PASS. Every row of the project's own not met or not built stands in `signoff/pending`.
 
 ## Results
 
@@ -64,17 +67,17 @@ Every loop deck carries the supply network of design review R17.
 | calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.0 / +2.0 % | +3.8 / +3.3 % | -2.6 / -1.2 % | model, model bench (the same runs) |
 | lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
 | lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.47 dBc | -50.33 dBc (not the circuit's alone: the whole deck's pacer adds a tone of the simulator's, -43.6 dBc at tt by hand; pending spur_ff_pacer_bound) | schematic, transistor cycles |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.75 dBc (CI's run of commit 5f72ed5; -64.47 in d778211's) | -50.33 dBc (not the circuit's alone: the whole deck's pacer adds a tone of the simulator's, -43.6 dBc at tt by hand; pending spur_ff_pacer_bound) | schematic, transistor cycles |
 | largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -39.26 dBc at 7.8 MHz (settling run's codes; transistor cycles -58.16 at 24.9 MHz) | -31.70 dBc at 24.9 MHz (transistor cycles; settling run's codes -45.19) | -36.58 dBc at 7.8 MHz (settling run's codes; transistor cycles -43.33 at 25.0 MHz) | schematic: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
 | supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | 0.0001 / 0.338 mV (6.08 / 2.05) | schematic, transistor cycles |
 | power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.107 mW (the logic's stated load 0.49 mW of it) | (5.886 mW) | (12.772 mW) | schematic, transistor cycles' held window |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.21 % | 5.34 % | 4.29 % | model against schematic, loop bench |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.10 % | 5.26 % | 4.29 % | model against schematic, loop bench, CI's run of commit 5f72ed5 (5.21 / 5.34 / 4.29 in d778211's) |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
-| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 93.5 ps | - | - | routed netlist, flow bench's run build/flowB (22 Dec, by hand; the logic after its timing restructure) |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 93.5 ps | - | - | routed netlist, flow bench, CI's run of commit 5f72ed5 (the logic after its timing restructure; the by-hand run build/flowB read the same) |
 | hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.3 ps | - | - | routed netlist, the same run |
 | route_violations after detailed routing | 0 | 0 | - | - | routed layout, the same run |
-| the logic routed (no limit) | - | 42,211 cells, 4431.1 um^2; 6.09 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +458.7 ps under its 800 ps bound (design review R10) | - | - | routed netlist, the same run |
+| the logic routed (no limit) | - | 42,211 cells, 4431.1 um^2; 6.09 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +458.7 ps under its 800 ps bound (design review R10) | - | - | routed netlist, the same run (CI's run of commit 5f72ed5) |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
@@ -127,6 +130,19 @@ Dec shared the machine with each other, with the flow's runs and with helpers' b
 
 ### CI and bench wall times
 
+CI's run of commit 5f72ed5 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
+shared folder beside it, 22 Dec, 8 cores): green (exit 0) in 88.7 minutes, over CI's 60 (pending ci_time). The RTL test 127833 passed, 0 failed; the logic's
+lock-step equivalence "2000000 compared, 0 mismatches"; the smoke run passed; `signoff run -j 20`:
+**SIGNOFF PASS** (lock, spec and faults passed); spec PASS, 25 of 25 items passed (73.7 minutes; setup_slack +93.5 ps, hold_slack +22.3
+ps, route_violations 0, the routed figures equal to the flow bench's by-hand run build/flowB); faults PASS, 5 of 5 caught (11.3 minutes: the band fault at tt and ss, the
+BAND[4] fault at tt, ss and ff, the quantizer fault, the saff fault at every corner, the flow's REFB
+period in nanoseconds, -4435.7 ps after synthesis).
+The flow bench was the last of the rows' runs: its synthesis ran at about 5 % of a core while the
+analog benches and the loops (nice -10) held the cores, it reached placement 38 minutes after its start,
+and its routing ran alone once the analog benches had ended (73.7 minutes of wall time, against its
+100-minute time-out). The commits after it change docs and signoff/pending only (design notes, datasheet,
+review table, the loop at ff's attempts 8 and 9, the rows' texts).
+
 CI's run of commit 6495df3 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 21 Dec, 8 cores): green (exit 0) in 79.8 minutes, over CI's 60 (pending ci_time).
 The RTL test 127833 passed, 0 failed; the smoke run passed; the event model's check 10 and the model
@@ -151,20 +167,21 @@ fault_band_top_bit_ff, and the quantizer fault). The commits after it change doc
 docs/review.md).
 
 signoff starts bench runs in the specification's rows' order (dco, tdc, tdc_mismatch, model, loop, logic,
-div); with -j 15 the loops start at once, and the loop bench's ngspice runs take nice -10. The loop is no
-longer CI's critical path: the dco and tdc benches are (about 25 minutes a corner beside the rest).
+div, flow); with -j 20 every run starts at once, and the loop bench's ngspice runs take nice -10. The flow
+is CI's critical path (pending ci_time): the analog benches end after about 44 minutes, and the flow's
+placement, clock tree and routing then run alone.
 
-| bench | wall time a corner (CI's run of commit 6495df3, tt / ss / ff: from each run folder's start to its log's end, all twenty runs started at once; in brackets CI's run of commit d778211) | CPU minutes a corner | notes |
+| bench | wall time a corner (CI's run of commit 5f72ed5, tt / ss / ff: from each run folder's start to its last file, all twenty runs started at once; in brackets CI's run of commit 6495df3) | CPU minutes a corner | notes |
 |---|---|---|---|
-| loop (the two runs and the model's step case) | 26.3 / 26.2 / 35.5 min (16.4 / 16.8 / 23.9 in d778211's) | 40.8 / 40.5 / 53.5 (the bench's own count; 29.3 / 28.8 / 38.2 in d778211's) | settling run 11.5 / 11.0 / 12.1 min, transistor cycles 11.1 / 10.3 / 17.0 min, side by side, after the sweep and pre-runs |
-| model (fit, jitter budget, model runs) | 30.2 / 31.0 / 31.6 min (18.6 / 19.2 / 19.5) | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
-| dco | 39.9 / 39.1 / 41.6 min (25.3 / 24.8 / 26.3) | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
-| tdc | 38.0 / 40.0 / 36.6 min (23.8 / 25.1 / 23.1) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
-| tdc_mismatch | 31.0 / 33.6 / 28.0 min (19.3 / 20.7 / 17.2) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
-| div | 30.1 / 29.8 / 31.1 min (5.2 / 4.7 / 4.1: it then started after the first runs ended) | about 4 to 5 | the real DCO into the output buffer |
-| logic (no corners) | 8.4 min (2.1) | about 2 | shared cores |
-| flow (no corners: the stock ORFS flow and the sign-off timing) | 71.2 min | not counted (70 CPU minutes on 3 threads in a scratch run with a relaxed clock) | started with the rest, at a lower priority than the loops |
-| faults (the mismatch bench at three corners with the saff fault, the model bench at three with the band fault, the logic bench with the quantizer fault) | 7.4 min (5.5) | not counted | run after the rows |
+| loop (the two runs and the model's step case) | 27.1 / 28.1 / 38.4 min (26.3 / 26.2 / 35.5) | 42.5 / 42.1 / 56.1 (the bench's own count; 40.8 / 40.5 / 53.5 in 6495df3's) | settling run and transistor cycles side by side, after the sweep and pre-runs |
+| model (fit, jitter budget, model runs) | 31.3 / 32.5 / 32.8 min (30.2 / 31.0 / 31.6) | about 11 to 14 (issue 7's by-hand runs; not counted in CI) | shared cores |
+| dco | 42.1 / 41.1 / 43.6 min (39.9 / 39.1 / 41.6) | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit |
+| tdc | 40.9 / 42.6 / 39.2 min (38.0 / 40.0 / 36.6) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
+| tdc_mismatch | 32.4 / 34.9 / 29.5 min (31.0 / 33.6 / 28.0) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
+| div | 31.8 / 31.1 / 32.2 min (30.1 / 29.8 / 31.1) | about 4 to 5 | the real DCO into the output buffer |
+| logic (no corners) | 12.8 min (8.4) | about 2 | shared cores |
+| flow (no corners: the stock ORFS flow and the sign-off timing) | 73.7 min (71.2, the logic before its timing restructure) | not counted (the detailed router 30 to 50 CPU minutes an iteration over its first three: design notes, the logic's flow, failure 8) | started with the rest; its routing ran alone after the analog benches |
+| faults (the mismatch bench at three corners with the saff fault, the model bench at three with each band fault, the logic bench with the quantizer fault, the flow to synthesis with its REFB period in nanoseconds) | 11.3 min in all; 10.8 / 9.9 / 11.2 / 3.3 / 8.1 min each (saff, BAND[4], top band bit, quantizer, flow; 7.4 in all in 6495df3's) | not counted | run after the rows, side by side |
 | whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
 ## Commands
@@ -216,7 +233,9 @@ and the Liberty timing models adpll_logic_slow.lib and adpll_logic_fast.lib; `ma
 
 The project needs the tested sign-off command `signoff` (on this kind of machine at /opt/signoff):
 `make test` ends with `signoff run signoff/adpll.toml`, and only a run whose last line is
-**SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+**SIGNOFF PASS** is signed off. A specification row (a key NAME:CHECK) in `signoff/pending` makes the
+verdict SIGNOFF OPEN; the project's own rows there (keys without a colon) are printed by CI and judged by
+no check of signoff's.
 
 ## Files
 

@@ -2015,3 +2015,22 @@ P 11 against I 60, P 23: the bandwidth read follows the operating point the cold
 proportional span's lower end. Not analysed further (pending bw_n26_stretch_ss, until the fit's TDC decks
 started from their operating point: 4.528 MHz, the model, failure 8).
 
+## CI's run of commit 5f72ed5 (22 Dec)
+
+`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the shared folder beside it, 8 cores:
+green (exit 0) in 88.7 minutes; SIGNOFF PASS (lock; spec 25 of 25 items in 73.7 minutes; faults 5 of 5 in
+11.3 minutes). The RTL test 127833 passed, `make test-equiv` "2000000 compared, 0 mismatches", the smoke
+run, the event model's check (10), the model blocks' check (24) and the jitter budget's tests (19)
+passed. The flow bench read as its by-hand run build/flowB (setup +93.5 ps, hold +22.3 ps, 0 route
+violations, 42,211 cells); the faults read: cold_start 12 us at tt and ss with the top band bit, 12 us at
+tt, ss and ff with BAND[4], logic_bench 3 with the quantizer's slip, tdc_dnl 2.20 to 2.25 LSB at every
+corner with the saff's swapped inputs, setup_slack -4435.7 ps after synthesis with REFB's period in
+nanoseconds.
+
+1. **The first start stopped in the co-simulation build** (a clean clone of commit b221f44 under a folder
+   whose name held a capital letter): Logic, design failures, 21.
+2. **The flow was CI's critical path and starved.** Its synthesis, at normal priority beside some thirty
+   analog runs and the loops' three at nice -10, took about 28 minutes of wall time (2.5 minutes alone);
+   placement began 38 minutes after the flow's start, and its detailed routing ran once the analog
+   benches had ended (pending ci_time). Not changed in this run.
+
