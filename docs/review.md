@@ -16,8 +16,8 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R6 slow acquisition through the anti-windup | acquisition gear of the sequencer (rtl/seq.sv: P at +-15, I one code a cycle at most, integrator frozen, turns seen through two flops); cold_start row | built; cold start within 5 us at every corner: 3.660 / 3.612 / 4.272 us at tt / ss / ff (model, CI's run of commit d778211; 3.56 / 3.14 / 4.12 us in that of 0f58695); over the plan's 3 us (pending coldstart_budget; the acquisition phase's own time is not measured) |
 | R7 calibration that measures only D | gain calibration from both half periods (P_T) and the forced P drift (k_P), K_I/K_P and the band step differentially (rtl/cal.sv); the logic bench's temperature ramp | built; calibrated gain error -2.7 to +4.2 % at every corner and N (model bench, CI's run of commit d778211; -2.0 to +5.9 % in that of 0f58695); the ramp -40 to 125 C and back holds LOCK at tt, ss and ff (logic bench, run logicbench_all) |
 | R8 band hand-over not hitless | hand-over at I = 112 and 16 with hysteresis, LOCK held, the residual corrected from the error's slope, a step per direction (rtl/seq.sv); the logic bench's temperature ramp; the carry run on transistors (R20) | built in the logic: 11 hand-overs each way at ff, 4 up and 3 down at tt, 1 at ss, LOCK never low, max error 12 LSB (logic bench); on transistors a band step still kicks the ring by 2.1 to 4.6 LSB (R20, pending band_switch_kick) |
-| R9 circuit fault that must move a model row | fault band_top_bit_complement (tests/faults/): the band bank's top bit through an inverter in spice/dco.sp, failing cold_start | built: with the patch the model bench's cold start reads 12 us (its run's length) at tt and ss (by hand, a patched copy); caught by CI's faults check of commit d778211 (3 of 3 faults; cold start 12 us at tt and ss, 4.14 us at ff; that check judges the row's item over its corners); at ff the fault cannot fail the row (both targets lie in bands 0 to 31, where the complemented top bit is undone by the search: design notes, CI's run of issue 7, failure 1); a second fault, band_bit4_complement (BAND[4] through an inverter), fails cold_start at every corner: 12 us at tt, ss and ff (model bench on a patched copy, runs build/runs/fc4_tt, fc4_ss, fc4_ff, 22 Dec; not yet in a CI run) |
-| R10 lesser findings (forced drift, gain writes while locked, Gray count) | the integrator holds s; the DIVR count crosses to REFB in Gray code; the logic bench's gains case (no jump) and the calibration's forced drift | built; gains case passes at ss and ff (logic bench); the count crossing in the flow's timing: the SDC holds each Gray bit's path into REFB under 800 ps (DIVR's fastest period over N = 16) and the flow bench prints its worst path: +458.7 ps (routed netlist, slow Liberty corner, the flow bench's run build/flowB, 22 Dec, by hand, of the logic after its timing restructure; +440.8 ps in CI's run of commit 6495df3 before it) |
+| R9 circuit fault that must move a model row | fault band_top_bit_complement (tests/faults/): the band bank's top bit through an inverter in spice/dco.sp, failing cold_start | built: with the patch the model bench's cold start reads 12 us (its run's length) at tt and ss (by hand, a patched copy); caught by CI's faults check of commit d778211 (3 of 3 faults; cold start 12 us at tt and ss, 4.14 us at ff; that check judges the row's item over its corners); at ff the fault cannot fail the row (both targets lie in bands 0 to 31, where the complemented top bit is undone by the search: design notes, CI's run of issue 7, failure 1); a second fault, band_bit4_complement (BAND[4] through an inverter), fails cold_start at every corner: 12 us at tt, ss and ff (model bench on a patched copy, runs build/runs/fc4_tt, fc4_ss, fc4_ff, 22 Dec; caught by CI's faults check of commit 5f72ed5, 12 us at every corner, 5 of 5 faults) |
+| R10 lesser findings (forced drift, gain writes while locked, Gray count) | the integrator holds s; the DIVR count crosses to REFB in Gray code; the logic bench's gains case (no jump) and the calibration's forced drift | built; gains case passes at ss and ff (logic bench); the count crossing in the flow's timing: the SDC holds each Gray bit's path into REFB under 800 ps (DIVR's fastest period over N = 16) and the flow bench prints its worst path: +458.7 ps (routed netlist, slow Liberty corner, the flow bench in CI's run of commit 5f72ed5, the logic after its timing restructure; +440.8 ps in CI's run of commit 6495df3 before it) |
 | R11 CI time of the mismatch bench | bench tdc_mismatch (benches/tdc_mismatch.py): ten fixed draws of 12 mV delvtrand on every TDC device, per instance; per draw the tap crossings of one REF edge with the flops attached and clocked, each flop's decision from short scans, and the clock arrivals, summed; `make tdc-ramp-seed` checks the sum against the full ramp on one draw; fault saff_swapped_inputs | built; the flop scans from their operating point (VM settled; design notes, the TDC under mismatch, failure 9): tdc_dnl 0.418 / 0.296 / 0.393 LSB at tt / ss / ff (CI's run of commit d778211, schematic), every flop placed at every corner; fault saff_swapped_inputs caught at every corner in that run (2.23 / 2.20 / 2.25 LSB by hand); the ramp check on draw 0 at tt, with a fine pass, fails (0.356 LSB on the ramp against the bench's 0.247; pending tdc_mismatch_ramp_agreement); wall in CI 17 to 21 minutes a corner beside the rest, 7 to 11 CPU minutes |
 | R12 calibration accuracy | the model prints the calibrated loop gain's error at N = 16 and 26 | built; -2.7 to +4.2 % (model bench, CI's run of commit d778211: +4.2 / +2.1 % at tt, +1.4 / +1.1 % at ss, -2.7 / -1.2 % at ff at N = 16 / 26; -2.0 to +5.9 % in that of 0f58695), budget +-8 %; K_I/K_P quantized in steps of 0.19 at ff, N = 16 (design notes, logic failure 20) |
 | R13 the transistor loop over its time | no flops between the sense-amp flops and the logic; the loop bench prints devices, cpu_min and wall_s | built: 987 transistors in the whole deck, 726 in the settling deck (devices and devices_settle in CI's run of commit d778211; 985 and 724 in CI's run of commit 0f58695 and the first landing's runs, before the logic's REFB-edge load added 4 devices to both decks and the TDC's VM reference cell took 2 off); the whole loop at tt takes over an hour, so the specification's two runs serve in CI at every corner (R19); wall times in the README |
