@@ -3,10 +3,10 @@
 
 Runs ORFS (flow/config.mk, flow/constraint.sdc; flow/fastest_divr.sdc joins at sign-off) from a clean work
 folder to the routed design and its abstract views (stopping after synthesis where the synthesized netlist
-misses setup by more than the flow's repairs recover, FAIL_FAST_PS), then OpenROAD on the routed database with the extracted parasitics: setup at the slow
-Liberty corner and hold at the fast one, each alone in its session, with the SDC's 5 % derate; the
-detailed router's violations; the standard cells (fill, tap and decap left out) and their area; the
-logic's power at 250 MHz at the typical Liberty corner. Prints `name = value` lines.
+misses setup by more than the flow's repairs recover, FAIL_FAST_PS), then OpenROAD on the routed database
+with the extracted parasitics: setup at the slow Liberty corner and hold at the fast one, each alone in its
+session, with the SDC's 5 % derate; the detailed router's violations; the standard cells (fill, tap and
+decap left out) and their area; the logic's power at 250 MHz at the typical Liberty corner. Prints `name = value` lines.
 """
 import argparse
 import os
@@ -38,9 +38,7 @@ foreach f {{{libs}}} {{ read_liberty $f }}
 read_db {odb}
 read_sdc {sdc}
 read_sdc {sdc_fast}
-read_spef {spef}
-set_propagated_clock [all_clocks]
-set_timing_derate -early {early}
+{wires}set_timing_derate -early {early}
 set_timing_derate -late {late}
 {body}
 """
@@ -106,10 +104,9 @@ def synth_slack(flow_home, work, res):
     """Worst setup slack of the synthesized netlist at the slow corner, ideal clocks and no wires."""
     script = STA.format(libs=" ".join(libs(flow_home, "slow")), odb=os.path.join(res, "1_synth.odb"),
                         sdc=os.path.join(ROOT, "flow", "constraint.sdc"),
-                        sdc_fast=os.path.join(ROOT, "flow", "fastest_divr.sdc"), spef="",
+                        sdc_fast=os.path.join(ROOT, "flow", "fastest_divr.sdc"), wires="",
                         early=1 - DERATE_PCT / 100, late=1 + DERATE_PCT / 100,
                         body="report_worst_slack -max -digits 3\n")
-    script = script.replace("read_spef \n", "").replace("set_propagated_clock [all_clocks]\n", "")
     fig = openroad(work, "synth_setup", script)
     if "setup_slack_ps" not in fig:
         sys.exit(f"flow: OpenROAD printed no worst slack for the synthesized netlist: see {work}/signoff_synth_setup.log")
@@ -127,7 +124,8 @@ def figures(flow_home, work, res, rep):
             body = body.format(acts="\n".join(f"set_power_activity -input_ports [get_ports {{{p}}}] "
                                               f"-activity {a}" for p, a in ACTIVITY.items()))
         fig.update(openroad(work, name, STA.format(libs=" ".join(libs(flow_home, corner)), odb=odb,
-                                                   sdc=sdc, sdc_fast=sdc_fast, spef=spef, body=body,
+                                                   sdc=sdc, sdc_fast=sdc_fast, body=body,
+                                                   wires=f"read_spef {spef}\nset_propagated_clock [all_clocks]\n",
                                                    early=1 - DERATE_PCT / 100, late=1 + DERATE_PCT / 100)))
 
     drc = os.path.join(rep, "5_route_drc.rpt")

@@ -752,7 +752,7 @@ fastest joins there (`flow/fastest_divr.sdc`).
    its route 126 ps, the output buffers 90 ps, against 400 ps after REFB's edge at the port. Cause: the
    budget counted from the port left 75 ps for what a clock tree alone takes. *Fix:* 700 ps, with its
    reason in the SDC: the loop is sized at half a period of latency, and the sampled loop's equation
-   (G = 0.10, b = a G / 8) with 700 ps more reads 5.12 MHz and 0.759 dB against 5.01 MHz and 0.751 dB
+   (G = 0.10, b = a G / 8; the equation evaluated on a frequency grid, 22 Dec: no simulation) with 700 ps more reads 5.12 MHz and 0.759 dB against 5.01 MHz and 0.751 dB
    (400 ps: 5.07 MHz, 0.756 dB). The loop decks and the model take the codes at REFB's edge; the
    difference is within the bandwidth rows' margins (section on the model).
 7. **The flow's fault cost a whole flow.** The first planted slip (the sign-off derate's per-cent used as
