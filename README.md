@@ -140,8 +140,10 @@ period in nanoseconds, -4435.7 ps after synthesis).
 The flow bench was the last of the rows' runs: its synthesis ran at about 5 % of a core while the
 analog benches and the loops (nice -10) held the cores, it reached placement 38 minutes after its start,
 and its routing ran alone once the analog benches had ended (73.7 minutes of wall time, against its
-100-minute time-out). The commits after it change docs and signoff/pending only (design notes, datasheet,
-review table, the loop at ff's attempts 8 and 9, the rows' texts).
+100-minute time-out). The commits after it change docs and signoff/pending (design notes, datasheet,
+review table, the loop at ff's attempts 8 and 9, the rows' texts), and flow/flow.py's timing template
+(the same OpenROAD scripts: its synthesis check and sign-off sessions rerun by hand on build/flowB's
+netlist and routed database read the same figures; no whole flow or CI run since).
 
 CI's run of commit 6495df3 (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 21 Dec, 8 cores): green (exit 0) in 79.8 minutes, over CI's 60 (pending ci_time).
