@@ -68,7 +68,7 @@ module logic_bench;
   logic [2:0]  reg_addr;
   logic [31:0] reg_wdata, reg_rdata;
   real         ref_phase_ps, ref_mod_amp_ps, ref_mod_f_mhz, ref_mod_t0_ps, ref_jit_rms_ps, temp_c;
-  logic        ok, ref_in, ref_o, refb, dco, divr, cal, lock, cal_fail, sat_q;
+  logic        ok, ref_in, ref_o, refb, dco, divr, cal, lock, cal_fail, ref_lost, out_en, sat_q;
   logic [31:0] q_tdc;
   logic [5:0]  band;
   logic [6:0]  icode;

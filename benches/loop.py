@@ -457,7 +457,7 @@ def logic_lines(corner, presets, t_close, progress=0):
             raise SimError(f"a register field of {value} does not fit {width} bits")
         din += ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
     dout_codes = bits("lb", 6) + bits("li", 7) + bits("lp", 5) + bits("lns", 4) + ["lcal"]
-    dout_obs = ["olock", "ocalfail"] + bits("oe", 7) + bits("oq", 2) + ["osat"]
+    dout_obs = ["olock", "ocalfail"] + bits("oe", 7) + bits("oq", 2) + ["osat", "oreflost", "oouten"]
     # Constant inputs share one digital node each.
     dnames = ["d_hi" if n == "hi" else "d_lo" if n == "lo" else f"d_{n}" for n in din]
     adc_in = ["refb", "divr", "rstn", "go", "bootclk", "boot", "hi", "lo"] + bits("q", 32)
@@ -474,7 +474,7 @@ def logic_lines(corner, presets, t_close, progress=0):
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
         f"a_in [{' '.join(adc_in)}] [{' '.join('d_' + n for n in adc_in)}] lg_adc",
-        # d_cosim takes a vector's bits from its most significant end: din[130] first, dout[34] first.
+        # d_cosim takes a vector's bits from its most significant end: din[130] first, dout[36] first.
         f"a_logic [{' '.join(reversed(dnames))}] "
         f"[{' '.join('d_' + n for n in reversed(dout_codes + dout_obs))}] lg_cosim",
         f"a_out [{' '.join('d_' + n for n in dout_codes)}] [{' '.join(dout_codes)}] lg_dac",

@@ -60,9 +60,9 @@ set_driving_cell -lib_cell INVx1_ASAP7_75t_L -pin Y [get_ports {refb divr}]
 # (architecture section 3); 700 ps more moves the sampled loop's bandwidth from 5.01 to 5.12 MHz and its
 # peaking from 0.751 to 0.759 dB (G = 0.10, b = a G / 8: the loop equation with the added delay), 400 ps
 # moves them to 5.07 MHz and 0.756 dB. Each load is the
-# buffer's input gate, fi fins of each type (spice/adpll.sp; nsel and cal at the default 2) at 0.107 fF a fin (the kit's INVx1 Liberty input, 0.643 fF
+# buffer's input gate, fi fins of each type (spice/adpll.sp; nsel, cal and out_en at the default 2) at 0.107 fF a fin (the kit's INVx1 Liberty input, 0.643 fF
 # over 6 fins), plus 2 fF of route from the logic's edge to the buffer row.
-set codes [get_ports {band[*] icode[*] pcode[*] nsel[*] cal}]
+set codes [get_ports {band[*] icode[*] pcode[*] nsel[*] cal out_en}]
 set_output_delay -max [expr {4000 - 700}] -clock refb $codes
 set_output_delay -min 0 -clock refb $codes
 set_load 2.4  [get_ports {band[0]}]
@@ -72,13 +72,13 @@ set_load 5.4  [get_ports {band[3]}]
 set_load 8.8  [get_ports {band[4]}]
 set_load 15.7 [get_ports {band[5]}]
 set_load 2.2  [get_ports {icode[0] icode[1] icode[2] pcode[0] pcode[1] pcode[2] pcode[3]}]
-set_load 2.4  [get_ports {icode[3] icode[4] pcode[4] nsel[*] cal}]
+set_load 2.4  [get_ports {icode[3] icode[4] pcode[4] nsel[*] cal out_en}]
 set_load 2.6  [get_ports {icode[5]}]
 set_load 3.1  [get_ports {icode[6]}]
 
 # Status and observation to the SoC, sampled on REFB: a quarter period for the SoC's route and its
 # capturing flop's setup.
-set soc_out [get_ports {reg_rdata[*] lock cal_fail e_q[*] q_q[*] sat_q state[*]}]
+set soc_out [get_ports {reg_rdata[*] lock cal_fail ref_lost e_q[*] q_q[*] sat_q state[*]}]
 set_output_delay -max 1000 -clock refb $soc_out
 set_output_delay -min 0 -clock refb $soc_out
 set_load 4 $soc_out

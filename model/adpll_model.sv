@@ -48,6 +48,8 @@ module adpll_model (
   output logic        cal,
   output logic        lock,
   output logic        cal_fail,
+  output logic        ref_lost,
+  output logic        out_en,       // CLKOUT's enable (the logic's)
   output logic signed [6:0] e_q,
   output logic signed [1:0] q_q,
   output logic        sat_q,
@@ -103,6 +105,7 @@ module adpll_model (
     .refb(refb), .divr(divr), .rstn(rstn), .q_tdc(q_tdc),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .icode(icode), .pcode(pcode), .nsel(nsel), .cal(cal), .lock(lock), .cal_fail(cal_fail),
+    .ref_lost(ref_lost), .out_en(out_en),
     .e_q(e_q), .q_q(q_q), .sat_q(sat_q), .state(state));
 
   always_comb n_assert = na_refbuf + na_tdc + na_dco + na_div + na_retime;

@@ -1,26 +1,27 @@
 // Co-simulation wrapper of the shipped logic for ngspice's d_cosim (Verilator, built by vlnggen): one
 // input vector and one output vector, since vlnggen orders ports its own way (known traps of the tools and
 // the kit, ngspice 45). A bench fixture, not shipped. d_cosim numbers a vector's bits from its most
-// significant end: the first input node is din[130], the first output node dout[34].
+// significant end: the first input node is din[130], the first output node dout[36].
 //
 //   din[0] refb, din[1] divr, din[2] rstn, din[3] go, din[4] bootclk, din[5] boot, din[37:6] q_tdc,
 //   din[43:38] preset BAND, din[50:44] preset I, din[55:51] preset P, din[71:56] preset s (8 fraction
 //   bits, signed), din[75:72] NSEL (N - 16), din[91:76] a, din[107:92] b, din[123:108] K_I/K_P,
 //   din[130:124] KB_I
-//   dout = {sat_q, q_q, e_q, cal_fail, lock, cal, nsel, pcode, icode, band}   (35 bits)
+//   dout = {out_en, ref_lost, sat_q, q_q, e_q, cal_fail, lock, cal, nsel, pcode, icode, band}   (37 bits)
 //
 // While boot = 1 the logic's clock is bootclk, and the wrapper writes one register a clock edge after
 // RSTN rises: NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K, then CTRL = PRESET (EN = 0), so that the codes
 // show the presets before the loop closes. With boot = 0 the clock is refb. go: the wrapper writes CTRL =
-// EN|PRESET|GAIN_OVR at the first clock edge after go rises (edge k of the warm start: the presets load at
-// k + 1, the first filter update is at k + 2), once.
+// EN|PRESET|GAIN_OVR|OUT_ON at the first clock edge after go rises (edge k of the warm start: the presets load at
+// k + 1, the first filter update is at k + 2), once. OUT_ON: the loop decks start in lock and measure
+// CLKOUT from their first cycles, while LOCK rises only after 32 quiet updates.
 //
 // With the plusarg +progress=N (d_cosim's sim_args: the whole loop of benches/loop.py --full) the wrapper
 // prints a line every N reference cycles from the first update, cycle 0, at REFB's falling edge after the
 // update: the simulator's time, the cycle, the error e the update used and the codes it set. Off otherwise.
 module adpll_cosim (
   input  logic [130:0] din,
-  output logic [34:0]  dout
+  output logic [36:0]  dout
 );
   logic        clk, rstn, go, boot;
   logic [2:0]  step;           // boot writes done
@@ -51,7 +52,7 @@ module adpll_cosim (
     end else if (go && !go_done) begin
       we    = 1'b1;
       addr  = 3'd0;
-      wdata = 32'd7;                                               // CTRL = EN|PRESET|GAIN_OVR
+      wdata = 32'd15;                                              // CTRL = EN|PRESET|GAIN_OVR|OUT_ON
     end
   end
 
@@ -68,7 +69,7 @@ module adpll_cosim (
   logic [6:0]        icode;
   logic [4:0]        pcode;
   logic [3:0]        nsel;
-  logic              cal, lock, cal_fail, sat;
+  logic              cal, lock, cal_fail, sat, ref_lost, out_en;
   logic signed [6:0] e;
   logic signed [1:0] q;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -80,9 +81,9 @@ module adpll_cosim (
     .refb(clk), .divr(din[1]), .rstn(rstn), .q_tdc(din[37:6]),
     .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
     .band(band), .icode(icode), .pcode(pcode), .nsel(nsel), .cal(cal), .lock(lock), .cal_fail(cal_fail),
-    .e_q(e), .q_q(q), .sat_q(sat), .state(state));
+    .ref_lost(ref_lost), .out_en(out_en), .e_q(e), .q_q(q), .sat_q(sat), .state(state));
 
-  assign dout = {sat, q, e, cal_fail, lock, cal, nsel, pcode, icode, band};
+  assign dout = {out_en, ref_lost, sat, q, e, cal_fail, lock, cal, nsel, pcode, icode, band};
 
   // The closed loop's progress (a bench display, no part of the logic): clk's rising edges after the go
   // write's are counted, so the second is the first update (cycle 0); flushed at once, since the

@@ -1,7 +1,8 @@
 // Register port of the logic: 32-bit words, written synchronously on REFB's rising edge (reg_we), read
 // combinationally (reg_rdata shows the word at reg_addr). The port's contents: architecture section 5,
 // Registers; this map and its reset values are this file's:
-//   0 CTRL     (rw) [0]            bit0 EN, bit1 PRESET, bit2 GAIN_OVR
+//   0 CTRL     (rw) [0]            bit0 EN, bit1 PRESET, bit2 GAIN_OVR, bit3 OUT_ON (CLKOUT enabled
+//                                  whatever LOCK: bring-up and test; else CLKOUT follows LOCK)
 //   1 NSEL     (rw) [26]           bits 4:0 N; a write of N outside 16..26 is refused (the register keeps
 //                                  its value) and raises NSEL_ERR; a valid write clears NSEL_ERR
 //   2 PRESET   (rw) [32, 64, 15]   bits 5:0 BAND, 12:6 I, 17:13 P
@@ -10,7 +11,9 @@
 //   5 GAIN_K   (rw) [28836, 27]    bits 15:0 K_I/K_P (12 fraction bits), 22:16 KB_I (I codes)
 //   6 STATUS   (ro)                bit0 LOCK, bit1 CAL_FAIL, bit2 NSEL_ERR, 5:3 state, 11:6 BAND,
 //                                  18:12 I, 23:19 P, 24 KB_KEPT (the last calibration's band step lay
-//                                  outside its window: KB_I kept, the register's or the last value)
+//                                  outside its window: KB_I kept, the register's or the last value),
+//                                  25 REF_LOST (the reference was lost: design review R26),
+//                                  26 OUT_EN (CLKOUT's enable to the clock gate: LOCK or OUT_ON)
 //   7 CALRES   (ro)                bits 15:0 P_T (TDC steps, 8 fraction bits), 31:16 k_P (20 fraction bits)
 // The gain defaults (set in commit 2cc5475) come from the tt operating codes of the loop bench's own DCO
 // sweep, run sweep_tt of 20 Dec (kp 0.904 MHz, ki 6.37 MHz at band 47, I 67; schematic, before the supply
@@ -29,6 +32,7 @@ module regs (
   output logic               en,
   output logic               preset,
   output logic               gain_ovr,
+  output logic               out_on,     // CTRL.OUT_ON
   output logic [4:0]         nsel_n,     // N, 16..26
   output logic               nsel_err,
   output logic [5:0]         pre_band,
@@ -54,6 +58,8 @@ module regs (
   input  logic [6:0]         st_i,
   input  logic [4:0]         st_p,
   input  logic               st_kb_kept,
+  input  logic               st_ref_lost,
+  input  logic               st_out_en,
   input  logic [15:0]        st_pt,
   input  logic [15:0]        st_kp
 );
@@ -62,11 +68,11 @@ module regs (
   logic [4:0]  n_w;
   assign n_w = wdata[4:0];
 
-  logic en_n, nsel_err_n;
+  logic en_n, out_on_n, nsel_err_n;
   logic [4:0] nsel_n_n;
   logic signed [15:0] pre_s_n;
   always_comb begin
-    {gain_ovr_n, preset_n, en_n} = {gain_ovr, preset, en};
+    {out_on_n, gain_ovr_n, preset_n, en_n} = {out_on, gain_ovr, preset, en};
     nsel_n_n   = nsel_n;
     nsel_err_n = nsel_err;
     {pre_p_n, pre_i_n, pre_band_n} = {pre_p, pre_i, pre_band};
@@ -75,7 +81,7 @@ module regs (
     {reg_kb_n, reg_kikp_n} = {reg_kb, reg_kikp};
     if (we)
       case (addr)
-        3'd0: {gain_ovr_n, preset_n, en_n} = wdata[2:0];
+        3'd0: {out_on_n, gain_ovr_n, preset_n, en_n} = wdata[3:0];
         3'd1: begin
           if (n_w >= 5'd16 && n_w <= 5'd26) begin
             nsel_n_n   = n_w;
@@ -96,6 +102,7 @@ module regs (
       en       <= 1'b0;
       preset   <= 1'b0;
       gain_ovr <= 1'b0;
+      out_on   <= 1'b0;
       nsel_n   <= 5'd26;
       nsel_err <= 1'b0;
       pre_band <= 6'd32;
@@ -107,7 +114,7 @@ module regs (
       reg_kikp <= 16'd28836;
       reg_kb   <= 7'd27;
     end else begin
-      {gain_ovr, preset, en} <= {gain_ovr_n, preset_n, en_n};
+      {out_on, gain_ovr, preset, en} <= {out_on_n, gain_ovr_n, preset_n, en_n};
       nsel_n   <= nsel_n_n;
       nsel_err <= nsel_err_n;
       {pre_p, pre_i, pre_band} <= {pre_p_n, pre_i_n, pre_band_n};
@@ -118,13 +125,13 @@ module regs (
 
   always_comb
     case (addr)
-      3'd0:    rdata = {29'd0, gain_ovr, preset, en};
+      3'd0:    rdata = {28'd0, out_on, gain_ovr, preset, en};
       3'd1:    rdata = {27'd0, nsel_n};
       3'd2:    rdata = {14'd0, pre_p, pre_i, pre_band};
       3'd3:    rdata = {16'd0, pre_s};
       3'd4:    rdata = {reg_b, reg_a};
       3'd5:    rdata = {9'd0, reg_kb, reg_kikp};
-      3'd6:    rdata = {7'd0, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
+      3'd6:    rdata = {5'd0, st_out_en, st_ref_lost, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
       default: rdata = {st_kp, st_pt};
     endcase
 endmodule

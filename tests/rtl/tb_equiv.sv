@@ -43,7 +43,7 @@ module tb_equiv;
   logic [6:0]  i_n, i_r;
   logic [4:0]  p_n, p_r;
   logic [3:0]  nsel_n, nsel_r;
-  logic        cal_n, cal_r, lock_n, lock_r, cf_n, cf_r, sat_n, sat_r;
+  logic        cal_n, cal_r, lock_n, lock_r, cf_n, cf_r, sat_n, sat_r, rl_n, rl_r, oe_n, oe_r;
   logic signed [6:0] e_n, e_r;
   logic signed [1:0] q_n, q_r;
   logic [2:0]  st_n, st_r;
@@ -51,14 +51,14 @@ module tb_equiv;
   adpll_logic dut (
     .refb(refb), .divr(divr), .rstn(rstn), .q_tdc(q_tdc), .reg_we(we), .reg_addr(addr), .reg_wdata(wdata),
     .reg_rdata(rd_n), .band(band_n), .icode(i_n), .pcode(p_n), .nsel(nsel_n), .cal(cal_n), .lock(lock_n),
-    .cal_fail(cf_n), .e_q(e_n), .q_q(q_n), .sat_q(sat_n), .state(st_n));
+    .cal_fail(cf_n), .ref_lost(rl_n), .out_en(oe_n), .e_q(e_n), .q_q(q_n), .sat_q(sat_n), .state(st_n));
   ref_adpll_logic ref0 (
     .refb(refb), .divr(divr), .rstn(rstn), .q_tdc(q_tdc), .reg_we(we), .reg_addr(addr), .reg_wdata(wdata),
     .reg_rdata(rd_r), .band(band_r), .icode(i_r), .pcode(p_r), .nsel(nsel_r), .cal(cal_r), .lock(lock_r),
-    .cal_fail(cf_r), .e_q(e_r), .q_q(q_r), .sat_q(sat_r), .state(st_r));
+    .cal_fail(cf_r), .ref_lost(rl_r), .out_en(oe_r), .e_q(e_r), .q_q(q_r), .sat_q(sat_r), .state(st_r));
 
-  wire [89:0] outs_n = {rd_n, band_n, i_n, p_n, nsel_n, cal_n, lock_n, cf_n, e_n, q_n, sat_n, st_n};
-  wire [89:0] outs_r = {rd_r, band_r, i_r, p_r, nsel_r, cal_r, lock_r, cf_r, e_r, q_r, sat_r, st_r};
+  wire [91:0] outs_n = {rd_n, band_n, i_n, p_n, nsel_n, cal_n, lock_n, cf_n, rl_n, oe_n, e_n, q_n, sat_n, st_n};
+  wire [91:0] outs_r = {rd_r, band_r, i_r, p_r, nsel_r, cal_r, lock_r, cf_r, rl_r, oe_r, e_r, q_r, sat_r, st_r};
   wire signed [23:0] s_n = dut.s_q, s_r = ref0.s_q;
   wire signed [11:0] yi_n = dut.yi, yi_r = ref0.yi;
 

@@ -31,7 +31,7 @@ module tb_logic;
   logic [6:0]  o_i;
   logic [4:0]  o_p;
   logic [3:0]  o_nsel;
-  logic        o_cal, o_lock, o_cal_fail, o_sat;
+  logic        o_cal, o_lock, o_cal_fail, o_sat, o_ref_lost, o_out_en;
   logic signed [6:0] o_e;
   logic signed [1:0] o_q;
   logic [2:0]  o_state;
@@ -40,9 +40,9 @@ module tb_logic;
     .refb(refb), .divr(divr), .rstn(rstn), .q_tdc(qw),
     .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
     .band(o_band), .icode(o_i), .pcode(o_p), .nsel(o_nsel), .cal(o_cal), .lock(o_lock),
-    .cal_fail(o_cal_fail), .e_q(o_e), .q_q(o_q), .sat_q(o_sat), .state(o_state));
+    .cal_fail(o_cal_fail), .ref_lost(o_ref_lost), .out_en(o_out_en), .e_q(o_e), .q_q(o_q), .sat_q(o_sat), .state(o_state));
 
-  wire [41:0] outs = {o_band, o_i, o_p, o_nsel, o_cal, o_lock, o_cal_fail, o_e, o_q, o_sat, o_state};
+  wire [43:0] outs = {o_band, o_i, o_p, o_nsel, o_cal, o_lock, o_cal_fail, o_ref_lost, o_out_en, o_e, o_q, o_sat, o_state};
 
   int n_pass = 0, n_fail = 0;
   int yi_pre;

@@ -20,23 +20,24 @@ module tb_reset;
   logic signed [6:0] e_q;
   logic signed [1:0] q_q;
   logic [2:0]  state;
+  logic        ref_lost, out_en;
 
   adpll_logic dut (
     .refb(refb), .divr(divr), .rstn(rstn), .q_tdc(q_tdc),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .icode(icode), .pcode(pcode), .nsel(nsel), .cal(cal), .lock(lock), .cal_fail(cal_fail),
-    .e_q(e_q), .q_q(q_q), .sat_q(sat_q), .state(state));
+    .ref_lost(ref_lost), .out_en(out_en), .e_q(e_q), .q_q(q_q), .sat_q(sat_q), .state(state));
 
   int unknowns = 0, samples = 0;
   int seed = 20240611;
 
   // X or Z bits of the outputs now; with_rdata: reg_rdata too
   task automatic sample(input string phase, input bit with_rdata);
-    logic [41:0] o;
+    logic [43:0] o;
     int n;
-    o = {band, icode, pcode, nsel, cal, lock, cal_fail, e_q, q_q, sat_q, state};
+    o = {band, icode, pcode, nsel, cal, lock, cal_fail, ref_lost, out_en, e_q, q_q, sat_q, state};
     n = 0;
-    for (int k = 0; k < 42; k++) if (o[k] !== 1'b0 && o[k] !== 1'b1) n++;
+    for (int k = 0; k < 44; k++) if (o[k] !== 1'b0 && o[k] !== 1'b1) n++;
     if (with_rdata)
       for (int k = 0; k < 32; k++) if (reg_rdata[k] !== 1'b0 && reg_rdata[k] !== 1'b1) n++;
     if (n > 0) $display("reset test: %0d unknown output bits in phase '%s' at %0t ps", n, phase, $time);

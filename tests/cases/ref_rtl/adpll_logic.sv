@@ -36,6 +36,8 @@ module adpll_logic (
   output logic        cal,         // 1: TDC in calibration mode (DCO down the line, flops clocked by REF)
   output logic        lock,
   output logic        cal_fail,
+  output logic        ref_lost,    // STATUS.REF_LOST (design review R26)
+  output logic        out_en,      // CLKOUT's enable, to the clock gate through its code buffer: LOCK or CTRL.OUT_ON
   // observation (benches)
   output logic signed [6:0] e_q,   // error the filter used at the last update
   output logic signed [1:0] q_q,   // quantizer output at the last update
@@ -43,7 +45,7 @@ module adpll_logic (
   output logic [2:0]  state        // sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 CAL, 4 TRACK (LOCK is a flag in TRACK)
 );
   // ---- registers ----
-  logic               en, preset, gain_ovr, nsel_err;
+  logic               en, preset, gain_ovr, out_on, nsel_err;
   logic [4:0]         nsel_n;
   logic [5:0]         pre_band;
   logic [6:0]         pre_i;
@@ -56,11 +58,11 @@ module adpll_logic (
 
   regs u_regs (
     .clk(refb), .rstn(rstn), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
-    .en(en), .preset(preset), .gain_ovr(gain_ovr), .nsel_n(nsel_n), .nsel_err(nsel_err),
+    .en(en), .preset(preset), .gain_ovr(gain_ovr), .out_on(out_on), .nsel_n(nsel_n), .nsel_err(nsel_err),
     .pre_band(pre_band), .pre_i(pre_i), .pre_p(pre_p), .pre_s(pre_s),
     .reg_a(reg_a), .reg_b(reg_b), .reg_kikp(reg_kikp), .reg_kb(reg_kb),
     .st_lock(lock), .st_cal_fail(cal_fail), .st_state(state), .st_band(band), .st_i(icode), .st_p(pcode),
-    .st_kb_kept(kb_kept),
+    .st_kb_kept(kb_kept), .st_ref_lost(ref_lost), .st_out_en(out_en),
     .st_pt(p_t), .st_kp(k_p));
 
   // ---- initial codes: preset or mid-scale ----
@@ -196,4 +198,10 @@ module adpll_logic (
   logic unused_ok;
   assign unused_ok = nsel_err ^ (^s_q) ^ (^kb_use);   // s_q, kb_use (the hand-over step in use): read by the benches
   /* verilator lint_on UNUSEDSIGNAL */
+  // CLKOUT's enable (design review R27): LOCK, or the register's override for bring-up and test. The
+  // clock gate (cells/clkgate.sch) takes it through two DCO-clocked flops, so a change at any instant
+  // opens or closes CLKOUT only on whole DCO periods.
+  assign out_en   = lock | out_on;
+  // The reference watchdog (design review R26) is not built yet.
+  assign ref_lost = 1'b0;
 endmodule

@@ -1,7 +1,8 @@
 // Register port of the logic: 32-bit words, written synchronously on REFB's rising edge (reg_we), read
 // combinationally (reg_rdata shows the word at reg_addr). Map and reset values (the interface between
 // the parts, section 1):
-//   0 CTRL     (rw) [0]            bit0 EN, bit1 PRESET, bit2 GAIN_OVR
+//   0 CTRL     (rw) [0]            bit0 EN, bit1 PRESET, bit2 GAIN_OVR, bit3 OUT_ON (CLKOUT enabled
+//                                  whatever LOCK: bring-up and test; else CLKOUT follows LOCK)
 //   1 NSEL     (rw) [26]           bits 4:0 N; a write of N outside 16..26 is refused (the register keeps
 //                                  its value) and raises NSEL_ERR; a valid write clears NSEL_ERR
 //   2 PRESET   (rw) [32, 64, 15]   bits 5:0 BAND, 12:6 I, 17:13 P
@@ -10,7 +11,9 @@
 //   5 GAIN_K   (rw) [28836, 27]    bits 15:0 K_I/K_P (12 fraction bits), 22:16 KB_I (I codes)
 //   6 STATUS   (ro)                bit0 LOCK, bit1 CAL_FAIL, bit2 NSEL_ERR, 5:3 state, 11:6 BAND,
 //                                  18:12 I, 23:19 P, 24 KB_KEPT (the last calibration's band step lay
-//                                  outside its window: KB_I kept, the register's or the last value)
+//                                  outside its window: KB_I kept, the register's or the last value),
+//                                  25 REF_LOST (the reference was lost: design review R26),
+//                                  26 OUT_EN (CLKOUT's enable to the clock gate: LOCK or OUT_ON)
 //   7 CALRES   (ro)                bits 15:0 P_T (TDC steps, 8 fraction bits), 31:16 k_P (20 fraction bits)
 // The gain defaults come from the tt operating codes (kp 0.904 MHz, ki 6.37 MHz, D 7.52 ps): a = 1.35,
 // b = 0.0169, K_I/K_P = 7.04 (rtl/dlf.sv gives the arithmetic); KB_I = 27 is the band step of 2.7 % at
@@ -26,6 +29,7 @@ module regs (
   output logic               en,
   output logic               preset,
   output logic               gain_ovr,
+  output logic               out_on,     // CTRL.OUT_ON
   output logic [4:0]         nsel_n,     // N, 16..26
   output logic               nsel_err,
   output logic [5:0]         pre_band,
@@ -44,6 +48,8 @@ module regs (
   input  logic [6:0]         st_i,
   input  logic [4:0]         st_p,
   input  logic               st_kb_kept,
+  input  logic               st_ref_lost,
+  input  logic               st_out_en,
   input  logic [15:0]        st_pt,
   input  logic [15:0]        st_kp
 );
@@ -55,6 +61,7 @@ module regs (
       en       <= 1'b0;
       preset   <= 1'b0;
       gain_ovr <= 1'b0;
+      out_on   <= 1'b0;
       nsel_n   <= 5'd26;
       nsel_err <= 1'b0;
       pre_band <= 6'd32;
@@ -67,7 +74,7 @@ module regs (
       reg_kb   <= 7'd27;
     end else if (we) begin
       case (addr)
-        3'd0: {gain_ovr, preset, en} <= wdata[2:0];
+        3'd0: {out_on, gain_ovr, preset, en} <= wdata[3:0];
         3'd1: begin
           if (n_w >= 5'd16 && n_w <= 5'd26) begin
             nsel_n   <= n_w;
@@ -85,13 +92,13 @@ module regs (
 
   always_comb
     case (addr)
-      3'd0:    rdata = {29'd0, gain_ovr, preset, en};
+      3'd0:    rdata = {28'd0, out_on, gain_ovr, preset, en};
       3'd1:    rdata = {27'd0, nsel_n};
       3'd2:    rdata = {14'd0, pre_p, pre_i, pre_band};
       3'd3:    rdata = {16'd0, pre_s};
       3'd4:    rdata = {reg_b, reg_a};
       3'd5:    rdata = {9'd0, reg_kb, reg_kikp};
-      3'd6:    rdata = {7'd0, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
+      3'd6:    rdata = {5'd0, st_out_en, st_ref_lost, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
       default: rdata = {st_kp, st_pt};
     endcase
 endmodule
