@@ -34,9 +34,9 @@ module adpll_logic (
   output logic [4:0]  pcode,       // 0..30, 15 = centre
   output logic [3:0]  nsel,        // N - 16
   output logic        cal,         // 1: TDC in calibration mode (DCO down the line, flops clocked by REF)
-  output logic        lock,
+  output logic        lock,        // the sequencer's LOCK, low at once while the watchdog sees REF lost
   output logic        cal_fail,
-  output logic        ref_lost,    // STATUS.REF_LOST (design review R26)
+  output logic        ref_lost,    // STATUS.REF_LOST (design review R26): sticky, or the watchdog's live flag
   output logic        out_en,      // CLKOUT's enable, to the clock gate through its code buffer: LOCK or CTRL.OUT_ON
   // observation (benches)
   output logic signed [6:0] e_q,   // error the filter used at the last update
@@ -44,6 +44,13 @@ module adpll_logic (
   output logic        sat_q,       // e saturated at the last update
   output logic [2:0]  state        // sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 CAL, 4 TRACK (LOCK is a flag in TRACK)
 );
+  // ---- the reference watchdog (design review R26): DIVR-clocked, rtl/ref_wdog.sv ----
+  logic               lock_q;      // the sequencer's LOCK (REFB domain)
+  logic               wd_lost;     // REF lost, DIVR domain: gates LOCK at once
+  logic               wd_lost_s;   // the same through two REFB flops: the sequencer and REF_LOST's sticky bit
+  logic               slip_en;     // TRACK with LOCK high (design review R25)
+  ref_wdog u_wdog (.refb(refb), .divr(divr), .rstn(rstn), .locked(lock_q), .lost(wd_lost), .lost_s(wd_lost_s));
+
   // ---- registers ----
   logic               en, preset, gain_ovr, out_on, nsel_err;
   logic [4:0]         nsel_n;
@@ -80,7 +87,7 @@ module adpll_logic (
     .preset_n(preset_n), .gain_ovr_n(gain_ovr_n), .pre_band_n(pre_band_n), .pre_i_n(pre_i_n),
     .pre_p_n(pre_p_n), .reg_a_n(reg_a_n), .reg_b_n(reg_b_n), .reg_kikp_n(reg_kikp_n), .reg_kb_n(reg_kb_n),
     .st_lock(lock), .st_cal_fail(cal_fail), .st_state(state), .st_band(band), .st_i(icode), .st_p(pcode),
-    .st_kb_kept(kb_kept), .st_ref_lost(ref_lost), .st_out_en(out_en),
+    .st_kb_kept(kb_kept), .st_ref_lost_s(wd_lost_s), .st_ref_lost_now(wd_lost), .ref_lost(ref_lost), .st_out_en(out_en),
     .st_pt(p_t), .st_kp(k_p));
 
   // ---- initial codes: preset or mid-scale ----
@@ -108,7 +115,8 @@ module adpll_logic (
   logic f_valid, f_sat, f_late;
   tdc_decode u_dec (.q(q_tdc), .ha(ha), .la(la), .hb(hb), .lb(lb), .q0(q0), .all1(all1), .ge2(ge2));
   logic              fresh;
-  edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir), .fresh(fresh));
+  logic              slip;
+  edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .slip(slip), .dir(dir), .fresh(fresh));
 
   // The counts' difference first; with equal counts the word, unless no DIVR edge came in this cycle
   // (DIVR has just moved later across REFB's edge: the word is the last cycle's, from the other side of
@@ -121,6 +129,11 @@ module adpll_logic (
   // (rtl/tdc_decode.sv), REF's falling edge taking f_late's direction, the amb_late of those rules. Every
   // forced reading is an end, 0 or 32 (e = -16 or +16), and forced or all ones is saturated. Timing: the
   // flags that force come from shallow logic, so the count, the last to settle, passes one gate.
+  // Slip (design review R25): in TRACK with LOCK high (slip_en) a word inside the line (q0, not all ones)
+  // is read whatever the counts say: a difference of one there is a missing or extra reference edge,
+  // which edge_ext takes into its offset at this edge (slip), and a word from no fresh DIVR edge is the
+  // last cycle's (an extra REFB edge: a runt), read again. A missing REF pulse costs one update and a
+  // runt one more; lock holds. A real loss of lock reaches the line's ends first (8 saturated updates).
   logic frc, frc_hi;
   /* verilator lint_off UNUSEDSIGNAL */   // the parts' zero digits carry no binary bit
   function automatic logic [6:0] cnt_bin(input logic [2:0] h, input logic [7:0] l);   // 8 h + l, binary
@@ -129,8 +142,11 @@ module adpll_logic (
   /* verilator lint_on UNUSEDSIGNAL */
   always_comb begin
     logic cnt_eq;
+    logic inl;
     cnt_eq = (dir != 2'b01) && (dir != 2'b11);
-    frc    = !cnt_eq || !fresh || !q0;
+    inl    = slip_en && q0 && !all1;
+    frc    = !q0 || (!inl && (!cnt_eq || !fresh));
+    slip   = inl && !cnt_eq;
     frc_hi = (dir == 2'b01) || (cnt_eq && f_late && (!fresh || (!q0 && ge2)));
     e      = frc ? (frc_hi ? 7'sd16 : -7'sd16) : 7'(cnt_bin(ha, la) + cnt_bin(hb, lb)) - 7'sd16;
     sat    = frc || all1;
@@ -150,9 +166,9 @@ module adpll_logic (
   // ---- calibration ----
   logic [15:0] a_use, b_use, kikp_use, b_acq, b_dlf;
   logic [6:0]  kb_use, kb_base;
-  logic [5:0]  cal_band;
-  logic [6:0]  cal_i;
-  logic [4:0]  cal_p;
+  logic [5:0]  cal_band, cal_b0;
+  logic [6:0]  cal_i, cal_i0;
+  logic [4:0]  cal_p, cal_p0;
   logic        cal_start, cal_done, cal_ok;
   logic [5:0]  band_q;
   logic [6:0]  i_q;
@@ -160,6 +176,7 @@ module adpll_logic (
   cal u_cal (.clk(refb), .rstn(rstn), .start(cal_start), .active(state == 3'd3),
              .band0(band_q), .i0(i_q), .p0(p_q), .kb0(kb_base), .q_tdc(q_tdc),
              .band_ld(cal_band), .i_ld(cal_i), .p_ld(cal_p), .cal_o(cal), .done(cal_done), .ok(cal_ok),
+             .band0_q(cal_b0), .i0_q(cal_i0), .p0_q(cal_p0),
              .a_cal_n(a_cal_n), .b_cal_n(b_cal_n), .kikp_cal_n(kikp_cal_n), .kb_cal_n(kb_cal_n), .p_t(p_t), .k_p(k_p),
              .kb_kept(kb_kept));
 
@@ -241,10 +258,10 @@ module adpll_logic (
     .i_q(i_q), .p_q(p_q), .q(q), .qp(qp), .qm(qm),
     .srch_band(srch_band), .srch_done(srch_done), .srch_start(srch_start),
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
-    .cal_start(cal_start),
+    .cal_start(cal_start), .cal_b0(cal_b0), .cal_i0(cal_i0), .cal_p0(cal_p0), .ref_lost(wd_lost_s), .slip_en(slip_en),
     .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld),
     .hup(hup), .hdn(hdn), .hoa(hoa), .ho_neg(ho_neg), .ho_pos(ho_pos), .ho_ngt(ho_ngt),
-    .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock), .cal_fail(cal_fail),
+    .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock_q), .cal_fail(cal_fail),
     .use_cal_n(use_cal_n), .state_n(state_n), .band_n(band_n),
     .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
 
@@ -271,7 +288,7 @@ module adpll_logic (
   // CLKOUT's enable (design review R27): LOCK, or the register's override for bring-up and test. The
   // clock gate (cells/clkgate.sch) takes it through two DCO-clocked flops, so a change at any instant
   // opens or closes CLKOUT only on whole DCO periods.
-  assign out_en   = lock | out_on;
-  // The reference watchdog (design review R26) is not built yet.
-  assign ref_lost = 1'b0;
+  assign out_en = lock | out_on;
+  // LOCK: the sequencer's, gated by the watchdog's DIVR-side flag, since REFB stops with REF (R26)
+  assign lock   = lock_q && !wd_lost;
 endmodule

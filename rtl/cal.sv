@@ -74,6 +74,9 @@ module cal (
   output logic [4:0]  p_ld,
   output logic        cal_o,      // CAL to the TDC
   output logic        done,       // this edge ends calibration: the codes above are band0, i0, p0
+  output logic [5:0]  band0_q,    // the codes calibration started from (the sequencer returns to them
+  output logic [6:0]  i0_q,       // where the reference is lost during calibration: rtl/seq.sv)
+  output logic [4:0]  p0_q,
   output logic        ok,         // with done: the results below are good (taken at that edge)
   output logic [15:0] a_cal_n,    // the calibrated gains after this edge (rtl/adpll_logic.sv registers
   output logic [15:0] b_cal_n,    // the gains in use from them): a with 12 fraction bits, b with 16,
@@ -285,6 +288,7 @@ module cal (
     end
   end
   assign ok      = !fail;
+  assign {band0_q, i0_q, p0_q} = {b0q, i0q, p0q};
 
   // ---- the calibrated gains: loaded at the calculation's last step unless it failed ----
   logic [15:0] a_cal, b_cal, kikp_cal;

@@ -10,6 +10,9 @@
 // before REFB's rising edge in lock (architecture, clocking and data flow).
 // Four-bit counts carry up to six DIVR edges a reference cycle (d stays within -8..7 before clamping).
 // Reset (run = 0) clears both counts and the offset: reset and preset make the counts equal.
+// slip (design review R25): in TRACK with LOCK high, a difference of one while the TDC word lies inside
+// the line is a slipped or extra reference edge (a missing REF pulse, a runt), not DIVR a period off:
+// rtl/adpll_logic.sv then reads the word, and the whole difference goes into the offset at this edge.
 // fresh: a DIVR edge came since the last REFB rising edge, so the TDC word belongs to this cycle. It does
 // not where DIVR has just moved later across REFB's edge: the counts then read equal (the difference
 // rose from -1 to 0) while the word is the one DIVR took before that edge, a full ones word that reads
@@ -19,6 +22,7 @@ module edge_ext (
   input  logic       refb,   // logic clock; its falling edge is REF's rising edge
   input  logic       divr,   // retimed divider output
   input  logic       run,    // 0 holds the counts equal (reset, preset)
+  input  logic       slip,   // this edge takes the whole difference into the offset (R25)
   output logic [1:0] dir,    // 2'b01: DIVR late (+16), 2'b11: DIVR early (-16), 2'b00: counts equal
   output logic       fresh   // a DIVR edge came since the last REFB rising edge: the TDC word is this cycle's
 );
@@ -77,7 +81,7 @@ module edge_ext (
 
   always_ff @(posedge refb or negedge run)
     if (!run) offset <= '0;
-    else      offset <= offset + (d - d_clamped);
+    else      offset <= offset + (slip ? d : d - d_clamped);
 
   // The count as of the last REFB rising edge (the Gray count read across, as above): where it has not
   // moved, no DIVR edge came in this cycle and the sense-amp word is the last cycle's, taken by a DIVR

@@ -23,8 +23,27 @@
 //              phase is lost while the DCO runs on its own, the frequency is not).
 //   TRACK  (4) the linear loop. LOCK after 32 consecutive cycles with |e| <= 2 and q = 0. Loss of lock only
 //              after 8 consecutive saturated cycles: with LOCK high, LOCK falls and the sequencer returns to
-//              SEARCH; before LOCK first rises, a cold start returns to ACQ, while a warm start (PRESET)
-//              keeps the linear loop, which is how the benches drive it through saturation.
+//              ACQ on the band and codes it has (design review R25: the first landing went to SEARCH, about
+//              2 us without lock; band search follows only where acquisition fails, ACQ's own exits);
+//              before LOCK first rises, a cold start returns to ACQ, while a warm start (PRESET) keeps the
+//              linear loop, which is how the benches drive it through saturation. An acquisition entered
+//              from TRACK (reacq) ends in TRACK, never in CAL: the gains in use stay (a warm start's too).
+//              In TRACK with LOCK high a slipped or extra reference edge reads the word and holds lock
+//              (rtl/edge_ext.sv, slip; rtl/adpll_logic.sv).
+// Reference lost (design review R26; rtl/ref_wdog.sv): REFB stops with REF, so nothing here runs while it
+// is away; LOCK's output falls at once (gated by the watchdog's DIVR-side flag in rtl/adpll_logic.sv) and
+// the codes hold. When REF returns, the flag reaches this domain through two REFB flops (ref_lost, high
+// for a few cycles); the first two edges after the return run as before (a saturated update or two), and
+// each edge with ref_lost high does, by state:
+//   ACQ, TRACK  ACQ on the band and codes it has, the codes and the integrator held, the edge counts held
+//               equal (they restart when ref_lost falls: DIVR counted on alone for as long as REF was away),
+//               LOCK low, the acquisition's counts and gear started afresh; reacq kept from TRACK.
+//   SEARCH      band search again from its first trial: the window under way counted DIVR's edges over a
+//               reference period stretched by the stop, too many, so its decision is wrong.
+//   CAL         ACQ on the codes calibration started from, calibration to run again after it (cal_tried
+//               cleared): the drift blocks measure the DCO's phase from word to word, REF-clocked, and a
+//               stop puts an unknown phase into one interval.
+//   IDLE        nothing (REF_LOST is still set: rtl/regs.sv).
 // EN = 0 returns to IDLE from any state.
 //
 // Band hand-over (design review R8), in TRACK with LOCK high only: when an update takes I to 112 or
@@ -88,7 +107,13 @@ module seq (
   input  logic [4:0]         cal_p,
   input  logic               cal_done,
   input  logic               cal_ok,
+  input  logic [5:0]         cal_b0,     // the codes calibration started from (rtl/cal.sv)
+  input  logic [6:0]         cal_i0,
+  input  logic [4:0]         cal_p0,
   output logic               cal_start,
+  // reference watchdog (rtl/ref_wdog.sv)
+  input  logic               ref_lost,   // its flag through two REFB flops
+  output logic               slip_en,    // TRACK with LOCK high: a count difference of one is a slip (R25)
   // controls
   output logic [2:0]         state,
   output logic [2:0]         state_n,    // state and band_q after this edge
@@ -135,6 +160,7 @@ module seq (
   logic        leg_end;       // the first leg ran I to an end
   logic [5:0]  end_cnt;       // cycles of the gear pushing I at an end (ACQ): 64 make the band wrong
   logic        use_cal;       // the calibrated gains are in use (unless GAIN_OVR)
+  logic        reacq;         // this acquisition was entered from TRACK: it ends in TRACK, not CAL
 
   // ---- hand-over test on this edge's filter update ----
   // Timing: I + gb is late (gb follows the quantizer), so the test is made for each step gb may take,
@@ -440,7 +466,7 @@ module seq (
           s_hold  = 1'b0;                // no hand-over here: see the header
         end
         if (quiet_acq && quiet_cnt == 6'd15) begin
-          if (!gain_ovr && !cal_tried) begin
+          if (!gain_ovr && !cal_tried && !reacq) begin
             state_n   = S_CAL;
             cal_start = 1'b1;
             // first calibration codes: the band and I it starts from, P 30 (rtl/cal.sv, where start is
@@ -480,14 +506,10 @@ module seq (
         ho_en   = lock;
         if (sat && sat_cnt == 4'd7) begin
           if (lock) begin
-            state_n    = S_SEARCH;
-            srch_start = 1'b1;
-            band_n     = en ? 6'd32 : srch_band;   // the first trial, unless EN = 0 cancels start
-            dp_mode    = M_LOAD;
-            p_ld       = 5'd15;
-            i_ld       = 7'd64;
-            s_load     = 1'b1;
-            s_ld       = '0;
+            // loss of lock: ACQ on the band and codes it has (R25); this edge holds them
+            state_n    = S_ACQ;
+            dp_mode    = M_HOLD;
+            s_hold     = 1'b1;
             ho_en      = 1'b0;
           end else if (!warm)
             state_n = S_ACQ;
@@ -496,6 +518,36 @@ module seq (
 
       default: state_n = S_IDLE;
     endcase
+
+    // the reference came back after a stop (the header's table)
+    if (ref_lost && state != S_IDLE) begin
+      cal_start = 1'b0;
+      ho_en     = 1'b0;
+      s_load    = 1'b0;
+      s_hold    = 1'b1;
+      s_ld      = '0;
+      if (state == S_SEARCH) begin
+        state_n    = S_SEARCH;
+        srch_start = 1'b1;
+        band_n     = en ? 6'd32 : srch_band;   // the first trial, unless EN = 0 cancels start
+        dp_mode    = M_LOAD;
+        p_ld       = 5'd15;
+        i_ld       = 7'd64;
+        s_load     = 1'b1;
+      end else if (state == S_CAL) begin
+        state_n    = S_ACQ;
+        srch_start = 1'b0;
+        band_n     = cal_b0;
+        dp_mode    = M_LOAD;
+        p_ld       = cal_p0;
+        i_ld       = cal_i0;
+      end else begin
+        state_n    = S_ACQ;
+        srch_start = 1'b0;
+        band_n     = band_q;
+        dp_mode    = M_HOLD;
+      end
+    end
 
     // the hand-over's band step (its I step and corrections: rtl/dualpath.sv, hup, hdn, hoa)
     if (ho_en && dp_mode == M_FILTER && !(ho_ph == HO_A || ho_ph == HO_B)) begin
@@ -514,7 +566,7 @@ module seq (
     use_cal_n = use_cal;
     if (state == S_IDLE)                 use_cal_n = 1'b0;
     else if (cal_start)                  use_cal_n = 1'b0;
-    else if (state == S_CAL && cal_done) use_cal_n = cal_ok;
+    else if (state == S_CAL && cal_done && !ref_lost) use_cal_n = cal_ok;   // (a stop voids it)
   end
 
   // ---- registers ----
@@ -563,16 +615,18 @@ module seq (
       lock      <= 1'b0;
       cal_fail  <= 1'b0;
       use_cal   <= 1'b0;
+      reacq     <= 1'b0;
       e_q       <= '0;
       q_q       <= '0;
       sat_q     <= 1'b0;
     end else begin
       state   <= state_n;
       band_q  <= band_n;
-      ext_run <= (state_n == S_ACQ) || (state_n == S_TRACK);
+      ext_run <= ((state_n == S_ACQ) || (state_n == S_TRACK)) && !(ref_lost && state != S_IDLE);
+      if (state_n == S_ACQ && state != S_ACQ) reacq <= (state == S_TRACK);
 
       // counters, cleared on every change of state
-      if (state_n != state) begin
+      if (state_n != state || ref_lost) begin
         quiet_cnt <= '0;
         sat_cnt   <= '0;
         end_cnt   <= '0;
@@ -587,14 +641,14 @@ module seq (
       end
 
       // gear bookkeeping
-      if (state_n == S_ACQ && state != S_ACQ) begin
+      if (state_n == S_ACQ && (state != S_ACQ || ref_lost)) begin
         acq_dir_v  <= 1'b0;
         gshift     <= '0;
         gph        <= '0;
         plan       <= '0;
         first_turn <= 1'b1;
         leg_end    <= 1'b0;
-        i_ent      <= (state == S_CAL) ? cal_i : (state == S_SEARCH) ? 7'd64 : i_q;
+        i_ent      <= (state == S_CAL) ? (ref_lost ? cal_i0 : cal_i) : (state == S_SEARCH) ? 7'd64 : i_q;
       end else if (gear_on) begin
         acq_dir   <= f_late;
         acq_dir_v <= 1'b1;
@@ -675,8 +729,8 @@ module seq (
 
       // calibration bookkeeping
       use_cal <= use_cal_n;
-      if (state == S_IDLE) begin
-        cal_tried <= 1'b0;
+      if (state == S_IDLE || (state == S_CAL && ref_lost)) begin
+        cal_tried <= 1'b0;           // (a calibration that a stop voided runs again)
       end else if (cal_start) begin
         cal_tried <= 1'b1;
         cal_fail  <= 1'b0;
@@ -700,4 +754,6 @@ module seq (
         sat_q <= 1'b0;
       end
     end
+
+  assign slip_en = (state == S_TRACK) && lock;
 endmodule

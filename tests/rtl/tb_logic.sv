@@ -149,6 +149,14 @@ module tb_logic;
     #50;
   endtask
 
+  // A reference period with REF (and REFB) stopped: DIVR's edge comes as in cycle(1, word).
+  task automatic dcycle(input logic [31:0] word);
+    #2050 divr = 1'b1;
+    qw = word;
+    #100 divr = 1'b0;
+    #1850;
+  endtask
+
   // A register write: the port is set after one edge and taken at the next (one reference cycle, the
   // loop running as in lock).
   task automatic wr(input int a, input logic [31:0] d, input logic [31:0] word = LOCKQ);
@@ -517,7 +525,10 @@ module tb_logic;
     begin
       int nd[14];
       int dirv[14];
-      nd   = '{1, 0, 1, 2, 2, 4, 1, 0, 0, 0, 2, 3, 1, 1};
+      // (step 5 had 4 DIVR edges until the reference watchdog came, rtl/ref_wdog.sv: 4 DIVR edges in a
+      // reference period are 3 consecutive DIVR edges that see REF's count still, which is REF lost to
+      // the watchdog; 3 give the same differences and stay inside its bound)
+      nd   = '{1, 0, 1, 2, 2, 3, 1, 0, 0, 0, 2, 3, 1, 1};
       dirv = '{0, 1, 1, 0, -1, -1, -1, 0, 1, 1, 0, -1, -1, -1};
       for (int n = 0; n < 14; n++) begin
         string nm;
@@ -574,11 +585,155 @@ module tb_logic;
     check("LOCK held through 7 saturated cycles", o_lock, 1);
     check("TRACK through 7 saturated cycles", o_state, 4);
     cycle(1, LOCKQ); model_update(0);
-    for (int n = 0; n < 8; n++) cycle(1, 32'hFFFF_FFFF);
-    check("LOCK falls after 8 saturated cycles", o_lock, 0);
-    check("loss of lock: back to band search", o_state, 1);
-    check("loss of lock: I 64, P 15", {o_i, o_p}, {7'd64, 5'd15});
-    check("loss of lock: integrator cleared", dut_s, 0);
+    begin
+      logic [11:0] codes7;
+      int s7;
+      for (int n = 0; n < 7; n++) cycle(1, 32'hFFFF_FFFF);
+      codes7 = {o_i, o_p};
+      s7 = dut_s;
+      cycle(1, 32'hFFFF_FFFF);
+      check("LOCK falls after 8 saturated cycles", o_lock, 0);
+      // design review R25: a loss of lock returns to acquisition on the band and codes it has (the
+      // first landing went to band search, I 64, P 15, the integrator cleared: about 2 us without lock)
+      check("loss of lock: to ACQ, not band search", o_state, 2);
+      check("loss of lock: the band kept", o_band, 32);
+      check("loss of lock: I and P held at that edge", {o_i, o_p}, codes7);
+      check("loss of lock: integrator held", dut_s, s7);
+      // acquisition entered from TRACK ends in TRACK, never in calibration (the warm start's gains stay)
+      for (int n = 0; n < 60 && o_state != 4; n++) begin
+        cycle(1, LOCKQ);
+        check_true("reacquisition: no calibration", o_state != 3 && o_cal == 0);
+      end
+      check("reacquisition: back to TRACK", o_state, 4);
+      for (int n = 0; n < 32; n++) cycle(1, LOCKQ);
+      check("reacquisition: LOCK again", o_lock, 1);
+    end
+
+    // ---------------- slipped and extra reference edges in lock (design review R25) ----------------
+    do_reset(32, 64, 15, 0);
+    for (int n = 0; n < 32; n++) begin
+      cycle(1, LOCKQ); model_update(0);
+    end
+    check("slip: LOCK before", o_lock, 1);
+    // a missing REF pulse: no REF (nor REFB) edge for a period, DIVR's edge on an empty line; then the
+    // next REF edge: DIVR's count leads by one, the word inside the line is read and lock holds
+    dcycle(32'h0);
+    cycle(1, thermo(17)); model_update(1);
+    check_filter("slip, missing pulse: the word read", 1, 0);
+    check("slip, missing pulse: LOCK held", o_lock, 1);
+    cycle(1, thermo(15)); model_update(-1);
+    check_filter("slip, missing pulse: the difference taken into the offset", -1, 0);
+    // an extra REF pulse (a runt) in REF's low half: an extra REFB edge with no DIVR edge since the last:
+    // REF's count leads by one, the last word (inside the line) is read again; then the counts agree
+    cycle(1, thermo(18)); model_update(2);
+    #950 refb = 1'b0;
+    #100 yi_pre = dut_yi; refb = 1'b1;
+    #50;
+    model_update(2);
+    check_filter("slip, runt: the extra edge reads the last word", 2, 0);
+    check("slip, runt: LOCK held", o_lock, 1);
+    cycle(1, thermo(16)); model_update(0);
+    check_filter("slip, runt: then the counts agree", 0, 0);
+    // a difference of one with the word at the line's end is no slip: saturated, toward DIVR's lead
+    dcycle(32'h0);
+    cycle(1, 32'hFFFF_FFFF); model_update(-16);
+    check_filter("no slip at the line's end", -16, 1);
+    cycle(1, thermo(16)); model_update(0);
+    check_filter("no slip at the line's end: the next word inside the line slips", 0, 0);
+    check("slip: LOCK held throughout", o_lock, 1);
+    // not locked: a difference of one saturates as before
+    do_reset(32, 64, 15, 0);
+    cycle(1, thermo(16)); model_update(0);
+    dcycle(32'h0);
+    cycle(1, thermo(17)); model_update(-16);
+    check_filter("no slip before LOCK", -16, 1);
+
+    // ---------------- CLKOUT's enable: OUT_ON and OUT_EN (design review R27) ----------------
+    do_reset(32, 64, 15, 0);
+    check("OUT_EN low before LOCK", o_out_en, 0);
+    check_rd("STATUS.OUT_EN low before LOCK", 6, 0, 32'h0400_0000);
+    wr(0, 32'd15); model_update(0);                      // EN|PRESET|GAIN_OVR|OUT_ON
+    check("OUT_ON: OUT_EN high before LOCK", o_out_en, 1);
+    check_rd("OUT_ON reads back", 0, 32'd15);
+    check_rd("STATUS.OUT_EN with OUT_ON", 6, 32'h0400_0000, 32'h0400_0000);
+    wr(0, 32'd7); model_update(0);
+    check("OUT_ON cleared: OUT_EN low", o_out_en, 0);
+    for (int n = 0; n < 32; n++) begin
+      cycle(1, LOCKQ); model_update(0);
+    end
+    check("OUT_EN follows LOCK", {o_lock, o_out_en}, 2'b11);
+
+    // ---------------- the reference watchdog (design review R26) ----------------
+    // In lock, REF (and with it REFB) stops; DIVR runs on, one edge a period. The watchdog sees REF's
+    // count still on two DIVR edges (K = 2 in lock), judged two DIVR edges later through its synchroniser:
+    // LOCK falls at the fourth DIVR edge after the first missing REF edge's period began, about 3 periods
+    // after that edge.
+    begin
+      logic [17:0] codes0;
+      logic [31:0] st;
+      codes0 = {o_band, o_i, o_p};
+      check_rd("watchdog: REF_LOST low before", 6, 0, 32'h0A00_0000);
+      for (int n = 1; n <= 3; n++) begin
+        dcycle(LOCKQ);
+        check($sformatf("watchdog: LOCK still high %0d periods into the stop", n), o_lock, 1);
+      end
+      dcycle(LOCKQ);
+      check("watchdog: LOCK low 4 periods into the stop", o_lock, 0);
+      check("watchdog: REF_LOST at once", o_ref_lost, 1);
+      check("watchdog: OUT_EN falls with LOCK", o_out_en, 0);
+      check_rd("watchdog: STATUS LOCK 0, REF_LOST 1, OUT_EN 0, REF_LOST_NOW 1", 6, 32'h0A00_0000, 32'h0E00_0001);
+      for (int n = 0; n < 200; n++) dcycle(LOCKQ);
+      check("watchdog: codes held while REF is away", {o_band, o_i, o_p}, codes0);
+      check("watchdog: LOCK low while REF is away", o_lock, 0);
+      // REF back: the flag reaches REFB's domain through two flops; the third REFB edge goes to ACQ
+      // with the codes held and the edge counts restarted; LOCK never rises in between
+      cycle(1, LOCKQ);
+      check("watchdog, return: LOCK low at the first edge", o_lock, 0);
+      cycle(1, LOCKQ);
+      check("watchdog, return: LOCK low at the second edge", o_lock, 0);
+      cycle(1, LOCKQ);
+      check("watchdog, return: ACQ at the third edge", o_state, 2);
+      check("watchdog, return: LOCK low", o_lock, 0);
+      begin
+        bit srch, lk;
+        srch = 0; lk = 0;
+        for (int n = 0; n < 8; n++) begin
+          cycle(1, LOCKQ);
+          if (o_state == 1) srch = 1;
+          if (o_lock) lk = 1;
+        end
+        check_true("watchdog, return: no band search", !srch);
+        check_true("watchdog, return: LOCK low until reacquired", !lk);
+      end
+      check_rd("watchdog, return: REF_LOST_NOW low again, REF_LOST kept", 6, 32'h0200_0000, 32'h0A00_0000);
+      check("watchdog, return: REF_LOST port kept", o_ref_lost, 1);
+      for (int n = 0; n < 80 && !o_lock; n++) begin
+        cycle(1, LOCKQ);
+        check_true("watchdog, reacquisition: no band search, no calibration", o_state != 1 && o_state != 3);
+      end
+      check("watchdog: LOCK again after the return", o_lock, 1);
+      // REF_LOST's clear: a write to STATUS with bit 25 set; other STATUS bits written are ignored
+      wr(6, 32'hFDFF_FFFF);
+      check_rd("REF_LOST: a STATUS write without bit 25 keeps it", 6, 32'h0200_0000, 32'h0200_0000);
+      wr(6, 32'h0200_0000);
+      check_rd("REF_LOST: cleared by a STATUS write with bit 25", 6, 32'h0000_0000, 32'h0A00_0000);
+      check("REF_LOST: the port cleared", o_ref_lost, 0);
+      check("REF_LOST: the clear leaves LOCK", o_lock, 1);
+      // a stop in band search: band search starts again from its first trial when REF returns
+      rstn = 1'b0;
+      cycle(1, LOCKQ);
+      #1000 rstn = 1'b1;
+      cycle(1, LOCKQ);
+      wr(0, 32'd1);                                  // EN: cold start, band search
+      for (int n = 0; n < 40; n++) cycle(2, LOCKQ);  // DIVR at 2 f_ref: no false alarm (K = 3)
+      check("watchdog: DIVR at 2 f_ref in band search is no loss", o_ref_lost, 0);
+      check("watchdog: band search under way", o_state, 1);
+      for (int n = 0; n < 6; n++) dcycle(LOCKQ);
+      check("watchdog: REF lost in band search", o_ref_lost, 1);
+      for (int n = 0; n < 3; n++) cycle(1, LOCKQ);
+      check("watchdog: band search again after the return", {o_state, o_band}, {3'd1, 6'd32});
+      check("watchdog: band search's first trial loaded", dut.u_srch.timer, 1);
+    end
 
     // ---------------- gains written while locked change only later increments ----------------
     do_reset(32, 64, 15, 3 * 256);

@@ -44,6 +44,10 @@ module adpll_logic (
   output logic        sat_q,       // e saturated at the last update
   output logic [2:0]  state        // sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 CAL, 4 TRACK (LOCK is a flag in TRACK)
 );
+  // ---- the reference watchdog (design review R26) ----
+  logic               lock_q, wd_lost, wd_lost_s, slip_en;
+  ref_wdog u_wdog (.refb(refb), .divr(divr), .rstn(rstn), .locked(lock_q), .lost(wd_lost), .lost_s(wd_lost_s));
+
   // ---- registers ----
   logic               en, preset, gain_ovr, out_on, nsel_err;
   logic [4:0]         nsel_n;
@@ -62,7 +66,7 @@ module adpll_logic (
     .pre_band(pre_band), .pre_i(pre_i), .pre_p(pre_p), .pre_s(pre_s),
     .reg_a(reg_a), .reg_b(reg_b), .reg_kikp(reg_kikp), .reg_kb(reg_kb),
     .st_lock(lock), .st_cal_fail(cal_fail), .st_state(state), .st_band(band), .st_i(icode), .st_p(pcode),
-    .st_kb_kept(kb_kept), .st_ref_lost(ref_lost), .st_out_en(out_en),
+    .st_kb_kept(kb_kept), .st_ref_lost_s(wd_lost_s), .st_ref_lost_now(wd_lost), .ref_lost(ref_lost), .st_out_en(out_en),
     .st_pt(p_t), .st_kp(k_p));
 
   // ---- initial codes: preset or mid-scale ----
@@ -94,7 +98,8 @@ module adpll_logic (
   // REF's falling edge in the line takes the direction of the last saturated readings (rtl/tdc_decode.sv)
   tdc_decode u_dec (.q(q_tdc), .amb_late(f_late), .e(e_line), .sat_line(sat_line));
   logic              fresh;
-  edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .dir(dir), .fresh(fresh));
+  logic              slip, inl;
+  edge_ext   u_ext (.refb(refb), .divr(divr), .run(ext_run), .slip(slip), .dir(dir), .fresh(fresh));
 
   // The counts' difference first; with equal counts the word, unless no DIVR edge came in this cycle
   // (DIVR has just moved later across REFB's edge: the word is the last cycle's, from the other side of
@@ -102,13 +107,19 @@ module adpll_logic (
   // REF's falling edge in the line does (rtl/tdc_decode.sv). With this and the decoder's rule the
   // saturated detector turns at one point only, REFB's edge, the same for the counts and the word; a
   // single wrong flag there made the gear turn and hold DIVR at that edge (second review, case 3).
+  // Slip (design review R25): in TRACK with LOCK high a word inside the line is read whatever the counts
+  // say, and a difference of one then goes into the counts' offset (edge_ext.sv).
   always_comb begin
+    inl  = slip_en && !sat_line;
+    slip = inl && (dir == 2'b01 || dir == 2'b11);
     case (dir)
-      2'b01:   begin e = 7'sd16;  sat = 1'b1;     end   // REF's count leads: DIVR late
-      2'b11:   begin e = -7'sd16; sat = 1'b1;     end   // DIVR's count leads: DIVR early
+      2'b01:   if (inl) begin e = e_line; sat = sat_line; end
+               else     begin e = 7'sd16;  sat = 1'b1;     end   // REF's count leads: DIVR late
+      2'b11:   if (inl) begin e = e_line; sat = sat_line; end
+               else     begin e = -7'sd16; sat = 1'b1;     end   // DIVR's count leads: DIVR early
       default:
-        if (!fresh) begin e = f_late ? 7'sd16 : -7'sd16; sat = 1'b1; end
-        else        begin e = e_line;                    sat = sat_line; end
+        if (!fresh && !inl) begin e = f_late ? 7'sd16 : -7'sd16; sat = 1'b1; end
+        else                begin e = e_line;                    sat = sat_line; end
     endcase
   end
 
@@ -127,9 +138,9 @@ module adpll_logic (
   logic        cal_use;
   logic [15:0] a_use, b_use, kikp_use, b_acq, b_dlf;
   logic [6:0]  kb_use, kb_base;
-  logic [5:0]  cal_band;
-  logic [6:0]  cal_i, kb_cal;
-  logic [4:0]  cal_p;
+  logic [5:0]  cal_band, cal_b0;
+  logic [6:0]  cal_i, kb_cal, cal_i0;
+  logic [4:0]  cal_p, cal_p0;
   logic        cal_start, cal_done, cal_ok, use_cal;
   logic [15:0] a_cal, b_cal, kikp_cal;
   logic [5:0]  band_q;
@@ -138,6 +149,7 @@ module adpll_logic (
   cal u_cal (.clk(refb), .rstn(rstn), .start(cal_start), .active(state == 3'd3),
              .band0(band_q), .i0(i_q), .p0(p_q), .kb0(kb_base), .q_tdc(q_tdc),
              .band_ld(cal_band), .i_ld(cal_i), .p_ld(cal_p), .cal_o(cal), .done(cal_done), .ok(cal_ok),
+             .band0_q(cal_b0), .i0_q(cal_i0), .p0_q(cal_p0),
              .a_cal(a_cal), .b_cal(b_cal), .kikp_cal(kikp_cal), .kb_cal(kb_cal), .p_t(p_t), .k_p(k_p),
              .kb_kept(kb_kept));
 
@@ -179,9 +191,9 @@ module adpll_logic (
     .i_q(i_q), .p_q(p_q), .q(q), .i_nxt(i_nxt),
     .srch_band(srch_band), .srch_done(srch_done), .srch_start(srch_start),
     .cal_band(cal_band), .cal_i(cal_i), .cal_p(cal_p), .cal_done(cal_done), .cal_ok(cal_ok),
-    .cal_start(cal_start),
+    .cal_start(cal_start), .cal_b0(cal_b0), .cal_i0(cal_i0), .cal_p0(cal_p0), .ref_lost(wd_lost_s), .slip_en(slip_en),
     .state(state), .band_q(band_q), .dp_mode(dp_mode), .p_ld(p_ld), .i_ld(i_ld), .i_adj(i_adj),
-    .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock), .cal_fail(cal_fail),
+    .s_load(s_load), .s_hold(s_hold), .s_ld(s_ld), .ext_run(ext_run), .lock(lock_q), .cal_fail(cal_fail),
     .use_cal(use_cal), .e_q(e_q), .q_q(q_q), .sat_q(sat_q));
 
   // ---- outputs: while IDLE the codes show the initial codes, combinationally from the registers ----
@@ -201,7 +213,7 @@ module adpll_logic (
   // CLKOUT's enable (design review R27): LOCK, or the register's override for bring-up and test. The
   // clock gate (cells/clkgate.sch) takes it through two DCO-clocked flops, so a change at any instant
   // opens or closes CLKOUT only on whole DCO periods.
-  assign out_en   = lock | out_on;
-  // The reference watchdog (design review R26) is not built yet.
-  assign ref_lost = 1'b0;
+  assign out_en = lock | out_on;
+  // LOCK gated by the watchdog's DIVR-side flag, since REFB stops with REF (R26)
+  assign lock   = lock_q && !wd_lost;
 endmodule

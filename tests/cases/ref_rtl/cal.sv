@@ -74,6 +74,9 @@ module cal (
   output logic [4:0]  p_ld,
   output logic        cal_o,      // CAL to the TDC
   output logic        done,       // this edge ends calibration: the codes above are band0, i0, p0
+  output logic [5:0]  band0_q,    // the codes calibration started from (the sequencer returns to them
+  output logic [6:0]  i0_q,       // where the reference is lost during calibration: rtl/seq.sv)
+  output logic [4:0]  p0_q,
   output logic        ok,         // with done: the results below are good (taken at that edge)
   output logic [15:0] a_cal,      // 12 fraction bits
   output logic [15:0] b_cal,      // 16 fraction bits
@@ -288,6 +291,7 @@ module cal (
     end
   end
   assign ok      = !fail;
+  assign {band0_q, i0_q, p0_q} = {b0q, i0q, p0q};
   assign band_ld = band_n;
   assign i_ld    = i_n;
   assign p_ld    = p_n;

@@ -9,11 +9,17 @@
 //   3 PRESET_S (rw) [0]            bits 15:0 signed integrator preset, P codes, 8 fraction bits
 //   4 GAIN_AB  (rw) [5530, 1108]   bits 15:0 a (12 fraction bits), 31:16 b (16 fraction bits)
 //   5 GAIN_K   (rw) [28836, 27]    bits 15:0 K_I/K_P (12 fraction bits), 22:16 KB_I (I codes)
-//   6 STATUS   (ro)                bit0 LOCK, bit1 CAL_FAIL, bit2 NSEL_ERR, 5:3 state, 11:6 BAND,
+//   6 STATUS   (r, w1c)            bit0 LOCK, bit1 CAL_FAIL, bit2 NSEL_ERR, 5:3 state, 11:6 BAND,
 //                                  18:12 I, 23:19 P, 24 KB_KEPT (the last calibration's band step lay
 //                                  outside its window: KB_I kept, the register's or the last value),
-//                                  25 REF_LOST (the reference was lost: design review R26),
-//                                  26 OUT_EN (CLKOUT's enable to the clock gate: LOCK or OUT_ON)
+//                                  25 REF_LOST (the reference was lost: design review R26; sticky, set
+//                                  by the watchdog, rtl/ref_wdog.sv, and held until a write to STATUS
+//                                  with bit 25 set clears it; a clear while the watchdog still sees
+//                                  the reference lost is overridden: set wins; reads 1 at once while
+//                                  the reference is lost, REFB stopped),
+//                                  26 OUT_EN (CLKOUT's enable to the clock gate: LOCK or OUT_ON),
+//                                  27 REF_LOST_NOW (the watchdog's live flag, DIVR domain)
+//                STATUS is written only for that clear: every other bit of a write is ignored.
 //   7 CALRES   (ro)                bits 15:0 P_T (TDC steps, 8 fraction bits), 31:16 k_P (20 fraction bits)
 // The gain defaults come from the tt operating codes (kp 0.904 MHz, ki 6.37 MHz, D 7.52 ps): a = 1.35,
 // b = 0.0169, K_I/K_P = 7.04 (rtl/dlf.sv gives the arithmetic); KB_I = 27 is the band step of 2.7 % at
@@ -48,7 +54,9 @@ module regs (
   input  logic [6:0]         st_i,
   input  logic [4:0]         st_p,
   input  logic               st_kb_kept,
-  input  logic               st_ref_lost,
+  input  logic               st_ref_lost_s,   // the watchdog's flag through two REFB flops: sets REF_LOST
+  input  logic               st_ref_lost_now, // the watchdog's flag itself (DIVR domain)
+  output logic               ref_lost,        // REF_LOST (STATUS bit 25)
   input  logic               st_out_en,
   input  logic [15:0]        st_pt,
   input  logic [15:0]        st_kp
@@ -86,9 +94,16 @@ module regs (
         3'd3: pre_s <= wdata[15:0];
         3'd4: {reg_b, reg_a} <= wdata;
         3'd5: {reg_kb, reg_kikp} <= wdata[22:0];
-        default: ;                        // STATUS and CALRES are read-only
+        default: ;                        // STATUS (bit 25 cleared below) and CALRES: no register
       endcase
     end
+
+  // REF_LOST: the sticky part, set by the synchronised flag, cleared by a write to STATUS with bit 25
+  logic rl_sticky;
+  always_ff @(posedge clk or negedge rstn)
+    if (!rstn) rl_sticky <= 1'b0;
+    else       rl_sticky <= st_ref_lost_s || (rl_sticky && !(we && addr == 3'd6 && wdata[25]));
+  assign ref_lost = rl_sticky || st_ref_lost_now;
 
   always_comb
     case (addr)
@@ -98,7 +113,7 @@ module regs (
       3'd3:    rdata = {16'd0, pre_s};
       3'd4:    rdata = {reg_b, reg_a};
       3'd5:    rdata = {9'd0, reg_kb, reg_kikp};
-      3'd6:    rdata = {5'd0, st_out_en, st_ref_lost, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
+      3'd6:    rdata = {4'd0, st_ref_lost_now, st_out_en, ref_lost, st_kb_kept, st_p, st_i, st_band, st_state, nsel_err, st_cal_fail, st_lock};
       default: rdata = {st_kp, st_pt};
     endcase
 endmodule

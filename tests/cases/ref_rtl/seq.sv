@@ -23,8 +23,14 @@
 //              phase is lost while the DCO runs on its own, the frequency is not).
 //   TRACK  (4) the linear loop. LOCK after 32 consecutive cycles with |e| <= 2 and q = 0. Loss of lock only
 //              after 8 consecutive saturated cycles: with LOCK high, LOCK falls and the sequencer returns to
-//              SEARCH; before LOCK first rises, a cold start returns to ACQ, while a warm start (PRESET)
-//              keeps the linear loop, which is how the benches drive it through saturation.
+//              ACQ on the band and codes it has (design review R25); before LOCK first rises, a cold start
+//              returns to ACQ, while a warm start (PRESET) keeps the linear loop. An acquisition entered
+//              from TRACK (reacq) ends in TRACK, never in CAL. A slipped or extra reference edge in TRACK
+//              with LOCK high reads the word and holds lock (edge_ext.sv, slip).
+// Reference lost (design review R26; ref_wdog.sv): on each edge with ref_lost high (the watchdog's flag
+// through two REFB flops, after REF's return) ACQ and TRACK go to ACQ with the codes and integrator held
+// and the edge counts held equal; SEARCH starts band search again; CAL goes to ACQ on the codes it
+// started from with cal_tried cleared; IDLE does nothing (the shipped rtl/seq.sv gives the reasons).
 // EN = 0 returns to IDLE from any state.
 //
 // Band hand-over (design review R8), in TRACK with LOCK high only: when an update takes I to 112 or
@@ -81,7 +87,13 @@ module seq (
   input  logic [4:0]         cal_p,
   input  logic               cal_done,
   input  logic               cal_ok,
+  input  logic [5:0]         cal_b0,     // the codes calibration started from (cal.sv)
+  input  logic [6:0]         cal_i0,
+  input  logic [4:0]         cal_p0,
   output logic               cal_start,
+  // reference watchdog (ref_wdog.sv)
+  input  logic               ref_lost,   // its flag through two REFB flops
+  output logic               slip_en,    // TRACK with LOCK high: a count difference of one is a slip (R25)
   // controls
   output logic [2:0]         state,
   output logic [5:0]         band_q,
@@ -107,6 +119,7 @@ module seq (
   logic [5:0]  band_n;
   logic        warm;          // entered TRACK by PRESET and LOCK has not risen since
   logic        cal_tried;     // calibration has run since the last IDLE
+  logic        reacq;         // this acquisition was entered from TRACK: it ends in TRACK, not CAL
   logic [5:0]  quiet_cnt;     // lock detector: consecutive quiet cycles (TRACK), settled cycles (ACQ)
   logic [3:0]  sat_cnt;       // consecutive saturated cycles (TRACK)
   logic [9:0]  acq_cnt;       // cycles in ACQ
@@ -285,7 +298,7 @@ module seq (
           s_hold  = 1'b0;                // no hand-over here: see the header
         end
         if (quiet_acq && quiet_cnt == 6'd15) begin
-          if (!gain_ovr && !cal_tried) begin
+          if (!gain_ovr && !cal_tried && !reacq) begin
             state_n   = S_CAL;
             cal_start = 1'b1;
             band_n    = cal_band;      // first calibration codes
@@ -323,14 +336,9 @@ module seq (
         ho_en   = lock;
         if (sat && sat_cnt == 4'd7) begin
           if (lock) begin
-            state_n    = S_SEARCH;
-            srch_start = 1'b1;
-            band_n     = srch_band;
-            dp_mode    = M_LOAD;
-            p_ld       = 5'd15;
-            i_ld       = 7'd64;
-            s_load     = 1'b1;
-            s_ld       = '0;
+            state_n    = S_ACQ;        // loss of lock: ACQ on the band and codes it has (R25)
+            dp_mode    = M_HOLD;
+            s_hold     = 1'b1;
             ho_en      = 1'b0;
           end else if (!warm)
             state_n = S_ACQ;
@@ -339,6 +347,39 @@ module seq (
 
       default: state_n = S_IDLE;
     endcase
+
+    if (ref_lost && state != S_IDLE) begin
+      cal_start = 1'b0;
+      ho_en     = 1'b0;
+      s_load    = 1'b0;
+      s_hold    = 1'b1;
+      s_ld      = '0;
+      case (state)
+        S_SEARCH: begin
+          state_n    = S_SEARCH;
+          srch_start = 1'b1;
+          band_n     = srch_band;
+          dp_mode    = M_LOAD;
+          p_ld       = 5'd15;
+          i_ld       = 7'd64;
+          s_load     = 1'b1;
+        end
+        S_CAL: begin
+          state_n    = S_ACQ;
+          srch_start = 1'b0;
+          band_n     = cal_b0;
+          dp_mode    = M_LOAD;
+          p_ld       = cal_p0;
+          i_ld       = cal_i0;
+        end
+        default: begin
+          state_n    = S_ACQ;
+          srch_start = 1'b0;
+          band_n     = band_q;
+          dp_mode    = M_HOLD;
+        end
+      endcase
+    end
 
     if (ho_en && dp_mode == M_FILTER && (ho_ph == HO_A || ho_ph == HO_B)) begin
       i_adj = ho_adj;                  // the hand-over's corrections (no other hand-over under way)
@@ -397,16 +438,18 @@ module seq (
       lock      <= 1'b0;
       cal_fail  <= 1'b0;
       use_cal   <= 1'b0;
+      reacq     <= 1'b0;
       e_q       <= '0;
       q_q       <= '0;
       sat_q     <= 1'b0;
     end else begin
       state   <= state_n;
       band_q  <= band_n;
-      ext_run <= (state_n == S_ACQ) || (state_n == S_TRACK);
+      ext_run <= ((state_n == S_ACQ) || (state_n == S_TRACK)) && !(ref_lost && state != S_IDLE);
+      if (state_n == S_ACQ && state != S_ACQ) reacq <= (state == S_TRACK);
 
       // counters, cleared on every change of state
-      if (state_n != state) begin
+      if (state_n != state || ref_lost) begin
         quiet_cnt <= '0;
         sat_cnt   <= '0;
         end_cnt   <= '0;
@@ -421,14 +464,14 @@ module seq (
       end
 
       // gear bookkeeping
-      if (state_n == S_ACQ && state != S_ACQ) begin
+      if (state_n == S_ACQ && (state != S_ACQ || ref_lost)) begin
         acq_dir_v  <= 1'b0;
         gshift     <= '0;
         gph        <= '0;
         plan       <= '0;
         first_turn <= 1'b1;
         leg_end    <= 1'b0;
-        i_ent      <= (state == S_CAL) ? cal_i : (state == S_SEARCH) ? 7'd64 : i_q;
+        i_ent      <= (state == S_CAL) ? (ref_lost ? cal_i0 : cal_i) : (state == S_SEARCH) ? 7'd64 : i_q;
       end else if (gear_on) begin
         acq_dir   <= f_late;
         acq_dir_v <= 1'b1;
@@ -499,6 +542,8 @@ module seq (
       if (state == S_IDLE) begin
         cal_tried <= 1'b0;
         use_cal   <= 1'b0;
+      end else if (state == S_CAL && ref_lost) begin
+        cal_tried <= 1'b0;             // a calibration that a stop voided runs again
       end else if (cal_start) begin
         cal_tried <= 1'b1;
         use_cal   <= 1'b0;
@@ -524,4 +569,6 @@ module seq (
         sat_q <= 1'b0;
       end
     end
+
+  assign slip_en = (state == S_TRACK) && lock;
 endmodule
