@@ -1,5 +1,6 @@
 * The reference buffer under a runt (design review R25): does a 100 ps pulse on REF_IN reach REF and REFB?
-* Included after the corner's header and the netlisted cells (benches/refbuf_runt.py). Three copies of the
+* Run by a deck that includes the corner's header and the netlisted cells (benches/spicerun.py's Corner
+* writes both), then this file; run build/refbuf_runt at tt, by hand. Three copies of the
 * refbuf, each fed through 200 ohm with 100 ps edges from a 250 MHz reference (rising at 1, 5, 9 ns) with
 * one extra pulse in the low half of the second period: copy A a pulse of 100 ps at half height (100 ps
 * edges, no flat top), copy B 100 ps of flat top (200 ps at half height), copy C no extra pulse (the

@@ -23,6 +23,16 @@ set_clock_latency -source -late 330 [get_clocks divr]
 # under 800 ps from DIVR's edge. The edge counter's Gray count (edge_ext) is read in lock as above.
 set_max_delay 800 -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}]
 
+# The reference watchdog (rtl/ref_wdog.sv, design review R26): REF's Gray count (on REFB's falling edge)
+# into its DIVR synchroniser's first flops, held under 800 ps as the counter's above (DIVR reads the old
+# or the new count). Its flag into REFB's two flops and LOCK into DIVR's two are levels taken by
+# synchronisers: false paths. The flag's combinational paths to LOCK, OUT_EN, REF_LOST and STATUS change
+# only while REFB is stopped or just back, never timed against a REFB edge: false paths.
+set_max_delay 800 -from [get_cells {u_wdog.g_ref*}] -to [get_cells {u_wdog.s1*}]
+set_false_path -from [get_cells {u_wdog.lost*}] -to [get_cells {u_wdog.r1*}]
+set_false_path -from [get_cells {u_seq.lock*}] -to [get_cells {u_wdog.lk1*}]
+set_false_path -from [get_cells {u_wdog.lost*}] -to [get_ports {lock out_en ref_lost reg_rdata[*]}]
+
 # Reset leaves the DIVR-clocked counts at any phase of DIVR: each count starts from zero, where only its
 # bit 0 moves at the first edge, so a release near a DIVR edge costs one count, which the counts'
 # differences take up (edge_ext's counts leave reset on run, from a REFB flop, timed above in lock).

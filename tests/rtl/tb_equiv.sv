@@ -22,6 +22,10 @@
 //   words   random register writes (EN, PRESET, GAIN_OVR, NSEL, presets, gains), thermometer words
 //           with bubbles, words with REF's falling edge in the line, all ones, all zeros, random words,
 //           DIVR at random phases and rates (none to five edges a cycle), reset pulses
+// Reference faults (design review R25, R26), in track episodes: now and then REF (and REFB) stops for 1
+// to 300 periods while DIVR runs on, one edge a period on an empty line (a stop of one period is a
+// missing pulse), and comes back at another phase; or an extra REFB pulse of 100 ps (a runt) comes in
+// REF's low half. The words episodes' bursts of DIVR edges set the reference watchdog off as well.
 // Prints coverage counts and the first mismatches; the last line is "N compared, M mismatches" (N REFB
 // edges, M of them with any difference in an output). Verilator (--binary --timing). Plusargs, by hand:
 // +cycles=N, +loop or +track (one kind of episode only), +trace (a line every 50 cycles).
@@ -82,6 +86,7 @@ module tb_equiv;
   longint cov_state [8];
   longint cov_lock = 0, cov_ho = 0, cov_hocor = 0, cov_calok = 0, cov_calfail = 0, cov_ssat = 0, cov_q = 0;
   longint cov_fresh0 = 0, cov_dir = 0, cov_reset = 0, cov_we = 0;
+  longint cov_stop = 0, cov_runt = 0, cov_lost = 0, cov_lost_s = 0, cov_slip = 0;
 
   // ---- the plant (episode modes loop and gains) ----
   real f_ghz, drift, drate, kp_mhz, ki_mhz, kb_mhz, f0_ghz;
@@ -226,10 +231,13 @@ module tb_equiv;
     if (ref0.q != 2'sd0) cov_q++;
     if (!ref0.fresh) cov_fresh0++;
     if (ref0.dir != 2'b00) cov_dir++;
+    if (ref0.wd_lost) cov_lost++;
+    if (ref0.wd_lost_s) cov_lost_s++;
+    if (ref0.slip) cov_slip++;
   endtask
 
   // ---- the cycle's events, in time order ----
-  localparam int E_DIVR1 = 0, E_DIVR0 = 1, E_WORD = 2, E_RST1 = 3, E_RST0 = 4, E_REFB0 = 5;
+  localparam int E_DIVR1 = 0, E_DIVR0 = 1, E_WORD = 2, E_RST1 = 3, E_RST0 = 4, E_REFB0 = 5, E_REFB1 = 6;
   real         ev_t [64];
   int          ev_k [64];
   logic [31:0] ev_w [64];
@@ -258,6 +266,7 @@ module tb_equiv;
         E_WORD:  q_tdc = ev_w[i];
         E_RST1:  rstn = 1'b1;
         E_RST0:  rstn = 1'b0;
+        E_REFB1: refb = 1'b1;
         default: refb = 1'b0;
       endcase
     end
@@ -266,6 +275,8 @@ module tb_equiv;
 
   initial begin
     int  ep_left, ncyc;
+    int  stop_left;           // reference periods left of a stop (REF and REFB held, DIVR running)
+    bit  stopped;             // this period is one of a stop
     real tdiv;                // the plant's next DIVR edge, ps from this cycle's REFB edge
     for (int k = 0; k < 8; k++) cov_state[k] = 0;
     mode = 0;
@@ -274,6 +285,7 @@ module tb_equiv;
     tdiv = 2100.0;
     #100 rstn = 1'b0;         // reset, released mid-cycle
     #900 rstn = 1'b1;
+    stop_left = 0;
     #2999;                    // t = 3999: just before the first edge
     ncyc = CYCLES;
     void'($value$plusargs("cycles=%d", ncyc));
@@ -282,11 +294,30 @@ module tb_equiv;
       coverage();
       if ($test$plusargs("trace") && cyc % 50 == 0)
         $display("rstn %0d ep %0d cyc %0d mode %0d st %0d lock %0d band %0d I %0d P %0d e %0d cal %0d f %0.4f drift %0.4f phi %0.1f q %h", rstn, ep_left, cyc, mode, st_r, lock_r, band_r, i_r, p_r, e_r, cal_r, f_ghz, drift, phi, q_tdc);
-      #1 refb = 1'b1;
+      // a reference fault now and then in a track episode: a stop (a missing pulse where it lasts one
+      // period), back at another phase; or a runt
+      if (stop_left == 0 && mode == 3 && ep_left > 400 && chance(2)) begin
+        stop_left = chance(500) ? 1 : 2 + rn(299);
+        cov_stop++;
+      end
+      #1 refb = 1'b1;         // (held high through a stop)
       t0 = real'($realtime);
       #9;
       ev_n = 0;
-      ev(2000.0, E_REFB0);
+      stopped = (stop_left > 0);
+      if (stopped) begin
+        stop_left--;
+        if (stop_left == 0) phi = real'(rn(81)) - 40.0;   // back at another phase
+      end else begin
+        ev(2000.0, E_REFB0);
+        if (mode == 3 && chance(2)) begin                 // a runt in REF's low half
+          real tr;
+          tr = real'(200 + rn(1500));
+          ev(tr, E_REFB0);
+          ev(tr + 100.0, E_REFB1);
+          cov_runt++;
+        end
+      end
       // ---- episodes: each starts from a reset at a random instant of its first cycle ----
       if (ep_left == 0) begin
         mode = (rn(10) < 3) ? 3 : (rn(10) < 3) ? 4 : rn(3);
@@ -350,6 +381,7 @@ module tb_equiv;
         td = 2100.0 + real'(rn(40));
         c = int'($floor(16.0 + phi + 0.5));
         c = (c < 0) ? 0 : (c > 32) ? 32 : c;
+        if (stopped) c = 0;                                      // REF stopped: an empty line
         w = (c == 32) ? '1 : ((32'd1 << c) - 32'd1);
         if (chance(30)) w[rn(32)] ^= 1'b1;
         ev(td, E_DIVR1);
@@ -402,6 +434,8 @@ module tb_equiv;
              cov_state[0], cov_state[1], cov_state[2], cov_state[3], cov_state[4], cov_lock, cov_ho, cov_hocor);
     $display("coverage: calibrations ok %0d, failed %0d; integrator saturated %0d; q != 0 %0d; no fresh word %0d; edge counts apart %0d; resets %0d; register writes %0d",
              cov_calok, cov_calfail, cov_ssat, cov_q, cov_fresh0, cov_dir, cov_reset, cov_we);
+    $display("coverage: reference stops %0d (cycles with the watchdog's flag %0d, through REFB's flops %0d), runts %0d, slips taken %0d",
+             cov_stop, cov_lost, cov_lost_s, cov_runt, cov_slip);
     $display("internal (s, yi) differences %0d", n_int);
     $display("%0d compared, %0d mismatches", n_cmp, n_mis);
   end
