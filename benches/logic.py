@@ -49,6 +49,12 @@ CASES = (
        ("qedge_n16", {"case": "qedge", "n": 16, "phase": 0.2, "seed": 16}),
        ("qedge_n26", {"case": "qedge", "n": 26, "phase": 0.6, "seed": 26})])
 
+# The reference's faults (design review R25, R26): the reference stopping, a missing pulse, a runt, a loss
+# of lock, each at N = 16 and 26 (refstop_n26 above is the first of them).
+CASES += (
+    [("refstop_n16", {"case": "refstop", "n": 16, "stop_us": 2.0})]
+    + [(f"{c}_n{n}", {"case": c, "n": n}) for c in ("refmiss", "refrunt", "lockloss") for n in (16, 26)])
+
 RUN_TIMEOUT_S = 900     # a safety net only: every case ends by simulated time
 
 

@@ -19,10 +19,13 @@
 //   nsel     locked at N = 26: NSEL written 15, 26, 27, 26, 31, 26: each out-of-range write refused (the
 //            register and the NSEL output unchanged) and flagged (STATUS.NSEL_ERR), each valid write
 //            clears the flag, and the loop is undisturbed (TRACK, LOCK high, |e| <= 2).
-//   refstop  locked at N = 26, the reference stops for +stop_us (2 us: 500 reference periods, after which
-//            DIVR's edge count leads REF's by 4 modulo 16) and comes back on its own grid: LOCK falls only
-//            after 8 consecutive saturated updates, the sequencer returns to band search (state 1), LOCK
-//            rises again within 5 us of the return and |e| <= 2 holds for 1 us.
+//   refstop  locked at N (cold start: calibrated), REF_IN stops after a pulse for +stop_us (2 us: 500
+//            reference periods) and comes back at another phase (its grid moved by 0.37 of a period): the
+//            reference watchdog (design review R26) takes LOCK low within four reference periods of the
+//            first missing REF_IN edge, OUT_EN with it, REF_LOST set at once and held; the codes hold while
+//            REF is away; no band search (state never 1) from the stop to the end; LOCK rises again
+//            within 5 us of the return (the relock time, from the return, printed) and |e| <= 2 holds for
+//            1 us; a write to STATUS with bit 25 then clears REF_LOST.
 //   temp     N = 26, the DCO's die temperature -40 C from the start (the model's temp_ovr, temp_c; the
 //            DCO's temperature coefficient from the parameter file), cold start and lock at -40 C, then
 //            1 us held, -40 -> 125 C over +ramp_us (100 us: 1.65 C/us, a step each reference cycle), 1 us
@@ -43,6 +46,18 @@
 //            sample (second review, case 4). In ACQ the codes never step wrongly: P within 0..30, I at
 //            most one step a cycle (a hand-over's step with BAND +-1 excepted), BAND at most one step;
 //            the loop locks once the steering ends.
+// The reference's other faults (design review R25), each at N = 16 and 26 from a cold start:
+//   refmiss  locked, REF_IN leaves one pulse out (model/ref_src_m.sv, skip_n): for 2 us after it LOCK stays
+//            high, the sequencer in TRACK (no band search), REF_LOST low; the disturbance's peak |e| and
+//            its recovery (updates from the missing pulse until |e| <= 2 holds to the window's end)
+//            printed.
+//   refrunt  the same with one runt of 100 ps in REF_IN's low half (ref_src_m.sv, runt_n; the refbuf's
+//            transistor circuit passes it whole at tt: run build/refbuf_runt, benches/refbuf_runt.sp, so
+//            the refbuf model passes it too).
+//   lockloss locked, REF_IN's phase steps by half a period: the error saturates, LOCK falls after 8
+//            saturated updates and the sequencer returns to acquisition (state 2) on the band it has, not
+//            to band search (state never 1), and relocks within 5 us of LOCK's fall (printed); |e| <= 2
+//            for 1 us after.
 // Every case, every update from reset's release (architecture section 1, the dual path): q = +1 only with
 // P = 30, q = -1 only with P = 0, P never above 30, read on the logic's ports q_q and P (check
 // dualpath_invariant); every TRACK update follows the integer model of the filter named in the gains case
@@ -79,6 +94,9 @@ module logic_bench;
   logic [2:0]  state;
   real         f_dco_ghz, kp_now_mhz;
   int          n_assert, n_tdc_sat;
+  int          ref_skip_n, ref_runt_n;         // reference faults (model/ref_src_m.sv): none unless a case asks
+  real         ref_runt_ps;
+  initial begin ref_skip_n = 0; ref_runt_n = 0; ref_runt_ps = 100.0; end
 
   adpll_model u_model (.*);
 
@@ -482,62 +500,87 @@ module logic_bench;
                                            max_e, bad));
   endtask
 
-  // ---- case 5: the reference stopping and coming back
+  // ---- case 5: the reference stopping and coming back (design review R26)
+  real t_refin;                                  // last REF_IN rising edge
+  initial t_refin = 0.0;
+  always @(posedge ref_in) t_refin = $realtime;
+  real t_lock_fall, t_lost_rise;                 // LOCK's last fall, REF_LOST's last rise
+  initial begin t_lock_fall = -1.0; t_lost_rise = -1.0; end
+  always @(negedge lock) t_lock_fall = $realtime;
+  always @(posedge ref_lost) t_lost_rise = $realtime;
+
   task automatic case_refstop(int n, real stop_us);
-    real t_lock, t_back, t_fall, t_relock;
-    int  max_e, bad, run, run_at_fall, st_after, lock_low_early;
+    real t_lock, t_stop, t_miss, t_back, t_relock;
+    int  max_e, bad, srch, codes_moved, oe_bad;
+    logic [17:0] codes0;
+    logic [31:0] st;
     cold(n, 0.0, 32'd1);
     wait_lock(12.0, t_lock);
     chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
                                                 : "LOCK not risen 12 us after EN");
     if (t_lock < 0.0) return;
     hold(CYC_US / 2, max_e, bad);
-    // stop REF_IN after a REFB edge (the pulse under way ends, then REF_IN stays low)
+    // stop REF_IN after a REFB edge (the pulse under way has ended: REFB rises at REF_IN's fall), then it
+    // stays low; the first missing REF_IN edge is a period after its last
     @(posedge refb);
     #10;
     ref_en = 1'b0;
-    #(stop_us * 1.0e6);
+    t_stop = $realtime;
+    t_miss = t_refin + T_REF_PS;
+    codes0 = {band, icode, pcode};
+    t_lock_fall = -1.0;
+    t_lost_rise = -1.0;
+    srch = 0;
+    codes_moved = 0;
+    oe_bad = 0;
+    while ($realtime < t_stop + stop_us * 1.0e6) begin
+      #(T_REF_PS / 4.0);
+      if (state == S_SEARCH) srch++;
+      if ({band, icode, pcode} != codes0) codes_moved++;
+      if (out_en != lock) oe_bad++;
+    end
+    chk("lock_low_4T", t_lock_fall >= 0.0 && t_lock_fall - t_miss <= 4.0 * T_REF_PS,
+        (t_lock_fall >= 0.0) ? $sformatf("LOCK fell %.3f reference periods after the first missing REF_IN edge (limit 4)",
+                                         (t_lock_fall - t_miss) / T_REF_PS)
+                             : "LOCK did not fall while REF was away");
+    rd(3'd6, st);
+    chk("ref_lost_set", ref_lost && st[25] && st[27] && t_lost_rise >= 0.0 && t_lost_rise <= t_lock_fall + 1.0,
+        $sformatf("REF_LOST port %0d, STATUS REF_LOST %0d REF_LOST_NOW %0d, rose %.3f periods after the first missing edge",
+                  ref_lost, st[25], st[27], (t_lost_rise - t_miss) / T_REF_PS));
+    chk("codes_held", codes_moved == 0, $sformatf("%0d quarter periods of the stop with codes other than at the stop", codes_moved));
+    chk("out_en_follows_lock", oe_bad == 0 && !out_en, $sformatf("OUT_EN != LOCK at %0d quarter periods of the stop; OUT_EN %0d at its end", oe_bad, out_en));
+    // back at another phase
+    ref_phase_ps = ref_phase_ps + 0.37 * T_REF_PS;
     ref_en = 1'b1;
     t_back = $realtime;
-    $display("info reference stopped %.3f us, back at %.4f us", stop_us, us(t_back));
-    // after the return: consecutive saturated updates up to LOCK's fall
-    run = 0;
-    run_at_fall = -1;
-    t_fall = -1.0;
-    st_after = -1;
-    while ($realtime < t_back + 2.0e6) begin
-      tick();
-      run = sat_q ? run + 1 : 0;
-      if (!lock) begin
-        t_fall = t_refb;
-        run_at_fall = run;
-        st_after = state;
-        break;
-      end
-    end
-    chk("lock_falls", t_fall >= 0.0,
-        (t_fall >= 0.0) ? $sformatf("LOCK fell %0d cycles after the return", int'((t_fall - t_back) / T_REF_PS + 0.5))
-                        : "LOCK still high 2 us after the return");
-    chk("after_8_saturated", t_fall >= 0.0 && run_at_fall >= 8,
-        $sformatf("%0d consecutive saturated updates up to LOCK's fall (8 needed)", run_at_fall));
-    chk("band_search", st_after == int'(S_SEARCH), $sformatf("state %0d at LOCK's fall (1: band search)", st_after));
-    if (t_fall < 0.0) return;
+    $display("info reference stopped %.3f us, back at %.4f us, its phase moved by 0.37 of a period", stop_us, us(t_back));
     t_relock = -1.0;
-    while ($realtime < t_fall + 5.0e6) begin
+    while ($realtime < t_back + 5.0e6) begin
       tick();
+      if (state == S_SEARCH) srch++;
+      if (out_en != lock) oe_bad++;
       if (lock) begin
         t_relock = t_refb;
         break;
       end
     end
     chk("relock_5us", t_relock >= 0.0,
-        (t_relock >= 0.0) ? $sformatf("LOCK rose again %.3f us after its fall", us(t_relock - t_fall))
-                          : $sformatf("LOCK not risen 5 us after its fall (state %0d)", state));
+        (t_relock >= 0.0) ? $sformatf("LOCK rose again %.3f us after the return", us(t_relock - t_back))
+                          : $sformatf("LOCK not risen 5 us after the return (state %0d)", state));
+    if (t_relock >= 0.0)
+      $display("info relock_us %.3f (from REF_IN's return to LOCK's rise)", us(t_relock - t_back));
     if (t_relock >= 0.0) begin
       hold(CYC_US, max_e, bad);
       chk("held_2lsb", bad == 0, $sformatf("1 us after relock: max |e| %0d, %0d bad updates", max_e, bad));
     end else
       chk("held_2lsb", 1'b0, "not relocked");
+    chk("no_band_search", srch == 0, $sformatf("band search (state 1) seen at %0d samples from the stop to the end", srch));
+    chk("out_en_after", oe_bad == 0, $sformatf("OUT_EN != LOCK at %0d samples from the stop to relock", oe_bad));
+    rd(3'd6, st);
+    chk("ref_lost_kept", st[25] && !st[27], $sformatf("after relock: STATUS REF_LOST %0d (sticky), REF_LOST_NOW %0d", st[25], st[27]));
+    wr(3'd6, 32'h0200_0000);
+    rd(3'd6, st);
+    chk("ref_lost_cleared", !st[25] && !ref_lost && lock, $sformatf("after the write: STATUS REF_LOST %0d, port %0d, LOCK %0d", st[25], ref_lost, lock));
   endtask
 
   // ---- case 6: a temperature ramp through band hand-overs in both directions
@@ -713,6 +756,108 @@ module logic_bench;
                                                : $sformatf("LOCK not risen 20 us after EN, steering never ended (state %0d)", state));
   endtask
 
+  // ---- reference faults in lock (design review R25): a missing pulse, a runt, a loss of lock
+  // Watches 2 us of updates after the disturbance: LOCK, state, REF_LOST, and |e| for its peak and the
+  // recovery (updates from the disturbance until |e| <= 2 holds to the window's end).
+  task automatic watch_fault(string what, real t_dist);
+    int upd, peak, last_big, lock_low, not_track, lost, srch;
+    logic [3:0] off0;
+    off0 = u_model.u_logic.u_ext.offset;               // the edge counts' offset (rtl/edge_ext.sv)
+    upd = 0; peak = 0; last_big = 0; lock_low = 0; not_track = 0; lost = 0; srch = 0;
+    while ($realtime < t_dist + 2.0e6) begin
+      tick();
+      upd++;
+      if (iabs(int'(e_q)) > peak) peak = iabs(int'(e_q));
+      if (iabs(int'(e_q)) > 2) last_big = upd;
+      if (!lock) lock_low++;
+      if (state != S_TRACK) not_track++;
+      if (state == S_SEARCH) srch++;
+      if (ref_lost) lost++;
+    end
+    $display("info %s peak_e %0d recovery_updates %0d (updates in the 2 us window %0d; the edge counts' offset moved by %0d: the slip taken)",
+             what, peak, last_big, upd, $signed(4'(u_model.u_logic.u_ext.offset - off0)));
+    chk("lock_held", lock_low == 0, $sformatf("%0d of %0d updates with LOCK low", lock_low, upd));
+    chk("no_band_search", srch == 0 && not_track == 0, $sformatf("%0d updates out of TRACK, %0d in band search", not_track, srch));
+    chk("no_ref_lost", lost == 0, $sformatf("REF_LOST high at %0d updates", lost));
+    chk("recovered", last_big < upd - CYC_US, $sformatf("|e| <= 2 from update %0d of %0d on (the last us of the window)", last_big, upd));
+  endtask
+
+  task automatic case_reffault(int n, string kind);
+    real t_lock, t_dist;
+    int  max_e, bad;
+    cold(n, 0.0, 32'd1);
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN");
+    if (t_lock < 0.0) return;
+    hold(CYC_US / 2, max_e, bad);
+    @(posedge refb);
+    #10;
+    t_dist = $realtime;
+    if (kind == "miss") ref_skip_n = ref_skip_n + 1;    // the next pulse left out
+    else begin
+      ref_runt_ps = 100.0;
+      ref_runt_n = ref_runt_n + 1;                      // a 100 ps runt after the next pulse
+    end
+    watch_fault(kind == "miss" ? "missing_pulse" : "runt_100ps", t_dist);
+  endtask
+
+  task automatic case_lockloss(int n);
+    real t_lock, t_step, t_fall, t_relock;
+    int  max_e, bad, run, run_at_fall, st_after, srch;
+    cold(n, 0.0, 32'd1);
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN");
+    if (t_lock < 0.0) return;
+    hold(CYC_US / 2, max_e, bad);
+    @(posedge refb);
+    #10;
+    ref_phase_ps = ref_phase_ps + 0.5 * T_REF_PS;       // REF_IN's phase steps by half a period
+    t_step = $realtime;
+    run = 0;
+    run_at_fall = -1;
+    t_fall = -1.0;
+    st_after = -1;
+    srch = 0;
+    while ($realtime < t_step + 2.0e6) begin
+      tick();
+      run = sat_q ? run + 1 : 0;
+      if (!lock) begin
+        t_fall = t_refb;
+        run_at_fall = run;
+        st_after = state;
+        break;
+      end
+    end
+    chk("lock_falls", t_fall >= 0.0 && run_at_fall >= 8,
+        (t_fall >= 0.0) ? $sformatf("LOCK fell %0d cycles after the step, after %0d consecutive saturated updates (8 needed)",
+                                    int'((t_fall - t_step) / T_REF_PS + 0.5), run_at_fall)
+                        : "LOCK still high 2 us after the step");
+    chk("to_acq", st_after == int'(S_ACQ), $sformatf("state %0d at LOCK's fall (2: acquisition on the band it has)", st_after));
+    if (t_fall < 0.0) return;
+    t_relock = -1.0;
+    while ($realtime < t_fall + 5.0e6) begin
+      tick();
+      if (state == S_SEARCH) srch++;
+      if (lock) begin
+        t_relock = t_refb;
+        break;
+      end
+    end
+    chk("relock_5us", t_relock >= 0.0,
+        (t_relock >= 0.0) ? $sformatf("LOCK rose again %.3f us after its fall", us(t_relock - t_fall))
+                          : $sformatf("LOCK not risen 5 us after its fall (state %0d)", state));
+    if (t_relock >= 0.0)
+      $display("info relock_us %.3f (from LOCK's fall to its rise)", us(t_relock - t_fall));
+    chk("no_band_search", srch == 0, $sformatf("band search (state 1) at %0d updates before relock", srch));
+    if (t_relock >= 0.0) begin
+      hold(CYC_US, max_e, bad);
+      chk("held_2lsb", bad == 0, $sformatf("1 us after relock: max |e| %0d, %0d bad updates", max_e, bad));
+    end else
+      chk("held_2lsb", 1'b0, "not relocked");
+  endtask
+
   // ---- the run
   initial begin
     string which;
@@ -732,6 +877,9 @@ module logic_bench;
       "refstop": case_refstop(n, arg_real("stop_us", 2.0));
       "temp":    case_temp(n, arg_real("ramp_us", 100.0));
       "qedge":   case_qedge(n, phase_frac);
+      "refmiss": case_reffault(n, "miss");
+      "refrunt": case_reffault(n, "runt");
+      "lockloss": case_lockloss(n);
       default:   $fatal(1, "logic_bench: unknown case %s", which);
     endcase
     chk("dualpath_invariant", inv_bad == 0 && inv_cycles > 0,

@@ -30,6 +30,9 @@ module adpll_model (
   input  real         ref_mod_f_mhz,
   input  real         ref_mod_t0_ps,
   input  real         ref_jit_rms_ps,
+  input  int          ref_skip_n,     // reference faults (ref_src_m): pulses left out, runts added
+  input  int          ref_runt_n,
+  input  real         ref_runt_ps,
   // the die temperature
   input  logic        temp_ovr,
   input  real         temp_c,
@@ -81,7 +84,8 @@ module adpll_model (
 
   ref_src_m u_src (
     .en(ref_en & ok), .phase_ps(ref_phase_ps), .mod_amp_ps(ref_mod_amp_ps), .mod_f_mhz(ref_mod_f_mhz),
-    .mod_t0_ps(ref_mod_t0_ps), .jit_rms_ps(ref_jit_rms_ps), .ref_in(ref_in));
+    .mod_t0_ps(ref_mod_t0_ps), .jit_rms_ps(ref_jit_rms_ps), .skip_n(ref_skip_n), .runt_n(ref_runt_n),
+    .runt_ps(ref_runt_ps), .ref_in(ref_in));
 
   refbuf_m u_refbuf (
     .ref_in(ref_in), .t_refbuf_ps(prm.t_refbuf_ps), .t_refb_ps(prm.t_refb_ps), .ref_o(ref_o), .refb(refb), .n_assert(na_refbuf));

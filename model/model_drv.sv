@@ -47,6 +47,9 @@ module model_drv;
   logic [2:0]  state;
   real         f_dco_ghz, kp_now_mhz;
   int          n_assert, n_tdc_sat;
+  int          ref_skip_n, ref_runt_n;         // reference faults (model/ref_src_m.sv): none unless a case asks
+  real         ref_runt_ps;
+  initial begin ref_skip_n = 0; ref_runt_n = 0; ref_runt_ps = 100.0; end
 
   adpll_model u_model (.*);
 

@@ -13,6 +13,12 @@
 // input retimes the rising edge being waited for, and one retimed into the past is made at once; an edge
 // that the grid moved past during the pulse before it (a step back by more than half a period) is not
 // made, so every high and low time stays positive.
+// Reference faults (design review R25), on command: each step of skip_n leaves out the next pulse on the
+// grid (REF_IN stays low through that slot: a missing pulse); each step of runt_n adds one pulse of
+// runt_ps after the next pulse's fall, starting a quarter period after it (the middle of the low half:
+// a runt, an extra edge pair).
+//   missing: no rising edge at t_k (k the next slot);  runt: rising at t_k + T_REF / 2 + T_REF / 4, falling
+//   runt_ps later
 `timescale 1ps / 1fs
 module ref_src_m (
   input  logic en,
@@ -21,6 +27,9 @@ module ref_src_m (
   input  real  mod_f_mhz,
   input  real  mod_t0_ps,
   input  real  jit_rms_ps,
+  input  int   skip_n,       // pulses to leave out, counted since time 0
+  input  int   runt_n,       // runts to add, counted since time 0
+  input  real  runt_ps,      // a runt's width
   output logic ref_in
 );
   import model_pkg::T_REF_PS;
@@ -30,6 +39,7 @@ module ref_src_m (
   logic   fired;
   real    jit;          // edge k's jitter draw, in units of jit_rms_ps
   longint unsigned rs;  // xorshift64* state, fixed seed
+  int     skipped, runts; // faults made so far
 
   function automatic real urand();           // uniform in (0, 1]
     rs ^= rs >> 12;
@@ -60,6 +70,8 @@ module ref_src_m (
   initial begin
     ref_in = 1'b0;
     k = 0;
+    skipped = 0;
+    runts = 0;
     rs = 64'h9E3779B97F4A7C15;
     jit = grand();
     forever begin
@@ -88,11 +100,24 @@ module ref_src_m (
         end
       end
       if (!fired) continue;
+      if (skip_n > skipped) begin
+        skipped++;                                   // this slot's pulse left out
+        k++;
+        jit = grand();
+        continue;
+      end
       ref_in = 1'b1;
       #(T_REF_PS / 2.0);
       ref_in = 1'b0;
       k++;
       jit = grand();
+      if (runt_n > runts && en) begin
+        runts++;
+        #(T_REF_PS / 4.0);
+        ref_in = 1'b1;
+        #(runt_ps);
+        ref_in = 1'b0;
+      end
     end
   end
 endmodule

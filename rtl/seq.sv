@@ -739,11 +739,13 @@ module seq (
       end
 
       // observation: what the last update used
+      // (an edge that holds the codes, a loss of lock's or the reference's return, shows the error it
+      // read and no quantizer step: no update)
       if (state == S_TRACK || lin_acq) begin
         e_q   <= e;
-        q_q   <= q;
+        q_q   <= (dp_mode == M_HOLD) ? 2'sd0 : q;
         sat_q <= sat;
-      end else if (gear_on) begin
+      end else if (gear_on && dp_mode != M_HOLD) begin
         // the step the gear gave I (P is then at the limiter's end on that side: the dual path's rule)
         e_q   <= f_late ? 7'sd16 : -7'sd16;
         q_q   <= (i_gear == i_q) ? 2'sd0 : (g_up ? 2'sd1 : -2'sd1);
