@@ -92,8 +92,10 @@ Everything runs on REFB's rising edge; the DIVR edge count crosses to REFB in Gr
 | pcode | out | 5 | P (0 to 30, 15 the centre), to LP0..LP4 |
 | nsel | out | 4 | N - 16, to LNS0..LNS3 |
 | cal | out | 1 | TDC calibration mode, to LCAL |
-| lock | out | 1 | LOCK (also STATUS bit 0) |
+| lock | out | 1 | LOCK (also STATUS bit 0); falls at once when the reference watchdog sees REF stopped |
 | cal_fail | out | 1 | CAL_FAIL (also STATUS bit 1) |
+| ref_lost | out | 1 | REF_LOST (also STATUS bit 25): the reference was lost (sticky until cleared), or is lost now |
+| out_en | out | 1 | CLKOUT's enable to the clock gate (also STATUS bit 26): LOCK or CTRL.OUT_ON (the gate itself: review_R27) |
 | e_q, q_q, sat_q, state | out | 7, 2, 1, 3 | observation for benches: the error, quantizer output and saturation of the last update, the sequencer state |
 
 The register port is synchronous to REFB, so the reference must run for any register access, and the
@@ -155,13 +157,13 @@ the map read 0 and are not stored. RSTN sets every register to its reset value.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0 | CTRL | rw | 0 | [0] EN, [1] PRESET, [2] GAIN_OVR |
+| 0 | CTRL | rw | 0 | [0] EN, [1] PRESET, [2] GAIN_OVR, [3] OUT_ON (CLKOUT's enable whatever LOCK: bring-up and test) |
 | 1 | NSEL | rw | 26 | [4:0] N. A write outside 16..26 is refused (the register keeps its value) and sets NSEL_ERR; a valid write clears it |
 | 2 | PRESET | rw | BAND 32, I 64, P 15 | [5:0] BAND, [12:6] I, [17:13] P (a P above 30 loads as 30) |
 | 3 | PRESET_S | rw | 0 | [15:0] integrator preset, signed, P codes with 8 fraction bits |
 | 4 | GAIN_AB | rw | a 5530, b 1108 | [15:0] a, P codes per TDC code, 12 fraction bits (1.350); [31:16] b, 16 fraction bits (0.01691) |
 | 5 | GAIN_K | rw | K_I/K_P 28836, KB_I 27 | [15:0] K_I/K_P, 12 fraction bits (7.040); [22:16] KB_I, the band step in I codes |
-| 6 | STATUS | ro | - | [0] LOCK, [1] CAL_FAIL, [2] NSEL_ERR, [5:3] state (0 IDLE, 1 SEARCH, 2 ACQ, 3 CAL, 4 TRACK), [11:6] BAND, [18:12] I, [23:19] P, [24] KB_KEPT |
+| 6 | STATUS | r, bit 25 write-one-to-clear | - | [0] LOCK, [1] CAL_FAIL, [2] NSEL_ERR, [5:3] state (0 IDLE, 1 SEARCH, 2 ACQ, 3 CAL, 4 TRACK), [11:6] BAND, [18:12] I, [23:19] P, [24] KB_KEPT, [25] REF_LOST (sticky; a write with bit 25 set clears it, unless the watchdog still sees REF lost; every other bit of a STATUS write is ignored), [26] OUT_EN, [27] REF_LOST_NOW (the watchdog's flag) |
 | 7 | CALRES | ro | - | [15:0] P_T, the DCO period in TDC steps, 8 fraction bits; [31:16] k_P = df_P / f_ref, 20 fraction bits |
 
 Notes:
@@ -208,7 +210,8 @@ phases) reads 3.660 / 3.612 / 4.272 us at tt / ss / ff (model), against 5 us; LO
 | cold start, register gains | EN, GAIN_OVR | 6.1 without step 7 | GAIN_AB, GAIN_K |
 | warm start (preset) | EN, PRESET | CTRL written at REFB edge k: the PRESET codes, PRESET_S integrator and register gains load at k + 1, edge counts made equal; k + 2 is the first filter update. No band search, no calibration. Until LOCK first rises, saturation does not send it back to acquisition. The closed-loop benches start this way | GAIN_AB, GAIN_K |
 | tracking | (TRACK) | the linear loop; band hand-over with LOCK high: when an update takes I to 112 or above (16 or below), BAND steps by one and I moves by the band step in the same edge, LOCK held, two corrections of I follow from the error's slope; 16 cycles between hand-overs | as above |
-| loss of lock | (TRACK) | after 8 consecutive saturated updates with LOCK high: LOCK falls and the sequencer returns to band search, then acquisition and TRACK; calibration is not repeated (a new cold start, EN 0 then 1, repeats it) | unchanged |
+| loss of lock | (TRACK) | after 8 consecutive saturated updates with LOCK high: LOCK falls and the sequencer returns to acquisition on the band and codes it has, then TRACK (band search only where acquisition fails: I at an end for 64 cycles, or 1024 cycles); calibration is not repeated (a new cold start, EN 0 then 1, repeats it). A single missing or extra reference edge in lock (a count difference of one with the TDC word inside the line) is taken as a slip: LOCK holds (design review R25) | unchanged |
+| reference lost | any | a watchdog on the DCO side (DIVR) sees REF's edges stop: LOCK and OUT_EN fall about 3 reference periods after the first missing edge (RTL around the model: 3.02 to 3.04), REF_LOST rises with them and stays until cleared; the codes hold while REF is away (REFB stops). When REF returns the loop reacquires by itself: acquisition on the codes it has from ACQ or TRACK (relock 0.75 to 1.22 us from the return in the logic bench, RTL around the model, build/lb_all), band search again from SEARCH, acquisition and a new calibration from CAL | unchanged |
 
 Gain calibration runs once per enable, at start-up: a later temperature change is tracked by the
 integral bank and the hand-over, not by the gains (review_R28).
@@ -409,12 +412,14 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 
 **Lock under reference events and band hand-over**
 
-- `review_R26`: loss of the reference is not detected. With REF_IN stopped, REFB stops, so the logic
-  freezes: LOCK stays high, STATUS reads TRACK, the codes hold while the DCO free-runs (about -930 ppm/C
-  at tt, 16 MHz/mV), and register writes are lost, so EN = 0 cannot stop the IP. Watch the reference
-  outside the IP. (When it returns, the logic bench's case refstop relocks within 5 us: RTL around the model.)
-- `review_R25`: one missing or extra reference edge reads as a saturated error: LOCK falls after 8
-  updates and band search reruns, about 2 us without lock (design review's estimate).
+- Reference lost (design review R26, built): LOCK, OUT_EN and REF_LOST follow at once (section 6.2), but
+  register writes are still lost while REF is away (the port is on REFB), so EN = 0 cannot stop the IP
+  then; CLKOUT keeps running at the held codes until the clock gate of review_R27 is built. The first two
+  REFB edges after REF's return update the codes once or twice on a saturated error before the sequencer
+  holds them (RTL).
+- One missing or extra reference edge (design review R25, built): LOCK holds (logic bench, RTL around the
+  model: peak |e| 1 LSB at N = 16 and 26, ss and ff, build/lb_all). A 100 ps runt on REF_IN passes the
+  refbuf whole (schematic at tt, run build/refbuf_runt); ss and ff not run.
 - `review_R24`: a reference phase step within a few updates after a band hand-over is read as frequency:
   I is corrected by up to 15 codes (tens of MHz), and LOCK may fall and band search run.
 - `band_switch_kick`: a band hand-over is not hitless: a band step kicks the ring by 2.1 to 4.6 TDC steps

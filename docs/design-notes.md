@@ -677,6 +677,110 @@ Recorded runs of the restructured logic (RTL, 2026-12-21, commit d3581d8 unless 
 | `make cosim cosim-smoke` | smoke_pass = 1 |
 | `signoff sim signoff/adpll.toml logic --corner tt` (benches/logic.py) | failures = 0, reset_unknowns = 0; 66.7 s wall |
 
+## Reference faults (design review R25, R26; the logic side of R27)
+
+Every figure here is from the RTL, from the real-number model around it (the logic bench: block
+parameters of the ss and ff extremes, tests/cases/model_params_ss.txt and _ff.txt) or, where it says so,
+from the refbuf's schematic; runs of 22 Dec, each named by its folder under build/.
+
+### What is built
+
+- **The reference watchdog** (rtl/ref_wdog.sv, and its copy in tests/cases/ref_rtl/). REF's rising edges
+  step a 3-bit Gray count on REFB's falling edge; two DIVR flops take it across and a third keeps the last
+  value; a DIVR edge that sees no move is a stall. The flag `lost` rises at the K-th consecutive stall:
+  K = 2 while LOCK is high (LOCK through two DIVR flops), 3 otherwise. Why: in lock DIVR comes once a
+  reference period, every edge sees a move, and a late-resolving first flop makes one stall at most; in
+  band search's high trials DIVR runs up to about 2 f_ref, where every other edge sees no move and a late
+  resolution adds a second, so two stalls happen while REF runs and three only above about 3 f_ref. In lock
+  the stalls are the samples at T and 2T after REF's last edge, judged at the DIVR edges 3T and 4T: LOCK
+  (the sequencer's LOCK gated by `lost`) falls about 3 periods after the first missing edge. Three bits: at
+  band search's low trials (DIVR about f_ref / 2.6) the count moves 2 or 3 between DIVR edges, which a
+  toggle would read as none at 2; a 3-bit count aliases only where DIVR's period is a multiple of eight
+  reference periods. `lost` holds until the count has moved on 4 DIVR edges (at least 4 REF edges, so
+  REFB has risen 3 times with the flag steady: its two REFB flops have it, and the sequencer's LOCK,
+  cleared at REFB's third edge after the return, falls before the gate opens). DIVR domain: 16 flops
+  (the synchroniser 9, the stall and move tallies 4, the flag, LOCK's two).
+- **REF_LOST**: STATUS bit 25, sticky (set by the flag through REFB's two flops; a write to STATUS with bit
+  25 set clears it, set wins; it reads 1 at once while REF is away, from the flag itself), bit 27
+  REF_LOST_NOW (the flag), the port ref_lost (bit 25). OUT_EN = LOCK | CTRL.OUT_ON, so CLKOUT's enable falls
+  with the gated LOCK (STATUS bit 26).
+- **The sequencer after a stop** (rtl/seq.sv's header gives the table): REFB stops with REF, so nothing
+  runs in its domain while REF is away and the codes hold. At each REFB edge with the synchronised flag
+  high (the third to about the seventh after the return): ACQ and TRACK go to ACQ on the band and codes
+  they have, codes and integrator held, the edge counts held equal (they restart when the flag falls:
+  DIVR counted on alone through the stop); SEARCH starts band search again from its first trial (the
+  window under way counted DIVR over a stretched reference period); CAL goes to ACQ on the codes
+  calibration started from and calibrates again after it (its drift blocks read the DCO's phase from word
+  to word, and a stop puts an unknown phase into one interval; a calibration ending on such an edge is
+  not taken). The first two REFB edges after the return run as before: an update or two on a stale
+  count difference, saturated. Not done: holding the codes at those two edges (it needs the flag in the
+  REFB domain before its synchroniser).
+- **The slip rule and the loss of lock** (R25): in TRACK with LOCK high, a TDC word inside the line (Q[0]
+  set, not all ones) is read whatever the edge counts say, and a count difference (one, or the remaining
+  one after the offset's clamp) goes into the offset at that edge (rtl/edge_ext.sv, slip); a word from no
+  fresh DIVR edge is then the last cycle's, read again (an extra REFB edge: a runt). A loss of lock (8
+  saturated updates with LOCK high) goes to ACQ on the band and codes it has, that edge holding them; an
+  acquisition entered from TRACK ends in TRACK, never in calibration (a warm start's register gains
+  stay); band search only through ACQ's own exits. An edge that holds the codes shows the error it read
+  with q = 0 on the observation ports.
+- **The model's reference source** (model/ref_src_m.sv): each step of its input skip_n leaves the next pulse
+  out; each step of runt_n adds a pulse of runt_ps a quarter period after the next pulse's fall. The
+  refbuf passes a 100 ps runt whole (below), so the refbuf model (a transport delay of each edge) passes
+  it too; its duty assertion skips cycles that are not within 5 % of the period (the runt's 0.75 and 0.25
+  periods), so it neither hides nor invents a fault.
+- **Logic-bench cases** (benches/logic_bench.sv's header; benches/logic.py, a block of its own): refstop
+  (reworked) at N = 16 and 26, refmiss, refrunt, lockloss at N = 16 and 26, each on the ss and ff sets.
+- **Tests**: tb_logic (the watchdog's latency period by period, codes held, the return, no band search or
+  calibration, REF_LOST's set and clear, OUT_ON and OUT_EN, the slip rule with a missing pulse, a runt, a
+  difference at the line's end and before LOCK, loss of lock to ACQ; DIVR at 2 f_ref in band search is no
+  loss; a stop in band search restarts it); tb_equiv's track episodes with stops, missing pulses and runts.
+
+### The refbuf under a runt (schematic, tt)
+
+benches/refbuf_runt.sp, run build/refbuf_runt at tt (4.1 s wall, 4.1 s CPU): REF_IN through 200 ohm with
+100 ps edges, REF loaded with the TDC line's input (16 gate fins) and REFB with a logic clock input and
+2 fF. A pulse of 100 ps at half height (100 ps edges) reaches 0.697 V at REF_IN and comes out whole:
+REF 103 ps wide (7.5745 to 7.6778 ns), REFB low for 105 ps, both rail to rail; with 100 ps of flat top,
+REF 203 ps. The refbuf is a chain of inverters with no filtering, so a runt is an extra REF edge and an
+extra REFB edge: the model passes it as it comes. Not run: ss and ff.
+
+### Runs
+
+| run | result |
+|---|---|
+| `make test-rtl` (Verilator; build/logic) | 127,989 passed, 0 failed (47.6 s wall, 1.2 CPU minutes, with its build) |
+| `make test-equiv` (2,000,000 REFB edges; build/logic/equiv) | 0 mismatches; reference stops 390 (cycles with the watchdog's flag 82,487, through REFB's flops 49,241), runts 430, slips taken 466 (64 s wall, 1.3 CPU minutes with its build, first run) |
+| `make reset-test`, `make cosim-smoke`, `make logic-lint` | reset_unknowns = 0; smoke_pass = 1 (30.8 s wall); no warning |
+| `make logic-synth` | no latch, 40,228 generic cells (39,970 before: the watchdog and the slip rule; 55.7 s wall) |
+| logic bench, `python3 benches/logic.py --jobs 1` (build/lb_all) | 46 cases on ss and ff, failures = 0, reset_unknowns = 0; 108.9 s wall, 125.2 s CPU |
+| its refstop cases (build/lb_all) | LOCK low 3.04 / 3.04 periods after the first missing REF_IN edge at ss (N = 16 / 26), 3.02 / 3.02 at ff; relock 0.757 / 0.745 us from the return at ss, 1.221 / 1.057 us at ff; no band search; |e| <= 2 for 1 us after |
+| refmiss, refrunt (build/lb_all) | at N = 16 and 26 on both sets: LOCK held, TRACK throughout, peak |e| 1, recovery 0 updates; the offset moved by -1 (missing pulse) or +1 (runt) |
+| lockloss, a half-period step of REF_IN (build/lb_all) | LOCK falls after 8 saturated updates, to ACQ; relock 0.696 / 0.660 us after LOCK's fall at ss (N = 16 / 26), 1.328 / 0.972 us at ff; no band search |
+| the four cases at N = 26 on the logic as landed (commit 23f069b's rtl/ through `--rtl`, ss; build/lb_old) | all four miss: refstop's LOCK never falls while REF is away; refmiss and refrunt lose LOCK for 493 and 481 of 500 updates, 332 of them in band search; lockloss goes to band search |
+
+### Design failures, each with its cause and fix
+
+1. **The watchdog fired after reset in the co-simulation wrapper's RTL test.** Cause: the synchroniser's
+   reset values were all equal, so the first DIVR edges after reset judged stalls from them; the wrapper's
+   boot gives REFB eight edges without DIVR, which took the 3-bit count round to the same value, and the
+   flag rose at the third DIVR edge (LOCK held low, the loop sent to ACQ). A DIVR edge before REF's first
+   edge after reset does the same on silicon. Fix: the synchroniser leaves reset as if the count had just
+   moved twice.
+2. **The RTL test's edge-count steps set the watchdog off.** Cause: one step gave 4 DIVR edges in a
+   reference period, 3 consecutive stalls: REF lost, as designed. Fix: the step gives 3 edges (the same
+   count differences), with the reason in the test.
+3. **The dual-path invariant missed at a loss of lock** (logic bench, ss, refstop_n26 and lockloss_n26:
+   q = -1 with P 5). Cause: the edge that goes to ACQ holds the codes, and the observation registers showed
+   that edge's quantizer output. Fix: an edge that holds the codes shows q = 0. The first fix cleared its
+   error as well, and lockloss then counted 0 saturated updates before LOCK's fall; the error is shown.
+4. **The flow stopped after synthesis at -1693 ps of setup** (run build/flow, 22 Dec). Cause: the
+   watchdog's REF-side count is the only register on REFB's falling edge that rstn resets, and its
+   recovery check ran against the SDC's rstn input delay (REFB's rising edge plus 1 ns) with half a
+   period to go. Fix: a false path from rstn to REFB's falling edge (the count's value after reset is free:
+   the watchdog reads moves only). Also: the crossing's max delay named the count's flops by name, and
+   synthesis renamed two of its three (u_cnt.g's pattern above it misses some of its bits the same way);
+   it is named by its clock edge.
+
 ## The logic's flow (flow/; issue 14)
 
 The shipped logic through the stock ORFS flow for ASAP7 by one script (`flow/flow.py`) and one
