@@ -24,8 +24,9 @@
 //            reference watchdog (design review R26) takes LOCK low within four reference periods of the
 //            first missing REF_IN edge, OUT_EN with it, REF_LOST set at once and held; the codes hold while
 //            REF is away; no band search (state never 1) from the stop to the end; LOCK rises again
-//            within 5 us of the return (the relock time, from the return, printed) and |e| <= 2 holds for
-//            1 us; a write to STATUS with bit 25 then clears REF_LOST.
+//            within 5 us of the return (the relock time, from the return, printed), with no rise of LOCK
+//            before it (a glitch between REFB edges included), and |e| <= 2 holds for 1 us; a write to
+//            STATUS with bit 25 then clears REF_LOST.
 //   temp     N = 26, the DCO's die temperature -40 C from the start (the model's temp_ovr, temp_c; the
 //            DCO's temperature coefficient from the parameter file), cold start and lock at -40 C, then
 //            1 us held, -40 -> 125 C over +ramp_us (100 us: 1.65 C/us, a step each reference cycle), 1 us
@@ -508,10 +509,13 @@ module logic_bench;
   initial begin t_lock_fall = -1.0; t_lost_rise = -1.0; end
   always @(negedge lock) t_lock_fall = $realtime;
   always @(posedge ref_lost) t_lost_rise = $realtime;
+  int n_lock_rise;                               // LOCK's rises (a glitch between REFB edges counts too)
+  initial n_lock_rise = 0;
+  always @(posedge lock) n_lock_rise++;
 
   task automatic case_refstop(int n, real stop_us);
     real t_lock, t_stop, t_miss, t_back, t_relock;
-    int  max_e, bad, srch, codes_moved, oe_bad;
+    int  max_e, bad, srch, codes_moved, oe_bad, rises0;
     logic [17:0] codes0;
     logic [31:0] st;
     cold(n, 0.0, 32'd1);
@@ -526,6 +530,7 @@ module logic_bench;
     #10;
     ref_en = 1'b0;
     t_stop = $realtime;
+    rises0 = n_lock_rise;
     t_miss = t_refin + T_REF_PS;
     codes0 = {band, icode, pcode};
     t_lock_fall = -1.0;
@@ -569,6 +574,8 @@ module logic_bench;
                           : $sformatf("LOCK not risen 5 us after the return (state %0d)", state));
     if (t_relock >= 0.0)
       $display("info relock_us %.3f (from REF_IN's return to LOCK's rise)", us(t_relock - t_back));
+    chk("no_lock_glitch", n_lock_rise - rises0 == ((t_relock >= 0.0) ? 1 : 0),
+        $sformatf("LOCK rose %0d times from the stop to the relock (the relock itself the only one)", n_lock_rise - rises0));
     if (t_relock >= 0.0) begin
       hold(CYC_US, max_e, bad);
       chk("held_2lsb", bad == 0, $sformatf("1 us after relock: max |e| %0d, %0d bad updates", max_e, bad));

@@ -751,7 +751,7 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
 | `make test-rtl` (Verilator; build/logic) | 127,989 passed, 0 failed (47.6 s wall, 1.2 CPU minutes, with its build) |
 | `make test-equiv` (2,000,000 REFB edges; build/logic/equiv) | 0 mismatches; reference stops 390 (cycles with the watchdog's flag 82,487, through REFB's flops 49,241), runts 430, slips taken 466 (64 s wall, 1.3 CPU minutes with its build, first run) |
 | `make reset-test`, `make cosim-smoke`, `make logic-lint` | reset_unknowns = 0; smoke_pass = 1 (30.8 s wall); no warning |
-| `make logic-synth` | no latch, 40,228 generic cells (39,970 before: the watchdog and the slip rule; 55.7 s wall) |
+| `make logic-synth` | no latch, 40,228 generic cells (55.7 s wall; the table of the logic's timing above, an earlier run, reads 39,970: the difference not measured on commit 23f069b) |
 | logic bench, `python3 benches/logic.py --jobs 1` (build/lb_all) | 46 cases on ss and ff, failures = 0, reset_unknowns = 0; 108.9 s wall, 125.2 s CPU |
 | its refstop cases (build/lb_all) | LOCK low 3.04 / 3.04 periods after the first missing REF_IN edge at ss (N = 16 / 26), 3.02 / 3.02 at ff; relock 0.757 / 0.745 us from the return at ss, 1.221 / 1.057 us at ff; no band search; |e| <= 2 for 1 us after |
 | refmiss, refrunt (build/lb_all) | at N = 16 and 26 on both sets: LOCK held, TRACK throughout, peak |e| 1, recovery 0 updates; the offset moved by -1 (missing pulse) or +1 (runt) |
