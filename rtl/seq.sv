@@ -140,9 +140,8 @@ module seq (
   // Timing: I + gb is late (gb follows the quantizer), so the test is made for each step gb may take,
   // from the registers (rtl/dualpath.sv takes the same tests for I's update), and the quantizer's
   // value chooses, with the step it gives: gb = q except at the end q points to. The test of the step
-  // gb takes is the test of i_nxt = I + gb.
+  // gb takes is the test of I + gb.
   logic ho_up, ho_dn, ho_en;
-  logic [6:0] i_nxt;          // I + gb
   logic [1:0] g_p, g_m;       // the step index (gb + 1) for q = +1, -1: 1 (no step) at the end
   always_comb begin
     g_p = (i_q != 7'd127) ? 2'd2 : 2'd1;
@@ -159,7 +158,6 @@ module seq (
   always_comb begin
     ho_up = qp ? up_g[g_p] : qm ? up_g[g_m] : up_g[1];
     ho_dn = qp ? dn_g[g_p] : qm ? dn_g[g_m] : dn_g[1];
-    i_nxt = qp ? 7'(i_q + {6'd0, g_p == 2'd2}) : qm ? 7'(i_q - {6'd0, g_m == 2'd0}) : i_q;
   end
 
   // ---- gear ----
@@ -228,8 +226,52 @@ module seq (
   // is -6 codes, one code more of residual took the error to the line's end: logic bench, ff, temp_ramp).
   // The direction's step takes both corrections in (kb_up - C or kb_dn + C) for the next crossing. LOCK
   // stays high throughout (it falls only on 8 saturated updates).
-  localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the two corrections' updates after the hand-over
-  logic [3:0]         ho_ph;      // updates since the hand-over (0: none under way)
+  // Design review R24 (the residual read a reference phase step as frequency):
+  //  - The reference point lies on one side of the quantizer's step: P0 = P before the hand-over's update, I0
+  //    = I before it, moved by the band step (I -+ kb, not I + gb -+ kb). The step gb comes with the
+  //    integrator's give-back, which the sums of P - P0 see, so the sums of I - I0 must see gb too, else an
+  //    exact band step reads C = -gb. The second window's I0 is the first's plus C1 (the quantizer's steps
+  //    between them are in the sums, each with its give-back).
+  //  - A window where the error jumps is not read as it stands. A jump is a second difference |e - (2 e' -
+  //    e'')| above a threshold (e', e'': the last two updates' errors), tested on every three consecutive
+  //    updates inside the window: at updates 2 and 3 for the first window, 5 to 11 for the second (its
+  //    samples 3 to 11). A real residual changes the slope by about a tenth of itself a cycle (the loop's
+  //    gain G = 0.10) and the error's rounding moves the second difference by at most 2 codes, while a phase
+  //    step moves it by the step: the threshold is 3, with two exceptions. At update 2 it is 5, since the
+  //    samples begin at the hand-over's own update and half of the residual's slope (up to about 1.6 codes a
+  //    cycle) falls between them; at update 5 it is 3 + (|C1| + 3) / 4, since C1 changes the slope by up to
+  //    0.29 |C1| codes a cycle, half of it between updates 4 and 5. An error at the line's end (+16 or -16)
+  //    reads no jump toward the inside of the line, since the error it stands for may lie anywhere beyond: a
+  //    residual that runs the error to the end is no jump, while a step that takes it there is one. The first
+  //    window, on a jump, starts again from the update that jumped (once), so that C1 comes one or two
+  //    updates later instead of not at all: a dropped C1 left a residual of 7 I codes (30 MHz, ss, N = 16) to
+  //    the loop, whose error then saturated for 8 updates and LOCK fell (logic bench run build/ho1). A second
+  //    jump in it, or one in the second window, drops that window: its C is 0 and the direction's step does
+  //    not learn it. The second window then begins at C1's update, and C2 comes 8 updates after C1 (updates
+  //    11 to 13 after the hand-over).
+  //  - Both corrections ignore one code of the error's change over their window (the thresholds T_j are
+  //    raised by 10 a, one code of e - E0): the error's rounding alone moves e - E0 by a code, which read as
+  //    a slope is 10 a / (M K_I/K_P) I codes, 1.6 at ff, N = 16 (a 2.37, K_I/K_P 7.5) in the first window: on
+  //    the model's exact band step that read C1 = -2 and then C2 = +2 (logic bench, ff, handover_up_n16, run
+  //    build/ho1). A real residual's C1 comes out about one code short of it, and C2 takes the rest.
+  //  - The first correction is capped at kb / 4 codes (6 to 16 I codes at the sets' band steps of 24 to 65
+  //    codes, 28 to 53 MHz, at or above the 16 to 28 MHz that one step's spread across band pairs leaves): a
+  //    jump of 3 codes or less, which the test lets through, moves C1 by 10 a 3 / (2 K_I/K_P), 2.9 I codes at
+  //    tt and 4.7 at ff, N = 16, less the one code above, and no phase step moves it by the 11 to 14 codes
+  //    that a 12-code step did.
+  //  - A first window started again whose first two samples lie at the same end of the line (+16 or -16)
+  //    reads no slope: the phase stayed beyond the line with P at its end, a frequency error beyond the
+  //    loop's reach, so C1 is the cap in that direction (r M is given +-2^27, which passes every test up to
+  //    the cap). Without it, a first crossing at ss, N = 16 (the model's band step 36.8 I codes against KB_I
+  //    30) with a REF-late step of 8 codes at the 3rd update read C1 = -3 from the saturated samples, the
+  //    error stayed at the line's end for 8 updates and LOCK fell (logic bench, ss, handover_up_n16,
+  //    first_k3_p8, run build/logicbench_full).
+  // Timing: the test's bounds come from registers (e', e'', C1), so only e's two comparisons are late,
+  // and they gate the correction's select (hoa), which the dual path takes last; the cap sets the capped
+  // tests' thresholds T_j (j > kb / 4) out of reach, and the saturated window's 2^27 joins r M's constant,
+  // both from registers too.
+  localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the corrections' phases (updates after the hand-over)
+  logic [3:0]         ho_ph;      // the windows' phase: updates since the hand-over, less a restart's (0: none)
   logic signed [7:0]  ho_ca;      // the first correction (formed from the registers below)
   logic               ho_wup;     // the hand-over under way went up
   logic signed [6:0]  ho_e0;      // error at the window's start
@@ -252,6 +294,32 @@ module seq (
   logic               pc_n;
   logic [4:0]         kc_m;
   logic               kc_n;
+  logic signed [6:0]  ho_ep1, ho_ep2;   // the errors of the last two updates
+  logic               ho_tnt;     // the second window has seen a jump
+  logic               ho_rst;     // the first window has started again
+  logic               ho_jmp;     // this update's error jumps (second difference beyond the threshold)
+  logic               ho_drop;    // this update's correction is dropped
+  logic [4:0]         ho_cap;     // the first correction's cap, kb / 4
+  logic signed [8:0]  jb_hi, jb_lo;   // the error's bounds without a jump (from registers)
+  logic               ho_fp, ho_fn;   // the first window, started again, saturated at +16 or -16: C1 = +-cap
+  always_comb begin
+    ho_fp = (ho_ph == HO_A) && ho_rst && (ho_e0 == 7'sd16) && (ho_ep1 == 7'sd16);
+    ho_fn = (ho_ph == HO_A) && ho_rst && (ho_e0 == -7'sd16) && (ho_ep1 == -7'sd16);
+  end
+  always_comb begin
+    logic signed [8:0] ex, thr;
+    ex = 9'(2 * $signed(ho_ep1)) - 9'(ho_ep2);
+    thr = 9'sd3;
+    if (ho_ph == 4'd2) thr = 9'sd5;
+    if (ho_ph == 4'd5) thr = 9'sd3 + 9'($unsigned(5'(ca_m + 5'd3) >> 2));
+    jb_hi  = ex + thr;
+    jb_lo  = ex - thr;
+    ho_cap = 5'((ho_wup ? kb_up : kb_dn) >> 2);
+  end
+  always_comb begin
+    ho_jmp  = ($signed(9'(e)) > jb_hi && e != -7'sd16) || ($signed(9'(e)) < jb_lo && e != 7'sd16);
+    ho_drop = (ho_ph == HO_A || ho_ph == HO_B) && (ho_tnt || ho_jmp);
+  end
   always_comb begin
     logic signed [7:0] kc;
     kc    = kc_n ? -8'(kc_m) : 8'(kc_m);
@@ -263,11 +331,13 @@ module seq (
   logic [4:0]         ho_c;       // |C|
   // r M (12 fraction bits) is linear in the error: r M = 10 a c + K, c = e + 16, with K from the registers,
   //   K = 4096 (S_P + P - P0) + (K_I/K_P) (S_I + I - I0) - 10 a (16 + E0).
-  // |C| is the last j (1..15) with |r M| >= T_j = (2j - 1) M K_I/K_P / 2 ((j - 1/2) M K_I/K_P, M = 2 or 8),
-  // 0 where none. Timing: c arrives late, so r M is a pair selected by c from tables of the registers
+  // |C| is the last j (1..15) with |r M| >= T_j = (2j - 1) M K_I/K_P / 2 + 10 a ((j - 1/2) M K_I/K_P, M = 2
+  // or 8, and one code of the error's change), 0 where none; at the first correction j <= kb / 4.
+  // Timing: c arrives late, so r M is a pair selected by c from tables of the registers
   // (rtl/lin_tab.sv, rtl/lin_sel.sv), and the 30 tests r M >= T_j and r M <= -T_j, side by side, are each the sign of
-  // the pair and a threshold from the registers (one carry-save row and a carry-out). |r M| < 2^27 and
-  // T_j < 2^23: 30 bits hold every sum and its sign. T_j grows with j, so the tests that hold are
+  // the pair and a threshold from the registers (one carry-save row and a carry-out). |r M| < 2^27 (under
+  // 2^28 with the saturated window's 2^27) and T_j < 2^23 (2^28 out of reach): 30 bits hold every sum and
+  // its sign. T_j grows with j, so the tests that hold are
   // j = 1..|C| (a thermometer): |C| is their count.
   localparam int HW = 30;
   logic [HW-1:0]      ho_k0, ho_k1;   // K: the window's sums, and the error's start
@@ -295,7 +365,7 @@ module seq (
     for (int k = 0; k < 10; k++) v0[1 + k] = a2[k] ? HW'(kikp_g) << k : '0;
     v0[11] = a2[10] ? ~(HW'(kikp_g) << 10) : '1;          // - 2^10 K_I/K_P a2[10] (+1 below)
     for (int k = 0; k < 6; k++) v0[12 + k] = c0[k] ? ~(HW'(ho_x) << k) : '1;   // - 10 a 2^k c0[k] (+1)
-    v0[18] = HW'(7);
+    v0[18] = HW'(7) + (ho_fp ? HW'(32'd1 << 27) : ho_fn ? HW'(-(32'sd1 <<< 27)) : '0);   // the saturated window
     for (int g = 0; g < 6; g++) {v1[2*g+1], v1[2*g]} = csa(v0[3*g], v0[3*g+1], v0[3*g+2]);
     v1[12] = v0[18];
     for (int g = 0; g < 4; g++) {v2[2*g+1], v2[2*g]} = csa(v1[3*g], v1[3*g+1], v1[3*g+2]);
@@ -318,7 +388,9 @@ module seq (
   logic [HW-1:0] ho_t [16];
   always_comb begin
     ho_t[0] = '0;
-    for (int j = 1; j < 16; j++) ho_t[j] = HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0));
+    for (int j = 1; j < 16; j++)
+      ho_t[j] = (ho_ph == HO_A && 5'(j) > ho_cap) ? HW'(32'd1 << 28)   // capped: out of reach (|r M| < 2^27)
+              : HW'((32'(2 * j - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0)) + HW'(ho_x);   // + 10 a: one code
   end
   logic ho_cy0;
   carry_out #(.W(HW - 1)) u_hs (.a(ho_rs[1][HW-2:0]), .b(ho_ms[1][HW-2:0]), .cin(1'b0), .co(ho_cy0));
@@ -357,12 +429,13 @@ module seq (
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
   end
 
-  // the hand-over's landing I + gb -+ kb_use, for each step and chosen by q as above
+  // the hand-over's reference I0 = I -+ kb_use (the landing without the quantizer's step, R24), for each
+  // step's direction and chosen by q as above
   logic [6:0] i0_ho;
   always_comb begin
     logic [6:0] v [3];
     for (int g = 0; g < 3; g++)
-      v[g] = 7'(7'({1'b0, i_q} + 8'(g) - 8'd1) + 7'(up_g[g] ? -8'(kb_use) : 8'(kb_use)));
+      v[g] = 7'(i_q + 7'(up_g[g] ? -8'(kb_use) : 8'(kb_use)));   // I before the quantizer's step
     i0_ho = qp ? v[g_p] : qm ? v[g_m] : v[1];
   end
 
@@ -374,7 +447,7 @@ module seq (
   always_comb begin
     trk_lock = (state == S_TRACK) && lock;
     ho_cor   = (ho_ph == HO_A) || (ho_ph == HO_B);
-    hoa      = trk_lock && ho_cor;
+    hoa      = trk_lock && ho_cor && !ho_drop;
     hup      = (trk_lock && !ho_cor) ? up_g : 3'd0;
     hdn      = (trk_lock && !ho_cor) ? (dn_g & ~up_g) : 3'd0;
   end
@@ -546,6 +619,10 @@ module seq (
       kc_n      <= 1'b0;
       ho_ps     <= '0;
       ho_is     <= '0;
+      ho_ep1    <= '0;
+      ho_ep2    <= '0;
+      ho_tnt    <= 1'b0;
+      ho_rst    <= 1'b0;
       kbu_r     <= 7'd27;
       kbd_r     <= 7'd27;
       kb_pu     <= 1'b0;
@@ -631,27 +708,41 @@ module seq (
           ho_ph  <= 4'd1;
           ho_wup <= ho_up;
           ho_p0  <= p_q;
-          i0_r   <= i0_ho;                    // I + gb -+ kb_use, the hand-over's landing
+          i0_r   <= i0_ho;                    // I -+ kb_use, before the quantizer's step
           i0_p   <= 1'b0;
+          ho_rst <= 1'b0;
         end
       end else if (ho_ph == 4'd1 || ho_ph == HO_A) begin
-        // a window's start: the first after the hand-over, the second after the first correction
-        ho_ph <= ho_ph + 4'd1;
-        ho_e0 <= e;
-        ho_ps <= '0;
-        ho_is <= '0;
-        if (ho_ph == HO_A) begin
-          ca_m <= ho_c;                       // ho_ca <= C
-          ca_n <= ho_rneg;
-          i0_r <= i_nxt;                      // ho_i0 <= I + gb + C
-          i0_p <= 1'b1;
-          pc_m <= ho_c;
-          pc_n <= ho_rneg;
+        // a window's start: the first after the hand-over, the second after the first correction; or
+        // the first again from this update, where it jumps at its correction (once)
+        ho_e0  <= e;
+        ho_ps  <= '0;
+        ho_is  <= '0;
+        ho_tnt <= 1'b0;
+        if (ho_ph == HO_A && ho_jmp && !ho_rst) begin
+          ho_ph  <= 4'd2;
+          ho_rst <= 1'b1;
+        end else begin
+          ho_ph <= ho_ph + 4'd1;
+          if (ho_ph == HO_A) begin
+            ca_m <= ho_drop ? 5'd0 : ho_c;      // ho_ca <= C, or 0 where dropped
+            ca_n <= ho_rneg;
+            i0_p <= 1'b1;                       // ho_i0 <= ho_i0 + C (i0_r kept)
+            pc_m <= ho_drop ? 5'd0 : ho_c;
+            pc_n <= ho_rneg;
+          end
         end
+      end else if (ho_ph == 4'd2 && ho_jmp && !ho_rst) begin
+        // the first window jumps at its second sample: again from this update (once)
+        ho_e0  <= e;
+        ho_ps  <= '0;
+        ho_is  <= '0;
+        ho_rst <= 1'b1;
       end else if (ho_ph != HO_B) begin
         ho_ph <= ho_ph + 4'd1;
         ho_ps <= ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0}));
         ho_is <= ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0}));
+        if (ho_ph >= 4'd5 && ho_jmp) ho_tnt <= 1'b1;
       end else begin
         ho_ph <= '0;
         // kb_up <= kb_up - ho_ca - C, or kb_dn <= kb_dn + ho_ca + C (modulo 128, as 7 bits)
@@ -659,9 +750,11 @@ module seq (
         kbd_r <= ho_wup ? kb_dn : 7'($signed({1'b0, kb_dn}) + ho_ca);
         kb_pu <= ho_wup;
         kb_pd <= !ho_wup;
-        kc_m  <= ho_c;
+        kc_m  <= ho_drop ? 5'd0 : ho_c;
         kc_n  <= ho_rneg;
       end
+      ho_ep1 <= e;
+      ho_ep2 <= ho_ep1;
 
       if (ho_en && dp_mode == M_FILTER && (ho_up || ho_dn)) ho_hold <= 4'd15;
       else if (ho_hold != 4'd0)                             ho_hold <= ho_hold - 4'd1;

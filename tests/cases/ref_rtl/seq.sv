@@ -196,8 +196,48 @@ module seq (
   // is -6 codes, one code more of residual took the error to the line's end: logic bench, ff, temp_ramp).
   // The direction's step takes both corrections in (kb_up - C or kb_dn + C) for the next crossing. LOCK
   // stays high throughout (it falls only on 8 saturated updates).
-  localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the two corrections' updates after the hand-over
-  logic [3:0]         ho_ph;      // updates since the hand-over (0: none under way)
+  // Design review R24 (the residual read a reference phase step as frequency):
+  //  - The reference point lies on one side of the quantizer's step: P0 = P before the hand-over's update, I0
+  //    = I before it, moved by the band step (I -+ kb, not I + gb -+ kb). The step gb comes with the
+  //    integrator's give-back, which the sums of P - P0 see, so the sums of I - I0 must see gb too, else an
+  //    exact band step reads C = -gb. The second window's I0 is the first's plus C1 (the quantizer's steps
+  //    between them are in the sums, each with its give-back).
+  //  - A window where the error jumps is not read as it stands. A jump is a second difference |e - (2 e' -
+  //    e'')| above a threshold (e', e'': the last two updates' errors), tested on every three consecutive
+  //    updates inside the window: at updates 2 and 3 for the first window, 5 to 11 for the second (its
+  //    samples 3 to 11). A real residual changes the slope by about a tenth of itself a cycle (the loop's
+  //    gain G = 0.10) and the error's rounding moves the second difference by at most 2 codes, while a phase
+  //    step moves it by the step: the threshold is 3, with two exceptions. At update 2 it is 5, since the
+  //    samples begin at the hand-over's own update and half of the residual's slope (up to about 1.6 codes a
+  //    cycle) falls between them; at update 5 it is 3 + (|C1| + 3) / 4, since C1 changes the slope by up to
+  //    0.29 |C1| codes a cycle, half of it between updates 4 and 5. An error at the line's end (+16 or -16)
+  //    reads no jump toward the inside of the line, since the error it stands for may lie anywhere beyond: a
+  //    residual that runs the error to the end is no jump, while a step that takes it there is one. The first
+  //    window, on a jump, starts again from the update that jumped (once), so that C1 comes one or two
+  //    updates later instead of not at all: a dropped C1 left a residual of 7 I codes (30 MHz, ss, N = 16) to
+  //    the loop, whose error then saturated for 8 updates and LOCK fell (logic bench run build/ho1). A second
+  //    jump in it, or one in the second window, drops that window: its C is 0 and the direction's step does
+  //    not learn it. The second window then begins at C1's update, and C2 comes 8 updates after C1 (updates
+  //    11 to 13 after the hand-over).
+  //  - Both corrections ignore one code of the error's change over their window (the thresholds T_j are
+  //    raised by 10 a, one code of e - E0): the error's rounding alone moves e - E0 by a code, which read as
+  //    a slope is 10 a / (M K_I/K_P) I codes, 1.6 at ff, N = 16 (a 2.37, K_I/K_P 7.5) in the first window: on
+  //    the model's exact band step that read C1 = -2 and then C2 = +2 (logic bench, ff, handover_up_n16, run
+  //    build/ho1). A real residual's C1 comes out about one code short of it, and C2 takes the rest.
+  //  - The first correction is capped at kb / 4 codes (6 to 16 I codes at the sets' band steps of 24 to 65
+  //    codes, 28 to 53 MHz, at or above the 16 to 28 MHz that one step's spread across band pairs leaves): a
+  //    jump of 3 codes or less, which the test lets through, moves C1 by 10 a 3 / (2 K_I/K_P), 2.9 I codes at
+  //    tt and 4.7 at ff, N = 16, less the one code above, and no phase step moves it by the 11 to 14 codes
+  //    that a 12-code step did.
+  //  - A first window started again whose first two samples lie at the same end of the line (+16 or -16)
+  //    reads no slope: the phase stayed beyond the line with P at its end, a frequency error beyond the
+  //    loop's reach, so C1 is the cap in that direction (r M is given +-2^27, which passes every test up to
+  //    the cap). Without it, a first crossing at ss, N = 16 (the model's band step 36.8 I codes against KB_I
+  //    30) with a REF-late step of 8 codes at the 3rd update read C1 = -3 from the saturated samples, the
+  //    error stayed at the line's end for 8 updates and LOCK fell (logic bench, ss, handover_up_n16,
+  //    first_k3_p8, run build/logicbench_full).
+  localparam logic [3:0] HO_A = 4'd3, HO_B = 4'd11;   // the corrections' phases (updates after the hand-over)
+  logic [3:0]         ho_ph;      // the windows' phase: updates since the hand-over, less a restart's (0: none)
   logic signed [7:0]  ho_ca;      // the first correction
   logic               ho_wup;     // the hand-over under way went up
   logic signed [6:0]  ho_e0;      // error at the window's start
@@ -210,14 +250,33 @@ module seq (
   logic [31:0]        ho_mag;
   logic [4:0]         ho_c;       // |C|
   logic signed [7:0]  ho_adj;     // C
+  logic signed [6:0]  ho_ep1, ho_ep2;   // the errors of the last two updates
+  logic               ho_tnt;     // the second window has seen a jump
+  logic               ho_rst;     // the first window has started again
+  logic               ho_jmp;     // this update's error jumps (second difference beyond the threshold)
+  logic               ho_drop;    // this update's correction is dropped
+  logic [4:0]         ho_cap;     // the first correction's cap, kb / 4
   always_comb begin
-    ho_r   = 32'sd10 * $signed({16'd0, a_g}) * 32'($signed(e - ho_e0))
+    logic signed [8:0] ex, thr;
+    ex = 9'(2 * $signed(ho_ep1)) - 9'(ho_ep2);
+    thr = 9'sd3;
+    if (ho_ph == 4'd2) thr = 9'sd5;
+    if (ho_ph == 4'd5) thr = 9'sd3 + 9'($unsigned(5'((ho_ca[7] ? -ho_ca : ho_ca) + 8'sd3) >> 2));
+    ho_jmp  = ($signed(9'(e)) > ex + thr && e != -7'sd16) || ($signed(9'(e)) < ex - thr && e != 7'sd16);
+    ho_drop = (ho_ph == HO_A || ho_ph == HO_B) && (ho_tnt || ho_jmp);
+    ho_cap  = 5'((ho_wup ? kb_up : kb_dn) >> 2);
+  end
+  always_comb begin
+    ho_r   = ((ho_ph == HO_A && ho_rst && ho_e0 == 7'sd16 && ho_ep1 == 7'sd16) ? (32'sd1 <<< 27) : 32'sd0)
+           - ((ho_ph == HO_A && ho_rst && ho_e0 == -7'sd16 && ho_ep1 == -7'sd16) ? (32'sd1 <<< 27) : 32'sd0)
+           + 32'sd10 * $signed({16'd0, a_g}) * 32'($signed(e - ho_e0))
            + 32'sd4096 * 32'(ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0})))
            + $signed({16'd0, kikp_g}) * 32'(ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0})));
     ho_mag = ho_r[31] ? 32'(-ho_r) : 32'(ho_r);
     ho_c   = '0;
-    for (int c = 1; c <= 15; c++)            // round(r M / (M K_I/K_P)), M = 2 or 8
-      if (ho_mag >= ((32'(2 * c - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0))) ho_c = 5'(c);   // (c - 1/2) M K_I/K_P
+    for (int c = 1; c <= 15; c++)            // round(r M / (M K_I/K_P)), M = 2 or 8; the first capped
+      if (ho_mag >= ((32'(2 * c - 1) * 32'(kikp_g)) << ((ho_ph == HO_B) ? 2 : 0)) + 32'd10 * 32'(a_g)
+          && (ho_ph != HO_A || 5'(c) <= ho_cap)) ho_c = 5'(c);   // (c - 1/2) M K_I/K_P + 10 a
     ho_adj = ho_r[31] ? -8'(ho_c) : 8'(ho_c);
     // a new KB_I (register write, calibration) is in use from its edge; the directions' steps restart from it
     kb_use = (kb_seen != kb_base) ? kb_base : (i_q >= 7'd64) ? kb_up : kb_dn;
@@ -341,7 +400,7 @@ module seq (
     endcase
 
     if (ho_en && dp_mode == M_FILTER && (ho_ph == HO_A || ho_ph == HO_B)) begin
-      i_adj = ho_adj;                  // the hand-over's corrections (no other hand-over under way)
+      i_adj = ho_drop ? 8'sd0 : ho_adj;   // the hand-over's corrections (no other hand-over under way)
     end else if (ho_en && dp_mode == M_FILTER) begin
       if (ho_up) begin
         band_n = band_q + 6'd1;
@@ -382,6 +441,10 @@ module seq (
       ho_i0     <= 7'd64;
       ho_ps     <= '0;
       ho_is     <= '0;
+      ho_ep1    <= '0;
+      ho_ep2    <= '0;
+      ho_tnt    <= 1'b0;
+      ho_rst    <= 1'b0;
       kb_up     <= 7'd27;
       kb_dn     <= 7'd27;
       kb_seen   <= 7'd27;
@@ -463,27 +526,44 @@ module seq (
           ho_ph  <= 4'd1;
           ho_wup <= ho_up;
           ho_p0  <= p_q;
-          ho_i0  <= 7'(i_nxt + 7'(i_adj));
+          ho_i0  <= 7'(i_q + 7'(i_adj));        // I before the quantizer's step, moved by the band step
+          ho_rst <= 1'b0;
         end
       end else if (ho_ph == 4'd1 || ho_ph == HO_A) begin
-        // a window's start: the first after the hand-over, the second after the first correction
-        ho_ph <= ho_ph + 4'd1;
-        ho_e0 <= e;
-        ho_ps <= '0;
-        ho_is <= '0;
-        if (ho_ph == HO_A) begin
-          ho_ca <= ho_adj;
-          ho_i0 <= 7'(i_nxt + 7'(ho_adj));
+        // a window's start: the first after the hand-over, the second after the first correction; or
+        // the first again from this update, where it jumps at its correction (once)
+        ho_e0  <= e;
+        ho_ps  <= '0;
+        ho_is  <= '0;
+        ho_tnt <= 1'b0;
+        if (ho_ph == HO_A && ho_jmp && !ho_rst) begin
+          ho_ph  <= 4'd2;
+          ho_rst <= 1'b1;
+        end else begin
+          ho_ph <= ho_ph + 4'd1;
+          if (ho_ph == HO_A) begin
+            ho_ca <= ho_drop ? 8'sd0 : ho_adj;
+            ho_i0 <= 7'(ho_i0 + 7'(ho_drop ? 8'sd0 : ho_adj));
+          end
         end
+      end else if (ho_ph == 4'd2 && ho_jmp && !ho_rst) begin
+        // the first window jumps at its second sample: again from this update (once)
+        ho_e0  <= e;
+        ho_ps  <= '0;
+        ho_is  <= '0;
+        ho_rst <= 1'b1;
       end else if (ho_ph != HO_B) begin
         ho_ph <= ho_ph + 4'd1;
         ho_ps <= ho_ps + 10'($signed({1'b0, p_q}) - $signed({1'b0, ho_p0}));
         ho_is <= ho_is + 10'($signed({1'b0, i_q}) - $signed({1'b0, ho_i0}));
+        if (ho_ph >= 4'd5 && ho_jmp) ho_tnt <= 1'b1;
       end else begin
         ho_ph <= '0;
-        if (ho_wup) kb_up <= 7'($signed({1'b0, kb_up}) - ho_ca - ho_adj);
-        else        kb_dn <= 7'($signed({1'b0, kb_dn}) + ho_ca + ho_adj);
+        if (ho_wup) kb_up <= 7'($signed({1'b0, kb_up}) - ho_ca - (ho_drop ? 8'sd0 : ho_adj));
+        else        kb_dn <= 7'($signed({1'b0, kb_dn}) + ho_ca + (ho_drop ? 8'sd0 : ho_adj));
       end
+      ho_ep1 <= e;
+      ho_ep2 <= ho_ep1;
 
       if (ho_en && dp_mode == M_FILTER && (ho_up || ho_dn)) ho_hold <= 4'd15;
       else if (ho_hold != 4'd0)                             ho_hold <= ho_hold - 4'd1;
