@@ -636,6 +636,54 @@ module tb_logic;
     check("no hand-over above band 63", o_band, 63);
     check_filter("band 63, I to 112", 12, 0);
 
+    // ---------------- the hand-over's residual (design review R24) ----------------
+    // Each from the integrator preset at 13 P codes (P 28 at e = 0), so that e = +2 takes y to 15.6: q = +1
+    // and the hand-over up with the error near the line's middle. With the error held after it (the
+    // band step exact, as KB_I) both corrections, at the 3rd and 11th update, read C = 0. The first
+    // landing took I0 after the quantizer's step (I + gb - KB_I) while P0 was taken before the
+    // integrator's give-back, which booked the give-back as residual: here r M = 4096 (-8) (P 24 against
+    // P0 28 twice), C1 = -1 (I one code below the equations at the 3rd update).
+    do_reset(40, 111, 15, 13 * 256);
+    for (int n = 0; n < 32; n++) begin
+      cycle(1, LOCKQ); model_update(0);
+    end
+    check("residual, exact step: LOCK before", o_lock, 1);
+    cycle(1, thermo(18)); model_update(2, -KB);       // q = +1: the hand-over up, I to 112 - KB_I
+    check("residual, exact step: BAND + 1", o_band, 41);
+    check_filter("residual, exact step: the hand-over", 2, 0);
+    for (int n = 1; n <= 12; n++) begin
+      cycle(1, LOCKQ); model_update(0);
+      check_filter($sformatf("residual, exact step: update %0d after the hand-over (C = 0)", n), 0, 0);
+    end
+    check("residual, exact step: LOCK held", o_lock, 1);
+    // A phase step of -8 codes read from the 5th update on (the second window, samples 3 to 11): the
+    // window is dropped, C2 = 0 (read as frequency, 10 a (-8) and P's fall below P0 gave C2 of several
+    // codes).
+    do_reset(40, 111, 15, 13 * 256);
+    for (int n = 0; n < 32; n++) begin
+      cycle(1, LOCKQ); model_update(0);
+    end
+    cycle(1, thermo(18)); model_update(2, -KB);
+    for (int n = 1; n <= 12; n++) begin
+      cycle(1, (n >= 5) ? thermo(8) : LOCKQ); model_update((n >= 5) ? -8 : 0);
+      check_filter($sformatf("residual, phase step at the 5th update: update %0d (C = 0)", n), (n >= 5) ? -8 : 0, 0);
+    end
+    // A slope of 3 codes a cycle in the first window (e 2, 2, 5, 8: no jump): r M reads 91 P codes
+    // (10 a 6 = 78, P 1, K_I/K_P 3 = 12), 10 I codes past the threshold, and the first correction is
+    // capped at KB_I / 4 = 5 codes (I five above the equations at the 3rd update).
+    do_reset(40, 111, 15, 13 * 256);
+    for (int n = 0; n < 32; n++) begin
+      cycle(1, LOCKQ); model_update(0);
+    end
+    cycle(1, thermo(18)); model_update(2, -KB);
+    cycle(1, thermo(18)); model_update(2);
+    cycle(1, thermo(21)); model_update(5);
+    check_filter("residual, slope: update 2", 5, 0);
+    cycle(1, thermo(24)); model_update(8);
+    check("residual, slope: the first correction capped at KB_I / 4", o_i - m_i, KB / 4);
+    m_i = o_i;                                          // the correction, without give-back
+    check("residual, slope: LOCK held", o_lock, 1);
+
     // ---------------- NSEL and CAL in the warm start ----------------
     do_reset(32, 64, 15, 0);
     wr(1, 32'd19); model_update(0);
