@@ -49,6 +49,10 @@ CASES = (
        ("qedge_n16", {"case": "qedge", "n": 16, "phase": 0.2, "seed": 16}),
        ("qedge_n26", {"case": "qedge", "n": 26, "phase": 0.6, "seed": 26})])
 
+# The hand-over's residual (design review R24): a run per direction and N, eight hand-overs each.
+CASES += [(f"handover_{d}_n{n}", {"case": "handover", "n": n, "up": int(d == "up")})
+          for n in (16, 26) for d in ("up", "down")]
+
 RUN_TIMEOUT_S = 900     # a safety net only: every case ends by simulated time
 
 

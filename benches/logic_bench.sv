@@ -2,7 +2,7 @@
 // in Verilator, one case a run, self-checking. benches/logic.py builds it, runs every case with the stated
 // block parameters of the ss and ff extremes and counts the failed checks.
 //
-//   build/logicbench/Vlogic_bench +params=FILE +case=CASE [+n=N] [+phase=X] [+seed=S] [+ramp_us=R]
+//   build/logicbench/Vlogic_bench +params=FILE +case=CASE [+n=N] [+phase=X] [+seed=S] [+ramp_us=R] [+up=U]
 //
 // Cases (each a run; every block parameter from the parameter file, format: model/model_pkg.sv):
 //   cold     cold start (RSTN, NSEL = N, CTRL = EN) at a start phase of REF (+phase, a fraction of its
@@ -34,6 +34,10 @@
 //            end, BAND never stepping by more than one, at least one hand-over up and one down where a
 //            leg of the ramp moves I by more than the codes between a landing and the other threshold
 //            (112 - 16 - KB_I), else at least one either way (both are then out of reach in -40..125 C).
+//   handover cold start at N, then band hand-overs one way (+up) from warm starts near the threshold with
+//            the calibrated gains and a slow temperature drift, with reference phase steps of +-8 and
+//            +-12 TDC steps after them and on the model's exact band step (design review R24; the task
+//            case_handover says which checks what).
 //   qedge    cold start at N with DIVR's edge brought to REFB's rising edge in acquisition: while the
 //            sequencer is in ACQ (for the first STEER_CYCLES of it), REF's phase is moved, at most 200 ps
 //            a cycle (REF's duty stays inside the refbuf model's 47 to 53 %), so that DIVR's edge comes
@@ -43,7 +47,8 @@
 //            sample (second review, case 4). In ACQ the codes never step wrongly: P within 0..30, I at
 //            most one step a cycle (a hand-over's step with BAND +-1 excepted), BAND at most one step;
 //            the loop locks once the steering ends.
-// Every case, every update from reset's release (architecture section 1, the dual path): q = +1 only with
+// Every case, every update from reset's release outside IDLE (architecture section 1, the dual path; in
+// IDLE the codes are the presets, and the edge into it still shows the last update's q): q = +1 only with
 // P = 30, q = -1 only with P = 0, P never above 30, read on the logic's ports q_q and P (check
 // dualpath_invariant); every TRACK update follows the integer model of the filter named in the gains case
 // (check filter_equations; the gains case's no_jump); no block model's assertion reported (model_asserts).
@@ -164,7 +169,7 @@ module logic_bench;
   initial begin inv_cycles = 0; inv_bad = 0; inv_first = ""; end
   always @(posedge refb) begin
     #1;
-    if (rstn) begin
+    if (rstn && state != S_IDLE) begin          // (in IDLE the codes are the presets, no update's)
       inv_cycles++;
       if (pcode > 5'd30 || q_q == -2'sd2 || (q_q == 2'sd1 && pcode != 5'd30) || (q_q == -2'sd1 && pcode != 5'd0)) begin
         inv_bad++;
@@ -183,16 +188,21 @@ module logic_bench;
   //   s' = sat(s1 - gb K_I/K_P), gb the step I took;  s held within +-32 P codes, 16 fraction bits.
   // After a hand-over the logic corrects I once at the 3rd and once at the 11th update after it (the
   // frequency residual read from the error's slope: rtl/seq.sv), by at most 15 codes, with BAND held
-  // and no give-back: at those two updates I may differ from the equations by such a correction,
-  // counted and printed (corrections); at every other update, and in P, q and s always, it may not.
+  // and no give-back; where the error jumps in the first window, that window starts again (once), and
+  // both corrections come one or two updates later (rtl/seq.sv, design review R24). So I may differ
+  // from the equations by such a correction once in the 3rd to 5th update and once in the 11th to 13th,
+  // counted and printed (corrections, and fr_c for the hand-over case); at every other update, and in P,
+  // q and s always, it may not.
   int    fr_n, fr_bad, fr_ho, fr_corr;
+  int    fr_c[2];                                // the last hand-over's corrections, first and second (0: none)
+  bit    fr_cs[2];                               // and whether each has come
   string fr_first;
   logic  fr_have;
   logic [2:0] fr_st;
   logic [5:0] fr_band;
   logic [6:0] fr_i;
   longint fr_a, fr_b, fr_k, fr_kb, fr_s;
-  initial begin fr_n = 0; fr_bad = 0; fr_first = ""; fr_have = 1'b0; fr_ho = 1000; fr_corr = 0; end
+  initial begin fr_n = 0; fr_bad = 0; fr_first = ""; fr_have = 1'b0; fr_ho = 1000; fr_corr = 0; fr_c = '{0, 0}; fr_cs = '{1'b0, 1'b0}; end
 
   function automatic longint sat32(longint v);
     if (v > 64'sd2097152) return 64'sd2097152;
@@ -225,10 +235,12 @@ module logic_bench;
         if (longint'(pcode) != yl + 15) why = {why, $sformatf(" P %0d (model %0d)", pcode, yl + 15)};
         if (int'(q_q) != q_exp) why = {why, $sformatf(" q %0d (model %0d)", q_q, q_exp)};
         if (longint'(s_int) != s2) why = {why, $sformatf(" s %.4f (model %.4f)", real'(s_int) / 65536.0, real'(s2) / 65536.0)};
-        if (longint'(icode) != i_exp && band == fr_band && (fr_ho + 1 == 3 || fr_ho + 1 == 11)
-            && longint'(icode) - i_exp <= 15 && i_exp - longint'(icode) <= 15)
+        if (longint'(icode) != i_exp && band == fr_band && longint'(icode) - i_exp <= 15 && i_exp - longint'(icode) <= 15
+            && ((fr_ho + 1 >= 3 && fr_ho + 1 <= 5 && !fr_cs[0]) || (fr_ho + 1 >= 11 && fr_ho + 1 <= 13 && !fr_cs[1]))) begin
           fr_corr++;                               // the hand-over's correction at its update
-        else if (longint'(icode) != i_exp) why = {why, $sformatf(" I %0d (model %0d)", icode, i_exp)};
+          fr_c[(fr_ho + 1 >= 11) ? 1 : 0] = int'(longint'(icode) - i_exp);
+          fr_cs[(fr_ho + 1 >= 11) ? 1 : 0] = 1'b1;
+        end else if (longint'(icode) != i_exp) why = {why, $sformatf(" I %0d (model %0d)", icode, i_exp)};
         if (band != fr_band && band != fr_band + 6'd1 && band != fr_band - 6'd1)
           why = {why, $sformatf(" BAND %0d after %0d", band, fr_band)};
         fr_n++;
@@ -240,7 +252,7 @@ module logic_bench;
         end
       end
       // what the next update starts from; updates since the last band step (0: this one)
-      if (fr_have && band != fr_band) fr_ho = 0;
+      if (fr_have && band != fr_band) begin fr_ho = 0; fr_c = '{0, 0}; fr_cs = '{1'b0, 1'b0}; end
       else if (fr_ho < 1000) fr_ho++;
       fr_have = 1'b1;
       fr_st = state;
@@ -713,6 +725,192 @@ module logic_bench;
                                                : $sformatf("LOCK not risen 20 us after EN, steering never ended (state %0d)", state));
   endtask
 
+
+  // ---- case 8: the hand-over's residual (design review R24) ----
+  // The model's DCO at P = 15 without the temperature factor: model/dco_m.sv's equations on the table the
+  // DCO reads (u_model.f_band_ghz), so that a case can place N f_ref at an I code of a band.
+  function automatic real ho_at_band(int b, real x16, real x26);
+    real f16, f26, w;
+    f16 = u_model.f_band_ghz[u_model.prm.band_n16];
+    f26 = u_model.f_band_ghz[u_model.prm.band_n26];
+    if (f26 == f16) return x26;
+    w = (u_model.f_band_ghz[b] - f16) / (f26 - f16);
+    if (w < 0.0) w = 0.0;
+    if (w > 1.0) w = 1.0;
+    return x16 + w * (x26 - x16);
+  endfunction
+
+  function automatic real ho_ki_rel(int b);
+    return ho_at_band(b, u_model.prm.ki_mhz_n16 / (1000.0 * u_model.f_band_ghz[u_model.prm.band_n16]),
+                      u_model.prm.ki_mhz_n26 / (1000.0 * u_model.f_band_ghz[u_model.prm.band_n26]));
+  endfunction
+
+  function automatic real ho_f(int b, real i);
+    return u_model.f_band_ghz[b] * (1.0 + ho_ki_rel(b) * (i - 64.0));
+  endfunction
+
+  // the DCO's temperature that puts N f_ref at I = i in band b (P = 15)
+  function automatic real ho_temp(int n, int b, real i);
+    return u_model.prm.temp_c + (real'(n) * 0.25 / ho_f(b, i) - 1.0) / (u_model.prm.tempco_ppm_c * 1e-6);
+  endfunction
+
+  // the model's band step in I codes from band b at I = i to band bn (the code in bn of the same frequency)
+  function automatic real ho_step(int b, int bn, real i);
+    real i_bn;
+    i_bn = 64.0 + (ho_f(b, i) / u_model.f_band_ghz[bn] - 1.0) / ho_ki_rel(bn);
+    return (bn > b) ? i - i_bn : i_bn - i;
+  endfunction
+
+  // One hand-over: the warm start (PRESET: BAND b, I 111 up or 17 down, P 15, the integrator one I code
+  // toward the threshold, the gains ga, gbb, gk and KB_I kb written; with restart, KB_I changed and back,
+  // so that both directions' steps restart from kb, else the steps learnt by the last crossings stay)
+  // with the DCO's temperature putting N f_ref at I 112 (up) or 16 (down); after LOCK and 20 updates,
+  // the temperature moves N f_ref by 0.001 I codes a cycle toward the threshold until BAND steps, then
+  // holds; a reference phase step of step_lsb TDC steps (0: none) read first by the k-th update after
+  // the hand-over's, and 250 updates more. From LOCK's rise to the end: LOCK high on every update, and
+  // with line, |e| <= 15 and not saturated. c1, c2: the corrections of I (filter monitor).
+  task automatic ho_one(string tag, int n, bit up, int b, logic [15:0] ga, logic [15:0] gbb, logic [15:0] gk,
+                        logic [6:0] kb, bit restart, bit line, int k, int step_lsb, output int c1, output int c2);
+    real t_lock, i_t, t_c;
+    int  i_pre, low, outside, max_e, e0, jump, ho_i, ho_at, n_upd;
+    string e_seq;
+    logic [5:0] b_ho;
+    i_pre = up ? 111 : 17;
+    wr(3'd2, {14'd0, 5'd15, 7'(i_pre), 6'(b)});
+    wr(3'd3, up ? 32'((gk + 16'd8) >> 4) : 32'(-((gk + 16'd8) >> 4)));   // integrator: one I code in P codes
+    wr(3'd4, {gbb, ga});
+    wr(3'd0, 32'd2);                             // PRESET, EN low: IDLE, the codes show the presets
+    i_t = up ? real'(i_pre) + 1.0 : real'(i_pre) - 1.0;
+    temp_ovr = 1'b1;
+    temp_c = ho_temp(n, b, i_t);
+    if (restart) wr(3'd5, {9'd0, 7'(kb + 7'd1), gk});
+    wr(3'd5, {9'd0, kb, gk});
+    wr(3'd0, 32'd3);                             // EN | PRESET: the warm start
+    t_en = t_write;
+    wait_lock(12.0, t_lock);
+    if (t_lock < 0.0) begin
+      chk({tag, "_lock_held"}, 1'b0, $sformatf("warm start at BAND %0d I %0d: LOCK not risen 12 us after EN", b, i_pre));
+      c1 = 0; c2 = 0;
+      return;
+    end
+    low = 0; outside = 0; max_e = 0; n_upd = 0;
+    ho_at = -1; ho_i = 0; b_ho = band; e0 = 0; jump = 0; e_seq = "";
+    for (int c = 0; c < 20 + 2500 + k + 250; c++) begin
+      if (c >= 20 && ho_at < 0) begin
+        i_t = up ? i_t + 0.001 : i_t - 0.001;
+        temp_c = ho_temp(n, b, i_t);
+      end
+      if (ho_at >= 0 && c == ho_at + k && step_lsb != 0) begin     // after update k - 1: read first by update k
+        e0 = int'(e_q);
+        ref_phase_ps = ref_phase_ps + real'(step_lsb) * u_model.prm.tdc_step_ps;
+      end
+      tick();
+      n_upd++;
+      if (!lock) low++;
+      if (iabs(int'(e_q)) > 15 || sat_q) outside++;
+      if (iabs(int'(e_q)) > max_e) max_e = iabs(int'(e_q));
+      if (ho_at >= 0 && c == ho_at + k && step_lsb != 0) jump = int'(e_q) - e0;
+      if (ho_at >= 0 && c <= ho_at + 16) e_seq = {e_seq, $sformatf(" %0d", e_q)};
+      if (ho_at < 0 && band != b) begin
+        ho_at = c;
+        b_ho = band;
+        ho_i = icode;
+        e_seq = $sformatf("%0d", e_q);
+      end
+      if (ho_at < 0 && c >= 20 + 2500) break;
+      if (ho_at >= 0 && c >= ho_at + k + 250) break;
+    end
+    c1 = fr_c[0];
+    c2 = fr_c[1];
+    $display("info handover %s: BAND %0d -> %0d (I %0d after it; the model's step there %.2f I codes, KB_I %0d), %.2f C; step %0d TDC steps at update %0d after it (e moved %0d); corrections C %0d, %0d; max |e| %0d; the direction's step %0d after; e from the hand-over's update on:%s",
+             tag, b, b_ho, ho_i, ho_step(b, up ? b + 1 : b - 1, up ? 111.0 : 17.0), kb, temp_c, step_lsb, k, jump,
+             c1, c2, max_e, up ? u_model.u_logic.u_seq.kb_up : u_model.u_logic.u_seq.kb_dn, e_seq);
+    chk({tag, "_handover"}, ho_at >= 0 && b_ho == (up ? 6'(b + 1) : 6'(b - 1)),
+        (ho_at >= 0) ? $sformatf("BAND %0d -> %0d, %0d updates into the drift", b, b_ho, ho_at - 20)
+                     : $sformatf("no hand-over in 2500 updates of drift (I %0d)", icode));
+    chk({tag, "_lock_held"}, low == 0, $sformatf("LOCK low on %0d of %0d updates from LOCK's rise", low, n_upd));
+    if (line)
+      chk({tag, "_inside_line"}, outside == 0, $sformatf("max |e| %0d, %0d updates with |e| > 15 or saturated", max_e, outside));
+    else
+      $display("info handover %s: max |e| %0d, %0d updates with |e| > 15 or saturated (not a check: see case_handover)", tag, max_e, outside);
+  endtask
+
+  // A run: cold start at N (the gains calibrated), then hand-overs one way (+up=1 up, else down) from
+  // warm starts with those gains, from the band whose temperature for N f_ref at the warm start's code
+  // (and 2.5 I codes on) lies within -40 .. 125 C, the one nearest the set's own temperature:
+  //   first         the first crossing, KB_I restarted: the residual of the set's own band step, C printed
+  //   kK_p12, _m12  later crossings (the step learnt), a phase step of +12 / -12 TDC steps read first at
+  //                 update K = 2, 5, 11 after the hand-over: LOCK high, |e| <= 15 (design review R24)
+  //   first_kK_p8   first crossings with +-8 TDC steps at K = 2, 3 (the review's failing case): LOCK high,
+  //                 |e| <= 15
+  //   first_kK_p12  first crossings with +-12 at K = 2, 5, 11: LOCK high (the residual's own drift, up to
+  //                 3 codes a cycle, and the step add: |e| printed, not checked)
+  //   exact         the model's band step made exact (the next band's table entry set so that the step
+  //                 at I = 111 up, 17 down is KB_I): both corrections read C = 0.
+  task automatic case_handover(int n, bit up);
+    real t_lock, t_best, t_b, t_e;
+    int  b_best, c1, c2, ks[3], ss[2], max_e, bad;
+    logic [15:0] ga, gbb, gk;
+    logic [6:0]  kb;
+    string dir;
+    ks = '{2, 5, 11};
+    ss = '{12, -12};
+    dir = up ? "up" : "down";
+    cold(n, 0.0, 32'd1);
+    wait_lock(12.0, t_lock);
+    chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
+                                                : "LOCK not risen 12 us after EN");
+    if (t_lock < 0.0) return;
+    hold(50, max_e, bad);
+    ga = g_a; gbb = g_b; gk = g_kikp; kb = u_model.u_logic.kb_base;
+    b_best = -1;
+    t_best = 0.0;
+    for (int b = up ? 0 : 1; b < (up ? 63 : 64); b++) begin
+      t_b = ho_temp(n, b, up ? 112.0 : 16.0);
+      t_e = ho_temp(n, b, up ? 114.5 : 13.5);          // where the drift may take it
+      if (t_b >= -40.0 && t_b <= 125.0 && t_e >= -40.0 && t_e <= 125.0
+          && (b_best < 0 || (t_b - u_model.prm.temp_c) ** 2 < (t_best - u_model.prm.temp_c) ** 2)) begin
+        b_best = b;
+        t_best = t_b;
+      end
+    end
+    $display("info handover %s at N = %0d: locked in BAND %0d I %0d; calibrated a %.4f b %.5f K_I/K_P %.3f KB_I %0d; hand-overs from BAND %0d at %.2f C",
+             dir, n, band, icode, real'(ga) / 4096.0, real'(gbb) / 65536.0, real'(gk) / 4096.0, kb, b_best, t_best);
+    chk("band_found", b_best >= 0, (b_best >= 0) ? $sformatf("BAND %0d, %.2f C", b_best, t_best)
+                                                 : "no band puts N f_ref near the threshold within -40 .. 125 C");
+    if (b_best < 0) return;
+    // the first crossing, with the calibrated KB_I: the residual of the set's own band step, learned
+    ho_one("first", n, up, b_best, ga, gbb, gk, kb, 1'b1, 1'b1, 0, 0, c1, c2);
+    // later crossings, with the direction's step learned: +-12 TDC steps 2, 5 and 11 updates after
+    foreach (ks[i])
+      foreach (ss[j])
+        ho_one($sformatf("k%0d_%s12", ks[i], (ss[j] > 0) ? "p" : "m"), n, up, b_best, ga, gbb, gk, kb, 1'b0, 1'b1, ks[i], ss[j], c1, c2);
+    // first crossings (KB_I restarted) with +-8 TDC steps 2 and 3 updates after: design review R24's case
+    foreach (ss[j])
+      for (int k = 2; k <= 3; k++)
+        ho_one($sformatf("first_k%0d_%s8", k, (ss[j] > 0) ? "p" : "m"), n, up, b_best, ga, gbb, gk, kb, 1'b1, 1'b1, k, ss[j] * 2 / 3, c1, c2);
+    // first crossings with +-12 TDC steps 2, 5 and 11 updates after: LOCK held (|e| printed, see above)
+    foreach (ks[i])
+      foreach (ss[j])
+        ho_one($sformatf("first_k%0d_%s12", ks[i], (ss[j] > 0) ? "p" : "m"), n, up, b_best, ga, gbb, gk, kb, 1'b1, 1'b0, ks[i], ss[j], c1, c2);
+    // the model's band step made exact at the hand-over's code: the next band's table entry (a few
+    // fixed-point passes, since the interpolated integral step follows the entry)
+    begin
+      int  bn;
+      real ih, f_was;
+      bn = up ? b_best + 1 : b_best - 1;
+      ih = up ? 111.0 : 17.0;
+      f_was = u_model.f_band_ghz[bn];
+      for (int it = 0; it < 8; it++)
+        u_model.f_band_ghz[bn] = ho_f(b_best, ih) / (1.0 + ho_ki_rel(bn) * ((up ? ih - real'(kb) : ih + real'(kb)) - 64.0));
+      #1;
+      $display("info handover exact: band %0d's table entry %.6f -> %.6f GHz (the DCO reads %.6f): the model's step %.4f I codes at I = %.0f, KB_I %0d",
+               bn, f_was, u_model.f_band_ghz[bn], u_model.u_dco.f_band_ghz[bn], ho_step(b_best, bn, ih), ih, kb);
+    end
+    ho_one("exact", n, up, b_best, ga, gbb, gk, kb, 1'b1, 1'b1, 0, 0, c1, c2);
+    chk("exact_c0", c1 == 0 && c2 == 0, $sformatf("on the model's exact band step: corrections C %0d, %0d (0 and 0 wanted)", c1, c2));
+  endtask
+
   // ---- the run
   initial begin
     string which;
@@ -732,6 +930,7 @@ module logic_bench;
       "refstop": case_refstop(n, arg_real("stop_us", 2.0));
       "temp":    case_temp(n, arg_real("ramp_us", 100.0));
       "qedge":   case_qedge(n, phase_frac);
+      "handover": case_handover(n, arg_int("up", 1) != 0);
       default:   $fatal(1, "logic_bench: unknown case %s", which);
     endcase
     chk("dualpath_invariant", inv_bad == 0 && inv_cycles > 0,
