@@ -677,6 +677,93 @@ Recorded runs of the restructured logic (RTL, 2026-12-21, commit d3581d8 unless 
 | `make cosim cosim-smoke` | smoke_pass = 1 |
 | `signoff sim signoff/adpll.toml logic --corner tt` (benches/logic.py) | failures = 0, reset_unknowns = 0; 66.7 s wall |
 
+## The hand-over's residual (design review R24)
+
+After a band hand-over the sequencer reads the frequency the band step left from the error's slope over
+a window of 2 updates, then one of 8, and corrects I at the 3rd and 11th update (rtl/seq.sv, its
+"hand-over's residual", which gives every reason below in full). The review found that a reference phase
+step inside a window read as frequency (C of 11 to 14 I codes for 12 codes of phase) and that an exact
+band step read C1 = -1. What the logic does now:
+
+- the reference point on one side of the quantizer's step: P0 before the hand-over's update and
+  I0 = I -+ kb before the quantizer's step (the step comes with the integrator's give-back, which the
+  sums of P - P0 see); the second window's I0 is the first's plus C1;
+- a jump test on every three consecutive updates inside a window, |e - (2 e' - e'')| > 3 (5 at the 2nd
+  update, whose samples begin at the hand-over's own; 3 + (|C1| + 3) / 4 at the 5th, for C1's own change
+  of slope), with an error at the line's end read as no jump toward the inside; on a jump the first
+  window starts again from that update (once), and a second jump, or one in the second window, drops
+  that window (C = 0, the direction's step does not learn it);
+- C1 capped at kb / 4 codes (6 to 16 at the sets' band steps: 24 to 65); a restarted first window whose
+  first two samples lie at one end of the line gives C1 = that cap in that direction;
+- both windows ignore one code of the error's change (the thresholds raised by 10 a).
+
+All of it is register-side but e's two comparisons with bounds from registers, which gate the
+correction's select (hoa) in the dual path; the cap and the saturated window's value go into the
+thresholds and the constant of r M, from registers. The reference copy (tests/cases/ref_rtl/seq.sv)
+carries the same behaviour written plainly.
+
+Figures (RTL around the model, the ss and ff parameter sets; logic bench run build/logicbench_full2, by
+hand, 22 Dec, 89.2 s wall, 168.8 s CPU for the whole bench with the reset test): the case handover, a run
+per N (16, 26) and direction, warm starts at I 111 or 17 with the calibrated gains and a drift of 0.001
+I codes a cycle by the DCO's temperature, in a band whose temperature lies within -40 .. 125 C:
+- the model's band step made exact at the hand-over's code: C = 0, 0 in all eight runs;
+- the first crossing with the calibrated KB_I: the residual taken out and learnt, C1, C2 = -7, 0 (ss,
+  N = 16, up: the table's step 36.84 against KB_I 30, 30 MHz at 4 GHz), -2, -1 (ss, 26, up: 27.06
+  against 24), 0 or -1 and +-1 where the step is within 1.7 codes of KB_I; max |e| 3 to 8;
+- later crossings (the step learnt), +12 and -12 TDC steps read at the 2nd, 5th and 11th update: LOCK
+  high, max |e| 11 to 13 and C 0 or +-1, except ss, N = 16, down, +12 at the 11th (below);
+- first crossings with +-8 at the 2nd and 3rd update (the review's case) and +-12 at the 2nd, 5th and
+  11th: LOCK high in all 80; |e| reaches the line's end (16) for +12 steps and at ss, N = 16, up, for +8.
+- the temperature ramp (temp_ramp_n26) still holds LOCK through its hand-overs at ss and ff; every other
+  case passes as before. failures = 3 (below), reset_unknowns = 0.
+- make test-rtl 128020 passed, 0 failed (with the sequencer as landed, 21 of the new checks fail: C1 =
+  -1 on the exact step); make test-equiv 2000000 compared, 0 mismatches (build/equiv5.log: 70.8 s wall,
+  86 s CPU; 52 hand-overs, 76 corrections); make logic-lint clean.
+
+### Design failures, with cause and fix
+
+1. **The exact band step read C1 = -1** (review R24). Cause: P0 was taken before the integrator's
+   give-back and I0 after the quantizer's step, so the give-back was booked as residual. Fix: I0 before
+   the step (tb_logic's check "residual, exact step": I one code below the equations at the 3rd update
+   with the sequencer as landed).
+2. **A 12-code phase step read as 11 to 14 I codes** (review R24). Fix: the jump test, drop and cap above.
+3. **A clamped extrapolation hid a step to the line's end.** The first jump test clamped 2 e' - e'' to
+   +-16: ss, N = 26, up, a -12 step at the 2nd update read e 6, 16, 14, no jump, C1 = +6 against a
+   residual of -3, then C2 = -9 and 5 updates at the line's end (by-hand run build/ho1). Fix: no clamp;
+   an error at the end reads no jump toward the inside of the line only.
+4. **A dropped first window left the residual to the loop.** ss, N = 16, up, first crossing (residual 7
+   I codes), +12 at the 2nd update: C1 dropped, 8 updates at the line's end, LOCK fell and band search
+   ran (build/ho1). Fix: the first window starts again after a jump. Then +8 at the 3rd update: the
+   restarted window's samples all at the line's end read no slope, C1 = -3, LOCK fell again. Fix: such a
+   window gives the capped C1 in its direction (C1 = -7, LOCK held).
+5. **The short window's rounding read C1 = -2, C2 = +2 on the exact step** (ff, N = 16, up): one code of
+   e over 2 updates is 10 a / (2 K_I/K_P) = 1.6 I codes there. Fix: the one-code dead zone.
+6. **Bench: the drift's lag took a step past the line's end.** At 0.02 I codes a cycle the error sat at
+   7 to 8 codes, at 0.005 at 2 to 3, so a 12-code step read 16. Fix: 0.001 a cycle (the error's rest
+   value within a code). Also the step came one update early (the bench's count) and the dual-path
+   invariant read the edge into IDLE (the last update's q with the preset's P): both fixed in the bench.
+
+### Not met (the bench's listed misses)
+
+- ss, N = 16, up, first crossings with +8 at the 2nd and 3rd update: |e| at the line's end for 4 and 6
+  updates (LOCK held, C1 = -7, the cap). The residual, 36.84 against KB_I 30 I codes, is 0.77 % of the
+  frequency, above the 0.25 to 0.43 % (16 to 28 MHz at 6.5 GHz) the windows are sized for, and its own
+  drift, 3 codes a cycle, adds to the step before C1 can act.
+- ss, N = 16, down, +12 at the 11th update with the step learnt: one update at -16. The loop rested at
+  e = -1 and the step took it to about -13.5, which the model reads as -16: model/tdc_m.sv samples, at
+  DIVR's edge, REF at times up to offset_ps later (22 ps at ss, 15.5 ps at ff), which it cannot know yet,
+  so a REF edge arriving within offset_ps after DIVR's reads as all zeros. The model so reads e below
+  about -13.9 (ss) and -12.7 (ff) codes as -16 (an ff trace of this case reads -13 at most on that side
+  and +15 on the other). A fix would sample offset_ps after DIVR's edge; not made here (the model is
+  shared and its benches' rows would move).
+- The flow after the change: the synthesized netlist (run build/flow_ho, `python3 flow/flow.py --work
+  build/flow_ho --cores 2`, 22 Dec; OpenROAD on its 1_synth.odb by hand, build/sta_ho: ideal clocks, no
+  wires, slow Liberty corner, 5 % derate) reads +77.2 ps in REFB's group, at icode[0], on the
+  correction's data path (q_tdc through lin_sel, the carry-out and the thermometer), not through the jump
+  test; the worst slack, -477.9 ps, is rstn's recovery in the asynchronous group before its fan-out is
+  buffered (-439.7 ps in run build/flowB). Whether the routed logic still meets setup at 250 MHz is not
+  shown here: see the report of this work for the routed run's state.
+
 ## The logic's flow (flow/; issue 14)
 
 The shipped logic through the stock ORFS flow for ASAP7 by one script (`flow/flow.py`) and one
