@@ -80,6 +80,7 @@ module tb_equiv;
   // ---- counts ----
   longint n_cmp = 0, n_mis = 0, n_int = 0;
   longint cov_state [8];
+  longint cov_hodrop = 0, cov_horst = 0, cov_hosat = 0;   // the hand-over's jump test (design review R24)
   longint cov_lock = 0, cov_ho = 0, cov_hocor = 0, cov_calok = 0, cov_calfail = 0, cov_ssat = 0, cov_q = 0;
   longint cov_fresh0 = 0, cov_dir = 0, cov_reset = 0, cov_we = 0;
 
@@ -219,6 +220,10 @@ module tb_equiv;
     if (lock_r) cov_lock++;
     if (ref0.u_seq.ho_ph == 4'd1) cov_ho++;
     if (ref0.u_seq.ho_ph == 4'd3 || ref0.u_seq.ho_ph == 4'd11) cov_hocor++;
+    if ((ref0.u_seq.ho_ph == 4'd3 || ref0.u_seq.ho_ph == 4'd11) && ref0.u_seq.ho_drop) cov_hodrop++;
+    if ((ref0.u_seq.ho_ph == 4'd2 || ref0.u_seq.ho_ph == 4'd3) && ref0.u_seq.ho_jmp && !ref0.u_seq.ho_rst) cov_horst++;
+    if (ref0.u_seq.ho_ph == 4'd3 && ref0.u_seq.ho_rst && ref0.u_seq.ho_e0 == ref0.u_seq.ho_ep1
+        && (ref0.u_seq.ho_e0 == 7'sd16 || ref0.u_seq.ho_e0 == -7'sd16)) cov_hosat++;
     if (ref0.u_seq.state == 3'd3 && ref0.cal_done) begin
       if (ref0.cal_ok) cov_calok++; else cov_calfail++;
     end
@@ -402,6 +407,8 @@ module tb_equiv;
              cov_state[0], cov_state[1], cov_state[2], cov_state[3], cov_state[4], cov_lock, cov_ho, cov_hocor);
     $display("coverage: calibrations ok %0d, failed %0d; integrator saturated %0d; q != 0 %0d; no fresh word %0d; edge counts apart %0d; resets %0d; register writes %0d",
              cov_calok, cov_calfail, cov_ssat, cov_q, cov_fresh0, cov_dir, cov_reset, cov_we);
+    $display("coverage: the corrections' updates with a jump (C dropped) %0d, first windows started again %0d, of them saturated at the line's end %0d",
+             cov_hodrop, cov_horst, cov_hosat);
     $display("internal (s, yi) differences %0d", n_int);
     $display("%0d compared, %0d mismatches", n_cmp, n_mis);
   end
