@@ -702,23 +702,29 @@ correction's select (hoa) in the dual path; the cap and the saturated window's v
 thresholds and the constant of r M, from registers. The reference copy (tests/cases/ref_rtl/seq.sv)
 carries the same behaviour written plainly.
 
-Figures (RTL around the model, the ss and ff parameter sets; logic bench run build/logicbench_full2, by
-hand, 22 Dec, 89.2 s wall, 168.8 s CPU for the whole bench with the reset test): the case handover, a run
+Figures (RTL around the model, the ss and ff parameter sets; logic bench run build/logicbench_final, by
+hand, 22 Dec, the committed sources, 76.8 s wall, 143.9 s CPU for the whole bench with the reset test; the
+handover runs 4.8 to 10.4 s each, 74 to 105 us simulated; build/logicbench_full2 read the same): the
+case handover, a run
 per N (16, 26) and direction, warm starts at I 111 or 17 with the calibrated gains and a drift of 0.001
 I codes a cycle by the DCO's temperature, in a band whose temperature lies within -40 .. 125 C:
 - the model's band step made exact at the hand-over's code: C = 0, 0 in all eight runs;
 - the first crossing with the calibrated KB_I: the residual taken out and learnt, C1, C2 = -7, 0 (ss,
   N = 16, up: the table's step 36.84 against KB_I 30, 30 MHz at 4 GHz), -2, -1 (ss, 26, up: 27.06
-  against 24), 0 or -1 and +-1 where the step is within 1.7 codes of KB_I; max |e| 3 to 8;
+  against 24), 0 or -1 each where the step is within 1.7 codes of KB_I; max |e| 1 to 8; the direction's
+  step learnt to the nearest code of the model's in all eight (37, 27, 29, 23, 67, 42, 65, 40 against
+  36.84, 27.06, 28.68, 23.32, 66.70, 42.20, 65.49, 40.21);
 - later crossings (the step learnt), +12 and -12 TDC steps read at the 2nd, 5th and 11th update: LOCK
   high, max |e| 11 to 13 and C 0 or +-1, except ss, N = 16, down, +12 at the 11th (below);
 - first crossings with +-8 at the 2nd and 3rd update (the review's case) and +-12 at the 2nd, 5th and
   11th: LOCK high in all 80; |e| reaches the line's end (16) for +12 steps and at ss, N = 16, up, for +8.
 - the temperature ramp (temp_ramp_n26) still holds LOCK through its hand-overs at ss and ff; every other
   case passes as before. failures = 3 (below), reset_unknowns = 0.
-- make test-rtl 128020 passed, 0 failed (with the sequencer as landed, 21 of the new checks fail: C1 =
-  -1 on the exact step); make test-equiv 2000000 compared, 0 mismatches (build/equiv5.log: 70.8 s wall,
-  86 s CPU; 52 hand-overs, 76 corrections); make logic-lint clean.
+- make test-rtl 128020 passed, 0 failed (build/logic/test-rtl.log; a by-hand run with rtl/seq.sv as
+  landed fails 21 of the new checks: C1 = -1 on the exact step); make test-equiv 2000000 compared, 0
+  mismatches (build/logic/test-equiv.log, 69 s wall, 82 s CPU; 52 hand-overs, 76 corrections' updates,
+  6 of them dropped on a jump, 34 first windows started again, 21 of those saturated at the line's end);
+  make logic-lint clean.
 
 ### Design failures, with cause and fix
 
@@ -734,8 +740,9 @@ I codes a cycle by the DCO's temperature, in a band whose temperature lies withi
 4. **A dropped first window left the residual to the loop.** ss, N = 16, up, first crossing (residual 7
    I codes), +12 at the 2nd update: C1 dropped, 8 updates at the line's end, LOCK fell and band search
    ran (build/ho1). Fix: the first window starts again after a jump. Then +8 at the 3rd update: the
-   restarted window's samples all at the line's end read no slope, C1 = -3, LOCK fell again. Fix: such a
-   window gives the capped C1 in its direction (C1 = -7, LOCK held).
+   restarted window's samples all at the line's end read no slope, C1 = -3, LOCK fell again (run
+   build/logicbench_full). Fix: such a window gives the capped C1 in its direction (C1 = -7, LOCK held:
+   runs build/ho2 and build/logicbench_full2).
 5. **The short window's rounding read C1 = -2, C2 = +2 on the exact step** (ff, N = 16, up): one code of
    e over 2 updates is 10 a / (2 K_I/K_P) = 1.6 I codes there. Fix: the one-code dead zone.
 6. **Bench: the drift's lag took a step past the line's end.** At 0.02 I codes a cycle the error sat at
