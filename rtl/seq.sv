@@ -32,8 +32,8 @@
 // below (above band 0), BAND down and I up by the down step kb_dn (kb_use shows the step of the
 // direction I is nearer: kb_up where I >= 64). The integrator is untouched and gives nothing back, so
 // the frequency is kept to the step's error in I codes; two corrections of I follow, 3 and 11 updates
-// later, from the error's slope (below, "hand-over's residual"), and each direction's step keeps them
-// for the next crossing. LOCK stays. Both steps restart from KB_I (the register's or the calibration's)
+// later (one or two later where the error jumps in the first window), from the error's slope (below,
+// "hand-over's residual", design review R24), and each direction's step keeps them for the next crossing. LOCK stays. Both steps restart from KB_I (the register's or the calibration's)
 // whenever it changes. Hysteresis: I lands the step inside the threshold it passed (85 or 43 with 27),
 // and a hand-over is followed by 16 cycles without another.
 // None in acquisition: band search leaves the right frequency within half a band step of I = 64 (14 to
