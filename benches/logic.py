@@ -54,6 +54,9 @@ CASES = (
 CASES += (
     [("refstop_n16", {"case": "refstop", "n": 16, "stop_us": 2.0})]
     + [(f"{c}_n{n}", {"case": c, "n": n}) for c in ("refmiss", "refrunt", "lockloss") for n in (16, 26)])
+# The hand-over's residual (design review R24): a run per direction and N, eight hand-overs each.
+CASES += [(f"handover_{d}_n{n}", {"case": "handover", "n": n, "up": int(d == "up")})
+          for n in (16, 26) for d in ("up", "down")]
 
 RUN_TIMEOUT_S = 900     # a safety net only: every case ends by simulated time
 
