@@ -3,16 +3,16 @@
 
 Two parts, each run with the code buffers of spice/adpll.sp as they stand ("sized": each bit's buffer
 sized to its load) and with every buffer at the default size of cell codebuf ("single": the first
-landing's one size for all 23 bits, a copy of the top level in the run folder with the sizes taken off):
+landing's one size for all 24 bits (the output enable's the default size either way), a copy of the top level in the run folder with the sizes taken off):
 
  skew   (tt, ss, ff) the DCO running at band 31 with its taps loaded by their real next stages (divider,
-        retime flop, output buffer, the TDC's line-input mux), every BAND, I and P bit through its code
+        retime flop, clock gate and output buffer, the TDC's line-input mux), every BAND, I and P bit through its code
         buffer from a source with 10 ps edges through 100 ohm (the logic's output), all three codes
         stepped across a carry (BAND 31 -> 32, I 63 -> 64, P 15 -> 16) and back. It prints each bit's
         50 % crossing after the source's mid-edge and the largest skew within BAND, within I, and across
         BAND and I together (the band hand-over steps both in one edge).
  carry  (tt) the whole transistor deck of spice/adpll.sp running (refbuf, TDC, DCO, divider, retime,
-        outbuf, code buffers; REF from a source through 200 ohm with 100 ps edges), the codes from
+        clock gate, outbuf, code buffers; REF from a source through 200 ohm with 100 ps edges), the codes from
         sources with 10 ps edges through 100 ohm in place of the logic. BAND steps across its worst
         carries, 31 -> 32 at N = 17 and 47 -> 48 at N = 26, in the same edge as I moves down by the
         band step in I codes (the hand-over of architecture section 5, so the frequency barely moves),
@@ -41,7 +41,8 @@ from spicerun import _ABORT, ROOT, Corner, SimError, count_transistors, crossing
 F_REF = 250e6
 R_LOGIC = 100          # ohm: the logic's output driving a code buffer's input, as its bridge's 10 ps edge
 T_EDGE = 10e-12        # the logic's edges
-CODES = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1)]
+# "oe": the output enable into the clock gate (LOE), held high as in lock
+CODES = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1), ("oe", 1)]
 TAPS = list(range(4, 33, 4))      # TDC taps for its step (flop k samples tap L(k+1))
 VARIANTS = ("single", "sized")
 # The carries: (band before, I before, N). I sits at 112, where the hand-over hands up (architecture
@@ -70,8 +71,8 @@ def codebuf_lines(variant):
         if variant == "single":
             params = []
         out.append((name, inp, outp, params))
-    if len(out) != 23:
-        raise SimError(f"spice/adpll.sp has {len(out)} code buffers, 23 expected")
+    if len(out) != 24:
+        raise SimError(f"spice/adpll.sp has {len(out)} code buffers, 24 expected")
     return out
 
 
@@ -135,7 +136,8 @@ def dco_with_loads(variant):
         f"xdco {' '.join(bits('b', 6))} {' '.join(bits('i', 7))} {' '.join(bits('p', 5))} dcoa dcob dcoc vdd 0 dco",
         f"xdiv dcoa {' '.join(bits('ns', 4))} div vdd 0 div",
         "xretime div dcoa divr vdd 0 retime",
-        "xoutbuf dcoc clkout vdd 0 outbuf",
+        "xclkgate dcoc oe dcog vdd 0 clkgate",
+        "xoutbuf dcog clkout vdd 0 outbuf",
         "cspine clkout 0 {20f*cscale}",
         "* OUTB's load: the TDC's line-input mux and the lead-in stage after it, as in spice/tdc.sp",
         "xsw_mux ref dcob cal sw_l0 vdd 0 calmux",
@@ -152,7 +154,7 @@ SKEW_T1, SKEW_T2, SKEW_STOP = 3.0e-9, 4.0e-9, 4.8e-9   # the ring settles by abo
 
 
 def skew_run(corner, variant):
-    before = {"b": 31, "i": 63, "p": 15, "ns": 1, "cal": 0}
+    before = {"b": 31, "i": 63, "p": 15, "ns": 1, "cal": 0, "oe": 1}
     after = {"b": 32, "i": 64, "p": 16}
     lines = header(corner, f"code buffer skew ({variant})") + dco_with_loads(variant)
     lines += code_sources(before, [(SKEW_T1, after), (SKEW_T2, before)])
@@ -200,7 +202,7 @@ def kbi_run(corner, carry, i_after):
     """DCO frequency (Hz) at the carry's codes before the step and after it with I = I_AFTER, from one
     short run that steps the codes once (the codes' buffers as sized; the frequency is static)."""
     band, icode, n = CARRIES[carry]
-    before = {"b": band, "i": icode, "p": 15, "ns": n - 16, "cal": 0}
+    before = {"b": band, "i": icode, "p": 15, "ns": n - 16, "cal": 0, "oe": 1}
     t_s, t_stop = 2.2e-9, 4.0e-9
     lines = header(corner, f"band step in I codes, {carry}") + dco_with_loads("sized")
     lines += code_sources(before, [(t_s, {"b": band + 1, "i": i_after})])
@@ -250,12 +252,12 @@ def carry_run(corner, variant, carry, kbi, reuse=False):
     t_up = T_START + (CYCLES_BEFORE + 0.5) * t_div
     t_down = t_up + CYCLES_HELD * t_div
     t_stop = t_down + (CYCLES_HELD + 0.3) * t_div
-    before = {"b": band, "i": icode, "p": 15, "ns": n - 16, "cal": 0}
+    before = {"b": band, "i": icode, "p": 15, "ns": n - 16, "cal": 0, "oe": 1}
     up = {"b": band + 1, "i": icode - kbi}
     tag = f"carry_{carry}_{variant}"
     q = bits("q", 32)
     ports = (["ref_in", "clkout", "refb", "divr"] + q + bits("lb", 6) + bits("li", 7) + bits("lp", 5)
-             + bits("lns", 4) + ["lcal", "vdd", "vdd", "0"])   # both supply pads (DCO, digital) on the deck's supply
+             + bits("lns", 4) + ["lcal", "loe", "vdd", "vdd", "0"])   # both supply pads (DCO, digital) on the deck's supply
     lines = header(corner, f"band carry {carry} ({variant})")
     lines.append(f".include {top_file(corner, variant)}")
     lines += ["* reference: 250 MHz, rail to rail, 100 ps edges, through 200 ohm",

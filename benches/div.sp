@@ -11,7 +11,8 @@
 *  - a 250 MHz reference (100 ps edges, 200 ohm) into the reference buffer, REF loaded by one gate;
 *  - on a supply of its own, a two-cell chain (N = 5: first cell P = 1) clocked by a chirp from 6 to
 *    25 GHz: the first cell's highest working frequency;
-*  - the output buffer on the transistor DCO (design review R22): in this transient the DCO's band steps
+*  - the clock gate and output buffer on the transistor DCO (design review R22; the gate of R27, enabled,
+*    since CLKOUT's real path runs through it): in this transient the DCO's band steps
 *    through the odd bands (I = 64, P = 15), the control section finds the 6.5 and 4.0 GHz operating
 *    codes from the band frequencies, and a second transient of 4.4 ns plays those codes for the duty
 *    at CLKOUT (see "output buffer on the DCO" below).
@@ -42,6 +43,7 @@ Vddd vddd 0 {vdd}
 Vddr vddr 0 {vdd}
 Vddb vddb 0 {vdd}
 Vddo vddo 0 {vdd}
+Vddg vddg 0 {vdd}
 Vddf vddf 0 {vdd}
 
 * ---- DCO stand-in: pulse source, 100 ohm, a bench inverter into a ring-node stand-in (3-fin inverter
@@ -58,8 +60,8 @@ Xta2 outab outa vdd vss binv nf=12
 Xtc1 ring outcb vdd vss binv nf=4
 Xtc2 outcb outc vdd vss binv nf=12
 * OUTC of the stand-in keeps an output buffer into 20 fF as its load, so that the ring stand-in, hence
-* OUTA, sees the same three taps as before; nothing is measured there (the output buffer's figures come
-* from the transistor DCO, below)
+* OUTA, sees the same three taps as before (the clock gate's input inverter is as large, 2 + 2 fins);
+* nothing is measured there (the output's figures come from the transistor DCO, below)
 XOS outc clkouts vdd vss outbuf
 Couts clkouts 0 {20f*cscale}
 Cab outab 0 {wire*cscale}
@@ -121,8 +123,8 @@ Crefl ref 0 {2f*cscale}
 Crl refl 0 {wire*cscale}
 
 * ---- output buffer on the DCO (design review R22): the transistor DCO (spice/dco.sp) with its three taps
-* loaded by their next stages, OUTC into the output buffer (on its own supply, for its power) into the clock
-* spine's input, 20 fF. This run (opm = 0): the band starts at 1 and steps through the odd bands 3, 5 .. 63,
+* loaded by their next stages, OUTC through the enabled clock gate into the output buffer (each on its own
+* supply, for its power) into the clock spine's input, 20 fF. This run (opm = 0): the band starts at 1 and steps through the odd bands 3, 5 .. 63,
 * one each tw from ts, with I = 64 and P = 15 (the proportional bank's centre, where the loop sits); the
 * control section reads each band's frequency after a settling time and finds the operating codes for
 * 6.5 and 4.0 GHz. The second run (opm = 1) plays the 6.5 GHz codes from the start and the 4.0 GHz codes
@@ -203,8 +205,15 @@ Nkan kal dcoa vss vss nmos_lvt l=20n nfin=14
 Ckal kal 0 {1f*cscale}
 Xkb dcob kbl vdd vss binv nf=4
 Ckbl kbl 0 {1f*cscale}
-* OUTC: the output buffer into the clock spine's input
-XO dcoc clkout vddo vss outbuf
+* OUTC: the clock gate (on a supply of its own), enabled through its code buffer from a source through
+* 1 kohm (a logic output) that rises with the run, then the output buffer into the clock spine's input
+Voe oes 0 pwl(0 0 100p {vdd})
+Roe oes oeg {1k*rscale}
+Coeg oeg 0 {wire*cscale}
+XKOE oeg oe vdd vss codebuf
+Coe oe 0 {wire*cscale}
+XG dcoc oe dcog vddg vss clkgate
+XO dcog clkout vddo vss outbuf
 Cout clkout 0 {20f*cscale}
 
 * ---- first-cell speed: a two-cell chain (N = 5) on its own supply, clocked by a 6 to 25 GHz chirp

@@ -8,7 +8,8 @@ data polarity; the margins are the real DIV transitions' distances to the sampli
 less those times, the smallest over N = 16, 22 and 26. Duties at 50 % of the supply; powers from each
 block's own supply over whole periods.
 
-Output buffer on the transistor DCO (design review R22), from the second run (div_duty.txt): the DCO at
+Output buffer on the transistor DCO (design review R22), through the enabled clock gate (R27: CLKOUT's
+real path; outbuf_duty_shift is the gate's and the buffer's together), from the second run (div_duty.txt): the DCO at
 its 6.5 GHz operating codes until TQ, then at its 4.0 GHz codes (found by the deck's control section from
 the first run's band sweep). In each, over the whole CLKOUT periods of its window (the last nanosecond
 before TQ; from 0.8 ns after TQ to the end): the frequency reached, CLKOUT's duty (clkout_duty_pct,

@@ -19,9 +19,11 @@ package, grid and decoupling).
 It exits non-zero when the sweep finds no codes for 6.5 GHz or a simulation aborts. With --full it prints
 the whole deck's progress while it runs, a line every 4 reference cycles (Progress).
 
-With --behavioural BLOCKS (a comma list of refbuf, tdc, dco, div, retime, outbuf, codebuf, or 'all'), those
-blocks are the stand-ins of model/behav_blocks.sp: the behavioural loop and its block-by-block swaps. That
-never runs under signoff.
+With --behavioural BLOCKS (a comma list of refbuf, tdc, dco, div, retime, clkgate, outbuf, codebuf, or 'all'),
+those blocks are the stand-ins of model/behav_blocks.sp: the behavioural loop and its block-by-block swaps.
+The clock gate is a block of its own there (its stand-in passes the DCO's level while EN is high, no flops:
+the loop's own figures do not depend on it), so 'outbuf' swaps the output buffer alone. That never runs
+under signoff.
 """
 import argparse
 import concurrent.futures
@@ -93,8 +95,9 @@ EVT_TON = 1.0e-9       # the event-driven oscillator follows the codes from here
                        # the boot writes end before, and the loop closes no earlier (placement)
 PRIORITY = -10         # the loop's CPU priority (nice increment): CI's critical path (main)
 PROGRESS_CYCLES = 4    # the whole loop's (--full) progress line every 4 reference cycles, 16 ns (Progress)
-BLOCKS = ["refbuf", "tdc", "dco", "div", "retime", "outbuf", "codebuf"]
-CODE_BITS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1)]
+BLOCKS = ["refbuf", "tdc", "dco", "div", "retime", "clkgate", "outbuf", "codebuf"]
+# the code bits, each through its own code buffer; "oe" is the output enable into the clock gate (LOE)
+CODE_BITS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1), ("oe", 1)]
 FRAC_S = 8             # fraction bits of the preset integrator s
 
 
@@ -150,11 +153,12 @@ def ref_source(ref_td=None, edges=None):
 
 
 def top_lines():
-    """The whole transistor deck: the top level spice/adpll.sp, its ports on the logic's bridges, CLKOUT
-    into the clock spine's input, both supply pads (VDDA_PAD, VDDD_PAD) on the board's supply vdd: the
-    supply network of architecture section 2 is inside the top level."""
+    """The whole transistor deck: the top level spice/adpll.sp, its ports on the logic's bridges (LOE, the
+    clock gate's enable, on the logic's out_en), CLKOUT into the clock spine's input, both supply pads
+    (VDDA_PAD, VDDD_PAD) on the board's supply vdd: the supply network of architecture section 2 is inside
+    the top level."""
     ports = (["ref_in", "clkout", "refb", "divr"] + bits("q", 32) + bits("lb", 6) + bits("li", 7)
-             + bits("lp", 5) + bits("lns", 4) + ["lcal", "vdd", "vdd", "0"])
+             + bits("lp", 5) + bits("lns", 4) + ["lcal", "loe", "vdd", "vdd", "0"])
     return [f"xadpll {' '.join(ports)} adpll", "cspine clkout 0 {20f*cscale}"]
 
 
@@ -171,7 +175,8 @@ def supply_lines(dco=True):
 def sweep_blocks(beh):
     """The DCO with its real next stages for the sweep (the TDC's DCO port reaches only its line-input
     mux, added by sweep_deck): the top level's blocks but the TDC, with the same code buffers, each on its
-    domain of the top level's supply network (DCO and output buffer on vdda, the rest on vddd)."""
+    domain of the top level's supply network (DCO, clock gate and output buffer on vdda, the rest on vddd);
+    the gate's enable from its code source held high, as in lock."""
     s = lambda block: f"{block}_beh" if block in beh else block  # noqa: E731
     lines = supply_lines() + [
         "xrefbuf ref_in ref refb vddd 0 " + s("refbuf"),
@@ -179,7 +184,8 @@ def sweep_blocks(beh):
         f"{s('dco')}",
         f"xdiv dcoa {' '.join(bits('ns', 4))} div vddd 0 {s('div')}",
         f"xretime div dcoa divr vddd 0 {s('retime')}",
-        f"xoutbuf dcoc clkout vdda 0 {s('outbuf')}",
+        f"xclkgate dcoc oe dcog vdda 0 {s('clkgate')}",
+        f"xoutbuf dcog clkout vdda 0 {s('outbuf')}",
         "cspine clkout 0 {20f*cscale}",
         "* code buffers between the code sources and the analog blocks, one for each bit",
     ]
@@ -216,7 +222,7 @@ def settle_lines(evt):
              "* code buffers for the bits that reach a block here (BAND, I and P into the model, CAL into "
              "the TDC)"]
     for name, width in CODE_BITS:
-        if name == "ns":
+        if name in ("ns", "oe"):
             continue
         for bit in bits(name, width):
             lines.append(f"xcb_{bit} l{bit} {bit} vddd 0 codebuf{codebuf_size(bit)}")
@@ -308,13 +314,13 @@ def header_lines(corner, beh, params, kind="full"):
 
 
 def code_value(name, codes):
-    return {"b": codes["band"], "i": codes["i"], "p": codes["p"], "ns": N_DIV - 16, "cal": 0}[name]
+    return {"b": codes["band"], "i": codes["i"], "p": codes["p"], "ns": N_DIV - 16, "cal": 0, "oe": 1}[name]
 
 
 def sweep_deck(corner, beh, params, codes, tstop, raw="sweep.raw"):
     """The DCO of the loop's deck with its real next stages, for the sweep: the code buffers fed by code
-    sources through 1 kohm in place of the logic, the divider, the retime flop, the output buffer into
-    the spine, and on OUTB the TDC's line-input mux (cell calmux, the only gate that the TDC's DCO port
+    sources through 1 kohm in place of the logic, the divider, the retime flop, the clock gate (enabled)
+    and the output buffer into the spine, and on OUTB the TDC's line-input mux (cell calmux, the only gate that the TDC's DCO port
     reaches) with REF running through it and the lead-in stage after it, as in spice/tdc.sp."""
     lines = header_lines(corner, beh, params, kind="sweep")
     lines += ref_source(0.5e-9)
@@ -457,7 +463,8 @@ def logic_lines(corner, presets, t_close, progress=0):
             raise SimError(f"a register field of {value} does not fit {width} bits")
         din += ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
     dout_codes = bits("lb", 6) + bits("li", 7) + bits("lp", 5) + bits("lns", 4) + ["lcal"]
-    dout_obs = ["olock", "ocalfail"] + bits("oe", 7) + bits("oq", 2) + ["osat", "oreflost", "oouten"]
+    # out_en (dout[36], the last) goes out as LOE, the clock gate's enable, through the dac bridge as the codes
+    dout_obs = ["olock", "ocalfail"] + bits("oe", 7) + bits("oq", 2) + ["osat", "oreflost", "loe"]
     # Constant inputs share one digital node each.
     dnames = ["d_hi" if n == "hi" else "d_lo" if n == "lo" else f"d_{n}" for n in din]
     adc_in = ["refb", "divr", "rstn", "go", "bootclk", "boot", "hi", "lo"] + bits("q", 32)

@@ -51,7 +51,8 @@ TR = 20e-12            # code sources' edges
 T_START = 1.6e-9       # the supply's ramp and the ring's start before the first code phase
 TEMP_STEP = 25.0       # the tempco run's temperature offset, toward the middle of -40..125 C
 
-CODE_FIELDS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1)]
+# "oe": the output enable into the clock gate (LOE), held high as in lock
+CODE_FIELDS = [("b", 6), ("i", 7), ("p", 5), ("ns", 4), ("cal", 1), ("oe", 1)]
 
 
 # ---------------------------------------------------------------- netlists derived from the IP's own files
@@ -159,7 +160,7 @@ def fit_netlist():
 
 def code_sources(schedule, vdd_name="{vdd}"):
     """PWL code sources through 1 kohm into the top level's code inputs (LB0.., LI0.., LP0.., LNS0..,
-    LCAL). SCHEDULE: list of (start time, {field: value}) with the first at t = 0; each bit moves with a
+    LCAL, LOE). SCHEDULE: list of (start time, {field: value}) with the first at t = 0; each bit moves with a
     20 ps edge at the start of the phase where it changes."""
     lines = ["* code sources through 1 kohm into the code buffers (a logic output's source impedance)"]
     for name, width in CODE_FIELDS:
@@ -479,7 +480,7 @@ def table_schedule(corner):
 
 
 def codes(band, i, p=P_MID, n=26, cal=0):
-    return {"b": band, "i": i, "p": p, "ns": n - 16, "cal": cal}
+    return {"b": band, "i": i, "p": p, "ns": n - 16, "cal": cal, "oe": 1}
 
 
 def ring_probes(dco):

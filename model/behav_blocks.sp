@@ -124,6 +124,12 @@ a2 d_d d_clk NULL NULL d_q d_nq beh_ff
 a3 [d_q] [Q] beh_dac
 .ends
 
+* Output clock gate: the DCO's level while EN is high, low otherwise (no flops, no latency: the
+* behavioural loop's figures do not read CLKOUT's starts and stops).
+.subckt clkgate_beh DCO EN DCOG VDD VSS
+Bo DCOG 0 V = v(EN) > 0.5 * v(VDD) ? v(DCO) : 0
+.ends
+
 * Output buffer and code buffer: an ideal copy of the input level.
 .subckt outbuf_beh IN OUT VDD VSS
 Bo OUT 0 V = v(IN)

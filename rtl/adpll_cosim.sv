@@ -10,8 +10,9 @@
 //   dout = {out_en, ref_lost, sat_q, q_q, e_q, cal_fail, lock, cal, nsel, pcode, icode, band}   (37 bits)
 //
 // While boot = 1 the logic's clock is bootclk, and the wrapper writes one register a clock edge after
-// RSTN rises: NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K, then CTRL = PRESET (EN = 0), so that the codes
-// show the presets before the loop closes. With boot = 0 the clock is refb. go: the wrapper writes CTRL =
+// RSTN rises: NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K, then CTRL = PRESET|OUT_ON (EN = 0), so that the codes
+// show the presets before the loop closes and CLKOUT runs through the clock gate from the boot on (the
+// pre-runs, held in the preset, read the DCO with the output buffer's current on its rail, as in lock). With boot = 0 the clock is refb. go: the wrapper writes CTRL =
 // EN|PRESET|GAIN_OVR|OUT_ON at the first clock edge after go rises (edge k of the warm start: the presets load at
 // k + 1, the first filter update is at k + 2), once. OUT_ON: the loop decks start in lock and measure
 // CLKOUT from their first cycles, while LOCK rises only after 32 quiet updates.
@@ -47,7 +48,7 @@ module adpll_cosim (
         3'd2: begin addr = 3'd3; wdata = {16'd0, din[71:56]}; end
         3'd3: begin addr = 3'd4; wdata = {din[107:92], din[91:76]}; end
         3'd4: begin addr = 3'd5; wdata = {9'd0, din[130:124], din[123:108]}; end
-        default: begin addr = 3'd0; wdata = 32'd2; end             // CTRL = PRESET
+        default: begin addr = 3'd0; wdata = 32'd10; end            // CTRL = PRESET|OUT_ON
       endcase
     end else if (go && !go_done) begin
       we    = 1'b1;

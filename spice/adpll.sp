@@ -1,16 +1,19 @@
 * adpll: the top level of the IP's analog part (architecture, sections 1 and 2), hand-written SPICE.
-* Every analog block as transistors: reference buffer, TDC, DCO, divider, retime flop, output buffer, and
-* one code buffer for each code bit between the logic and the blocks. The logic (rtl/, SystemVerilog) is
+* Every analog block as transistors: reference buffer, TDC, DCO, divider, retime flop, output clock gate,
+* output buffer, and one code buffer for each code bit between the logic and the blocks. The logic (rtl/, SystemVerilog) is
 * not SPICE: a loop deck joins it to these ports through XSPICE bridges (benches/loop.py).
 *
 * Ports
 *   REF_IN               250 MHz reference, rail to rail (the deck feeds it through 200 ohm, 100 ps edges)
-*   CLKOUT               the output buffer's output, to the clock spine's input (20 fF, the deck's load)
+*   CLKOUT               the output buffer's output, to the clock spine's input (20 fF, the deck's load);
+*                        held low while LOE is low (the clock gate, design review R27)
 *   REFB                 the logic's clock (REF inverted, from the refbuf)
 *   DIVR                 the retimed divider output: the sense-amp flops' clock and the logic's edge count
 *   Q0..Q31              the TDC's thermometer word, from the sense-amp flops
 *   LB0..LB5 LI0..LI6 LP0..LP4 LNS0..LNS3 LCAL
 *                        the logic's codes (BAND, I, P, NSEL, CAL), each into its own code buffer
+*   LOE                  the logic's output enable (out_en: LOCK or CTRL.OUT_ON), into its own code buffer
+*                        and the clock gate (design review R27)
 *   VDDA_PAD             the DCO domain's supply bumps (the board's supply at the package)
 *   VDDD_PAD             the digital domain's supply bumps
 *   VSS                  ground, the deck's reference. Each domain returns its current through its own
@@ -25,35 +28,38 @@
 *
 * Supply network (architecture section 2, design review R17): two domains, each PAD -> package (R, L) ->
 * bump -> on-die grid (R) -> the blocks' rail, with on-die decoupling (C and its ESR) at the rail:
-*   VDDA (pdn_dco):  the DCO and the output buffer. The DCO's pushing (15 to 16 MHz a mV at 6.5 GHz,
+*   VDDA (pdn_dco):  the DCO, the clock gate and the output buffer. The DCO's pushing (15 to 16 MHz a mV at 6.5 GHz,
 *                    bench dco) turns any 250 MHz ripple into a reference spur (1 mV: about -30 dBc), so
 *                    its rail carries nothing that switches at the reference rate: its current comes at
-*                    the DCO's own frequency only. The output
-*                    buffer is clocked by the DCO alone (its current is at f_DCO too), and on this quiet
-*                    rail CLKOUT's edges see no 250 MHz ripple of their own. Held in its preset at tt
+*                    the DCO's own frequency only. The clock
+*                    gate and output buffer are clocked by the DCO alone (their current is at f_DCO too:
+*                    the gate's flops and latch switch on every DCO edge; its enable moves only when the
+*                    logic's out_en does, at lock or a register write), and on this quiet rail CLKOUT's
+*                    edges see no 250 MHz ripple of their own. Held in its preset at tt
 *                    (schematic, open loop), VDDD carries 0.37 mV at f_ref and VDDA about 2 uV: a reference
 *                    spur of -65 to -68 dBc; with the DCO and output buffer on VDDD instead, -38 dBc.
 *   VDDD (pdn_dig):  the reference buffer, the TDC (line and sense-amp flops, clocked at 250 MHz), the
 *                    divider (its later cells and DIV switch at the reference rate), the retime flop (DIVR),
-*                    the 23 code buffers (they switch at REFB's edge when the logic's codes change) and the
+*                    the 24 code buffers (they switch at REFB's edge when the logic's codes change) and the
 *                    logic's REFB-edge load (logic_load): every current at the reference rate is here.
 * Decoupling: each domain's series R L C (package, grid, decap and its ESR) is critically damped
 * (R = 2 sqrt(L/C)): no resonance peak for any harmonic of f_ref to find, and the rail settles within
 * 1 mV about 1.3 ns after the board supply's 100 ps ramp (the loop's sweep reads the DCO from 1.4 ns on).
 *
 * Inner nets: REF (refbuf to the TDC line), DCOA/DCOB/DCOC (the DCO's three taps: divider and retime clock,
-* the TDC's calibration input, the output buffer), DIV (divider to retime), and the buffered code bits.
+* the TDC's calibration input, the clock gate), DCOG (the gated clock into the output buffer), DIV (divider
+* to retime), OE (the buffered enable) and the buffered code bits.
 * The cells' netlists come from build/xschem (signoff supplies them); the levels above from spice/tdc.sp,
 * spice/dco.sp and spice/div.sp, which the deck includes before this file.
-* Devices (the whole deck): refbuf 8, tdc 638, dco 102, div 120, retime 15, outbuf 8, code buffers 23 x 4,
-* the logic's REFB-edge load 4: 987. The loop's settling deck keeps refbuf, tdc, the 19 code buffers of
-* BAND, I, P and CAL and the logic's load: 726. The code buffers' sizes are fins, not devices;
-* benches/loop.py counts both from the netlists (devices, devices_settle: 987 and 726 in CI's run of
-* commit d778211).
+* Devices (the whole deck): refbuf 8, tdc 638, dco 102, div 120, retime 15, clkgate 30, outbuf 8, code
+* buffers 24 x 4, the logic's REFB-edge load 4: 1021 (987 before the clock gate and its enable's buffer:
+* CI's run of commit d778211). The loop's settling deck keeps refbuf, tdc, the 19 code buffers of BAND, I,
+* P and CAL and the logic's load: 726. The code buffers' sizes are fins, not devices; benches/loop.py
+* counts both from the netlists (devices, devices_settle).
 .subckt adpll REF_IN CLKOUT REFB DIVR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27
 + Q28 Q29 Q30 Q31
-+ LB0 LB1 LB2 LB3 LB4 LB5 LI0 LI1 LI2 LI3 LI4 LI5 LI6 LP0 LP1 LP2 LP3 LP4 LNS0 LNS1 LNS2 LNS3 LCAL
++ LB0 LB1 LB2 LB3 LB4 LB5 LI0 LI1 LI2 LI3 LI4 LI5 LI6 LP0 LP1 LP2 LP3 LP4 LNS0 LNS1 LNS2 LNS3 LCAL LOE
 + VDDA_PAD VDDD_PAD VSS
 * ---- supply network: the two domains and the logic's load on the digital one
 xpdn_a VDDA_PAD VDDA VSS pdn_dco
@@ -66,7 +72,10 @@ xtdc REF DIVR DCOB CAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 xdco B0 B1 B2 B3 B4 B5 I0 I1 I2 I3 I4 I5 I6 P0 P1 P2 P3 P4 DCOA DCOB DCOC VDDA VSS dco
 xdiv DCOA NS0 NS1 NS2 NS3 DIV VDDD VSS div
 xretime DIV DCOA DIVR VDDD VSS retime
-xoutbuf DCOC CLKOUT VDDA VSS outbuf
+* the output clock gate (design review R27) on the DCO's rail: its flops' and latch's current is at the
+* DCO's frequency; DCOG opens and closes only while DCOC is low
+xclkgate DCOC OE DCOG VDDA VSS clkgate
+xoutbuf DCOG CLKOUT VDDA VSS outbuf
 * code buffers: one for each bit, between the logic's outputs and the banks, the divider and the TDC,
 * each sized to its bit's load so that every bit of a code reaches its load's threshold at the same time
 * (design review R20; skew and carry runs: benches/carry.py, make carry). They sit on the digital domain:
@@ -116,6 +125,10 @@ xcb_ns1 LNS1 NS1 VDDD VSS codebuf
 xcb_ns2 LNS2 NS2 VDDD VSS codebuf
 xcb_ns3 LNS3 NS3 VDDD VSS codebuf
 xcb_cal LCAL CAL VDDD VSS codebuf
+* the output enable (2 fins: the gate's first pass gate, 1 + 1 fins): static but at lock and register
+* writes, asynchronous to the DCO (the gate's two flops take it over); the default size, on the digital
+* domain with the other code buffers (it switches at REFB's edge)
+xcb_oe LOE OE VDDD VSS codebuf
 .ends adpll
 
 * ---- The supply network's parts (architecture section 2, design review R17). Every resistor is
