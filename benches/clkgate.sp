@@ -9,11 +9,11 @@
 *    before lock, design review R27; where the corner's DCO can't reach 7.7 GHz the codes clip to band 63,
 *    I 127, its top), as the div bench finds its operating codes;
 *  - the second run (opm = 1): the 6.5 GHz codes until tq, then the top codes. EN toggles ntg1 = 32 times
-*    (16 rising, 16 falling) at 6.5 GHz and ntg2 = 16 times at the top, every (mcyc + 0.618) nominal DCO
-*    periods: the golden-ratio fraction puts successive toggles at phases spread evenly over the DCO's
-*    cycle whatever the DCO's exact period (16 toggles of one sense fall at 16 distinct phases, no two
-*    closer than about a twentieth of the period); benches/clkgate_post.py measures each toggle's phase
-*    against the DCO's edge and prints the largest gap.
+*    (16 rising, 16 falling) at 6.5 GHz and ntg2 = 32 times at the top, every (mcyc + 0.618) nominal DCO
+*    periods: the golden-ratio fraction spreads successive toggles over the DCO's cycle whatever the DCO's
+*    exact period (its codes reach their target only to about 1 %), where a step of T/16 would drift;
+*    benches/clkgate_post.py measures each toggle's phase against the DCO's edge at OUTC and prints the
+*    largest gap between neighbouring phases of each sense.
 * benches/clkgate_post.py reads the second run's waves (clkgate_waves.txt) and prints the figures.
 .include spice/dco.sp
 
@@ -21,7 +21,7 @@
 * sweep: start, band step, settling before the frequency is read (as the div bench)
 .param ts=0.8n tw=1n tsw=0.42n trc=20p
 * second run: the top codes from tq; EN's toggles from te1 (6.5 GHz) and te2 (the top)
-.param mcyc=5 ntg1=32 ntg2=16 tre=20p
+.param mcyc=5 ntg1=32 ntg2=32 tre=20p
 .param tint1={(mcyc+0.618)/6.5e9} tint2={(mcyc+0.618)/7.7e9}
 .param te1=1.0n tq={te1+ntg1*tint1+0.4n} te2={tq+0.6n} tstop2={te2+ntg2*tint2+0.5n}
 .csparam tsc={ts}

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 COLS = ["dcoc", "en", "dcog", "clkout", "iddg", "q2", "enb"]
-NTG = (32, 16)          # EN toggles in each part (the deck's ntg1, ntg2)
+NTG = (32, 32)          # EN toggles in each part (the deck's ntg1, ntg2)
 F_TARGET = (6.5e9, 7.7e9)
 RUNT_FRAC = 0.40        # high or low time under this share of the DCO period: a runt
 MAX_LAT = 5             # DCO cycles within which an enable or disable must take effect

@@ -443,8 +443,9 @@ def logic_lines(corner, presets, t_close, progress=0):
     """The shipped logic (rtl/adpll_logic.sv) in d_cosim through its wrapper (rtl/adpll_cosim.sv), with
     XSPICE bridges (delays set) to and from the analog blocks. Before REF's first edge the wrapper writes
     the registers through the logic's port on a digital boot clock (NSEL, the preset codes and integrator,
-    the gains of presets["gains"], then CTRL = PRESET), so the codes show the presets from the start; at
-    the first REFB edge after GO rises (T_CLOSE) it writes CTRL = EN | PRESET | GAIN_OVR: the logic loads
+    the gains of presets["gains"], then CTRL = PRESET | OUT_ON), so the codes show the presets from the
+    start and CLKOUT runs through the clock gate (out_en on LOE) in the pre-runs as in lock; at the first
+    REFB edge after GO rises (T_CLOSE) it writes CTRL = EN | PRESET | GAIN_OVR | OUT_ON: the logic loads
     the presets at the next edge and the edge after is its first update, cycle 0 (the third REFB rising
     edge after T_CLOSE, as the loop bench counts: design review R15). With PROGRESS (cycles) the wrapper
     prints its progress line every PROGRESS cycles from cycle 0 (the plusarg +progress, through d_cosim's

@@ -5,7 +5,7 @@
 *   KB_I = 27, K_I/K_P = 28836/4096, b = 1108/65536, a = 5530/4096, NSEL = 10, preset s = 0, preset P = 20,
 *   preset I = 51, preset BAND = 37, Q = all ones (DIVR late beyond the line: e = +16, saturated);
 *   RSTN low until 0.05 ns; boot = 1 until 10 ns with eight bootclk edges (1 ns period) from 0.5 ns: the
-*   wrapper writes NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K and CTRL = PRESET; then REFB from 10 ns, DIVR
+*   wrapper writes NSEL, PRESET, PRESET_S, GAIN_AB, GAIN_K and CTRL = PRESET|OUT_ON; then REFB from 10 ns, DIVR
 *   100 ps after REF; go rises at 21 ns: CTRL = EN|PRESET|GAIN_OVR at the next REFB rising edge.
 * Expected: after boot, before go, the outputs show the presets (BAND 37, I 51, P 20, NSEL 10); once the
 * loop closes P goes to its top (30) and I climbs from 51 (each step given back from the integrator, so P

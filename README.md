@@ -37,6 +37,13 @@ landing brings CI within its hour: the flow's cells padded in placement (its rou
 costly passes), the flow at the loops' CPU priority, and the build and checks before the sign-off run
 four at a time; CI's run took 50.5 minutes and ends SIGNOFF PASS. Every row of the project's own not met or not built stands in `signoff/pending`.
 
+The output clock gate (design review R27; cell `clkgate`, bench `clkgate`): CLKOUT is held low until the
+logic's out_en (LOCK or CTRL.OUT_ON) through a new port LOE, and opens and closes only while the DCO is
+low (two DCO-clocked flops, a latch, a NOR); it sits in the top level and every loop deck. Runs by hand on
+22 Dec (schematic): no runt across 64 enable changes at tt, ss and ff; the output duty through the gate and
+the loop at tt (lock 1 LSB, spur -67.68 dBc, 9.114 mW, model agreement 4.13 %, run build/runs/loop_tt) met;
+the loop at ss and ff and CI's whole run were not run with it (design notes, the output clock gate).
+
 ## Results
 
 "Schematic": transistor netlists of the leaf cells, wire loads of 0.15 fF a net, nothing extracted (no
@@ -82,8 +89,11 @@ Every loop deck carries the supply network of design review R17.
 | the logic routed (no limit) | - | 42,876 cells, 4496.3 um^2; 6.30 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +370.4 ps under its 800 ps bound (design review R10) | - | - | routed netlist, the same run (CI's run of commit 926157a) |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
-| output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.27 / 49.26 % | 51.07 / 49.16 % | 50.09 / 49.43 % | schematic, div bench (the real DCO into the output buffer and the spine's 20 fF) |
-| loop deck size (design review R13) | plan: about 1100 | 987 transistors in the whole deck (the logic's load 4), 726 in the settling deck (refbuf, TDC, 19 code buffers, the logic's load) | - | - | counted by the loop bench from the netlists (devices, devices_settle) |
+| output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.92 / 49.69 % | 52.20 / 49.86 % | 50.52 / 49.72 % | schematic, div bench (the real DCO through the enabled clock gate into the output buffer and the spine's 20 fF; by-hand runs build/runs/div_tt, _ss, _ff, 22 Dec; 50.27 / 49.26, 51.07 / 49.16, 50.09 / 49.43 % without the gate in CI's run of commit d778211) |
+| clkgate_runts: runt pulses at CLKOUT across 64 enable changes (project's own, design review R27) | 0 | 0 | 0 | 0 | schematic, clkgate bench (the real DCO at its 6.5 GHz codes and at 7.7 GHz, at ss its top 7.26 GHz; EN through a code buffer; runs build/runs/clkgate_tt, _ss, _ff, by hand, 22 Dec) |
+| clkgate_toggle_faults: enables or disables without whole pulses within 5 DCO periods (project's own) | 0 | 0 | 0 | 0 | the same runs |
+| clkgate_duty: CLKOUT's duty through the gate, 6.5 GHz / top (project's own) | 45 to 55 % | 50.89 / 51.50 % | 52.16 / 52.89 % | 50.58 / 50.96 % | the same runs |
+| loop deck size (design review R13) | plan: about 1100 | 1021 transistors in the whole deck (the logic's load 4, the clock gate 30 and its enable's code buffer 4; 987 before the gate in CI's run of commit d778211), 726 in the settling deck (refbuf, TDC, 19 code buffers, the logic's load) | - | - | counted by the loop bench from the netlists (devices, devices_settle; by-hand run build/runs/loop_tt, 22 Dec) |
 
 The operating codes for 6.5 GHz, each from CI's run of commit d778211 (schematic). The dco bench (R16, its
 operating-code phase on an ideal supply: op65_band, op65_i, kp_op65_mhz): band 47, I 66 at tt (kp 0.912

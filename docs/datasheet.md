@@ -57,7 +57,7 @@ code buffers and the logic on VDDD (section 4.3).
 | pin | dir | domain | function |
 |---|---|---|---|
 | REF_IN | in | VDDD | 250 MHz reference, rail to rail; characterised fed through 200 ohm with 100 ps edges. REF's duty after the buffer 50.08 / 50.04 / 50.11 % at tt / ss / ff (schematic, div bench). |
-| CLKOUT | out | VDDA | output clock, N x f_ref, into the clock spine's input; characterised into 20 fF (times the corner's capacitor scale). Not gated (section 12, review_R27). |
+| CLKOUT | out | VDDA | output clock, N x f_ref, into the clock spine's input; characterised into 20 fF (times the corner's capacitor scale). Held low while LOE is low: the clock gate (cell clkgate, design review R27) opens and closes it only while the DCO is low, whole pulses only, 2.2 to 3.2 DCO periods after LOE rises and 1.7 to 2.8 after it falls (schematic, bench clkgate, runs build/runs/clkgate_*, by hand, 22 Dec). |
 | REFB | out | VDDD | the logic's clock: REF inverted, from the reference buffer. To `adpll_logic.refb`. |
 | DIVR | out | VDDD | retimed divider output: the sense-amp flops' clock and the logic's edge count. To `adpll_logic.divr`. |
 | Q0..Q31 | out | VDDD | TDC thermometer word from the sense-amp flops, stable from DIVR's edge. To `adpll_logic.q_tdc[31:0]`. Each Q has a weak hold latch: see review_R32. |
@@ -66,6 +66,7 @@ code buffers and the logic on VDDD (section 4.3).
 | LP0..LP4 | in | VDDD | proportional code P (0 to 30, 15 the centre); input load 2, 2, 2, 2, 4 gate fins. |
 | LNS0..LNS3 | in | VDDD | NSEL = N - 16; 4 gate fins each. |
 | LCAL | in | VDDD | CAL: 1 sends the DCO down the TDC line and clocks the flops with REF (calibration); 4 gate fins. |
+| LOE | in | VDDD | output enable (the logic's out_en: LOCK or CTRL.OUT_ON), into the clock gate through its code buffer; asynchronous to the DCO (the gate synchronises it); 4 gate fins. |
 | VDDA_PAD | supply | VDDA | the DCO domain's supply bumps. |
 | VDDD_PAD | supply | VDDD | the digital domain's supply bumps. |
 | VSS | ground | both | ground; each domain returns its current through its own ground bumps (section 4.3). |
@@ -92,6 +93,7 @@ Everything runs on REFB's rising edge; the DIVR edge count crosses to REFB in Gr
 | pcode | out | 5 | P (0 to 30, 15 the centre), to LP0..LP4 |
 | nsel | out | 4 | N - 16, to LNS0..LNS3 |
 | cal | out | 1 | TDC calibration mode, to LCAL |
+| out_en | out | 1 | CLKOUT's enable, LOCK or CTRL.OUT_ON, to LOE |
 | lock | out | 1 | LOCK (also STATUS bit 0) |
 | cal_fail | out | 1 | CAL_FAIL (also STATUS bit 1) |
 | e_q, q_q, sat_q, state | out | 7, 2, 1, 3 | observation for benches: the error, quantizer output and saturation of the last update, the sequencer state |
@@ -185,7 +187,7 @@ budgets*, section 5.
 
 | step | state | what happens | time (reference cycles at 250 MHz) |
 |---|---|---|---|
-| 1. supplies and reference | - | VDDA, VDDD up; REF_IN running (REFB clocks the logic). The ring oscillates from power-up and CLKOUT toggles (review_R27). | - |
+| 1. supplies and reference | - | VDDA, VDDD up; REF_IN running (REFB clocks the logic). The ring oscillates from power-up; CLKOUT stays low until out_en (LOCK, or CTRL.OUT_ON) rises. | - |
 | 2. reset | IDLE | RSTN low: registers to reset, sequencer IDLE, edge counts equal. No unknown output bit after reset (RTL, reset test in Icarus). Codes show mid-scale (BAND 32, I 64, P 15), or PRESET's codes once CTRL.PRESET = 1. | - |
 | 3. configure | IDLE | write NSEL (N), and optionally GAIN_AB, GAIN_K, CTRL.GAIN_OVR | one edge a write |
 | 4. enable | IDLE -> SEARCH | write CTRL = EN (PRESET = 0): band search starts at the next edge | 1 |
@@ -259,7 +261,10 @@ Stretch rows (printed, gating nothing):
 
 | row | limit | tt (margin) | ss (margin) | ff (margin) | source, bench |
 |---|---|---|---|---|---|
-| output_duty at CLKOUT, 6.5 / 4.0 GHz codes (design review R22) | 45 to 55 % | 50.27 / 49.26 (4.26) | 51.07 / 49.16 (3.93) | 50.09 / 49.43 (4.43) | schematic, div: the real DCO into the output buffer and 20 fF |
+| output_duty at CLKOUT, 6.5 / 4.0 GHz codes (design review R22) | 45 to 55 % | 50.92 / 49.69 (4.08) | 52.20 / 49.86 (2.80) | 50.52 / 49.72 (4.48) | schematic, div: the real DCO through the enabled clock gate into the output buffer and 20 fF (by-hand runs build/runs/div_*, 22 Dec) |
+| clkgate_runts: runts across 64 enable changes (design review R27) | 0 | 0 | 0 | 0 | schematic, clkgate: the real DCO at 6.5 GHz and 7.7 GHz (ss: its top, 7.26), EN through a code buffer (by-hand runs build/runs/clkgate_*, 22 Dec) |
+| clkgate_toggle_faults | 0 | 0 | 0 | 0 | schematic, clkgate (the same runs) |
+| clkgate_duty, 6.5 GHz / top | 45 to 55 % | 50.89 / 51.50 (3.50) | 52.16 / 52.89 (2.11) | 50.58 / 50.96 (4.04) | schematic, clkgate (the same runs) |
 | retime_setup_margin, N = 16, 22, 26 | >= 10 ps | 59.4 (49.4) | 47.5 (37.5) | 64.4 (54.4) | schematic, div |
 | retime_hold_margin, N = 16, 22, 26 | >= 10 ps | 72.1 (62.1) | 75.5 (65.5) | 71.7 (61.7) | schematic, div |
 
@@ -312,11 +317,12 @@ not split them by domain.
 |---|---|---|---|---|---|
 | DCO: ring, banks, taps (6.5 GHz band, I = 64, P = 0) | VDDA | 8.673 mW | 5.437 mW | 12.379 mW | schematic, dco |
 | output buffer into 20 fF, 6.5 / 4.0 GHz codes | VDDA | 88.7 / 55.2 uW | 90.8 / 55.9 uW | 87.6 / 51.7 uW | schematic, div |
+| clock gate at 6.5 GHz, enabled / disabled (into the output buffer's first stage) | VDDA | 8.0 / 5.6 uW | 7.2 / 5.1 uW | 9.4 / 6.6 uW | schematic, clkgate (by-hand runs build/runs/clkgate_*, 22 Dec) |
 | TDC: line, VM reference, 32 sense-amp flops, at 250 MHz | VDDD | 23.7 uW | 22.0 uW | 29.0 uW | schematic, tdc (one reference cycle) |
 | divider, N = 26 | VDDD | 14.9 uW | 13.4 uW | 17.8 uW | schematic, div |
 | retime flop | VDDD | 4.7 uW | 4.3 uW | 5.4 uW | schematic, div |
 | reference buffer (with the div bench's load) | VDDD | 0.6 uW | 0.6 uW | 0.6 uW | schematic, div |
-| 23 code buffers | VDDD | not measured alone | | | in the pad figure |
+| 24 code buffers | VDDD | not measured alone | | | in the pad figure |
 | logic, stated load in the loop decks (4 pF a REFB edge, from generic synthesis) | VDDD | 0.49 mW (estimate) | | | `spice/adpll.sp`, logic_load |
 | logic, from the flow at 250 MHz (typical Liberty, stated activity: an estimate) | VDDD | 6.30 mW | - | - | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
 | **whole IP at the pads** (row power, <= 32 mW at tt) | both | **9.107 mW** | 5.886 mW | 12.772 mW | schematic, loop: transistor cycles' held window, logic's stated load included |
@@ -402,10 +408,10 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   route (every deck uses the 0.15 fF wire load; the logic's stated input is about 1 fF a net before its
   route). The design review's tdc runs with Q loaded at 2 and 5 fF (ss, ff) moved no figure; larger
   loads, and DIVR high for one period at 7.3 GHz, were not run. Keep each Q net within 5 fF.
-- `review_R27`: CLKOUT is not gated. It toggles from power-up, in IDLE, through band search and at every
-  relock, at the DCO's frequency for the codes applied: band 32 at mid codes runs at 7.6 to 7.7 GHz at ff
-  (the design review's figure), and the DCO's top is 18.99 GHz at ff. The integration must gate the clock
-  spine until LOCK; no clock gate cell, output enable or row on CLKOUT's highest frequency is built.
+- `review_R27`: CLKOUT is gated until out_en (the clock gate, cell clkgate; bench clkgate at tt, ss and ff,
+  no runt across 64 enable changes at 6.5 GHz and at 7.7 GHz or the corner's top: runs by hand, 22 Dec).
+  The row of the project's own on CLKOUT's highest frequency while enabled (a model case from reset at
+  ff) is not built; with CTRL.OUT_ON set the spine carries whatever the DCO runs at.
 
 **Lock under reference events and band hand-over**
 

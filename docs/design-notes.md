@@ -1776,6 +1776,118 @@ build/h3/final_C; model, from schematic sensitivities and device noise, an estim
 The TDC's quantization term at ss (0.728 ps) is just over its plan share (0.7 ps); the sum is within the
 plan's 2.2 ps. CI's figures at every corner are in the README.
 
+## The output clock gate (block clkgate, design review R27; 22 Dec)
+
+Every figure here is from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads of
+0.15 fF a net), nothing extracted, from runs by hand through `signoff sim` on 22 Dec; each run folder under
+build/runs/ is a copy of the signoff run folder.
+
+### What was built
+
+- `clkgate` (cells/clkgate.sch, 30 devices): DCO, EN -> DCOG = DCO and EN, opened and closed only while DCO
+  is low. EN passes two rising-edge flops on the DCO (pass-gate master and slave, dynamic), then a latch
+  transparent while DCO is low, then a NOR with the inverted DCO. Clock phases c1 (DCO inverted; the NOR's
+  clock input, the masters' and latch's nmos), c2 (DCO; their pmos, the slaves' nmos) and c3 (inverted,
+  later; the slaves' pmos): masters and latch shut at DCO's rising edge before the slaves open, and the
+  latch opens as c1 rises, which has already forced DCOG low. The input inverter is 2 + 2 fins, as the
+  output buffer's first stage was, so the tap OUTC keeps its load; DCOG low while disabled.
+- The top level (spice/adpll.sp): DCOC -> clkgate -> DCOG -> outbuf -> CLKOUT on VDDA, the enable from a new
+  port LOE through its own code buffer (default size) on VDDD. The whole deck's count: 1021 devices.
+- The loop decks (benches/loop.py): the whole deck's LOE on the co-simulation's out_en (dout[36], renamed
+  loe) through the dac bridge as the codes go; the sweep deck (its own DCO -> outbuf lines) carries the gate
+  and LOE's code buffer, held high by its code source; the settling deck has no DCO or output (the
+  event-driven oscillator), so nothing there. `--behavioural clkgate` (and `all`) swaps the gate for a
+  stand-in in model/behav_blocks.sp (the DCO's level while EN is high); `outbuf` swaps the buffer alone.
+- The co-simulation wrapper's boot writes CTRL = PRESET|OUT_ON (was PRESET): the pre-runs, held in the
+  preset with the loop open (LOCK low), otherwise ran with CLKOUT gated, and read the DCO's frequency for
+  the presets and the model's fit with the output buffer's current (0.09 mW at 6.5 GHz, div bench) off the
+  DCO's rail, unlike the closed loop. By the rail's 0.35 ohm and the pushing of 16 MHz a mV that is well
+  under one proportional code (an estimate; no run without the change was made).
+- The other decks that build DCO -> outbuf: benches/div.sp (output_duty through the enabled gate: EN from a
+  source through 1 kohm and a code buffer), benches/carry.py and benches/model_fit.py (LOE from their code
+  sources, high). carry and model_fit were not run after the change (their netlists were generated and read
+  by hand: the gate and xcb_oe are in, LOE on a source).
+- Bench `clkgate` (benches/clkgate.sp, benches/clkgate_post.py) and rows clkgate_runts (max 0),
+  clkgate_toggle_faults (max 0) and clkgate_duty (45 to 55 %) in signoff/adpll.toml.
+
+### Bench "clkgate"
+
+The transistor DCO with its taps loaded as in the div bench, OUTC into the gate (own supply), the gate into
+the output buffer and 20 fF. The first run sweeps the odd bands and finds the codes for 6.5 GHz and for
+7.7 GHz (band 32 at ff before lock, R27; at ss, which can't reach it, the codes clip to band 63, I 127).
+The second plays the 6.5 GHz codes, then the top codes; EN (a source through 1 kohm, 20 ps edges, into a
+code buffer) toggles 32 times in each part every 5.618 nominal DCO periods, the golden-ratio fraction
+spreading the toggles over the DCO's cycle. The bar for a runt is a high or low time under 40 % of the
+DCO's period (a whole pulse is at least 45 % either way at the duty the output must keep; the margin is
+for the edges' own spread), or a swing past 20 % of the supply that turns back before 80 %.
+
+Runs by hand, 22 Dec, `signoff sim signoff/adpll.toml clkgate --corner C` (schematic), folders
+build/runs/clkgate_tt, _ss, _ff; "6.5 / top" for the two parts.
+
+| figure | tt 0.7 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C |
+|---|---|---|---|
+| codes 6.5 GHz / top (band, I; P = 15) | 47, 65 / 52, 77 | 62, 71 / 63, 127 | 25, 56 / 32, 61 |
+| DCO frequency (GHz) | 6.494 / 7.686 | 6.494 / 7.256 (its top) | 6.515 / 7.701 |
+| EN toggles, rising + falling; largest gap between phases (% of the period) | 16 + 16, 9.8 / 16 + 16, 7.3 | 16 + 16, 9.9 / 16 + 16, 11.7 | 16 + 16, 12.4 / 16 + 16, 14.0 |
+| CLKOUT pulses; runts; partial swings | 89, 0, 0 / 90, 0, 0 | 90, 0, 0 / 86, 0, 0 | 91, 0, 0 / 91, 0, 0 |
+| shortest high / low time (% of the period) | 50.84 / 49.04; 51.41 / 48.39 | 52.13 / 47.78; 52.82 / 46.98 | 50.47 / 49.24; 50.78 / 48.83 |
+| toggle faults | 0 | 0 | 0 |
+| enable latency (DCO periods, min to max) | 2.20 to 3.17 / 2.25 to 3.18 | 2.28 to 3.21 / 2.32 to 3.20 | 2.16 to 3.12 / 2.18 to 3.09 |
+| disable latency (DCO periods, EN's fall to CLKOUT's last fall) | 1.74 to 2.64 / 1.79 to 2.72 | 1.85 to 2.76 / 1.89 to 2.83 | 1.77 to 2.65 / 1.69 to 2.64 |
+| CLKOUT duty (%) | 50.89 / 51.50 | 52.16 / 52.89 | 50.58 / 50.96 |
+| the gate's power at 6.5 GHz, enabled / disabled (mW) | 0.0080 / 0.0056 | 0.0072 / 0.0051 | 0.0094 / 0.0066 |
+| wall / CPU (min, one ngspice thread) | 1.58 / 1.58 | 1.52 / 1.52 | 1.64 / 1.64 |
+
+The enable latency runs from EN's crossing at the gate's pin to CLKOUT's first rise (the two flops, the
+latch's half period and the output buffer's delay); a whole period of spread, as EN's phase sweeps the
+cycle. The shortest high and low times sit within 3 points of the duty: no pulse is clipped at any phase.
+
+Bench "div" through the gate (`signoff sim signoff/adpll.toml div --corner C`, folders build/runs/div_tt,
+_ss, _ff): output_duty 50.92 / 49.69 % at tt, 52.20 / 49.86 % at ss, 50.52 / 49.72 % at ff (6.5 / 4.0 GHz;
+50.27 / 49.26, 51.07 / 49.16, 50.09 / 49.43 % without the gate in CI's run of commit d778211): the gate
+lengthens the high phase by 0.4 to 1.1 points (its NOR's stacked pull-up against the single pull-down is
+not exactly balanced). The retime rows as before: setup 59.40 / 47.49 / 64.38 ps, hold 72.05 / 75.47 /
+71.67 ps. The gate and output buffer, OUTC to CLKOUT, move the tap's 47.1 to 48.3 % to the figures above;
+the output buffer's own power 0.089 / 0.092 / 0.087 mW at 6.5 GHz. Wall / CPU 2.8 / 2.8, 2.7 / 2.7, 3.0 /
+3.0 minutes at tt / ss / ff.
+
+### Design failures, each with its cause and fix
+
+1. **The bench's EN source stopped ngspice** ("no such function 'rfr'"). Cause: ngspice 45 did not find a
+   user function of several arguments called from inside the ternary of another `.func`. Fix: one-argument
+   functions for each part and the level written as arithmetic (odd * r + (1 - odd) * (1 - r)).
+2. **The post script stopped on the gate's power** (an empty window). Cause: the enabled window ran from
+   five DCO periods after the enable to the disable, and the toggles are 5.6 periods apart: no whole
+   period in it. Fix: the power over every enabled stretch, from its first CLKOUT rise to the disable
+   (and every disabled one, from the last CLKOUT fall to the next enable).
+3. **The pre-runs would have read the DCO with CLKOUT gated** (found by reading the decks, before the loop
+   run): out_en = LOCK or OUT_ON, and the wrapper wrote OUT_ON only when the loop closes. Fix: OUT_ON in the
+   boot write (above).
+
+### The loop with the gate (bench loop at tt)
+
+`signoff sim signoff/adpll.toml loop --corner tt`, 22 Dec, folder build/runs/loop_tt (schematic): 18.7
+minutes of wall, 34.7 CPU minutes (the bench's own count; /usr/bin/time: 34.8), beside other helpers'
+runs. lock_typical 1 LSB (settling run: settled in 29 cycles, 1 over 32 held; transistor cycles 0 over
+10), reference_spur -67.68 dBc (-68.11 in CI's run of commit d778211), power 9.114 mW (9.107),
+model_agreement 4.13 % (5.10): all met. Devices 1021 in the whole deck (987 before), 726 in the settling
+deck. Presets band 47, I 78, kp 0.9216 MHz, preset error -0.606 MHz; f_out 6.49947 GHz over the held
+window; 26 DCO periods between DIVR edges in every held cycle, the step read -12. The largest spur at any
+offset (R23, no limit) reads -35.04 dBc at 7.8 MHz from the settling run's codes (-39.26 in CI's run of
+commit d778211; the settling deck itself carries no gate: its event-driven oscillator is fitted from the
+sweep and pre-run, which now carry it), -58.69 dBc at 24.9 MHz in the transistor cycles (-58.16).
+
+### Not done
+
+- R27's model row (the highest frequency CLKOUT carries while enabled, a case from reset at ff, at most
+  1.02 N f_ref) is not built: signoff/pending review_R27 keeps it.
+- No planted fault for the gate (e.g. the latch bypassed, which should give runts); the loop bench was run
+  at tt only (ss, ff not run with the gate); the margins target (wires doubled) and make carry / the model
+  bench were not run with the gate.
+- The gate was toggled only at the 6.5 GHz codes and the top; with EN held high it passes the 4.0 GHz codes
+  (div bench). Its dynamic nodes hold for half a DCO period: the DCO's low end (1.05 GHz at ss) was not run.
+  The synchroniser's metastability (one DCO period to resolve) was not quantified.
+
 ## Supply network (design review R17; issue 7)
 
 spice/adpll.sp feeds the blocks through two domains, each pad -> package (R, L) -> bump -> on-die grid (R)

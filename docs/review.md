@@ -34,7 +34,7 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R24 the hand-over's residual reads a reference phase step as frequency | logic-bench cases with +-12 LSB reference phase steps 2, 5 and 11 updates after a hand-over each way, and the correction on the model's exact band step | not built (issue 15); signoff/pending review_R24 |
 | R25 one missing or extra reference edge forces a full relock | logic-bench cases with one missing REF pulse and one 100 ps runt at N = 16 and 26 on both corners' parameters | not built (issue 15); signoff/pending review_R25 |
 | R26 loss of the reference is never detected | a DIVR-clocked watchdog, REF_LOST; the logic bench's reference stop in lock | not built (issue 15); signoff/pending review_R26 |
-| R27 CLKOUT runs above 6.5 GHz before lock | the clock gate clkgate (a transistor cell with its bench at every corner) and the model case from reset at ff, a row of the project's own | not built (issue 15); signoff/pending review_R27 |
+| R27 CLKOUT runs above 6.5 GHz before lock | the clock gate clkgate (a transistor cell with its bench at every corner) and the model case from reset at ff, a row of the project's own | the gate built (cells/clkgate.sch, in spice/adpll.sp and every loop deck, port LOE on the logic's out_en): bench clkgate met at tt, ss and ff, no runt and no toggle fault across 64 enable changes at 6.5 GHz and 7.7 GHz (ss: its top, 7.26 GHz), CLKOUT's duty 50.6 to 52.9 % (schematic, runs build/runs/clkgate_*, by hand, 22 Dec); the model case not built (signoff/pending review_R27) |
 | R28 the model can't show the loop gain moving with temperature | the model fitted at both ends of the temperature range; calibrate at one end, ramp to the other, bandwidth and peaking as rows of the project's own | not built (issue 17); signoff/pending review_R28 |
 | R29 the jitter budget has no second method, and the loop's idle tones are not measured | a seeded-noise transient of the free-running ring against the ISF estimate; a long model run in lock for the largest spur at any offset, a row of the project's own at -32 dBc | not built (issue 17); the transistor cycles' and settling run's spur at any offset are printed (R23), not the model's; signoff/pending review_R29, spur_any_window |
 | R30 the layout's stand-in leaves the TDC and the DCO on thin margin at ss | `make margins` on the current circuits, every block row met with doubled wires at every corner | not built (issue 16); the margins table's runs are of commit 9383f37's circuits (signoff/pending margins_doubled_wire, review_R30) |
