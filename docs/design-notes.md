@@ -1864,6 +1864,17 @@ the output buffer's own power 0.089 / 0.092 / 0.087 mW at 6.5 GHz. Wall / CPU 2.
    run): out_en = LOCK or OUT_ON, and the wrapper wrote OUT_ON only when the loop closes. Fix: OUT_ON in the
    boot write (above).
 
+### The planted fault (clkgate_latch_transparent)
+
+tests/faults/clkgate_latch_transparent.patch holds the latch's pass gates on (gates on VDD and VSS in
+place of c1 and c2): the enable reaches the NOR as flop 2 moves it, just after the DCO's rising edge. Run
+by hand on a patched copy of commit 0ef99ec (`signoff sim ... clkgate --corner C`, folders
+build/runs/fault_latch_tt, _ss, _ff): clkgate_runts 64 / 80 / 64 at tt / ss / ff (every enable and
+disable clips a pulse; the shortest high time 16 to 27 % of the period), toggle faults 0 and the duty
+48.8 to 49.5 %, within its row: the runt row alone catches it. Wall / CPU 1.5 / 1.5, 1.4 / 1.4, 1.6 /
+1.6 minutes. The [[fault]] entry re-netlists the patched cell (`make -B build/xschem/clkgate.spice`);
+signoff's own faults check was not run.
+
 ### The loop with the gate (bench loop at tt)
 
 `signoff sim signoff/adpll.toml loop --corner tt`, 22 Dec, folder build/runs/loop_tt (schematic): 18.7
@@ -1881,9 +1892,8 @@ sweep and pre-run, which now carry it), -58.69 dBc at 24.9 MHz in the transistor
 
 - R27's model row (the highest frequency CLKOUT carries while enabled, a case from reset at ff, at most
   1.02 N f_ref) is not built: signoff/pending review_R27 keeps it.
-- No planted fault for the gate (e.g. the latch bypassed, which should give runts); the loop bench was run
-  at tt only (ss, ff not run with the gate); the margins target (wires doubled) and make carry / the model
-  bench were not run with the gate.
+- The loop bench was run at tt only (ss, ff not run with the gate); the margins target (wires doubled),
+  make carry, the model bench and signoff's faults check were not run with the gate.
 - The gate was toggled only at the 6.5 GHz codes and the top; with EN held high it passes the 4.0 GHz codes
   (div bench). Its dynamic nodes hold for half a DCO period: the DCO's low end (1.05 GHz at ss) was not run.
   The synchroniser's metastability (one DCO period to resolve) was not quantified.
