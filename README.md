@@ -211,6 +211,7 @@ them (97 CPU minutes alone, build/flowD), its router's two passes that re-route 
 | tdc | 38.1 / 39.2 / 37.1 min (40.9 / 42.6 / 39.2) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
 | tdc_mismatch | 33.8 / 34.9 / 28.5 min (32.4 / 34.9 / 29.5) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
 | div | 32.0 / 31.6 / 33.1 min (31.8 / 31.1 / 32.2) | about 4 to 5 | the real DCO into the output buffer |
+| clkgate (new, not yet in a CI run) | 1.58 / 1.52 / 1.64 min by hand (build/runs/clkgate_*, 22 Dec, beside other helpers' runs) | 1.58 / 1.52 / 1.64 (one thread) | the real DCO, 64 enable changes; its fault clkgate_latch_transparent reruns it at every corner (1.4 to 1.6 CPU minutes each, by hand) |
 | logic (no corners) | 10.0 min (12.8) | about 2 | shared cores |
 | flow (no corners: the stock ORFS flow and the sign-off timing) | 39.5 min at nice -10 (73.7 at the normal priority, unpadded) | 97.0 in ORFS's steps alone at 8 threads (build/flowD, 25.2 minutes of wall: the router 66.5, its first two passes 24.2 and 26.5; placement 9.1, global route 6.4, abstract 6.0) | started with the rest |
 | faults (the mismatch bench at three corners with the saff fault, the model bench at three with each band fault, the logic bench with the quantizer fault, the flow to synthesis with its REFB period in nanoseconds) | 8.5 min in all; 8.2 / 7.4 / 8.4 / 2.7 / 2.0 min each (saff, BAND[4], top band bit, quantizer, flow; 11.3 in all in 5f72ed5's) | not counted | run after the rows, side by side |

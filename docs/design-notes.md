@@ -1801,8 +1801,9 @@ build/runs/ is a copy of the signoff run folder.
 - The co-simulation wrapper's boot writes CTRL = PRESET|OUT_ON (was PRESET): the pre-runs, held in the
   preset with the loop open (LOCK low), otherwise ran with CLKOUT gated, and read the DCO's frequency for
   the presets and the model's fit with the output buffer's current (0.09 mW at 6.5 GHz, div bench) off the
-  DCO's rail, unlike the closed loop. By the rail's 0.35 ohm and the pushing of 16 MHz a mV that is well
-  under one proportional code (an estimate; no run without the change was made).
+  DCO's rail, unlike the closed loop. Through the rail's 0.35 ohm at the pushing of 16 MHz a mV that is
+  about 0.7 MHz, under one proportional code (0.92 MHz at tt): an estimate; no run without the change was
+  made.
 - The other decks that build DCO -> outbuf: benches/div.sp (output_duty through the enabled gate: EN from a
   source through 1 kohm and a code buffer), benches/carry.py and benches/model_fit.py (LOE from their code
   sources, high). carry and model_fit were not run after the change (their netlists were generated and read
@@ -1854,8 +1855,9 @@ the output buffer's own power 0.089 / 0.092 / 0.087 mW at 6.5 GHz. Wall / CPU 2.
 ### Design failures, each with its cause and fix
 
 1. **The bench's EN source stopped ngspice** ("no such function 'rfr'"). Cause: ngspice 45 did not find a
-   user function of several arguments called from inside the ternary of another `.func`. Fix: one-argument
-   functions for each part and the level written as arithmetic (odd * r + (1 - odd) * (1 - r)).
+   user function called inside a ternary of another `.func` (with several arguments; one-argument
+   functions for each part failed the same way, "no such function 'r1'"). Fix: no ternary: the counts
+   clamped with min and max, the level written as arithmetic (odd * r + (1 - odd) * (1 - r)).
 2. **The post script stopped on the gate's power** (an empty window). Cause: the enabled window ran from
    five DCO periods after the enable to the disable, and the toggles are 5.6 periods apart: no whole
    period in it. Fix: the power over every enabled stretch, from its first CLKOUT rise to the disable
@@ -1870,7 +1872,7 @@ tests/faults/clkgate_latch_transparent.patch holds the latch's pass gates on (ga
 place of c1 and c2): the enable reaches the NOR as flop 2 moves it, just after the DCO's rising edge. Run
 by hand on a patched copy of commit 0ef99ec (`signoff sim ... clkgate --corner C`, folders
 build/runs/fault_latch_tt, _ss, _ff): clkgate_runts 64 / 80 / 64 at tt / ss / ff (every enable and
-disable clips a pulse; the shortest high time 16 to 27 % of the period), toggle faults 0 and the duty
+disable clips a pulse; the shortest high time 15 to 27 % of the period), toggle faults 0 and the duty
 48.8 to 49.5 %, within its row: the runt row alone catches it. Wall / CPU 1.5 / 1.5, 1.4 / 1.4, 1.6 /
 1.6 minutes. The [[fault]] entry re-netlists the patched cell (`make -B build/xschem/clkgate.spice`);
 signoff's own faults check was not run.
