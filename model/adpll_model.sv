@@ -5,6 +5,7 @@
 //                    \--REFB------------------------------^            ^ DIVR      NSEL  |    CAL -> tdc_m
 //   DIVR <-- retime_m <-- div_m (N = 16 + NSEL) <------------------------------------ DCO (also down the
 //                                                                                     TDC's line in CAL)
+//   DCO, OUT_EN (the logic's) --> clkgate_m --> clkout (CLKOUT: the output buffer's delay is not modelled)
 //
 // Every block parameter comes from the parameter file named by the plusarg +params=FILE (its keys and
 // format: model/model_pkg.sv; benches/model_fit.py writes it at a corner); a file that can't be read, or
@@ -13,6 +14,9 @@
 //   offset = tdc_lock_offset_ps + 15.5 * tdc_step_ps
 // so that t_DIVR - t_REF = -tdc_lock_offset_ps puts the line's position at 15.5 taps: code 16.
 // The die temperature is the file's temp_c unless temp_ovr = 1, when the DCO sees temp_c.
+// CLKOUT (clkout) is a net of this module, not a port: the logic bench (benches/logic_bench.sv) joins
+// the model by .*, which in Verilator 5.046 needs a signal of the same name for every port; a bench reads
+// it as u_model.clkout.
 // A bench of its own around this model feeds every real input from a variable: Verilator 5.046 does not
 // converge at time 0 with a literal on a real port (tests/cases/model_blocks_tb.sv met it).
 `timescale 1ps / 1fs
@@ -63,7 +67,8 @@ module adpll_model (
   real  f_band_ghz[64];              // the band table, from prm (an array port takes a plain array)
   real  tdc_offset_ps, temp_dco;
   logic div;
-  int   na_refbuf, na_tdc, na_dco, na_div, na_retime;
+  int   na_refbuf, na_tdc, na_dco, na_div, na_retime, na_clkgate;
+  logic clkout;                      // CLKOUT, the gate's output (see above: not a port)
 
   initial begin
     string path;
@@ -101,6 +106,8 @@ module adpll_model (
 
   retime_m u_retime (.div(div), .t_divr_ps(prm.t_divr_ps), .f_ghz(f_dco_ghz), .divr(divr), .n_assert(na_retime));
 
+  clkgate_m u_clkgate (.dco(dco), .en(out_en), .clkout(clkout), .n_assert(na_clkgate));
+
   adpll_logic u_logic (
     .refb(refb), .divr(divr), .rstn(rstn), .q_tdc(q_tdc),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
@@ -108,5 +115,5 @@ module adpll_model (
     .ref_lost(ref_lost), .out_en(out_en),
     .e_q(e_q), .q_q(q_q), .sat_q(sat_q), .state(state));
 
-  always_comb n_assert = na_refbuf + na_tdc + na_dco + na_div + na_retime;
+  always_comb n_assert = na_refbuf + na_tdc + na_dco + na_div + na_retime + na_clkgate;
 endmodule

@@ -30,7 +30,7 @@ MODEL_DIR := build/model
 # MODEL_BLOCKS: the block models; MODEL_CORE: with the loop's top (adpll_model, for a bench of its own
 # around the model, e.g. the logic bench); MODEL_SRC: with this driver.
 MODEL_BLOCKS := model/model_pkg.sv model/ref_src_m.sv model/refbuf_m.sv model/tdc_m.sv model/dco_m.sv \
-                model/div_m.sv model/retime_m.sv
+                model/div_m.sv model/retime_m.sv model/clkgate_m.sv
 MODEL_CORE := $(MODEL_BLOCKS) model/adpll_model.sv
 MODEL_SRC  := $(MODEL_CORE) model/model_drv.sv
 MODEL_RTL ?= rtl

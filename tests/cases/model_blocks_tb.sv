@@ -8,6 +8,9 @@
 //   retime_m   DIVR after DIV by the stated delay
 //   tdc_m      the code against the line equation across the line and beyond both ends, REF's falling
 //              edge in the line (first taps 0), and the CAL mode's stretch of the DCO waveform
+//   clkgate_m  EN switched at eight phases of the DCO period, and short EN pulses: CLKOUT carries the DCO's
+//              rising edges from the third after EN rises, the first two after it falls and none later,
+//              every pulse as long as the DCO's high time
 `timescale 1ps / 1fs
 module model_blocks_tb;
   int n_pass = 0, n_fail = 0;
@@ -34,6 +37,7 @@ module model_blocks_tb;
   initial for (int b = 0; b < 64; b++) f_band[b] = 2.0 * $pow(1.03, real'(b));
 
   // ---- blocks
+  logic gen, clkout;
   logic en, ref_in, ref_o, refb, dco, div, divr, cal, ok;
   real  phase, amp, fm, t0, jit, temp, f_ghz, kp_now;
   logic [5:0] band;
@@ -54,6 +58,7 @@ module model_blocks_tb;
                .dco(dco), .f_ghz(f_ghz), .kp_now_mhz(kp_now), .n_assert(na[1]));
   div_m u_div (.dco(dco), .nsel(nsel), .div(div), .n_assert(na[2]));
   retime_m u_ret (.div(div), .t_divr_ps(p_divr), .f_ghz(f_ghz), .divr(divr), .n_assert(na[3]));
+  clkgate_m u_gate (.dco(dco), .en(gen), .clkout(clkout), .n_assert(na[5]));
   tdc_m u_tdc (.ref_i(tdc_ref), .divr(tdc_divr), .dco(tdc_dco), .cal(cal), .step_ps(p_step),
                .range_ps(p_range), .offset_ps(p_offset), .q(q), .n_sat(nsat), .n_assert(na[4]));
 
@@ -77,6 +82,30 @@ module model_blocks_tb;
   always @(negedge dco) d_f.push_back($realtime);
   always @(posedge div) v_r.push_back($realtime);
   always @(posedge divr) w_r.push_back($realtime);
+  real c_r[$], c_f[$];
+  always @(posedge clkout) c_r.push_back($realtime);
+  always @(negedge clkout) c_f.push_back($realtime);
+
+  // the clock gate after EN changed at T_CHG (EN now LEVEL): CLKOUT's rising edges are the DCO's rising edges
+  // after T_CHG from the third on (LEVEL 1) or the first two alone (LEVEL 0), and every CLKOUT pulse falls
+  // with its DCO pulse; returns the number of edges wrong
+  function automatic int gate_check(logic level, real tp);
+    int bad, k0;
+    real want[$];
+    bad = 0;
+    foreach (d_r[j]) begin
+      if (level && j >= 2) want.push_back(d_r[j]);
+      if (!level && j < 2) want.push_back(d_r[j]);
+    end
+    if (c_r.size() != want.size()) bad++;
+    foreach (c_r[j]) if (j < want.size() && absr(c_r[j] - want[j]) > 1e-3) bad++;
+    foreach (c_r[j]) begin
+      k0 = -1;
+      foreach (c_f[m]) if (k0 < 0 && c_f[m] > c_r[j]) k0 = m;
+      if (k0 >= 0 && absr(c_f[k0] - c_r[j] - DUTY / 100.0 * tp) > 1e-3) bad++;
+    end
+    return bad;
+  endfunction
 
   // one TDC read: REF rises at t_r, DIVR at t_r + dt; returns the code (ones)
   task automatic tdc_read(real dt, output int code, output logic [31:0] word);
@@ -100,7 +129,7 @@ module model_blocks_tb;
     logic [31:0] word;
     real f_meas, t_a, t_b, ph0, t_exp;
     #0;
-    en = 0; phase = 1000.0; amp = 0; fm = 0; t0 = 0; jit = 0; temp = 25.0; ok = 0;
+    en = 0; gen = 0; phase = 1000.0; amp = 0; fm = 0; t0 = 0; jit = 0; temp = 25.0; ok = 0;
     band = 40; icode = 64; pcode = 15; nsel = 10; cal = 0;
     tdc_ref = 0; tdc_divr = 0; tdc_dco = 0;
 
@@ -247,8 +276,50 @@ module model_blocks_tb;
     check(bad == 0, $sformatf("tdc: CAL mode reads the DCO down the line (%0d taps wrong)", bad));
     cal = 1'b0;
 
-    check(na[0] + na[1] + na[2] + na[3] + na[4] == 0, $sformatf("no assertion reports (%0d %0d %0d %0d %0d)",
-          na[0], na[1], na[2], na[3], na[4]));
+    // ---- clock gate: EN switched on and off at eight phases of the DCO period (a sixteenth of it, then
+    // every eighth), at 6.5 GHz (band 40 of the stated table)
+    begin
+      real tp;
+      int  bad_on, bad_off, bad_short, n_in;
+      band = 40; icode = 64; pcode = 15;
+      gen = 1'b0;
+      #3000;
+      tp = 1000.0 / f_eq(40, 64, 15, 25.0);
+      bad_on = 0;
+      bad_off = 0;
+      for (int k = 0; k < 16; k++) begin
+        @(posedge dco);
+        #(tp * (real'(k / 2) + 0.5) / 8.0);
+        d_r.delete(); d_f.delete(); c_r.delete(); c_f.delete();
+        gen = ~gen;
+        #(20.0 * tp);
+        if (gen) bad_on += gate_check(1'b1, tp);
+        else bad_off += gate_check(1'b0, tp);
+      end
+      check(bad_on == 0, $sformatf("clkgate: opens on the third DCO rising edge after EN, whole pulses (%0d wrong)", bad_on));
+      check(bad_off == 0, $sformatf("clkgate: closes after two DCO rising edges, whole pulses (%0d wrong)", bad_off));
+      // EN pulses of 0.2 to 1.5 DCO periods at eight phases: as many whole CLKOUT pulses as DCO rising edges
+      // fell inside the EN pulse
+      bad_short = 0;
+      for (int k = 0; k < 8; k++) begin
+        real w;
+        w = tp * (0.2 + 0.19 * real'(k));
+        @(posedge dco);
+        #(tp * (real'(k) + 0.5) / 8.0);
+        d_r.delete(); d_f.delete(); c_r.delete(); c_f.delete();
+        gen = 1'b1;
+        #(w);
+        n_in = d_r.size();
+        gen = 1'b0;
+        #(10.0 * tp);
+        if (c_r.size() != n_in || c_f.size() != n_in) bad_short++;
+        foreach (c_r[j]) if (j < c_f.size() && absr(c_f[j] - c_r[j] - DUTY / 100.0 * tp) > 1e-3) bad_short++;
+      end
+      check(bad_short == 0, $sformatf("clkgate: short EN pulses give whole DCO pulses only (%0d wrong)", bad_short));
+    end
+
+    check(na[0] + na[1] + na[2] + na[3] + na[4] + na[5] == 0, $sformatf("no assertion reports (%0d %0d %0d %0d %0d %0d)",
+          na[0], na[1], na[2], na[3], na[4], na[5]));
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $finish;
   end
