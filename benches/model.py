@@ -12,6 +12,10 @@ At the corner it is run at, it
     - at N = 16 and 26, the cold start and then the closed loop's response to REF phase modulation by sines
       of 4 TDC steps (0.5 to 15 MHz), with a white REF jitter of 1 TDC step rms as dither; the DIVR and REF
       phases are fitted by least squares at each frequency;
+    - at N = 16 and 26, the cold start held 8 us in lock (a hand-over, if one comes, within it), for CLKOUT
+      behind the model's clock gate (design review R27); every run watches CLKOUT from time 0;
+    - at N = 16 and 26, the same and then a relock: REF's phase stepped by 1 ns (a quarter period) in lock,
+      the loop losing lock and finding it again (design review R27, "again at every relock");
  4. runs the jitter budget (budget/jitter.py) beside the model runs: the DCO's impulse sensitivity from charge
     kicks in one transient of the transistor DCO at the fitted 6.5 GHz codes, the ring's device noise from
     .noise at its cycle's bias points, the reference and feedback paths' edges from .noise in their
@@ -32,6 +36,18 @@ and prints, each as "name = number":
                               dco_l_1mhz_dbc_hz and dco_flicker_corner_mhz (the free-running DCO), the ISF's
                               isf_gamma_rms, isf_gamma_dc, isf_q_max_fc, refdiv_sigma_fs (one comparison's
                               edge noise), jitter_loop_bw_mhz and jitter_decks_cpu_s
+  clkout_fmax_ratio           CLKOUT's highest frequency over N f_ref (design review R27): from CLKOUT's own
+                              rising edge to rising edge over every period it carries, in every model run of
+                              the bench at that N from time 0 (reset, band search and on) but the relock
+                              runs, the worst of N = 16 and 26 (clkout_fmax_ratio_n16, _n26 and
+                              clkout_fmax_ghz_n16, _n26 per N); a run in which CLKOUT carries no period prints 99
+  clkout_fmax_ratio_relock    the same over the relock runs (relock_n16, relock_n26), the worst of both N
+                              (clkout_fmax_ratio_relock_n16, _n26 per N); a run whose loop did not lose lock
+                              and lock again prints 99 (its relock not shown)
+  clkout_edges_off            CLKOUT's rising edges while LOCK was low and CTRL.OUT_ON 0, after the gate's
+                              two-flop latency (the first two DCO rising edges after the enable fell), over
+                              every run; besides, clkout_edges_latency (those within it) and clkout_missed_on
+                              (the DCO's rising edges CLKOUT missed while enabled past that latency)
   model_wall_s                this bench's wall time, the block decks included
 and, besides: coldstart_n16_us and coldstart_n26_us (the worst at each N); eq_bw_err_pct and eq_peak_err_db,
 the loop equation's check (design review R1): a warm start at N = 26 with the gains for G = 0.10 from the
@@ -68,6 +84,9 @@ MODEL = ROOT / "build/model/Vadpll_model"
 PHASES = [k / 8 for k in range(8)]      # REF's start phase, a fraction of its period
 NS = (16, 26)
 TLIMIT_US = 12.0                         # simulated length of a cold start after EN
+CLKOUT_HOLD_US = 8.0                     # the CLKOUT runs' time in lock after settling
+RELOCK_STEP_PS = 1000.0                  # the relock runs' REF phase step in lock
+RELOCK_US = 10.0                         # their time allowed to lose lock and find it again
 WORKERS = 2                              # model runs at once (the cores are shared)
 LOOP_G = 0.10                            # the loop gain that calibration aims at (architecture section 3)
 F_REF_MHZ = 250.0
@@ -106,7 +125,8 @@ def run_case(folder, params, tag, args):
             figs[name] = float(value)
         except ValueError:
             raise RunError(f"model run {tag}: {name} = {value} is not a number")
-    for need in ("coldstart_us", "gain_err_pct", "assert_reports"):
+    for need in ("coldstart_us", "gain_err_pct", "assert_reports", "clkout_fmax_ratio", "clkout_periods",
+                 "clkout_edges_off", "clkout_edges_latency", "clkout_missed_on"):
         if need not in figs:
             raise RunError(f"model run {tag}: no {need} (see {folder / (tag + '.log')})")
     return figs, text, wall
@@ -206,6 +226,14 @@ def main():
                                                  ["+case=resp", f"+n={n}", "+phase=0.1",
                                                   f"+tlimit_us={TLIMIT_US}"])
             for n in NS:
+                jobs[f"clkout_n{n}"] = pool.submit(run_case, runs_dir, params, f"clkout_n{n}",
+                                                   ["+case=clkout", f"+n={n}", "+phase=0.1",
+                                                    f"+tlimit_us={TLIMIT_US}", f"+hold_us={CLKOUT_HOLD_US}"])
+                jobs[f"relock_n{n}"] = pool.submit(run_case, runs_dir, params, f"relock_n{n}",
+                                                   ["+case=clkout", f"+n={n}", "+phase=0.1",
+                                                    f"+tlimit_us={TLIMIT_US}", f"+hold_us={CLKOUT_HOLD_US}",
+                                                    f"+ref_step_ps={RELOCK_STEP_PS}", f"+relock_us={RELOCK_US}"])
+            for n in NS:
                 for k, ph in enumerate(PHASES):
                     jobs[f"cold_n{n}_p{k}"] = pool.submit(run_case, runs_dir, params, f"cold_n{n}_p{k}",
                                                           ["+case=cold", f"+n={n}", f"+phase={ph}",
@@ -227,7 +255,7 @@ def main():
     for n in NS:
         tags = [t for t in figs if t.startswith(f"cold_n{n}_")]
         cold[n] = max(figs[t]["coldstart_us"] for t in tags)
-        for t in sorted(tags) + [f"resp_n{n}"]:
+        for t in sorted(tags) + [f"resp_n{n}", f"clkout_n{n}"]:
             f = figs[t]
             print(f"model: {t}: coldstart {f['coldstart_us']:.3f} us, settled {int(f['settled'])}, "
                   f"LOCK rose {int(f['lock_rose'])} at {f['lock_us']:.3f} us, held {int(f['held_after_settle'])}, "
@@ -267,6 +295,54 @@ def main():
         if not tags:
             print(f"model: n{n}: no run settled: no calibrated loop gain (gain_err_n{n}_pct printed as -100)")
         print(f"gain_err_n{n}_pct = {err:.3f}")
+    # CLKOUT behind the clock gate (design review R27): every run at each N, from time 0
+    def clk_line(t):
+        f = figs[t]
+        print(f"model: {t}: CLKOUT first edge {f['clkout_first_us']:.4f} us after EN (LOCK at "
+              f"{f['lock_us']:.4f} us), {int(f['clkout_periods'])} periods, highest "
+              f"{f['clkout_fmax_ghz']:.6f} GHz = {f['clkout_fmax_ratio']:.6f} N f_ref at "
+              f"{f['clkout_fmax_at_us']:.4f} us (band {int(f['clkout_fmax_band'])}, LOCK "
+              f"{int(f['clkout_fmax_lock'])}, state {int(f['clkout_fmax_state'])}), with LOCK high "
+              f"{f['clkout_fmax_locked_ratio']:.6f}; edges with the enable off: {int(f['clkout_edges_latency'])} "
+              f"in the gate's latency, {int(f['clkout_edges_off'])} after it; missed while on "
+              f"{int(f['clkout_missed_on'])}; hand-overs in lock {int(f['handovers_locked'])}")
+        if f["clkout_periods"] == 0:
+            print(f"model: {t}: CLKOUT carried no period: its highest frequency can't be judged (99)")
+
+    ratio, ratio_re = {}, {}
+    for n in NS:
+        tags = sorted(t for t in figs if (t.endswith(f"_n{n}") or t.startswith(f"cold_n{n}_"))
+                      and not t.startswith("relock_"))
+        for t in tags:
+            clk_line(t)
+        worst = max(tags, key=lambda t: figs[t]["clkout_fmax_ratio"])
+        ratio[n] = figs[worst]["clkout_fmax_ratio"]
+        print(f"model: n{n}: CLKOUT's highest frequency over every run at N = {n} from reset (the relock's "
+              f"apart): run {worst}")
+        print(f"clkout_fmax_ghz_n{n} = {figs[worst]['clkout_fmax_ghz']:.6f}")
+        print(f"clkout_fmax_ratio_n{n} = {ratio[n]:.6f}")
+    print(f"clkout_fmax_ratio = {max(ratio.values()):.6f}")
+    for n in NS:
+        t = f"relock_n{n}"
+        f = figs[t]
+        clk_line(t)
+        print(f"model: {t}: REF stepped {f.get('relock_step_ps', 0):.0f} ps in lock (LOCK then "
+              f"{int(f.get('relock_lock_at_step', 0))}): LOCK fell {f.get('relock_lock_fell_us', -1):.4f} us and rose "
+              f"again {f.get('relock_lock_rose_us', -1):.4f} us after the step")
+        relocked = f.get("relock_lock_at_step", 0) == 1 and f.get("relock_lock_rose_us", -1) >= 0
+        if not relocked:
+            print(f"model: {t}: the loop did not lose lock and find it again: its relock is not shown (99)")
+        ratio_re[n] = f["clkout_fmax_ratio"] if relocked else 99.0
+        if ratio_re[n] > 1.02:
+            print(f"model: MISS {t}: CLKOUT carried {f['clkout_fmax_ghz']:.4f} GHz = {ratio_re[n]:.4f} N f_ref "
+                  f"(band {int(f['clkout_fmax_band'])}, LOCK {int(f['clkout_fmax_lock'])}, state "
+                  f"{int(f['clkout_fmax_state'])}) against 1.02")
+        print(f"clkout_fmax_ratio_relock_n{n} = {ratio_re[n]:.6f}")
+    print(f"clkout_fmax_ratio_relock = {max(ratio_re.values()):.6f}")
+    print(f"clkout_edges_off = {sum(int(f['clkout_edges_off']) for f in figs.values())}")
+    print(f"clkout_edges_latency = {sum(int(f['clkout_edges_latency']) for f in figs.values())}")
+    print(f"clkout_missed_on = {sum(int(f['clkout_missed_on']) for f in figs.values())}")
+    print(f"handovers_locked = {sum(int(f['handovers_locked']) for f in figs.values())}")
     # the jitter budget: the loop gain the model's calibration set at N = 26 (its response run)
     r26 = figs["resp_n26"]
     if r26.get("settled") and "g_true" in r26:

@@ -12,6 +12,13 @@
 //   +case=resp      the cold start, then the closed loop's response to REF phase modulation by sines:
 //                   +fm=LIST (MHz, comma-separated) +amp_lsb=A (amplitude in TDC steps, 4) +jit_lsb=J (a
 //                   white jitter of REF's edges while measuring, rms TDC steps, 1: the dither) ; +n, +phase
+//   +case=clkout    the cold start held longer in lock (+hold_us, 8), for CLKOUT (design review R27): +n, +phase;
+//                   +out_on_us=T (by hand, a check of CLKOUT's watch): CTRL = EN | OUT_ON, OUT_ON cleared T us
+//                   later, so CLKOUT carries the search's frequencies and then closes; +temp_to=T (by hand):
+//                   the die temperature ramped from the fit's to T over the hold from LOCK's rise, one step a
+//                   reference cycle (the integral code walks: hand-overs); +ref_step_ps=S: after the hold, REF's phase
+//                   steps by S ps, the loop left for +relock_us (10) to lose lock and lock again, then a
+//                   quarter of the hold more (a relock, design review R27's "again at every relock")
 //   +case=step      the preset mode and a reference phase step: +n +band +i +p +s +a +b +kikp +kbi +held
 //                   +step_lsb +cycles
 //   +trace=1        a line for every update (cold, resp)
@@ -20,6 +27,14 @@
 // update of the first 16 consecutive updates with |e| <= 2 in TRACK (state 4) with CAL = 0; coldstart_us is
 // that update's time after the REFB edge that wrote CTRL = EN. A run that never meets it prints its
 // simulated length (tlimit_us) as coldstart_us and settled = 0.
+// CLKOUT (the clock gate's output, u_model.clkout) is watched in every case from time 0: its shortest period,
+// rising edge to rising edge over every period it carries, as clkout_fmax_ghz and over N f_ref as
+// clkout_fmax_ratio (0 periods: clkout_fmax_ratio = 99, the check can't judge); its rising edges while the
+// gate's enable is off (LOCK = 0 and CTRL.OUT_ON = 0, from the logic's own flop and register bit), split into
+// those within the gate's two-flop latency (the first two DCO rising edges after the enable fell) and those
+// after it (clkout_edges_off, to be 0); and the DCO's rising edges that CLKOUT missed while the enable had
+// been on for more than that latency (clkout_missed_on, to be 0). clkout_fmax_locked_ratio: the same ratio over
+// the periods whose both edges came with LOCK high (0 when none).
 // Figures are printed as "name = value"; per-cycle and per-frequency lines start with a word of their own.
 // The run exits non-zero on a fatal error only (a parameter file that can't be read); block assertions
 // report, are counted (assert_reports) and leave the figures readable.
@@ -55,6 +70,64 @@ module model_drv;
   initial begin t_ref = 0.0; t_divr = 0.0; sat_seen = 0; end
   always @(posedge ref_o) t_ref = $realtime;
   always @(posedge divr) t_divr = $realtime;
+
+  // ---- CLKOUT: periods and its edges against the enable (LOCK or CTRL.OUT_ON)
+  localparam int GATE_LATENCY = 2;   // DCO rising edges that still pass after the enable falls (two flops)
+  logic en_on, clkout, lock_prev_edge;
+  assign clkout = u_model.clkout;    // a net of the model (not a port: model/adpll_model.sv)
+  real  t_clk_last, clk_min_ps, clk_min_at, clk_first, clk_min_lock_ps;
+  int   clk_periods, clk_edges_lat, clk_edges_off, clk_missed_on, dco_since_change, clk_min_band, clk_min_lock;
+  int   clk_min_state, n_handover;
+  logic [5:0] band_prev;
+  always_comb en_on = lock | u_model.u_logic.out_on;
+  initial begin
+    t_clk_last = -1.0; clk_min_ps = 1.0e30; clk_min_lock_ps = 1.0e30; clk_min_at = -1.0; clk_first = -1.0;
+    clk_periods = 0; clk_edges_lat = 0; clk_edges_off = 0; clk_missed_on = 0; dco_since_change = 0;
+    clk_min_band = -1; clk_min_lock = 0; clk_min_state = 0; n_handover = 0;
+  end
+  // DCO rising edges since the enable last changed: the enable sampled at each DCO rising edge (an event on
+  // en_on itself did not wake a process in Verilator 5.046: the first run counted on from time 0), so a change
+  // between two edges makes the later one edge 1; counted before CLKOUT's edge of the same instant is judged
+  logic en_prev;
+  initial begin en_prev = 1'b0; lock_prev_edge = 1'b0; end
+  always @(posedge dco) begin
+    if (en_on != en_prev) dco_since_change = 0;
+    en_prev = en_on;
+    dco_since_change++;
+    #0;
+    #0;
+    // a DCO rising edge that CLKOUT should carry (the enable on through the two flops) and did not
+    if (en_on && dco_since_change > GATE_LATENCY && !clkout) clk_missed_on++;
+  end
+  always @(posedge clkout) begin
+    real t;
+    t = $realtime;
+    #0;                              // after the DCO edge's count of this instant
+    if (clk_first < 0.0) clk_first = t;
+    if (t_clk_last >= 0.0) begin
+      clk_periods++;
+      if (t - t_clk_last < clk_min_ps) begin
+        clk_min_ps = t - t_clk_last;
+        clk_min_at = t;
+        clk_min_band = int'(band);
+        clk_min_lock = int'(lock);
+        clk_min_state = int'(state);
+      end
+      if (lock && lock_prev_edge && t - t_clk_last < clk_min_lock_ps) clk_min_lock_ps = t - t_clk_last;
+    end
+    lock_prev_edge = lock;
+    t_clk_last = t;
+    if (!en_on) begin
+      if (dco_since_change <= GATE_LATENCY) clk_edges_lat++;
+      else clk_edges_off++;
+    end
+  end
+  // band changes while LOCK is high (the hand-over)
+  initial band_prev = '0;
+  always @(band) begin
+    if (lock && band != band_prev) n_handover++;
+    band_prev = band;
+  end
 
   // ---- register port, synchronous on REFB
   real t_write;                      // REFB edge of the last write
@@ -188,7 +261,10 @@ module model_drv;
     wr(3'd5, {9'd0, 7'(arg_int("kbi", 27)), 16'($rtoi(kikp * 4096.0 + 0.5))});
   endtask
 
-  task automatic cold_start(int n, real phase_frac, real tlimit_us, real hold_us);
+  logic temp_ramp;
+  real  temp_to, t_hold0;
+  initial begin temp_ramp = 1'b0; t_hold0 = -1.0; end
+  task automatic cold_start(int n, real phase_frac, real tlimit_us, real hold_us, real out_on_us = 0.0);
     int  quiet;
     real t_first, t_end;
     logic locked_seen;
@@ -198,7 +274,16 @@ module model_drv;
       wr(3'd0, 32'd7);                       // CTRL = EN | PRESET | GAIN_OVR: the warm start
     end else begin
       wr(3'd1, 32'(n));
-      wr(3'd0, 32'd1);                       // CTRL = EN
+      if (out_on_us > 0.0) begin
+        // the monitor's own check (by hand): CTRL.OUT_ON with EN, cleared OUT_ON_US later
+        wr(3'd0, 32'd9);                     // CTRL = EN | OUT_ON
+        fork
+          begin
+            #(out_on_us * 1.0e6);
+            wr(3'd0, 32'd1);
+          end
+        join_none
+      end else wr(3'd0, 32'd1);              // CTRL = EN
     end
     t_en = t_write;
     sat_locked = 0;
@@ -233,6 +318,16 @@ module model_drv;
         end else quiet = 0;
       end else begin
         int ae;
+        // the die temperature ramped over HOLD_US from LOCK's rise (+temp_to, by hand), one step a reference
+        // cycle; the hold then ends HOLD_US after LOCK's rise
+        if (temp_ramp && t_hold0 < 0.0 && lock) begin
+          t_hold0 = t_upd;
+          t_end = t_upd + hold_us * 1.0e6;
+        end
+        if (temp_ramp && t_hold0 >= 0.0) begin
+          temp_ovr = 1'b1;
+          temp_c = u_model.prm.temp_c + (temp_to - u_model.prm.temp_c) * (t_upd - t_hold0) / (hold_us * 1.0e6);
+        end
         ae = (e_q < 0) ? -int'(e_q) : int'(e_q);
         if (ae > max_e_after) max_e_after = ae;
         if (ae > 2) held_ok = 0;
@@ -253,6 +348,25 @@ module model_drv;
     $display("max_e_after_settle_lsb = %0d", max_e_after);
     $display("state_end = %0d", state);
     $display("tdc_sat_reads_locked = %0d", sat_locked);
+  endtask
+
+  task automatic clkout_report(int n);
+    real ratio;
+    ratio = (clk_periods > 0) ? (1000.0 / clk_min_ps) / (real'(n) * model_pkg::F_REF_MHZ / 1000.0) : 99.0;
+    $display("clkout_periods = %0d", clk_periods);
+    $display("clkout_first_us = %.4f", (clk_first >= 0.0) ? (clk_first - t_en) / 1.0e6 : -1.0);
+    $display("clkout_fmax_ghz = %.6f", (clk_periods > 0) ? 1000.0 / clk_min_ps : 0.0);
+    $display("clkout_fmax_ratio = %.6f", ratio);
+    $display("clkout_fmax_locked_ratio = %.6f", (clk_min_lock_ps < 1.0e29) ?
+             (1000.0 / clk_min_lock_ps) / (real'(n) * model_pkg::F_REF_MHZ / 1000.0) : 0.0);
+    $display("clkout_fmax_at_us = %.4f", (clk_periods > 0) ? (clk_min_at - t_en) / 1.0e6 : -1.0);
+    $display("clkout_fmax_band = %0d", clk_min_band);
+    $display("clkout_fmax_lock = %0d", clk_min_lock);
+    $display("clkout_fmax_state = %0d", clk_min_state);
+    $display("clkout_edges_latency = %0d", clk_edges_lat);
+    $display("clkout_edges_off = %0d", clk_edges_off);
+    $display("clkout_missed_on = %0d", clk_missed_on);
+    $display("handovers_locked = %0d", n_handover);
   endtask
 
   // ---- least squares of x_k = c_s sin(w t_k) + c_c cos(w t_k) + c_0 + c_1 (t_k - t_mid), both the REF
@@ -412,6 +526,42 @@ module model_drv;
         cold_report(n, phase_frac, tlimit_us);
         gain_report(n);
       end
+      "clkout": begin
+        real ref_step_ps;
+        temp_to = arg_real("temp_to", -999.0);
+        temp_ramp = (temp_to > -999.0);
+        cold_start(n, phase_frac, tlimit_us, arg_real("hold_us", 8.0), arg_real("out_on_us", 0.0));
+        cold_report(n, phase_frac, tlimit_us);
+        gain_report(n);
+        // a relock: REF's phase stepped in lock, then the loop left to lose lock and find it again
+        ref_step_ps = arg_real("ref_step_ps", 0.0);
+        if (ref_step_ps != 0.0) begin
+          real t_step, t_fall, t_rise;
+          logic lock_at_step;
+          lock_at_step = lock;
+          t_fall = -1.0;
+          t_rise = -1.0;
+          @(posedge refb);
+          ref_phase_ps = ref_phase_ps + ref_step_ps;
+          t_step = $realtime;
+          fork
+            begin
+              @(negedge lock);
+              t_fall = $realtime;
+              @(posedge lock);
+              t_rise = $realtime;
+            end
+            #(arg_real("relock_us", 10.0) * 1.0e6);
+          join_any
+          disable fork;
+          if (t_rise >= 0.0) #(arg_real("hold_us", 8.0) * 1.0e6 / 4.0);
+          $display("relock_step_ps = %.1f", ref_step_ps);
+          $display("relock_lock_at_step = %0d", lock_at_step);
+          $display("relock_lock_fell_us = %.4f", (t_fall >= 0.0) ? (t_fall - t_step) / 1.0e6 : -1.0);
+          $display("relock_lock_rose_us = %.4f", (t_rise >= 0.0) ? (t_rise - t_step) / 1.0e6 : -1.0);
+          $display("relock_lock_end = %0d", lock);
+        end
+      end
       "resp": begin
         real amp_lsb, jit_lsb, fm[$], mag[$], ph[$], bw, pk, pk_f;
         string tok;
@@ -473,6 +623,7 @@ module model_drv;
       "step": step_case();
       default: $fatal(1, "model: unknown case %s", which);
     endcase
+    clkout_report(n);
     $display("assert_reports = %0d", n_assert);
     $display("tdc_sat_reads = %0d", n_tdc_sat);
     $display("sim_us = %.4f", $realtime / 1.0e6);
