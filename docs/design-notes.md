@@ -831,11 +831,13 @@ Block models, one a file, each with its equation in its header and assertions on
 `model/refbuf_m.sv`, `model/tdc_m.sv` (a line of 32 equal taps carrying REF, read on DIVR; in CAL the DCO's
 waveform read on REF), `model/dco_m.sv` (an exact phase integrator: f = f_band[BAND] (1 + ki_rel (I - 64)
 + kp_rel (P - 15)) (1 + tempco (T - T0)), the relative steps interpolated between the N = 16 and N = 26
-operating points), `model/div_m.sv`, `model/retime_m.sv`; `model/adpll_model.sv` joins them around the
+operating points), `model/div_m.sv`, `model/retime_m.sv`, `model/clkgate_m.sv` (the clock gate: section
+"CLKOUT before lock, in the model" below); `model/adpll_model.sv` joins them around the
 shipped logic (rtl/adpll_logic.sv) as architecture section 1 draws the loop; `model/model_drv.sv` runs the
 cases (cold start, response, step), `model/model_pkg.sv` reads the parameter file that
 benches/model_fit.py writes from short transistor block decks at the corner. `tests/cases/model_blocks_tb.sv`
-checks the blocks against their equations without the logic (`make test-model`: 24 passed, 0 failed).
+checks the blocks against their equations without the logic (`make test-model`: 27 passed, 0 failed with
+the clock gate's three checks, 22 Dec, branch clkmodel).
 
 The bench `model` (one script, every leaf cell in `cell`) fits, builds and runs the cases two at a time,
 and prints bw_n16_mhz, bw_n26_mhz, peak_n16_db, peak_n26_db (REF phase modulated by sines of 4 TDC steps,
@@ -903,6 +905,70 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    base's the same), on a machine shared with other work. Found, not changed: the lock deck's cycles (0.8
    to 1.2 ns) leave VM 1.5 to 1.8 mV above DC before its lock edges' clocks, the flops' kicks not decaying
    between them, as in the tdc bench's ramp (signoff/pending, tdc_ramp_vm_offset).
+
+## CLKOUT before lock, in the model (design review R27; branch clkmodel, 22 Dec)
+
+`model/clkgate_m.sv` is the clock gate as the cell works (architecture section 2, clkgate): EN through two
+flops on the DCO's rising edge, a latch transparent while the DCO is low, CLKOUT = DCO and the latch, so
+pulse k passes if and only if EN was on at rising edge k - 2; its assertion reports any CLKOUT pulse that is
+not a whole DCO pulse. `model/adpll_model.sv` feeds it the DCO and the logic's out_en (LOCK or CTRL.OUT_ON).
+`make test-model` checks it alone: EN switched at eight phases of the DCO period (opens on the third rising
+edge, closes after two, whole pulses) and EN pulses of 0.2 to 1.5 DCO periods (whole pulses only); a copy
+with the latch fed from the first flop, and one with the latch always transparent, failed those checks (by
+hand, not committed). The model's driver watches CLKOUT in every case from time 0: its shortest period edge
+to edge (`clkout_fmax_ratio`, over N f_ref), its rising edges while LOCK = 0 and OUT_ON = 0 after the gate's
+latency (`clkout_edges_off`), the DCO edges it missed while enabled, the hand-overs in lock. The model bench
+adds the runs clkout_n16 and clkout_n26 (the cold start, 8 us in lock) and relock_n16 and relock_n26 (the
+same, then REF's phase stepped 1 ns in lock: LOCK falls, the loop searches and locks again). Rows of the
+project's own: clkout_fmax (every run from reset but the relock runs, max 1.02), clkout_edges_off (max 0),
+clkout_fmax_relock (max 1.02; unmet, signoff/pending).
+
+Runs (model: the real-number blocks fitted at the corner around the shipped logic; `signoff sim
+signoff/adpll.toml model --corner C`, by hand, 22 Dec; run folders copied from build/signoff/adpll.sim.model):
+
+| figure | ff (run build/clk/model_ff2) | tt (run build/clk/model_tt2) |
+|---|---|---|
+| clkout_fmax_ratio (worst run) | 1.001629 (resp_n26, REF phase modulated) | 1.001936 (resp_n16) |
+| clkout_fmax_ratio_n16 / _n26 | 1.001286 / 1.001629 | 1.001936 / 1.001857 |
+| the runs from reset without REF modulation (cold_*, clkout_*), worst at N = 16 / 26 | 1.000156 / 1.000099 | 1.000240 / 1.000190 |
+| CLKOUT's first edge after LOCK's rise | 0.4 to 0.7 ns (three DCO rising edges) | the same |
+| clkout_edges_off, clkout_missed_on | 0, 0 | 0, 0 |
+| hand-overs in lock | none came | none came |
+| clkout_fmax_ratio_relock_n16 / _n26 | 1.905924 / 1.172885 (band 32, 7.6237 GHz) | 1.065162 (band 32, 4.2606 GHz) / 1.000183 |
+| wall, CPU (the bench, fit decks included) | 3.6 min, 6.9 CPU min | 2.5 min, 5.2 CPU min |
+
+Every other row of the bench reads as in the README's table (runs build/vm/model_ff and model_tt, 21 Dec)
+at both corners (bw, peaking, cold_start 4.284 / 3.660 us, rj_ps 0.487 / 0.6995 ps, gain errors), and the runs build/clk/model_ff and model_tt (the same
+without the relock runs) read the same CLKOUT figures. By hand (build/clk/hand, ff parameters of run
+build/clk/model_ff2, model): with CTRL.OUT_ON set with EN for 1 us (R27's failing case, the override)
+CLKOUT carries band 32 in band search, 7.6238 GHz, 1.906 / 1.173 N f_ref at N = 16 / 26, and closes two
+DCO edges after OUT_ON clears (clkout_edges_latency 2, clkout_edges_off 0): the watch sees what the gate
+stops. The die temperature ramped from -40 to 125 C over 100 us from LOCK's rise (faster than any die, to
+force hand-overs; the model's loop gain does not follow temperature, review_R28): 10 / 7 hand-overs in lock
+at N = 16 / 26 with CLKOUT at most 1.001490 / 1.001720 N f_ref while LOCK was high; both ramps also lost
+lock once (the relock below: 1.490 at N = 16). Each by-hand run 1.5 to 11.5 s of CPU.
+
+### Design failures, with cause and fix
+
+1. **The gate's output could not be a port of adpll_model.** The logic bench (benches/logic_bench.sv, not
+   this branch's to edit) joins the model by `.*`, and Verilator 5.046 stops on a port with no signal of
+   its name ("Can't find definition of variable", a small test by hand). Fix: `clkout` is a net of
+   adpll_model, read by the driver as u_model.clkout; one line `logic clkout;` in the logic bench lets it
+   become a port.
+2. **The driver counted two missed CLKOUT edges at LOCK's rise.** Its edge count since the enable changed
+   was reset by `always @(en_on)` on a combinational signal of LOCK and a register bit read through the
+   hierarchy; that process never woke in Verilator 5.046 (the count ran on from time 0, so the gate's
+   opening latency read as misses; why it never woke was not isolated). Fix: the enable sampled at each
+   DCO rising edge; the misses read 0, and the override run above reads the closing latency as 2.
+3. **CLKOUT carries two DCO periods of band 32 at every relock** (unmet: clkout_fmax_relock, signoff/
+   pending). Cause: at a loss of lock the logic clears LOCK and loads band search's first trial (BAND 32,
+   I 64, P 15) at the same REFB edge (rtl/seq.sv), and the gate's two flops pass the next two DCO rising
+   edges, already at band 32: 1.906 N f_ref at N = 16 at ff. Not fixed here (the logic is not this
+   branch's): the codes held for one REFB cycle after LOCK falls (4 ns, against the gate's two DCO
+   periods of at most 0.5 ns) would close the gate first; R25's acquisition on the band it has would move
+   the frequency by the proportional span only.
+4. **The first bench run stopped at once** ("there is no file build/xschem/refbuf.spice"): a fresh
+   worktree has no netlists. Fix: `make netlists` first (no source change).
 
 ## DCO and code buffer (block dco)
 
