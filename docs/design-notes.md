@@ -926,19 +926,20 @@ clkout_fmax_relock (max 1.02; unmet, signoff/pending).
 Runs (model: the real-number blocks fitted at the corner around the shipped logic; `signoff sim
 signoff/adpll.toml model --corner C`, by hand, 22 Dec; run folders copied from build/signoff/adpll.sim.model):
 
-| figure | ff (run build/clk/model_ff2) | tt (run build/clk/model_tt2) |
-|---|---|---|
-| clkout_fmax_ratio (worst run) | 1.001629 (resp_n26, REF phase modulated) | 1.001936 (resp_n16) |
-| clkout_fmax_ratio_n16 / _n26 | 1.001286 / 1.001629 | 1.001936 / 1.001857 |
-| the runs from reset without REF modulation (cold_*, clkout_*), worst at N = 16 / 26 | 1.000156 / 1.000099 | 1.000240 / 1.000190 |
-| CLKOUT's first edge after LOCK's rise | 0.4 to 0.7 ns (three DCO rising edges) | the same |
-| clkout_edges_off, clkout_missed_on | 0, 0 | 0, 0 |
-| hand-overs in lock | none came | none came |
-| clkout_fmax_ratio_relock_n16 / _n26 | 1.905924 / 1.172885 (band 32, 7.6237 GHz) | 1.065162 (band 32, 4.2606 GHz) / 1.000183 |
-| wall, CPU (the bench, fit decks included) | 3.6 min, 6.9 CPU min | 2.5 min, 5.2 CPU min |
+| figure | ff (run build/clk/model_ff2) | tt (run build/clk/model_tt2) | ss (run build/clk/model_ss) |
+|---|---|---|---|
+| clkout_fmax_ratio (worst run) | 1.001629 (resp_n26, REF phase modulated) | 1.001936 (resp_n16) | 1.002177 (resp_eq_n26) |
+| clkout_fmax_ratio_n16 / _n26 | 1.001286 / 1.001629 | 1.001936 / 1.001857 | 1.001880 / 1.002177 |
+| the runs from reset without REF modulation (cold_*, clkout_*), worst at N = 16 / 26 | 1.000156 / 1.000099 | 1.000240 / 1.000190 | 1.000256 / 1.000469 |
+| CLKOUT's first edge after LOCK's rise | 0.4 to 0.7 ns (three DCO rising edges) | the same | the same |
+| clkout_edges_off, clkout_missed_on | 0, 0 | 0, 0 | 0, 0 |
+| hand-overs in lock | none came | none came | none came |
+| clkout_fmax_ratio_relock_n16 / _n26 | 1.905924 / 1.172885 (band 32, 7.6237 GHz) | 1.065162 (band 32, 4.2606 GHz) / 1.000183 | 1.000252 / 1.000469 (band 32 at 2.4746 GHz, under both targets) |
+| wall, CPU (the bench, fit decks included) | 3.6 min, 6.9 CPU min | 2.5 min, 5.2 CPU min | 3.4 min, 7.0 CPU min |
 
-Every other row of the bench reads as in the README's table (runs build/vm/model_ff and model_tt, 21 Dec)
-at both corners (bw, peaking, cold_start 4.284 / 3.660 us, rj_ps 0.487 / 0.6995 ps, gain errors), and the runs build/clk/model_ff and model_tt (the same
+Every other row of the bench reads as in the README's table (runs build/vm/model_ff, _tt and _ss, 21 Dec)
+at the three corners (bw, peaking, cold_start 4.284 / 3.660 / 3.612 us, rj_ps 0.487 / 0.6995 / 1.0394 ps, gain
+errors), and the runs build/clk/model_ff and model_tt (the same
 without the relock runs) read the same CLKOUT figures. By hand (build/clk/hand, ff parameters of run
 build/clk/model_ff2, model): with CTRL.OUT_ON set with EN for 1 us (R27's failing case, the override)
 CLKOUT carries band 32 in band search, 7.6238 GHz, 1.906 / 1.173 N f_ref at N = 16 / 26, and closes two
