@@ -947,7 +947,9 @@ DCO edges after OUT_ON clears (clkout_edges_latency 2, clkout_edges_off 0): the 
 stops. The die temperature ramped from -40 to 125 C over 100 us from LOCK's rise (faster than any die, to
 force hand-overs; the model's loop gain does not follow temperature, review_R28): 10 / 7 hand-overs in lock
 at N = 16 / 26 with CLKOUT at most 1.001490 / 1.001720 N f_ref while LOCK was high; both ramps also lost
-lock once (the relock below: 1.490 at N = 16). Each by-hand run 1.5 to 11.5 s of CPU.
+lock once (the relock below: 1.490 at N = 16). Each by-hand run 1.5 to 11.5 s of CPU. The logic bench,
+which builds adpll_model with the gate inside (`signoff sim signoff/adpll.toml logic`, run build/clk/logic,
+RTL around the model): failures 0, reset unknowns 0, 1.0 min wall, 1.8 CPU min.
 
 ### Design failures, with cause and fix
 
