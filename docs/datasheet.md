@@ -93,7 +93,6 @@ Everything runs on REFB's rising edge; the DIVR edge count crosses to REFB in Gr
 | pcode | out | 5 | P (0 to 30, 15 the centre), to LP0..LP4 |
 | nsel | out | 4 | N - 16, to LNS0..LNS3 |
 | cal | out | 1 | TDC calibration mode, to LCAL |
-| out_en | out | 1 | CLKOUT's enable, LOCK or CTRL.OUT_ON, to LOE |
 | lock | out | 1 | LOCK (also STATUS bit 0); falls at once when the reference watchdog sees REF stopped |
 | cal_fail | out | 1 | CAL_FAIL (also STATUS bit 1) |
 | ref_lost | out | 1 | REF_LOST (also STATUS bit 25): the reference was lost (sticky until cleared), or is lost now |
