@@ -89,22 +89,29 @@ module tdc_m (
   endfunction
 
   // ---- tracking: flops on DIVR's rising edge
+  // The taps k < offset_ps / step_ps show REF as it will be up to offset_ps after DIVR's edge (the model's
+  // REF is later than the line's first taps see it), so the flops are read offset_ps after the edge, when
+  // that part of REF's waveform is known: read at the edge, a REF edge due within offset_ps of it read as
+  // all zeros (e of -16 where the line held about -14). Q settles offset_ps after DIVR (15 to 22 ps at the
+  // corners), far inside the half period before REFB's edge.
   always @(posedge divr) if (!cal) begin
-    real t_ref_rise, x;
+    real t_ref_rise, x, t_clk;
+    t_clk = $realtime;
+    if (offset_ps > 0.0) #(offset_ps);
     assert (step_ps > 0.0 && range_ps > 0.0 && 32.0 * step_ps > 0.85 * range_ps && 32.0 * step_ps < 1.15 * (range_ps + step_ps))
       else report($sformatf("step %.3f ps against range %.1f ps", step_ps, range_ps));
-    for (int k = 0; k < 32; k++) q[k] = ref_at($realtime + offset_ps - real'(k) * step_ps);
+    for (int k = 0; k < 32; k++) q[k] = ref_at(t_clk + offset_ps - real'(k) * step_ps);
     // REF's last rising edge against the line's ends
     t_ref_rise = -1.0e30;
     for (int m = 0; m < ref_n; m++) begin
       int j;
       j = (ref_h - m + HREF) % HREF;
-      if (ref_v[j] && ref_t[j] <= $realtime + offset_ps) begin
+      if (ref_v[j] && ref_t[j] <= t_clk + offset_ps) begin
         t_ref_rise = ref_t[j];
         break;
       end
     end
-    x = ($realtime + offset_ps - t_ref_rise) / step_ps;      // taps passed
+    x = (t_clk + offset_ps - t_ref_rise) / step_ps;         // taps passed
     if (x <= 0.0 || x > 32.0) n_sat++;
   end
 
