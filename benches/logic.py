@@ -15,7 +15,9 @@ with each parameter set, two runs at a time:
 Then `make reset-test` (Icarus; its figure reset_unknowns).
 
 Prints a line per case and parameter set ("logic case SET NAME: pass" or "... MISS: reasons"), then
-  failures = N          failed checks over every case at every parameter set
+  failures = N          failed checks over every case at every parameter set, but the listed misses
+  listed_misses = N     failed checks that tests/cases/logic_listed_misses.txt lists (cases of the project's
+                        own that stay in as misses, each with its reason; printed, and kept in signoff/pending)
   reset_unknowns = N    from make reset-test: a missing or unparsed figure stops the bench, never a zero
   logic_wall_s = T      the bench's wall time
   logic_cpu_s = T       CPU time of its simulations and builds
@@ -36,6 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_PKG = ["model/model_pkg.sv", "model/adpll_model.sv"]   # the rest of model/ and rtl/ found by module name
 TOP_SV = "benches/logic_bench.sv"
 CALFAIL = "tests/cases/logic_calfail.txt"
+LISTED = "tests/cases/logic_listed_misses.txt"
 
 # Cases: (name, plusargs). Case 1 at N = 16, 20 and 26 at three start phases across the reference period.
 CASES = (
@@ -160,6 +163,20 @@ def reset_test():
     return int(found[0])
 
 
+def read_listed():
+    """(set, case, check) -> reason, from the listed misses' file: one a line, 'SET CASE CHECK reason'."""
+    out = {}
+    for raw in (ROOT / LISTED).read_text().splitlines():
+        s = raw.split("#", 1)[0].strip()
+        if not s:
+            continue
+        f = s.split(None, 3)
+        if len(f) < 4:
+            raise BenchError(f"{LISTED}: line not read (SET CASE CHECK reason): {raw}")
+        out[(f[0], f[1], f[2])] = f[3]
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--sets", default="ss,ff", help="parameter sets, tests/cases/model_params_SET.txt (ss,ff)")
@@ -189,6 +206,9 @@ def main():
                 print(f"  {line}")
     if not (ROOT / CALFAIL).exists():
         raise BenchError(f"case file missing: {CALFAIL}")
+    if not (ROOT / LISTED).exists():
+        raise BenchError(f"listed misses' file missing: {LISTED}")
+    listed = read_listed()
 
     exe = build(out, Path(a.rtl).resolve())
 
@@ -211,22 +231,32 @@ def main():
 
     broken = []
     failures = 0
+    n_listed = 0
     for s, name, _, _, _ in jobs:
         r = results[(s, name)]
         if not r["done"] or r["rc"] != 0:
             broken.append(f"{s} {name}: exit {r['rc']}, {'' if r['done'] else 'no case_done, '}see {r['log']}")
             continue
-        fails = [(c, d) for c, res, d in r["checks"] if res == "FAIL"]
+        fails = [(c, d) for c, res, d in r["checks"] if res == "FAIL" and (s, name, c) not in listed]
+        lfails = [(c, d) for c, res, d in r["checks"] if res == "FAIL" and (s, name, c) in listed]
+        passed = {c for c, res, _ in r["checks"] if res == "PASS"}
         failures += len(fails)
+        n_listed += len(lfails)
         if fails:
             print(f"logic case {s} {name}: MISS ({len(fails)} of {len(r['checks'])} checks): "
                   + "; ".join(f"{c}: {d}" for c, d in fails))
-        else:
+        elif not lfails:
             print(f"logic case {s} {name}: pass ({len(r['checks'])} checks)")
+        for c, d in lfails:
+            print(f"logic case {s} {name}: LISTED MISS {c}: {d} (listed: {listed[(s, name, c)]})")
+        for (ls, ln, lc) in listed:
+            if (ls, ln) == (s, name) and lc in passed:
+                print(f"logic case {s} {name}: the listed miss {lc} is met now: remove it from {LISTED}")
     if broken:
         raise BenchError("runs that crashed or did not finish:\n  " + "\n  ".join(broken))
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {n_listed}")
     if not a.no_reset:
         print(f"reset_unknowns = {reset_test()}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

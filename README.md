@@ -217,6 +217,43 @@ them (97 CPU minutes alone, build/flowD), its router's two passes that re-route 
 | faults (the mismatch bench at three corners with the saff fault, the model bench at three with each band fault, the logic bench with the quantizer fault, the flow to synthesis with its REFB period in nanoseconds) | 8.5 min in all; 8.2 / 7.4 / 8.4 / 2.7 / 2.0 min each (saff, BAND[4], top band bit, quantizer, flow; 11.3 in all in 5f72ed5's) | not counted | run after the rows, side by side |
 | whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
+## Registers and states
+
+The logic's register port is synchronous to REFB (so the reference must run for a write); reads are
+combinational. The map (`rtl/regs.sv`; every field in the datasheet, section 5):
+
+| addr | name | fields |
+|---|---|---|
+| 0 | CTRL (rw) | [0] EN, [1] PRESET (warm start from the presets), [2] GAIN_OVR (the GAIN registers in use, no calibration), [3] OUT_ON (CLKOUT enabled whatever LOCK: bring-up and test) |
+| 1 | NSEL (rw) | [4:0] N, 16 to 26; a write outside is refused and sets NSEL_ERR |
+| 2, 3 | PRESET, PRESET_S (rw) | the warm start's BAND, I, P and integrator |
+| 4, 5 | GAIN_AB, GAIN_K (rw) | the filter's a and b, K_I/K_P and KB_I (the band step in I codes) |
+| 6 | STATUS (r; bit 25 write-one-to-clear) | [0] LOCK, [1] CAL_FAIL, [2] NSEL_ERR, [5:3] state, [11:6] BAND, [18:12] I, [23:19] P, [24] KB_KEPT, [25] REF_LOST (sticky), [26] OUT_EN, [27] REF_LOST_NOW (the watchdog's live flag) |
+| 7 | CALRES (ro) | P_T and k_P from the last calibration |
+
+The sequencer's states (`rtl/seq.sv`): 0 IDLE (EN = 0; the codes show the presets or mid-scale), 1 SEARCH
+(band search), 2 ACQ (acquisition on the band found or kept), 3 CAL (gain calibration, the first time
+after EN only), 4 TRACK (the linear loop; LOCK after 32 quiet updates). CLKOUT is gated until OUT_EN, which
+is LOCK or OUT_ON (design review R27): the clock gate in the DCO domain (`cells/clkgate.sch`) opens and
+closes it on whole DCO periods, two to three DCO cycles after OUT_EN changes.
+
+Faults of the reference and of lock, and what the logic does (design review R24 to R26):
+- **A lost reference**: a watchdog clocked by DIVR sees REF's edges stop; LOCK and OUT_EN fall about three
+  reference periods after the first missing edge, REF_LOST rises and stays until cleared, the codes hold
+  (REFB has stopped) and the DCO free-runs on them with CLKOUT gated. When REF returns the loop reacquires
+  by itself: acquisition on the codes it has from ACQ or TRACK, band search again from SEARCH, acquisition
+  and a new calibration from CAL. Register writes are lost while REF is away.
+- **One missing or one extra (runt) reference edge in lock**: a count difference of one while the TDC
+  word lies inside the line is a slip; it goes into the edge counts' offset and LOCK holds.
+- **A loss of lock** (8 saturated updates with LOCK high): LOCK and OUT_EN fall, and the sequencer returns
+  to acquisition on the band and codes it has; band search only where acquisition fails. Calibration is
+  not repeated (EN 0 then 1 repeats it).
+- **A band hand-over**: the correction that follows reads the band step's frequency residual from the
+  error's slope and ignores a reference phase step (a jump of the error drops or restarts its window).
+- **A failed calibration** (CAL_FAIL): the GAIN registers' values stay in use; they are set for tt, so at
+  ff the loop is slower than the bandwidth rows (about 2.9 to 3.8 MHz, the review's estimate; no bench of
+  the project measures it). The SoC may write the corner's gains with GAIN_OVR, or restart with EN 0 then 1.
+
 ## Commands
 
     make          # the whole closed loop on transistors at tt (6.5 GHz) from the 12-step phase error to

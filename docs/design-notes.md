@@ -875,6 +875,26 @@ I codes a cycle by the DCO's temperature, in a band whose temperature lies withi
   buffered (-439.7 ps in run build/flowB). Whether the routed logic still meets setup at 250 MHz is not
   shown here: see the report of this work for the routed run's state.
 
+## The third landing's review: the lesser findings on the logic, decided (issue 15)
+
+Two of the review's lesser findings bear on the logic; each is decided here, and stated where a user looks
+(README, Registers and states; the datasheet, sections 5 and 6).
+
+1. **Calibration's failure keeps the register's gains, which are tt's.** At ff the review estimates the
+   fallback bandwidth at about 2.9 to 3.8 MHz (its estimate from the ff fit, not a run of the project's).
+   Kept as it is. A failed calibration has no trustworthy measurement of its own to scale the gains by
+   (its causes are a missing half period, P_T or k_P outside their windows, or a word without a
+   transition), and tt's gains give a slower loop at ff, not an unstable one: the logic bench's calfail
+   case locks on both the ss and ff parameter sets (RTL around the model, the lead's run
+   build/lead/logic_tdcfix, 22 Dec). CAL_FAIL tells the SoC, which may write the corner's gains with
+   GAIN_OVR or restart with EN 0 then 1. While CAL_FAIL stands the bandwidth rows are not claimed.
+2. **No recalibration follows a loss of lock.** Kept as it is. The calibrated gains describe the DCO and
+   the TDC at the corner and the codes; a loss of lock from the reference (a phase step, a glitch, a stop)
+   moves neither, and a recalibration would open the loop for 134 to 285 reference cycles (0.5 to 1.1 us,
+   section Logic) with CLKOUT gated, lengthening every relock. The gains' drift with temperature is
+   design review R28's (issue 17: the model over temperature, and a background gain tracker where the
+   bandwidth leaves its rows). EN 0 then 1 recalibrates.
+
 ## The logic's flow (flow/; issue 14)
 
 The shipped logic through the stock ORFS flow for ASAP7 by one script (`flow/flow.py`) and one
