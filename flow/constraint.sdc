@@ -31,6 +31,10 @@ set_max_delay 800 -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}]
 # (named by its clock edge: synthesis renames two of the count's three flops, as it renames some of u_cnt.g's
 # above, which the pattern there then misses)
 set_max_delay 800 -fall_from [get_clocks refb] -to [get_cells {u_wdog.s1*}]
+# (no hold check across it: DIVR's edge falls at any phase of REF's, and the synchroniser takes the old or
+# the new count; the flow's hold repair read -195 ps there against DIVR's late latency and padded it:
+# run build/flow, 22 Dec)
+set_false_path -hold -fall_from [get_clocks refb] -to [get_cells {u_wdog.s1*}]
 set_false_path -from [get_cells {u_wdog.lost*}] -to [get_cells {u_wdog.r1*}]
 set_false_path -from [get_cells {u_seq.lock*}] -to [get_cells {u_wdog.lk1*}]
 set_false_path -from [get_cells {u_wdog.lost*}] -to [get_ports {lock out_en ref_lost reg_rdata[*]}]

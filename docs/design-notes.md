@@ -748,11 +748,12 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
 
 | run | result |
 |---|---|
-| `make test-rtl` (Verilator; build/logic) | 127,989 passed, 0 failed (47.6 s wall, 1.2 CPU minutes, with its build) |
-| `make test-equiv` (2,000,000 REFB edges; build/logic/equiv) | 0 mismatches; reference stops 390 (cycles with the watchdog's flag 82,487, through REFB's flops 49,241), runts 430, slips taken 466 (64 s wall, 1.3 CPU minutes with its build, first run) |
-| `make reset-test`, `make cosim-smoke`, `make logic-lint` | reset_unknowns = 0; smoke_pass = 1 (30.8 s wall); no warning |
-| `make logic-synth` | no latch, 40,228 generic cells (55.7 s wall; the table of the logic's timing above, an earlier run, reads 39,970: the difference not measured on commit 23f069b) |
+| `make test-rtl` (Verilator; build/logic) | 127,989 passed, 0 failed (48.8 s wall, 1.2 CPU minutes, with its build) |
+| `make test-equiv` (2,000,000 REFB edges; build/logic/equiv) | 0 mismatches; reference stops 390 (cycles with the watchdog's flag 82,487, through REFB's flops 49,241), runts 430, slips taken 466 (61.5 s wall, 1.3 CPU minutes with its build) |
+| `make reset-test`, `make cosim-smoke`, `make logic-lint` | reset_unknowns = 0; smoke_pass = 1 (26.8 s wall); no warning |
+| `make logic-synth` | no latch, 40,143 generic cells (61.9 s wall; 40,228 on the same logic before the observation's fix, failure 3: the area-led mapping moves; the table of the logic's timing above, an earlier run, reads 39,970: the difference not measured on commit 23f069b) |
 | logic bench, `python3 benches/logic.py --jobs 1` (build/lb_all) | 46 cases on ss and ff, failures = 0, reset_unknowns = 0; 108.9 s wall, 125.2 s CPU |
+| its refstop cases with the count of LOCK's rises added (build/lb_glitch; 33.2 s wall, 47.4 s CPU) | pass at N = 16 and 26 on ss and ff: LOCK rose once from the stop to the relock, the relock itself |
 | its refstop cases (build/lb_all) | LOCK low 3.04 / 3.04 periods after the first missing REF_IN edge at ss (N = 16 / 26), 3.02 / 3.02 at ff; relock 0.757 / 0.745 us from the return at ss, 1.221 / 1.057 us at ff; no band search; |e| <= 2 for 1 us after |
 | refmiss, refrunt (build/lb_all) | at N = 16 and 26 on both sets: LOCK held, TRACK throughout, peak |e| 1, recovery 0 updates; the offset moved by -1 (missing pulse) or +1 (runt) |
 | lockloss, a half-period step of REF_IN (build/lb_all) | LOCK falls after 8 saturated updates, to ACQ; relock 0.696 / 0.660 us after LOCK's fall at ss (N = 16 / 26), 1.328 / 0.972 us at ff; no band search |
@@ -780,6 +781,12 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
    the watchdog reads moves only). Also: the crossing's max delay named the count's flops by name, and
    synthesis renamed two of its three (u_cnt.g's pattern above it misses some of its bits the same way);
    it is named by its clock edge.
+5. **The flow stopped in clock tree synthesis** (run build/flow, second attempt, 22 Dec): OpenROAD's hold
+   repair ended on an internal error (ODB-1200, a buffer inserted before a load not on its net) after
+   padding the watchdog's first synchroniser flops, whose hold was checked against DIVR's late latency
+   (-195 ps). Cause of the padding: the crossing had a setup bound and no hold exception; the error itself
+   is the tool's (the landed logic's flow ran through in CI). Fix: no hold check across the crossing
+   (set_false_path -hold), the flow run again.
 
 ## The logic's flow (flow/; issue 14)
 
