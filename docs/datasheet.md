@@ -211,7 +211,7 @@ phases) reads 3.660 / 3.612 / 4.272 us at tt / ss / ff (model), against 5 us; LO
 | warm start (preset) | EN, PRESET | CTRL written at REFB edge k: the PRESET codes, PRESET_S integrator and register gains load at k + 1, edge counts made equal; k + 2 is the first filter update. No band search, no calibration. Until LOCK first rises, saturation does not send it back to acquisition. The closed-loop benches start this way | GAIN_AB, GAIN_K |
 | tracking | (TRACK) | the linear loop; band hand-over with LOCK high: when an update takes I to 112 or above (16 or below), BAND steps by one and I moves by the band step in the same edge, LOCK held, two corrections of I follow from the error's slope; 16 cycles between hand-overs | as above |
 | loss of lock | (TRACK) | after 8 consecutive saturated updates with LOCK high: LOCK falls and the sequencer returns to acquisition on the band and codes it has, then TRACK (band search only where acquisition fails: I at an end for 64 cycles, or 1024 cycles); calibration is not repeated (a new cold start, EN 0 then 1, repeats it). A single missing or extra reference edge in lock (a count difference of one with the TDC word inside the line) is taken as a slip: LOCK holds (design review R25) | unchanged |
-| reference lost | any | a watchdog on the DCO side (DIVR) sees REF's edges stop: LOCK and OUT_EN fall about 3 reference periods after the first missing edge (RTL around the model: 3.02 to 3.04), REF_LOST rises with them and stays until cleared; the codes hold while REF is away (REFB stops). When REF returns the loop reacquires by itself: acquisition on the codes it has from ACQ or TRACK (relock 0.75 to 1.22 us from the return in the logic bench, RTL around the model, build/lb_all), band search again from SEARCH, acquisition and a new calibration from CAL | unchanged |
+| reference lost | any | a watchdog on the DCO side (DIVR) sees REF's edges stop: LOCK and OUT_EN fall about 3 reference periods after the first missing edge (RTL around the model: 3.02 to 3.04), REF_LOST rises with them and stays until cleared; the codes hold while REF is away (REFB stops). When REF returns the loop reacquires by itself: acquisition on the codes it has from ACQ or TRACK (relock 0.75 to 1.22 us from the return in the logic bench, RTL around the model, build/lb_final), band search again from SEARCH, acquisition and a new calibration from CAL | unchanged |
 
 Gain calibration runs once per enable, at start-up: a later temperature change is tracked by the
 integral bank and the hand-over, not by the gains (review_R28).
@@ -418,7 +418,7 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   REFB edges after REF's return update the codes once or twice on a saturated error before the sequencer
   holds them (RTL).
 - One missing or extra reference edge (design review R25, built): LOCK holds (logic bench, RTL around the
-  model: peak |e| 1 LSB at N = 16 and 26, ss and ff, build/lb_all). A 100 ps runt on REF_IN passes the
+  model: peak |e| 1 LSB at N = 16 and 26, ss and ff, build/lb_final). A 100 ps runt on REF_IN passes the
   refbuf whole (schematic at tt, run build/refbuf_runt); ss and ff not run.
 - `review_R24`: a reference phase step within a few updates after a band hand-over is read as frequency:
   I is corrected by up to 15 codes (tens of MHz), and LOCK may fall and band search run.

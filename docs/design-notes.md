@@ -752,11 +752,10 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
 | `make test-equiv` (2,000,000 REFB edges; build/logic/equiv) | 0 mismatches; reference stops 390 (cycles with the watchdog's flag 82,487, through REFB's flops 49,241), runts 430, slips taken 466 (61.5 s wall, 1.3 CPU minutes with its build) |
 | `make reset-test`, `make cosim-smoke`, `make logic-lint` | reset_unknowns = 0; smoke_pass = 1 (26.8 s wall); no warning |
 | `make logic-synth` | no latch, 40,143 generic cells (61.9 s wall; 40,228 on the same logic before the observation's fix, failure 3: the area-led mapping moves; the table of the logic's timing above, an earlier run, reads 39,970: the difference not measured on commit 23f069b) |
-| logic bench, `python3 benches/logic.py --jobs 1` (build/lb_all) | 46 cases on ss and ff, failures = 0, reset_unknowns = 0; 108.9 s wall, 125.2 s CPU |
-| its refstop cases with the count of LOCK's rises added (build/lb_glitch; 33.2 s wall, 47.4 s CPU) | pass at N = 16 and 26 on ss and ff: LOCK rose once from the stop to the relock, the relock itself |
-| its refstop cases (build/lb_all) | LOCK low 3.04 / 3.04 periods after the first missing REF_IN edge at ss (N = 16 / 26), 3.02 / 3.02 at ff; relock 0.757 / 0.745 us from the return at ss, 1.221 / 1.057 us at ff; no band search; |e| <= 2 for 1 us after |
-| refmiss, refrunt (build/lb_all) | at N = 16 and 26 on both sets: LOCK held, TRACK throughout, peak |e| 1, recovery 0 updates; the offset moved by -1 (missing pulse) or +1 (runt) |
-| lockloss, a half-period step of REF_IN (build/lb_all) | LOCK falls after 8 saturated updates, to ACQ; relock 0.696 / 0.660 us after LOCK's fall at ss (N = 16 / 26), 1.328 / 0.972 us at ff; no band search |
+| logic bench, `python3 benches/logic.py` (build/lb_final, the final logic and bench) | 46 cases on ss and ff, every one passes: failures = 0, reset_unknowns = 0; 53.1 s wall, 101.1 s CPU (two jobs); refstop's LOCK rose once from the stop to the relock, the relock itself. The same figures below in build/lb_all (one job, before refstop counted LOCK's rises: 108.9 s wall, 125.2 s CPU) |
+| its refstop cases (build/lb_final) | LOCK low 3.04 / 3.04 periods after the first missing REF_IN edge at ss (N = 16 / 26), 3.02 / 3.02 at ff; relock 0.757 / 0.745 us from the return at ss, 1.221 / 1.057 us at ff; no band search; |e| <= 2 for 1 us after |
+| refmiss, refrunt (build/lb_final) | at N = 16 and 26 on both sets: LOCK held, TRACK throughout, peak |e| 1, recovery 0 updates; the offset moved by -1 (missing pulse) or +1 (runt) |
+| lockloss, a half-period step of REF_IN (build/lb_final) | LOCK falls after 8 saturated updates, to ACQ; relock 0.696 / 0.660 us after LOCK's fall at ss (N = 16 / 26), 1.328 / 0.972 us at ff; no band search |
 | the four cases at N = 26 on the logic as landed (commit 23f069b's rtl/ through `--rtl`, ss; build/lb_old) | all four miss: refstop's LOCK never falls while REF is away; refmiss and refrunt lose LOCK for 493 and 481 of 500 updates, 332 of them in band search; lockloss goes to band search |
 
 ### Design failures, each with its cause and fix
@@ -774,7 +773,7 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
    q = -1 with P 5). Cause: the edge that goes to ACQ holds the codes, and the observation registers showed
    that edge's quantizer output. Fix: an edge that holds the codes shows q = 0. The first fix cleared its
    error as well, and lockloss then counted 0 saturated updates before LOCK's fall; the error is shown.
-4. **The flow stopped after synthesis at -1693 ps of setup** (run build/flow, 22 Dec). Cause: the
+4. **The flow stopped after synthesis at -1693 ps of setup** (run build/flow, 22 Dec; 2.2 minutes). Cause: the
    watchdog's REF-side count is the only register on REFB's falling edge that rstn resets, and its
    recovery check ran against the SDC's rstn input delay (REFB's rising edge plus 1 ns) with half a
    period to go. Fix: a false path from rstn to REFB's falling edge (the count's value after reset is free:
@@ -785,8 +784,17 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
    repair ended on an internal error (ODB-1200, a buffer inserted before a load not on its net) after
    padding the watchdog's first synchroniser flops, whose hold was checked against DIVR's late latency
    (-195 ps). Cause of the padding: the crossing had a setup bound and no hold exception; the error itself
-   is the tool's (the landed logic's flow ran through in CI). Fix: no hold check across the crossing
-   (set_false_path -hold), the flow run again.
+   is the tool's. Fix of the padding: no hold check across the crossing (set_false_path -hold). Not fixed:
+   the flow run again (build/flow, 2 threads, 8.5 minutes of wall and 11.6 CPU minutes to the error; the
+   first stop took 10.8 and 14.9) stopped on the same error at a full adder's pins (a load pin SN taken
+   for a load of its own CON output's net), and the landed logic of commit 23f069b through the same flow
+   here (build/base_flow, a plain copy, 8.3 minutes, 11.6 CPU minutes) stops there too;
+   CI ran it through on 8 threads. So the routed slacks are not shown for this logic. What was compared,
+   OpenSTA at the slow Liberty corner with the 5 % derate and ideal clocks: the synthesized netlist's REFB
+   paths +96.5 ps against the landed logic's +74.4, after global placement with placement parasitics
+   -31.5 against -15.5 ps (the clock tree's and the repairs' steps after it closed the landed logic to
+   +83.1 ps routed in CI); the area-led mapping moves by about 25 ps (the logic's timing, above). The
+   watchdog's crossing: 676.6 ps of slack under its 800 ps bound after placement.
 
 ## The logic's flow (flow/; issue 14)
 

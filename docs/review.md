@@ -32,8 +32,8 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R22 output duty at ss | the project's row output_duty (div.clkout_duty_pct, 45 to 55 %) at the 6.5 and 4.0 GHz operating codes of the real DCO into the spine's input; the output buffer's last two stages skewed | built; CLKOUT 50.27 / 49.26 % at tt, 51.07 / 49.16 % at ss, 50.09 / 49.43 % at ff at 6.5 / 4.0 GHz (runs build/h4/*, schematic; the same in CI's run of commit d778211); with doubled wires 50.32 / 49.32, 51.35 / 49.37, 50.21 / 49.48 % (docs/margins.md) |
 | R23 lock at tt with no margin | gains from calibration at the operating code (R16); the held window's error and margin in the README | built: held error 1 LSB against 2 at every corner in both runs (CI's run of commit d778211; at tt and ss in that of 0f58695) and in the whole transistor loop at tt (run loop_tt); the loop bench prints the largest spur at any offset up to f_ref/2 with its offset: in the transistor cycles' ten held cycles -58.16 / -31.70 / -43.33 dBc at 24.9 / 24.9 / 25.0 MHz at tt / ss / ff (CI's run of commit d778211; -57.65 at tt in run build/h1/loop_tt, -31.91 at ss in run build/lead/loop_ss), each the first bin of that window, which holds the held window's slow phase wander (a 10-cycle window can't tell a tone there from the wander); the settling run's codes -39.26 / -45.19 / -36.58 dBc at 7.8 MHz (the same CI run; -44.28 at ss in run build/lead/loop_ss); with doubled wires at tt -35.28 dBc at 7.8 MHz (docs/margins.md, on commit 9383f37's circuits) |
 | R24 the hand-over's residual reads a reference phase step as frequency | logic-bench cases with +-12 LSB reference phase steps 2, 5 and 11 updates after a hand-over each way, and the correction on the model's exact band step | not built (issue 15); signoff/pending review_R24 |
-| R25 one missing or extra reference edge forces a full relock | logic-bench cases with one missing REF pulse and one 100 ps runt at N = 16 and 26 on both corners' parameters | built: the slip rule in lock (rtl/edge_ext.sv, rtl/adpll_logic.sv) and loss of lock to acquisition (rtl/seq.sv); cases refmiss, refrunt and lockloss at N = 16 and 26 on ss and ff pass: LOCK held, peak |e| 1; lockloss to ACQ, relock 0.66 to 1.33 us (RTL around the model, build/lb_all); the refbuf passes a 100 ps runt whole (schematic, tt, build/refbuf_runt) |
-| R26 loss of the reference is never detected | a DIVR-clocked watchdog, REF_LOST; the logic bench's reference stop in lock | built: rtl/ref_wdog.sv, REF_LOST (STATUS bit 25, sticky, write-one-to-clear), LOCK gated at once; case refstop at N = 16 and 26 on ss and ff: LOCK low 3.02 to 3.04 periods after the first missing edge, relock 0.75 to 1.22 us, no band search (RTL around the model, build/lb_all) |
+| R25 one missing or extra reference edge forces a full relock | logic-bench cases with one missing REF pulse and one 100 ps runt at N = 16 and 26 on both corners' parameters | built: the slip rule in lock (rtl/edge_ext.sv, rtl/adpll_logic.sv) and loss of lock to acquisition (rtl/seq.sv); cases refmiss, refrunt and lockloss at N = 16 and 26 on ss and ff pass: LOCK held, peak |e| 1; lockloss to ACQ, relock 0.66 to 1.33 us (RTL around the model, build/lb_final); the refbuf passes a 100 ps runt whole (schematic, tt, build/refbuf_runt) |
+| R26 loss of the reference is never detected | a DIVR-clocked watchdog, REF_LOST; the logic bench's reference stop in lock | built: rtl/ref_wdog.sv, REF_LOST (STATUS bit 25, sticky, write-one-to-clear), LOCK gated at once; case refstop at N = 16 and 26 on ss and ff: LOCK low 3.02 to 3.04 periods after the first missing edge, relock 0.75 to 1.22 us, no band search (RTL around the model, build/lb_final) |
 | R27 CLKOUT runs above 6.5 GHz before lock | the clock gate clkgate (a transistor cell with its bench at every corner) and the model case from reset at ff, a row of the project's own | not built (issue 15); signoff/pending review_R27 |
 | R28 the model can't show the loop gain moving with temperature | the model fitted at both ends of the temperature range; calibrate at one end, ramp to the other, bandwidth and peaking as rows of the project's own | not built (issue 17); signoff/pending review_R28 |
 | R29 the jitter budget has no second method, and the loop's idle tones are not measured | a seeded-noise transient of the free-running ring against the ISF estimate; a long model run in lock for the largest spur at any offset, a row of the project's own at -32 dBc | not built (issue 17); the transistor cycles' and settling run's spur at any offset are printed (R23), not the model's; signoff/pending review_R29, spur_any_window |
