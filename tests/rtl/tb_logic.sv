@@ -219,7 +219,7 @@ module tb_logic;
 
   // ---- the wrapper, on its own vectors ----
   logic [130:0] din;
-  logic [34:0]  dout;
+  logic [36:0]  dout;
   logic w_refb = 1'b1, w_divr = 1'b0, w_rstn = 1'b1, w_go = 1'b0, w_bootclk = 1'b0, w_boot = 1'b1;
   logic [31:0] w_q = LOCKQ;
   assign din = {7'd25, 16'd26000, 16'd1000, 16'd5000, 4'd7, 16'(-3 * 256), 5'd20, 7'd50, 6'd37, w_q,
@@ -235,6 +235,8 @@ module tb_logic;
   wire signed [6:0] c_e    = dout[31:25];
   wire [1:0]        c_q    = dout[33:32];
   wire              c_sat  = dout[34];
+  wire              c_rlost = dout[35];
+  wire              c_oen  = dout[36];
 
   task automatic wcycle(input logic [31:0] word);
     #1950 w_refb = 1'b0;
@@ -732,7 +734,9 @@ module tb_logic;
       check("watchdog: REF lost in band search", o_ref_lost, 1);
       for (int n = 0; n < 3; n++) cycle(1, LOCKQ);
       check("watchdog: band search again after the return", {o_state, o_band}, {3'd1, 6'd32});
+`ifndef GATE
       check("watchdog: band search's first trial loaded", dut.u_srch.timer, 1);
+`endif
     end
 
     // ---------------- gains written while locked change only later increments ----------------
@@ -849,10 +853,12 @@ module tb_logic;
     check("wrapper: LOCK low", c_lock, 0);
     check("wrapper: CAL low", c_cal, 0);
     check("wrapper: CAL_FAIL low", c_cfail, 0);
+    check("wrapper: REF_LOST low", c_rlost, 0);
+    check("wrapper: OUT_EN high (the wrapper's warm start sets OUT_ON)", c_oen, 1);
     w_go = 1'b0;
     wcycle(LOCKQ);
     check("wrapper: loop running", wrap.u_logic.state, 4);
-    check_true("wrapper: no unknown output bit", known({39'd0, dout}));
+    check_true("wrapper: no unknown output bit", known({37'd0, dout}));
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     // no $finish: the run ends when no event is left, so the summary stays the last line
