@@ -577,6 +577,7 @@ moves no edge, and the ramp takes about 10 s).
 |---|---|
 | `make test-rtl` (Verilator; the linear loop in the warm start through the register port, the registers, NSEL refused and flagged, gains written while locked, the decoder's falling-edge and stale-word rules) | 127833 passed, 0 failed |
 | `make test-rtl-icarus` | 127833 passed, 0 failed |
+| `make test-rtl-icarus` | 127,991 passed, 0 failed (274.2 s wall, 4.6 CPU minutes) |
 | `make test-gate` (yosys's synthesised logic in Icarus) | 127814 passed, 0 failed |
 | `make cosim-smoke` (ngspice 45, d_cosim) | smoke_pass = 1 |
 | `make reset-test` (Icarus, every input unknown or random, EN = 0 and EN = 1) | reset_unknowns = 0 over 84 samples; with one reset removed on a copy, 126 unknowns and a non-zero exit |
@@ -748,7 +749,9 @@ extra REFB edge: the model passes it as it comes. Not run: ss and ff.
 
 | run | result |
 |---|---|
-| `make test-rtl` (Verilator; build/logic) | 127,989 passed, 0 failed (48.8 s wall, 1.2 CPU minutes, with its build) |
+| `make test-rtl` (Verilator; build/logic) | 127,991 passed, 0 failed (48.1 s wall, 1.2 CPU minutes, with its build) |
+| `make test-rtl-icarus` | 127,991 passed, 0 failed (274.2 s wall, 4.6 CPU minutes) |
+| `make test-gate` (yosys's synthesised logic in Icarus) | 127,971 passed, 0 failed (51.0 s wall; its first run stopped on a check that reads inside the RTL, now left out on the netlist) |
 | `make test-equiv` (2,000,000 REFB edges; build/logic/equiv) | 0 mismatches; reference stops 390 (cycles with the watchdog's flag 82,487, through REFB's flops 49,241), runts 430, slips taken 466 (61.5 s wall, 1.3 CPU minutes with its build) |
 | `make reset-test`, `make cosim-smoke`, `make logic-lint` | reset_unknowns = 0; smoke_pass = 1 (26.8 s wall); no warning |
 | `make logic-synth` | no latch, 40,143 generic cells (61.9 s wall; 40,228 on the same logic before the observation's fix, failure 3: the area-led mapping moves; the table of the logic's timing above, an earlier run, reads 39,970: the difference not measured on commit 23f069b) |
