@@ -20,8 +20,11 @@ set_clock_latency -source -late 330 [get_clocks divr]
 # The DIVR count's Gray crossing into REFB (design review R10): the band-search counter's bits may change
 # at any phase of REFB during search, so their paths into the first REFB flops must differ by less than
 # one of DIVR's fastest periods for a sample to read the old or the new count, never a mix; each is held
-# under 800 ps from DIVR's edge. The edge counter's Gray count (edge_ext) is read in lock as above.
-set_max_delay 800 -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}]
+# under 800 ps from DIVR's edge. The edge counter's Gray count (edge_ext) is read in lock as above. The bound
+# is named from DIVR's clock: synthesis renames three of the eight count flops (u_cnt.g[1], g[6] and g[7]
+# were not u_cnt.g* in the synthesized netlist of run build/flow_ho), and DIVR launches nothing else into
+# u_cnt.s1.
+set_max_delay 800 -from [get_clocks divr] -to [get_cells {u_cnt.s1*}]
 
 # The reference watchdog (rtl/ref_wdog.sv, design review R26): REF's Gray count (on REFB's falling edge)
 # into its DIVR synchroniser's first flops, held under 800 ps as the counter's above (DIVR reads the old
@@ -29,7 +32,7 @@ set_max_delay 800 -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}]
 # synchronisers: false paths. The flag's combinational paths to LOCK, OUT_EN, REF_LOST and STATUS change
 # only while REFB is stopped or just back, never timed against a REFB edge: false paths.
 # (named by its clock edge: synthesis renames two of the count's three flops, as it renames some of u_cnt.g's
-# above, which the pattern there then misses)
+# above)
 set_max_delay 800 -fall_from [get_clocks refb] -to [get_cells {u_wdog.s1*}]
 # (no hold check across it: DIVR's edge falls at any phase of REF's, and the synchroniser takes the old or
 # the new count; the flow's hold repair read -195 ps there against DIVR's late latency and padded it:

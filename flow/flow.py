@@ -53,7 +53,7 @@ report_worst_slack -max -digits 3
 report_tns -digits 3
 # the band-search count's Gray crossing into REFB (design review R10): its own worst path
 puts "gray crossing:"
-report_checks -from [get_cells {u_cnt.g*}] -to [get_cells {u_cnt.s1*}] -path_delay max -digits 1
+report_checks -from [get_clocks divr] -to [get_cells {u_cnt.s1*}] -path_delay max -digits 1
 """
 HOLD = """
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 1
