@@ -726,6 +726,19 @@ I codes a cycle by the DCO's temperature, in a band whose temperature lies withi
   6 of them dropped on a jump, 34 first windows started again, 21 of those saturated at the line's end);
   make logic-lint clean.
 
+The flow after the change (routed netlist, run build/flow_ho, `python3 flow/flow.py --work build/flow_ho
+--cores 2`, 22 Dec, by hand: 62.1 min wall, 107 min CPU): setup slack +63.0 ps at the slow Liberty corner
+(5 % derate, TNS 0), hold slack +19.9 ps at the fast one, 0 route violations (the router's passes 7,529
+-> 821 -> ... -> 0), the Gray crossing +438.6 ps under its bound, 47,982 cells, 4967.2 um^2, 6.92 mW at
+250 MHz (typical Liberty, stated activity: an estimate). Against CI's run of commit 926157a (+83.1 ps,
++21.8 ps, 42,876 cells, 4496.3 um^2): setup 20 ps less, 5,106 cells and 10.5 % of the area more. The
+synthesized netlist (OpenROAD on its 1_synth.odb by hand, build/sta_ho: ideal clocks, no wires) reads
++77.2 ps in REFB's group, at icode[0], on the correction's data path (q_tdc through lin_sel, the carry-out
+and the thermometer), not through the jump test; its worst, -477.9 ps, is rstn's recovery before its
+fan-out is buffered (-439.7 ps in run build/flowB). Most of the added cells are likely the dead zone's 15
+threshold adders (T_j + 10 a, 30 bits each) and the cap's selects: not analysed; a smaller form (the
+thresholds computed a cycle ahead, or the dead zone in the tables' constant) is left open.
+
 ### Design failures, with cause and fix
 
 1. **The exact band step read C1 = -1** (review R24). Cause: P0 was taken before the integrator's
@@ -760,22 +773,9 @@ I codes a cycle by the DCO's temperature, in a band whose temperature lies withi
   e = -1 and the step took it to about -13.5, which the model reads as -16: model/tdc_m.sv samples, at
   DIVR's edge, REF at times up to offset_ps later (22 ps at ss, 15.5 ps at ff), which it cannot know yet,
   so a REF edge arriving within offset_ps after DIVR's reads as all zeros. The model so reads e below
-  about -13.9 (ss) and -12.7 (ff) codes as -16 (an ff trace of this case reads -13 at most on that side
+  about -13.4 (ss) and -12.7 (ff) codes as -16 (an ff trace of this case reads -13 at most on that side
   and +15 on the other). A fix would sample offset_ps after DIVR's edge; not made here (the model is
   shared and its benches' rows would move).
-
-The flow after the change (routed netlist, run build/flow_ho, `python3 flow/flow.py --work build/flow_ho
---cores 2`, 22 Dec, by hand: 62.1 min wall, 107 min CPU): setup slack +63.0 ps at the slow Liberty corner
-(5 % derate, TNS 0), hold slack +19.9 ps at the fast one, 0 route violations (the router's passes 7,529
--> 821 -> ... -> 0), the Gray crossing +438.6 ps under its bound, 47,982 cells, 4967.2 um^2, 6.92 mW at
-250 MHz (typical Liberty, stated activity: an estimate). Against CI's run of commit 926157a (+83.1 ps,
-+21.8 ps, 42,876 cells, 4496.3 um^2): setup 20 ps less, 5,106 cells and 10.5 % of the area more. The
-synthesized netlist (OpenROAD on its 1_synth.odb by hand, build/sta_ho: ideal clocks, no wires) reads
-+77.2 ps in REFB's group, at icode[0], on the correction's data path (q_tdc through lin_sel, the carry-out
-and the thermometer), not through the jump test; its worst, -477.9 ps, is rstn's recovery before its
-fan-out is buffered (-439.7 ps in run build/flowB). Most of the added cells are likely the dead zone's 15
-threshold adders (T_j + 10 a, 30 bits each) and the cap's selects: not analysed; a smaller form (the
-thresholds computed a cycle ahead, or the dead zone in the tables' constant) is left open.
 
 ## The logic's flow (flow/; issue 14)
 
