@@ -885,19 +885,23 @@ thresholds computed a cycle ahead, or the dead zone in the tables' constant) is 
    value within a code). Also the step came one update early (the bench's count) and the dual-path
    invariant read the edge into IDLE (the last update's q with the preset's P): both fixed in the bench.
 
-### Not met (the bench's listed misses)
+### Not met (the bench's listed misses), and the model's fix
 
 - ss, N = 16, up, first crossings with +8 at the 2nd and 3rd update: |e| at the line's end for 4 and 6
-  updates (LOCK held, C1 = -7, the cap). The residual, 36.84 against KB_I 30 I codes, is 0.77 % of the
-  frequency, above the 0.25 to 0.43 % (16 to 28 MHz at 6.5 GHz) the windows are sized for, and its own
-  drift, 3 codes a cycle, adds to the step before C1 can act.
-- ss, N = 16, down, +12 at the 11th update with the step learnt: one update at -16. The loop rested at
-  e = -1 and the step took it to about -13.5, which the model reads as -16: model/tdc_m.sv samples, at
-  DIVR's edge, REF at times up to offset_ps later (22 ps at ss, 15.5 ps at ff), which it cannot know yet,
-  so a REF edge arriving within offset_ps after DIVR's reads as all zeros. The model so reads e below
-  about -13.4 (ss) and -12.7 (ff) codes as -16 (an ff trace of this case reads -13 at most on that side
-  and +15 on the other). A fix would sample offset_ps after DIVR's edge; not made here (the model is
-  shared and its benches' rows would move).
+  updates in run build/logicbench_final, 1 and 5 after the TDC model's fix below (run build/lead/logic_tdcfix;
+  LOCK held, C1 = -7, the cap). The residual, 36.84 against KB_I 30 I codes, is 0.77 % of the frequency,
+  above the 0.25 to 0.43 % (16 to 28 MHz at 6.5 GHz) the windows are sized for, and its own drift, 3 codes
+  a cycle, adds to the step before C1 can act. Listed misses (tests/cases/logic_listed_misses.txt; pending
+  handover_first_crossing_ss): printed by the bench, not counted in its failures.
+- ss, N = 16, down, +12 at the 11th update with the step learnt: one update at -16 in run
+  build/logicbench_final. The loop rested at e = -1 and the step took it to about -13.5, which the model
+  read as -16: model/tdc_m.sv sampled, at DIVR's edge, REF at times up to offset_ps later (22 ps at ss,
+  15.5 ps at ff), which it could not know yet, so a REF edge arriving within offset_ps after DIVR's read as
+  all zeros (e below about -13.4 at ss and -12.7 at ff read as -16). Fixed in the model: the flops are read
+  offset_ps after DIVR's edge (model/tdc_m.sv). The case passes after it (run build/lead/logic_tdcfix: the
+  whole bench, failures = 0 but the two listed misses above); the model bench's rows at ff and tt read
+  after it as before within their limits (runs build/lead/model_ff_run and model_tt_run: cold start 4.392
+  and 3.452 us, bandwidths 5.06 to 5.19 MHz).
 
 ## The third landing's review: the lesser findings on the logic, decided (issue 15)
 
