@@ -899,7 +899,8 @@ thresholds computed a cycle ahead, or the dead zone in the tables' constant) is 
   15.5 ps at ff), which it could not know yet, so a REF edge arriving within offset_ps after DIVR's read as
   all zeros (e below about -13.4 at ss and -12.7 at ff read as -16). Fixed in the model: the flops are read
   offset_ps after DIVR's edge (model/tdc_m.sv). The case passes after it (run build/lead/logic_tdcfix: the
-  whole bench, failures = 0 but the two listed misses above); the model bench's rows at ff and tt read
+  whole bench, failures = 2, the two checks above, since listed; run build/lead/logic_final with the list:
+  failures = 0, listed_misses = 2); the model bench's rows at ff and tt read
   after it as before within their limits (runs build/lead/model_ff_run and model_tt_run: cold start 4.392
   and 3.452 us, bandwidths 5.06 to 5.19 MHz).
 
