@@ -410,23 +410,26 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   route (every deck uses the 0.15 fF wire load; the logic's stated input is about 1 fF a net before its
   route). The design review's tdc runs with Q loaded at 2 and 5 fF (ss, ff) moved no figure; larger
   loads, and DIVR high for one period at 7.3 GHz, were not run. Keep each Q net within 5 fF.
-- `review_R27`: CLKOUT is gated until out_en (the clock gate, cell clkgate; bench clkgate at tt, ss and ff,
-  no runt across 64 enable changes at 6.5 GHz and at 7.7 GHz or the corner's top: runs by hand, 22 Dec).
-  The row of the project's own on CLKOUT's highest frequency while enabled (a model case from reset at
-  ff) is not built; with CTRL.OUT_ON set the spine carries whatever the DCO runs at.
+- CLKOUT is gated until OUT_EN (design review R27, built: section 6 and rows clkgate_* and clkout_* in
+  section 7.2). With CTRL.OUT_ON set the spine carries whatever the DCO runs at, 7.7 GHz at ff from reset:
+  OUT_ON is for bring-up and test.
 
 **Lock under reference events and band hand-over**
 
 - Reference lost (design review R26, built): LOCK, OUT_EN and REF_LOST follow at once (section 6.2), but
   register writes are still lost while REF is away (the port is on REFB), so EN = 0 cannot stop the IP
-  then; CLKOUT keeps running at the held codes until the clock gate of review_R27 is built. The first two
+  then; CLKOUT is gated with OUT_EN (unless CTRL.OUT_ON) while the DCO free-runs on the held codes. The first two
   REFB edges after REF's return update the codes once or twice on a saturated error before the sequencer
   holds them (RTL).
 - One missing or extra reference edge (design review R25, built): LOCK holds (logic bench, RTL around the
   model: peak |e| 1 LSB at N = 16 and 26, ss and ff, build/lb_final). A 100 ps runt on REF_IN passes the
   refbuf whole (schematic at tt, run build/refbuf_runt); ss and ff not run.
-- `review_R24`: a reference phase step within a few updates after a band hand-over is read as frequency:
-  I is corrected by up to 15 codes (tens of MHz), and LOCK may fall and band search run.
+- `handover_first_crossing_ss` (design review R24, built; a case of the project's own): after a band
+  hand-over the correction ignores a reference phase step, and the issue's steps of +-12 TDC steps 2, 5 and
+  11 updates after a hand-over keep LOCK high and |e| <= 15 (logic bench, RTL around the model, run
+  build/lead/logic_final). At the first hand-over after calibration at ss, N = 16, upward, where the
+  calibrated band step is 0.77 % short of the band's, a +8 step at the 2nd or 3rd update takes |e| to the
+  line's end for 1 to 5 updates; LOCK holds.
 - `band_switch_kick`: a band hand-over is not hitless: a band step kicks the ring by 2.1 to 4.6 TDC steps
   (about 16 to 34 ps at tt; schematic, runs carry_*_sized at tt) from the band bank's own
   switched capacitors. In lock this happens at each hand-over under temperature drift.
