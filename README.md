@@ -13,7 +13,8 @@ REF_IN -> refbuf --REF--> tdc (32-stage line, 32 sense-amp flops on DIVR) --Q[31
                   \-REFB------------------------------------------------------------->  decode, filter,
                                                                                          limiter -> P
   DIVR <- retime <- div (4 x TSPC 2/3, N = 16 + NSEL) <- dco (3-stage ring,  <-- BAND, I, P (code buffers)
-                                                          band/I/P banks) --> outbuf --> CLKOUT (20 fF)
+                                                          band/I/P banks) --> clkgate --> outbuf --> CLKOUT (20 fF)
+                                                                                 ^ LOE (OUT_EN: LOCK or CTRL.OUT_ON)
 ```
 
 The specification is the product's (its rows are locked in `signoff/adpll.limits.toml`); the plan of
