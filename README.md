@@ -33,10 +33,16 @@ repairs). The landing before added the whole transistor loop run to its end at e
 views an SoC team integrates) and the datasheet (`docs/datasheet.md`). The landing before this one added
 the logic's timing restructure (behaviour kept cycle for cycle, `make test-equiv`), which meets setup at
 the slow Liberty corner after routing, the flow's fault in CI (caught after synthesis), a second band
-fault that fails cold_start at every corner, and recorded attempts on the project's own open rows. This
-landing brings CI within its hour: the flow's cells padded in placement (its router converges in fewer
-costly passes), the flow at the loops' CPU priority, and the build and checks before the sign-off run
-four at a time; CI's run took 50.5 minutes and ends SIGNOFF PASS. Every row of the project's own not met or not built stands in `signoff/pending`.
+fault that fails cold_start at every corner, and recorded attempts on the project's own open rows. The
+landing before this one brought CI within its hour: the flow's cells padded in placement (its router
+converges in fewer costly passes), the flow at the loops' CPU priority, and the build and checks before
+the sign-off run four at a time. This landing (issue 15) makes the logic see the reference's faults and
+recover by itself, and gates the output until lock (design review R24 to R27): a watchdog clocked from
+the DCO side that sees the reference stop (REF_LOST), one missing or extra reference edge taken as a slip
+in lock, a loss of lock that returns to acquisition on the band it has, a hand-over correction that no
+longer reads a reference phase step as frequency, and the output clock gate (cell `clkgate`, its bench at
+every corner) in the top level and every loop deck, with CLKOUT's highest frequency while enabled as rows
+of the project's own from the model (section Registers and states). Every row of the project's own not met or not built stands in `signoff/pending`.
 
 The output clock gate (design review R27; cell `clkgate`, bench `clkgate`): CLKOUT is held low until the
 logic's out_en (LOCK or CTRL.OUT_ON) through a new port LOE, and opens and closes only while the DCO is

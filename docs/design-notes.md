@@ -1052,6 +1052,19 @@ fastest joins there (`flow/fastest_divr.sdc`).
 10. **The flow starved in CI's shared cores** (CI's run of commit 5f72ed5, failure 2). *Fix:*
    `flow/flow.py` asks for the loops' CPU priority (nice -10, inherited by ORFS's tools), so its
    single-threaded synthesis and placement run at a full core beside the analog benches.
+11. **The watchdog and the hand-over's jump test together made synthesis four times slower** (issue 15,
+    the lead's run build/lead/flow, 22 Dec, 8 threads). The flow on the merged logic met every figure:
+    setup +85.5 ps, hold +22.5 ps, 0 violations after routing, the Gray crossing +416.9 ps (now bounded
+    and reported from DIVR's clock over all eight count bits: synthesis renames three of them out of
+    u_cnt.g*, so the pattern of the earlier SDC held only five), 47,915 cells, 4983.9 um^2, 6.98 mW. But
+    its Yosys step took 8.5 minutes (513 CPU seconds, 458 of them in ABC) where each branch alone took
+    1.7 to 1.9 minutes (runs build/flow of the reference faults' work and build/flow_ho of the hand-over's,
+    48 s of ABC in the latter); `make logic-synth` on the merged logic reads 197 s of ABC. The cause is
+    ABC on the flattened logic, where the slip rule's and the jump test's terms both sit on the error e's
+    cone; not analysed further. The whole flow: 34.7 minutes of wall, 118 CPU minutes (97 before), the
+    router 73 CPU minutes and 10.4 of wall. Not fixed: a hierarchical synthesis (SYNTH_HIERARCHICAL) or
+    the generic step's ABC left out would change the netlist and need their own flow runs; the logic's
+    size is issue 22's (R37).
 
 Runs: the flow on the logic after its timing restructure (`python3 flow/flow.py --work build/flowB --cores
 4` on the merged sources, 22 Dec, by hand, beside two other flows and helpers' benches on 8 cores; its
