@@ -71,35 +71,38 @@ Every loop deck carries the supply network of design review R17.
 | tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled) |
 | tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench |
 | tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp at tt reads draw 0 0.356 LSB against the bench's 0.247 and draw 4 0.373 against 0.294 (the draw run alone; run build/hmm/ramp_tt_d4, 22 Dec): the bench reads under the ramp (pending tdc_mismatch_ramp_agreement) |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 MHz | 4.987 MHz | 5.065 MHz | model (fitted at the corner, its TDC decks from their operating point: model bench runs build/vm/model_tt, _ss, _ff, by hand, 21 Dec; design notes, the model, failure 8) |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.147 MHz | 4.528 MHz | 5.025 MHz | model, model bench (the same runs) |
-| peaking_n16 | <= 2 dB | 0.666 dB | 0.717 dB | 0.742 dB | model, model bench (the same runs) |
-| peaking_n26 | <= 2 dB | 0.717 dB | 0.463 dB | 0.787 dB | model, model bench (the same runs) |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.114 MHz | 4.936 MHz | 5.153 MHz | model (fitted at the corner, its TDC decks from their operating point; the TDC model's flops read offset_ps after DIVR: model bench, CI's run of commit cc4c306) |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.064 MHz | 4.499 MHz | 5.187 MHz | model, model bench (the same runs) |
+| peaking_n16 | <= 2 dB | 0.798 dB | 0.784 dB | 0.738 dB | model, model bench (the same runs) |
+| peaking_n26 | <= 2 dB | 0.735 dB | 0.443 dB | 0.804 dB | model, model bench (the same runs) |
 | bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met (N = 26 4.528 MHz, 0.6 % inside; 4.486 in CI's run of commit d778211, before the fit's fix) | met | model, model bench (the same runs) |
-| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.700 ps | 1.039 ps | 0.487 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise; the same runs) |
-| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.251 / 0.531 / 0.374 / 0.070 ps | 0.325 / 0.732 / 0.653 / 0.114 ps | 0.182 / 0.397 / 0.210 / 0.043 ps | the same |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.699 ps | 1.039 ps | 0.489 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise, CI's run of commit cc4c306) |
+| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.252 / 0.528 / 0.376 / 0.069 ps | 0.325 / 0.733 / 0.652 / 0.114 ps | 0.180 / 0.401 / 0.209 / 0.043 ps | the same (estimate) |
 | free-running DCO L(1 MHz), 1/f^3 corner (estimate) | plan <= -84 dBc/Hz, <= 1 MHz | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | the same |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 us | 3.612 us | 4.284 us | model, model bench (the same runs) |
-| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +4.0 / +2.0 % | +3.8 / +3.3 % | -2.6 / -1.2 % | model, model bench (the same runs) |
-| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs) |
-| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 dBc | -64.75 dBc (CI's run of commit 5f72ed5; -64.47 in d778211's) | -50.33 dBc (not the circuit's alone: the whole deck's pacer adds a tone of the simulator's, -43.6 dBc at tt by hand; pending spur_ff_pacer_bound) | schematic, transistor cycles |
-| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -39.26 dBc at 7.8 MHz (settling run's codes; transistor cycles -58.16 at 24.9 MHz) | -31.70 dBc at 24.9 MHz (transistor cycles; settling run's codes -45.19) | -36.58 dBc at 7.8 MHz (settling run's codes; transistor cycles -43.33 at 25.0 MHz) | schematic: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.452 us | 3.284 us | 4.392 us | model, model bench (CI's run of commit cc4c306) |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +3.1 / +1.8 % | +2.3 / -1.6 % | +4.7 / +3.6 % | model, model bench (CI's run of commit cc4c306) |
+| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs, CI's run of commit cc4c306) |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs, CI's run of commit cc4c306, the clock gate in every deck; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -67.68 dBc | -64.40 dBc | -48.73 dBc (not the circuit's alone: pending spur_ff_pacer_bound) | schematic, loop bench, transistor cycles' held window, CLKOUT through the clock gate (CI's run of commit cc4c306) |
+| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -35.04 dBc at 7.8 MHz (settling run's codes; transistor cycles -58.69 at 24.9 MHz) | -31.82 dBc at 24.9 MHz (transistor cycles; settling run's codes -43.21) | -46.90 dBc at 25.0 MHz (transistor cycles; settling run's codes -53.50, the bound of one P step: its held codes did not move) | schematic, CI's run of commit cc4c306: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
 | supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | 0.0001 / 0.338 mV (6.08 / 2.05) | schematic, transistor cycles |
-| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.107 mW (the logic's stated load 0.49 mW of it) | (5.886 mW) | (12.772 mW) | schematic, transistor cycles' held window |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.10 % | 5.26 % | 4.29 % | model against schematic, loop bench, CI's run of commit 5f72ed5 (5.21 / 5.34 / 4.29 in d778211's) |
-| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 | - | - | RTL around the model, logic bench |
-| reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench |
-| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 83.1 ps | - | - | routed netlist, flow bench, CI's run of commit 926157a (the cells padded in placement; the by-hand run build/flowD read the same; 93.5 ps unpadded in CI's run of commit 5f72ed5) |
-| hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 21.8 ps | - | - | routed netlist, the same run |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.114 mW (the logic's stated load 0.49 mW of it) | (5.894 mW) | (12.781 mW) | schematic, transistor cycles' held window, with the clock gate (CI's run of commit cc4c306) |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.13 % | 5.60 % | 2.72 % | model against schematic, loop bench (CI's run of commit cc4c306) |
+| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (listed misses 2, not counted: pending handover_first_crossing_ss) | - | - | RTL around the model, logic bench, 92 case runs with the reference faults and the hand-over's cases (CI's run of commit cc4c306) |
+| reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench (CI's run of commit cc4c306) |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 85.5 ps | - | - | routed netlist, flow bench (CI's run of commit cc4c306; the lead's run build/lead/flow read the same) |
+| hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.5 ps | - | - | routed netlist, the same run |
 | route_violations after detailed routing | 0 | 0 | - | - | routed layout, the same run |
-| the logic routed (no limit) | - | 42,876 cells, 4496.3 um^2; 6.30 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +370.4 ps under its 800 ps bound (design review R10) | - | - | routed netlist, the same run (CI's run of commit 926157a) |
+| the logic routed (no limit) | - | 47,915 cells, 4983.9 um^2; 6.98 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +416.9 ps under its 800 ps bound (all eight bits, from DIVR's clock) | - | - | routed netlist, the same run |
 | retime_setup_margin (project's own) | >= 10 ps | 59.4 ps | 47.5 ps | 64.4 ps | schematic, div bench, N = 16, 22, 26 |
 | retime_hold_margin (project's own) | >= 10 ps | 72.1 ps | 75.5 ps | 71.7 ps | schematic, div bench |
 | output_duty at CLKOUT, 6.5 / 4.0 GHz codes (project's own, design review R22) | 45 to 55 % | 50.92 / 49.69 % | 52.20 / 49.86 % | 50.52 / 49.72 % | schematic, div bench (the real DCO through the enabled clock gate into the output buffer and the spine's 20 fF; by-hand runs build/runs/div_tt, _ss, _ff, 22 Dec; 50.27 / 49.26, 51.07 / 49.16, 50.09 / 49.43 % without the gate in CI's run of commit d778211) |
-| clkgate_runts: runt pulses at CLKOUT across 64 enable changes (project's own, design review R27) | 0 | 0 | 0 | 0 | schematic, clkgate bench (the real DCO at its 6.5 GHz codes and at 7.7 GHz, at ss its top 7.26 GHz; EN through a code buffer; runs build/runs/clkgate_tt, _ss, _ff, by hand, 22 Dec) |
+| clkgate_runts: runt pulses at CLKOUT across 64 enable changes (project's own, design review R27) | 0 | 0 | 0 | 0 | schematic, clkgate bench, CI's run of commit cc4c306 (the real DCO at its 6.5 GHz codes and at 7.7 GHz, at ss its top 7.26 GHz; EN through a code buffer; runs build/runs/clkgate_tt, _ss, _ff, by hand, 22 Dec) |
 | clkgate_toggle_faults: enables or disables without whole pulses within 5 DCO periods (project's own) | 0 | 0 | 0 | 0 | the same runs |
 | clkgate_duty: CLKOUT's duty through the gate, 6.5 GHz / top (project's own) | 45 to 55 % | 50.89 / 51.50 % | 52.16 / 52.89 % | 50.58 / 50.96 % | the same runs |
+| clkout_fmax: CLKOUT's highest frequency while enabled over N f_ref, worst of N = 16 and 26, every model run from reset (project's own, design review R27) | <= 1.02 | 1.001892 | 1.001968 | 1.001616 | model, model bench with the clock gate's model (CI's run of commit cc4c306) |
+| clkout_fmax_relock: the same through a relock after a 1 ns REF step in lock (project's own) | <= 1.02 | 1.000216 | 1.000359 | 1.000160 | model, the same runs |
+| clkout_edges_off: CLKOUT's edges while LOCK is low and OUT_ON 0, after the gate's latency (project's own) | 0 | 0 | 0 | 0 | model, the same runs |
 | loop deck size (design review R13) | plan: about 1100 | 1021 transistors in the whole deck (the logic's load 4, the clock gate 30 and its enable's code buffer 4; 987 before the gate in CI's run of commit d778211), 726 in the settling deck (refbuf, TDC, 19 code buffers, the logic's load) | - | - | counted by the loop bench from the netlists (devices, devices_settle; by-hand run build/runs/loop_tt, 22 Dec) |
 
 The operating codes for 6.5 GHz, each from CI's run of commit d778211 (schematic). The dco bench (R16, its
@@ -148,6 +151,22 @@ when |e| <= 2 for 16 cycles, then 32 held cycles):
 Dec shared the machine with each other, with the flow's runs and with helpers' benches.
 
 ### CI and bench wall times
+
+CI's run of commit cc4c306 (issue 15: the reference faults and the output gate; `bash .ci/run` with
+CI=true and an empty HOME, on a clean clone with the shared folder beside it, 22 to 23 Dec, 8 cores, no
+other work on the machine): green (exit 0) in **63.5 minutes, over CI's 60** (pending ci_time), 472 CPU
+minutes (user 27,703 s, system 631 s), peak resident 14.2 GB (the detailed router's). The build and checks
+before the sign-off run: the RTL test 128178 passed, 0 failed; "2000000 compared, 0 mismatches"; the
+smoke run, the event model's check (10), the model blocks' check (27) and the jitter budget's tests
+passed. `signoff run -j 20`: **SIGNOFF PASS**; spec PASS, 31 of 31 items passed (49.1 minutes: the flow
+bench's wall, 49.0, its Yosys step 11.4 minutes against 2.1 before); faults PASS, 6 of 6 caught (12.7
+minutes: logic_bench 13 failures with the quantizer's slip; clkgate_runts 64 to 80 with the gate's latch
+held transparent; setup_slack -4534.7 ps with REFB's period in nanoseconds; cold_start 12 us at every corner
+with BAND[4], 5.196 to 12 us with the top band bit; tdc_dnl 2.20 to 2.25 LSB with the saff's swapped
+inputs). Wall time a corner (tt / ss / ff, from each run folder's first file to its last): loop 22.5 /
+22.8 / 34.5, model 39.0 / 34.0 / 34.7, dco 46.0 / 45.3 / 46.8, tdc 44.7 / 45.9 / 44.0, tdc_mismatch 30.4
+/ 38.4 / 25.2, div 29.4 / 28.5 / 33.9, clkgate 14.7 / 12.9 / 15.2 minutes; logic 19.5 and flow 49.1
+minutes; the faults 5.9 to 12.5 minutes each. The commits after it change docs and signoff/pending only.
 
 CI's run of commit 926157a (`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the
 shared folder beside it, 22 Dec, 8 cores, no other work on the machine): green (exit 0) in 50.5 minutes
