@@ -49,7 +49,8 @@ logic's out_en (LOCK or CTRL.OUT_ON) through a new port LOE, and opens and close
 low (two DCO-clocked flops, a latch, a NOR); it sits in the top level and every loop deck. Runs by hand on
 22 Dec (schematic): no runt across 64 enable changes at tt, ss and ff; the output duty through the gate and
 the loop at tt (lock 1 LSB, spur -67.68 dBc, 9.114 mW, model agreement 4.13 %, run build/runs/loop_tt) met;
-the loop at ss and ff and CI's whole run were not run with it (design notes, the output clock gate).
+CI's run of commit cc4c306 ran the gate's bench and the loop with the gate at every corner, every row met
+(below; design notes, the output clock gate).
 
 ## Results
 
@@ -237,9 +238,9 @@ them (97 CPU minutes alone, build/flowD), its router's two passes that re-route 
 | tdc | 38.1 / 39.2 / 37.1 min (40.9 / 42.6 / 39.2) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
 | tdc_mismatch | 33.8 / 34.9 / 28.5 min (32.4 / 34.9 / 29.5) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
 | div | 32.0 / 31.6 / 33.1 min (31.8 / 31.1 / 32.2) | about 4 to 5 | the real DCO into the output buffer |
-| clkgate (new, not yet in a CI run) | 1.58 / 1.52 / 1.64 min by hand (build/runs/clkgate_*, 22 Dec, beside other helpers' runs) | 1.58 / 1.52 / 1.64 (one thread) | the real DCO, 64 enable changes; its fault clkgate_latch_transparent reruns it at every corner (1.4 to 1.6 CPU minutes each, by hand) |
+| clkgate | 14.7 / 12.9 / 15.2 min in CI's run of commit cc4c306 (1.58 / 1.52 / 1.64 by hand, build/runs/clkgate_*, 22 Dec) | 1.58 / 1.52 / 1.64 (one thread, by hand) | the real DCO, 64 enable changes; its fault clkgate_latch_transparent reruns it at every corner (6.3 minutes in CI) |
 | logic (no corners) | 10.0 min (12.8) | about 2 | shared cores |
-| flow (no corners: the stock ORFS flow and the sign-off timing) | 39.5 min at nice -10 (73.7 at the normal priority, unpadded) | 97.0 in ORFS's steps alone at 8 threads (build/flowD, 25.2 minutes of wall: the router 66.5, its first two passes 24.2 and 26.5; placement 9.1, global route 6.4, abstract 6.0) | started with the rest |
+| flow (no corners: the stock ORFS flow and the sign-off timing) | 39.5 min at nice -10 (73.7 at the normal priority, unpadded); 49.1 in CI's run of commit cc4c306 (its Yosys step 11.4: pending ci_time) | 118 on the logic of issue 15 (the lead's run build/lead/flow, 34.7 minutes of wall, Yosys 8.5, the router 73); 97.0 in ORFS's steps alone at 8 threads (build/flowD, 25.2 minutes of wall: the router 66.5, its first two passes 24.2 and 26.5; placement 9.1, global route 6.4, abstract 6.0) | started with the rest |
 | faults (the mismatch bench at three corners with the saff fault, the model bench at three with each band fault, the logic bench with the quantizer fault, the flow to synthesis with its REFB period in nanoseconds) | 8.5 min in all; 8.2 / 7.4 / 8.4 / 2.7 / 2.0 min each (saff, BAND[4], top band bit, quantizer, flow; 11.3 in all in 5f72ed5's) | not counted | run after the rows, side by side |
 | whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 
