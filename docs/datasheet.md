@@ -6,9 +6,9 @@ Integer-N all-digital PLL, 4.0 to 6.5 GHz from a 250 MHz reference, ASAP7 LVT at
 
 | item | state |
 |---|---|
-| sign-off | **SIGNOFF PASS**: CI's sign-off run of commit 926157a (22 Dec 2026, `bash .ci/run` on a clean clone, 8 cores): lock, specification 25 of 25 items and faults 5 of 5 passed; green, 50.5 minutes (88.7 in CI's run of commit 5f72ed5, whose analog and model figures it read the same; the routed figures are the later run's). The figures below are those of CI's run of commit d778211 where they name it: the analog circuits are the same, and the loop, tdc and tdc_mismatch figures read the same in the later runs except where a row names CI's run of commit 5f72ed5; the model rows moved by VM's start in the fit (CI's run of commit 6495df3, README). The project's own rows in `signoff/pending` stay open (section 12); no release is cut while a row stands there. |
+| sign-off | **SIGNOFF PASS**: CI's run of commit cc4c306 (22 to 23 Dec 2026, `bash .ci/run` on a clean clone, 8 cores): lock, specification 31 of 31 items and faults 6 of 6 passed; green, but 63.5 minutes, over CI's 60 (pending ci_time). The logic, loop, model, clock gate and flow figures below are that run's where they name it; the other analog figures are those of CI's run of commit d778211 where they name it (those circuits unchanged; the later runs read them the same except where a row names another). The project's own rows in `signoff/pending` stay open (section 12); no release is cut while a row stands there. |
 | analog blocks | transistor schematics (xschem leaf cells, hand-written SPICE above them, ngspice 45). Nothing analog is drawn on this kit: no layout, no extraction. |
-| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty timing models come from the stock OpenROAD flow (`make flow`; in CI the flow bench), the flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same). |
+| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty timing models come from the stock OpenROAD flow (`make flow`; in CI the flow bench), the flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same). |
 
 Every figure below is from CI's sign-off run of commit d778211 unless it names another run. Each says
 where it comes from:
@@ -18,7 +18,7 @@ where it comes from:
 - **model**: the real-number SystemVerilog block models around the shipped RTL, every block parameter
   fitted at the corner to short schematic block decks in the same run;
 - **RTL**: the logic alone (Verilator, Icarus);
-- **routed netlist / routed layout**: the logic after the stock OpenROAD flow, timed with its extracted wires (the flow bench in CI's run of commit 926157a, the logic after its timing restructure, its cells padded in placement; CI's run of commit 6495df3 routed the logic before it).
+- **routed netlist / routed layout**: the logic after the stock OpenROAD flow, timed with its extracted wires (the flow bench in CI's run of commit cc4c306, the logic with the reference watchdog and the hand-over's jump test, its cells padded in placement; CI's run of commit 926157a routed the logic before them).
 
 Random jitter and phase noise are **estimates** from simulated sensitivities (ISF and .noise of the
 schematic) and device noise: ngspice's devices are silent in transient, and no noiseless run's jitter is
@@ -108,13 +108,13 @@ Logic implementation (stock OpenROAD flow on ASAP7, LVT cells; routed netlist):
 
 | figure | value | source |
 |---|---|---|
-| standard cells (fill, tap and decap left out) | 42876 | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
-| cell area | 4496.3 um^2 | routed layout, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
-| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | 83.1 ps | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
-| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | 21.8 ps | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
-| violations after detailed routing (row route_violations, 0) | 0 | routed layout, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
-| power at 250 MHz, typical Liberty, stated activity (the TDC word 0.05 a bit a cycle, register port idle, 0.1 elsewhere): an estimate | 6.30 mW | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
-| the band-search count's Gray crossing, worst slack under its 800 ps bound (design review R10) | 370.4 ps | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
+| standard cells (fill, tap and decap left out) | 47915 | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| cell area | 4983.9 um^2 | routed layout, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | 85.5 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | 22.5 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| violations after detailed routing (row route_violations, 0) | 0 | routed layout, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| power at 250 MHz, typical Liberty, stated activity (the TDC word 0.05 a bit a cycle, register port idle, 0.1 elsewhere): an estimate | 6.98 mW | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| the band-search count's Gray crossing, worst slack under its 800 ps bound from DIVR's clock, all eight bits (design review R10) | 416.9 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
 
 Integration views, written by `make flow` into `build/flow/results/asap7/adpll_logic/base/` (not committed):
 the routed netlist `6_final.v`, the LEF abstract `adpll_logic.lef` and the Liberty timing models
@@ -248,9 +248,9 @@ at tt alone, as the specification states.
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.10 (14.90) | 5.26 (14.74) | 4.29 (15.71) | model against schematic, loop (CI's run of commit 5f72ed5) |
 | logic_bench: failed checks around the model, with the case where calibration can't succeed | 0, tt | 0 (met) | - | - | RTL around the model with the ss and ff block parameters, logic |
 | reset_test: unknown output bits after reset | 0, tt | 0 (met) | - | - | RTL in Icarus, logic |
-| setup_slack, slow Liberty corner, 5 % derate | >= 0 ps, tt | 83.1 (83.1) | - | - | routed netlist, flow (CI's run of commit 926157a) |
-| hold_slack, fast Liberty corner, 5 % derate | >= 0 ps, tt | 21.8 (21.8) | - | - | routed netlist, flow (CI's run of commit 926157a) |
-| route_violations after detailed routing | 0, tt | 0 (met) | - | - | routed layout, flow (CI's run of commit 926157a) |
+| setup_slack, slow Liberty corner, 5 % derate | >= 0 ps, tt | 85.5 (85.5) | - | - | routed netlist, flow (CI's run of commit cc4c306) |
+| hold_slack, fast Liberty corner, 5 % derate | >= 0 ps, tt | 22.5 (22.5) | - | - | routed netlist, flow (CI's run of commit cc4c306) |
+| route_violations after detailed routing | 0, tt | 0 (met) | - | - | routed layout, flow (CI's run of commit cc4c306) |
 
 Stretch rows (printed, gating nothing):
 
@@ -268,6 +268,9 @@ Stretch rows (printed, gating nothing):
 | clkgate_runts: runts across 64 enable changes (design review R27) | 0 | 0 | 0 | 0 | schematic, clkgate: the real DCO at 6.5 GHz and 7.7 GHz (ss: its top, 7.26), EN through a code buffer (by-hand runs build/runs/clkgate_*, 22 Dec) |
 | clkgate_toggle_faults | 0 | 0 | 0 | 0 | schematic, clkgate (the same runs) |
 | clkgate_duty, 6.5 GHz / top | 45 to 55 % | 50.89 / 51.50 (3.50) | 52.16 / 52.89 (2.11) | 50.58 / 50.96 (4.04) | schematic, clkgate (the same runs) |
+| clkout_fmax: CLKOUT's highest frequency while enabled over N f_ref, worst of N = 16, 26 (design review R27) | <= 1.02 | 1.001892 (0.018) | 1.001968 (0.018) | 1.001616 (0.018) | model, model bench with the clock gate's model, every run from reset (CI's run of commit cc4c306) |
+| clkout_fmax_relock: the same through a relock after a 1 ns REF step | <= 1.02 | 1.000216 | 1.000359 | 1.000160 | model (the same runs) |
+| clkout_edges_off: CLKOUT's edges with the enable off, after the gate's latency | 0 | 0 | 0 | 0 | model (the same runs) |
 | retime_setup_margin, N = 16, 22, 26 | >= 10 ps | 59.4 (49.4) | 47.5 (37.5) | 64.4 (54.4) | schematic, div |
 | retime_hold_margin, N = 16, 22, 26 | >= 10 ps | 72.1 (62.1) | 75.5 (65.5) | 71.7 (61.7) | schematic, div |
 
@@ -327,7 +330,7 @@ not split them by domain.
 | reference buffer (with the div bench's load) | VDDD | 0.6 uW | 0.6 uW | 0.6 uW | schematic, div |
 | 24 code buffers | VDDD | not measured alone | | | in the pad figure |
 | logic, stated load in the loop decks (4 pF a REFB edge, from generic synthesis) | VDDD | 0.49 mW (estimate) | | | `spice/adpll.sp`, logic_load |
-| logic, from the flow at 250 MHz (typical Liberty, stated activity: an estimate) | VDDD | 6.30 mW | - | - | routed netlist, flow bench, CI's run of commit 926157a (the by-hand run build/flowD read the same) |
+| logic, from the flow at 250 MHz (typical Liberty, stated activity: an estimate) | VDDD | 6.98 mW | - | - | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
 | **whole IP at the pads** (row power, <= 32 mW at tt) | both | **9.107 mW** | 5.886 mW | 12.772 mW | schematic, loop: transistor cycles' held window, logic's stated load included |
 | whole IP with the flow's logic power in place of the stated load | both | 14.92 mW | - | - | the pad figure less 0.49 mW plus the flow's estimate (tt) |
 
@@ -394,9 +397,9 @@ inside the limiter and I holds. Schematic, the whole transistor loop (`make dual
 
 ![Routed layout of the logic](logic_layout.png)
 
-*Figure 5. The logic's routed layout, stock OpenROAD flow on ASAP7: routed layout, the flow's run
-build/flowD (22 Dec, by hand, `python3 flow/flow.py --png`, the configuration of CI's run of commit
-926157a, which read the same figures); the flow's own picture, scaled.*
+*Figure 5. The logic's routed layout, stock OpenROAD flow on ASAP7: routed layout, the lead's run
+build/lead/flow (22 Dec, `python3 flow/flow.py --png`, the sources of CI's run of commit cc4c306, which
+read the same figures); the flow's own picture, scaled.*
 
 ## 12. Known limits
 
