@@ -2543,3 +2543,48 @@ run of commit 5f72ed5: 88.7 minutes, the restructured logic's larger flow in it)
 changes together (the cells padded, the flow's priority, the checks four at a time): 50.5 minutes. CI is
 now bound by its CPU minutes, a quarter of them the flow's router; a smaller logic (design review R37,
 issue 22) is the next saving. The commits after this run change docs and signoff/pending only.
+
+## CI's run of commit cc4c306 (22 to 23 Dec; issue 15)
+
+`bash .ci/run` with CI=true and an empty HOME, on a clean clone with the shared folder beside it, 8 cores,
+no other work on the machine: green (exit 0), **SIGNOFF PASS** (lock; spec 31 of 31 items in 49.1
+minutes; faults 6 of 6 in 12.7 minutes), but **63.5 minutes, over CI's 60** (pending ci_time). /usr/bin/time
+over the whole run: 472 CPU minutes (user 27,703 s, system 631 s), peak resident 14.2 GB (the detailed
+router). Before the sign-off run: the RTL test 128178 passed, 0 failed; `make test-equiv` "2000000
+compared, 0 mismatches"; the smoke run, the event model's check (10), the model blocks' check (27) and the
+jitter budget's tests passed. What it read, besides every row met:
+- the logic bench: failures 0, listed misses 2 (handover_first_crossing_ss), reset_unknowns 0; 19.5
+  minutes of wall beside the rest, 3.6 CPU minutes (213 s);
+- the clock gate: no runt and no toggle fault at any corner, CLKOUT's duty 50.58 to 52.89 %; the output
+  duty through the gate 49.69 to 52.20 %; the model's CLKOUT 1.001616 to 1.001968 N f_ref at most while
+  enabled, 1.000160 to 1.000359 through a relock, no edge with the enable off;
+- the loop with the gate in every deck (1021 devices in the whole deck): lock 1 LSB at every corner, the
+  reference spur -67.68 / -64.40 / -48.73 dBc, model agreement 4.13 / 5.60 / 2.72 %, power 9.114 mW at
+  tt; its CPU 33.6 / 33.1 / 44.2 minutes (29.5 / 29.2 / 39.7 before the gate);
+- the model after the TDC model's fix (the flops read offset_ps after DIVR): bandwidth 4.499 to 5.187
+  MHz, peaking 0.443 to 0.804 dB, cold start 3.452 / 3.284 / 4.392 us, random jitter 0.699 / 1.039 /
+  0.489 ps (an estimate);
+- the flow: setup +85.5 ps, hold +22.5 ps, 0 violations, Gray +416.9 ps, 47,915 cells, 4983.9 um^2,
+  6.98 mW, as the lead's run build/lead/flow; its Yosys step 11.4 minutes, the bench 49.0 minutes;
+- the faults: logic_bench 13 with the quantizer's slip, clkgate_runts 64 to 80 with the gate's latch held
+  transparent, setup_slack -4534.7 ps with REFB's period in nanoseconds, cold_start 12 us at every corner
+  with BAND[4] and 5.196 to 12 us with the top band bit (now failing at ff too), tdc_dnl 2.20 to 2.25 LSB
+  with the saff's swapped inputs.
+
+ci_time (pending). The rows' phase is the flow bench's wall (49.0 against 39.5 minutes), and the
+faults' phase grew from 8.5 to 12.7 minutes (the band faults' model benches now hold the CLKOUT and relock
+runs, the flow's fault waits on the slower synthesis, and the gate's fault runs beside them). The flow's
+growth is mostly its Yosys step: ABC on the flattened logic took 458 of 513 CPU seconds (the lead's run
+build/lead/flow), where the logic of either change alone took 48 s of ABC (run build/flow_ho); the router
+grew with the cells (73 against 66.5 CPU minutes). Attempts so far, each on the synthesis alone (ORFS's
+`make synth` in a scratch folder, 23 Dec; not landed, no routed run):
+1. Hierarchical synthesis (SYNTH_HIERARCHICAL=1, run build/exp/synth_hier): 1.3 minutes, 25 s of ABC,
+   but 5078 um^2 against the flat 3874 (31 % more area before placement: the router's time grows with it);
+   the synthesized netlist's worst slack -548.9 ps against -538.7 (both rstn's recovery before its
+   buffering).
+2. The generic step's ABC left out (SYNTH_ARGS=-noabc, the technology mapping's own ABC kept, run
+   build/exp/synth_noabc): 2.3 minutes, 42,810 cells and 4511 um^2 (16 % more area), -567.9 ps.
+Neither is taken: each saves about 7 minutes of synthesis and costs area, so routing time and the routed
+slacks, which only a whole flow shows. The next attempt is the cause itself: the cone of the error e
+that the slip rule and the jump test share (a register or a restructure so that ABC sees them apart), or
+the smaller logic of design review R37 (issue 22).
