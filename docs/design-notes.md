@@ -2546,6 +2546,11 @@ issue 22) is the next saving. The commits after this run change docs and signoff
 
 ## CI's run of commit cc4c306 (22 to 23 Dec; issue 15)
 
+Issue 15's four parts (the output gate, the reference faults, the hand-over's residual, the model's CLKOUT)
+were built side by side, each in a work tree of its own; the runs their sections name (build/runs/...,
+build/lb_final, build/logicbench_final, build/clk/..., build/flow_ho) were made there, and the lead's runs
+(build/lead/...) on the merged sources. None is in git.
+
 `bash .ci/run` with CI=true and an empty HOME, on a clean clone with the shared folder beside it, 8 cores,
 no other work on the machine: green (exit 0), **SIGNOFF PASS** (lock; spec 31 of 31 items in 49.1
 minutes; faults 6 of 6 in 12.7 minutes), but **63.5 minutes, over CI's 60** (pending ci_time). /usr/bin/time
