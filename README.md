@@ -91,7 +91,7 @@ Every loop deck carries the supply network of design review R17.
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.13 % | 5.60 % | 2.72 % | model against schematic, loop bench (CI's run of commit cc4c306) |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (listed misses 2, not counted: pending handover_first_crossing_ss) | - | - | RTL around the model, logic bench, 92 case runs with the reference faults and the hand-over's cases (CI's run of commit cc4c306) |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench (CI's run of commit cc4c306) |
-| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 85.5 ps | - | - | routed netlist, flow bench (CI's run of commit cc4c306; the lead's run build/lead/flow read the same) |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 85.5 ps | - | - | routed netlist, flow bench (CI's run of commit cc4c306; the by-hand run build/lead/flow read the same) |
 | hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.5 ps | - | - | routed netlist, the same run |
 | route_violations after detailed routing | 0 | 0 | - | - | routed layout, the same run |
 | the logic routed (no limit) | - | 47,915 cells, 4983.9 um^2; 6.98 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +416.9 ps under its 800 ps bound (all eight bits, from DIVR's clock) | - | - | routed netlist, the same run |
@@ -240,7 +240,7 @@ them (97 CPU minutes alone, build/flowD), its router's two passes that re-route 
 | div | 32.0 / 31.6 / 33.1 min (31.8 / 31.1 / 32.2) | about 4 to 5 | the real DCO into the output buffer |
 | clkgate | 14.7 / 12.9 / 15.2 min in CI's run of commit cc4c306 (1.58 / 1.52 / 1.64 by hand, build/runs/clkgate_*, 22 Dec) | 1.58 / 1.52 / 1.64 (one thread, by hand) | the real DCO, 64 enable changes; its fault clkgate_latch_transparent reruns it at every corner (6.3 minutes in CI) |
 | logic (no corners) | 10.0 min (12.8) | about 2 | shared cores |
-| flow (no corners: the stock ORFS flow and the sign-off timing) | 39.5 min at nice -10 (73.7 at the normal priority, unpadded); 49.1 in CI's run of commit cc4c306 (its Yosys step 11.4: pending ci_time) | 118 on the logic of issue 15 (the lead's run build/lead/flow, 34.7 minutes of wall, Yosys 8.5, the router 73); 97.0 in ORFS's steps alone at 8 threads (build/flowD, 25.2 minutes of wall: the router 66.5, its first two passes 24.2 and 26.5; placement 9.1, global route 6.4, abstract 6.0) | started with the rest |
+| flow (no corners: the stock ORFS flow and the sign-off timing) | 39.5 min at nice -10 (73.7 at the normal priority, unpadded); 49.1 in CI's run of commit cc4c306 (its Yosys step 11.4: pending ci_time) | 118 on the logic of issue 15 (the by-hand run build/lead/flow, 34.7 minutes of wall, Yosys 8.5, the router 73); 97.0 in ORFS's steps alone at 8 threads (build/flowD, 25.2 minutes of wall: the router 66.5, its first two passes 24.2 and 26.5; placement 9.1, global route 6.4, abstract 6.0) | started with the rest |
 | faults (the mismatch bench at three corners with the saff fault, the model bench at three with each band fault, the logic bench with the quantizer fault, the flow to synthesis with its REFB period in nanoseconds) | 8.5 min in all; 8.2 / 7.4 / 8.4 / 2.7 / 2.0 min each (saff, BAND[4], top band bit, quantizer, flow; 11.3 in all in 5f72ed5's) | not counted | run after the rows, side by side |
 | whole transistor loop (`make`, `make loop-full`) | 33.7 / 29.7 / 48.5 min at tt / ss / ff (runs loop_tt, loop_ss and loop_ff, 21 Dec) | 36.3 / 31.9 / 51.4 | not in CI; one ngspice thread |
 

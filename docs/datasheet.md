@@ -8,7 +8,7 @@ Integer-N all-digital PLL, 4.0 to 6.5 GHz from a 250 MHz reference, ASAP7 LVT at
 |---|---|
 | sign-off | **SIGNOFF PASS**: CI's run of commit cc4c306 (22 to 23 Dec 2026, `bash .ci/run` on a clean clone, 8 cores): lock, specification 31 of 31 items and faults 6 of 6 passed; green, but 63.5 minutes, over CI's 60 (pending ci_time). The logic, loop, model, clock gate and flow figures below are that run's where they name it; the other analog figures are those of CI's run of commit d778211 where they name it (those circuits unchanged; the later runs read them the same except where a row names another). The project's own rows in `signoff/pending` stay open (section 12); no release is cut while a row stands there. |
 | analog blocks | transistor schematics (xschem leaf cells, hand-written SPICE above them, ngspice 45). Nothing analog is drawn on this kit: no layout, no extraction. |
-| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty timing models come from the stock OpenROAD flow (`make flow`; in CI the flow bench), the flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same). |
+| logic | synthesisable SystemVerilog (`rtl/`), co-simulated in the loop decks through d_cosim with Verilator; its routed netlist, LEF abstract and Liberty timing models come from the stock OpenROAD flow (`make flow`; in CI the flow bench), the flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same). |
 
 Every figure below is from CI's sign-off run of commit d778211 unless it names another run. Each says
 where it comes from:
@@ -108,13 +108,13 @@ Logic implementation (stock OpenROAD flow on ASAP7, LVT cells; routed netlist):
 
 | figure | value | source |
 |---|---|---|
-| standard cells (fill, tap and decap left out) | 47915 | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
-| cell area | 4983.9 um^2 | routed layout, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
-| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | 85.5 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
-| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | 22.5 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
-| violations after detailed routing (row route_violations, 0) | 0 | routed layout, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
-| power at 250 MHz, typical Liberty, stated activity (the TDC word 0.05 a bit a cycle, register port idle, 0.1 elsewhere): an estimate | 6.98 mW | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
-| the band-search count's Gray crossing, worst slack under its 800 ps bound from DIVR's clock, all eight bits (design review R10) | 416.9 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| standard cells (fill, tap and decap left out) | 47915 | routed netlist, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
+| cell area | 4983.9 um^2 | routed layout, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
+| worst setup slack, slow Liberty corner, 5 % derate (row setup_slack, >= 0 ps) | 85.5 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
+| worst hold slack, fast Liberty corner, 5 % derate (row hold_slack, >= 0 ps) | 22.5 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
+| violations after detailed routing (row route_violations, 0) | 0 | routed layout, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
+| power at 250 MHz, typical Liberty, stated activity (the TDC word 0.05 a bit a cycle, register port idle, 0.1 elsewhere): an estimate | 6.98 mW | routed netlist, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
+| the band-search count's Gray crossing, worst slack under its 800 ps bound from DIVR's clock, all eight bits (design review R10) | 416.9 ps | routed netlist, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
 
 Integration views, written by `make flow` into `build/flow/results/asap7/adpll_logic/base/` (not committed):
 the routed netlist `6_final.v`, the LEF abstract `adpll_logic.lef` and the Liberty timing models
@@ -330,7 +330,7 @@ not split them by domain.
 | reference buffer (with the div bench's load) | VDDD | 0.6 uW | 0.6 uW | 0.6 uW | schematic, div |
 | 24 code buffers | VDDD | not measured alone | | | in the pad figure |
 | logic, stated load in the loop decks (4 pF a REFB edge, from generic synthesis) | VDDD | 0.49 mW (estimate) | | | `spice/adpll.sp`, logic_load |
-| logic, from the flow at 250 MHz (typical Liberty, stated activity: an estimate) | VDDD | 6.98 mW | - | - | routed netlist, flow bench, CI's run of commit cc4c306 (the lead's run build/lead/flow read the same) |
+| logic, from the flow at 250 MHz (typical Liberty, stated activity: an estimate) | VDDD | 6.98 mW | - | - | routed netlist, flow bench, CI's run of commit cc4c306 (the by-hand run build/lead/flow read the same) |
 | **whole IP at the pads** (row power, <= 32 mW at tt) | both | **9.107 mW** | 5.886 mW | 12.772 mW | schematic, loop: transistor cycles' held window, logic's stated load included |
 | whole IP with the flow's logic power in place of the stated load | both | 14.92 mW | - | - | the pad figure less 0.49 mW plus the flow's estimate (tt) |
 
@@ -397,7 +397,7 @@ inside the limiter and I holds. Schematic, the whole transistor loop (`make dual
 
 ![Routed layout of the logic](logic_layout.png)
 
-*Figure 5. The logic's routed layout, stock OpenROAD flow on ASAP7: routed layout, the lead's run
+*Figure 5. The logic's routed layout, stock OpenROAD flow on ASAP7: routed layout, the by-hand run
 build/lead/flow (22 Dec, `python3 flow/flow.py --png`, the sources of CI's run of commit cc4c306, which
 read the same figures); the flow's own picture, scaled.*
 

@@ -914,7 +914,7 @@ Two of the review's lesser findings bear on the logic; each is decided here, and
    Kept as it is. A failed calibration has no trustworthy measurement of its own to scale the gains by
    (its causes are a missing half period, P_T or k_P outside their windows, or a word without a
    transition), and tt's gains give a slower loop at ff, not an unstable one: the logic bench's calfail
-   case locks on both the ss and ff parameter sets (RTL around the model, the lead's run
+   case locks on both the ss and ff parameter sets (RTL around the model, the by-hand run
    build/lead/logic_tdcfix, 22 Dec). CAL_FAIL tells the SoC, which may write the corner's gains with
    GAIN_OVR or restart with EN 0 then 1. While CAL_FAIL stands the bandwidth rows are not claimed.
 2. **No recalibration follows a loss of lock.** Kept as it is. The calibrated gains describe the DCO and
@@ -1053,7 +1053,7 @@ fastest joins there (`flow/fastest_divr.sdc`).
    `flow/flow.py` asks for the loops' CPU priority (nice -10, inherited by ORFS's tools), so its
    single-threaded synthesis and placement run at a full core beside the analog benches.
 11. **The watchdog and the hand-over's jump test together made synthesis four times slower** (issue 15,
-    the lead's run build/lead/flow, 22 Dec, 8 threads). The flow on the merged logic met every figure:
+    the by-hand run build/lead/flow, 22 Dec, 8 threads). The flow on the merged logic met every figure:
     setup +85.5 ps, hold +22.5 ps, 0 violations after routing, the Gray crossing +416.9 ps (now bounded
     and reported from DIVR's clock over all eight count bits: synthesis renames three of them out of
     u_cnt.g*, so the pattern of the earlier SDC held only five), 47,915 cells, 4983.9 um^2, 6.98 mW. But
@@ -2548,7 +2548,7 @@ issue 22) is the next saving. The commits after this run change docs and signoff
 
 Issue 15's four parts (the output gate, the reference faults, the hand-over's residual, the model's CLKOUT)
 were built side by side, each in a work tree of its own; the runs their sections name (build/runs/...,
-build/lb_final, build/logicbench_final, build/clk/..., build/flow_ho) were made there, and the lead's runs
+build/lb_final, build/logicbench_final, build/clk/..., build/flow_ho) were made there, and the by-hand runs
 (build/lead/...) on the merged sources. None is in git.
 
 `bash .ci/run` with CI=true and an empty HOME, on a clean clone with the shared folder beside it, 8 cores,
@@ -2570,7 +2570,7 @@ jitter budget's tests passed. What it read, besides every row met:
   MHz, peaking 0.443 to 0.804 dB, cold start 3.452 / 3.284 / 4.392 us, random jitter 0.699 / 1.039 /
   0.489 ps (an estimate);
 - the flow: setup +85.5 ps, hold +22.5 ps, 0 violations, Gray +416.9 ps, 47,915 cells, 4983.9 um^2,
-  6.98 mW, as the lead's run build/lead/flow; its Yosys step 11.4 minutes, the bench 49.0 minutes;
+  6.98 mW, as the by-hand run build/lead/flow; its Yosys step 11.4 minutes, the bench 49.0 minutes;
 - the faults: logic_bench 13 with the quantizer's slip, clkgate_runts 64 to 80 with the gate's latch held
   transparent, setup_slack -4534.7 ps with REFB's period in nanoseconds, cold_start 12 us at every corner
   with BAND[4] and 5.196 to 12 us with the top band bit (now failing at ff too), tdc_dnl 2.20 to 2.25 LSB
@@ -2579,7 +2579,7 @@ jitter budget's tests passed. What it read, besides every row met:
 ci_time (pending). The rows' phase is the flow bench's wall (49.0 against 39.5 minutes), and the
 faults' phase grew from 8.5 to 12.7 minutes (the band faults' model benches now hold the CLKOUT and relock
 runs, the flow's fault waits on the slower synthesis, and the gate's fault runs beside them). The flow's
-growth is mostly its Yosys step: ABC on the flattened logic took 458 of 513 CPU seconds (the lead's run
+growth is mostly its Yosys step: ABC on the flattened logic took 458 of 513 CPU seconds (the by-hand run
 build/lead/flow), where the logic of either change alone took 48 s of ABC (run build/flow_ho); the router
 grew with the cells (73 against 66.5 CPU minutes). Attempts so far, each on the synthesis alone (ORFS's
 `make synth` in a scratch folder, 23 Dec; not landed, no routed run):
