@@ -1060,8 +1060,8 @@ fastest joins there (`flow/fastest_divr.sdc`).
     its Yosys step took 8.5 minutes (513 CPU seconds, 458 of them in ABC) where each branch alone took
     1.7 to 1.9 minutes (runs build/flow of the reference faults' work and build/flow_ho of the hand-over's,
     48 s of ABC in the latter); `make logic-synth` on the merged logic reads 197 s of ABC. The cause is
-    ABC on the flattened logic, where the slip rule's and the jump test's terms both sit on the error e's
-    cone; not analysed further. The whole flow: 34.7 minutes of wall, 118 CPU minutes (97 before), the
+    ABC on the flattened logic; neither the slip rule's term nor the jump test's comparison alone accounts
+    for it (CI's run of commit cc4c306 in these notes, its diagnostic). The whole flow: 34.7 minutes of wall, 118 CPU minutes (97 before), the
     router 73 CPU minutes and 10.4 of wall. Not fixed: a hierarchical synthesis (SYNTH_HIERARCHICAL) or
     the generic step's ABC left out would change the netlist and need their own flow runs; the logic's
     size is issue 22's (R37).
@@ -2590,6 +2590,8 @@ grew with the cells (73 against 66.5 CPU minutes). Attempts so far, each on the 
 2. The generic step's ABC left out (SYNTH_ARGS=-noabc, the technology mapping's own ABC kept, run
    build/exp/synth_noabc): 2.3 minutes, 42,810 cells and 4511 um^2 (16 % more area), -567.9 ps.
 Neither is taken: each saves about 7 minutes of synthesis and costs area, so routing time and the routed
-slacks, which only a whole flow shows. The next attempt is the cause itself: the cone of the error e
-that the slip rule and the jump test share (a register or a restructure so that ABC sees them apart), or
-the smaller logic of design review R37 (issue 22).
+slacks, which only a whole flow shows. A diagnostic on scratch copies of rtl/ (the generic synthesis of
+`make logic-synth`, 23 Dec, not landed): with the jump test's comparison tied off ABC took 182 s, with
+the slip rule's term tied off 175 s, against 197 s with both; so neither of them alone is the cause, and
+the cone that makes ABC slow is not found yet. The next attempt is to find it (ABC's time module by
+module, or the merged seq.sv's parts one at a time), or the smaller logic of design review R37 (issue 22).
