@@ -2592,6 +2592,12 @@ grew with the cells (73 against 66.5 CPU minutes). Attempts so far, each on the 
 Neither is taken: each saves about 7 minutes of synthesis and costs area, so routing time and the routed
 slacks, which only a whole flow shows. A diagnostic on scratch copies of rtl/ (the generic synthesis of
 `make logic-synth`, 23 Dec, not landed): with the jump test's comparison tied off ABC took 182 s, with
-the slip rule's term tied off 175 s, against 197 s with both; so neither of them alone is the cause, and
-the cone that makes ABC slow is not found yet. The next attempt is to find it (ABC's time module by
-module, or the merged seq.sv's parts one at a time), or the smaller logic of design review R37 (issue 22).
+the slip rule's term tied off 175 s, against 197 s with both; so neither of them alone is the cause. The
+same synthesis of each commit's rtl/: the landed logic (commit b9a4f0b) 21 s of ABC, 39,970 cells; the
+reference faults alone (commit 34c9a22) 42 s, 40,143 cells; the hand-over's residual alone (commit
+35b8cef) 189 s, 42,721 cells. So the hand-over's arithmetic (its thresholds raised by 10 a for the dead
+zone, the cap and the saturated window's constants in r M's carry-save form) is what ABC is slow on,
+although ORFS's synthesis of that commit alone happened to take 48 s of ABC (run build/flow_ho). The next
+attempt is there: the dead zone's 15 threshold adders folded into one (the thresholds' common term), with
+test-equiv at 0 mismatches, then one whole flow and a CI run; or the smaller logic of design review R37
+(issue 22).
