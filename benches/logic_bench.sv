@@ -995,8 +995,9 @@ module logic_bench;
   //                 update K = 2, 5, 11 after the hand-over: LOCK high, |e| <= 15 (design review R24)
   //   first_kK_p8   first crossings with +-8 TDC steps at K = 2, 3 (the review's failing case): LOCK high,
   //                 |e| <= 15
-  //   first_kK_p12  first crossings with +-12 at K = 2, 5, 11: LOCK high (the residual's own drift, up to
-  //                 3 codes a cycle, and the step add: |e| printed, not checked)
+  //   first_kK_p12  first crossings with +-12 at K = 2, 5, 11: LOCK high, |e| <= 15 (the residual's own
+  //                 drift, up to 3 codes a cycle, adds to the step: where |e| reaches the line's end the
+  //                 check fails and stands as a listed miss, tests/cases/logic_listed_misses.txt)
   //   exact         the model's band step made exact (the next band's table entry set so that the step
   //                 at I = 111 up, 17 down is KB_I): both corrections read C = 0.
   task automatic case_handover(int n, bit up);
@@ -1044,7 +1045,7 @@ module logic_bench;
     // first crossings with +-12 TDC steps 2, 5 and 11 updates after: LOCK held (|e| printed, see above)
     foreach (ks[i])
       foreach (ss[j])
-        ho_one($sformatf("first_k%0d_%s12", ks[i], (ss[j] > 0) ? "p" : "m"), n, up, b_best, ga, gbb, gk, kb, 1'b1, 1'b0, ks[i], ss[j], c1, c2);
+        ho_one($sformatf("first_k%0d_%s12", ks[i], (ss[j] > 0) ? "p" : "m"), n, up, b_best, ga, gbb, gk, kb, 1'b1, 1'b1, ks[i], ss[j], c1, c2);
     // the model's band step made exact at the hand-over's code: the next band's table entry (a few
     // fixed-point passes, since the interpolated integral step follows the entry)
     begin

@@ -89,7 +89,7 @@ Every loop deck carries the supply network of design review R17.
 | supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | 0.0001 / 0.338 mV (6.08 / 2.05) | schematic, transistor cycles |
 | power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.114 mW (the logic's stated load 0.49 mW of it) | (5.894 mW) | (12.781 mW) | schematic, transistor cycles' held window, with the clock gate (CI's run of commit cc4c306) |
 | model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.13 % | 5.60 % | 2.72 % | model against schematic, loop bench (CI's run of commit cc4c306) |
-| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (listed misses 2, not counted: pending handover_first_crossing_ss) | - | - | RTL around the model, logic bench, 92 case runs with the reference faults and the hand-over's cases (CI's run of commit cc4c306) |
+| logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (listed misses 2 in that run, 10 with the first crossings' check added after it, run build/lead/logic_final2; not counted: pending handover_first_crossing) | - | - | RTL around the model, logic bench, 92 case runs with the reference faults and the hand-over's cases (CI's run of commit cc4c306) |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench (CI's run of commit cc4c306) |
 | setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 85.5 ps | - | - | routed netlist, flow bench (CI's run of commit cc4c306; the by-hand run build/lead/flow read the same) |
 | hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.5 ps | - | - | routed netlist, the same run |
@@ -276,7 +276,9 @@ Faults of the reference and of lock, and what the logic does (design review R24 
   to acquisition on the band and codes it has; band search only where acquisition fails. Calibration is
   not repeated (EN 0 then 1 repeats it).
 - **A band hand-over**: the correction that follows reads the band step's frequency residual from the
-  error's slope and ignores a reference phase step (a jump of the error drops or restarts its window).
+  error's slope and ignores a reference phase step (a jump of the error drops or restarts its window);
+  at the first crossing after calibration, where the calibrated band step is off the band's, a +12 step
+  can still take the error to the line's end for a few updates, LOCK held (pending handover_first_crossing).
 - **A failed calibration** (CAL_FAIL): the GAIN registers' values stay in use; they are set for tt, so at
   ff the loop is slower than the bandwidth rows (about 2.9 to 3.8 MHz, the review's estimate; no bench of
   the project measures it). The SoC may write the corner's gains with GAIN_OVR, or restart with EN 0 then 1.

@@ -428,12 +428,12 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
 - One missing or extra reference edge (design review R25, built): LOCK holds (logic bench, RTL around the
   model: peak |e| 1 LSB at N = 16 and 26, ss and ff, build/lb_final). A 100 ps runt on REF_IN passes the
   refbuf whole (schematic at tt, run build/refbuf_runt); ss and ff not run.
-- `handover_first_crossing_ss` (design review R24, built; a case of the project's own): after a band
-  hand-over the correction ignores a reference phase step, and the issue's steps of +-12 TDC steps 2, 5 and
-  11 updates after a hand-over keep LOCK high and |e| <= 15 (logic bench, RTL around the model, run
-  build/lead/logic_final). At the first hand-over after calibration at ss, N = 16, upward, where the
-  calibrated band step is 0.77 % short of the band's, a +8 step at the 2nd or 3rd update takes |e| to the
-  line's end for 1 to 5 updates; LOCK holds.
+- `handover_first_crossing` (design review R24, built in part): after a band hand-over the correction
+  ignores a reference phase step. Once the direction's band step is learnt (from the second crossing on),
+  the steps of +-12 TDC steps 2, 5 and 11 updates after a hand-over keep LOCK high and |e| <= 15 (logic
+  bench, RTL around the model, run build/lead/logic_final2). At the first hand-over after calibration,
+  where the calibrated band step is 1.3 to 6.8 I codes off the band's, a +12 step (and at ss, N = 16, a +8
+  step) takes |e| to the line's end for 1 to 5 updates in 10 of those runs; LOCK holds, no band search.
 - `band_switch_kick`: a band hand-over is not hitless: a band step kicks the ring by 2.1 to 4.6 TDC steps
   (about 16 to 34 ps at tt; schematic, runs carry_*_sized at tt) from the band bank's own
   switched capacitors. In lock this happens at each hand-over under temperature drift.

@@ -31,7 +31,7 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | R21 the two-run form's settling run saving little | oscillator, divider and retime as one event-driven model (XSPICE d_osc, d_fdiv, d_dff) fitted at the corner; tests/cases/evt_blocks_check.sp against the model's equation (`make test-evt`) | built: 726 devices left (refbuf, TDC, code buffers, the logic's load; CI's run of commit d778211; 724 in the first landing's runs) at a 3 ps maximum step (larger steps stop on "timestep too small", design notes), about 5.3 s a simulated ns against 20 for the whole deck (the first landing's runs: design notes, the loop's failures 5 and 12) |
 | R22 output duty at ss | the project's row output_duty (div.clkout_duty_pct, 45 to 55 %) at the 6.5 and 4.0 GHz operating codes of the real DCO into the spine's input; the output buffer's last two stages skewed | built; CLKOUT 50.27 / 49.26 % at tt, 51.07 / 49.16 % at ss, 50.09 / 49.43 % at ff at 6.5 / 4.0 GHz (runs build/h4/*, schematic; the same in CI's run of commit d778211); with doubled wires 50.32 / 49.32, 51.35 / 49.37, 50.21 / 49.48 % (docs/margins.md) |
 | R23 lock at tt with no margin | gains from calibration at the operating code (R16); the held window's error and margin in the README | built: held error 1 LSB against 2 at every corner in both runs (CI's run of commit d778211; at tt and ss in that of 0f58695) and in the whole transistor loop at tt (run loop_tt); the loop bench prints the largest spur at any offset up to f_ref/2 with its offset: in the transistor cycles' ten held cycles -58.16 / -31.70 / -43.33 dBc at 24.9 / 24.9 / 25.0 MHz at tt / ss / ff (CI's run of commit d778211; -57.65 at tt in run build/h1/loop_tt, -31.91 at ss in run build/lead/loop_ss), each the first bin of that window, which holds the held window's slow phase wander (a 10-cycle window can't tell a tone there from the wander); the settling run's codes -39.26 / -45.19 / -36.58 dBc at 7.8 MHz (the same CI run; -44.28 at ss in run build/lead/loop_ss); with doubled wires at tt -35.28 dBc at 7.8 MHz (docs/margins.md, on commit 9383f37's circuits) |
-| R24 the hand-over's residual reads a reference phase step as frequency | logic-bench case handover (one run per N = 16, 26 and direction, on the ss and ff parameter sets): +-12 LSB reference phase steps 2, 5 and 11 updates after a hand-over each way, the review's +-8 at the 2nd and 3rd after a first crossing, and the correction on the model's exact band step; tb_logic's checks of the exact step, a dropped window and the cap | built: rtl/seq.sv takes I0 before the quantizer's step (as P0), tests each window for a jump of the error (a jump restarts the first window once, else drops the correction) and caps the first correction at KB_I / 4. The issue's cases (+-12 at the 2nd, 5th and 11th update, 48 sub-cases): LOCK high and \|e\| <= 15 in every one, max \|e\| 10 to 14; the exact band step: C = 0, 0 in all 8 runs (RTL around the model, the by-hand run build/lead/logic_final, 22 Dec); the review's +8 at the 2nd and 3rd update after a first crossing at ss, N = 16, up: LOCK held, \|e\| at the line's end for 1 and 5 updates, two listed misses (tests/cases/logic_listed_misses.txt; signoff/pending handover_first_crossing_ss) In CI's run of commit cc4c306 the logic bench read failures 0 with these cases in it (the two listed misses printed). |
+| R24 the hand-over's residual reads a reference phase step as frequency | logic-bench case handover (one run per N = 16, 26 and direction, on the ss and ff parameter sets): +-12 LSB reference phase steps 2, 5 and 11 updates after a hand-over each way, the review's +-8 at the 2nd and 3rd after a first crossing, and the correction on the model's exact band step; tb_logic's checks of the exact step, a dropped window and the cap | built: rtl/seq.sv takes I0 before the quantizer's step (as P0), tests each window for a jump of the error (a jump restarts the first window once, else drops the correction) and caps the first correction at KB_I / 4. The issue's cases (+-12 at the 2nd, 5th and 11th update) after a crossing with the direction's step learnt, 48 sub-cases: LOCK high and \|e\| <= 15 in every one, max \|e\| 10 to 14; after a *first* crossing, 48 more: LOCK high in every one, \|e\| at the line's end in 8 (+12 steps at ss, N = 16 and 26, and ff, N = 26: listed misses, run build/lead/logic_final2, 23 Dec; in CI's run of commit cc4c306 those printed \|e\| without a check); the exact band step: C = 0, 0 in all 8 runs (RTL around the model, the by-hand run build/lead/logic_final, 22 Dec); the review's +8 at the 2nd and 3rd update after a first crossing at ss, N = 16, up: LOCK held, \|e\| at the line's end for 1 and 5 updates, two more listed misses (tests/cases/logic_listed_misses.txt; signoff/pending handover_first_crossing). In CI's run of commit cc4c306 the logic bench read failures 0 with these cases in it (two listed misses printed); with the first crossings' check added after it, failures 0 and listed misses 10 (run build/lead/logic_final2). Built in part: after a first crossing, where the calibrated band step is off the band's, the +12 steps miss \|e\| <= 15 |
 | R25 one missing or extra reference edge forces a full relock | logic-bench cases refmiss and refrunt (one missing REF pulse, one 100 ps runt) and lockloss (a half-period step) at N = 16 and 26 on both corners' parameters; the refbuf under a 100 ps runt (benches/refbuf_runt.sp) | built: the slip rule in lock (rtl/edge_ext.sv, rtl/adpll_logic.sv: a count difference of one with the word inside the line goes into the offset) and loss of lock to acquisition on the band it has (rtl/seq.sv). refmiss and refrunt: LOCK held, TRACK throughout, peak \|e\| 1, recovery 0 updates, the offset moved by -1 and +1; lockloss: to ACQ, no band search, relock 0.660 to 1.244 us after LOCK's fall (RTL around the model, the by-hand run build/lead/logic_final, 22 Dec); the refbuf passes a 100 ps runt whole (schematic, tt, run build/refbuf_runt of the reference faults' work; ss and ff not run) In CI's run of commit cc4c306 the logic bench read failures 0 with these cases in it. |
 | R26 loss of the reference is never detected | a DIVR-clocked watchdog, REF_LOST; the logic bench's reference stop in lock (refstop, 2 us, restarted at another phase) at N = 16 and 26 on both sets; the equivalence bench's reference stops; tb_logic's watchdog checks | built: rtl/ref_wdog.sv (REF's Gray count read from DIVR's side), LOCK and OUT_EN gated at once, REF_LOST (STATUS bit 25, sticky, write-one-to-clear; bit 27 the live flag), the codes held, reacquisition by itself. refstop: LOCK low 3.021 to 3.041 reference periods after the first missing edge, REF_LOST set, no band search, relock 0.757 to 1.217 us from the return (RTL around the model, the by-hand run build/lead/logic_final, 22 Dec); make test-equiv 2000000 compared, 0 mismatches with reference stops in its episodes (RTL) In CI's run of commit cc4c306 the logic bench read failures 0 with this case in it; the flow with the watchdog met setup +85.5 ps and hold +22.5 ps (routed netlist), its crossing held under 800 ps. |
 | R27 CLKOUT runs above 6.5 GHz before lock | the clock gate clkgate (a transistor cell, its bench at every corner, its planted fault clkgate_latch_transparent) in spice/adpll.sp and every loop deck; the model case from reset (model/clkgate_m.sv; runs clkout_n16, clkout_n26 and a relock after a 1 ns REF step) at every corner, rows of the project's own clkout_fmax, clkout_fmax_relock and clkout_edges_off | built: CTRL.OUT_ON and OUT_EN = LOCK or OUT_ON (rtl/regs.sv, rtl/adpll_logic.sv), through the code buffer at port LOE. The gate's bench at tt, ss and ff: no runt and no toggle fault across 64 enable changes at 6.5 GHz and the top (7.7 GHz; ss its top, 7.26 GHz), CLKOUT's duty 50.6 to 52.9 % (schematic, the gate's work's runs build/runs/clkgate_*, 22 Dec). The model: CLKOUT's highest frequency while enabled 1.001616 N f_ref at ff and 1.001892 at tt, through the relock 1.00016 and 1.000216, no CLKOUT edge with the enable off (the by-hand model runs build/lead/model_ff_run and model_tt_run, 22 Dec); before R25's loss of lock to acquisition the relock passed two DCO pulses of band 32, 1.906 N f_ref at ff (the model's work, build/clk/model_ff2) CI's run of commit cc4c306: clkgate_runts 0, clkgate_toggle_faults 0, clkgate_duty 50.58 to 52.89 % at every corner (schematic); clkout_fmax 1.001616 to 1.001968, clkout_fmax_relock 1.000160 to 1.000359, clkout_edges_off 0 at every corner (model); the planted latch fault caught (64 to 80 runts); every loop deck with the gate, every loop row met. |
