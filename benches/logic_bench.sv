@@ -353,6 +353,21 @@ module logic_bench;
     end
   endtask
 
+  // the relock after a reference fault: up to 5 us after t0, the update where LOCK rises (t_relock, else
+  // -1); adds the updates seen in band search to srch and those with OUT_EN other than LOCK to oe_bad
+  task automatic wait_relock(real t0, output real t_relock, inout int srch, inout int oe_bad);
+    t_relock = -1.0;
+    while ($realtime < t0 + 5.0e6) begin
+      tick();
+      if (state == S_SEARCH) srch++;
+      if (out_en != lock) oe_bad++;
+      if (lock) begin
+        t_relock = t_refb;
+        break;
+      end
+    end
+  endtask
+
   // holds for n cycles: LOCK high, TRACK, |e| <= 2 on every update; returns the worst |e| and the count
   // of updates that broke any of these
   task automatic hold(int n, output int max_e, output int bad);
@@ -571,16 +586,7 @@ module logic_bench;
     ref_en = 1'b1;
     t_back = $realtime;
     $display("info reference stopped %.3f us, back at %.4f us, its phase moved by 0.37 of a period", stop_us, us(t_back));
-    t_relock = -1.0;
-    while ($realtime < t_back + 5.0e6) begin
-      tick();
-      if (state == S_SEARCH) srch++;
-      if (out_en != lock) oe_bad++;
-      if (lock) begin
-        t_relock = t_refb;
-        break;
-      end
-    end
+    wait_relock(t_back, t_relock, srch, oe_bad);
     chk("relock_5us", t_relock >= 0.0,
         (t_relock >= 0.0) ? $sformatf("LOCK rose again %.3f us after the return", us(t_relock - t_back))
                           : $sformatf("LOCK not risen 5 us after the return (state %0d)", state));
@@ -823,7 +829,7 @@ module logic_bench;
 
   task automatic case_lockloss(int n);
     real t_lock, t_step, t_fall, t_relock;
-    int  max_e, bad, run, run_at_fall, st_after, srch;
+    int  max_e, bad, run, run_at_fall, st_after, srch, oe_relock;   // oe_relock: counted, not checked here
     cold(n, 0.0, 32'd1);
     wait_lock(12.0, t_lock);
     chk("locks", t_lock >= 0.0, (t_lock >= 0.0) ? $sformatf("LOCK rose %.3f us after EN", us(t_lock - t_en))
@@ -839,6 +845,7 @@ module logic_bench;
     t_fall = -1.0;
     st_after = -1;
     srch = 0;
+    oe_relock = 0;
     while ($realtime < t_step + 2.0e6) begin
       tick();
       run = sat_q ? run + 1 : 0;
@@ -855,15 +862,7 @@ module logic_bench;
                         : "LOCK still high 2 us after the step");
     chk("to_acq", st_after == int'(S_ACQ), $sformatf("state %0d at LOCK's fall (2: acquisition on the band it has)", st_after));
     if (t_fall < 0.0) return;
-    t_relock = -1.0;
-    while ($realtime < t_fall + 5.0e6) begin
-      tick();
-      if (state == S_SEARCH) srch++;
-      if (lock) begin
-        t_relock = t_refb;
-        break;
-      end
-    end
+    wait_relock(t_fall, t_relock, srch, oe_relock);
     chk("relock_5us", t_relock >= 0.0,
         (t_relock >= 0.0) ? $sformatf("LOCK rose again %.3f us after its fall", us(t_relock - t_fall))
                           : $sformatf("LOCK not risen 5 us after its fall (state %0d)", state));
