@@ -6,7 +6,8 @@
 * Ports
 *   REF_IN               250 MHz reference, rail to rail (the deck feeds it through 200 ohm, 100 ps edges)
 *   CLKOUT               the output buffer's output, to the clock spine's input (20 fF, the deck's load);
-*                        held low while LOE is low (the clock gate, design review R27)
+*                        held low while LOE is low once the supplies are up (the clock gate, design review R27;
+*                        its dynamic flops power up in either state, so CLKOUT can pulse while the supplies ramp)
 *   REFB                 the logic's clock (REF inverted, from the refbuf)
 *   DIVR                 the retimed divider output: the sense-amp flops' clock and the logic's edge count
 *   Q0..Q31              the TDC's thermometer word, from the sense-amp flops

@@ -44,8 +44,8 @@ longer reads a reference phase step as frequency, and the output clock gate (cel
 every corner) in the top level and every loop deck, with CLKOUT's highest frequency while enabled as rows
 of the project's own from the model (section Registers and states). Every row of the project's own not met or not built stands in `signoff/pending`.
 
-The output clock gate (design review R27; cell `clkgate`, bench `clkgate`): CLKOUT is held low until the
-logic's out_en (LOCK or CTRL.OUT_ON) through a new port LOE, and opens and closes only while the DCO is
+The output clock gate (design review R27; cell `clkgate`, bench `clkgate`): CLKOUT is held low, once the supplies are
+up, until the logic's out_en (LOCK or CTRL.OUT_ON) through a new port LOE, and opens and closes only while the DCO is
 low (two DCO-clocked flops, a latch, a NOR); it sits in the top level and every loop deck. Runs by hand on
 22 Dec (schematic): no runt across 64 enable changes at tt, ss and ff; the output duty through the gate and
 the loop at tt (lock 1 LSB, spur -67.68 dBc, 9.114 mW, model agreement 4.13 %, run build/runs/loop_tt) met;
@@ -260,8 +260,8 @@ combinational. The map (`rtl/regs.sv`; every field in the datasheet, section 5):
 
 The sequencer's states (`rtl/seq.sv`): 0 IDLE (EN = 0; the codes show the presets or mid-scale), 1 SEARCH
 (band search), 2 ACQ (acquisition on the band found or kept), 3 CAL (gain calibration, the first time
-after EN only), 4 TRACK (the linear loop; LOCK after 32 quiet updates). CLKOUT is gated until OUT_EN, which
-is LOCK or OUT_ON (design review R27): the clock gate in the DCO domain (`cells/clkgate.sch`) opens and
+after EN only), 4 TRACK (the linear loop; LOCK after 32 quiet updates). Once the supplies are up, CLKOUT is gated
+until OUT_EN, which is LOCK or OUT_ON (design review R27): the clock gate in the DCO domain (`cells/clkgate.sch`) opens and
 closes it on whole DCO periods, two to three DCO cycles after OUT_EN changes.
 
 Faults of the reference and of lock, and what the logic does (design review R24 to R26):

@@ -58,7 +58,7 @@ code buffers and the logic on VDDD (section 4.3).
 | pin | dir | domain | function |
 |---|---|---|---|
 | REF_IN | in | VDDD | 250 MHz reference, rail to rail; characterised fed through 200 ohm with 100 ps edges. REF's duty after the buffer 50.08 / 50.04 / 50.11 % at tt / ss / ff (schematic, div bench). |
-| CLKOUT | out | VDDA | output clock, N x f_ref, into the clock spine's input; characterised into 20 fF (times the corner's capacitor scale). Held low while LOE is low: the clock gate (cell clkgate, design review R27) opens and closes it only while the DCO is low, whole pulses only, 2.2 to 3.2 DCO periods after LOE rises and 1.7 to 2.8 after it falls (schematic, bench clkgate, runs build/runs/clkgate_*, by hand, 22 Dec). |
+| CLKOUT | out | VDDA | output clock, N x f_ref, into the clock spine's input; characterised into 20 fF (times the corner's capacitor scale). Held low while LOE is low, once the supplies are up (it can pulse during power-up: section 6.1): the clock gate (cell clkgate, design review R27) opens and closes it only while the DCO is low, whole pulses only, 2.2 to 3.2 DCO periods after LOE rises and 1.7 to 2.8 after it falls (schematic, bench clkgate, runs build/runs/clkgate_*, by hand, 22 Dec). |
 | REFB | out | VDDD | the logic's clock: REF inverted, from the reference buffer. To `adpll_logic.refb`. |
 | DIVR | out | VDDD | retimed divider output: the sense-amp flops' clock and the logic's edge count. To `adpll_logic.divr`. |
 | Q0..Q31 | out | VDDD | TDC thermometer word from the sense-amp flops, stable from DIVR's edge. To `adpll_logic.q_tdc[31:0]`. Each Q has a weak hold latch: see review_R32. |
@@ -189,7 +189,7 @@ budgets*, section 5.
 
 | step | state | what happens | time (reference cycles at 250 MHz) |
 |---|---|---|---|
-| 1. supplies and reference | - | VDDA, VDDD up; REF_IN running (REFB clocks the logic). The ring oscillates from power-up; CLKOUT stays low until out_en (LOCK, or CTRL.OUT_ON) rises. | - |
+| 1. supplies and reference | - | VDDA, VDDD up; REF_IN running (REFB clocks the logic). The ring oscillates from power-up. CLKOUT can carry pulses while the supplies ramp and for a few DCO cycles after, because the clock gate's flops are dynamic and power up in either state. From then on CLKOUT stays low until out_en (LOCK, or CTRL.OUT_ON) rises. | - |
 | 2. reset | IDLE | RSTN low: registers to reset, sequencer IDLE, edge counts equal. No unknown output bit after reset (RTL, reset test in Icarus). Codes show mid-scale (BAND 32, I 64, P 15), or PRESET's codes once CTRL.PRESET = 1. | - |
 | 3. configure | IDLE | write NSEL (N), and optionally GAIN_AB, GAIN_K, CTRL.GAIN_OVR | one edge a write |
 | 4. enable | IDLE -> SEARCH | write CTRL = EN (PRESET = 0): band search starts at the next edge | 1 |
@@ -414,7 +414,7 @@ Every row of `signoff/pending`, grouped by what it means for integration, each w
   route (every deck uses the 0.15 fF wire load; the logic's stated input is about 1 fF a net before its
   route). The design review's tdc runs with Q loaded at 2 and 5 fF (ss, ff) moved no figure; larger
   loads, and DIVR high for one period at 7.3 GHz, were not run. Keep each Q net within 5 fF.
-- CLKOUT is gated until OUT_EN (design review R27, built: section 6 and rows clkgate_* and clkout_* in
+- Once the supplies are up, CLKOUT is gated until OUT_EN (design review R27, built: section 6 and rows clkgate_* and clkout_* in
   section 7.2). With CTRL.OUT_ON set the spine carries whatever the DCO runs at, 7.7 GHz at ff from reset:
   OUT_ON is for bring-up and test.
 
