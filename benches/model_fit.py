@@ -100,7 +100,8 @@ def fit_netlist():
     """Subcircuits made from spice/tdc.sp, spice/div.sp and spice/adpll.sp, so that the decks see the IP's
     own wiring, code buffers and cells (and a fault planted in any of them):
       fit_tdc_front REF DIVR DCO CAL VDD VSS: the TDC's gates that its DCO port reaches (the line's input
-        mux), the first four line stages with their three sense-amp flops and VM, and the flops' clock mux:
+        mux), the first four line stages with their three sense-amp flops and VM, and the flops' clock mux and
+        clock buffer:
         with CAL = 0 the DCO sees exactly the whole TDC's load (the mux's B input alone), with CAL = 1 the
         DCO runs down the line as far as the first flops;
       fit_tdc_mux REF DIVR DCO CAL VDD VSS: the line's input mux and the stage after it (the band table:
@@ -113,7 +114,7 @@ def fit_netlist():
         fit_div_first.
     Returns (text, name of the DCO instance, the top's ports)."""
     tports, tbody = _subckt(ROOT / "spice/tdc.sp", "tdc")
-    keep = {"xmr", "xs0", "xs1", "xs2", "xs3", "xvm", "cvm", "xmc", "xf0", "xf1", "xf2"}
+    keep = {"xmr", "xs0", "xs1", "xs2", "xs3", "xvm", "cvm", "xmc", "xcb", "xf0", "xf1", "xf2"}
     front = [line for line in tbody if line.split()[0].lower() in keep]
     mux = [line for line in tbody if line.split()[0].lower() in ("xmr", "xs0")]
     if len(front) != len(keep) or len(mux) != 2:
@@ -275,7 +276,7 @@ def tdc_deck(corner, ref_edges, divr_edges, tstop, raw, highs):
     into the logic's clock root (a 2-fin inverter); each Q into a wire (the logic's input behind it).
     The deck starts from its operating point, the supply at its value from t = 0 and every Q held at 0
     (.ic: the flops' hold latches are bistable), by source stepping (gmin stepping off: it fails on the
-    latches), so that VM (tdc_vm on its 100 fF, about 0.5 ns at ss) is at its DC value at the first edges,
+    latches), so that VM (tdc_vm's divider on its 100 fF, about 0.6 ns at ss) is at its DC value at the first edges,
     as in the tdc bench. The first cut ramped the supply from 0 under uic: VM was 9.7 / 43.6 mV below DC
     at the first REF edge at tt / ss, and the lock deck's first clock edge 1.5 / 17.9 mV below."""
     cb = _adpll_instance("codebuf", "CAL")

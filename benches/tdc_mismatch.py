@@ -2,11 +2,12 @@
 """Bench `tdc_mismatch`: the TDC's DNL under device mismatch, ten fixed seeds (architecture sections 3 and 6).
 
 ASAP7 ships no mismatch models, so the bench draws its own: every BSIM-CMG device of the TDC (the 33 line
-stages, the VM reference, the 32 sense-amplifier flops and both clock muxes: 638 devices) gets the instance
-parameter delvtrand, drawn from a normal distribution of sigma 12 mV (the house's figure for one device,
-whatever its size). Each device has its own value, per instance and not per subcircuit definition: the
-cells saff, tdc_stage, tdc_vm and calmux are copied from the corner's netlist as saff_mm, tdc_stage_mm,
-tdc_vm_mm and calmux_mm, whose every device reads `delvtrand={dv_<device>}`, and the copy of spice/tdc.sp
+stages, the 32 sense-amplifier flops, both clock muxes and the clock buffer: 640 devices; the VM reference
+is a resistor divider, no device) gets the instance parameter delvtrand, drawn from a normal distribution
+of sigma 12 mV (the house's figure for one device, whatever its size). Each device has its own value, per
+instance and not per subcircuit definition: the cells saff, tdc_stage, tdc_vm, calmux and tdc_ckbuf are
+copied from the corner's netlist as saff_mm, ..., tdc_ckbuf_mm, whose every device reads
+`delvtrand={dv_<device>}` (a cell with no device is copied as it is), and the copy of spice/tdc.sp
 (made from the file itself, so a change there is what gets measured) passes each instance its own
 dv_<device> values.
 The draws: SIGNOFF_SEED (1 when unset) and the draw number i = 0..9 name ten fixed seeds; device P (its
@@ -24,11 +25,11 @@ their wire loads), an edge run and two or three flop scans, one ngspice thread e
          crossing of mid-rail), the tap's slew there, s_k, and each flop's clock arrival, a_k (its clock
          pin's mid-rail crossing after DIVR's).
   flops1, flops2 (, ...): each flop's own offset. The draw's VM reference with its CVM, its clock mux and
-         its 32 flops, connected as in spice/tdc.sp (a flop whose instance line swaps tap and VM is run
+         clock buffer and its 32 flops, connected as in spice/tdc.sp (a flop whose instance line swaps tap and VM is run
          swapped); each flop's tap input is driven by a nominal 3 + 3-fin inverter (a line stage's second
          inverter) from an 8 ps source edge through 1 kohm and loaded by a nominal line stage (the next
          stage), so it sees a tap's edge (both slews are printed). The clock: DIVR's 4-fin inverter into
-         the clock mux, as in the TDC. Each cycle moves each tap's crossing of VM against the clock's: the
+         the clock mux and the clock buffer, as in the TDC. Each cycle moves each tap's crossing of VM against the clock's: the
          first draw scans 11 positions 4 ps apart, the others 7 positions 3 ps apart about the first
          draw's median; later scans put 3 positions inside each flop's bracket (a quarter apart) until
          every bracket is at most 1.1 ps wide (the scans near a decision are the slow part: a latch near metastability makes
@@ -55,7 +56,7 @@ tdc_mismatch_wall_s and tdc_mismatch_cpu_s (ngspice's, the bench's children); an
 exits non-zero when a simulation fails (spicerun reads each log: ngspice on ASAP7 may abort with exit 0),
 when a measurement is missing, or when a flop's decision can't be placed.
 
-By hand: python3 benches/tdc_mismatch.py --corner tt [--out DIR] [--seeds 0,3]
+By hand: python3 benches/tdc_mismatch.py --corner tt [--out DIR] [--seeds 0,3] [--temp -40]
 The ramp check (make tdc-ramp-seed): python3 benches/tdc_mismatch.py --corner tt --ramp-seed 0 --out DIR
 runs the draw's three runs and then the full ramp of the tdc bench's kind on the same draw: REF-to-DIVR
 times stepped by a quarter of the step through the whole line, then three more times inside each flop's
@@ -94,7 +95,7 @@ from spicerun import ROOT, Corner, SimError, crossings, read_raw, sample  # noqa
 SIGMA_V = 0.012          # delvtrand sigma, every device (known.md: the house's 12 mV)
 NDRAWS = 10
 WORKERS = 3              # ngspice runs at once inside the bench: its fault reruns it at three corners at once after the rows
-CELLS = ("saff", "tdc_stage", "tdc_vm", "calmux")
+CELLS = ("saff", "tdc_stage", "tdc_vm", "calmux", "tdc_ckbuf")
 TDC_SP = ROOT / "spice/tdc.sp"
 OPTIONS = [".options method=trap",
            "* the tdc bench's options (at ff its ramp stopped on 'timestep too small' without them)",
@@ -137,8 +138,9 @@ def subckts(text):
 
 
 def mm_cells(netlist_text):
-    """saff_mm, tdc_stage_mm, tdc_vm_mm, calmux_mm: the corner's cells with a delvtrand parameter on every
-    device; returns (text, {cell: [device names]})."""
+    """saff_mm, tdc_stage_mm, tdc_vm_mm, calmux_mm, tdc_ckbuf_mm: the corner's cells with a delvtrand parameter
+    on every device (a cell without devices, such as the divider tdc_vm, copied as it is); returns (text,
+    {cell: [device names]})."""
     cells = subckts(netlist_text)
     text, devs = ["* cells with per-instance delvtrand (generated by benches/tdc_mismatch.py)"], {}
     for c in CELLS:
@@ -146,8 +148,8 @@ def mm_cells(netlist_text):
             raise SimError(f"cell {c} is not in the corner's netlist")
         ports, body = cells[c]
         names = [ln.split()[0].lower() for ln in body if ln[0] in "nN"]
-        if not names:
-            raise SimError(f"cell {c}: no devices")
+        if not names and not any(ln[0] in "rRcC" for ln in body):
+            raise SimError(f"cell {c}: empty")
         devs[c] = names
         text.append(f".subckt {c}_mm {' '.join(ports)} " + " ".join(f"dv_{n}=0" for n in names))
         for ln in body:
@@ -199,9 +201,13 @@ class Tdc:
                 raise SimError(f"spice/tdc.sp: flop {f[0]} compares neither a tap with VM nor VM with a tap")
             self.flops[k] = dict(name=f[0], tap=tap, clk=f[2]["CLK"], swapped=swapped, q=f[2]["Q"])
         clk = {f["clk"].upper() for f in self.flops}
-        cm = [x for x in self.inst if x[1] == "calmux" and x[2]["Y"].upper() in clk]
+        cb = [x for x in self.inst if x[1] == "tdc_ckbuf" and x[2]["Y"].upper() in clk]
+        if len(clk) != 1 or len(cb) != 1:
+            raise SimError("spice/tdc.sp: expected one clock buffer (tdc_ckbuf) driving the flops' one clock net")
+        self.clock_buf = cb[0]
+        cm = [x for x in self.inst if x[1] == "calmux" and x[2]["Y"].upper() == cb[0][2]["A"].upper()]
         if len(cm) != 1:
-            raise SimError("spice/tdc.sp: expected one clock mux driving the flops")
+            raise SimError("spice/tdc.sp: expected one clock mux driving the clock buffer")
         self.clock_mux = cm[0]
         self.caps_vm = [ln for ln in self.body if ln[0] in "cC" and self.vm.upper() in
                         [x.upper() for x in ln.split()[1:3]]]
@@ -260,15 +266,15 @@ def inv_points(edges, high):
 
 
 def head(corner, title, cells_mm, vm_ic=None):
-    """The deck's first lines, the supply at its value from the start. VM, the diode-connected tdc_vm on its
-    100 fF, settles with a time constant of about 0.5 ns at ss; in the TDC at work it has had microseconds to
+    """The deck's first lines, the supply at its value from the start. VM, tdc_vm's divider (5 kohm) on its
+    100 fF, settles with a time constant of about 0.6 ns at ss; in the TDC at work it has had microseconds to
     settle, and a deck started from 0 V scanned the flops against a VM still rising (design notes, the TDC
     under mismatch, failures 7 and 9). So a flop scan starts from its operating point: each Q held at 0 for
     it (.ic: the hold latches are bistable) and gmin stepping off (at ff, -40 C, it fails on these decks and
     source stepping alone converges in about a second). The decks with the line (VM_IC = (node, value): the
     edge run and the ramp), whose operating point no method found on every draw at ff, start from uic with VM
-    at the draw's DC value (vm_dc); the flops' nodes charging from 0 V then lift VM about 8 mV, 3 to 9 mV left
-    at REF's edge and moving about 1 mV while the edge runs down the line (0.01 ps)."""
+    at the draw's DC value (vm_dc); the flops' nodes charging from 0 V then lift VM by some mV (the bench prints
+    VM against its DC value at REF's edge and before each clock edge)."""
     lines = [f"* {title} (generated by benches/tdc_mismatch.py)", f".include {corner.header}",
              f".include {corner.netlist}", cells_mm] + OPTIONS + ["vdd vdd 0 {vdd}"]
     if vm_ic is not None:
@@ -329,7 +335,7 @@ def edge_deck(corner, tdc, cells_mm, tdc_text, raw, vm0):
 
 
 def flops_deck(corner, tdc, cells_mm, dv, sched, tag):
-    """The draw's VM reference, clock mux and 32 flops; flop k's tap input driven by a nominal stage whose
+    """The draw's VM reference, clock mux, clock buffer and 32 flops; flop k's tap input driven by a nominal stage whose
     source edge starts at the times SCHED[k] (one per cycle)."""
     ncyc = len(sched[0])
     ck_edges = [T1 + j * CYC for j in range(ncyc)]
@@ -356,7 +362,9 @@ def flops_deck(corner, tdc, cells_mm, dv, sched, tag):
     # the mux's A input is the TDC's DIVR port in spice/tdc.sp; keep the instance's own order of A and B
     if m[2]["A"].upper() != "DIVR":
         amap["A"], amap["B"] = "blo", "divr"
+    amap["Y"] = "ckm"
     lines.append(f"xmc {' '.join(amap[p] for p in order)} calmux_mm {params(dv[m[0]])}")
+    lines += ["* the clock buffer, as in spice/tdc.sp", f"xcb ckm ck vdd 0 tdc_ckbuf_mm {params(dv[tdc.clock_buf[0]])}"]
     for k, f in enumerate(tdc.flops):
         inp, inn = ("vm", f"tp{k}") if f["swapped"] else (f"tp{k}", "vm")
         src = [(0, "{vdd}")]     # the driver inverts: its input falls, the tap rises
@@ -669,12 +677,25 @@ def report(corner, res, seed0):
     return worst, alld
 
 
+def set_temp(corner, temp):
+    """The corner at TEMP (C): its header copied into the run folder with its .temp line replaced."""
+    text = corner.header.read_text()
+    if not re.search(r"^\.temp\s", text, re.M | re.I):
+        raise SimError(f"{corner.header}: no .temp line")
+    header = corner.folder / f"header_{temp:g}C.spice"
+    header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M | re.I))
+    corner.header, corner.temp = header, float(temp)
+    corner.name = f"{corner.name} at {temp:g} C"
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, help="by hand: tt, ss or ff (signoff gives it)")
     ap.add_argument("--out", default=None, help="by hand: the run folder")
     ap.add_argument("--seeds", default=None, help="draws to run, e.g. 0,3 (default all ten)")
     ap.add_argument("--ramp-seed", type=int, default=None, help="the ramp check on this draw")
+    ap.add_argument("--temp", type=float, default=None,
+                    help="by hand: the temperature in C in place of the corner's (e.g. --corner ss --temp -40)")
     args = ap.parse_args()
     start = time.time()
     if os.environ.get("SIGNOFF_HEADER") and args.corner is None:
@@ -683,6 +704,8 @@ def main():
         corner = Corner(args.corner or "tt", Path(args.out or ROOT / "build/h2/tdc_mismatch").resolve())
     seed0 = int(os.environ.get("SIGNOFF_SEED") or 1)
     try:
+        if args.temp is not None:
+            set_temp(corner, args.temp)
         cells_mm, devs = mm_cells(corner.netlist.read_text())
         tdc = Tdc(corner.netlist.read_text())
         runner = Runner(corner, tdc, cells_mm, devs, seed0)

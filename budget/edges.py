@@ -3,8 +3,8 @@
 Each comparison of the TDC sets REF's rising edge at the lock tap against DIVR's rising edge at the flops'
 clock. REF's edge passes the reference buffer's two inverters, the line's input mux (two stages) and 16
 line stages (two inverters each); DIVR's edge comes from the DCO's falling edge at OUTA through the tap's
-two inverters, the retime flop (its clock's two inverters, then Y, QB and Q) and the clock mux (two
-stages). The divider's cells only set DIV, which the retime flop samples with tens of picoseconds of
+two inverters, the retime flop (its clock's two inverters, then Y, QB and Q), the clock mux (two
+stages) and the flops' clock buffer (two). The divider's cells only set DIV, which the retime flop samples with tens of picoseconds of
 margin: their noise does not reach DIVR's edge.
 
 Each stage's edge [A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE JSSC 2006, its
@@ -19,7 +19,7 @@ switches to and its output held at mid-rail by a source, the short-circuit noise
 noiseless sense source (each device's white part at 1 GHz and its K at 1 MHz, as budget/devnoise.py reads
 them). tau: the fit's delays at the corner (the reference buffer's REF_IN-to-REF delay over its two
 stages, the TDC's step over a line stage's two inverters, the first tap's delay over the mux and first
-stage's four, the flops' clock delay over the clock mux's two, and DIVR after OUTA's falling edge over the
+stage's four, the flops' clock delay over the clock mux's and clock buffer's four, and DIVR after OUTA's falling edge over the
 tap's and retime flop's seven stages).
 """
 import re
@@ -62,6 +62,9 @@ STAGES = [
     # the flops' clock mux (DIVR on its A input, CAL = 0), as the line's input mux
     ("ckmux_yb", "calmux", "A B S Y", {"a": V, "b": Z, "s": Z, "x.yb": M}, "x.yb", 1, "ck"),
     ("ckmux_y", "calmux", "A B S Y", {"a": V, "b": Z, "s": Z, "x.yb": Z, "y": M}, "y", 1, "ck"),
+    # the flops' clock buffer after it: YB falls (12-fin nmos), CK rises (36-fin pmos)
+    ("ckbuf_yb", "tdc_ckbuf", "A Y", {"a": V, "x.yb": M}, "x.yb", 1, "ck"),
+    ("ckbuf_y", "tdc_ckbuf", "A Y", {"a": V, "x.yb": Z, "y": M}, "y", 1, "ck"),
 ]
 
 
@@ -71,7 +74,7 @@ def taus(p):
     if t_divr is None or not np.isfinite(t_divr):
         raise SimError("edges: no t_divr_fall_ps_n26 in the fit's figures")
     return {"refbuf": p["t_refbuf_ps"] / 2 * 1e-12, "tap0": p["tdc_tap0_ps"] / 4 * 1e-12,
-            "line": p["tdc_step_ps"] / 2 * 1e-12, "ck": p["tdc_ck_delay_ps"] / 2 * 1e-12,
+            "line": p["tdc_step_ps"] / 2 * 1e-12, "ck": p["tdc_ck_delay_ps"] / 4 * 1e-12,
             "divr": t_divr / 7 * 1e-12}
 
 

@@ -76,7 +76,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l41 lab=Y}
 C {lab_pin.sym} 780 0 0 0 {name=l42 lab=YB}
 C {lab_pin.sym} 820 30 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l44 lab=VDD}
-T {output pull-up: 12 fins drive the 32 flops' clock (160 fins) with about 20 ps edges, one net, no skew} 780 45 0 0 0.15 0.15 {}
+T {output pull-up: 12 fins: in the TDC's clock path it drives the clock buffer (24 fins) at a fan-out of 2, as the line's input mux the first stage (4 fins), with sharp edges} 780 45 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 1000 0 0 0 {name=N12 l=20n nfin=12}
 C {lab_pin.sym} 1020 -30 0 0 {name=l45 lab=Y}
 C {lab_pin.sym} 980 0 0 0 {name=l46 lab=YB}

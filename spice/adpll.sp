@@ -51,10 +51,10 @@
 * to retime), OE (the buffered enable) and the buffered code bits.
 * The cells' netlists come from build/xschem (signoff supplies them); the levels above from spice/tdc.sp,
 * spice/dco.sp and spice/div.sp, which the deck includes before this file.
-* Devices (the whole deck): refbuf 8, tdc 638, dco 102, div 120, retime 15, clkgate 30, outbuf 8, code
-* buffers 24 x 4, the logic's REFB-edge load 4: 1021 (987 before the clock gate and its enable's buffer:
+* Devices (the whole deck): refbuf 8, tdc 640, dco 102, div 120, retime 15, clkgate 30, outbuf 8, code
+* buffers 24 x 4, the logic's REFB-edge load 4: 1023 (987 before the clock gate and its enable's buffer:
 * CI's run of commit d778211). The loop's settling deck keeps refbuf, tdc, the 19 code buffers of BAND, I,
-* P and CAL and the logic's load: 726. The code buffers' sizes are fins, not devices; benches/loop.py
+* P and CAL and the logic's load: 728. The code buffers' sizes are fins, not devices; benches/loop.py
 * counts both from the netlists (devices, devices_settle).
 .subckt adpll REF_IN CLKOUT REFB DIVR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27
@@ -156,7 +156,7 @@ cdec dc VSS {300p*cscale}
 
 * The digital domain (refbuf, TDC, divider, retime, code buffers and the logic): under 1 mA at tt, most of
 * it the logic's stated 0.7 mA. CI's run of commit d778211 at tt: the blocks' bench powers (tdc 24 uW at
-* 250 MHz, div 15, retime 5, refbuf 0.6 uW) and the logic's 0.49 mW make 0.76 mA; in the whole deck's held
+* 250 MHz before its VM divider, which adds about 20 uW; div 15, retime 5, refbuf 0.6 uW) and the logic's 0.49 mW make 0.76 mA; in the whole deck's held
 * window the two rails' mean drops over package and grid (read from the run's waveform, not printed by the
 * bench) give 0.8 to 1.0 mA here and 12.4 to 12.5 mA on VDDA, against 13.0 mA from both pads: good to
 * about 0.3 mA.

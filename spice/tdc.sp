@@ -1,7 +1,7 @@
 * TDC: flash time-to-digital converter of the ADPLL (architecture, sections 2 and 3).
 * REF runs down a line of non-inverting stages (tdc_stage: two inverters); 32 sense-amplifier flops
-* (saff), clocked by DIVR, compare the outputs of stages 0 to 31 (taps L1 to L32) with VM, the switching
-* threshold of the stage's first inverter (a tdc_stage with its input tied to its middle node).
+* (saff), clocked by DIVR, compare the outputs of stages 0 to 31 (taps L1 to L32) with VM, a fixed
+* fraction of the supply (0.714 VDD, tdc_vm).
 * REF's rising edge reaches every flop as a rising tap on its INP, so all 32 flops sample under the
 * same conditions, and each bin is one stage delay (one rising and one falling inverter edge, so the
 * bins do not alternate). Earlier cuts (docs/design-notes.md, TDC): tap k against tap k+1 gave bins in pairs
@@ -9,10 +9,11 @@
 * gave 5 ps of hysteresis (a falling tap turns off its own input device before a close decision ends).
 * Q<k> = 1: REF's rising edge has passed stage k when DIVR rose. Q is a thermometer, lock at code 16.
 * CAL = 1: the DCO runs down the line and REF clocks the flops (two calmux cells).
-* The clock: DIVR (or REF) through calmux, whose 12-fin output drives all 32 flops on one net: the
-* smallest balanced tree, no skew between flops in the schematic; the ports REF, DIVR and DCO each
-* see one 4-fin mux branch.
-* Devices: 2 muxes x 12 + 33 stages x 4 (32 sampled, one end load) + VM 2 + 32 flops x 15 = 638.
+* The clock: DIVR (or REF) through calmux, then tdc_ckbuf (two inverters, 12 + 12 then 36 + 36 fins),
+* whose output drives all 32 flops on one net: the smallest balanced tree, no skew between flops in the
+* schematic; the ports REF, DIVR and DCO each see one 4-fin mux branch.
+* Devices: 2 muxes x 12 + clock buffer 4 + 33 stages x 4 (32 sampled, one end load) + 32 flops x 15 = 640
+* transistors; VM is two resistors.
 .subckt tdc REF DIVR DCO CAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS
 * ---- line input: L0 = REF (CAL = 0) or DCO (CAL = 1)
@@ -52,22 +53,26 @@ XS29 L29 M29 L30 VDD VSS tdc_stage
 XS30 L30 M30 L31 VDD VSS tdc_stage
 XS31 L31 M31 L32 VDD VSS tdc_stage
 XS32 L32 M32 L33 VDD VSS tdc_stage
-* ---- VM: the flops' threshold reference (tdc_vm: a 6/1-fin inverter, input tied to output, at 0.41 V
-* at tt), decoupled against the flops' kickback. An earlier cut took VM from a copy of the line's stage
-* (0.35 V): the flops' VM-side input device then decided at low overdrive, and 12 mV of delvtrand on it
-* moved the decision by 1.7 ps rms (DNL about 1 LSB under mismatch, docs/design-notes.md, TDC)
+* ---- VM: the flops' threshold reference (tdc_vm: a resistor divider, 7 and 17.5 kohm, VM = 0.714 VDD,
+* 0.5 V at tt), decoupled against the flops' kickback. VM well above an nmos fin's threshold gives the
+* flops' VM-side input device overdrive at every corner; the earlier references, the line stage's own
+* threshold (0.35 V) and then a 6/1-fin inverter (0.41 V at tt, 0.366 V at ss and -40 C), left it at
+* almost none there, and 12 mV of delvtrand on it moved the decision by about 2 ps (docs/design-notes.md,
+* TDC). Its 29 uA of static current is in the TDC's power.
 XVM VM VDD VSS tdc_vm
-* CVM: 100 fF, five times the first cut's 20 fF. At the clock edge the 32 flops' VM-side input devices
-* pull charge out of VM (their sources fall): with 20 fF VM dipped 55 to 70 mV within 30 ps of the edge
-* (15 mV more at code 32 than at code 0), taking the VM-side device back to low overdrive; with 100 fF
-* the dip is 18 to 21 mV at tt, 23 to 27 mV at ff (3 mV from code to code), and draw 6's full ramp reads
-* 0.32 / 0.26 / 0.39 LSB at tt / ss / ff (0.50 at tt with 20 fF). 300 fF (dip 7 to 10 mV) read no better
-* at ff (0.40 LSB): what is left is the flops' own mismatch. VM before each clock edge repeats within
-* 0.3 mV from cycle to cycle in that ramp's 0.9 ns cycles (with 300 fF it still drifted 3 mV): no memory;
-* the tdc bench's shorter cycles (0.46 to 0.70 ns) leave it 1.5 to 3.4 mV high (design notes, TDC)
+* CVM: 100 fF; with the divider's 5 kohm a time constant of about 0.5 ns (0.6 ns at ss). At the clock
+* edge the 32 flops' VM-side input devices pull charge out of VM (their sources fall): with 20 fF VM
+* dipped 55 to 70 mV within 30 ps of the edge, taking that device back to low overdrive; with 100 fF and
+* the divider the dip is 18 mV at ss (16 mV at ss and -40 C), and VM is back within 3 mV of its value
+* before the edge 0.5 ns after it (the design notes, TDC). 300 fF read no better (what is left is the
+* flops' own mismatch)
 CVM VM VSS {100f*cscale}
-* ---- clock: CK = DIVR (CAL = 0) or REF (CAL = 1), one net to all 32 flops
-XMC DIVR REF CAL CK VDD VSS calmux
+* ---- clock: CKM = DIVR (CAL = 0) or REF (CAL = 1); the clock buffer drives CK, one net to all 32 flops.
+* CK's 20-80 % rise is 6.7 ps at ss (19.5 ps from the mux alone): the flops' tail devices start the
+* integration at a sharp instant, so their offsets move the decision less (about 1 ps a 12 mV with the
+* mux's edge at ss and -40 C)
+XMC DIVR REF CAL CKM VDD VSS calmux
+XCB CKM CK VDD VSS tdc_ckbuf
 * ---- flops: Q<k> = 1 when tap L<k+1> has risen past VM
 XF0  L1  VM  CK  Q0  VDD VSS saff
 XF1  L2  VM  CK  Q1  VDD VSS saff
