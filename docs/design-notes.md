@@ -1511,8 +1511,8 @@ steps of 7.666 ps. About 0.8 CPU minutes a variant. Nothing here is landed: the 
 
 ## TDC (block tdc)
 
-Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch`, `cells/tdc_vm.sch` (issue 7: the VM
-reference; leaf cells in `signoff/adpll.toml`'s `[library]`), `spice/tdc.sp` (the block),
+Files: `cells/tdc_stage.sch`, `cells/saff.sch`, `cells/calmux.sch`, `cells/tdc_vm.sch` (the VM
+reference), `cells/tdc_ckbuf.sch` (the flops' clock buffer, issue 28; leaf cells in `signoff/adpll.toml`'s `[library]`), `spice/tdc.sp` (the block),
 `benches/tdc.sp` and `benches/tdc_post.py` (bench "tdc").
 
 ### The block
@@ -1522,20 +1522,21 @@ reference; leaf cells in `signoff/adpll.toml`'s `[library]`), `spice/tdc.sp` (th
 - REF (or, with CAL = 1, the DCO) passes a 2:1 mux (calmux) to L0, then 33 non-inverting line stages
   (tdc_stage, two inverters each); stage k drives tap L<k+1>. Stage 32 is only the load that L32
   would see further down the line.
-- 32 sense-amplifier flops (saff): flop k compares tap L<k+1> (on INP) with VM (on INN), the switching
-  reference (issue 7, the TDC under mismatch, attempts 1 and 2: tdc_vm, an inverter of 6 / 1 fins with
-  its input tied to its output, about 0.41 V at tt, above the line stage's own threshold so that the
-  flops' VM-side input decides at more overdrive, with 100 fF of decoupling against the flops' kickback;
-  the first cut took the stage's own threshold, 0.35 V, from one more tdc_stage, with 20 fF). REF's rising edge reaches every flop as a rising tap,
+- 32 sense-amplifier flops (saff): flop k compares tap L<k+1> (on INP) with VM (on INN), the
+  reference: tdc_vm, a resistor divider of 7 and 17.5 kohm, VM = 0.714 VDD at every corner, with 100 fF
+  of decoupling against the flops' kickback (issue 28; before it an inverter of 6 / 1 fins with its input
+  tied to its output, 0.41 V at tt, and in the first cut the line stage's own threshold, 0.35 V).
+  REF's rising edge reaches every flop as a rising tap,
   so all flops sample under the same conditions and every bin is one stage delay. Q<k> = 1 means
   REF's rising edge has passed stage k when DIVR rose; Q is a thermometer, saturating at all ones
   (DIVR late) and all zeros (DIVR early).
-- The clock: DIVR (or, with CAL = 1, REF) through the second calmux, whose 12-fin output inverter
-  drives all 32 flops on one net (the smallest balanced tree: no skew between flops in the schematic).
+- The clock: DIVR (or, with CAL = 1, REF) through the second calmux and the clock buffer tdc_ckbuf (two
+  inverters, 12 + 12 and 36 + 36 fins), which drives all 32 flops on one net (the smallest balanced tree:
+  no skew between flops in the schematic); CK's 20-80 % rise 6.7 ps at ss (issue 28).
 - Port loads: REF, DIVR and DCO each see one 4-fin mux branch (4 + 4 fins of gate); CAL sees two select
   inverters and the enable gates.
-- Devices: 2 muxes x 12, 33 stages x 4, VM 2, 32 flops x 15: **638 transistors** (640 with the first
-  cut's VM), one capacitor.
+- Devices: 2 muxes x 12, clock buffer 4, 33 stages x 4, 32 flops x 15: **640 transistors**, two
+  resistors and one capacitor.
   That is 40 over the 600 of the plan's budget: the second inverter per stage is what makes every flop see a
   rising tap (see failure 6).
 
@@ -1552,7 +1553,9 @@ Sizes and why (each is also written beside its device in the schematics):
 | saff set/reset pmos | 2 fins | overpower the 1-fin, 40 nm hold latch when ON or OP falls |
 | saff hold latch | 1 fin, l = 40 nm | weak keeper: Q static from one DIVR rising edge to the next |
 | calmux branches | 4 fins in each stack | drive the 2 x 12-fin output inverter at a fan-out of about 6 |
-| calmux output | 12 + 12 fins | the 32 flops' clock (160 fins and 32 wires) with edges of about 20 ps |
+| calmux output | 12 + 12 fins | drives the clock buffer (24 fins) or the line's first stage with sharp edges |
+| clock buffer | 12 + 12, then 36 + 36 fins | the 32 flops' clock (160 fins and 32 wires): 20-80 % rise 6.7 ps at ss (19.5 ps from the mux alone) |
+| VM divider | 7 and 17.5 kohm | VM = 0.714 VDD whatever rscale; 5 kohm Thevenin with CVM 100 fF, about 0.6 ns at ss; 29 uA at tt |
 
 ### Design failures
 
