@@ -51,6 +51,7 @@ DRAWS = [0]             # CI's draws (the lead sets them from the cost: see docs
 WORKERS = 4             # ngspice runs at once
 TMAX = "1p"             # maximum time step
 BRACKET = 0.25e-12      # every flop's bracket is closed to this
+PAIR = 0.1e-12          # the two tests either side of a flop's estimated threshold
 MAXROUNDS = 12
 TDC_SP = ROOT / "spice/tdc.sp"
 ADPLL_SP = ROOT / "spice/adpll.sp"
@@ -316,6 +317,10 @@ class Draw:
         self.vm_before = []                          # VM less its DC value, 2 ps before each test's DIVR edge
         self.ntests = 0
         self.nround = 0
+        self.waves = [{} for _ in range(32)]           # REF-to-DIVR time: the sense nodes' difference
+        self.tdec_max = 0.0                             # the slowest decision seen in a test
+        self.margin = 40e-12
+        self.tries = [0] * 32                           # estimated placements that did not close a bracket
         self.shift = 0.0                             # measured less requested REF-to-DIVR time
 
     def run(self):
@@ -388,7 +393,7 @@ class Draw:
             if len(off):
                 last = max(last, t[off[-1]])
         self.t_dec = last - td
-        self.t_read = b.t_read_min + 1.5 * self.t_dec
+        self.t_read = self.t_read0 = b.t_read_min + 1.5 * self.t_dec
         te = TS_REF + PERIOD
         self.vm_end, self.vm_slope = {}, {}
         for v in b.tdc.vms:
@@ -414,16 +419,27 @@ class Draw:
         d = td - tr
         vmb = {v: float(sample(t, w[f"v(xt.{v})"], td - 2e-12)) - self.vm0[v] for v in b.tdc.vms}
         tq = t[-1]
-        out = []
+        grid = td + np.arange(0.0, tq - td, 1e-12)
+        out, waves, tdec = [], [], []
         for k, f in enumerate(b.tdc.flops):
-            qv = float(sample(t, w[f"v(q{k})"], tq))
+            q = w[f"v(q{k})"]
+            qv = float(sample(t, q, tq))
             ok = qv < 0.25 * vdd or qv > 0.75 * vdd
+            band = np.nonzero((t > td) & (q > 0.25 * vdd) & (q < 0.75 * vdd))[0]
+            tk = t[band[-1]] - td if len(band) else 0.0
             s = b.tdc.sense[f["cell"]]
+            wave = None
             if s:
-                dn = sample(t, w[f"v(xt.{f['name']}.{s[0]})"] - w[f"v(xt.{f['name']}.{s[1]})"], tq)
-                ok &= abs(dn) > 0.5 * vdd
+                # the sense nodes' difference, positive as Q = 1 (ON falls): its early part places the threshold
+                dn = w[f"v(xt.{f['name']}.{s[1]})"] - w[f"v(xt.{f['name']}.{s[0]})"]
+                ok &= abs(float(sample(t, dn, tq))) > 0.5 * vdd
+                wave = sample(t, dn, grid)
+                split = np.nonzero((t > td) & (np.abs(dn) > 0.5 * vdd))[0]
+                tk = max(tk, t[split[0]] - td if len(split) else tq - td)
             out.append(int(qv > vdd / 2) if ok else None)
-        return d, d_req, vmb, out
+            waves.append(wave)
+            tdec.append(tk)
+        return d, d_req, vmb, out, waves, tdec
 
     def round(self, points):
         futs = []
@@ -432,17 +448,25 @@ class Draw:
             tag = f"d{self.i}_t{self.ntests:03d}"
             futs.append(self.b.pool.submit(self.test, p, tag))
         res = [f.result() for f in futs]
-        for d, d_req, vmb, q in res:
+        und = 0
+        for d, d_req, vmb, q, waves, tdec in res:
             self.vm_before.append(vmb)
             for k in range(32):
                 (self.readings if q[k] is not None else self.undecided)[k].append((d, q[k]))
-        self.shift = float(np.median([d - r for d, r, _, _ in res])) if res else self.shift
+                und += q[k] is None
+                self.waves[k][d] = waves[k]
+            self.tdec_max = max(self.tdec_max, max(tdec))
+        self.shift = float(np.median([x[0] - x[1] for x in res])) if res else self.shift
+        # the read time of later tests: the slowest decision seen so far and a margin, longer after an
+        # undecided reading
+        self.margin += 40e-12 if und else 0.0
+        self.t_read = min(self.t_read0, self.tdec_max + self.margin) if not und else self.t_read + 40e-12
         self.nround += 1
         widths = [hi - lo for lo, hi, r, _ in map(self.bracket, range(32)) if r != 0]
         nopen = sum(1 for k in range(32) if not self.closed(k))
         print(f"tdc_thresholds: draw {self.i}: round {self.nround}: {len(points)} tests ({self.ntests} in all), "
               f"{nopen} brackets open, widest {max(widths) * 1e12 if widths else float('nan'):.3f} ps, "
-              f"{32 - len(widths)} flops not yet seen to change", flush=True)
+              f"{32 - len(widths)} flops not yet seen to change; read time now {self.t_read * 1e12:.0f} ps after DIVR", flush=True)
 
     def bracket(self, k):
         """(lo, hi, direction, changes) of flop K's readings; lo or hi None where no change has been seen."""
@@ -479,6 +503,14 @@ class Draw:
                 else:
                     p = prior
             else:
+                est = self.estimate(k, lo, hi) if r == 1 and nch == 1 and self.tries[k] < 2 else None
+                if est is not None and hi - lo > 2 * PAIR:
+                    # two tests PAIR either side of the estimate: one round closes the bracket if it holds
+                    self.tries[k] += 1
+                    for p in (est - PAIR, est + PAIR):
+                        if lo + 0.02e-12 < p < hi - 0.02e-12:
+                            pts.append((k, p))
+                    continue
                 p = 0.5 * (lo + hi)
                 # an undecided reading near the middle: step aside so that the test decides
                 for d, _ in self.undecided[k]:
@@ -495,6 +527,24 @@ class Draw:
                 continue
             chosen.append(p)
         return chosen
+
+    def estimate(self, k, lo, hi):
+        """Flop K's threshold between its readings at LO (0) and HI (1), from its sense nodes' difference in
+        both tests at the first instant either reaches a tenth of the supply: the tap's ramp is the same in
+        every test, so early in the decision the difference grows with the REF-to-DIVR time's distance from
+        the threshold, alike on both sides (None: no sense nodes, or the two do not part that way)."""
+        a, b = self.waves[k].get(lo), self.waves[k].get(hi)
+        if a is None or b is None:
+            return None
+        n = min(len(a), len(b))
+        a, b = a[:n], b[:n]
+        big = np.nonzero(np.maximum(np.abs(a), np.abs(b)) > 0.1 * self.b.corner.vdd)[0]
+        if not len(big):
+            return None
+        j = big[0]
+        if not (a[j] < 0 < b[j]):
+            return None
+        return lo + (hi - lo) * (-a[j]) / (b[j] - a[j])
 
     def finish(self):
         d, dirs, widths, nonmono = [], [], [], []
