@@ -52,6 +52,7 @@ WORKERS = 4             # ngspice runs at once
 TMAX = "1p"             # maximum time step
 BRACKET = 0.25e-12      # every flop's bracket is closed to this
 PAIR = 0.1e-12          # the two tests either side of a flop's estimated threshold
+ESTIMATE = False        # place tests by the sense nodes' estimate (--estimate): not yet closing brackets faster
 MAXROUNDS = 12
 TDC_SP = ROOT / "spice/tdc.sp"
 ADPLL_SP = ROOT / "spice/adpll.sp"
@@ -503,7 +504,7 @@ class Draw:
                 else:
                     p = prior
             else:
-                est = self.estimate(k, lo, hi) if r == 1 and nch == 1 and self.tries[k] < 2 else None
+                est = self.estimate(k, lo, hi) if ESTIMATE and r == 1 and nch == 1 and self.tries[k] < 2 else None
                 if est is not None and hi - lo > 2 * PAIR:
                     # two tests PAIR either side of the estimate: one round closes the bracket if it holds
                     self.tries[k] += 1
@@ -594,7 +595,7 @@ def cpu_children():
 
 
 def main():
-    global TMAX
+    global TMAX, ESTIMATE
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0], epilog=USAGE,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=None, help="by hand: tt, ss or ff (signoff gives it)")
@@ -604,8 +605,12 @@ def main():
     ap.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     ap.add_argument("--tmax", default=TMAX, help=f"maximum time step (default {TMAX})")
     ap.add_argument("--keep", action="store_true", help="keep the tests' raw files")
+    ap.add_argument("--estimate", action="store_true", help="later rounds test 0.1 ps either side of the threshold "
+                    "that the sense nodes' early difference places (trial; bisection by default)")
     args = ap.parse_args()
     TMAX = args.tmax
+
+    ESTIMATE = args.estimate
     start = time.time()
     if os.environ.get("SIGNOFF_HEADER") and args.corner is None:
         corner = Corner()

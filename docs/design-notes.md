@@ -1907,6 +1907,32 @@ median): where its scans fall (1.1 ps brackets) moves a draw's figure by about 0
    and the 0.3 ps goal, checked on draw 4 against these ramp edges before a full run; the ramp on draw 8
    (the bench's worst at ss and ff).
 
+#### The DNL read from the TDC's own thresholds (bench tdc_thresholds, issue 28, part 1; 23 Dec)
+
+Method (benches/tdc_thresholds.py): the whole TDC with tdc_mismatch's draws (its draw function, so draw i
+gives every device the same delvtrand; every cell that spice/tdc.sp instantiates is copied with a
+parameter a device, a cell without devices as it is), REF_IN through 200 ohm and the refbuf with the
+logic's load (logic_load read from spice/adpll.sp), DIVR from a 15 ps edge through a 4 + 4-fin inverter,
+2 fF on DIVR and on each Q, 1 ps maximum step. Per draw: the operating point of the TDC without its flops
+gives VM's DC value; one 250 MHz cycle from uic with VM there gives the priors (tap crossings of VM, the
+aperture from the code read at its DIVR edge) and, 4 ns after its REF edge, the state every test starts
+from (.ic on every node, about 315). A test is one REF and one DIVR edge, stopped a read time after DIVR
+(never the line's end); it reads all 32 Q and narrows every bracket it falls in, a flop whose Q or sense
+nodes have not left mid-rail counting as undecided. Round 1 tests at the priors, later rounds bisect
+(commit b5136cd) or, since commit 13f5e6d, put two tests 0.1 ps either side of the threshold that the
+sense nodes' early difference at the bracket's ends places. Every bracket ends at 0.25 ps or less.
+VM at the settled state: +0.11 mV (ss, -40 C) and +0.14 mV (ss) from its DC value; before the tests'
+DIVR edges +0.1 to +0.9 mV.
+
+Figures (schematic, by hand, draw 0 of SIGNOFF_SEED 1, main's circuit of commit d92670f):
+- ss at -40 C (run build/tdcdirect/main_ssm40_d0): **dnl_lsb 0.934** (code 6: flops 5 and 6 turn 0.6 ps
+  apart), step 9.015 ps, range 279.5 ps, no wrong-way flop, widest bracket 0.158 ps; 218 tests, 46.4 CPU
+  minutes, 14.0 wall minutes at four runs at once (bisection).
+- ss at 125 C (run build/tdcdirect/main_ss_d0): dnl_lsb 0.344 (code 17), step 10.327 ps, range 320.1 ps,
+  widest bracket 0.191 ps; 223 tests, 45.2 CPU minutes, 15.2 wall minutes (bisection). This draw does not
+  reach the issue's 0.512 at ss.
+A test costs about 12 CPU seconds (250 to 550 ps simulated, about 35 ms a time point).
+
 ## Divider, retime, reference buffer, output buffer (block "div")
 
 Every figure here comes from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads
