@@ -1921,11 +1921,14 @@ gives VM's DC value; one 250 MHz cycle from uic with VM there gives the priors (
 aperture from the code read at its DIVR edge) and, 4 ns after its REF edge, the state every test starts
 from (.ic on every node, about 315). A test is one REF and one DIVR edge, stopped a read time after DIVR
 (never the line's end); it reads all 32 Q and narrows every bracket it falls in, a flop whose Q or sense
-nodes have not left mid-rail counting as undecided. Round 1 tests at the priors, later rounds bisect
-(commit b5136cd) or, since commit 13f5e6d, put two tests 0.1 ps either side of the threshold that the
-sense nodes' early difference at the bracket's ends places. Every bracket ends at 0.25 ps or less.
-VM at the settled state: +0.11 mV (ss, -40 C) and +0.14 mV (ss) from its DC value; before the tests'
-DIVR edges +0.1 to +0.9 mV.
+nodes have not left mid-rail counting as undecided (none in the runs below). Round 1 tests at the priors,
+later rounds bisect every bracket until it is 0.25 ps or less (seven to eight rounds). VM at the settled
+state: +0.11 / +0.14 mV (main's circuit at ss -40 C / ss) and +0.32 mV (the divider, ss -40 C) from its
+DC value; before the tests' DIVR edges +0.1 to +1.1 mV. The 1 ps step is kept (2 ps was not tried).
+Failure: tests placed by the sense nodes' early difference (two tests 0.1 ps either side of the estimate,
+`--estimate`) left brackets of 6 ps after three rounds on main's ss -40 C draw 0 (run
+build/tdcdirect/main_ssm40_d0_est, stopped): the estimate from bracket ends a step apart is not good to
+0.1 ps; not examined further, bisection is the default.
 
 Figures (schematic, by hand, draw 0 of SIGNOFF_SEED 1, main's circuit of commit d92670f):
 - ss at -40 C (run build/tdcdirect/main_ssm40_d0): **dnl_lsb 0.934** (code 6: flops 5 and 6 turn 0.6 ps
@@ -1934,7 +1937,13 @@ Figures (schematic, by hand, draw 0 of SIGNOFF_SEED 1, main's circuit of commit 
 - ss at 125 C (run build/tdcdirect/main_ss_d0): dnl_lsb 0.344 (code 17), step 10.327 ps, range 320.1 ps,
   widest bracket 0.191 ps; 223 tests, 45.2 CPU minutes, 15.2 wall minutes (bisection). This draw does not
   reach the issue's 0.512 at ss.
-A test costs about 12 CPU seconds (250 to 550 ps simulated, about 35 ms a time point).
+- The fixed circuit (branch tdcfix, commit 4cc9447: VM divider, clock buffer), ss at -40 C (`signoff sim
+  signoff/adpll.toml tdc_thresholds --corner ss --at temp=-40`, run build/tdcdirect/fix_ssm40_d0):
+  **dnl_lsb 0.215** (code 6), step 8.961 ps, range 277.8 ps, widest bracket 0.161 ps; 221 tests, 42.3 CPU
+  minutes, 14.0 wall minutes.
+A test costs about 12 CPU seconds (250 to 550 ps simulated, about 35 ms a time point): a draw is about
+220 tests, 42 to 46 CPU minutes at ss (with or without the cold), 14 to 15 wall minutes at four runs at
+once. Ten draws at four corners would be about 30 CPU hours: CI's default is draw 0 (DRAWS).
 
 ## Divider, retime, reference buffer, output buffer (block "div")
 
