@@ -1943,7 +1943,10 @@ Figures (schematic, by hand, draw 0 of SIGNOFF_SEED 1, main's circuit of commit 
   minutes, 14.0 wall minutes.
 A test costs about 12 CPU seconds (250 to 550 ps simulated, about 35 ms a time point): a draw is about
 220 tests, 42 to 46 CPU minutes at ss (with or without the cold), 14 to 15 wall minutes at four runs at
-once. Ten draws at four corners would be about 30 CPU hours: CI's default is draw 0 (DRAWS).
+once. Ten draws at four corners would be about 30 CPU hours: CI's default is draw 0 (DRAWS). The cold
+row's `at` makes `signoff sim ... --corner ss` run the bench at ss and at ss -40 C side by side (eight
+ngspice runs at once with WORKERS 4): a whole sign-off runs it four times, about 170 CPU minutes for
+draw 0.
 
 ## Divider, retime, reference buffer, output buffer (block "div")
 
