@@ -1948,6 +1948,39 @@ row's `at` makes `signoff sim ... --corner ss` run the bench at ss and at ss -40
 ngspice runs at once with WORKERS 4): a whole sign-off runs it four times, about 170 CPU minutes for
 draw 0.
 
+#### The thresholds' spread at slow and cold, mended at its cause (issue 28, part 2; 23 Dec)
+
+Design failure: **the flops' VM-side input decided at almost no overdrive at ss and -40 C.** The TDC's own
+thresholds read 0.934 LSB on draw 0 there (above), and the decomposition bench 0.832 over ten draws (run
+build/tdcfix/mm_before_ss_m40, by hand with --temp -40). Cause, from one sense-amplifier flop with 12 mV
+delvtrand on its 15 devices, its tap from real line stages, 39 draws and +12 mV on one device at a time
+(exploration decks, build/lead/flop, schematic, not a bench; the flop's threshold as the clock's time):
+- the tdc_vm inverter gave VM = 0.366 V at ss and -40 C (0.41 V at 125 C), where an nmos fin's 1 uA point is
+  0.305 V: +12 mV on the VM-side input device (N3) alone moved the decision 1.83 ps, against 0.44 ps with
+  VM at 0.5 V; the flop's spread 2.10 ps rms, 0.68 ps with VM at 0.714 VDD;
+- the next term is the tail (N1), about 1 ps for 12 mV, in proportion to the clock's edge (0.38 ps with a
+  7 ps edge, 2.61 ps with 93 ps): its threshold moves the start of the integration; the spread with VM at
+  0.714 VDD fell further with a fast clock, 0.68 -> 0.56 ps at ss -40 C, 0.82 -> 0.61 at ss, 0.28 -> 0.24
+  at ff;
+- size is not a lever under the house's mismatch (12 mV a device whatever its size): tail 3 -> 12 fins and
+  the input pair 4 -> 8 fins left every sensitivity as it was;
+- a line stage's delay spread is 0.30 / 0.32 / 0.15 ps at ss -40 C / ss / ff (0.03 LSB): not the cause.
+Fix (attempt 1, landed; branch tdcfix): VM from a resistor divider at 0.714 VDD (cells/tdc_vm.sch, 7 and
+17.5 kohm, both with rscale) and a clock buffer of 12 + 12 then 36 + 36 fins between the clock mux and the
+flops (cells/tdc_ckbuf.sch; CK's 20-80 % rise 6.7 ps at ss against 19.5). Figures (schematic, by hand):
+- the TDC's own thresholds, draw 0, ss at -40 C: 0.215 LSB (run build/tdcdirect/fix_ssm40_d0); with a 2 ps
+  step 0.194 LSB at 66 % of the CPU (run build/lead/fix_ssm40_d0_2p of the same worktree): the thresholds
+  move with the step, so the bench keeps 1 ps;
+- the decomposition bench over ten draws: 0.270 LSB at ss -40 C (run build/tdcfix/mm_after_ss_m40), 0.292
+  at ss, 0.302 at tt (runs build/tdcfix/mm_after_ss, mm_after_tt);
+- the tdc bench: step 7.413 / 10.36 ps and range 229.81 / 321.17 ps at tt / ss, power at 250 MHz 37.2 /
+  32.0 uW (the divider's 29 uA in it), thermometer faults 0, mean hysteresis -0.98 / -0.58 ps (-0.10 /
+  +0.59 before) (runs build/tdcfix/tdc_tt, tdc_ss);
+- the loop bench at tt with the new TDC (run build/signoff/adpll.sim.loop of a worktree at commit 809cede,
+  the same cells): lock 1 LSB, spur -68.19 dBc, power 9.128 mW, model agreement 4.87 %.
+CI's rows: a direct reading costs about 40 CPU minutes a draw and corner, so CI reads draw 0 at ss (125 C
+and -40 C, the binding corners) and the rest stands in signoff/pending (tdc_thresholds_coverage).
+
 ## Divider, retime, reference buffer, output buffer (block "div")
 
 Every figure here comes from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads
