@@ -1941,6 +1941,11 @@ Figures (schematic, by hand, draw 0 of SIGNOFF_SEED 1, main's circuit of commit 
   signoff/adpll.toml tdc_thresholds --corner ss --at temp=-40`, run build/tdcdirect/fix_ssm40_d0):
   **dnl_lsb 0.215** (code 6), step 8.961 ps, range 277.8 ps, widest bracket 0.161 ps; 221 tests, 42.3 CPU
   minutes, 14.0 wall minutes.
+- The fixed circuit at ss, 125 C (`signoff sim ... --corner ss`, run build/tdcdirect/fix_ss_d0, its ss
+  folder): **dnl_lsb 0.202** (code 6), step 10.315 ps, range 319.8 ps, widest bracket 0.191 ps; 222 tests,
+  51.0 CPU minutes, 20.9 wall minutes on a machine at a load of 7 to 15 (its ss_temp_-40 half was stopped:
+  a repeat of the run above, and over this task's four runs at once).
+- Not run: the fixed circuit at tt and ff, and any draw but 0.
 A test costs about 12 CPU seconds (250 to 550 ps simulated, about 35 ms a time point): a draw is about
 220 tests, 42 to 46 CPU minutes at ss (with or without the cold), 14 to 15 wall minutes at four runs at
 once. Ten draws at four corners would be about 30 CPU hours: CI's default is draw 0 (DRAWS). The cold
