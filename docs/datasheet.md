@@ -324,7 +324,7 @@ not split them by domain.
 | DCO: ring, banks, taps (6.5 GHz band, I = 64, P = 0) | VDDA | 8.673 mW | 5.437 mW | 12.379 mW | schematic, dco |
 | output buffer into 20 fF, 6.5 / 4.0 GHz codes | VDDA | 88.7 / 55.2 uW | 90.8 / 55.9 uW | 87.6 / 51.7 uW | schematic, div |
 | clock gate at 6.5 GHz, enabled / disabled (into the output buffer's first stage) | VDDA | 8.0 / 5.6 uW | 7.2 / 5.1 uW | 9.4 / 6.6 uW | schematic, clkgate (by-hand runs build/runs/clkgate_*, 22 Dec) |
-| TDC: line, VM reference, 32 sense-amp flops, at 250 MHz | VDDD | 23.7 uW | 22.0 uW | 29.0 uW | schematic, tdc (one reference cycle) |
+| TDC: line, VM divider, clock buffer, 32 sense-amp flops, at 250 MHz | VDDD | 23.7 uW | 22.0 uW | 29.0 uW | schematic, tdc (one reference cycle); these are of the earlier VM inverter without the clock buffer: with the divider (its static 29 uA at tt) and the buffer 37.2 / 32.0 / 47.3 uW (runs build/tdcfix/tdc_C, by hand, 23 Dec) |
 | divider, N = 26 | VDDD | 14.9 uW | 13.4 uW | 17.8 uW | schematic, div |
 | retime flop | VDDD | 4.7 uW | 4.3 uW | 5.4 uW | schematic, div |
 | reference buffer (with the div bench's load) | VDDD | 0.6 uW | 0.6 uW | 0.6 uW | schematic, div |

@@ -1910,6 +1910,56 @@ median): where its scans fall (1.1 ps brackets) moves a draw's figure by about 0
    and the 0.3 ps goal, checked on draw 4 against these ramp edges before a full run; the ramp on draw 8
    (the bench's worst at ss and ff).
 
+#### The thresholds' spread at slow and cold, mended at its cause (issue 28, 23 Dec)
+
+**Cause.** At ss and -40 C the 6/1-fin inverter reference put VM at 0.366 V, 60 mV over an nmos fin's
+1 uA point (0.305 V): the flops' VM-side input device (N3) decided at almost no overdrive, and 12 mV on
+it alone moved the decision 1.83 ps (0.44 ps with VM at 0.5 V). The next term was the tail (about 1 ps a
+12 mV), in proportion to CK's edge (19 ps 20-80 % at ss from the clock mux's 12-fin output): its Vt moves
+the start of the integration. Device size is no lever (the house's 12 mV a device whatever its size), nor
+was the line (a stage's delay spread 0.3 ps, 0.03 LSB). *Fix:* VM from a resistor divider, 7 and
+17.5 kohm (0.714 VDD at every corner; both scale with rscale; 5 kohm Thevenin with CVM 100 fF), and a
+clock buffer (tdc_ckbuf, 12 + 12 then 36 + 36 fins) between the clock mux and the flops. Sizing decks (the
+whole TDC, one REF and one DIVR edge, run build/tdcfix/size, schematic): CK's rise 6.7 ps at ss, 4.8 ps at
+ss and -40 C (48 output fins: 4.0 ps), CK 3.6 ps later than from the mux alone; VM dips 17.8 mV at ss
+(15.9 at ss and -40 C) within 100 ps of the clock edge and is within 3 mV of its value before the edge
+0.5 ns after it, nothing left at 250 MHz. The divider's static current (24.6 uA at ss, about 29 uA at
+tt) is in the TDC's power. Devices 640 (the VM inverter's 2 out, the buffer's 4 in).
+
+Figures (schematic; tdc_mismatch by hand with `--corner C [--temp -40]`, ten draws of SIGNOFF_SEED 1, its
+three ngspice runs at once; the tdc bench by `signoff sim signoff/adpll.toml tdc --corner C`; the runs in
+build/tdcfix/):
+
+| figure | before, ss -40 C | after, ss -40 C | after, tt | after, ss | after, ff |
+|---|---|---|---|---|---|
+| tdc_mismatch dnl_lsb (worst draw, code) | 0.832 (5, 27) | 0.270 (8, 29) | 0.302 (4, 4) | 0.292 (6, 27) | not finished |
+| flops' decision sigma, ps | 1.54 | 0.63 | 0.56 | 0.64 | - |
+| run, wall / CPU minutes | mm_before_ss_m40, 12.9 / 34.7 | mm_after_ss_m40, 10.6 / 21.8 | mm_after_tt, 11.2 / 19.8 (two runs at once) | mm_after_ss, 11.8 / 28.0 | mm_after_ff (one ngspice run at a time) |
+| tdc step / range ps | | | 7.413 / 229.81 | 10.360 / 321.17 | ramp stopped (below); line 5.615 / 174.05 (phase 1's tap crossings) |
+| tdc thermometer faults, hysteresis ps, power uW | | | 0, -0.98, 37.2 | 0, -0.58, 32.0 | -, -, 47.3 (phase 1) |
+| tdc run, wall / CPU minutes | | | tdc_tt, 19.1 / 16.8 | tdc_ss, 21.7 / 21.7 | tdc_ff, 6.5 / 5.8 (stopped at 16.4 ns of 54) |
+
+The bench's sum reads under the full ramp (pending tdc_mismatch_ramp_agreement): these are its figures,
+not the TDC's own thresholds, which the direct bench of issue 28 reads. Against main's circuit at tt / ss / ff
+(CI's 0.418 / 0.296 / 0.393 LSB) the decision spread fell most where the overdrive was least (ss and
+-40 C: 1.54 to 0.63 ps rms). The tdc bench at tt and ss reads as before within its grid (CI's step 7.418 /
+10.366 ps, range 229.95 / 321.33 ps); the mean hysteresis, -0.98 ps at tt and -0.58 ps at ss (CI -0.10 /
++0.59), is within a tenth of the ramp's coarse half step. The power at 250 MHz rises by the divider's
+static current and the clock buffer (CI's 23.7 / 22.0 / 29.0 uW; now 37.2 / 32.0 / 47.3 uW).
+
+**The tdc bench's ramp at ff stopped again** ("timestep too small", node refg, at 16.4 ns, cycle 33, in the
+fine part: failure 7's near-metastable decision at -40 C, which reltol 2e-3 had cleared for the inverter
+reference and the mux's slower clock). Phase 1 before it read the line: step 5.615 ps, 174.05 ps over 31
+steps (range above 150 ps, as the step predicts). One try by hand, the same deck with method=gear in place
+of trap (run build/tdcfix/tdc_ff_gear), passed 16.4 ns; not finished, so tdc_range and tdc_step at ff are
+not read from the ramp.
+
+The fit's TDC decks alone at tt (benches/model_fit.py's tdc_fit called by hand, build/tdcfix/fit_tdc_tt.py,
+run build/tdcfix/fit_tdc_tt, schematic): step 7.450 ps, range 230.95 ps, the flops' clock 24.67 ps after
+DIVR, aperture +5.00 ps (intersection 4.24 to 5.77 ps), lock offset -108.45 ps, VM's DC value 500.0 mV and
+within 1.95 mV of it before every clock edge; edge 0 read code 32, the lock edges 14 to 16; wall 2.9 min,
+CPU 2.5 min. The whole fit (model bench) was not run.
+
 ## Divider, retime, reference buffer, output buffer (block "div")
 
 Every figure here comes from the transistor schematics (leaf cells netlisted from cells/*.sch, wire loads
