@@ -1932,9 +1932,9 @@ build/tdcfix/):
 
 | figure | before, ss -40 C | after, ss -40 C | after, tt | after, ss | after, ff |
 |---|---|---|---|---|---|
-| tdc_mismatch dnl_lsb (worst draw, code) | 0.832 (5, 27) | 0.270 (8, 29) | 0.302 (4, 4) | 0.292 (6, 27) | not finished |
-| flops' decision sigma, ps | 1.54 | 0.63 | 0.56 | 0.64 | - |
-| run, wall / CPU minutes | mm_before_ss_m40, 12.9 / 34.7 | mm_after_ss_m40, 10.6 / 21.8 | mm_after_tt, 11.2 / 19.8 (two runs at once) | mm_after_ss, 11.8 / 28.0 | mm_after_ff (one ngspice run at a time) |
+| tdc_mismatch dnl_lsb (worst draw, code) | 0.832 (5, 27) | 0.270 (8, 29) | 0.302 (4, 4) | 0.292 (6, 27) | 0.396 (6, 27) |
+| flops' decision sigma, ps | 1.54 | 0.63 | 0.56 | 0.64 | 0.57 |
+| run, wall / CPU minutes | mm_before_ss_m40, 12.9 / 34.7 | mm_after_ss_m40, 10.6 / 21.8 | mm_after_tt, 11.2 / 19.8 (two runs at once) | mm_after_ss, 11.8 / 28.0 | mm_after_ff, 22.7 / 21.1 (one ngspice run at a time) |
 | tdc step / range ps | | | 7.413 / 229.81 | 10.360 / 321.17 | ramp stopped (below); line 5.615 / 174.05 (phase 1's tap crossings) |
 | tdc thermometer faults, hysteresis ps, power uW | | | 0, -0.98, 37.2 | 0, -0.58, 32.0 | -, -, 47.3 (phase 1) |
 | tdc run, wall / CPU minutes | | | tdc_tt, 19.1 / 16.8 | tdc_ss, 21.7 / 21.7 | tdc_ff, 6.5 / 5.8 (stopped at 16.4 ns of 54) |
@@ -1942,17 +1942,23 @@ build/tdcfix/):
 The bench's sum reads under the full ramp (pending tdc_mismatch_ramp_agreement): these are its figures,
 not the TDC's own thresholds, which the direct bench of issue 28 reads. Against main's circuit at tt / ss / ff
 (CI's 0.418 / 0.296 / 0.393 LSB) the decision spread fell most where the overdrive was least (ss and
--40 C: 1.54 to 0.63 ps rms). The tdc bench at tt and ss reads as before within its grid (CI's step 7.418 /
+-40 C: 1.54 to 0.63 ps rms); at ff the figure did not move (0.396 against 0.393): its step is 5.6 ps, so
+0.57 ps rms of decision spread is 0.10 LSB, and ff has the least margin now (0.10 LSB). Not tried for lack
+of time: the next levers (VM at 0.65 to 0.75 VDD, a larger clock buffer). The tdc bench at tt and ss reads as before within its grid (CI's step 7.418 /
 10.366 ps, range 229.95 / 321.33 ps); the mean hysteresis, -0.98 ps at tt and -0.58 ps at ss (CI -0.10 /
-+0.59), is within a tenth of the ramp's coarse half step. The power at 250 MHz rises by the divider's
++0.59): the mean is resolved to about 0.3 ps, so at tt it moved by about 0.9 ps (0.12 LSB; no row reads
+it; not examined). The power at 250 MHz rises by the divider's
 static current and the clock buffer (CI's 23.7 / 22.0 / 29.0 uW; now 37.2 / 32.0 / 47.3 uW).
 
 **The tdc bench's ramp at ff stopped again** ("timestep too small", node refg, at 16.4 ns, cycle 33, in the
 fine part: failure 7's near-metastable decision at -40 C, which reltol 2e-3 had cleared for the inverter
 reference and the mux's slower clock). Phase 1 before it read the line: step 5.615 ps, 174.05 ps over 31
 steps (range above 150 ps, as the step predicts). One try by hand, the same deck with method=gear in place
-of trap (run build/tdcfix/tdc_ff_gear), passed 16.4 ns; not finished, so tdc_range and tdc_step at ff are
-not read from the ramp.
+of trap (run build/tdcfix/tdc_ff_gear, ngspice by hand, tdc_post.py on its codes; wall 20.5 min, CPU
+19.0 min), ran through: step 5.766 ps, range 178.75 ps, thermometer faults 0, unresolved flops 0,
+hysteresis -0.06 ps, dnl_max 0.114 LSB (the ramp's grid), power 47.4 uW; but gear reads the line's own step
+5.711 ps against trap's 5.615 in phase 1 (1.7 % slower edges), so it is a variant, not the bench's figure.
+The bench at ff (trap) stays without a ramp reading: to be mended in the bench (signoff/pending, lead).
 
 The fit's TDC decks alone at tt (benches/model_fit.py's tdc_fit called by hand, build/tdcfix/fit_tdc_tt.py,
 run build/tdcfix/fit_tdc_tt, schematic): step 7.450 ps, range 230.95 ps, the flops' clock 24.67 ps after
