@@ -29,6 +29,11 @@
 * or 1 kohm), the step (3, 2, 1 ps), xmu 0.4, gmin 1e-10, abstol 1e-10 or a 10 Gohm shunt on every node;
 * with reltol 2e-3 (and the shunt: 70 pA at 0.7 V, below the devices' leakage) it ran through.
 .options reltol=2e-3 rshunt=1e10
+* Gear integration (the house's is trap): with the VM divider and the flops' clock buffer (issue 28) the ramp
+* at ff stopped on 'timestep too small' at 16.38 ns under trap, with reltol 2e-3 and 3e-3 alike (a flop
+* deciding near metastability at the fine point u = 15.8); under gear it ran through (step 5.766 ps, range
+* 178.75 ps, no thermometer fault; run build/tdcfix/tdc_ff_gear, 23 Dec)
+.options method=gear
 * the operating point by source stepping at once: gmin stepping fails here (a singular matrix at the hold
 * latches) after about 2000 iterations, 20 s at tt; source stepping alone converges in 2 to 3 s at every corner
 .options gminsteps=0

@@ -1953,38 +1953,81 @@ row's `at` makes `signoff sim ... --corner ss` run the bench at ss and at ss -40
 ngspice runs at once with WORKERS 4): a whole sign-off runs it four times, about 170 CPU minutes for
 draw 0.
 
-#### The thresholds' spread at slow and cold, mended at its cause (issue 28, part 2; 23 Dec)
+#### The thresholds' spread at slow and cold, mended at its cause (issue 28, 23 Dec)
 
-Design failure: **the flops' VM-side input decided at almost no overdrive at ss and -40 C.** The TDC's own
-thresholds read 0.934 LSB on draw 0 there (above), and the decomposition bench 0.832 over ten draws (run
-build/tdcfix/mm_before_ss_m40, by hand with --temp -40). Cause, from one sense-amplifier flop with 12 mV
-delvtrand on its 15 devices, its tap from real line stages, 39 draws and +12 mV on one device at a time
-(exploration decks, build/lead/flop, schematic, not a bench; the flop's threshold as the clock's time):
-- the tdc_vm inverter gave VM = 0.366 V at ss and -40 C (0.41 V at 125 C), where an nmos fin's 1 uA point is
-  0.305 V: +12 mV on the VM-side input device (N3) alone moved the decision 1.83 ps, against 0.44 ps with
-  VM at 0.5 V; the flop's spread 2.10 ps rms, 0.68 ps with VM at 0.714 VDD;
-- the next term is the tail (N1), about 1 ps for 12 mV, in proportion to the clock's edge (0.38 ps with a
-  7 ps edge, 2.61 ps with 93 ps): its threshold moves the start of the integration; the spread with VM at
-  0.714 VDD fell further with a fast clock, 0.68 -> 0.56 ps at ss -40 C, 0.82 -> 0.61 at ss, 0.28 -> 0.24
-  at ff;
-- size is not a lever under the house's mismatch (12 mV a device whatever its size): tail 3 -> 12 fins and
-  the input pair 4 -> 8 fins left every sensitivity as it was;
-- a line stage's delay spread is 0.30 / 0.32 / 0.15 ps at ss -40 C / ss / ff (0.03 LSB): not the cause.
-Fix (attempt 1, landed; branch tdcfix): VM from a resistor divider at 0.714 VDD (cells/tdc_vm.sch, 7 and
-17.5 kohm, both with rscale) and a clock buffer of 12 + 12 then 36 + 36 fins between the clock mux and the
-flops (cells/tdc_ckbuf.sch; CK's 20-80 % rise 6.7 ps at ss against 19.5). Figures (schematic, by hand):
-- the TDC's own thresholds, draw 0, ss at -40 C: 0.215 LSB (run build/tdcdirect/fix_ssm40_d0); with a 2 ps
-  step 0.194 LSB at 66 % of the CPU (run build/lead/fix_ssm40_d0_2p of the same worktree): the thresholds
-  move with the step, so the bench keeps 1 ps;
-- the decomposition bench over ten draws: 0.270 LSB at ss -40 C (run build/tdcfix/mm_after_ss_m40), 0.292
-  at ss, 0.302 at tt (runs build/tdcfix/mm_after_ss, mm_after_tt);
-- the tdc bench: step 7.413 / 10.36 ps and range 229.81 / 321.17 ps at tt / ss, power at 250 MHz 37.2 /
-  32.0 uW (the divider's 29 uA in it), thermometer faults 0, mean hysteresis -0.98 / -0.58 ps (-0.10 /
-  +0.59 before) (runs build/tdcfix/tdc_tt, tdc_ss);
-- the loop bench at tt with the new TDC (run build/signoff/adpll.sim.loop of a worktree at commit 809cede,
-  the same cells): lock 1 LSB, spur -68.19 dBc, power 9.128 mW, model agreement 4.87 %.
-CI's rows: a direct reading costs about 40 CPU minutes a draw and corner, so CI reads draw 0 at ss (125 C
-and -40 C, the binding corners) and the rest stands in signoff/pending (tdc_thresholds_coverage).
+**Cause.** At ss and -40 C the 6/1-fin inverter reference put VM at 0.366 V, 60 mV over an nmos fin's
+1 uA point (0.305 V): the flops' VM-side input device (N3) decided at almost no overdrive, and 12 mV on
+it alone moved the decision 1.83 ps (0.44 ps with VM at 0.5 V). The next term was the tail (about 1 ps a
+12 mV), in proportion to CK's edge (19 ps 20-80 % at ss from the clock mux's 12-fin output): its Vt moves
+the start of the integration. Device size is no lever (the house's 12 mV a device whatever its size), nor
+was the line (a stage's delay spread 0.3 ps, 0.03 LSB). *Fix:* VM from a resistor divider, 7 and
+17.5 kohm (0.714 VDD at every corner; both scale with rscale; 5 kohm Thevenin with CVM 100 fF), and a
+clock buffer (tdc_ckbuf, 12 + 12 then 36 + 36 fins) between the clock mux and the flops. Sizing decks (the
+whole TDC, one REF and one DIVR edge, run build/tdcfix/size, schematic): CK's rise 6.7 ps at ss, 4.8 ps at
+ss and -40 C (48 output fins: 4.0 ps), CK 3.6 ps later than from the mux alone; VM dips 17.8 mV at ss
+(15.9 at ss and -40 C) within 100 ps of the clock edge and is within 3 mV of its value before the edge
+0.5 ns after it, nothing left at 250 MHz. The divider's static current (24.6 uA at ss, about 29 uA at
+tt) is in the TDC's power. Devices 640 (the VM inverter's 2 out, the buffer's 4 in).
+
+Figures (schematic; tdc_mismatch by hand with `--corner C [--temp -40]`, ten draws of SIGNOFF_SEED 1, its
+three ngspice runs at once; the tdc bench by `signoff sim signoff/adpll.toml tdc --corner C`; the runs in
+build/tdcfix/):
+
+| figure | before, ss -40 C | after, ss -40 C | after, tt | after, ss | after, ff |
+|---|---|---|---|---|---|
+| tdc_mismatch dnl_lsb (worst draw, code) | 0.832 (5, 27) | 0.270 (8, 29) | 0.302 (4, 4) | 0.292 (6, 27) | 0.396 (6, 27) |
+| flops' decision sigma, ps | 1.54 | 0.63 | 0.56 | 0.64 | 0.57 |
+| run, wall / CPU minutes | mm_before_ss_m40, 12.9 / 34.7 | mm_after_ss_m40, 10.6 / 21.8 | mm_after_tt, 11.2 / 19.8 (two runs at once) | mm_after_ss, 11.8 / 28.0 | mm_after_ff, 22.7 / 21.1 (one ngspice run at a time) |
+| tdc step / range ps | | | 7.413 / 229.81 | 10.360 / 321.17 | ramp stopped (below); line 5.615 / 174.05 (phase 1's tap crossings) |
+| tdc thermometer faults, hysteresis ps, power uW | | | 0, -0.98, 37.2 | 0, -0.58, 32.0 | -, -, 47.3 (phase 1) |
+| tdc run, wall / CPU minutes | | | tdc_tt, 19.1 / 16.8 | tdc_ss, 21.7 / 21.7 | tdc_ff, 6.5 / 5.8 (stopped at 16.4 ns of 54) |
+
+The bench's sum reads under the full ramp (pending tdc_mismatch_ramp_agreement): these are its figures,
+not the TDC's own thresholds, which the direct bench of issue 28 reads. Against main's circuit at tt / ss / ff
+(CI's 0.418 / 0.296 / 0.393 LSB) the decision spread fell most where the overdrive was least (ss and
+-40 C: 1.54 to 0.63 ps rms); at ff the figure did not move (0.396 against 0.393): its step is 5.6 ps, so
+0.57 ps rms of decision spread is 0.10 LSB, and ff has the least margin now (0.10 LSB). Not tried for lack
+of time: the next levers (VM at 0.65 to 0.75 VDD, a larger clock buffer). The tdc bench at tt and ss reads as before within its grid (CI's step 7.418 /
+10.366 ps, range 229.95 / 321.33 ps); the mean hysteresis, -0.98 ps at tt and -0.58 ps at ss (CI -0.10 /
++0.59): the mean is resolved to about 0.3 ps, so at tt it moved by about 0.9 ps (0.12 LSB; no row reads
+it; not examined). The power at 250 MHz rises by the divider's
+static current and the clock buffer (CI's 23.7 / 22.0 / 29.0 uW; now 37.2 / 32.0 / 47.3 uW).
+
+**The tdc bench's ramp at ff stopped again** ("timestep too small", node refg, at 16.4 ns, cycle 33, in the
+fine part: failure 7's near-metastable decision at -40 C, which reltol 2e-3 had cleared for the inverter
+reference and the mux's slower clock). Phase 1 before it read the line: step 5.615 ps, 174.05 ps over 31
+steps (range above 150 ps, as the step predicts). One try by hand, the same deck with method=gear in place
+of trap (run build/tdcfix/tdc_ff_gear, ngspice by hand, tdc_post.py on its codes; wall 20.5 min, CPU
+19.0 min), ran through: step 5.766 ps, range 178.75 ps, thermometer faults 0, unresolved flops 0,
+hysteresis -0.06 ps, dnl_max 0.114 LSB (the ramp's grid), power 47.4 uW; but gear reads the line's own step
+5.711 ps against trap's 5.615 in phase 1 (1.7 % slower edges), so it is a variant, not the bench's figure.
+The same deck with reltol 3e-3 (trap) stopped at the same 16.38 ns (run build/lead/tdc_ff of a worktree at
+the merge, by signoff sim). *Fix:* benches/tdc.sp integrates with gear at every corner (its own .options over
+the house's trap), so the bench's figures at tt and ss move by gear's edges too (about 1.7 % on the line's
+step at ff); CI's run gives them.
+
+The fit's TDC decks alone at tt (benches/model_fit.py's tdc_fit called by hand, build/tdcfix/fit_tdc_tt.py,
+run build/tdcfix/fit_tdc_tt, schematic): step 7.450 ps, range 230.95 ps, the flops' clock 24.67 ps after
+DIVR, aperture +5.00 ps (intersection 4.24 to 5.77 ps), lock offset -108.45 ps, VM's DC value 500.0 mV and
+within 1.95 mV of it before every clock edge; edge 0 read code 32, the lock edges 14 to 16; wall 2.9 min,
+CPU 2.5 min. The whole fit (model bench) was not run.
+
+The cause's exploration (one sense-amplifier flop with 12 mV delvtrand on its 15 devices, its tap from real
+line stages, 39 draws, and +12 mV on one device at a time; decks in build/lead/flop, schematic, not a bench):
+the flop's spread at ss -40 C / ss / ff was 2.10 / 0.95 / 0.53 ps rms with the inverter reference and the
+mux's clock, 0.68 / 0.82 / 0.28 with VM at 0.714 VDD, 0.56 / 0.61 / 0.24 with VM there and a fast clock;
+the tail's term 0.38 ps for a 7 ps clock edge and 2.61 ps for 93 ps; tail 3 -> 12 fins and the input pair
+4 -> 8 fins moved no sensitivity.
+
+The TDC's own thresholds (bench tdc_thresholds, draw 0, schematic): at ss -40 C 0.934 LSB before and 0.215
+after (runs build/tdcdirect/main_ssm40_d0, fix_ssm40_d0), at ss 0.344 and 0.202 (main_ss_d0, fix_ss_d0).
+With a 2 ps step the fixed circuit's ss -40 C read 0.194 at 66 % of the CPU (run build/lead/fix_ssm40_d0_2p
+of the same worktree): the thresholds move with the step, so the bench keeps 1 ps. The loop bench at tt
+with the new TDC (signoff sim, a worktree at commit 809cede, the same cells): lock 1 LSB, spur -68.19 dBc,
+power 9.128 mW, model agreement 4.87 %. A direct reading costs about 40 to 50 CPU minutes a draw and corner,
+so CI reads draw 0 at ss, 125 C and -40 C (rows tdc_dnl_thresholds, tdc_dnl_thresholds_cold); tt, ff and
+the other nine draws stand in signoff/pending (tdc_thresholds_coverage). ff has the least margin on the
+decomposition bench (0.396 LSB) and is not read directly: not met until it is shown.
 
 ## Divider, retime, reference buffer, output buffer (block "div")
 
