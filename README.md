@@ -69,9 +69,11 @@ Every loop deck carries the supply network of design review R17.
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.98 % | 36.69 % | 40.00 % | schematic, dco bench (at ss its phase B reads about 1 % off under the ring's drift: design notes, DCO, failure 8) |
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
-| tdc_step: mean TDC step | <= 14 ps | 7.418 ps | 10.366 ps | 5.587 ps | schematic, tdc bench (from its operating point, VM settled) |
-| tdc_range: span before saturation | >= 150 ps | 229.95 ps | 321.33 ps | 173.20 ps | schematic, tdc bench |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.418 LSB (draw 4) | 0.296 LSB (draw 8) | 0.393 LSB (draw 8) | schematic, tdc_mismatch bench (the flop scans from their operating point, VM settled: design notes, the TDC under mismatch, failure 9); the full ramp at tt reads draw 0 0.356 LSB against the bench's 0.247 and draw 4 0.373 against 0.294 (the draw run alone; run build/hmm/ramp_tt_d4, 22 Dec): the bench reads under the ramp (pending tdc_mismatch_ramp_agreement) |
+| tdc_step: mean TDC step | <= 14 ps | 7.413 ps | 10.36 ps | 5.766 ps | schematic, tdc bench, the circuit of issue 28 (VM divider, clock buffer), by hand: runs build/tdcfix/tdc_tt, tdc_ss (trap) and tdc_ff_gear (gear; the bench now integrates with gear at every corner), 23 Dec; CI's run of commit cc4c306 on the earlier circuit read 7.418 / 10.366 / 5.587 ps |
+| tdc_range: span before saturation | >= 150 ps | 229.81 ps | 321.17 ps | 178.75 ps | schematic, tdc bench (the same runs; CI's run of commit cc4c306: 229.95 / 321.33 / 173.20 ps) |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.302 LSB (draw 4) | 0.292 LSB (draw 6) | 0.396 LSB (draw 6) | schematic, tdc_mismatch bench on the circuit of issue 28, by hand (runs build/tdcfix/mm_after_tt, _ss, _ff, 23 Dec; 0.270 LSB at ss -40 C, 0.832 before the fix); the bench reads under the TDC's own thresholds (pending tdc_mismatch_ramp_agreement); CI's run of commit cc4c306 on the earlier circuit read 0.418 / 0.296 / 0.393 |
+| tdc_dnl_thresholds: worst DNL from the TDC's own thresholds, draw 0 (project's own, issue 28; CI at ss only) | <= 0.5 LSB | not read | 0.202 LSB | not read | schematic, tdc_thresholds bench by hand (run build/tdcdirect/fix_ss_d0, 23 Dec; 0.344 before the fix); tt, ff and draws 1 to 9 pending (tdc_thresholds_coverage) |
+| tdc_dnl_thresholds_cold: the same at ss and -40 C (project's own, issue 28) | <= 0.5 LSB | - | 0.215 LSB | - | schematic, tdc_thresholds bench by hand (run build/tdcdirect/fix_ssm40_d0, 23 Dec; 0.934 before the fix) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.114 MHz | 4.936 MHz | 5.153 MHz | model (fitted at the corner, its TDC decks from their operating point; the TDC model's flops read offset_ps after DIVR: model bench, CI's run of commit cc4c306) |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.064 MHz | 4.499 MHz | 5.187 MHz | model, model bench (the same runs) |
 | peaking_n16 | <= 2 dB | 0.798 dB | 0.784 dB | 0.738 dB | model, model bench (the same runs) |
