@@ -41,9 +41,9 @@ test-evt:
 # The tests: the RTL test, the logic's lock-step equivalence with the logic as landed before its timing
 # restructure, the co-simulation smoke run, the event-driven model's check, the real-number block models
 # against their equations, the jitter budget on known spectra, then the sign-off run, whole.
-# signoff starts bench runs in the rows' order (the specification's, then the project's own); there are 25
-# runs (the clock gate's 3 and tdc_thresholds' 2 among the project's), so -j 25 starts every run at once on
-# the 8 cores: with -j 20 the last five waited for free slots, and tdc_thresholds (about 45 CPU minutes a
+# signoff starts bench runs in the rows' order (the specification's, then the project's own); there are 24
+# runs (the clock gate's 3 and tdc_thresholds' 1 among the project's), so -j 25 starts every run at once on
+# the 8 cores: with -j 20 the last ones waited for free slots, and tdc_thresholds (about 45 CPU minutes a
 # run) then ran on after the rest (CI's run of commit 194384e).
 # The build and the checks before the sign-off run go four at a time (each check's output kept together):
 # alone one after another they took 3.3 minutes of CI's hour.

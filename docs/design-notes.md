@@ -2025,8 +2025,9 @@ With a 2 ps step the fixed circuit's ss -40 C read 0.194 at 66 % of the CPU (run
 of the same worktree): the thresholds move with the step, so the bench keeps 1 ps. The loop bench at tt
 with the new TDC (signoff sim, a worktree at commit 809cede, the same cells): lock 1 LSB, spur -68.19 dBc,
 power 9.128 mW, model agreement 4.87 %. A direct reading costs about 40 to 50 CPU minutes a draw and corner,
-so CI reads draw 0 at ss, 125 C and -40 C (rows tdc_dnl_thresholds, tdc_dnl_thresholds_cold); tt, ff and
-the other nine draws stand in signoff/pending (tdc_thresholds_coverage). ff has the least margin on the
+so CI reads draw 0 at ss and -40 C only (row tdc_dnl_thresholds_cold; with a second row at ss, 125 C, CI's
+run of commit 194384e ran on past the hour); ss at 125 C, tt, ff and the other nine draws stand in
+signoff/pending (tdc_thresholds_coverage). ff has the least margin on the
 decomposition bench (0.396 LSB) and is not read directly: not met until it is shown.
 
 ## Divider, retime, reference buffer, output buffer (block "div")
