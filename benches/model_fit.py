@@ -289,9 +289,11 @@ def tdc_deck(corner, ref_edges, divr_edges, tstop, raw, highs):
         dpts += [f"{t:.6e} {{vdd}}", f"{t + 20e-12:.6e} 0", f"{t + 150e-12:.6e} 0", f"{t + 170e-12:.6e} {{vdd}}"]
     q = " ".join(f"q{k}" for k in range(32))
     lines = [f"* model fit at {corner.name}: reference buffer and TDC", f".include {corner.header}",
-             f".include {corner.netlist}", f".include {ROOT / 'spice/tdc.sp'}", ".options method=trap",
-             "* the TDC bench's options (at ff its ramp stopped on 'timestep too small' without them)",
-             ".options reltol=2e-3 rshunt=1e10",
+             f".include {corner.netlist}", f".include {ROOT / 'spice/tdc.sp'}",
+             "* the TDC bench's options (at ff its ramp stopped on 'timestep too small' without them); gear as",
+             "* there: with issue 28's VM divider and clock buffer the lock deck at ff stopped on 'timestep too",
+             "* small' under trap (CI's run of commit 99c3f44)",
+             ".options method=gear reltol=2e-3 rshunt=1e10",
              "* the operating point by source stepping (the TDC bench's: gmin stepping fails on the hold latches)",
              ".options gminsteps=0",
              "vdd vdd 0 {vdd}",

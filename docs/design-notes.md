@@ -1171,6 +1171,15 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    base's the same), on a machine shared with other work. Found, not changed: the lock deck's cycles (0.8
    to 1.2 ns) leave VM 1.5 to 1.8 mV above DC before its lock edges' clocks, the flops' kicks not decaying
    between them, as in the tdc bench's ramp (signoff/pending, tdc_ramp_vm_offset).
+9. **The fit's lock deck stopped at ff with the TDC of issue 28** (CI's run of commit 99c3f44: "ngspice run
+   tdc_lock at ff failed (exit 1): Timestep too small", so the model bench gave no figure at ff and
+   cold_start failed there, with and without the band faults). *Cause:* as the tdc bench's ramp at ff
+   (TDC, the thresholds' spread mended at its cause): a flop deciding near metastability under trap. *Fix:*
+   both fit decks of the TDC (tdc_edge, tdc_lock) integrate with gear, the tdc bench's method. Runs
+   (schematic, `signoff sim signoff/adpll.toml model --corner C --out build/lead/model_C`, 23 Dec, by hand):
+   ff runs through, every model row met: cold_start 4.364 us, bw_n16 / bw_n26 4.956 / 5.165 MHz, rj_ps
+   0.495 (estimate); tt: cold_start 3.456 us, bw 5.220 / 4.991 MHz, rj_ps 0.707. Each 3.6 to 3.9 minutes
+   wall, 8.1 to 8.6 CPU minutes, two side by side.
 
 ## CLKOUT before lock, in the model (design review R27; branch clkmodel, 22 Dec)
 
