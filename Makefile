@@ -41,10 +41,11 @@ test-evt:
 # The tests: the RTL test, the logic's lock-step equivalence with the logic as landed before its timing
 # restructure, the co-simulation smoke run, the event-driven model's check, the real-number block models
 # against their equations, the jitter budget on known spectra, then the sign-off run, whole.
-# signoff starts bench runs in the rows' order (the specification's, then the project's own); there are 24
-# runs (the clock gate's 3 and tdc_thresholds' 1 among the project's), so -j 25 starts every run at once on
-# the 8 cores: with -j 20 the last ones waited for free slots, and tdc_thresholds (about 45 CPU minutes a
-# run) then ran on after the rest (CI's run of commit 194384e).
+# signoff starts bench runs in the rows' order (the specification's, then the project's own); there are 27
+# runs (tdc_thresholds' 4, then the clock gate's 3, last among the project's), so -j 25 starts all but two
+# of the clock gate's runs (1.6 CPU minutes each) at once on the 8 cores: with -j 20 the last ones waited for
+# free slots, and tdc_thresholds (12 to 19 CPU minutes a run) then ran on after the rest (CI's run of commit
+# 194384e).
 # The build and the checks before the sign-off run go four at a time (each check's output kept together):
 # alone one after another they took 3.3 minutes of CI's hour.
 CHECKS := test-rtl test-equiv cosim-smoke test-evt test-model test-budget

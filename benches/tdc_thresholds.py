@@ -47,7 +47,7 @@ Exits non-zero when a run fails (spicerun reads each log), a measure is missing 
 By hand: python3 benches/tdc_thresholds.py --corner ss [--temp -40] [--draws 0,1] [--out DIR]
 """
 
-DRAWS = [0]             # CI's draws (the lead sets them from the cost: see docs/design-notes.md, TDC)
+DRAWS = [0]             # CI's draws, set from the cost (docs/design-notes.md, TDC)
 WORKERS = 4             # ngspice runs at once
 TMAX = "1p"             # maximum time step
 BRACKET = 0.25e-12      # every flop's bracket is closed to this
@@ -232,6 +232,9 @@ def div_src(t_edge, high=1e-9):
 def vm_deck(corner, tdc, dv):
     lines = bench_lines(corner, tdc, tdc.netlist(dv, "tdc_nf", flops=False), ref_src(1e-9), div_src(1e-9),
                         "tdc_nf", qcaps=False)
+    # the logic load's state with REF_IN low as the operating point's first guess: at ff and -40 C the op
+    # failed without it (gmin and source stepping, then the transient op: "timestep too small")
+    lines += [".nodeset v(xlogic.rt)=0 v(xlogic.sw)={vdd}"]
     lines += [".control", "op"] + [f"print v(xt.{v})" for v in tdc.vms] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -72,8 +72,8 @@ Every loop deck carries the supply network of design review R17.
 | tdc_step: mean TDC step | <= 14 ps | 7.413 ps | 10.36 ps | 5.766 ps | schematic, tdc bench, the circuit of issue 28 (VM divider, clock buffer), by hand: runs build/tdcfix/tdc_tt, tdc_ss (trap) and tdc_ff_gear (gear; the bench now integrates with gear at every corner), 23 Dec; CI's run of commit cc4c306 on the earlier circuit read 7.418 / 10.366 / 5.587 ps |
 | tdc_range: span before saturation | >= 150 ps | 229.81 ps | 321.17 ps | 178.75 ps | schematic, tdc bench (the same runs; CI's run of commit cc4c306: 229.95 / 321.33 / 173.20 ps) |
 | tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.302 LSB (draw 4) | 0.292 LSB (draw 6) | 0.396 LSB (draw 6) | schematic, tdc_mismatch bench on the circuit of issue 28, by hand (runs build/tdcfix/mm_after_tt, _ss, _ff, 23 Dec; 0.270 LSB at ss -40 C, 0.832 before the fix); the bench reads under the TDC's own thresholds (pending tdc_mismatch_ramp_agreement); CI's run of commit cc4c306 on the earlier circuit read 0.418 / 0.296 / 0.393 |
-| tdc_dnl_thresholds: worst DNL from the TDC's own thresholds, draw 0 (issue 28; by hand, not a row of CI's: pending tdc_thresholds_coverage) | <= 0.5 LSB | not read | 0.202 LSB | not read | schematic, tdc_thresholds bench by hand (run build/tdcdirect/fix_ss_d0, 23 Dec; 0.344 before the fix); tt, ff and draws 1 to 9 pending (tdc_thresholds_coverage) |
-| tdc_dnl_thresholds_cold: the same at ss and -40 C (project's own, issue 28) | <= 0.5 LSB | - | 0.215 LSB | - | schematic, tdc_thresholds bench by hand (run build/tdcdirect/fix_ssm40_d0, 23 Dec; 0.934 before the fix) |
+| tdc_dnl_thresholds: worst DNL from the TDC's own thresholds, draw 0 (project's own, issue 28) | <= 0.5 LSB | 0.1645 LSB | 0.2019 LSB | 0.1834 LSB | schematic, tdc_thresholds bench by hand (runs build/lead/thr_tt, thr_ss, thr_ff, 23 Dec; at ss 0.344 before the fix); draws 1 to 9 pending (tdc_thresholds_coverage) |
+| tdc_dnl_thresholds_cold: the same at ss and -40 C (project's own, issue 28) | <= 0.5 LSB | - | 0.2152 LSB | - | schematic, tdc_thresholds bench by hand (run build/lead/thr_ssm40, 23 Dec; 0.934 before the fix) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.114 MHz | 4.936 MHz | 5.153 MHz | model (fitted at the corner, its TDC decks from their operating point; the TDC model's flops read offset_ps after DIVR: model bench, CI's run of commit cc4c306) |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.064 MHz | 4.499 MHz | 5.187 MHz | model, model bench (the same runs) |
 | peaking_n16 | <= 2 dB | 0.798 dB | 0.784 dB | 0.738 dB | model, model bench (the same runs) |

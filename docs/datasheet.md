@@ -235,7 +235,7 @@ at tt alone, as the specification states.
 | tdc_step: mean TDC step | <= 14 ps | 7.413 (6.587) | 10.36 (3.64) | 5.766 (8.234) | schematic, tdc, the circuit of issue 28 by hand (runs build/tdcfix/tdc_tt, tdc_ss, tdc_ff_gear, 23 Dec) |
 | tdc_range: span before saturation | >= 150 ps | 229.81 (79.81) | 321.17 (171.17) | 178.75 (28.75) | schematic, tdc (the same runs) |
 | tdc_dnl: worst DNL, ten draws of 12 mV on every TDC device, before trim | <= 0.5 LSB | 0.302 (0.198) | 0.292 (0.208) | 0.396 (0.104) | schematic, tdc_mismatch by hand (runs build/tdcfix/mm_after_*; 0.270 at ss -40 C); it reads under the TDC's own thresholds (tdc_mismatch_ramp_agreement) |
-| tdc_dnl_thresholds: DNL from the TDC's own thresholds, draw 0 (ss at 125 C; at -40 C) | <= 0.5 LSB | not read | 0.202 (0.298); 0.215 (0.285) at -40 C | not read | schematic, tdc_thresholds by hand (runs build/tdcdirect/fix_ss_d0, fix_ssm40_d0); tt, ff and draws 1 to 9 pending (tdc_thresholds_coverage) |
+| tdc_dnl_thresholds: DNL from the TDC's own thresholds, draw 0 (at ss also at -40 C) | <= 0.5 LSB | 0.165 (0.335) | 0.202 (0.298); 0.215 (0.285) at -40 C | 0.183 (0.317) | schematic, tdc_thresholds by hand (runs build/lead/thr_tt, thr_ss, thr_ff, thr_ssm40, 23 Dec); draws 1 to 9 pending (tdc_thresholds_coverage) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 (0.853) | 4.987 (0.987) | 5.065 (0.935) | model, model (CI's run of commit 6495df3: the fit's TDC decks from their operating point) |
 | bw_n26: the same, N = 26 | 4 to 6 MHz | 5.147 (0.853) | 4.528 (0.528) | 5.025 (0.975) | model, model (the same run) |
 | peaking_n16 | <= 2 dB | 0.666 (1.334) | 0.717 (1.283) | 0.742 (1.258) | model, model (the same run) |

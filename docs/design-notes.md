@@ -2033,11 +2033,28 @@ after (runs build/tdcdirect/main_ssm40_d0, fix_ssm40_d0), at ss 0.344 and 0.202 
 With a 2 ps step the fixed circuit's ss -40 C read 0.194 at 66 % of the CPU (run build/lead/fix_ssm40_d0_2p
 of the same worktree): the thresholds move with the step, so the bench keeps 1 ps. The loop bench at tt
 with the new TDC (signoff sim, a worktree at commit 809cede, the same cells): lock 1 LSB, spur -68.19 dBc,
-power 9.128 mW, model agreement 4.87 %. A direct reading costs about 40 to 50 CPU minutes a draw and corner,
-so CI reads draw 0 at ss and -40 C only (row tdc_dnl_thresholds_cold; with a second row at ss, 125 C, CI's
-run of commit 194384e ran on past the hour); ss at 125 C, tt, ff and the other nine draws stand in
-signoff/pending (tdc_thresholds_coverage). ff has the least margin on the
-decomposition bench (0.396 LSB) and is not read directly: not met until it is shown.
+power 9.128 mW, model agreement 4.87 %.
+
+**Every corner read directly, and CI's rows at four crossings** (23 Dec, commit 29062ee's circuits;
+`python3 benches/tdc_thresholds.py --corner C [--temp -40] --out build/lead/thr_C`, draw 0, four ngspice
+runs at once, on a machine shared with two or three other benches; schematic):
+
+| corner | dnl_lsb (code) | step / range ps | tests | CPU / wall minutes | run |
+|---|---|---|---|---|---|
+| tt | 0.1645 (6) | 7.319 / 226.88 | 194 | 13.9 / 4.3 | build/lead/thr_tt |
+| ss | 0.2019 (6) | 10.315 / 319.78 | 222 | 20.1 / 5.9 | build/lead/thr_ss |
+| ff (-40 C, its own) | 0.1834 (6) | 5.420 / 168.01 | 192 | 12.3 / 3.8 | build/lead/thr_ff |
+| ss at -40 C | 0.2152 (6) | 8.961 / 277.80 | 221 | 18.7 / 6.1 | build/lead/thr_ssm40 |
+
+ss and ss -40 C repeat the runs above to the fourth digit. A test costs 3.3 to 5.4 CPU seconds on this
+lighter machine (the 12 CPU seconds above were read with eight or more runs at once), so draw 0 at all four
+crossings is about 65 CPU minutes: CI now reads it (rows tdc_dnl_thresholds at tt, ss and ff, and
+tdc_dnl_thresholds_cold); draws 1 to 9 are not read directly (signoff/pending tdc_thresholds_coverage).
+ff, the thinnest on the decomposition (0.396 LSB over ten draws), reads 0.183 directly on draw 0. Failure: the first run at ff stopped in its first deck, VM's operating point
+(gmin and source stepping failed, then the transient op: "timestep too small", trouble at ref_in); the
+logic load's two nodes given their state with REF_IN low as a .nodeset converge it at once (VM 525.0 mV,
+0.714 VDD); the runs at tt, ss and ff carry it, the one at ss -40 C ran before it (VM 475.0 mV,
+0.714 VDD, as before).
 
 ## Divider, retime, reference buffer, output buffer (block "div")
 

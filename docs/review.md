@@ -45,4 +45,4 @@ second review's four cases are in `docs/design_review.rst`, and have rows of the
 | case 3 REF's falling edge in the line reads as late | the decoder's rule (the last saturated direction for a falling-edge word), the stale-word rule, no hand-over in acquisition; cold start over eight start phases at both N in the model bench, 64 phases by hand | built: worst of 384 cold starts 3.14 us before round 3 of the logic, 4.12 us after it (eight phases, ff, N = 16); design notes, logic failure 14 |
 | case 4 Q unsynchronised in acquisition | Q's saturation flags through two REFB flops (rtl/acq_sync.sv); the logic bench's case qedge (random words at REFB's edge, fixed seed) | built: qedge passes at ss and ff (and tt by hand), I at most one code a cycle, no band step in acquisition (run logicbench_all) |
 | CLKOUT at power-up | a correction of the documents | stated: the gate's dynamic flops power up in either state, so CLKOUT can pulse while the supplies ramp; datasheet 4.1 and 6.1 and the README say "once the supplies are up" |
-| TDC DNL at slow and cold (issue 28) | bench tdc_thresholds: the TDC's own thresholds, draw 0, row tdc_dnl_thresholds_cold (ss, -40 C) | built: VM divider at 0.714 VDD and a clock buffer; figures in CI's run (tdc_thresholds_coverage pending) |
+| TDC DNL at slow and cold (issue 28) | bench tdc_thresholds, draw 0: rows tdc_dnl_thresholds (tt, ss, ff), tdc_dnl_thresholds_cold (ss, -40 C) | built: VM divider and clock buffer; draws 1 to 9 not read directly (tdc_thresholds_coverage) |
