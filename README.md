@@ -69,8 +69,8 @@ Every loop deck carries the supply network of design review R17.
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.98 % | 36.69 % | 40.00 % | schematic, dco bench (at ss its phase B reads about 1 % off under the ring's drift: design notes, DCO, failure 8) |
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
-| tdc_step: mean TDC step | <= 14 ps | 7.413 ps | 10.36 ps | 5.766 ps | schematic, tdc bench, the circuit of issue 28 (VM divider, clock buffer), by hand: runs build/tdcfix/tdc_tt, tdc_ss (trap) and tdc_ff_gear (gear; the bench now integrates with gear at every corner), 23 Dec; CI's run of commit cc4c306 on the earlier circuit read 7.418 / 10.366 / 5.587 ps |
-| tdc_range: span before saturation | >= 150 ps | 229.81 ps | 321.17 ps | 178.75 ps | schematic, tdc bench (the same runs; CI's run of commit cc4c306: 229.95 / 321.33 / 173.20 ps) |
+| tdc_step: mean TDC step | <= 14 ps | 7.588 ps | 10.547 ps | 5.766 ps | schematic, tdc bench (gear), the circuit of issue 28 (VM divider, clock buffer), by hand: runs build/lead/tdc_tt, tdc_ss, tdc_ff, 23 Dec; under trap the same circuit read 7.413 / 10.36 ps at tt / ss (runs build/tdcfix/tdc_tt, tdc_ss) |
+| tdc_range: span before saturation | >= 150 ps | 235.24 ps | 326.95 ps | 178.75 ps | schematic, tdc bench (the same runs; under trap 229.81 / 321.17 ps at tt / ss) |
 | tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.302 LSB (draw 4) | 0.292 LSB (draw 6) | 0.396 LSB (draw 6) | schematic, tdc_mismatch bench on the circuit of issue 28, by hand (runs build/tdcfix/mm_after_tt, _ss, _ff, 23 Dec; 0.270 LSB at ss -40 C, 0.832 before the fix); the bench reads under the TDC's own thresholds (pending tdc_mismatch_ramp_agreement); CI's run of commit cc4c306 on the earlier circuit read 0.418 / 0.296 / 0.393 |
 | tdc_dnl_thresholds: worst DNL from the TDC's own thresholds, draw 0 (project's own, issue 28) | <= 0.5 LSB | 0.1645 LSB | 0.2019 LSB | 0.1834 LSB | schematic, tdc_thresholds bench by hand (runs build/lead/thr_tt, thr_ss, thr_ff, 23 Dec; at ss 0.344 before the fix); draws 1 to 9 pending (tdc_thresholds_coverage) |
 | tdc_dnl_thresholds_cold: the same at ss and -40 C (project's own, issue 28) | <= 0.5 LSB | - | 0.2152 LSB | - | schematic, tdc_thresholds bench by hand (run build/lead/thr_ssm40, 23 Dec; 0.934 before the fix) |

@@ -232,8 +232,8 @@ at tt alone, as the specification states.
 | dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 (1.972) | 1.054 (2.746) | 3.344 (0.456) | schematic, dco |
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 (5.14) | 7.286 (0.586) | 18.99 (12.29) | schematic, dco |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.98 (18.98) | 36.69 (11.69) | 40.00 (15.00) | schematic, dco |
-| tdc_step: mean TDC step | <= 14 ps | 7.413 (6.587) | 10.36 (3.64) | 5.766 (8.234) | schematic, tdc, the circuit of issue 28 by hand (runs build/tdcfix/tdc_tt, tdc_ss, tdc_ff_gear, 23 Dec) |
-| tdc_range: span before saturation | >= 150 ps | 229.81 (79.81) | 321.17 (171.17) | 178.75 (28.75) | schematic, tdc (the same runs) |
+| tdc_step: mean TDC step | <= 14 ps | 7.588 (6.412) | 10.547 (3.453) | 5.766 (8.234) | schematic, tdc (gear), the circuit of issue 28 by hand (runs build/lead/tdc_tt, tdc_ss, tdc_ff, 23 Dec) |
+| tdc_range: span before saturation | >= 150 ps | 235.24 (85.24) | 326.95 (176.95) | 178.75 (28.75) | schematic, tdc (the same runs) |
 | tdc_dnl: worst DNL, ten draws of 12 mV on every TDC device, before trim | <= 0.5 LSB | 0.302 (0.198) | 0.292 (0.208) | 0.396 (0.104) | schematic, tdc_mismatch by hand (runs build/tdcfix/mm_after_*; 0.270 at ss -40 C); it reads under the TDC's own thresholds (tdc_mismatch_ramp_agreement) |
 | tdc_dnl_thresholds: DNL from the TDC's own thresholds, draw 0 (at ss also at -40 C) | <= 0.5 LSB | 0.165 (0.335) | 0.202 (0.298); 0.215 (0.285) at -40 C | 0.183 (0.317) | schematic, tdc_thresholds by hand (runs build/lead/thr_tt, thr_ss, thr_ff, thr_ssm40, 23 Dec); draws 1 to 9 pending (tdc_thresholds_coverage) |
 | bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 (0.853) | 4.987 (0.987) | 5.065 (0.935) | model, model (CI's run of commit 6495df3: the fit's TDC decks from their operating point) |

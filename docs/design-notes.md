@@ -2013,7 +2013,11 @@ hysteresis -0.06 ps, dnl_max 0.114 LSB (the ramp's grid), power 47.4 uW; but gea
 The same deck with reltol 3e-3 (trap) stopped at the same 16.38 ns (run build/lead/tdc_ff of a worktree at
 the merge, by signoff sim). *Fix:* benches/tdc.sp integrates with gear at every corner (its own .options over
 the house's trap), so the bench's figures at tt and ss move by gear's edges too (about 1.7 % on the line's
-step at ff); CI's run gives them.
+step at ff). Under gear (`signoff sim signoff/adpll.toml tdc --corner C --out build/lead/tdc_C`, 23 Dec,
+schematic): step 7.588 / 10.547 / 5.766 ps, range 235.24 / 326.95 / 178.75 ps, power at 250 MHz 37.27 /
+32.06 / 47.38 uW at tt / ss / ff (trap's tt and ss: 7.413 / 10.36 ps, 229.81 / 321.17 ps; gear's edges 2.0 to
+2.4 % slower); 7.8 / 6.6 CPU minutes at tt / ff. The fit's TDC decks integrate with gear too (the model,
+failure 9).
 
 The fit's TDC decks alone at tt (benches/model_fit.py's tdc_fit called by hand, build/tdcfix/fit_tdc_tt.py,
 run build/tdcfix/fit_tdc_tt, schematic): step 7.450 ps, range 230.95 ps, the flops' clock 24.67 ps after
