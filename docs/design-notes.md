@@ -1071,6 +1071,35 @@ fastest joins there (`flow/fastest_divr.sdc`).
     router 73 CPU minutes and 10.4 of wall. Not fixed: a hierarchical synthesis (SYNTH_HIERARCHICAL) or
     the generic step's ABC left out would change the netlist and need their own flow runs; the logic's
     size is issue 22's (R37).
+12. **ABC on the flattened logic: the Yosys step's 10.4 minutes; the fix's netlists stop the clock tree's
+    repair** (ci_time, still pending; 23 Dec, by hand, ORFS at NUM_CORES=3 and the flow bench at FLOW_CORES=3,
+    beside other sessions' runs on 8 cores; run folders build/flowabc/...). The landed logic's synthesis alone
+    (`make synth` with `flow/config.mk`, run s_base): 10.4 minutes of wall, 634 CPU s, 565 of them in Yosys's
+    two ABC calls. The generic synthesis' `abc` (Yosys's `synth`, step fine: its default script with
+    `&fraig -x` and `&dch -f`) on the flattened top module (72,914 gates, 1,719 inputs, 2,244 outputs) took
+    8.5 minutes (run s_base2, its log's full output); the mapping's ABC (abc_area.script) 13 s. The netlist:
+    45,151 cells, 4701.0 um^2, of them the top module's own 36,297 (3874.0 um^2: the flat figure beside the
+    attempts in CI's run of commit cc4c306, whose -noabc figures are the top module's too) and the kept
+    blocks' (lin_sel 4 x 1,168 and 3 x 1,069, dlf_quant 3 x 298, edge_dir 81); -538.7 ps. ABC's time is not
+    the logic's alone: the same script on a netlist of the same size extracted in a Yosys session of its own
+    from the same checkpoint took 59 s (run prof). Attempts (Yosys wall / CPU, cells, area, the synthesized
+    netlist's slack):
+    (a) the generic ABC left out (SYNTH_ARGS=-noabc, run s_noabc): 2.8 min / 175 s, 52,075 cells, 5395.7 um^2
+    (+15 %), -567.9 ps; through ORFS's steps at 3 threads (run c_noabc) it stopped as (b) to (d) did below.
+    (b) every rtl/carry_out.sv instance kept as a block of its own (`(* keep_hierarchy *)` on the module, run
+    s_co): 1.6 min / 104 s (ABC 41 s), 46,149 cells, 4767.0 um^2, -538.7 ps.
+    (c) (b) with SYNTH_OPT_HIER = 1 (run flow_oh): 1.6 min / 104 s, 43,131 cells, 4520.6 um^2, -538.7 ps.
+    (d) only the hand-over's 31 carry-outs in rtl/seq.sv kept (the attribute on the instances u_hs and
+    g_ho[*].u_c, run flow_seq): 1.5 min / 98 s (ABC 37 s), 45,941 cells, 4745.1 um^2, -538.7 ps.
+    `make test-rtl test-equiv` read 128178 passed and "2000000 compared, 0 mismatches" with (b) and (d).
+    The flow bench with (b), (c) and (d) (`signoff sim signoff/adpll.toml flow`, runs flow_co, flow_oh and
+    flow_seq, 10.3 to 10.7 minutes each) stopped in the clock tree's hold repair on OpenROAD's ODB-1200
+    ("InsertBufferBeforeLoads: Load pin '<half adder>/SN' is not connected to net", as in failures 5 and 9; an
+    open fault of OpenROAD's hold repair in its tracker): 1160, 1044 and 1269 endpoints with hold violations
+    there, and (a) 1232. The landed netlist (run s_base) through the same ORFS steps at 3 threads passed the
+    clock tree (run c_land, 760 endpoints): each faster synthesis so far, flat or not, leaves more hold misses
+    there and meets the tool's fault. *Not fixed:* nothing landed; no routed figures. Next: (d) at 8 threads
+    as CI runs it, or the hold repair's fault avoided (the tool's, not the logic's), then one whole flow.
 
 Runs: the flow on the logic after its timing restructure (`python3 flow/flow.py --work build/flowB --cores
 4` on the merged sources, 22 Dec, by hand, beside two other flows and helpers' benches on 8 cores; its
