@@ -1073,7 +1073,7 @@ fastest joins there (`flow/fastest_divr.sdc`).
     size is issue 22's (R37).
 12. **ABC on the flattened logic: the Yosys step's 10.4 minutes; the fix's netlists stop the clock tree's
     repair** (ci_time, still pending; 23 Dec, by hand, ORFS at NUM_CORES=3 and the flow bench at FLOW_CORES=3,
-    beside other sessions' runs on 8 cores; run folders build/flowabc/...). The landed logic's synthesis alone
+    beside other benches' runs on 8 cores; run folders build/flowabc/... of the branch flowabc). The landed logic's synthesis alone
     (`make synth` with `flow/config.mk`, run s_base): 10.4 minutes of wall, 634 CPU s, 565 of them in Yosys's
     two ABC calls. The generic synthesis' `abc` (Yosys's `synth`, step fine: its default script with
     `&fraig -x` and `&dch -f`) on the flattened top module (72,914 gates, 1,719 inputs, 2,244 outputs) took
@@ -1098,8 +1098,10 @@ fastest joins there (`flow/fastest_divr.sdc`).
     open fault of OpenROAD's hold repair in its tracker): 1160, 1044 and 1269 endpoints with hold violations
     there, and (a) 1232. The landed netlist (run s_base) through the same ORFS steps at 3 threads passed the
     clock tree (run c_land, 760 endpoints): each faster synthesis so far, flat or not, leaves more hold misses
-    there and meets the tool's fault. *Not fixed:* nothing landed; no routed figures. Next: (d) at 8 threads
-    as CI runs it, or the hold repair's fault avoided (the tool's, not the logic's), then one whole flow.
+    there and meets the tool's fault. (b) at 8 threads, as CI runs it (`signoff sim signoff/adpll.toml flow`
+    in a worktree at the commit of (b), run build/flow8, 10.2 minutes), stopped the same way in the clock
+    tree step. *Not fixed:* nothing landed; no routed figures. Next: (d) at 8 threads, or the hold repair's
+    fault avoided (the tool's, not the logic's), then one whole flow.
 
 Runs: the flow on the logic after its timing restructure (`python3 flow/flow.py --work build/flowB --cores
 4` on the merged sources, 22 Dec, by hand, beside two other flows and helpers' benches on 8 cores; its
@@ -2772,7 +2774,10 @@ build/lead/flow), where the logic of either change alone took 48 s of ABC (run b
 grew with the cells (73 against 66.5 CPU minutes). Attempts so far, each on the synthesis alone (ORFS's
 `make synth` in a scratch folder, 23 Dec; not landed, no routed run):
 1. Hierarchical synthesis (SYNTH_HIERARCHICAL=1, run build/exp/synth_hier): 1.3 minutes, 25 s of ABC,
-   but 5078 um^2 against the flat 3874 (31 % more area before placement: the router's time grows with it);
+   but 5078 um^2 against the flat 3874 (the router's time grows with area); 3874 um^2 is the flat netlist's
+   top module alone, without its kept blocks (the whole netlist 4701.0 um^2: the branch flowabc's run
+   build/flowabc/s_base), and whether 5078 is the whole hierarchical netlist was not checked, so the pair
+   may not compare like with like;
    the synthesized netlist's worst slack -548.9 ps against -538.7 (both rstn's recovery before its
    buffering).
 2. The generic step's ABC left out (SYNTH_ARGS=-noabc, the technology mapping's own ABC kept, run
