@@ -596,7 +596,7 @@ def op_second(corner, dco, ports, nets, band, i, n, tag):
     probes = ring_probes(dco) + [f"v(xf.{nets['dcoa']})", f"v(xf.{nets['dcob']})", f"v(xf.{nets['div']})",
                                  "v(divr)", "v(xf.xtdcfront.l1)", "v(xf.xtdcfront.l2)",
                                  "v(xf.xtdcfront.l3)", "v(xf.xtdcfront.vm)"]
-    _, wall = corner.run(dco_deck(corner, "fit_dco_top", ports, sched, t, probes, f"{tag}.raw"), tag)
+    _, wall = run_trap_then_gear(corner, dco_deck(corner, "fit_dco_top", ports, sched, t, probes, f"{tag}.raw"), tag)
     w = read_raw(corner.folder / f"{tag}.raw")
     vdd = corner.vdd
     e = ring_edges(w, dco, vdd)
@@ -651,6 +651,22 @@ def op_second(corner, dco, ports, nets, band, i, n, tag):
     out["t_divr_fall"] = float(np.median(fall)) if fall else float("nan")
     out["n_divr"] = len(rise)
     return out
+
+
+def run_trap_then_gear(corner, text, name):
+    """Run deck NAME under its own trap integration; where trap stops on "timestep too small", run the same
+    deck once more under gear as NAME_gear, and print that it did. The top-level decks' REF input (ref_in,
+    200 ohm into the reference buffer) stopped so at ff with the band bank's bit 4 complemented (the fault
+    band_bit4_complement, CI's run of commit c0f35b1), where the same deck ran through at every corner
+    without it; gear is the tdc bench's method."""
+    try:
+        return corner.run(text, name)
+    except SimError as err:
+        if "imestep too small" not in str(err) or ".options method=trap" not in text:
+            raise
+        print(f"model_fit: {name} at {corner.name} stopped under trap on a too small time step (its log "
+              f"{name}.log); the same deck runs again under gear as {name}_gear", flush=True)
+        return corner.run(text.replace(".options method=trap", ".options method=gear"), f"{name}_gear")
 
 
 def tempco_deck(corner, dco, ports, band, i, temp, tag):

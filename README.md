@@ -60,7 +60,7 @@ shipped RTL, with block parameters fitted at the corner to short schematic block
 an estimate from simulated sensitivities and device noise (the jitter budget, `budget/`): ngspice's
 devices are silent in transient, and no noiseless run's jitter is given as random jitter; the spurs below
 are deterministic figures of noiseless runs. Every figure in the table is from CI's sign-off run of
-commit d778211 (21 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
+commit c0f35b1 (23 Dec, a clean clone with an empty HOME, 8 cores; below) unless the row says otherwise.
 Every loop deck carries the supply network of design review R17.
 
 | row (specification) | limit | tt | ss | ff | source |
@@ -69,31 +69,31 @@ Every loop deck carries the supply network of design review R17.
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 GHz | 7.286 GHz | 18.99 GHz | schematic, dco bench |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.98 % | 36.69 % | 40.00 % | schematic, dco bench (at ss its phase B reads about 1 % off under the ring's drift: design notes, DCO, failure 8) |
 | DCO supply pushing at the 6.5 / 4.0 GHz codes (R17; no limit) | - | 16.32 / 10.32 MHz/mV | 15.03 / 10.16 | 15.23 / 9.71 | schematic, dco bench |
-| tdc_step: mean TDC step | <= 14 ps | 7.588 ps | 10.547 ps | 5.766 ps | schematic, tdc bench (gear), the circuit of issue 28 (VM divider, clock buffer), by hand: runs build/lead/tdc_tt, tdc_ss, tdc_ff, 23 Dec; under trap the same circuit read 7.413 / 10.36 ps at tt / ss (runs build/tdcfix/tdc_tt, tdc_ss) |
-| tdc_range: span before saturation | >= 150 ps | 235.24 ps | 326.95 ps | 178.75 ps | schematic, tdc bench (the same runs; under trap 229.81 / 321.17 ps at tt / ss) |
-| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.302 LSB (draw 4) | 0.292 LSB (draw 6) | 0.396 LSB (draw 6) | schematic, tdc_mismatch bench on the circuit of issue 28, by hand (runs build/tdcfix/mm_after_tt, _ss, _ff, 23 Dec; 0.270 LSB at ss -40 C, 0.832 before the fix); the bench reads under the TDC's own thresholds (pending tdc_mismatch_ramp_agreement); CI's run of commit cc4c306 on the earlier circuit read 0.418 / 0.296 / 0.393 |
-| tdc_dnl_thresholds: worst DNL from the TDC's own thresholds, draw 0 (project's own, issue 28) | <= 0.5 LSB | 0.1645 LSB | 0.2019 LSB | 0.1834 LSB | schematic, tdc_thresholds bench by hand (runs build/lead/thr_tt, thr_ss, thr_ff, 23 Dec; at ss 0.344 before the fix); draws 1 to 9 pending (tdc_thresholds_coverage) |
-| tdc_dnl_thresholds_cold: the same at ss and -40 C (project's own, issue 28) | <= 0.5 LSB | - | 0.2152 LSB | - | schematic, tdc_thresholds bench by hand (run build/lead/thr_ssm40, 23 Dec; 0.934 before the fix) |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.114 MHz | 4.936 MHz | 5.153 MHz | model (fitted at the corner, its TDC decks from their operating point; the TDC model's flops read offset_ps after DIVR: model bench, CI's run of commit cc4c306) |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.064 MHz | 4.499 MHz | 5.187 MHz | model, model bench (the same runs) |
-| peaking_n16 | <= 2 dB | 0.798 dB | 0.784 dB | 0.738 dB | model, model bench (the same runs) |
-| peaking_n26 | <= 2 dB | 0.735 dB | 0.443 dB | 0.804 dB | model, model bench (the same runs) |
-| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met (N = 26 4.528 MHz, 0.6 % inside; 4.486 in CI's run of commit d778211, before the fit's fix) | met | model, model bench (the same runs) |
-| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.699 ps | 1.039 ps | 0.489 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise, CI's run of commit cc4c306) |
-| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.252 / 0.528 / 0.376 / 0.069 ps | 0.325 / 0.733 / 0.652 / 0.114 ps | 0.180 / 0.401 / 0.209 / 0.043 ps | the same (estimate) |
+| tdc_step: mean TDC step | <= 14 ps | 7.588 ps | 10.547 ps | 5.766 ps | schematic, tdc bench (gear), the circuit of issue 28 (VM divider, clock buffer), CI's run of commit c0f35b1 (the by-hand runs build/lead/tdc_C read the same); under trap the same circuit read 7.413 / 10.36 ps at tt / ss (runs build/tdcfix/tdc_tt, tdc_ss) |
+| tdc_range: span before saturation | >= 150 ps | 235.24 ps | 326.95 ps | 178.75 ps | schematic, tdc bench (CI's run of commit c0f35b1; under trap 229.81 / 321.17 ps at tt / ss) |
+| tdc_dnl: worst DNL over ten draws of 12 mV on every TDC device | <= 0.5 LSB | 0.302 LSB (draw 4) | 0.292 LSB (draw 6) | 0.396 LSB (draw 6) | schematic, tdc_mismatch bench on the circuit of issue 28 (CI's run of commit c0f35b1; by hand 0.270 LSB at ss -40 C, 0.832 before the fix, runs build/tdcfix/mm_after_ss_m40, mm_before_ss_m40); the bench reads under the TDC's own thresholds (pending tdc_mismatch_ramp_agreement); CI's run of commit cc4c306 on the earlier circuit read 0.418 / 0.296 / 0.393 |
+| tdc_dnl_thresholds: worst DNL from the TDC's own thresholds, draw 0 (project's own, issue 28) | <= 0.5 LSB | 0.1645 LSB | 0.2019 LSB | 0.1834 LSB | schematic, tdc_thresholds bench (CI's run of commit c0f35b1; at ss 0.344 before the fix, run build/tdcdirect/main_ss_d0); draws 1 to 9 pending (tdc_thresholds_coverage) |
+| tdc_dnl_thresholds_cold: the same at ss and -40 C (project's own, issue 28) | <= 0.5 LSB | - | 0.2152 LSB | - | schematic, tdc_thresholds bench (CI's run of commit c0f35b1; 0.934 before the fix, run build/tdcdirect/main_ssm40_d0) |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.220 MHz | 4.978 MHz | 4.956 MHz | model (fitted at the corner on the circuit of issue 28, its TDC decks from their operating point under gear: model bench, CI's run of commit c0f35b1) |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 4.991 MHz | 5.012 MHz | 5.165 MHz | model, model bench (the same runs) |
+| peaking_n16 | <= 2 dB | 0.810 dB | 0.735 dB | 0.780 dB | model, model bench (the same runs) |
+| peaking_n26 | <= 2 dB | 0.723 dB | 0.807 dB | 0.794 dB | model, model bench (the same runs) |
+| bandwidth, stretch window 4.5 to 5.5 MHz (gates nothing) | 4.5 to 5.5 MHz | met | met | met | model, model bench (the same runs) |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps (stretch 3.5) | 0.707 ps | 1.048 ps | 0.495 ps | model, jitter budget in the model bench (estimate from schematic sensitivities and device noise, CI's run of commit c0f35b1) |
+| its terms: DCO / TDC quantization / proportional bank / refbuf, line and retime edges | plan 1.9 / 0.7 / 0.6 / 0.5 ps | 0.255 / 0.536 / 0.379 / 0.068 ps | 0.324 / 0.747 / 0.651 / 0.114 ps | 0.180 / 0.409 / 0.209 / 0.043 ps | the same (estimate) |
 | free-running DCO L(1 MHz), 1/f^3 corner (estimate) | plan <= -84 dBc/Hz, <= 1 MHz | -98.3 dBc/Hz, 0.32 MHz | -96.4, 0.20 | -100.8, 0.51 | the same |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.452 us | 3.284 us | 4.392 us | model, model bench (CI's run of commit cc4c306) |
-| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +3.1 / +1.8 % | +2.3 / -1.6 % | +4.7 / +3.6 % | model, model bench (CI's run of commit cc4c306) |
-| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs, CI's run of commit cc4c306) |
-| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs, CI's run of commit cc4c306, the clock gate in every deck; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -67.68 dBc | -64.40 dBc | -48.73 dBc (not the circuit's alone: pending spur_ff_pacer_bound) | schematic, loop bench, transistor cycles' held window, CLKOUT through the clock gate (CI's run of commit cc4c306) |
-| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -35.04 dBc at 7.8 MHz (settling run's codes; transistor cycles -58.69 at 24.9 MHz) | -31.82 dBc at 24.9 MHz (transistor cycles; settling run's codes -43.21) | -46.90 dBc at 25.0 MHz (transistor cycles; settling run's codes -53.50, the bound of one P step: its held codes did not move) | schematic, CI's run of commit cc4c306: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
-| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0008 / 0.367 mV (3.83 / 1.46 mV peak to peak) | 0.0002 / 0.304 mV (2.94 / 1.16) | 0.0001 / 0.338 mV (6.08 / 2.05) | schematic, transistor cycles |
-| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.114 mW (the logic's stated load 0.49 mW of it) | (5.894 mW) | (12.781 mW) | schematic, transistor cycles' held window, with the clock gate (CI's run of commit cc4c306) |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.13 % | 5.60 % | 2.72 % | model against schematic, loop bench (CI's run of commit cc4c306) |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.456 us | 3.292 us | 4.364 us | model, model bench (CI's run of commit c0f35b1) |
+| calibrated loop gain's error at N = 16 / 26 (design review R12) | plan: +-8 % | +3.4 / -2.3 % | -2.0 / +3.1 % | +4.6 / +2.8 % | model, model bench (CI's run of commit c0f35b1) |
+| lock_typical: largest code error in the held windows | <= 2 LSB | 1 LSB (settle: 1 over 32 held cycles, settled in 29; cycles: 0 over 10): margin 1 LSB | - | - | schematic, loop bench (the two runs, CI's run of commit c0f35b1) |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 LSB | 1 LSB (settle: 1, settled in 29; cycles: 1) | 1 LSB (settle: 1, settled in 29; cycles: 1) | schematic, loop bench (the two runs, CI's run of commit c0f35b1, the clock gate in every deck; at ff the settling decks at chgtol 1e-16 and the whole deck paced at 1 ps in the flops' window: design notes, the loop at ff, attempt 6) |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.19 dBc | -70.52 dBc | -48.17 dBc (not the circuit's alone: pending spur_ff_pacer_bound) | schematic, loop bench, transistor cycles' held window, CLKOUT through the clock gate (CI's run of commit c0f35b1) |
+| largest spur at any offset up to f_ref/2 (design review R23; no limit) | - | -33.61 dBc at 7.8 MHz (settling run's codes; transistor cycles -57.75 at 24.9 MHz) | -31.91 dBc at 24.9 MHz (transistor cycles; settling run's codes -44.37) | -41.51 dBc at 25.0 MHz (transistor cycles; settling run's codes -53.50) | schematic, CI's run of commit c0f35b1: the transistor cycles' 10 held cycles (25 MHz grid; its first bin holds the held window's phase wander: pending spur_any_window) and the settling run's 32 held cycles' codes through the fitted oscillator's steps (7.8 MHz grid) |
+| supply ripple at f_ref, DCO rail / digital rail (R17) | - | 0.0006 / 0.366 mV (3.10 / 1.48 mV peak to peak) | 0.0002 / 0.303 mV (2.37 / 1.15) | 0.0001 / 0.337 mV (5.79 / 2.05) | schematic, transistor cycles (CI's run of commit c0f35b1) |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW | 9.128 mW (the logic's stated load 0.49 mW of it) | (5.904 mW) | (12.799 mW) | schematic, transistor cycles' held window, with the clock gate (CI's run of commit c0f35b1) |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.87 % | 4.35 % | 2.16 % | model against schematic, loop bench (CI's run of commit c0f35b1) |
 | logic_bench: failed checks around the model (ss and ff block parameters) | 0 | 0 (listed misses 2 in that run, 10 with the first crossings' check added after it, run build/lead/logic_final2; not counted: pending handover_first_crossing) | - | - | RTL around the model, logic bench, 92 case runs with the reference faults and the hand-over's cases (CI's run of commit cc4c306) |
 | reset_test: unknown output bits after reset | 0 | 0 | - | - | RTL in Icarus, logic bench (CI's run of commit cc4c306) |
-| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 85.5 ps | - | - | routed netlist, flow bench (CI's run of commit cc4c306; the by-hand run build/lead/flow read the same) |
+| setup_slack: worst setup slack, slow Liberty corner, 5 % derate | >= 0 ps | 85.5 ps | - | - | routed netlist, flow bench (CI's run of commit c0f35b1; CI's run of commit cc4c306 and the by-hand run build/lead/flow read the same) |
 | hold_slack: worst hold slack, fast Liberty corner, 5 % derate | >= 0 ps | 22.5 ps | - | - | routed netlist, the same run |
 | route_violations after detailed routing | 0 | 0 | - | - | routed layout, the same run |
 | the logic routed (no limit) | - | 47,915 cells, 4983.9 um^2; 6.98 mW at 250 MHz (typical Liberty, stated activity: an estimate); the Gray crossing +416.9 ps under its 800 ps bound (all eight bits, from DIVR's clock) | - | - | routed netlist, the same run |

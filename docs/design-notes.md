@@ -1211,6 +1211,19 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    ff runs through, every model row met: cold_start 4.364 us, bw_n16 / bw_n26 4.956 / 5.165 MHz, rj_ps
    0.495 (estimate); tt: cold_start 3.456 us, bw 5.220 / 4.991 MHz, rj_ps 0.707. Each 3.6 to 3.9 minutes
    wall, 8.1 to 8.6 CPU minutes, two side by side.
+10. **The fault band_bit4_complement went uncaught: its model bench at ff stopped** (CI's run of commit
+   c0f35b1: cold_start 12 us at tt and ss with the fault, but at ff the fit's deck op2_n26, the top level's
+   DCO side with REF running, stopped on "timestep too small" at 5.1 ns, trouble at ref_in, so the row had
+   no value there and signoff counted no pass-to-fail). *Cause:* a numerical stop under trap at REF's input
+   (200 ohm into the reference buffer) on the fault's codes (band 9 for 6.5 GHz); without the fault the same
+   deck ran through at every corner. *Fix:* the fit's top-level op decks run under trap as before and, where
+   trap stops on a too small time step, once more under gear (the tdc bench's method), printed in the
+   bench's output; the unfaulted runs are unchanged (model bench at ff, run build/lead/model_ff2, 23 Dec:
+   every row as in build/lead/model_ff, no deck run again). The fault at ff on a patched copy of the project (`signoff sim
+   signoff/adpll.toml model --corner ff` in the copy, its run folder build/fb4_ff, 23 Dec, schematic): op2_n26
+   ran again under gear and the bench ran through, cold_start 12 us (missed, as the fault's comment in
+   signoff/adpll.toml states for ff), bw_n26 0 MHz; 3.9 minutes of wall. The whole faults phase was not run
+   again after the fix.
 
 ## CLKOUT before lock, in the model (design review R27; branch clkmodel, 22 Dec)
 
