@@ -155,6 +155,25 @@ Dec shared the machine with each other, with the flow's runs and with helpers' b
 
 ### CI and bench wall times
 
+CI's run of commit c0f35b1 (issues 28 and 29: the TDC's VM divider and clock buffer, the direct reading of
+its thresholds at four crossings, gear in the tdc bench and the fit's TDC decks; `bash .ci/run` with CI=true
+and an empty HOME, on a clean clone with the shared folder beside it read-only, 23 Dec, 8 cores, no other
+work on the machine): **failed (exit 2) in 81.5 minutes**, 625.5 CPU minutes (user 36,850 s, system 683 s),
+peak resident 14.2 GB. The RTL test 128178 passed, 0 failed; "2000000 compared, 0 mismatches"; the smoke run,
+the event model's check (10) and the model blocks' check (27) passed. `signoff run -j 25`: **SIGNOFF FAIL**;
+spec PASS, 33 of 33 items passed (66.6 minutes), its figures in the table above; faults FAIL, 5 of 6 caught
+(13.4 minutes): band_bit4_complement failed cold_start at tt and ss (12 us) but its model bench at ff
+stopped in a fit deck under trap, so the row had no value there (design notes, the model, failure 10).
+The commit after it runs that deck again under gear where trap stops; by hand the fault's model bench at ff
+then reads cold_start 12 us and the unfaulted bench at ff every row as before; no CI run of it. Wall time a
+corner (tt / ss / ff, from each run folder's first file to its last): loop 32.3 / 32.8 / 49.5, model 60.1 /
+55.3 / 56.0, dco 65.7 / 65.0 / 66.6, tdc 64.1 / 65.9 / 63.2, tdc_mismatch 45.3 / 58.6 / 49.2, tdc_thresholds
+58.1 / 61.5 / 53.4 and 60.6 at ss -40 C, div 51.2 / 47.9 / 53.2, clkgate 29.0 / 27.0 / 28.2 minutes; logic
+26.8 and flow 66.0 minutes (its Yosys step about 12 minutes). The loops and the flow run at nice -10, so the
+single-threaded dco and tdc decks at the normal priority ended last, with the flow. The loop bench's own
+count: 42.3 / 41.0 / 56.3 CPU minutes. CI's run of the landing before it (commit 99c3f44) failed after 113
+minutes: the fit's lock deck at ff stopped under trap (design notes, the model, failure 9).
+
 CI's run of commit cc4c306 (issue 15: the reference faults and the output gate; `bash .ci/run` with
 CI=true and an empty HOME, on a clean clone with the shared folder beside it, 22 to 23 Dec, 8 cores, no
 other work on the machine): green (exit 0) in **63.5 minutes, over CI's 60** (pending ci_time), 472 CPU
