@@ -232,21 +232,21 @@ at tt alone, as the specification states.
 | dco_low_end: lowest DCO frequency | <= 3.8 GHz | 1.828 (1.972) | 1.054 (2.746) | 3.344 (0.456) | schematic, dco |
 | dco_high_end: highest DCO frequency | >= 6.7 GHz | 11.84 (5.14) | 7.286 (0.586) | 18.99 (12.29) | schematic, dco |
 | band_overlap: least adjacent-band overlap | >= 25 % | 43.98 (18.98) | 36.69 (11.69) | 40.00 (15.00) | schematic, dco |
-| tdc_step: mean TDC step | <= 14 ps | 7.588 (6.412) | 10.547 (3.453) | 5.766 (8.234) | schematic, tdc (gear), the circuit of issue 28 by hand (runs build/lead/tdc_tt, tdc_ss, tdc_ff, 23 Dec) |
+| tdc_step: mean TDC step | <= 14 ps | 7.588 (6.412) | 10.547 (3.453) | 5.766 (8.234) | schematic, tdc (gear), the circuit of issue 28 by hand (runs build/lead/tdc_tt, tdc_ss, tdc_ff, 23 Dec; CI's run of commit c0f35b1 read the same) |
 | tdc_range: span before saturation | >= 150 ps | 235.24 (85.24) | 326.95 (176.95) | 178.75 (28.75) | schematic, tdc (the same runs) |
-| tdc_dnl: worst DNL, ten draws of 12 mV on every TDC device, before trim | <= 0.5 LSB | 0.302 (0.198) | 0.292 (0.208) | 0.396 (0.104) | schematic, tdc_mismatch by hand (runs build/tdcfix/mm_after_*; 0.270 at ss -40 C); it reads under the TDC's own thresholds (tdc_mismatch_ramp_agreement) |
-| tdc_dnl_thresholds: DNL from the TDC's own thresholds, draw 0 (at ss also at -40 C) | <= 0.5 LSB | 0.165 (0.335) | 0.202 (0.298); 0.215 (0.285) at -40 C | 0.183 (0.317) | schematic, tdc_thresholds by hand (runs build/lead/thr_tt, thr_ss, thr_ff, thr_ssm40, 23 Dec); draws 1 to 9 pending (tdc_thresholds_coverage) |
-| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 4.853 (0.853) | 4.987 (0.987) | 5.065 (0.935) | model, model (CI's run of commit 6495df3: the fit's TDC decks from their operating point) |
-| bw_n26: the same, N = 26 | 4 to 6 MHz | 5.147 (0.853) | 4.528 (0.528) | 5.025 (0.975) | model, model (the same run) |
-| peaking_n16 | <= 2 dB | 0.666 (1.334) | 0.717 (1.283) | 0.742 (1.258) | model, model (the same run) |
-| peaking_n26 | <= 2 dB | 0.717 (1.283) | 0.463 (1.537) | 0.787 (1.213) | model, model (the same run) |
-| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps | 0.700 (4.300) | 1.039 (3.961) | 0.487 (4.513) | model: jitter budget from schematic ISF, .noise and device noise (the same run) |
-| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.660 (1.340) | 3.612 (1.388) | 4.284 (0.716) | model, model (the same run) |
-| lock_typical: largest code error in the held windows | <= 2 LSB, tt | 1 (1) | - | - | schematic, loop: settling run 1 over 32 held cycles (settled in 29), transistor cycles 0 over 10 |
-| lock_every_corner: the same at every corner | <= 2 LSB | 1 (1) | 1 (1) | 1 (1) | schematic, loop: settling run 1 / 1 / 1, transistor cycles 0 / 1 / 1 |
-| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.11 (36.11 dB) | -64.75 (32.75 dB) | -50.33 (18.33 dB) | schematic, loop: transistor cycles (ss: CI's run of commit 5f72ed5, -64.47 in d778211's); ff holds a tone of the simulator's (spur_ff_pacer_bound) |
-| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW, tt | 9.107 (22.893) | (5.886, not judged) | (12.772, not judged) | schematic, loop: transistor cycles' held window; includes the logic's stated load, 0.49 mW at tt |
-| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 5.10 (14.90) | 5.26 (14.74) | 4.29 (15.71) | model against schematic, loop (CI's run of commit 5f72ed5) |
+| tdc_dnl: worst DNL, ten draws of 12 mV on every TDC device, before trim | <= 0.5 LSB | 0.302 (0.198) | 0.292 (0.208) | 0.396 (0.104) | schematic, tdc_mismatch (CI's run of commit c0f35b1; by hand 0.270 at ss -40 C, run build/tdcfix/mm_after_ss_m40); it reads under the TDC's own thresholds (tdc_mismatch_ramp_agreement) |
+| tdc_dnl_thresholds: DNL from the TDC's own thresholds, draw 0 (at ss also at -40 C) | <= 0.5 LSB | 0.165 (0.335) | 0.202 (0.298); 0.215 (0.285) at -40 C | 0.183 (0.317) | schematic, tdc_thresholds by hand (runs build/lead/thr_tt, thr_ss, thr_ff, thr_ssm40, 23 Dec; CI's run of commit c0f35b1 read the same); draws 1 to 9 pending (tdc_thresholds_coverage) |
+| bw_n16: bandwidth after calibration, N = 16 | 4 to 6 MHz | 5.220 (0.780) | 4.978 (0.978) | 4.956 (0.956) | model, model (CI's run of commit c0f35b1: the fit on the TDC of issue 28, its TDC decks under gear) |
+| bw_n26: the same, N = 26 | 4 to 6 MHz | 4.991 (0.991) | 5.012 (0.988) | 5.165 (0.835) | model, model (the same run) |
+| peaking_n16 | <= 2 dB | 0.810 (1.190) | 0.735 (1.265) | 0.780 (1.220) | model, model (the same run) |
+| peaking_n26 | <= 2 dB | 0.723 (1.277) | 0.807 (1.193) | 0.794 (1.206) | model, model (the same run) |
+| random_jitter, 10 kHz to 100 MHz at 6.5 GHz (estimate) | <= 5 ps | 0.707 (4.293) | 1.048 (3.952) | 0.495 (4.505) | model: jitter budget from schematic ISF, .noise and device noise (the same run) |
+| cold_start: to within +-2 LSB, worst of N = 16, 26 and eight start phases | <= 5 us | 3.456 (1.544) | 3.292 (1.708) | 4.364 (0.636) | model, model (the same run) |
+| lock_typical: largest code error in the held windows | <= 2 LSB, tt | 1 (1) | - | - | schematic, loop (CI's run of commit c0f35b1): settling run 1 over 32 held cycles (settled in 29), transistor cycles 0 over 10 |
+| lock_every_corner: the same at every corner | <= 2 LSB | 1 (1) | 1 (1) | 1 (1) | schematic, loop (CI's run of commit c0f35b1): settling run 1 / 1 / 1, transistor cycles 0 / 1 / 1 |
+| reference_spur at 6.5 GHz in lock, with the supply network | <= -32 dBc | -68.19 (36.19 dB) | -70.52 (38.52 dB) | -48.17 (16.17 dB) | schematic, loop: transistor cycles (CI's run of commit c0f35b1); ff holds a tone of the simulator's pacer (pending spur_ff_pacer_bound) |
+| power: supply power in lock at 6.5 GHz, at the pads | <= 32 mW, tt | 9.128 (22.872) | (5.904, not judged) | (12.799, not judged) | schematic, loop (CI's run of commit c0f35b1): transistor cycles' held window; includes the logic's stated load, 0.49 mW at tt |
+| model_agreement: model against transistors, response to a 12-step reference phase step | <= 20 % | 4.87 (15.13) | 4.35 (15.65) | 2.16 (17.84) | model against schematic, loop (CI's run of commit c0f35b1) |
 | logic_bench: failed checks around the model, with the case where calibration can't succeed | 0, tt | 0 (met) | - | - | RTL around the model with the ss and ff block parameters, logic |
 | reset_test: unknown output bits after reset | 0, tt | 0 (met) | - | - | RTL in Icarus, logic |
 | setup_slack, slow Liberty corner, 5 % derate | >= 0 ps, tt | 85.5 (85.5) | - | - | routed netlist, flow (CI's run of commit cc4c306) |
@@ -257,9 +257,9 @@ Stretch rows (printed, gating nothing):
 
 | row | window | tt (margin) | ss (margin) | ff (margin) | source |
 |---|---|---|---|---|---|
-| random_jitter_stretch (estimate) | <= 3.5 ps | 0.700 (2.800) | 1.039 (2.461) | 0.487 (3.013) | model (CI's run of commit 6495df3) |
-| bw_n16_stretch | 4.5 to 5.5 MHz | 4.853 (0.353) | 4.987 (0.487) | 5.065 (0.435) | model (the same run) |
-| bw_n26_stretch | 4.5 to 5.5 MHz | 5.147 (0.353) | 4.528 (0.028) | 5.025 (0.475) | model (the same run; 4.486 at ss in CI's run of commit d778211, before the fit's TDC decks started from their operating point) |
+| random_jitter_stretch (estimate) | <= 3.5 ps | 0.707 (2.793) | 1.048 (2.452) | 0.495 (3.005) | model (CI's run of commit c0f35b1) |
+| bw_n16_stretch | 4.5 to 5.5 MHz | 5.220 (0.280) | 4.978 (0.478) | 4.956 (0.456) | model (the same run) |
+| bw_n26_stretch | 4.5 to 5.5 MHz | 4.991 (0.491) | 5.012 (0.488) | 5.165 (0.335) | model (the same run) |
 
 ### 7.2 Rows of the project's own (`signoff/adpll.toml`)
 
