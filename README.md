@@ -165,7 +165,8 @@ spec PASS, 33 of 33 items passed (66.6 minutes), its figures in the table above;
 (13.4 minutes): band_bit4_complement failed cold_start at tt and ss (12 us) but its model bench at ff
 stopped in a fit deck under trap, so the row had no value there (design notes, the model, failure 10).
 The commit after it runs that deck again under gear where trap stops; by hand the fault's model bench at ff
-then reads cold_start 12 us and the unfaulted bench at ff every row as before; no CI run of it. Wall time a
+then reads cold_start 12 us and the unfaulted bench at ff every row as before, and `signoff run --only faults`
+(stopped during its clean baseline, no verdict) read cold_start 12 us at every corner with that fault; no CI run of it. Wall time a
 corner (tt / ss / ff, from each run folder's first file to its last): loop 32.3 / 32.8 / 49.5, model 60.1 /
 55.3 / 56.0, dco 65.7 / 65.0 / 66.6, tdc 64.1 / 65.9 / 63.2, tdc_mismatch 45.3 / 58.6 / 49.2, tdc_thresholds
 58.1 / 61.5 / 53.4 and 60.6 at ss -40 C, div 51.2 / 47.9 / 53.2, clkgate 29.0 / 27.0 / 28.2 minutes; logic
