@@ -1223,7 +1223,7 @@ peaking where the equation gives 0.75 (failure 3). The step case serves the loop
    signoff/adpll.toml model --corner ff` in the copy, its run folder build/fb4_ff, 23 Dec, schematic): op2_n26
    ran again under gear and the bench ran through, cold_start 12 us (missed, as the fault's comment in
    signoff/adpll.toml states for ff), bw_n26 0 MHz; 3.9 minutes of wall. `signoff run signoff/adpll.toml
-   --only faults` on the fix (by hand, 23 Dec, stopped after 24 minutes while its clean baseline, the whole
+   --only faults` on the fix (by hand, 23 Dec, stopped after about 19 minutes while its clean baseline, the whole
    spec again, was still running, so no verdict): the faults' copies read cold_start 12 us at tt, ss and
    ff with band_bit4_complement (ff through op2_n26 under gear) and 12 / 12 / 5.284 us with
    band_top_bit_complement (their model folders under build/signoff/adpll/faults/).
