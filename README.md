@@ -259,6 +259,7 @@ them (97 CPU minutes alone, build/flowD), its router's two passes that re-route 
 | dco | 39.7 / 39.0 / 40.5 min (42.1 / 41.1 / 43.6) | 10.1 / 9.4 / 11.3 (one thread; by-hand runs build/dcob/C of the bench's clone) | code buffers sized per bit; the last runs of the rows' phase |
 | tdc | 38.1 / 39.2 / 37.1 min (40.9 / 42.6 / 39.2) | about 8 to 10 (one thread; by-hand runs build/final_C of the bench's clone) | from its operating point |
 | tdc_mismatch | 33.8 / 34.9 / 28.5 min (32.4 / 34.9 / 29.5) | 8.0 / 10.6 / 7.1 (three ngspice runs at once) | every flop placed at every corner |
+| tdc_thresholds (issue 28; ss also at -40 C) | 58.1 / 61.5 / 53.4 min, 60.6 at ss -40 C (CI's run of commit c0f35b1) | 13.9 / 20.1 / 12.3, 18.7 at ss -40 C (by hand, runs build/lead/thr_*) | four ngspice runs at once, 192 to 222 tests a corner |
 | div | 32.0 / 31.6 / 33.1 min (31.8 / 31.1 / 32.2) | about 4 to 5 | the real DCO into the output buffer |
 | clkgate | 14.7 / 12.9 / 15.2 min in CI's run of commit cc4c306 (1.58 / 1.52 / 1.64 by hand, build/runs/clkgate_*, 22 Dec) | 1.58 / 1.52 / 1.64 (one thread, by hand) | the real DCO, 64 enable changes; its fault clkgate_latch_transparent reruns it at every corner (6.3 minutes in CI) |
 | logic (no corners) | 10.0 min (12.8) | about 2 | shared cores |
