@@ -44,7 +44,7 @@ test-evt:
 # signoff starts bench runs in the rows' order (the specification's, then the project's own); there are 27
 # runs (tdc_thresholds' 4, then the clock gate's 3, last among the project's), so -j 25 starts all but two
 # of the clock gate's runs (1.6 CPU minutes each) at once on the 8 cores: with -j 20 the last ones waited for
-# free slots, and tdc_thresholds (12 to 19 CPU minutes a run) then ran on after the rest (CI's run of commit
+# free slots, and tdc_thresholds (12 to 20 CPU minutes a run) then ran on after the rest (CI's run of commit
 # 194384e).
 # The build and the checks before the sign-off run go four at a time (each check's output kept together):
 # alone one after another they took 3.3 minutes of CI's hour.
